@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIG := signoff/antclk.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+BENCH ?= loop
+CORNER ?= tt
+
+.PHONY: all netlist lock sim test pytest plots clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/spice/%.spice: cells/%.sch
+	@mkdir -p build/spice "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/spice $<
+	@test -s $@
+
+lock: netlist
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) doc/plots.py lock
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: netlist pytest
+	signoff run $(CONFIG)
+
+plots: netlist
+	$(PYTHON) doc/plots.py tuning lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,261 @@
+oscillator bands and tail trim
+.include spice/vco.spice
+
+.param code = 4 band = 7 vc = 0.9
+.param vgb0 = 1.2 tail0 = 0.45 env0 = 1.1 amp0 = 0.55
+
+Vdd VDD 0 {vdd}
+Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE vco
+
+* divider and buffer inputs
+Cl1 TP 0 25f
+Cl2 TN 0 25f
+
+Ibv VDD IBV 20u
+Cbv IBV 0 50f
+Ibe VDD IBE 20u
+Cbe IBE 0 50f
+Vclk CLKS 0 pulse(0 {vdd} 1n 100p 100p 7.9n 16n)
+Rclk CLKS CLK 50
+
+Vc VCTRL 0 {vc}
+Vb3 B3 0 {vdd * floor(band / 8)}
+Vb2 B2 0 {vdd * (floor(band / 4) - 2 * floor(band / 8))}
+Vb1 B1 0 {vdd * (floor(band / 2) - 2 * floor(band / 4))}
+Vb0 B0 0 {vdd * (band - 2 * floor(band / 2))}
+Vt2 T2 0 {vdd * floor(code / 4)}
+Vt1 T1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vt0 T0 0 {vdd * (code - 2 * floor(code / 2))}
+
+* one tank-sized charge sets the swing near its settled value
+Ikick TN TP pulse(0 {amp0 * 13m} 0 10p 10p 100p 1)
+
+.ic v(Xvco.VGB)={vgb0} v(Xvco.Xcore.TAIL)={tail0} v(Xvco.Xenv.ENV)={env0}
+.save v(TP) v(TN) v(LO) v(HI) v(Xvco.Xenv.VLO) v(Xvco.Xenv.VHI) v(Xvco.Xenv.REFS) v(Xvco.VGB) v(Xvco.Xcore.TAIL) v(Xvco.Xenv.ENV) i(Vdd)
+
+.control
+set num_threads=1
+option method=trap
+let supply = @vdd[dc]
+let failed = 0
+
+* window taps and detector reference at this corner
+op
+let vlo = v(Xvco.Xenv.VLO)
+let vhi = v(Xvco.Xenv.VHI)
+let refs = v(Xvco.Xenv.REFS)
+set vloset = "$&vlo"
+set vhiset = "$&vhi"
+set refset = "$&refs"
+setplot const
+destroy all
+let vlo = $vloset
+let vhi = $vhiset
+echo "vgb_window_v = $vloset $vhiset"
+
+* tail trim: binary search on ITAIL from the middle of the window at band 7
+* Each trial starts near its equilibrium (VGB mid-window, tail one gate drop
+* below), so 250 ns is enough for VGB to leave a window it does not belong in.
+let vmid = (vlo + vhi) / 2
+let tguess = vmid - 0.75
+alterparam band = 7
+alterparam vc = 0.9
+alterparam vgb0 = $&vmid
+alterparam tail0 = $&tguess
+alterparam env0 = $refset
+alterparam amp0 = 0.55
+let low = 0
+let high = 7
+let code = 4
+let chosen = -1
+let trials = 0
+while chosen < 0 and low <= high
+  alterparam code = $&code
+  reset
+  set vgbset = 0
+  tran 5p 250n 190n 5p
+  let vgbend = -1
+  let vgbmid = -1
+  let tailend = -1
+  let envend = -1
+  let tpmax = -1
+  let tpmin = -1
+  let idd = 1
+  let qlo = -1
+  let qhi = -1
+  meas tran vgbend avg v(Xvco.VGB) from=240n to=250n
+  meas tran vgbmid avg v(Xvco.VGB) from=200n to=210n
+  meas tran tailend avg v(Xvco.Xcore.TAIL) from=240n to=250n
+  meas tran envend avg v(Xvco.Xenv.ENV) from=240n to=250n
+  meas tran tpmax max v(TP) from=240n to=250n
+  meas tran tpmin min v(TP) from=240n to=250n
+  meas tran idd avg i(Vdd) from=240n to=250n
+  meas tran qlo avg v(LO) from=248n to=250n
+  meas tran qhi avg v(HI) from=248n to=250n
+  if vgbend > 0 and vgbmid > 0 and tailend > 0 and envend > 0 and tpmin > 0 and idd < 0
+    set vgbset = "$&vgbend"
+    set driftset = "$&vgbmid"
+    set tailset = "$&tailend"
+    set envset = "$&envend"
+    let ampl = (tpmax - tpmin) / 2
+    set ampset = "$&ampl"
+    let isup = -1e3 * idd
+    set iddset = "$&isup"
+    let l = qlo / supply
+    let h = qhi / supply
+    set loset = "$&l"
+    set hiset = "$&h"
+  end
+  rusage tranpoints trantime
+  setplot const
+  destroy all
+  let trials = trials + 1
+  let v = $vgbset
+  if v = 0
+    echo "settling run failed at code $&code"
+    let failed = failed + 1
+    let high = -1
+  else
+    echo "trial code $&code: vgb $vgbset (at 205 ns $driftset), tail $tailset, amplitude $ampset, lo $loset hi $hiset"
+    if v > vhi
+      let low = code + 1
+    else
+      if v < vlo
+        let high = code - 1
+      else
+        let chosen = code
+      end
+    end
+    let code = floor((low + high + 1) / 2)
+  end
+end
+
+if chosen < 0
+  echo "no tail code keeps VGB inside its window"
+  quit 1
+end
+echo "itail_code = $&chosen"
+echo "vgb_v = $vgbset"
+echo "amplitude_v = $ampset"
+echo "tail_v = $tailset"
+echo "env_v = $envset"
+echo "supply_ma = $iddset"
+echo "vgb_lo_hi = $loset $hiset"
+
+* band points from the settled bias, 16 cycles each
+alterparam vgb0 = $vgbset
+alterparam tail0 = $tailset
+alterparam env0 = $envset
+alterparam amp0 = $ampset
+let flo = vector(16)
+let fhi = vector(16)
+let vlock = 0
+let lockband = -1
+let job = 0
+while job < 35
+  if job < 32
+    let b = floor(job / 2)
+    let vcv = 0.4 + (job - 2 * b)
+  else
+    let b = lockband
+    let vcv = vlock
+  end
+  alterparam band = $&b
+  alterparam vc = $&vcv
+  reset
+  tran 5p 7.5n 0 5p
+  let vd = v(TP) - v(TN)
+  let ta = -1
+  let tb = -1
+  meas tran ta when vd=0 rise=6
+  meas tran tb when vd=0 rise=22
+  if ta > 0 and tb > ta
+    let fr = 16 / (tb - ta) / 1e9
+    set freq = "$&fr"
+  else
+    set freq = 0
+  end
+  rusage tranpoints trantime
+  setplot const
+  destroy all
+  let f = $freq
+  if f = 0
+    echo "no oscillation in band $&b at $&vcv V"
+    let failed = failed + 1
+  end
+
+  set bn = "$&b"
+  if job < 32
+    if vcv < 1
+      let flo[b] = f
+      echo "f_b{$bn}_v04_ghz = $freq"
+    else
+      let fhi[b] = f
+      echo "f_b{$bn}_v14_ghz = $freq"
+    end
+  else
+    echo "lock trial band $&b at $&vcv V: $freq GHz"
+    if f < 4
+      let vfl = vcv
+      let ffl = f
+    else
+      let vfh = vcv
+      let ffh = f
+    end
+    let vlock = vfl + (4 - ffl) * (vfh - vfl) / (ffh - ffl)
+  end
+
+  * lock band: 4.000 GHz inside its range, estimate nearest 0.9 V
+  if job = 31
+    let best = 10
+    let k = 0
+    while k < 16
+      if flo[k] <= 4 and fhi[k] >= 4
+        let vk = 0.4 + (4 - flo[k]) / (fhi[k] - flo[k])
+        if abs(vk - 0.9) < best
+          let best = abs(vk - 0.9)
+          let lockband = k
+          let vlock = vk
+        end
+      end
+      let k = k + 1
+    end
+    if lockband < 0
+      echo "no band reaches 4.000 GHz"
+      let failed = failed + 1
+      let job = 35
+    else
+      let vfl = 0.4
+      let ffl = flo[lockband]
+      let vfh = 1.4
+      let ffh = fhi[lockband]
+    end
+  end
+  let job = job + 1
+end
+
+let fmin = vecmin(flo)
+let fmax = vecmax(fhi)
+let overlap = 1e3
+let k = 0
+while k < 15
+  let step = flo[k] - flo[k + 1]
+  let o = 100 * (fhi[k + 1] - flo[k]) / step
+  if o < overlap
+    let overlap = o
+  end
+  let k = k + 1
+end
+
+echo "f_low_ghz = $&fmin"
+echo "f_high_ghz = $&fmax"
+echo "overlap_pct = $&overlap"
+echo "lock_band = $&lockband"
+echo "lock_vctrl_v = $&vlock"
+if failed > 0
+  echo "failed points = $&failed"
+  quit 1
+end
+quit 0
+.endc
+.end

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and who read
+only the requirements and the plan. Each finding below is a failing case worked by hand, the fix
+that the plan took, and the test or run that covers it. A row that says "not covered yet" names a
+part that is not built; that part is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The band search window (0.6 to 1.2 V) was no wider than one band step, so at ss a target
+       between two windows was accepted by no band and the clock never started.
+     - high
+     - Bank of unit MIM cells spanning +/-7 %, Kvco held near 110 MHz/V over 0.55 to 1.25 V by
+       staggered varactor groups, search on VMID plus a fifth trial on the neighbour.
+     - ``band_overlap`` in the ``osc`` bench at every corner. The logic bench cases and
+       ``lock_time`` are not covered yet.
+   * - R2
+     - No fixed tail current keeps the pair in Class-C from ss (Q about 7) to ff (Q about 18).
+     - high
+     - Three-bit tail trim (ITAIL), stepped at start until VGB sits inside the window read by
+       VGB_LO and VGB_HI.
+     - Not covered yet (``osc_start`` bench, crossings run).
+   * - R3
+     - A 1 ns phase step drove VCTRL past the pump's range and the linear model.
+     - high
+     - Icp 200 uA, C2 1.2 pF, a 0.6 ns step from the band whose lock VCTRL is nearest 0.9 V.
+     - ``lock_start`` at every corner in the ``loop`` bench. ``model_agreement`` is not covered yet.
+   * - R4
+     - The bandwidth row's figure was undefined; as crossover the high-gain corner failed.
+     - high
+     - The row is the closed-loop -3 dB of the jitter transfer, 1.7 MHz crossover.
+     - Not covered yet (``model`` bench).
+   * - R5
+     - The static phase budget assumed 0.2 ns of UP/DN overlap; kit flip-flops give 0.8 to 1.1 ns
+       at ss.
+     - high
+     - Replica amplifier matching sink to source at VCTRL, matched REF and FB buffers, LOCK_WIN
+       from UP XOR DN.
+     - Not covered yet (``pump`` bench).
+   * - R6
+     - Icp R had no basis for holding within 10 %.
+     - medium
+     - Bandgap-referenced voltage across a res_high_po resistor of the filter's width, mirrored to
+       the pump and the CML tails.
+     - Not covered yet (``model`` bench prints Icp R).
+   * - R7
+     - Enabling the output moved the oscillator by 10 to 15 MHz and could cycle lock.
+     - medium
+     - The buffer's input stage stays biased from reset; EN switches the driver tail, a predriver
+       shunt and the DAC.
+     - Not covered yet (``duty`` bench, model and logic case).
+   * - R8
+     - The lock detector sampled the FB counter as it changed.
+     - medium
+     - Gray counter on FB's falling edge, counts compared over 64-cycle windows.
+     - Not covered yet (logic bench).
+   * - R9
+     - One HOLD net served both VCTRL and VGB.
+     - low
+     - Separate HOLD_VCTRL and HOLD_VGB; a new search leaves HOLD_VGB off.
+     - The ``loop`` bench drives the two holds apart. The logic bench is not built yet.
+   * - R10
+     - The CPU plan undercounted the duty and oscillator benches.
+     - medium
+     - Duty bench through the tank's impedance, oscillator points from the settled bias, ms per
+       step recorded by every bench.
+     - CI's wall time printed by ``.ci/run``; the ``loop`` bench prints its steps and ms per step.
+
+Second review
+-------------
+
+A second reading of the plan against the specification raised three cases that only show when
+the die temperature moves after lock. Each was checked with the shortest run that shows it, where
+the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A part that finds its band at -40 C and then warms to 125 C loses about 0.5 % of
+       frequency to the coil's falling Q alone, which at 88 MHz/V asks VCTRL to rise about
+       0.23 V, past the controlled range (1.25 V) and near the end of tuning (1.4 V). DRIFT only
+       reports it, and every bench calibrates and runs at one temperature.
+     - high
+     - The band search keeps the band whose VCTRL is nearest 0.9 V, and the varactor range must
+       hold the whole -40 to 125 C drift of one band.
+     - Not covered yet: a case with the band chosen at one end of the temperature range and run
+       at the other, in the oscillator and model benches.
+   * - S2
+     - LOCK_WIN flagged a long UP XOR DN pulse only around the pulse, and the logic samples it
+       on CLK62, every second reference cycle, after REF. With the oscillator 10 MHz fast and
+       VCTRL at its limit, every sample reads low, the counts stay within 1 and lock is asserted
+       on a wrong frequency.
+     - high
+     - LOCK_WIN is a registered level: a sticky flag set by any long pulse in the two reference
+       cycles since the last CLK62 edge, captured by CLK62 and cleared after the capture.
+     - The detector follows the rule (see the pfd schematic). The check with FB leading and
+       lagging belongs in the pump bench, which is not built yet.
+   * - S3
+     - The tail is trimmed only at start. Trimmed at -40 C (about 1.5 mA for 0.55 V a side) and
+       warmed to 125 C, where Rp is about 410 ohm, the tank reaches about 0.31 V a side, the
+       envelope loop runs VGB to its limit and the pair leaves Class-C.
+     - medium
+     - After lock the logic keeps reading VGB_LO and VGB_HI and moves ITAIL one code at a time,
+       slowly enough to hold lock.
+     - Not covered yet: an ``osc_start`` case trimmed at -40 C and run at 125 C, and the logic.

@@ -1,0 +1,112 @@
+Design failures
+===============
+
+Each note gives what failed, why, and the fix that went in. They are grouped by block, in the
+order they were met.
+
+Bias
+----
+
+Mirror headroom
+   The pfet_01v8 mirrors needed 1.48 V of source-gate voltage at 20 uA (W 16, L 4), which leaves
+   nothing at a 1.71 V supply. The mirrors and the amplifier load now use pfet_01v8_lvt
+   (0.8 to 1.04 V).
+
+Length out of the model bins
+   An nfet_01v8 with L = 40 stopped ngspice with "could not find a valid modelname". Lengths now
+   stay at 20 um or less.
+
+False resting point
+   The core settled at 8.7 uA with both PNPs off, where VA = VB = I R and the amplifier's offset
+   held it. R2 is now 5 % shorter than R1, so with the PNPs off VB sits below VA and the loop
+   drives the current up.
+
+Start-up stuck at 3 uA
+   A pfet pull-down only brought the mirror gate to about 1.2 V, and the detector let go at
+   about 3 uA, where the amplifier's inputs (0.13 to 0.19 V) are still off. Start-up now copies
+   the core current into a 100 kohm res_high_po and an inverter drives an NMOS pull-down, which
+   lets go only once the amplifier's inputs are in range.
+
+Slow settling at 125 C
+   Settling took 1.0 to 1.1 us because the amplifier drives about 8 pF of mirror gates. The
+   amplifier's tail went from 5 to 10 uA; settling is now 0.6 us at the hot corners.
+
+Amplifier offset
+   The amplifier has about 3.4 mV of systematic offset, so changing its tail moved the output by
+   1.3 %. R0, R1 and R2 were trimmed back. A later change to the amplifier needs that trim again.
+
+Oscillator
+----------
+
+Kit varactor Q
+   The kit's cap_var_lvt has a Q of only 2 to 3 at 4 GHz, which pulled the tank's Rp from 553 to
+   about 425 ohm. The varactors are now inversion-mode nfet_01v8_lvt devices, with a Q of about
+   250.
+
+Gate swing too small for Class-C
+   With the bridge dividing the gate swing to 0.6 of the tank's, the pair did not reach Class-C.
+   The coupling capacitors are larger and the bridge smaller, for a ratio of about 0.8.
+
+Detector above the supply
+   PMOS followers straight on the tank would have to sit above VDD. The detector gates are now
+   AC-coupled and biased at 0.7 V.
+
+Bank too low
+   The first fixed capacitor put the top band at 3.62 GHz. It was trimmed.
+
+Band sweep reading the wrong supply
+   The oscillator deck's ``alter`` of the band inputs used ``.param vdd``, which ngspice did not
+   see there, so every band gave the same frequency. The deck reads the supply from the source
+   (``@vdd[dc]``).
+
+Divider
+-------
+
+Tailed CML latch with no swing
+   The first tailed CML cut gave 0.12 V of output swing and did not divide at tt. The lvt devices
+   are weak (about 145 uA/um at 1 V), and the body effect in the three-high stack put the tail in
+   triode. The latches now have no tail; the clock common mode comes from an lvt replica diode on
+   IB, and the devices are wider.
+
+Divider parked at its metastable point
+   A perfectly balanced divider sat with both outputs equal for the whole run, because the
+   simulation has no noise or mismatch to tip the latches. One master load is 0.1 um longer
+   (about 23 ohm), so the chain always starts.
+
+Second stage oscillating on its own
+   With equal sense and hold pairs, div2_2g oscillated near 6 GHz with 0.1 V of swing at the fast
+   and hot crossing instead of dividing its 2 GHz clock, and the same fault set the tt low limit
+   at about 1.7 GHz. Both clock devices conduct near the crossing and close a ring of the two
+   latches. The hold pair is now three times the sense pair, and the stage divides down to
+   1.0 GHz at tt.
+
+Tank load
+   The first stage's input loaded each side of the tank with 11.0 fF. A smaller input MIM brings
+   it to 10.5 fF.
+
+Detector and pump
+-----------------
+
+Servo too fast
+   With 4 pF and 4 uA tails the pump's replica amplifier moved within one pulse and raised the
+   sink current by 3.5 %. It now has 8 pF and 2 uA tails, with 20 uA more in each tail during
+   the hold for slew.
+
+Servo gain
+   Finite servo gain left 3.5 to 5 % of mismatch while the untrimmed sink sat far from the
+   source. The sink ratio is now 9.25 with L = 2, and the mismatch is 0.1 to 1.2 % at tt.
+
+Floating pump switches
+   Inverters from Q and Q_N let DNB fall before DN rose, so the sink floated (-10.8 fC a cycle).
+   NOR and NAND pairs keep one switch of each side on.
+
+Weak switch drivers
+   A nor2_1 took 0.5 ns to raise UP into the switch gates. The drivers are nor2_2 and nand2_2.
+
+Hold tap low
+   The hold tap read 0.882 V because the mirrored current is 19.6 uA. The resistor segments are
+   longer, and the tap holds 0.900 V at tt.
+
+Monitor kickback
+   The high-impedance reference taps of vctrl_mon took kickback from the StrongARM comparators.
+   Each tap now has a 0.5 pF MIM; trip offsets of +8 to +47 mV remain.

@@ -1,0 +1,70 @@
+# antclk
+
+antclk is the transmit clock of a die-to-die link chiplet on SKY130 at 1.8 V. It multiplies a
+125 MHz reference by 32 to a 4.000 GHz differential CML forwarded clock, with an integer-N
+charge-pump PLL built around a Q-enhanced Class-C LC oscillator, and trims the output's duty
+cycle for double-data-rate use.
+
+```
+REF_IN -> ref_buf --REF--> pfd --UP/DN--> cp --> loop_filter --VCTRL--> vco --TP/TN--+--> cml_buf --> OUTP/OUTN
+             |               ^                        |                              |       ^ OFS
+             |               +--FB-- div8_tspc <- cml2cmos <- div2_2g <- div2_4g <---+   dcc_dac   duty_det
+             +--CLK62--> logic (not built yet): BAND, ITAIL, HOLD_VCTRL, HOLD_VGB, EN, duty code
+bias: bandgap current over a res_high_po resistor, 20 uA into every block
+```
+
+The oscillator is an NMOS cross pair on nfet_01v8_lvt whose gates are AC-coupled from the
+opposite drains and biased from VGB through two resistors, with a bridging capacitor across the
+gates that lifts the tank's Q. An envelope amplifier holds VGB at the supply for start-up and
+then lowers it into Class-C. Tuning is a 4-bit bank of unit MIM cells and three groups of
+AC-coupled MOS varactors at staggered bias.
+
+## Results
+
+Figures from schematics (kit devices, junction areas, estimated wire loads), none from extracted
+layout yet. Each names the run that made it.
+
+| Figure | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Lock, largest REF-to-FB offset over the last 16 cycles | 50 ps | RESULT_PHASE | tt | schematic | `signoff run`, bench `loop` |
+| Phase error at the first edge after the step | at least 500 ps | RESULT_START | tt | schematic | `signoff run`, bench `loop` |
+| Power, output buffer included | 40 mW | RESULT_POWER | tt | schematic | `signoff run`, bench `loop` |
+| Lowest frequency of bank and varactor | 3.92 GHz | RESULT_FLOW | tt | schematic | `signoff run`, bench `osc` |
+| Highest frequency of bank and varactor | 4.08 GHz | RESULT_FHIGH | tt | schematic | `signoff run`, bench `osc` |
+| Smallest overlap of adjacent bands | 30 % | RESULT_OVERLAP | tt | schematic | `signoff run`, bench `osc` |
+| Count error of the divide-by-32 chain, 3.4 and 4.6 GHz | 0 | RESULT_DIV | tt, ss, ff | schematic | `signoff run`, bench `div` |
+
+Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
+
+## Use
+
+On a fresh machine with the tools below:
+
+```
+make lock    # closed loop at tt on transistors: lock figures and doc/lock.png
+make test    # unit tests, then signoff run on signoff/antclk.toml
+```
+
+`make sim BENCH=osc CORNER=ss` runs one bench at one corner while designing, and `make plots`
+redraws doc/tuning.png and doc/lock.png from the last tt runs.
+
+Tools: `signoff` (the sign-off command of this machine), ngspice 45, xschem, the sky130A PDK
+under `$PDK_ROOT`, GNU make and Python 3 with the packages in `requirements.txt` (`.ci/run`
+installs them). Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf schematics, one block each |
+| `spice/` | hand-written levels: `vco`, `divider`, `output`, `pll` |
+| `benches/` | ngspice decks and the closed-loop bench |
+| `antclk/` | measurement code used by the benches |
+| `signoff/` | configuration, locked limits and the pending list |
+| `doc/` | design review, failure notes, plots and the script that draws them |
+| `tests/` | unit tests of the measurement code |
+
+## Simulation cost
+
+RESULT_COST
