@@ -104,6 +104,14 @@ def simulate(name, text, vectors):
     return finish(launch(name, text, vectors))
 
 
+def code_sources(itail):
+    """The logic's outputs held at the tail and duty codes."""
+    tail = zip((2, 1, 0), bits(itail, 3))
+    duty = zip(range(5, -1, -1), bits(DUTY_CODE, 6))
+    return ([f"vitail{bit} itail{bit} 0 {level(value)}" for bit, value in tail]
+            + [f"vd{bit} d{bit} 0 {level(value)}" for bit, value in duty])
+
+
 def control(stop):
     return (f".control\nsave @VECTORS@\ntran {MAX_STEP:g} {stop:.6e} 0 {MAX_STEP:g}\n"
             "wrdata @DATA@ @VECTORS@\n.endc\n")
@@ -130,10 +138,7 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail,
     for bit in range(4):
         values = [vdd * code[3 - bit] for code in codes]
         lines.append(f"vband{bit} band{bit} 0 {pwl(steps(PRESET_WARMUP, dwell, values))}")
-    for bit, value in zip((2, 1, 0), bits(itail, 3)):
-        lines.append(f"vitail{bit} itail{bit} 0 {level(value)}")
-    for bit, value in zip(range(5, -1, -1), bits(DUTY_CODE, 6)):
-        lines.append(f"vd{bit} d{bit} 0 {level(value)}")
+    lines += code_sources(itail)
     lines += [
         "vchop chop 0 0",
         "xbias vdd vss en ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det ib_mon bias",
@@ -226,10 +231,7 @@ def loop_bench(name, band, itail, ref_first_edge, hold_release, stop):
     ]
     for bit, value in zip((3, 2, 1, 0), bits(band, 4)):
         lines.append(f"vband{bit} band{bit} 0 {level(value)}")
-    for bit, value in zip((2, 1, 0), bits(itail, 3)):
-        lines.append(f"vitail{bit} itail{bit} 0 {level(value)}")
-    for bit, value in zip(range(5, -1, -1), bits(DUTY_CODE, 6)):
-        lines.append(f"vd{bit} d{bit} 0 {level(value)}")
+    lines += code_sources(itail)
     lines += [
         "xpll vdd vss ref_in outp outn en_bias band3 band2 band1 band0 itail2 itail1 itail0 "
         "hold_vctrl hold_vgb en d5 d4 d3 d2 d1 d0 chop clk62 fb lock_win vlo vmid vhi vgb_lo vgb_hi "

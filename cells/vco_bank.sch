@@ -11,10 +11,10 @@ C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=BAND3}
 C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=BAND2}
 C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=BAND1}
 C {devices/ipin.sym} -400 280 0 0 {name=p7 lab=BAND0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=15.7 L=15.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=14.8 L=14.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=TP}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=TN}
-T {fixed part of the tank} -60 50 0 0 0.2 0.2 {}
+T {fixed part, sets band 7 to 4.0 GHz at 0.9 V} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=C2 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l3 lab=TP}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l4 lab=A0}

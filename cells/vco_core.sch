@@ -14,18 +14,18 @@ C {devices/ipin.sym} -400 280 0 0 {name=p7 lab=ITAIL2}
 C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=ITAIL1}
 C {devices/ipin.sym} -400 360 0 0 {name=p9 lab=ITAIL0}
 C {devices/ipin.sym} -400 400 0 0 {name=p10 lab=IB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=96 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=TP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {pair, gm for start-up at ss} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=M2 L=0.15 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {pair, start-up gain 1.5 at ss band 15} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=M2 L=0.15 W=96 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l5 lab=TN}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=GN}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l8 lab=VSS}
-T {pair, gm for start-up at ss} 180 50 0 0 0.2 0.2 {}
+T {pair, start-up gain 1.5 at ss band 15} 180 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=C1 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l9 lab=TN}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l10 lab=GP}
@@ -58,43 +58,43 @@ C {devices/lab_pin.sym} 1900 0 0 0 {name=l24 lab=IB}
 C {devices/lab_pin.sym} 1940 30 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1940 0 0 0 {name=l26 lab=VSS}
 T {IB diode} 1860 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M4 L=0.5 W=126 nf=63 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M4 L=0.5 W=144 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -30 0 0 {name=l27 lab=TAIL}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l28 lab=IB}
 C {devices/lab_pin.sym} 2180 30 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l30 lab=VSS}
-T {1.26 mA floor} 2100 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M5 L=0.5 W=46 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.44 mA floor, ff swing at the low window edge} 2100 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M5 L=0.5 W=54 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l31 lab=S0}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l32 lab=IB}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l34 lab=VSS}
-T {23 x 20 uA} 2340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 0 0 0 {name=M6 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {27 x 20 uA, 0.54 mA} 2340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 0 0 0 {name=M6 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2660 -30 0 0 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l36 lab=ITAIL0}
 C {devices/lab_pin.sym} 2660 30 0 0 {name=l37 lab=S0}
 C {devices/lab_pin.sym} 2660 0 0 0 {name=l38 lab=VSS}
 T {switch, 30 mV drop} 2580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M7 L=0.5 W=92 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M7 L=0.5 W=108 nf=54 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l39 lab=S1}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l40 lab=IB}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l42 lab=VSS}
-T {46 x 20 uA} -60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 240 0 0 {name=M8 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {54 x 20 uA, 1.08 mA} -60 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 240 0 0 {name=M8 L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 210 0 0 {name=l43 lab=TAIL}
 C {devices/lab_pin.sym} 220 240 0 0 {name=l44 lab=ITAIL1}
 C {devices/lab_pin.sym} 260 270 0 0 {name=l45 lab=S1}
 C {devices/lab_pin.sym} 260 240 0 0 {name=l46 lab=VSS}
 T {switch, 30 mV drop} 180 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 240 0 0 {name=M9 L=0.5 W=184 nf=92 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 240 0 0 {name=M9 L=0.5 W=216 nf=108 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 210 0 0 {name=l47 lab=S2}
 C {devices/lab_pin.sym} 460 240 0 0 {name=l48 lab=IB}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 500 240 0 0 {name=l50 lab=VSS}
-T {92 x 20 uA} 420 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=M10 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {108 x 20 uA, 2.16 mA} 420 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=M10 L=0.15 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 210 0 0 {name=l51 lab=TAIL}
 C {devices/lab_pin.sym} 700 240 0 0 {name=l52 lab=ITAIL2}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l53 lab=S2}

@@ -59,6 +59,42 @@ Band sweep reading the wrong supply
    see there, so every band gave the same frequency. The deck reads the supply from the source
    (``@vdd[dc]``).
 
+Threshold shift from comparator kickback
+   The clocked comparators of env_amp kicked the high-impedance taps of their reference divider
+   down at every clock edge, so VGB_LO and VGB_HI switched about 0.1 V away from their taps. A
+   MIM from each tap to VSS holds the thresholds within 15 mV.
+
+No start at ss
+   At ss each device of the 24 um pair gave only 8.8 mS at 2.2 mA against about 5.5 mS of tank
+   loss at 3.5 GHz (the coil's Q falls to about 6.7, and the bank's on-switches add loss), so the
+   tank's net conductance was positive in bands 7 and 15 even with VGB at the supply. The pair is
+   now 96 um, which gives -2.7 mS in band 7 at the reset tail code, and the fixed bank capacitor
+   was cut to hold the tt tuning.
+
+No tail code inside the window
+   The first envelope amplifier had a high gain, while the swing hardly depends on VGB as long as
+   the tail stays saturated. VGB therefore sat either at the tail's starvation edge or near the
+   supply, and one tail code moved it by up to 0.9 V at ff against a 0.45 V window. The amplifier
+   is now degenerated, with a resistive load on VGB, so it maps the swing onto VGB at about
+   1.1 V/V. One code moves VGB by 0.06 to 0.19 V over the corners against a window of about
+   0.3 V.
+
+Tail range short at ss
+   A 4.5 mA tail reached only 0.42 V a side at ss. The trim now spans 1.44 to 5.22 mA in steps of
+   0.54 mA.
+
+Degenerated amplifier starving its tail
+   Source resistors into one shared tail dropped 0.45 V. The amplifier has split tails with one
+   resistor between the sources.
+
+VGB clipped at small swing
+   The detector's input device went into triode near 1.27 V of VGB, so VGB_HI could never be
+   reached at tt. The detector and replica bias came down by 0.15 V.
+
+Lock point moving with the swing
+   Once the swing rose to 0.59 V a side, band 7 locked at 1.04 V instead of near 0.9 V. The fixed
+   bank capacitor went from 14.9 to 14.8 um, which puts the tt lock at 0.878 V.
+
 Divider
 -------
 
@@ -98,7 +134,7 @@ Servo gain
 
 Floating pump switches
    Inverters from Q and Q_N let DNB fall before DN rose, so the sink floated (-10.8 fC a cycle).
-   NOR and NAND pairs keep one switch of each side on.
+   NOR and NAND pairs kept one switch of each side on.
 
 Weak switch drivers
    A nor2_1 took 0.5 ns to raise UP into the switch gates. The drivers are nor2_2 and nand2_2.
@@ -107,6 +143,50 @@ Hold tap low
    The hold tap read 0.882 V because the mirrored current is 19.6 uA. The resistor segments are
    longer, and the tap holds 0.900 V at tt.
 
+Static phase offset of 97 ps
+   The first detector switched UP's current on the flip-flop's Q and DN's on Q_N, which lags Q
+   by about 60 ps, through a NOR pair on one side and a NAND pair on the other. The zero-charge
+   offset was -97 ps at tt and -140 ps at ss. Both sides now come from Q through identical
+   splitters, and the pump's switch gates are matched NAND and NOR pairs; the offset is +3 ps at
+   tt, +9.5 ps at ss and -5.5 ps at ff.
+
+Lock window loading the detector
+   The first LOCK_WIN loaded UP and DN unequally through the two inputs of a kit XOR and had its
+   own tap on REF, which left -14 ps of offset. A symmetric transistor pulse filter on UP, DN,
+   UPB and DNB brought it to about -1 ps.
+
+Both pump switches off mid-crossing
+   With the switch gates crossing at mid-rail, both switches of a side were briefly off, so the
+   source node rose to 1.34 V and the sink node fell to 0.51 V. The gates are skewed so each pair
+   turns on before it turns off.
+
+Hold through the servo
+   The first HOLD_VCTRL reused the replica amplifier (a few uA), which left VCTRL 35 to 55 mV off
+   and, in the whole PLL, let the pump's pulses walk VCTRL from 0.95 to 1.18 V. While held, both
+   pump currents now go to the dummy node and a follower with a 200 uA tail drives VCTRL from the
+   0.9 V tap. Its input pair is lvt (a plain nfet tail went into triode at 0.9 V) and 10 um wide
+   (20 um gave a 5.6 mV kick at release, 10 um gives 3.5 mV).
+
+Lock window losing late pulses
+   A latch cleared by a pulse 0.45 ns after CLK62 lost every long pulse that started after the
+   sample and ended before the clear, which is FB lagging by 0.5 to 1.25 ns. The flag is now a
+   flip-flop set asynchronously by the pulse and cleared by the same CLK62 edge that samples it,
+   with the set winning.
+
 Monitor kickback
    The high-impedance reference taps of vctrl_mon took kickback from the StrongARM comparators.
    Each tap now has a 0.5 pF MIM; trip offsets of +8 to +47 mV remain.
+
+Benches
+-------
+
+Control variables shadowing saved nodes
+   In the oscillator deck a control variable named ``hi`` or ``lo`` overwrote the saved node
+   vectors of the same name, and ``meas find at=`` failed when the transient's output started
+   after zero. The deck uses other names and measures from zero.
+
+Settled state keyed by the supply
+   The first oscillator deck took its settled VGB, tail and swing from a table chosen by the
+   supply voltage, with guessed rows for ss and ff. The deck now trims the tail itself at its
+   corner and starts every band point from that settled state through ``alterparam`` and
+   ``reset``.

@@ -36,6 +36,18 @@ layout yet. Each names the run that made it.
 
 Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
 
+## Closed-loop bench
+
+The `loop` bench (`benches/loop.py`) runs every analog block as transistors at the corner it is
+given. It first finds the preset that the logic would leave: the tail code whose settled VGB
+lies inside the VGB_LO to VGB_HI window, then the band whose lock VCTRL is nearest 0.9 V, from
+the oscillator with its real divider and buffer loads and VCTRL forced. The whole PLL then runs
+with VCTRL held at 0.9 V while the oscillator settles, REF is placed 0.6 ns behind FB, and the
+hold is released. The loop runs 1.5 us from there. The bench prints the largest REF-to-FB edge
+offset over the last 16 reference cycles, the offset at the first reference edge after the
+release, the supply power over those 16 cycles with the output enabled, and its steps and ms per
+step. The logic's outputs are held at the preset codes, and the duty code sits at mid-scale.
+
 ## Use
 
 On a fresh machine with the tools below:
