@@ -1,6 +1,7 @@
 """Waveform measurements shared by the benches and the model."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -16,6 +17,8 @@ def read_wrdata(path, names):
     2 * len(names) columns. Returns the time and a dict of vectors.
     """
     try:
+        if not Path(path).stat().st_size:
+            raise MeasureError(f"{path} is empty")
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error

@@ -95,6 +95,11 @@ Lock point moving with the swing
    Once the swing rose to 0.59 V a side, band 7 locked at 1.04 V instead of near 0.9 V. The fixed
    bank capacitor went from 14.9 to 14.8 um, which puts the tt lock at 0.878 V.
 
+Bank short at ff
+   With 4 um unit cells band 15 reached only 3.924 GHz at ff, 4 MHz above the lowest frequency
+   that the specification asks for, while ss had 51 MHz to spare at the top. The unit cells are
+   now 4.1 um and the fixed capacitor 14.75 um, which gives 3.903 GHz at ff and 4.141 GHz at ss.
+
 Divider
 -------
 
