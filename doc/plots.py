@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Generates doc/tuning.png and doc/lock.png from the tt runs of the osc and loop benches.
 
-Run `make plots` (or `make lock` for the lock plot alone) after `signoff sim` has left the
-runs under build/signoff; the plots name the run that made them.
+Run `make plots` (or `make lock` for the lock plot alone) after `signoff sim` or `signoff run`
+has left the tt runs under build/signoff; each plot names the run that it read.
 """
 
 import csv
@@ -16,8 +16,22 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SIM = ROOT / "build" / "signoff"
-LOOP_RUN = SIM / "antclk.sim.loop" / "spec" / "loop" / "tt"
-OSC_LOG = SIM / "antclk.sim.osc" / "spec" / "osc" / "tt" / "run.log"
+RUNS = {
+    "signoff sim signoff/antclk.toml {bench} --corner tt": SIM / "antclk.sim.{bench}" / "spec",
+    "signoff run signoff/antclk.toml": SIM / "antclk" / "spec",
+}
+
+
+def latest(bench, name):
+    """Newest tt output of a bench, from signoff sim or signoff run, and the command that made it."""
+    found = [(path.stat().st_mtime, path, command.format(bench=bench))
+             for command, folder in RUNS.items()
+             for path in [Path(str(folder).format(bench=bench)) / bench / "tt" / name]
+             if path.exists()]
+    if not found:
+        raise SystemExit(f"no tt run of bench {bench} left {name} under {SIM}")
+    _, path, command = max(found)
+    return path, command
 
 
 def read_columns(path):
@@ -30,8 +44,9 @@ def read_columns(path):
 
 def osc_points():
     """Band frequencies at VCTRL 0.4 and 1.4 V from the osc bench's tt run."""
+    log, command = latest("osc", "run.log")
     values = {}
-    for line in OSC_LOG.read_text().splitlines():
+    for line in log.read_text().splitlines():
         name, equals, value = line.partition("=")
         if equals and name.strip().startswith("f_b"):
             values[name.strip()] = float(value.split()[0])
@@ -41,16 +56,17 @@ def osc_points():
             low.append(values[f"f_b{band}_v04_ghz"])
             high.append(values[f"f_b{band}_v14_ghz"])
         except KeyError as missing:
-            raise SystemExit(f"{OSC_LOG}: no figure {missing}")
-    return low, high
+            raise SystemExit(f"{log}: no figure {missing}")
+    return low, high, command
 
 
 def tuning():
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    low, high = osc_points()
+    low, high, osc_command = osc_points()
+    lock_csv, loop_command = latest("loop", "lock.csv")
     for band in range(16):
         axis.plot([0.4, 1.4], [low[band], high[band]], color="0.75", linewidth=0.8)
-    for path in sorted(LOOP_RUN.glob("tuning_band*.csv")):
+    for path in sorted(lock_csv.parent.glob("tuning_band*.csv")):
         curve = read_columns(path)
         band = path.stem[len("tuning_band"):]
         axis.plot(curve["vctrl_v"], [f / 1e9 for f in curve["f_hz"]], marker=".",
@@ -60,13 +76,14 @@ def tuning():
     axis.set_ylabel("frequency (GHz)")
     axis.set_title("Tuning at tt, schematic (osc bench ends in grey)", fontsize=10)
     axis.legend(fontsize=8)
-    figure.text(0.01, 0.01, "signoff sim signoff/antclk.toml osc / loop --corner tt", fontsize=7)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"{osc_command}; {loop_command}", fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(ROOT / "doc" / "tuning.png")
 
 
 def lock():
-    data = read_columns(LOOP_RUN / "lock.csv")
+    lock_csv, command = latest("loop", "lock.csv")
+    data = read_columns(lock_csv)
     time_us = [t * 1e6 for t in data["time_after_release_s"]]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
     top.plot(time_us, [o * 1e12 for o in data["fb_minus_ref_s"]], marker=".", markersize=3)
@@ -77,8 +94,8 @@ def lock():
     bottom.plot(time_us, data["vctrl_v"], marker=".", markersize=3)
     bottom.set_ylabel("VCTRL (V)")
     bottom.set_xlabel("time after the hold is released (us)")
-    figure.text(0.01, 0.01, "signoff sim signoff/antclk.toml loop --corner tt", fontsize=7)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, command, fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(ROOT / "doc" / "lock.png")
 
 
