@@ -19,20 +19,25 @@ build/spice/%.spice: cells/%.sch
 		-o build/spice $<
 	@test -s $@
 
-lock: netlist
+# Python packages for the benches, the tests and the plots
+build/.python-packages: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+lock: netlist build/.python-packages
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) doc/plots.py lock
 
-sim: netlist
+sim: netlist build/.python-packages
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pytest:
+pytest: build/.python-packages
 	$(PYTHON) -m pytest -q tests
 
 test: netlist pytest
 	signoff run $(CONFIG)
 
-plots: netlist
+plots: build/.python-packages
 	$(PYTHON) doc/plots.py tuning lock
 
 clean:

@@ -30,8 +30,10 @@ First review
      - No fixed tail current keeps the pair in Class-C from ss (Q about 7) to ff (Q about 18).
      - high
      - Three-bit tail trim (ITAIL), stepped at start until VGB sits inside the window read by
-       VGB_LO and VGB_HI.
-     - Not covered yet (``osc_start`` bench, crossings run).
+       VGB_LO and VGB_HI. The range became 1.44 to 5.22 mA once the oscillator was simulated at
+       ss, and the pair grew to 96 um for start-up there.
+     - Partly: the ``osc`` and ``loop`` benches trim the tail into the window at each corner.
+       ``class_c``, ``no_squegging`` and the crossings run are not covered yet.
    * - R3
      - A 1 ns phase step drove VCTRL past the pump's range and the linear model.
      - high
@@ -102,8 +104,11 @@ the part exists.
      - high
      - The band search keeps the band whose VCTRL is nearest 0.9 V, and the varactor range must
        hold the whole -40 to 125 C drift of one band.
-     - Not covered yet: a case with the band chosen at one end of the temperature range and run
-       at the other, in the oscillator and model benches.
+     - Not covered yet. The ``osc`` deck run at the tt process and 1.8 V, with the temperature set
+       to -40 and 125 C and the tail trimmed at each, put 4.000 GHz in band 7 at 0.737 V cold and
+       1.080 V hot (before the bank's unit cells went from 4 to 4.1 um). That 0.34 V of drift
+       from a band kept anywhere up to 1.1 V leaves the tuning range, so the case holds. The
+       covering run fixes the band at one end and runs at the other.
    * - S2
      - LOCK_WIN flagged a long UP XOR DN pulse only around the pulse, and the logic samples it
        on CLK62, every second reference cycle, after REF. With the oscillator 10 MHz fast and
@@ -112,8 +117,10 @@ the part exists.
      - high
      - LOCK_WIN is a registered level: a sticky flag set by any long pulse in the two reference
        cycles since the last CLK62 edge, captured by CLK62 and cleared after the capture.
-     - The detector follows the rule (see the pfd schematic). The check with FB leading and
-       lagging belongs in the pump bench, which is not built yet.
+     - The detector follows the rule. A scratch run of the detector at tt read LOCK_WIN high at
+       every CLK62 edge with FB 1 ns and 0.6 ns ahead or behind, and low with FB 0.2 ns ahead,
+       level or behind. The row that keeps this case belongs in the pump bench, which is not
+       built yet.
    * - S3
      - The tail is trimmed only at start. Trimmed at -40 C (about 1.5 mA for 0.55 V a side) and
        warmed to 125 C, where Rp is about 410 ohm, the tank reaches about 0.31 V a side, the
@@ -121,4 +128,6 @@ the part exists.
      - medium
      - After lock the logic keeps reading VGB_LO and VGB_HI and moves ITAIL one code at a time,
        slowly enough to hold lock.
-     - Not covered yet: an ``osc_start`` case trimmed at -40 C and run at 125 C, and the logic.
+     - Not covered yet. The same two runs chose tail code 2 cold and code 6 hot (1.44 mA plus
+       0.54 mA a code), so a part trimmed cold runs hot with about half the tail it needs. The
+       covering runs are an ``osc_start`` case trimmed at -40 C and run at 125 C, and the logic.

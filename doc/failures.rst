@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each note gives what failed, why, and the fix that went in. They are grouped by block, in the
-order they were met.
+order they were met. Every figure here comes from a schematic simulation in ngspice at tt unless
+another corner is named, made with scratch decks while the block was designed; those decks are
+not kept in the project, and the benches under ``benches/`` repeat the figures that rows judge.
 
 Bias
 ----

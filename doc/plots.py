@@ -63,10 +63,10 @@ def osc_points():
 def tuning():
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     low, high, osc_command = osc_points()
-    lock_csv, loop_command = latest("loop", "lock.csv")
+    loop_log, loop_command = latest("loop", "command.log")
     for band in range(16):
         axis.plot([0.4, 1.4], [low[band], high[band]], color="0.75", linewidth=0.8)
-    for path in sorted(lock_csv.parent.glob("tuning_band*.csv")):
+    for path in sorted(loop_log.parent.glob("tuning_band*.csv")):
         curve = read_columns(path)
         band = path.stem[len("tuning_band"):]
         axis.plot(curve["vctrl_v"], [f / 1e9 for f in curve["f_hz"]], marker=".",
@@ -74,9 +74,11 @@ def tuning():
     axis.axhline(4.0, color="k", linewidth=0.6, linestyle=":")
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Tuning at tt, schematic (osc bench ends in grey)", fontsize=10)
+    axis.set_title("Tuning at tt, schematic (grey: osc bench, 16 bands at 0.4 and 1.4 V)",
+                   fontsize=10)
     axis.legend(fontsize=8)
-    figure.text(0.01, 0.01, f"{osc_command}; {loop_command}", fontsize=6)
+    commands = osc_command if osc_command == loop_command else f"{osc_command}; {loop_command}"
+    figure.text(0.01, 0.01, f"{commands} (benches osc and loop)", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(ROOT / "doc" / "tuning.png")
 
@@ -94,7 +96,7 @@ def lock():
     bottom.plot(time_us, data["vctrl_v"], marker=".", markersize=3)
     bottom.set_ylabel("VCTRL (V)")
     bottom.set_xlabel("time after the hold is released (us)")
-    figure.text(0.01, 0.01, command, fontsize=7)
+    figure.text(0.01, 0.01, f"{command} (bench loop)", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(ROOT / "doc" / "lock.png")
 

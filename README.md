@@ -22,31 +22,22 @@ AC-coupled MOS varactors at staggered bias.
 ## Results
 
 Figures from schematics (kit devices, junction areas, estimated wire loads), none from extracted
-layout yet. Each names the run that made it.
+layout yet. All come from one `signoff run signoff/antclk.toml` in `.ci/run` on a clean clone of
+this version; the bench is named in the last column. The oscillator bench trims the tail and
+finds the lock point at each corner: tail code 4, 6 and 1 and 4.000 GHz in band 7 at 0.951 V,
+band 2 at 1.049 V and band 13 at 0.805 V at tt, ss and ff.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Lock, largest REF-to-FB offset over the last 16 cycles | 50 ps | RESULT_PHASE | tt | schematic | `signoff run`, bench `loop` |
+| Lock, largest REF-to-FB offset over the last 16 cycles | at most 50 ps | RESULT_PHASE | tt | schematic | `signoff run`, bench `loop` |
 | Phase error at the first edge after the step | at least 500 ps | RESULT_START | tt | schematic | `signoff run`, bench `loop` |
-| Power, output buffer included | 40 mW | RESULT_POWER | tt | schematic | `signoff run`, bench `loop` |
-| Lowest frequency of bank and varactor | 3.92 GHz | RESULT_FLOW | tt | schematic | `signoff run`, bench `osc` |
-| Highest frequency of bank and varactor | 4.08 GHz | RESULT_FHIGH | tt | schematic | `signoff run`, bench `osc` |
-| Smallest overlap of adjacent bands | 30 % | RESULT_OVERLAP | tt | schematic | `signoff run`, bench `osc` |
-| Count error of the divide-by-32 chain, 3.4 and 4.6 GHz | 0 | RESULT_DIV | tt, ss, ff | schematic | `signoff run`, bench `div` |
+| Power, output buffer included | at most 40 mW | RESULT_POWER | tt | schematic | `signoff run`, bench `loop` |
+| Lowest frequency of bank and varactor | at most 3.92 GHz | 3.661 / 3.432 / 3.903 GHz | tt / ss / ff | schematic | `signoff run`, bench `osc` |
+| Highest frequency of bank and varactor | at least 4.08 GHz | 4.384 / 4.141 / 4.638 GHz | tt / ss / ff | schematic | `signoff run`, bench `osc` |
+| Smallest overlap of adjacent bands, share of a step | at least 30 % | 94.0 / 97.0 / 124.5 % | tt / ss / ff | schematic | `signoff run`, bench `osc` |
+| Count error of the divide-by-32 chain at 3.4 and 4.6 GHz | 0 cycles | 0 | tt, ss, ff | schematic | `signoff run`, bench `div` |
 
 Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
-
-## Closed-loop bench
-
-The `loop` bench (`benches/loop.py`) runs every analog block as transistors at the corner it is
-given. It first finds the preset that the logic would leave: the tail code whose settled VGB
-lies inside the VGB_LO to VGB_HI window, then the band whose lock VCTRL is nearest 0.9 V, from
-the oscillator with its real divider and buffer loads and VCTRL forced. The whole PLL then runs
-with VCTRL held at 0.9 V while the oscillator settles, REF is placed 0.6 ns behind FB, and the
-hold is released. The loop runs 1.5 us from there. The bench prints the largest REF-to-FB edge
-offset over the last 16 reference cycles, the offset at the first reference edge after the
-release, the supply power over those 16 cycles with the output enabled, and its steps and ms per
-step. The logic's outputs are held at the preset codes, and the duty code sits at mid-scale.
 
 ## Use
 
@@ -65,6 +56,18 @@ under `$PDK_ROOT`, GNU make and Python 3 with the packages in `requirements.txt`
 installs them). Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
+## Closed-loop bench
+
+The `loop` bench (`benches/loop.py`) runs every analog block as transistors at the corner it is
+given. It first finds the preset that the logic would leave: the tail code whose settled VGB
+lies inside the VGB_LO to VGB_HI window, then the band whose lock VCTRL is nearest 0.9 V, from
+the oscillator with its real divider and buffer loads and VCTRL forced. The whole PLL then runs
+with VCTRL held at 0.9 V while the oscillator settles, REF is placed 0.6 ns behind FB, and the
+hold is released. The loop runs 1.5 us from there. The bench prints the largest REF-to-FB edge
+offset over the last 16 reference cycles, the offset at the first reference edge after the
+release, the supply power over those 16 cycles with the output enabled, and its steps and ms per
+step. The logic's outputs are held at the preset codes, and the duty code sits at mid-scale.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -78,5 +81,9 @@ means that everything that failed is listed in `signoff/pending`.
 | `tests/` | unit tests of the measurement code |
 
 ## Simulation cost
+
+The whole PLL is about 580 transistors, about a third of them inside the kit's standard cells of the
+detector, the reference buffer and the comparators. At 5 ps a step ngspice needs about three
+Newton iterations a step, and evaluating the devices takes almost all of the time.
 
 RESULT_COST
