@@ -38,7 +38,7 @@ test: netlist pytest
 	signoff run $(CONFIG)
 
 plots: build/.python-packages
-	$(PYTHON) doc/plots.py tuning lock
+	$(PYTHON) doc/plots.py tuning
 
 clean:
 	rm -rf build

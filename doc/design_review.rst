@@ -38,7 +38,8 @@ First review
      - A 1 ns phase step drove VCTRL past the pump's range and the linear model.
      - high
      - Icp 200 uA, C2 1.2 pF, a 0.6 ns step from the band whose lock VCTRL is nearest 0.9 V.
-     - ``lock_start`` at every corner in the ``loop`` bench. ``model_agreement`` is not covered yet.
+     - The ``loop`` bench applies the 0.6 ns step from that band; ``lock_start`` stays open until
+       the bench finishes within CI's time. ``model_agreement`` is not covered yet.
    * - R4
      - The bandwidth row's figure was undefined; as crossover the high-gain corner failed.
      - high

@@ -197,3 +197,10 @@ Settled state keyed by the supply
    supply voltage, with guessed rows for ss and ff. The deck now trims the tail itself at its
    corner and starts every band point from that settled state through ``alterparam`` and
    ``reset``.
+
+Closed loop too slow for CI
+   The whole PLL is about 580 transistors, and at 5 ps a step ngspice spends about 12 ms a step
+   evaluating them, so the 1.62 us lock run alone passed 82 minutes at tt and every corner hit
+   the bench's 100-minute limit. The bench is stopped at 15 minutes in CI and its rows are open
+   until the warm-up and lock share one ngspice process, the preset search gets cheaper, or ss and
+   ff move to the two-run scheme.

@@ -29,15 +29,19 @@ band 2 at 1.049 V and band 13 at 0.805 V at tt, ss and ff.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Lock, largest REF-to-FB offset over the last 16 cycles | at most 50 ps | RESULT_PHASE | tt | schematic | `signoff run`, bench `loop` |
-| Phase error at the first edge after the step | at least 500 ps | RESULT_START | tt | schematic | `signoff run`, bench `loop` |
-| Power, output buffer included | at most 40 mW | RESULT_POWER | tt | schematic | `signoff run`, bench `loop` |
+| Lock, largest REF-to-FB offset over the last 16 cycles | at most 50 ps | not measured yet | tt | schematic | bench `loop`, stopped before its lock run ended |
+| Phase error at the first edge after the step | at least 500 ps | not measured yet | tt | schematic | bench `loop`, as above |
+| Power, output buffer included | at most 40 mW | not measured yet | tt | schematic | bench `loop`, as above |
 | Lowest frequency of bank and varactor | at most 3.92 GHz | 3.661 / 3.432 / 3.903 GHz | tt / ss / ff | schematic | `signoff run`, bench `osc` |
 | Highest frequency of bank and varactor | at least 4.08 GHz | 4.384 / 4.141 / 4.638 GHz | tt / ss / ff | schematic | `signoff run`, bench `osc` |
 | Smallest overlap of adjacent bands, share of a step | at least 30 % | 94.0 / 97.0 / 124.5 % | tt / ss / ff | schematic | `signoff run`, bench `osc` |
 | Count error of the divide-by-32 chain at 3.4 and 4.6 GHz | 0 cycles | 0 | tt, ss, ff | schematic | `signoff run`, bench `div` |
 
-Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
+![Tuning curves at tt](doc/tuning.png)
+
+The closed-loop rows have no figure yet. The whole transistor loop did not finish within the
+100 minutes a corner that one `signoff run` gave it (see Simulation cost), so those rows are open
+in `signoff/pending` with every other row that is not met, each with its reason.
 
 ## Use
 
@@ -49,7 +53,9 @@ make test    # unit tests, then signoff run on signoff/antclk.toml
 ```
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner while designing, and `make plots`
-redraws doc/tuning.png and doc/lock.png from the last tt runs.
+redraws doc/tuning.png from the last tt runs of the `osc` and `loop` benches. Until the loop's cost comes down,
+`make lock` stops at the bench's 15-minute limit before the lock run ends, so doc/lock.png does
+not exist yet.
 
 Tools: `signoff` (the sign-off command of this machine), ngspice 45, xschem, the sky130A PDK
 under `$PDK_ROOT`, GNU make and Python 3 with the packages in `requirements.txt` (`.ci/run`
@@ -86,4 +92,11 @@ The whole PLL is about 580 transistors, about a third of them inside the kit's s
 detector, the reference buffer and the comparators. At 5 ps a step ngspice needs about three
 Newton iterations a step, and evaluating the devices takes almost all of the time.
 
-RESULT_COST
+A 20 ns run of the whole PLL at tt took 12.1 ms a step (4,032 steps in 49 s, with other
+simulations on the machine). The `loop` bench's preset search and warm-up took 17 to 27 minutes
+a corner, and its 1.62 us lock run (about 324,000 steps) had passed 82 minutes at tt when the
+run stopped it at its 100-minute limit; ss and ff stopped likewise. That `.ci/run` took 6,014 s
+in all. Since CI has 120 minutes, the bench is now stopped at 15 minutes, and `.ci/run` takes
+about CI_WALL. The transistor loop needs its cost cut (one process for warm-up and lock, a
+cheaper preset) or, at ss and ff, the two-run scheme of the specification, with a behavioural
+oscillator and dividers for the settling and ten reference cycles on transistors.
