@@ -97,6 +97,6 @@ simulations on the machine). The `loop` bench's preset search and warm-up took 1
 a corner, and its 1.62 us lock run (about 324,000 steps) had passed 82 minutes at tt when the
 run stopped it at its 100-minute limit; ss and ff stopped likewise. That `.ci/run` took 6,014 s
 in all. Since CI has 120 minutes, the bench is now stopped at 15 minutes, and `.ci/run` takes
-about CI_WALL. The transistor loop needs its cost cut (one process for warm-up and lock, a
+923 s (one run on a clean clone with an empty HOME). The transistor loop needs its cost cut (one process for warm-up and lock, a
 cheaper preset) or, at ss and ff, the two-run scheme of the specification, with a behavioural
 oscillator and dividers for the settling and ten reference cycles on transistors.
