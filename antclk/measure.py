@@ -112,3 +112,110 @@ def require_finite(**figures):
     for name, value in figures.items():
         if value is None or not math.isfinite(value):
             raise MeasureError(f"{name} is {value}")
+
+
+def latest_before(edges, times):
+    """For each time, the last edge at or before it."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    index = np.searchsorted(edges, times, side="right") - 1
+    if edges.size == 0 or np.any(index < 0):
+        raise MeasureError("an output edge has no input edge before it")
+    return edges[index]
+
+
+def stage_delay(input_edges, output_edges):
+    """Median delay of a stage: each output edge minus the last input edge before it.
+
+    Pass every crossing of the input that can clock the stage, so the delay
+    must be shorter than the time between two of them.
+    """
+    output_edges = np.asarray(output_edges, dtype=float)
+    output_edges = output_edges[output_edges > np.min(input_edges)]
+    if output_edges.size == 0:
+        raise MeasureError("no output edge after the first input edge")
+    return float(np.median(output_edges - latest_before(input_edges, output_edges)))
+
+
+def cycle_counts(fast_edges, slow_edges):
+    """Fast clock cycles in each period of a slow clock divided from it.
+
+    Each slow edge is placed on the fast clock's edge count, and the slow
+    clock's mean phase against the fast clock is taken off before rounding.
+    A divider whose latency puts its edges right on fast edges then counts
+    the same whichever side of them the edges land.
+    """
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if slow_edges.size < 2:
+        raise MeasureError("need two or more slow edges to count a period")
+    if fast_edges.size < 2 or fast_edges[0] > slow_edges[0] or fast_edges[-1] <= slow_edges[-1]:
+        raise MeasureError("the fast clock does not span the counted periods")
+    index = np.searchsorted(fast_edges, slow_edges, side="right") - 1
+    period = fast_edges[index + 1] - fast_edges[index]
+    position = index + (slow_edges - fast_edges[index]) / period
+    mean_phase = np.angle(np.mean(np.exp(2j * np.pi * position))) / (2 * np.pi)
+    return np.diff(np.round(position - mean_phase).astype(int))
+
+
+def count_error(counts, ratio):
+    """Largest count minus the ratio, in magnitude, keeping its sign."""
+    errors = np.asarray(counts) - ratio
+    if errors.size == 0:
+        raise MeasureError("no counts")
+    return int(errors[np.argmax(np.abs(errors))])
+
+
+def correction_pct(offsets, cycles):
+    """Share of the first offset removed after the given reference cycles.
+
+    Negative means the error grew, which is a correction of the wrong sign.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < cycles + 1:
+        raise MeasureError(f"need {cycles + 1} reference edges, found {offsets.size}")
+    if offsets[0] == 0:
+        raise MeasureError("no phase step at the first reference edge")
+    return float(100 * (1 - offsets[cycles] / offsets[0]))
+
+
+def rise_time(time, value, low, high):
+    """Median 20 to 80 % rise time of every full rising edge between low and high."""
+    span = high - low
+    starts = crossings(time, value, low + 0.2 * span)
+    ends = crossings(time, value, low + 0.8 * span)
+    if starts.size == 0 or ends.size == 0:
+        raise MeasureError("no full rising edge")
+    durations = ends[None, :] - starts[:, None]
+    durations = np.where(durations > 0, durations, np.inf).min(axis=1)
+    durations = durations[np.isfinite(durations)]
+    if durations.size == 0:
+        raise MeasureError("no full rising edge")
+    return float(np.median(durations))
+
+
+def charge(time, current, start, stop):
+    """Charge delivered by a current over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start}..{stop} lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def peak_amplitude(time, value, start, stop):
+    """Mean of the positive and negative peaks of an oscillation over [start, stop], halved."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    window = value[inside]
+    if window.size < 3:
+        raise MeasureError(f"no samples in {start}..{stop}")
+    middle = window[1:-1]
+    highs = middle[(middle >= window[:-2]) & (middle > window[2:]) & (middle > 0)]
+    lows = middle[(middle <= window[:-2]) & (middle < window[2:]) & (middle < 0)]
+    if highs.size == 0 or lows.size == 0:
+        raise MeasureError(f"no oscillation in {start}..{stop}")
+    return float((highs.mean() - lows.mean()) / 2)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop of antclk on transistors, from the preset band with a phase step."""
+"""Closed loop of antclk at one corner: the preset, the settling run and the transistor run."""
 
 import os
 import subprocess
@@ -15,26 +15,48 @@ sys.path.insert(0, str(ROOT))
 from antclk import measure  # noqa: E402
 
 LEVELS = ["spice/vco.spice", "spice/divider.spice", "spice/output.spice", "spice/pll.spice"]
-F_TARGET = 4.0e9
-REF_PERIOD = 8e-9
+F_REF = 125e6
+RATIO = 32
+F_TARGET = RATIO * F_REF
+REF_PERIOD = 1 / F_REF
 EDGE = 100e-12
 PHASE_STEP = 0.6e-9
 SETTLED_CYCLES = 16
-LOCK_RUN = 1.5e-6
-MAX_STEP = 5e-12
+DUTY_CODE = 32
+
+# preset
 HOLD_VGB_RELEASE = 20e-9
-WARMUP = 120e-9
 PRESET_WARMUP = 150e-9
 BAND_DWELL = 8e-9
 VCTRL_DWELL = 8e-9
 VCTRL_POINTS = np.round(np.arange(0.4, 1.401, 0.1), 2)
 TRIM_BAND = 7
 TRIM_RUN = 200e-9
-DUTY_CODE = 32
+
+# fit of the phase model: f(VCTRL) every 0.05 V around the lock point
+FIT_OFFSETS = 0.05 * np.arange(-3, 4)
+FIT_DWELL = 30e-9
+FIT_READ = 10e-9
+
+# settling run: the loop's path on transistors around the phase model
+SETTLING_RUN = 1.6e-6
+SETTLING_STEP = 20e-12
+SETTLING_FIRST_FB = 6e-9
+
+# transistor run: every block on transistors, started in lock
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_STEP = 5e-12
+PRESTEP_RUN = 12e-9
+FIRST_FB_EARLIEST = 5e-9
+KICK_WIDTH = 20e-12
+KICK_READ = (0.1e-9, 1.1e-9)
+MAX_STEP_FREQUENCY_ERROR = 2e6
+MAX_STEP_SWING_ERROR = 0.01
 
 env = os.environ
 run_dir = Path(env["SIGNOFF_DIR"])
 vdd = float(env["SIGNOFF_VDD"])
+half = vdd / 2
 
 
 def bits(value, width):
@@ -104,6 +126,11 @@ def simulate(name, text, vectors):
     return finish(launch(name, text, vectors))
 
 
+def report_cost(name, times, elapsed):
+    print(f"{name}_steps = {times.size}")
+    print(f"{name}_ms_per_step = {elapsed * 1e3 / times.size:.3f}")
+
+
 def code_sources(itail):
     """The logic's outputs held at the tail and duty codes."""
     tail = zip((2, 1, 0), bits(itail, 3))
@@ -112,46 +139,60 @@ def code_sources(itail):
             + [f"vd{bit} d{bit} 0 {level(value)}" for bit, value in duty])
 
 
-def control(stop):
-    return (f".control\nsave @VECTORS@\ntran {MAX_STEP:g} {stop:.6e} 0 {MAX_STEP:g}\n"
+def band_sources(band):
+    return [f"vband{bit} band{bit} 0 {level(value)}"
+            for bit, value in zip((3, 2, 1, 0), bits(band, 4))]
+
+
+def control(stop, step):
+    return (f".control\nsave @VECTORS@\ntran {step:g} {stop:.6e} 0 {step:g}\n"
             "wrdata @DATA@ @VECTORS@\n.endc\n")
 
 
-def oscillator_bench(name, band_values, vctrl_values, dwell, itail,
-                     stop=None, vectors=("v(tp)", "v(tn)")):
-    """Oscillator in its place (bias, divider and buffer on the tank) with VCTRL forced.
+# Oscillator in its place: bias, divider, buffer and the detector's FB input on the tank
 
-    Each band or VCTRL value holds for dwell after a warm-up.
-    """
+def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
+                     vectors=("v(xclock.tp)", "v(xclock.tn)"), warmup=PRESET_WARMUP):
+    """VCTRL forced; each band or VCTRL value holds for dwell after the warm-up."""
     points = max(len(band_values), len(vctrl_values))
-    stop = stop or PRESET_WARMUP + dwell * points
+    stop = stop or warmup + dwell * points
     codes = [bits(band, 4) for band in band_values]
+    hold_release = [(0, vdd), (HOLD_VGB_RELEASE, vdd), (HOLD_VGB_RELEASE + EDGE, 0)]
     lines = [
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
         f"ven en 0 {vdd:g}",
-        f"vhold hold_vgb 0 {pwl([(0, vdd), (HOLD_VGB_RELEASE, vdd), (HOLD_VGB_RELEASE + EDGE, 0)])}",
+        f"vhold hold_vgb 0 {pwl(hold_release)}",
         f"vclk clk_src 0 {pwl(clock(5e-9, stop, 2 * REF_PERIOD, vdd))}",
         "rclk clk_src clk 50",
-        f"vctrl vctrl 0 {pwl(steps(PRESET_WARMUP, dwell, list(vctrl_values)))}",
+        # The varactors carry tank current into VCTRL, so the frequency depends on
+        # VCTRL's impedance near 2 f0 (5.7 MHz at ff between an ideal source and the
+        # filter). VCTRL is forced through 200 ohm onto the loop filter, as in the PLL,
+        # and a probe reads the oscillator's own VCTRL current.
+        f"vctrl vctrl_source 0 {pwl(steps(warmup, dwell, list(vctrl_values)))}",
+        "rvctrl vctrl_source vctrl 200",
+        "xfilter vctrl vss loop_filter",
+        "vvctrl_probe vctrl vctrl_osc 0",
     ]
     for bit in range(4):
         values = [vdd * code[3 - bit] for code in codes]
-        lines.append(f"vband{bit} band{bit} 0 {pwl(steps(PRESET_WARMUP, dwell, values))}")
+        lines.append(f"vband{bit} band{bit} 0 {pwl(steps(warmup, dwell, values))}")
     lines += code_sources(itail)
     lines += [
         "vchop chop 0 0",
-        "xbias vdd vss en ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det ib_mon bias",
-        "xvco vdd vss tp tn vctrl band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
-        "vgb_lo vgb_hi ib_vco ib_env vco",
-        "xdiv vdd vss tp tn fb ib_div4 ib_div2 ib_c2c divider",
-        "xout vdd vss tp tn outp outn en d5 d4 d3 d2 d1 d0 chop clk cmp ib_buf ib_dac ib_det output",
-        "cfb fb 0 5f",
+        "xbias vdd vss en ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det ib_mon "
+        "bias",
+        "xclock vdd vss vctrl_osc band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
+        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
+        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det clock_path",
+        # the detector's FB input inverter and the FB wire, as in the PLL
+        "xfbin fb vss vss vdd vdd fb_n sky130_fd_sc_hd__inv_1",
+        "cfb fb 0 25f",
         "coutp outp 0 200f",
         "coutn outn 0 200f",
         "rcp ib_cp vss 30k",
         "rmon ib_mon vss 30k",
-        control(stop),
+        control(stop, TRANSISTOR_STEP),
     ]
     return launch(name, deck(name, "\n".join(lines)), list(vectors))
 
@@ -165,33 +206,43 @@ def tail_trim():
     code, step = 4, 2
     for trial in range(4):
         job = oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
-                               vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xvco.vgb)"))
+                               vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"))
         times, values, _ = finish(job)
-        low = values["v(vgb_lo)"][-1] > vdd / 2
-        high = values["v(vgb_hi)"][-1] > vdd / 2
+        low = values["v(vgb_lo)"][-1] > half
+        high = values["v(vgb_hi)"][-1] > half
         if low == high or step == 0:
-            return code, int(not (low or high)), float(values["v(xvco.vgb)"][-1])
+            return code, int(not (low or high)), float(values["v(xclock.xvco.vgb)"][-1])
         code = min(7, code + step) if high else max(0, code - step)
         step //= 2
-    return code, 0, float(values["v(xvco.vgb)"][-1])
+    return code, 0, float(values["v(xclock.xvco.vgb)"][-1])
 
 
-def frequencies(job, points, dwell):
-    """Frequency of each point from the last half of its dwell."""
-    times, values, _ = finish(job)
-    edges = measure.crossings(times, values["v(tp)"] - values["v(tn)"], 0.0)
+def frequencies(job, points, dwell, warmup=PRESET_WARMUP, read=None):
+    """Frequency of each point from the end of its dwell (its last half by default)."""
+    times, values, elapsed = finish(job)
+    edges = measure.crossings(times, values["v(xclock.tp)"] - values["v(xclock.tn)"], 0.0)
+    read = read or dwell / 2
     result = []
     for k in range(points):
-        end = PRESET_WARMUP + (k + 1) * dwell
-        result.append(measure.frequency(edges[(edges > end - dwell / 2) & (edges < end)]))
-    return np.array(result)
+        end = warmup + (k + 1) * dwell
+        result.append(measure.frequency(edges[(edges > end - read) & (edges < end)]))
+    return np.array(result), times, values, elapsed
+
+
+def lock_point(vctrl, curve):
+    """VCTRL where the curve meets the target and the local gain there."""
+    slope = np.sign(curve[-1] - curve[0])
+    order = np.argsort(slope * curve)
+    lock = float(np.interp(slope * F_TARGET, slope * curve[order], vctrl[order]))
+    gain = float(np.interp(lock, (vctrl[1:] + vctrl[:-1]) / 2, np.diff(curve) / np.diff(vctrl)))
+    return lock, gain
 
 
 def preset(itail):
-    """Band whose lock VCTRL is nearest 0.9 V, that VCTRL and the local gain."""
+    """Band whose lock VCTRL is nearest 0.9 V, and that VCTRL."""
     bands = list(range(16))
-    at_middle = frequencies(oscillator_bench("preset_bands", bands, [0.9], BAND_DWELL, itail),
-                            len(bands), BAND_DWELL)
+    at_middle, *_ = frequencies(oscillator_bench("preset_bands", bands, [0.9], BAND_DWELL, itail),
+                                len(bands), BAND_DWELL)
     above = [band for band in bands if at_middle[band] >= F_TARGET]
     below = [band for band in bands if at_middle[band] < F_TARGET]
     if not above or not below:
@@ -201,48 +252,297 @@ def preset(itail):
             for band in candidates]
     best = None
     for band, job in zip(candidates, jobs):
-        curve = frequencies(job, len(VCTRL_POINTS), VCTRL_DWELL)
+        curve, *_ = frequencies(job, len(VCTRL_POINTS), VCTRL_DWELL)
         np.savetxt(run_dir / f"tuning_band{band}.csv", np.column_stack([VCTRL_POINTS, curve]),
                    header="vctrl_v,f_hz", delimiter=",", comments="")
         if not curve.min() <= F_TARGET <= curve.max():
             continue
-        slope = np.sign(curve[-1] - curve[0])
-        order = np.argsort(slope * curve)
-        lock_vctrl = float(np.interp(slope * F_TARGET, slope * curve[order], VCTRL_POINTS[order]))
-        gain = float(np.interp(lock_vctrl, VCTRL_POINTS[1:] - 0.05, np.diff(curve) / 0.1))
-        if best is None or abs(lock_vctrl - 0.9) < abs(best[1] - 0.9):
-            best = (band, lock_vctrl, gain)
+        lock, _ = lock_point(VCTRL_POINTS, curve)
+        if best is None or abs(lock - 0.9) < abs(best[1] - 0.9):
+            best = (band, lock)
     if best is None:
         raise measure.MeasureError("neither neighbouring band reaches 4 GHz over 0.4 to 1.4 V")
     return best
 
 
-def loop_bench(name, band, itail, ref_first_edge, hold_release, stop):
+def divider_delay(times, values, start):
+    """Tank to FB latency, summed stage by stage.
+
+    Each stage's delay is read from the last input crossing before each output
+    crossing, so it must be shorter than the time between two such crossings.
+    The TSPC stages count on the falling edge of the converter's output.
+    """
+    window = times >= start
+    t = times[window]
+
+    def both(wave, threshold=0.0):
+        return np.sort(np.concatenate([measure.crossings(t, wave, threshold, "rise"),
+                                       measure.crossings(t, wave, threshold, "fall")]))
+
+    def differential(name):
+        return values[f"v(xclock.xdiv.{name}p)"][window] - values[f"v(xclock.xdiv.{name}n)"][window]
+
+    tank = both(values["v(xclock.tp)"][window] - values["v(xclock.tn)"][window])
+    by_four, by_eight = both(differential("d4")), both(differential("d2"))
+    clock_edges = both(values["v(xclock.xdiv.ck)"][window], half)
+    clock_falls = measure.crossings(t, values["v(xclock.xdiv.ck)"][window], half, "fall")
+    fb_rises = measure.crossings(t, values["v(fb)"][window], half)
+    return (measure.stage_delay(tank, by_four) + measure.stage_delay(by_four, by_eight)
+            + measure.stage_delay(by_eight, clock_edges)
+            + measure.stage_delay(clock_falls, fb_rises))
+
+
+def fit(band, itail, lock):
+    """The phase model's parameters at this corner, and the oscillator's settled state at lock.
+
+    One run settles at the lock VCTRL, then steps through the fit points in
+    0.05 V steps. The charge into the oscillator's VCTRL pin at each step gives
+    its VCTRL input capacitance.
+    """
+    points = np.round(lock + FIT_OFFSETS, 4)
+    vctrl = np.concatenate(([lock], points))
+    vectors = ("v(xclock.tp)", "v(xclock.tn)", "v(fb)", "v(xclock.xdiv.d4p)", "v(xclock.xdiv.d4n)",
+               "v(xclock.xdiv.d2p)", "v(xclock.xdiv.d2n)", "v(xclock.xdiv.ck)", "i(vvctrl_probe)",
+               "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)")
+    job = oscillator_bench("fit", [band], vctrl, FIT_DWELL, itail, vectors=vectors)
+    curve, times, values, elapsed = frequencies(job, len(vctrl), FIT_DWELL, read=FIT_READ)
+    report_cost("fit", times, elapsed)
+    settled = PRESET_WARMUP + FIT_DWELL
+    state = {name: float(np.interp(settled, times, values[f"v({name})"]))
+             for name in ("xclock.xvco.vgb", "xclock.xvco.xcore.tail", "xclock.xvco.xenv.env")}
+    tank = values["v(xclock.tp)"] - values["v(xclock.tn)"]
+    swing = measure.peak_amplitude(times, tank, settled - FIT_READ, settled)
+
+    # charge into VCTRL over each 0.05 V step of the sweep
+    capacitance = []
+    for k in range(2, len(vctrl)):
+        start = PRESET_WARMUP + k * FIT_DWELL - EDGE
+        moved = measure.charge(times, values["i(vvctrl_probe)"], start, start + FIT_DWELL)
+        capacitance.append(moved / (vctrl[k] - vctrl[k - 1]))
+
+    window = (times > settled - FIT_READ) & (times < settled)
+    fb_rise = measure.rise_time(times[window], values["v(fb)"][window], 0.0, vdd)
+    delay = divider_delay(times, values, settled - FIT_READ)
+    np.savetxt(run_dir / "fit.csv", np.column_stack([points, curve[1:]]),
+               header="vctrl_v,f_hz", delimiter=",", comments="")
+    return {
+        "vctrl": points, "f": curve[1:], "f_lock": curve[0], "swing": swing, "state": state,
+        "cin": float(np.median(capacitance)), "delay": delay, "fb_rise": fb_rise,
+    }
+
+
+# Settling run
+
+def phase_model(model, first_fb):
+    """Behavioural oscillator and dividers fitted at this corner.
+
+    The node dev is f(VCTRL) / (32 f_ref) - 1, and adv integrates it into a
+    1 nF capacitor, so adv's voltage is FB's time advance in ns. FB is a
+    tanh-shaped clock with the measured 20 to 80 % rise time. It follows the
+    advance that the tank had one divider latency earlier, taken to first
+    order as adv minus the latency times dev.
+    """
+    vctrl, deviation = model["vctrl"], model["f"] / F_TARGET - 1
+    slope_low = (deviation[1] - deviation[0]) / (vctrl[1] - vctrl[0])
+    slope_high = (deviation[-1] - deviation[-2]) / (vctrl[-1] - vctrl[-2])
+    # straight ends so that a large excursion keeps a gain of the right sign
+    table = [(0.0, deviation[0] - slope_low * vctrl[0])]
+    table += list(zip(vctrl, deviation))
+    table += [(vdd, deviation[-1] + slope_high * (vdd - vctrl[-1]))]
+    points = ", ".join(f"{v:.4f}, {d:.6e}" for v, d in table)
+    width = model["fb_rise"] * F_REF / 0.2206
+    phase = (first_fb * F_REF) % 1
+    return "\n".join([
+        ".subckt phase_model VCTRL FB VSS",
+        f"cin VCTRL VSS {model['cin']:.4e}",
+        f"bdev dev VSS v = pwl(v(VCTRL), {points})",
+        "bfreq VSS adv i = v(dev)",
+        "cadv adv VSS 1n",
+        "radv adv VSS 1e15",
+        f"bfb FB VSS v = {half:g} * (1 + tanh(sin(2 * pi * ({F_REF:g} * time"
+        f" + {F_REF * 1e-9:g} * (v(adv) - {model['delay'] * 1e9:.4f} * v(dev)) - {phase:.6f}))"
+        f" / {width:.5f}))",
+        ".ends phase_model",
+    ])
+
+
+def detector_reset(loop):
+    """Both detector flip-flops reset: the operating point alone leaves them in any state."""
+    return [f"v({loop}.xpfd.{flop}.{node})={value:g}"
+            for flop in ("xup", "xdn") for node, value in (("a_1283_21#", vdd), ("a_1108_47#", 0))]
+
+
+def settling_bench(name, model, lock, ref_first_edge, stop):
+    """The loop's path on transistors, the oscillator and dividers as the phase model."""
+    lines = [
+        phase_model(model, SETTLING_FIRST_FB),
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"ven_bias en_bias 0 {vdd:g}",
+        "vhold_vctrl hold_vctrl 0 0",
+        f"vref ref_src 0 {pwl(clock(ref_first_edge, stop, REF_PERIOD, vdd))}",
+        "rref ref_src ref_in 50",
+        "xloop vdd vss ref_in fb vctrl en_bias hold_vctrl clk62 lock_win vlo vmid vhi "
+        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det loop_path",
+        "xosc vctrl fb vss phase_model",
+        "cclk62 clk62 0 20f",
+    ]
+    # the bias outputs of the blocks that the phase model stands for end in mirror inputs
+    for output in ("ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
+                   "ib_det"):
+        lines.append(f"xload_{output} {output} {output} vss vss sky130_fd_pr__nfet_01v8 "
+                     "l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    # the filter charged to the lock VCTRL and the detector reset
+    reset = " ".join(detector_reset("xloop"))
+    lines.append(f".ic v(vctrl)={lock:.5f} v(xloop.xfilter.zero)={lock:.5f} v(xosc.adv)=0 {reset}")
+    lines.append(control(stop, SETTLING_STEP))
+    return launch(name, deck(name, "\n".join(lines)),
+                  ["v(ref_in)", "v(xloop.ref)", "v(fb)", "v(vctrl)"])
+
+
+def reference_delay(model, lock):
+    """REF_IN to REF through ref_buf, with the detector as its load."""
+    times, values, _ = finish(settling_bench("reference_delay", model, lock, 2e-9, 12e-9))
+    ref_in = measure.crossings(times, values["v(ref_in)"], half)
+    ref = measure.crossings(times, values["v(xloop.ref)"], half)
+    return float(np.median(measure.edge_offsets(ref_in, ref, REF_PERIOD)))
+
+
+def settling_run(model, lock, ref_delay):
+    """REF 0.6 ns behind FB from the first edge, then at least 1.5 us of settling."""
+    ref_edge = SETTLING_FIRST_FB + PHASE_STEP
+    job = settling_bench("settling", model, lock, ref_edge - ref_delay, SETTLING_RUN)
+    return job
+
+
+def settling_figures(job):
+    times, values, elapsed = finish(job)
+    ref = measure.crossings(times, values["v(xloop.ref)"], half)
+    fb = measure.crossings(times, values["v(fb)"], half)
+    offsets = measure.edge_offsets(ref, fb, REF_PERIOD)
+    phase_error = measure.worst_offset(offsets, SETTLED_CYCLES)
+    start_error = abs(offsets[0])
+    measure.require_finite(phase_error=phase_error, start_error=start_error)
+    np.savetxt(run_dir / "settling.csv",
+               np.column_stack([ref - ref[0], offsets, np.interp(ref, times, values["v(vctrl)"])]),
+               header="time_after_step_s,fb_minus_ref_s,vctrl_v", delimiter=",", comments="")
+    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
+    print(f"start_error_ps = {start_error * 1e12:.2f}")
+    print(f"settling_vctrl_end_v = {values['v(vctrl)'][-1]:.4f}")
+    report_cost("settling", times, elapsed)
+
+
+# Transistor run
+
+# The TSPC stages count down on their clocks' rising edges (CK1 is CK inverted)
+# and start here in the evaluate phase, so each stage's X and Y nodes must agree
+# with its output or the stage flips at release. This state is FB just risen;
+# the next FB edge comes eight CK periods later.
+TSPC_STATE = {"q1b": 0, "x1": 0, "y1": 1, "q2b": 0, "x2": 0, "y2": 1, "q3b": 1, "x3": 0, "y3": 0}
+
+
+def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop):
+    """Every block on transistors, from the oscillator's settled state at the lock VCTRL.
+
+    The filter is charged to the lock VCTRL, the envelope loop's nodes start at
+    the values of the open-loop run, the divider starts just after an FB edge,
+    and a short current kick puts the tank at its settled swing.
+    """
     lines = [
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
         f"ven_bias en_bias 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
-        f"vref ref_src 0 {pwl(clock(ref_first_edge, stop, REF_PERIOD, vdd))}",
-        "rref ref_src ref_in 50",
-        f"vhold_vgb hold_vgb 0 {pwl([(0, vdd), (HOLD_VGB_RELEASE, vdd), (HOLD_VGB_RELEASE + EDGE, 0)])}",
-        f"vhold_vctrl hold_vctrl 0 {pwl([(0, vdd), (hold_release, vdd), (hold_release + EDGE, 0)])}",
+        "vhold_vctrl hold_vctrl 0 0",
+        "vhold_vgb hold_vgb 0 0",
         "vchop chop 0 0",
-    ]
-    for bit, value in zip((3, 2, 1, 0), bits(band, 4)):
-        lines.append(f"vband{bit} band{bit} 0 {level(value)}")
-    lines += code_sources(itail)
-    lines += [
+        *band_sources(band),
+        *code_sources(itail),
         "xpll vdd vss ref_in outp outn en_bias band3 band2 band1 band0 itail2 itail1 itail0 "
-        "hold_vctrl hold_vgb en d5 d4 d3 d2 d1 d0 chop clk62 fb lock_win vlo vmid vhi vgb_lo vgb_hi "
-        "cmp pll",
+        "hold_vctrl hold_vgb en d5 d4 d3 d2 d1 d0 chop clk62 fb lock_win vlo vmid vhi "
+        "vgb_lo vgb_hi cmp pll",
         "coutp outp 0 200f",
         "coutn outn 0 200f",
         "cclk62 clk62 0 20f",
-        control(stop),
+        f"ikick xpll.xclock.tn xpll.xclock.tp "
+        f"pulse(0 {kick / KICK_WIDTH:.5e} 0 1p 1p {KICK_WIDTH:g} 1)",
     ]
-    vectors = ["v(ref_in)", "v(xpll.ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)"]
-    return simulate(name, deck(name, "\n".join(lines)), vectors)
+    if ref_first_edge is None:
+        lines.append("vref ref_in 0 0")
+    else:
+        lines += [f"vref ref_src 0 {pwl(clock(ref_first_edge, stop, REF_PERIOD, vdd))}",
+                  "rref ref_src ref_in 50"]
+    state = model["state"]
+    initial = [f"v(xpll.vctrl)={lock:.5f}", f"v(xpll.xloop.xfilter.zero)={lock:.5f}"]
+    initial += [f"v(xpll.{node})={value:.5f}" for node, value in state.items()]
+    initial += detector_reset("xpll.xloop")
+    initial += [f"v(xpll.xclock.xdiv.xtspc.{node})={vdd * high:g}"
+                for node, high in TSPC_STATE.items()]
+    lines.append(".ic " + " ".join(initial))
+    lines.append(control(stop, TRANSISTOR_STEP))
+    vectors = ["v(xpll.xclock.tp)", "v(xpll.xclock.tn)", "v(fb)", "v(xpll.xloop.ref)",
+               "v(xpll.vctrl)", "i(vdd)"]
+    return launch(name, deck(name, "\n".join(lines)), vectors)
+
+
+def tank_capacitance(frequency):
+    """Differential tank capacitance against the coil's 2 nH."""
+    return 1 / (2e-9 * (2 * np.pi * frequency) ** 2)
+
+
+def start(band, itail, lock, model):
+    """The kick that puts the tank at its settled swing, and FB's first edge after it.
+
+    A first short run scales the kick from the tank's first nanosecond, and the
+    second, where the reference stays low, gives FB's first edge.
+    """
+    kick = model["swing"] * tank_capacitance(model["f_lock"])
+    times, values, _ = finish(transistor_bench("kick", band, itail, lock, model, kick, None,
+                                               KICK_READ[1]))
+    tank = values["v(xpll.xclock.tp)"] - values["v(xpll.xclock.tn)"]
+    kick *= model["swing"] / measure.peak_amplitude(times, tank, *KICK_READ)
+    times, values, elapsed = finish(transistor_bench("prestep", band, itail, lock, model, kick,
+                                                     None, PRESTEP_RUN))
+    report_cost("prestep", times, elapsed)
+    fb = measure.crossings(times, values["v(fb)"], half)
+    if fb.size == 0 or fb[0] < FIRST_FB_EARLIEST:
+        raise measure.MeasureError(f"the divider's first FB edge is not after "
+                                   f"{FIRST_FB_EARLIEST * 1e9:g} ns: {fb}")
+    return kick, float(fb[0])
+
+
+def transistor_figures(job, model, lock, first_fb):
+    times, values, elapsed = finish(job)
+    tank = values["v(xpll.xclock.tp)"] - values["v(xpll.xclock.tn)"]
+    cycles = measure.crossings(times, tank, 0.0)
+    ref = measure.crossings(times, values["v(xpll.xloop.ref)"], half)
+    fb = measure.crossings(times, values["v(fb)"], half)
+    fb = fb[fb > first_fb - REF_PERIOD / 2]
+
+    # the oscillator at the step against the open-loop run
+    before = (first_fb - 3e-9, first_fb)
+    frequency = measure.frequency(cycles[(cycles > before[0]) & (cycles < before[1])])
+    swing = measure.peak_amplitude(times, tank, *before)
+    frequency_error = frequency - np.interp(lock, model["vctrl"], model["f"])
+    swing_error = swing / model["swing"] - 1
+    print(f"step_frequency_error_mhz = {frequency_error / 1e6:.3f}")
+    print(f"step_swing_error_pct = {swing_error * 100:.3f}")
+
+    offsets = measure.edge_offsets(ref, fb, REF_PERIOD)
+    counts = measure.cycle_counts(cycles, fb[:TRANSISTOR_CYCLES + 1])
+    correction = measure.correction_pct(offsets, TRANSISTOR_CYCLES)
+    power = measure.mean_power(times, -values["i(vdd)"], vdd, ref[0], ref[TRANSISTOR_CYCLES])
+    np.savetxt(run_dir / "transistor.csv",
+               np.column_stack([ref - ref[0], offsets,
+                                np.interp(ref, times, values["v(xpll.vctrl)"])]),
+               header="time_after_step_s,fb_minus_ref_s,vctrl_v", delimiter=",", comments="")
+    print(f"count_error = {measure.count_error(counts, RATIO)}")
+    print(f"transistor_start_error_ps = {abs(offsets[0]) * 1e12:.2f}")
+    print(f"correction_pct = {correction:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    report_cost("transistor", times, elapsed)
+    if abs(frequency_error) > MAX_STEP_FREQUENCY_ERROR or abs(swing_error) > MAX_STEP_SWING_ERROR:
+        raise measure.MeasureError("the transistor run did not start in the open-loop run's state")
 
 
 def main():
@@ -250,46 +550,33 @@ def main():
     print(f"preset_itail = {itail}")
     print(f"preset_itail_in_window = {in_window}")
     print(f"preset_vgb_v = {vgb:.3f}")
-    band, lock_vctrl, kvco = preset(itail)
+    band, lock = preset(itail)
+
+    model = fit(band, itail, lock)
+    lock, kvco = lock_point(model["vctrl"], model["f"])
     print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {lock_vctrl:.4f}")
+    print(f"preset_vctrl_v = {lock:.4f}")
     print(f"preset_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"model_vctrl_capacitance_pf = {model['cin'] * 1e12:.3f}")
+    print(f"model_divider_delay_ps = {model['delay'] * 1e12:.1f}")
+    print(f"model_fb_rise_ps = {model['fb_rise'] * 1e12:.1f}")
+    print(f"open_loop_swing_v = {model['swing']:.4f}")
+    print(f"open_loop_frequency_ghz = {model['f_lock'] / 1e9:.5f}")
+    for node, value in model["state"].items():
+        print(f"open_loop_{node.split('.')[-1]}_v = {value:.4f}")
 
-    # Warm-up with VCTRL held: FB's edges do not depend on REF's phase here
-    times, values, _ = loop_bench("warmup", band, itail, 2e-9, 2 * WARMUP, WARMUP)
-    half = vdd / 2
-    ref_in = measure.crossings(times, values["v(ref_in)"], half)
-    ref = measure.crossings(times, values["v(xpll.ref)"], half)
-    fb = measure.crossings(times, values["v(fb)"], half)
-    buffer_delay = float(np.median(measure.edge_offsets(ref_in, ref, REF_PERIOD)))
-    fb_edge = fb[fb < WARMUP - 4e-9][-1]
+    ref_delay = reference_delay(model, lock)
+    print(f"ref_buffer_delay_ps = {ref_delay * 1e12:.1f}")
+    settling = settling_run(model, lock, ref_delay)
 
-    # REF lags FB by the step from the first cycle; the hold lifts after that edge
-    ref_edge = fb_edge + PHASE_STEP
-    first_edge = ref_edge - buffer_delay
-    first_edge -= np.floor((first_edge - 2e-9) / REF_PERIOD) * REF_PERIOD
-    release = ref_edge + 2e-9
-    stop = release + LOCK_RUN
-    times, values, elapsed = loop_bench("lock", band, itail, first_edge, release, stop)
-    ref = measure.crossings(times, values["v(xpll.ref)"], half)
-    fb = measure.crossings(times, values["v(fb)"], half)
-    ref_after = ref[ref > release]
-    offsets = measure.edge_offsets(ref_after, fb, REF_PERIOD)
-    phase_error = measure.worst_offset(offsets, SETTLED_CYCLES)
-    start_error = abs(offsets[0])
-    window_start = ref_after[-SETTLED_CYCLES - 1]
-    power = measure.mean_power(times, -values["i(vdd)"], vdd, window_start, ref_after[-1])
-    measure.require_finite(phase_error=phase_error, start_error=start_error, power=power)
+    kick, first_fb = start(band, itail, lock, model)
+    ref_edge = first_fb + PHASE_STEP
+    stop = ref_edge + TRANSISTOR_CYCLES * REF_PERIOD + 1e-9
+    transistor = transistor_bench("transistor", band, itail, lock, model, kick,
+                                  ref_edge - ref_delay, stop)
 
-    np.savetxt(run_dir / "lock.csv", np.column_stack([ref_after - release, offsets,
-               np.interp(ref_after, times, values["v(xpll.vctrl)"])]),
-               header="time_after_release_s,fb_minus_ref_s,vctrl_v", delimiter=",", comments="")
-    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
-    print(f"start_error_ps = {start_error * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
-    print(f"steps = {times.size}")
-    print(f"ms_per_step = {elapsed * 1e3 / times.size:.3f}")
+    settling_figures(settling)
+    transistor_figures(transistor, model, lock, first_fb)
 
 
 if __name__ == "__main__":
