@@ -32,14 +32,15 @@ First review
      - Three-bit tail trim (ITAIL), stepped at start until VGB sits inside the window read by
        VGB_LO and VGB_HI. The range became 1.44 to 5.22 mA once the oscillator was simulated at
        ss, and the pair grew to 96 um for start-up there.
-     - Partly: the ``osc`` and ``loop`` benches trim the tail into the window at each corner.
+     - Partly: the ``osc`` and ``loop`` benches trim the tail at each corner, and on the real
+       bias the ``loop`` bench's trim misses the window at ss (L2).
        ``class_c``, ``no_squegging`` and the crossings run are not covered yet.
    * - R3
      - A 1 ns phase step drove VCTRL past the pump's range and the linear model.
      - high
      - Icp 200 uA, C2 1.2 pF, a 0.6 ns step from the band whose lock VCTRL is nearest 0.9 V.
-     - The ``loop`` bench applies the 0.6 ns step from that band; ``lock_start`` stays open until
-       the bench finishes within CI's time. ``model_agreement`` is not covered yet.
+     - Both closed-loop runs of the ``loop`` bench apply the 0.6 ns step from that band, covered
+       by ``lock_start`` at every corner. ``model_agreement`` is not covered yet.
    * - R4
      - The bandwidth row's figure was undefined; as crossover the high-gain corner failed.
      - high
@@ -73,7 +74,7 @@ First review
      - One HOLD net served both VCTRL and VGB.
      - low
      - Separate HOLD_VCTRL and HOLD_VGB; a new search leaves HOLD_VGB off.
-     - The ``loop`` bench drives the two holds apart. The logic bench is not built yet.
+     - Not covered yet (logic bench). The closed-loop runs start with both holds released.
    * - R10
      - The CPU plan undercounted the duty and oscillator benches.
      - medium
@@ -132,3 +133,123 @@ the part exists.
      - Not covered yet. The same two runs chose tail code 2 cold and code 6 hot (1.44 mA plus
        0.54 mA a code), so a part trimmed cold runs hot with about half the tail it needs. The
        covering runs are an ``osc_start`` case trimmed at -40 C and run at 125 C, and the logic.
+
+Review of the first landing
+---------------------------
+
+The first landing was read from its netlists and the waveforms of one clean-clone CI run, with
+short single-block runs at one corner to confirm each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The pair runs Class-AB: each device conducts for 198 deg of a period at tt, 228 deg at ss
+       and 189 deg at ff, with the DC gate-source bias above threshold, and the envelope
+       amplifier barely sets VGB.
+     - high
+     - Not in the design yet: narrower current pulses from more gate drive, a DC gate bias below
+       threshold in steady state, and an envelope amplifier whose gain sets VGB.
+     - Not covered yet (``class_c`` and ``no_squegging`` in the ``osc_start`` bench, the
+       ``bridge`` bench).
+   * - L2
+     - With the real ``bias`` the tail trim runs out at ss: the search ends at code 7 with VGB at
+       1.329 V, outside the window.
+     - high
+     - Not in the design yet: a tail reference that tracks the coil's loss, or a wider trim.
+     - The ``loop`` bench trims on the real bias and prints ``preset_itail_in_window``, which
+       reads 0 at ss. ``class_c`` at ss is not covered yet.
+   * - L3
+     - At ff, with HOLD_VGB high and tail code 4, the pair and the varactors see up to 2.9 V.
+     - high
+     - Not in the design yet: the search starts from the lowest tail code, and the held
+       amplitude is limited.
+     - Not covered yet (voltage rows of the ``osc_start`` bench).
+   * - L4
+     - The loop bench's phase step came with a frequency step, because the warm-up held VCTRL at
+       0.9 V and not at the lock point.
+     - high
+     - Both closed-loop runs start at the lock VCTRL that the bench measures at the corner, with
+       the filter charged to it. The transistor run starts from the oscillator's settled state
+       in an open-loop run at that VCTRL and fails when the frequency at the step is 2 MHz or the
+       swing 1 % off.
+     - ``lock_start``, ``lock_correction`` and the transistor run's own check at every corner.
+       ``model_agreement`` is not covered yet.
+   * - L5
+     - The whole transistor loop costs about 12 ms a 5 ps step, over 100 minutes a corner.
+     - high
+     - The specification's two runs: the settling run holds only the loop's path on transistors
+       around a phase model of the oscillator and dividers fitted at the corner, and the
+       transistor run lasts ten reference cycles.
+     - ``lock_typical``, ``lock_corners``, ``lock_start``, ``lock_count``, ``lock_correction``
+       and ``power``. The whole transistor loop as a make target is not built yet.
+   * - L6
+     - The kit's standard-cell netlists carry no junction areas, so the detector's timing is
+       optimistic.
+     - medium
+     - Not in the design yet.
+     - Not covered yet (``static_phase``, ``static_phase_mismatch``, ``ref_spur``).
+   * - L7
+     - The coil's halves are uncoupled, which leaves a common-mode resonance near 2 f0.
+     - medium
+     - Not in the design yet: coupled halves with k about 0.6 to 0.7.
+     - Not covered yet (``bridge`` and ``osc_noise`` benches).
+   * - L8
+     - The divider bench drives the divider from an ideal bias at more swing than the tank gives.
+     - low
+     - Not in the divider bench yet. The ``loop`` bench drives the divider from the tank and the
+       real bias.
+     - ``divider_range`` not yet at the tank's swing.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A band kept anywhere in 0.6 to 1.2 V at one temperature end can need more than the tuning
+       range at the other end.
+     - high
+     - Not in the design yet: the drift budget of one band closed by a PTAT shift of the varactor
+       biases or a higher smallest Kvco, and one band rule for the logic, the model and the
+       preset.
+     - Not covered yet (logic bench, model).
+   * - P2
+     - A settling run that keeps everything but the oscillator and dividers on transistors still
+       switches at 4 GHz and takes about 43 minutes a corner.
+     - high
+     - The settling run holds only bias, ref_buf, pfd, cp, loop_filter and vctrl_mon; the bench
+       fits the phase model on the preset band alone.
+     - CI's wall time, printed by ``.ci/run``, and each run's steps and ms per step.
+   * - P3
+     - The transistor run could not start in lock from a 0.9 V hold.
+     - high
+     - The oscillator's state comes from an open-loop run at the lock VCTRL, the divider starts
+       just after an FB edge, and REF's first edge is placed 0.6 ns after the FB edge of that
+       start.
+     - ``lock_correction`` and the transistor run's check of frequency and swing at the step.
+       ``model_agreement`` is not covered yet.
+   * - P4
+     - A tail code change after lock is a frequency step that can drop lock.
+     - medium
+     - Not in the design yet: slewed code changes with hysteresis, and LOCK_WIN's delay from the
+       bias current into a MIM.
+     - Not covered yet (logic and model cases, pump bench).
+   * - P5
+     - A count error taken as the largest signed value passes a short count.
+     - medium
+     - ``count_error`` is the count minus 32 that is largest in magnitude, with its sign.
+     - ``lock_count``, and unit tests that give short and long counts in both orders.

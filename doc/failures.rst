@@ -201,6 +201,36 @@ Settled state keyed by the supply
 Closed loop too slow for CI
    The whole PLL is about 580 transistors, and at 5 ps a step ngspice spends about 12 ms a step
    evaluating them, so the 1.62 us lock run alone passed 82 minutes at tt and every corner hit
-   the bench's 100-minute limit. The bench is stopped at 15 minutes in CI and its rows are open
-   until the warm-up and lock share one ngspice process, the preset search gets cheaper, or ss and
-   ff move to the two-run scheme.
+   the bench's 100-minute limit. The loop bench now makes two runs at each corner: a settling run
+   of the loop's path on transistors around a phase model of the oscillator and dividers fitted
+   at that corner, and ten reference cycles with every block on transistors, started in lock.
+
+Detector starting with its pump on
+   The first settling runs pulled VCTRL from 0.95 to 0.43 V before the first reference edge. The
+   operating point leaves the kit flip-flops of the detector in whichever state the solver finds,
+   and with FB static it found the DN flip-flop set, so the pump sank its full current from time
+   zero. Forcing Q alone did not hold, because the latch behind it disagreed and flipped at
+   release. The bench now sets both latch nodes of each flip-flop (the reset state) by ``.ic``.
+
+Divider's first edge too early
+   The transistor run is meant to start just after an FB edge, so that the tank has about 8 ns
+   to settle before the step. Forcing the three TSPC outputs alone gave
+   the first FB edge at 1.5 ns, because each stage starts in its evaluate phase and its X and Y
+   nodes overrode the output at release. Setting X, Y and the output of each stage to one
+   consistent state put the first edge at 8.5 ns at tt.
+
+Open-loop run on an ideal VCTRL
+   The first transistor runs started 4.1 MHz slow and with 1 % more swing at ff than the
+   open-loop run that set their lock point, so the check at the step failed. The varactors'
+   channels carry tank current at 2 f0 into VCTRL, and an ideal source there is a short where
+   the PLL has the loop filter. At ff the same oscillator ran at 4.0001 GHz on the ideal source
+   and at 3.9944 GHz on the filter. The loop bench now forces VCTRL through 200 ohm onto the
+   loop filter. The ``osc`` bench still forces VCTRL from an ideal source, so its tuning
+   figures carry a shift of this size (lower on the filter), with 17 MHz or more of margin left
+   in the tuning rows.
+
+Lock point from the coarse tuning curve
+   The band choice reads each candidate band every 0.1 V with 8 ns a point, which at tt put the
+   lock VCTRL 3 MHz (about 30 mV) off. The phase model's fit run settles for 180 ns at that VCTRL
+   and then reads seven points 0.05 V apart for 30 ns each, and the lock VCTRL of both closed-loop
+   runs comes from those points.

@@ -71,6 +71,11 @@ def tuning():
         band = path.stem[len("tuning_band"):]
         axis.plot(curve["vctrl_v"], [f / 1e9 for f in curve["f_hz"]], marker=".",
                   label=f"band {band}, loop bench preset")
+    fit = loop_log.parent / "fit.csv"
+    if fit.exists():
+        curve = read_columns(fit)
+        axis.plot(curve["vctrl_v"], [f / 1e9 for f in curve["f_hz"]], "k+",
+                  label="lock band, loop bench fit points")
     axis.axhline(4.0, color="k", linewidth=0.6, linestyle=":")
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("frequency (GHz)")
@@ -84,18 +89,32 @@ def tuning():
 
 
 def lock():
-    lock_csv, command = latest("loop", "lock.csv")
-    data = read_columns(lock_csv)
-    time_us = [t * 1e6 for t in data["time_after_release_s"]]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
-    top.plot(time_us, [o * 1e12 for o in data["fb_minus_ref_s"]], marker=".", markersize=3)
-    top.axhline(50, color="r", linewidth=0.6, linestyle=":")
-    top.axhline(-50, color="r", linewidth=0.6, linestyle=":")
-    top.set_ylabel("FB - REF (ps)")
-    top.set_title("Closed loop at tt, schematic, 0.6 ns phase step", fontsize=10)
-    bottom.plot(time_us, data["vctrl_v"], marker=".", markersize=3)
-    bottom.set_ylabel("VCTRL (V)")
-    bottom.set_xlabel("time after the hold is released (us)")
+    settling_csv, command = latest("loop", "settling.csv")
+    transistor_csv, _ = latest("loop", "transistor.csv")
+    if transistor_csv.parent != settling_csv.parent:
+        raise SystemExit(f"{settling_csv} and {transistor_csv} come from different runs")
+    settling = read_columns(settling_csv)
+    transistor = read_columns(transistor_csv)
+    figure, (whole, start) = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
+
+    whole.plot([t * 1e6 for t in settling["time_after_step_s"]],
+               [o * 1e12 for o in settling["fb_minus_ref_s"]], marker=".", markersize=3)
+    for bound in (50, -50):
+        whole.axhline(bound, color="r", linewidth=0.6, linestyle=":")
+    whole.set_xlabel("time after the step (us)")
+    whole.set_ylabel("FB - REF (ps)")
+    whole.set_title("Settling run at tt: loop path on transistors, oscillator and dividers "
+                    "fitted", fontsize=9)
+
+    cycles = len(transistor["time_after_step_s"])
+    start.plot(range(cycles), [o * 1e12 for o in settling["fb_minus_ref_s"][:cycles]],
+               marker="o", markersize=3, label="settling run")
+    start.plot(range(cycles), [o * 1e12 for o in transistor["fb_minus_ref_s"]],
+               marker="s", markersize=3, label="transistor run, every block on transistors")
+    start.set_xlabel("reference cycle after the step")
+    start.set_ylabel("FB - REF (ps)")
+    start.set_title("The first ten cycles, schematic", fontsize=9)
+    start.legend(fontsize=8)
     figure.text(0.01, 0.01, f"{command} (bench loop)", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(ROOT / "doc" / "lock.png")
