@@ -90,6 +90,17 @@ def worst_offset(offsets, last):
     return float(np.max(np.abs(offsets[-last:])))
 
 
+def charge(time, current, start, stop):
+    """Charge delivered by a current over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start}..{stop} lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
 def mean_power(time, current, vdd, start, stop):
     """Supply power averaged over [start, stop].
 
@@ -97,14 +108,7 @@ def mean_power(time, current, vdd, start, stop):
     positive terminal (ngspice reports a source's current the other way,
     so pass -i(vdd)).
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start}..{stop} lies outside the run")
-    inside = (time >= start) & (time <= stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, current)
-    return vdd * np.trapezoid(samples, grid) / (stop - start)
+    return vdd * charge(time, current, start, stop) / (stop - start)
 
 
 def require_finite(**figures):
@@ -192,17 +196,6 @@ def rise_time(time, value, low, high):
     if durations.size == 0:
         raise MeasureError("no full rising edge")
     return float(np.median(durations))
-
-
-def charge(time, current, start, stop):
-    """Charge delivered by a current over [start, stop]."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start}..{stop} lies outside the run")
-    inside = (time >= start) & (time <= stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    return float(np.trapezoid(np.interp(grid, time, current), grid))
 
 
 def peak_amplitude(time, value, start, stop):
