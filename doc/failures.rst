@@ -229,6 +229,16 @@ Open-loop run on an ideal VCTRL
    figures carry a shift of this size (lower on the filter), with 17 MHz or more of margin left
    in the tuning rows.
 
+Transistor run starting fast (open)
+   The transistor run starts 1.87, 1.46 and 1.74 MHz fast at tt, ss and ff against the fit
+   run's settled frequency, inside the 2 MHz that the bench allows but close to it. The same
+   oscillator bench started the same way (``.ic`` of VGB, the tail and the envelope node, then
+   the kick) at tt ran 1.6 MHz fast in its first 2 ns and settled by about 1.3 MHz over 60 ns,
+   while VGB and the tail node drifted down by 50 and 40 mV. The fit run's own VGB was still
+   falling at 1.5 mV/ns after its 180 ns warm-up, with the frequency steady. Which node carries
+   the transient is not found yet; the candidates are the tail node, the bank's switch nodes and
+   the varactor gates, all with time constants of tens of nanoseconds.
+
 Lock point from the coarse tuning curve
    The band choice reads each candidate band every 0.1 V with 8 ns a point, which at tt put the
    lock VCTRL 3 MHz (about 30 mV) off. The phase model's fit run settles for 180 ns at that VCTRL
