@@ -134,8 +134,11 @@ def stage_delay(input_edges, output_edges):
     Pass every crossing of the input that can clock the stage, so the delay
     must be shorter than the time between two of them.
     """
+    input_edges = np.asarray(input_edges, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)
-    output_edges = output_edges[output_edges > np.min(input_edges)]
+    if input_edges.size == 0:
+        raise MeasureError("no input edge")
+    output_edges = output_edges[output_edges > input_edges.min()]
     if output_edges.size == 0:
         raise MeasureError("no output edge after the first input edge")
     return float(np.median(output_edges - latest_before(input_edges, output_edges)))

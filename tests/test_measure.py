@@ -118,6 +118,8 @@ def test_stage_delay_reads_each_output_edge_from_the_last_input_edge():
 def test_stage_delay_fails_without_output_edges_after_the_input():
     with pytest.raises(measure.MeasureError):
         measure.stage_delay([1e-9, 2e-9], [0.5e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.stage_delay([], [0.5e-9])
 
 
 def test_cycle_counts_of_a_divide_by_32():
