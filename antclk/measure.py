@@ -101,6 +101,11 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(np.interp(grid, time, current), grid))
 
 
+def average(time, value, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    return charge(time, value, start, stop) / (stop - start)
+
+
 def mean_power(time, current, vdd, start, stop):
     """Supply power averaged over [start, stop].
 
@@ -108,7 +113,7 @@ def mean_power(time, current, vdd, start, stop):
     positive terminal (ngspice reports a source's current the other way,
     so pass -i(vdd)).
     """
-    return vdd * charge(time, current, start, stop) / (stop - start)
+    return vdd * average(time, current, start, stop)
 
 
 def require_finite(**figures):

@@ -50,6 +50,9 @@ PRESTEP_RUN = 12e-9
 FIRST_FB_EARLIEST = 5e-9
 KICK_WIDTH = 20e-12
 KICK_READ = (0.1e-9, 1.1e-9)
+GATE_READ = (2e-9, 4e-9)
+VARACTOR_GATES = [f"xclock.xvco.xcore.{node}"
+                  for node in ("vp0", "vn0", "vp1", "vn1", "vp2", "vn2")]
 MAX_STEP_FREQUENCY_ERROR = 2e6
 MAX_STEP_SWING_ERROR = 0.01
 
@@ -303,13 +306,16 @@ def fit(band, itail, lock):
     vctrl = np.concatenate(([lock], points))
     vectors = ("v(xclock.tp)", "v(xclock.tn)", "v(fb)", "v(xclock.xdiv.d4p)", "v(xclock.xdiv.d4n)",
                "v(xclock.xdiv.d2p)", "v(xclock.xdiv.d2n)", "v(xclock.xdiv.ck)", "i(vvctrl_probe)",
-               "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)")
+               "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)",
+               *[f"v({gate})" for gate in VARACTOR_GATES])
     job = oscillator_bench("fit", [band], vctrl, FIT_DWELL, itail, vectors=vectors)
     curve, times, values, elapsed = frequencies(job, len(vctrl), FIT_DWELL, read=FIT_READ)
     report_cost("fit", times, elapsed)
     settled = PRESET_WARMUP + FIT_DWELL
     state = {name: float(np.interp(settled, times, values[f"v({name})"]))
              for name in ("xclock.xvco.vgb", "xclock.xvco.xcore.tail", "xclock.xvco.xenv.env")}
+    gates = {gate: measure.average(times, values[f"v({gate})"], settled - FIT_READ, settled)
+             for gate in VARACTOR_GATES}
     tank = values["v(xclock.tp)"] - values["v(xclock.tn)"]
     swing = measure.peak_amplitude(times, tank, settled - FIT_READ, settled)
 
@@ -327,6 +333,7 @@ def fit(band, itail, lock):
                header="vctrl_v,f_hz", delimiter=",", comments="")
     return {
         "vctrl": points, "f": curve[1:], "f_lock": curve[0], "swing": swing, "state": state,
+        "gates": gates,
         "cin": float(np.median(capacitance)), "delay": delay, "fb_rise": fb_rise,
     }
 
@@ -441,7 +448,8 @@ def settling_figures(job):
 TSPC_STATE = {"q1b": 0, "x1": 0, "y1": 1, "q2b": 0, "x2": 0, "y2": 1, "q3b": 1, "x3": 0, "y3": 0}
 
 
-def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop):
+def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop, gates=None,
+                     vectors=()):
     """Every block on transistors, from the oscillator's settled state at the lock VCTRL.
 
     The filter is charged to the lock VCTRL, the envelope loop's nodes start at
@@ -475,13 +483,14 @@ def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop)
     state = model["state"]
     initial = [f"v(xpll.vctrl)={lock:.5f}", f"v(xpll.xloop.xfilter.zero)={lock:.5f}"]
     initial += [f"v(xpll.{node})={value:.5f}" for node, value in state.items()]
+    initial += [f"v(xpll.{node})={value:.5f}" for node, value in (gates or {}).items()]
     initial += detector_reset("xpll.xloop")
     initial += [f"v(xpll.xclock.xdiv.xtspc.{node})={vdd * high:g}"
                 for node, high in TSPC_STATE.items()]
     lines.append(".ic " + " ".join(initial))
     lines.append(control(stop, TRANSISTOR_STEP))
     vectors = ["v(xpll.xclock.tp)", "v(xpll.xclock.tn)", "v(fb)", "v(xpll.xloop.ref)",
-               "v(xpll.vctrl)", "i(vdd)"]
+               "v(xpll.vctrl)", "i(vdd)", *vectors]
     return launch(name, deck(name, "\n".join(lines)), vectors)
 
 
@@ -491,24 +500,34 @@ def tank_capacitance(frequency):
 
 
 def start(band, itail, lock, model):
-    """The kick that puts the tank at its settled swing, and FB's first edge after it.
+    """The kick, the varactor gates' start and FB's first edge.
 
-    A first short run scales the kick from the tank's first nanosecond, and the
-    second, where the reference stays low, gives FB's first edge.
+    A short run scales the kick from the tank's first nanosecond. It also shows
+    how far the swing's onset moves each varactor gate's average from rest: the
+    gates are AC-coupled through a nonlinear divider and return to their bias
+    only over tens of nanoseconds, so they start that much away from the fit
+    run's settled averages. A second run, where the reference stays low, gives
+    FB's first edge.
     """
     kick = model["swing"] * tank_capacitance(model["f_lock"])
+    gate_vectors = [f"v(xpll.{gate})" for gate in VARACTOR_GATES]
     times, values, _ = finish(transistor_bench("kick", band, itail, lock, model, kick, None,
-                                               KICK_READ[1]))
+                                               GATE_READ[1], vectors=gate_vectors))
     tank = values["v(xpll.xclock.tp)"] - values["v(xpll.xclock.tn)"]
     kick *= model["swing"] / measure.peak_amplitude(times, tank, *KICK_READ)
+    gates = {}
+    for gate, settled in model["gates"].items():
+        wave = values[f"v(xpll.{gate})"]
+        gates[gate] = settled - (measure.average(times, wave, *GATE_READ) - wave[0])
+
     times, values, elapsed = finish(transistor_bench("prestep", band, itail, lock, model, kick,
-                                                     None, PRESTEP_RUN))
+                                                     None, PRESTEP_RUN, gates))
     report_cost("prestep", times, elapsed)
     fb = measure.crossings(times, values["v(fb)"], half)
     if fb.size == 0 or fb[0] < FIRST_FB_EARLIEST:
         raise measure.MeasureError(f"the divider's first FB edge is not after "
                                    f"{FIRST_FB_EARLIEST * 1e9:g} ns: {fb}")
-    return kick, float(fb[0])
+    return kick, gates, float(fb[0])
 
 
 def transistor_figures(job, model, lock, first_fb):
@@ -569,11 +588,11 @@ def main():
     print(f"ref_buffer_delay_ps = {ref_delay * 1e12:.1f}")
     settling = settling_run(model, lock, ref_delay)
 
-    kick, first_fb = start(band, itail, lock, model)
+    kick, gates, first_fb = start(band, itail, lock, model)
     ref_edge = first_fb + PHASE_STEP
     stop = ref_edge + TRANSISTOR_CYCLES * REF_PERIOD + 1e-9
     transistor = transistor_bench("transistor", band, itail, lock, model, kick,
-                                  ref_edge - ref_delay, stop)
+                                  ref_edge - ref_delay, stop, gates)
 
     settling_figures(settling)
     transistor_figures(transistor, model, lock, first_fb)

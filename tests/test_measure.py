@@ -200,6 +200,15 @@ def test_charge_of_a_known_current():
         measure.charge(time, current, 5e-9, 20e-9)
 
 
+def test_average_of_a_sine_with_an_offset():
+    time = np.linspace(0, 10e-9, 20001)
+    wave = 0.9 + 0.5 * np.sin(2 * np.pi * 4e9 * time)
+    assert measure.average(time, wave, 1e-9, 9e-9) == pytest.approx(0.9, abs=1e-4)
+    assert measure.average(time, 2 * wave, 1e-9, 9e-9) == pytest.approx(1.8, abs=2e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, wave, 9e-9, 11e-9)
+
+
 def test_peak_amplitude_of_a_sine_with_an_offset():
     time = np.linspace(0, 10e-9, 20001)
     wave = 0.02 + 0.9 * np.sin(2 * np.pi * 4e9 * time)
