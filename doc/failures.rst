@@ -230,17 +230,17 @@ Open-loop run on an ideal VCTRL
    in the tuning rows.
 
 Transistor run starting fast
-   The transistor run started 1.87, 1.46 and 1.74 MHz fast at tt, ss and ff against the fit
-   run's settled frequency, inside the 2 MHz that the bench allows but close to it. The same
-   oscillator bench started the same way (``.ic`` of VGB, the tail and the envelope node, then
-   the kick) ran 1.6 MHz fast at tt in its first 2 ns and came down by about 1.3 MHz over 60 ns.
-   Part of it was the varactor gates: they are AC-coupled to the tank through a nonlinear divider
-   and biased through about 50 kohm, so the swing's onset pulls their averages 5 to 13 mV below
-   the settled values, and they return over tens of nanoseconds. The kick run now measures that
-   offset, and the gates start that much above the fit run's settled averages. At tt the start
-   came down from 1.87 to 1.05 MHz fast. The rest is not attributed yet. The fit run's own VGB
-   and tail node are still falling at the end of its 180 ns warm-up, with the frequency steady,
-   so the envelope loop's nodes are the next suspects.
+   The transistor run started 1.87, 1.46 and 1.74 MHz fast at tt, ss and ff against the fit run's
+   settled frequency, inside the 2 MHz that the bench allows but close to it. The same oscillator
+   bench started the same way (``.ic`` of VGB, the tail and the envelope node, then the kick) ran
+   1.6 MHz fast at tt in its first 2 ns and came down by about 1.3 MHz over 60 ns. Part of it was
+   the varactor gates: they are AC-coupled to the tank through a nonlinear divider and biased
+   through about 50 kohm, so the swing's onset pulls their averages 5 to 13 mV below the settled
+   values, and they return over tens of nanoseconds. The kick run now measures that offset, and the
+   gates start that much above the fit run's settled averages. The start is now 1.05, 0.71 and 1.06
+   MHz fast at tt, ss and ff. The rest is not attributed yet. The fit run's own VGB and tail node
+   are still falling at the end of its 180 ns warm-up, with the frequency steady, so the envelope
+   loop's nodes are the next suspects.
 
 Lock point from the coarse tuning curve
    The band choice reads each candidate band every 0.1 V with 8 ns a point, which at tt put the

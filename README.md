@@ -31,20 +31,20 @@ run inside it.
 | Lock: largest REF-to-FB offset over the last 16 reference cycles | at most 50 ps | 4.70 ps | 12.59 ps | 10.66 ps | schematic, oscillator and dividers as a fitted phase model | `loop`, settling run |
 | Phase error at the first reference edge after the step | at least 500 ps | 600.13 ps | 600.12 ps | 600.15 ps | schematic, as above | `loop`, settling run |
 | Tank cycles in each FB cycle minus 32, largest in magnitude over ten cycles | 0 | 0 | 0 | 0 | schematic, every block | `loop`, transistor run |
-| Share of the 0.6 ns step corrected in ten reference cycles | at least 10 % | 62.15 % | 61.63 % | 59.46 % | schematic, every block | `loop`, transistor run |
+| Share of the 0.6 ns step corrected in ten reference cycles | at least 10 % | 62.74 % | 62.34 % | 59.88 % | schematic, every block | `loop`, transistor run |
 | Power from the supply, output buffer included | at most 40 mW at tt | 23.68 mW | 20.56 mW | 26.25 mW | schematic, every block | `loop`, transistor run |
-| Tank frequency before the step against the open-loop run (bench check) | within 2 MHz | +1.87 MHz | +1.46 MHz | +1.74 MHz | schematic, every block | `loop`, transistor run |
-| Tank swing before the step against the open-loop run (bench check) | within 1 % | -0.13 % | -0.30 % | -0.43 % | schematic, every block | `loop`, transistor run |
+| Tank frequency before the step against the open-loop run (bench check) | within 2 MHz | +1.05 MHz | +0.71 MHz | +1.06 MHz | schematic, every block | `loop`, transistor run |
+| Tank swing before the step against the open-loop run (bench check) | within 1 % | -0.28 % | -0.23 % | -0.50 % | schematic, every block | `loop`, transistor run |
 | Lowest frequency of bank and varactor | at most 3.92 GHz | 3.661 GHz | 3.432 GHz | 3.903 GHz | schematic | `osc` |
 | Highest frequency of bank and varactor | at least 4.08 GHz | 4.384 GHz | 4.141 GHz | 4.638 GHz | schematic | `osc` |
 | Smallest overlap of adjacent bands, share of a step | at least 30 % | 94.0 % | 97.0 % | 124.5 % | schematic | `osc` |
 | Count error of the divide-by-32 chain at 3.4 and 4.6 GHz | 0 | 0 | 0 | 0 | schematic | `div` |
 
 The power row binds at tt alone; the ss and ff figures are printed for planning. The closed-loop
-figures come from the `loop` bench's two runs (see below). The settling run has
-the loop's path on transistors and the oscillator and dividers as a phase model fitted at the
-same corner. The transistor run has every block on transistors. Every other row of the
-specification is open in `signoff/pending`, each with its reason.
+figures come from the `loop` bench's two runs (see below). The settling run has the loop's path
+on transistors and the oscillator and dividers as a phase model fitted at the same corner. The
+transistor run has every block on transistors. Every other row of the specification is open in
+`signoff/pending`, each with its reason.
 
 ![Settling run and the first ten cycles of the transistor run at tt](doc/lock.png)
 
@@ -95,15 +95,17 @@ REF reaches the detector 0.6 ns after FB's first edge and the loop runs 1.6 us. 
 
 The transistor run has every block on transistors, with the output enabled and 200 fF on each
 output. It starts from the fit run's settled state: the filter at the lock VCTRL, VGB, the tail
-node and the envelope node by `.ic`, the divider just after an FB edge, and a 20 ps current kick
-that puts the tank at its settled swing. A short run with the reference held low gives FB's first
-edge, and REF's first edge is placed 0.6 ns after it, so the loop sees the phase step and no
-frequency step. The run fails when the tank's frequency before the step is more than 2 MHz, or
-its swing more than 1 %, from the fit run's. At every corner it starts 1.5 to 1.9 MHz fast, a
-start transient that is not understood yet (see the failure notes), which the table's bench
-check row shows. The run lasts ten reference cycles and prints `count_error` (tank cycles in each
-FB cycle minus 32, the largest in magnitude), `correction_pct` (share of the step removed after
-ten cycles, negative for the wrong sign) and `power_mw` (supply power over the ten cycles).
+node and the envelope node by `.ic`, the varactor gates set off by as much as the swing's onset
+moves them (read in a short kick run), the divider just after an FB edge, and a 20 ps current
+kick that puts the tank at its settled swing. A short run with the reference held low gives FB's
+first edge, and REF's first edge is placed 0.6 ns after it, so the loop sees the phase step and
+no frequency step. The run fails when the tank's frequency before the step is more than 2 MHz,
+or its swing more than 1 %, from the fit run's. At every corner it starts 0.7 to 1.1 MHz fast,
+the rest of a start transient that is not fully understood yet (see the failure notes), which
+the table's bench check row shows. The run lasts ten reference cycles and prints `count_error`
+(tank cycles in each FB cycle minus 32, the largest in magnitude), `correction_pct` (share of
+the step removed after ten cycles, negative for the wrong sign) and `power_mw` (supply power
+over the ten cycles).
 
 Read as a netlist, the transistor run's deck holds only the kit's devices and the estimated wire
 loads between REF_IN and the outputs. Its sources are the supply, the logic's outputs, the
@@ -134,11 +136,11 @@ with every bench's three corners side by side on eight cores:
 
 | Run | On transistors | Steps | ms per step |
 |---|---|---|---|
-| fit run (the preset's runs use the same deck) | oscillator, divider, output buffer, bias, filter | 78,350 | 3.1 to 3.3 |
-| settling run, 1.6 us | bias, ref_buf, pfd, cp, loop_filter, vctrl_mon | 82,402 | 3.1 to 4.3 |
-| start, 12 ns with the reference low | every block | 2,424 | 9.1 to 16.1 |
-| transistor run, ten reference cycles | every block | 18,135 to 18,298 | 12.5 to 16.9 |
+| fit run (the preset's runs use the same deck) | oscillator, divider, output buffer, bias, filter | 78,350 | 2.8 to 3.0 |
+| settling run, 1.6 us | bias, ref_buf, pfd, cp, loop_filter, vctrl_mon | 82,402 | 3.0 to 3.7 |
+| start, 12 ns with the reference low | every block | 2,424 | 8.3 to 16.6 |
+| transistor run, ten reference cycles | every block | 18,136 to 18,298 | 11.8 to 15.3 |
 
-The loop bench took 15 minutes at tt, 20 at ss and 22 at ff, and `.ci/run` took 1,354 s on a
+The loop bench took 16 minutes at tt, 21 at ss and 22 at ff, and `.ci/run` took 1,342 s on a
 clean clone with an empty HOME. A settling run on the whole transistor PLL would need about
 320,000 steps at 12 ms, over an hour a corner, which is why the bench splits it.
