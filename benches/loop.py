@@ -125,10 +125,6 @@ def finish(job):
     return times, values, elapsed
 
 
-def simulate(name, text, vectors):
-    return finish(launch(name, text, vectors))
-
-
 def report_cost(name, times, elapsed):
     print(f"{name}_steps = {times.size}")
     print(f"{name}_ms_per_step = {elapsed * 1e3 / times.size:.3f}")
@@ -155,10 +151,10 @@ def control(stop, step):
 # Oscillator in its place: bias, divider, buffer and the detector's FB input on the tank
 
 def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
-                     vectors=("v(xclock.tp)", "v(xclock.tn)"), warmup=PRESET_WARMUP):
+                     vectors=("v(xclock.tp)", "v(xclock.tn)")):
     """VCTRL forced; each band or VCTRL value holds for dwell after the warm-up."""
     points = max(len(band_values), len(vctrl_values))
-    stop = stop or warmup + dwell * points
+    stop = stop or PRESET_WARMUP + dwell * points
     codes = [bits(band, 4) for band in band_values]
     hold_release = [(0, vdd), (HOLD_VGB_RELEASE, vdd), (HOLD_VGB_RELEASE + EDGE, 0)]
     lines = [
@@ -172,14 +168,14 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
         # VCTRL's impedance near 2 f0 (5.7 MHz at ff between an ideal source and the
         # filter). VCTRL is forced through 200 ohm onto the loop filter, as in the PLL,
         # and a probe reads the oscillator's own VCTRL current.
-        f"vctrl vctrl_source 0 {pwl(steps(warmup, dwell, list(vctrl_values)))}",
+        f"vctrl vctrl_source 0 {pwl(steps(PRESET_WARMUP, dwell, list(vctrl_values)))}",
         "rvctrl vctrl_source vctrl 200",
         "xfilter vctrl vss loop_filter",
         "vvctrl_probe vctrl vctrl_osc 0",
     ]
     for bit in range(4):
         values = [vdd * code[3 - bit] for code in codes]
-        lines.append(f"vband{bit} band{bit} 0 {pwl(steps(warmup, dwell, values))}")
+        lines.append(f"vband{bit} band{bit} 0 {pwl(steps(PRESET_WARMUP, dwell, values))}")
     lines += code_sources(itail)
     lines += [
         "vchop chop 0 0",
@@ -220,14 +216,14 @@ def tail_trim():
     return code, 0, float(values["v(xclock.xvco.vgb)"][-1])
 
 
-def frequencies(job, points, dwell, warmup=PRESET_WARMUP, read=None):
+def frequencies(job, points, dwell, read=None):
     """Frequency of each point from the end of its dwell (its last half by default)."""
     times, values, elapsed = finish(job)
     edges = measure.crossings(times, values["v(xclock.tp)"] - values["v(xclock.tn)"], 0.0)
     read = read or dwell / 2
     result = []
     for k in range(points):
-        end = warmup + (k + 1) * dwell
+        end = PRESET_WARMUP + (k + 1) * dwell
         result.append(measure.frequency(edges[(edges > end - read) & (edges < end)]))
     return np.array(result), times, values, elapsed
 
@@ -295,15 +291,16 @@ def divider_delay(times, values, start):
             + measure.stage_delay(clock_falls, fb_rises))
 
 
-def fit(band, itail, lock):
+def fit(band, itail, warmup_vctrl):
     """The phase model's parameters at this corner, and the oscillator's settled state at lock.
 
-    One run settles at the lock VCTRL, then steps through the fit points in
-    0.05 V steps. The charge into the oscillator's VCTRL pin at each step gives
-    its VCTRL input capacitance.
+    One run settles at the preset's lock VCTRL, read from the coarse curve, then
+    steps through the fit points in 0.05 V steps. The closed-loop runs take
+    their lock VCTRL from those points. The charge into the oscillator's VCTRL
+    pin at each step gives its VCTRL input capacitance.
     """
-    points = np.round(lock + FIT_OFFSETS, 4)
-    vctrl = np.concatenate(([lock], points))
+    points = np.round(warmup_vctrl + FIT_OFFSETS, 4)
+    vctrl = np.concatenate(([warmup_vctrl], points))
     vectors = ("v(xclock.tp)", "v(xclock.tn)", "v(fb)", "v(xclock.xdiv.d4p)", "v(xclock.xdiv.d4n)",
                "v(xclock.xdiv.d2p)", "v(xclock.xdiv.d2n)", "v(xclock.xdiv.ck)", "i(vvctrl_probe)",
                "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)",
@@ -332,7 +329,7 @@ def fit(band, itail, lock):
     np.savetxt(run_dir / "fit.csv", np.column_stack([points, curve[1:]]),
                header="vctrl_v,f_hz", delimiter=",", comments="")
     return {
-        "vctrl": points, "f": curve[1:], "f_lock": curve[0], "swing": swing, "state": state,
+        "vctrl": points, "f": curve[1:], "f_warmup": curve[0], "swing": swing, "state": state,
         "gates": gates,
         "cin": float(np.median(capacitance)), "delay": delay, "fb_rise": fb_rise,
     }
@@ -418,8 +415,7 @@ def reference_delay(model, lock):
 def settling_run(model, lock, ref_delay):
     """REF 0.6 ns behind FB from the first edge, then at least 1.5 us of settling."""
     ref_edge = SETTLING_FIRST_FB + PHASE_STEP
-    job = settling_bench("settling", model, lock, ref_edge - ref_delay, SETTLING_RUN)
-    return job
+    return settling_bench("settling", model, lock, ref_edge - ref_delay, SETTLING_RUN)
 
 
 def settling_figures(job):
@@ -509,7 +505,7 @@ def start(band, itail, lock, model):
     run's settled averages. A second run, where the reference stays low, gives
     FB's first edge.
     """
-    kick = model["swing"] * tank_capacitance(model["f_lock"])
+    kick = model["swing"] * tank_capacitance(model["f_warmup"])
     gate_vectors = [f"v(xpll.{gate})" for gate in VARACTOR_GATES]
     times, values, _ = finish(transistor_bench("kick", band, itail, lock, model, kick, None,
                                                GATE_READ[1], vectors=gate_vectors))
@@ -569,9 +565,9 @@ def main():
     print(f"preset_itail = {itail}")
     print(f"preset_itail_in_window = {in_window}")
     print(f"preset_vgb_v = {vgb:.3f}")
-    band, lock = preset(itail)
+    band, warmup_vctrl = preset(itail)
 
-    model = fit(band, itail, lock)
+    model = fit(band, itail, warmup_vctrl)
     lock, kvco = lock_point(model["vctrl"], model["f"])
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {lock:.4f}")
@@ -580,7 +576,8 @@ def main():
     print(f"model_divider_delay_ps = {model['delay'] * 1e12:.1f}")
     print(f"model_fb_rise_ps = {model['fb_rise'] * 1e12:.1f}")
     print(f"open_loop_swing_v = {model['swing']:.4f}")
-    print(f"open_loop_frequency_ghz = {model['f_lock'] / 1e9:.5f}")
+    print(f"fit_warmup_vctrl_v = {warmup_vctrl:.4f}")
+    print(f"fit_warmup_frequency_ghz = {model['f_warmup'] / 1e9:.5f}")
     for node, value in model["state"].items():
         print(f"open_loop_{node.split('.')[-1]}_v = {value:.4f}")
 
