@@ -136,11 +136,11 @@ with every bench's three corners side by side on eight cores:
 
 | Run | On transistors | Steps | ms per step |
 |---|---|---|---|
-| fit run (the preset's runs use the same deck) | oscillator, divider, output buffer, bias, filter | 78,350 | 2.8 to 3.0 |
-| settling run, 1.6 us | bias, ref_buf, pfd, cp, loop_filter, vctrl_mon | 82,402 | 3.0 to 3.7 |
-| start, 12 ns with the reference low | every block | 2,424 | 8.3 to 16.6 |
-| transistor run, ten reference cycles | every block | 18,136 to 18,298 | 11.8 to 15.3 |
+| fit run (the preset's runs use the same deck) | oscillator, divider, output buffer, bias, filter | 78,350 | 2.9 to 3.4 |
+| settling run, 1.6 us | bias, ref_buf, pfd, cp, loop_filter, vctrl_mon | 82,402 | 3.3 to 3.8 |
+| start, 12 ns with the reference low | every block | 2,424 | 7.4 to 14.0 |
+| transistor run, ten reference cycles | every block | 18,136 to 18,298 | 13.2 to 15.5 |
 
-The loop bench took 16 minutes at tt, 21 at ss and 22 at ff, and `.ci/run` took 1,342 s on a
+The loop bench took 17 minutes at tt, 20 at ss and 22 at ff, and `.ci/run` took 1,392 s on a
 clean clone with an empty HOME. A settling run on the whole transistor PLL would need about
 320,000 steps at 12 ms, over an hour a corner, which is why the bench splits it.
