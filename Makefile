@@ -3,6 +3,8 @@ CONFIG := signoff/antclk.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+STDCELLS := inv_1 inv_2 nand2_1 nor2_1 buf_2 dfrtp_1 dfstp_1 dfxtp_1 dfxbp_1
+STDCELL_NETLISTS := $(STDCELLS:%=build/spice/hd_%.spice)
 BENCH ?= loop
 CORNER ?= tt
 
@@ -10,7 +12,7 @@ CORNER ?= tt
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(STDCELL_NETLISTS)
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/spice/%.spice: cells/%.sch
@@ -18,6 +20,13 @@ build/spice/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/spice $<
 	@test -s $@
+
+# The kit's SPICE views of its standard cells carry no junction areas or wiring, so each
+# hd_ cell is the kit cell as Magic extracts it from the kit's layout, renamed.
+build/spice/hd_%.spice:
+	@mkdir -p build/spice
+	signoff extract $(CONFIG) sky130_fd_sc_hd__$*
+	sed 's/sky130_fd_sc_hd__/hd_/g' build/extracted/sky130_fd_sc_hd__$*.spice > $@
 
 # Python packages for the benches, the tests and the plots
 build/.python-packages: requirements.txt

@@ -14,25 +14,25 @@ C {devices/opin.sym} 40 340 0 0 {name=p7 lab=UPB}
 C {devices/opin.sym} 40 380 0 0 {name=p8 lab=DN}
 C {devices/opin.sym} 40 420 0 0 {name=p9 lab=DNB}
 C {devices/opin.sym} 40 460 0 0 {name=p10 lab=LOCK_WIN}
-C {sky130_stdcells/inv_1.sym} 200 200 0 0 {name=xri1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 200 200 0 0 {name=xri1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 160 200 0 0 {name=l1 lab=REF}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l2 lab=ref_n}
 T {same chain and load as FB} 140 270 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 460 200 0 0 {name=xri2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_2.sym} 460 200 0 0 {name=xri2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l3 lab=ref_n}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l4 lab=ref_clk}
-C {sky130_stdcells/inv_1.sym} 720 200 0 0 {name=xfi1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 720 200 0 0 {name=xfi1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l5 lab=FB}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l6 lab=fb_n}
-C {sky130_stdcells/inv_2.sym} 980 200 0 0 {name=xfi2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_2.sym} 980 200 0 0 {name=xfi2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l7 lab=fb_n}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l8 lab=fb_clk}
-C {sky130_stdcells/dfrtp_1.sym} 1240 200 0 0 {name=xup VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrtp_1.sym} 1240 200 0 0 {name=xup VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1150 180 0 0 {name=l9 lab=ref_clk}
 C {devices/lab_pin.sym} 1150 200 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 1150 220 0 0 {name=l11 lab=reset_b}
 C {devices/lab_pin.sym} 1330 180 0 0 {name=l12 lab=up_q}
-C {sky130_stdcells/dfrtp_1.sym} 1500 200 0 0 {name=xdn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrtp_1.sym} 1500 200 0 0 {name=xdn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1410 180 0 0 {name=l13 lab=fb_clk}
 C {devices/lab_pin.sym} 1410 200 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 1410 220 0 0 {name=l15 lab=reset_b}
@@ -159,15 +159,15 @@ C {devices/lab_pin.sym} 1520 950 0 0 {name=l109 lab=DNB}
 C {devices/lab_pin.sym} 1480 920 0 0 {name=l110 lab=DN}
 C {devices/lab_pin.sym} 1520 890 0 0 {name=l111 lab=VDD}
 C {devices/lab_pin.sym} 1520 920 0 0 {name=l112 lab=VDD}
-C {sky130_stdcells/nand2_1.sym} 1760 920 0 0 {name=xrn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1760 920 0 0 {name=xrn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1700 900 0 0 {name=l113 lab=UP}
 C {devices/lab_pin.sym} 1700 940 0 0 {name=l114 lab=DN}
 C {devices/lab_pin.sym} 1820 920 0 0 {name=l115 lab=both_n}
-C {sky130_stdcells/inv_1.sym} 2020 920 0 0 {name=xrd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 2020 920 0 0 {name=xrd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1980 920 0 0 {name=l116 lab=both_n}
 C {devices/lab_pin.sym} 2060 920 0 0 {name=l117 lab=both}
 T {two gates of delay widen the reset pulse} 1960 990 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 200 1160 0 0 {name=xrd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 200 1160 0 0 {name=xrd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 160 1160 0 0 {name=l118 lab=both}
 C {devices/lab_pin.sym} 240 1160 0 0 {name=l119 lab=reset_b}
 C {sky130_fd_pr/nfet_01v8.sym} 460 1160 0 0 {name=MW1 L=1.4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -233,13 +233,13 @@ C {devices/lab_pin.sym} 1260 1430 0 0 {name=l164 lab=long_b}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l165 lab=long}
 C {devices/lab_pin.sym} 1260 1370 0 0 {name=l166 lab=VDD}
 C {devices/lab_pin.sym} 1260 1400 0 0 {name=l167 lab=VDD}
-C {sky130_stdcells/dfstp_1.sym} 1500 1400 0 0 {name=xls VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfstp_1.sym} 1500 1400 0 0 {name=xls VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1410 1380 0 0 {name=l168 lab=CLK62}
 C {devices/lab_pin.sym} 1410 1400 0 0 {name=l169 lab=VSS}
 C {devices/lab_pin.sym} 1410 1420 0 0 {name=l170 lab=long_b}
 C {devices/lab_pin.sym} 1590 1380 0 0 {name=l171 lab=seen}
 T {asynchronous set wins over the clearing edge} 1440 1470 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfxtp_1.sym} 1760 1400 0 0 {name=xlw VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfxtp_1.sym} 1760 1400 0 0 {name=xlw VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1670 1390 0 0 {name=l172 lab=CLK62}
 C {devices/lab_pin.sym} 1670 1410 0 0 {name=l173 lab=seen}
 C {devices/lab_pin.sym} 1850 1390 0 0 {name=l174 lab=LOCK_WIN}

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 1500 230 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 200 0 0 {name=CR3 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 170 0 0 {name=l17 lab=ref_06}
 C {devices/lab_pin.sym} 1760 230 0 0 {name=l18 lab=VSS}
-C {sky130_stdcells/buf_2.sym} 2020 200 0 0 {name=xck VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/buf_2.sym} 2020 200 0 0 {name=xck VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l19 lab=CLK}
 C {devices/lab_pin.sym} 2060 200 0 0 {name=l20 lab=clk}
 T {one load on CLK62} 1960 270 0 0 0.2 0.2 {}
@@ -100,11 +100,11 @@ C {devices/lab_pin.sym} 740 710 0 0 {name=l61 lab=y_L}
 C {devices/lab_pin.sym} 700 680 0 0 {name=l62 lab=clk}
 C {devices/lab_pin.sym} 740 650 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 740 680 0 0 {name=l64 lab=VDD}
-C {sky130_stdcells/nand2_1.sym} 980 680 0 0 {name=xLs VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 980 680 0 0 {name=xLs VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 920 660 0 0 {name=l65 lab=on_L}
 C {devices/lab_pin.sym} 920 700 0 0 {name=l66 lab=qb_L}
 C {devices/lab_pin.sym} 1040 680 0 0 {name=l67 lab=VLO}
-C {sky130_stdcells/nand2_1.sym} 1240 680 0 0 {name=xLr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1240 680 0 0 {name=xLr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1180 660 0 0 {name=l68 lab=op_L}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l69 lab=VLO}
 C {devices/lab_pin.sym} 1300 680 0 0 {name=l70 lab=qb_L}
@@ -165,11 +165,11 @@ C {devices/lab_pin.sym} 2040 950 0 0 {name=l111 lab=y_M}
 C {devices/lab_pin.sym} 2000 920 0 0 {name=l112 lab=clk}
 C {devices/lab_pin.sym} 2040 890 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 2040 920 0 0 {name=l114 lab=VDD}
-C {sky130_stdcells/nand2_1.sym} 200 1160 0 0 {name=xMs VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 200 1160 0 0 {name=xMs VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 140 1140 0 0 {name=l115 lab=on_M}
 C {devices/lab_pin.sym} 140 1180 0 0 {name=l116 lab=qb_M}
 C {devices/lab_pin.sym} 260 1160 0 0 {name=l117 lab=VMID}
-C {sky130_stdcells/nand2_1.sym} 460 1160 0 0 {name=xMr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 460 1160 0 0 {name=xMr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 400 1140 0 0 {name=l118 lab=op_M}
 C {devices/lab_pin.sym} 400 1180 0 0 {name=l119 lab=VMID}
 C {devices/lab_pin.sym} 520 1160 0 0 {name=l120 lab=qb_M}
@@ -230,11 +230,11 @@ C {devices/lab_pin.sym} 1260 1430 0 0 {name=l161 lab=y_H}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l162 lab=clk}
 C {devices/lab_pin.sym} 1260 1370 0 0 {name=l163 lab=VDD}
 C {devices/lab_pin.sym} 1260 1400 0 0 {name=l164 lab=VDD}
-C {sky130_stdcells/nand2_1.sym} 1500 1400 0 0 {name=xHs VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1500 1400 0 0 {name=xHs VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1440 1380 0 0 {name=l165 lab=on_H}
 C {devices/lab_pin.sym} 1440 1420 0 0 {name=l166 lab=qb_H}
 C {devices/lab_pin.sym} 1560 1400 0 0 {name=l167 lab=VHI}
-C {sky130_stdcells/nand2_1.sym} 1760 1400 0 0 {name=xHr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1760 1400 0 0 {name=xHr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1700 1380 0 0 {name=l168 lab=op_H}
 C {devices/lab_pin.sym} 1700 1420 0 0 {name=l169 lab=VHI}
 C {devices/lab_pin.sym} 1820 1400 0 0 {name=l170 lab=qb_H}
