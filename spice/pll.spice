@@ -13,7 +13,7 @@ xbias VDD VSS EN_BIAS ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac i
 
 * reference and detector
 xref VDD VSS REF_IN REF CLK62 ref_buf
-xpfd VDD VSS REF FB CLK62 UP UPB DN DNB LOCK_WIN pfd
+xpfd VDD VSS REF FB CLK62 UP UPB DN DNB LOCK_WIN ib_cp pfd
 
 * pump, filter, monitor
 xcp VDD VSS UP UPB DN DNB VCTRL ib_cp HOLD_VCTRL cp

@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+"""Detector and pump of antclk at one corner: static phase, pump current, spur and LOCK_WIN."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from antclk import measure, pump  # noqa: E402
+
+LEVELS = ["spice/vco.spice", "spice/divider.spice", "spice/output.spice"]
+F_REF = 125e6
+REF_PERIOD = 1 / F_REF
+EDGE = 100e-12
+FIRST_EDGE = 3e-9
+VMID = 0.9
+STEP = 20e-12
+
+# detector run: FB offsets against REF at the sources, each held for some reference cycles
+STATIC_SEGMENTS = [(0.0, 5), (0.1e-9, 3)]
+STATIC_READ = 2
+LOCK_WIN_SEGMENTS = [(0.2e-9, 8), (-0.2e-9, 8), (1e-9, 8), (-1e-9, 8)]
+CHARGE_BEFORE = 2e-9
+
+# lock run: FB at the zero-charge offset, ripple read over the last cycles
+LOCK_CYCLES = 8
+LOCK_READ = 3
+RIPPLE_CYCLES = 2
+
+# pump current against VCTRL, and the window where the pump must match
+CURRENT_POINTS = np.round(np.arange(0.3, 1.501, 0.05), 2)
+MATCH_WINDOW = (0.7, 1.1)
+PULSE = 3e-9
+PULSE_READ = (1e-9, 2.8e-9)
+
+# tuning run: each band at VMID -/+ 0.05 V after the oscillator's warm-up
+HOLD_VGB_RELEASE = 20e-9
+WARMUP = 120e-9
+WARMUP_BAND = 8
+ITAIL_CODE = 4
+BAND_DWELL = 5e-9
+BAND_READ = 3.5e-9
+TUNING_STEP = 5e-12
+KVCO_OFFSET = 0.05
+
+env = os.environ
+run_dir = Path(env["SIGNOFF_DIR"])
+vdd = float(env["SIGNOFF_VDD"])
+half = vdd / 2
+header = Path(env["SIGNOFF_HEADER"])
+mismatch_sample = ".param MC_MM_SWITCH=1" in header.read_text()
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def clock(edges, high):
+    """Square wave with 100 ps edges, rising midpoints at the given times, half a period high."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        start = edge - EDGE / 2
+        points += [(start, 0.0), (start + EDGE, high),
+                   (start + REF_PERIOD / 2, high), (start + REF_PERIOD / 2 + EDGE, 0.0)]
+    return points
+
+
+def steps(start, dwell, values):
+    points = [(0.0, values[0])]
+    for k, value in enumerate(values[1:], start=1):
+        t = start + k * dwell
+        points += [(t, values[k - 1]), (t + EDGE, value)]
+    return points
+
+
+def deck(title, body, levels=()):
+    included = "".join(f".include {ROOT / level}\n" for level in levels)
+    return (f"* {title}\n.include {header}\n.include {env['SIGNOFF_NETLIST']}\n{included}"
+            f".options method=trap klu\n{body}\n.end\n")
+
+
+def run(name, text, vectors):
+    """Run one deck in the bench's folder; returns time, vectors and wall seconds."""
+    path = run_dir / f"{name}.sp"
+    data = run_dir / f"{name}.dat"
+    path.write_text(text.replace("@DATA@", str(data)).replace("@VECTORS@", " ".join(vectors)))
+    data.unlink(missing_ok=True)
+    started = time.monotonic()
+    # ngspice's banner goes to stdout, where the sign-off tool reads figures
+    with open(run_dir / f"{name}.out", "w") as console:
+        returncode = subprocess.call(["ngspice", "-b", "-o", f"{name}.log", path.name],
+                                     cwd=run_dir, stdout=console, stderr=subprocess.STDOUT)
+    elapsed = time.monotonic() - started
+    log = (run_dir / f"{name}.log").read_text(errors="replace")
+    log += (run_dir / f"{name}.out").read_text(errors="replace")
+    if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
+        raise measure.MeasureError(f"{name}: ngspice failed, see {run_dir / (name + '.log')}")
+    if not vectors:
+        return None, log, elapsed
+    times, values = measure.read_wrdata(data, vectors)
+    return times, values, elapsed
+
+
+def report_cost(name, steps_taken, elapsed):
+    print(f"{name}_steps = {steps_taken}")
+    print(f"{name}_ms_per_step = {elapsed * 1e3 / steps_taken:.3f}")
+
+
+def transient(stop, step):
+    return (f".control\nsave @VECTORS@\ntran {step:g} {stop:.6e} 0 {step:g}\n"
+            "wrdata @DATA@ @VECTORS@\n.endc\n")
+
+
+def bias_loads(used):
+    """Bias outputs of blocks outside the bench end in mirror inputs."""
+    outputs = ["ib_cp", "ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
+               "ib_det", "ib_mon"]
+    return [f"xload_{output} {output} {output} vss vss sky130_fd_pr__nfet_01v8 "
+            "l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+            for output in outputs if output not in used]
+
+
+# Detector, pump, filter and the oscillator's VCTRL port
+
+def detector_reset(path="xpfd"):
+    """Both detector flip-flops reset: the operating point alone leaves them in any state."""
+    return [f"v({path}.{flop}.{node})={value:g}"
+            for flop in ("xup", "xdn") for node, value in (("a_1283_21", vdd), ("a_1108_47", 0))]
+
+
+def divider_start():
+    return [f"v({buffer}.{node})={value:g}"
+            for buffer in ("xref", "xfbpath") for node, value in (("half", 0), ("half_n", vdd))]
+
+
+def pump_path(ref_edges, fb_edges, vctrl):
+    """REF and FB from 50 ohm sources through matched buffers into pfd, cp and the loads on VCTRL.
+
+    The oscillator's core stands still with its tank nodes at the supply, so
+    VCTRL sees the varactors, their coupling capacitors and bias resistors.
+    """
+    lines = [
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"ven_bias en_bias 0 {vdd:g}",
+        "vhold_vctrl hold_vctrl 0 0",
+        f"vref ref_src 0 {pwl(clock(ref_edges, vdd))}",
+        "rref ref_src ref_in 50",
+        f"vfb fb_src 0 {pwl(clock(fb_edges, vdd))}",
+        "rfb fb_src fb_in 50",
+        "xbias vdd vss en_bias ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det "
+        "ib_mon bias",
+        "xref vdd vss ref_in ref clk62 ref_buf",
+        "xfbpath vdd vss fb_in fb fb_half ref_buf",
+        "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win ib_cp pfd",
+        "xcp vdd vss up upb dn dnb vctrl_pump ib_cp hold_vctrl cp",
+        "vpump vctrl_pump vctrl 0",
+        "xfilter vctrl vss loop_filter",
+        "xmon vdd vss vctrl clk62 vlo vmid vhi ib_mon vctrl_mon",
+        "xvaractor vdd vss vdd vdd vctrl vss vss vss vss ib_vco vco_core",
+        # wire loads of the loop's path and the logic's inputs; FB gets REF's wire, so
+        # the two paths from the sources match and the figure is the detector's and pump's
+        "cw_ref ref vss 10f",
+        "cw_fb fb vss 10f",
+        "cw_up up vss 5f",
+        "cw_upb upb vss 5f",
+        "cw_dn dn vss 5f",
+        "cw_dnb dnb vss 5f",
+        "cw_vctrl vctrl vss 21f",
+        "cw_clk62 clk62 vss 60f",
+        "cw_fb_half fb_half vss 60f",
+        "cw_lock_win lock_win vss 5f",
+        "cw_vlo vlo vss 5f",
+        "cw_vmid vmid vss 5f",
+        "cw_vhi vhi vss 5f",
+        "cw_ib_cp ib_cp vss 20f",
+        "cw_ib_mon ib_mon vss 20f",
+        "cw_ib_vco ib_vco vss 20f",
+    ]
+    lines += bias_loads({"ib_cp", "ib_mon", "ib_vco"})
+    # the dividers of both buffers start from one state, which the operating point
+    # can leave halfway
+    lines.append(f".ic v(vctrl)={vctrl:.4f} v(xfilter.zero)={vctrl:.4f} "
+                 + " ".join(detector_reset() + divider_start()))
+    return lines
+
+
+def segment_edges(segments):
+    """REF edges, FB source offsets and the segment index of each reference cycle."""
+    offsets, index = [], []
+    for k, (offset, cycles) in enumerate(segments):
+        offsets += [offset] * cycles
+        index += [k] * cycles
+    ref = FIRST_EDGE + REF_PERIOD * np.arange(len(offsets))
+    return ref, np.array(offsets), np.array(index)
+
+
+def pin_offsets(times, values, count):
+    ref = measure.crossings(times, values["v(ref)"], half)
+    fb = measure.crossings(times, values["v(fb)"], half)
+    if ref.size < count:
+        raise measure.MeasureError(f"REF made {ref.size} edges of {count}")
+    ref = ref[:count]
+    return ref, measure.edge_offsets(ref, fb, REF_PERIOD)
+
+
+def detector_run(segments):
+    ref_source, source_offsets, index = segment_edges(segments)
+    stop = ref_source[-1] + REF_PERIOD - CHARGE_BEFORE + 1e-9
+    lines = pump_path(ref_source, ref_source + source_offsets, VMID)
+    lines.append(transient(stop, STEP))
+    vectors = ["v(ref)", "v(fb)", "i(vpump)", "v(vctrl)", "v(clk62)", "v(lock_win)"]
+    times, values, elapsed = run("detector", deck("detector", "\n".join(lines)), vectors)
+    report_cost("detector", times.size, elapsed)
+    ref, offsets = pin_offsets(times, values, ref_source.size)
+    charges = pump.cycle_charges(times, values["i(vpump)"], ref, CHARGE_BEFORE,
+                                 REF_PERIOD - CHARGE_BEFORE)
+    return times, values, ref, offsets, source_offsets, index, charges
+
+
+def static_phase(offsets, source_offsets, charges):
+    """Zero-charge offset at the detector's pins, from the last cycles of the first two segments.
+
+    VCTRL must barely move while the charge is read, because the replica
+    servo follows it slowly, so the two offsets are only 0.1 ns apart.
+    """
+    first, second = STATIC_SEGMENTS[0][1], sum(cycles for _, cycles in STATIC_SEGMENTS[:2])
+    chosen = np.r_[first - STATIC_READ:first, second - STATIC_READ:second]
+    zero, gain = pump.zero_charge_offset(offsets[chosen], charges[chosen])
+    path_skew = float(np.median(offsets - source_offsets))
+    return zero, gain, path_skew
+
+
+def lock_win_reads(times, values, segments, index, ref):
+    """LOCK_WIN at each CLK62 edge whose two reference cycles lie within one segment.
+
+    The logic reads at an edge what LOCK_WIN captured at the edge before, so
+    an edge is read only if the edge two before it falls inside the segment.
+    """
+    clk62 = measure.crossings(times, values["v(clk62)"], half)
+    reads = {}
+    for k, (offset, _) in enumerate(segments):
+        if k < len(STATIC_SEGMENTS):
+            continue
+        cycles = ref[index == k]
+        start, stop = cycles[0] - REF_PERIOD / 2, cycles[-1] + REF_PERIOD / 2
+        inside = clk62[(clk62 > start) & (clk62 < stop)]
+        usable = inside[2:]
+        if usable.size == 0:
+            raise measure.MeasureError(f"no CLK62 edge to read in the segment at {offset:g} s")
+        reads.setdefault(offset, []).extend(
+            pump.levels_at(times, values["v(lock_win)"], usable, half).tolist())
+    return reads
+
+
+def lock_run(source_offset):
+    """FB held at the zero-charge offset: residual charge and VCTRL ripple."""
+    ref_source = FIRST_EDGE + REF_PERIOD * np.arange(LOCK_CYCLES)
+    stop = ref_source[-1] + REF_PERIOD - CHARGE_BEFORE + 1e-9
+    lines = pump_path(ref_source, ref_source + source_offset, VMID)
+    lines.append(transient(stop, STEP))
+    vectors = ["v(ref)", "v(fb)", "i(vpump)", "v(vctrl)"]
+    times, values, elapsed = run("lock", deck("lock", "\n".join(lines)), vectors)
+    report_cost("lock", times.size, elapsed)
+    ref, offsets = pin_offsets(times, values, LOCK_CYCLES)
+    charges = pump.cycle_charges(times, values["i(vpump)"], ref, CHARGE_BEFORE,
+                                 REF_PERIOD - CHARGE_BEFORE)
+    start = ref[-RIPPLE_CYCLES] - CHARGE_BEFORE
+    ripple = pump.fundamental(times, values["v(vctrl)"], start, REF_PERIOD, RIPPLE_CYCLES)
+    return offsets, charges, ripple
+
+
+# Pump current against VCTRL
+
+def current_run():
+    """UP and DN together, then UP alone, for 3 ns at each VCTRL.
+
+    A pulse of one switch alone leaves the replica node with one current and
+    pulls the servo off for many nanoseconds, so DN is read as the UP current
+    less the net current of both together.
+    """
+    both_on, up_on = 2e-9, 8e-9
+    stop = 12e-9
+    low, high = 0.0, vdd
+
+    def pulse(start, idle, active):
+        return pwl([(0, idle), (start, idle), (start + EDGE, active),
+                    (start + PULSE, active), (start + PULSE + EDGE, idle)])
+
+    def pulse_pair(first, second, idle, active):
+        return pwl([(0, idle), (first, idle), (first + EDGE, active),
+                    (first + PULSE, active), (first + PULSE + EDGE, idle),
+                    (second, idle), (second + EDGE, active),
+                    (second + PULSE, active), (second + PULSE + EDGE, idle)])
+
+    points = " ".join(f"{v:g}" for v in CURRENT_POINTS)
+    lines = [
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"ven_bias en_bias 0 {vdd:g}",
+        "vhold_vctrl hold_vctrl 0 0",
+        "xbias vdd vss en_bias ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det "
+        "ib_mon bias",
+        f"vup up 0 {pulse_pair(both_on, up_on, low, high)}",
+        f"vupb upb 0 {pulse_pair(both_on, up_on, high, low)}",
+        f"vdn dn 0 {pulse(both_on, low, high)}",
+        f"vdnb dnb 0 {pulse(both_on, high, low)}",
+        "xcp vdd vss up upb dn dnb vctrl_pump ib_cp hold_vctrl cp",
+        "vpump vctrl_pump vctrl 0",
+        f"vvctrl vctrl 0 {VMID:g}",
+        "cw_ib_cp ib_cp vss 20f",
+        *bias_loads({"ib_cp"}),
+        ".control",
+        f"foreach level {points}",
+        "  alter vvctrl dc = $level",
+        f"  tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        f"  meas tran net_current avg i(vpump) from={both_on + PULSE_READ[0]:.4e} "
+        f"to={both_on + PULSE_READ[1]:.4e}",
+        f"  meas tran up_current avg i(vpump) from={up_on + PULSE_READ[0]:.4e} "
+        f"to={up_on + PULSE_READ[1]:.4e}",
+        "  meas tran idle_current avg i(vpump) from=0.5e-9 to=1.5e-9",
+        "  echo point $level $&up_current $&net_current $&idle_current",
+        "  destroy all",
+        "end",
+        ".endc",
+    ]
+    _, log, elapsed = run("current", deck("current", "\n".join(lines)), [])
+    rows = []
+    for line in log.splitlines():
+        if line.startswith("point "):
+            try:
+                rows.append([float(word) for word in line.split()[1:5]])
+            except ValueError as error:
+                raise measure.MeasureError(f"current: unreadable line {line!r}") from error
+    table = np.array(rows)
+    if table.shape != (CURRENT_POINTS.size, 4) or not np.allclose(table[:, 0], CURRENT_POINTS):
+        raise measure.MeasureError("current: not every VCTRL point was measured")
+    vctrl, up, net, idle = table.T
+    up, down = up - idle, up - net
+    np.savetxt(run_dir / "pump_current.csv", np.column_stack([vctrl, up, down]),
+               header="vctrl_v,up_a,down_a", delimiter=",", comments="", fmt="%.6g")
+    return vctrl, up, down, elapsed
+
+
+# Oscillator gain: every band at VMID -/+ 0.05 V, in place with its loads
+
+def tuning_run():
+    levels = [VMID - KVCO_OFFSET, VMID + KVCO_OFFSET]
+    bands = [band for band in range(16) for _ in levels]
+    vctrl = levels * 16
+    stop = WARMUP + BAND_DWELL * len(bands)
+    hold_release = [(0, vdd), (HOLD_VGB_RELEASE, vdd), (HOLD_VGB_RELEASE + EDGE, 0)]
+    clk62 = FIRST_EDGE + 2 * REF_PERIOD * np.arange(int(stop / (2 * REF_PERIOD)) + 1)
+    lines = [
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"ven en 0 {vdd:g}",
+        f"vhold hold_vgb 0 {pwl(hold_release)}",
+        f"vclk clk_src 0 {pwl(clock(clk62, vdd))}",
+        "rclk clk_src clk 50",
+        # VCTRL is forced through 200 ohm onto the loop filter, as the pump's output
+        # impedance sets what the varactors' tank current does to it
+        f"vctrl vctrl_source 0 {pwl([(0, VMID)] + steps(WARMUP, BAND_DWELL, vctrl)[1:])}",
+        "rvctrl vctrl_source vctrl 200",
+        "xfilter vctrl vss loop_filter",
+        "vchop chop 0 0",
+        "xbias vdd vss en ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det ib_mon "
+        "bias",
+        "xclock vdd vss vctrl band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
+        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
+        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det clock_path",
+        "xfbin fb vss vss vdd vdd fb_n hd_inv_1",
+        "cfb fb 0 25f",
+        "coutp outp 0 200f",
+        "coutn outn 0 200f",
+        *bias_loads({"ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
+                     "ib_det"}),
+    ]
+    codes = [bits(WARMUP_BAND, 4)] + [bits(band, 4) for band in bands]
+    for bit in range(4):
+        values = [vdd * code[3 - bit] for code in codes]
+        points = [(0, values[0])] + steps(WARMUP, BAND_DWELL, values[1:])[1:]
+        lines.append(f"vband{bit} band{bit} 0 {pwl(points)}")
+    for bit, value in zip((2, 1, 0), bits(ITAIL_CODE, 3)):
+        lines.append(f"vitail{bit} itail{bit} 0 {vdd * value:g}")
+    for bit, value in zip(range(5, -1, -1), bits(32, 6)):
+        lines.append(f"vd{bit} d{bit} 0 {vdd * value:g}")
+    lines.append(transient(stop, TUNING_STEP))
+    vectors = ["v(xclock.tp)", "v(xclock.tn)"]
+    text = deck("tuning", "\n".join(lines), LEVELS + ["spice/pll.spice"])
+    times, values, elapsed = run("tuning", text, vectors)
+    report_cost("tuning", times.size, elapsed)
+    differential = values["v(xclock.tp)"] - values["v(xclock.tn)"]
+    edges = measure.crossings(times, differential, 0.0)
+    frequencies = []
+    for k in range(len(bands)):
+        stop_read = WARMUP + (k + 1) * BAND_DWELL
+        inside = edges[(edges > stop_read - BAND_READ) & (edges <= stop_read)]
+        frequencies.append(measure.frequency(inside))
+    table = np.array(frequencies).reshape(16, 2)
+    np.savetxt(run_dir / "tuning.csv",
+               np.column_stack([np.arange(16), table]),
+               header=f"band,f_at_{levels[0]:.2f}v_hz,f_at_{levels[1]:.2f}v_hz",
+               delimiter=",", comments="", fmt="%.6g")
+    centre = table.mean(axis=1)
+    band = int(np.argmin(np.abs(centre - 32 * F_REF)))
+    kvco = pump.slope(levels, table[band])
+    return band, centre[band], kvco
+
+
+def main():
+    segments = STATIC_SEGMENTS if mismatch_sample else STATIC_SEGMENTS + LOCK_WIN_SEGMENTS
+    times, values, ref, offsets, source_offsets, index, charges = detector_run(segments)
+    zero, gain, path_skew = static_phase(offsets, source_offsets, charges)
+    measure.require_finite(static_phase=zero, charge_gain=gain)
+    print(f"charge_gain_ua = {gain * 1e6:.1f}")
+    print(f"path_skew_ps = {path_skew * 1e12:.2f}")
+    if mismatch_sample:
+        # a mismatch sample judges the static phase alone
+        print(f"static_phase_ps = {abs(zero) * 1e12:.2f}")
+        print(f"static_phase_signed_ps = {zero * 1e12:.2f}")
+        return
+
+    reads = lock_win_reads(times, values, segments, index, ref)
+    print(f"lock_win_fb_ahead = {min(reads[-1e-9])}")
+    print(f"lock_win_fb_behind = {min(reads[1e-9])}")
+    print(f"lock_win_fb_near = {max(reads[0.2e-9] + reads[-0.2e-9])}")
+    print(f"lock_win_reads = {sum(len(r) for r in reads.values())}")
+
+    # FB held at the estimate; what charge is left moves it by one more step
+    lock_offsets, lock_charges, ripple = lock_run(zero - path_skew)
+    offset = float(np.mean(lock_offsets[-LOCK_READ:]))
+    residual = float(np.mean(lock_charges[-LOCK_READ:]))
+    zero = offset - residual / gain
+    measure.require_finite(static_phase=zero, ripple=ripple)
+    print(f"static_phase_ps = {abs(zero) * 1e12:.2f}")
+    print(f"static_phase_signed_ps = {zero * 1e12:.2f}")
+    print(f"lock_residual_fc = {residual * 1e15:.3f}")
+    print(f"ripple_uv = {ripple * 1e6:.2f}")
+
+    vctrl, up, down, elapsed = current_run()
+    print(f"current_ms_per_point = {elapsed * 1e3 / vctrl.size:.0f}")
+    window = (vctrl >= MATCH_WINDOW[0] - 1e-9) & (vctrl <= MATCH_WINDOW[1] + 1e-9)
+    mid = int(np.argmin(np.abs(vctrl - VMID)))
+    print(f"pump_up_ua = {up[mid] * 1e6:.2f}")
+    print(f"pump_down_ua = {down[mid] * 1e6:.2f}")
+    print(f"pump_mismatch_pct = {pump.mismatch_pct(up[window], down[window]):.2f}")
+
+    band, frequency, kvco = tuning_run()
+    print(f"kvco_band = {band}")
+    print(f"kvco_band_frequency_ghz = {frequency / 1e9:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"spur_dbc = {pump.spur_dbc(abs(kvco), ripple, F_REF):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
