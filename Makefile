@@ -3,7 +3,7 @@ CONFIG := signoff/antclk.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-STDCELLS := inv_1 inv_2 nand2_1 nor2_1 buf_2 dfrtp_1 dfstp_1 dfxtp_1 dfxbp_1
+STDCELLS := inv_1 inv_2 inv_4 nand2_1 nor2_1 buf_2 dfstp_1 dfxtp_1 dfxbp_1
 STDCELL_NETLISTS := $(STDCELLS:%=build/spice/hd_%.spice)
 BENCH ?= loop
 CORNER ?= tt
@@ -14,10 +14,11 @@ all: netlist
 
 netlist: $(NETLISTS) $(STDCELL_NETLISTS)
 
-# xschem exits 1 without a netlist where HOME has no .xschem folder
+# xschem exits 1 without a netlist where HOME has no .xschem folder; the project's own
+# symbols sit beside the schematics
 build/spice/%.spice: cells/%.sch
 	@mkdir -p build/spice "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/spice $<
 	@test -s $@
 

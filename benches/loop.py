@@ -373,7 +373,7 @@ def phase_model(model, first_fb):
 def detector_reset(loop):
     """Both detector flip-flops reset: the operating point alone leaves them in any state."""
     return [f"v({loop}.xpfd.{flop}.{node})={value:g}"
-            for flop in ("xup", "xdn") for node, value in (("a_1283_21", vdd), ("a_1108_47", 0))]
+            for flop in ("xup", "xdn") for node, value in (("y", vdd), ("x", vdd))]
 
 
 def settling_bench(name, model, lock, ref_first_edge, stop):

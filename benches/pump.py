@@ -135,7 +135,7 @@ def bias_loads(used):
 def detector_reset(path="xpfd"):
     """Both detector flip-flops reset: the operating point alone leaves them in any state."""
     return [f"v({path}.{flop}.{node})={value:g}"
-            for flop in ("xup", "xdn") for node, value in (("a_1283_21", vdd), ("a_1108_47", 0))]
+            for flop in ("xup", "xdn") for node, value in (("y", vdd), ("x", vdd))]
 
 
 def divider_start():

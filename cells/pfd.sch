@@ -15,15 +15,16 @@ N 60 660 60 960 {lab=VSS}
 N 60 960 60 1220 {lab=VSS}
 N 60 1220 60 1860 {lab=VSS}
 N 60 1860 60 1900 {lab=VSS}
-N 40 200 400 200 {lab=VDD}
-N 400 200 720 200 {lab=VDD}
+N 40 200 480 200 {lab=VDD}
+N 480 200 720 200 {lab=VDD}
 N 720 200 740 200 {lab=VDD}
 N 740 200 840 200 {lab=VDD}
 N 840 200 860 200 {lab=VDD}
 N 860 200 940 200 {lab=VDD}
 N 940 200 960 200 {lab=VDD}
 N 960 200 1140 200 {lab=VDD}
-N 60 400 720 400 {lab=VSS}
+N 60 400 450 400 {lab=VSS}
+N 450 400 720 400 {lab=VSS}
 N 720 400 740 400 {lab=VSS}
 N 740 400 840 400 {lab=VSS}
 N 840 400 860 400 {lab=VSS}
@@ -46,10 +47,15 @@ N 940 660 960 660 {lab=VSS}
 N 960 660 1140 660 {lab=VSS}
 N 100 300 160 300 {lab=REF}
 N 240 300 280 300 {lab=ref_n}
-N 360 300 430 300 {lab=ref_clk}
-N 400 320 430 320 {lab=VDD}
-N 400 200 400 320 {lab=VDD}
-N 410 340 430 340 {lab=reset_b}
+N 360 300 470 300 {lab=ref_clk}
+N 470 300 470 310 {lab=ref_clk}
+N 470 310 490 310 {lab=ref_clk}
+N 480 270 490 270 {lab=VDD}
+N 480 200 480 270 {lab=VDD}
+N 450 290 490 290 {lab=VSS}
+N 450 290 450 400 {lab=VSS}
+N 470 330 490 330 {lab=both}
+N 610 330 630 330 {lab=reset_b}
 N 610 300 650 300 {lab=up_q}
 N 650 300 680 300 {lab=up_q}
 N 680 250 680 300 {lab=up_q}
@@ -130,15 +136,16 @@ N 940 610 940 660 {lab=VSS}
 N 1000 560 1040 560 {lab=UP}
 N 900 560 900 690 {lab=UPB}
 N 900 690 1180 690 {lab=UPB}
-N 40 1020 400 1020 {lab=VDD}
-N 400 1020 720 1020 {lab=VDD}
+N 40 1020 480 1020 {lab=VDD}
+N 480 1020 720 1020 {lab=VDD}
 N 720 1020 740 1020 {lab=VDD}
 N 740 1020 840 1020 {lab=VDD}
 N 840 1020 860 1020 {lab=VDD}
 N 860 1020 940 1020 {lab=VDD}
 N 940 1020 960 1020 {lab=VDD}
 N 960 1020 1140 1020 {lab=VDD}
-N 60 1220 720 1220 {lab=VSS}
+N 60 1220 450 1220 {lab=VSS}
+N 450 1220 720 1220 {lab=VSS}
 N 720 1220 740 1220 {lab=VSS}
 N 740 1220 840 1220 {lab=VSS}
 N 840 1220 860 1220 {lab=VSS}
@@ -161,10 +168,15 @@ N 940 960 960 960 {lab=VSS}
 N 960 960 1140 960 {lab=VSS}
 N 100 1120 160 1120 {lab=FB}
 N 240 1120 280 1120 {lab=fb_n}
-N 360 1120 430 1120 {lab=fb_clk}
-N 400 1140 430 1140 {lab=VDD}
-N 400 1020 400 1140 {lab=VDD}
-N 410 1160 430 1160 {lab=reset_b}
+N 360 1120 470 1120 {lab=fb_clk}
+N 470 1120 470 1130 {lab=fb_clk}
+N 470 1130 490 1130 {lab=fb_clk}
+N 480 1090 490 1090 {lab=VDD}
+N 480 1020 480 1090 {lab=VDD}
+N 450 1110 490 1110 {lab=VSS}
+N 450 1110 450 1220 {lab=VSS}
+N 470 1150 490 1150 {lab=both}
+N 610 1150 630 1150 {lab=reset_b}
 N 610 1120 650 1120 {lab=dn_q}
 N 650 1120 680 1120 {lab=dn_q}
 N 680 1070 680 1120 {lab=dn_q}
@@ -252,7 +264,9 @@ N 1300 700 1320 700 {lab=DN}
 N 1320 690 1320 700 {lab=DN}
 N 1320 690 1340 690 {lab=DN}
 N 1460 670 1500 670 {lab=both_n}
-N 1580 670 1620 670 {lab=both}
+N 1580 670 1600 670 {lab=both}
+N 1600 670 1620 670 {lab=both}
+N 1600 620 1600 670 {lab=both}
 N 1700 670 1760 670 {lab=reset_b}
 N 40 1300 320 1300 {lab=VDD}
 N 320 1300 350 1300 {lab=VDD}
@@ -408,64 +422,67 @@ C {devices/opin.sym} 1180 1250 0 0 {name=p7 lab=DN}
 C {devices/opin.sym} 1180 730 0 0 {name=p8 lab=DNB}
 C {devices/opin.sym} 1900 1530 0 0 {name=p11 lab=LOCK_WIN}
 C {devices/ipin.sym} 100 1700 0 0 {name=p9 lab=IB}
-C {sky130_stdcells/inv_1.sym} 200 300 0 0 {name=xri1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
-C {sky130_stdcells/inv_2.sym} 320 300 0 0 {name=xri2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
-C {sky130_stdcells/dfrtp_1.sym} 520 320 0 0 {name=xup VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
-C {devices/lab_pin.sym} 410 340 0 0 {name=l1 lab=reset_b}
+C {sky130_stdcells/inv_2.sym} 200 300 0 0 {name=xri1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {sky130_stdcells/inv_4.sym} 320 300 0 0 {name=xri2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {pfd_flop.sym} 550 300 0 0 {name=xup}
+C {devices/lab_pin.sym} 470 330 0 0 {name=l1 lab=both}
+C {devices/lab_pin.sym} 630 330 0 1 {name=l2 lab=reset_b}
 C {sky130_fd_pr/pfet_01v8.sym} 700 250 0 0 {name=MBu L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 350 0 0 {name=MAu L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 820 250 0 0 {name=MDu L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 350 0 0 {name=MCu L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 980 250 0 1 {name=MKu L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 350 0 1 {name=MJu L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 300 0 0 {name=l2 lab=UPB}
+C {devices/lab_pin.sym} 1040 300 0 0 {name=l3 lab=UPB}
 C {sky130_fd_pr/pfet_01v8.sym} 700 510 0 0 {name=MFu L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 610 0 0 {name=MEu L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 820 510 0 0 {name=MHu L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 610 0 0 {name=MGu L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 980 510 0 1 {name=MMu L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 610 0 1 {name=MLu L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 560 0 0 {name=l3 lab=UP}
-C {sky130_stdcells/inv_1.sym} 200 1120 0 0 {name=xfi1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
-C {sky130_stdcells/inv_2.sym} 320 1120 0 0 {name=xfi2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
-C {sky130_stdcells/dfrtp_1.sym} 520 1140 0 0 {name=xdn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
-C {devices/lab_pin.sym} 410 1160 0 0 {name=l4 lab=reset_b}
+C {devices/lab_pin.sym} 1040 560 0 0 {name=l4 lab=UP}
+C {sky130_stdcells/inv_2.sym} 200 1120 0 0 {name=xfi1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {sky130_stdcells/inv_4.sym} 320 1120 0 0 {name=xfi2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {pfd_flop.sym} 550 1120 0 0 {name=xdn}
+C {devices/lab_pin.sym} 470 1150 0 0 {name=l5 lab=both}
+C {devices/lab_pin.sym} 630 1150 0 1 {name=l6 lab=reset_b}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1070 0 0 {name=MBd L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1170 0 0 {name=MAd L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 820 1070 0 0 {name=MDd L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1170 0 0 {name=MCd L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 980 1070 0 1 {name=MKd L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1170 0 1 {name=MJd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1120 0 0 {name=l5 lab=DNB}
+C {devices/lab_pin.sym} 1040 1120 0 0 {name=l7 lab=DNB}
 C {sky130_fd_pr/pfet_01v8.sym} 700 810 0 0 {name=MFd L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 910 0 0 {name=MEd L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 820 810 0 0 {name=MHd L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 910 0 0 {name=MGd L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 980 810 0 1 {name=MMd L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 910 0 1 {name=MLd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 860 0 0 {name=l6 lab=DN}
-C {devices/lab_pin.sym} 1300 620 0 0 {name=l7 lab=UP}
-C {devices/lab_pin.sym} 1300 700 0 0 {name=l8 lab=DN}
+C {devices/lab_pin.sym} 1040 860 0 0 {name=l8 lab=DN}
+C {devices/lab_pin.sym} 1300 620 0 0 {name=l9 lab=UP}
+C {devices/lab_pin.sym} 1300 700 0 0 {name=l10 lab=DN}
 C {sky130_stdcells/nand2_1.sym} 1400 670 0 0 {name=xrn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {sky130_stdcells/inv_1.sym} 1540 670 0 0 {name=xrd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {sky130_stdcells/inv_1.sym} 1660 670 0 0 {name=xrd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
-C {devices/lab_pin.sym} 1760 670 0 1 {name=l9 lab=reset_b}
+C {devices/lab_pin.sym} 1600 620 0 0 {name=l11 lab=both}
+C {devices/lab_pin.sym} 1760 670 0 1 {name=l12 lab=reset_b}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1380 0 0 {name=MX5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1380 0 0 {name=l10 lab=UP}
+C {devices/lab_pin.sym} 260 1380 0 0 {name=l13 lab=UP}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1380 0 0 {name=MX6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1380 0 0 {name=l11 lab=DNB}
+C {devices/lab_pin.sym} 380 1380 0 0 {name=l14 lab=DNB}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1480 0 0 {name=MX7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1480 0 0 {name=l12 lab=UPB}
+C {devices/lab_pin.sym} 260 1480 0 0 {name=l15 lab=UPB}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1480 0 0 {name=MX8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1480 0 0 {name=l13 lab=DN}
+C {devices/lab_pin.sym} 380 1480 0 0 {name=l16 lab=DN}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1610 0 0 {name=MX1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1610 0 0 {name=l14 lab=UP}
+C {devices/lab_pin.sym} 260 1610 0 0 {name=l17 lab=UP}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1710 0 0 {name=MX2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1710 0 0 {name=l15 lab=DNB}
+C {devices/lab_pin.sym} 260 1710 0 0 {name=l18 lab=DNB}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1610 0 0 {name=MX3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1610 0 0 {name=l16 lab=DN}
+C {devices/lab_pin.sym} 380 1610 0 0 {name=l19 lab=DN}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1710 0 0 {name=MX4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1710 0 0 {name=l17 lab=UPB}
+C {devices/lab_pin.sym} 380 1710 0 0 {name=l20 lab=UPB}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1530 0 0 {name=MX10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1630 0 0 {name=MX9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1500 0 0 {name=MR1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -477,31 +494,30 @@ C {sky130_fd_pr/pfet_01v8.sym} 1120 1530 0 0 {name=MR6 L=0.15 W=0.84 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 1120 1630 0 0 {name=MR5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_stdcells/dfstp_1.sym} 1400 1540 0 0 {name=xls VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {sky130_stdcells/dfxtp_1.sym} 1700 1540 0 0 {name=xlw VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
-C {devices/lab_wire.sym} 240 300 0 0 {name=l18 lab=ref_n}
-C {devices/lab_wire.sym} 360 300 0 0 {name=l19 lab=ref_clk}
-C {devices/lab_wire.sym} 610 300 0 0 {name=l20 lab=up_q}
-C {devices/lab_wire.sym} 720 280 0 0 {name=l21 lab=u_a}
-C {devices/lab_wire.sym} 720 540 0 0 {name=l22 lab=u_b}
-C {devices/lab_wire.sym} 240 1120 0 0 {name=l23 lab=fb_n}
-C {devices/lab_wire.sym} 360 1120 0 0 {name=l24 lab=fb_clk}
-C {devices/lab_wire.sym} 610 1120 0 0 {name=l25 lab=dn_q}
-C {devices/lab_wire.sym} 720 1100 0 0 {name=l26 lab=d_a}
-C {devices/lab_wire.sym} 720 840 0 0 {name=l27 lab=d_b}
-C {devices/lab_wire.sym} 1460 670 0 0 {name=l28 lab=both_n}
-C {devices/lab_wire.sym} 1580 670 0 0 {name=l29 lab=both}
-C {devices/lab_wire.sym} 320 1410 0 0 {name=l30 lab=x3}
-C {devices/lab_wire.sym} 320 1510 0 0 {name=l31 lab=diff_b}
-C {devices/lab_wire.sym} 320 1640 0 0 {name=l32 lab=x1}
-C {devices/lab_wire.sym} 440 1640 0 0 {name=l33 lab=x2}
-C {devices/lab_wire.sym} 620 1560 0 0 {name=l34 lab=diff}
-C {devices/lab_wire.sym} 760 1530 0 0 {name=l35 lab=ramp}
-C {devices/lab_wire.sym} 1020 1560 0 0 {name=l36 lab=late}
-C {devices/lab_wire.sym} 1140 1560 0 0 {name=l37 lab=set_b}
-C {devices/lab_wire.sym} 1490 1520 0 0 {name=l38 lab=seen}
-T {same chain and load on REF and FB} 160 360 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 240 300 0 0 {name=l21 lab=ref_n}
+C {devices/lab_wire.sym} 360 300 0 0 {name=l22 lab=ref_clk}
+C {devices/lab_wire.sym} 610 300 0 0 {name=l23 lab=up_q}
+C {devices/lab_wire.sym} 720 280 0 0 {name=l24 lab=u_a}
+C {devices/lab_wire.sym} 720 540 0 0 {name=l25 lab=u_b}
+C {devices/lab_wire.sym} 240 1120 0 0 {name=l26 lab=fb_n}
+C {devices/lab_wire.sym} 360 1120 0 0 {name=l27 lab=fb_clk}
+C {devices/lab_wire.sym} 610 1120 0 0 {name=l28 lab=dn_q}
+C {devices/lab_wire.sym} 720 1100 0 0 {name=l29 lab=d_a}
+C {devices/lab_wire.sym} 720 840 0 0 {name=l30 lab=d_b}
+C {devices/lab_wire.sym} 1460 670 0 0 {name=l31 lab=both_n}
+C {devices/lab_wire.sym} 320 1410 0 0 {name=l32 lab=x3}
+C {devices/lab_wire.sym} 320 1510 0 0 {name=l33 lab=diff_b}
+C {devices/lab_wire.sym} 320 1640 0 0 {name=l34 lab=x1}
+C {devices/lab_wire.sym} 440 1640 0 0 {name=l35 lab=x2}
+C {devices/lab_wire.sym} 620 1560 0 0 {name=l36 lab=diff}
+C {devices/lab_wire.sym} 760 1530 0 0 {name=l37 lab=ramp}
+C {devices/lab_wire.sym} 1020 1560 0 0 {name=l38 lab=late}
+C {devices/lab_wire.sym} 1140 1560 0 0 {name=l39 lab=set_b}
+C {devices/lab_wire.sym} 1490 1520 0 0 {name=l40 lab=seen}
+T {same chain and load on REF and FB, cells of four and two widths for matching} 160 360 0 0 0.2 0.2 {}
 T {outputs cross mid-rail: two inverters against pass gate and inverter} 620 160 0 0 0.2 0.2 {}
 T {cross pair at a fifth of the drive} 920 420 0 0 0.2 0.2 {}
-T {two gates of delay avoid the dead zone} 1340 740 0 0 0.2 0.2 {}
+T {two gates of delay avoid the dead zone; R clears the arming nodes a gate ahead of RB} 1340 740 0 0 0.2 0.2 {}
 T {UP XOR DN, equal load on all four outputs} 240 1900 0 0 0.2 0.2 {}
 T {twice the pump's IB diode, 40 uA} 600 1760 0 0 0.2 0.2 {}
 T {with the node's own 8 fF, about 0.5 ns to the trip point} 820 1740 0 0 0.2 0.2 {}
