@@ -517,8 +517,9 @@ C {devices/lab_wire.sym} 1490 1520 0 0 {name=l40 lab=seen}
 T {same chain and load on REF and FB, cells of four and two widths for matching} 160 360 0 0 0.2 0.2 {}
 T {outputs cross mid-rail: two inverters against pass gate and inverter} 620 160 0 0 0.2 0.2 {}
 T {cross pair at a fifth of the drive} 920 420 0 0 0.2 0.2 {}
+T {1/2 um then 2/4 um: fan-out of two into the pump's switch gates} 620 440 0 0 0.2 0.2 {}
 T {two gates of delay avoid the dead zone; R clears the arming nodes a gate ahead of RB} 1340 740 0 0 0.2 0.2 {}
-T {UP XOR DN, equal load on all four outputs} 240 1900 0 0 0.2 0.2 {}
+T {UP XOR DN at 0.84/1 um, equal load on all four outputs} 240 1900 0 0 0.2 0.2 {}
 T {twice the pump's IB diode, 40 uA} 600 1760 0 0 0.2 0.2 {}
 T {with the node's own 8 fF, about 0.5 ns to the trip point} 820 1740 0 0 0.2 0.2 {}
 T {small first stage barely loads the ramp, trips near mid-rail} 940 1420 0 0 0.2 0.2 {}

@@ -458,3 +458,5 @@ T {1.1, 0.9 and 0.7 V} 20 920 0 0 0.2 0.2 {}
 T {MIM holds the taps against kickback} 20 1140 0 0 0.2 0.2 {}
 T {each output high when VCTRL is above its threshold} 700 540 0 0 0.2 0.2 {}
 T {precharge devices at half width} 760 100 0 0 0.2 0.2 {}
+T {lvt inputs at 1 um keep the tail in saturation with the 0.7 V tap} 700 580 0 0 0.2 0.2 {}
+T {2 um tail: a decision well inside the 8 ns high phase} 700 620 0 0 0.2 0.2 {}

@@ -51,8 +51,12 @@ First review
        at ss.
      - high
      - Replica amplifier matching sink to source at VCTRL, matched REF and FB buffers, LOCK_WIN
-       from UP XOR DN.
-     - Not covered yet (``pump`` bench).
+       from UP XOR DN. The kit flip-flops were then replaced by the project's ``pfd_flop`` (one
+       3 um NMOS stack from CK to Q), because their own clock-to-Q and reset-to-Q differed by up
+       to 38 ps between UP and DN in the mismatch run. The overlap is now about 0.45 ns at tt.
+     - ``static_phase`` at every corner and ``static_phase_mismatch`` (``pump`` bench, schematic
+       with extracted kit cells): 5.0 ps at tt, and at most 22.5 ps over 20 samples at tt. The
+       pump's up and down currents match within 0.4 % from 0.7 to 1.1 V at tt.
    * - R6
      - Icp R had no basis for holding within 10 %.
      - medium
@@ -119,10 +123,10 @@ the part exists.
      - high
      - LOCK_WIN is a registered level: a sticky flag set by any long pulse in the two reference
        cycles since the last CLK62 edge, captured by CLK62 and cleared after the capture.
-     - The detector follows the rule. A scratch run of the detector at tt read LOCK_WIN high at
-       every CLK62 edge with FB 1 ns and 0.6 ns ahead or behind, and low with FB 0.2 ns ahead,
-       level or behind. The row that keeps this case belongs in the pump bench, which is not
-       built yet.
+     - The project rows ``lock_win_fb_ahead``, ``lock_win_fb_behind`` and ``lock_win_fb_near`` in
+       the ``pump`` bench at every corner: LOCK_WIN read at CLK62 edges whose two reference
+       cycles lie wholly at one offset, high with FB 1 ns ahead and 1 ns behind, low with FB
+       0.2 ns ahead and behind.
    * - S3
      - The tail is trimmed only at start. Trimmed at -40 C (about 1.5 mA for 0.55 V a side) and
        warmed to 125 C, where Rp is about 410 ohm, the tank reaches about 0.31 V a side, the
@@ -193,8 +197,16 @@ short single-block runs at one corner to confirm each case.
      - The kit's standard-cell netlists carry no junction areas, so the detector's timing is
        optimistic.
      - medium
-     - Not in the design yet.
-     - Not covered yet (``static_phase``, ``static_phase_mismatch``, ``ref_spur``).
+     - Each kit cell that a leaf uses is simulated as Magic extracts it from the kit's layout
+       (junction areas, perimeters and wiring capacitance). ``make netlist`` runs ``signoff
+       extract`` on the kit cell and writes it, renamed ``hd_CELL``, to ``build/spice``, and
+       ``library.cells`` lists each ``hd_`` cell. A leaf picks the extracted view by setting
+       ``prefix=hd_`` on the kit symbol's instance. ``pfd``, ``ref_buf`` and ``vctrl_mon`` do;
+       ``duty_det`` and ``dcc_dac`` can do the same, since ``hd_inv_1`` and ``hd_nor2_1`` are
+       already built (another cell goes into ``STDCELLS`` in the Makefile and into
+       ``library.cells``).
+     - ``static_phase``, ``static_phase_mismatch`` and ``ref_spur`` in the ``pump`` bench, with the
+       extracted cells.
    * - L7
      - The coil's halves are uncoupled, which leaves a common-mode resonance near 2 f0.
      - medium
@@ -245,9 +257,12 @@ Review of the revised plan
    * - P4
      - A tail code change after lock is a frequency step that can drop lock.
      - medium
-     - Not in the design yet: slewed code changes with hysteresis, and LOCK_WIN's delay from the
-       bias current into a MIM.
-     - Not covered yet (logic and model cases, pump bench).
+     - Slewed code changes with hysteresis (not in the logic yet), and LOCK_WIN's delay from the
+       bias current into a MIM: 40 uA mirrored from the pump's IB diode into a 2 um MIM and the
+       node's own capacitance, 0.50 ns at tt, 0.62 ns at ss and 0.39 ns at ff (scratch runs of
+       the pump's circuit).
+     - The ``pump`` bench's LOCK_WIN rows at every corner. The logic and model cases are not
+       covered yet.
    * - P5
      - A count error taken as the largest signed value passes a short count.
      - medium

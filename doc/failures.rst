@@ -184,6 +184,31 @@ Monitor kickback
    The high-impedance reference taps of vctrl_mon took kickback from the StrongARM comparators.
    Each tap now has a 0.5 pF MIM; trip offsets of +8 to +47 mV remain.
 
+Monitor clock tied to its own buffer
+   vctrl_mon named its buffered clock ``clk`` beside the port ``CLK``, and ngspice reads names
+   without case, so the buffer's output drove its own input and CLK62 stayed below 0.22 V in the
+   first pump bench run. The buffered clock is now ``clk_buf``. The same run showed VLO high
+   below its threshold while VMID and VHI were high above theirs; all three are now high above.
+
+Kit flip-flops mismatched
+   With the kit's dfrtp_1 in the detector, 20 mismatch samples at tt gave a static phase of
+   -53 to +60 ps, 7 of them past 30 ps. In the worst samples the two flip-flops' clock-to-Q
+   differed by 16 to 38 ps and their reset-to-Q by up to 26 ps, in a path of 0.4 ns through
+   0.36 to 0.42 um devices. The detector now uses the project's ``pfd_flop``, an arming node and
+   one 3 um NMOS stack from CK to Q, with kit inverters of two and four widths in front. The same
+   20 samples now give -22.5 to +7.7 ps.
+
+Slow LOCK_WIN ramp
+   The first ramp, 20 uA into a 3 um MIM, fell to 0.8 V only at the end of a 1 ns pulse, so no
+   long pulse set the flag. It is now 40 uA into a 2 um MIM, with a trip inverter near mid-rail,
+   which trips 0.50 ns after UP XOR DN rises at tt, 0.62 ns at ss and 0.39 ns at ff.
+
+FB's edge in the static phase
+   With both detector inputs driven by the same buffer, FB's 25 fF wire against REF's 10 fF made
+   FB's edge slower, and the detector's input inverter crossed 14 ps later on FB, which moved the
+   static phase by that much. The pump bench now gives FB the same buffer and wire as REF. In the
+   PLL the FB driver must give the detector an edge like REF's for the same reason.
+
 Benches
 -------
 
@@ -247,3 +272,9 @@ Lock point from the coarse tuning curve
    lock VCTRL 3 MHz (about 30 mV) off. The phase model's fit run settles for 180 ns at that VCTRL
    and then reads seven points 0.05 V apart for 30 ns each, and the lock VCTRL of both closed-loop
    runs comes from those points.
+
+Pump current read from a lone pulse
+   The first pump current table read UP alone and then DN alone, and gave 189 uA up and 173 uA
+   down at 0.9 V. A lone UP pulse leaves the replica node with the sink current only, which pulls
+   the servo off for many nanoseconds, so the DN read came from a disturbed sink. The bench now pulses UP and DN together (the net current)
+   and then UP alone, and takes DN as their difference: 189.05 and 188.79 uA.
