@@ -54,9 +54,10 @@ First review
        from UP XOR DN. The kit flip-flops were then replaced by the project's ``pfd_flop`` (one
        3 um NMOS stack from CK to Q), because their own clock-to-Q and reset-to-Q differed by up
        to 38 ps between UP and DN in the mismatch run. The overlap is now about 0.45 ns at tt.
-     - ``static_phase`` at every corner and ``static_phase_mismatch`` (``pump`` bench, schematic
-       with extracted kit cells): 5.0 ps at tt, and at most 22.5 ps over 20 samples at tt. The
-       pump's up and down currents match within 0.4 % from 0.7 to 1.1 V at tt.
+     - ``static_phase`` at every corner and ``static_phase_mismatch``. Runs of the ``pump`` bench
+       by ``signoff sim`` on the schematic, with extracted kit cells, gave 5.0, 1.4 and 12.0 ps
+       at tt, ss and ff, and at most 22.5 ps over the 20 samples at tt. The pump's up and down
+       currents match within 0.44 % from 0.7 to 1.1 V at every corner.
    * - R6
      - Icp R had no basis for holding within 10 %.
      - medium
