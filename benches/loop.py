@@ -371,9 +371,13 @@ def phase_model(model, first_fb):
 
 
 def detector_reset(loop):
-    """Both detector flip-flops reset: the operating point alone leaves them in any state."""
+    """Both detector flip-flops reset and disarmed until their clock next falls.
+
+    An armed flop whose clock input starts high (FB does, after the divider's
+    preset) fires at once, so the arming node starts low.
+    """
     return [f"v({loop}.xpfd.{flop}.{node})={value:g}"
-            for flop in ("xup", "xdn") for node, value in (("y", vdd), ("x", vdd))]
+            for flop in ("xup", "xdn") for node, value in (("y", vdd), ("x", 0))]
 
 
 def settling_bench(name, model, lock, ref_first_edge, stop):
