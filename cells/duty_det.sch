@@ -4,172 +4,257 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 40 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 80 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=OUTP}
-C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=OUTN}
-C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=CHOP}
-C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=CLK}
-C {devices/opin.sym} -400 280 0 0 {name=p7 lab=CMP}
-C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=IB}
-C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l9 sig_type=std_logic lab=CHOP}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l10 sig_type=std_logic lab=CHOPB}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l11 sig_type=std_logic lab=AP}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l12 sig_type=std_logic lab=CHOP}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l13 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l14 sig_type=std_logic lab=VDD}
-T {chopper, 1 fF on each output} 340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=AN}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l16 sig_type=std_logic lab=CHOP}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l17 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l19 sig_type=std_logic lab=AN}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l20 sig_type=std_logic lab=CHOPB}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l21 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l22 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l23 sig_type=std_logic lab=AP}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l24 sig_type=std_logic lab=CHOPB}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R1 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l27 sig_type=std_logic lab=AP}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l28 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {first average, 25k and 100 fF} 1540 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R2 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l30 sig_type=std_logic lab=AN}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l31 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l33 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l35 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R3 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 270 0 0 {name=l37 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l38 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {second average, 25k and 200 fF} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R4 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l40 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l41 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l43 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l45 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 270 0 0 {name=l47 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l48 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1520 330 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 300 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {bias diode, 20 uA} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 270 0 0 {name=l51 sig_type=std_logic lab=PT}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l52 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1820 330 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 300 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {preamplifier tail, 20 uA} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 270 0 0 {name=l55 sig_type=std_logic lab=PN}
-C {devices/lab_pin.sym} 2080 300 0 0 {name=l56 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 2120 330 0 0 {name=l57 sig_type=std_logic lab=PT}
-C {devices/lab_pin.sym} 2120 300 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {preamplifier pair} 2140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M8 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l59 sig_type=std_logic lab=PP}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l60 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l61 sig_type=std_logic lab=PT}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=R5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l64 sig_type=std_logic lab=PP}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {preamplifier load, 40k, gain near 6} 340 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R6 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l66 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l67 sig_type=std_logic lab=PN}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 570 0 0 {name=l69 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l70 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 920 630 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {latch tail} 940 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l73 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l74 sig_type=std_logic lab=PP}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l75 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {latch input pair} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 570 0 0 {name=l77 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l78 sig_type=std_logic lab=PN}
-C {devices/lab_pin.sym} 1520 630 0 0 {name=l79 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 1520 600 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 570 0 0 {name=l81 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l82 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l83 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1820 600 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {cross-coupled pair} 1840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 570 0 0 {name=l85 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l86 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 2120 630 0 0 {name=l87 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 2120 600 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l89 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l90 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 900 0 0 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 930 0 0 {name=l93 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 280 900 0 0 {name=l94 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 320 870 0 0 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 900 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M16 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 930 0 0 {name=l97 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l98 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 620 870 0 0 {name=l99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 900 0 0 {name=l100 sig_type=std_logic lab=VDD}
-T {reset while the clock is low} 640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M17 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 930 0 0 {name=l101 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 880 900 0 0 {name=l102 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 920 870 0 0 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 900 0 0 {name=l104 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 930 0 0 {name=l105 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l106 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 1220 870 0 0 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 900 0 0 {name=l108 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=M19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 930 0 0 {name=l109 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 1480 900 0 0 {name=l110 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 1520 870 0 0 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 900 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_stdcells/inv_1.sym} 1800 900 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1760 900 0 0 {name=l113 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1840 900 0 0 {name=l114 sig_type=std_logic lab=SET}
-T {equal loads on both latch outputs} 1840 840 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 2100 900 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2060 900 0 0 {name=l115 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 2140 900 0 0 {name=l116 sig_type=std_logic lab=RESET}
-C {sky130_stdcells/nor2_1.sym} 0 1200 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -60 1180 0 0 {name=l117 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -60 1220 0 0 {name=l118 sig_type=std_logic lab=CMPB}
-C {devices/lab_pin.sym} 60 1200 0 0 {name=l119 sig_type=std_logic lab=CMP}
-T {holds the decision} 40 1140 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 300 1200 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 240 1180 0 0 {name=l120 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 240 1220 0 0 {name=l121 sig_type=std_logic lab=CMP}
-C {devices/lab_pin.sym} 360 1200 0 0 {name=l122 sig_type=std_logic lab=CMPB}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 700 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -300 0 0 {name=p3 lab=OUTP}
+C {devices/ipin.sym} -400 -200 0 0 {name=p4 lab=OUTN}
+C {devices/ipin.sym} -400 400 0 0 {name=p5 lab=CHOP}
+C {devices/ipin.sym} -400 670 0 0 {name=p6 lab=CLK}
+C {devices/opin.sym} 3100 0 0 0 {name=p8 lab=CMP}
+C {devices/ipin.sym} -400 560 0 0 {name=p7 lab=IB}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 150 0 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 170 0 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 450 0 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {chopper, W 0.5 pass gates put about 1 fF on each output} 0 -420 0 0 0.2 0.2 {}
+N -400 -300 20 -300 {}
+N 20 -300 320 -300 {}
+N -400 -200 170 -200 {}
+N 170 -200 470 -200 {}
+N 20 -300 20 -30 {}
+N 170 -200 170 -30 {}
+N 320 -300 320 -30 {}
+N 470 -200 470 -30 {}
+N 20 30 20 100 {}
+N 170 30 170 100 {}
+N 320 30 320 200 {}
+N 470 30 470 200 {}
+N -400 400 -240 400 {}
+N -240 400 -20 400 {}
+N -20 400 430 400 {}
+N -20 0 -20 400 {}
+N 430 0 430 400 {}
+C {sky130_stdcells/inv_1.sym} -200 300 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N -240 300 -240 400 {}
+N -160 300 130 300 {}
+N 130 300 280 300 {}
+C {devices/lab_wire.sym} 280 300 0 0 {name=l5 sig_type=std_logic lab=CHOPB}
+N 130 0 130 300 {}
+N 280 0 280 300 {}
+N 20 100 170 100 {}
+N 170 100 700 100 {}
+C {devices/lab_wire.sym} 700 100 0 0 {name=l6 sig_type=std_logic lab=AP}
+N 320 200 470 200 {}
+N 470 200 700 200 {}
+C {devices/lab_wire.sym} 700 200 0 0 {name=l7 sig_type=std_logic lab=AN}
+C {sky130_fd_pr/res_high_po.sym} 730 100 1 0 {name=R1 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 730 80 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 730 200 1 0 {name=R2 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 730 180 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1030 100 1 0 {name=R3 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1030 80 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1030 200 1 0 {name=R4 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1030 180 0 0 {name=l11 sig_type=std_logic lab=VSS}
+N 760 100 880 100 {}
+N 880 100 1000 100 {}
+N 760 200 930 200 {}
+N 930 200 1000 200 {}
+N 880 100 880 370 {}
+C {devices/lab_wire.sym} 880 370 0 0 {name=l12 sig_type=std_logic lab=FP}
+N 930 200 930 370 {}
+C {devices/lab_wire.sym} 930 370 0 0 {name=l13 sig_type=std_logic lab=FN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 400 0 0 {name=C1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 930 400 0 0 {name=C2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1060 100 1150 100 {}
+N 1150 100 1300 100 {}
+N 1300 100 1300 300 {}
+N 1300 300 1380 300 {}
+N 1060 200 1200 200 {}
+N 1200 200 1520 200 {}
+N 1520 200 1520 300 {}
+N 1520 300 1540 300 {}
+N 1150 100 1150 370 {}
+C {devices/lab_wire.sym} 1150 370 0 0 {name=l14 sig_type=std_logic lab=SP}
+N 1200 200 1200 370 {}
+C {devices/lab_wire.sym} 1200 370 0 0 {name=l15 sig_type=std_logic lab=SN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 400 0 0 {name=C3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 880 430 880 700 {}
+N 930 430 930 700 {}
+N 1150 430 1150 700 {}
+N 1200 430 1200 700 {}
+T {first average, 12 kohm and 100 fF} 640 250 0 0 0.2 0.2 {}
+T {second average, 12 kohm and 200 fF, settles a code step within a trial} 960 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 300 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=M8 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 300 0 1 {name=l17 sig_type=std_logic lab=VSS}
+T {preamplifier pair, L 0.5} 1400 380 0 0 0.2 0.2 {}
+N 1420 330 1420 360 {}
+N 1420 360 1500 360 {}
+N 1500 360 1580 360 {}
+N 1580 360 1580 330 {}
+N 1500 360 1500 530 {}
+C {devices/lab_wire.sym} 1500 530 0 0 {name=l18 sig_type=std_logic lab=PT}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 560 0 0 {name=M6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 560 0 1 {name=l19 sig_type=std_logic lab=VSS}
+T {tail, 20 uA} 1520 600 0 0 0.2 0.2 {}
+N 1500 590 1500 700 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 620 0 0 {name=M5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 620 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {bias diode, 20 uA} 1100 680 0 0 0.2 0.2 {}
+N -400 560 1280 560 {}
+N 1280 560 1320 560 {}
+N 1320 560 1460 560 {}
+N 1280 620 1280 560 {}
+N 1320 590 1320 560 {}
+N 1320 650 1320 700 {}
+C {sky130_fd_pr/res_high_po.sym} 1420 -100 0 0 {name=R6 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -100 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1580 -100 0 0 {name=R5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1560 -100 0 0 {name=l22 sig_type=std_logic lab=VSS}
+T {preamplifier loads, 36 kohm, gain near 6} 1440 -180 0 0 0.2 0.2 {}
+N 1420 -600 1420 -130 {}
+N 1580 -600 1580 -130 {}
+N 1420 -70 1420 -40 {}
+N 1420 -40 1420 270 {}
+C {devices/lab_wire.sym} 1420 270 0 0 {name=l23 sig_type=std_logic lab=PN}
+N 1580 -70 1580 240 {}
+N 1580 240 1580 270 {}
+C {devices/lab_wire.sym} 1580 270 0 0 {name=l24 sig_type=std_logic lab=PP}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 300 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 300 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 300 0 1 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 300 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {latch input pair} 1960 390 0 0 0.2 0.2 {}
+N 1580 240 1860 240 {}
+N 1860 240 1860 300 {}
+N 1860 300 1880 300 {}
+N 1420 -40 2350 -40 {}
+N 2350 -40 2350 300 {}
+N 2350 300 2180 300 {}
+N 1920 330 1920 360 {}
+N 1920 360 2030 360 {}
+N 2030 360 2140 360 {}
+N 2140 360 2140 330 {}
+N 2030 360 2030 420 {}
+C {devices/lab_wire.sym} 2030 420 0 0 {name=l27 sig_type=std_logic lab=LT}
+C {sky130_fd_pr/nfet_01v8.sym} 2010 450 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2030 450 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {latch tail} 2050 500 0 0 0.2 0.2 {}
+N 2030 480 2030 700 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 150 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 150 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 150 0 1 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 150 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 0 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 1 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {cross-coupled pair} 1960 200 0 0 0.2 0.2 {}
+N 1920 180 1920 250 {}
+N 1920 250 1920 270 {}
+C {devices/lab_wire.sym} 1920 270 0 0 {name=l33 sig_type=std_logic lab=X1}
+N 2140 180 2140 250 {}
+N 2140 250 2140 270 {}
+C {devices/lab_wire.sym} 2140 270 0 0 {name=l34 sig_type=std_logic lab=X2}
+N 1920 30 1920 50 {}
+N 1920 50 1920 100 {}
+N 1920 100 1920 120 {}
+C {devices/lab_wire.sym} 1920 120 0 0 {name=l35 sig_type=std_logic lab=ON}
+N 2140 30 2140 50 {}
+N 2140 50 2140 75 {}
+N 2140 75 2140 120 {}
+C {devices/lab_wire.sym} 2140 120 0 0 {name=l36 sig_type=std_logic lab=OP}
+N 1880 0 1850 0 {}
+N 1850 0 1850 75 {}
+N 1850 75 1850 150 {}
+N 1850 150 1880 150 {}
+N 1850 75 2140 75 {}
+N 2180 0 2210 0 {}
+N 2210 0 2210 100 {}
+N 2210 100 2210 150 {}
+N 2210 150 2180 150 {}
+N 1920 100 2210 100 {}
+N 2210 100 2610 100 {}
+N 1920 -30 1920 -600 {}
+N 2140 -30 2140 -600 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 0 0 0 {name=M16 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 0 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 0 0 1 {name=M17 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 0 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 220 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 220 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 220 0 1 {name=M19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 220 0 0 {name=l40 sig_type=std_logic lab=VDD}
+T {reset while CLK is low} 2440 300 0 0 0.2 0.2 {}
+N 1800 30 1800 50 {}
+N 1800 50 1920 50 {}
+N 2260 30 2260 50 {}
+N 2260 50 2140 50 {}
+N 1720 250 1920 250 {}
+N 2400 250 2140 250 {}
+N 1800 -30 1800 -600 {}
+N 2260 -30 2260 -600 {}
+N 1720 190 1720 -600 {}
+N 2400 190 2400 -600 {}
+N -400 670 1650 670 {}
+N 1650 670 1990 670 {}
+N 1990 670 1990 450 {}
+N 1650 670 1650 -100 {}
+N 1650 -100 1680 -100 {}
+N 1680 -100 1760 -100 {}
+N 1760 -100 2300 -100 {}
+N 2300 -100 2440 -100 {}
+N 1680 220 1680 -100 {}
+N 1760 0 1760 -100 {}
+N 2300 0 2300 -100 {}
+N 2440 220 2440 -100 {}
+C {sky130_stdcells/inv_1.sym} 2650 0 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 2650 100 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {equal loads on both latch outputs} 2600 180 0 0 0.2 0.2 {}
+N 2260 50 2560 50 {}
+N 2560 50 2560 0 {}
+N 2560 0 2610 0 {}
+C {sky130_stdcells/nor2_1.sym} 2900 0 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 2900 150 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {holds the decision} 2850 220 0 0 0.2 0.2 {}
+N 2690 0 2760 0 {}
+N 2760 0 2760 -20 {}
+N 2760 -20 2840 -20 {}
+C {devices/lab_wire.sym} 2840 -20 0 0 {name=l41 sig_type=std_logic lab=RESET}
+N 2690 100 2760 100 {}
+N 2760 100 2760 130 {}
+N 2760 130 2840 130 {}
+C {devices/lab_wire.sym} 2840 130 0 0 {name=l42 sig_type=std_logic lab=SET}
+N 2960 0 3000 0 {}
+N 3000 0 3100 0 {}
+N 3000 0 3000 80 {}
+N 3000 80 2800 80 {}
+N 2800 80 2800 170 {}
+N 2800 170 2840 170 {}
+N 2960 150 3020 150 {}
+N 3020 150 3020 50 {}
+N 3020 50 2780 50 {}
+N 2780 50 2780 20 {}
+N 2780 20 2840 20 {}
+C {devices/lab_wire.sym} 2840 20 0 0 {name=l43 sig_type=std_logic lab=CMPB}
+N -400 -600 1420 -600 {}
+N 1420 -600 1580 -600 {}
+N 1580 -600 1720 -600 {}
+N 1720 -600 1800 -600 {}
+N 1800 -600 1920 -600 {}
+N 1920 -600 2140 -600 {}
+N 2140 -600 2260 -600 {}
+N 2260 -600 2400 -600 {}
+N -400 700 880 700 {}
+N 880 700 930 700 {}
+N 930 700 1150 700 {}
+N 1150 700 1200 700 {}
+N 1200 700 1320 700 {}
+N 1320 700 1500 700 {}
+N 1500 700 2030 700 {}
