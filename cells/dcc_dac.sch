@@ -37,7 +37,7 @@ N 140 100 140 200 {}
 N 140 200 140 350 {}
 N 140 350 260 350 {}
 N 140 100 180 100 {}
-C {sky130_stdcells/inv_1.sym} 300 350 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 300 350 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {sky130_fd_pr/nfet_01v8.sym} 400 350 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 350 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {holds VG low while disabled} 440 400 0 0 0.2 0.2 {}

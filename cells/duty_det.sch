@@ -38,7 +38,7 @@ N -240 400 -20 400 {}
 N -20 400 430 400 {}
 N -20 0 -20 400 {}
 N 430 0 430 400 {}
-C {sky130_stdcells/inv_1.sym} -200 300 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} -200 300 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 N -240 300 -240 400 {}
 N -160 300 130 300 {}
 N 130 300 280 300 {}
@@ -214,14 +214,14 @@ N 1680 220 1680 -100 {}
 N 1760 0 1760 -100 {}
 N 2300 0 2300 -100 {}
 N 2440 220 2440 -100 {}
-C {sky130_stdcells/inv_1.sym} 2650 0 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_1.sym} 2650 100 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 2650 0 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {sky130_stdcells/inv_1.sym} 2650 100 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 T {equal loads on both latch outputs} 2600 180 0 0 0.2 0.2 {}
 N 2260 50 2560 50 {}
 N 2560 50 2560 0 {}
 N 2560 0 2610 0 {}
-C {sky130_stdcells/nor2_1.sym} 2900 0 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/nor2_1.sym} 2900 150 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 2900 0 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {sky130_stdcells/nor2_1.sym} 2900 150 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 T {holds the decision} 2850 220 0 0 0.2 0.2 {}
 N 2690 0 2760 0 {}
 N 2760 0 2760 -20 {}
