@@ -337,6 +337,8 @@ def calibration_run(swing):
         "coutp outp 0 200f",
         "coutn outn 0 200f",
         "cclk clk 0 20f",
+        # the logic's input on the comparator
+        "xcmp_load cmp vss vss vdd vdd cmp_n hd_inv_1",
     ]
     for bit, level in zip(range(BITS - 1, -1, -1), bits(RESET_CODE, BITS)):
         lines += logic_output(f"d{bit}", level)
