@@ -68,7 +68,10 @@ First review
      - medium
      - The buffer's input stage stays biased from reset; EN switches the driver tail, a predriver
        shunt and the DAC.
-     - Not covered yet (``duty`` bench, model and logic case).
+     - ``quiet_until_lock`` in the ``duty`` bench at every corner, with the real oscillator
+       running and the output disabled. The same run raises EN with VCTRL held and prints the
+       oscillator's frequency step, ``enable_step_mhz``: -0.73, -0.59 and -0.90 MHz at tt, ss and
+       ff on the schematic. The model and logic case with a 15 MHz step is not covered yet.
    * - R8
      - The lock detector sampled the FB counter as it changed.
      - medium
@@ -84,7 +87,10 @@ First review
      - medium
      - Duty bench through the tank's impedance, oscillator points from the settled bias, ms per
        step recorded by every bench.
-     - CI's wall time printed by ``.ci/run``; the ``loop`` bench prints its steps and ms per step.
+     - CI's wall time printed by ``.ci/run``; the ``loop`` and ``duty`` benches print their steps
+       and ms per step. The ``duty`` bench takes the swing from a short run of the real clock path
+       (about 25,000 steps at 2.3 to 4.0 ms) and calibrates on an equivalent tank in one ngspice
+       process (94,500 steps at 0.85 to 0.98 ms), about 3 minutes a corner or a mismatch sample.
 
 Second review
 -------------

@@ -127,6 +127,34 @@ Tank load
    The first stage's input loaded each side of the tank with 11.0 fF. A smaller input MIM brings
    it to 10.5 fF.
 
+Output and duty corrector
+-------------------------
+
+Duty code of the wrong sign
+   The offset DAC steered a set bit into OFSP, so a higher code pulled OFSP down, lengthened
+   OUTP's high phase and raised its duty (43.5 % at code 0, 56.4 % at code 63 at tt). The logic
+   and the model take a higher code as a lower duty, and the chopped search ran to codes 0 and
+   63. A set bit now goes to OFSN and the half-scale unit to OFSP, so code 32 still balances.
+
+Full-scale code past the glitch limit
+   At ss the smaller drive (0.86 V peak) and slower edges spread the DAC's range over 39.1 to
+   60.8 % duty, so code 63 alone made a 39 % half period, under the 40 % that the no-glitch row
+   allows. The unit current is now 3.3 uA instead of 5 uA (a six-unit bias diode), which spans
+   43.5 to 56.4 % at ss and 45.6 to 54.5 % at tt, still several times the spread that mismatch
+   gives.
+
+Duty averages too slow for the trial
+   With 25 kohm averages the detector's difference was still moving by 3 mV, about two codes,
+   in the last 8 ns of a two-cycle trial after a 16-code step. The averages are now 12 kohm
+   against the same 100 and 200 fF, and the difference moves 1.1 mV in those 8 ns (about a fifth
+   of a code left) with 0.33 mV of 4 GHz ripple.
+
+Drive level read during an overshoot
+   The first oscillator run took the tank's swing 10 ns after each tail step, while the swing
+   was still falling from an overshoot (1.24 V against 1.14 V settled at tt), and at band 7,
+   3.76 GHz at ss. The run now searches the band nearest 4 GHz and lets the swing settle for
+   30 ns before it reads it.
+
 Detector and pump
 -----------------
 
