@@ -93,7 +93,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad="'
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=M8 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 300 0 1 {name=l17 sig_type=std_logic lab=VSS}
-T {preamplifier pair, L 0.5} 1400 380 0 0 0.2 0.2 {}
+T {preamplifier pair, L 0.5 for matching; the chopper cancels what remains} 1400 380 0 0 0.2 0.2 {}
 N 1420 330 1420 360 {}
 N 1420 360 1500 360 {}
 N 1500 360 1580 360 {}
@@ -102,7 +102,7 @@ N 1500 360 1500 530 {}
 C {devices/lab_wire.sym} 1500 530 0 0 {name=l18 sig_type=std_logic lab=PT}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 560 0 0 {name=M6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 560 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {tail, 20 uA} 1520 600 0 0 0.2 0.2 {}
+T {tail, 20 uA, a 1:1 copy of the bias diode} 1520 600 0 0 0.2 0.2 {}
 N 1500 590 1500 700 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 620 0 0 {name=M5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 620 0 1 {name=l20 sig_type=std_logic lab=VSS}
@@ -130,7 +130,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1900 300 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad=
 C {devices/lab_pin.sym} 1920 300 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 300 0 1 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 300 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {latch input pair} 1960 390 0 0 0.2 0.2 {}
+T {latch input pair, twice the cross pair so the inputs set the decision} 1960 390 0 0 0.2 0.2 {}
 N 1580 240 1860 240 {}
 N 1860 240 1860 300 {}
 N 1860 300 1880 300 {}
@@ -145,7 +145,7 @@ N 2030 360 2030 420 {}
 C {devices/lab_wire.sym} 2030 420 0 0 {name=l27 sig_type=std_logic lab=LT}
 C {sky130_fd_pr/nfet_01v8.sym} 2010 450 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2030 450 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {latch tail} 2050 500 0 0 0.2 0.2 {}
+T {latch tail, as wide as the input pair} 2050 500 0 0 0.2 0.2 {}
 N 2030 480 2030 700 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 150 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 150 0 1 {name=l29 sig_type=std_logic lab=VSS}
@@ -155,7 +155,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 1 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {cross-coupled pair} 1960 200 0 0 0.2 0.2 {}
+T {cross-coupled pair, minimum size to load the inputs lightly} 1960 200 0 0 0.2 0.2 {}
 N 1920 180 1920 250 {}
 N 1920 250 1920 270 {}
 C {devices/lab_wire.sym} 1920 270 0 0 {name=l33 sig_type=std_logic lab=X1}
@@ -191,7 +191,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1700 220 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 a
 C {devices/lab_pin.sym} 1720 220 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2420 220 0 1 {name=M19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 220 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {reset while CLK is low} 2440 300 0 0 0.2 0.2 {}
+T {reset while CLK is low, W 0.5 is quick enough at 62.5 MHz} 2440 300 0 0 0.2 0.2 {}
 N 1800 30 1800 50 {}
 N 1800 50 1920 50 {}
 N 2260 30 2260 50 {}
