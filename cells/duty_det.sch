@@ -155,7 +155,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 1 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {cross-coupled pair, minimum size to load the inputs lightly} 1960 200 0 0 0.2 0.2 {}
+T {cross-coupled pair, W 1 to load the inputs lightly} 1960 200 0 0 0.2 0.2 {}
 N 1920 180 1920 250 {}
 N 1920 250 1920 270 {}
 C {devices/lab_wire.sym} 1920 270 0 0 {name=l33 sig_type=std_logic lab=X1}
