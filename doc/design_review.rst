@@ -71,7 +71,7 @@ First review
        shunt and the DAC.
      - ``quiet_until_lock`` in the ``duty`` bench at every corner, with the real oscillator
        running and the output disabled. The same run raises EN with VCTRL held and prints the
-       oscillator's frequency step, ``enable_step_mhz``: -0.73, -0.59 and -0.90 MHz at tt, ss and
+       oscillator's frequency step, ``enable_step_mhz``: -0.73, -0.59 and -0.89 MHz at tt, ss and
        ff on the schematic. The model and logic case with a 15 MHz step is not covered yet.
    * - R8
      - The lock detector sampled the FB counter as it changed.
@@ -90,8 +90,9 @@ First review
        step recorded by every bench.
      - CI's wall time printed by ``.ci/run``; the ``loop`` and ``duty`` benches print their steps
        and ms per step. The ``duty`` bench takes the swing from a short run of the real clock path
-       (about 25,000 steps at 2.3 to 4.0 ms) and calibrates on an equivalent tank in one ngspice
-       process (94,500 steps at 0.85 to 0.98 ms), about 3 minutes a corner or a mismatch sample.
+       (18,000 to 30,000 steps at 3.4 to 4.0 ms) and calibrates on an equivalent tank in one
+       ngspice process (94,500 steps at 0.88 to 1.05 ms). It took 2.4 to 3.7 minutes a corner and
+       55 minutes for the 20 mismatch samples, run one at a time beside other benches.
 
 Second review
 -------------

@@ -140,8 +140,8 @@ Full-scale code past the glitch limit
    At ss the smaller drive (0.86 V peak) and slower edges spread the DAC's range over 39.1 to
    60.8 % duty, so code 63 alone made a 39 % half period, under the 40 % that the no-glitch row
    allows. The unit current is now 3.3 uA instead of 5 uA (a six-unit bias diode), which spans
-   43.5 to 56.4 % at ss and 45.6 to 54.5 % at tt, still several times the spread that mismatch
-   gives.
+   43.5 to 56.4 % at ss and 45.6 to 54.5 % at tt. That is still about six times the 0.77 % sigma
+   of the uncorrected duty over the 20 mismatch samples at tt.
 
 Duty averages too slow for the trial
    With 25 kohm averages the detector's difference was still moving by 3 mV, about two codes,
