@@ -1,0 +1,241 @@
+// Start-up and calibration sequencer. After reset it releases VGB and lets the tail trim settle,
+// then searches BAND by successive approximation on VMID, each trial from VCTRL re-held at 0.9 V,
+// and adds a fifth trial on the neighbouring band; the band of the last two trials whose VCTRL
+// sits between VLO and VHI is kept, and if neither does the search stops with CAL_FAIL. It then
+// waits for a clean lock window, enables the output for duty calibration and watches for loss of
+// lock, which turns the output off and, when allowed, starts a new search with VGB left running.
+module sequencer #(
+  parameter int RESET_CYCLES = 32,
+  parameter int HOLD_CYCLES = 8,
+  parameter int TRIAL_CYCLES = 50,
+  parameter int LOCK_WINDOWS = 32
+) (
+  input  logic       clk62,
+  input  logic       rst_n,
+
+  // control
+  input  logic       enable,
+  input  logic       relock,
+  input  logic       restart,
+
+  // monitors
+  input  logic       vlo,
+  input  logic       vmid,
+  input  logic       vhi,
+  input  logic       trimmed,
+  input  logic       duty_done,
+
+  // lock detector
+  input  logic       window_end,
+  input  logic       window_clean,
+  input  logic       window_lost,
+  input  logic       ref_lost,
+  output logic       detector_restart,
+
+  // controls and status
+  output logic [3:0] band,
+  output logic       hold_vctrl,
+  output logic       hold_vgb,
+  output logic       tail_hold,
+  output logic       tail_trim,
+  output logic       running,
+  output logic       locked,
+  output logic       cal_fail,
+  output logic       drift_event,
+  output logic       loss_event,
+  output logic [3:0] state_code
+);
+
+  typedef enum logic [3:0] {
+    RESET      = 4'd0,
+    START      = 4'd1,
+    TRIAL_HOLD = 4'd2,
+    TRIAL      = 4'd3,
+    LOCK_HOLD  = 4'd4,
+    LOCK_WAIT  = 4'd5,
+    OUTPUT     = 4'd6,
+    RUN        = 4'd7,
+    FAIL       = 4'd8,
+    STOPPED    = 4'd9
+  } state_t;
+
+  state_t     state;
+  logic [7:0] timer;
+  logic [2:0] trial_index;
+  logic [3:0] last_band;
+  logic       last_in_window;
+  logic [5:0] lock_windows;
+  logic       out_of_window_all;
+  logic       in_window;
+  logic [3:0] trial_bit;
+  logic [3:0] kept_band;
+  logic       lost;
+
+  assign in_window  = vlo && !vhi;
+  assign trial_bit  = 4'b1000 >> trial_index;
+  assign kept_band  = vmid ? (band & ~trial_bit) : band;
+  assign lost       = (window_end && window_lost) || ref_lost;
+  assign state_code = state;
+
+  assign tail_hold  = (state == RESET);
+  assign tail_trim  = (state == START);
+  assign running    = (state == OUTPUT) || (state == RUN);
+
+  // Analog controls come straight from flops, so that a state change cannot glitch them.
+  always_ff @(posedge clk62 or negedge rst_n)
+    if (!rst_n) begin
+      hold_vctrl <= 1'b1;
+      hold_vgb   <= 1'b1;
+      locked     <= 1'b0;
+      cal_fail   <= 1'b0;
+    end else begin
+      hold_vctrl <= (state == RESET) || (state == START) || (state == TRIAL_HOLD) ||
+                    (state == LOCK_HOLD) || (state == FAIL);
+      hold_vgb   <= (state == RESET);
+      locked     <= running;
+      cal_fail   <= (state == FAIL);
+    end
+
+  always_ff @(posedge clk62 or negedge rst_n)
+    if (!rst_n) begin
+      state             <= RESET;
+      timer             <= '0;
+      trial_index       <= '0;
+      band              <= 4'b1000;
+      last_band         <= '0;
+      last_in_window    <= 1'b0;
+      lock_windows      <= '0;
+      out_of_window_all <= 1'b1;
+      detector_restart  <= 1'b0;
+      drift_event       <= 1'b0;
+      loss_event        <= 1'b0;
+    end else begin
+      detector_restart <= 1'b0;
+      drift_event      <= 1'b0;
+      loss_event       <= 1'b0;
+
+      if (!enable) begin
+        state <= RESET;
+        timer <= '0;
+        band  <= 4'b1000;
+
+      // new search with VGB left running
+      end else if (restart && state != RESET && state != START) begin
+        state       <= TRIAL_HOLD;
+        timer       <= '0;
+        trial_index <= '0;
+        band        <= 4'b1000;
+
+      end else begin
+        case (state)
+          RESET:
+            if (timer == 8'(RESET_CYCLES - 1)) begin
+              state <= START;
+              timer <= '0;
+            end else begin
+              timer <= timer + 8'd1;
+            end
+
+          START:
+            if (trimmed) begin
+              state       <= TRIAL_HOLD;
+              timer       <= '0;
+              trial_index <= '0;
+              band        <= 4'b1000;
+            end
+
+          TRIAL_HOLD:
+            if (timer == 8'(HOLD_CYCLES - 1)) begin
+              state <= TRIAL;
+              timer <= '0;
+            end else begin
+              timer <= timer + 8'd1;
+            end
+
+          // band trials
+          TRIAL:
+            if (timer == 8'(TRIAL_CYCLES - 1)) begin
+              timer <= '0;
+              if (trial_index < 3'd3) begin
+                band        <= kept_band | (trial_bit >> 1);
+                trial_index <= trial_index + 3'd1;
+                state       <= TRIAL_HOLD;
+              end else if (trial_index == 3'd3) begin
+                // The fifth trial goes to the other side of VMID; band 1111 has no slower
+                // neighbour, so it goes to 1110.
+                last_band      <= band;
+                last_in_window <= in_window;
+                if (vmid)                band <= band - 4'd1;
+                else if (band == 4'd15)  band <= 4'd14;
+                else                     band <= band + 4'd1;
+                trial_index <= 3'd4;
+                state       <= TRIAL_HOLD;
+              end else if (last_in_window) begin
+                band  <= last_band;
+                state <= LOCK_HOLD;
+              end else if (in_window) begin
+                state            <= LOCK_WAIT;
+                detector_restart <= 1'b1;
+                lock_windows     <= '0;
+              end else begin
+                state <= FAIL;
+              end
+            end else begin
+              timer <= timer + 8'd1;
+            end
+
+          // lock
+          LOCK_HOLD:
+            if (timer == 8'(HOLD_CYCLES - 1)) begin
+              state            <= LOCK_WAIT;
+              timer            <= '0;
+              detector_restart <= 1'b1;
+              lock_windows     <= '0;
+            end else begin
+              timer <= timer + 8'd1;
+            end
+
+          LOCK_WAIT:
+            if (window_end && window_clean) begin
+              state             <= OUTPUT;
+              out_of_window_all <= 1'b1;
+            end else if (window_end) begin
+              if (lock_windows == 6'(LOCK_WINDOWS - 1)) begin
+                loss_event  <= 1'b1;
+                state       <= STOPPED;
+                if (relock) state <= TRIAL_HOLD;
+                trial_index <= '0;
+                band        <= 4'b1000;
+              end
+              lock_windows <= lock_windows + 6'd1;
+            end
+
+          // output on, loss of lock watched
+          OUTPUT, RUN: begin
+            if (lost) begin
+              loss_event  <= 1'b1;
+              state       <= STOPPED;
+              if (relock) state <= TRIAL_HOLD;
+              timer       <= '0;
+              trial_index <= '0;
+              band        <= 4'b1000;
+            end else if (state == OUTPUT && duty_done) begin
+              state <= RUN;
+            end
+
+            if (window_end) begin
+              drift_event       <= out_of_window_all && !in_window;
+              out_of_window_all <= 1'b1;
+            end else begin
+              out_of_window_all <= out_of_window_all && !in_window;
+            end
+          end
+
+          FAIL, STOPPED: ;
+
+          default: state <= RESET;
+        endcase
+      end
+    end
+
+endmodule
