@@ -8,6 +8,7 @@ module sequencer #(
   parameter int RESET_CYCLES = 32,
   parameter int HOLD_CYCLES = 8,
   parameter int TRIAL_CYCLES = 50,
+  parameter int STEADY_CYCLES = 8,
   parameter int LOCK_WINDOWS = 32
 ) (
   input  logic       clk62,
@@ -67,11 +68,17 @@ module sequencer #(
   logic [5:0] lock_windows;
   logic       out_of_window_all;
   logic       in_window;
+  logic [3:0] window_run;
+  logic       steady_in_window;
   logic [3:0] trial_bit;
   logic [3:0] kept_band;
   logic       lost;
 
   assign in_window  = vlo && !vhi;
+
+  // A trial's VCTRL counts as inside the window only if it stayed there over the trial's last
+  // cycles, so that a VCTRL still slewing through the window is not taken for a settled one.
+  assign steady_in_window = in_window && (window_run >= 4'(STEADY_CYCLES - 1));
   assign trial_bit  = 4'b1000 >> trial_index;
   assign kept_band  = vmid ? (band & ~trial_bit) : band;
   assign lost       = (window_end && window_lost) || ref_lost;
@@ -106,6 +113,7 @@ module sequencer #(
       last_in_window    <= 1'b0;
       lock_windows      <= '0;
       out_of_window_all <= 1'b1;
+      window_run        <= '0;
       detector_restart  <= 1'b0;
       drift_event       <= 1'b0;
       loss_event        <= 1'b0;
@@ -113,6 +121,10 @@ module sequencer #(
       detector_restart <= 1'b0;
       drift_event      <= 1'b0;
       loss_event       <= 1'b0;
+
+      if (state != TRIAL)              window_run <= '0;
+      else if (!in_window)             window_run <= '0;
+      else if (window_run != 4'd15)    window_run <= window_run + 4'd1;
 
       if (!enable) begin
         state <= RESET;
@@ -164,7 +176,7 @@ module sequencer #(
                 // The fifth trial goes to the other side of VMID; band 1111 has no slower
                 // neighbour, so it goes to 1110.
                 last_band      <= band;
-                last_in_window <= in_window;
+                last_in_window <= steady_in_window;
                 if (vmid)                band <= band - 4'd1;
                 else if (band == 4'd15)  band <= 4'd14;
                 else                     band <= band + 4'd1;
@@ -173,7 +185,7 @@ module sequencer #(
               end else if (last_in_window) begin
                 band  <= last_band;
                 state <= LOCK_HOLD;
-              end else if (in_window) begin
+              end else if (steady_in_window) begin
                 state            <= LOCK_WAIT;
                 detector_restart <= 1'b1;
                 lock_windows     <= '0;

@@ -1,0 +1,344 @@
+"""Logic bench cases: the RTL closes its loops around the plant model."""
+
+import cocotb
+
+from loop import Loop
+
+LOCK_LIMIT_S = 20e-6
+STATUS_LOCKED = 0x01
+STATUS_CAL_FAIL = 0x02
+STATUS_DUTY_DONE = 0x20
+
+
+# plant views
+def band_frequency(loop, band, vctrl):
+    return loop.params.frequency(band, vctrl, loop.plant.temperature)
+
+
+def thresholds(loop):
+    params = loop.params
+    return params.vmid - params.half_step_v, params.vmid, params.vmid + params.half_step_v
+
+
+def target_reference(loop, frequency):
+    loop.plant.ref_frequency_hz = frequency / loop.params.n
+
+
+# shared checks
+def check_cold_sequence(loop, lock_time):
+    """VGB is released before the first trial opens the loop, and every trial starts from a hold."""
+    samples = loop.since(loop.release_time)
+    vgb_release = loop.edges("hold_vgb", False, samples)
+    vctrl_release = loop.edges("hold_vctrl", False, samples)
+    if not loop.expect(len(vgb_release) == 1, f"HOLD_VGB released {len(vgb_release)} times"):
+        return
+    loop.expect(bool(vctrl_release) and vctrl_release[0] > vgb_release[0],
+                "VCTRL released before VGB")
+    trials = [t for t in vctrl_release if t <= loop.release_time + lock_time]
+    loop.expect(len(trials) >= 5, f"{len(trials)} trials before lock, five expected")
+
+
+def check_lock_point(loop, sample):
+    expected = 32 * loop.plant.ref_frequency_hz
+    loop.expect(abs(sample.frequency_hz - expected) < 2e6,
+                f"locked at {sample.frequency_hz / 1e9:.5f} GHz, {expected / 1e9:.5f} GHz expected")
+    loop.expect(sample.vlo and not sample.vhi, f"kept band {sample.band} with VCTRL {sample.vctrl:.3f} V outside the window")
+
+
+async def settle_locked(loop, seconds, name="lock"):
+    start = loop.time
+    await loop.run(seconds)
+    held = loop.since(start)
+    dropped = [s for s in held if not s.locked]
+    loop.expect(not dropped, f"{name} dropped {len(dropped)} periods after {dropped[0].time * 1e6:.2f} us" if dropped else "")
+    return held
+
+
+async def lock_from_reset(dut, corner, temperature=27.0):
+    loop = Loop(dut, corner, temperature)
+    await loop.start()
+    lock_time = await loop.lock()
+    if not loop.expect(lock_time is not None, "no lock within 40 us"):
+        loop.conclude()
+    dut._log.info("lock %.2f us, band %d, tail %d", lock_time * 1e6, loop.samples[-1].band, loop.samples[-1].itail)
+    loop.expect(lock_time <= LOCK_LIMIT_S, f"lock took {lock_time * 1e6:.2f} us")
+    check_cold_sequence(loop, lock_time)
+    return loop, lock_time
+
+
+# cases
+async def lock_case(dut, corner):
+    loop, lock_time = await lock_from_reset(dut, corner)
+    held = await settle_locked(loop, 10e-6)
+    last = held[-1]
+    check_lock_point(loop, last)
+    loop.expect(abs(last.phase_error_s) < 50e-12, f"phase error {last.phase_error_s * 1e12:.1f} ps after 10 us")
+    status, _ = await loop.apb_read(4)
+    loop.expect(status & STATUS_DUTY_DONE, "duty calibration not done")
+    loop.expect(not last.chop, "CHOP left high after calibration")
+    loop.conclude()
+
+
+@cocotb.test()
+async def lock_tt(dut):
+    await lock_case(dut, "tt")
+
+
+@cocotb.test()
+async def lock_ss(dut):
+    await lock_case(dut, "ss")
+
+
+@cocotb.test()
+async def lock_ff(dut):
+    await lock_case(dut, "ff")
+
+
+async def band_case(dut, band, frequency_of):
+    loop = Loop(dut, "tt")
+    low, middle, high = thresholds(loop)
+    target_reference(loop, frequency_of(loop, low, middle, high))
+    await loop.start()
+    lock_time = await loop.lock()
+    if loop.expect(lock_time is not None, "no lock within 40 us"):
+        await settle_locked(loop, 5e-6)
+        last = loop.samples[-1]
+        check_lock_point(loop, last)
+        if band is not None:
+            loop.expect(last.band == band, f"kept band {last.band}, band {band} expected")
+    loop.expect(not any(s.cal_fail for s in loop.samples), "CAL_FAIL raised")
+    loop.conclude()
+
+
+@cocotb.test()
+async def band_gap(dut):
+    """Target halfway between band 7's window and band 8's: one of them must be kept."""
+
+    def gap(loop, low, middle, high):
+        return 0.5 * (band_frequency(loop, 7, low) + band_frequency(loop, 8, high))
+
+    await band_case(dut, None, gap)
+
+
+@cocotb.test()
+async def band_0000(dut):
+    await band_case(dut, 0, lambda loop, low, middle, high: band_frequency(loop, 0, middle))
+
+
+@cocotb.test()
+async def band_1111(dut):
+    await band_case(dut, 15, lambda loop, low, middle, high: band_frequency(loop, 15, middle))
+
+
+@cocotb.test()
+async def outside_bank(dut):
+    """Target 3 % above the fastest band at the top of its window: CAL_FAIL, never lock."""
+    loop = Loop(dut, "tt")
+    low, middle, high = thresholds(loop)
+    target_reference(loop, 1.03 * band_frequency(loop, 0, high))
+    await loop.start()
+    sample = await loop.run(30e-6, until=lambda s: s.cal_fail)
+    loop.expect(sample is not None, "no CAL_FAIL within 30 us")
+    await loop.run(10e-6)
+    loop.expect(not any(s.locked or s.en for s in loop.samples), "lock or EN asserted")
+    loop.expect(loop.samples[-1].cal_fail, "CAL_FAIL did not stay")
+    status, _ = await loop.apb_read(4)
+    loop.expect(status & STATUS_CAL_FAIL and not status & STATUS_LOCKED, f"status {status:#04x}")
+    loop.conclude()
+
+
+@cocotb.test()
+async def en_step(dut):
+    """The oscillator steps by +15 MHz as EN rises; lock must hold."""
+    loop = Loop(dut, "tt")
+    await loop.start()
+
+    def step_on_enable(loop, sample):
+        if sample.en and loop.plant.frequency_offset_hz == 0.0:
+            loop.plant.frequency_offset_hz = 15e6
+            loop.step_time = sample.time
+
+    loop.on_period = step_on_enable
+    lock_time = await loop.lock()
+    if not loop.expect(lock_time is not None, "no lock within 40 us"):
+        loop.conclude()
+    held = await settle_locked(loop, 20e-6, "lock after the EN step")
+    loop.expect(all(s.en for s in held), "EN dropped")
+    worst = max(abs(s.phase_error_s) for s in held)
+    dut._log.info("largest phase error after the step %.0f ps", worst * 1e12)
+    check_lock_point(loop, held[-1])
+    loop.conclude()
+
+
+@cocotb.test()
+async def fb_phase_sweep(dut):
+    """CLK62's capture point swept across a whole FB period, through both FB edges; lock must hold."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    period = 1.0 / loop.plant.ref_frequency_hz
+    steps = 1600
+    start = loop.time
+    for k in range(steps):
+        loop.clock_delay_s = 0.05e-9 + (period - 0.1e-9) * k / steps
+        await loop.period()
+    held = loop.since(start)
+    loop.expect(all(s.locked for s in held), "lock dropped during the sweep")
+    loop.clock_delay_s = 0.3e-9
+    loop.conclude()
+
+
+@cocotb.test()
+async def no_reference(dut):
+    """No reference from reset, then a reference, then the reference lost during lock and restored."""
+    loop = Loop(dut, "tt")
+    loop.plant.ref_present = False
+    await loop.start()
+    await loop.run(10e-6)
+    loop.expect(not any(s.locked or s.en for s in loop.samples), "lock or EN without a reference")
+
+    loop.plant.ref_present = True
+    await loop.reset()
+    lock_time = await loop.lock()
+    if not loop.expect(lock_time is not None, "no lock once the reference came"):
+        loop.conclude()
+    await settle_locked(loop, 2e-6)
+
+    loop.plant.ref_present = False
+    lost = loop.time
+    await loop.run(5e-6)
+    late = [s for s in loop.since(lost + 0.25e-6) if s.en or s.locked]
+    loop.expect(not late, "EN or lock still on 0.25 us after the reference stopped")
+
+    loop.plant.ref_present = True
+    restored = loop.time
+    sample = await loop.run(40e-6, until=lambda s: s.locked)
+    loop.expect(sample is not None, "no lock after the reference returned")
+    loop.expect(not any(s.hold_vgb for s in loop.since(restored)), "HOLD_VGB set by the new search")
+    loop.conclude()
+
+
+@cocotb.test()
+async def reference_5pct(dut):
+    """The reference steps 5 % up during lock: loss, a new search with VGB running, lock at 32 times it."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    low, middle, high = thresholds(loop)
+    target_reference(loop, 1.05 * 32 * loop.plant.ref_frequency_hz)
+    reachable = band_frequency(loop, 0, high) > 32 * loop.plant.ref_frequency_hz
+    stepped = loop.time
+    sample = await loop.run(5e-6, until=lambda s: not s.en)
+    loop.expect(sample is not None, "EN still on 5 us after the step")
+    sample = await loop.run(40e-6, until=lambda s: s.locked or s.cal_fail)
+    if reachable:
+        if loop.expect(sample is not None and sample.locked, "no lock at the new reference"):
+            held = await settle_locked(loop, 5e-6)
+            check_lock_point(loop, held[-1])
+    else:
+        loop.expect(sample is not None and sample.cal_fail, "no CAL_FAIL at an unreachable reference")
+    loop.expect(not any(s.hold_vgb for s in loop.since(stepped)), "HOLD_VGB set by the new search")
+    loop.conclude()
+
+
+@cocotb.test()
+async def reset_during_lock(dut):
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    reset = loop.time
+    await loop.reset(1e-6)
+    inside = [s for s in loop.since(reset + 0.05e-6) if s.reset]
+    loop.expect(bool(inside), "no period inside the reset")
+    for s in inside:
+        ok = s.hold_vctrl and s.hold_vgb and not s.en and not s.locked and s.itail == 0
+        if not loop.expect(ok, f"outputs in reset: {s}"):
+            break
+    lock_time = await loop.lock()
+    if loop.expect(lock_time is not None, "no lock after the reset"):
+        check_cold_sequence(loop, lock_time)
+    loop.conclude()
+
+
+async def temperature_case(dut, start, end):
+    """Band chosen at one end of the temperature range, then run to the other; lock must hold."""
+    loop, _ = await lock_from_reset(dut, "hicap", start)
+    await settle_locked(loop, 2e-6)
+    periods = 4000
+    begin = loop.time
+    for k in range(periods):
+        loop.plant.temperature = start + (end - start) * (k + 1) / periods
+        await loop.period()
+    await loop.run(5e-6)
+    held = loop.since(begin)
+    lost = [s for s in held if not s.locked]
+    loop.expect(not lost, f"lock lost at {lost[0].time * 1e6:.2f} us, {loop.plant.temperature:.0f} C" if lost else "")
+    dut._log.info("band %d, VCTRL %.3f V to %.3f V", held[-1].band, held[0].vctrl, held[-1].vctrl)
+    loop.conclude()
+
+
+@cocotb.test()
+async def temperature_cold_to_hot(dut):
+    await temperature_case(dut, -40.0, 125.0)
+
+
+@cocotb.test()
+async def temperature_hot_to_cold(dut):
+    await temperature_case(dut, 125.0, -40.0)
+
+
+@cocotb.test()
+async def tail_tracking_ff(dut):
+    """Tail trimmed cold at the low-gain fast parameters, then a ramp to 125 C; VGB must end in its window."""
+    loop, _ = await lock_from_reset(dut, "ff", -40.0)
+    await settle_locked(loop, 2e-6)
+    first_code = loop.samples[-1].itail
+    periods = 6000
+    begin = loop.time
+    for k in range(periods):
+        loop.plant.temperature = -40.0 + 165.0 * (k + 1) / periods
+        await loop.period()
+    await loop.run(10e-6)
+    held = loop.since(begin)
+    loop.expect(all(s.locked for s in held), "lock lost during the ramp")
+    last = held[-1]
+    dut._log.info("ITAIL %d cold, %d hot, VGB %.3f V", first_code, last.itail, last.vgb)
+    loop.expect(last.itail != first_code, "ITAIL never moved")
+    loop.expect(not last.vgb_lo and not last.vgb_hi, f"VGB {last.vgb:.3f} V outside its window at the end")
+    loop.conclude()
+
+
+@cocotb.test()
+async def registers(dut):
+    """Register map, write-one-to-clear status, a restart and a disable through APB."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 3e-6)
+    control, _ = await loop.apb_read(0)
+    loop.expect(control == 0x07, f"CONTROL {control:#04x}")
+    last = loop.samples[-1]
+    for address, name in ((1, "band"), (2, "itail"), (3, "duty_code")):
+        value, error = await loop.apb_read(address)
+        loop.expect(value == getattr(last, name) and not error, f"register {address} reads {value}")
+    status, _ = await loop.apb_read(4)
+    loop.expect(status & STATUS_LOCKED and status & STATUS_DUTY_DONE, f"status {status:#04x}")
+    _, error = await loop.apb_read(6)
+    loop.expect(error, "no PSLVERR at an unused address")
+
+    # restart keeps VGB running
+    restarted = loop.time
+    await loop.apb_write(0, 0x0F)
+    sample = await loop.run(40e-6, until=lambda s: s.locked and s.time > restarted + 1e-6)
+    loop.expect(sample is not None, "no lock after a restart")
+    loop.expect(not any(s.hold_vgb for s in loop.since(restarted)), "HOLD_VGB set by a restart")
+    status, _ = await loop.apb_read(4)
+    await loop.apb_write(4, 0x1C)
+    cleared, _ = await loop.apb_read(4)
+    loop.expect(cleared & 0x1C == 0, f"sticky status {cleared:#04x} after a clear")
+
+    # disable, then a cold start
+    loop.allow_cold_start = True
+    await loop.apb_write(0, 0x06)
+    await loop.run(1e-6)
+    last = loop.samples[-1]
+    loop.expect(last.hold_vgb and last.hold_vctrl and not last.en and last.itail == 0, "disable left the loop running")
+    await loop.apb_write(0, 0x07)
+    sample = await loop.run(40e-6, until=lambda s: s.locked)
+    loop.expect(sample is not None, "no lock after enable")
+    loop.conclude()
