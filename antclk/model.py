@@ -1,0 +1,820 @@
+"""Edge-by-edge model of the antclk loop: the analog plant as the logic sees it, and its sequencer."""
+
+import math
+import sys
+import tomllib
+from dataclasses import MISSING, dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+TWO_PI = 2 * math.pi
+
+
+class ParamsError(ValueError):
+    pass
+
+
+@dataclass
+class Params:
+    corner: str
+    temperature_c: float
+    vdd: float
+    f_ref: float
+    ratio: int
+
+    # pump: up and down current against VCTRL
+    pump_vctrl_v: list
+    pump_up_a: list
+    pump_down_a: list
+    hold_vctrl_v: float
+
+    # filter, with the oscillator's VCTRL input capacitance beside C2
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    oscillator_input_f: float
+
+    # oscillator: f(VCTRL) of the preset band and its neighbours, every band at one VCTRL
+    band: int
+    tuning_vctrl_v: list
+    tuning_bands: list
+    tuning_f_hz: list
+    band_vctrl_v: float
+    band_f_hz: list
+    drift_hz_per_c: float
+
+    # divider and detector
+    divider_delay_s: float
+    reset_overlap_s: float
+    lock_win_delay_s: float
+
+    # monitors
+    vlo_v: float
+    vmid_v: float
+    vhi_v: float
+    itail_vgb_v: list
+    vgb_low_v: float
+    vgb_high_v: float
+    vgb_settle_s: float
+
+    # duty corrector
+    duty_mid_pct: float
+    duty_pct_per_code: float
+    comparator_offset_pct: float
+
+    # noise densities, one-sided, on one frequency grid; an empty list is a source not measured
+    noise_frequency_hz: list = field(default_factory=list)
+    oscillator_noise_dbc_hz: list = field(default_factory=list)
+    pump_noise_a2_hz: list = field(default_factory=list)
+    filter_noise_v2_hz: list = field(default_factory=list)
+    reference_noise_s2_hz: list = field(default_factory=list)
+
+    def __post_init__(self):
+        check(self)
+
+    @property
+    def c2_total_f(self):
+        return self.c2_f + self.oscillator_input_f
+
+    @property
+    def f_target(self):
+        return self.ratio * self.f_ref
+
+    def pump_currents(self, vctrl):
+        up = float(np.interp(vctrl, self.pump_vctrl_v, self.pump_up_a))
+        down = float(np.interp(vctrl, self.pump_vctrl_v, self.pump_down_a))
+        return up, down
+
+    def band_curve(self, band):
+        """f(VCTRL) of a band: its own curve where measured, else the nearest band's moved by the
+        difference of the two at band_vctrl_v."""
+        nearest = min(self.tuning_bands, key=lambda measured: (abs(measured - band), measured))
+        curve = np.asarray(self.tuning_f_hz[self.tuning_bands.index(nearest)])
+        return curve + (self.band_f_hz[band] - self.band_f_hz[nearest])
+
+    def frequency(self, band, vctrl, temperature=None):
+        """Oscillator frequency, with straight ends beyond the table."""
+        grid = np.asarray(self.tuning_vctrl_v)
+        curve = self.band_curve(band)
+        if vctrl < grid[0]:
+            f = curve[0] + (vctrl - grid[0]) * (curve[1] - curve[0]) / (grid[1] - grid[0])
+        elif vctrl > grid[-1]:
+            f = curve[-1] + (vctrl - grid[-1]) * (curve[-1] - curve[-2]) / (grid[-1] - grid[-2])
+        else:
+            f = np.interp(vctrl, grid, curve)
+        if temperature is not None:
+            f += self.drift_hz_per_c * (temperature - self.temperature_c)
+        return float(f)
+
+    def gain(self, band, vctrl):
+        """Local slope of f(VCTRL), from the table's neighbouring points."""
+        grid = np.asarray(self.tuning_vctrl_v)
+        slopes = np.diff(self.band_curve(band)) / np.diff(grid)
+        return float(np.interp(vctrl, (grid[1:] + grid[:-1]) / 2, slopes))
+
+    def lock_vctrl(self, band=None, temperature=None):
+        """VCTRL at which the band runs at 32 f_ref."""
+        band = self.band if band is None else band
+        low, high = -1.0, self.vdd + 1.0
+        offset = 0.0 if temperature is None else self.drift_hz_per_c * (temperature - self.temperature_c)
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.frequency(band, middle) + offset < self.f_target:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def save(self, path, header):
+        """Write a TOML file headed by comment lines."""
+        lines = [f"# {line}".rstrip() for line in header.strip().splitlines()] + [""]
+        for item in fields(self):
+            lines.append(f"{item.name} = {toml_value(getattr(self, item.name))}")
+        Path(path).write_text("\n".join(lines) + "\n")
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return repr(value)
+    if isinstance(value, (list, tuple)):
+        items = [toml_value(item) for item in value]
+        if value and isinstance(value[0], (list, tuple)):
+            return "[\n  " + ",\n  ".join(items) + ",\n]"
+        return "[" + ", ".join(items) + "]"
+    raise ParamsError(f"cannot write {value!r} to TOML")
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _require_list(name, values, size=None, positive=False, increasing=False):
+    if not isinstance(values, list) or not all(_is_number(v) for v in values):
+        raise ParamsError(f"{name} must be a list of numbers")
+    if size is not None and len(values) != size:
+        raise ParamsError(f"{name} must hold {size} values, not {len(values)}")
+    if positive and any(v <= 0 for v in values):
+        raise ParamsError(f"{name} must be positive")
+    if increasing and any(b <= a for a, b in zip(values, values[1:])):
+        raise ParamsError(f"{name} must increase")
+
+
+def check(params):
+    """Reject a parameter set that the model cannot run on."""
+    for item in fields(Params):
+        value = getattr(params, item.name)
+        if item.type is float:
+            if not _is_number(value):
+                raise ParamsError(f"{item.name} must be a number, not {value!r}")
+            setattr(params, item.name, float(value))
+        elif item.type is int and (isinstance(value, bool) or not isinstance(value, int)):
+            raise ParamsError(f"{item.name} must be an integer, not {value!r}")
+        elif item.type is str and not isinstance(value, str):
+            raise ParamsError(f"{item.name} must be a string, not {value!r}")
+        elif item.type is list and not isinstance(value, list):
+            raise ParamsError(f"{item.name} must be a list, not {value!r}")
+
+    for name in ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "divider_delay_s", "reset_overlap_s",
+                 "lock_win_delay_s", "vgb_settle_s"):
+        if getattr(params, name) <= 0:
+            raise ParamsError(f"{name} must be positive")
+    if params.oscillator_input_f < 0:
+        raise ParamsError("oscillator_input_f must not be negative")
+    if params.ratio < 1:
+        raise ParamsError("ratio must be positive")
+
+    _require_list("pump_vctrl_v", params.pump_vctrl_v, increasing=True)
+    if len(params.pump_vctrl_v) < 2:
+        raise ParamsError("pump_vctrl_v needs two or more points")
+    _require_list("pump_up_a", params.pump_up_a, len(params.pump_vctrl_v), positive=True)
+    _require_list("pump_down_a", params.pump_down_a, len(params.pump_vctrl_v), positive=True)
+
+    _require_list("tuning_vctrl_v", params.tuning_vctrl_v, increasing=True)
+    if len(params.tuning_vctrl_v) < 3:
+        raise ParamsError("tuning_vctrl_v needs three or more points")
+    if not params.tuning_bands or not all(
+            isinstance(b, int) and not isinstance(b, bool) and 0 <= b < 16
+            for b in params.tuning_bands):
+        raise ParamsError("tuning_bands must list band codes 0 to 15")
+    if not 0 <= params.band < 16 or params.band not in params.tuning_bands:
+        raise ParamsError(f"the preset band {params.band} has no tuning curve")
+    if len(params.tuning_f_hz) != len(params.tuning_bands):
+        raise ParamsError("tuning_f_hz needs one curve for each of tuning_bands")
+    for band, curve in zip(params.tuning_bands, params.tuning_f_hz):
+        name = f"the tuning curve of band {band}"
+        _require_list(name, curve, len(params.tuning_vctrl_v), positive=True, increasing=True)
+    _require_list("band_f_hz", params.band_f_hz, 16, positive=True)
+    _require_list("itail_vgb_v", params.itail_vgb_v, 8, positive=True)
+    if not params.vlo_v < params.vmid_v < params.vhi_v:
+        raise ParamsError("the monitor thresholds must be in the order VLO, VMID, VHI")
+    if not params.vgb_low_v < params.vgb_high_v:
+        raise ParamsError("the VGB window must have its low threshold below its high one")
+
+    _require_list("noise_frequency_hz", params.noise_frequency_hz, positive=True,
+                  increasing=True)
+    for name in ("oscillator_noise_dbc_hz", "pump_noise_a2_hz", "filter_noise_v2_hz",
+                 "reference_noise_s2_hz"):
+        values = getattr(params, name)
+        _require_list(name, values, positive=name != "oscillator_noise_dbc_hz")
+        if values and len(values) != len(params.noise_frequency_hz):
+            raise ParamsError(f"{name} must hold one value for each of noise_frequency_hz")
+
+
+def load_params(path):
+    """Read a parameter set from a TOML file written by Params.save."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParamsError(f"cannot read {path}: {error}") from error
+    known = [item.name for item in fields(Params)]
+    unknown = sorted(set(data) - set(known))
+    if unknown:
+        raise ParamsError(f"{path}: unknown keys {unknown}")
+    missing = [item.name for item in fields(Params)
+               if item.name not in data and item.default_factory is MISSING]
+    if missing:
+        raise ParamsError(f"{path}: missing keys {missing}")
+    return Params(**data)
+
+
+# Plant
+
+@dataclass
+class Controls:
+    band: int = 8
+    itail: int = 0
+    hold_vctrl: bool = True
+    hold_vgb: bool = True
+    en: bool = False
+    duty_code: int = 32
+    chop: bool = False
+
+
+@dataclass
+class Observations:
+    fb_edges: list
+    fb_falls: list
+    lock_win: bool
+    vlo: bool
+    vmid: bool
+    vhi: bool
+    vgb_lo: bool
+    vgb_hi: bool
+    cmp: bool
+    phase_error_s: float
+    vctrl: float
+    frequency_hz: float
+    vgb: float
+
+
+class Plant:
+    """Every analog block of the loop, advanced one reference period at a time.
+
+    Time runs from the first REF rising edge. Within a period the plant goes
+    from event to event (REF, FB, the detector's reset) and in between solves
+    the filter exactly with the pump current held at its value for the segment.
+    The oscillator's phase is counted in FB cycles, and FB switches one
+    divider delay after the phase passes a whole or half cycle.
+    """
+
+    # longest segment while a pump current flows, so that I(VCTRL) and f(VCTRL) follow VCTRL
+    PUMP_SEGMENT = 50e-12
+
+    def __init__(self, params, temperature=None):
+        self.params = params
+        self.temperature = params.temperature_c if temperature is None else temperature
+        self.ref_present = True
+        self.ref_frequency_hz = params.f_ref
+        self.frequency_offset_hz = 0.0
+
+        self.time = 0.0
+        self.vctrl = params.hold_vctrl_v
+        self.zero = params.hold_vctrl_v
+        self.phase = 0.25
+        self.vgb = params.vdd
+        self.up = False
+        self.down = False
+        self.reset_at = math.inf
+        self.xor_since = None
+        self.fb_pending = []
+        self.last_fb_rise = -math.inf
+        self.fb_rises, self.fb_falls, self.lock_win = [], [], False
+        self.controls = Controls()
+
+    # oscillator
+
+    def frequency(self, vctrl=None):
+        vctrl = self.vctrl if vctrl is None else vctrl
+        return (self.params.frequency(self.controls.band, vctrl, self.temperature)
+                + self.frequency_offset_hz)
+
+    def start_in_lock(self, vctrl, fb_offset_s, controls=None):
+        """Settled at vctrl with the pump idle; the first FB rise is fb_offset_s from the REF
+        edge at time 0 (negative when FB leads)."""
+        self.controls = controls or Controls(band=self.params.band, itail=0, hold_vctrl=False,
+                                             hold_vgb=False, en=True)
+        self.vgb = self.params.itail_vgb_v[self.controls.itail]
+        self.vctrl = self.zero = vctrl
+        self.up = self.down = False
+        self.reset_at = math.inf
+        self.xor_since = None
+        self.fb_pending = []
+        delay = self.params.divider_delay_s
+        per_second = self.frequency() / self.params.ratio
+        if fb_offset_s >= 0:
+            # the tank's whole cycle one divider delay before FB's rise
+            self.time = 0.0
+            self.last_fb_rise = -math.inf
+            crossing = fb_offset_s - delay
+            self.phase = -per_second * crossing
+            if crossing < 0:
+                self.fb_pending = [(fb_offset_s, True)]
+            return
+        self.time = fb_offset_s
+        self.phase = per_second * delay
+        self.last_fb_rise = fb_offset_s
+        self.down = True
+        self.xor_since = fb_offset_s
+        self._run_until(0.0)
+
+    # one reference period
+
+    def cycle(self, controls):
+        params = self.params
+        self.controls = controls
+        period = 1 / self.ref_frequency_hz
+        start = self.time
+        self.fb_rises, self.fb_falls, self.lock_win = [], [], False
+        if self.xor_since is not None and start - self.xor_since > params.lock_win_delay_s:
+            self.lock_win = True
+
+        if controls.hold_vctrl:
+            self.vctrl = params.hold_vctrl_v
+        last_before = self.last_fb_rise
+        if self.ref_present:
+            self._ref_edge()
+        self._run_until(start + period)
+        if self.xor_since is not None and self.time - self.xor_since > params.lock_win_delay_s:
+            self.lock_win = True
+
+        # VGB's first-order settling towards its hold or trimmed value
+        target = params.vdd if controls.hold_vgb else params.itail_vgb_v[controls.itail]
+        self.vgb = target + (self.vgb - target) * math.exp(-period / params.vgb_settle_s)
+
+        # FB's rise nearest this period's REF edge
+        rises = [last_before] + [t for t in self.fb_rises if t - start <= period / 2]
+        nearest = min(rises, key=lambda t: abs(t - start))
+        phase_error = nearest - start if self.ref_present and math.isfinite(nearest) else math.nan
+
+        duty = params.duty_mid_pct + params.duty_pct_per_code * (controls.duty_code - 32)
+        seen = duty - 50 if controls.en else 0.0
+        if controls.chop:
+            seen = -seen
+        return Observations(
+            fb_edges=[t - start for t in self.fb_rises],
+            fb_falls=[t - start for t in self.fb_falls],
+            lock_win=self.lock_win,
+            vlo=self.vctrl > params.vlo_v,
+            vmid=self.vctrl > params.vmid_v,
+            vhi=self.vctrl > params.vhi_v,
+            vgb_lo=self.vgb < params.vgb_low_v,
+            vgb_hi=self.vgb > params.vgb_high_v,
+            cmp=seen + params.comparator_offset_pct > 0,
+            phase_error_s=phase_error,
+            vctrl=self.vctrl,
+            frequency_hz=self.frequency(),
+            vgb=self.vgb,
+        )
+
+    # detector
+
+    def _ref_edge(self):
+        if self.reset_at < math.inf:
+            return
+        self.up = True
+        self._detector_changed()
+
+    def _fb_edge(self, rising):
+        if not rising:
+            self.fb_falls.append(self.time)
+            return
+        self.fb_rises.append(self.time)
+        self.last_fb_rise = self.time
+        if self.reset_at < math.inf:
+            return
+        self.down = True
+        self._detector_changed()
+
+    def _detector_changed(self):
+        if self.up and self.down:
+            if self.xor_since is not None and self.time - self.xor_since > \
+                    self.params.lock_win_delay_s:
+                self.lock_win = True
+            self.xor_since = None
+            self.reset_at = self.time + self.params.reset_overlap_s
+        elif self.up or self.down:
+            self.xor_since = self.time
+
+    def _reset(self):
+        self.up = self.down = False
+        self.reset_at = math.inf
+
+    def pump_current(self):
+        """Net current into VCTRL; while VCTRL is held both currents go to the dummy node."""
+        if self.controls.hold_vctrl:
+            return 0.0
+        up, down = self.params.pump_currents(self.vctrl)
+        return up * self.up - down * self.down
+
+    # events within a period
+
+    def _run_until(self, stop):
+        while True:
+            pending = min(self.fb_pending)[0] if self.fb_pending else math.inf
+            event = min(pending, self.reset_at, stop)
+            pumping = self.up or self.down
+            if pumping and not self.controls.hold_vctrl:
+                event = min(event, self.time + self.PUMP_SEGMENT)
+            crossing = self._crossing_before(event)
+            if crossing is not None:
+                self._advance(crossing - self.time)
+                self.phase = round(self.phase * 2) / 2
+                rising = self.phase % 1 == 0
+                self.fb_pending.append((self.time + self.params.divider_delay_s, rising))
+                self.fb_pending.sort()
+                continue
+            self._advance(event - self.time)
+            if event == stop and pending > stop and self.reset_at > stop:
+                break
+            if event == self.reset_at:
+                self._reset()
+            elif event == pending:
+                _, rising = self.fb_pending.pop(0)
+                self._fb_edge(rising)
+        self.time = stop
+
+    def _crossing_before(self, stop):
+        """Time of the next whole or half FB cycle of the tank's phase, if before stop."""
+        target = math.floor(self.phase * 2 + 1e-9) / 2 + 0.5
+        duration = stop - self.time
+        if duration <= 0 or self._phase_after(duration) < target:
+            return None
+        low, high = 0.0, duration
+        guess = (target - self.phase) * self.params.ratio / self.frequency()
+        guess = min(max(guess, low), high)
+        for _ in range(60):
+            excess = self._phase_after(guess) - target
+            if abs(excess) < 1e-12:
+                break
+            if excess > 0:
+                high = guess
+            else:
+                low = guess
+            slope = self.frequency(self._state_after(guess)[0]) / self.params.ratio
+            step = guess - excess / slope
+            guess = step if low < step < high else (low + high) / 2
+        return self.time + guess
+
+    # filter and oscillator over one segment
+
+    def _state_after(self, duration):
+        """VCTRL and the zero node after duration, and the integral of VCTRL over it.
+
+        The pump current I is constant over the segment. The charge on both
+        capacitors grows as I t, and the voltage across R relaxes with
+        tau = R C1 C2 / (C1 + C2) towards I R C1 / (C1 + C2).
+        """
+        params = self.params
+        r, c1, c2 = params.r_ohm, params.c1_f, params.c2_total_f
+        v0, z0 = self.vctrl, self.zero
+        if self.controls.hold_vctrl:
+            hold = params.hold_vctrl_v
+            decay = math.exp(-duration / (r * c1))
+            return hold, hold + (z0 - hold) * decay, hold * duration
+        current = self.pump_current()
+        total = c1 + c2
+        tau = r * c1 * c2 / total
+        u_end = current * r * c1 / total
+        u0 = v0 - z0
+        decay = math.exp(-duration / tau)
+        charge = c2 * v0 + c1 * z0
+        u = u_end + (u0 - u_end) * decay
+        v = (charge + current * duration + c1 * u) / total
+        integral = (charge * duration + current * duration ** 2 / 2
+                    + c1 * (u_end * duration + (u0 - u_end) * tau * (1 - decay))) / total
+        return v, v - u, integral
+
+    def _phase_after(self, duration):
+        """The tank's phase in FB cycles after duration, f(VCTRL) taken to first order."""
+        v0 = self.vctrl
+        _, _, integral = self._state_after(duration)
+        gain = self.params.gain(self.controls.band, v0)
+        cycles = self.frequency(v0) * duration + gain * (integral - v0 * duration)
+        return self.phase + cycles / self.params.ratio
+
+    def _advance(self, duration):
+        if duration <= 0:
+            return
+        phase = self._phase_after(duration)
+        self.vctrl, self.zero, _ = self._state_after(duration)
+        self.phase = phase
+        self.time += duration
+
+
+# Sequencer
+
+@dataclass
+class SequenceResult:
+    lock_us: float
+    ready_us: float
+    band: int
+    itail: int
+    duty_code: int
+    cal_fail: bool
+    itail_in_window: bool
+
+
+class Sequencer:
+    """What the logic does from reset, counted in reference cycles (CLK62 is every second one)."""
+
+    RESET_CYCLES = 63
+    TAIL_DWELL = 32
+    HOLD_CYCLES = 16
+    TRIAL_CYCLES = 100
+    LOCK_WINDOW = 64
+    DUTY_DWELL = 8
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.controls = Controls()
+        self.cycles = 0
+        self.observations = None
+
+    def run(self, cycles):
+        for _ in range(cycles):
+            self.observations = self.plant.cycle(self.controls)
+            self.cycles += 1
+        return self.observations
+
+    def microseconds(self):
+        return self.cycles / self.plant.ref_frequency_hz * 1e6
+
+    def sequence(self, max_cycles=5000):
+        controls = self.controls
+
+        # reset: bias on, both holds, output off, lowest tail code
+        self.run(self.RESET_CYCLES)
+
+        # start: VGB released, tail stepped up until VGB sits in its window
+        controls.hold_vgb = False
+        in_window = False
+        for code in range(8):
+            controls.itail = code
+            seen = self.run(self.TAIL_DWELL)
+            if not seen.vgb_lo and not seen.vgb_hi:
+                in_window = True
+                break
+            if seen.vgb_lo:
+                controls.itail = max(code - 1, 0)
+                break
+
+        # band search: successive approximation on VMID, then the neighbour
+        code = 0
+        result = None
+        for bit in (8, 4, 2, 1):
+            trial = code | bit
+            slow = self._trial(trial).vmid
+            code = trial & ~bit if slow else trial
+            result = (trial, slow)
+        last_trial, last_slow = result
+        neighbour = code if last_slow else last_trial + 1
+        candidates = [(last_trial, self.last_window)]
+        if 0 <= neighbour < 16:
+            self._trial(neighbour)
+            candidates.append((neighbour, self.last_window))
+        kept = [band for band, inside in reversed(candidates) if inside]
+        if not kept:
+            return SequenceResult(math.nan, math.nan, controls.band, controls.itail,
+                                  controls.duty_code, True, in_window)
+        if controls.band != kept[0]:
+            controls.hold_vctrl = True
+            controls.band = kept[0]
+            self.run(self.HOLD_CYCLES)
+            controls.hold_vctrl = False
+
+        # lock: a 64-cycle window with LOCK_WIN clear and the FB count within 1
+        clean = 0
+        while clean < self.LOCK_WINDOW:
+            if self.cycles >= max_cycles:
+                return SequenceResult(math.nan, math.nan, controls.band, controls.itail,
+                                      controls.duty_code, False, in_window)
+            seen = self.run(1)
+            clean = 0 if seen.lock_win or abs(len(seen.fb_edges) - 1) > 1 else clean + 1
+        lock_us = self.microseconds()
+
+        # output on, duty calibrated with the chopper in each state and the codes averaged
+        controls.en = True
+        codes = []
+        for chop in (False, True):
+            controls.chop = chop
+            value = 0
+            for bit in (32, 16, 8, 4, 2, 1):
+                controls.duty_code = value | bit
+                high = self.run(self.DUTY_DWELL).cmp
+                # a higher code lowers the duty; chop inverts what the comparator sees
+                if high != chop:
+                    value |= bit
+            codes.append(value)
+        controls.duty_code = round(sum(codes) / 2)
+        self.run(self.DUTY_DWELL)
+        return SequenceResult(lock_us, self.microseconds(), controls.band, controls.itail,
+                              controls.duty_code, False, in_window)
+
+    def _trial(self, band):
+        """VCTRL re-held at the hold tap, then the loop closed for 0.8 us on the band."""
+        controls = self.controls
+        controls.band = band
+        controls.hold_vctrl = True
+        self.run(self.HOLD_CYCLES)
+        controls.hold_vctrl = False
+        seen = self.run(self.TRIAL_CYCLES)
+        self.last_window = seen.vlo and not seen.vhi
+        return seen
+
+
+def lock_time_us(params, temperature=None):
+    plant = Plant(params, temperature)
+    return Sequencer(plant).sequence()
+
+
+# Loop in the frequency domain
+
+def loop_figures(params, band=None, temperature=None):
+    """Icp, Kvco and the lock VCTRL that set the small-signal loop."""
+    band = params.band if band is None else band
+    vctrl = params.lock_vctrl(band, temperature)
+    up, down = params.pump_currents(vctrl)
+    return (up + down) / 2, params.gain(band, vctrl), vctrl
+
+
+def open_loop(params, frequency_hz, band=None, temperature=None):
+    """G(s) = Icp Kvco Z(s) / (N s), delayed by half a reference period and the divider."""
+    icp, kvco, _ = loop_figures(params, band, temperature)
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+    z = 1 / (s * params.c2_total_f + 1 / (params.r_ohm + 1 / (s * params.c1_f)))
+    delay = 0.5 / params.f_ref + params.divider_delay_s
+    return icp * kvco * z / (params.ratio * s) * np.exp(-s * delay)
+
+
+FREQUENCY_GRID = np.logspace(3, 9, 6001)
+
+
+def bandwidth_hz(params, **where):
+    """Closed-loop -3 dB frequency of the jitter transfer G / (1 + G)."""
+    g = open_loop(params, FREQUENCY_GRID, **where)
+    magnitude = np.abs(g / (1 + g))
+    below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("no -3 dB point of the jitter transfer between 1 kHz and 1 GHz")
+    k = below[0]
+    return float(np.exp(np.interp(-1 / math.sqrt(2), -magnitude[k - 1:k + 1],
+                                  np.log(FREQUENCY_GRID[k - 1:k + 1]))))
+
+
+def phase_margin_deg(params, **where):
+    """180 degrees plus the open loop's phase where its gain falls through one."""
+    g = open_loop(params, FREQUENCY_GRID, **where)
+    below = np.nonzero(np.abs(g) < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("no unity-gain crossing between 1 kHz and 1 GHz")
+    k = below[0]
+    crossing = np.interp(0.0, -np.log(np.abs(g[k - 1:k + 1])), FREQUENCY_GRID[k - 1:k + 1])
+    phase = np.angle(open_loop(params, crossing, **where), deg=True)
+    return float(180 + phase)
+
+
+# Jitter
+
+JITTER_BAND = (10e3, 100e6)
+
+
+def jitter_densities(params, **where):
+    """Each source's output timing density in s^2/Hz on the noise grid, shaped by its transfer.
+
+    The pump conducts only for the detector's reset overlap in lock, so its
+    current density is scaled by that share of the period. A current i on the
+    pump's output stands for a reference timing error i / (Icp f_ref).
+    """
+    f = np.asarray(params.noise_frequency_hz)
+    if f.size == 0:
+        return {}
+    icp, kvco, _ = loop_figures(params, **where)
+    g = open_loop(params, f, **where)
+    tracking = np.abs(g / (1 + g)) ** 2
+    rejection = np.abs(1 / (1 + g)) ** 2
+    f_out = params.f_target
+    densities = {}
+    if params.oscillator_noise_dbc_hz:
+        phase = 2 * 10 ** (np.asarray(params.oscillator_noise_dbc_hz) / 10)
+        densities["oscillator"] = phase / (TWO_PI * f_out) ** 2 * rejection
+    if params.pump_noise_a2_hz:
+        share = params.reset_overlap_s * params.f_ref
+        current = np.asarray(params.pump_noise_a2_hz) * share
+        densities["pump"] = current / (icp * params.f_ref) ** 2 * tracking
+    if params.filter_noise_v2_hz:
+        vctrl = np.asarray(params.filter_noise_v2_hz)
+        densities["filter"] = vctrl * (kvco / (f * f_out)) ** 2 / (TWO_PI ** 2) * rejection
+    if params.reference_noise_s2_hz:
+        densities["reference"] = np.asarray(params.reference_noise_s2_hz) * tracking
+    return densities
+
+
+SOURCES = ("oscillator", "pump", "filter", "reference")
+
+
+def jitter_s(params, **where):
+    """Integrated rms jitter from 10 kHz to 100 MHz, and each source's share of its square.
+
+    Raises when a source has no density, so a jitter figure never leaves one out.
+    """
+    densities = jitter_densities(params, **where)
+    missing = [name for name in SOURCES if name not in densities]
+    if missing:
+        raise ValueError(f"no noise density for {', '.join(missing)}")
+    f = np.asarray(params.noise_frequency_hz)
+    if f[0] > JITTER_BAND[0] or f[-1] < JITTER_BAND[1]:
+        raise ValueError("the noise grid does not span 10 kHz to 100 MHz")
+    band = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 2001)
+    variances = {}
+    for name, density in densities.items():
+        on_band = np.exp(np.interp(np.log(band), np.log(f), np.log(density)))
+        variances[name] = float(np.trapezoid(on_band, band))
+    total = sum(variances.values())
+    return math.sqrt(total), {name: value / total for name, value in variances.items()}
+
+
+# Phase step
+
+def step_response(params, vctrl, step_s, cycles):
+    """FB minus REF at each reference edge after FB is made step_s early from lock at vctrl."""
+    plant = Plant(params)
+    plant.start_in_lock(vctrl, -step_s)
+    controls = Controls(band=params.band, hold_vctrl=False, hold_vgb=False, en=True)
+    return np.array([plant.cycle(controls).phase_error_s for _ in range(cycles)])
+
+
+def high_capacitance_low_gain(params, kvco_hz_per_v, corner):
+    """The same bank at a lower gain: every curve turned about the monitor's VMID until the
+    preset band's slope at its lock point is kvco_hz_per_v."""
+    grid = np.asarray(params.tuning_vctrl_v)
+    data = {item.name: getattr(params, item.name) for item in fields(Params)}
+    turned = params
+    for _ in range(6):
+        scale = kvco_hz_per_v / turned.gain(turned.band, turned.lock_vctrl())
+        curves = []
+        for curve in turned.tuning_f_hz:
+            middle = np.interp(params.vmid_v, grid, curve)
+            curves.append([float(middle + scale * (f - middle)) for f in curve])
+        data.update(corner=corner, tuning_f_hz=curves)
+        turned = Params(**data)
+    return turned
+
+
+def main(arguments):
+    if len(arguments) == 4 and arguments[0] == "low-gain":
+        source, kvco, target = arguments[1], float(arguments[2]) * 1e6, arguments[3]
+        params = high_capacitance_low_gain(load_params(source), kvco, "high_cap_low_kvco")
+        params.save(target, f"Generated by `python3 -m antclk.model {' '.join(arguments)}`\n"
+                            f"from {source}: the same bank and blocks, with every tuning curve\n"
+                            f"turned about VMID to {kvco / 1e6:g} MHz/V at the preset band's "
+                            f"lock point.")
+        return 0
+    if len(arguments) == 1:
+        params = load_params(arguments[0])
+        icp, kvco, vctrl = loop_figures(params)
+        print(f"lock_vctrl_v = {vctrl:.4f}")
+        print(f"icp_ua = {icp * 1e6:.2f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        print(f"bw_mhz = {bandwidth_hz(params) / 1e6:.3f}")
+        print(f"pm_deg = {phase_margin_deg(params):.2f}")
+        result = lock_time_us(params)
+        print(f"lock_us = {result.lock_us:.3f}")
+        print(f"ready_us = {result.ready_us:.3f}")
+        print(f"band = {result.band}")
+        return 0
+    print("usage: python3 -m antclk.model PARAMS.toml\n"
+          "       python3 -m antclk.model low-gain SOURCE.toml KVCO_MHZ_PER_V TARGET.toml",
+          file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

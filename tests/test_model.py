@@ -1,0 +1,195 @@
+import math
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from antclk import model
+from antclk.model import Controls, Params, ParamsError, Plant, load_params
+
+CASES = Path(__file__).parent / "cases"
+
+# A second-order loop: C2 negligible and the delays short, so that
+# wn = sqrt(Icp Kvco / (N C1)) = 1.7678e6 rad/s and zeta = R C1 wn / 2 = 0.8839.
+ICP, KVCO, RATIO, R, C1 = 100e-6, 100e6, 32, 10e3, 100e-12
+WN = math.sqrt(ICP * KVCO / (RATIO * C1))
+ZETA = R * C1 * WN / 2
+
+
+def known_loop(**changes):
+    f_ref = 10e9
+    grid = [0.4 + 0.05 * k for k in range(21)]
+    line = [RATIO * f_ref + KVCO * (v - 0.9) for v in grid]
+    values = dict(
+        corner="known", temperature_c=27.0, vdd=1.8, f_ref=f_ref, ratio=RATIO,
+        pump_vctrl_v=[0.0, 1.8], pump_up_a=[ICP, ICP], pump_down_a=[ICP, ICP], hold_vctrl_v=0.9,
+        r_ohm=R, c1_f=C1, c2_f=1e-18, oscillator_input_f=0.0,
+        band=7, tuning_vctrl_v=grid, tuning_bands=[7], tuning_f_hz=[line],
+        band_vctrl_v=0.9, band_f_hz=[RATIO * f_ref + 40e6 * (7 - b) for b in range(16)],
+        drift_hz_per_c=-0.2e6, divider_delay_s=1e-12, reset_overlap_s=0.5e-9,
+        lock_win_delay_s=0.5e-9, vlo_v=0.6, vmid_v=0.9, vhi_v=1.2, itail_vgb_v=[1.2] * 8,
+        vgb_low_v=1.0, vgb_high_v=1.3, vgb_settle_s=50e-9, duty_mid_pct=50.0,
+        duty_pct_per_code=-0.05, comparator_offset_pct=0.3,
+    )
+    values.update(changes)
+    return Params(**values)
+
+
+def test_bandwidth_of_a_known_loop():
+    # closed-loop -3 dB of a second-order type-II loop
+    a = 1 + 2 * ZETA ** 2
+    expected = WN * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * math.pi)
+    assert expected == pytest.approx(648.5e3, rel=1e-3)
+    assert model.bandwidth_hz(known_loop()) == pytest.approx(expected, rel=0.01)
+
+
+def test_phase_margin_of_a_known_loop():
+    x2 = 2 * ZETA ** 2 + math.sqrt(4 * ZETA ** 4 + 1)
+    expected = math.degrees(math.atan(2 * ZETA * math.sqrt(x2)))
+    assert expected == pytest.approx(73.0, abs=0.1)
+    assert model.phase_margin_deg(known_loop()) == pytest.approx(expected, abs=0.3)
+
+
+def test_sampling_delay_costs_margin():
+    slow = known_loop(f_ref=125e6, tuning_f_hz=[[32 * 125e6 + KVCO * (v - 0.9)
+                                                 for v in known_loop().tuning_vctrl_v]],
+                      divider_delay_s=1.5e-9)
+    crossing = WN * math.sqrt(2 * ZETA ** 2 + math.sqrt(4 * ZETA ** 4 + 1))
+    lost = math.degrees(crossing * (4e-9 + 1.5e-9))
+    assert model.phase_margin_deg(known_loop()) - model.phase_margin_deg(slow) == \
+        pytest.approx(lost, abs=0.3)
+
+
+def test_reference_noise_integrates_over_the_noise_bandwidth():
+    # one-sided noise bandwidth (wn / 2)(zeta + 1 / (4 zeta)), less the 10 kHz below the band
+    grid = list(np.logspace(3, 9, 121))
+    tiny = [1e-40] * len(grid)
+    params = known_loop(noise_frequency_hz=grid, oscillator_noise_dbc_hz=[-400.0] * len(grid),
+                        pump_noise_a2_hz=tiny, filter_noise_v2_hz=tiny,
+                        reference_noise_s2_hz=[1e-30] * len(grid))
+    bandwidth = WN / 2 * (ZETA + 1 / (4 * ZETA)) - 10e3
+    jitter, shares = model.jitter_s(params)
+    assert jitter == pytest.approx(math.sqrt(1e-30 * bandwidth), rel=0.02)
+    assert shares["reference"] == pytest.approx(1.0)
+
+
+def test_oscillator_noise_is_two_sided_sidebands_in_time():
+    # L(f) = -130 dBc/Hz everywhere; far above the loop S_x = 2 10^(L/10) / (2 pi f0)^2
+    grid = list(np.logspace(3, 9, 121))
+    tiny = [1e-40] * len(grid)
+    params = known_loop(noise_frequency_hz=grid, oscillator_noise_dbc_hz=[-130.0] * len(grid),
+                        pump_noise_a2_hz=tiny, filter_noise_v2_hz=tiny, reference_noise_s2_hz=tiny)
+    jitter, _ = model.jitter_s(params)
+    expected = math.sqrt(2e-13 * 100e6) / (2 * math.pi * params.f_target)
+    assert jitter == pytest.approx(expected, rel=0.03)
+
+
+def test_jitter_needs_every_source():
+    grid = list(np.logspace(3, 9, 121))
+    params = known_loop(noise_frequency_hz=grid, reference_noise_s2_hz=[1e-30] * len(grid))
+    with pytest.raises(ValueError, match="oscillator, pump, filter"):
+        model.jitter_s(params)
+
+
+def test_late_feedback_charges_the_filter_by_icp_times_the_delay():
+    params = known_loop(f_ref=125e6, tuning_f_hz=[[4e9 + KVCO * (v - 0.9)
+                                                   for v in known_loop().tuning_vctrl_v]],
+                        c2_f=1e-12, divider_delay_s=0.6e-9)
+    plant = Plant(params)
+    plant.start_in_lock(0.9, 300e-12)
+    before = params.c2_total_f * plant.vctrl + params.c1_f * plant.zero
+    seen = plant.cycle(Controls(band=7, hold_vctrl=False, hold_vgb=False))
+    after = params.c2_total_f * plant.vctrl + params.c1_f * plant.zero
+    assert seen.phase_error_s == pytest.approx(300e-12, abs=1e-15)
+    assert after - before == pytest.approx(ICP * 300e-12, rel=1e-3)
+    assert plant.vctrl > 0.9
+
+
+def test_early_feedback_discharges_and_the_step_decays():
+    params = load_params(CASES / "params_tt.toml")
+    errors = model.step_response(params, params.lock_vctrl(), 0.6e-9, 40)
+    assert errors[0] == pytest.approx(-0.6e-9, abs=1e-13)
+    assert np.all(np.diff(np.abs(errors[:20])) < 0)
+    assert 0.3 < 1 - errors[10] / errors[0] < 0.9
+    assert abs(errors[-1]) < 0.1e-9
+
+
+def test_feedback_edges_follow_the_oscillator_period():
+    params = known_loop(f_ref=125e6, tuning_f_hz=[[4e9 + KVCO * (v - 0.9)
+                                                   for v in known_loop().tuning_vctrl_v]])
+    plant = Plant(params)
+    plant.start_in_lock(0.95, 1e-9)
+    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False)
+    plant.ref_present = False
+    rises, falls = [], []
+    for k in range(4):
+        seen = plant.cycle(controls)
+        rises += [k * 8e-9 + t for t in seen.fb_edges]
+        falls += [k * 8e-9 + t for t in seen.fb_falls]
+    # held at 0.9 V the tank runs at exactly 4 GHz, so FB's period is 8 ns
+    assert np.diff(rises) == pytest.approx([8e-9] * (len(rises) - 1), rel=1e-9)
+    assert falls[0] - rises[0] == pytest.approx(4e-9, rel=1e-6)
+
+
+def test_monitor_and_window_flags():
+    params = load_params(CASES / "params_tt.toml")
+    plant = Plant(params)
+    plant.start_in_lock(1.0, 0.0)
+    seen = plant.cycle(Controls(band=params.band, hold_vctrl=False, hold_vgb=False, itail=3))
+    assert (seen.vlo, seen.vmid, seen.vhi) == (True, True, False)
+    assert not seen.lock_win
+    plant.start_in_lock(1.0, 2e-9)
+    assert plant.cycle(Controls(band=params.band, hold_vctrl=False, hold_vgb=False)).lock_win
+
+
+def test_comparator_follows_chop_and_code():
+    params = known_loop(comparator_offset_pct=0.0)
+    plant = Plant(params)
+    high_code = Controls(band=7, en=True, duty_code=50)
+    assert plant.cycle(high_code).cmp is False
+    high_code.chop = True
+    assert plant.cycle(high_code).cmp is True
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "high_cap_low_kvco"])
+def test_committed_sets_lock(corner):
+    params = load_params(CASES / f"params_{corner}.toml")
+    result = model.lock_time_us(params)
+    assert not result.cal_fail
+    assert result.lock_us < 20
+
+
+def test_save_and_load_round_trip(tmp_path):
+    params = load_params(CASES / "params_ff.toml")
+    path = tmp_path / "params.toml"
+    params.save(path, "round trip")
+    assert asdict(load_params(path)) == asdict(params)
+
+
+def write_changed(tmp_path, change):
+    text = (CASES / "params_tt.toml").read_text()
+    path = tmp_path / "garbled.toml"
+    path.write_text(change(text))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("r_ohm = 16000.0\n", ""), "missing keys"),
+    (lambda text: text.replace("r_ohm = 16000.0", 'r_ohm = "16k"'), "r_ohm"),
+    (lambda text: text.replace("c1_f = 3e-11", "c1_f = -3e-11"), "c1_f"),
+    (lambda text: text.replace("band = 7\n", "band = 9\n"), "preset band"),
+    (lambda text: text.replace("vlo_v = 0.6", "vlo_v = 0.95"), "VLO, VMID, VHI"),
+    (lambda text: text.replace("ratio = 32", "ratio = 32\nkvco = 1.0"), "unknown keys"),
+    (lambda text: text.replace("tuning_vctrl_v = [0.4, 0.45", "tuning_vctrl_v = [0.45, 0.4"),
+     "tuning_vctrl_v"),
+    (lambda text: text.replace("corner = ", "corner = = "), "cannot read"),
+])
+def test_garbled_params_fail(tmp_path, change, message):
+    with pytest.raises(ParamsError, match=message):
+        load_params(write_changed(tmp_path, change))
+
+
+def test_missing_params_file_fails(tmp_path):
+    with pytest.raises(ParamsError, match="cannot read"):
+        load_params(tmp_path / "absent.toml")
