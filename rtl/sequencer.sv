@@ -1,12 +1,13 @@
-// Start-up and calibration sequencer. After reset it releases VGB and lets the tail trim settle,
-// then searches BAND by successive approximation on VMID, each trial from VCTRL re-held at 0.9 V,
-// and adds a fifth trial on the neighbouring band; the band of the last two trials whose VCTRL
-// sits between VLO and VHI is kept, and if neither does the search stops with CAL_FAIL. It then
-// waits for a clean lock window, enables the output for duty calibration and watches for loss of
-// lock, which turns the output off and, when allowed, starts a new search with VGB left running.
+// Start-up and calibration sequencer. After reset it releases VGB, waits for the tail trim and
+// searches BAND by successive approximation on VMID, with VCTRL re-held at 0.9 V before each
+// trial, then tries the neighbouring band and keeps the later of the last two trials whose VCTRL
+// sits between VLO and VHI, or stops with CAL_FAIL. Once a lock window is clean it enables the
+// output for duty calibration. Loss of lock turns the output off and, when allowed, starts a new
+// search with VGB left running.
 module sequencer #(
   parameter int RESET_CYCLES = 32,
   parameter int HOLD_CYCLES = 8,
+  parameter int LONG_HOLD_CYCLES = 64,
   parameter int TRIAL_CYCLES = 50,
   parameter int STEADY_CYCLES = 8,
   parameter int LOCK_WINDOWS = 32
@@ -63,6 +64,7 @@ module sequencer #(
   state_t     state;
   logic [7:0] timer;
   logic [2:0] trial_index;
+  logic       long_hold;
   logic [3:0] last_band;
   logic       last_in_window;
   logic [5:0] lock_windows;
@@ -108,6 +110,7 @@ module sequencer #(
       state             <= RESET;
       timer             <= '0;
       trial_index       <= '0;
+      long_hold         <= 1'b0;
       band              <= 4'b1000;
       last_band         <= '0;
       last_in_window    <= 1'b0;
@@ -136,6 +139,7 @@ module sequencer #(
         state       <= TRIAL_HOLD;
         timer       <= '0;
         trial_index <= '0;
+        long_hold   <= 1'b1;
         band        <= 4'b1000;
 
       end else begin
@@ -156,10 +160,14 @@ module sequencer #(
               band        <= 4'b1000;
             end
 
+          // After a loss VCTRL may have run to a rail, and C1 follows the hold only through R
+          // (R C1 about 0.5 us), so the first hold of that search lasts about two R C1.
           TRIAL_HOLD:
-            if (timer == 8'(HOLD_CYCLES - 1)) begin
-              state <= TRIAL;
-              timer <= '0;
+            if ((timer == 8'(HOLD_CYCLES - 1) && !long_hold) ||
+                timer == 8'(LONG_HOLD_CYCLES - 1)) begin
+              state     <= TRIAL;
+              timer     <= '0;
+              long_hold <= 1'b0;
             end else begin
               timer <= timer + 8'd1;
             end
@@ -172,23 +180,21 @@ module sequencer #(
                 band        <= kept_band | (trial_bit >> 1);
                 trial_index <= trial_index + 3'd1;
                 state       <= TRIAL_HOLD;
-              end else if (trial_index == 3'd3) begin
-                // The fifth trial goes to the other side of VMID; band 1111 has no slower
-                // neighbour, so it goes to 1110.
+              end else if (trial_index == 3'd3 && (vmid || band != 4'd15)) begin
+                // The fifth trial goes to the other side of VMID. Band 1111 with VCTRL below
+                // VMID has no neighbour there, so the fourth trial decides alone.
                 last_band      <= band;
                 last_in_window <= steady_in_window;
-                if (vmid)                band <= band - 4'd1;
-                else if (band == 4'd15)  band <= 4'd14;
-                else                     band <= band + 4'd1;
-                trial_index <= 3'd4;
-                state       <= TRIAL_HOLD;
-              end else if (last_in_window) begin
-                band  <= last_band;
-                state <= LOCK_HOLD;
+                band           <= vmid ? band - 4'd1 : band + 4'd1;
+                trial_index    <= 3'd4;
+                state          <= TRIAL_HOLD;
               end else if (steady_in_window) begin
                 state            <= LOCK_WAIT;
                 detector_restart <= 1'b1;
                 lock_windows     <= '0;
+              end else if (last_in_window && trial_index == 3'd4) begin
+                band  <= last_band;
+                state <= LOCK_HOLD;
               end else begin
                 state <= FAIL;
               end
@@ -217,6 +223,7 @@ module sequencer #(
                 state       <= STOPPED;
                 if (relock) state <= TRIAL_HOLD;
                 trial_index <= '0;
+                long_hold   <= 1'b1;
                 band        <= 4'b1000;
               end
               lock_windows <= lock_windows + 6'd1;
@@ -230,6 +237,7 @@ module sequencer #(
               if (relock) state <= TRIAL_HOLD;
               timer       <= '0;
               trial_index <= '0;
+              long_hold   <= 1'b1;
               band        <= 4'b1000;
             end else if (state == OUTPUT && duty_done) begin
               state <= RUN;

@@ -1,10 +1,11 @@
-// Tail current code. During start-up the code climbs from its lowest value, one code a dwell,
-// until VGB is no longer above its window. After lock the tracker steps one code when VGB has
-// been out of its window at every edge of a tracking window, and a reversal of direction needs
-// that for several windows in a row, so that a window narrower than one code cannot make it toggle.
+// Tail current code. At start-up the code climbs from its lowest value, one code a dwell, until
+// VGB is no longer above its window, and steps back once if it overshoots below it. After lock
+// the tracker moves one code when VGB stayed out of its window at every edge of a tracking
+// window, and a reversal needs that over several windows in a row, so that a window narrower
+// than one code cannot make it toggle.
 module tail_control #(
-  parameter int SETTLE_CYCLES = 32,
-  parameter int DWELL_CYCLES = 32,
+  parameter int SETTLE_CYCLES = 16,
+  parameter int DWELL_CYCLES = 16,
   parameter int TRACK_CYCLES = 128,
   parameter int REVERSE_WINDOWS = 8
 ) (
@@ -75,8 +76,10 @@ module tail_control #(
         if (vgb_hi && itail != 3'd7) begin
           itail <= itail + 3'd1;
         end else begin
+          // A code that overshoots below the window is taken back one step.
+          if (vgb_lo && itail != 3'd0) itail <= itail - 3'd1;
           trimmed <= 1'b1;
-          limit   <= vgb_hi || vgb_lo;
+          limit   <= vgb_hi || (vgb_lo && itail == 3'd0);
         end
       end else begin
         timer <= timer + 8'd1;

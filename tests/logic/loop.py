@@ -54,7 +54,7 @@ class Loop:
     period they describe, as clocked comparators do.
     """
 
-    def __init__(self, dut, corner="tt", temperature=27.0):
+    def __init__(self, dut, corner="tt", temperature=None):
         self.dut = dut
         self.params = load_params(CASES / f"params_{corner}.toml")
         self.plant = Plant(self.params, temperature=temperature)

@@ -1,6 +1,5 @@
 """Builds and runs the logic's reset test and cocotb cases on Icarus."""
 
-import os
 import re
 import subprocess
 import sys
@@ -36,10 +35,12 @@ def cocotb_cases(build_dir, cases=None):
     runner = get_runner("icarus")
     runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build_dir, timescale=("1ns", "1ps"),
                  always=True, log_file=build_dir / "build.log")
-    path = os.pathsep.join([str(ROOT), str(HERE), os.environ.get("PYTHONPATH", "")])
+    # The simulator's Python takes its path from this process.
+    for folder in (str(HERE), str(ROOT)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
     results = runner.test(test_module="test_logic", hdl_toplevel=TOP, build_dir=build_dir, test_dir=HERE,
-                          testcase=cases, results_xml=str(build_dir / "results.xml"),
-                          extra_env={"PYTHONPATH": path, "COCOTB_RANDOM_SEED": "1"},
+                          testcase=cases, seed=1, results_xml=str(build_dir / "results.xml"),
                           log_file=build_dir / "cases.log")
     outcome = []
     for case in ElementTree.parse(results).getroot().iter("testcase"):

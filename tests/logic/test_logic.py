@@ -5,6 +5,7 @@ import cocotb
 from loop import Loop
 
 LOCK_LIMIT_S = 20e-6
+CONTROLLED_RANGE_V = (0.55, 1.25)
 STATUS_LOCKED = 0x01
 STATUS_CAL_FAIL = 0x02
 STATUS_DUTY_DONE = 0x20
@@ -17,11 +18,11 @@ def band_frequency(loop, band, vctrl):
 
 def thresholds(loop):
     params = loop.params
-    return params.vmid - params.half_step_v, params.vmid, params.vmid + params.half_step_v
+    return params.vlo_v, params.vmid_v, params.vhi_v
 
 
 def target_reference(loop, frequency):
-    loop.plant.ref_frequency_hz = frequency / loop.params.n
+    loop.plant.ref_frequency_hz = frequency / loop.params.ratio
 
 
 # shared checks
@@ -39,7 +40,7 @@ def check_cold_sequence(loop, lock_time):
 
 
 def check_lock_point(loop, sample):
-    expected = 32 * loop.plant.ref_frequency_hz
+    expected = loop.params.ratio * loop.plant.ref_frequency_hz
     loop.expect(abs(sample.frequency_hz - expected) < 2e6,
                 f"locked at {sample.frequency_hz / 1e9:.5f} GHz, {expected / 1e9:.5f} GHz expected")
     loop.expect(sample.vlo and not sample.vhi, f"kept band {sample.band} with VCTRL {sample.vctrl:.3f} V outside the window")
@@ -54,7 +55,7 @@ async def settle_locked(loop, seconds, name="lock"):
     return held
 
 
-async def lock_from_reset(dut, corner, temperature=27.0):
+async def lock_from_reset(dut, corner, temperature=None):
     loop = Loop(dut, corner, temperature)
     await loop.start()
     lock_time = await loop.lock()
@@ -76,6 +77,10 @@ async def lock_case(dut, corner):
     status, _ = await loop.apb_read(4)
     loop.expect(status & STATUS_DUTY_DONE, "duty calibration not done")
     loop.expect(not last.chop, "CHOP left high after calibration")
+    params = loop.params
+    duty = params.duty_mid_pct + params.duty_pct_per_code * (last.duty_code - 32)
+    loop.expect(abs(duty - 50) <= 2 * abs(params.duty_pct_per_code),
+                f"duty code {last.duty_code} leaves the duty at {duty:.2f} %")
     loop.conclude()
 
 
@@ -223,8 +228,8 @@ async def reference_5pct(dut):
     loop, _ = await lock_from_reset(dut, "tt")
     await settle_locked(loop, 2e-6)
     low, middle, high = thresholds(loop)
-    target_reference(loop, 1.05 * 32 * loop.plant.ref_frequency_hz)
-    reachable = band_frequency(loop, 0, high) > 32 * loop.plant.ref_frequency_hz
+    target_reference(loop, 1.05 * loop.params.ratio * loop.plant.ref_frequency_hz)
+    reachable = band_frequency(loop, 0, high) > loop.params.ratio * loop.plant.ref_frequency_hz
     stepped = loop.time
     sample = await loop.run(5e-6, until=lambda s: not s.en)
     loop.expect(sample is not None, "EN still on 5 us after the step")
@@ -259,7 +264,7 @@ async def reset_during_lock(dut):
 
 async def temperature_case(dut, start, end):
     """Band chosen at one end of the temperature range, then run to the other; lock must hold."""
-    loop, _ = await lock_from_reset(dut, "hicap", start)
+    loop, _ = await lock_from_reset(dut, "high_cap_low_kvco", start)
     await settle_locked(loop, 2e-6)
     periods = 4000
     begin = loop.time
@@ -270,7 +275,11 @@ async def temperature_case(dut, start, end):
     held = loop.since(begin)
     lost = [s for s in held if not s.locked]
     loop.expect(not lost, f"lock lost at {lost[0].time * 1e6:.2f} us, {loop.plant.temperature:.0f} C" if lost else "")
+    lowest = min(s.vctrl for s in held)
+    highest = max(s.vctrl for s in held)
     dut._log.info("band %d, VCTRL %.3f V to %.3f V", held[-1].band, held[0].vctrl, held[-1].vctrl)
+    loop.expect(CONTROLLED_RANGE_V[0] <= lowest and highest <= CONTROLLED_RANGE_V[1],
+                f"VCTRL ran over {lowest:.3f} to {highest:.3f} V, past the controlled range")
     loop.conclude()
 
 
