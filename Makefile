@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist lock sim test pytest plots clean
+.PHONY: all netlist lock lock-full params sim test pytest plots clean
 
 all: netlist
 
@@ -27,6 +27,27 @@ build/.python-packages: requirements.txt
 lock: netlist build/.python-packages
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) doc/plots.py lock
+
+# The whole loop on transistors at one corner, about an hour. A setup run of the model bench
+# leaves the corner's header and cells and fails the model rows, which it does not measure;
+# the loop bench then runs outside signoff, so no bench time-out applies.
+LOCK_FULL = build/lock-full/$(CORNER)
+lock-full: netlist build/.python-packages
+	-signoff sim -D model_run=setup $(CONFIG) model --corner $(CORNER) --out $(LOCK_FULL)
+	env $$(cat $(LOCK_FULL)/spec/model/$(CORNER)/environment) $(PYTHON) benches/loop.py full \
+		| tee $(LOCK_FULL)/full.log
+
+# Parameter sets of the model from the model bench at each corner, and the low-gain set
+PARAM_RUN = build/signoff/antclk.sim.model/spec/model
+params: netlist build/.python-packages
+	signoff sim $(CONFIG) model --corner tt,ss,ff
+	for corner in tt ss ff; do \
+		$(PYTHON) -m antclk.model copy $(PARAM_RUN)/$$corner/params.toml \
+			"signoff sim $(CONFIG) model --corner tt,ss,ff" tests/cases/params_$$corner.toml \
+			|| exit 1; \
+	done
+	$(PYTHON) -m antclk.model low-gain tests/cases/params_ss.toml 88 \
+		tests/cases/params_high_cap_low_kvco.toml
 
 sim: netlist build/.python-packages
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,4 +1,4 @@
-"""Edge-by-edge model of the antclk loop: the analog plant as the logic sees it, and its sequencer."""
+"""Edge-by-edge model of the antclk loop: the analog plant as the logic sees it, and a sequencer."""
 
 import math
 import sys
@@ -63,6 +63,9 @@ class Params:
     duty_pct_per_code: float
     comparator_offset_pct: float
 
+    # charge that the pump's switches put on VCTRL each time the detector resets
+    pump_charge_c: list = field(default_factory=list)
+
     # noise densities, one-sided, on one frequency grid; an empty list is a source not measured
     noise_frequency_hz: list = field(default_factory=list)
     oscillator_noise_dbc_hz: list = field(default_factory=list)
@@ -85,6 +88,11 @@ class Params:
         up = float(np.interp(vctrl, self.pump_vctrl_v, self.pump_up_a))
         down = float(np.interp(vctrl, self.pump_vctrl_v, self.pump_down_a))
         return up, down
+
+    def pump_charge(self, vctrl):
+        if not self.pump_charge_c:
+            return 0.0
+        return float(np.interp(vctrl, self.pump_vctrl_v, self.pump_charge_c))
 
     def band_curve(self, band):
         """f(VCTRL) of a band: its own curve where measured, else the nearest band's moved by the
@@ -117,7 +125,9 @@ class Params:
         """VCTRL at which the band runs at 32 f_ref."""
         band = self.band if band is None else band
         low, high = -1.0, self.vdd + 1.0
-        offset = 0.0 if temperature is None else self.drift_hz_per_c * (temperature - self.temperature_c)
+        offset = 0.0
+        if temperature is not None:
+            offset = self.drift_hz_per_c * (temperature - self.temperature_c)
         for _ in range(60):
             middle = (low + high) / 2
             if self.frequency(band, middle) + offset < self.f_target:
@@ -195,6 +205,8 @@ def check(params):
         raise ParamsError("pump_vctrl_v needs two or more points")
     _require_list("pump_up_a", params.pump_up_a, len(params.pump_vctrl_v), positive=True)
     _require_list("pump_down_a", params.pump_down_a, len(params.pump_vctrl_v), positive=True)
+    if params.pump_charge_c:
+        _require_list("pump_charge_c", params.pump_charge_c, len(params.pump_vctrl_v))
 
     _require_list("tuning_vctrl_v", params.tuning_vctrl_v, increasing=True)
     if len(params.tuning_vctrl_v) < 3:
@@ -243,6 +255,73 @@ def load_params(path):
     if missing:
         raise ParamsError(f"{path}: missing keys {missing}")
     return Params(**data)
+
+
+# Parameters from block runs
+
+def filter_from_impedance(frequency, impedance):
+    """R, C1 and C2 of the filter from its impedance at VCTRL over frequency.
+
+    The admittance is j w C2 + j w C1 / (1 + j w R C1); the fit starts from
+    its asymptotes and must match every point within 5 %.
+    """
+    from scipy.optimize import least_squares
+
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.size < 6 or not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise ParamsError("the filter's impedance needs six or more finite points")
+    admittance = 1 / impedance
+    omega = 2 * np.pi * frequency
+    low, high = np.argmin(frequency), np.argmax(frequency)
+    c_total = admittance[low].imag / omega[low]
+    c2 = admittance[high].imag / omega[high]
+    r = 1 / max(admittance[high].real, 1e-12)
+    if not (c_total > c2 > 0 and r > 0):
+        raise ParamsError("the filter's impedance is not that of R and C1 beside C2")
+
+    def residual(values):
+        r, c1, c2 = np.exp(values)
+        model = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    fitted = least_squares(residual, np.log([r, c_total - c2, c2]))
+    if not fitted.success or np.max(np.abs(residual(fitted.x))) > 0.05:
+        raise ParamsError("the filter's impedance does not fit R, C1 and C2 within 5 %")
+    return tuple(float(v) for v in np.exp(fitted.x))
+
+
+def pump_from_pulses(widths, charges):
+    """Up and down current and the charge injected each cycle, from runs at three skews.
+
+    Each run gives its UP and DN pulse widths and the charge of one cycle,
+    I_up w_up - I_down w_down + q.
+    """
+    widths = np.asarray(widths, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if widths.shape != (3, 2) or charges.shape != (3,) or not np.all(np.isfinite(widths)):
+        raise ParamsError("the pump needs UP and DN widths and a charge at three skews")
+    rows = np.column_stack([widths[:, 0], -widths[:, 1], np.ones(3)])
+    if abs(np.linalg.det(rows)) < 1e-30:
+        raise ParamsError("the pump's three skews do not give independent pulse widths")
+    up, down, charge = np.linalg.solve(rows, charges)
+    return float(up), float(down), float(charge)
+
+
+def sampled_timing_density(frequency, voltage_density, slew, f_ref):
+    """Timing noise of an edge from a node's voltage noise and its slew at the crossing.
+
+    The edge samples the noise once a reference period, so what lies above
+    f_ref / 2 folds into the band below it as a flat density.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(voltage_density, dtype=float) / slew ** 2
+    folded = frequency > f_ref / 2
+    if not np.any(folded) or np.all(folded):
+        raise ParamsError("the noise must reach both below and above half the reference")
+    alias = np.trapezoid(density[folded], frequency[folded]) * 2 / f_ref
+    return np.where(folded, density, density + alias)
 
 
 # Plant
@@ -426,6 +505,8 @@ class Plant:
     def _reset(self):
         self.up = self.down = False
         self.reset_at = math.inf
+        if not self.controls.hold_vctrl:
+            self.vctrl += self.params.pump_charge(self.vctrl) / self.params.c2_total_f
 
     def pump_current(self):
         """Net current into VCTRL; while VCTRL is held both currents go to the dummy node."""
@@ -789,7 +870,8 @@ def high_capacitance_low_gain(params, kvco_hz_per_v, corner):
 
 
 def main(arguments):
-    if len(arguments) == 4 and arguments[0] == "low-gain":
+    command = arguments[0] if arguments else ""
+    if command == "low-gain" and len(arguments) == 4:
         source, kvco, target = arguments[1], float(arguments[2]) * 1e6, arguments[3]
         params = high_capacitance_low_gain(load_params(source), kvco, "high_cap_low_kvco")
         params.save(target, f"Generated by `python3 -m antclk.model {' '.join(arguments)}`\n"
@@ -797,8 +879,15 @@ def main(arguments):
                             f"turned about VMID to {kvco / 1e6:g} MHz/V at the preset band's "
                             f"lock point.")
         return 0
-    if len(arguments) == 1:
-        params = load_params(arguments[0])
+    if command == "copy" and len(arguments) == 4:
+        source, run, target = arguments[1:]
+        params = load_params(source)
+        params.save(target, f"Parameters of the antclk model at {params.corner}, measured by the "
+                            f"model bench\n(benches/model.py) in `{run}`\n"
+                            f"and copied here by `make params`.")
+        return 0
+    if command == "figures" and len(arguments) == 2:
+        params = load_params(arguments[1])
         icp, kvco, vctrl = loop_figures(params)
         print(f"lock_vctrl_v = {vctrl:.4f}")
         print(f"icp_ua = {icp * 1e6:.2f}")
@@ -807,12 +896,11 @@ def main(arguments):
         print(f"pm_deg = {phase_margin_deg(params):.2f}")
         result = lock_time_us(params)
         print(f"lock_us = {result.lock_us:.3f}")
-        print(f"ready_us = {result.ready_us:.3f}")
         print(f"band = {result.band}")
         return 0
-    print("usage: python3 -m antclk.model PARAMS.toml\n"
-          "       python3 -m antclk.model low-gain SOURCE.toml KVCO_MHZ_PER_V TARGET.toml",
-          file=sys.stderr)
+    print("usage: python3 -m antclk.model figures PARAMS.toml\n"
+          "       python3 -m antclk.model low-gain SOURCE.toml KVCO_MHZ_PER_V TARGET.toml\n"
+          "       python3 -m antclk.model copy SOURCE.toml RUN TARGET.toml", file=sys.stderr)
     return 2
 
 

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from antclk import measure  # noqa: E402
+from antclk.model import (Params, ParamsError, filter_from_impedance,  # noqa: E402
+                          pump_from_pulses, step_response)
 
 LEVELS = ["spice/vco.spice", "spice/divider.spice", "spice/output.spice", "spice/pll.spice"]
 F_REF = 125e6
@@ -93,10 +95,11 @@ def clock(first_edge, stop, period, high):
     return points
 
 
-def deck(title, body):
+def deck(title, body, solver="klu"):
+    """A deck on the corner's header and cells. KLU breaks .noise, which needs sparse."""
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     return (f"* {title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-            f"{levels}\n.options method=trap klu\n{body}\n.end\n")
+            f"{levels}\n.options method=trap {solver}\n{body}\n.end\n")
 
 
 def launch(name, text, vectors):
@@ -200,20 +203,34 @@ def tail_trim():
     """ITAIL code whose settled VGB sits inside the window, by successive approximation.
 
     VGB_HI says the swing is short with VGB near the supply, so the tail needs
-    more current; VGB_LO says the tail is squeezed, so it needs less.
+    more current; VGB_LO says the tail is squeezed, so it needs less. Also
+    returns each visited code's settled VGB and the time VGB took from the
+    hold's release to come within 1/e of it.
     """
-    code, step = 4, 2
+    code, step, visited = 4, 2, {}
     for trial in range(4):
         job = oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
                                vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"))
         times, values, _ = finish(job)
+        visited[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
         low = values["v(vgb_lo)"][-1] > half
         high = values["v(vgb_hi)"][-1] > half
         if low == high or step == 0:
-            return code, int(not (low or high)), float(values["v(xclock.xvco.vgb)"][-1])
+            return code, int(not (low or high)), visited[code][0], visited
         code = min(7, code + step) if high else max(0, code - step)
         step //= 2
-    return code, 0, float(values["v(xclock.xvco.vgb)"][-1])
+    return code, 0, visited[code][0], visited
+
+
+def vgb_settling(times, vgb):
+    released = HOLD_VGB_RELEASE + EDGE
+    final = float(vgb[-1])
+    after = times >= released
+    distance = np.abs(vgb[after] - final)
+    inside = np.nonzero(distance <= distance[0] / np.e)[0]
+    if distance[0] < 0.05 or inside.size == 0:
+        raise measure.MeasureError("VGB does not settle after the hold's release")
+    return final, float(times[after][inside[0]] - released)
 
 
 def frequencies(job, points, dwell, read=None):
@@ -237,31 +254,53 @@ def lock_point(vctrl, curve):
     return lock, gain
 
 
-def preset(itail):
-    """Band whose lock VCTRL is nearest 0.9 V, and that VCTRL."""
+def band_frequencies(itail):
+    """Every band's frequency at VCTRL 0.9 V."""
     bands = list(range(16))
     at_middle, *_ = frequencies(oscillator_bench("preset_bands", bands, [0.9], BAND_DWELL, itail),
                                 len(bands), BAND_DWELL)
-    above = [band for band in bands if at_middle[band] >= F_TARGET]
-    below = [band for band in bands if at_middle[band] < F_TARGET]
+    np.savetxt(run_dir / "bands.csv", np.column_stack([bands, at_middle]),
+               header="band,f_hz", delimiter=",", comments="")
+    return at_middle
+
+
+def bracketing_bands(at_middle):
+    """The bands just above and just below 4 GHz at VCTRL 0.9 V."""
+    above = [band for band in range(16) if at_middle[band] >= F_TARGET]
+    below = [band for band in range(16) if at_middle[band] < F_TARGET]
     if not above or not below:
         raise measure.MeasureError("no band brackets 4 GHz at VCTRL 0.9 V")
-    candidates = [min(above, key=lambda b: at_middle[b]), max(below, key=lambda b: at_middle[b])]
-    jobs = [oscillator_bench(f"preset_band{band}", [band], VCTRL_POINTS, VCTRL_DWELL, itail)
-            for band in candidates]
+    return [min(above, key=lambda b: at_middle[b]), max(below, key=lambda b: at_middle[b])]
+
+
+def nearest_middle(vctrl, curves):
+    """Band whose lock VCTRL is nearest 0.9 V, and that VCTRL, from each band's curve."""
     best = None
-    for band, job in zip(candidates, jobs):
-        curve, *_ = frequencies(job, len(VCTRL_POINTS), VCTRL_DWELL)
-        np.savetxt(run_dir / f"tuning_band{band}.csv", np.column_stack([VCTRL_POINTS, curve]),
-                   header="vctrl_v,f_hz", delimiter=",", comments="")
+    for band, curve in curves.items():
         if not curve.min() <= F_TARGET <= curve.max():
             continue
-        lock, _ = lock_point(VCTRL_POINTS, curve)
+        lock, _ = lock_point(vctrl, curve)
         if best is None or abs(lock - 0.9) < abs(best[1] - 0.9):
             best = (band, lock)
     if best is None:
-        raise measure.MeasureError("neither neighbouring band reaches 4 GHz over 0.4 to 1.4 V")
+        raise measure.MeasureError("neither neighbouring band reaches 4 GHz over "
+                                   f"{vctrl[0]:g} to {vctrl[-1]:g} V")
     return best
+
+
+def preset(itail):
+    """Band whose lock VCTRL is nearest 0.9 V, that VCTRL, and every band at 0.9 V."""
+    at_middle = band_frequencies(itail)
+    candidates = bracketing_bands(at_middle)
+    jobs = [oscillator_bench(f"preset_band{band}", [band], VCTRL_POINTS, VCTRL_DWELL, itail)
+            for band in candidates]
+    curves = {}
+    for band, job in zip(candidates, jobs):
+        curves[band], *_ = frequencies(job, len(VCTRL_POINTS), VCTRL_DWELL)
+        np.savetxt(run_dir / f"tuning_band{band}.csv",
+                   np.column_stack([VCTRL_POINTS, curves[band]]),
+                   header="vctrl_v,f_hz", delimiter=",", comments="")
+    return (*nearest_middle(VCTRL_POINTS, curves), at_middle)
 
 
 def divider_delay(times, values, start):
@@ -335,6 +374,282 @@ def fit(band, itail, warmup_vctrl):
     }
 
 
+# Blocks that the model takes from this corner: pump, detector, filter and monitors
+
+PUMP_LEVELS = np.round(np.arange(0.4, 1.401, 0.1), 2)
+PUMP_SKEWS = (1e-9, -1e-9, 0.0)
+PUMP_CYCLES = 2
+PUMP_STEP = 20e-12
+PUMP_FIRST_REF = 2e-9
+BIAS_OUTPUTS = ("ib_cp", "ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
+                "ib_det", "ib_mon")
+
+
+def bias_loads(outputs):
+    """Mirror inputs on the bias outputs of blocks that a deck leaves out."""
+    return [f"xload_{output} {output} {output} vss vss sky130_fd_pr__nfet_01v8 "
+            "l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58" for output in outputs]
+
+
+def run_levels(name, body, settings, vectors, analysis, solver="klu"):
+    """One deck whose control block reruns an analysis after each set of alter commands."""
+    commands = [f"save {' '.join(vectors)}"]
+    files = []
+    for k, alters in enumerate(settings):
+        files.append(run_dir / f"{name}_{k}.dat")
+        files[-1].unlink(missing_ok=True)
+        commands += [f"alter {alter}" for alter in alters]
+        commands += [analysis, f"wrdata {files[-1]} {' '.join(vectors)}"]
+    text = deck(name, body + "\n.control\n" + "\n".join(commands) + "\n.endc\n", solver)
+    return launch(name, text, list(vectors)), files
+
+
+def finish_levels(job, files):
+    name, vectors, process, started = job
+    returncode = process.wait()
+    elapsed = time.monotonic() - started
+    log = (run_dir / f"{name}.log").read_text(errors="replace")
+    log += (run_dir / f"{name}.out").read_text(errors="replace")
+    if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
+        raise measure.MeasureError(f"{name}: ngspice failed, see {run_dir / (name + '.log')}")
+    return [measure.read_wrdata(path, vectors) for path in files], elapsed
+
+
+def pump_bench():
+    """ref_buf, pfd and cp on the bias, VCTRL forced at each level, FB at each skew after REF.
+
+    REF_IN and FB come through 50 ohm with 100 ps edges; one FB source for
+    each skew, and the others are cut off by their series resistors. Each
+    level starts from its own operating point, where the replica amplifier
+    has settled at that VCTRL: its 2 uA tails would take about 0.4 us to
+    slew 0.1 V.
+    """
+    stop = PUMP_FIRST_REF + PUMP_CYCLES * REF_PERIOD
+    lines = [
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"ven_bias en_bias 0 {vdd:g}",
+        "vhold_vctrl hold_vctrl 0 0",
+        f"vref ref_src 0 {pwl(clock(PUMP_FIRST_REF, stop, REF_PERIOD, vdd))}",
+        "rref ref_src ref_in 50",
+        "vvctrl vctrl 0 dc 0.9",
+        "xbias vdd vss en_bias " + " ".join(BIAS_OUTPUTS) + " bias",
+        "xref vdd vss ref_in ref clk62 ref_buf",
+        "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win pfd",
+        "xcp vdd vss up upb dn dnb vctrl ib_cp hold_vctrl cp",
+        # wire loads of the loop path
+        "cw_ref ref 0 10f", "cw_fb fb 0 25f", "cw_up up 0 5f", "cw_upb upb 0 5f",
+        "cw_dn dn 0 5f", "cw_dnb dnb 0 5f", "cw_vctrl vctrl 0 15f", "cw_clk62 clk62 0 40f",
+        *bias_loads(BIAS_OUTPUTS[1:]),
+        ".ic " + " ".join(detector_reset("xpfd")),
+    ]
+    for k, skew in enumerate(PUMP_SKEWS):
+        lines += [f"vfb{k} fb_src{k} 0 {pwl(clock(PUMP_FIRST_REF + skew, stop, REF_PERIOD, vdd))}",
+                  f"rfb{k} fb_src{k} fb 1e12"]
+    skews = range(len(PUMP_SKEWS))
+    settings = [[f"vvctrl dc = {level:g}"]
+                + [f"rfb{j} resistance = {50 if j == k else 1e12:g}" for j in skews]
+                for k in skews for level in PUMP_LEVELS]
+    analysis = f"tran {PUMP_STEP:g} {stop:.6e} 0 {PUMP_STEP:g}"
+    return run_levels("pump", "\n".join(lines), settings,
+                      ["i(vvctrl)", "v(up)", "v(dn)", "v(ref)"], analysis)
+
+
+def pulse_widths(times, wave, start, stop):
+    rises = measure.crossings(times, wave, half, "rise")
+    falls = measure.crossings(times, wave, half, "fall")
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size != 1:
+        raise measure.MeasureError(f"expected one pulse in {start:.3e}..{stop:.3e}, "
+                                   f"found {rises.size}")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise measure.MeasureError("a pump pulse does not end")
+    return float(falls[0] - rises[0])
+
+
+def pump_currents(pending):
+    """Up and down current against VCTRL, the switching charge, and the detector's overlap.
+
+    With FB late the UP pulse is long and DN lasts only the overlap, with FB
+    early the other way round, and with FB on time both last the overlap.
+    The charge of one reference cycle at each skew is
+    I_up w_up - I_down w_down + q, three equations for the currents and
+    the charge q that the switches inject each cycle.
+    """
+    runs, elapsed = finish_levels(*pending)
+    levels = len(PUMP_LEVELS)
+    up, down, injected, overlaps, steps = [], [], [], [], 0
+    for k in range(levels):
+        rows, charges = [], []
+        for times, values in runs[k::levels]:
+            steps += times.size
+            ref = measure.crossings(times, values["v(ref)"], half)
+            start = ref[-1] - REF_PERIOD / 4
+            stop = start + REF_PERIOD
+            widths = [pulse_widths(times, values[f"v({node})"], start, stop)
+                      for node in ("up", "dn")]
+            rows.append(widths)
+            charges.append(measure.charge(times, values["i(vvctrl)"], start, stop))
+            overlaps.append(min(widths))
+        # the pump's current into VCTRL flows into the forcing source's positive node
+        current_up, current_down, charge = pump_from_pulses(rows, charges)
+        up.append(float(current_up))
+        down.append(float(current_down))
+        injected.append(float(charge))
+    up, down = np.array(up), np.array(down)
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise measure.MeasureError(f"pump currents of the wrong sign: up {up}, down {down}")
+    np.savetxt(run_dir / "pump.csv", np.column_stack([PUMP_LEVELS, up, down, injected]),
+               header="vctrl_v,up_a,down_a,charge_c", delimiter=",", comments="")
+    print(f"pump_steps = {steps}")
+    print(f"pump_ms_per_step = {elapsed * 1e3 / steps:.3f}")
+    return up, down, np.array(injected), float(np.median(overlaps))
+
+
+def filter_values():
+    """R, C1 and C2 fitted to the filter's impedance at VCTRL, and its open-circuit noise."""
+    body = "\n".join([
+        "vss vss 0 0",
+        "xfilter vctrl vss loop_filter",
+        "iac 0 vctrl dc 0 ac 1",
+        # a DC path for the operating point that adds no noise
+        "rdc vctrl 0 1e12 noisy=0",
+        ".control",
+        "ac dec 20 1k 10g",
+        "let zr = real(v(vctrl))",
+        "let zi = imag(v(vctrl))",
+        f"wrdata {run_dir / 'filter_ac.dat'} zr zi",
+        "noise v(vctrl) iac dec 10 1k 10g",
+        "setplot noise1",
+        f"wrdata {run_dir / 'filter_noise.dat'} onoise_spectrum",
+        ".endc",
+    ])
+    for name in ("filter_ac.dat", "filter_noise.dat"):
+        (run_dir / name).unlink(missing_ok=True)
+    job = launch("filter", deck("filter", body, "sparse"), [])
+    finish_levels(job, [])
+    frequency, impedance = measure.read_wrdata(run_dir / "filter_ac.dat", ["zr", "zi"])
+    r, c1, c2 = filter_from_impedance(frequency, impedance["zr"] + 1j * impedance["zi"])
+    noise_frequency, noise = measure.read_wrdata(run_dir / "filter_noise.dat",
+                                                 ["onoise_spectrum"])
+    return r, c1, c2, noise_frequency, noise["onoise_spectrum"] ** 2
+
+
+def monitor_thresholds():
+    """VLO, VMID and VHI of vctrl_mon, the VGB window of env_amp and the pump's hold voltage.
+
+    The operating point has HOLD_VCTRL high, so the pump's follower sets
+    VCTRL on the filter with the monitor on it.
+    """
+    nodes = ["v(xmon.ref_06)", "v(xmon.ref_09)", "v(ib_mon)", "v(xenv.vlo)", "v(xenv.vhi)",
+             "v(vctrl)"]
+    body = "\n".join([
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"ven_bias en_bias 0 {vdd:g}",
+        "vclk clk 0 0",
+        f"vhold_vctrl hold_vctrl 0 {vdd:g}",
+        "vup up 0 0", f"vupb upb 0 {vdd:g}", "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}",
+        "xbias vdd vss en_bias " + " ".join(BIAS_OUTPUTS) + " bias",
+        "xcp vdd vss up upb dn dnb vctrl ib_cp hold_vctrl cp",
+        "xfilter vctrl vss loop_filter",
+        "xmon vdd vss vctrl clk vlo vmid vhi ib_mon vctrl_mon",
+        f"vtp tp 0 {vdd:g}",
+        f"vtn tn 0 {vdd:g}",
+        "vhold_vgb hold_vgb 0 0",
+        "xenv vdd vss tp tn vgb hold_vgb clk vgb_lo vgb_hi ib_env env_amp",
+        "vsweep sweep 0 0",
+        *bias_loads([o for o in BIAS_OUTPUTS if o not in ("ib_cp", "ib_mon", "ib_env")]),
+    ])
+    # a two-point sweep of an unconnected source, since wrdata of one operating point is one row
+    job, files = run_levels("monitors", body, [[]], nodes, "dc vsweep 0 0.01 0.01")
+    runs, _ = finish_levels(job, files)
+    _, values = runs[0]
+    return [float(values[node][0]) for node in nodes]
+
+
+# The model at this corner
+
+# Frequency at fixed VCTRL against temperature: the lock VCTRL of band 7 at tt moved 0.34 V
+# over -40 to 125 C in the oscillator deck run at both ends, at 110 MHz/V. A bench of one
+# corner cannot measure it, and the figures printed at the corner's own temperature do not use it.
+DRIFT_HZ_PER_C = -0.229e6
+# LOCK_WIN's delay is the bias current into a MIM, about 0.5 ns at every corner; the pump
+# bench, not built yet, is to measure it.
+LOCK_WIN_DELAY = 0.5e-9
+# The duty bench is not built yet, so the duty corrector's figures are nominal: mid-scale
+# code at 50 %, 0.05 % of duty a code, 0.3 % of comparator offset.
+DUTY = {"duty_mid_pct": 50.0, "duty_pct_per_code": -0.05, "comparator_offset_pct": 0.3}
+
+
+def second_trim(itail, trims):
+    """A second tail code two away, when the trim settled on its first, for VGB's slope."""
+    if len(trims) > 1:
+        return None
+    code = itail - 2 if itail >= 2 else itail + 2
+    job = oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
+                           vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"))
+    return code, job
+
+
+def finish_second_trim(pending, trims):
+    if pending is not None:
+        code, job = pending
+        times, values, _ = finish(job)
+        trims[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
+
+
+def vgb_table(trims):
+    """VGB at each tail code, a straight line through the codes that the trim visited."""
+    codes = sorted(trims)
+    slope, intercept = np.polyfit(codes, [trims[code][0] for code in codes], 1)
+    return [float(np.clip(intercept + slope * code, 0.05, vdd)) for code in range(8)]
+
+
+def model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, thresholds, **noise):
+    """Params of the model from this corner's measurements.
+
+    tuning maps each measured band to its f(VCTRL) on one grid, already moved
+    onto the fit run's points.
+    """
+    grid = next(iter(tuning.values()))[0]
+    bands = sorted(tuning)
+    up, down, injected, overlap = pump
+    r, c1, c2 = filter_fit[:3]
+    vlo, vmid, vhi, vgb_low, vgb_high, hold = thresholds
+    return Params(
+        corner=env["SIGNOFF_CORNER"], temperature_c=float(env["SIGNOFF_TEMP"]), vdd=vdd,
+        f_ref=F_REF, ratio=RATIO,
+        pump_vctrl_v=[float(v) for v in PUMP_LEVELS], pump_up_a=list(map(float, up)),
+        pump_down_a=list(map(float, down)), pump_charge_c=list(map(float, injected)),
+        hold_vctrl_v=hold,
+        r_ohm=r, c1_f=c1, c2_f=c2, oscillator_input_f=fit["cin"],
+        band=band, tuning_vctrl_v=[float(v) for v in grid], tuning_bands=bands,
+        tuning_f_hz=[[float(f) for f in tuning[b][1]] for b in bands],
+        band_vctrl_v=0.9, band_f_hz=[float(f) for f in at_middle],
+        drift_hz_per_c=DRIFT_HZ_PER_C, divider_delay_s=fit["delay"], reset_overlap_s=overlap,
+        lock_win_delay_s=LOCK_WIN_DELAY, vlo_v=vlo, vmid_v=vmid, vhi_v=vhi,
+        itail_vgb_v=vgb_table(trims), vgb_low_v=vgb_low, vgb_high_v=vgb_high,
+        vgb_settle_s=float(np.median([settle for _, settle in trims.values()])),
+        **DUTY, **noise)
+
+
+def model_step(params, lock, settling, transistor):
+    """The model on the runs' 0.6 ns step, and its largest departure from each run."""
+    cycles = max(settling.size, transistor.size)
+    trajectory = step_response(params, lock, PHASE_STEP, cycles)
+    np.savetxt(run_dir / "model.csv",
+               np.column_stack([np.arange(cycles) * REF_PERIOD, trajectory]),
+               header="time_after_step_s,fb_minus_ref_s", delimiter=",", comments="")
+    errors = [float(np.max(np.abs(trajectory[:run.size] - run))) / PHASE_STEP * 100
+              for run in (settling, transistor)]
+    measure.require_finite(settling_error=errors[0], transistor_error=errors[1])
+    print(f"model_error_settling_pct = {errors[0]:.2f}")
+    print(f"model_error_transistor_pct = {errors[1]:.2f}")
+    print(f"model_error_pct = {max(errors):.2f}")
+
+
 # Settling run
 
 def phase_model(model, first_fb):
@@ -370,9 +685,9 @@ def phase_model(model, first_fb):
     ])
 
 
-def detector_reset(loop):
+def detector_reset(pfd):
     """Both detector flip-flops reset: the operating point alone leaves them in any state."""
-    return [f"v({loop}.xpfd.{flop}.{node})={value:g}"
+    return [f"v({pfd}.{flop}.{node})={value:g}"
             for flop in ("xup", "xdn") for node, value in (("a_1283_21#", vdd), ("a_1108_47#", 0))]
 
 
@@ -397,7 +712,7 @@ def settling_bench(name, model, lock, ref_first_edge, stop):
         lines.append(f"xload_{output} {output} {output} vss vss sky130_fd_pr__nfet_01v8 "
                      "l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58")
     # the filter charged to the lock VCTRL and the detector reset
-    reset = " ".join(detector_reset("xloop"))
+    reset = " ".join(detector_reset("xloop.xpfd"))
     lines.append(f".ic v(vctrl)={lock:.5f} v(xloop.xfilter.zero)={lock:.5f} v(xosc.adv)=0 {reset}")
     lines.append(control(stop, SETTLING_STEP))
     return launch(name, deck(name, "\n".join(lines)),
@@ -433,6 +748,7 @@ def settling_figures(job):
     print(f"start_error_ps = {start_error * 1e12:.2f}")
     print(f"settling_vctrl_end_v = {values['v(vctrl)'][-1]:.4f}")
     report_cost("settling", times, elapsed)
+    return offsets
 
 
 # Transistor run
@@ -480,7 +796,7 @@ def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop,
     initial = [f"v(xpll.vctrl)={lock:.5f}", f"v(xpll.xloop.xfilter.zero)={lock:.5f}"]
     initial += [f"v(xpll.{node})={value:.5f}" for node, value in state.items()]
     initial += [f"v(xpll.{node})={value:.5f}" for node, value in (gates or {}).items()]
-    initial += detector_reset("xpll.xloop")
+    initial += detector_reset("xpll.xloop.xpfd")
     initial += [f"v(xpll.xclock.xdiv.xtspc.{node})={vdd * high:g}"
                 for node, high in TSPC_STATE.items()]
     lines.append(".ic " + " ".join(initial))
@@ -558,14 +874,39 @@ def transistor_figures(job, model, lock, first_fb):
     report_cost("transistor", times, elapsed)
     if abs(frequency_error) > MAX_STEP_FREQUENCY_ERROR or abs(swing_error) > MAX_STEP_SWING_ERROR:
         raise measure.MeasureError("the transistor run did not start in the open-loop run's state")
+    return offsets[:TRANSISTOR_CYCLES + 1]
 
 
-def main():
-    itail, in_window, vgb = tail_trim()
+def corner_environment():
+    """The corner's files and settings, for a run of this script outside signoff."""
+    names = [name for name in env if name.startswith("SIGNOFF_")] + ["SPICE_USERINIT_DIR"]
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).read_text().strip():
+            raise measure.MeasureError(f"{env[name]} is empty")
+    (run_dir / "environment").write_text("".join(f"{name}={env[name]}\n" for name in names
+                                                 if name in env))
+    print("environment_written = 1")
+
+
+def measured_model(trims, at_middle, band, model, pump_pending):
+    pump = pump_currents(pump_pending)
+    filter_fit = filter_values()
+    thresholds = monitor_thresholds()
+    print(f"model_reset_overlap_ps = {pump[3] * 1e12:.1f}")
+    return model_params(trims, at_middle, band, {band: (model["vctrl"], model["f"])}, model,
+                        pump, filter_fit, thresholds)
+
+
+def preset_and_fit():
+    # the pump's runs share the tail trim's time
+    pump_pending = pump_bench()
+    itail, in_window, vgb, trims = tail_trim()
     print(f"preset_itail = {itail}")
     print(f"preset_itail_in_window = {in_window}")
     print(f"preset_vgb_v = {vgb:.3f}")
-    band, warmup_vctrl = preset(itail)
+    other_trim = second_trim(itail, trims)
+    band, warmup_vctrl, at_middle = preset(itail)
+    finish_second_trim(other_trim, trims)
 
     model = fit(band, itail, warmup_vctrl)
     lock, kvco = lock_point(model["vctrl"], model["f"])
@@ -580,7 +921,13 @@ def main():
     print(f"fit_warmup_frequency_ghz = {model['f_warmup'] / 1e9:.5f}")
     for node, value in model["state"].items():
         print(f"open_loop_{node.split('.')[-1]}_v = {value:.4f}")
+    return itail, trims, band, at_middle, model, lock, kvco, pump_pending
 
+
+def split_runs():
+    """The settling run and ten cycles on transistors, and the model on the same step."""
+    itail, trims, band, at_middle, model, lock, _, pump_pending = preset_and_fit()
+    params = measured_model(trims, at_middle, band, model, pump_pending)
     ref_delay = reference_delay(model, lock)
     print(f"ref_buffer_delay_ps = {ref_delay * 1e12:.1f}")
     settling = settling_run(model, lock, ref_delay)
@@ -591,13 +938,59 @@ def main():
     transistor = transistor_bench("transistor", band, itail, lock, model, kick,
                                   ref_edge - ref_delay, stop, gates)
 
-    settling_figures(settling)
-    transistor_figures(transistor, model, lock, first_fb)
+    settling_offsets = settling_figures(settling)
+    transistor_offsets = transistor_figures(transistor, model, lock, first_fb)
+    model_step(params, lock, settling_offsets, transistor_offsets)
+
+
+# The whole loop on transistors, outside CI: 0.8 us at the nominal 110 MHz/V, longer in
+# proportion where the measured gain is lower
+FULL_CYCLES = 100
+NOMINAL_KVCO = 110e6
+
+
+def full_run():
+    itail, trims, band, at_middle, model, lock, kvco, pump_pending = preset_and_fit()
+    params = measured_model(trims, at_middle, band, model, pump_pending)
+    ref_delay = reference_delay(model, lock)
+    cycles = int(np.ceil(FULL_CYCLES * max(1.0, NOMINAL_KVCO / kvco)))
+    kick, gates, first_fb = start(band, itail, lock, model)
+    ref_edge = first_fb + PHASE_STEP
+    stop = ref_edge + cycles * REF_PERIOD + 1e-9
+    times, values, elapsed = finish(transistor_bench("full", band, itail, lock, model, kick,
+                                                     ref_edge - ref_delay, stop, gates))
+    tank = values["v(xpll.xclock.tp)"] - values["v(xpll.xclock.tn)"]
+    ref = measure.crossings(times, values["v(xpll.xloop.ref)"], half)
+    fb = measure.crossings(times, values["v(fb)"], half)
+    fb = fb[fb > first_fb - REF_PERIOD / 2]
+    offsets = measure.edge_offsets(ref, fb, REF_PERIOD)
+    counts = measure.cycle_counts(measure.crossings(times, tank, 0.0), fb[:cycles + 1])
+    np.savetxt(run_dir / "full.csv",
+               np.column_stack([ref - ref[0], offsets,
+                                np.interp(ref, times, values["v(xpll.vctrl)"])]),
+               header="time_after_step_s,fb_minus_ref_s,vctrl_v", delimiter=",", comments="")
+    trajectory = step_response(params, lock, PHASE_STEP, offsets.size)
+    np.savetxt(run_dir / "model.csv",
+               np.column_stack([np.arange(offsets.size) * REF_PERIOD, trajectory]),
+               header="time_after_step_s,fb_minus_ref_s", delimiter=",", comments="")
+    print(f"full_cycles = {offsets.size}")
+    print(f"full_start_error_ps = {abs(offsets[0]) * 1e12:.2f}")
+    print(f"full_phase_error_ps = {measure.worst_offset(offsets, SETTLED_CYCLES) * 1e12:.2f}")
+    print(f"full_count_error = {measure.count_error(counts, RATIO)}")
+    print(f"full_correction_pct = {measure.correction_pct(offsets, TRANSISTOR_CYCLES):.2f}")
+    power = measure.mean_power(times, -values["i(vdd)"], vdd, ref[0], ref[-1])
+    print(f"full_power_mw = {power * 1e3:.3f}")
+    print(f"full_model_error_pct = "
+          f"{np.max(np.abs(trajectory - offsets)) / PHASE_STEP * 100:.2f}")
+    report_cost("full", times, elapsed)
+
+
+RUNS = {"split": split_runs, "setup": corner_environment, "full": full_run}
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (measure.MeasureError, KeyError, IndexError) as error:
+        RUNS[sys.argv[1] if len(sys.argv) > 1 else "split"]()
+    except (measure.MeasureError, ParamsError, KeyError, IndexError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -90,30 +90,41 @@ def tuning():
 
 def lock():
     settling_csv, command = latest("loop", "settling.csv")
-    transistor_csv, _ = latest("loop", "transistor.csv")
-    if transistor_csv.parent != settling_csv.parent:
-        raise SystemExit(f"{settling_csv} and {transistor_csv} come from different runs")
+    runs = {name: settling_csv.parent / f"{name}.csv" for name in ("transistor", "model")}
+    for path in runs.values():
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: the run that left {settling_csv} is not whole")
     settling = read_columns(settling_csv)
-    transistor = read_columns(transistor_csv)
-    figure, (whole, start) = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
+    transistor = read_columns(runs["transistor"])
+    model = read_columns(runs["model"])
+    figure, (whole, start) = plt.subplots(2, 1, figsize=(6, 5.5), dpi=100)
 
-    whole.plot([t * 1e6 for t in settling["time_after_step_s"]],
-               [o * 1e12 for o in settling["fb_minus_ref_s"]], marker=".", markersize=3)
+    def picoseconds(run, cycles=None):
+        return [o * 1e12 for o in run["fb_minus_ref_s"][:cycles]]
+
+    cycles = len(settling["time_after_step_s"])
+    whole.plot([t * 1e6 for t in settling["time_after_step_s"]], picoseconds(settling),
+               marker=".", markersize=3, label="settling run, schematic")
+    whole.plot([t * 1e6 for t in model["time_after_step_s"][:cycles]], picoseconds(model, cycles),
+               color="k", linewidth=0.8, label="model")
     for bound in (50, -50):
         whole.axhline(bound, color="r", linewidth=0.6, linestyle=":")
     whole.set_xlabel("time after the step (us)")
     whole.set_ylabel("FB - REF (ps)")
     whole.set_title("Settling run at tt: loop path on transistors, oscillator and dividers "
                     "fitted", fontsize=9)
+    whole.legend(fontsize=8)
 
     cycles = len(transistor["time_after_step_s"])
-    start.plot(range(cycles), [o * 1e12 for o in settling["fb_minus_ref_s"][:cycles]],
-               marker="o", markersize=3, label="settling run")
-    start.plot(range(cycles), [o * 1e12 for o in transistor["fb_minus_ref_s"]],
-               marker="s", markersize=3, label="transistor run, every block on transistors")
+    start.plot(range(cycles), picoseconds(settling, cycles), marker="o", markersize=3,
+               label="settling run")
+    start.plot(range(cycles), picoseconds(transistor), marker="s", markersize=3,
+               label="transistor run, every block on transistors")
+    start.plot(range(cycles), picoseconds(model, cycles), color="k", linewidth=0.8,
+               label="model, from the same bench's block runs")
     start.set_xlabel("reference cycle after the step")
     start.set_ylabel("FB - REF (ps)")
-    start.set_title("The first ten cycles, schematic", fontsize=9)
+    start.set_title("The first ten cycles, schematic and model", fontsize=9)
     start.legend(fontsize=8)
     figure.text(0.01, 0.01, f"{command} (bench loop)", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))

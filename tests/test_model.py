@@ -193,3 +193,63 @@ def test_garbled_params_fail(tmp_path, change, message):
 def test_missing_params_file_fails(tmp_path):
     with pytest.raises(ParamsError, match="cannot read"):
         load_params(tmp_path / "absent.toml")
+
+
+# Parameters from block runs
+
+def filter_impedance(frequency, r, c1, c2):
+    s = 2j * np.pi * np.asarray(frequency)
+    return 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+
+
+def test_filter_values_from_impedance():
+    frequency = np.logspace(3, 10, 141)
+    impedance = filter_impedance(frequency, 16e3, 30e-12, 1e-12)
+    values = model.filter_from_impedance(frequency, impedance)
+    assert values == pytest.approx((16e3, 30e-12, 1e-12), rel=1e-4)
+
+
+def test_filter_values_keep_c1_and_c2_apart():
+    frequency = np.logspace(3, 10, 141)
+    r, c1, c2 = model.filter_from_impedance(frequency,
+                                            filter_impedance(frequency, 8e3, 2e-12, 40e-12))
+    assert (r, c1, c2) == pytest.approx((8e3, 2e-12, 40e-12), rel=1e-4)
+
+
+def test_filter_values_reject_a_plain_capacitor_and_garbage():
+    frequency = np.logspace(3, 10, 141)
+    capacitor = 1 / (2j * np.pi * frequency * 31e-12)
+    with pytest.raises(ParamsError):
+        model.filter_from_impedance(frequency, capacitor)
+    garbled = filter_impedance(frequency, 16e3, 30e-12, 1e-12)
+    garbled[40] = np.nan
+    with pytest.raises(ParamsError, match="finite"):
+        model.filter_from_impedance(frequency, garbled)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_pump_currents_from_three_skews(order):
+    up, down, charge, overlap = 190e-6, 198e-6, 2.4e-15, 0.38e-9
+    skews = np.array([1e-9, -1e-9, 0.0])[list(order)]
+    widths = [[overlap + max(skew, 0), overlap + max(-skew, 0)] for skew in skews]
+    charges = [up * w_up - down * w_down + charge for w_up, w_down in widths]
+    assert model.pump_from_pulses(widths, charges) == pytest.approx((up, down, charge), rel=1e-9)
+
+
+def test_pump_currents_need_three_distinct_skews():
+    widths = [[1.38e-9, 0.38e-9]] * 3
+    with pytest.raises(ParamsError, match="independent"):
+        model.pump_from_pulses(widths, [1e-13] * 3)
+    with pytest.raises(ParamsError, match="three skews"):
+        model.pump_from_pulses(widths[:2], [1e-13] * 2)
+
+
+def test_timing_density_folds_white_noise_above_half_the_reference():
+    frequency = np.linspace(1e3, 1e9, 100001)
+    density = model.sampled_timing_density(frequency, np.full(frequency.size, 4e-18), 2e10, 125e6)
+    below = 4e-18 / 4e20
+    # the band from 62.5 MHz to 1 GHz folds onto the 62.5 MHz below it
+    assert density[0] == pytest.approx(below * (1 + (1e9 - 62.5e6) / 62.5e6), rel=1e-3)
+    assert density[-1] == pytest.approx(below)
+    with pytest.raises(ParamsError):
+        model.sampled_timing_density(frequency[:10], np.ones(10), 1.0, 125e6)
