@@ -24,8 +24,10 @@ First review
      - high
      - Bank of unit MIM cells spanning +/-7 %, Kvco held near 110 MHz/V over 0.55 to 1.25 V by
        staggered varactor groups, search on VMID plus a fifth trial on the neighbour.
-     - ``band_overlap`` in the ``osc`` bench at every corner. The logic bench cases and
-       ``lock_time`` are not covered yet.
+     - ``band_overlap`` in the ``osc`` bench at every corner, and the logic bench's cases on the
+       model's tt parameters: ``band_gap`` (a target halfway between the windows of bands 7 and
+       8), ``band_0000``, ``band_1111`` and ``outside_bank``, which must end in CAL_FAIL and never
+       lock. ``lock_time`` is not covered yet.
    * - R2
      - No fixed tail current keeps the pair in Class-C from ss (Q about 7) to ff (Q about 18).
      - high
@@ -64,17 +66,24 @@ First review
      - medium
      - The buffer's input stage stays biased from reset; EN switches the driver tail, a predriver
        shunt and the DAC.
-     - Not covered yet (``duty`` bench, model and logic case).
+     - The logic bench's ``en_step`` case steps the oscillator by 15 MHz as EN rises, and lock
+       holds with at most 255 ps of phase error (model, tt). The ``duty`` bench and the model's
+       own case are not covered yet.
    * - R8
      - The lock detector sampled the FB counter as it changed.
      - medium
      - Gray counter on FB's falling edge, counts compared over 64-cycle windows.
-     - Not covered yet (logic bench).
+     - The logic bench's ``fb_phase_sweep`` case moves CLK62's capture point across a whole FB
+       period, through both FB edges, and lock holds. Icarus has no metastability, so the case
+       checks the Gray count and the window tolerance, not the synchroniser's settling.
    * - R9
      - One HOLD net served both VCTRL and VGB.
      - low
      - Separate HOLD_VCTRL and HOLD_VGB; a new search leaves HOLD_VGB off.
-     - Not covered yet (logic bench). The closed-loop runs start with both holds released.
+     - The logic bench checks at every CLK62 period that HOLD_VGB rises only in reset or with
+       the logic disabled, checks that VGB is released before the first trial opens the loop, and
+       checks that the searches after a lost reference, a 5 % reference step and a restart leave
+       HOLD_VGB off. The closed-loop runs start with both holds released.
    * - R10
      - The CPU plan undercounted the duty and oscillator benches.
      - medium
@@ -104,13 +113,19 @@ the part exists.
        0.23 V, past the controlled range (1.25 V) and near the end of tuning (1.4 V). DRIFT only
        reports it, and every bench calibrates and runs at one temperature.
      - high
-     - The band search keeps the band whose VCTRL is nearest 0.9 V, and the varactor range must
-       hold the whole -40 to 125 C drift of one band.
-     - Not covered yet. The ``osc`` deck run at the tt process and 1.8 V, with the temperature set
-       to -40 and 125 C and the tail trimmed at each, put 4.000 GHz in band 7 at 0.737 V cold and
-       1.080 V hot (before the bank's unit cells went from 4 to 4.1 um). That 0.34 V of drift
-       from a band kept anywhere up to 1.1 V leaves the tuning range, so the case holds. The
-       covering run fixes the band at one end and runs at the other.
+     - The band search keeps a band whose VCTRL lies between VLO and VHI (VMID +/- half a step),
+       and the varactor range must hold the whole -40 to 125 C drift of one band.
+     - The logic keeps the band of the last two trials whose VCTRL lies between VLO and VHI, as
+       the model's sequencer does. The logic bench's ``temperature_cold_to_hot`` and
+       ``temperature_hot_to_cold`` cases choose the band at one temperature end at the
+       high-capacitance, low-Kvco parameters and run to the other. Lock holds and VCTRL stays
+       within 0.705 to 1.128 V, inside 0.55 to 1.25 V (model, logic bench at tt). The model's
+       monitor taps are still 0.6, 0.9 and 1.2 V, and VMID is not aimed with temperature. The
+       oscillator case is not covered yet. The ``osc`` deck run at the tt process and 1.8 V, with
+       the temperature set to -40 and 125 C and the tail trimmed at each, put 4.000 GHz in band 7
+       at 0.737 V cold and 1.080 V hot (before the bank's unit cells went from 4 to 4.1 um). That
+       0.34 V of drift from a band kept anywhere up to 1.1 V leaves the tuning range, so the case
+       holds.
    * - S2
      - LOCK_WIN flagged a long UP XOR DN pulse only around the pulse, and the logic samples it
        on CLK62, every second reference cycle, after REF. With the oscillator 10 MHz fast and
@@ -130,9 +145,11 @@ the part exists.
      - medium
      - After lock the logic keeps reading VGB_LO and VGB_HI and moves ITAIL one code at a time,
        slowly enough to hold lock.
-     - Not covered yet. The same two runs chose tail code 2 cold and code 6 hot (1.44 mA plus
-       0.54 mA a code), so a part trimmed cold runs hot with about half the tail it needs. The
-       covering runs are an ``osc_start`` case trimmed at -40 C and run at 125 C, and the logic.
+     - The tracker is in the logic, and its case ``tail_tracking_ff`` is a listed miss: the
+       model's VGB does not move with temperature, so the ramp never asks for a new code. The
+       ``osc_start`` case trimmed at -40 C and run at 125 C is not covered yet. The same two runs
+       chose tail code 2 cold and code 6 hot (1.44 mA plus 0.54 mA a code), so a part trimmed
+       cold runs hot with about half the tail it needs.
 
 Review of the first landing
 ---------------------------
@@ -226,7 +243,8 @@ Review of the revised plan
      - Not in the design yet: the drift budget of one band closed by a PTAT shift of the varactor
        biases or a higher smallest Kvco, and one band rule for the logic, the model and the
        preset.
-     - Not covered yet (logic bench, model).
+     - The logic bench's two temperature cases (see S1) hold lock and VCTRL inside 0.55 to
+       1.25 V on the model's drift. The model's lock at both temperature ends is not covered yet.
    * - P2
      - A settling run that keeps everything but the oscillator and dividers on transistors still
        switches at 4 GHz and takes about 43 minutes a corner.
@@ -245,9 +263,14 @@ Review of the revised plan
    * - P4
      - A tail code change after lock is a frequency step that can drop lock.
      - medium
-     - Not in the design yet: slewed code changes with hysteresis, and LOCK_WIN's delay from the
-       bias current into a MIM.
-     - Not covered yet (logic and model cases, pump bench).
+     - The logic moves ITAIL by one code only after VGB stayed outside its window at every edge
+       of 128 CLK62 cycles (2 us), and a reversal needs eight such windows. Loss of lock needs a
+       count off by 2 or LOCK_WIN at every edge of a 64-cycle window. The slew of the tail's
+       reference and LOCK_WIN's delay from the bias current into a MIM are not in the design yet.
+     - The logic's ``tail_tracking_ff`` case is a listed miss, because the model's VGB does not
+       move with temperature and a tail code does not move its frequency. The ``en_step`` case
+       (see R7) shows a 15 MHz step held in lock. The model case and the pump bench are not
+       covered yet.
    * - P5
      - A count error taken as the largest signed value passes a short count.
      - medium

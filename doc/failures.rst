@@ -247,3 +247,25 @@ Lock point from the coarse tuning curve
    lock VCTRL 3 MHz (about 30 mV) off. The phase model's fit run settles for 180 ns at that VCTRL
    and then reads seven points 0.05 V apart for 30 ns each, and the lock VCTRL of both closed-loop
    runs comes from those points.
+
+Logic
+-----
+
+The notes below come from the logic bench (``benches/logic.py``), the RTL on Icarus against the
+plant of ``antclk/model.py`` with the tt parameters unless another set is named.
+
+New search after a lost reference
+   With the reference gone for 5 us during lock, the plant's VCTRL ran to about -33 V (the
+   model's pump has no rail), and once the reference returned the search never locked. The hold
+   ties VCTRL to 0.9 V, but C1 follows it only through R (R C1 = 0.48 us), so after the 128 ns
+   hold of each trial VCTRL went back towards C1's voltage. Every trial read VCTRL below VMID,
+   the search walked to band 15 and raised CAL_FAIL. The first hold of a search after a loss of
+   lock or a restart now lasts 64 CLK62 cycles (about two R C1), and the case locks again. A
+   cold start needs no long hold, because VCTRL is held from reset through the tail trim.
+
+Tail tracking over a temperature ramp
+   The ``tail_tracking_ff`` case trims the tail at -40 C with the ff parameters, ramps to 125 C
+   and expects ITAIL to follow VGB. In the model VGB depends on the tail code alone, so VGB stays
+   in its window over the ramp, the tracker never moves and the case fails. The case stays in as
+   a listed miss until the model's VGB moves with temperature (the second review's runs chose
+   tail code 2 cold and code 6 hot at tt).

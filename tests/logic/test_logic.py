@@ -99,8 +99,8 @@ async def lock_ff(dut):
     await lock_case(dut, "ff")
 
 
-async def band_case(dut, band, frequency_of):
-    loop = Loop(dut, "tt")
+async def band_case(dut, band, frequency_of, corner="tt"):
+    loop = Loop(dut, corner)
     low, middle, high = thresholds(loop)
     target_reference(loop, frequency_of(loop, low, middle, high))
     await loop.start()
@@ -110,29 +110,37 @@ async def band_case(dut, band, frequency_of):
         last = loop.samples[-1]
         check_lock_point(loop, last)
         if band is not None:
-            loop.expect(last.band == band, f"kept band {last.band}, band {band} expected")
+            loop.expect(last.band in band, f"kept band {last.band}, band {band} expected")
     loop.expect(not any(s.cal_fail for s in loop.samples), "CAL_FAIL raised")
     loop.conclude()
 
 
 @cocotb.test()
 async def band_gap(dut):
-    """Target halfway between band 7's window and band 8's: one of them must be kept."""
+    """Target halfway between the windows of the two neighbouring bands whose windows overlap
+    least, at the high-capacitance, low-Kvco parameters; one of the two must be kept."""
+    chosen = []
 
     def gap(loop, low, middle, high):
-        return 0.5 * (band_frequency(loop, 7, low) + band_frequency(loop, 8, high))
+        def overlap(b):
+            return band_frequency(loop, b + 1, high) - band_frequency(loop, b, low)
 
-    await band_case(dut, None, gap)
+        lower = min(range(15), key=overlap)
+        chosen.extend((lower, lower + 1))
+        dut._log.info("bands %d and %d, windows overlapping by %.2f MHz", lower, lower + 1, overlap(lower) / 1e6)
+        return 0.5 * (band_frequency(loop, lower, low) + band_frequency(loop, lower + 1, high))
+
+    await band_case(dut, chosen, gap, "high_cap_low_kvco")
 
 
 @cocotb.test()
 async def band_0000(dut):
-    await band_case(dut, 0, lambda loop, low, middle, high: band_frequency(loop, 0, middle))
+    await band_case(dut, [0], lambda loop, low, middle, high: band_frequency(loop, 0, middle))
 
 
 @cocotb.test()
 async def band_1111(dut):
-    await band_case(dut, 15, lambda loop, low, middle, high: band_frequency(loop, 15, middle))
+    await band_case(dut, [15], lambda loop, low, middle, high: band_frequency(loop, 15, middle))
 
 
 @cocotb.test()
@@ -277,7 +285,8 @@ async def temperature_case(dut, start, end):
     loop.expect(not lost, f"lock lost at {lost[0].time * 1e6:.2f} us, {loop.plant.temperature:.0f} C" if lost else "")
     lowest = min(s.vctrl for s in held)
     highest = max(s.vctrl for s in held)
-    dut._log.info("band %d, VCTRL %.3f V to %.3f V", held[-1].band, held[0].vctrl, held[-1].vctrl)
+    dut._log.info("band %d, VCTRL from %.3f V to %.3f V, lowest %.3f V, highest %.3f V",
+                  held[-1].band, held[0].vctrl, held[-1].vctrl, lowest, highest)
     loop.expect(CONTROLLED_RANGE_V[0] <= lowest and highest <= CONTROLLED_RANGE_V[1],
                 f"VCTRL ran over {lowest:.3f} to {highest:.3f} V, past the controlled range")
     loop.conclude()
