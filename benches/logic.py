@@ -8,7 +8,7 @@ import traceback
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES_FILE = ROOT / "tests" / "logic" / "test_logic.py"
+CASES_FILE = ROOT / "tests" / "logic" / "logic_cases.py"
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import runner  # noqa: E402

@@ -24,10 +24,12 @@ First review
      - high
      - Bank of unit MIM cells spanning +/-7 %, Kvco held near 110 MHz/V over 0.55 to 1.25 V by
        staggered varactor groups, search on VMID plus a fifth trial on the neighbour.
-     - ``band_overlap`` in the ``osc`` bench at every corner, and the logic bench's cases on the
-       model's tt parameters: ``band_gap`` (a target halfway between the windows of bands 7 and
-       8), ``band_0000``, ``band_1111`` and ``outside_bank``, which must end in CAL_FAIL and never
-       lock. ``lock_time`` is not covered yet.
+     - ``band_overlap`` in the ``osc`` bench at every corner, and four logic bench cases on the
+       model. ``band_gap`` puts the target halfway between the windows of the two neighbouring
+       bands that overlap least at the high-capacitance, low-Kvco parameters (bands 3 and 4,
+       0.25 MHz), and one of them is kept. ``band_0000``, ``band_1111`` and ``outside_bank`` run
+       at tt, and the last must end in CAL_FAIL and never lock. ``lock_time`` is not covered
+       yet.
    * - R2
      - No fixed tail current keeps the pair in Class-C from ss (Q about 7) to ff (Q about 18).
      - high

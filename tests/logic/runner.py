@@ -21,10 +21,28 @@ def reset_test(build_dir):
                     *map(str, RTL), str(HERE / "reset_test.sv")], check=True)
     log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
     (build_dir / "reset_test.log").write_text(log)
+    return unknown_outputs(log)
+
+
+def unknown_outputs(log):
+    """The reset test's count of unknown output bits; a log without one complete result fails."""
     found = re.findall(r"^unknown_outputs = (\d+)$", log, re.MULTILINE)
-    if len(found) != 1 or "reset_checks" not in log:
+    checks = re.findall(r"^reset_checks = (\d+)$", log, re.MULTILINE)
+    if len(found) != 1 or len(checks) != 1 or int(checks[0]) == 0:
         raise RuntimeError("reset test printed no result")
     return int(found[0])
+
+
+def case_outcomes(results):
+    """(name, passed) for each test case in a cocotb results file."""
+    outcome = []
+    for case in ElementTree.parse(results).getroot().iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise RuntimeError(f"unnamed case in {results}")
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome.append((name, not failed))
+    return outcome
 
 
 def cocotb_cases(build_dir, cases=None):
@@ -32,6 +50,9 @@ def cocotb_cases(build_dir, cases=None):
     from cocotb_tools.runner import get_runner
 
     build_dir = Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    results = build_dir / "results.xml"
+    results.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build_dir, timescale=("1ns", "1ps"),
                  always=True, log_file=build_dir / "build.log")
@@ -39,14 +60,9 @@ def cocotb_cases(build_dir, cases=None):
     for folder in (str(HERE), str(ROOT)):
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    results = runner.test(test_module="test_logic", hdl_toplevel=TOP, build_dir=build_dir, test_dir=HERE,
-                          testcase=cases, seed=1, results_xml=str(build_dir / "results.xml"),
-                          log_file=build_dir / "cases.log")
-    outcome = []
-    for case in ElementTree.parse(results).getroot().iter("testcase"):
-        failed = case.find("failure") is not None or case.find("error") is not None
-        outcome.append((case.get("name"), not failed))
-    return outcome
+    runner.test(test_module="logic_cases", hdl_toplevel=TOP, build_dir=build_dir, test_dir=HERE,
+                testcase=cases, seed=1, results_xml=str(results), log_file=build_dir / "cases.log")
+    return case_outcomes(results)
 
 
 if __name__ == "__main__":
