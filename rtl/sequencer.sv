@@ -76,15 +76,15 @@ module sequencer #(
   logic [3:0] kept_band;
   logic       lost;
 
+  assign trial_bit  = 4'b1000 >> trial_index;
+  assign kept_band  = vmid ? (band & ~trial_bit) : band;
+  assign lost       = (window_end && window_lost) || ref_lost;
+  assign state_code = state;
   assign in_window  = vlo && !vhi;
 
   // A trial's VCTRL counts as inside the window only if it stayed there over the trial's last
   // cycles, so that a VCTRL still slewing through the window is not taken for a settled one.
   assign steady_in_window = in_window && (window_run >= 4'(STEADY_CYCLES - 1));
-  assign trial_bit  = 4'b1000 >> trial_index;
-  assign kept_band  = vmid ? (band & ~trial_bit) : band;
-  assign lost       = (window_end && window_lost) || ref_lost;
-  assign state_code = state;
 
   assign tail_hold  = (state == RESET);
   assign tail_trim  = (state == START);
