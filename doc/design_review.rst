@@ -149,6 +149,8 @@ the part exists.
        slowly enough to hold lock.
      - The tracker is in the logic, and its case ``tail_tracking_ff`` is a listed miss: the
        model's VGB does not move with temperature, so the ramp never asks for a new code. The
+       ``tail_tracker_steps`` case moves the model's VGB table by the bench instead, 2.5 codes up
+       and back at tt, and the tracker follows one code at a time and holds lock. The
        ``osc_start`` case trimmed at -40 C and run at 125 C is not covered yet. The same two runs
        chose tail code 2 cold and code 6 hot (1.44 mA plus 0.54 mA a code), so a part trimmed
        cold runs hot with about half the tail it needs.
@@ -270,7 +272,8 @@ Review of the revised plan
        count off by 2 or LOCK_WIN at every edge of a 64-cycle window. The slew of the tail's
        reference and LOCK_WIN's delay from the bias current into a MIM are not in the design yet.
      - The logic's ``tail_tracking_ff`` case is a listed miss, because the model's VGB does not
-       move with temperature and a tail code does not move its frequency. The ``en_step`` case
+       move with temperature and a tail code does not move its frequency. ``tail_tracker_steps``
+       (see S3) checks the tracker's pace and its stop in the window. The ``en_step`` case
        (see R7) shows a 15 MHz step held in lock. The model case and the pump bench are not
        covered yet.
    * - P5

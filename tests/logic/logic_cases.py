@@ -324,6 +324,44 @@ async def tail_tracking_ff(dut):
 
 
 @cocotb.test()
+async def tail_tracker_steps(dut):
+    """VGB's table moved up and back by the bench while locked at tt, since the model's VGB has no
+    temperature term: the tracker must follow one code at a time until VGB is back in its window,
+    then stay, and come down again when the shift is undone."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    table = list(loop.params.itail_vgb_v)
+    step = abs(table[1] - table[0])
+    first_code = loop.samples[-1].itail
+    begin = loop.time
+
+    async def move(shift, seconds):
+        start = loop.params.itail_vgb_v[0] - table[0]
+        periods = round(seconds * loop.plant.ref_frequency_hz / 2)
+        for k in range(periods):
+            offset = start + (shift - start) * (k + 1) / periods
+            loop.params.itail_vgb_v[:] = [v + offset for v in table]
+            await loop.period()
+
+    await move(2.5 * step, 30e-6)
+    await loop.run(20e-6)
+    raised = loop.samples[-1]
+    quiet = [s.itail for s in loop.since(loop.time - 10e-6)]
+    loop.expect(raised.itail >= first_code + 2, f"ITAIL {first_code} to {raised.itail} for 2.5 codes of VGB")
+    loop.expect(len(set(quiet)) == 1, f"ITAIL still moving after the shift: {sorted(set(quiet))}")
+    loop.expect(not raised.vgb_lo and not raised.vgb_hi, f"VGB {raised.vgb:.3f} V outside its window")
+
+    await move(0.0, 30e-6)
+    await loop.run(30e-6)
+    back = loop.samples[-1]
+    loop.expect(back.itail < raised.itail, f"ITAIL stayed at {back.itail} after the shift was undone")
+    loop.expect(not back.vgb_lo and not back.vgb_hi, f"VGB {back.vgb:.3f} V outside its window at the end")
+    loop.expect(all(s.locked for s in loop.since(begin)), "lock lost while the tail moved")
+    dut._log.info("ITAIL %d at lock, %d raised, %d back", first_code, raised.itail, back.itail)
+    loop.conclude()
+
+
+@cocotb.test()
 async def registers(dut):
     """Register map, write-one-to-clear status, a restart and a disable through APB."""
     loop, _ = await lock_from_reset(dut, "tt")
