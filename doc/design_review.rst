@@ -121,7 +121,7 @@ the part exists.
        the model's sequencer does. The logic bench's ``temperature_cold_to_hot`` and
        ``temperature_hot_to_cold`` cases choose the band at one temperature end at the
        high-capacitance, low-Kvco parameters and run to the other. Lock holds and VCTRL stays
-       within 0.705 to 1.128 V, inside 0.55 to 1.25 V (model, logic bench at tt). The model's
+       within 0.703 to 1.128 V, inside 0.55 to 1.25 V (model, logic bench at tt). The model's
        monitor taps are still 0.6, 0.9 and 1.2 V, and VMID is not aimed with temperature. The
        oscillator case is not covered yet. The ``osc`` deck run at the tt process and 1.8 V, with
        the temperature set to -40 and 125 C and the tail trimmed at each, put 4.000 GHz in band 7
