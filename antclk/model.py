@@ -669,19 +669,18 @@ class Sequencer:
 
         # band search: successive approximation on VMID, then the neighbour
         code = 0
-        result = None
         for bit in (8, 4, 2, 1):
             trial = code | bit
             slow = self._trial(trial).vmid
             code = trial & ~bit if slow else trial
-            result = (trial, slow)
-        last_trial, last_slow = result
-        neighbour = code if last_slow else last_trial + 1
-        candidates = [(last_trial, self.last_window)]
-        if 0 <= neighbour < 16:
-            self._trial(neighbour)
-            candidates.append((neighbour, self.last_window))
-        kept = [band for band, inside in reversed(candidates) if inside]
+        inside = {trial: self.last_window}
+        other = code if slow else trial + 1
+        if other < 16:
+            self._trial(other)
+            inside[other] = self.last_window
+        # the search's own result first, its neighbour when only that one is in the window
+        kept = [band for band in (code, trial if code != trial else other)
+                if inside.get(band)]
         if not kept:
             return SequenceResult(math.nan, math.nan, controls.band, controls.itail,
                                   controls.duty_code, True, in_window)
@@ -850,6 +849,18 @@ def step_response(params, vctrl, step_s, cycles):
     plant.start_in_lock(vctrl, -step_s)
     controls = Controls(band=params.band, hold_vctrl=False, hold_vgb=False, en=True)
     return np.array([plant.cycle(controls).phase_error_s for _ in range(cycles)])
+
+
+def departure_pct(model, run, step):
+    """Largest difference of the model's trajectory from a run's, as a share of the step."""
+    model = np.asarray(model, dtype=float)
+    run = np.asarray(run, dtype=float)
+    if run.size == 0 or model.size < run.size:
+        raise ValueError(f"the model covers {model.size} of the run's {run.size} cycles")
+    difference = np.abs(model[:run.size] - run)
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("the trajectories hold values that are not numbers")
+    return float(np.max(difference) / abs(step) * 100)
 
 
 def high_capacitance_low_gain(params, kvco_hz_per_v, corner):

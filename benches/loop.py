@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from antclk import measure  # noqa: E402
-from antclk.model import (Params, ParamsError, filter_from_impedance,  # noqa: E402
-                          pump_from_pulses, step_response)
+from antclk.model import (Params, ParamsError, departure_pct,  # noqa: E402
+                          filter_from_impedance, pump_from_pulses, step_response)
 
 LEVELS = ["spice/vco.spice", "spice/divider.spice", "spice/output.spice", "spice/pll.spice"]
 F_REF = 125e6
@@ -642,9 +642,7 @@ def model_step(params, lock, settling, transistor):
     np.savetxt(run_dir / "model.csv",
                np.column_stack([np.arange(cycles) * REF_PERIOD, trajectory]),
                header="time_after_step_s,fb_minus_ref_s", delimiter=",", comments="")
-    errors = [float(np.max(np.abs(trajectory[:run.size] - run))) / PHASE_STEP * 100
-              for run in (settling, transistor)]
-    measure.require_finite(settling_error=errors[0], transistor_error=errors[1])
+    errors = [departure_pct(trajectory, run, PHASE_STEP) for run in (settling, transistor)]
     print(f"model_error_settling_pct = {errors[0]:.2f}")
     print(f"model_error_transistor_pct = {errors[1]:.2f}")
     print(f"model_error_pct = {max(errors):.2f}")
@@ -980,8 +978,7 @@ def full_run():
     print(f"full_correction_pct = {measure.correction_pct(offsets, TRANSISTOR_CYCLES):.2f}")
     power = measure.mean_power(times, -values["i(vdd)"], vdd, ref[0], ref[-1])
     print(f"full_power_mw = {power * 1e3:.3f}")
-    print(f"full_model_error_pct = "
-          f"{np.max(np.abs(trajectory - offsets)) / PHASE_STEP * 100:.2f}")
+    print(f"full_model_error_pct = {departure_pct(trajectory, offsets, PHASE_STEP):.2f}")
     report_cost("full", times, elapsed)
 
 

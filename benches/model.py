@@ -136,6 +136,28 @@ def noise_run(name, body, scale):
     return frequency, scale(values["onoise_spectrum"] ** 2)
 
 
+def oscillator_noise(fit, band, itail, lock):
+    """The oscillator's phase noise at the lock point, from the impulse sensitivity and .noise.
+
+    The estimate starts from the fit run's settled state and writes its decks
+    into a folder of its own. Without antclk.noise there is no estimate.
+    """
+    try:
+        from antclk import noise
+    except ImportError:
+        return None
+    prefix = "xclock.xvco."
+    state = {node[len(prefix):]: value for node, value in fit["state"].items()}
+    point = noise.OperatingPoint(band, itail, lock, state, fit["swing"])
+    result = noise.oscillator_phase_noise(run_dir / "oscillator_noise", loop.env["SIGNOFF_HEADER"],
+                                          loop.env["SIGNOFF_NETLIST"], point, vdd)
+    for name, (steps, seconds) in result.cost.items():
+        if name != "noise":
+            report_sweep_cost(f"oscillator_{name}", steps, seconds)
+    print(f"oscillator_pn_1mhz_dbc = {result.at(1e6):.2f}")
+    return result.offsets, result.total
+
+
 def on_grid(grid, frequency, density):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
 
@@ -189,6 +211,12 @@ def main():
             "filter_noise_v2_hz": filter_fit[3:],
             "reference_noise_s2_hz": reference_noise()}.items():
         noise[name] = [float(d) for d in on_grid(grid, frequency, density)]
+    oscillator = oscillator_noise(fit, band, itail, lock)
+    if oscillator is not None:
+        # dBc/Hz is interpolated on a logarithmic frequency scale as it stands
+        offsets, dbc = oscillator
+        noise["oscillator_noise_dbc_hz"] = [
+            float(d) for d in np.interp(np.log(grid), np.log(offsets), dbc)]
 
     params = loop.model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, thresholds,
                                **noise)

@@ -253,3 +253,17 @@ def test_timing_density_folds_white_noise_above_half_the_reference():
     assert density[-1] == pytest.approx(below)
     with pytest.raises(ParamsError):
         model.sampled_timing_density(frequency[:10], np.ones(10), 1.0, 125e6)
+
+
+def test_departure_is_the_largest_difference_in_either_order():
+    model_run = [-600e-12, -500e-12, -300e-12, -100e-12]
+    transistor = [-600e-12, -470e-12, -320e-12]
+    assert model.departure_pct(model_run, transistor, 0.6e-9) == pytest.approx(5.0)
+    assert model.departure_pct(transistor + [0.0], model_run[:3], -0.6e-9) == pytest.approx(5.0)
+
+
+def test_departure_needs_the_whole_run():
+    with pytest.raises(ValueError, match="covers 2"):
+        model.departure_pct([0.0, 1.0], [0.0, 1.0, 2.0], 1.0)
+    with pytest.raises(ValueError, match="not numbers"):
+        model.departure_pct([0.0, math.nan], [0.0, 1.0], 1.0)
