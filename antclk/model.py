@@ -789,9 +789,8 @@ JITTER_BAND = (10e3, 100e6)
 def jitter_densities(params, **where):
     """Each source's output timing density in s^2/Hz on the noise grid, shaped by its transfer.
 
-    The pump conducts only for the detector's reset overlap in lock, so its
-    current density is scaled by that share of the period. A current i on the
-    pump's output stands for a reference timing error i / (Icp f_ref).
+    In lock the pump conducts only for the detector's reset overlap. A current
+    i on the pump's output stands for a reference timing error i / (Icp f_ref).
     """
     f = np.asarray(params.noise_frequency_hz)
     if f.size == 0:
@@ -806,8 +805,14 @@ def jitter_densities(params, **where):
         phase = 2 * 10 ** (np.asarray(params.oscillator_noise_dbc_hz) / 10)
         densities["oscillator"] = phase / (TWO_PI * f_out) ** 2 * rejection
     if params.pump_noise_a2_hz:
+        # Gating by a share d of the period keeps d^2 of the density at its own frequency
+        # and folds d - d^2 of it down from the reference's harmonics, taken at f_ref.
         share = params.reset_overlap_s * params.f_ref
-        current = np.asarray(params.pump_noise_a2_hz) * share
+        if not 0 < share < 1:
+            raise ValueError(f"the pump conducts for {share:.3g} of the period")
+        pump = np.asarray(params.pump_noise_a2_hz)
+        harmonics = np.exp(np.interp(math.log(params.f_ref), np.log(f), np.log(pump)))
+        current = share ** 2 * pump + (share - share ** 2) * harmonics
         densities["pump"] = current / (icp * params.f_ref) ** 2 * tracking
     if params.filter_noise_v2_hz:
         vctrl = np.asarray(params.filter_noise_v2_hz)

@@ -235,21 +235,9 @@ def main():
     print(f"c1_pf = {params.c1_f * 1e12:.3f}")
     print(f"c2_pf = {params.c2_f * 1e12:.4f}")
     print(f"vctrl_capacitance_pf = {params.oscillator_input_f * 1e12:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"divider_delay_ps = {params.divider_delay_s * 1e12:.1f}")
     print(f"reset_overlap_ps = {params.reset_overlap_s * 1e12:.1f}")
     print(f"band_step_mhz = {abs(np.mean(np.diff(params.band_f_hz))) / 1e6:.2f}")
-    print(f"bw_mhz = {model.bandwidth_hz(params) / 1e6:.3f}")
-    print(f"pm_deg = {model.phase_margin_deg(params):.2f}")
-
-    try:
-        jitter, shares = model.jitter_s(params)
-    except ValueError as missing:
-        print(f"jitter not estimated: {missing}", file=sys.stderr)
-    else:
-        print(f"jitter_ps = {jitter * 1e12:.3f}")
-        for name, share in shares.items():
-            print(f"jitter_{name}_pct = {share * 100:.1f}")
 
     # a loop that never locks is a result, not a failed simulation, so it prints no lock_us
     result = model.lock_time_us(params)
@@ -260,6 +248,22 @@ def main():
         print(f"the model does not lock from reset: {result}", file=sys.stderr)
     else:
         print(f"lock_us = {result.lock_us:.3f}")
+
+    # the rows judge every value printed, so the band that the search keeps is judged too
+    for loop_band in sorted({band, result.band}):
+        icp, kvco, vctrl = model.loop_figures(params, band=loop_band)
+        print(f"band{loop_band}_lock_vctrl_v = {vctrl:.4f}")
+        print(f"band{loop_band}_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        print(f"bw_mhz = {model.bandwidth_hz(params, band=loop_band) / 1e6:.3f}")
+        print(f"pm_deg = {model.phase_margin_deg(params, band=loop_band):.2f}")
+        try:
+            jitter, shares = model.jitter_s(params, band=loop_band)
+        except ValueError as missing:
+            print(f"jitter not estimated: {missing}", file=sys.stderr)
+            continue
+        print(f"jitter_ps = {jitter * 1e12:.3f}")
+        for name, share in shares.items():
+            print(f"band{loop_band}_jitter_{name}_pct = {share * 100:.1f}")
 
 
 RUNS = {"figures": main, "setup": loop.corner_environment}

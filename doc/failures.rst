@@ -247,3 +247,30 @@ Lock point from the coarse tuning curve
    lock VCTRL 3 MHz (about 30 mV) off. The phase model's fit run settles for 180 ns at that VCTRL
    and then reads seven points 0.05 V apart for 30 ns each, and the lock VCTRL of both closed-loop
    runs comes from those points.
+
+Model
+-----
+
+Pump currents from two skews
+   The first extraction of the pump solved each VCTRL level from two runs, FB 1 ns late and
+   1 ns early, and gave an up current 4 % below the down current at tt (195 and 203 uA at
+   0.9 V). The switches inject charge each time the detector resets, and two runs cannot tell
+   that charge from a current mismatch, so the model would have carried about 16 ps of static
+   offset where the settling run shows a few. A third run with FB on time adds the injected
+   charge per cycle as an unknown. At tt the net charge of a cycle with no skew is now -0.7 fC,
+   about 4 ps of offset.
+
+Slow sweep of the reference buffer
+   A 1 mV DC sweep of ref_buf over the whole supply, to find the trip point of its first
+   inverter, took 145 s (80 ms a point) because the CLK62 flip-flop is solved at every point.
+   The sweep now covers 0.3 to 0.7 of the supply in 5 mV steps.
+
+Two bands inside the monitor's window
+   The band search keeps a band whose VCTRL lies between VLO and VHI, and the plan sizes that
+   window to half a band step either side of VMID so that one band qualifies. The vctrl_mon
+   taps sit at 0.594, 0.892 and 1.189 V at tt, which is 0.3 V either side, while half a step
+   is about 0.18 V (the 40 MHz from band 6 to band 7 at 114 MHz/V). Both bands next to 4 GHz
+   then pass, and the model's search keeps band 6, which locks at 0.632 V where the gain has
+   fallen to 91 MHz/V, while the loop bench's preset rule (lock VCTRL nearest 0.9 V) keeps
+   band 7 at 0.998 V. The model keeps the search's own result when both pass. This is not
+   fixed yet; the taps are part of vctrl_mon.

@@ -27,7 +27,7 @@ def known_loop(**changes):
         r_ohm=R, c1_f=C1, c2_f=1e-18, oscillator_input_f=0.0,
         band=7, tuning_vctrl_v=grid, tuning_bands=[7], tuning_f_hz=[line],
         band_vctrl_v=0.9, band_f_hz=[RATIO * f_ref + 40e6 * (7 - b) for b in range(16)],
-        drift_hz_per_c=-0.2e6, divider_delay_s=1e-12, reset_overlap_s=0.5e-9,
+        drift_hz_per_c=-0.2e6, divider_delay_s=1e-12, reset_overlap_s=10e-12,
         lock_win_delay_s=0.5e-9, vlo_v=0.6, vmid_v=0.9, vhi_v=1.2, itail_vgb_v=[1.2] * 8,
         vgb_low_v=1.0, vgb_high_v=1.3, vgb_settle_s=50e-9, duty_mid_pct=50.0,
         duty_pct_per_code=-0.05, comparator_offset_pct=0.3,
@@ -267,3 +267,18 @@ def test_departure_needs_the_whole_run():
         model.departure_pct([0.0, 1.0], [0.0, 1.0, 2.0], 1.0)
     with pytest.raises(ValueError, match="not numbers"):
         model.departure_pct([0.0, math.nan], [0.0, 1.0], 1.0)
+
+
+def test_gated_white_pump_noise_keeps_its_share_of_the_period():
+    # a flat density S gated for a share d of the period leaves d S, referred by Icp f_ref
+    grid = list(np.logspace(3, 11, 161))
+    tiny = [1e-40] * len(grid)
+    params = known_loop(noise_frequency_hz=grid, oscillator_noise_dbc_hz=[-400.0] * len(grid),
+                        pump_noise_a2_hz=[1e-20] * len(grid), filter_noise_v2_hz=tiny,
+                        reference_noise_s2_hz=tiny, reset_overlap_s=10e-12)
+    share = 10e-12 * params.f_ref
+    bandwidth = WN / 2 * (ZETA + 1 / (4 * ZETA)) - 10e3
+    expected = math.sqrt(share * 1e-20 / (ICP * params.f_ref) ** 2 * bandwidth)
+    jitter, shares = model.jitter_s(params)
+    assert jitter == pytest.approx(expected, rel=0.02)
+    assert shares["pump"] == pytest.approx(1.0)
