@@ -136,6 +136,28 @@ def noise_run(name, body, scale):
     return frequency, scale(values["onoise_spectrum"] ** 2)
 
 
+def oscillator_noise(fit, band, itail, lock):
+    """The oscillator's phase noise at the lock point, from the impulse sensitivity and .noise.
+
+    The estimate starts from the fit run's settled state and writes its decks
+    into a folder of its own. Without antclk.noise there is no estimate.
+    """
+    try:
+        from antclk import noise
+    except ImportError:
+        return None
+    prefix = "xclock.xvco."
+    state = {node[len(prefix):]: value for node, value in fit["state"].items()}
+    point = noise.OperatingPoint(band, itail, lock, state, fit["swing"])
+    result = noise.oscillator_phase_noise(run_dir / "oscillator_noise", loop.env["SIGNOFF_HEADER"],
+                                          loop.env["SIGNOFF_NETLIST"], point, vdd)
+    for name, (steps, seconds) in result.cost.items():
+        if name != "noise":
+            report_sweep_cost(f"oscillator_{name}", steps, seconds)
+    print(f"oscillator_pn_1mhz_dbc = {result.at(1e6):.2f}")
+    return result.offsets, result.total
+
+
 def on_grid(grid, frequency, density):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
 
@@ -189,6 +211,12 @@ def main():
             "filter_noise_v2_hz": filter_fit[3:],
             "reference_noise_s2_hz": reference_noise()}.items():
         noise[name] = [float(d) for d in on_grid(grid, frequency, density)]
+    oscillator = oscillator_noise(fit, band, itail, lock)
+    if oscillator is not None:
+        # dBc/Hz is interpolated on a logarithmic frequency scale as it stands
+        offsets, dbc = oscillator
+        noise["oscillator_noise_dbc_hz"] = [
+            float(d) for d in np.interp(np.log(grid), np.log(offsets), dbc)]
 
     params = loop.model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, thresholds,
                                **noise)
@@ -207,21 +235,9 @@ def main():
     print(f"c1_pf = {params.c1_f * 1e12:.3f}")
     print(f"c2_pf = {params.c2_f * 1e12:.4f}")
     print(f"vctrl_capacitance_pf = {params.oscillator_input_f * 1e12:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"divider_delay_ps = {params.divider_delay_s * 1e12:.1f}")
     print(f"reset_overlap_ps = {params.reset_overlap_s * 1e12:.1f}")
     print(f"band_step_mhz = {abs(np.mean(np.diff(params.band_f_hz))) / 1e6:.2f}")
-    print(f"bw_mhz = {model.bandwidth_hz(params) / 1e6:.3f}")
-    print(f"pm_deg = {model.phase_margin_deg(params):.2f}")
-
-    try:
-        jitter, shares = model.jitter_s(params)
-    except ValueError as missing:
-        print(f"jitter not estimated: {missing}", file=sys.stderr)
-    else:
-        print(f"jitter_ps = {jitter * 1e12:.3f}")
-        for name, share in shares.items():
-            print(f"jitter_{name}_pct = {share * 100:.1f}")
 
     # a loop that never locks is a result, not a failed simulation, so it prints no lock_us
     result = model.lock_time_us(params)
@@ -232,6 +248,22 @@ def main():
         print(f"the model does not lock from reset: {result}", file=sys.stderr)
     else:
         print(f"lock_us = {result.lock_us:.3f}")
+
+    # the rows judge every value printed, so the band that the search keeps is judged too
+    for loop_band in sorted({band, result.band}):
+        icp, kvco, vctrl = model.loop_figures(params, band=loop_band)
+        print(f"band{loop_band}_lock_vctrl_v = {vctrl:.4f}")
+        print(f"band{loop_band}_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        print(f"bw_mhz = {model.bandwidth_hz(params, band=loop_band) / 1e6:.3f}")
+        print(f"pm_deg = {model.phase_margin_deg(params, band=loop_band):.2f}")
+        try:
+            jitter, shares = model.jitter_s(params, band=loop_band)
+        except ValueError as missing:
+            print(f"jitter not estimated: {missing}", file=sys.stderr)
+            continue
+        print(f"jitter_ps = {jitter * 1e12:.3f}")
+        for name, share in shares.items():
+            print(f"band{loop_band}_jitter_{name}_pct = {share * 100:.1f}")
 
 
 RUNS = {"figures": main, "setup": loop.corner_environment}
