@@ -117,8 +117,9 @@ the part exists.
      - high
      - The band search keeps a band whose VCTRL lies between VLO and VHI (VMID +/- half a step),
        and the varactor range must hold the whole -40 to 125 C drift of one band.
-     - The logic keeps the band of the last two trials whose VCTRL lies between VLO and VHI, as
-       the model's sequencer does. The logic bench's ``temperature_cold_to_hot`` and
+     - Of the last two trials the logic keeps the search's own result (the band whose VCTRL
+       settles below VMID) when its VCTRL lies between VLO and VHI, and the other band otherwise,
+       as the model's sequencer does. The logic bench's ``temperature_cold_to_hot`` and
        ``temperature_hot_to_cold`` cases choose the band at one temperature end at the
        high-capacitance, low-Kvco parameters and run to the other. Lock holds and VCTRL stays
        within 0.703 to 1.128 V, inside 0.55 to 1.25 V (model, logic bench at tt). The model's

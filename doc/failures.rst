@@ -290,6 +290,16 @@ New search after a lost reference
    lock or a restart now lasts 64 CLK62 cycles (about two R C1), and the case locks again. A
    cold start needs no long hold, because VCTRL is held from reset through the tail trim.
 
+Band trial read before VCTRL settled
+   The logic and the model's sequencer both end a band trial after 0.8 us of closed loop, but
+   the logic reads the clocked comparators two CLK62 cycles late, through the comparator and its
+   own input register, so its trials saw VCTRL 32 ns earlier. The logic also asked for VCTRL
+   inside the window over the trial's last eight cycles, which the model does not. With a band
+   whose VCTRL was still settling near a window edge the two kept different bands, band 2
+   against the model's band 1 on the ss parameters. Each trial now lasts 52 CLK62 cycles and the
+   decision reads the last sample, as the model does, and the logic keeps bands 7, 1 and 13 at
+   tt, ss and ff, the model's choices.
+
 Tail tracking over a temperature ramp
    The ``tail_tracking_ff`` case trims the tail at -40 C with the ff parameters, ramps to 125 C
    and expects ITAIL to follow VGB. In the model VGB depends on the tail code alone, so VGB stays

@@ -1,15 +1,14 @@
 // Start-up and calibration sequencer. After reset it releases VGB, waits for the tail trim and
 // searches BAND by successive approximation on VMID, with VCTRL re-held at 0.9 V before each
-// trial, then tries the neighbouring band and keeps the later of the last two trials whose VCTRL
-// sits between VLO and VHI, or stops with CAL_FAIL. Once a lock window is clean it enables the
-// output for duty calibration. Loss of lock turns the output off and, when allowed, starts a new
-// search with VGB left running.
+// trial, then tries the neighbour across VMID. It keeps the search's result when its VCTRL sits
+// between VLO and VHI, else the neighbour, else stops with CAL_FAIL. Once a lock window is clean
+// it enables the output for duty calibration, and loss of lock turns the output off and, when
+// allowed, starts a new search with VGB left running.
 module sequencer #(
   parameter int RESET_CYCLES = 32,
   parameter int HOLD_CYCLES = 8,
   parameter int LONG_HOLD_CYCLES = 64,
-  parameter int TRIAL_CYCLES = 50,
-  parameter int STEADY_CYCLES = 8,
+  parameter int TRIAL_CYCLES = 52,
   parameter int LOCK_WINDOWS = 32
 ) (
   input  logic       clk62,
@@ -67,11 +66,11 @@ module sequencer #(
   logic       long_hold;
   logic [3:0] last_band;
   logic       last_in_window;
+  logic       last_slow;
+  logic       keep_last;
   logic [5:0] lock_windows;
   logic       out_of_window_all;
   logic       in_window;
-  logic [3:0] window_run;
-  logic       steady_in_window;
   logic [3:0] trial_bit;
   logic [3:0] kept_band;
   logic       lost;
@@ -82,9 +81,9 @@ module sequencer #(
   assign state_code = state;
   assign in_window  = vlo && !vhi;
 
-  // A trial's VCTRL counts as inside the window only if it stayed there over the trial's last
-  // cycles, so that a VCTRL still slewing through the window is not taken for a settled one.
-  assign steady_in_window = in_window && (window_run >= 4'(STEADY_CYCLES - 1));
+  // The search's own result is the band of the pair whose VCTRL settles below VMID. It is kept
+  // first, so when the fourth trial read VCTRL below VMID its band wins over the fifth.
+  assign keep_last = (trial_index == 3'd4) && last_in_window && !last_slow;
 
   assign tail_hold  = (state == RESET);
   assign tail_trim  = (state == START);
@@ -114,9 +113,9 @@ module sequencer #(
       band              <= 4'b1000;
       last_band         <= '0;
       last_in_window    <= 1'b0;
+      last_slow         <= 1'b0;
       lock_windows      <= '0;
       out_of_window_all <= 1'b1;
-      window_run        <= '0;
       detector_restart  <= 1'b0;
       drift_event       <= 1'b0;
       loss_event        <= 1'b0;
@@ -124,10 +123,6 @@ module sequencer #(
       detector_restart <= 1'b0;
       drift_event      <= 1'b0;
       loss_event       <= 1'b0;
-
-      if (state != TRIAL)              window_run <= '0;
-      else if (!in_window)             window_run <= '0;
-      else if (window_run != 4'd15)    window_run <= window_run + 4'd1;
 
       if (!enable) begin
         state <= RESET;
@@ -172,7 +167,8 @@ module sequencer #(
               timer <= timer + 8'd1;
             end
 
-          // band trials
+          // Each trial lasts 0.8 us of closed loop plus two cycles, because the monitors reach
+          // the decision two CLK62 cycles late (the clocked comparator and the input register).
           TRIAL:
             if (timer == 8'(TRIAL_CYCLES - 1)) begin
               timer <= '0;
@@ -184,11 +180,12 @@ module sequencer #(
                 // The fifth trial goes to the other side of VMID. Band 1111 with VCTRL below
                 // VMID has no neighbour there, so the fourth trial decides alone.
                 last_band      <= band;
-                last_in_window <= steady_in_window;
+                last_in_window <= in_window;
+                last_slow      <= vmid;
                 band           <= vmid ? band - 4'd1 : band + 4'd1;
                 trial_index    <= 3'd4;
                 state          <= TRIAL_HOLD;
-              end else if (steady_in_window) begin
+              end else if (in_window && !keep_last) begin
                 state            <= LOCK_WAIT;
                 detector_restart <= 1'b1;
                 lock_windows     <= '0;
