@@ -27,7 +27,7 @@ def target_reference(loop, frequency):
 
 # shared checks
 def check_cold_sequence(loop, lock_time):
-    """VGB is released before the first trial opens the loop, and every trial starts from a hold."""
+    """VGB is released once, before the first trial opens the loop, and five trials come before lock."""
     samples = loop.since(loop.release_time)
     vgb_release = loop.edges("hold_vgb", False, samples)
     vctrl_release = loop.edges("hold_vctrl", False, samples)
@@ -169,7 +169,6 @@ async def en_step(dut):
     def step_on_enable(loop, sample):
         if sample.en and loop.plant.frequency_offset_hz == 0.0:
             loop.plant.frequency_offset_hz = 15e6
-            loop.step_time = sample.time
 
     loop.on_period = step_on_enable
     lock_time = await loop.lock()
