@@ -68,8 +68,8 @@ First review
      - medium
      - The buffer's input stage stays biased from reset; EN switches the driver tail, a predriver
        shunt and the DAC.
-     - The logic bench's ``en_step`` case steps the oscillator by 15 MHz as EN rises, and lock
-       holds with at most 255 ps of phase error (model, tt). The ``duty`` bench and the model's
+     - The logic bench's ``en_step`` case steps the oscillator by -15 MHz as EN rises, and lock
+       holds with at most 329 ps of phase error (model, tt). The ``duty`` bench and the model's
        own case are not covered yet.
    * - R8
      - The lock detector sampled the FB counter as it changed.
@@ -275,7 +275,7 @@ Review of the revised plan
      - The logic's ``tail_tracking_ff`` case is a listed miss, because the model's VGB does not
        move with temperature and a tail code does not move its frequency. ``tail_tracker_steps``
        (see S3) checks the tracker's pace and its stop in the window. The ``en_step`` case
-       (see R7) shows a 15 MHz step held in lock. The model case and the pump bench are not
+       (see R7) shows a -15 MHz step held in lock. The model case and the pump bench are not
        covered yet.
    * - P5
      - A count error taken as the largest signed value passes a short count.

@@ -162,13 +162,13 @@ async def outside_bank(dut):
 
 @cocotb.test()
 async def en_step(dut):
-    """The oscillator steps by +15 MHz as EN rises; lock must hold."""
+    """The oscillator steps by -15 MHz as EN rises, as added load on the tank would; lock must hold."""
     loop = Loop(dut, "tt")
     await loop.start()
 
     def step_on_enable(loop, sample):
         if sample.en and loop.plant.frequency_offset_hz == 0.0:
-            loop.plant.frequency_offset_hz = 15e6
+            loop.plant.frequency_offset_hz = -15e6
 
     loop.on_period = step_on_enable
     lock_time = await loop.lock()
