@@ -405,9 +405,12 @@ def run_levels(name, body, settings, vectors, analysis, solver="klu"):
 
 
 def finish_levels(job, files):
-    name, vectors, process, started = job
-    returncode = process.wait()
-    elapsed = time.monotonic() - started
+    """Data of each level and the run's CPU seconds, which count its cost while it overlaps
+    other runs."""
+    name, vectors, process, _ = job
+    _, status, usage = os.wait4(process.pid, 0)
+    returncode = process.returncode = os.waitstatus_to_exitcode(status)
+    elapsed = usage.ru_utime + usage.ru_stime
     log = (run_dir / f"{name}.log").read_text(errors="replace")
     log += (run_dir / f"{name}.out").read_text(errors="replace")
     if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
