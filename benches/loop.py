@@ -211,7 +211,8 @@ def tail_trim():
     for trial in range(4):
         job = oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
                                vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"))
-        times, values, _ = finish(job)
+        times, values, elapsed = finish(job)
+        report_cost(f"trim{code}", times, elapsed)
         visited[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
         low = values["v(vgb_lo)"][-1] > half
         high = values["v(vgb_hi)"][-1] > half
@@ -257,8 +258,9 @@ def lock_point(vctrl, curve):
 def band_frequencies(itail):
     """Every band's frequency at VCTRL 0.9 V."""
     bands = list(range(16))
-    at_middle, *_ = frequencies(oscillator_bench("preset_bands", bands, [0.9], BAND_DWELL, itail),
-                                len(bands), BAND_DWELL)
+    at_middle, times, _, elapsed = frequencies(
+        oscillator_bench("preset_bands", bands, [0.9], BAND_DWELL, itail), len(bands), BAND_DWELL)
+    report_cost("bands", times, elapsed)
     np.savetxt(run_dir / "bands.csv", np.column_stack([bands, at_middle]),
                header="band,f_hz", delimiter=",", comments="")
     return at_middle
@@ -599,7 +601,8 @@ def second_trim(itail, trims):
 def finish_second_trim(pending, trims):
     if pending is not None:
         code, job = pending
-        times, values, _ = finish(job)
+        times, values, elapsed = finish(job)
+        report_cost(f"trim{code}", times, elapsed)
         trims[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
 
 

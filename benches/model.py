@@ -19,6 +19,9 @@ TUNING_GRID = np.round(np.arange(0.4, 1.401, 0.05), 2)
 SWEEP_DWELL = 6e-9
 NOISE_SWEEP = "dec 10 1k 10g"
 PUMP_SENSE = 1e3
+# The jitter rows are stated at the slow corner alone, and the oscillator's estimate costs about
+# seven minutes, so the other corners leave it out.
+JITTER_CORNERS = ("ss",)
 REFERENCE_STEP = 2e-12
 REFERENCE_RUN = 12e-9
 
@@ -142,6 +145,8 @@ def oscillator_noise(fit, band, itail, lock):
     The estimate starts from the fit run's settled state and writes its decks
     into a folder of its own. Without antclk.noise there is no estimate.
     """
+    if loop.env["SIGNOFF_CORNER"] not in JITTER_CORNERS:
+        return None
     try:
         from antclk import noise
     except ImportError:
