@@ -34,8 +34,7 @@ lock: netlist build/.python-packages
 LOCK_FULL = build/lock-full/$(CORNER)
 lock-full: netlist build/.python-packages
 	-signoff sim -D model_run=setup $(CONFIG) model --corner $(CORNER) --out $(LOCK_FULL)
-	env $$(cat $(LOCK_FULL)/spec/model/$(CORNER)/environment) $(PYTHON) benches/loop.py full \
-		| tee $(LOCK_FULL)/full.log
+	env $$(cat $(LOCK_FULL)/spec/model/$(CORNER)/environment) $(PYTHON) benches/loop.py full
 
 # Parameter sets of the model from the model bench at each corner, and the low-gain set
 PARAM_RUN = build/signoff/antclk.sim.model/spec/model
