@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import asdict
 from pathlib import Path
 
@@ -174,16 +175,26 @@ def write_changed(tmp_path, change):
     return path
 
 
+def set_key(key, value):
+    """Replace one key's line, or drop it when value is None."""
+    def change(text):
+        line = f"{key} = {value}\n" if value is not None else ""
+        changed, count = re.subn(rf"^{key} = .*\n", line, text, flags=re.MULTILINE)
+        assert count == 1
+        return changed
+    return change
+
+
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("r_ohm = 16000.0\n", ""), "missing keys"),
-    (lambda text: text.replace("r_ohm = 16000.0", 'r_ohm = "16k"'), "r_ohm"),
-    (lambda text: text.replace("c1_f = 3e-11", "c1_f = -3e-11"), "c1_f"),
-    (lambda text: text.replace("band = 7\n", "band = 9\n"), "preset band"),
-    (lambda text: text.replace("vlo_v = 0.6", "vlo_v = 0.95"), "VLO, VMID, VHI"),
-    (lambda text: text.replace("ratio = 32", "ratio = 32\nkvco = 1.0"), "unknown keys"),
-    (lambda text: text.replace("tuning_vctrl_v = [0.4, 0.45", "tuning_vctrl_v = [0.45, 0.4"),
-     "tuning_vctrl_v"),
-    (lambda text: text.replace("corner = ", "corner = = "), "cannot read"),
+    (set_key("r_ohm", None), "missing keys"),
+    (set_key("r_ohm", '"16k"'), "r_ohm"),
+    (set_key("c1_f", "-3e-11"), "c1_f"),
+    (set_key("band", "15"), "preset band"),
+    (set_key("vlo_v", "0.95"), "VLO, VMID, VHI"),
+    (set_key("ratio", "32\nkvco = 1.0"), "unknown keys"),
+    (set_key("tuning_vctrl_v", "[0.45, 0.4, 0.5]"), "tuning_vctrl_v"),
+    (set_key("band_f_hz", "[4e9, 4e9]"), "band_f_hz"),
+    (set_key("corner", "= tt"), "cannot read"),
 ])
 def test_garbled_params_fail(tmp_path, change, message):
     with pytest.raises(ParamsError, match=message):
