@@ -25,11 +25,11 @@ First review
      - Bank of unit MIM cells spanning +/-7 %, Kvco held near 110 MHz/V over 0.55 to 1.25 V by
        staggered varactor groups, search on VMID plus a fifth trial on the neighbour.
      - ``band_overlap`` in the ``osc`` bench at every corner, and four logic bench cases on the
-       model. ``band_gap`` puts the target halfway between the windows of the two neighbouring
-       bands that overlap least at the high-capacitance, low-Kvco parameters (bands 3 and 4,
-       0.25 MHz), and one of them is kept. ``band_0000``, ``band_1111`` and ``outside_bank`` run
-       at tt, and the last must end in CAL_FAIL and never lock. ``lock_time`` is not covered
-       yet.
+       model. ``band_0000``, ``band_1111`` and ``outside_bank`` (CAL_FAIL, never lock) pass at
+       tt. ``band_gap`` puts the target halfway between the windows of the two neighbouring bands
+       that overlap least at the high-capacitance, low-Kvco parameters, and is a listed miss:
+       bands 3 and 4 leave a 0.77 MHz gap there (monitor taps at 0.591 and 1.182 V, 88 MHz/V),
+       so the case holds at that corner. ``lock_time`` is not covered yet.
    * - R2
      - No fixed tail current keeps the pair in Class-C from ss (Q about 7) to ff (Q about 18).
      - high
@@ -69,7 +69,7 @@ First review
      - The buffer's input stage stays biased from reset; EN switches the driver tail, a predriver
        shunt and the DAC.
      - The logic bench's ``en_step`` case steps the oscillator by -15 MHz as EN rises, and lock
-       holds with at most 329 ps of phase error (model, tt). The ``duty`` bench and the model's
+       holds with at most 322 ps of phase error (model, tt). The ``duty`` bench and the model's
        own case are not covered yet.
    * - R8
      - The lock detector sampled the FB counter as it changed.
@@ -122,8 +122,8 @@ the part exists.
        as the model's sequencer does. The logic bench's ``temperature_cold_to_hot`` and
        ``temperature_hot_to_cold`` cases choose the band at one temperature end at the
        high-capacitance, low-Kvco parameters and run to the other. Lock holds and VCTRL stays
-       within 0.703 to 1.128 V, inside 0.55 to 1.25 V (model, logic bench at tt). The model's
-       monitor taps are still 0.6, 0.9 and 1.2 V, and VMID is not aimed with temperature. The
+       within 0.717 to 1.133 V, inside 0.55 to 1.25 V (model, logic bench at tt). The model's
+       monitor taps are 0.3 V either side of VMID, and VMID is not aimed with temperature. The
        oscillator case is not covered yet. The ``osc`` deck run at the tt process and 1.8 V, with
        the temperature set to -40 and 125 C and the tail trimmed at each, put 4.000 GHz in band 7
        at 0.737 V cold and 1.080 V hot (before the bank's unit cells went from 4 to 4.1 um). That
@@ -150,8 +150,9 @@ the part exists.
        slowly enough to hold lock.
      - The tracker is in the logic, and its case ``tail_tracking_ff`` is a listed miss: the
        model's VGB does not move with temperature, so the ramp never asks for a new code. The
-       ``tail_tracker_steps`` case moves the model's VGB table by the bench instead, 2.5 codes up
-       and back at tt, and the tracker follows one code at a time and holds lock. The
+       ``tail_tracker_steps`` case moves the model's VGB table by the bench instead, up by 2.5
+       codes and then down past the window at tt, and the tracker steps one code at a time to
+       the code the window calls for, stays there and holds lock. The
        ``osc_start`` case trimmed at -40 C and run at 125 C is not covered yet. The same two runs
        chose tail code 2 cold and code 6 hot (1.44 mA plus 0.54 mA a code), so a part trimmed
        cold runs hot with about half the tail it needs.

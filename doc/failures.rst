@@ -297,8 +297,19 @@ Band trial read before VCTRL settled
    inside the window over the trial's last eight cycles, which the model does not. With a band
    whose VCTRL was still settling near a window edge the two kept different bands, band 2
    against the model's band 1 on the ss parameters. Each trial now lasts 52 CLK62 cycles and the
-   decision reads the last sample, as the model does, and the logic keeps bands 7, 1 and 13 at
-   tt, ss and ff, the model's choices.
+   decision reads the last sample, as the model does. Since then the logic has kept the model's
+   band at tt, ss and ff on each parameter set (bands 6, 1 and 13 on the sets of the model
+   bench's runs).
+
+No band inside the window at high capacitance and low gain
+   The ``band_gap`` case puts the target halfway between the windows of the two neighbouring
+   bands that overlap least at the high-capacitance, low-Kvco parameters. On the parameter sets
+   of the model bench's runs the monitor taps sit at 0.591 and 1.182 V, and at 88 MHz/V bands 3
+   and 4 leave a 0.77 MHz gap between their windows (bands 7 and 8 a 0.1 MHz one). No band then
+   holds VCTRL inside the window: the fifth trial read band 3 inside it just before its VCTRL
+   settled, the loop locked at 0.585 V, and the case fails. This is the first review's R1 case
+   at that corner, and it needs more window or more gain there, not a change in the logic. The
+   case stays in as a listed miss.
 
 Tail tracking over a temperature ramp
    The ``tail_tracking_ff`` case trims the tail at -40 C with the ff parameters, ramps to 125 C

@@ -324,39 +324,54 @@ async def tail_tracking_ff(dut):
 
 @cocotb.test()
 async def tail_tracker_steps(dut):
-    """VGB's table moved up and back by the bench while locked at tt, since the model's VGB has no
-    temperature term: the tracker must follow one code at a time until VGB is back in its window,
-    then stay, and come down again when the shift is undone."""
+    """VGB's table moved by the bench while locked at tt, since the model's VGB has no temperature
+    term: the tracker must step one code at a time to the code where VGB is back in its window,
+    stay there, and step the other way when the table moves back past the window."""
     loop, _ = await lock_from_reset(dut, "tt")
     await settle_locked(loop, 2e-6)
-    table = list(loop.params.itail_vgb_v)
+    params = loop.params
+    table = list(params.itail_vgb_v)
     step = abs(table[1] - table[0])
     first_code = loop.samples[-1].itail
     begin = loop.time
 
+    def settled_code(code, shift):
+        """Where the tracker stops: one code at a time while VGB is outside its window."""
+        while code < 7 and table[code] + shift > params.vgb_high_v:
+            code += 1
+        while code > 0 and table[code] + shift < params.vgb_low_v:
+            code -= 1
+        return code
+
     async def move(shift, seconds):
-        start = loop.params.itail_vgb_v[0] - table[0]
+        start = params.itail_vgb_v[0] - table[0]
         periods = round(seconds * loop.plant.ref_frequency_hz / 2)
         for k in range(periods):
             offset = start + (shift - start) * (k + 1) / periods
-            loop.params.itail_vgb_v[:] = [v + offset for v in table]
+            params.itail_vgb_v[:] = [v + offset for v in table]
             await loop.period()
+        # a reversal waits eight tracking windows, about 16 us
+        await loop.run(30e-6)
+        last = loop.samples[-1]
+        quiet = {s.itail for s in loop.since(loop.time - 10e-6)}
+        loop.expect(len(quiet) == 1, f"ITAIL still moving 10 us after the shift: {sorted(quiet)}")
+        loop.expect(not last.vgb_lo and not last.vgb_hi, f"VGB {last.vgb:.3f} V outside its window")
+        return last
 
-    await move(2.5 * step, 30e-6)
-    await loop.run(20e-6)
-    raised = loop.samples[-1]
-    quiet = [s.itail for s in loop.since(loop.time - 10e-6)]
-    loop.expect(raised.itail >= first_code + 2, f"ITAIL {first_code} to {raised.itail} for 2.5 codes of VGB")
-    loop.expect(len(set(quiet)) == 1, f"ITAIL still moving after the shift: {sorted(set(quiet))}")
-    loop.expect(not raised.vgb_lo and not raised.vgb_hi, f"VGB {raised.vgb:.3f} V outside its window")
+    up = 2.5 * step
+    raised_code = settled_code(first_code, up)
+    raised = await move(up, 30e-6)
+    loop.expect(raised.itail == raised_code and raised_code > first_code,
+                f"ITAIL {first_code} to {raised.itail}, {raised_code} expected")
 
-    await move(0.0, 30e-6)
-    await loop.run(30e-6)
-    back = loop.samples[-1]
-    loop.expect(back.itail < raised.itail, f"ITAIL stayed at {back.itail} after the shift was undone")
-    loop.expect(not back.vgb_lo and not back.vgb_hi, f"VGB {back.vgb:.3f} V outside its window at the end")
+    down = params.vgb_low_v - table[raised_code] - 0.5 * step
+    lowered_code = settled_code(raised_code, down)
+    lowered = await move(down, 30e-6)
+    loop.expect(lowered.itail == lowered_code and lowered_code < raised_code,
+                f"ITAIL {raised.itail} to {lowered.itail}, {lowered_code} expected")
+
     loop.expect(all(s.locked for s in loop.since(begin)), "lock lost while the tail moved")
-    dut._log.info("ITAIL %d at lock, %d raised, %d back", first_code, raised.itail, back.itail)
+    dut._log.info("ITAIL %d at lock, %d raised, %d lowered", first_code, raised.itail, lowered.itail)
     loop.conclude()
 
 
