@@ -1,0 +1,826 @@
+"""Oscillator phase noise from the impulse sensitivity function and device noise."""
+
+import math
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from antclk import measure
+
+BOLTZMANN = 1.380649e-23
+ROOT = Path(__file__).resolve().parents[1]
+
+F_TARGET = 4.0e9
+KVCO_GUESS = 110e6
+VCTRL_MIDDLE = 0.9
+VCTRL_RANGE = (0.55, 1.25)
+EDGE = 100e-12
+CLOCK_PERIOD = 16e-9
+TANK_LOAD = 25e-15
+
+# offsets that the loop integrates, 10 kHz to 100 MHz
+OFFSETS = np.logspace(4, 8, 41)
+REPORT_OFFSET = 1e6
+
+# tail trim and band choice
+TRIM_BAND = 7
+TRIM_RUN = 200e-9
+TRIM_STEP = 5e-12
+BAND_WARMUP = 30e-9
+BAND_DWELL = 8e-9
+
+# kicks
+SETTLE = 30e-9
+FAST_SETTLE = 20e-9
+KICK_WIDTH = 10e-12
+FAST_STEP = 1.25e-12
+FAST_SPACING = 4e-9
+FAST_BEFORE = (-2.0e-9, -0.05e-9)
+FAST_AFTER = (2.0e-9, 3.9e-9)
+SLOW_STEP = 5e-12
+SLOW_SPACING = 40e-9
+SLOW_BEFORE = (-2.0e-9, -0.05e-9)
+SLOW_EARLY = (8e-9, 16e-9)
+SLOW_LATE = (26e-9, 39e-9)
+SLOW_END = (35e-9, 39e-9)
+BIAS_CYCLES = 8
+PHASES = 16
+
+NOISE_SWEEP = "dec 5 1e3 1e10"
+
+
+class NoiseError(measure.MeasureError):
+    pass
+
+
+# Hajimiri's arithmetic
+
+def gamma_rms(gamma):
+    return float(np.sqrt(np.mean(np.square(gamma))))
+
+
+def gamma_dc(gamma):
+    return float(np.mean(gamma))
+
+
+def white_phase_noise(gamma_rms_value, q_max, density, offset):
+    """L(df) in dBc/Hz of a white current source of one-sided density A^2/Hz.
+
+    L = Gamma_rms^2 / q_max^2 * density / (2 dw^2), with dw = 2 pi df.
+    """
+    ratio = gamma_rms_value ** 2 * density / (2 * q_max ** 2 * (2 * np.pi * np.asarray(offset)) ** 2)
+    return 10 * np.log10(ratio)
+
+
+def flicker_phase_noise(gamma_dc_value, q_max, density_at_offset, offset):
+    """L(df) in dBc/Hz from low-frequency noise of density density_at_offset at df.
+
+    Noise near DC converts through c0 = 2 Gamma_dc, so L = c0^2 / (8 q_max^2) *
+    density / dw^2, which is the white formula with Gamma_dc in place of Gamma_rms.
+    """
+    return white_phase_noise(gamma_dc_value, q_max, density_at_offset, offset)
+
+
+def cyclostationary_ratio(sensitivity, white, low, offset):
+    """Phase noise as a power ratio (1/Hz) of one source, before the dB.
+
+    sensitivity is the phase step per injected charge (rad/C) at each bias
+    point of the cycle, white the source's density there at the carrier
+    (A^2/Hz), and low its excess density at each offset (phases by offsets).
+    A sensitivity given by phases and offsets may be complex, for a node that
+    relaxes slowly and so filters its noise.
+    A source whose density follows the cycle sees Gamma alpha, so its white
+    part weighs sensitivity^2 with the density, and its low-frequency part the
+    cycle's mean of sensitivity times the noise amplitude.
+    """
+    sensitivity = np.asarray(sensitivity, dtype=complex)
+    white = np.asarray(white, dtype=float)
+    low = np.clip(np.asarray(low, dtype=float), 0, None)
+    offset = np.asarray(offset, dtype=float)
+    if sensitivity.ndim == 1:
+        sensitivity = np.repeat(sensitivity[:, None], offset.size, axis=1)
+    phases = white.shape[0] if white.ndim == 1 else -1
+    if sensitivity.shape != (phases, offset.size) or low.shape != sensitivity.shape:
+        raise NoiseError("sensitivity, white and low-frequency densities must share their phases "
+                         "and offsets")
+    for name, values in (("sensitivity", sensitivity), ("white density", white),
+                         ("low-frequency density", low)):
+        if not np.all(np.isfinite(values)):
+            raise NoiseError(f"{name} holds values that are not numbers")
+    if np.any(white < 0):
+        raise NoiseError("a negative noise density")
+    white_part = np.mean(np.abs(sensitivity) ** 2 * white[:, None], axis=0)
+    low_part = np.abs(np.mean(sensitivity * np.sqrt(low), axis=0)) ** 2
+    return (white_part + low_part) / (2 * (2 * np.pi * offset) ** 2)
+
+
+def to_dbc(ratio):
+    ratio = np.asarray(ratio, dtype=float)
+    if np.any(ratio <= 0) or not np.all(np.isfinite(ratio)):
+        raise NoiseError("phase noise that is not a positive number")
+    return 10 * np.log10(ratio)
+
+
+def figure_of_merit(phase_noise_dbc, f0, offset, power):
+    """FOM = L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW)."""
+    if f0 <= 0 or offset <= 0 or power <= 0:
+        raise NoiseError("the figure of merit needs a positive frequency, offset and power")
+    return phase_noise_dbc - 20 * math.log10(f0 / offset) + 10 * math.log10(power / 1e-3)
+
+
+# ISF from kicks
+
+def phase_steps(edges, kicks, charges, before, after):
+    """Phase step per injected charge (rad/C) at each kick, and the kick's phase.
+
+    The rising edges in the window before each kick are fitted with a line,
+    edge time against edge count; the step is the mean distance of the edges
+    in the window after the kick from that line, an earlier edge being a
+    phase advance. The phase is that of the kick's centre after the last
+    rising edge, in radians.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if kicks.shape != charges.shape or np.any(charges == 0):
+        raise NoiseError("every kick needs a charge that is not zero")
+    count = np.arange(edges.size)
+    steps, phases = [], []
+    for kick, charge in zip(kicks, charges):
+        early = (edges > kick + before[0]) & (edges < kick + before[1])
+        late = (edges > kick + after[0]) & (edges < kick + after[1])
+        if early.sum() < 4 or late.sum() < 2:
+            raise NoiseError(f"too few edges around the kick at {kick * 1e9:.3f} ns")
+        slope, intercept = np.polyfit(count[early], edges[early], 1)
+        shift = np.mean(edges[late] - (intercept + slope * count[late]))
+        steps.append(-2 * np.pi * shift / slope / charge)
+        last = edges[early][-1]
+        phases.append(2 * np.pi * (((kick - last) / slope) % 1.0))
+    return np.array(steps), np.array(phases)
+
+
+def on_phases(phases, values, grid):
+    """Periodic linear interpolation of values known at some phases onto a grid."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size == 0:
+        raise NoiseError("no kicks to interpolate")
+    if phases.size == 1:
+        return np.full(len(grid), float(values[0]))
+    return np.interp(grid, phases, values, period=2 * np.pi)
+
+
+def samples_on_phases(times, wave, edges, grid, cycles):
+    """A node's voltage at each phase of the grid, averaged over the last cycles."""
+    if edges.size < cycles + 1:
+        raise NoiseError(f"need {cycles + 1} edges to sample the cycle, found {edges.size}")
+    result = np.zeros(len(grid))
+    for start, stop in zip(edges[-cycles - 1:-1], edges[-cycles:]):
+        result += np.interp(start + np.asarray(grid) / (2 * np.pi) * (stop - start), times, wave)
+    return result / cycles
+
+
+# Noise sources
+
+@dataclass
+class Source:
+    """Devices whose noise current flows from node_from to node_into.
+
+    The ISF of that current is the ISF of node_into minus that of node_from.
+    The fixture holds every node in hold at its bias point, senses the
+    current into sense, and leaves the other nodes free. copies counts the
+    source's mirror image on the other side of the tank.
+    """
+    name: str
+    group: str
+    devices: dict
+    hold: dict
+    sense: str
+    node_from: str
+    node_into: str
+    copies: int = 1
+    rename: dict = field(default_factory=dict)
+    instances: list = field(default_factory=list)
+
+
+def sources(vdd):
+    core = "xvco.xcore"
+    codes = {"ITAIL2": "itail2", "ITAIL1": "itail1", "ITAIL0": "itail0"}
+    return [
+        Source("cross pair", "cross pair", {"vco_core": ["XM1"]},
+               {"TP": "tp", "GP": f"{core}.gp", "TAIL": f"{core}.tail", "VSS": 0.0},
+               "TP", "tp", "tail", copies=2),
+        Source("tail source", "tail source",
+               {"vco_core": ["XM3", "XM4", "XM5", "XM6", "XM7", "XM8", "XM9", "XM10"],
+                "bias": ["XM21"]},
+               {"TAIL": f"{core}.tail", "VSS": 0.0, "VDD": vdd, "PG": "xbias.pg", **codes},
+               "TAIL", "vss", "tail", rename={"IB_VCO": "IB"}),
+        Source("gate bias resistor", "gate bias", {"vco_core": ["XR1"]},
+               {"VGB": "xvco.vgb", "GP": f"{core}.gp", "VSS": 0.0},
+               "GP", "vgb", "gp", copies=2),
+        Source("coil loss", "coil", {"coil": ["R1"]},
+               {"CT": vdd, "HP": "xvco.xcoil.hp"}, "HP", "vdd", "hp", copies=2),
+        Source("varactor gate resistor 0", "varactor bias", {"vco_core": ["XR6"]},
+               {"VB0": f"{core}.vb0", "VP0": f"{core}.vp0", "VSS": 0.0},
+               "VP0", "vb0", "vp0", copies=2),
+        Source("varactor gate resistor 1", "varactor bias", {"vco_core": ["XR8"]},
+               {"VB1": f"{core}.vb1", "VP1": f"{core}.vp1", "VSS": 0.0},
+               "VP1", "vb1", "vp1", copies=2),
+        Source("varactor gate resistor 2", "varactor bias", {"vco_core": ["XR10"]},
+               {"VDD": vdd, "VP2": f"{core}.vp2", "VSS": 0.0},
+               "VP2", "vdd", "vp2", copies=2),
+        Source("varactor divider top", "varactor bias", {"vco_core": ["XR3"]},
+               {"VDD": vdd, "VB1": f"{core}.vb1", "VSS": 0.0}, "VB1", "vdd", "vb1"),
+        Source("varactor divider middle", "varactor bias", {"vco_core": ["XR4"]},
+               {"VB1": f"{core}.vb1", "VB0": f"{core}.vb0", "VSS": 0.0}, "VB0", "vb1", "vb0"),
+        Source("varactor divider bottom", "varactor bias", {"vco_core": ["XR5"]},
+               {"VB0": f"{core}.vb0", "VSS": 0.0}, "VB0", "vss", "vb0"),
+        Source("envelope amplifier", "envelope amplifier", {"bias": ["XM22"]},
+               {"VDD": vdd, "VSS": 0.0, "PG": "xbias.pg", "TP": "tp", "TN": "tn",
+                "VGB": "xvco.vgb", "HOLD": 0.0, "CLK": 0.0, "xenv.env": "xvco.xenv.env"},
+               "VGB", "vss", "vgb", rename={"IB_ENV": "IB"},
+               instances=["xenv n_vdd n_vss n_tp n_tn n_vgb n_hold n_clk n_lo n_hi n_ib env_amp"]),
+    ]
+
+
+# nodes whose ISF comes from kicks, and their charge as a share of the tank's
+FAST_NODES = {"tp": (12, 0.02), "tail": (8, 0.02), "gp": (6, 0.02), "hp": (6, 0.2)}
+# The tail's slow kick gives the frequency pushing that follows a lasting change
+# of the tail current, which the fast kicks' short windows miss.
+SLOW_NODES = {"vgb": 0.01, "vp0": 0.01, "vp1": 0.01, "vp2": 0.01, "vb0": 0.01, "vb1": 0.01,
+              "tail": 0.05}
+NODE_PATHS = {"tp": "tp", "tail": "xvco.xcore.tail", "gp": "xvco.xcore.gp",
+              "hp": "xvco.xcoil.hp", "vgb": "xvco.vgb", "vp0": "xvco.xcore.vp0",
+              "vp1": "xvco.xcore.vp1", "vp2": "xvco.xcore.vp2", "vb0": "xvco.xcore.vb0",
+              "vb1": "xvco.xcore.vb1"}
+AC_GROUND = ("vdd", "vss")
+
+
+def subcircuit_lines(netlist_text, cell):
+    """Device lines of one subcircuit, continuation lines joined, keyed by instance name."""
+    lines, current = [], None
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and current is not None:
+            current += " " + line[1:].strip()
+            continue
+        if current is not None:
+            lines.append(current)
+        current = line
+    if current is not None:
+        lines.append(current)
+    devices, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif head == ".ends" and inside:
+            return devices
+        elif inside and not head.startswith(("*", ".")):
+            devices[words[0].upper()] = words
+    raise NoiseError(f"no subcircuit {cell} in the netlist")
+
+
+def terminal_count(words):
+    """Nodes of a device line: resistors and capacitors two, kit subcircuits up to the model."""
+    if words[0][0].upper() in "RC":
+        return 2
+    for k, word in enumerate(words[1:], start=1):
+        if word.lower().startswith("sky130_"):
+            return k - 1
+    raise NoiseError(f"cannot find the model of {words[0]}")
+
+
+def fixture(source, index, netlist_text, bias_values):
+    """Lines of one source's noise fixture, with its hold and sense sources named by index."""
+    lines = []
+    for cell, names in source.devices.items():
+        devices = subcircuit_lines(netlist_text, cell)
+        for name in names:
+            if name.upper() not in devices:
+                raise NoiseError(f"{cell} has no device {name}")
+            words = devices[name.upper()]
+            count = terminal_count(words)
+            nodes = [f"n{index}_{source.rename.get(node.upper(), node.upper()).lower()}"
+                     for node in words[1:count + 1]]
+            lines.append(" ".join([f"{words[0]}_{index}", *nodes, *words[count + 1:]]))
+    for instance in source.instances:
+        words = instance.split()
+        lines.append(" ".join([f"{words[0]}_{index}",
+                               *[w.replace("n_", f"n{index}_") for w in words[1:-1]], words[-1]]))
+    for node in source.hold:
+        if "." in node:
+            target = node.replace("xenv", f"xenv_{index}")
+        else:
+            target = f"n{index}_{node.lower()}"
+        value = bias_values[(index, node)]
+        if node == source.sense:
+            lines.append(f"vhold{index}_{node.lower()} h{index}_{node.lower()} 0 dc {value:.6f}")
+            lines.append(f"vsense{index} h{index}_{node.lower()} {target} dc 0 ac 1")
+            lines.append(f"hout{index} out{index} 0 vsense{index} 1")
+        else:
+            lines.append(f"vhold{index}_{node.lower().replace('.', '_')} {target} 0 dc {value:.6f}")
+    return lines
+
+
+@dataclass
+class OperatingPoint:
+    """The oscillator's settled state: codes, VCTRL and .ic values under its instance."""
+    band: int
+    itail: int
+    vctrl: float
+    state: dict
+    swing: float = 1.2
+
+
+@dataclass
+class PhaseNoise:
+    """Phase-noise density against offset, in total and by source group (dBc/Hz)."""
+    offsets: np.ndarray
+    total: np.ndarray
+    by_group: dict
+    f0: float
+    power: float
+    gamma: dict
+    cost: dict
+
+    def phase_psd(self):
+        """One-sided phase spectrum S_phi(f) = 2 L(f), rad^2/Hz."""
+        return 2 * 10 ** (self.total / 10)
+
+    def at(self, offset, values=None):
+        values = self.total if values is None else values
+        return float(np.interp(np.log10(offset), np.log10(self.offsets), values))
+
+
+# Decks
+
+class Runner:
+    """Writes and runs decks in one folder, one ngspice process at a time."""
+
+    def __init__(self, run_dir, header, netlist, vdd=None):
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.netlist_text = self.netlist.read_text()
+        self.vdd = supply(self.header) if vdd is None else vdd
+        self.cost = {}
+
+    def deck(self, title, body, klu=True):
+        # KLU is left out of the .noise decks, where it gives wrong densities.
+        options = ".options method=trap klu" if klu else ".options method=trap"
+        return (f"* {title}\n.include {self.header}\n.include {self.netlist}\n"
+                f".include {ROOT / 'spice' / 'vco.spice'}\n{options}\n{body}\n.end\n")
+
+    def run(self, name, text):
+        path = self.run_dir / f"{name}.sp"
+        path.write_text(text)
+        started = time.monotonic()
+        with open(self.run_dir / f"{name}.out", "w") as console:
+            returncode = subprocess.call(["ngspice", "-b", "-o", f"{name}.log", path.name],
+                                         cwd=self.run_dir, stdout=console,
+                                         stderr=subprocess.STDOUT)
+        elapsed = time.monotonic() - started
+        log = (self.run_dir / f"{name}.log").read_text(errors="replace")
+        log += (self.run_dir / f"{name}.out").read_text(errors="replace")
+        if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
+            raise NoiseError(f"{name}: ngspice failed, see {self.run_dir / (name + '.log')}")
+        return elapsed
+
+    def transient(self, name, body, vectors, stop, step):
+        data = self.run_dir / f"{name}.dat"
+        data.unlink(missing_ok=True)
+        control = (f".control\nsave {' '.join(vectors)}\ntran {step:g} {stop:.6e} 0 {step:g}\n"
+                   f"wrdata {data} {' '.join(vectors)}\n.endc")
+        elapsed = self.run(name, self.deck(name, body + "\n" + control))
+        times, values = measure.read_wrdata(data, vectors)
+        self.cost[name] = (times.size, elapsed)
+        return times, values
+
+    def level(self, bit):
+        return f"{self.vdd * bit:g}"
+
+    def oscillator(self, band, itail, vctrl, ic=None, kicks=(), hold_release=None):
+        """Bias, oscillator and VCTRL through 200 ohm onto the loop filter.
+
+        band and vctrl are either one value or a list of (time, value) steps.
+        """
+        vdd = self.vdd
+        lines = [
+            f"vdd vdd 0 {vdd:g}",
+            "vss vss 0 0",
+            f"ven en 0 {vdd:g}",
+            f"vclk clk_src 0 pulse(0 {vdd:g} 5n {EDGE:g} {EDGE:g} {CLOCK_PERIOD / 2 - EDGE:g} "
+            f"{CLOCK_PERIOD:g})",
+            "rclk clk_src clk 50",
+            f"vctrl vctrl_source 0 {vctrl:g}",
+            "rvctrl vctrl_source vctrl 200",
+            "xfilter vctrl vss loop_filter",
+            "xbias vdd vss en ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det "
+            "ib_mon bias",
+            "vsupply vdd vdd_osc 0",
+            "vprobe_vco ib_vco ib_vco_osc 0",
+            "vprobe_env ib_env ib_env_osc 0",
+            "xvco vdd_osc vss tp tn vctrl band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb "
+            "clk vgb_lo vgb_hi ib_vco_osc ib_env_osc vco",
+            # divider and output buffer inputs on the tank
+            f"ctp tp 0 {TANK_LOAD:g}",
+            f"ctn tn 0 {TANK_LOAD:g}",
+        ]
+        # the bias outputs of the other blocks end in mirror inputs
+        for output in ("ib_cp", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac", "ib_det",
+                       "ib_mon"):
+            lines.append(f"xload_{output} {output} {output} vss vss sky130_fd_pr__nfet_01v8 "
+                         "l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+        if isinstance(band, int):
+            lines += [f"vband{bit} band{bit} 0 {self.level((band >> bit) & 1)}" for bit in range(4)]
+        else:
+            for bit in range(4):
+                points = [(0.0, (band[0][1] >> bit) & 1)]
+                for (t, value), (_, previous) in zip(band[1:], band[:-1]):
+                    points += [(t, (previous >> bit) & 1), (t + EDGE, (value >> bit) & 1)]
+                lines.append(f"vband{bit} band{bit} 0 pwl(" + " ".join(
+                    f"{t:.6e} {self.level(v)}" for t, v in points) + ")")
+        lines += [f"vitail{bit} itail{bit} 0 {self.level((itail >> bit) & 1)}" for bit in range(3)]
+        if hold_release is None:
+            lines.append("vhold hold_vgb 0 0")
+        else:
+            lines.append(f"vhold hold_vgb 0 pwl(0 {vdd:g} {hold_release:.6e} {vdd:g} "
+                         f"{hold_release + EDGE:.6e} 0)")
+        for k, (node, start, charge) in enumerate(kicks):
+            into, _, out_of = node.partition(":")
+            out_of = out_of or "vss"
+            plus, minus = (out_of, into) if charge > 0 else (into, out_of)
+            lines.append(f"ikick{k} {plus} {minus} pulse(0 {abs(charge) / KICK_WIDTH:.6e} "
+                         f"{start:.6e} 1p 1p {KICK_WIDTH - 1e-12:g} 1)")
+        if ic:
+            lines.append(".ic " + " ".join(f"v(xvco.{node})={value:.5f}"
+                                           for node, value in ic.items()))
+        return "\n".join(lines)
+
+
+def supply(header):
+    """The corner's supply from the header's .param vdd line."""
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(),
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise NoiseError(f"{header} does not set .param vdd")
+    return float(match.group(1))
+
+
+def tank_kick(swing, frequency=F_TARGET, inductance=2e-9):
+    """Charge that puts the tank at a differential swing, for the start kick."""
+    return swing / (inductance * (2 * np.pi * frequency) ** 2)
+
+
+def trim_tail(runner, vctrl=VCTRL_MIDDLE):
+    """ITAIL code whose settled VGB sits inside the window of VGB_LO and VGB_HI.
+
+    VGB_HI says the swing is short with VGB near the supply, so the tail
+    needs more current; VGB_LO says the tail is squeezed, so it needs less.
+    """
+    code, step = 4, 2
+    vectors = ["v(vgb_lo)", "v(vgb_hi)", "v(xvco.vgb)", "v(xvco.xcore.tail)", "v(xvco.xenv.env)"]
+    half = runner.vdd / 2
+    while True:
+        body = runner.oscillator(TRIM_BAND, code, vctrl, hold_release=20e-9)
+        times, values = runner.transient(f"trim{code}", body, vectors, TRIM_RUN, TRIM_STEP)
+        low = values["v(vgb_lo)"][-1] > half
+        high = values["v(vgb_hi)"][-1] > half
+        state = {"vgb": values["v(xvco.vgb)"][-1], "xcore.tail": values["v(xvco.xcore.tail)"][-1],
+                 "xenv.env": values["v(xvco.xenv.env)"][-1]}
+        if low == high or step == 0:
+            return code, not (low or high), state
+        code = min(7, code + step) if high else max(0, code - step)
+        step //= 2
+
+
+def choose_band(runner, itail, state, swing=1.2):
+    """Band nearest 4.000 GHz at VCTRL 0.9 V, and the VCTRL that should put it there."""
+    steps = [(0.0, 0)] + [(BAND_WARMUP + (k - 1) * BAND_DWELL, k) for k in range(1, 16)]
+    kick = [("tp:tn", 0.0, tank_kick(swing))]
+    body = runner.oscillator(steps, itail, VCTRL_MIDDLE, ic=state, kicks=kick)
+    stop = BAND_WARMUP + 15 * BAND_DWELL
+    times, values = runner.transient("bands", body, ["v(tp)", "v(tn)"], stop, TRIM_STEP)
+    edges = measure.crossings(times, values["v(tp)"] - values["v(tn)"], 0.0)
+    frequencies = []
+    for band in range(16):
+        end = BAND_WARMUP + band * BAND_DWELL
+        frequencies.append(measure.frequency(edges[(edges > end - BAND_DWELL / 2) & (edges < end)]))
+    frequencies = np.array(frequencies)
+    band = int(np.argmin(np.abs(frequencies - F_TARGET)))
+    vctrl = float(np.clip(VCTRL_MIDDLE + (F_TARGET - frequencies[band]) / KVCO_GUESS,
+                          *VCTRL_RANGE))
+    return band, vctrl, frequencies
+
+
+def settle(runner):
+    """Tail trim and band choice, as the logic would leave them."""
+    itail, in_window, state = trim_tail(runner)
+    band, vctrl, frequencies = choose_band(runner, itail, state)
+    return OperatingPoint(band, itail, vctrl, state), in_window, frequencies
+
+
+def operating_point(run_dir, header, netlist, vdd=None):
+    """The oscillator's settled state at this corner, from its own tail trim and band choice."""
+    point, _, _ = settle(Runner(run_dir, header, netlist, vdd))
+    return point
+
+
+# ISF runs
+
+def kick_plan(nodes, start, spacing, period, charge_unit):
+    """Kicks spread over the cycle, alternating in sign so that drift cancels."""
+    kicks, k = [], 0
+    for node, (count, share) in nodes.items():
+        for j in range(count):
+            sign = 1 if j % 2 == 0 else -1
+            kicks.append((node, start + k * spacing + period * j / count,
+                          sign * share * charge_unit))
+            k += 1
+    return kicks
+
+
+def fast_isf(runner, point, period, charge_unit):
+    kicks = kick_plan(FAST_NODES, FAST_SETTLE, FAST_SPACING, period, charge_unit)
+    stop = kicks[-1][1] + FAST_SPACING
+    deck_kicks = [("tp:tn", 0.0, tank_kick(point.swing))]
+    deck_kicks += [(NODE_PATHS[node], t, q) for node, t, q in kicks]
+    body = runner.oscillator(point.band, point.itail, point.vctrl, ic=point.state, kicks=deck_kicks)
+    times, values = runner.transient("isf_fast", body, ["v(tp)", "v(tn)"], stop, FAST_STEP)
+    edges = measure.crossings(times, values["v(tp)"] - values["v(tn)"], 0.0)
+    result = {}
+    for node in FAST_NODES:
+        mine = [(t + KICK_WIDTH / 2, q) for n, t, q in kicks if n == node]
+        steps, phases = phase_steps(edges, [t for t, _ in mine], [q for _, q in mine],
+                                    FAST_BEFORE, FAST_AFTER)
+        result[node] = Sensitivity(phases, steps)
+    return result
+
+
+def slow_isf(runner, point, period, charge_unit, vectors):
+    """Slow nodes: one kick each, against a run without kicks.
+
+    These nodes relax over tens of nanoseconds, so the phase moves long after
+    the kick and drifts of the settling oscillator would swamp a line fitted
+    before it. The run without kicks takes that drift out edge by edge.
+    """
+    starts = {node: SETTLE + k * SLOW_SPACING + period * k / len(SLOW_NODES)
+              for k, node in enumerate(SLOW_NODES)}
+    stop = SETTLE + len(SLOW_NODES) * SLOW_SPACING
+    start_kick = [("tp:tn", 0.0, tank_kick(point.swing))]
+    runs = {}
+    for name, kicks in (("isf_slow_reference", []),
+                        ("isf_slow", [(NODE_PATHS[node], starts[node], SLOW_NODES[node] * charge_unit)
+                                      for node in SLOW_NODES])):
+        body = runner.oscillator(point.band, point.itail, point.vctrl, ic=point.state,
+                                 kicks=start_kick + kicks)
+        runs[name] = runner.transient(name, body, vectors, stop, SLOW_STEP)
+    times, reference = runs["isf_slow_reference"]
+    kicked_times, kicked = runs["isf_slow"]
+    edges_reference = measure.crossings(times, reference["v(tp)"] - reference["v(tn)"], 0.0)
+    edges_kicked = measure.crossings(kicked_times, kicked["v(tp)"] - kicked["v(tn)"], 0.0)
+    count = min(edges_reference.size, edges_kicked.size)
+    if count < 10 or abs(edges_kicked[0] - edges_reference[0]) > period / 4:
+        raise NoiseError("the slow kick run and its reference do not share their edges")
+    lag = edges_kicked[:count] - edges_reference[:count]
+    centre = edges_reference[:count]
+    result, settled = {}, {}
+    for node in SLOW_NODES:
+        kick = starts[node] + KICK_WIDTH / 2
+        charge = SLOW_NODES[node] * charge_unit
+        final, tau = relaxed_shift(centre - kick, lag, SLOW_BEFORE, SLOW_EARLY, SLOW_LATE, SLOW_END)
+        last = edges_reference[edges_reference < kick][-1]
+        phase = 2 * np.pi * ((kick - last) / period % 1.0)
+        result[node] = (phase, -2 * np.pi * final[1] / period / charge, tau)
+        settled[node] = final[0] / final[1] if final[1] != 0 else float("nan")
+    return result, settled, (times, reference, edges_reference)
+
+
+def relaxed_shift(time, lag, before, early, late, end):
+    """Edge lag at the end of a window and extrapolated to a full relaxation.
+
+    The lag after a kick on a slow node approaches its final value as one
+    exponential, so its slopes in an early and a late window give the time
+    constant, and the late slope times that constant is the lag still to come.
+    Returns ((lag at the end, final lag), time constant), the constant being
+    zero where the slopes do not decay.
+    """
+    def window(span):
+        inside = (time > span[0]) & (time < span[1])
+        if inside.sum() < 4:
+            raise NoiseError(f"too few edges in {span[0] * 1e9:g} to {span[1] * 1e9:g} ns")
+        return time[inside], lag[inside]
+
+    origin = np.mean(window(before)[1])
+    end_time, end_lag = window(end)
+    reached = np.mean(end_lag) - origin
+    slope_early = np.polyfit(*window(early), 1)[0]
+    slope_late = np.polyfit(*window(late), 1)[0]
+    moving = abs(slope_early) * (early[1] - early[0]) > 0.01 * abs(reached)
+    if not moving or slope_early * slope_late <= 0 or abs(slope_late) >= abs(slope_early):
+        return (reached, reached), 0.0
+    tau = (np.mean(late) - np.mean(early)) / math.log(slope_early / slope_late)
+    remaining = slope_late * math.exp(-(np.mean(end_time) - np.mean(late)) / tau) * tau
+    return (reached, reached + remaining), tau
+
+
+# .noise at the cycle's bias points
+
+def node_value(spec, values, edges, times, grid):
+    if isinstance(spec, (int, float)):
+        return np.full(len(grid), float(spec))
+    key = f"v({spec})"
+    if key not in values:
+        raise NoiseError(f"the run did not save {key}")
+    return samples_on_phases(times, values[key], edges, grid, BIAS_CYCLES)
+
+
+def densities(runner, source_list, bias):
+    """Each source's current density at each bias point, phases by frequencies (A^2/Hz)."""
+    lines = []
+    for index, source in enumerate(source_list):
+        lines += fixture(source, index, runner.netlist_text,
+                         {(index, node): bias[(index, node)][0] for node in source.hold})
+    control = [".control"]
+    for j in range(PHASES):
+        for index, source in enumerate(source_list):
+            for node in source.hold:
+                name = f"vhold{index}_{node.lower().replace('.', '_')}"
+                control.append(f"alter {name} dc = {bias[(index, node)][j]:.6f}")
+        for index, source in enumerate(source_list):
+            # noise leaves its integrated plot current, so step back to the spectrum
+            control += [f"noise v(out{index}) vsense{index} {NOISE_SWEEP}", "setplot previous",
+                        f"wrdata {runner.run_dir / f'noise_{index}_{j}.dat'} onoise_spectrum",
+                        "destroy all"]
+    control.append(".endc")
+    text = runner.deck("noise", "\n".join(lines + control), klu=False)
+    started = time.monotonic()
+    runner.run("noise", text)
+    runner.cost["noise"] = (PHASES * len(source_list), time.monotonic() - started)
+    result = {}
+    for index, source in enumerate(source_list):
+        rows = []
+        for j in range(PHASES):
+            path = runner.run_dir / f"noise_{index}_{j}.dat"
+            try:
+                data = np.loadtxt(path, ndmin=2)
+            except (OSError, ValueError) as error:
+                raise NoiseError(f"cannot read {path}: {error}") from error
+            if data.shape[1] != 2 or not np.all(np.isfinite(data)):
+                raise NoiseError(f"{path}: not a noise spectrum")
+            rows.append(data[:, 1] ** 2)
+        result[source.name] = (data[:, 0], np.array(rows))
+    return result
+
+
+def split_density(frequency, spectra, f0, offsets):
+    """White density at the carrier and excess density at each offset, by phase."""
+    if frequency[-1] < f0 or frequency[0] > offsets[0]:
+        raise NoiseError("the noise sweep does not span the offsets and the carrier")
+    logf = np.log10(frequency)
+    white = np.array([10 ** np.interp(np.log10(f0), logf, np.log10(row)) for row in spectra])
+    low = np.array([10 ** np.interp(np.log10(offsets), logf, np.log10(row)) for row in spectra])
+    return white, low - white[:, None]
+
+
+@dataclass
+class Sensitivity:
+    """Phase step per injected charge (rad/C) of one node.
+
+    The fast kicks give its shape over the cycle, and a slow kick the step
+    still to come after their windows (excess), which rolls off above the
+    corner of the node's relaxation time constant tau.
+    """
+    phases: np.ndarray
+    steps: np.ndarray
+    excess: float = 0.0
+    tau: float = 0.0
+
+    def on(self, grid, offsets):
+        rolloff = 1 / (1 + 2j * np.pi * np.asarray(offsets) * self.tau)
+        return on_phases(self.phases, self.steps, grid)[:, None] + self.excess * rolloff[None, :]
+
+
+def combine(fast, slow):
+    """Fast shapes with each slow kick's step beyond the fast shape at its phase."""
+    result = dict(fast)
+    for node, (phase, step, tau) in slow.items():
+        if node in fast:
+            shape = fast[node]
+            beyond = step - on_phases(shape.phases, shape.steps, [phase])[0]
+            result[node] = Sensitivity(shape.phases, shape.steps, beyond, tau)
+        else:
+            result[node] = Sensitivity(np.array([phase]), np.array([0.0]), step, tau)
+    return result
+
+
+def sensitivity(isf, node_into, node_from, grid, offsets):
+    """Phase step per charge of a current from one node into another, phases by offsets."""
+    def one(node):
+        if node in AC_GROUND:
+            return np.zeros((len(grid), len(offsets)))
+        if node not in isf:
+            raise NoiseError(f"no kicks on node {node}")
+        return isf[node].on(grid, offsets)
+    return one(node_into) - one(node_from)
+
+
+def differential_capacitance(netlist_text, f0):
+    """Tank capacitance against the coil's differential inductance, for q_max."""
+    inductance = 0.0
+    coil = subcircuit_lines(netlist_text, "coil")
+    values = {}
+    for name, words in coil.items():
+        if name.startswith("L"):
+            values[name] = parse_value(words[3])
+            inductance += values[name]
+    for name, words in coil.items():
+        if name.startswith("K"):
+            first, second = words[1].upper(), words[2].upper()
+            inductance += 2 * parse_value(words[3]) * math.sqrt(values[first] * values[second])
+    if inductance <= 0:
+        raise NoiseError("the coil has no inductance")
+    return 1 / (inductance * (2 * np.pi * f0) ** 2)
+
+
+def parse_value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?.*", text.lower())
+    if not match:
+        raise NoiseError(f"cannot read the value {text}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9, None: 1.0}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OFFSETS,
+                           runner=None):
+    """Phase noise of the oscillator at a settled operating point (an estimate).
+
+    The ISF of each node comes from charge kicks in transients of the settled
+    oscillator, each source's current density from .noise at sixteen bias
+    points of its cycle, and L(df) from both by Hajimiri's formulation. The
+    decks are written into run_dir, which the caller should keep for this alone.
+    """
+    runner = runner or Runner(run_dir, header, netlist, vdd)
+    vdd = runner.vdd
+    offsets = np.asarray(offsets, dtype=float)
+    source_list = sources(vdd)
+    saved = {f"v({path})" for source in source_list for path in source.hold.values()
+             if isinstance(path, str)}
+    vectors = ["v(tp)", "v(tn)", *sorted(saved - {"v(tp)", "v(tn)"}),
+               "i(vsupply)", "i(vprobe_vco)", "i(vprobe_env)"]
+
+    # period and swing from the reference run come first, so the kicks scale with the tank
+    period = 1 / F_TARGET
+    charge_guess = differential_capacitance(runner.netlist_text, F_TARGET) * point.swing
+    slow, settled, (times, values, edges) = slow_isf(runner, point, period, charge_guess, vectors)
+    pre = edges[edges < SETTLE]
+    f0 = measure.frequency(pre, BIAS_CYCLES)
+    tank = values["v(tp)"] - values["v(tn)"]
+    swing = measure.peak_amplitude(times, tank, pre[-BIAS_CYCLES - 1], pre[-1])
+    q_max = differential_capacitance(runner.netlist_text, f0) * swing
+    fast = fast_isf(runner, point, 1 / f0, q_max)
+    isf = combine(fast, slow)
+
+    grid = 2 * np.pi * np.arange(PHASES) / PHASES
+    start, stop = pre[-BIAS_CYCLES - 1], pre[-1]
+    current = (values["i(vsupply)"] + values["i(vprobe_vco)"] + values["i(vprobe_env)"])
+    power = vdd * measure.average(times, current, start, stop)
+
+    bias = {}
+    for index, source in enumerate(source_list):
+        for node, spec in source.hold.items():
+            bias[(index, node)] = node_value(spec, values, pre, times, grid)
+    spectra = densities(runner, source_list, bias)
+
+    by_source, by_group, white_by_group = {}, {}, {}
+    for source in source_list:
+        frequency, rows = spectra[source.name]
+        white, low = split_density(frequency, rows, f0, offsets)
+        weight = sensitivity(isf, source.node_into, source.node_from, grid, offsets)
+        ratio = source.copies * cyclostationary_ratio(weight, white, low, offsets)
+        white_only = source.copies * cyclostationary_ratio(weight, white, 0 * low, offsets)
+        by_source[source.name] = ratio
+        by_group[source.group] = by_group.get(source.group, 0) + ratio
+        white_by_group[source.group] = white_by_group.get(source.group, 0) + white_only
+    total = sum(by_group.values())
+    # Gamma_rms of the fast shape, and Gamma_dc at low offsets with the slow step in it
+    gamma = {node: (gamma_rms(on_phases(isf[node].phases, isf[node].steps, grid) * q_max),
+                    gamma_dc(isf[node].on(grid, [0.0])[:, 0].real * q_max)) for node in isf}
+    result = PhaseNoise(offsets, to_dbc(total), {g: to_dbc(r) for g, r in by_group.items()},
+                        f0, power, gamma, dict(runner.cost))
+    result.by_source = {name: to_dbc(r) for name, r in by_source.items()}
+    result.white_by_group = {g: to_dbc(r) for g, r in white_by_group.items()}
+    result.settled = settled
+    result.time_constants = {node: isf[node].tau for node in SLOW_NODES}
+    result.swing = swing
+    result.q_max = q_max
+    return result
