@@ -11,7 +11,6 @@ import numpy as np
 
 from antclk import measure
 
-BOLTZMANN = 1.380649e-23
 ROOT = Path(__file__).resolve().parents[1]
 
 F_TARGET = 4.0e9
@@ -42,11 +41,11 @@ FAST_SPACING = 4e-9
 FAST_BEFORE = (-2.0e-9, -0.05e-9)
 FAST_AFTER = (2.0e-9, 3.9e-9)
 SLOW_STEP = 5e-12
-SLOW_SPACING = 40e-9
+SLOW_WINDOW = 50e-9
 SLOW_BEFORE = (-2.0e-9, -0.05e-9)
-SLOW_EARLY = (8e-9, 16e-9)
-SLOW_LATE = (26e-9, 39e-9)
-SLOW_END = (35e-9, 39e-9)
+SLOW_EARLY = (8e-9, 18e-9)
+SLOW_LATE = (30e-9, 49e-9)
+SLOW_END = (45e-9, 49e-9)
 BIAS_CYCLES = 8
 PHASES = 16
 
@@ -72,8 +71,8 @@ def white_phase_noise(gamma_rms_value, q_max, density, offset):
 
     L = Gamma_rms^2 / q_max^2 * density / (2 dw^2), with dw = 2 pi df.
     """
-    ratio = gamma_rms_value ** 2 * density / (2 * q_max ** 2 * (2 * np.pi * np.asarray(offset)) ** 2)
-    return 10 * np.log10(ratio)
+    omega = 2 * np.pi * np.asarray(offset)
+    return 10 * np.log10(gamma_rms_value ** 2 * density / (2 * q_max ** 2 * omega ** 2))
 
 
 def flicker_phase_noise(gamma_dc_value, q_max, density_at_offset, offset):
@@ -91,11 +90,11 @@ def cyclostationary_ratio(sensitivity, white, low, offset):
     sensitivity is the phase step per injected charge (rad/C) at each bias
     point of the cycle, white the source's density there at the carrier
     (A^2/Hz), and low its excess density at each offset (phases by offsets).
-    A sensitivity given by phases and offsets may be complex, for a node that
-    relaxes slowly and so filters its noise.
-    A source whose density follows the cycle sees Gamma alpha, so its white
-    part weighs sensitivity^2 with the density, and its low-frequency part the
-    cycle's mean of sensitivity times the noise amplitude.
+    A source whose density follows the cycle sees Gamma times alpha, so its
+    white part weighs sensitivity^2 with the density, and its low-frequency
+    part the cycle's mean of sensitivity times the noise amplitude. A
+    sensitivity given by phases and offsets may be complex, for a node that
+    relaxes slowly and so filters its own noise.
     """
     sensitivity = np.asarray(sensitivity, dtype=complex)
     white = np.asarray(white, dtype=float)
@@ -206,6 +205,8 @@ class Source:
     instances: list = field(default_factory=list)
 
 
+# Left out: the bank's switches and bias resistors, the varactors' channels, the
+# bias core behind PG, the peak detector behind ENV, and the loads on the tank.
 def sources(vdd):
     core = "xvco.xcore"
     codes = {"ITAIL2": "itail2", "ITAIL1": "itail1", "ITAIL0": "itail0"}
@@ -341,13 +342,25 @@ class OperatingPoint:
 
 @dataclass
 class PhaseNoise:
-    """Phase-noise density against offset, in total and by source group (dBc/Hz)."""
+    """Phase-noise density against offset, in total, by group and by source (dBc/Hz).
+
+    white_by_group leaves out the low-frequency excess of each source's
+    density. gamma holds each kicked node's Gamma_rms and Gamma_dc against
+    q_max, reached the share of each slow node's final step that its window
+    saw, and time_constants their relaxation times (s).
+    """
     offsets: np.ndarray
     total: np.ndarray
     by_group: dict
+    white_by_group: dict
+    by_source: dict
     f0: float
+    swing: float
+    q_max: float
     power: float
     gamma: dict
+    reached: dict
+    time_constants: dict
     cost: dict
 
     def phase_psd(self):
@@ -394,14 +407,16 @@ class Runner:
             raise NoiseError(f"{name}: ngspice failed, see {self.run_dir / (name + '.log')}")
         return elapsed
 
-    def transient(self, name, body, vectors, stop, step):
+    def transient(self, name, body, vectors, stop, step, group=None):
+        """One transient; its steps and seconds add to the cost of its group."""
         data = self.run_dir / f"{name}.dat"
         data.unlink(missing_ok=True)
         control = (f".control\nsave {' '.join(vectors)}\ntran {step:g} {stop:.6e} 0 {step:g}\n"
                    f"wrdata {data} {' '.join(vectors)}\n.endc")
         elapsed = self.run(name, self.deck(name, body + "\n" + control))
         times, values = measure.read_wrdata(data, vectors)
-        self.cost[name] = (times.size, elapsed)
+        steps, seconds = self.cost.get(group or name, (0, 0.0))
+        self.cost[group or name] = (steps + times.size, seconds + elapsed)
         return times, values
 
     def level(self, bit):
@@ -491,7 +506,8 @@ def trim_tail(runner, vctrl=VCTRL_MIDDLE):
     half = runner.vdd / 2
     while True:
         body = runner.oscillator(TRIM_BAND, code, vctrl, hold_release=20e-9)
-        times, values = runner.transient(f"trim{code}", body, vectors, TRIM_RUN, TRIM_STEP)
+        times, values = runner.transient(f"trim{code}", body, vectors, TRIM_RUN, TRIM_STEP,
+                                         group="trim")
         low = values["v(vgb_lo)"][-1] > half
         high = values["v(vgb_hi)"][-1] > half
         state = {"vgb": values["v(xvco.vgb)"][-1], "xcore.tail": values["v(xvco.xcore.tail)"][-1],
@@ -566,42 +582,41 @@ def fast_isf(runner, point, period, charge_unit):
 
 
 def slow_isf(runner, point, period, charge_unit, vectors):
-    """Slow nodes: one kick each, against a run without kicks.
+    """Slow nodes: one run with one kick for each, against a run without kicks.
 
     These nodes relax over tens of nanoseconds, so the phase moves long after
-    the kick and drifts of the settling oscillator would swamp a line fitted
-    before it. The run without kicks takes that drift out edge by edge.
+    the kick, and a second kick in the same run would land on the first one's
+    tail. The run without kicks takes the settling oscillator's own drift out
+    edge by edge.
     """
-    starts = {node: SETTLE + k * SLOW_SPACING + period * k / len(SLOW_NODES)
-              for k, node in enumerate(SLOW_NODES)}
-    stop = SETTLE + len(SLOW_NODES) * SLOW_SPACING
+    stop = SETTLE + SLOW_WINDOW
     start_kick = [("tp:tn", 0.0, tank_kick(point.swing))]
-    runs = {}
-    for name, kicks in (("isf_slow_reference", []),
-                        ("isf_slow", [(NODE_PATHS[node], starts[node], SLOW_NODES[node] * charge_unit)
-                                      for node in SLOW_NODES])):
+
+    def run(name, kicks, saved):
         body = runner.oscillator(point.band, point.itail, point.vctrl, ic=point.state,
                                  kicks=start_kick + kicks)
-        runs[name] = runner.transient(name, body, vectors, stop, SLOW_STEP)
-    times, reference = runs["isf_slow_reference"]
-    kicked_times, kicked = runs["isf_slow"]
-    edges_reference = measure.crossings(times, reference["v(tp)"] - reference["v(tn)"], 0.0)
-    edges_kicked = measure.crossings(kicked_times, kicked["v(tp)"] - kicked["v(tn)"], 0.0)
-    count = min(edges_reference.size, edges_kicked.size)
-    if count < 10 or abs(edges_kicked[0] - edges_reference[0]) > period / 4:
-        raise NoiseError("the slow kick run and its reference do not share their edges")
-    lag = edges_kicked[:count] - edges_reference[:count]
-    centre = edges_reference[:count]
-    result, settled = {}, {}
-    for node in SLOW_NODES:
-        kick = starts[node] + KICK_WIDTH / 2
-        charge = SLOW_NODES[node] * charge_unit
-        final, tau = relaxed_shift(centre - kick, lag, SLOW_BEFORE, SLOW_EARLY, SLOW_LATE, SLOW_END)
+        times, values = runner.transient(name, body, saved, stop, SLOW_STEP, group="isf_slow")
+        edges = measure.crossings(times, values["v(tp)"] - values["v(tn)"], 0.0)
+        return times, values, edges
+
+    times, reference, edges_reference = run("isf_slow_reference", [], vectors)
+    result, reached = {}, {}
+    for k, (node, share) in enumerate(SLOW_NODES.items()):
+        kick = SETTLE + period * k / len(SLOW_NODES)
+        charge = share * charge_unit
+        _, _, edges = run(f"isf_slow_{node}", [(NODE_PATHS[node], kick, charge)],
+                          ["v(tp)", "v(tn)"])
+        count = min(edges_reference.size, edges.size)
+        if count < 10 or abs(edges[0] - edges_reference[0]) > period / 4:
+            raise NoiseError(f"the kick run on {node} and its reference do not share their edges")
+        centre = edges_reference[:count] - kick - KICK_WIDTH / 2
+        final, tau = relaxed_shift(centre, edges[:count] - edges_reference[:count], SLOW_BEFORE,
+                                   SLOW_EARLY, SLOW_LATE, SLOW_END)
         last = edges_reference[edges_reference < kick][-1]
-        phase = 2 * np.pi * ((kick - last) / period % 1.0)
+        phase = 2 * np.pi * ((kick + KICK_WIDTH / 2 - last) / period % 1.0)
         result[node] = (phase, -2 * np.pi * final[1] / period / charge, tau)
-        settled[node] = final[0] / final[1] if final[1] != 0 else float("nan")
-    return result, settled, (times, reference, edges_reference)
+        reached[node] = final[0] / final[1] if final[1] != 0 else float("nan")
+    return result, reached, (times, reference, edges_reference)
 
 
 def relaxed_shift(time, lag, before, early, late, end):
@@ -781,7 +796,7 @@ def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OF
     # period and swing from the reference run come first, so the kicks scale with the tank
     period = 1 / F_TARGET
     charge_guess = differential_capacitance(runner.netlist_text, F_TARGET) * point.swing
-    slow, settled, (times, values, edges) = slow_isf(runner, point, period, charge_guess, vectors)
+    slow, reached, (times, values, edges) = slow_isf(runner, point, period, charge_guess, vectors)
     pre = edges[edges < SETTLE]
     f0 = measure.frequency(pre, BIAS_CYCLES)
     tank = values["v(tp)"] - values["v(tn)"]
@@ -815,12 +830,10 @@ def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OF
     # Gamma_rms of the fast shape, and Gamma_dc at low offsets with the slow step in it
     gamma = {node: (gamma_rms(on_phases(isf[node].phases, isf[node].steps, grid) * q_max),
                     gamma_dc(isf[node].on(grid, [0.0])[:, 0].real * q_max)) for node in isf}
-    result = PhaseNoise(offsets, to_dbc(total), {g: to_dbc(r) for g, r in by_group.items()},
-                        f0, power, gamma, dict(runner.cost))
-    result.by_source = {name: to_dbc(r) for name, r in by_source.items()}
-    result.white_by_group = {g: to_dbc(r) for g, r in white_by_group.items()}
-    result.settled = settled
-    result.time_constants = {node: isf[node].tau for node in SLOW_NODES}
-    result.swing = swing
-    result.q_max = q_max
-    return result
+    return PhaseNoise(
+        offsets=offsets, total=to_dbc(total),
+        by_group={group: to_dbc(ratio) for group, ratio in by_group.items()},
+        white_by_group={group: to_dbc(ratio) for group, ratio in white_by_group.items()},
+        by_source={name: to_dbc(ratio) for name, ratio in by_source.items()},
+        f0=f0, swing=swing, q_max=q_max, power=power, gamma=gamma, reached=reached,
+        time_constants={node: isf[node].tau for node in SLOW_NODES}, cost=dict(runner.cost))

@@ -29,7 +29,8 @@ def kicked_tank(kicks, stop):
         theta = omega * (boundary - start) + phase
         voltage = amplitude * np.sin(theta) + charge / C_TANK
         velocity = amplitude * np.cos(theta)
-        amplitude, phase, start = math.hypot(voltage, velocity), math.atan2(voltage, velocity), boundary
+        amplitude, phase = math.hypot(voltage, velocity), math.atan2(voltage, velocity)
+        start = boundary
     return time, wave
 
 
@@ -65,7 +66,7 @@ def test_charge_at_the_rising_crossing_advances_the_phase():
 
 def test_white_noise_of_the_tank_resistor_matches_leeson():
     resistance, offset, temperature = 553.0, 1e6, 27.0
-    kt = noise.BOLTZMANN * (temperature + 273.15)
+    kt = 1.380649e-23 * (temperature + 273.15)
     density = 4 * kt / resistance
     q_max = C_TANK * AMPLITUDE
     found = noise.white_phase_noise(1 / math.sqrt(2), q_max, density, offset)
