@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Oscillator phase noise at one corner, estimated from the ISF and .noise."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from antclk import measure, noise  # noqa: E402
+
+
+def slug(name):
+    return name.replace(" ", "_")
+
+
+def main():
+    env = os.environ
+    run_dir = Path(env["SIGNOFF_DIR"])
+    runner = noise.Runner(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                          float(env["SIGNOFF_VDD"]))
+
+    point, in_window, bands = noise.settle(runner)
+    print(f"osc_itail = {point.itail}")
+    print(f"osc_itail_in_window = {int(in_window)}")
+    print(f"osc_band = {point.band}")
+    print(f"osc_band_ghz_at_0v9 = {bands[point.band] / 1e9:.4f}")
+    print(f"osc_vctrl_v = {point.vctrl:.3f}")
+    for node, value in point.state.items():
+        print(f"osc_{node.split('.')[-1]}_v = {value:.4f}")
+
+    result = noise.oscillator_phase_noise(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                          point, runner=runner)
+    offset = noise.REPORT_OFFSET
+    total = result.at(offset)
+    fom = noise.figure_of_merit(total, result.f0, offset, result.power)
+    measure.require_finite(pn_1mhz_dbc=total, fom_db=fom)
+    print(f"f0_ghz = {result.f0 / 1e9:.4f}")
+    print(f"swing_v = {result.swing:.4f}")
+    print(f"power_mw = {result.power * 1e3:.3f}")
+    print(f"pn_1mhz_dbc = {total:.2f}")
+    print(f"pn_100khz_dbc = {result.at(1e5):.2f}")
+    print(f"pn_10mhz_dbc = {result.at(1e7):.2f}")
+    print(f"fom_db = {fom:.2f}")
+    for group, values in result.by_group.items():
+        print(f"pn_1mhz_{slug(group)}_dbc = {result.at(offset, values):.2f}")
+        print(f"pn_1mhz_{slug(group)}_white_dbc = "
+              f"{result.at(offset, result.white_by_group[group]):.2f}")
+    for name, values in result.by_source.items():
+        print(f"pn_1mhz_source_{slug(name)}_dbc = {result.at(offset, values):.2f}")
+    for node, (rms, dc) in result.gamma.items():
+        print(f"isf_{node}_gamma_rms = {rms:.4f}")
+        print(f"isf_{node}_gamma_dc = {dc:.4f}")
+    for node, ratio in result.reached.items():
+        print(f"isf_{node}_reached_share = {ratio:.3f}")
+        print(f"isf_{node}_time_constant_ns = {result.time_constants[node] * 1e9:.1f}")
+
+    columns = [result.offsets, result.total, *result.by_group.values()]
+    header = "offset_hz,total_dbc_hz," + ",".join(f"{slug(g)}_dbc_hz" for g in result.by_group)
+    np.savetxt(run_dir / "phase_noise.csv", np.column_stack(columns), header=header,
+               delimiter=",", comments="", fmt="%.6g")
+
+    for name, (steps, seconds) in result.cost.items():
+        if name == "noise":
+            print(f"noise_analyses = {steps}")
+            print(f"noise_seconds = {seconds:.1f}")
+        else:
+            print(f"{name}_steps = {steps}")
+            print(f"{name}_ms_per_step = {seconds * 1e3 / steps:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, IndexError, ValueError) as error:
+        print(f"osc_noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
