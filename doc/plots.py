@@ -120,8 +120,38 @@ def lock():
     figure.savefig(ROOT / "doc" / "lock.png")
 
 
+def phase_noise():
+    """Phase noise by source at tt and ss from the osc_noise bench, an estimate."""
+    figure, axes = plt.subplots(1, 2, figsize=(9, 4), dpi=100, sharey=True)
+    commands = []
+    for axis, corner in zip(axes, ("tt", "ss")):
+        found = [(path.stat().st_mtime, path, command.format(bench="osc_noise"))
+                 for command, folder in RUNS.items()
+                 for path in [Path(str(folder).format(bench="osc_noise")) / "osc_noise" / corner
+                              / "phase_noise.csv"]
+                 if path.exists()]
+        if not found:
+            raise SystemExit(f"no {corner} run of bench osc_noise left phase_noise.csv under {SIM}")
+        _, path, command = max(found)
+        commands.append(f"{command} ({corner})")
+        columns = read_columns(path)
+        offsets = [f / 1e6 for f in columns.pop("offset_hz")]
+        axis.semilogx(offsets, columns.pop("total_dbc_hz"), color="k", linewidth=2, label="total")
+        for name, values in columns.items():
+            axis.semilogx(offsets, values, linewidth=1,
+                          label=name.removesuffix("_dbc_hz").replace("_", " "))
+        axis.set_xlabel("offset (MHz)")
+        axis.set_title(f"{corner}: schematic, estimate from the ISF and .noise", fontsize=9)
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("L (dBc/Hz)")
+    axes[0].legend(fontsize=7)
+    figure.text(0.01, 0.01, "; ".join(commands) + " (bench osc_noise)", fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(ROOT / "doc" / "phase_noise.png")
+
+
 if __name__ == "__main__":
-    plots = {"tuning": tuning, "lock": lock}
+    plots = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
     for name in sys.argv[1:] or plots:
         if name not in plots:
             raise SystemExit(f"unknown plot {name}; choose from {', '.join(plots)}")
