@@ -247,3 +247,40 @@ Lock point from the coarse tuning curve
    lock VCTRL 3 MHz (about 30 mV) off. The phase model's fit run settles for 180 ns at that VCTRL
    and then reads seven points 0.05 V apart for 30 ns each, and the lock VCTRL of both closed-loop
    runs comes from those points.
+
+Phase noise
+-----------
+
+These figures come from the ``osc_noise`` bench (``signoff sim signoff/antclk.toml osc_noise
+--corner tt,ss,ff``) on the schematic. Phase noise is an estimate from the impulse sensitivity
+function and ``.noise`` at the cycle's bias points, since ngspice has no periodic noise analysis.
+
+Tail flicker up-converted at ss
+   At ss the phase noise at 1 MHz is -98.9 dBc/Hz against the -112 dBc/Hz target, and the
+   figure of merit is -162.2 dB against the -172 dB of the stretch row (tt gives -113.2 dBc/Hz
+   and -177.0 dB, ff -113.9 dBc/Hz and -179.2 dB). The tail source alone gives -99.1 dBc/Hz at
+   ss. The tail devices copy the 20 uA of IB_VCO about 260 times at code 7, and the flicker
+   noise of the mirror's input side (the bias output device and the 2 x 0.5 um diode) is copied
+   with it. A lasting change of the tail current changes the swing, and the swing moves the
+   frequency: Gamma_dc of the tail node is 0.039 at ss against 0.008 at tt. A 20 uA step into
+   the tail node of the settled oscillator at ss moved the frequency by about 120 kHz, against
+   165 kHz from the kick's Gamma_dc, so the estimate may be up to 3 dB high. This is open. A
+   low-pass filter between the diode and the tail devices' gates, and a larger diode, would cut
+   the copied flicker. At ss the tail trim also ends outside the VGB window at code 7, and VGB
+   is still falling when the kicks start.
+
+Varactor bias noise
+   The thermal noise of the varactor gate resistors (about 50 kohm each) and of their bias
+   divider gives -117 to -120 dBc/Hz at 1 MHz at every corner, more than the coil's loss (-122 to
+   -130 dBc/Hz). A charge on one gate moves the frequency for 15 to 65 ns before the resistor
+   returns it, so the gates' RC corners lie at 2 to 11 MHz and their noise at 1 MHz is close to
+   the full 4kTR. This is open. A much smaller resistor, or a corner well below 1 MHz, would
+   lower it.
+
+Slow kicks landing on earlier kicks
+   The first bench put all slow-node kicks in one run, 45 ns apart. The varactor gates and VGB
+   relax over 20 to 45 ns, so each kick's step took in about a quarter of the step still to come
+   from the previous one, and the tail node read a Gamma_dc of -0.24 from the tail of the divider
+   kick. A 20 uA step into the tail node showed about 30 times less frequency pushing. Each slow
+   node now gets its own run against one run without kicks, and the step still to come at the
+   end of its 50 ns window is extrapolated from the decay of the lag's slope.

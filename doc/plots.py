@@ -133,7 +133,7 @@ def phase_noise():
         if not found:
             raise SystemExit(f"no {corner} run of bench osc_noise left phase_noise.csv under {SIM}")
         _, path, command = max(found)
-        commands.append(f"{command} ({corner})")
+        commands.append(f"{command.replace(' --corner tt', '')}, {corner}")
         columns = read_columns(path)
         offsets = [f / 1e6 for f in columns.pop("offset_hz")]
         axis.semilogx(offsets, columns.pop("total_dbc_hz"), color="k", linewidth=2, label="total")
