@@ -205,25 +205,68 @@ class Source:
     instances: list = field(default_factory=list)
 
 
+# the core's nodes that the tail fixture holds, and where the deck finds them
+TAIL_BOUNDARY = {"TAIL": "xvco.xcore.tail", "VGB": "xvco.vgb", "VSS": 0.0, "VDD": None,
+                 "ITAIL2": "itail2", "ITAIL1": "itail1", "ITAIL0": "itail0", "VCTRL": "vctrl"}
+
+
+def tail_devices(netlist_text):
+    """The core's devices reached from TAIL without crossing a held node or the tank."""
+    devices = subcircuit_lines(netlist_text, "vco_core")
+    terminals = {name: [node.upper() for node in words[1:terminal_count(words) + 1]]
+                 for name, words in devices.items()}
+    found, nodes, frontier = [], {"TAIL"}, ["TAIL"]
+    while frontier:
+        node = frontier.pop()
+        for name, pins in terminals.items():
+            if name in found or node not in pins or {"TP", "TN"} & set(pins):
+                continue
+            found.append(name)
+            for pin in pins:
+                if pin not in TAIL_BOUNDARY and pin not in nodes:
+                    nodes.add(pin)
+                    frontier.append(pin)
+    if not found:
+        raise NoiseError("no tail devices below TAIL in vco_core")
+    held = sorted({pin for name in found for pin in terminals[name] if pin in TAIL_BOUNDARY})
+    return found, held
+
+
+def coil_node(netlist_text):
+    """The node between the coil's first resistor and its inductor."""
+    coil = subcircuit_lines(netlist_text, "coil")
+    resistors = [words for name, words in coil.items() if name.startswith("R")]
+    if not resistors:
+        raise NoiseError("the coil has no resistor")
+    first = sorted(resistors, key=lambda words: words[0])[0]
+    return first[0], [node for node in first[1:3] if node.upper() != "CT"][0].upper()
+
+
+def node_paths(netlist_text):
+    paths = dict(NODE_PATHS)
+    paths["coil"] = f"xvco.xcoil.{coil_node(netlist_text)[1].lower()}"
+    return paths
+
+
 # Left out: the bank's switches and bias resistors, the varactors' channels, the
 # bias core behind PG, the peak detector behind ENV, and the loads on the tank.
-def sources(vdd):
+def sources(vdd, netlist_text):
     core = "xvco.xcore"
-    codes = {"ITAIL2": "itail2", "ITAIL1": "itail1", "ITAIL0": "itail0"}
+    tail, held = tail_devices(netlist_text)
+    tail_hold = {node: vdd if node == "VDD" else TAIL_BOUNDARY[node] for node in held}
+    resistor, node = coil_node(netlist_text)
     return [
         Source("cross pair", "cross pair", {"vco_core": ["XM1"]},
                {"TP": "tp", "GP": f"{core}.gp", "TAIL": f"{core}.tail", "VSS": 0.0},
                "TP", "tp", "tail", copies=2),
-        Source("tail source", "tail source",
-               {"vco_core": ["XM3", "XM4", "XM5", "XM6", "XM7", "XM8", "XM9", "XM10"],
-                "bias": ["XM21"]},
-               {"TAIL": f"{core}.tail", "VSS": 0.0, "VDD": vdd, "PG": "xbias.pg", **codes},
+        Source("tail source", "tail source", {"vco_core": tail, "bias": ["XM21"]},
+               {**tail_hold, "VDD": vdd, "PG": "xbias.pg"},
                "TAIL", "vss", "tail", rename={"IB_VCO": "IB"}),
         Source("gate bias resistor", "gate bias", {"vco_core": ["XR1"]},
                {"VGB": "xvco.vgb", "GP": f"{core}.gp", "VSS": 0.0},
                "GP", "vgb", "gp", copies=2),
-        Source("coil loss", "coil", {"coil": ["R1"]},
-               {"CT": vdd, "HP": "xvco.xcoil.hp"}, "HP", "vdd", "hp", copies=2),
+        Source("coil loss", "coil", {"coil": [resistor]},
+               {"CT": vdd, node: f"xvco.xcoil.{node.lower()}"}, node, "vdd", "coil", copies=2),
         Source("varactor gate resistor 0", "varactor bias", {"vco_core": ["XR6"]},
                {"VB0": f"{core}.vb0", "VP0": f"{core}.vp0", "VSS": 0.0},
                "VP0", "vb0", "vp0", copies=2),
@@ -248,13 +291,13 @@ def sources(vdd):
 
 
 # nodes whose ISF comes from kicks, and their charge as a share of the tank's
-FAST_NODES = {"tp": (12, 0.02), "tail": (8, 0.02), "gp": (6, 0.02), "hp": (6, 0.2)}
+FAST_NODES = {"tp": (12, 0.02), "tail": (8, 0.02), "gp": (6, 0.02), "coil": (6, 0.2)}
 # The tail's slow kick gives the frequency pushing that follows a lasting change
 # of the tail current, which the fast kicks' short windows miss.
 SLOW_NODES = {"vgb": 0.01, "vp0": 0.01, "vp1": 0.01, "vp2": 0.01, "vb0": 0.01, "vb1": 0.01,
               "tail": 0.05}
 NODE_PATHS = {"tp": "tp", "tail": "xvco.xcore.tail", "gp": "xvco.xcore.gp",
-              "hp": "xvco.xcoil.hp", "vgb": "xvco.vgb", "vp0": "xvco.xcore.vp0",
+              "vgb": "xvco.vgb", "vp0": "xvco.xcore.vp0",
               "vp1": "xvco.xcore.vp1", "vp2": "xvco.xcore.vp2", "vb0": "xvco.xcore.vb0",
               "vb1": "xvco.xcore.vb1"}
 AC_GROUND = ("vdd", "vss")
@@ -568,7 +611,8 @@ def fast_isf(runner, point, period, charge_unit):
     kicks = kick_plan(FAST_NODES, FAST_SETTLE, FAST_SPACING, period, charge_unit)
     stop = kicks[-1][1] + FAST_SPACING
     deck_kicks = [("tp:tn", 0.0, tank_kick(point.swing))]
-    deck_kicks += [(NODE_PATHS[node], t, q) for node, t, q in kicks]
+    paths = node_paths(runner.netlist_text)
+    deck_kicks += [(paths[node], t, q) for node, t, q in kicks]
     body = runner.oscillator(point.band, point.itail, point.vctrl, ic=point.state, kicks=deck_kicks)
     times, values = runner.transient("isf_fast", body, ["v(tp)", "v(tn)"], stop, FAST_STEP)
     edges = measure.crossings(times, values["v(tp)"] - values["v(tn)"], 0.0)
@@ -604,8 +648,8 @@ def slow_isf(runner, point, period, charge_unit, vectors):
     for k, (node, share) in enumerate(SLOW_NODES.items()):
         kick = SETTLE + period * k / len(SLOW_NODES)
         charge = share * charge_unit
-        _, _, edges = run(f"isf_slow_{node}", [(NODE_PATHS[node], kick, charge)],
-                          ["v(tp)", "v(tn)"])
+        path = node_paths(runner.netlist_text)[node]
+        _, _, edges = run(f"isf_slow_{node}", [(path, kick, charge)], ["v(tp)", "v(tn)"])
         count = min(edges_reference.size, edges.size)
         if count < 10 or abs(edges[0] - edges_reference[0]) > period / 4:
             raise NoiseError(f"the kick run on {node} and its reference do not share their edges")
@@ -787,7 +831,7 @@ def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OF
     runner = runner or Runner(run_dir, header, netlist, vdd)
     vdd = runner.vdd
     offsets = np.asarray(offsets, dtype=float)
-    source_list = sources(vdd)
+    source_list = sources(vdd, runner.netlist_text)
     saved = {f"v({path})" for source in source_list for path in source.hold.values()
              if isinstance(path, str)}
     vectors = ["v(tp)", "v(tn)", *sorted(saved - {"v(tp)", "v(tn)"}),

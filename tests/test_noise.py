@@ -136,16 +136,25 @@ R1 CT HP sky130_fd_pr__res_generic_m5 W=10 L=823 m=1
 L2 HN N 1n m=1
 K1 L1 L2 0.65
 .ends
-.subckt vco_core VDD VSS TP TN GP TAIL
+.subckt vco_core VDD VSS TP TN VCTRL VGB ITAIL2 ITAIL1 ITAIL0 IB
 XM1 TP GP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96
 + nf=32
 XR1 VGB GP VSS sky130_fd_pr__res_high_po W=1 L=15 mult=1 m=1
+XC4 TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
+XMC TAIL VGB X VSS sky130_fd_pr__nfet_01v8 L=0.15 W=800
+XRF N1 X VSS sky130_fd_pr__res_high_po W=5.73 L=3.31
+XM4 N1 IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160
+XMS0 X ITAIL0 N3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12
+XMM0 N3 IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=80
+XM3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2
+XC5 TP VP0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3 MF=1 m=1
+XM11 VCTRL VP0 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=27
 .ends
 """
 
 
 def test_fixture_holds_and_senses_one_device():
-    pair = noise.sources(1.8)[0]
+    pair = noise.sources(1.8, NETLIST)[0]
     values = {(3, node): 0.5 for node in pair.hold}
     lines = noise.fixture(pair, 3, NETLIST, values)
     assert lines[0].startswith("XM1_3 n3_tp n3_gp n3_tail n3_vss sky130_fd_pr__nfet_01v8_lvt")
@@ -164,7 +173,7 @@ def test_missing_or_garbled_input_fails():
     with pytest.raises(noise.NoiseError):
         noise.subcircuit_lines(NETLIST, "nokit_cell")
     with pytest.raises(noise.NoiseError):
-        noise.fixture(noise.sources(1.8)[2], 0, NETLIST.replace("XR1", "XR9"), {})
+        noise.fixture(noise.sources(1.8, NETLIST)[2], 0, NETLIST.replace("XR1", "XR9"), {})
     with pytest.raises(noise.NoiseError):
         noise.parse_value("one")
     with pytest.raises(noise.NoiseError):
@@ -230,3 +239,21 @@ def test_supply_comes_from_the_header(tmp_path):
     header.write_text("* ss\n.temp 125\n")
     with pytest.raises(noise.NoiseError):
         noise.supply(header)
+
+
+def test_tail_fixture_follows_the_tail_down_to_the_mirror():
+    devices, held = noise.tail_devices(NETLIST)
+    assert sorted(devices) == ["XC4", "XM3", "XM4", "XMC", "XMM0", "XMS0", "XRF"]
+    assert held == ["ITAIL0", "TAIL", "VGB", "VSS"]
+    tail = noise.sources(1.8, NETLIST)[1]
+    assert tail.sense == "TAIL" and tail.hold["VGB"] == "xvco.vgb"
+    assert "IB" not in tail.hold and "X" not in tail.hold
+    with pytest.raises(noise.NoiseError):
+        noise.tail_devices(NETLIST.replace("TAIL", "TOP"))
+
+
+def test_coil_node_is_found_by_its_resistor():
+    assert noise.coil_node(NETLIST) == ("R1", "HP")
+    assert noise.node_paths(NETLIST)["coil"] == "xvco.xcoil.hp"
+    renamed = NETLIST.replace("HP", "net1")
+    assert noise.node_paths(renamed)["coil"] == "xvco.xcoil.net1"
