@@ -462,6 +462,10 @@ class Runner:
         self.cost[group or name] = (steps + times.size, seconds + elapsed)
         return times, values
 
+    def tank_charge(self, swing):
+        """Charge that puts the tank at a differential swing, for the start kick."""
+        return differential_capacitance(self.netlist_text, F_TARGET) * swing
+
     def level(self, bit):
         return f"{self.vdd * bit:g}"
 
@@ -533,11 +537,6 @@ def supply(header):
     return float(match.group(1))
 
 
-def tank_kick(swing, frequency=F_TARGET, inductance=2e-9):
-    """Charge that puts the tank at a differential swing, for the start kick."""
-    return swing / (inductance * (2 * np.pi * frequency) ** 2)
-
-
 def trim_tail(runner, vctrl=VCTRL_MIDDLE):
     """ITAIL code whose settled VGB sits inside the window of VGB_LO and VGB_HI.
 
@@ -564,7 +563,7 @@ def trim_tail(runner, vctrl=VCTRL_MIDDLE):
 def choose_band(runner, itail, state, swing=1.2):
     """Band nearest 4.000 GHz at VCTRL 0.9 V, and the VCTRL that should put it there."""
     steps = [(0.0, 0)] + [(BAND_WARMUP + (k - 1) * BAND_DWELL, k) for k in range(1, 16)]
-    kick = [("tp:tn", 0.0, tank_kick(swing))]
+    kick = [("tp:tn", 0.0, runner.tank_charge(swing))]
     body = runner.oscillator(steps, itail, VCTRL_MIDDLE, ic=state, kicks=kick)
     stop = BAND_WARMUP + 15 * BAND_DWELL
     times, values = runner.transient("bands", body, ["v(tp)", "v(tn)"], stop, TRIM_STEP)
@@ -608,9 +607,10 @@ def kick_plan(nodes, start, spacing, period, charge_unit):
 
 
 def fast_isf(runner, point, period, charge_unit):
+    """Fast nodes: kicks a few cycles apart in one run, each read against its own fit."""
     kicks = kick_plan(FAST_NODES, FAST_SETTLE, FAST_SPACING, period, charge_unit)
     stop = kicks[-1][1] + FAST_SPACING
-    deck_kicks = [("tp:tn", 0.0, tank_kick(point.swing))]
+    deck_kicks = [("tp:tn", 0.0, runner.tank_charge(point.swing))]
     paths = node_paths(runner.netlist_text)
     deck_kicks += [(paths[node], t, q) for node, t, q in kicks]
     body = runner.oscillator(point.band, point.itail, point.vctrl, ic=point.state, kicks=deck_kicks)
@@ -634,7 +634,7 @@ def slow_isf(runner, point, period, charge_unit, vectors):
     edge by edge.
     """
     stop = SETTLE + SLOW_WINDOW
-    start_kick = [("tp:tn", 0.0, tank_kick(point.swing))]
+    start_kick = [("tp:tn", 0.0, runner.tank_charge(point.swing))]
 
     def run(name, kicks, saved):
         body = runner.oscillator(point.band, point.itail, point.vctrl, ic=point.state,
@@ -839,7 +839,7 @@ def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OF
 
     # period and swing from the reference run come first, so the kicks scale with the tank
     period = 1 / F_TARGET
-    charge_guess = differential_capacitance(runner.netlist_text, F_TARGET) * point.swing
+    charge_guess = runner.tank_charge(point.swing)
     slow, reached, (times, values, edges) = slow_isf(runner, point, period, charge_guess, vectors)
     pre = edges[edges < SETTLE]
     f0 = measure.frequency(pre, BIAS_CYCLES)
