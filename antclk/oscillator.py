@@ -1,0 +1,105 @@
+"""Oscillator measurements: conduction, envelope, hold and device stress."""
+
+import numpy as np
+
+from antclk.measure import MeasureError, crossings
+
+
+def _window(time, value, start, stop):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal vectors of two or more points")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("values that are not numbers")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points in the window")
+    return time[inside], value[inside]
+
+
+def cycle_edges(time, differential, start, stop):
+    """Rising zero crossings of the tank's differential voltage inside [start, stop]."""
+    t, v = _window(time, differential, start, stop)
+    edges = crossings(t, v, 0.0)
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} tank cycles in the window")
+    return edges
+
+
+def time_above(time, value, level, start, stop):
+    """Time that value spends above level inside [start, stop], edges interpolated."""
+    t, v = _window(time, value, start, stop)
+    grid = np.unique(np.concatenate(([start], t, [stop])))
+    wave = np.interp(grid, time, value)
+    rises = crossings(grid, wave, level, "rise")
+    falls = crossings(grid, wave, level, "fall")
+    # an interval above the level opens at a rise (or the start) and closes at a fall (or the stop)
+    opens = np.concatenate(([start] if wave[0] > level else [], rises))
+    closes = np.concatenate((falls, [stop] if wave[-1] > level else []))
+    if opens.size != closes.size:
+        raise MeasureError("crossings of the level do not pair up")
+    return float(np.sum(closes - opens))
+
+
+def conduction_share(time, current, edges, fraction=0.05):
+    """Share of a period in which a device's current exceeds a fraction of its peak.
+
+    The peak is the largest current over the cycles between the first and
+    last edge, and the share is the mean over those whole cycles.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("need two or more cycle edges")
+    start, stop = edges[0], edges[-1]
+    _, inside = _window(time, current, start, stop)
+    peak = inside.max()
+    if peak <= 0:
+        raise MeasureError("the device carries no current in the window")
+    return time_above(time, current, fraction * peak, start, stop) / (stop - start)
+
+
+def cycle_amplitudes(time, differential, edges):
+    """Half the peak-to-peak differential voltage of each whole cycle."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("need two or more cycle edges")
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    amplitudes = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError("a tank cycle holds fewer than four points")
+        cycle = differential[inside]
+        amplitudes.append((cycle.max() - cycle.min()) / 2)
+    return np.array(amplitudes)
+
+
+def envelope_pct(amplitudes):
+    """Peak-to-peak of the amplitude envelope over its mean, in percent."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.size < 2 or not np.all(np.isfinite(amplitudes)):
+        raise MeasureError("need two or more finite amplitudes")
+    mean = amplitudes.mean()
+    if mean <= 0:
+        raise MeasureError("no oscillation")
+    return float(100 * (amplitudes.max() - amplitudes.min()) / mean)
+
+
+def largest_drop(time, value, reference, start, stop):
+    """Largest amount by which value falls below reference inside [start, stop]."""
+    _, v = _window(time, value, start, stop)
+    return float(reference - v.min())
+
+
+def largest_difference(time, first, second, start, stop):
+    """Largest magnitude of first minus second inside [start, stop]."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape:
+        raise MeasureError("the two waveforms differ in length")
+    _, difference = _window(time, first - second, start, stop)
+    return float(np.abs(difference).max())

@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Oscillator start from rest: hold, tail search, Class-C conduction, envelope and stress."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from antclk import measure, oscillator  # noqa: E402
+
+LEVELS = ["spice/vco.spice", "spice/divider.spice", "spice/output.spice", "spice/pll.spice"]
+REF_PERIOD = 8e-9
+EDGE = 100e-12
+STEP = 5e-12
+BAND = 7
+VCTRL = 0.9
+LOWEST_CODE = 0
+HIGHEST_CODE = 7
+
+# sequence
+HOLD = 60e-9
+DWELL = 100e-9
+STEADY = 250e-9
+SETTLED_READ = 150e-9
+
+# a 1 mV differential kick stands in for the noise that the transient lacks
+KICK_VOLTS = 1e-3
+KICK_WIDTH = 10e-12
+TANK_CAPACITANCE = 0.79e-12
+
+TANK = ("xclock.tp", "xclock.tn")
+PAIR = {"m1": ("xclock.tp", "xclock.xvco.xcore.gp"), "m2": ("xclock.tn", "xclock.xvco.xcore.gn")}
+TAIL = "xclock.xvco.xcore.tail"
+VGB = "xclock.xvco.vgb"
+VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp0", "vn0", "vp1", "vn1", "vp2", "vn2")]
+DRAIN_CURRENT = "@m.xclock.xvco.xcore.x{device}.msky130_fd_pr__nfet_01v8_lvt[id]"
+STRESS_LIMIT = 1.95
+
+env = os.environ
+run_dir = Path(env.get("SIGNOFF_DIR", "."))
+vdd = float(env.get("SIGNOFF_VDD", "1.8"))
+half = vdd / 2
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def clock(first_edge, stop, period, high):
+    points = [(0.0, 0.0)]
+    t = first_edge - EDGE / 2
+    while t < stop:
+        points += [(t, 0.0), (t + EDGE, high), (t + period / 2, high), (t + period / 2 + EDGE, 0.0)]
+        t += period
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def vectors():
+    names = [f"v({node})" for node in (*TANK, VGB, TAIL, "vctrl_osc", "vgb_lo", "vgb_hi",
+                                       "xclock.xvco.xcore.gp", "xclock.xvco.xcore.gn",
+                                       *VARACTOR_GATES)]
+    names += [DRAIN_CURRENT.format(device=device) for device in PAIR]
+    return names
+
+
+def deck(stop, hold, dwell, steady, temperature=None):
+    """The oscillator in its place, with the start sequence run by the control block.
+
+    The logic's outputs are sources behind 1 kohm and a wire's 20 fF, so they
+    switch in about 20 ps; the control block alters them at each decision.
+    """
+    names = vectors()
+    kick = KICK_VOLTS * TANK_CAPACITANCE / KICK_WIDTH
+    band = bits(BAND, 4)
+    lines = [
+        "* oscillator start from rest",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        *[f".include {ROOT / level}" for level in LEVELS],
+        ".options method=trap klu",
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"ven en 0 {vdd:g}",
+        f"vclk clk_src 0 {clock(5e-9, stop, 2 * REF_PERIOD, vdd)}",
+        "rclk clk_src clk 50",
+        f"vctrl vctrl_source 0 {VCTRL:g}",
+        "rvctrl vctrl_source vctrl 200",
+        "xfilter vctrl vss loop_filter",
+        "vvctrl_probe vctrl vctrl_osc 0",
+        "vchop chop 0 0",
+        f"ikick xclock.tn xclock.tp pulse(0 {kick:.4e} 1n 1p 1p {KICK_WIDTH:g} 1)",
+        "xbias vdd vss en ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det ib_mon "
+        "bias",
+        "xclock vdd vss vctrl_osc band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
+        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
+        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det clock_path",
+        "xfbin fb vss vss vdd vdd fb_n sky130_fd_sc_hd__inv_1",
+        "cfb fb 0 25f",
+        "coutp outp 0 200f",
+        "coutn outn 0 200f",
+        "rcp ib_cp vss 30k",
+        "rmon ib_mon vss 30k",
+    ]
+    for name, value in [("hold_vgb", 1), *[(f"itail{b}", v) for b, v in
+                                            zip((2, 1, 0), bits(LOWEST_CODE, 3))]]:
+        lines += [f"v{name} {name}_source 0 {vdd * value:g}", f"r{name} {name}_source {name} 1k",
+                  f"c{name} {name} 0 20f"]
+    lines += [f"vband{b} band{b} 0 {vdd * v:g}" for b, v in zip((3, 2, 1, 0), band)]
+    lines += [f"vd{b} d{b} 0 {vdd * v:g}" for b, v in zip(range(5, -1, -1), bits(32, 6))]
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+
+    control = f"""
+.control
+set num_threads=1
+save {" ".join(names)}
+let code = {LOWEST_CODE}
+let chosen = -1
+let next = {hold:.6e}
+stop when time = {hold:.6e}
+tran {STEP:g} {stop:.6e} 0 {STEP:g}
+echo "decision time code lo hi vgb"
+alter vhold_vgb dc = 0
+let next = next + {dwell:.6e}
+delete all
+stop when time = $&next
+resume
+while chosen < 0
+  let n = length(time) - 1
+  let lo = v(vgb_lo)[n]
+  let hi = v(vgb_hi)[n]
+  let vgbnow = v({VGB})[n]
+  echo "decision $&next $&code $&lo $&hi $&vgbnow"
+  if hi > {half:g} and lo < {half:g} and code < {HIGHEST_CODE}
+    let code = code + 1
+    let b2 = {vdd:g} * floor(code / 4)
+    let b1 = {vdd:g} * (floor(code / 2) - 2 * floor(code / 4))
+    let b0 = {vdd:g} * (code - 2 * floor(code / 2))
+    alter vitail2 dc = $&b2
+    alter vitail1 dc = $&b1
+    alter vitail0 dc = $&b0
+    let next = next + {dwell:.6e}
+  else
+    let chosen = code
+    let next = next + {steady:.6e}
+  end
+  delete all
+  stop when time = $&next
+  resume
+end
+echo "chosen_code $&chosen"
+wrdata @DATA@ {" ".join(names)}
+.endc
+"""
+    return "\n".join(lines) + control + ".end\n"
+
+
+def run(name, text):
+    path = run_dir / f"{name}.sp"
+    data = run_dir / f"{name}.dat"
+    path.write_text(text.replace("@DATA@", str(data)))
+    data.unlink(missing_ok=True)
+    started = time.monotonic()
+    with open(run_dir / f"{name}.out", "w") as console:
+        returncode = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", path.name],
+                                    cwd=run_dir, stdout=console, stderr=subprocess.STDOUT).returncode
+    elapsed = time.monotonic() - started
+    log = (run_dir / f"{name}.log").read_text(errors="replace")
+    log += (run_dir / f"{name}.out").read_text(errors="replace")
+    if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
+        raise measure.MeasureError(f"{name}: ngspice failed, see {run_dir / (name + '.log')}")
+    decisions = [line.split()[1:] for line in log.splitlines() if line.startswith("decision ")]
+    decisions = [[float(field) for field in fields] for fields in decisions if fields[0] != "time"]
+    chosen = [line.split()[1] for line in log.splitlines() if line.startswith("chosen_code")]
+    if not decisions or not chosen:
+        raise measure.MeasureError(f"{name}: the start sequence did not finish")
+    times, values = measure.read_wrdata(data, vectors())
+    return times, values, decisions, int(float(chosen[-1])), elapsed
+
+
+def figures(prefix, times, values, decisions, chosen, hold):
+    """Every figure of one start run, printed under prefix."""
+    end = times[-1]
+    tank = values[f"v({TANK[0]})"] - values[f"v({TANK[1]})"]
+    for decided, code, low, high, vgb in decisions:
+        state = "in window" if low < half and high < half else ("low" if low > half else "high")
+        print(f"# {prefix}: {decided * 1e9:.0f} ns, code {code:.0f}, VGB {vgb:.3f} V, {state}")
+    print(f"{prefix}itail_code = {chosen}")
+    last_low, last_high = decisions[-1][2], decisions[-1][3]
+    print(f"{prefix}itail_in_window = {int(last_low < half and last_high < half)}")
+
+    # hold, then steady state at the chosen code
+    print(f"{prefix}hold_drop_mv = "
+          f"{1e3 * oscillator.largest_drop(times, values[f'v({VGB})'], vdd, 0.0, hold):.2f}")
+    held = oscillator.cycle_edges(times, tank, hold - 20e-9, hold)
+    print(f"{prefix}held_amplitude_v = "
+          f"{np.mean(oscillator.cycle_amplitudes(times, tank, held)) / 2:.4f}")
+    edges = oscillator.cycle_edges(times, tank, end - SETTLED_READ, end)
+    amplitudes = oscillator.cycle_amplitudes(times, tank, edges)
+    shares = [oscillator.conduction_share(times, values[DRAIN_CURRENT.format(device=device)],
+                                          edges) for device in PAIR]
+    print(f"{prefix}conduction_m1_pct = {100 * shares[0]:.2f}")
+    print(f"{prefix}conduction_m2_pct = {100 * shares[1]:.2f}")
+    print(f"{prefix}conduction_pct = {100 * max(shares):.2f}")
+    print(f"{prefix}envelope_pct = {oscillator.envelope_pct(amplitudes):.3f}")
+    print(f"{prefix}amplitude_v = {np.mean(amplitudes) / 2:.4f}")
+    print(f"{prefix}frequency_ghz = {measure.frequency(edges) / 1e9:.4f}")
+    print(f"{prefix}vgb_v = {measure.average(times, values[f'v({VGB})'], end - 50e-9, end):.4f}")
+    print(f"{prefix}tail_v = {measure.average(times, values[f'v({TAIL})'], end - 50e-9, end):.4f}")
+
+    # largest device voltages over hold, search and steady state
+    stress = {"pair_vdg_v": 0.0, "pair_vds_v": 0.0, "varactor_oxide_v": 0.0}
+    for drain, gate in PAIR.values():
+        stress["pair_vdg_v"] = max(stress["pair_vdg_v"], oscillator.largest_difference(
+            times, values[f"v({drain})"], values[f"v({gate})"], 0.0, end))
+        stress["pair_vds_v"] = max(stress["pair_vds_v"], oscillator.largest_difference(
+            times, values[f"v({drain})"], values[f"v({TAIL})"], 0.0, end))
+    for gate in VARACTOR_GATES:
+        stress["varactor_oxide_v"] = max(stress["varactor_oxide_v"], oscillator.largest_difference(
+            times, values[f"v({gate})"], values["v(vctrl_osc)"], 0.0, end))
+    for name, value in stress.items():
+        print(f"{prefix}{name} = {value:.3f}")
+
+
+def main():
+    stop = HOLD + (HIGHEST_CODE - LOWEST_CODE + 1) * DWELL + STEADY + 10e-9
+    times, values, decisions, chosen, elapsed = run("start", deck(stop, HOLD, DWELL, STEADY))
+    figures("", times, values, decisions, chosen, HOLD)
+    print(f"start_steps = {times.size}")
+    print(f"start_ms_per_step = {elapsed * 1e3 / times.size:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, IndexError, ValueError) as error:
+        print(f"osc_start bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

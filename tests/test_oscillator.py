@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from antclk import oscillator
+from antclk.measure import MeasureError
+
+F0 = 4e9
+PERIOD = 1 / F0
+
+
+def pulses(time, share, peak=6e-3, delay=0.0):
+    """Raised-cosine drain current that is above zero for the given share of each period."""
+    phase = np.mod((time - delay) / PERIOD + 0.5, 1.0) - 0.5
+    half_width = share / 2
+    inside = np.abs(phase) < half_width
+    return np.where(inside, peak * np.cos(np.pi * phase / (2 * half_width)) ** 2, 0.0)
+
+
+def test_cycle_edges_of_a_sine():
+    time = np.linspace(0, 10 * PERIOD, 20001)
+    wave = 0.5 * np.sin(2 * np.pi * F0 * time)
+    edges = oscillator.cycle_edges(time, wave, 0.0, time[-1])
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, PERIOD), rel=1e-6)
+
+
+def test_conduction_share_of_known_pulses():
+    time = np.linspace(0, 20 * PERIOD, 40001)
+    edges = np.arange(1, 19) * PERIOD
+    current = pulses(time, 0.40)
+    # a cos^2 pulse over 40 % of the period is above 5 % of its peak for 0.4 * (1 - 2 asin(sqrt 0.05) / pi)
+    expected = 0.40 * (1 - 2 * np.arcsin(np.sqrt(0.05)) / np.pi)
+    assert oscillator.conduction_share(time, current, edges) == pytest.approx(expected, rel=2e-3)
+    half = pulses(time, 0.80)
+    assert oscillator.conduction_share(time, half, edges) == pytest.approx(2 * expected, rel=2e-3)
+
+
+def test_conduction_share_holds_for_a_shifted_device():
+    time = np.linspace(0, 20 * PERIOD, 40001)
+    edges = np.arange(1, 19) * PERIOD
+    first = oscillator.conduction_share(time, pulses(time, 0.3), edges)
+    second = oscillator.conduction_share(time, pulses(time, 0.3, delay=PERIOD / 2), edges)
+    assert first == pytest.approx(second, rel=2e-3)
+
+
+def test_conduction_share_needs_current():
+    time = np.linspace(0, 5 * PERIOD, 1001)
+    with pytest.raises(MeasureError):
+        oscillator.conduction_share(time, np.zeros_like(time), [PERIOD, 3 * PERIOD])
+
+
+def test_envelope_of_a_modulated_sine():
+    time = np.linspace(0, 200 * PERIOD, 400001)
+    envelope = 0.5 * (1 + 0.02 * np.sin(2 * np.pi * 20e6 * time))
+    wave = envelope * np.sin(2 * np.pi * F0 * time)
+    edges = oscillator.cycle_edges(time, wave, 0.0, time[-1])
+    amplitudes = oscillator.cycle_amplitudes(time, wave, edges)
+    assert amplitudes.mean() == pytest.approx(0.5, rel=2e-3)
+    assert oscillator.envelope_pct(amplitudes) == pytest.approx(4.0, rel=0.05)
+
+
+def test_envelope_of_a_steady_sine_is_flat():
+    time = np.linspace(0, 50 * PERIOD, 100001)
+    wave = 0.3 * np.sin(2 * np.pi * F0 * time)
+    edges = oscillator.cycle_edges(time, wave, 0.0, time[-1])
+    assert oscillator.envelope_pct(oscillator.cycle_amplitudes(time, wave, edges)) < 0.05
+
+
+def test_envelope_needs_oscillation():
+    with pytest.raises(MeasureError):
+        oscillator.envelope_pct([0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        oscillator.envelope_pct([0.5])
+
+
+def test_largest_drop_and_difference_in_both_orders():
+    time = np.linspace(0, 10e-9, 40001)
+    vgb = 1.8 - 0.03 * np.sin(np.pi * time / 10e-9)
+    assert oscillator.largest_drop(time, vgb, 1.8, 0.0, 10e-9) == pytest.approx(0.03, rel=1e-3)
+    drain = 1.8 + 0.6 * np.sin(2 * np.pi * F0 * time)
+    gate = 1.2 - 0.5 * np.sin(2 * np.pi * F0 * time)
+    assert oscillator.largest_difference(time, drain, gate, 0.0, 10e-9) == pytest.approx(1.7, rel=1e-3)
+    assert oscillator.largest_difference(time, gate, drain, 0.0, 10e-9) == pytest.approx(1.7, rel=1e-3)
+
+
+def test_windows_outside_the_run_fail():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        oscillator.largest_drop(time, np.ones_like(time), 1.8, 5e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        oscillator.cycle_edges(time, np.ones_like(time), 0.0, 10e-9)
+    with pytest.raises(MeasureError):
+        oscillator.largest_difference(time, np.ones(101), np.ones(100), 0.0, 10e-9)
+
+
+def test_garbled_values_fail():
+    time = np.linspace(0, 10e-9, 101)
+    value = np.ones_like(time)
+    value[50] = np.nan
+    with pytest.raises(MeasureError):
+        oscillator.largest_drop(time, value, 1.8, 0.0, 10e-9)
