@@ -4,204 +4,288 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 40 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 80 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=TP}
-C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=TN}
-C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=VCTRL}
-C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=VGB}
-C {devices/ipin.sym} -400 280 0 0 {name=p7 lab=ITAIL2}
-C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=ITAIL1}
-C {devices/ipin.sym} -400 360 0 0 {name=p9 lab=ITAIL0}
-C {devices/ipin.sym} -400 400 0 0 {name=p10 lab=IB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=96 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=TP}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {pair, start-up gain 1.5 at ss band 15} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=M2 L=0.15 W=96 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 260 -30 0 0 {name=l5 lab=TN}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=GN}
-C {devices/lab_pin.sym} 260 30 0 0 {name=l7 lab=TAIL}
-C {devices/lab_pin.sym} 260 0 0 0 {name=l8 lab=VSS}
-T {pair, start-up gain 1.5 at ss band 15} 180 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=C1 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -30 0 0 {name=l9 lab=TN}
-C {devices/lab_pin.sym} 480 30 0 0 {name=l10 lab=GP}
-T {coupling, gate swing 0.8 of the tank} 420 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l11 lab=TP}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l12 lab=GN}
-T {coupling, gate swing 0.8 of the tank} 660 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=C3 W=3.5 L=3.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -30 0 0 {name=l13 lab=GP}
-C {devices/lab_pin.sym} 960 30 0 0 {name=l14 lab=GN}
-T {bridge} 900 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l15 lab=GP}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l16 lab=VGB}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 lab=VSS}
-T {gate bias} 1140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R2 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1440 -30 0 0 {name=l18 lab=GN}
-C {devices/lab_pin.sym} 1440 30 0 0 {name=l19 lab=VGB}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l20 lab=VSS}
-T {gate bias} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=C4 W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -30 0 0 {name=l21 lab=TAIL}
-C {devices/lab_pin.sym} 1680 30 0 0 {name=l22 lab=VSS}
-T {tail, a few ohms at 8 GHz} 1620 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 -30 0 0 {name=l23 lab=IB}
-C {devices/lab_pin.sym} 1900 0 0 0 {name=l24 lab=IB}
-C {devices/lab_pin.sym} 1940 30 0 0 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 1940 0 0 0 {name=l26 lab=VSS}
-T {IB diode} 1860 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M4 L=0.5 W=144 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 -30 0 0 {name=l27 lab=TAIL}
-C {devices/lab_pin.sym} 2140 0 0 0 {name=l28 lab=IB}
-C {devices/lab_pin.sym} 2180 30 0 0 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l30 lab=VSS}
-T {1.44 mA floor, ff swing at the low window edge} 2100 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M5 L=0.5 W=54 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l31 lab=S0}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l32 lab=IB}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l34 lab=VSS}
-T {27 x 20 uA, 0.54 mA} 2340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 0 0 0 {name=M6 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2660 -30 0 0 {name=l35 lab=TAIL}
-C {devices/lab_pin.sym} 2620 0 0 0 {name=l36 lab=ITAIL0}
-C {devices/lab_pin.sym} 2660 30 0 0 {name=l37 lab=S0}
-C {devices/lab_pin.sym} 2660 0 0 0 {name=l38 lab=VSS}
-T {switch, 30 mV drop} 2580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M7 L=0.5 W=108 nf=54 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 210 0 0 {name=l39 lab=S1}
-C {devices/lab_pin.sym} -20 240 0 0 {name=l40 lab=IB}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l41 lab=VSS}
-C {devices/lab_pin.sym} 20 240 0 0 {name=l42 lab=VSS}
-T {54 x 20 uA, 1.08 mA} -60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 240 0 0 {name=M8 L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 210 0 0 {name=l43 lab=TAIL}
-C {devices/lab_pin.sym} 220 240 0 0 {name=l44 lab=ITAIL1}
-C {devices/lab_pin.sym} 260 270 0 0 {name=l45 lab=S1}
-C {devices/lab_pin.sym} 260 240 0 0 {name=l46 lab=VSS}
-T {switch, 30 mV drop} 180 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 240 0 0 {name=M9 L=0.5 W=216 nf=108 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 210 0 0 {name=l47 lab=S2}
-C {devices/lab_pin.sym} 460 240 0 0 {name=l48 lab=IB}
-C {devices/lab_pin.sym} 500 270 0 0 {name=l49 lab=VSS}
-C {devices/lab_pin.sym} 500 240 0 0 {name=l50 lab=VSS}
-T {108 x 20 uA, 2.16 mA} 420 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=M10 L=0.15 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 210 0 0 {name=l51 lab=TAIL}
-C {devices/lab_pin.sym} 700 240 0 0 {name=l52 lab=ITAIL2}
-C {devices/lab_pin.sym} 740 270 0 0 {name=l53 lab=S2}
-C {devices/lab_pin.sym} 740 240 0 0 {name=l54 lab=VSS}
-T {switch, 30 mV drop} 660 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 240 0 0 {name=R3 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 960 210 0 0 {name=l55 lab=VDD}
-C {devices/lab_pin.sym} 960 270 0 0 {name=l56 lab=VB1}
-C {devices/lab_pin.sym} 940 240 0 0 {name=l57 lab=VSS}
-T {varactor bias divider} 900 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 240 0 0 {name=R4 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 210 0 0 {name=l58 lab=VB1}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l59 lab=VB0}
-C {devices/lab_pin.sym} 1180 240 0 0 {name=l60 lab=VSS}
-T {varactor bias divider} 1140 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 240 0 0 {name=R5 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1440 210 0 0 {name=l61 lab=VB0}
-C {devices/lab_pin.sym} 1440 270 0 0 {name=l62 lab=VSS}
-C {devices/lab_pin.sym} 1420 240 0 0 {name=l63 lab=VSS}
-T {varactor bias divider} 1380 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 240 0 0 {name=C5 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 210 0 0 {name=l64 lab=TP}
-C {devices/lab_pin.sym} 1680 270 0 0 {name=l65 lab=VP0}
-T {varactor coupling, 4x Cmax} 1620 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 240 0 0 {name=M11 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1940 210 0 0 {name=l66 lab=VCTRL}
-C {devices/lab_pin.sym} 1900 240 0 0 {name=l67 lab=VP0}
-C {devices/lab_pin.sym} 1940 270 0 0 {name=l68 lab=VCTRL}
-C {devices/lab_pin.sym} 1940 240 0 0 {name=l69 lab=VSS}
-T {varactor, Cmax/Cmin 3 at Q 250} 1860 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 240 0 0 {name=R6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2160 210 0 0 {name=l70 lab=VP0}
-C {devices/lab_pin.sym} 2160 270 0 0 {name=l71 lab=VB0}
-C {devices/lab_pin.sym} 2140 240 0 0 {name=l72 lab=VSS}
-T {varactor gate bias} 2100 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 240 0 0 {name=C6 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 210 0 0 {name=l73 lab=TN}
-C {devices/lab_pin.sym} 2400 270 0 0 {name=l74 lab=VN0}
-T {varactor coupling, 4x Cmax} 2340 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2640 240 0 0 {name=M12 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2660 210 0 0 {name=l75 lab=VCTRL}
-C {devices/lab_pin.sym} 2620 240 0 0 {name=l76 lab=VN0}
-C {devices/lab_pin.sym} 2660 270 0 0 {name=l77 lab=VCTRL}
-C {devices/lab_pin.sym} 2660 240 0 0 {name=l78 lab=VSS}
-T {varactor, Cmax/Cmin 3 at Q 250} 2580 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=R7 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 450 0 0 {name=l79 lab=VN0}
-C {devices/lab_pin.sym} 0 510 0 0 {name=l80 lab=VB0}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l81 lab=VSS}
-T {varactor gate bias} -60 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 480 0 0 {name=C7 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 240 450 0 0 {name=l82 lab=TP}
-C {devices/lab_pin.sym} 240 510 0 0 {name=l83 lab=VP1}
-T {varactor coupling, 4x Cmax} 180 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 480 0 0 {name=M13 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 500 450 0 0 {name=l84 lab=VCTRL}
-C {devices/lab_pin.sym} 460 480 0 0 {name=l85 lab=VP1}
-C {devices/lab_pin.sym} 500 510 0 0 {name=l86 lab=VCTRL}
-C {devices/lab_pin.sym} 500 480 0 0 {name=l87 lab=VSS}
-T {varactor, Cmax/Cmin 3 at Q 250} 420 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 480 0 0 {name=R8 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 450 0 0 {name=l88 lab=VP1}
-C {devices/lab_pin.sym} 720 510 0 0 {name=l89 lab=VB1}
-C {devices/lab_pin.sym} 700 480 0 0 {name=l90 lab=VSS}
-T {varactor gate bias} 660 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 480 0 0 {name=C8 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 450 0 0 {name=l91 lab=TN}
-C {devices/lab_pin.sym} 960 510 0 0 {name=l92 lab=VN1}
-T {varactor coupling, 4x Cmax} 900 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 480 0 0 {name=M14 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 450 0 0 {name=l93 lab=VCTRL}
-C {devices/lab_pin.sym} 1180 480 0 0 {name=l94 lab=VN1}
-C {devices/lab_pin.sym} 1220 510 0 0 {name=l95 lab=VCTRL}
-C {devices/lab_pin.sym} 1220 480 0 0 {name=l96 lab=VSS}
-T {varactor, Cmax/Cmin 3 at Q 250} 1140 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 480 0 0 {name=R9 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1440 450 0 0 {name=l97 lab=VN1}
-C {devices/lab_pin.sym} 1440 510 0 0 {name=l98 lab=VB1}
-C {devices/lab_pin.sym} 1420 480 0 0 {name=l99 lab=VSS}
-T {varactor gate bias} 1380 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 480 0 0 {name=C9 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 450 0 0 {name=l100 lab=TP}
-C {devices/lab_pin.sym} 1680 510 0 0 {name=l101 lab=VP2}
-T {varactor coupling, 4x Cmax} 1620 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 480 0 0 {name=M15 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1940 450 0 0 {name=l102 lab=VCTRL}
-C {devices/lab_pin.sym} 1900 480 0 0 {name=l103 lab=VP2}
-C {devices/lab_pin.sym} 1940 510 0 0 {name=l104 lab=VCTRL}
-C {devices/lab_pin.sym} 1940 480 0 0 {name=l105 lab=VSS}
-T {varactor, Cmax/Cmin 3 at Q 250} 1860 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 480 0 0 {name=R10 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2160 450 0 0 {name=l106 lab=VP2}
-C {devices/lab_pin.sym} 2160 510 0 0 {name=l107 lab=VDD}
-C {devices/lab_pin.sym} 2140 480 0 0 {name=l108 lab=VSS}
-T {varactor gate bias} 2100 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 480 0 0 {name=C10 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 450 0 0 {name=l109 lab=TN}
-C {devices/lab_pin.sym} 2400 510 0 0 {name=l110 lab=VN2}
-T {varactor coupling, 4x Cmax} 2340 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2640 480 0 0 {name=M16 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2660 450 0 0 {name=l111 lab=VCTRL}
-C {devices/lab_pin.sym} 2620 480 0 0 {name=l112 lab=VN2}
-C {devices/lab_pin.sym} 2660 510 0 0 {name=l113 lab=VCTRL}
-C {devices/lab_pin.sym} 2660 480 0 0 {name=l114 lab=VSS}
-T {varactor, Cmax/Cmin 3 at Q 250} 2580 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R11 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 690 0 0 {name=l115 lab=VN2}
-C {devices/lab_pin.sym} 0 750 0 0 {name=l116 lab=VDD}
-C {devices/lab_pin.sym} -20 720 0 0 {name=l117 lab=VSS}
-T {varactor gate bias} -60 770 0 0 0.2 0.2 {}
+N -300 -500 2900 -500 {lab=VDD}
+N -300 -300 120 -300 {lab=TP}
+N 120 -300 120 -60 {lab=TP}
+N 120 -60 120 170 {lab=TP}
+N -300 -360 480 -360 {lab=TN}
+N 480 -360 480 -20 {lab=TN}
+N 480 -20 480 170 {lab=TN}
+N 220 10 220 -20 {lab=TN}
+N 220 -20 480 -20 {lab=TN}
+N 380 10 380 -60 {lab=TP}
+N 380 -60 120 -60 {lab=TP}
+N 220 70 220 90 {lab=GP}
+N 220 90 220 110 {lab=GP}
+N 220 110 60 110 {lab=GP}
+N 60 110 60 200 {lab=GP}
+N 60 200 80 200 {lab=GP}
+N 380 70 380 110 {lab=GN}
+N 380 110 540 110 {lab=GN}
+N 540 110 540 200 {lab=GN}
+N 540 200 520 200 {lab=GN}
+N 300 120 300 90 {lab=GP}
+N 300 90 220 90 {lab=GP}
+N 300 180 300 200 {lab=GN}
+N 300 200 380 200 {lab=GN}
+N 380 200 380 110 {lab=GN}
+N 60 290 60 200 {lab=GP}
+N 540 290 540 200 {lab=GN}
+N -300 380 60 380 {lab=VGB}
+N 60 350 60 380 {lab=VGB}
+N 60 380 540 380 {lab=VGB}
+N 540 380 540 350 {lab=VGB}
+N 120 230 120 260 {lab=TAIL}
+N 120 260 480 260 {lab=TAIL}
+N 480 230 480 260 {lab=TAIL}
+N 480 260 1700 260 {lab=TAIL}
+N 620 280 620 260 {lab=TAIL}
+N 540 380 560 380 {lab=VGB}
+N 560 380 560 310 {lab=VGB}
+N 560 310 580 310 {lab=VGB}
+N 620 340 620 400 {lab=X}
+N 620 400 1420 400 {lab=X}
+N -300 590 630 590 {lab=IB}
+N 630 590 670 590 {lab=IB}
+N 670 590 670 610 {lab=IB}
+N 630 590 630 640 {lab=IB}
+N 670 670 670 780 {lab=VSS}
+N 630 640 630 700 {lab=IB}
+N 820 430 820 400 {lab=X}
+N 820 490 820 610 {lab=}
+N 780 640 780 700 {lab=IB}
+N 820 670 820 780 {lab=VSS}
+N 1020 430 1020 400 {lab=X}
+N 1020 490 1020 520 {lab=}
+N 1020 580 1020 610 {lab=}
+N 980 550 960 550 {lab=ITAIL0}
+N 980 640 980 700 {lab=IB}
+N 1020 670 1020 780 {lab=VSS}
+N 1220 430 1220 400 {lab=X}
+N 1220 490 1220 520 {lab=}
+N 1220 580 1220 610 {lab=}
+N 1180 550 1160 550 {lab=ITAIL1}
+N 1180 640 1180 700 {lab=IB}
+N 1220 670 1220 780 {lab=VSS}
+N 1420 430 1420 400 {lab=X}
+N 1420 490 1420 520 {lab=}
+N 1420 580 1420 610 {lab=}
+N 1380 550 1360 550 {lab=ITAIL2}
+N 1380 640 1380 700 {lab=IB}
+N 1420 670 1420 780 {lab=VSS}
+N 630 700 780 700 {lab=IB}
+N 780 700 980 700 {lab=IB}
+N 980 700 1180 700 {lab=IB}
+N 1180 700 1380 700 {lab=IB}
+N 1700 260 1700 300 {lab=TAIL}
+N 1700 360 1700 780 {lab=VSS}
+N -300 780 2900 780 {lab=VSS}
+N 120 -300 2650 -300 {lab=TP}
+N 480 -360 2690 -360 {lab=TN}
+N -300 -420 1820 -420 {lab=VCTRL}
+N 1820 -420 1820 -10 {lab=VCTRL}
+N 1820 -10 1960 -10 {lab=VCTRL}
+N 1900 -260 1900 -300 {lab=TP}
+N 1900 -200 1900 -120 {lab=VP0}
+N 1940 -150 1960 -150 {lab=VCTRL}
+N 1960 -150 1960 -90 {lab=VCTRL}
+N 1940 -90 1960 -90 {lab=VCTRL}
+N 1960 -90 1960 -10 {lab=VCTRL}
+N 1900 -200 1900 -170 {lab=VP0}
+N 1900 -170 1860 -170 {lab=VP0}
+N 1860 -170 1860 -130 {lab=VP0}
+N 1860 -70 1860 140 {lab=VB0}
+N 2050 -260 2050 -280 {lab=TN}
+N 2050 -280 2090 -280 {lab=TN}
+N 2090 -280 2090 -360 {lab=TN}
+N 2050 -200 2050 -120 {lab=VN0}
+N 2090 -150 2110 -150 {lab=VCTRL}
+N 2110 -150 2110 -90 {lab=VCTRL}
+N 2090 -90 2110 -90 {lab=VCTRL}
+N 2110 -90 2110 -10 {lab=VCTRL}
+N 1960 -10 2110 -10 {lab=VCTRL}
+N 2050 -200 2050 -170 {lab=VN0}
+N 2050 -170 2010 -170 {lab=VN0}
+N 2010 -170 2010 -130 {lab=VN0}
+N 2010 -70 2010 140 {lab=VB0}
+N 2200 -260 2200 -300 {lab=TP}
+N 2200 -200 2200 -120 {lab=VP1}
+N 2240 -150 2260 -150 {lab=VCTRL}
+N 2260 -150 2260 -90 {lab=VCTRL}
+N 2240 -90 2260 -90 {lab=VCTRL}
+N 2260 -90 2260 -10 {lab=VCTRL}
+N 2110 -10 2260 -10 {lab=VCTRL}
+N 2200 -200 2200 -170 {lab=VP1}
+N 2200 -170 2160 -170 {lab=VP1}
+N 2160 -170 2160 -130 {lab=VP1}
+N 2160 -70 2160 80 {lab=VB1}
+N 2350 -260 2350 -280 {lab=TN}
+N 2350 -280 2390 -280 {lab=TN}
+N 2390 -280 2390 -360 {lab=TN}
+N 2350 -200 2350 -120 {lab=VN1}
+N 2390 -150 2410 -150 {lab=VCTRL}
+N 2410 -150 2410 -90 {lab=VCTRL}
+N 2390 -90 2410 -90 {lab=VCTRL}
+N 2410 -90 2410 -10 {lab=VCTRL}
+N 2260 -10 2410 -10 {lab=VCTRL}
+N 2350 -200 2350 -170 {lab=VN1}
+N 2350 -170 2310 -170 {lab=VN1}
+N 2310 -170 2310 -130 {lab=VN1}
+N 2310 -70 2310 80 {lab=VB1}
+N 2500 -260 2500 -300 {lab=TP}
+N 2500 -200 2500 -120 {lab=VP2}
+N 2540 -150 2560 -150 {lab=VCTRL}
+N 2560 -150 2560 -90 {lab=VCTRL}
+N 2540 -90 2560 -90 {lab=VCTRL}
+N 2560 -90 2560 -10 {lab=VCTRL}
+N 2410 -10 2560 -10 {lab=VCTRL}
+N 2500 -200 2500 -170 {lab=VP2}
+N 2500 -170 2460 -170 {lab=VP2}
+N 2460 -170 2460 -130 {lab=VP2}
+N 2460 -70 2460 200 {lab=VDD}
+N 2650 -260 2650 -280 {lab=TN}
+N 2650 -280 2690 -280 {lab=TN}
+N 2690 -280 2690 -360 {lab=TN}
+N 2650 -200 2650 -120 {lab=VN2}
+N 2690 -150 2710 -150 {lab=VCTRL}
+N 2710 -150 2710 -90 {lab=VCTRL}
+N 2690 -90 2710 -90 {lab=VCTRL}
+N 2710 -90 2710 -10 {lab=VCTRL}
+N 2560 -10 2710 -10 {lab=VCTRL}
+N 2650 -200 2650 -170 {lab=VN2}
+N 2650 -170 2610 -170 {lab=VN2}
+N 2610 -170 2610 -130 {lab=VN2}
+N 2610 -70 2610 200 {lab=VDD}
+N 2160 80 2310 80 {lab=VB1}
+N 2310 80 2850 80 {lab=VB1}
+N 1860 140 2010 140 {lab=VB0}
+N 2010 140 2850 140 {lab=VB0}
+N 2460 200 2610 200 {lab=VDD}
+N 2610 200 2890 200 {lab=VDD}
+N 2850 -500 2850 -130 {lab=VDD}
+N 2850 -70 2850 80 {lab=VB1}
+N 2850 80 2850 80 {lab=VB1}
+N 2850 140 2850 140 {lab=VB0}
+N 2850 140 2850 290 {lab=VB0}
+N 2850 350 2850 780 {lab=VSS}
+N 2890 -500 2890 200 {lab=VDD}
+C {devices/iopin.sym} -300 -500 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -300 780 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} -300 -300 0 1 {name=p3 lab=TP}
+C {devices/iopin.sym} -300 -360 0 1 {name=p4 lab=TN}
+C {devices/ipin.sym} -300 -420 0 0 {name=p5 lab=VCTRL}
+C {devices/ipin.sym} -300 380 0 0 {name=p6 lab=VGB}
+C {devices/ipin.sym} -300 640 0 0 {name=p7 lab=ITAIL2}
+C {devices/ipin.sym} -300 680 0 0 {name=p8 lab=ITAIL1}
+C {devices/ipin.sym} -300 720 0 0 {name=p9 lab=ITAIL0}
+C {devices/ipin.sym} -300 590 0 0 {name=p10 lab=IB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=M1 L=0.15 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 1 {name=M2 L=0.15 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 200 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 480 200 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 40 0 0 {name=C1 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 40 0 0 {name=C2 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C3 W=2.5 L=2.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 60 320 0 0 {name=R1 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 320 0 0 {name=R2 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 40 320 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 60 110 0 1 {name=l12 lab=GP}
+C {devices/lab_pin.sym} 540 110 0 0 {name=l13 lab=GN}
+C {sky130_fd_pr/nfet_01v8.sym} 600 310 0 0 {name=MC L=0.15 W=800 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 310 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l16 lab=X}
+C {sky130_fd_pr/nfet_01v8.sym} 650 640 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 640 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 820 460 0 0 {name=RF W=5.73 L=3.31 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 460 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=M4 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 640 0 0 {name=l22 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1020 460 0 0 {name=RT0 W=5.73 L=6.61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 460 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 640 0 0 {name=MM0 L=0.5 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 640 0 0 {name=l26 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MS0 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 550 0 0 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 960 550 0 0 {name=l29 lab=ITAIL0}
+C {sky130_fd_pr/res_high_po.sym} 1220 460 0 0 {name=RT1 W=5.73 L=3.31 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 460 0 0 {name=l31 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MM1 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 640 0 0 {name=l33 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 550 0 0 {name=MS1 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 550 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 1160 550 0 0 {name=l36 lab=ITAIL1}
+C {sky130_fd_pr/res_high_po.sym} 1420 460 0 0 {name=RT2 W=5.73 L=1.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 460 0 0 {name=l38 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=MM2 L=0.5 W=320 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 640 0 0 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 550 0 0 {name=MS2 L=0.15 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 550 0 0 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 1360 550 0 0 {name=l43 lab=ITAIL2}
+C {devices/lab_pin.sym} -300 720 0 1 {name=l44 lab=ITAIL0}
+C {devices/lab_pin.sym} -300 680 0 1 {name=l45 lab=ITAIL1}
+C {devices/lab_pin.sym} -300 640 0 1 {name=l46 lab=ITAIL2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 330 0 0 {name=C4 W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 260 0 0 {name=l48 lab=TAIL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -230 0 0 {name=C5 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 -120 0 0 {name=M11 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -120 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1860 -100 0 0 {name=R6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1840 -100 0 0 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 1860 -170 0 1 {name=l54 lab=VP0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 -230 0 0 {name=C6 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2070 -120 0 0 {name=M12 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2090 -120 0 0 {name=l57 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2010 -100 0 0 {name=R7 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1990 -100 0 0 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 2010 -170 0 1 {name=l60 lab=VN0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -230 0 0 {name=C7 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2220 -120 0 0 {name=M13 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -120 0 0 {name=l63 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2160 -100 0 0 {name=R8 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2140 -100 0 0 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 2160 -170 0 1 {name=l66 lab=VP1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 -230 0 0 {name=C8 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2370 -120 0 0 {name=M14 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2390 -120 0 0 {name=l69 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2310 -100 0 0 {name=R9 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2290 -100 0 0 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 2310 -170 0 1 {name=l72 lab=VN1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -230 0 0 {name=C9 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 -120 0 0 {name=M15 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -120 0 0 {name=l75 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2460 -100 0 0 {name=R10 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2440 -100 0 0 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 2460 -170 0 1 {name=l78 lab=VP2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -230 0 0 {name=C10 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2670 -120 0 0 {name=M16 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2690 -120 0 0 {name=l81 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2610 -100 0 0 {name=R11 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2590 -100 0 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 2610 -170 0 1 {name=l84 lab=VN2}
+C {sky130_fd_pr/res_high_po.sym} 2850 -100 0 0 {name=R3 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2850 110 0 0 {name=R4 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2850 320 0 0 {name=R5 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2830 -100 0 0 {name=l88 lab=VSS}
+C {devices/lab_pin.sym} 2830 110 0 0 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 2830 320 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 2850 80 0 0 {name=l91 lab=VB1}
+C {devices/lab_pin.sym} 2850 140 0 0 {name=l92 lab=VB0}
+T {pair, 4 um fingers, conduction under 45 % at ss} -160 240 0 0 0.2 0.2 {}
+T {pair, matched to M1} 560 240 0 0 0.2 0.2 {}
+T {coupling, gate swing 0.92 of the tank} 150 -110 0 0 0.2 0.2 {}
+T {bridge, lifts Q} 240 190 0 0 0.2 0.2 {}
+T {gate bias, 10 ns to VGB} -180 300 0 0 0.2 0.2 {}
+T {VGB to tail current, wide for a low drop} 640 290 0 0 0.2 0.2 {}
+T {IB diode, 20 uA} 520 680 0 0 0.2 0.2 {}
+T {knee at 80 x IB} 845 440 0 0 0.2 0.2 {}
+T {80 x IB floor, held swing} 760 675 0 0 0.2 0.2 {}
+T {40 x IB} 960 675 0 0 0.2 0.2 {}
+T {switch, 30 mV} 1030 560 0 0 0.2 0.2 {}
+T {80 x IB} 1160 675 0 0 0.2 0.2 {}
+T {160 x IB} 1360 675 0 0 0.2 0.2 {}
+T {tail, a few ohms at 8 GHz} 1725 310 0 0 0.2 0.2 {}
+T {coupling} 1920 -250 0 0 0.2 0.2 {}
+T {varactor, inversion mode} 1970 -130 0 0 0.2 0.2 {}
+T {gate bias} 1760 -10 0 0 0.2 0.2 {}
+T {varactor bias divider} 2875 -110 0 0 0.2 0.2 {}
