@@ -103,3 +103,25 @@ def largest_difference(time, first, second, start, stop):
         raise MeasureError("the two waveforms differ in length")
     _, difference = _window(time, first - second, start, stop)
     return float(np.abs(difference).max())
+
+
+def harmonic_ratio_db(time, wave, edges, harmonic=2):
+    """A harmonic's amplitude over the fundamental's, in dB, over whole cycles between edges.
+
+    The waveform is resampled on a uniform grid, 64 points a cycle, and each
+    component is a single-bin Fourier sum at its multiple of the mean cycle frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError("need three or more cycle edges")
+    cycles = edges.size - 1
+    start, stop = edges[0], edges[-1]
+    _window(time, wave, start, stop)
+    grid = start + (stop - start) * np.arange(64 * cycles) / (64 * cycles)
+    samples = np.interp(grid, time, wave)
+    phase = 2 * np.pi * cycles * (grid - start) / (stop - start)
+    fundamental = np.abs(np.mean(samples * np.exp(-1j * phase)))
+    component = np.abs(np.mean(samples * np.exp(-1j * harmonic * phase)))
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    return float(20 * np.log10(max(component, 1e-30) / fundamental))

@@ -25,7 +25,7 @@ HIGHEST_CODE = 7
 
 # sequence
 HOLD = 60e-9
-DWELL = 100e-9
+DWELL = 150e-9
 STEADY = 250e-9
 SETTLED_READ = 150e-9
 
@@ -69,11 +69,16 @@ def vectors():
     return names
 
 
-def deck(stop, hold, dwell, steady, temperature=None):
+def deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST_CODE, both_ways=False,
+         probes=()):
     """The oscillator in its place, with the start sequence run by the control block.
 
     The logic's outputs are sources behind 1 kohm and a wire's 20 fF, so they
     switch in about 20 ps; the control block alters them at each decision.
+    The start-up search only steps up; the tracker after lock (both_ways) also
+    steps down when VGB_LO is set. Each probe (source, value, time) then alters
+    probe ((source, value), ...), time) then alters sources after the steady
+    state and runs on for its time.
     """
     names = vectors()
     kick = KICK_VOLTS * TANK_CAPACITANCE / KICK_WIDTH
@@ -108,7 +113,7 @@ def deck(stop, hold, dwell, steady, temperature=None):
         "rmon ib_mon vss 30k",
     ]
     for name, value in [("hold_vgb", 1), *[(f"itail{b}", v) for b, v in
-                                            zip((2, 1, 0), bits(LOWEST_CODE, 3))]]:
+                                            zip((2, 1, 0), bits(first_code, 3))]]:
         lines += [f"v{name} {name}_source 0 {vdd * value:g}", f"r{name} {name}_source {name} 1k",
                   f"c{name} {name} 0 20f"]
     lines += [f"vband{b} band{b} 0 {vdd * v:g}" for b, v in zip((3, 2, 1, 0), band)]
@@ -120,7 +125,9 @@ def deck(stop, hold, dwell, steady, temperature=None):
 .control
 set num_threads=1
 save {" ".join(names)}
-let code = {LOWEST_CODE}
+let code = {first_code}
+let down = {int(both_ways)}
+let decisions = 0
 let chosen = -1
 let next = {hold:.6e}
 stop when time = {hold:.6e}
@@ -137,8 +144,16 @@ while chosen < 0
   let hi = v(vgb_hi)[n]
   let vgbnow = v({VGB})[n]
   echo "decision $&next $&code $&lo $&hi $&vgbnow"
+  let move = 0
   if hi > {half:g} and lo < {half:g} and code < {HIGHEST_CODE}
-    let code = code + 1
+    let move = 1
+  end
+  if down > 0 and lo > {half:g} and hi < {half:g} and code > {LOWEST_CODE}
+    let move = -1
+  end
+  let decisions = decisions + 1
+  if move <> 0 and decisions <= {HIGHEST_CODE - LOWEST_CODE + 1}
+    let code = code + move
     let b2 = {vdd:g} * floor(code / 4)
     let b1 = {vdd:g} * (floor(code / 2) - 2 * floor(code / 4))
     let b0 = {vdd:g} * (code - 2 * floor(code / 2))
@@ -155,9 +170,15 @@ while chosen < 0
   resume
 end
 echo "chosen_code $&chosen"
-wrdata @DATA@ {" ".join(names)}
+@PROBES@wrdata @DATA@ {" ".join(names)}
 .endc
 """
+    steps = []
+    for changes, duration in probes:
+        steps += [f"alter {source} dc = {value:g}" for source, value in changes]
+        steps += [f"let next = next + {duration:.6e}", "delete all", "stop when time = $&next",
+                  "resume"]
+    control = control.replace("@PROBES@", "".join(line + "\n" for line in steps))
     return "\n".join(lines) + control + ".end\n"
 
 
@@ -184,9 +205,9 @@ def run(name, text):
     return times, values, decisions, int(float(chosen[-1])), elapsed
 
 
-def figures(prefix, times, values, decisions, chosen, hold):
-    """Every figure of one start run, printed under prefix."""
-    end = times[-1]
+def figures(prefix, times, values, decisions, chosen, hold, end=None):
+    """Every figure of one start run up to end (the run's end by default), printed under prefix."""
+    end = times[-1] if end is None else end
     tank = values[f"v({TANK[0]})"] - values[f"v({TANK[1]})"]
     for decided, code, low, high, vgb in decisions:
         state = "in window" if low < half and high < half else ("low" if low > half else "high")

@@ -98,3 +98,18 @@ def test_garbled_values_fail():
     value[50] = np.nan
     with pytest.raises(MeasureError):
         oscillator.largest_drop(time, value, 1.8, 0.0, 10e-9)
+
+
+def test_second_harmonic_of_a_known_wave():
+    time = np.linspace(0, 30 * PERIOD, 60001)
+    wave = 1.8 + 0.5 * np.cos(2 * np.pi * F0 * time) + 0.05 * np.cos(4 * np.pi * F0 * time + 0.3)
+    edges = oscillator.cycle_edges(time, wave - 1.8 - 0.05 * np.cos(4 * np.pi * F0 * time + 0.3),
+                                   PERIOD / 2, time[-1])
+    assert oscillator.harmonic_ratio_db(time, wave, edges) == pytest.approx(-20.0, abs=0.05)
+    assert oscillator.harmonic_ratio_db(time, wave, edges, harmonic=3) < -80
+
+
+def test_second_harmonic_needs_cycles():
+    time = np.linspace(0, 2 * PERIOD, 1001)
+    with pytest.raises(MeasureError):
+        oscillator.harmonic_ratio_db(time, np.sin(2 * np.pi * F0 * time), [0.0, PERIOD])
