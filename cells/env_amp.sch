@@ -456,28 +456,68 @@ T {IB diode, 20 uA} 20 800 0 0 0.2 0.2 {}
 T {20 uA to the pfet diode} 230 800 0 0 0.2 0.2 {}
 T {pfet diode} 330 -320 0 0 0.2 0.2 {}
 T {detector coupling} 480 -110 0 0 0.2 0.2 {}
+T {as C1} 720 70 0 0 0.2 0.2 {}
 T {detector gate bias} 470 230 0 0 0.2 0.2 {}
+T {as R1} 720 190 0 0 0.2 0.2 {}
 T {detector follower} 840 160 0 0 0.2 0.2 {}
+T {as M8} 1110 120 0 0 0.2 0.2 {}
 T {detector load, 5 uA} 1010 -220 0 0 0.2 0.2 {}
 T {envelope hold} 1225 90 0 0 0.2 0.2 {}
 T {reference divider, window 0.57 to 0.78 of VDD} 1425 -320 0 0 0.2 0.2 {}
+T {window width} 1425 -170 0 0 0.2 0.2 {}
+T {VLO to detector bias} 1425 -30 0 0 0.2 0.2 {}
+T {swing reference, VD - VR} 1425 110 0 0 0.2 0.2 {}
+T {replica bias} 1425 250 0 0 0.2 0.2 {}
 T {holds the tap against kickback} 1585 -100 0 0 0.2 0.2 {}
+T {as C5} 1685 -240 0 0 0.2 0.2 {}
 T {replica follower} 1830 230 0 0 0.2 0.2 {}
 T {replica load, 5 uA} 1830 -220 0 0 0.2 0.2 {}
 T {amplifier pair, gain 20} 2140 340 0 0 0.2 0.2 {}
+T {as M11} 2540 340 0 0 0.2 0.2 {}
 T {amplifier tail, 40 uA a side} 2140 500 0 0 0.2 0.2 {}
+T {as M6} 2540 500 0 0 0.2 0.2 {}
 T {light degeneration} 2290 420 0 0 0.2 0.2 {}
 T {mirror load} 2100 -40 0 0 0.2 0.2 {}
+T {as M13} 2540 -40 0 0 0.2 0.2 {}
 T {dominant pole, also takes comparator kickback} 2725 240 0 0 0.2 0.2 {}
 T {hold inverter} 3030 -280 0 0 0.2 0.2 {}
+T {hold inverter} 3040 -100 0 0 0.2 0.2 {}
 T {hold, 2 mV at 40 uA} 3230 80 0 0 0.2 0.2 {}
 T {comparator tail} 1040 1520 0 0 0.2 0.2 {}
 T {input pair} 770 1440 0 0 0.2 0.2 {}
-T {latch} 840 1345 0 0 0.2 0.2 {}
-T {reset} 740 1245 0 0 0.2 0.2 {}
+T {as input} 1170 1440 0 0 0.2 0.2 {}
+T {latch, half the input} 770 1330 0 0 0.2 0.2 {}
+T {as latch} 1170 1330 0 0 0.2 0.2 {}
+T {latch load} 940 1160 0 0 0.2 0.2 {}
+T {as load} 1080 1160 0 0 0.2 0.2 {}
+T {reset, minimum} 760 1245 0 0 0.2 0.2 {}
+T {reset, minimum} 760 1385 0 0 0.2 0.2 {}
+T {reset, minimum} 1200 1245 0 0 0.2 0.2 {}
+T {reset, minimum} 1200 1385 0 0 0.2 0.2 {}
 T {output latch} 1460 1150 0 0 0.2 0.2 {}
+T {minimum} 1630 1150 0 0 0.2 0.2 {}
+T {minimum} 1540 1330 0 0 0.2 0.2 {}
+T {minimum} 1540 1430 0 0 0.2 0.2 {}
+T {latch, minimum} 1760 1150 0 0 0.2 0.2 {}
+T {minimum} 1930 1150 0 0 0.2 0.2 {}
+T {minimum} 1840 1330 0 0 0.2 0.2 {}
+T {minimum} 1840 1430 0 0 0.2 0.2 {}
 T {comparator tail} 2640 1520 0 0 0.2 0.2 {}
 T {input pair} 2370 1440 0 0 0.2 0.2 {}
-T {latch} 2440 1345 0 0 0.2 0.2 {}
-T {reset} 2340 1245 0 0 0.2 0.2 {}
+T {as input} 2770 1440 0 0 0.2 0.2 {}
+T {latch, half the input} 2370 1330 0 0 0.2 0.2 {}
+T {as latch} 2770 1330 0 0 0.2 0.2 {}
+T {latch load} 2540 1160 0 0 0.2 0.2 {}
+T {as load} 2680 1160 0 0 0.2 0.2 {}
+T {reset, minimum} 2360 1245 0 0 0.2 0.2 {}
+T {reset, minimum} 2360 1385 0 0 0.2 0.2 {}
+T {reset, minimum} 2800 1245 0 0 0.2 0.2 {}
+T {reset, minimum} 2800 1385 0 0 0.2 0.2 {}
 T {output latch} 3060 1150 0 0 0.2 0.2 {}
+T {minimum} 3230 1150 0 0 0.2 0.2 {}
+T {minimum} 3140 1330 0 0 0.2 0.2 {}
+T {minimum} 3140 1430 0 0 0.2 0.2 {}
+T {latch, minimum} 3360 1150 0 0 0.2 0.2 {}
+T {minimum} 3530 1150 0 0 0.2 0.2 {}
+T {minimum} 3440 1330 0 0 0.2 0.2 {}
+T {minimum} 3440 1430 0 0 0.2 0.2 {}

@@ -179,8 +179,8 @@ C {devices/ipin.sym} -300 640 0 0 {name=p7 lab=ITAIL2}
 C {devices/ipin.sym} -300 680 0 0 {name=p8 lab=ITAIL1}
 C {devices/ipin.sym} -300 720 0 0 {name=p9 lab=ITAIL0}
 C {devices/ipin.sym} -300 590 0 0 {name=p10 lab=IB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=M1 L=0.15 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 1 {name=M2 L=0.15 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=M1 L=0.15 W=104 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 1 {name=M2 L=0.15 W=104 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 480 200 0 1 {name=l4 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 40 0 0 {name=C1 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -192,32 +192,32 @@ C {devices/lab_pin.sym} 40 320 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 520 320 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 60 110 0 1 {name=l12 lab=GP}
 C {devices/lab_pin.sym} 540 110 0 0 {name=l13 lab=GN}
-C {sky130_fd_pr/nfet_01v8.sym} 600 310 0 0 {name=MC L=0.15 W=800 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 310 0 0 {name=MC L=0.15 W=1000 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 310 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l16 lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 650 640 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 640 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 820 460 0 0 {name=RF W=5.73 L=3.31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 460 0 0 {name=RF W=5.73 L=2.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 460 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=M4 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=M4 L=0.5 W=176 nf=88 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1020 460 0 0 {name=RT0 W=5.73 L=6.61 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1020 460 0 0 {name=RT0 W=5.73 L=4.41 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 460 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 640 0 0 {name=MM0 L=0.5 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 640 0 0 {name=MM0 L=0.5 W=96 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 640 0 0 {name=l26 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MS0 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 550 0 0 {name=l28 lab=VSS}
 C {devices/lab_pin.sym} 960 550 0 0 {name=l29 lab=ITAIL0}
-C {sky130_fd_pr/res_high_po.sym} 1220 460 0 0 {name=RT1 W=5.73 L=3.31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 460 0 0 {name=RT1 W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 460 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MM1 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MM1 L=0.5 W=192 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 640 0 0 {name=l33 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 550 0 0 {name=MS1 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1160 550 0 0 {name=l36 lab=ITAIL1}
-C {sky130_fd_pr/res_high_po.sym} 1420 460 0 0 {name=RT2 W=5.73 L=1.65 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1420 460 0 0 {name=RT2 W=5.73 L=1.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 460 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=MM2 L=0.5 W=320 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=MM2 L=0.5 W=384 nf=192 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 640 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 550 0 0 {name=MS2 L=0.15 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 550 0 0 {name=l42 lab=VSS}
@@ -274,18 +274,42 @@ C {devices/lab_pin.sym} 2850 140 0 0 {name=l92 lab=VB0}
 T {pair, 4 um fingers, conduction under 45 % at ss} -160 240 0 0 0.2 0.2 {}
 T {pair, matched to M1} 560 240 0 0 0.2 0.2 {}
 T {coupling, gate swing 0.92 of the tank} 150 -110 0 0 0.2 0.2 {}
+T {as C1} 400 -40 0 0 0.2 0.2 {}
 T {bridge, lifts Q} 240 190 0 0 0.2 0.2 {}
 T {gate bias, 10 ns to VGB} -180 300 0 0 0.2 0.2 {}
+T {as R1} 565 330 0 0 0.2 0.2 {}
 T {VGB to tail current, wide for a low drop} 640 290 0 0 0.2 0.2 {}
 T {IB diode, 20 uA} 520 680 0 0 0.2 0.2 {}
-T {knee at 80 x IB} 845 440 0 0 0.2 0.2 {}
-T {80 x IB floor, held swing} 760 675 0 0 0.2 0.2 {}
-T {40 x IB} 960 675 0 0 0.2 0.2 {}
-T {switch, 30 mV} 1030 560 0 0 0.2 0.2 {}
-T {80 x IB} 1160 675 0 0 0.2 0.2 {}
-T {160 x IB} 1360 675 0 0 0.2 0.2 {}
+T {drain R, 0.25 V at the cap} 845 440 0 0 0.2 0.2 {}
+T {88 x IB floor, held swing} 760 675 0 0 0.2 0.2 {}
+T {as RF, scaled} 1045 440 0 0 0.2 0.2 {}
+T {48 x IB} 960 675 0 0 0.2 0.2 {}
+T {switch, 30 mV at its share} 1030 560 0 0 0.2 0.2 {}
+T {as RF, scaled} 1245 440 0 0 0.2 0.2 {}
+T {96 x IB} 1160 675 0 0 0.2 0.2 {}
+T {switch, 30 mV at its share} 1230 560 0 0 0.2 0.2 {}
+T {as RF, scaled} 1445 440 0 0 0.2 0.2 {}
+T {192 x IB} 1360 675 0 0 0.2 0.2 {}
+T {switch, 30 mV at its share} 1430 560 0 0 0.2 0.2 {}
 T {tail, a few ohms at 8 GHz} 1725 310 0 0 0.2 0.2 {}
-T {coupling} 1920 -250 0 0 0.2 0.2 {}
-T {varactor, inversion mode} 1970 -130 0 0 0.2 0.2 {}
-T {gate bias} 1760 -10 0 0 0.2 0.2 {}
-T {varactor bias divider} 2875 -110 0 0 0.2 0.2 {}
+T {coupling, 0.9 of the swing} 1920 -250 0 0 0.2 0.2 {}
+T {varactor, Q 250} 1970 -130 0 0 0.2 0.2 {}
+T {bias, 50 kohm} 1760 -10 0 0 0.2 0.2 {}
+T {coupling, 0.9 of the swing} 2070 -250 0 0 0.2 0.2 {}
+T {varactor, Q 250} 2120 -130 0 0 0.2 0.2 {}
+T {bias, 50 kohm} 1910 -10 0 0 0.2 0.2 {}
+T {coupling, 0.9 of the swing} 2220 -250 0 0 0.2 0.2 {}
+T {varactor, Q 250} 2270 -130 0 0 0.2 0.2 {}
+T {bias, 50 kohm} 2060 -10 0 0 0.2 0.2 {}
+T {coupling, 0.9 of the swing} 2370 -250 0 0 0.2 0.2 {}
+T {varactor, Q 250} 2420 -130 0 0 0.2 0.2 {}
+T {bias, 50 kohm} 2210 -10 0 0 0.2 0.2 {}
+T {coupling, 0.9 of the swing} 2520 -250 0 0 0.2 0.2 {}
+T {varactor, Q 250} 2570 -130 0 0 0.2 0.2 {}
+T {bias, 50 kohm} 2360 -10 0 0 0.2 0.2 {}
+T {coupling, 0.9 of the swing} 2670 -250 0 0 0.2 0.2 {}
+T {varactor, Q 250} 2720 -130 0 0 0.2 0.2 {}
+T {bias, 50 kohm} 2510 -10 0 0 0.2 0.2 {}
+T {staggered varactor biases} 2875 -110 0 0 0.2 0.2 {}
+T {stagger step} 2875 100 0 0 0.2 0.2 {}
+T {lowest group} 2875 310 0 0 0.2 0.2 {}
