@@ -6,23 +6,32 @@
 .param cycles=4
 .param tstop={tstart + (cycles + 1.5) * 32 / fin}
 
-* supply ramp, no reset anywhere in the chain
-VDD vdd 0 pwl(0 0 1n {vdd})
+* supply steady from the operating point, so the bias block starts settled; the divider has
+* no reset and starts from wherever the operating point leaves it
+VDD vdd 0 {vdd}
 
-* tank drive, 0.55 V peak a side around the supply
+* tank drive at the swing a side that the osc_start bench settles to at this corner
+* (schematic: 0.54 V at ss, 0.555 V at tt, 0.58 V at ff), picked by the corner's supply
 * 300 ohm is about half the tank's 553 ohm differential Rp at resonance
-VTP vdd tankp sin(0 0.55 {fin})
-VTN vdd tankn sin(0 -0.55 {fin})
+.param swing = {vdd < 1.75 ? 0.54 : (vdd > 1.85 ? 0.58 : 0.555)}
+VTP vdd tankp sin(0 {swing} {fin})
+VTN vdd tankn sin(0 {-swing} {fin})
 RTP tankp inp 300
 RTN tankn inn 300
 
-* bias currents from the bias block
-IB4 vdd ib4 20u
-IB2 vdd ib2 20u
-IBC vdd ibc 20u
-CB4 ib4 0 50f
-CB2 ib2 0 50f
-CBC ibc 0 50f
+* bias block, with the outputs that other blocks would take loaded
+VEN en 0 {vdd}
+XBIAS vdd 0 en ibcp ibv ibe ib4 ib2 ibc ibbuf ibdac ibdet ibmon bias
+RCP ibcp 0 30k
+RBV ibv 0 30k
+RBE ibe 0 30k
+RBUF ibbuf 0 30k
+RDAC ibdac 0 30k
+RDET ibdet 0 30k
+RMON ibmon 0 30k
+CB4 ib4 0 20f
+CB2 ib2 0 20f
+CBC ibc 0 20f
 
 XDIV vdd 0 inp inn fb ib4 ib2 ibc divider
 

@@ -11,10 +11,19 @@ Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE vco
 Cl1 TP 0 25f
 Cl2 TN 0 25f
 
-Ibv VDD IBV 20u
-Cbv IBV 0 50f
-Ibe VDD IBE 20u
-Cbe IBE 0 50f
+* bias block, with the outputs that other blocks would take loaded
+Ven EN 0 {vdd}
+Xbias VDD 0 EN IBCP IBV IBE IBD4 IBD2 IBC2C IBBUF IBDAC IBDET IBMON bias
+Rcp IBCP 0 30k
+Rd4 IBD4 0 30k
+Rd2 IBD2 0 30k
+Rc2c IBC2C 0 30k
+Rbuf IBBUF 0 30k
+Rdac IBDAC 0 30k
+Rdet IBDET 0 30k
+Rmon IBMON 0 30k
+Cbv IBV 0 20f
+Cbe IBE 0 20f
 Vclk CLKS 0 pulse(0 {vdd} 1n 100p 100p 7.9n 16n)
 Rclk CLKS CLK 50
 
@@ -57,7 +66,7 @@ echo "vgb_window_v = $vloset $vhiset"
 * Each trial starts near its equilibrium (VGB mid-window, tail one gate drop
 * below), so 250 ns is enough for VGB to leave a window it does not belong in.
 let vmid = (vlo + vhi) / 2
-let tguess = vmid - 0.75
+let tguess = vmid - 0.4
 alterparam band = 7
 alterparam vc = 0.9
 alterparam vgb0 = $&vmid
@@ -232,6 +241,52 @@ while job < 35
     end
   end
   let job = job + 1
+end
+
+* frequency step of one tail code at the lock point, each code settled from the trimmed state
+let stepcode = chosen + 1
+if stepcode > 7
+  let stepcode = chosen - 1
+end
+let fcode = vector(2)
+if lockband >= 0
+  alterparam band = $&lockband
+  alterparam vc = $&vlock
+  let k = 0
+  while k < 2
+    if k = 0
+      alterparam code = $&chosen
+    else
+      alterparam code = $&stepcode
+    end
+    reset
+    tran 5p 200n 180n 5p
+    let vd = v(TP) - v(TN)
+    let ta = -1
+    let tb = -1
+    meas tran ta when vd=0 rise=2
+    meas tran tb when vd=0 rise=62
+    if ta > 0 and tb > ta
+      let fr = 60 / (tb - ta) / 1e6
+      set freq = "$&fr"
+    else
+      set freq = 0
+    end
+    setplot const
+    destroy all
+    let fcode[k] = $freq
+    let k = k + 1
+  end
+  if fcode[0] = 0 or fcode[1] = 0
+    echo "no oscillation in the tail step runs"
+    let failed = failed + 1
+  else
+    let fchosen = fcode[0]
+    let fstep = fcode[1]
+    let tailstep = abs((fstep - fchosen) / (stepcode - chosen))
+    echo "tail step: code $&chosen at $&fchosen MHz, code $&stepcode at $&fstep MHz"
+    echo "tail_step_mhz = $&tailstep"
+  end
 end
 
 let fmin = vecmin(flo)

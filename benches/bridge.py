@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Tank impedance and drain waveform with and without the bridging capacitor."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from antclk import measure, oscillator  # noqa: E402
+
+BAND = 7
+CODE = 4
+VCTRL = 0.9
+VGB_AC = 1.2
+RUN = 200e-9
+READ = 10e-9
+STEP = 5e-12
+KICK_VOLTS = 0.5
+TANK_CAPACITANCE = 0.79e-12
+KICK_WIDTH = 20e-12
+GATE_RATIO = 0.92
+
+env = os.environ
+run_dir = Path(env.get("SIGNOFF_DIR", "."))
+vdd = float(env.get("SIGNOFF_VDD", "1.8"))
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def variants():
+    """The core as drawn, and a copy without the bridge across the gates.
+
+    The copy is a text edit of the bench's own netlist; the product keeps one core.
+    """
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    match = re.search(r"^\.subckt vco_core .*?^\.ends.*?$", netlist, re.M | re.S | re.I)
+    if not match:
+        raise measure.MeasureError("vco_core is not in the netlist")
+    core = match.group(0)
+    bridge = [line for line in core.splitlines() if re.match(r"xc3\s+gp\s+gn\s", line, re.I)]
+    if len(bridge) != 1:
+        raise measure.MeasureError("the bridge (XC3 between GP and GN) is not in vco_core")
+    # The bare core keeps the bridge's reflected capacitance across the drains (its side scaled
+    # by the gate swing ratio, so its area by the ratio squared), so both tanks peak at about the
+    # same frequency and the figures compare loss and waveform, not tuning.
+    fields = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)", bridge[0], re.I))
+    side = {key.lower(): float(value) for key, value in fields.items()}
+    if set(side) != {"w", "l"}:
+        raise measure.MeasureError(f"cannot read the bridge's size: {bridge[0]}")
+    moved = (f"xc3 tp tn sky130_fd_pr__cap_mim_m3_1 w={side['w'] * GATE_RATIO:.3f} "
+             f"l={side['l'] * GATE_RATIO:.3f} mf=1 m=1")
+    bare = core.replace(bridge[0], moved)
+    bare = re.sub(r"^\.subckt vco_core ", ".subckt vco_core_bare ", bare, flags=re.M | re.I)
+    level = (ROOT / "spice/vco.spice").read_text()
+    level = re.sub(r"^\.subckt vco ", ".subckt vco_bare ", level, flags=re.M | re.I)
+    level = re.sub(r"(^Xcore .*) vco_core\s*$", r"\1 vco_core_bare", level, flags=re.M | re.I)
+    if "vco_core_bare" not in level:
+        raise measure.MeasureError("the oscillator level does not instantiate vco_core")
+    path = run_dir / "bare.spice"
+    path.write_text(bare + "\n" + level)
+    return {"with": ("vco_core", "vco"), "without": ("vco_core_bare", "vco_bare")}, path
+
+
+def header(extra):
+    return (f"* bridge comparison\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+            f".include {ROOT / 'spice/vco.spice'}\n.include {extra}\n.options method=trap klu\n")
+
+
+def sources():
+    lines = [f"vdd vdd 0 {vdd:g}", f"vctrl vctrl 0 {VCTRL:g}"]
+    lines += [f"vb{b} b{b} 0 {vdd * v:g}" for b, v in zip((3, 2, 1, 0), bits(BAND, 4))]
+    lines += [f"vt{b} t{b} 0 {vdd * v:g}" for b, v in zip((2, 1, 0), bits(CODE, 3))]
+    # divider and buffer inputs
+    lines += ["cl1 tp 0 25f", "cl2 tn 0 25f"]
+    return lines
+
+
+def run(name, text):
+    path = run_dir / f"{name}.sp"
+    path.write_text(text)
+    started = time.monotonic()
+    with open(run_dir / f"{name}.out", "w") as console:
+        returncode = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", path.name], cwd=run_dir,
+                                    stdout=console, stderr=subprocess.STDOUT).returncode
+    log = (run_dir / f"{name}.log").read_text(errors="replace")
+    log += (run_dir / f"{name}.out").read_text(errors="replace")
+    if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
+        raise measure.MeasureError(f"{name}: ngspice failed, see {run_dir / (name + '.log')}")
+    return time.monotonic() - started
+
+
+def impedance(core, extra):
+    """Peak differential impedance of the passive tank, pair unbiased (IB open)."""
+    data = run_dir / f"z_{core}.dat"
+    lines = sources() + [
+        "xcoil tp tn vdd 0 coil",
+        f"xcore vdd 0 tp tn vctrl vgb t2 t1 t0 ib {core}",
+        "xbank 0 tp tn b3 b2 b1 b0 vco_bank",
+        f"vgb vgb 0 {VGB_AC:g}",
+        "iib vdd ib 0",
+        "iacp 0 tp dc 0 ac 0.5",
+        "iacn 0 tn dc 0 ac -0.5",
+        ".control", "set num_threads=1", "ac lin 801 3e9 5e9",
+        "let z = 2 * mag(v(tp) - v(tn))", "let f = frequency",
+        f"wrdata {data} z", ".endc",
+    ]
+    run(f"z_{core}", header(extra) + "\n".join(lines) + "\n.end\n")
+    table = np.loadtxt(data, ndmin=2)
+    if table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        raise measure.MeasureError(f"z_{core}: no impedance table")
+    peak = int(np.argmax(table[:, 1]))
+    if peak in (0, table.shape[0] - 1):
+        raise measure.MeasureError(f"z_{core}: the tank's peak lies outside 3 to 5 GHz")
+    return float(table[peak, 1]), float(table[peak, 0])
+
+
+def waveform(level, extra):
+    """Drain waveform with the envelope loop running, from near the settled state."""
+    data = run_dir / f"w_{level}.dat"
+    vectors = ["v(tp)", "v(tn)"]
+    kick = KICK_VOLTS * 2 * TANK_CAPACITANCE / KICK_WIDTH
+    lines = sources() + [
+        f"ven en 0 {vdd:g}",
+        "xbias vdd 0 en ibcp ibv ibe ibd4 ibd2 ibc2c ibbuf ibdac ibdet ibmon bias",
+        *[f"r{name} {name} 0 30k" for name in ("ibcp", "ibd4", "ibd2", "ibc2c", "ibbuf", "ibdac",
+                                               "ibdet", "ibmon")],
+        f"vclk clk 0 pulse(0 {vdd:g} 1n 100p 100p 7.9n 16n)",
+        f"xvco vdd 0 tp tn vctrl b3 b2 b1 b0 t2 t1 t0 0 clk lo hi ibv ibe {level}",
+        f"ikick tn tp pulse(0 {kick:.4e} 0.2n 1p 1p {KICK_WIDTH:g} 1)",
+        f".ic v(xvco.vgb)={VGB_AC:g} v(xvco.xcore.tail)={VGB_AC - 0.4:g}",
+        ".control", "set num_threads=1", f"save {' '.join(vectors)}",
+        f"tran {STEP:g} {RUN:.4e} 0 {STEP:g}", f"wrdata {data} {' '.join(vectors)}", ".endc",
+    ]
+    elapsed = run(f"w_{level}", header(extra) + "\n".join(lines) + "\n.end\n")
+    times, values = measure.read_wrdata(data, vectors)
+    differential = values["v(tp)"] - values["v(tn)"]
+    edges = oscillator.cycle_edges(times, differential, RUN - READ, RUN)
+    amplitude = float(np.mean(oscillator.cycle_amplitudes(times, differential, edges)) / 2)
+    hd2 = oscillator.harmonic_ratio_db(times, values["v(tp)"], edges)
+    return hd2, amplitude, measure.frequency(edges), times.size, elapsed
+
+
+def main():
+    cases, extra = variants()
+    figures = {}
+    for label, (core, level) in cases.items():
+        z, f_peak = impedance(core, extra)
+        hd2, amplitude, frequency, steps, elapsed = waveform(level, extra)
+        figures[label] = (z, hd2)
+        print(f"z_peak_{label}_ohm = {z:.1f}")
+        print(f"f_peak_{label}_ghz = {f_peak / 1e9:.4f}")
+        print(f"hd2_{label}_db = {hd2:.2f}")
+        print(f"amplitude_{label}_v = {amplitude:.4f}")
+        print(f"frequency_{label}_ghz = {frequency / 1e9:.4f}")
+        print(f"waveform_{label}_steps = {steps}")
+        print(f"waveform_{label}_ms_per_step = {elapsed * 1e3 / steps:.3f}")
+    print(f"z_gain_db = {20 * np.log10(figures['with'][0] / figures['without'][0]):.3f}")
+    print(f"hd2_gain_db = {figures['without'][1] - figures['with'][1]:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, IndexError, ValueError, OSError) as error:
+        print(f"bridge bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
