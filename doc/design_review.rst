@@ -154,23 +154,35 @@ short single-block runs at one corner to confirm each case.
        and 189 deg at ff, with the DC gate-source bias above threshold, and the envelope
        amplifier barely sets VGB.
      - high
-     - Not in the design yet: narrower current pulses from more gate drive, a DC gate bias below
-       threshold in steady state, and an envelope amplifier whose gain sets VGB.
-     - Not covered yet (``class_c`` and ``no_squegging`` in the ``osc_start`` bench, the
-       ``bridge`` bench).
+     - Coupling capacitors of 28 um and a 2.5 um bridge put the gate swing at 0.92 of the
+       tank's, on a 104 um pair. The tail current flows through a wide nfet (MC) whose gate is
+       VGB, under a mirror that caps it at the code's current, so VGB sets the current at every
+       corner. The envelope amplifier lost its resistive load and most of its degeneration.
+     - ``class_c`` and ``no_squegging`` in the ``osc_start`` bench: 36.0 % and 1.04 % at tt,
+       44.3 % and 0.79 % at ss, 31.9 % and 1.33 % at ff (schematic). The ``bridge`` bench
+       compares the tank and the waveform with and without the bridge: +0.011, +0.005 and
+       +0.023 dB of peak impedance and +0.044, +0.095 and +0.037 dB less second harmonic at tt,
+       ss and ff (schematic).
    * - L2
      - With the real ``bias`` the tail trim runs out at ss: the search ends at code 7 with VGB at
        1.329 V, outside the window.
      - high
-     - Not in the design yet: a tail reference that tracks the coil's loss, or a wider trim.
-     - The ``loop`` bench trims on the real bias and prints ``preset_itail_in_window``, which
-       reads 0 at ss. ``class_c`` at ss is not covered yet.
+     - The trim range grew instead of the reference: 88 x IB floor and 48 x IB a code, up to
+       424 x IB, with the mirror's drain resistors (12 kohm x IB) setting where VGB takes over.
+       The reference is still the bandgap current over res_high_po.
+     - ``osc_start`` and ``osc`` trim on the real bias at every corner and print whether the code
+       sits inside the window. ``osc_start`` ends inside the window at every corner: code 2
+       at tt, 7 at ss and 0 at ff, with VGB at 1.180, 1.228 and 1.132 V (schematic). The
+       ``loop`` bench prints ``preset_itail_in_window``.
    * - L3
      - At ff, with HOLD_VGB high and tail code 4, the pair and the varactors see up to 2.9 V.
      - high
-     - Not in the design yet: the search starts from the lowest tail code, and the held
-       amplitude is limited.
-     - Not covered yet (voltage rows of the ``osc_start`` bench).
+     - The start bench and the plan's sequencer step up from code 0 with HOLD_VGB high, which
+       caps the held current at the floor, and the window's lower edge (0.567 of VDD) keeps VGB
+       high enough for the pair's drain-gate voltage.
+     - Project rows ``pair_drain_gate``, ``pair_drain_source`` and ``varactor_oxide`` (at most
+       1.95 V over hold, search and steady state) in the ``osc_start`` bench: 1.67, 1.59 and
+       1.46 V at tt, 1.55, 1.57 and 1.31 V at ss, 1.86, 1.65 and 1.51 V at ff (schematic).
    * - L4
      - The loop bench's phase step came with a frequency step, because the warm-up held VCTRL at
        0.9 V and not at the lock point.
@@ -198,14 +210,17 @@ short single-block runs at one corner to confirm each case.
    * - L7
      - The coil's halves are uncoupled, which leaves a common-mode resonance near 2 f0.
      - medium
-     - Not in the design yet: coupled halves with k about 0.6 to 0.7.
-     - Not covered yet (``bridge`` and ``osc_noise`` benches).
+     - Coupled halves, k = 0.65, 0.606 nH each: 2.02 nH and Q 10.9 differential at 4 GHz, 0.106
+       nH common mode (ac check at tt).
+     - The ``bridge`` bench's second-harmonic figure and every oscillator bench use the coupled
+       coil. The ``osc_noise`` bench is not built yet.
    * - L8
      - The divider bench drives the divider from an ideal bias at more swing than the tank gives.
      - low
-     - Not in the divider bench yet. The ``loop`` bench drives the divider from the tank and the
-       real bias.
-     - ``divider_range`` not yet at the tank's swing.
+     - The ``div`` bench takes its three bias currents from ``bias`` and drives the divider at the
+       swing that ``osc_start`` settles to at the corner (0.536, 0.543 and 0.577 V a side at ss,
+       tt and ff).
+     - ``divider_range`` at every corner, at 3.4 and 4.6 GHz.
 
 Review of the revised plan
 --------------------------

@@ -102,6 +102,46 @@ Bank short at ff
    that the specification asks for, while ss had 51 MHz to spare at the top. The unit cells are
    now 4.1 um and the fixed capacitor 14.75 um, which gives 3.903 GHz at ff and 4.141 GHz at ss.
 
+Pair running Class-AB
+   The first ``osc_start`` runs, from rest on the real bias with the search stepping up from the
+   lowest tail code, trimmed to code 3 at tt, 7 at ss and 1 at ff, and each pair device carried
+   current for 56.9 %, 65.1 % and 51.8 % of a period (``osc_start``, schematic, before the coil's
+   halves were coupled). The gate swing was about 0.7 of the tank's, so the DC gate-source bias
+   had to sit above threshold to carry the tail current. The coupling capacitors went from 14 to
+   28 um (gate swing 0.92 of the tank's), the bridge from 3.5 to 2.5 um, and the pair from 96 to
+   104 um.
+
+Envelope loop without authority
+   With a current-source tail the swing hardly depends on VGB, since the tail capacitor lets the
+   pair's sources follow the gates. VGB only acted once the tail source starved, so it settled at
+   the pair's DC gate-source bias plus the tail's knee. That bias moves from about 0.23 V at ff
+   (deep Class-C) to 0.6 V at ss, so no fixed VGB window held the knee at both corners: a trial
+   with drain resistors setting the knee put VGB at 0.92 V at ff, below the window. The tail
+   current now flows through a wide nfet (MC) whose gate is VGB, under a mirror that caps it at
+   the code's current, so VGB sets the current at every corner. The envelope amplifier lost its
+   resistive load and most of its degeneration, and its tails went from 10 to 40 uA a side.
+
+Comparator kickback on VGB
+   Once VGB became a high-impedance node, the window comparators' kickback at each 62.5 MHz edge
+   moved the tail current and left 2.3 % of amplitude ripple at ff with a 3 um capacitor on VGB.
+   The capacitor is now 20 um, and the ripple is 1.1 to 1.3 %.
+
+Tail search out of the window at ss
+   With the pair at 128 um and a 400 x IB top code the search at ss ended at code 7 with VGB at
+   1.363 V, above VGB_HI (1.334 V). The codes now run from 88 to 424 x IB in steps of 48, with
+   12 kohm x IB of drain resistance and a 1000 um MC. ``osc_start`` at ss ends at code 7 with VGB
+   at 1.228 V, inside the window.
+
+Tail search past the window at ff
+   With a 96 x IB floor ff's first code put VGB at 1.076 V, on the window's lower edge, and the
+   next code at 0.93 V, where the pair's drain-gate voltage passes 1.95 V. An 80 x IB floor was
+   short of the swing and sent VGB to the top. The floor is 88 x IB, and ``osc_start`` at ff
+   settles at code 0 with VGB at 1.132 V.
+
+Bank short at ss after the wider pair
+   The 128 um pair lowered the tank by about 1.5 % and band 0 reached only 4.074 GHz at 1.4 V at
+   ss. At 104 um it reaches 4.132 GHz (``osc``, ss, schematic).
+
 Divider
 -------
 
@@ -247,3 +287,11 @@ Lock point from the coarse tuning curve
    lock VCTRL 3 MHz (about 30 mV) off. The phase model's fit run settles for 180 ns at that VCTRL
    and then reads seven points 0.05 V apart for 30 ns each, and the lock VCTRL of both closed-loop
    runs comes from those points.
+
+Bridge comparison at two frequencies
+   The first ``bridge`` runs removed the bridge outright, which also removed its reflected
+   capacitance and raised the tank's peak from 4.0625 to 4.095 GHz at tt. The higher frequency
+   alone raised the coil's parallel resistance, so the bridge seemed to cost 0.094 dB of peak
+   impedance. The bare core now keeps that capacitance across the drains (the bridge's side
+   scaled by the gate swing ratio of 0.92), both tanks peak at 4.0625 GHz, and the bridge gains
+   0.011 dB at tt.
