@@ -102,6 +102,46 @@ Bank short at ff
    that the specification asks for, while ss had 51 MHz to spare at the top. The unit cells are
    now 4.1 um and the fixed capacitor 14.75 um, which gives 3.903 GHz at ff and 4.141 GHz at ss.
 
+Pair running Class-AB
+   The first ``osc_start`` runs, from rest on the real bias with the search stepping up from the
+   lowest tail code, trimmed to code 3 at tt, 7 at ss and 1 at ff, and each pair device carried
+   current for 56.9 %, 65.1 % and 51.8 % of a period (``osc_start``, schematic, before the coil's
+   halves were coupled). The gate swing was about 0.7 of the tank's, so the DC gate-source bias
+   had to sit above threshold to carry the tail current. The coupling capacitors went from 14 to
+   28 um (gate swing 0.92 of the tank's), the bridge from 3.5 to 2.5 um, and the pair from 96 to
+   104 um.
+
+Envelope loop without authority
+   With a current-source tail the swing hardly depends on VGB, since the tail capacitor lets the
+   pair's sources follow the gates. VGB only acted once the tail source starved, so it settled at
+   the pair's DC gate-source bias plus the tail's knee. That bias moves from about 0.23 V at ff
+   (deep Class-C) to 0.6 V at ss, so no fixed VGB window held the knee at both corners: a trial
+   with drain resistors setting the knee put VGB at 0.92 V at ff, below the window. The tail
+   current now flows through a wide nfet (MC) whose gate is VGB, under a mirror that caps it at
+   the code's current, so VGB sets the current at every corner. The envelope amplifier lost its
+   resistive load and most of its degeneration, and its tails went from 10 to 40 uA a side.
+
+Comparator kickback on VGB
+   Once VGB became a high-impedance node, the window comparators' kickback at each 62.5 MHz edge
+   moved the tail current and left 2.3 % of amplitude ripple at ff with a 3 um capacitor on VGB.
+   The capacitor is now 20 um, and the ripple is 1.1 to 1.3 %.
+
+Tail search out of the window at ss
+   With the pair at 128 um and a 400 x IB top code the search at ss ended at code 7 with VGB at
+   1.363 V, above VGB_HI (1.334 V). The codes now run from 88 to 424 x IB in steps of 48, with
+   12 kohm x IB of drain resistance and a 1000 um MC. ``osc_start`` at ss ends at code 7 with VGB
+   at 1.228 V, inside the window.
+
+Tail search past the window at ff
+   With a 96 x IB floor ff's first code put VGB at 1.076 V, on the window's lower edge, and the
+   next code at 0.93 V, where the pair's drain-gate voltage passes 1.95 V. An 80 x IB floor was
+   short of the swing and sent VGB to the top. The floor is 88 x IB, and ``osc_start`` at ff
+   settles at code 0 with VGB at 1.132 V.
+
+Bank short at ss after the wider pair
+   The 128 um pair lowered the tank by about 1.5 % and band 0 reached only 4.074 GHz at 1.4 V at
+   ss. At 104 um it reaches 4.132 GHz (``osc``, ss, schematic).
+
 Divider
 -------
 
@@ -247,6 +287,51 @@ Lock point from the coarse tuning curve
    lock VCTRL 3 MHz (about 30 mV) off. The phase model's fit run settles for 180 ns at that VCTRL
    and then reads seven points 0.05 V apart for 30 ns each, and the lock VCTRL of both closed-loop
    runs comes from those points.
+
+Bridge comparison at two frequencies
+   The first ``bridge`` runs removed the bridge outright, which also removed its reflected
+   capacitance and raised the tank's peak from 4.0625 to 4.095 GHz at tt. The higher frequency
+   alone raised the coil's parallel resistance, so the bridge seemed to cost 0.094 dB of peak
+   impedance. The bare core now keeps that capacitance across the drains (the bridge's side
+   scaled by the gate swing ratio of 0.92), both tanks peak at 4.0625 GHz, and the bridge gains
+   0.011 dB at tt.
+
+Phase noise
+-----------
+
+These figures come from the ``osc_noise`` bench (``signoff sim signoff/antclk.toml osc_noise
+--corner tt,ss,ff``) on the schematic. Phase noise is an estimate from the impulse sensitivity
+function and ``.noise`` at the cycle's bias points, since ngspice has no periodic noise analysis.
+
+Tail flicker up-converted at ss
+   At ss the phase noise at 1 MHz is -98.9 dBc/Hz against the -112 dBc/Hz target, and the
+   figure of merit is -162.2 dB against the -172 dB of the stretch row (tt gives -113.2 dBc/Hz
+   and -177.0 dB, ff -113.9 dBc/Hz and -179.2 dB). The tail source alone gives -99.1 dBc/Hz at
+   ss. The tail devices copy the 20 uA of IB_VCO about 260 times at code 7, and the flicker
+   noise of the mirror's input side (the bias output device and the 2 x 0.5 um diode) is copied
+   with it. A lasting change of the tail current changes the swing, and the swing moves the
+   frequency: Gamma_dc of the tail node is 0.039 at ss against 0.008 at tt. A 20 uA step into
+   the tail node of the settled oscillator at ss moved the frequency by about 120 kHz, against
+   165 kHz from the kick's Gamma_dc, so the estimate may be up to 3 dB high. This is open. A
+   low-pass filter between the diode and the tail devices' gates, and a larger diode, would cut
+   the copied flicker. At ss the tail trim also ends outside the VGB window at code 7, and VGB
+   is still falling when the kicks start.
+
+Varactor bias noise
+   The thermal noise of the varactor gate resistors (about 50 kohm each) and of their bias
+   divider gives -117 to -120 dBc/Hz at 1 MHz at every corner, more than the coil's loss (-122 to
+   -130 dBc/Hz). A charge on one gate moves the frequency for 15 to 65 ns before the resistor
+   returns it, so the gates' RC corners lie at 2 to 11 MHz and their noise at 1 MHz is close to
+   the full 4kTR. This is open. A much smaller resistor, or a corner well below 1 MHz, would
+   lower it.
+
+Slow kicks landing on earlier kicks
+   The first bench put all slow-node kicks in one run, 45 ns apart. The varactor gates and VGB
+   relax over 20 to 45 ns, so each kick's step took in about a quarter of the step still to come
+   from the previous one, and the tail node read a Gamma_dc of -0.24 from the tail of the divider
+   kick. A 20 uA step into the tail node showed about 30 times less frequency pushing. Each slow
+   node now gets its own run against one run without kicks, and the step still to come at the
+   end of its 50 ns window is extrapolated from the decay of the lag's slope.
 
 Model
 -----
