@@ -24,8 +24,12 @@ First review
      - high
      - Bank of unit MIM cells spanning +/-7 %, Kvco held near 110 MHz/V over 0.55 to 1.25 V by
        staggered varactor groups, search on VMID plus a fifth trial on the neighbour.
-     - ``band_overlap`` in the ``osc`` bench at every corner. The logic bench cases and
-       ``lock_time`` are not covered yet.
+     - ``band_overlap`` in the ``osc`` bench at every corner, and four logic bench cases on the
+       model. ``band_0000``, ``band_1111`` and ``outside_bank`` (CAL_FAIL, never lock) pass at
+       tt. ``band_gap`` puts the target halfway between the windows of the two neighbouring bands
+       that overlap least at the high-capacitance, low-Kvco parameters, and is a listed miss:
+       bands 3 and 4 leave a 0.77 MHz gap there (monitor taps at 0.591 and 1.182 V, 88 MHz/V),
+       so the case holds at that corner. ``lock_time`` is not covered yet.
    * - R2
      - No fixed tail current keeps the pair in Class-C from ss (Q about 7) to ff (Q about 18).
      - high
@@ -72,17 +76,23 @@ First review
      - ``quiet_until_lock`` in the ``duty`` bench at every corner, with the real oscillator
        running and the output disabled. The same run raises EN with VCTRL held and prints the
        oscillator's frequency step, ``enable_step_mhz``: -0.73, -0.59 and -0.89 MHz at tt, ss and
-       ff on the schematic. The model and logic case with a 15 MHz step is not covered yet.
+       ff on the schematic. The logic bench's ``en_step`` case steps the oscillator by -15 MHz as
+       EN rises, and lock holds with at most 322 ps of phase error (model, tt).
    * - R8
      - The lock detector sampled the FB counter as it changed.
      - medium
      - Gray counter on FB's falling edge, counts compared over 64-cycle windows.
-     - Not covered yet (logic bench).
+     - The logic bench's ``fb_phase_sweep`` case moves CLK62's capture point across a whole FB
+       period, through both FB edges, and lock holds. Icarus has no metastability, so the case
+       checks the Gray count and the window tolerance, not the synchroniser's settling.
    * - R9
      - One HOLD net served both VCTRL and VGB.
      - low
      - Separate HOLD_VCTRL and HOLD_VGB; a new search leaves HOLD_VGB off.
-     - Not covered yet (logic bench). The closed-loop runs start with both holds released.
+     - The logic bench checks at every CLK62 period that HOLD_VGB rises only in reset or with
+       the logic disabled, checks that VGB is released before the first trial opens the loop, and
+       checks that the searches after a lost reference, a 5 % reference step and a restart leave
+       HOLD_VGB off. The closed-loop runs start with both holds released.
    * - R10
      - The CPU plan undercounted the duty and oscillator benches.
      - medium
@@ -116,13 +126,20 @@ the part exists.
        0.23 V, past the controlled range (1.25 V) and near the end of tuning (1.4 V). DRIFT only
        reports it, and every bench calibrates and runs at one temperature.
      - high
-     - The band search keeps the band whose VCTRL is nearest 0.9 V, and the varactor range must
-       hold the whole -40 to 125 C drift of one band.
-     - Not covered yet. The ``osc`` deck run at the tt process and 1.8 V, with the temperature set
-       to -40 and 125 C and the tail trimmed at each, put 4.000 GHz in band 7 at 0.737 V cold and
-       1.080 V hot (before the bank's unit cells went from 4 to 4.1 um). That 0.34 V of drift
-       from a band kept anywhere up to 1.1 V leaves the tuning range, so the case holds. The
-       covering run fixes the band at one end and runs at the other.
+     - The band search keeps a band whose VCTRL lies between VLO and VHI (VMID +/- half a step),
+       and the varactor range must hold the whole -40 to 125 C drift of one band.
+     - Of the last two trials the logic keeps the search's own result (the band whose VCTRL
+       settles below VMID) when its VCTRL lies between VLO and VHI, and the other band otherwise,
+       as the model's sequencer does. The logic bench's ``temperature_cold_to_hot`` and
+       ``temperature_hot_to_cold`` cases choose the band at one temperature end at the
+       high-capacitance, low-Kvco parameters and run to the other. Lock holds and VCTRL stays
+       within 0.717 to 1.133 V, inside 0.55 to 1.25 V (model, logic bench at tt). The model's
+       monitor taps are 0.3 V either side of VMID, and VMID is not aimed with temperature. The
+       oscillator case is not covered yet. The ``osc`` deck run at the tt process and 1.8 V, with
+       the temperature set to -40 and 125 C and the tail trimmed at each, put 4.000 GHz in band 7
+       at 0.737 V cold and 1.080 V hot (before the bank's unit cells went from 4 to 4.1 um). That
+       0.34 V of drift from a band kept anywhere up to 1.1 V leaves the tuning range, so the case
+       holds.
    * - S2
      - LOCK_WIN flagged a long UP XOR DN pulse only around the pulse, and the logic samples it
        on CLK62, every second reference cycle, after REF. With the oscillator 10 MHz fast and
@@ -142,9 +159,14 @@ the part exists.
      - medium
      - After lock the logic keeps reading VGB_LO and VGB_HI and moves ITAIL one code at a time,
        slowly enough to hold lock.
-     - Not covered yet. The same two runs chose tail code 2 cold and code 6 hot (1.44 mA plus
-       0.54 mA a code), so a part trimmed cold runs hot with about half the tail it needs. The
-       covering runs are an ``osc_start`` case trimmed at -40 C and run at 125 C, and the logic.
+     - The tracker is in the logic, and its case ``tail_tracking_ff`` is a listed miss: the
+       model's VGB does not move with temperature, so the ramp never asks for a new code. The
+       ``tail_tracker_steps`` case moves the model's VGB table by the bench instead, up by 2.5
+       codes and then down past the window at tt, and the tracker steps one code at a time to
+       the code the window calls for, stays there and holds lock. The
+       ``osc_start`` case trimmed at -40 C and run at 125 C is not covered yet. The same two runs
+       chose tail code 2 cold and code 6 hot (1.44 mA plus 0.54 mA a code), so a part trimmed
+       cold runs hot with about half the tail it needs.
 
 Review of the first landing
 ---------------------------
@@ -166,23 +188,35 @@ short single-block runs at one corner to confirm each case.
        and 189 deg at ff, with the DC gate-source bias above threshold, and the envelope
        amplifier barely sets VGB.
      - high
-     - Not in the design yet: narrower current pulses from more gate drive, a DC gate bias below
-       threshold in steady state, and an envelope amplifier whose gain sets VGB.
-     - Not covered yet (``class_c`` and ``no_squegging`` in the ``osc_start`` bench, the
-       ``bridge`` bench).
+     - Coupling capacitors of 28 um and a 2.5 um bridge put the gate swing at 0.92 of the
+       tank's, on a 104 um pair. The tail current flows through a wide nfet (MC) whose gate is
+       VGB, under a mirror that caps it at the code's current, so VGB sets the current at every
+       corner. The envelope amplifier lost its resistive load and most of its degeneration.
+     - ``class_c`` and ``no_squegging`` in the ``osc_start`` bench: 36.0 % and 1.04 % at tt,
+       44.3 % and 0.79 % at ss, 31.9 % and 1.33 % at ff (schematic). The ``bridge`` bench
+       compares the tank and the waveform with and without the bridge: +0.011, +0.005 and
+       +0.023 dB of peak impedance and +0.044, +0.095 and +0.037 dB less second harmonic at tt,
+       ss and ff (schematic).
    * - L2
      - With the real ``bias`` the tail trim runs out at ss: the search ends at code 7 with VGB at
        1.329 V, outside the window.
      - high
-     - Not in the design yet: a tail reference that tracks the coil's loss, or a wider trim.
-     - The ``loop`` bench trims on the real bias and prints ``preset_itail_in_window``, which
-       reads 0 at ss. ``class_c`` at ss is not covered yet.
+     - The trim range grew instead of the reference: 88 x IB floor and 48 x IB a code, up to
+       424 x IB, with the mirror's drain resistors (12 kohm x IB) setting where VGB takes over.
+       The reference is still the bandgap current over res_high_po.
+     - ``osc_start`` and ``osc`` trim on the real bias at every corner and print whether the code
+       sits inside the window. ``osc_start`` ends inside the window at every corner: code 2
+       at tt, 7 at ss and 0 at ff, with VGB at 1.180, 1.228 and 1.132 V (schematic). The
+       ``loop`` bench prints ``preset_itail_in_window``.
    * - L3
      - At ff, with HOLD_VGB high and tail code 4, the pair and the varactors see up to 2.9 V.
      - high
-     - Not in the design yet: the search starts from the lowest tail code, and the held
-       amplitude is limited.
-     - Not covered yet (voltage rows of the ``osc_start`` bench).
+     - The start bench and the plan's sequencer step up from code 0 with HOLD_VGB high, which
+       caps the held current at the floor, and the window's lower edge (0.567 of VDD) keeps VGB
+       high enough for the pair's drain-gate voltage.
+     - Project rows ``pair_drain_gate``, ``pair_drain_source`` and ``varactor_oxide`` (at most
+       1.95 V over hold, search and steady state) in the ``osc_start`` bench: 1.67, 1.59 and
+       1.46 V at tt, 1.55, 1.57 and 1.31 V at ss, 1.86, 1.65 and 1.51 V at ff (schematic).
    * - L4
      - The loop bench's phase step came with a frequency step, because the warm-up held VCTRL at
        0.9 V and not at the lock point.
@@ -218,14 +252,17 @@ short single-block runs at one corner to confirm each case.
    * - L7
      - The coil's halves are uncoupled, which leaves a common-mode resonance near 2 f0.
      - medium
-     - Not in the design yet: coupled halves with k about 0.6 to 0.7.
-     - Not covered yet (``bridge`` and ``osc_noise`` benches).
+     - Coupled halves, k = 0.65, 0.606 nH each: 2.02 nH and Q 10.9 differential at 4 GHz, 0.106
+       nH common mode (ac check at tt).
+     - The ``bridge`` bench's second-harmonic figure and every oscillator bench use the coupled
+       coil. The ``osc_noise`` bench is not built yet.
    * - L8
      - The divider bench drives the divider from an ideal bias at more swing than the tank gives.
      - low
-     - Not in the divider bench yet. The ``loop`` bench drives the divider from the tank and the
-       real bias.
-     - ``divider_range`` not yet at the tank's swing.
+     - The ``div`` bench takes its three bias currents from ``bias`` and drives the divider at the
+       swing that ``osc_start`` settles to at the corner (0.536, 0.543 and 0.577 V a side at ss,
+       tt and ff).
+     - ``divider_range`` at every corner, at 3.4 and 4.6 GHz.
 
 Review of the revised plan
 --------------------------
@@ -246,7 +283,8 @@ Review of the revised plan
      - Not in the design yet: the drift budget of one band closed by a PTAT shift of the varactor
        biases or a higher smallest Kvco, and one band rule for the logic, the model and the
        preset.
-     - Not covered yet (logic bench, model).
+     - The logic bench's two temperature cases (see S1) hold lock and VCTRL inside 0.55 to
+       1.25 V on the model's drift. The model's lock at both temperature ends is not covered yet.
    * - P2
      - A settling run that keeps everything but the oscillator and dividers on transistors still
        switches at 4 GHz and takes about 43 minutes a corner.
@@ -265,11 +303,17 @@ Review of the revised plan
    * - P4
      - A tail code change after lock is a frequency step that can drop lock.
      - medium
-     - Slewed code changes with hysteresis (not in the logic yet), and LOCK_WIN's delay from the
+     - The logic moves ITAIL by one code only after VGB stayed outside its window at every edge
+       of 128 CLK62 cycles (2 us), and a reversal needs eight such windows. Loss of lock needs a
+       count off by 2 or LOCK_WIN at every edge of a 64-cycle window. LOCK_WIN's delay is the
        bias current into a MIM: 40 uA mirrored from the pump's IB diode into a 2 um MIM and the
        node's own capacitance, 0.50 ns at tt, 0.62 ns at ss and 0.39 ns at ff (scratch runs of
-       the pump's circuit).
-     - The ``pump`` bench's LOCK_WIN rows at every corner. The logic and model cases are not
+       the pump's circuit). The slew of the tail's reference is not in the design yet.
+     - The ``pump`` bench's LOCK_WIN rows at every corner. The logic's ``tail_tracking_ff`` case
+       is a listed miss, because the model's VGB does not move with temperature and a tail code
+       does not move its frequency. ``tail_tracker_steps`` (see S3) checks the tracker's pace
+       and its stop in the window. The ``en_step`` case (see R7) shows a -15 MHz step held in
+       lock. The model's own case is not
        covered yet.
    * - P5
      - A count error taken as the largest signed value passes a short count.

@@ -102,6 +102,46 @@ Bank short at ff
    that the specification asks for, while ss had 51 MHz to spare at the top. The unit cells are
    now 4.1 um and the fixed capacitor 14.75 um, which gives 3.903 GHz at ff and 4.141 GHz at ss.
 
+Pair running Class-AB
+   The first ``osc_start`` runs, from rest on the real bias with the search stepping up from the
+   lowest tail code, trimmed to code 3 at tt, 7 at ss and 1 at ff, and each pair device carried
+   current for 56.9 %, 65.1 % and 51.8 % of a period (``osc_start``, schematic, before the coil's
+   halves were coupled). The gate swing was about 0.7 of the tank's, so the DC gate-source bias
+   had to sit above threshold to carry the tail current. The coupling capacitors went from 14 to
+   28 um (gate swing 0.92 of the tank's), the bridge from 3.5 to 2.5 um, and the pair from 96 to
+   104 um.
+
+Envelope loop without authority
+   With a current-source tail the swing hardly depends on VGB, since the tail capacitor lets the
+   pair's sources follow the gates. VGB only acted once the tail source starved, so it settled at
+   the pair's DC gate-source bias plus the tail's knee. That bias moves from about 0.23 V at ff
+   (deep Class-C) to 0.6 V at ss, so no fixed VGB window held the knee at both corners: a trial
+   with drain resistors setting the knee put VGB at 0.92 V at ff, below the window. The tail
+   current now flows through a wide nfet (MC) whose gate is VGB, under a mirror that caps it at
+   the code's current, so VGB sets the current at every corner. The envelope amplifier lost its
+   resistive load and most of its degeneration, and its tails went from 10 to 40 uA a side.
+
+Comparator kickback on VGB
+   Once VGB became a high-impedance node, the window comparators' kickback at each 62.5 MHz edge
+   moved the tail current and left 2.3 % of amplitude ripple at ff with a 3 um capacitor on VGB.
+   The capacitor is now 20 um, and the ripple is 1.1 to 1.3 %.
+
+Tail search out of the window at ss
+   With the pair at 128 um and a 400 x IB top code the search at ss ended at code 7 with VGB at
+   1.363 V, above VGB_HI (1.334 V). The codes now run from 88 to 424 x IB in steps of 48, with
+   12 kohm x IB of drain resistance and a 1000 um MC. ``osc_start`` at ss ends at code 7 with VGB
+   at 1.228 V, inside the window.
+
+Tail search past the window at ff
+   With a 96 x IB floor ff's first code put VGB at 1.076 V, on the window's lower edge, and the
+   next code at 0.93 V, where the pair's drain-gate voltage passes 1.95 V. An 80 x IB floor was
+   short of the swing and sent VGB to the top. The floor is 88 x IB, and ``osc_start`` at ff
+   settles at code 0 with VGB at 1.132 V.
+
+Bank short at ss after the wider pair
+   The 128 um pair lowered the tank by about 1.5 % and band 0 reached only 4.074 GHz at 1.4 V at
+   ss. At 104 um it reaches 4.132 GHz (``osc``, ss, schematic).
+
 Divider
 -------
 
@@ -306,3 +346,117 @@ Pump current read from a lone pulse
    down at 0.9 V. A lone UP pulse leaves the replica node with the sink current only, which pulls
    the servo off for many nanoseconds, so the DN read came from a disturbed sink. The bench now pulses UP and DN together (the net current)
    and then UP alone, and takes DN as their difference: 189.05 and 188.79 uA.
+Bridge comparison at two frequencies
+   The first ``bridge`` runs removed the bridge outright, which also removed its reflected
+   capacitance and raised the tank's peak from 4.0625 to 4.095 GHz at tt. The higher frequency
+   alone raised the coil's parallel resistance, so the bridge seemed to cost 0.094 dB of peak
+   impedance. The bare core now keeps that capacitance across the drains (the bridge's side
+   scaled by the gate swing ratio of 0.92), both tanks peak at 4.0625 GHz, and the bridge gains
+   0.011 dB at tt.
+
+Phase noise
+-----------
+
+These figures come from the ``osc_noise`` bench (``signoff sim signoff/antclk.toml osc_noise
+--corner tt,ss,ff``) on the schematic. Phase noise is an estimate from the impulse sensitivity
+function and ``.noise`` at the cycle's bias points, since ngspice has no periodic noise analysis.
+
+Tail flicker up-converted at ss
+   At ss the phase noise at 1 MHz is -98.9 dBc/Hz against the -112 dBc/Hz target, and the
+   figure of merit is -162.2 dB against the -172 dB of the stretch row (tt gives -113.2 dBc/Hz
+   and -177.0 dB, ff -113.9 dBc/Hz and -179.2 dB). The tail source alone gives -99.1 dBc/Hz at
+   ss. The tail devices copy the 20 uA of IB_VCO about 260 times at code 7, and the flicker
+   noise of the mirror's input side (the bias output device and the 2 x 0.5 um diode) is copied
+   with it. A lasting change of the tail current changes the swing, and the swing moves the
+   frequency: Gamma_dc of the tail node is 0.039 at ss against 0.008 at tt. A 20 uA step into
+   the tail node of the settled oscillator at ss moved the frequency by about 120 kHz, against
+   165 kHz from the kick's Gamma_dc, so the estimate may be up to 3 dB high. This is open. A
+   low-pass filter between the diode and the tail devices' gates, and a larger diode, would cut
+   the copied flicker. At ss the tail trim also ends outside the VGB window at code 7, and VGB
+   is still falling when the kicks start.
+
+Varactor bias noise
+   The thermal noise of the varactor gate resistors (about 50 kohm each) and of their bias
+   divider gives -117 to -120 dBc/Hz at 1 MHz at every corner, more than the coil's loss (-122 to
+   -130 dBc/Hz). A charge on one gate moves the frequency for 15 to 65 ns before the resistor
+   returns it, so the gates' RC corners lie at 2 to 11 MHz and their noise at 1 MHz is close to
+   the full 4kTR. This is open. A much smaller resistor, or a corner well below 1 MHz, would
+   lower it.
+
+Slow kicks landing on earlier kicks
+   The first bench put all slow-node kicks in one run, 45 ns apart. The varactor gates and VGB
+   relax over 20 to 45 ns, so each kick's step took in about a quarter of the step still to come
+   from the previous one, and the tail node read a Gamma_dc of -0.24 from the tail of the divider
+   kick. A 20 uA step into the tail node showed about 30 times less frequency pushing. Each slow
+   node now gets its own run against one run without kicks, and the step still to come at the
+   end of its 50 ns window is extrapolated from the decay of the lag's slope.
+
+Model
+-----
+
+Pump currents from two skews
+   The first extraction of the pump solved each VCTRL level from two runs, FB 1 ns late and
+   1 ns early, and gave an up current 4 % below the down current at tt (195 and 203 uA at
+   0.9 V). The switches inject charge each time the detector resets, and two runs cannot tell
+   that charge from a current mismatch, so the model would have carried about 16 ps of static
+   offset where the settling run shows a few. A third run with FB on time adds the injected
+   charge per cycle as an unknown. At tt the net charge of a cycle with no skew is now -0.7 fC,
+   about 4 ps of offset.
+
+Slow sweep of the reference buffer
+   A 1 mV DC sweep of ref_buf over the whole supply, to find the trip point of its first
+   inverter, took 145 s (80 ms a point) because the CLK62 flip-flop is solved at every point.
+   The sweep now covers 0.3 to 0.7 of the supply in 5 mV steps.
+
+Two bands inside the monitor's window
+   The band search keeps a band whose VCTRL lies between VLO and VHI, and the plan sizes that
+   window to half a band step either side of VMID so that one band qualifies. The vctrl_mon
+   taps sit at 0.594, 0.892 and 1.189 V at tt, which is 0.3 V either side, while half a step
+   is about 0.18 V (the 40 MHz from band 6 to band 7 at 114 MHz/V). Both bands next to 4 GHz
+   then pass, and the model's search keeps band 6, which locks at 0.632 V where the gain has
+   fallen to 91 MHz/V, while the loop bench's preset rule (lock VCTRL nearest 0.9 V) keeps
+   band 7 at 0.998 V. The model keeps the search's own result when both pass. This is not
+   fixed yet; the taps are part of vctrl_mon.
+
+Logic
+-----
+
+The notes below come from the logic bench (``benches/logic.py``), the RTL on Icarus against the
+plant of ``antclk/model.py`` with the tt parameters unless another set is named.
+
+New search after a lost reference
+   With the reference gone for 5 us during lock, the plant's VCTRL ran to about -33 V (the
+   model's pump has no rail), and once the reference returned the search never locked. The hold
+   ties VCTRL to 0.9 V, but C1 follows it only through R (R C1 = 0.48 us), so after the 128 ns
+   hold of each trial VCTRL went back towards C1's voltage. Every trial read VCTRL below VMID,
+   the search walked to band 15 and raised CAL_FAIL. The first hold of a search after a loss of
+   lock or a restart now lasts 64 CLK62 cycles (about two R C1), and the case locks again. A
+   cold start needs no long hold, because VCTRL is held from reset through the tail trim.
+
+Band trial read before VCTRL settled
+   The logic and the model's sequencer both end a band trial after 0.8 us of closed loop, but
+   the logic reads the clocked comparators two CLK62 cycles late, through the comparator and its
+   own input register, so its trials saw VCTRL 32 ns earlier. The logic also asked for VCTRL
+   inside the window over the trial's last eight cycles, which the model does not. With a band
+   whose VCTRL was still settling near a window edge the two kept different bands, band 2
+   against the model's band 1 on the ss parameters. Each trial now lasts 52 CLK62 cycles and the
+   decision reads the last sample, as the model does. Since then the logic has kept the model's
+   band at tt, ss and ff on each parameter set (bands 6, 1 and 13 on the sets of the model
+   bench's runs).
+
+No band inside the window at high capacitance and low gain
+   The ``band_gap`` case puts the target halfway between the windows of the two neighbouring
+   bands that overlap least at the high-capacitance, low-Kvco parameters. On the parameter sets
+   of the model bench's runs the monitor taps sit at 0.591 and 1.182 V, and at 88 MHz/V bands 3
+   and 4 leave a 0.77 MHz gap between their windows (bands 7 and 8 a 0.1 MHz one). No band then
+   holds VCTRL inside the window: the fifth trial read band 3 inside it just before its VCTRL
+   settled, the loop locked at 0.585 V, and the case fails. This is the first review's R1 case
+   at that corner, and it needs more window or more gain there, not a change in the logic. The
+   case stays in as a listed miss.
+
+Tail tracking over a temperature ramp
+   The ``tail_tracking_ff`` case trims the tail at -40 C with the ff parameters, ramps to 125 C
+   and expects ITAIL to follow VGB. In the model VGB depends on the tail code alone, so VGB stays
+   in its window over the ramp, the tracker never moves and the case fails. The case stays in as
+   a listed miss until the model's VGB moves with temperature (the second review's runs chose
+   tail code 2 cold and code 6 hot at tt).

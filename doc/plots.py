@@ -90,38 +90,79 @@ def tuning():
 
 def lock():
     settling_csv, command = latest("loop", "settling.csv")
-    transistor_csv, _ = latest("loop", "transistor.csv")
-    if transistor_csv.parent != settling_csv.parent:
-        raise SystemExit(f"{settling_csv} and {transistor_csv} come from different runs")
+    runs = {name: settling_csv.parent / f"{name}.csv" for name in ("transistor", "model")}
+    for path in runs.values():
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: the run that left {settling_csv} is not whole")
     settling = read_columns(settling_csv)
-    transistor = read_columns(transistor_csv)
-    figure, (whole, start) = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
+    transistor = read_columns(runs["transistor"])
+    model = read_columns(runs["model"])
+    figure, (whole, start) = plt.subplots(2, 1, figsize=(6, 5.5), dpi=100)
 
-    whole.plot([t * 1e6 for t in settling["time_after_step_s"]],
-               [o * 1e12 for o in settling["fb_minus_ref_s"]], marker=".", markersize=3)
+    def picoseconds(run, cycles=None):
+        return [o * 1e12 for o in run["fb_minus_ref_s"][:cycles]]
+
+    cycles = len(settling["time_after_step_s"])
+    whole.plot([t * 1e6 for t in settling["time_after_step_s"]], picoseconds(settling),
+               marker=".", markersize=3, label="settling run, schematic")
+    whole.plot([t * 1e6 for t in model["time_after_step_s"][:cycles]], picoseconds(model, cycles),
+               color="k", linewidth=0.8, label="model")
     for bound in (50, -50):
         whole.axhline(bound, color="r", linewidth=0.6, linestyle=":")
     whole.set_xlabel("time after the step (us)")
     whole.set_ylabel("FB - REF (ps)")
     whole.set_title("Settling run at tt: loop path on transistors, oscillator and dividers "
                     "fitted", fontsize=9)
+    whole.legend(fontsize=8)
 
     cycles = len(transistor["time_after_step_s"])
-    start.plot(range(cycles), [o * 1e12 for o in settling["fb_minus_ref_s"][:cycles]],
-               marker="o", markersize=3, label="settling run")
-    start.plot(range(cycles), [o * 1e12 for o in transistor["fb_minus_ref_s"]],
-               marker="s", markersize=3, label="transistor run, every block on transistors")
+    start.plot(range(cycles), picoseconds(settling, cycles), marker="o", markersize=3,
+               label="settling run")
+    start.plot(range(cycles), picoseconds(transistor), marker="s", markersize=3,
+               label="transistor run, every block on transistors")
+    start.plot(range(cycles), picoseconds(model, cycles), color="k", linewidth=0.8,
+               label="model, from the same bench's block runs")
     start.set_xlabel("reference cycle after the step")
     start.set_ylabel("FB - REF (ps)")
-    start.set_title("The first ten cycles, schematic", fontsize=9)
+    start.set_title("The first ten cycles, schematic and model", fontsize=9)
     start.legend(fontsize=8)
     figure.text(0.01, 0.01, f"{command} (bench loop)", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(ROOT / "doc" / "lock.png")
 
 
+def phase_noise():
+    """Phase noise by source at tt and ss from the osc_noise bench, an estimate."""
+    figure, axes = plt.subplots(1, 2, figsize=(9, 4), dpi=100, sharey=True)
+    commands = []
+    for axis, corner in zip(axes, ("tt", "ss")):
+        found = [(path.stat().st_mtime, path, command.format(bench="osc_noise"))
+                 for command, folder in RUNS.items()
+                 for path in [Path(str(folder).format(bench="osc_noise")) / "osc_noise" / corner
+                              / "phase_noise.csv"]
+                 if path.exists()]
+        if not found:
+            raise SystemExit(f"no {corner} run of bench osc_noise left phase_noise.csv under {SIM}")
+        _, path, command = max(found)
+        commands.append(f"{command.replace(' --corner tt', '')}, {corner}")
+        columns = read_columns(path)
+        offsets = [f / 1e6 for f in columns.pop("offset_hz")]
+        axis.semilogx(offsets, columns.pop("total_dbc_hz"), color="k", linewidth=2, label="total")
+        for name, values in columns.items():
+            axis.semilogx(offsets, values, linewidth=1,
+                          label=name.removesuffix("_dbc_hz").replace("_", " "))
+        axis.set_xlabel("offset (MHz)")
+        axis.set_title(f"{corner}: schematic, estimate from the ISF and .noise", fontsize=9)
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("L (dBc/Hz)")
+    axes[0].legend(fontsize=7)
+    figure.text(0.01, 0.01, "; ".join(commands) + " (bench osc_noise)", fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(ROOT / "doc" / "phase_noise.png")
+
+
 if __name__ == "__main__":
-    plots = {"tuning": tuning, "lock": lock}
+    plots = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
     for name in sys.argv[1:] or plots:
         if name not in plots:
             raise SystemExit(f"unknown plot {name}; choose from {', '.join(plots)}")
