@@ -323,9 +323,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 2500 460 0 1 {name=M7 L=1 W=4 nf=1 mult=1 ad="'in
 C {devices/lab_pin.sym} 2480 460 0 1 {name=l51 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2350 380 0 0 {name=R8 W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2330 380 0 0 {name=l53 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M13 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=M13 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l55 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 1 {name=M14 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 1 {name=M14 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2480 0 0 1 {name=l57 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 260 0 0 {name=C4 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -250 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -477,7 +477,7 @@ T {as M11} 2540 340 0 0 0.2 0.2 {}
 T {amplifier tail, 40 uA a side} 2140 500 0 0 0.2 0.2 {}
 T {as M6} 2540 500 0 0 0.2 0.2 {}
 T {light degeneration} 2290 420 0 0 0.2 0.2 {}
-T {mirror load} 2100 -40 0 0 0.2 0.2 {}
+T {mirror load, lvt keeps M11 saturated cold} 2100 -40 0 0 0.2 0.2 {}
 T {as M13} 2540 -40 0 0 0.2 0.2 {}
 T {dominant pole, also takes comparator kickback} 2725 240 0 0 0.2 0.2 {}
 T {hold inverter} 3030 -280 0 0 0.2 0.2 {}
