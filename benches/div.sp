@@ -11,9 +11,9 @@
 VDD vdd 0 {vdd}
 
 * tank drive at the swing a side that the osc_start bench settles to at this corner
-* (schematic: 0.536 V at ss, 0.543 V at tt, 0.577 V at ff), picked by the corner's supply
+* (schematic: 0.548 V at ss, 0.576 V at tt, 0.610 V at ff), picked by the corner's supply
 * 300 ohm is about half the tank's 553 ohm differential Rp at resonance
-.param swing = {vdd < 1.75 ? 0.536 : (vdd > 1.85 ? 0.577 : 0.543)}
+.param swing = {vdd < 1.75 ? 0.548 : (vdd > 1.85 ? 0.610 : 0.576)}
 VTP vdd tankp sin(0 {swing} {fin})
 VTN vdd tankn sin(0 {-swing} {fin})
 RTP tankp inp 300

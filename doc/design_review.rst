@@ -105,12 +105,13 @@ the part exists.
        reports it, and every bench calibrates and runs at one temperature.
      - high
      - The band search keeps the band whose VCTRL is nearest 0.9 V, and the varactor range must
-       hold the whole -40 to 125 C drift of one band.
-     - Not covered yet. The ``osc`` deck run at the tt process and 1.8 V, with the temperature set
-       to -40 and 125 C and the tail trimmed at each, put 4.000 GHz in band 7 at 0.737 V cold and
-       1.080 V hot (before the bank's unit cells went from 4 to 4.1 um). That 0.34 V of drift
-       from a band kept anywhere up to 1.1 V leaves the tuning range, so the case holds. The
-       covering run fixes the band at one end and runs at the other.
+       hold the whole -40 to 125 C drift of one band. No PTAT shift of the varactor biases is in
+       the design yet.
+     - Partly. The ``osc_temp`` bench runs band 7 at VCTRL 0.9 V cold and hot at the corner's
+       process and supply, each at its own trimmed tail code, and prints the drift, the local
+       Kvco from 0.9 to 1.0 V and the step to band 8 at both ends, and the budget (step plus
+       drift against 0.7 V of the smaller Kvco). At tt: @TEMP_TT@ (schematic). The local
+       Kvco is not the smallest over 0.55 to 1.25 V, and the ss and ff cases were not run.
    * - S2
      - LOCK_WIN flagged a long UP XOR DN pulse only around the pulse, and the logic samples it
        on CLK62, every second reference cycle, after REF. With the oscillator 10 MHz fast and
@@ -130,9 +131,11 @@ the part exists.
      - medium
      - After lock the logic keeps reading VGB_LO and VGB_HI and moves ITAIL one code at a time,
        slowly enough to hold lock.
-     - Not covered yet. The same two runs chose tail code 2 cold and code 6 hot (1.44 mA plus
-       0.54 mA a code), so a part trimmed cold runs hot with about half the tail it needs. The
-       covering runs are an ``osc_start`` case trimmed at -40 C and run at 125 C, and the logic.
+     - Partly. The ``osc_temp`` bench trims from code 0 at -40 C, restarts at 125 C with that
+       code and steps one code at a time both ways, as the tracker would: @S3_TT@ (tt,
+       schematic). The ``osc`` bench prints the frequency step of one code at the lock point,
+       0.02 MHz at tt, 0.16 MHz at ss and 0.05 MHz at ff (schematic), since the envelope loop
+       holds the swing. The tracker itself belongs to the logic, which is not built yet.
 
 Review of the first landing
 ---------------------------
@@ -158,8 +161,8 @@ short single-block runs at one corner to confirm each case.
        tank's, on a 104 um pair. The tail current flows through a wide nfet (MC) whose gate is
        VGB, under a mirror that caps it at the code's current, so VGB sets the current at every
        corner. The envelope amplifier lost its resistive load and most of its degeneration.
-     - ``class_c`` and ``no_squegging`` in the ``osc_start`` bench: 36.0 % and 1.04 % at tt,
-       44.3 % and 0.79 % at ss, 31.9 % and 1.33 % at ff (schematic). The ``bridge`` bench
+     - ``class_c`` and ``no_squegging`` in the ``osc_start`` bench: 35.7 % and 0.84 % at tt,
+       44.2 % and 0.77 % at ss, 31.6 % and 0.94 % at ff (schematic). The ``bridge`` bench
        compares the tank and the waveform with and without the bridge: +0.011, +0.005 and
        +0.023 dB of peak impedance and +0.044, +0.095 and +0.037 dB less second harmonic at tt,
        ss and ff (schematic).
@@ -172,7 +175,7 @@ short single-block runs at one corner to confirm each case.
        The reference is still the bandgap current over res_high_po.
      - ``osc_start`` and ``osc`` trim on the real bias at every corner and print whether the code
        sits inside the window. ``osc_start`` ends inside the window at every corner: code 2
-       at tt, 7 at ss and 0 at ff, with VGB at 1.180, 1.228 and 1.132 V (schematic). The
+       at tt, 7 at ss and 0 at ff, with VGB at 1.220, 1.243 and 1.179 V (schematic). The
        ``loop`` bench prints ``preset_itail_in_window``.
    * - L3
      - At ff, with HOLD_VGB high and tail code 4, the pair and the varactors see up to 2.9 V.
@@ -181,8 +184,8 @@ short single-block runs at one corner to confirm each case.
        caps the held current at the floor, and the window's lower edge (0.567 of VDD) keeps VGB
        high enough for the pair's drain-gate voltage.
      - Project rows ``pair_drain_gate``, ``pair_drain_source`` and ``varactor_oxide`` (at most
-       1.95 V over hold, search and steady state) in the ``osc_start`` bench: 1.67, 1.59 and
-       1.46 V at tt, 1.55, 1.57 and 1.31 V at ss, 1.86, 1.65 and 1.51 V at ff (schematic).
+       1.95 V over hold, search and steady state) in the ``osc_start`` bench: 1.69, 1.57 and
+       1.46 V at tt, 1.55, 1.57 and 1.31 V at ss, 1.88, 1.62 and 1.51 V at ff (schematic).
    * - L4
      - The loop bench's phase step came with a frequency step, because the warm-up held VCTRL at
        0.9 V and not at the lock point.
@@ -218,7 +221,7 @@ short single-block runs at one corner to confirm each case.
      - The divider bench drives the divider from an ideal bias at more swing than the tank gives.
      - low
      - The ``div`` bench takes its three bias currents from ``bias`` and drives the divider at the
-       swing that ``osc_start`` settles to at the corner (0.536, 0.543 and 0.577 V a side at ss,
+       swing that ``osc_start`` settles to at the corner (0.548, 0.576 and 0.610 V a side at ss,
        tt and ff).
      - ``divider_range`` at every corner, at 3.4 and 4.6 GHz.
 
@@ -238,10 +241,10 @@ Review of the revised plan
      - A band kept anywhere in 0.6 to 1.2 V at one temperature end can need more than the tuning
        range at the other end.
      - high
-     - Not in the design yet: the drift budget of one band closed by a PTAT shift of the varactor
-       biases or a higher smallest Kvco, and one band rule for the logic, the model and the
-       preset.
-     - Not covered yet (logic bench, model).
+     - Not in the design yet: no PTAT shift of the varactor biases. The budget is measured: the
+       search's one rule for logic, model and preset belongs to those parts.
+     - Partly, by the ``osc_temp`` figures of S1 at tt. The logic bench's cold-chosen, hot-run
+       case and the model's lock at both ends are not built yet.
    * - P2
      - A settling run that keeps everything but the oscillator and dividers on transistors still
        switches at 4 GHz and takes about 43 minutes a corner.

@@ -130,17 +130,25 @@ Tail search out of the window at ss
    With the pair at 128 um and a 400 x IB top code the search at ss ended at code 7 with VGB at
    1.363 V, above VGB_HI (1.334 V). The codes now run from 88 to 424 x IB in steps of 48, with
    12 kohm x IB of drain resistance and a 1000 um MC. ``osc_start`` at ss ends at code 7 with VGB
-   at 1.228 V, inside the window.
+   at 1.243 V, inside the window.
 
 Tail search past the window at ff
    With a 96 x IB floor ff's first code put VGB at 1.076 V, on the window's lower edge, and the
    next code at 0.93 V, where the pair's drain-gate voltage passes 1.95 V. An 80 x IB floor was
    short of the swing and sent VGB to the top. The floor is 88 x IB, and ``osc_start`` at ff
-   settles at code 0 with VGB at 1.132 V.
+   settles at code 0 with VGB at 1.179 V.
 
 Bank short at ss after the wider pair
    The 128 um pair lowered the tank by about 1.5 % and band 0 reached only 4.074 GHz at 1.4 V at
    ss. At 104 um it reaches 4.132 GHz (``osc``, ss, schematic).
+
+Envelope loop pulling the wrong way at -40 C
+   In the ``osc_temp`` bench's cold run (tt process, -40 C) VGB kept falling after release
+   while ENV sat above REFS, and the oscillation died within 400 ns. The envelope amplifier's
+   pfet mirror needed about 1 V of source-gate voltage cold, which left its ENV input device in
+   triode, and the degeneration resistor then steered the tail current to the REFS side. The
+   mirror is now on pfet_01v8_lvt, and the same case holds 0.53 V a side with VGB at 1.59 V,
+   asking for the next tail code.
 
 Divider
 -------
