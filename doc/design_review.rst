@@ -108,10 +108,12 @@ the part exists.
        hold the whole -40 to 125 C drift of one band. No PTAT shift of the varactor biases is in
        the design yet.
      - Partly. The ``osc_temp`` bench runs band 7 at VCTRL 0.9 V cold and hot at the corner's
-       process and supply, each at its own trimmed tail code, and prints the drift, the local
-       Kvco from 0.9 to 1.0 V and the step to band 8 at both ends, and the budget (step plus
-       drift against 0.7 V of the smaller Kvco). At tt: @TEMP_TT@ (schematic). The local
-       Kvco is not the smallest over 0.55 to 1.25 V, and the ss and ff cases were not run.
+       process and supply, each at its own trimmed tail code, and prints the drift, the local Kvco
+       from 0.9 to 1.0 V and the step to band 8 at both ends, and the budget (step plus drift
+       against 0.7 V of the smaller Kvco). At tt band 7 runs at 4.0005 GHz cold and 3.9530 GHz hot
+       (47.6 MHz of drift), Kvco is 133 and 123 MHz/V and the step 45.5 and 44.5 MHz, so the budget
+       needs 93.1 MHz against 85.9 MHz and does not close (schematic). The local Kvco is not the
+       smallest over 0.55 to 1.25 V, and the ss and ff cases were not run.
    * - S2
      - LOCK_WIN flagged a long UP XOR DN pulse only around the pulse, and the logic samples it
        on CLK62, every second reference cycle, after REF. With the oscillator 10 MHz fast and
@@ -131,11 +133,13 @@ the part exists.
      - medium
      - After lock the logic keeps reading VGB_LO and VGB_HI and moves ITAIL one code at a time,
        slowly enough to hold lock.
-     - Partly. The ``osc_temp`` bench trims from code 0 at -40 C, restarts at 125 C with that
-       code and steps one code at a time both ways, as the tracker would: @S3_TT@ (tt,
-       schematic). The ``osc`` bench prints the frequency step of one code at the lock point,
-       0.02 MHz at tt, 0.16 MHz at ss and 0.05 MHz at ff (schematic), since the envelope loop
-       holds the swing. The tracker itself belongs to the logic, which is not built yet.
+     - Partly. The ``osc_temp`` bench trims from code 0 at -40 C, restarts at 125 C with that code
+       and steps one code at a time both ways, as the tracker would. At tt the part trims to code 1
+       cold, starts hot with VGB at 1.69 V above the window, and needs codes 2, 3 and 4 to return,
+       ending at 40.6 % conduction (schematic). The ``osc`` bench prints the frequency step of one
+       code at the lock point, 0.24 MHz at ss, and 0.02 MHz at tt and 0.05 MHz at ff before the
+       envelope amplifier's mirror went to lvt devices (schematic), since the envelope loop holds
+       the swing. The tracker itself belongs to the logic, which is not built yet.
 
 Review of the first landing
 ---------------------------

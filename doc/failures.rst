@@ -140,7 +140,7 @@ Tail search past the window at ff
 
 Bank short at ss after the wider pair
    The 128 um pair lowered the tank by about 1.5 % and band 0 reached only 4.074 GHz at 1.4 V at
-   ss. At 104 um it reaches 4.132 GHz (``osc``, ss, schematic).
+   ss. At 104 um it reaches 4.130 GHz (``osc``, ss, schematic).
 
 Envelope loop pulling the wrong way at -40 C
    In the ``osc_temp`` bench's cold run (tt process, -40 C) VGB kept falling after release
@@ -149,6 +149,13 @@ Envelope loop pulling the wrong way at -40 C
    triode, and the degeneration resistor then steered the tail current to the REFS side. The
    mirror is now on pfet_01v8_lvt, and the same case holds 0.53 V a side with VGB at 1.59 V,
    asking for the next tail code.
+
+Temperature budget of one band still open
+   The ``osc_temp`` bench at the tt process puts band 7 at 4.0005 GHz at -40 C and 3.9530 GHz
+   at 125 C with VCTRL at 0.9 V, 47.6 MHz of drift. With a 45.5 MHz band step and a local Kvco
+   of 123 MHz/V the budget needs 93.1 MHz against 85.9 MHz in the controlled 0.7 V, so a band
+   kept at one end can still run out at the other. No PTAT shift of the varactor biases has
+   been tried yet.
 
 Divider
 -------
