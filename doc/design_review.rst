@@ -127,19 +127,18 @@ the part exists.
        reports it, and every bench calibrates and runs at one temperature.
      - high
      - The band search keeps a band whose VCTRL lies between VLO and VHI (VMID +/- half a step),
-       and the varactor range must hold the whole -40 to 125 C drift of one band.
-     - Of the last two trials the logic keeps the search's own result (the band whose VCTRL
-       settles below VMID) when its VCTRL lies between VLO and VHI, and the other band otherwise,
-       as the model's sequencer does. The logic bench's ``temperature_cold_to_hot`` and
-       ``temperature_hot_to_cold`` cases choose the band at one temperature end at the
-       high-capacitance, low-Kvco parameters and run to the other. Lock holds and VCTRL stays
-       within 0.717 to 1.133 V, inside 0.55 to 1.25 V (model, logic bench at tt). The model's
-       monitor taps are 0.3 V either side of VMID, and VMID is not aimed with temperature. The
-       oscillator case is not covered yet. The ``osc`` deck run at the tt process and 1.8 V, with
-       the temperature set to -40 and 125 C and the tail trimmed at each, put 4.000 GHz in band 7
-       at 0.737 V cold and 1.080 V hot (before the bank's unit cells went from 4 to 4.1 um). That
-       0.34 V of drift from a band kept anywhere up to 1.1 V leaves the tuning range, so the case
-       holds.
+       and the varactor range must hold the whole -40 to 125 C drift of one band. No PTAT shift
+       of the varactor biases is in the design yet.
+     - Partly. The ``osc_temp`` bench runs band 7 at VCTRL 0.9 V cold and hot at the corner's
+       process and supply, each at its own trimmed tail code, and prints the drift, the local Kvco
+       from 0.9 to 1.0 V and the step to band 8 at both ends, and the budget (step plus drift
+       against 0.7 V of the smaller Kvco). At tt band 7 runs at 4.0005 GHz cold and 3.9530 GHz hot
+       (47.6 MHz of drift), Kvco is 133 and 123 MHz/V and the step 45.5 and 44.5 MHz, so the budget
+       needs 93.1 MHz against 85.9 MHz and does not close (schematic). The logic bench's
+       ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` cases choose the band at one
+       temperature end at the high-capacitance, low-Kvco parameters and run to the other. Lock
+       holds and VCTRL stays within 0.717 to 1.133 V (model, logic bench at tt), but the model's
+       monitor taps are 0.3 V either side of VMID and VMID is not aimed with temperature.
    * - S2
      - LOCK_WIN flagged a long UP XOR DN pulse only around the pulse, and the logic samples it
        on CLK62, every second reference cycle, after REF. With the oscillator 10 MHz fast and
@@ -159,14 +158,14 @@ the part exists.
      - medium
      - After lock the logic keeps reading VGB_LO and VGB_HI and moves ITAIL one code at a time,
        slowly enough to hold lock.
-     - The tracker is in the logic, and its case ``tail_tracking_ff`` is a listed miss: the
-       model's VGB does not move with temperature, so the ramp never asks for a new code. The
-       ``tail_tracker_steps`` case moves the model's VGB table by the bench instead, up by 2.5
-       codes and then down past the window at tt, and the tracker steps one code at a time to
-       the code the window calls for, stays there and holds lock. The
-       ``osc_start`` case trimmed at -40 C and run at 125 C is not covered yet. The same two runs
-       chose tail code 2 cold and code 6 hot (1.44 mA plus 0.54 mA a code), so a part trimmed
-       cold runs hot with about half the tail it needs.
+     - Partly. The ``osc_temp`` bench trims from code 0 at -40 C, restarts at 125 C with that code
+       and steps one code at a time both ways, as the tracker does. At tt the part trims to code 1
+       cold, starts hot with VGB at 1.69 V above the window, and needs codes 2, 3 and 4 to return,
+       ending at 40.6 % conduction (schematic). The tracker is in the logic. Its case
+       ``tail_tracking_ff`` is a listed miss, because the model's VGB does not move with
+       temperature, so the ramp never asks for a new code. The ``tail_tracker_steps`` case moves
+       the model's VGB table by the bench instead, and the tracker steps one code at a time to the
+       code the window calls for, stays there and holds lock.
 
 Review of the first landing
 ---------------------------
@@ -192,8 +191,8 @@ short single-block runs at one corner to confirm each case.
        tank's, on a 104 um pair. The tail current flows through a wide nfet (MC) whose gate is
        VGB, under a mirror that caps it at the code's current, so VGB sets the current at every
        corner. The envelope amplifier lost its resistive load and most of its degeneration.
-     - ``class_c`` and ``no_squegging`` in the ``osc_start`` bench: 36.0 % and 1.04 % at tt,
-       44.3 % and 0.79 % at ss, 31.9 % and 1.33 % at ff (schematic). The ``bridge`` bench
+     - ``class_c`` and ``no_squegging`` in the ``osc_start`` bench: 35.7 % and 0.84 % at tt,
+       44.2 % and 0.77 % at ss, 31.6 % and 0.94 % at ff (schematic). The ``bridge`` bench
        compares the tank and the waveform with and without the bridge: +0.011, +0.005 and
        +0.023 dB of peak impedance and +0.044, +0.095 and +0.037 dB less second harmonic at tt,
        ss and ff (schematic).
@@ -206,7 +205,7 @@ short single-block runs at one corner to confirm each case.
        The reference is still the bandgap current over res_high_po.
      - ``osc_start`` and ``osc`` trim on the real bias at every corner and print whether the code
        sits inside the window. ``osc_start`` ends inside the window at every corner: code 2
-       at tt, 7 at ss and 0 at ff, with VGB at 1.180, 1.228 and 1.132 V (schematic). The
+       at tt, 7 at ss and 0 at ff, with VGB at 1.220, 1.243 and 1.179 V (schematic). The
        ``loop`` bench prints ``preset_itail_in_window``.
    * - L3
      - At ff, with HOLD_VGB high and tail code 4, the pair and the varactors see up to 2.9 V.
@@ -215,8 +214,8 @@ short single-block runs at one corner to confirm each case.
        caps the held current at the floor, and the window's lower edge (0.567 of VDD) keeps VGB
        high enough for the pair's drain-gate voltage.
      - Project rows ``pair_drain_gate``, ``pair_drain_source`` and ``varactor_oxide`` (at most
-       1.95 V over hold, search and steady state) in the ``osc_start`` bench: 1.67, 1.59 and
-       1.46 V at tt, 1.55, 1.57 and 1.31 V at ss, 1.86, 1.65 and 1.51 V at ff (schematic).
+       1.95 V over hold, search and steady state) in the ``osc_start`` bench: 1.69, 1.57 and
+       1.46 V at tt, 1.55, 1.57 and 1.31 V at ss, 1.88, 1.62 and 1.51 V at ff (schematic).
    * - L4
      - The loop bench's phase step came with a frequency step, because the warm-up held VCTRL at
        0.9 V and not at the lock point.
@@ -260,7 +259,7 @@ short single-block runs at one corner to confirm each case.
      - The divider bench drives the divider from an ideal bias at more swing than the tank gives.
      - low
      - The ``div`` bench takes its three bias currents from ``bias`` and drives the divider at the
-       swing that ``osc_start`` settles to at the corner (0.536, 0.543 and 0.577 V a side at ss,
+       swing that ``osc_start`` settles to at the corner (0.548, 0.576 and 0.610 V a side at ss,
        tt and ff).
      - ``divider_range`` at every corner, at 3.4 and 4.6 GHz.
 
@@ -280,11 +279,10 @@ Review of the revised plan
      - A band kept anywhere in 0.6 to 1.2 V at one temperature end can need more than the tuning
        range at the other end.
      - high
-     - Not in the design yet: the drift budget of one band closed by a PTAT shift of the varactor
-       biases or a higher smallest Kvco, and one band rule for the logic, the model and the
-       preset.
-     - The logic bench's two temperature cases (see S1) hold lock and VCTRL inside 0.55 to
-       1.25 V on the model's drift. The model's lock at both temperature ends is not covered yet.
+     - Not in the design yet: no PTAT shift of the varactor biases, so the drift budget of one
+       band does not close at tt (see S1).
+     - Partly, by the ``osc_temp`` figures of S1 at tt and the logic bench's two temperature cases
+       (see S1). The model's lock at both temperature ends is not covered yet.
    * - P2
      - A settling run that keeps everything but the oscillator and dividers on transistors still
        switches at 4 GHz and takes about 43 minutes a corner.
