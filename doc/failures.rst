@@ -302,6 +302,7 @@ Phase noise
 These figures come from the ``osc_noise`` bench (``signoff sim signoff/antclk.toml osc_noise
 --corner tt,ss,ff``) on the schematic. Phase noise is an estimate from the impulse sensitivity
 function and ``.noise`` at the cycle's bias points, since ngspice has no periodic noise analysis.
+The first three notes were met on the first oscillator, before the Class-C core.
 
 Tail flicker up-converted at ss
    At ss the phase noise at 1 MHz is -98.9 dBc/Hz against the -112 dBc/Hz target, and the
@@ -332,3 +333,13 @@ Slow kicks landing on earlier kicks
    kick. A 20 uA step into the tail node showed about 30 times less frequency pushing. Each slow
    node now gets its own run against one run without kicks, and the step still to come at the
    end of its 50 ns window is extrapolated from the decay of the lag's slope.
+
+Class-C core short of the target at ss
+   With the Class-C core the phase noise at 1 MHz is -113.2 dBc/Hz at tt, -110.4 dBc/Hz at ss
+   and -115.1 dBc/Hz at ff, and the figure of merit is -178.1, -173.7 and -181.2 dB. The stretch
+   row is met at every corner, but ss misses the -112 dBc/Hz target by 1.6 dB. At ss the
+   varactor bias (-115.8 dBc/Hz), the tail source (-114.6 dBc/Hz, its flicker through a
+   Gamma_dc of 0.038) and the envelope amplifier (-118.4 dBc/Hz, now that VGB sets the tail
+   current) lead, ahead of the pair (-119.9 dBc/Hz) and the coil (-122.6 dBc/Hz). At tt and ff
+   the envelope amplifier and the varactor bias lead. This is open, and the varactor bias note
+   above gives the largest single step.
