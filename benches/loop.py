@@ -188,7 +188,7 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
         "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
         "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det clock_path",
         # the detector's FB input inverter and the FB wire, as in the PLL
-        "xfbin fb vss vss vdd vdd fb_n sky130_fd_sc_hd__inv_1",
+        "xfbin fb vss vss vdd vdd fb_n hd_inv_2",
         "cfb fb 0 25f",
         "coutp outp 0 200f",
         "coutn outn 0 200f",
