@@ -40,12 +40,19 @@ First review
      - high
      - Icp 200 uA, C2 1.2 pF, a 0.6 ns step from the band whose lock VCTRL is nearest 0.9 V.
      - Both closed-loop runs of the ``loop`` bench apply the 0.6 ns step from that band, covered
-       by ``lock_start`` at every corner. ``model_agreement`` is not covered yet.
+       by ``lock_start`` at every corner. The same bench runs the model on the step from its own
+       block runs (pump current against VCTRL, filter, f(VCTRL) every 0.05 V around the lock
+       point) and prints ``model_agreement``. One ``signoff sim`` run of the bench at each
+       corner, on schematics with the oscillator as it was before the Class-C rework, gave
+       6.70, 7.31 and 4.80 % of the step at tt, ss and ff against 20 %.
    * - R4
      - The bandwidth row's figure was undefined; as crossover the high-gain corner failed.
      - high
      - The row is the closed-loop -3 dB of the jitter transfer, 1.7 MHz crossover.
-     - Not covered yet (``model`` bench).
+     - ``loop_bandwidth_low``, ``loop_bandwidth_high`` and ``phase_margin`` from the ``model``
+       bench at every corner, for the preset band and for the band that the model's search
+       keeps. The model, fed by one ``signoff sim`` run of the bench at each corner (schematics,
+       oscillator before the Class-C rework), gave 2.04 to 2.79 MHz and 62.4 to 64.4 deg.
    * - R5
      - The static phase budget assumed 0.2 ns of UP/DN overlap; kit flip-flops give 0.8 to 1.1 ns
        at ss.
@@ -58,7 +65,9 @@ First review
      - medium
      - Bandgap-referenced voltage across a res_high_po resistor of the filter's width, mirrored to
        the pump and the CML tails.
-     - Not covered yet (``model`` bench prints Icp R).
+     - The ``model`` bench prints Icp R from its pump and filter runs (schematic): 3.10, 3.11
+       and 3.07 V at tt, ss and ff in the same runs. ``loop_bandwidth_low`` and ``phase_margin``
+       at every corner; ``output_swing`` is not covered yet.
    * - R7
      - Enabling the output moved the oscillator by 10 to 15 MHz and could cycle lock.
      - medium
@@ -191,8 +200,8 @@ short single-block runs at one corner to confirm each case.
        the filter charged to it. The transistor run starts from the oscillator's settled state
        in an open-loop run at that VCTRL and fails when the frequency at the step is 2 MHz or the
        swing 1 % off.
-     - ``lock_start``, ``lock_correction`` and the transistor run's own check at every corner.
-       ``model_agreement`` is not covered yet.
+     - ``lock_start``, ``lock_correction``, ``model_agreement`` and the transistor run's own
+       check at every corner.
    * - L5
      - The whole transistor loop costs about 12 ms a 5 ps step, over 100 minutes a corner.
      - high
@@ -200,7 +209,9 @@ short single-block runs at one corner to confirm each case.
        around a phase model of the oscillator and dividers fitted at the corner, and the
        transistor run lasts ten reference cycles.
      - ``lock_typical``, ``lock_corners``, ``lock_start``, ``lock_count``, ``lock_correction``
-       and ``power``. The whole transistor loop as a make target is not built yet.
+       and ``power``. ``make lock-full CORNER=...`` runs the whole transistor loop from the
+       preset with a clean 0.6 ns step in one ngspice process; it has not been run at any
+       corner yet.
    * - L6
      - The kit's standard-cell netlists carry no junction areas, so the detector's timing is
        optimistic.
@@ -248,15 +259,17 @@ Review of the revised plan
      - high
      - The settling run holds only bias, ref_buf, pfd, cp, loop_filter and vctrl_mon; the bench
        fits the phase model on the preset band alone.
-     - CI's wall time, printed by ``.ci/run``, and each run's steps and ms per step.
+     - CI's wall time, printed by ``.ci/run``, and each run's steps and ms per step. In the
+       ``signoff sim`` runs above the ``model`` bench took 15 to 17 minutes a corner and the
+       ``loop`` bench 17 to 22, each with at most two ngspice runs at once.
    * - P3
      - The transistor run could not start in lock from a 0.9 V hold.
      - high
      - The oscillator's state comes from an open-loop run at the lock VCTRL, the divider starts
        just after an FB edge, and REF's first edge is placed 0.6 ns after the FB edge of that
        start.
-     - ``lock_correction`` and the transistor run's check of frequency and swing at the step.
-       ``model_agreement`` is not covered yet.
+     - ``lock_correction``, ``model_agreement`` and the transistor run's check of frequency and
+       swing at the step.
    * - P4
      - A tail code change after lock is a frequency step that can drop lock.
      - medium
@@ -267,4 +280,5 @@ Review of the revised plan
      - A count error taken as the largest signed value passes a short count.
      - medium
      - ``count_error`` is the count minus 32 that is largest in magnitude, with its sign.
-     - ``lock_count``, and unit tests that give short and long counts in both orders.
+     - ``lock_count``, and unit tests that give short and long counts in both orders. The
+       whole-loop run of ``make lock-full`` prints the same figure over all its cycles.
