@@ -440,7 +440,7 @@ def pump_bench():
         "vvctrl vctrl 0 dc 0.9",
         "xbias vdd vss en_bias " + " ".join(BIAS_OUTPUTS) + " bias",
         "xref vdd vss ref_in ref clk62 ref_buf",
-        "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win pfd",
+        "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win ib_cp pfd",
         "xcp vdd vss up upb dn dnb vctrl ib_cp hold_vctrl cp",
         # wire loads of the loop path
         "cw_ref ref 0 10f", "cw_fb fb 0 25f", "cw_up up 0 5f", "cw_upb upb 0 5f",

@@ -83,7 +83,10 @@ def reference_noise():
     slew on a real edge; the second takes .noise with REF_IN held at the
     trip point.
     """
-    load = ["xpfd vdd vss ref fb clk62 up upb dn dnb lock_win pfd", "vfb fb 0 0",
+    # the detector loads REF; its lock-window ramp takes the pump's bias line
+    load = [f"ven_bias en_bias 0 {vdd:g}", "xbias vdd vss en_bias " + " ".join(loop.BIAS_OUTPUTS) + " bias",
+            *loop.bias_loads(loop.BIAS_OUTPUTS[1:]),
+            "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win ib_cp pfd", "vfb fb 0 0",
             "cw_ref ref 0 10f", "cw_clk62 clk62 0 40f",
             "cw_up up 0 5f", "cw_upb upb 0 5f", "cw_dn dn 0 5f", "cw_dnb dnb 0 5f"]
     clock = loop.pwl(loop.clock(2e-9, REFERENCE_RUN, loop.REF_PERIOD, vdd))
