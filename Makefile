@@ -68,7 +68,7 @@ test: netlist pytest
 	signoff run $(CONFIG)
 
 plots: build/.python-packages
-	$(PYTHON) doc/plots.py tuning
+	$(PYTHON) doc/plots.py tuning phase_noise
 
 clean:
 	rm -rf build

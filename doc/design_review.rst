@@ -29,16 +29,17 @@ First review
        tt. ``band_gap`` puts the target halfway between the windows of the two neighbouring bands
        that overlap least at the high-capacitance, low-Kvco parameters, and is a listed miss:
        bands 3 and 4 leave a 0.77 MHz gap there (monitor taps at 0.591 and 1.182 V, 88 MHz/V),
-       so the case holds at that corner. ``lock_time`` is not covered yet.
+       so the case holds at that corner. ``lock_time`` comes from the ``model`` bench's
+       sequencer, band search included, at every corner.
    * - R2
      - No fixed tail current keeps the pair in Class-C from ss (Q about 7) to ff (Q about 18).
      - high
      - Three-bit tail trim (ITAIL), stepped at start until VGB sits inside the window read by
        VGB_LO and VGB_HI. The range became 1.44 to 5.22 mA once the oscillator was simulated at
        ss, and the pair grew to 96 um for start-up there.
-     - Partly: the ``osc`` and ``loop`` benches trim the tail at each corner, and on the real
-       bias the ``loop`` bench's trim misses the window at ss (L2).
-       ``class_c``, ``no_squegging`` and the crossings run are not covered yet.
+     - The ``osc_start`` bench steps the tail up from code 0 on the real bias and ends inside
+       the window at every corner, where ``class_c`` and ``no_squegging`` hold (see L1 and L2).
+       The crossings run is not covered yet.
    * - R3
      - A 1 ns phase step drove VCTRL past the pump's range and the linear model.
      - high
@@ -76,7 +77,7 @@ First review
        the pump and the CML tails.
      - The ``model`` bench prints Icp R from its pump and filter runs (schematic): 3.10, 3.11
        and 3.07 V at tt, ss and ff in the same runs. ``loop_bandwidth_low`` and ``phase_margin``
-       at every corner; ``output_swing`` is not covered yet.
+       at every corner, and ``output_swing`` in the ``duty`` bench at every corner.
    * - R7
      - Enabling the output moved the oscillator by 10 to 15 MHz and could cycle lock.
      - medium
@@ -265,7 +266,7 @@ short single-block runs at one corner to confirm each case.
      - Coupled halves, k = 0.65, 0.606 nH each: 2.02 nH and Q 10.9 differential at 4 GHz, 0.106
        nH common mode (ac check at tt).
      - The ``bridge`` bench's second-harmonic figure and every oscillator bench use the coupled
-       coil. The ``osc_noise`` bench is not built yet.
+       coil, and so does the ``osc_noise`` bench's impulse sensitivity.
    * - L8
      - The divider bench drives the divider from an ideal bias at more swing than the tank gives.
      - low
@@ -324,8 +325,7 @@ Review of the revised plan
        is a listed miss, because the model's VGB does not move with temperature and a tail code
        does not move its frequency. ``tail_tracker_steps`` (see S3) checks the tracker's pace
        and its stop in the window. The ``en_step`` case (see R7) shows a -15 MHz step held in
-       lock. The model's own case is not
-       covered yet.
+       lock. The model's own case is not covered yet.
    * - P5
      - A count error taken as the largest signed value passes a short count.
      - medium

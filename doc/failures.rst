@@ -320,6 +320,14 @@ Detector starting with its pump on
    zero. Forcing Q alone did not hold, because the latch behind it disagreed and flipped at
    release. The bench now sets both latch nodes of each flip-flop (the reset state) by ``.ic``.
 
+Detector's own flip-flops firing at the start
+   With the project's detector flip-flops in place, the transistor run at tt pulled VCTRL from
+   1.00 to 0.14 V in its first 9 ns and started 63 MHz slow. Each flip-flop has an arming node
+   that charges while its clock is low and fires the output when the clock rises. The bench had
+   set the arming node high, and FB starts high after the divider's preset, so the DN flip-flop
+   fired at once. The bench now starts the arming node low, which re-arms on the clock's next
+   low phase. The same run then started 1.04 MHz fast with the step at 600 ps, as before.
+
 Divider's first edge too early
    The transistor run is meant to start just after an FB edge, so that the tank has about 8 ns
    to settle before the step. Forcing the three TSPC outputs alone gave

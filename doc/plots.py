@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Generates doc/tuning.png and doc/lock.png from the tt runs of the osc and loop benches.
+"""Generates doc/tuning.png, doc/lock.png and doc/phase_noise.png from the benches' runs.
 
 Run `make plots` (or `make lock` for the lock plot alone) after `signoff sim` or `signoff run`
-has left the tt runs under build/signoff; each plot names the run that it read.
+has left the runs under build/signoff; each plot names the run that it read.
 """
 
 import csv
