@@ -547,7 +547,7 @@ def monitor_thresholds():
     The operating point has HOLD_VCTRL high, so the pump's follower sets
     VCTRL on the filter with the monitor on it.
     """
-    nodes = ["v(xmon.ref_06)", "v(xmon.ref_09)", "v(ib_mon)", "v(xenv.vlo)", "v(xenv.vhi)",
+    nodes = ["v(xmon.ref_low)", "v(xmon.ref_mid)", "v(ib_mon)", "v(xenv.vlo)", "v(xenv.vhi)",
              "v(vctrl)"]
     body = "\n".join([
         f"vdd vdd 0 {vdd:g}",
