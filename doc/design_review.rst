@@ -57,7 +57,9 @@ First review
      - ``loop_bandwidth_low``, ``loop_bandwidth_high`` and ``phase_margin`` from the ``model``
        bench at every corner, for the preset band and for the band that the model's search
        keeps. The model, fed by one ``signoff sim`` run of the bench at each corner (schematics,
-       oscillator before the Class-C rework), gave 2.04 to 2.79 MHz and 62.4 to 64.4 deg.
+       oscillator before the Class-C rework), gave 2.04 to 2.79 MHz and 62.4 to 64.4 deg. With
+       the Class-C oscillator (``signoff sim`` runs of 441067c) it gave 2.98 MHz and 61.8 deg at
+       tt and 3.22 MHz and 60.8 deg at ss.
    * - R5
      - The static phase budget assumed 0.2 ns of UP/DN overlap; kit flip-flops give 0.8 to 1.1 ns
        at ss.
@@ -235,7 +237,9 @@ short single-block runs at one corner to confirm each case.
        in an open-loop run at that VCTRL and fails when the frequency at the step is 2 MHz or the
        swing 1 % off.
      - ``lock_start``, ``lock_correction``, ``model_agreement`` and the transistor run's own
-       check at every corner.
+       check at every corner. With the Class-C oscillator that check stops the bench at tt and
+       ss, where the run starts 1.03 % and 2.98 % short of the open-loop swing (``signoff sim``
+       runs of 441067c, schematic); ff passes with 0.50 %.
    * - L5
      - The whole transistor loop costs about 12 ms a 5 ps step, over 100 minutes a corner.
      - high

@@ -320,6 +320,15 @@ Detector starting with its pump on
    zero. Forcing Q alone did not hold, because the latch behind it disagreed and flipped at
    release. The bench now sets both latch nodes of each flip-flop (the reset state) by ``.ic``.
 
+Transistor run short of swing with the Class-C oscillator
+   With the Class-C oscillator the loop bench's transistor run started with 1.03 % (tt) and
+   2.98 % (ss) less tank swing than the open-loop fit run, against the bench's 1 % bound, so the
+   bench stopped there at both corners; ff started 0.50 % low and passed. The tail current now
+   follows VGB directly, so the swing at the step depends on how closely the .ic of VGB, the tail
+   node and the envelope node matches a settled state, and the fit run's VGB is still moving
+   when those values are read. Not fixed yet. The next attempt is a longer settle of the fit run
+   before its state is read, or a kick that aims at the swing over the check's own window.
+
 Detector's own flip-flops firing at the start
    With the project's detector flip-flops in place, the transistor run at tt pulled VCTRL from
    1.00 to 0.14 V in its first 9 ns and started 63 MHz slow. Each flip-flop has an arming node

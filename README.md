@@ -9,44 +9,125 @@ cycle for double-data-rate use.
 REF_IN -> ref_buf --REF--> pfd --UP/DN--> cp --> loop_filter --VCTRL--> vco --TP/TN--+--> cml_buf --> OUTP/OUTN
              |               ^                        |                              |       ^ OFS
              |               +--FB-- div8_tspc <- cml2cmos <- div2_2g <- div2_4g <---+   dcc_dac   duty_det
-             +--CLK62--> logic (not built yet): BAND, ITAIL, HOLD_VCTRL, HOLD_VGB, EN, duty code
+             +--CLK62--> logic: BAND, ITAIL, HOLD_VCTRL, HOLD_VGB, EN, duty code, CHOP
 bias: bandgap current over a res_high_po resistor, 20 uA into every block
 ```
 
-The oscillator is an NMOS cross pair on nfet_01v8_lvt whose gates are AC-coupled from the
-opposite drains and biased from VGB through two resistors, with a bridging capacitor across the
-gates that lifts the tank's Q. An envelope amplifier holds VGB at the supply for start-up and
-then lowers it into Class-C. Tuning is a 4-bit bank of unit MIM cells and three groups of
-AC-coupled MOS varactors at staggered bias.
+## Design
+
+The oscillator is an NMOS cross pair on nfet_01v8_lvt (104 um) whose gates are AC-coupled from
+the opposite drains through 28 um MIM capacitors and biased from VGB through two resistors, with
+a 2.5 um bridging capacitor across the gates. The gate swing is 0.92 of the tank's. The tail
+current flows through a wide nfet whose gate is VGB, under a mirror that caps it at the ITAIL
+code's current (88 to 424 times the bias current). At start-up HOLD_VGB holds VGB at the supply,
+so the pair has its full gain. After release the envelope amplifier lowers VGB until the peak
+detector meets its reference, and the pair settles into Class-C, conducting for about a third
+of each period. The logic steps ITAIL up from its lowest code until VGB sits inside the window
+that VGB_LO and VGB_HI report. The coil is a pi model whose halves are coupled (k = 0.65), 2 nH
+and Q 11 at 4 GHz and 27 C, with its series resistance on the kit's top metal. Tuning is a 4-bit
+bank of unit MIM cells and three groups of AC-coupled MOS varactors at staggered bias.
+
+The detector is a tri-state PFD of the project's own flip-flops (one 3 um NMOS stack from clock
+to output), because the kit's flip-flops differed by up to 38 ps between UP and DN over the
+mismatch samples. LOCK_WIN is set by an UP XOR DN pulse longer than a ramp of 40 uA into a MIM
+(about 0.5 ns), captured and cleared by CLK62. The pump's replica amplifier holds the sink
+current to the source current within 0.5 % from 0.7 to 1.1 V. The kit's standard cells that the
+leaves use are simulated as Magic extracts them from the kit's layout (`make netlist` runs
+`signoff extract` and writes `build/spice/hd_CELL.spice`), so they carry junction areas and
+wiring.
+
+The output buffer's input stage stays biased from reset, so the tank sees the same load when EN
+rises. The duty corrector's 6-bit DAC steers an offset current into the predriver's loads. The
+logic calibrates it by a successive approximation on the duty detector's comparator, once with
+the chopper in each state, and averages the two codes, which cancels the comparator's offset.
 
 ## Results
 
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads),
-none from extracted layout yet, and from one `signoff run signoff/antclk.toml` made by `.ci/run`
-on a clean clone of this version. The last column names the bench and, for the closed loop, the
-run inside it.
+none from extracted layout yet. Rows marked CI come from `.ci/run` on a clean clone of commit
+7da9b95 with an empty HOME. In that run the `model` and `loop` benches stopped on decks that
+still lacked the detector's new bias port and the monitor's renamed taps, so it ended SIGNOFF
+FAIL. It was stopped during its fault runs. Every other row with a bench was met there, except
+`logic_bench`. Rows marked sim come from `signoff sim signoff/antclk.toml BENCH --corner
+tt,ss,ff` runs of commit 441067c, which mends both decks. The whole of `.ci/run` has not been run
+on that version.
 
-| Figure | Limit | tt | ss | ff | Source | Run |
-|---|---|---|---|---|---|---|
-| Lock: largest REF-to-FB offset over the last 16 reference cycles | at most 50 ps | 4.70 ps | 12.59 ps | 10.66 ps | schematic, oscillator and dividers as a fitted phase model | `loop`, settling run |
-| Phase error at the first reference edge after the step | at least 500 ps | 600.13 ps | 600.12 ps | 600.15 ps | schematic, as above | `loop`, settling run |
-| Tank cycles in each FB cycle minus 32, largest in magnitude over ten cycles | 0 | 0 | 0 | 0 | schematic, every block | `loop`, transistor run |
-| Share of the 0.6 ns step corrected in ten reference cycles | at least 10 % | 62.74 % | 62.34 % | 59.88 % | schematic, every block | `loop`, transistor run |
-| Power from the supply, output buffer included | at most 40 mW at tt | 23.68 mW | 20.56 mW | 26.25 mW | schematic, every block | `loop`, transistor run |
-| Tank frequency before the step against the open-loop run (bench check) | within 2 MHz | +1.05 MHz | +0.71 MHz | +1.06 MHz | schematic, every block | `loop`, transistor run |
-| Tank swing before the step against the open-loop run (bench check) | within 1 % | -0.28 % | -0.23 % | -0.50 % | schematic, every block | `loop`, transistor run |
-| Lowest frequency of bank and varactor | at most 3.92 GHz | 3.661 GHz | 3.432 GHz | 3.903 GHz | schematic | `osc` |
-| Highest frequency of bank and varactor | at least 4.08 GHz | 4.384 GHz | 4.141 GHz | 4.638 GHz | schematic | `osc` |
-| Smallest overlap of adjacent bands, share of a step | at least 30 % | 94.0 % | 97.0 % | 124.5 % | schematic | `osc` |
-| Count error of the divide-by-32 chain at 3.4 and 4.6 GHz | 0 | 0 | 0 | 0 | schematic | `div` |
+| Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
+|---|---|---|---|---|---|---|---|
+| tuning_low | at most 3.92 GHz | 3.642 | 3.417 | 3.868 | 3.868 (ff) | schematic | `osc`, CI |
+| tuning_high | at least 4.08 GHz | 4.376 | 4.13 | 4.609 | 4.13 (ss) | schematic | `osc`, CI |
+| band_overlap | at least 30 % | 171.5 | 141.3 | 201.8 | 141.3 (ss) | schematic | `osc`, CI |
+| start_held | at most 50 mV | 9.05 | 5.14 | 14.4 | 14.4 (ff) | schematic | `osc_start`, CI |
+| class_c | at most 45 % | 35.7 | 44.15 | 31.64 | 44.15 (ss) | schematic | `osc_start`, CI |
+| no_squegging | at most 2 % | 0.84 | 0.766 | 0.941 | 0.941 (ff) | schematic | `osc_start`, CI |
+| bridge_impedance (stretch) | at least 0 dB | 0.011 | 0.005 | 0.023 | 0.005 (ss) | schematic | `bridge`, CI |
+| bridge_distortion (stretch) | at least 0 dB | 0.042 | 0.094 | 0.034 | 0.034 (ff) | schematic | `bridge`, CI |
+| oscillator_fom (stretch) | at most -172 dB | -179.8 | -174.6 | -183.8 | -174.6 (ss) | schematic, estimate | `osc_noise`, CI |
+| divider_range | at most 0 cycles | 0 | 0 | 0 | 0 (tt at 4.6 GHz) | schematic | `div`, CI |
+| loop_bandwidth_low | at least 1.5 MHz | 2.978 | 3.222 | - | 2.978 (tt) | model | `model`, sim |
+| loop_bandwidth_high | at most 4.5 MHz | 2.978 | 3.222 | - | 3.222 (ss) | model | `model`, sim |
+| phase_margin | at least 55 deg | 61.75 | 60.81 | - | 60.81 (ss) | model | `model`, sim |
+| jitter | at most 1.5 ps | - | 0.617 | - | 0.617 (ss) | model, estimate | `model`, sim |
+| jitter_stretch (stretch) | at most 1.2 ps | - | 0.617 | - | 0.617 (ss) | model, estimate | `model`, sim |
+| lock_time | at most 20 us | 5.912 | 8.144 | - | 8.144 (ss) | model | `model`, sim |
+| ref_spur | at most -40 dBc | -96.5 | -90 | -80.5 | -80.5 (ff) | schematic | `pump`, CI |
+| static_phase | at most 30 ps | 5.03 | 1.44 | 11.97 | 11.97 (ff) | schematic | `pump`, CI |
+| static_phase_mismatch | at most 30 ps | 0.4 to 22.54 (20 samples) | - | - | 22.54 (tt sample 17) | schematic | `pump`, CI |
+| duty | at least 48.5, at most 51.5 % | 49.99 | 50.16 | 49.99 | 50.16 (ss) | schematic | `duty`, CI |
+| duty_mismatch | at least 48.5, at most 51.5 % | 49.59 to 50.56 (20 samples) | - | - | 50.56 (tt sample 17) | schematic | `duty`, CI |
+| no_glitch | at least 40 % | 45.28 | 44.16 | 46.1 | 44.16 (ss) | schematic | `duty`, CI |
+| quiet_until_lock | at most 10 mV | 3.937 | 3.647 | 2.796 | 3.937 (tt) | schematic | `duty`, CI |
+| output_swing | at least 300 mV | 425.5 | 372.5 | 440.7 | 372.5 (ss) | schematic | `duty`, CI |
+| lock_typical | at most 50 ps | stopped (15.36) | - | - | stopped at tt | schematic, settling run | `loop`, sim |
+| lock_corners | at most 50 ps | stopped (15.36) | stopped (11.94) | 11.32 | stopped at tt and ss | schematic, settling run | `loop`, sim |
+| lock_start | at least 500 ps | stopped (600.1) | stopped (600.1) | 600.2 | stopped at tt and ss | schematic, settling run | `loop`, sim |
+| lock_count | at most 0 cycles | stopped (0) | stopped (0) | 0 | stopped at tt and ss | schematic, transistor run | `loop`, sim |
+| lock_correction | at least 10 % | stopped (57.71) | stopped (57.52) | 66.43 | stopped at tt and ss | schematic, transistor run | `loop`, sim |
+| model_agreement | at most 20 % | stopped | stopped | 3.3 | stopped at tt and ss | model against schematic | `loop`, sim |
+| power | at most 40 mW | stopped (22.26) | - | - | stopped at tt | schematic, transistor run | `loop`, sim |
+| logic_bench | at most 0 checks | 2 | - | - | 2 (tt) | RTL | `logic`, CI |
+| logic_cases | at least 6 cases | 17 | - | - | 17 (tt) | RTL | `logic`, CI |
+| logic_reset | at most 0 outputs | 0 | - | - | 0 (tt) | RTL | `logic`, CI |
+| flow_routed | at most 0 violations | - | - | - | - | RTL through the flow | `flow`, not built |
+| flow_setup | at least 0 ns | - | - | - | - | RTL through the flow | `flow`, not built |
+| flow_hold | at least 0 ns | - | - | - | - | RTL through the flow | `flow`, not built |
+| lock_win_fb_ahead | at least 1  | 1 | 1 | 1 | 1 (ff) | schematic | `pump`, CI |
+| lock_win_fb_behind | at least 1  | 1 | 1 | 1 | 1 (ff) | schematic | `pump`, CI |
+| lock_win_fb_near | at most 0  | 0 | 0 | 0 | 0 (tt) | schematic | `pump`, CI |
+| pair_drain_gate | at most 1.95 V | 1.685 | 1.553 | 1.878 | 1.878 (ff) | schematic | `osc_start`, CI |
+| pair_drain_source | at most 1.95 V | 1.57 | 1.565 | 1.621 | 1.621 (ff) | schematic | `osc_start`, CI |
+| varactor_oxide | at most 1.95 V | 1.462 | 1.312 | 1.505 | 1.505 (ff) | schematic | `osc_start`, CI |
 
-The power row binds at tt alone; the ss and ff figures are printed for planning. The closed-loop
-figures come from the `loop` bench's two runs (see below). The settling run has the loop's path
-on transistors and the oscillator and dividers as a phase model fitted at the same corner. The
-transistor run has every block on transistors. Every other row of the specification is open in
-`signoff/pending`, each with its reason.
+"Stopped" marks a corner where the `loop` bench stopped at its check of the transistor run's
+start: the tank's swing before the step was 1.03 % (tt) and 2.98 % (ss) below the open-loop
+run's, against the bench's 1 % bound, so the bench printed no row figures there. The figure in
+brackets is what the bench printed before that check, and it is not a result. The power row binds at tt and the jitter rows at ss alone, as the specification states them. The
+mismatch rows hold 20 fixed-seed samples at tt. `lock_win_fb_*`, `pair_*` and `varactor_oxide`
+are the project's own rows. The figures of merit and jitter are estimates from the impulse
+sensitivity and `.noise`, since ngspice has no periodic noise analysis and its devices are silent
+in transient.
 
-![Settling run and the first ten cycles of the transistor run at tt](doc/lock.png)
+What is not met, with its reason, is listed in `signoff/pending`:
+
+- The closed-loop rows at tt and ss. The Class-C oscillator's transistor run starts short of the
+  open-loop run's swing, and the `loop` bench stops at that check (see the failure notes).
+- `logic_bench` misses 2 of its 17 cases. At the high-capacitance, low-Kvco parameters bands 3
+  and 4 leave a 0.77 MHz gap between their VCTRL windows, and the model's VGB does not move with
+  temperature, so the tail tracker's temperature case never asks for a new code. The logic's
+  planted fault therefore cannot show a passing row turned failing.
+- The flow rows: the logic has not been through the OpenROAD flow yet.
+- The temperature budget of one band does not close at tt (the `osc_temp` bench, outside CI: 47.6
+  MHz of drift at VCTRL 0.9 V, 93.1 MHz needed against 85.9 MHz), and the slew of the tail's
+  reference after lock is not in the design yet.
+- `make lock-full` is built but has not been run at any corner with this design.
+
+The parameter sets in `tests/cases/` that the logic bench uses were written by `make params`
+from `model` bench runs made before the Class-C oscillator and the present monitor taps were
+merged.
+
+![Settling run, the first ten cycles of the transistor run and the model at tt](doc/lock.png)
+
+![Phase noise by source at tt and ss, an estimate from the impulse sensitivity and .noise](doc/phase_noise.png)
 
 ![Tuning curves at tt](doc/tuning.png)
 
@@ -55,17 +136,21 @@ transistor run has every block on transistors. Every other row of the specificat
 On a fresh machine with the tools below:
 
 ```
-make lock    # loop bench at tt, about 15 minutes: lock figures and doc/lock.png
-make test    # unit tests, then signoff run on signoff/antclk.toml
+make test                   # unit tests, then signoff run on signoff/antclk.toml
+make lock                   # loop bench at tt, about 20 minutes: lock figures and doc/lock.png
+make lock-full CORNER=ss    # the whole transistor loop at one corner, about an hour
+make params                 # model bench at every corner, rewrites tests/cases/params_*.toml
 ```
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner while designing, and `make plots`
-redraws doc/tuning.png from the last tt runs of the `osc` and `loop` benches.
+redraws doc/tuning.png and doc/phase_noise.png from the last tt runs of the `osc`, `loop` and
+`osc_noise` benches (ss too for the phase noise).
 
-Tools: `signoff` (the sign-off command of this machine), ngspice 45, xschem, the sky130A PDK
-under `$PDK_ROOT`, GNU make and Python 3 with the packages in `requirements.txt` (`.ci/run`
-installs them). Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`.
+Tools: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Magic (through
+`signoff extract`), Icarus Verilog 13 with cocotb, the sky130A PDK under `$PDK_ROOT`, GNU make and
+Python 3 with the packages in `requirements.txt` (`.ci/run` installs them). Only SIGNOFF PASS,
+the last line of `signoff run`, is signed off; SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`.
 
 ## Closed-loop bench
 
@@ -76,71 +161,122 @@ at each corner, as the specification allows, and each figure names its run.
 First the bench finds the preset that the logic would leave. With the oscillator in its place
 (bias, divider, output buffer and the detector's FB input on the tank, VCTRL forced through 200
 ohm onto the loop filter) it trims the tail until VGB settles inside the window of VGB_LO and
-VGB_HI (at ss no code reaches the window on the real bias, and the bench goes on with code 7;
-see L2 in the review table), reads all 16 bands at 0.9 V, and reads the two bands that bracket 4
-GHz every 0.1 V. The band whose lock VCTRL is nearest 0.9 V is kept. A fit run then settles that
-band for 180 ns at its lock VCTRL and reads seven points 0.05 V apart around it, 30 ns each.
-From this run come f(VCTRL), the oscillator's VCTRL input capacitance (charge into its VCTRL pin
-at each step), the divider's latency (stage by stage), FB's rise time, and the oscillator's
-settled VGB, tail node, envelope node and swing.
+VGB_HI, reads all 16 bands at 0.9 V, and reads the two bands that bracket 4 GHz every 0.1 V. The
+band whose lock VCTRL is nearest 0.9 V is kept. A fit run then settles that band at its lock
+VCTRL and reads seven points 0.05 V apart around it. From this run come f(VCTRL), the
+oscillator's VCTRL input capacitance, the divider's latency, FB's rise time, and the
+oscillator's settled VGB, tail node, envelope node and swing.
 
 The settling run holds bias, ref_buf, pfd, cp, loop_filter and vctrl_mon as transistors. The
 oscillator and dividers are one behavioural phase model built from the fit: a table of f(VCTRL)
 integrated into FB's time advance, the input capacitance on VCTRL, the divider's latency to
-first order, and a tanh-shaped FB with the measured rise time. Nothing in it switches at
-4 GHz. The filter starts charged to the lock VCTRL and the detector's flip-flops start reset.
-REF reaches the detector 0.6 ns after FB's first edge and the loop runs 1.6 us. The run prints
+first order, and a tanh-shaped FB with the measured rise time. Nothing in it switches at 4 GHz.
+The filter starts charged to the lock VCTRL and the detector's flip-flops start reset. REF
+reaches the detector 0.6 ns after FB's first edge and the loop runs 1.6 us. The run prints
 `phase_error_ps` (largest REF-to-FB offset over the last 16 reference cycles) and
 `start_error_ps` (the offset at the first reference edge).
 
 The transistor run has every block on transistors, with the output enabled and 200 fF on each
 output. It starts from the fit run's settled state: the filter at the lock VCTRL, VGB, the tail
 node and the envelope node by `.ic`, the varactor gates set off by as much as the swing's onset
-moves them (read in a short kick run), the divider just after an FB edge, and a 20 ps current
-kick that puts the tank at its settled swing. A short run with the reference held low gives FB's
-first edge, and REF's first edge is placed 0.6 ns after it, so the loop sees the phase step and
-no frequency step. The run fails when the tank's frequency before the step is more than 2 MHz,
-or its swing more than 1 %, from the fit run's. At every corner it starts 0.7 to 1.1 MHz fast,
-the rest of a start transient that is not fully understood yet (see the failure notes), which
-the table's bench check row shows. The run lasts ten reference cycles and prints `count_error`
-(tank cycles in each FB cycle minus 32, the largest in magnitude), `correction_pct` (share of
-the step removed after ten cycles, negative for the wrong sign) and `power_mw` (supply power
-over the ten cycles).
+moves them, the divider just after an FB edge, the detector's flip-flops reset and disarmed, and
+a 20 ps current kick that puts the tank at its settled swing. A short run with the reference held
+low gives FB's first edge, and REF's first edge is placed 0.6 ns after it, so the loop sees the
+phase step and no frequency step. The run fails when the tank's frequency before the step is more
+than 2 MHz, or its swing more than 1 %, from the fit run's. It lasts ten reference cycles and
+prints `count_error`, `correction_pct` and `power_mw`.
+
+The bench then runs the model on the same 0.6 ns step from its own block runs at the corner
+(pump current against VCTRL, filter, f(VCTRL)) and prints `model_error_pct`, the largest
+difference of the model's phase-error trajectory from the transistor run's ten cycles and from
+the settling run, as a share of the step.
 
 Read as a netlist, the transistor run's deck holds only the kit's devices and the estimated wire
 loads between REF_IN and the outputs. Its sources are the supply, the logic's outputs, the
 reference through 50 ohm with 100 ps edges, and the kick, which is zero after its first 20 ps.
 The settling run's only behavioural element is the phase model that stands for the oscillator
-and the dividers. The logic's outputs are held at the preset codes and the duty code sits at
-mid-scale. The model's agreement with the transistors (`model_error_pct`) needs the model, which
-is not built yet.
+and the dividers.
+
+## Model
+
+`antclk/model.py` is an edge-by-edge model of the loop. In each reference cycle it places the
+detector's pulses with their overlap, takes the pump's up and down currents against VCTRL from
+tables, updates the filter's R, C1 and C2 exactly between events, advances the oscillator's phase
+from f(VCTRL) of its band and delays FB by the divider's latency. A Python sequencer does what the
+logic does, so `lock_us` includes the tail trim and the band search. Bandwidth (closed-loop -3 dB
+of the jitter transfer) and phase margin come from the same parameters, with the half-period
+sampling delay and the divider delay. Jitter integrates each source's density, shaped by its
+transfer to the output, from 10 kHz to 100 MHz: the oscillator's phase noise from the `osc_noise`
+estimate, and the pump (while it conducts), the filter's resistor and the reference path from
+`.noise`.
+
+The `model` bench measures every parameter at its corner from the schematics and prints
+`bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. The logic bench
+runs on the parameter sets in `tests/cases/params_*.toml`, which `make params` writes from the
+model bench.
+
+## Logic
+
+The logic (`rtl/`) runs on CLK62 and holds the sequencer, the lock and loss detector, the duty
+calibration, the tail tracker and an 8-bit APB register block. The FB counter is a Gray counter on
+FB's falling edge, read through a synchroniser, and lock needs 64 reference cycles with LOCK_WIN
+clear and the FB count within 1 of the reference count.
+
+| Step | Action |
+|---|---|
+| Reset | bias on, HOLD_VCTRL and HOLD_VGB on, output disabled, ITAIL at its lowest code |
+| Start | VGB released, ITAIL stepped up one code at a time until VGB sits between VGB_LO and VGB_HI |
+| Band search | successive approximation over BAND on VMID, VCTRL re-held at 0.9 V before each trial, a fifth trial on the neighbour; the band whose VCTRL lies between VLO and VHI is kept, or CAL_FAIL |
+| Lock | 64 reference cycles with LOCK_WIN clear and the count within 1 |
+| Output | EN on, then the duty calibration |
+| Tracking | ITAIL moves one code at a time while VGB stays outside its window |
+
+| Address | Register | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | 0 ENABLE, 1 RELOCK, 2 TRACK, 3 RESTART (write 1, reads 0) | RW | 0x07 |
+| 1 | BAND | 3:0 band in use | RO | 0x08 |
+| 2 | TAIL | 2:0 ITAIL | RO | 0x00 |
+| 3 | DUTY | 5:0 duty code | RO | 0x20 |
+| 4 | STATUS | 0 LOCKED, 1 CAL_FAIL, 2 DRIFT, 3 LOSS, 4 REF_LOST (2 to 4 sticky, write 1 to clear), 5 DUTY_DONE, 6 TAIL_LIMIT | mixed | 0x00 |
+| 5 | STATE | 3:0 sequencer state | RO | 0x00 |
+
+The `logic` bench builds the RTL in Icarus, runs the cocotb cases against the model's plant and
+the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps the logic to
+823 sky130hd cells (7,989 um2), 172 of them flip-flops.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics, one block each |
+| `cells/` | xschem leaf schematics, one block each, and the detector's flip-flop |
 | `spice/` | hand-written levels: `vco`, `divider`, `output`, and `pll` with its loop path and clock path |
-| `benches/` | ngspice decks and the closed-loop bench |
-| `antclk/` | measurement code used by the benches |
+| `benches/` | ngspice decks and the command benches |
+| `antclk/` | the loop model and the measurement code used by the benches |
+| `rtl/` | the logic in SystemVerilog |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | design review, failure notes, plots and the script that draws them |
-| `tests/` | unit tests of the measurement code |
+| `tests/` | unit tests, the logic's cocotb bench, parameter sets and the planted faults |
 
 ## Simulation cost
 
-The whole PLL is about 580 transistors, about a third of them inside the kit's standard cells of
-the detector, the reference buffer and the comparators, and at 5 ps a step ngspice spends almost
-all of its time evaluating devices. The `loop` bench's runs in the CI run of the results table,
-with every bench's three corners side by side on eight cores:
+`.ci/run` on the clean clone of 7da9b95 spent 47 minutes on its benches, with every bench's
+corners side by side on eight cores and the `loop` bench last, because the rows' order sets the
+order of the runs. Its fault runs were stopped. Minutes a corner, tt, ss and ff, in that run
+and in the `signoff sim` runs of 441067c:
 
-| Run | On transistors | Steps | ms per step |
-|---|---|---|---|
-| fit run (the preset's runs use the same deck) | oscillator, divider, output buffer, bias, filter | 78,350 | 2.9 to 3.4 |
-| settling run, 1.6 us | bias, ref_buf, pfd, cp, loop_filter, vctrl_mon | 82,402 | 3.3 to 3.8 |
-| start, 12 ns with the reference low | every block | 2,424 | 7.4 to 14.0 |
-| transistor run, ten reference cycles | every block | 18,136 to 18,298 | 13.2 to 15.5 |
+| Bench | tt | ss | ff | Run |
+|---|---|---|---|---|
+| osc | 4.2 | 5.7 | 8.8 | CI |
+| osc_start | 9.5 | 18.5 | 5.3 | CI |
+| bridge | 2.0 | 1.9 | 1.8 | CI |
+| osc_noise | 9.1 | 12.0 | 12.2 | CI |
+| pump, and 20 samples of about 0.4 each | 6.2 | 5.8 | 7.0 | CI |
+| duty, and 20 samples of 2 to 3.5 each | 3.7 | 4.2 | 3.6 | CI |
+| logic (no corners) | 2.7 | | | CI |
+| model | 13 | 22 | {MODEL_FF} | sim, beside the loop runs |
+| loop (tt and ss stopped at the transistor run's check) | 16 | 19 | 21 | sim, beside the model runs |
 
-The loop bench took 17 minutes at tt, 20 at ss and 22 at ff, and `.ci/run` took 1,392 s on a
-clean clone with an empty HOME. A settling run on the whole transistor PLL would need about
-320,000 steps at 12 ms, over an hour a corner, which is why the bench splits it.
+The whole PLL on transistors costs about 12 ms a 5 ps step, so a settling run on it would take
+about an hour a corner, which is why the `loop` bench splits it. The model's planted fault reruns
+the `model` bench at every corner, so the whole of CI is expected to take about 80 minutes, past
+the 30 minutes that it aims at.
