@@ -83,9 +83,9 @@ def reference_noise():
     slew on a real edge; the second takes .noise with REF_IN held at the
     trip point.
     """
-    # the detector loads REF; its lock-window ramp takes the pump's bias line
-    load = [f"ven_bias en_bias 0 {vdd:g}", "xbias vdd vss en_bias " + " ".join(loop.BIAS_OUTPUTS) + " bias",
-            *loop.bias_loads(loop.BIAS_OUTPUTS[1:]),
+    # The detector loads REF. Its lock-window ramp is left unbiased (a diode on its input),
+    # because the bias block's start-up slows the DC sweep several times over.
+    load = [*loop.bias_loads(["ib_cp"]),
             "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win ib_cp pfd", "vfb fb 0 0",
             "cw_ref ref 0 10f", "cw_clk62 clk62 0 40f",
             "cw_up up 0 5f", "cw_upb upb 0 5f", "cw_dn dn 0 5f", "cw_dnb dnb 0 5f"]
