@@ -49,7 +49,8 @@ none from extracted layout yet. Rows marked CI come from `.ci/run` on a clean cl
 still lacked the detector's new bias port and the monitor's renamed taps, so it ended SIGNOFF
 FAIL. It was stopped during its fault runs. Every other row with a bench was met there, except
 `logic_bench`. Rows marked sim come from `signoff sim signoff/antclk.toml BENCH --corner
-tt,ss,ff` runs of commit 441067c, which mends both decks. The whole of `.ci/run` has not been run
+tt,ss,ff` runs of commit 441067c, which mends both decks, and the model's tt figures were
+repeated on af36cab. The whole of `.ci/run` has not been run
 on that version.
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
@@ -109,6 +110,8 @@ in transient.
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
+- The model's rows at ff. The `model` bench stops there because its DC sweep of ref_buf's first
+  inverter, with the detector as its load, crosses the trip point 22 times (runs of af36cab).
 - The closed-loop rows at tt and ss. The Class-C oscillator's transistor run starts short of the
   open-loop run's swing, and the `loop` bench stops at that check (see the failure notes).
 - `logic_bench` misses 2 of its 17 cases. At the high-capacitance, low-Kvco parameters bands 3
@@ -273,7 +276,7 @@ and in the `signoff sim` runs of 441067c:
 | pump, and 20 samples of about 0.4 each | 6.2 | 5.8 | 7.0 | CI |
 | duty, and 20 samples of 2 to 3.5 each | 3.7 | 4.2 | 3.6 | CI |
 | logic (no corners) | 2.7 | | | CI |
-| model | 13 | 22 | {MODEL_FF} | sim, beside the loop runs |
+| model (ff stopped, see above) | 13 | 22 | 25 | sim, beside the loop runs |
 | loop (tt and ss stopped at the transistor run's check) | 16 | 19 | 21 | sim, beside the model runs |
 
 The whole PLL on transistors costs about 12 ms a 5 ps step, so a settling run on it would take
