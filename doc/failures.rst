@@ -329,6 +329,13 @@ Transistor run short of swing with the Class-C oscillator
    when those values are read. Not fixed yet. The next attempt is a longer settle of the fit run
    before its state is read, or a kick that aims at the swing over the check's own window.
 
+Reference buffer's DC sweep crossing many times at ff
+   The model bench finds the trip point of ref_buf's first inverter with a DC sweep, with the
+   detector on REF as its load. With the project's own detector flip-flops the sweep at ff
+   crossed the trip point 22 times, and the bench stopped. With the bias block in the same deck
+   the sweep ran for over ten minutes instead. Not fixed yet. The next attempt is a transient
+   ramp of REF_IN in place of the DC sweep.
+
 Detector's own flip-flops firing at the start
    With the project's detector flip-flops in place, the transistor run at tt pulled VCTRL from
    1.00 to 0.14 V in its first 9 ns and started 63 MHz slow. Each flip-flop has an arming node
