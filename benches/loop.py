@@ -37,6 +37,11 @@ TRIM_RUN = 200e-9
 
 # fit of the phase model: f(VCTRL) every 0.05 V around the lock point
 FIT_OFFSETS = 0.05 * np.arange(-3, 4)
+# The envelope loop of the Class-C oscillator still moves the swing by 3 % at ss between 180
+# and 300 ns from the start (the hold is released at 20 ns), and by 0.3 % after that: the fit
+# warms up for 300 ns
+# before its state and swing are read, so that the transistor run starts from them.
+FIT_WARMUP = 300e-9
 FIT_DWELL = 30e-9
 FIT_READ = 10e-9
 
@@ -154,10 +159,10 @@ def control(stop, step):
 # Oscillator in its place: bias, divider, buffer and the detector's FB input on the tank
 
 def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
-                     vectors=("v(xclock.tp)", "v(xclock.tn)")):
+                     vectors=("v(xclock.tp)", "v(xclock.tn)"), warmup=PRESET_WARMUP):
     """VCTRL forced; each band or VCTRL value holds for dwell after the warm-up."""
     points = max(len(band_values), len(vctrl_values))
-    stop = stop or PRESET_WARMUP + dwell * points
+    stop = stop or warmup + dwell * points
     codes = [bits(band, 4) for band in band_values]
     hold_release = [(0, vdd), (HOLD_VGB_RELEASE, vdd), (HOLD_VGB_RELEASE + EDGE, 0)]
     lines = [
@@ -171,14 +176,14 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
         # VCTRL's impedance near 2 f0 (5.7 MHz at ff between an ideal source and the
         # filter). VCTRL is forced through 200 ohm onto the loop filter, as in the PLL,
         # and a probe reads the oscillator's own VCTRL current.
-        f"vctrl vctrl_source 0 {pwl(steps(PRESET_WARMUP, dwell, list(vctrl_values)))}",
+        f"vctrl vctrl_source 0 {pwl(steps(warmup, dwell, list(vctrl_values)))}",
         "rvctrl vctrl_source vctrl 200",
         "xfilter vctrl vss loop_filter",
         "vvctrl_probe vctrl vctrl_osc 0",
     ]
     for bit in range(4):
         values = [vdd * code[3 - bit] for code in codes]
-        lines.append(f"vband{bit} band{bit} 0 {pwl(steps(PRESET_WARMUP, dwell, values))}")
+        lines.append(f"vband{bit} band{bit} 0 {pwl(steps(warmup, dwell, values))}")
     lines += code_sources(itail)
     lines += [
         "vchop chop 0 0",
@@ -234,14 +239,14 @@ def vgb_settling(times, vgb):
     return final, float(times[after][inside[0]] - released)
 
 
-def frequencies(job, points, dwell, read=None):
+def frequencies(job, points, dwell, read=None, warmup=PRESET_WARMUP):
     """Frequency of each point from the end of its dwell (its last half by default)."""
     times, values, elapsed = finish(job)
     edges = measure.crossings(times, values["v(xclock.tp)"] - values["v(xclock.tn)"], 0.0)
     read = read or dwell / 2
     result = []
     for k in range(points):
-        end = PRESET_WARMUP + (k + 1) * dwell
+        end = warmup + (k + 1) * dwell
         result.append(measure.frequency(edges[(edges > end - read) & (edges < end)]))
     return np.array(result), times, values, elapsed
 
@@ -346,10 +351,12 @@ def fit(band, itail, warmup_vctrl):
                "v(xclock.xdiv.d2p)", "v(xclock.xdiv.d2n)", "v(xclock.xdiv.ck)", "i(vvctrl_probe)",
                "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)",
                *[f"v({gate})" for gate in VARACTOR_GATES])
-    job = oscillator_bench("fit", [band], vctrl, FIT_DWELL, itail, vectors=vectors)
-    curve, times, values, elapsed = frequencies(job, len(vctrl), FIT_DWELL, read=FIT_READ)
+    job = oscillator_bench("fit", [band], vctrl, FIT_DWELL, itail, vectors=vectors,
+                           warmup=FIT_WARMUP)
+    curve, times, values, elapsed = frequencies(job, len(vctrl), FIT_DWELL, read=FIT_READ,
+                                                warmup=FIT_WARMUP)
     report_cost("fit", times, elapsed)
-    settled = PRESET_WARMUP + FIT_DWELL
+    settled = FIT_WARMUP + FIT_DWELL
     state = {name: float(np.interp(settled, times, values[f"v({name})"]))
              for name in ("xclock.xvco.vgb", "xclock.xvco.xcore.tail", "xclock.xvco.xenv.env")}
     gates = {gate: measure.average(times, values[f"v({gate})"], settled - FIT_READ, settled)
@@ -360,7 +367,7 @@ def fit(band, itail, warmup_vctrl):
     # charge into VCTRL over each 0.05 V step of the sweep
     capacitance = []
     for k in range(2, len(vctrl)):
-        start = PRESET_WARMUP + k * FIT_DWELL - EDGE
+        start = FIT_WARMUP + k * FIT_DWELL - EDGE
         moved = measure.charge(times, values["i(vvctrl_probe)"], start, start + FIT_DWELL)
         capacitance.append(moved / (vctrl[k] - vctrl[k - 1]))
 

@@ -24,6 +24,7 @@ PUMP_SENSE = 1e3
 JITTER_CORNERS = ("ss",)
 REFERENCE_STEP = 2e-12
 REFERENCE_RUN = 12e-9
+REFERENCE_RAMP = 10e-9
 
 run_dir = loop.run_dir
 vdd, half = loop.vdd, loop.half
@@ -79,9 +80,11 @@ def pump_noise(vctrl):
 def reference_noise():
     """Timing noise of REF: ref_buf's first inverter output noise over its slew at the crossing.
 
-    The first run finds REF_IN's trip point (a DC sweep) and the inverter's
-    slew on a real edge; the second takes .noise with REF_IN held at the
-    trip point.
+    The first run finds REF_IN's trip point on a slow ramp and the
+    inverter's slew on real edges; the second takes .noise with REF_IN held
+    at the trip point. A DC sweep does not serve: ref_buf's toggling flop
+    has no steady state, and at ff its solution jumped so that the first
+    inverter's output crossed half the supply 22 times.
     """
     # The detector loads REF. Its lock-window ramp is left unbiased (a diode on its input),
     # because the bias block's start-up slows the DC sweep several times over.
@@ -89,27 +92,35 @@ def reference_noise():
             "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win ib_cp pfd", "vfb fb 0 0",
             "cw_ref ref 0 10f", "cw_clk62 clk62 0 40f",
             "cw_up up 0 5f", "cw_upb upb 0 5f", "cw_dn dn 0 5f", "cw_dnb dnb 0 5f"]
+    # 0.3 to 0.7 of the supply in 10 ns: 0.07 V/ns, so the first inverter's few tens of
+    # picoseconds of delay put its crossing within about 2 mV of the static trip point
+    ramp = loop.pwl([(0.0, 0.3 * vdd), (REFERENCE_RAMP, 0.7 * vdd)])
     clock = loop.pwl(loop.clock(2e-9, REFERENCE_RUN, loop.REF_PERIOD, vdd))
-    body = "\n".join([
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"vref ref_src 0 dc 0 {clock}",
-        "rref ref_src ref_in 50",
-        "xref vdd vss ref_in ref clk62 ref_buf",
-        *load,
-        ".control",
-        f"dc vref {0.3 * vdd:.3f} {0.7 * vdd:.3f} 0.005",
-        f"wrdata {run_dir / 'reference_dc.dat'} v(xref.ref_n)",
-        f"tran {REFERENCE_STEP:g} {REFERENCE_RUN:g} 0 {REFERENCE_STEP:g}",
-        f"wrdata {run_dir / 'reference_tran.dat'} v(xref.ref_n)",
-        ".endc",
-    ])
-    loop.finish_levels(loop.launch("reference_edge", loop.deck("reference_edge", body), []), [])
-    sweep_v, values = measure.read_wrdata(run_dir / "reference_dc.dat", ["v(xref.ref_n)"])
-    trips = measure.crossings(sweep_v, values["v(xref.ref_n)"], half, "fall")
+    trip_file, edge_file = run_dir / "reference_trip.dat", run_dir / "reference_tran.dat"
+    for name, source, stop, saved in (("reference_trip", ramp, REFERENCE_RAMP, trip_file),
+                                      ("reference_edge", clock, REFERENCE_RUN, edge_file)):
+        saved.unlink(missing_ok=True)
+        body = "\n".join([
+            f"vdd vdd 0 {vdd:g}",
+            "vss vss 0 0",
+            f"vref ref_src 0 dc 0 {source}",
+            "rref ref_src ref_in 50",
+            "xref vdd vss ref_in ref clk62 ref_buf",
+            *load,
+            ".control",
+            f"tran {REFERENCE_STEP:g} {stop:g} 0 {REFERENCE_STEP:g}",
+            f"wrdata {saved} v(ref_in) v(xref.ref_n)",
+            ".endc",
+        ])
+        loop.finish_levels(loop.launch(name, loop.deck(name, body), []), [])
+    times, values = measure.read_wrdata(trip_file, ["v(ref_in)", "v(xref.ref_n)"])
+    trips = measure.crossings(times, values["v(xref.ref_n)"], half, "fall")
     if trips.size != 1:
-        raise measure.MeasureError(f"ref_buf's first inverter trips {trips.size} times")
-    times, values = measure.read_wrdata(run_dir / "reference_tran.dat", ["v(xref.ref_n)"])
+        raise measure.MeasureError(f"ref_buf's first inverter crosses {trips.size} times "
+                                   "on the slow ramp")
+    trip = float(np.interp(trips[0], times, values["v(ref_in)"]))
+    print(f"reference_trip_v = {trip:.4f}")
+    times, values = measure.read_wrdata(edge_file, ["v(ref_in)", "v(xref.ref_n)"])
     wave = values["v(xref.ref_n)"]
     falls = measure.crossings(times, wave, half, "fall")
     if falls.size == 0:
@@ -120,7 +131,7 @@ def reference_noise():
     body = "\n".join([
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
-        f"vref ref_src 0 dc {trips[0]:.6f} ac 1",
+        f"vref ref_src 0 dc {trip:.6f} ac 1",
         "rref ref_src ref_in 50",
         "xref vdd vss ref_in ref clk62 ref_buf",
         *load,
@@ -146,14 +157,11 @@ def oscillator_noise(fit, band, itail, lock):
     """The oscillator's phase noise at the lock point, from the impulse sensitivity and .noise.
 
     The estimate starts from the fit run's settled state and writes its decks
-    into a folder of its own. Without antclk.noise there is no estimate.
+    into a folder of its own.
     """
     if loop.env["SIGNOFF_CORNER"] not in JITTER_CORNERS:
         return None
-    try:
-        from antclk import noise
-    except ImportError:
-        return None
+    from antclk import noise
     prefix = "xclock.xvco."
     state = {node[len(prefix):]: value for node, value in fit["state"].items()}
     point = noise.OperatingPoint(band, itail, lock, state, fit["swing"])
