@@ -205,27 +205,29 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
 
 
 def tail_trim():
-    """ITAIL code whose settled VGB sits inside the window, by successive approximation.
+    """ITAIL code where the logic's start leaves it, and whether its settled VGB is in the window.
 
-    VGB_HI says the swing is short with VGB near the supply, so the tail needs
-    more current; VGB_LO says the tail is squeezed, so it needs less. Also
-    returns each visited code's settled VGB and the time VGB took from the
-    hold's release to come within 1/e of it.
+    The logic steps the tail up from its lowest code until VGB_HI falls, that is
+    until the swing no longer asks for more current. VGB falls as the code
+    rises, so the lowest code with VGB_HI low is found by bisection, with at
+    most four runs instead of eight. Also returns each visited code's settled
+    VGB and the time VGB took from the hold's release to come within 1/e of it.
     """
-    code, step, visited = 4, 2, {}
-    for trial in range(4):
+    lowest, highest, visited, flags = 0, 8, {}, {}
+    while lowest < highest:
+        code = (lowest + highest) // 2
         job = oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
                                vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"))
         times, values, elapsed = finish(job)
         report_cost(f"trim{code}", times, elapsed)
         visited[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
-        low = values["v(vgb_lo)"][-1] > half
-        high = values["v(vgb_hi)"][-1] > half
-        if low == high or step == 0:
-            return code, int(not (low or high)), visited[code][0], visited
-        code = min(7, code + step) if high else max(0, code - step)
-        step //= 2
-    return code, 0, visited[code][0], visited
+        flags[code] = (values["v(vgb_lo)"][-1] > half, values["v(vgb_hi)"][-1] > half)
+        if flags[code][1]:
+            lowest = code + 1
+        else:
+            highest = code
+    code = min(lowest, 7)
+    return code, int(not any(flags[code])), visited[code][0], visited
 
 
 def vgb_settling(times, vgb):
