@@ -58,8 +58,9 @@ FIRST_FB_EARLIEST = 5e-9
 KICK_WIDTH = 20e-12
 KICK_READ = (0.1e-9, 1.1e-9)
 GATE_READ = (2e-9, 4e-9)
-VARACTOR_GATES = [f"xclock.xvco.xcore.{node}"
-                  for node in ("vp0", "vn0", "vp1", "vn1", "vp2", "vn2")]
+# AC-coupled gates of the varactors and the pair: the kick moves their averages
+COUPLED_GATES = [f"xclock.xvco.xcore.{node}"
+                 for node in ("vp0", "vn0", "vp1", "vn1", "vp2", "vn2", "gp", "gn")]
 MAX_STEP_FREQUENCY_ERROR = 2e6
 MAX_STEP_SWING_ERROR = 0.01
 
@@ -352,7 +353,7 @@ def fit(band, itail, warmup_vctrl):
     vectors = ("v(xclock.tp)", "v(xclock.tn)", "v(fb)", "v(xclock.xdiv.d4p)", "v(xclock.xdiv.d4n)",
                "v(xclock.xdiv.d2p)", "v(xclock.xdiv.d2n)", "v(xclock.xdiv.ck)", "i(vvctrl_probe)",
                "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)",
-               *[f"v({gate})" for gate in VARACTOR_GATES])
+               *[f"v({gate})" for gate in COUPLED_GATES])
     job = oscillator_bench("fit", [band], vctrl, FIT_DWELL, itail, vectors=vectors,
                            warmup=FIT_WARMUP)
     curve, times, values, elapsed = frequencies(job, len(vctrl), FIT_DWELL, read=FIT_READ,
@@ -362,7 +363,7 @@ def fit(band, itail, warmup_vctrl):
     state = {name: float(np.interp(settled, times, values[f"v({name})"]))
              for name in ("xclock.xvco.vgb", "xclock.xvco.xcore.tail", "xclock.xvco.xenv.env")}
     gates = {gate: measure.average(times, values[f"v({gate})"], settled - FIT_READ, settled)
-             for gate in VARACTOR_GATES}
+             for gate in COUPLED_GATES}
     tank = values["v(xclock.tp)"] - values["v(xclock.tn)"]
     swing = measure.peak_amplitude(times, tank, settled - FIT_READ, settled)
 
@@ -829,17 +830,20 @@ def tank_capacitance(frequency):
 
 
 def start(band, itail, lock, model):
-    """The kick, the varactor gates' start and FB's first edge.
+    """The kick, the coupled gates' start and FB's first edge.
 
     A short run scales the kick from the tank's first nanosecond. It also shows
-    how far the swing's onset moves each varactor gate's average from rest: the
-    gates are AC-coupled through a nonlinear divider and return to their bias
-    only over tens of nanoseconds, so they start that much away from the fit
-    run's settled averages. A second run, where the reference stays low, gives
-    FB's first edge.
+    how far the kick and the swing's onset move the average of each gate that
+    is AC-coupled to the tank (varactors and pair): the gates return to their
+    bias only over nanoseconds to tens of nanoseconds, so they start that much
+    away from the fit run's settled averages. Left uncorrected, the pair's
+    gates start 8 mV low at ss, the tail node follows them, and its step
+    through the tail device's overlap pulls VGB 4 mV down, which leaves the
+    swing 1.5 % short at the step. A second run, where the reference stays
+    low, gives FB's first edge.
     """
     kick = model["swing"] * tank_capacitance(model["f_warmup"])
-    gate_vectors = [f"v(xpll.{gate})" for gate in VARACTOR_GATES]
+    gate_vectors = [f"v(xpll.{gate})" for gate in COUPLED_GATES]
     times, values, _ = finish(transistor_bench("kick", band, itail, lock, model, kick, None,
                                                GATE_READ[1], vectors=gate_vectors))
     tank = values["v(xpll.xclock.tp)"] - values["v(xpll.xclock.tn)"]
