@@ -323,18 +323,31 @@ Detector starting with its pump on
 Transistor run short of swing with the Class-C oscillator
    With the Class-C oscillator the loop bench's transistor run started with 1.03 % (tt) and
    2.98 % (ss) less tank swing than the open-loop fit run, against the bench's 1 % bound, so the
-   bench stopped there at both corners; ff started 0.50 % low and passed. The tail current now
-   follows VGB directly, so the swing at the step depends on how closely the .ic of VGB, the tail
-   node and the envelope node matches a settled state, and the fit run's VGB is still moving
-   when those values are read. Not fixed yet. The next attempt is a longer settle of the fit run
-   before its state is read, or a kick that aims at the swing over the check's own window.
+   bench stopped there at both corners; ff started 0.50 % low and passed. Two causes were found
+   in scratch runs of the ss decks. First, the fit read its state 180 ns after the start, while
+   the envelope loop still moved the swing by 3 % between 180 and 300 ns; the fit now warms up
+   for 300 ns, and the error at ss fell to 1.52 %. Second, the kick moved the pair's gates, which
+   are AC-coupled to the tank like the varactors, 8 mV below their settled average. The tail
+   node followed the gates down by 10 mV, and its step through the tail device's overlap
+   capacitance pulled VGB down by 4 mV, which left the swing 1.5 % short for tens of
+   nanoseconds. The pair's gates now start at the fit's averages less the kick's measured
+   shift, as the varactor gates already did, and the scratch run held VGB within 0.3 mV and the
+   swing 0.2 % low.
 
 Reference buffer's DC sweep crossing many times at ff
-   The model bench finds the trip point of ref_buf's first inverter with a DC sweep, with the
-   detector on REF as its load. With the project's own detector flip-flops the sweep at ff
-   crossed the trip point 22 times, and the bench stopped. With the bias block in the same deck
-   the sweep ran for over ten minutes instead. Not fixed yet. The next attempt is a transient
-   ramp of REF_IN in place of the DC sweep.
+   The model bench found the trip point of ref_buf's first inverter with a DC sweep, with the
+   detector on REF as its load. The buffer's divide-by-two flip-flop toggles and has no steady
+   state, and at ff the sweep's solution jumped so that the inverter's output crossed half the
+   supply 22 times, and the bench stopped. The bench now ramps REF_IN from 0.3 to 0.7 of the
+   supply in 10 ns and reads REF_IN where the inverter's output crosses; at ff the model bench
+   then ran to its end.
+
+Tail trim of the benches not the logic's
+   The loop and model benches trimmed the tail by successive approximation from code 4, which
+   reaches codes 1 to 7 but never code 0. At ff the benches ended at code 1 with VGB at
+   0.965 V, just below VGB_LO, while the model's sequencer, which steps up from the lowest code
+   as the logic does, kept code 0 inside the window. The benches now find the logic's code, the
+   lowest whose VGB_HI is low, by bisection in at most four runs.
 
 Detector's own flip-flops firing at the start
    With the project's detector flip-flops in place, the transistor run at tt pulled VCTRL from
@@ -446,7 +459,8 @@ Pump currents from two skews
 Slow sweep of the reference buffer
    A 1 mV DC sweep of ref_buf over the whole supply, to find the trip point of its first
    inverter, took 145 s (80 ms a point) because the CLK62 flip-flop is solved at every point.
-   The sweep now covers 0.3 to 0.7 of the supply in 5 mV steps.
+   The sweep then covered 0.3 to 0.7 of the supply in 5 mV steps; it has since been replaced by
+   a transient ramp (see the note on the sweep crossing many times at ff).
 
 Two bands inside the monitor's window
    The band search keeps a band whose VCTRL lies between VLO and VHI, and the plan sizes that
