@@ -311,9 +311,10 @@ Review of the revised plan
    * - P3
      - The transistor run could not start in lock from a 0.9 V hold.
      - high
-     - The oscillator's state comes from an open-loop run at the lock VCTRL, the divider starts
-       just after an FB edge, and REF's first edge is placed 0.6 ns after the FB edge of that
-       start.
+     - The oscillator's state comes from an open-loop run at the lock VCTRL after a 300 ns
+       warm-up, with the gates AC-coupled to the tank (varactors and pair) started at its
+       averages less the kick's shift; the divider starts just after an FB edge, and REF's first
+       edge is placed 0.6 ns after the FB edge of that start.
      - ``lock_correction``, ``model_agreement`` and the transistor run's check of frequency and
        swing at the step.
    * - P4
