@@ -1,30 +1,24 @@
 #!/usr/bin/env python3
 """Closed loop of antclk at one corner: the preset, the settling run and the transistor run."""
 
-import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from antclk import measure  # noqa: E402
-from antclk.model import (Params, ParamsError, departure_pct,  # noqa: E402
+from decks import (BENCH_ERRORS, BIAS_OUTPUTS, EDGE, F_REF, REF_PERIOD, band_sources, bias,
+                   bias_loads, bias_loads_except, bits, clock, clock_path, clock_source,
+                   code_sources, deck, env, finish, finish_levels, forced_vctrl, gate_bias_hold,
+                   half, launch, print_cost, pwl, run_bench, run_dir, steps, supplies, transient,
+                   vdd)
+from antclk import measure
+from antclk.model import (Params, ParamsError, departure_pct,
                           filter_from_impedance, pump_from_pulses, step_response)
 
-LEVELS = ["spice/vco.spice", "spice/divider.spice", "spice/output.spice", "spice/pll.spice"]
-F_REF = 125e6
 RATIO = 32
 F_TARGET = RATIO * F_REF
-REF_PERIOD = 1 / F_REF
-EDGE = 100e-12
 PHASE_STEP = 0.6e-9
 SETTLED_CYCLES = 16
-DUTY_CODE = 32
 
 # preset
 HOLD_VGB_RELEASE = 20e-9
@@ -63,97 +57,9 @@ VARACTOR_GATES = [f"xclock.xvco.xcore.{node}"
 MAX_STEP_FREQUENCY_ERROR = 2e6
 MAX_STEP_SWING_ERROR = 0.01
 
-env = os.environ
-run_dir = Path(env["SIGNOFF_DIR"])
-vdd = float(env["SIGNOFF_VDD"])
-half = vdd / 2
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def level(bit):
-    return f"{vdd * bit:g}"
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
-def steps(start, dwell, values, edge=100e-12):
-    """PWL points that hold each value for dwell, starting at start."""
-    points = [(0.0, values[0])]
-    for k, value in enumerate(values[1:], start=1):
-        t = start + k * dwell
-        points += [(t, values[k - 1]), (t + edge, value)]
-    return points
-
-
-def clock(first_edge, stop, period, high):
-    """Square wave with 100 ps edges whose rising midpoints fall at first_edge + k * period."""
-    points = [(0.0, 0.0)]
-    t = first_edge - EDGE / 2
-    while t < stop:
-        points += [(t, 0.0), (t + EDGE, high), (t + period / 2, high), (t + period / 2 + EDGE, 0.0)]
-        t += period
-    return points
-
-
-def deck(title, body, solver="klu"):
-    """A deck on the corner's header and cells. KLU breaks .noise, which needs sparse."""
-    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
-    return (f"* {title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-            f"{levels}\n.options method=trap {solver}\n{body}\n.end\n")
-
-
-def launch(name, text, vectors):
-    """Start one deck in the bench's folder; finish() waits for it."""
-    path = run_dir / f"{name}.sp"
-    data = run_dir / f"{name}.dat"
-    path.write_text(text.replace("@DATA@", str(data)).replace("@VECTORS@", " ".join(vectors)))
-    data.unlink(missing_ok=True)
-    # ngspice's banner goes to stdout, where the sign-off tool reads figures
-    with open(run_dir / f"{name}.out", "w") as console:
-        process = subprocess.Popen(["ngspice", "-b", "-o", f"{name}.log", path.name],
-                                   cwd=run_dir, stdout=console, stderr=subprocess.STDOUT)
-    return name, vectors, process, time.monotonic()
-
-
-def finish(job):
-    """Time, vectors and wall seconds of a launched deck."""
-    name, vectors, process, started = job
-    returncode = process.wait()
-    elapsed = time.monotonic() - started
-    log = (run_dir / f"{name}.log").read_text(errors="replace")
-    log += (run_dir / f"{name}.out").read_text(errors="replace")
-    if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
-        raise measure.MeasureError(f"{name}: ngspice failed, see {run_dir / (name + '.log')}")
-    times, values = measure.read_wrdata(run_dir / f"{name}.dat", vectors)
-    return times, values, elapsed
-
 
 def report_cost(name, times, elapsed):
-    print(f"{name}_steps = {times.size}")
-    print(f"{name}_ms_per_step = {elapsed * 1e3 / times.size:.3f}")
-
-
-def code_sources(itail):
-    """The logic's outputs held at the tail and duty codes."""
-    tail = zip((2, 1, 0), bits(itail, 3))
-    duty = zip(range(5, -1, -1), bits(DUTY_CODE, 6))
-    return ([f"vitail{bit} itail{bit} 0 {level(value)}" for bit, value in tail]
-            + [f"vd{bit} d{bit} 0 {level(value)}" for bit, value in duty])
-
-
-def band_sources(band):
-    return [f"vband{bit} band{bit} 0 {level(value)}"
-            for bit, value in zip((3, 2, 1, 0), bits(band, 4))]
-
-
-def control(stop, step):
-    return (f".control\nsave @VECTORS@\ntran {step:g} {stop:.6e} 0 {step:g}\n"
-            "wrdata @DATA@ @VECTORS@\n.endc\n")
+    print_cost(name, times.size, elapsed)
 
 
 # Oscillator in its place: bias, divider, buffer and the detector's FB input on the tank
@@ -164,22 +70,15 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
     points = max(len(band_values), len(vctrl_values))
     stop = stop or warmup + dwell * points
     codes = [bits(band, 4) for band in band_values]
-    hold_release = [(0, vdd), (HOLD_VGB_RELEASE, vdd), (HOLD_VGB_RELEASE + EDGE, 0)]
     lines = [
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"ven en 0 {vdd:g}",
-        f"vhold hold_vgb 0 {pwl(hold_release)}",
-        f"vclk clk_src 0 {pwl(clock(5e-9, stop, 2 * REF_PERIOD, vdd))}",
-        "rclk clk_src clk 50",
+        *supplies("en"),
+        gate_bias_hold(HOLD_VGB_RELEASE),
+        *clock_source("clk", "clk", clock(5e-9, stop, 2 * REF_PERIOD, vdd)),
         # The varactors carry tank current into VCTRL, so the frequency depends on
         # VCTRL's impedance near 2 f0 (5.7 MHz at ff between an ideal source and the
         # filter). VCTRL is forced through 200 ohm onto the loop filter, as in the PLL,
         # and a probe reads the oscillator's own VCTRL current.
-        f"vctrl vctrl_source 0 {pwl(steps(warmup, dwell, list(vctrl_values)))}",
-        "rvctrl vctrl_source vctrl 200",
-        "xfilter vctrl vss loop_filter",
-        "vvctrl_probe vctrl vctrl_osc 0",
+        *forced_vctrl(pwl(steps(warmup, dwell, list(vctrl_values))), probe=True),
     ]
     for bit in range(4):
         values = [vdd * code[3 - bit] for code in codes]
@@ -187,19 +86,8 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
     lines += code_sources(itail)
     lines += [
         "vchop chop 0 0",
-        "xbias vdd vss en ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det ib_mon "
-        "bias",
-        "xclock vdd vss vctrl_osc band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
-        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
-        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det clock_path",
-        # the detector's FB input inverter and the FB wire, as in the PLL
-        "xfbin fb vss vss vdd vdd fb_n hd_inv_2",
-        "cfb fb 0 25f",
-        "coutp outp 0 200f",
-        "coutn outn 0 200f",
-        "rcp ib_cp vss 30k",
-        "rmon ib_mon vss 30k",
-        control(stop, TRANSISTOR_STEP),
+        *clock_path(vctrl="vctrl_osc"),
+        transient(stop, TRANSISTOR_STEP),
     ]
     return launch(name, deck(name, "\n".join(lines)), list(vectors))
 
@@ -392,14 +280,6 @@ PUMP_SKEWS = (1e-9, -1e-9, 0.0)
 PUMP_CYCLES = 2
 PUMP_STEP = 20e-12
 PUMP_FIRST_REF = 2e-9
-BIAS_OUTPUTS = ("ib_cp", "ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
-                "ib_det", "ib_mon")
-
-
-def bias_loads(outputs):
-    """Mirror inputs on the bias outputs of blocks that a deck leaves out."""
-    return [f"xload_{output} {output} {output} vss vss sky130_fd_pr__nfet_01v8 "
-            "l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58" for output in outputs]
 
 
 def run_levels(name, body, settings, vectors, analysis, solver="klu"):
@@ -415,20 +295,6 @@ def run_levels(name, body, settings, vectors, analysis, solver="klu"):
     return launch(name, text, list(vectors)), files
 
 
-def finish_levels(job, files):
-    """Data of each level and the run's CPU seconds, which count its cost while it overlaps
-    other runs."""
-    name, vectors, process, _ = job
-    _, status, usage = os.wait4(process.pid, 0)
-    returncode = process.returncode = os.waitstatus_to_exitcode(status)
-    elapsed = usage.ru_utime + usage.ru_stime
-    log = (run_dir / f"{name}.log").read_text(errors="replace")
-    log += (run_dir / f"{name}.out").read_text(errors="replace")
-    if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
-        raise measure.MeasureError(f"{name}: ngspice failed, see {run_dir / (name + '.log')}")
-    return [measure.read_wrdata(path, vectors) for path in files], elapsed
-
-
 def pump_bench():
     """ref_buf, pfd and cp on the bias, VCTRL forced at each level, FB at each skew after REF.
 
@@ -440,14 +306,11 @@ def pump_bench():
     """
     stop = PUMP_FIRST_REF + PUMP_CYCLES * REF_PERIOD
     lines = [
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"ven_bias en_bias 0 {vdd:g}",
+        *supplies("en_bias"),
         "vhold_vctrl hold_vctrl 0 0",
-        f"vref ref_src 0 {pwl(clock(PUMP_FIRST_REF, stop, REF_PERIOD, vdd))}",
-        "rref ref_src ref_in 50",
+        *clock_source("ref", "ref_in", clock(PUMP_FIRST_REF, stop, REF_PERIOD, vdd)),
         "vvctrl vctrl 0 dc 0.9",
-        "xbias vdd vss en_bias " + " ".join(BIAS_OUTPUTS) + " bias",
+        bias("en_bias"),
         "xref vdd vss ref_in ref clk62 ref_buf",
         "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win ib_cp pfd",
         "xcp vdd vss up upb dn dnb vctrl ib_cp hold_vctrl cp",
@@ -559,13 +422,11 @@ def monitor_thresholds():
     nodes = ["v(xmon.ref_low)", "v(xmon.ref_mid)", "v(ib_mon)", "v(xenv.vlo)", "v(xenv.vhi)",
              "v(vctrl)"]
     body = "\n".join([
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"ven_bias en_bias 0 {vdd:g}",
+        *supplies("en_bias"),
         "vclk clk 0 0",
         f"vhold_vctrl hold_vctrl 0 {vdd:g}",
         "vup up 0 0", f"vupb upb 0 {vdd:g}", "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}",
-        "xbias vdd vss en_bias " + " ".join(BIAS_OUTPUTS) + " bias",
+        bias("en_bias"),
         "xcp vdd vss up upb dn dnb vctrl ib_cp hold_vctrl cp",
         "xfilter vctrl vss loop_filter",
         "xmon vdd vss vctrl clk vlo vmid vhi ib_mon vctrl_mon",
@@ -574,7 +435,7 @@ def monitor_thresholds():
         "vhold_vgb hold_vgb 0 0",
         "xenv vdd vss tp tn vgb hold_vgb clk vgb_lo vgb_hi ib_env env_amp",
         "vsweep sweep 0 0",
-        *bias_loads([o for o in BIAS_OUTPUTS if o not in ("ib_cp", "ib_mon", "ib_env")]),
+        *bias_loads_except(("ib_cp", "ib_mon", "ib_env")),
     ])
     # a two-point sweep of an unconnected source, since wrdata of one operating point is one row
     job, files = run_levels("monitors", body, [[]], nodes, "dc vsweep 0 0.01 0.01")
@@ -712,26 +573,20 @@ def settling_bench(name, model, lock, ref_first_edge, stop):
     """The loop's path on transistors, the oscillator and dividers as the phase model."""
     lines = [
         phase_model(model, SETTLING_FIRST_FB),
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"ven_bias en_bias 0 {vdd:g}",
+        *supplies("en_bias"),
         "vhold_vctrl hold_vctrl 0 0",
-        f"vref ref_src 0 {pwl(clock(ref_first_edge, stop, REF_PERIOD, vdd))}",
-        "rref ref_src ref_in 50",
+        *clock_source("ref", "ref_in", clock(ref_first_edge, stop, REF_PERIOD, vdd)),
         "xloop vdd vss ref_in fb vctrl en_bias hold_vctrl clk62 lock_win vlo vmid vhi "
         "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det loop_path",
         "xosc vctrl fb vss phase_model",
         "cclk62 clk62 0 20f",
     ]
     # the bias outputs of the blocks that the phase model stands for end in mirror inputs
-    for output in ("ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
-                   "ib_det"):
-        lines.append(f"xload_{output} {output} {output} vss vss sky130_fd_pr__nfet_01v8 "
-                     "l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    lines += bias_loads_except(("ib_cp", "ib_mon"))
     # the filter charged to the lock VCTRL and the detector reset
     reset = " ".join(detector_reset("xloop.xpfd"))
     lines.append(f".ic v(vctrl)={lock:.5f} v(xloop.xfilter.zero)={lock:.5f} v(xosc.adv)=0 {reset}")
-    lines.append(control(stop, SETTLING_STEP))
+    lines.append(transient(stop, SETTLING_STEP))
     return launch(name, deck(name, "\n".join(lines)),
                   ["v(ref_in)", "v(xloop.ref)", "v(fb)", "v(vctrl)"])
 
@@ -786,10 +641,7 @@ def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop,
     and a short current kick puts the tank at its settled swing.
     """
     lines = [
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"ven_bias en_bias 0 {vdd:g}",
-        f"ven en 0 {vdd:g}",
+        *supplies("en_bias", "en"),
         "vhold_vctrl hold_vctrl 0 0",
         "vhold_vgb hold_vgb 0 0",
         "vchop chop 0 0",
@@ -807,8 +659,7 @@ def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop,
     if ref_first_edge is None:
         lines.append("vref ref_in 0 0")
     else:
-        lines += [f"vref ref_src 0 {pwl(clock(ref_first_edge, stop, REF_PERIOD, vdd))}",
-                  "rref ref_src ref_in 50"]
+        lines += clock_source("ref", "ref_in", clock(ref_first_edge, stop, REF_PERIOD, vdd))
     state = model["state"]
     initial = [f"v(xpll.vctrl)={lock:.5f}", f"v(xpll.xloop.xfilter.zero)={lock:.5f}"]
     initial += [f"v(xpll.{node})={value:.5f}" for node, value in state.items()]
@@ -817,7 +668,7 @@ def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop,
     initial += [f"v(xpll.xclock.xdiv.xtspc.{node})={vdd * high:g}"
                 for node, high in TSPC_STATE.items()]
     lines.append(".ic " + " ".join(initial))
-    lines.append(control(stop, TRANSISTOR_STEP))
+    lines.append(transient(stop, TRANSISTOR_STEP))
     vectors = ["v(xpll.xclock.tp)", "v(xpll.xclock.tn)", "v(fb)", "v(xpll.xloop.ref)",
                "v(xpll.vctrl)", "i(vdd)", *vectors]
     return launch(name, deck(name, "\n".join(lines)), vectors)
@@ -1005,8 +856,5 @@ RUNS = {"split": split_runs, "setup": corner_environment, "full": full_run}
 
 
 if __name__ == "__main__":
-    try:
-        RUNS[sys.argv[1] if len(sys.argv) > 1 else "split"]()
-    except (measure.MeasureError, ParamsError, KeyError, IndexError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("loop", lambda: RUNS[sys.argv[1] if len(sys.argv) > 1 else "split"](),
+              (*BENCH_ERRORS, ParamsError))
