@@ -1,23 +1,16 @@
 #!/usr/bin/env python3
 """Detector and pump of antclk at one corner: static phase, pump current, spur and LOCK_WIN."""
 
-import os
-import subprocess
-import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from decks import (EDGE, F_REF, REF_PERIOD, bias, bias_loads, bias_loads_except, bits,
+                   clock_at, clock_path, clock_source, code_sources, deck, env, forced_vctrl,
+                   gate_bias_hold, half, launch, print_cost, pwl, run, run_bench, run_dir, steps,
+                   supplies, transient, vdd, wait)
+from antclk import measure, pump
 
-from antclk import measure, pump  # noqa: E402
-
-LEVELS = ["spice/vco.spice", "spice/divider.spice", "spice/output.spice"]
-F_REF = 125e6
-REF_PERIOD = 1 / F_REF
-EDGE = 100e-12
 FIRST_EDGE = 3e-9
 VMID = 0.9
 STEP = 20e-12
@@ -49,85 +42,8 @@ BAND_READ = 3.5e-9
 TUNING_STEP = 5e-12
 KVCO_OFFSET = 0.05
 
-env = os.environ
-run_dir = Path(env["SIGNOFF_DIR"])
-vdd = float(env["SIGNOFF_VDD"])
-half = vdd / 2
 header = Path(env["SIGNOFF_HEADER"])
 mismatch_sample = ".param MC_MM_SWITCH=1" in header.read_text()
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
-def clock(edges, high):
-    """Square wave with 100 ps edges, rising midpoints at the given times, half a period high."""
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        start = edge - EDGE / 2
-        points += [(start, 0.0), (start + EDGE, high),
-                   (start + REF_PERIOD / 2, high), (start + REF_PERIOD / 2 + EDGE, 0.0)]
-    return points
-
-
-def steps(start, dwell, values):
-    points = [(0.0, values[0])]
-    for k, value in enumerate(values[1:], start=1):
-        t = start + k * dwell
-        points += [(t, values[k - 1]), (t + EDGE, value)]
-    return points
-
-
-def deck(title, body, levels=()):
-    included = "".join(f".include {ROOT / level}\n" for level in levels)
-    return (f"* {title}\n.include {header}\n.include {env['SIGNOFF_NETLIST']}\n{included}"
-            f".options method=trap klu\n{body}\n.end\n")
-
-
-def run(name, text, vectors):
-    """Run one deck in the bench's folder; returns time, vectors and wall seconds."""
-    path = run_dir / f"{name}.sp"
-    data = run_dir / f"{name}.dat"
-    path.write_text(text.replace("@DATA@", str(data)).replace("@VECTORS@", " ".join(vectors)))
-    data.unlink(missing_ok=True)
-    started = time.monotonic()
-    # ngspice's banner goes to stdout, where the sign-off tool reads figures
-    with open(run_dir / f"{name}.out", "w") as console:
-        returncode = subprocess.call(["ngspice", "-b", "-o", f"{name}.log", path.name],
-                                     cwd=run_dir, stdout=console, stderr=subprocess.STDOUT)
-    elapsed = time.monotonic() - started
-    log = (run_dir / f"{name}.log").read_text(errors="replace")
-    log += (run_dir / f"{name}.out").read_text(errors="replace")
-    if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
-        raise measure.MeasureError(f"{name}: ngspice failed, see {run_dir / (name + '.log')}")
-    if not vectors:
-        return None, log, elapsed
-    times, values = measure.read_wrdata(data, vectors)
-    return times, values, elapsed
-
-
-def report_cost(name, steps_taken, elapsed):
-    print(f"{name}_steps = {steps_taken}")
-    print(f"{name}_ms_per_step = {elapsed * 1e3 / steps_taken:.3f}")
-
-
-def transient(stop, step):
-    return (f".control\nsave @VECTORS@\ntran {step:g} {stop:.6e} 0 {step:g}\n"
-            "wrdata @DATA@ @VECTORS@\n.endc\n")
-
-
-def bias_loads(used):
-    """Bias outputs of blocks outside the bench end in mirror inputs."""
-    outputs = ["ib_cp", "ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
-               "ib_det", "ib_mon"]
-    return [f"xload_{output} {output} {output} vss vss sky130_fd_pr__nfet_01v8 "
-            "l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-            for output in outputs if output not in used]
 
 
 # Detector, pump, filter and the oscillator's VCTRL port
@@ -150,16 +66,11 @@ def pump_path(ref_edges, fb_edges, vctrl):
     VCTRL sees the varactors, their coupling capacitors and bias resistors.
     """
     lines = [
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"ven_bias en_bias 0 {vdd:g}",
+        *supplies("en_bias"),
         "vhold_vctrl hold_vctrl 0 0",
-        f"vref ref_src 0 {pwl(clock(ref_edges, vdd))}",
-        "rref ref_src ref_in 50",
-        f"vfb fb_src 0 {pwl(clock(fb_edges, vdd))}",
-        "rfb fb_src fb_in 50",
-        "xbias vdd vss en_bias ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det "
-        "ib_mon bias",
+        *clock_source("ref", "ref_in", clock_at(ref_edges, REF_PERIOD, vdd)),
+        *clock_source("fb", "fb_in", clock_at(fb_edges, REF_PERIOD, vdd)),
+        bias("en_bias"),
         "xref vdd vss ref_in ref clk62 ref_buf",
         "xfbpath vdd vss fb_in fb fb_half ref_buf",
         "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win ib_cp pfd",
@@ -187,7 +98,7 @@ def pump_path(ref_edges, fb_edges, vctrl):
         "cw_ib_mon ib_mon vss 20f",
         "cw_ib_vco ib_vco vss 20f",
     ]
-    lines += bias_loads({"ib_cp", "ib_mon", "ib_vco"})
+    lines += bias_loads_except({"ib_cp", "ib_mon", "ib_vco"})
     # the dividers of both buffers start from one state, which the operating point
     # can leave halfway
     lines.append(f".ic v(vctrl)={vctrl:.4f} v(xfilter.zero)={vctrl:.4f} "
@@ -220,8 +131,9 @@ def detector_run(segments):
     lines = pump_path(ref_source, ref_source + source_offsets, VMID)
     lines.append(transient(stop, STEP))
     vectors = ["v(ref)", "v(fb)", "i(vpump)", "v(vctrl)", "v(clk62)", "v(lock_win)"]
-    times, values, elapsed = run("detector", deck("detector", "\n".join(lines)), vectors)
-    report_cost("detector", times.size, elapsed)
+    times, values, elapsed = run("detector", deck("detector", "\n".join(lines), levels=()),
+                                 vectors)
+    print_cost("detector", times.size, elapsed)
     ref, offsets = pin_offsets(times, values, ref_source.size)
     charges = pump.cycle_charges(times, values["i(vpump)"], ref, CHARGE_BEFORE,
                                  REF_PERIOD - CHARGE_BEFORE)
@@ -270,8 +182,8 @@ def lock_run(source_offset):
     lines = pump_path(ref_source, ref_source + source_offset, VMID)
     lines.append(transient(stop, STEP))
     vectors = ["v(ref)", "v(fb)", "i(vpump)", "v(vctrl)"]
-    times, values, elapsed = run("lock", deck("lock", "\n".join(lines)), vectors)
-    report_cost("lock", times.size, elapsed)
+    times, values, elapsed = run("lock", deck("lock", "\n".join(lines), levels=()), vectors)
+    print_cost("lock", times.size, elapsed)
     ref, offsets = pin_offsets(times, values, LOCK_CYCLES)
     charges = pump.cycle_charges(times, values["i(vpump)"], ref, CHARGE_BEFORE,
                                  REF_PERIOD - CHARGE_BEFORE)
@@ -305,12 +217,9 @@ def current_run():
 
     points = " ".join(f"{v:g}" for v in CURRENT_POINTS)
     lines = [
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"ven_bias en_bias 0 {vdd:g}",
+        *supplies("en_bias"),
         "vhold_vctrl hold_vctrl 0 0",
-        "xbias vdd vss en_bias ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det "
-        "ib_mon bias",
+        bias("en_bias"),
         f"vup up 0 {pulse_pair(both_on, up_on, low, high)}",
         f"vupb upb 0 {pulse_pair(both_on, up_on, high, low)}",
         f"vdn dn 0 {pulse(both_on, low, high)}",
@@ -319,7 +228,7 @@ def current_run():
         "vpump vctrl_pump vctrl 0",
         f"vvctrl vctrl 0 {VMID:g}",
         "cw_ib_cp ib_cp vss 20f",
-        *bias_loads({"ib_cp"}),
+        *bias_loads_except({"ib_cp"}),
         ".control",
         f"foreach level {points}",
         "  alter vvctrl dc = $level",
@@ -334,7 +243,7 @@ def current_run():
         "end",
         ".endc",
     ]
-    _, log, elapsed = run("current", deck("current", "\n".join(lines)), [])
+    log, elapsed = wait(launch("current", deck("current", "\n".join(lines), levels=()), []))
     rows = []
     for line in log.splitlines():
         if line.startswith("point "):
@@ -359,47 +268,28 @@ def tuning_run():
     bands = [band for band in range(16) for _ in levels]
     vctrl = levels * 16
     stop = WARMUP + BAND_DWELL * len(bands)
-    hold_release = [(0, vdd), (HOLD_VGB_RELEASE, vdd), (HOLD_VGB_RELEASE + EDGE, 0)]
     clk62 = FIRST_EDGE + 2 * REF_PERIOD * np.arange(int(stop / (2 * REF_PERIOD)) + 1)
     lines = [
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"ven en 0 {vdd:g}",
-        f"vhold hold_vgb 0 {pwl(hold_release)}",
-        f"vclk clk_src 0 {pwl(clock(clk62, vdd))}",
-        "rclk clk_src clk 50",
+        *supplies("en"),
+        gate_bias_hold(HOLD_VGB_RELEASE),
+        *clock_source("clk", "clk", clock_at(clk62, REF_PERIOD, vdd)),
         # VCTRL is forced through 200 ohm onto the loop filter, as the pump's output
         # impedance sets what the varactors' tank current does to it
-        f"vctrl vctrl_source 0 {pwl([(0, VMID)] + steps(WARMUP, BAND_DWELL, vctrl)[1:])}",
-        "rvctrl vctrl_source vctrl 200",
-        "xfilter vctrl vss loop_filter",
+        *forced_vctrl(pwl([(0, VMID)] + steps(WARMUP, BAND_DWELL, vctrl)[1:])),
         "vchop chop 0 0",
-        "xbias vdd vss en ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det ib_mon "
-        "bias",
-        "xclock vdd vss vctrl band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
-        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
-        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det clock_path",
-        "xfbin fb vss vss vdd vdd fb_n hd_inv_1",
-        "cfb fb 0 25f",
-        "coutp outp 0 200f",
-        "coutn outn 0 200f",
-        *bias_loads({"ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
-                     "ib_det"}),
+        *clock_path(fb_input="hd_inv_1", resistors=False),
+        *bias_loads(("ib_cp", "ib_mon")),
     ]
     codes = [bits(WARMUP_BAND, 4)] + [bits(band, 4) for band in bands]
     for bit in range(4):
         values = [vdd * code[3 - bit] for code in codes]
         points = [(0, values[0])] + steps(WARMUP, BAND_DWELL, values[1:])[1:]
         lines.append(f"vband{bit} band{bit} 0 {pwl(points)}")
-    for bit, value in zip((2, 1, 0), bits(ITAIL_CODE, 3)):
-        lines.append(f"vitail{bit} itail{bit} 0 {vdd * value:g}")
-    for bit, value in zip(range(5, -1, -1), bits(32, 6)):
-        lines.append(f"vd{bit} d{bit} 0 {vdd * value:g}")
+    lines += code_sources(ITAIL_CODE)
     lines.append(transient(stop, TUNING_STEP))
     vectors = ["v(xclock.tp)", "v(xclock.tn)"]
-    text = deck("tuning", "\n".join(lines), LEVELS + ["spice/pll.spice"])
-    times, values, elapsed = run("tuning", text, vectors)
-    report_cost("tuning", times.size, elapsed)
+    times, values, elapsed = run("tuning", deck("tuning", "\n".join(lines)), vectors)
+    print_cost("tuning", times.size, elapsed)
     differential = values["v(xclock.tp)"] - values["v(xclock.tn)"]
     edges = measure.crossings(times, differential, 0.0)
     frequencies = []
@@ -464,8 +354,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("pump", main, (measure.MeasureError,))
