@@ -1,25 +1,20 @@
 #!/usr/bin/env python3
 """Output buffer and duty corrector of antclk at one corner or mismatch sample."""
 
-import os
 import re
 import subprocess
-import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from decks import (bias, bias_loads_except, bits, clock, clock_path, clock_source, deck,
+                   duty_sources, forced_vctrl, gate_bias_hold, half, print_cost, run_bench,
+                   run_dir, supplies, vdd)
+from antclk import duty, measure
 
-from antclk import duty, measure  # noqa: E402
-
-LEVELS = ["spice/vco.spice", "spice/divider.spice", "spice/output.spice", "spice/pll.spice"]
 F_OUT = 4.0e9
 PERIOD = 1 / F_OUT
 STEP = PERIOD / 50
-EDGE = 100e-12
 CLOCK_PERIOD = 16e-9
 BITS = 6
 RESET_CODE = 32
@@ -53,41 +48,11 @@ SWEEP_CODES = (0, 63, 0, 16, 31, 32, 48, 63, 32)
 SWEEP_DWELL = 5e-9
 SWEEP_READ = 3.5e-9
 
-env = os.environ
-run_dir = Path(env["SIGNOFF_DIR"])
-vdd = float(env["SIGNOFF_VDD"])
-half = vdd / 2
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
-def clock(first_rise, stop):
-    """CLK62 with 100 ps edges, rising midpoints at first_rise + k * 16 ns."""
-    points = [(0.0, 0.0)]
-    t = first_rise - EDGE / 2
-    while t < stop:
-        points += [(t, 0.0), (t + EDGE, vdd), (t + CLOCK_PERIOD / 2, vdd),
-                   (t + CLOCK_PERIOD / 2 + EDGE, 0.0)]
-        t += CLOCK_PERIOD
-    return pwl(points)
-
 
 def logic_output(name, level):
     """A logic output as a kit inverter, so that each change the bench makes has a real edge."""
     return [f"v{name}_n {name}_n 0 {vdd * (1 - level):g}",
             f"x{name}_driver {name}_n vss vss vdd vdd {name} hd_inv_1"]
-
-
-def deck(title, body):
-    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
-    return (f"* {title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-            f"{levels}\n.options method=trap klu\n{body}\n.end\n")
 
 
 class Session:
@@ -183,13 +148,8 @@ class Session:
         self.process.stdin.flush()
         self.process.wait()
         self.log.close()
-        print(f"{self.name}_steps = {steps}")
-        print(f"{self.name}_ms_per_step = {elapsed * 1e3 / steps:.3f}")
+        print_cost(self.name, steps, elapsed)
         print(f"{self.name}_minutes = {elapsed / 60:.2f}")
-
-
-def supplies():
-    return [f"vdd vdd 0 {vdd:g}", "vss vss 0 0", f"ven_bias en_bias 0 {vdd:g}"]
 
 
 # Oscillator run
@@ -204,36 +164,20 @@ def oscillator_run():
     the frequency step that it causes is read.
     """
     stop = (HOLD_RELEASE + 8 * TAIL_DWELL + 4 * BAND_DWELL + SETTLE_RUN + ENABLE_RUN)
-    lines = supplies() + [
-        f"vhold hold_vgb 0 {pwl([(0, vdd), (HOLD_RELEASE, vdd), (HOLD_RELEASE + EDGE, 0)])}",
-        f"vclk clk_src 0 {clock(FIRST_CLOCK_RISE, stop)}",
-        "rclk clk_src clk 50",
-        f"vctrl vctrl_source 0 {TEST_VCTRL:g}",
-        "rvctrl vctrl_source vctrl 200",
-        "xfilter vctrl vss loop_filter",
+    lines = [
+        *supplies("en_bias"),
+        gate_bias_hold(HOLD_RELEASE),
+        *clock_source("clk", "clk", clock(FIRST_CLOCK_RISE, stop, CLOCK_PERIOD, vdd)),
+        *forced_vctrl(f"{TEST_VCTRL:g}"),
         "vchop chop 0 0",
+        *duty_sources(RESET_CODE),
     ]
-    lines += [f"vd{bit} d{bit} 0 {vdd * level:g}"
-              for bit, level in zip(range(BITS - 1, -1, -1), bits(RESET_CODE, BITS))]
     for bit, level in zip((3, 2, 1, 0), bits(START_BAND, 4)):
         lines += logic_output(f"band{bit}", level)
     for bit in range(3):
         lines += logic_output(f"itail{bit}", 0)
     lines += logic_output("en", 0)
-    lines += [
-        "xbias vdd vss en_bias ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det "
-        "ib_mon bias",
-        "xclock vdd vss vctrl band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
-        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
-        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det clock_path",
-        # the detector's FB input and the FB wire, as in the PLL
-        "xfbin fb vss vss vdd vdd fb_n hd_inv_1",
-        "cfb fb 0 25f",
-        "coutp outp 0 200f",
-        "coutn outn 0 200f",
-        "rcp ib_cp vss 30k",
-        "rmon ib_mon vss 30k",
-    ]
+    lines += clock_path(enable="en_bias", fb_input="hd_inv_1")
     vectors = ["v(xclock.tp)", "v(xclock.tn)", "v(outp)", "v(outn)"]
     session = Session("oscillator", deck("oscillator", "\n".join(lines)), stop, vectors)
 
@@ -320,12 +264,11 @@ def calibration_run(swing):
     sweep_start = trials_end + FINAL_SETTLE + FINAL_READ
     stop = sweep_start + len(SWEEP_CODES) * SWEEP_DWELL
     size = f"w={TANK_MIM_UM:g} l={TANK_MIM_UM:g}"
-    lines = supplies() + [
-        f"vclk clk_src 0 {clock(FIRST_CLOCK_RISE, stop)}",
-        "rclk clk_src clk 50",
+    lines = [
+        *supplies("en_bias"),
+        *clock_source("clk", "clk", clock(FIRST_CLOCK_RISE, stop, CLOCK_PERIOD, vdd)),
         f"ven en 0 {vdd:g}",
-        "xbias vdd vss en_bias ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det "
-        "ib_mon bias",
+        bias("en_bias"),
         # equivalent tank
         "xcoil tp tn vdd vss coil",
         f"xcp tp vss sky130_fd_pr__cap_mim_m3_1 {size}",
@@ -344,9 +287,7 @@ def calibration_run(swing):
         lines += logic_output(f"d{bit}", level)
     lines += logic_output("chop", 0)
     # bias outputs of the blocks left out end in mirror inputs
-    for output in ("ib_cp", "ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_mon"):
-        lines.append(f"xload_{output} {output} {output} vss vss sky130_fd_pr__nfet_01v8 "
-                     "l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    lines += bias_loads_except(("ib_buf", "ib_dac", "ib_det"))
     vectors = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(cmp)", "v(xout.xdet.sp)", "v(xout.xdet.sn)"]
     session = Session("calibration", deck("calibration", "\n".join(lines)), stop, vectors)
 
@@ -414,8 +355,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, IndexError, ValueError) as error:
-        print(f"duty bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("duty", main)
