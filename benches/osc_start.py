@@ -1,22 +1,13 @@
 #!/usr/bin/env python3
 """Oscillator start from rest: hold, tail search, Class-C conduction, envelope and stress."""
 
-import os
-import subprocess
-import sys
-import time
-from pathlib import Path
-
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from decks import (REF_PERIOD, band_sources, bits, clock, clock_path, clock_source, deck,
+                   duty_sources, forced_vctrl, half, launch, print_cost, run_bench, run_dir,
+                   supplies, vdd, wait)
+from antclk import measure, oscillator
 
-from antclk import measure, oscillator  # noqa: E402
-
-LEVELS = ["spice/vco.spice", "spice/divider.spice", "spice/output.spice", "spice/pll.spice"]
-REF_PERIOD = 8e-9
-EDGE = 100e-12
 STEP = 5e-12
 BAND = 7
 VCTRL = 0.9
@@ -42,25 +33,6 @@ VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp0", "vn0", "vp1", 
 DRAIN_CURRENT = "@m.xclock.xvco.xcore.x{device}.msky130_fd_pr__nfet_01v8_lvt[id]"
 STRESS_LIMIT = 1.95
 
-env = os.environ
-run_dir = Path(env.get("SIGNOFF_DIR", "."))
-vdd = float(env.get("SIGNOFF_VDD", "1.8"))
-half = vdd / 2
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def clock(first_edge, stop, period, high):
-    points = [(0.0, 0.0)]
-    t = first_edge - EDGE / 2
-    while t < stop:
-        points += [(t, 0.0), (t + EDGE, high), (t + period / 2, high), (t + period / 2 + EDGE, 0.0)]
-        t += period
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
 def vectors():
     names = [f"v({node})" for node in (*TANK, VGB, TAIL, "vctrl_osc", "vgb_lo", "vgb_hi",
                                        "xclock.xvco.xcore.gp", "xclock.xvco.xcore.gn",
@@ -69,7 +41,7 @@ def vectors():
     return names
 
 
-def deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST_CODE, both_ways=False,
+def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST_CODE, both_ways=False,
          probes=()):
     """The oscillator in its place, with the start sequence run by the control block.
 
@@ -82,42 +54,20 @@ def deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST_CODE, bo
     """
     names = vectors()
     kick = KICK_VOLTS * TANK_CAPACITANCE / KICK_WIDTH
-    band = bits(BAND, 4)
     lines = [
-        "* oscillator start from rest",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        *[f".include {ROOT / level}" for level in LEVELS],
-        ".options method=trap klu",
-        f"vdd vdd 0 {vdd:g}",
-        "vss vss 0 0",
-        f"ven en 0 {vdd:g}",
-        f"vclk clk_src 0 {clock(5e-9, stop, 2 * REF_PERIOD, vdd)}",
-        "rclk clk_src clk 50",
-        f"vctrl vctrl_source 0 {VCTRL:g}",
-        "rvctrl vctrl_source vctrl 200",
-        "xfilter vctrl vss loop_filter",
-        "vvctrl_probe vctrl vctrl_osc 0",
+        *supplies("en"),
+        *clock_source("clk", "clk", clock(5e-9, stop, 2 * REF_PERIOD, vdd)),
+        *forced_vctrl(f"{VCTRL:g}", probe=True),
         "vchop chop 0 0",
         f"ikick xclock.tn xclock.tp pulse(0 {kick:.4e} 1n 1p 1p {KICK_WIDTH:g} 1)",
-        "xbias vdd vss en ib_cp ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det ib_mon "
-        "bias",
-        "xclock vdd vss vctrl_osc band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
-        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
-        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det clock_path",
-        "xfbin fb vss vss vdd vdd fb_n hd_inv_2",
-        "cfb fb 0 25f",
-        "coutp outp 0 200f",
-        "coutn outn 0 200f",
-        "rcp ib_cp vss 30k",
-        "rmon ib_mon vss 30k",
+        *clock_path(vctrl="vctrl_osc"),
     ]
     for name, value in [("hold_vgb", 1), *[(f"itail{b}", v) for b, v in
                                             zip((2, 1, 0), bits(first_code, 3))]]:
         lines += [f"v{name} {name}_source 0 {vdd * value:g}", f"r{name} {name}_source {name} 1k",
                   f"c{name} {name} 0 20f"]
-    lines += [f"vband{b} band{b} 0 {vdd * v:g}" for b, v in zip((3, 2, 1, 0), band)]
-    lines += [f"vd{b} d{b} 0 {vdd * v:g}" for b, v in zip(range(5, -1, -1), bits(32, 6))]
+    lines += band_sources(BAND)
+    lines += duty_sources()
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
 
@@ -179,29 +129,17 @@ echo "chosen_code $&chosen"
         steps += [f"let next = next + {duration:.6e}", "delete all", "stop when time = $&next",
                   "resume"]
     control = control.replace("@PROBES@", "".join(line + "\n" for line in steps))
-    return "\n".join(lines) + control + ".end\n"
+    return deck("oscillator start from rest", "\n".join(lines) + control.rstrip("\n"))
 
 
-def run(name, text):
-    path = run_dir / f"{name}.sp"
-    data = run_dir / f"{name}.dat"
-    path.write_text(text.replace("@DATA@", str(data)))
-    data.unlink(missing_ok=True)
-    started = time.monotonic()
-    with open(run_dir / f"{name}.out", "w") as console:
-        returncode = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", path.name],
-                                    cwd=run_dir, stdout=console, stderr=subprocess.STDOUT).returncode
-    elapsed = time.monotonic() - started
-    log = (run_dir / f"{name}.log").read_text(errors="replace")
-    log += (run_dir / f"{name}.out").read_text(errors="replace")
-    if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
-        raise measure.MeasureError(f"{name}: ngspice failed, see {run_dir / (name + '.log')}")
+def run_sequence(name, text):
+    log, elapsed = wait(launch(name, text, vectors()))
     decisions = [line.split()[1:] for line in log.splitlines() if line.startswith("decision ")]
     decisions = [[float(field) for field in fields] for fields in decisions if fields[0] != "time"]
     chosen = [line.split()[1] for line in log.splitlines() if line.startswith("chosen_code")]
     if not decisions or not chosen:
         raise measure.MeasureError(f"{name}: the start sequence did not finish")
-    times, values = measure.read_wrdata(data, vectors())
+    times, values = measure.read_wrdata(run_dir / f"{name}.dat", vectors())
     return times, values, decisions, int(float(chosen[-1])), elapsed
 
 
@@ -251,15 +189,11 @@ def figures(prefix, times, values, decisions, chosen, hold, end=None):
 
 def main():
     stop = HOLD + (HIGHEST_CODE - LOWEST_CODE + 1) * DWELL + STEADY + 10e-9
-    times, values, decisions, chosen, elapsed = run("start", deck(stop, HOLD, DWELL, STEADY))
+    times, values, decisions, chosen, elapsed = run_sequence(
+        "start", sequence_deck(stop, HOLD, DWELL, STEADY))
     figures("", times, values, decisions, chosen, HOLD)
-    print(f"start_steps = {times.size}")
-    print(f"start_ms_per_step = {elapsed * 1e3 / times.size:.3f}")
+    print_cost("start", times.size, elapsed)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, IndexError, ValueError) as error:
-        print(f"osc_start bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("osc_start", main)

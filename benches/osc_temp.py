@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
 """Oscillator across the junction range: tail trimmed cold and run hot, drift of one band."""
 
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import osc_start as start  # noqa: E402
-from antclk import measure, oscillator  # noqa: E402
+import osc_start as start
+from decks import bits, half, print_cost, run_bench, vdd
+from antclk import measure, oscillator
 
 COLD, HOT = -40, 125
 RELEASE = 20e-9
@@ -19,8 +15,7 @@ CONTROLLED_RANGE = 0.7
 
 def probes():
     """VCTRL up by one step, then the next band up at that VCTRL."""
-    vdd = start.vdd
-    upper = [int(b) for b in format(start.BAND + 1, "04b")]
+    upper = bits(start.BAND + 1, 4)
     band = [(f"vband{bit}", vdd * value) for bit, value in zip((3, 2, 1, 0), upper)]
     return [([("vctrl", start.VCTRL + VCTRL_STEP)], PROBE), (band, PROBE)]
 
@@ -33,9 +28,9 @@ def tank_frequency(times, values, stop):
 def run(name, temperature, first_code, hold, both_ways):
     stop = hold + (start.HIGHEST_CODE - start.LOWEST_CODE + 1) * start.DWELL + start.STEADY
     stop += 2 * PROBE + 10e-9
-    text = start.deck(stop, hold, start.DWELL, start.STEADY, temperature, first_code, both_ways,
-                      probes())
-    times, values, decisions, chosen, elapsed = start.run(name, text)
+    text = start.sequence_deck(stop, hold, start.DWELL, start.STEADY, temperature, first_code,
+                               both_ways, probes())
+    times, values, decisions, chosen, elapsed = start.run_sequence(name, text)
     steady_end = decisions[-1][0] + start.STEADY
     start.figures(f"{name}_", times, values, decisions, chosen, hold, steady_end)
     at_middle = tank_frequency(times, values, steady_end)
@@ -46,8 +41,7 @@ def run(name, temperature, first_code, hold, both_ways):
     print(f"{name}_f_vctrl09_ghz = {at_middle / 1e9:.5f}")
     print(f"{name}_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"{name}_band_step_mhz = {band_step / 1e6:.1f}")
-    print(f"{name}_steps = {times.size}")
-    print(f"{name}_ms_per_step = {elapsed * 1e3 / times.size:.3f}")
+    print_cost(name, times.size, elapsed)
     return chosen, decisions, at_middle, kvco, band_step
 
 
@@ -57,7 +51,7 @@ def main():
     # The part warms up with the cold code; the tracker then moves one code at a time.
     _, decisions, hot_f, hot_kvco, hot_step = run("hot", HOT, cold_code, RELEASE, True)
     codes = [int(code) for _, code, *_ in decisions]
-    print(f"hot_start_in_window = {int(decisions[0][2] < start.half and decisions[0][3] < start.half)}")
+    print(f"hot_start_in_window = {int(decisions[0][2] < half and decisions[0][3] < half)}")
     print(f"hot_restore_codes = {len(set(codes)) - 1}")
     print("# hot codes visited: " + " ".join(str(code) for code in codes))
 
@@ -73,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, IndexError, ValueError) as error:
-        print(f"osc_temp bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("osc_temp", main)
