@@ -1,19 +1,14 @@
 #!/usr/bin/env python3
 """Tank impedance and drain waveform with and without the bridging capacitor."""
 
-import os
 import re
-import subprocess
-import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from antclk import measure, oscillator  # noqa: E402
+from decks import (BENCH_ERRORS, ROOT, bits, deck, env, launch, run, run_bench, run_dir, vdd,
+                   wait)
+from antclk import measure, oscillator
 
 BAND = 7
 CODE = 4
@@ -26,14 +21,6 @@ KICK_VOLTS = 0.5
 TANK_CAPACITANCE = 0.79e-12
 KICK_WIDTH = 20e-12
 GATE_RATIO = 0.92
-
-env = os.environ
-run_dir = Path(env.get("SIGNOFF_DIR", "."))
-vdd = float(env.get("SIGNOFF_VDD", "1.8"))
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
 
 
 def variants():
@@ -70,9 +57,8 @@ def variants():
     return {"with": ("vco_core", "vco"), "without": ("vco_core_bare", "vco_bare")}, path
 
 
-def header(extra):
-    return (f"* bridge comparison\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-            f".include {ROOT / 'spice/vco.spice'}\n.include {extra}\n.options method=trap klu\n")
+def bridge_deck(lines, extra):
+    return deck("bridge comparison", "\n".join(lines), levels=("spice/vco.spice", extra))
 
 
 def sources():
@@ -84,23 +70,8 @@ def sources():
     return lines
 
 
-def run(name, text):
-    path = run_dir / f"{name}.sp"
-    path.write_text(text)
-    started = time.monotonic()
-    with open(run_dir / f"{name}.out", "w") as console:
-        returncode = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", path.name], cwd=run_dir,
-                                    stdout=console, stderr=subprocess.STDOUT).returncode
-    log = (run_dir / f"{name}.log").read_text(errors="replace")
-    log += (run_dir / f"{name}.out").read_text(errors="replace")
-    if returncode != 0 or "simulation(s) aborted" in log or "Error" in log:
-        raise measure.MeasureError(f"{name}: ngspice failed, see {run_dir / (name + '.log')}")
-    return time.monotonic() - started
-
-
 def impedance(core, extra):
     """Peak differential impedance of the passive tank, pair unbiased (IB open)."""
-    data = run_dir / f"z_{core}.dat"
     lines = sources() + [
         "xcoil tp tn vdd 0 coil",
         f"xcore vdd 0 tp tn vctrl vgb t2 t1 t0 ib {core}",
@@ -111,10 +82,10 @@ def impedance(core, extra):
         "iacn 0 tn dc 0 ac -0.5",
         ".control", "set num_threads=1", "ac lin 801 3e9 5e9",
         "let z = 2 * mag(v(tp) - v(tn))", "let f = frequency",
-        f"wrdata {data} z", ".endc",
+        "wrdata @DATA@ z", ".endc",
     ]
-    run(f"z_{core}", header(extra) + "\n".join(lines) + "\n.end\n")
-    table = np.loadtxt(data, ndmin=2)
+    wait(launch(f"z_{core}", bridge_deck(lines, extra), []))
+    table = np.loadtxt(run_dir / f"z_{core}.dat", ndmin=2)
     if table.shape[0] < 10 or not np.all(np.isfinite(table)):
         raise measure.MeasureError(f"z_{core}: no impedance table")
     peak = int(np.argmax(table[:, 1]))
@@ -125,7 +96,6 @@ def impedance(core, extra):
 
 def waveform(level, extra):
     """Drain waveform with the envelope loop running, from near the settled state."""
-    data = run_dir / f"w_{level}.dat"
     vectors = ["v(tp)", "v(tn)"]
     kick = KICK_VOLTS * 2 * TANK_CAPACITANCE / KICK_WIDTH
     lines = sources() + [
@@ -137,11 +107,10 @@ def waveform(level, extra):
         f"xvco vdd 0 tp tn vctrl b3 b2 b1 b0 t2 t1 t0 0 clk lo hi ibv ibe {level}",
         f"ikick tn tp pulse(0 {kick:.4e} 0.2n 1p 1p {KICK_WIDTH:g} 1)",
         f".ic v(xvco.vgb)={VGB_AC:g} v(xvco.xcore.tail)={VGB_AC - 0.4:g}",
-        ".control", "set num_threads=1", f"save {' '.join(vectors)}",
-        f"tran {STEP:g} {RUN:.4e} 0 {STEP:g}", f"wrdata {data} {' '.join(vectors)}", ".endc",
+        ".control", "set num_threads=1", "save @VECTORS@",
+        f"tran {STEP:g} {RUN:.4e} 0 {STEP:g}", "wrdata @DATA@ @VECTORS@", ".endc",
     ]
-    elapsed = run(f"w_{level}", header(extra) + "\n".join(lines) + "\n.end\n")
-    times, values = measure.read_wrdata(data, vectors)
+    times, values, elapsed = run(f"w_{level}", bridge_deck(lines, extra), vectors)
     differential = values["v(tp)"] - values["v(tn)"]
     edges = oscillator.cycle_edges(times, differential, RUN - READ, RUN)
     amplitude = float(np.mean(oscillator.cycle_amplitudes(times, differential, edges)) / 2)
@@ -168,8 +137,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, IndexError, ValueError, OSError) as error:
-        print(f"bridge bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("bridge", main, (*BENCH_ERRORS, OSError))
