@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
 """Oscillator phase noise at one corner, estimated from the ISF and .noise."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from antclk import measure, noise  # noqa: E402
+from decks import env, print_cost, run_bench, run_dir, vdd
+from antclk import measure, noise
 
 
 def slug(name):
@@ -18,10 +12,7 @@ def slug(name):
 
 
 def main():
-    env = os.environ
-    run_dir = Path(env["SIGNOFF_DIR"])
-    runner = noise.Runner(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                          float(env["SIGNOFF_VDD"]))
+    runner = noise.Runner(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
 
     point, in_window, bands = noise.settle(runner)
     print(f"osc_itail = {point.itail}")
@@ -68,13 +59,8 @@ def main():
             print(f"noise_analyses = {steps}")
             print(f"noise_seconds = {seconds:.1f}")
         else:
-            print(f"{name}_steps = {steps}")
-            print(f"{name}_ms_per_step = {seconds * 1e3 / steps:.3f}")
+            print_cost(name, steps, seconds)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, IndexError, ValueError) as error:
-        print(f"osc_noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("osc_noise", main)
