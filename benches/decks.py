@@ -90,7 +90,10 @@ def gate_bias_hold(release):
 
 
 def forced_vctrl(source, probe=False):
-    """VCTRL forced through 200 ohm onto the loop filter; the probe senses the oscillator."""
+    """VCTRL forced through 200 ohm onto the loop filter.
+
+    The probe, a zero-volt source, reads the current into the oscillator's VCTRL pin.
+    """
     lines = [f"vctrl vctrl_source 0 {source}", "rvctrl vctrl_source vctrl 200",
              "xfilter vctrl vss loop_filter"]
     if probe:
