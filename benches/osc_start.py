@@ -41,8 +41,8 @@ def vectors():
     return names
 
 
-def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST_CODE, both_ways=False,
-         probes=()):
+def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST_CODE,
+                  both_ways=False, probes=()):
     """The oscillator in its place, with the start sequence run by the control block.
 
     The logic's outputs are sources behind 1 kohm and a wire's 20 fF, so they
