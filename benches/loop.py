@@ -31,10 +31,9 @@ TRIM_RUN = 200e-9
 
 # fit of the phase model: f(VCTRL) every 0.05 V around the lock point
 FIT_OFFSETS = 0.05 * np.arange(-3, 4)
-# The envelope loop of the Class-C oscillator still moves the swing by 3 % at ss between 180
-# and 300 ns from the start (the hold is released at 20 ns), and by 0.3 % after that: the fit
-# warms up for 300 ns
-# before its state and swing are read, so that the transistor run starts from them.
+# The envelope loop still moves the swing by 3 % at ss between 180 and 300 ns from the start
+# (the hold is released at 20 ns) and by 0.3 % after that, so the fit warms up for 300 ns
+# before the transistor run's state and swing are read.
 FIT_WARMUP = 300e-9
 FIT_DWELL = 30e-9
 FIT_READ = 10e-9
