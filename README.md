@@ -163,10 +163,11 @@ at each corner, as the specification allows, and each figure names its run.
 
 First the bench finds the preset that the logic would leave. With the oscillator in its place
 (bias, divider, output buffer and the detector's FB input on the tank, VCTRL forced through 200
-ohm onto the loop filter) it trims the tail until VGB settles inside the window of VGB_LO and
-VGB_HI, reads all 16 bands at 0.9 V, and reads the two bands that bracket 4 GHz every 0.1 V. The
-band whose lock VCTRL is nearest 0.9 V is kept. A fit run then settles that band at its lock
-VCTRL and reads seven points 0.05 V apart around it. From this run come f(VCTRL), the
+ohm onto the loop filter) it finds the tail code that the logic's start keeps, the lowest whose
+VGB_HI reads low (by bisection, since VGB falls as the code rises), reads all 16 bands at 0.9 V, and reads the two bands that bracket 4 GHz every 0.1 V. The
+band whose lock VCTRL is nearest 0.9 V is kept. A fit run then settles that band near its lock
+VCTRL for 300 ns, long enough for the envelope loop, and reads seven points 0.05 V apart around
+it. From this run come f(VCTRL), the
 oscillator's VCTRL input capacitance, the divider's latency, FB's rise time, and the
 oscillator's settled VGB, tail node, envelope node and swing.
 
@@ -181,8 +182,8 @@ reaches the detector 0.6 ns after FB's first edge and the loop runs 1.6 us. The 
 
 The transistor run has every block on transistors, with the output enabled and 200 fF on each
 output. It starts from the fit run's settled state: the filter at the lock VCTRL, VGB, the tail
-node and the envelope node by `.ic`, the varactor gates set off by as much as the swing's onset
-moves them, the divider just after an FB edge, the detector's flip-flops reset and disarmed, and
+node and the envelope node by `.ic`, the gates AC-coupled to the tank (varactors and pair) set
+off by as much as the kick and the swing's onset move them, the divider just after an FB edge, the detector's flip-flops reset and disarmed, and
 a 20 ps current kick that puts the tank at its settled swing. A short run with the reference held
 low gives FB's first edge, and REF's first edge is placed 0.6 ns after it, so the loop sees the
 phase step and no frequency step. The run fails when the tank's frequency before the step is more
