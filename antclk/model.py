@@ -54,6 +54,7 @@ class Params:
     vmid_v: float
     vhi_v: float
     itail_vgb_v: list
+    vgb_v_per_c: float
     vgb_low_v: float
     vgb_high_v: float
     vgb_settle_s: float
@@ -135,6 +136,14 @@ class Params:
             else:
                 high = middle
         return (low + high) / 2
+
+    def vgb(self, itail, temperature=None):
+        """Settled VGB at a tail code, moved along its measured slope away from the set's
+        temperature."""
+        vgb = self.itail_vgb_v[itail]
+        if temperature is not None:
+            vgb += self.vgb_v_per_c * (temperature - self.temperature_c)
+        return vgb
 
     def save(self, path, header):
         """Write a TOML file headed by comment lines."""
@@ -400,7 +409,7 @@ class Plant:
         edge at time 0 (negative when FB leads)."""
         self.controls = controls or Controls(band=self.params.band, itail=0, hold_vctrl=False,
                                              hold_vgb=False, en=True)
-        self.vgb = self.params.itail_vgb_v[self.controls.itail]
+        self.vgb = self.params.vgb(self.controls.itail, self.temperature)
         self.vctrl = self.zero = vctrl
         self.up = self.down = False
         self.reset_at = math.inf
@@ -445,7 +454,7 @@ class Plant:
             self.lock_win = True
 
         # VGB's first-order settling towards its hold or trimmed value
-        target = params.vdd if controls.hold_vgb else params.itail_vgb_v[controls.itail]
+        target = params.vdd if controls.hold_vgb else params.vgb(controls.itail, self.temperature)
         self.vgb = target + (self.vgb - target) * math.exp(-period / params.vgb_settle_s)
 
         # FB's rise nearest this period's REF edge

@@ -595,30 +595,60 @@ LOCK_WIN_DELAY = 0.5e-9
 # The duty bench is not built yet, so the duty corrector's figures are nominal: mid-scale
 # code at 50 %, 0.05 % of duty a code, 0.3 % of comparator offset.
 DUTY = {"duty_mid_pct": 50.0, "duty_pct_per_code": -0.05, "comparator_offset_pct": 0.3}
+TEMPERATURE_ENDS = (-40.0, 125.0)
+# key of VGB's slope with temperature among the trim's codes
+VGB_SLOPE = "vgb_v_per_c"
 
 
 def second_trim(itail, trims):
-    """A second tail code two away, when the trim settled on its first, for VGB's slope."""
-    if len(trims) > 1:
-        return None
-    code = itail - 2 if itail >= 2 else itail + 2
-    job = oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
-                           vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"))
-    return code, job
+    """The trimmed code again at the end of the temperature range farther from the corner's own,
+    for VGB's slope with temperature.
+
+    oscillator_bench includes the corner's header when it writes the deck, so
+    for this run the header's name points at a file that includes it and then
+    sets the other temperature; ngspice keeps the last .temp line.
+    """
+    own = float(env["SIGNOFF_TEMP"])
+    other = max(TEMPERATURE_ENDS, key=lambda end: abs(end - own))
+    name = f"trim{itail}_{'hot' if other > own else 'cold'}"
+    header = run_dir / f"{name}_header.spice"
+    header.write_text(f".include {env['SIGNOFF_HEADER']}\n.temp {other:g}\n")
+    corner_header = env["SIGNOFF_HEADER"]
+    env["SIGNOFF_HEADER"] = str(header)
+    try:
+        job = oscillator_bench(name, [TRIM_BAND], [0.9], 0, itail, stop=TRIM_RUN,
+                               vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"))
+    finally:
+        env["SIGNOFF_HEADER"] = corner_header
+    return itail, other, job
 
 
 def finish_second_trim(pending, trims):
-    if pending is not None:
-        code, job = pending
-        times, values, elapsed = finish(job)
-        report_cost(f"trim{code}", times, elapsed)
-        trims[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
+    code, other, job = pending
+    name = job[0]
+    times, values, elapsed = finish(job)
+    log = (run_dir / f"{name}.log").read_text(errors="replace")
+    log += (run_dir / f"{name}.out").read_text(errors="replace")
+    if f"analysis at TEMP = {other:f}" not in log:
+        raise measure.MeasureError(f"{name} did not run at {other:g} C")
+    report_cost(name, times, elapsed)
+    vgb, _ = vgb_settling(times, values["v(xclock.xvco.vgb)"])
+    slope = (vgb - trims[code][0]) / (other - float(env["SIGNOFF_TEMP"]))
+    print(f"{name}_vgb_v = {vgb:.4f}")
+    print(f"vgb_mv_per_c = {slope * 1e3:.3f}")
+    trims[VGB_SLOPE] = slope
+
+
+def tail_codes(trims):
+    """The settled VGB and settling time of each code that the trim visited."""
+    return {code: value for code, value in trims.items() if code != VGB_SLOPE}
 
 
 def vgb_table(trims):
     """VGB at each tail code, a straight line through the codes that the trim visited."""
-    codes = sorted(trims)
-    slope, intercept = np.polyfit(codes, [trims[code][0] for code in codes], 1)
+    visited = tail_codes(trims)
+    codes = sorted(visited)
+    slope, intercept = np.polyfit(codes, [visited[code][0] for code in codes], 1)
     return [float(np.clip(intercept + slope * code, 0.05, vdd)) for code in range(8)]
 
 
@@ -645,8 +675,9 @@ def model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, threshol
         band_vctrl_v=0.9, band_f_hz=[float(f) for f in at_middle],
         drift_hz_per_c=DRIFT_HZ_PER_C, divider_delay_s=fit["delay"], reset_overlap_s=overlap,
         lock_win_delay_s=LOCK_WIN_DELAY, vlo_v=vlo, vmid_v=vmid, vhi_v=vhi,
-        itail_vgb_v=vgb_table(trims), vgb_low_v=vgb_low, vgb_high_v=vgb_high,
-        vgb_settle_s=float(np.median([settle for _, settle in trims.values()])),
+        itail_vgb_v=vgb_table(trims), vgb_v_per_c=trims[VGB_SLOPE],
+        vgb_low_v=vgb_low, vgb_high_v=vgb_high,
+        vgb_settle_s=float(np.median([settle for _, settle in tail_codes(trims).values()])),
         **DUTY, **noise)
 
 
