@@ -909,7 +909,7 @@ def main(arguments):
         params = load_params(source)
         params.save(target, f"Parameters of the antclk model at {params.corner}, measured by the "
                             f"model bench\n(benches/model.py) in `{run}`\n"
-                            f"and copied here by `python3 -m antclk.model copy` (make params).")
+                            f"and copied here by `python3 -m antclk.model copy`.")
         return 0
     if command == "figures" and len(arguments) == 2:
         params = load_params(arguments[1])

@@ -30,7 +30,7 @@ def known_loop(**changes):
         band_vctrl_v=0.9, band_f_hz=[RATIO * f_ref + 40e6 * (7 - b) for b in range(16)],
         drift_hz_per_c=-0.2e6, divider_delay_s=1e-12, reset_overlap_s=10e-12,
         lock_win_delay_s=0.5e-9, vlo_v=0.6, vmid_v=0.9, vhi_v=1.2, itail_vgb_v=[1.2] * 8,
-        vgb_low_v=1.0, vgb_high_v=1.3, vgb_settle_s=50e-9, duty_mid_pct=50.0,
+        vgb_v_per_c=-2e-3, vgb_low_v=1.0, vgb_high_v=1.3, vgb_settle_s=50e-9, duty_mid_pct=50.0,
         duty_pct_per_code=-0.05, comparator_offset_pct=0.3,
     )
     values.update(changes)
@@ -153,6 +153,22 @@ def test_comparator_follows_chop_and_code():
     assert plant.cycle(high_code).cmp is True
 
 
+def test_vgb_follows_its_slope_from_the_sets_temperature():
+    # 1.2 V at 27 C and -2 mV/C: 1.004 V at 125 C and 1.334 V at -40 C
+    params = known_loop(itail_vgb_v=[1.2 - 0.05 * code for code in range(8)], vgb_settle_s=1e-11)
+    assert params.vgb(2) == pytest.approx(1.1)
+    assert params.vgb(0, 125.0) == pytest.approx(1.004)
+    assert params.vgb(0, -40.0) == pytest.approx(1.334)
+    controls = Controls(band=7, hold_vctrl=False, hold_vgb=False, itail=0)
+    hot, cold = Plant(params, temperature=125.0), Plant(params, temperature=-40.0)
+    for _ in range(20):
+        hot_seen, cold_seen = hot.cycle(controls), cold.cycle(controls)
+    assert hot_seen.vgb == pytest.approx(1.004, abs=1e-6)
+    assert (hot_seen.vgb_lo, hot_seen.vgb_hi) == (False, False)
+    assert cold_seen.vgb == pytest.approx(1.334, abs=1e-6)
+    assert cold_seen.vgb_hi
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff", "high_cap_low_kvco"])
 def test_committed_sets_lock(corner):
     params = load_params(CASES / f"params_{corner}.toml")
@@ -195,6 +211,9 @@ def set_key(key, value):
     (set_key("tuning_vctrl_v", "[0.45, 0.4, 0.5]"), "tuning_vctrl_v"),
     (set_key("band_f_hz", "[4e9, 4e9]"), "band_f_hz"),
     (set_key("corner", "= tt"), "cannot read"),
+    (set_key("vgb_v_per_c", None), "missing keys"),
+    (set_key("vgb_v_per_c", '"-1.5m"'), "vgb_v_per_c"),
+    (set_key("vgb_v_per_c", "nan"), "vgb_v_per_c"),
 ])
 def test_garbled_params_fail(tmp_path, change, message):
     with pytest.raises(ParamsError, match=message):
