@@ -170,14 +170,17 @@ the part exists.
      - medium
      - After lock the logic keeps reading VGB_LO and VGB_HI and moves ITAIL one code at a time,
        slowly enough to hold lock.
-     - Partly. The ``osc_temp`` bench trims from code 0 at -40 C, restarts at 125 C with that code
+     - Yes. The ``osc_temp`` bench trims from code 0 at -40 C, restarts at 125 C with that code
        and steps one code at a time both ways, as the tracker does. At tt the part trims to code 1
        cold, starts hot with VGB at 1.69 V above the window, and needs codes 2, 3 and 4 to return,
-       ending at 40.6 % conduction (schematic). The tracker is in the logic. Its case
-       ``tail_tracking_ff`` is a listed miss, because the model's VGB does not move with
-       temperature, so the ramp never asks for a new code. The ``tail_tracker_steps`` case moves
-       the model's VGB table by the bench instead, and the tracker steps one code at a time to the
-       code the window calls for, stays there and holds lock.
+       ending at 40.6 % conduction (schematic). The tracker is in the logic. The model bench runs
+       the trimmed code again at the far end of the temperature range, and the model moves VGB
+       along that slope, which is one code's slope applied to every code. On the ff set the trim
+       picks code 0 at -40 C and VGB rises 3.45 mV/C, so over the ramp to 125 C the logic's
+       ``tail_tracking_ff`` case sees the tracker step to code 3, VGB end at 1.446 V inside its
+       window and lock hold (model). The ``tail_tracker_steps`` case moves the model's VGB table
+       by the bench, and the tracker steps one code at a time to the code the window calls for,
+       stays there and holds lock.
 
 Review of the first landing
 ---------------------------
@@ -326,9 +329,9 @@ Review of the revised plan
        node's own capacitance, 0.50 ns at tt, 0.62 ns at ss and 0.39 ns at ff (scratch runs of
        the pump's circuit). The slew of the tail's reference is not in the design yet.
      - The ``pump`` bench's LOCK_WIN rows at every corner. The logic's ``tail_tracking_ff`` case
-       is a listed miss, because the model's VGB does not move with temperature and a tail code
-       does not move its frequency. ``tail_tracker_steps`` (see S3) checks the tracker's pace
-       and its stop in the window. The ``en_step`` case (see R7) shows a -15 MHz step held in
+       holds lock while the tracker steps ITAIL from 0 to 3 over the ramp on the ff set, but a
+       tail code does not move the model's frequency, so the case does not test the step itself.
+       ``tail_tracker_steps`` (see S3) checks the tracker's pace and its stop in the window. The ``en_step`` case (see R7) shows a -15 MHz step held in
        lock. The model's own case is not covered yet.
    * - P5
      - A count error taken as the largest signed value passes a short count.

@@ -487,19 +487,37 @@ Band trial read before VCTRL settled
 No band inside the window at high capacitance and low gain
    The ``band_gap`` case puts the target halfway between the windows of the two neighbouring
    bands that overlap least at the high-capacitance, low-Kvco parameters. On the parameter sets
-   of the model bench's runs the monitor taps sit at 0.591 and 1.182 V, and at 88 MHz/V bands 3
-   and 4 leave a 0.77 MHz gap between their windows (bands 7 and 8 a 0.1 MHz one). No band then
-   holds VCTRL inside the window: the fifth trial read band 3 inside it just before its VCTRL
-   settled, the loop locked at 0.585 V, and the case fails. This is the first review's R1 case
-   at that corner, and it needs more window or more gain there, not a change in the logic. The
-   case stays in as a listed miss.
+   of the model bench's runs the monitor taps sit at 0.694 and 1.094 V (ss set), 0.4 V apart,
+   and at 88 MHz/V a window spans about 35 MHz against a band step of about 40 MHz. Bands 7 and
+   8 then leave a 16.05 MHz gap between their windows, bands 3 and 4 a 14.35 MHz one (model
+   bench runs ``signoff sim signoff/antclk.toml model --corner X --out build/sim/params_X``,
+   logic bench run ``build/sim/logic1``). No band holds VCTRL inside the window there, the
+   search raises CAL_FAIL and the case fails. This is the first review's R1 case at that corner,
+   and it needs more window or more gain there, not a change in the logic. The case stays in as
+   a listed miss.
 
 Tail tracking over a temperature ramp
    The ``tail_tracking_ff`` case trims the tail at -40 C with the ff parameters, ramps to 125 C
-   and expects ITAIL to follow VGB. In the model VGB depends on the tail code alone, so VGB stays
-   in its window over the ramp, the tracker never moves and the case fails. The case stays in as
-   a listed miss until the model's VGB moves with temperature (the second review's runs chose
-   tail code 2 cold and code 6 hot at tt).
+   and expects ITAIL to follow VGB. While the model's VGB depended on the tail code alone, VGB
+   stayed in its window, the tracker never moved and the case failed. The model bench now runs
+   the trimmed code again at the far end of the temperature range, and the plant moves VGB along
+   that slope. At ff the trim picks code 0 at -40 C, whose VGB rises by 3.45 mV/C (1.790 V at
+   125 C, schematic). Over the ramp VGB leaves the 1.073 to 1.475 V window, the tracker steps to
+   code 3, VGB ends at 1.446 V and lock holds, so the case passes. The slopes at tt and ss are
+   3.86 mV/C (code 2, run at 125 C) and 1.59 mV/C (code 7, run at -40 C).
+
+High-capacitance, low-Kvco set started hot
+   The ``temperature_hot_to_cold`` case locks from reset at 125 C on the high-capacitance,
+   low-Kvco set, which is the ss set with its curves turned to 88 MHz/V. On the sets made anew
+   from the Class-C oscillator only band 1 holds 4 GHz inside the window, with its lock point at
+   0.699 V, 5 mV above VLO. Its 0.8 us trial starts from the 0.905 V hold and ends at 0.561 V,
+   below VLO. Band 2 locks at 1.221 V, above VHI, and the search raises CAL_FAIL, so the case
+   misses. The model's own sequencer also raises CAL_FAIL on that set
+   (pytest ``test_committed_sets_lock[high_cap_low_kvco]``). Started cold, the same set's bands
+   sit 38 MHz higher and ``temperature_cold_to_hot`` locks on band 2 and holds over the ramp.
+   Like ``band_gap`` this needs more window or more gain at that corner, and both stay in as
+   listed misses.
+
 Class-C core short of the target at ss
    With the Class-C core the phase noise at 1 MHz is -113.2 dBc/Hz at tt, -110.4 dBc/Hz at ss
    and -115.1 dBc/Hz at ff, and the figure of merit is -178.1, -173.7 and -181.2 dB. The stretch

@@ -324,9 +324,9 @@ async def tail_tracking_ff(dut):
 
 @cocotb.test()
 async def tail_tracker_steps(dut):
-    """VGB's table moved by the bench while locked at tt, since the model's VGB has no temperature
-    term: the tracker must step one code at a time to the code where VGB is back in its window,
-    stay there, and step the other way when the table moves back past the window."""
+    """VGB's table moved by the bench while locked at tt and held at one temperature: the tracker
+    must step one code at a time to the code where VGB is back in its window, stay there, and step
+    the other way when the table moves back past the window."""
     loop, _ = await lock_from_reset(dut, "tt")
     await settle_locked(loop, 2e-6)
     params = loop.params
