@@ -301,6 +301,15 @@ def filter_from_impedance(frequency, impedance):
     return tuple(float(v) for v in np.exp(fitted.x))
 
 
+def temperature_slope(value, temperature, other_value, other_temperature):
+    """Change of a settled value per degree, from runs at two temperatures."""
+    if not all(_is_number(v) for v in (value, temperature, other_value, other_temperature)):
+        raise ParamsError("a temperature slope needs two finite values at two temperatures")
+    if abs(other_temperature - temperature) < 1.0:
+        raise ParamsError("a temperature slope needs runs at two different temperatures")
+    return (other_value - value) / (other_temperature - temperature)
+
+
 def pump_from_pulses(widths, charges):
     """Up and down current and the charge injected each cycle, from runs at three skews.
 

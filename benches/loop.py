@@ -624,16 +624,20 @@ def second_trim(itail, trims):
 
 
 def finish_second_trim(pending, trims):
+    from antclk.model import temperature_slope
     code, other, job = pending
     name = job[0]
-    times, values, elapsed = finish(job)
+    times, values, _ = finish(job)
     log = (run_dir / f"{name}.log").read_text(errors="replace")
     log += (run_dir / f"{name}.out").read_text(errors="replace")
     if f"analysis at TEMP = {other:f}" not in log:
         raise measure.MeasureError(f"{name} did not run at {other:g} C")
-    report_cost(name, times, elapsed)
+    # The run ends before the bench collects it, so its cost is read from its deck's and its
+    # data's file times.
+    ran = (run_dir / f"{name}.dat").stat().st_mtime - (run_dir / f"{name}.sp").stat().st_mtime
+    report_cost(name, times, ran)
     vgb, _ = vgb_settling(times, values["v(xclock.xvco.vgb)"])
-    slope = (vgb - trims[code][0]) / (other - float(env["SIGNOFF_TEMP"]))
+    slope = temperature_slope(trims[code][0], float(env["SIGNOFF_TEMP"]), vgb, other)
     print(f"{name}_vgb_v = {vgb:.4f}")
     print(f"vgb_mv_per_c = {slope * 1e3:.3f}")
     trims[VGB_SLOPE] = slope

@@ -299,6 +299,21 @@ def test_departure_needs_the_whole_run():
         model.departure_pct([0.0, math.nan], [0.0, 1.0], 1.0)
 
 
+@pytest.mark.parametrize("runs", [((1.2, 27.0), (1.6, 127.0)), ((1.6, 127.0), (1.2, 27.0))])
+def test_temperature_slope_from_two_runs_in_either_order(runs):
+    (value, temperature), (other, other_temperature) = runs
+    assert model.temperature_slope(value, temperature, other, other_temperature) == \
+        pytest.approx(4e-3)
+    assert model.temperature_slope(1.6, -40.0, 1.2, 125.0) == pytest.approx(-0.4 / 165)
+
+
+@pytest.mark.parametrize("runs", [(1.2, 27.0, 1.6, 27.0), (1.2, 27.0, math.nan, 125.0),
+                                  (1.2, 27.0, "1.6", 125.0)])
+def test_temperature_slope_needs_two_temperatures_and_numbers(runs):
+    with pytest.raises(ParamsError, match="temperature slope"):
+        model.temperature_slope(*runs)
+
+
 def test_gated_white_pump_noise_keeps_its_share_of_the_period():
     # a flat density S gated for a share d of the period leaves d S, referred by Icp f_ref
     grid = list(np.logspace(3, 11, 161))
