@@ -606,7 +606,7 @@ def second_trim(itail, trims):
 
     oscillator_bench includes the corner's header when it writes the deck, so
     for this run the header's name points at a file that includes it and then
-    sets the other temperature; ngspice keeps the last .temp line.
+    sets the other temperature. ngspice keeps the last .temp line.
     """
     own = float(env["SIGNOFF_TEMP"])
     other = max(TEMPERATURE_ENDS, key=lambda end: abs(end - own))
