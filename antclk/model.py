@@ -54,6 +54,7 @@ class Params:
     vmid_v: float
     vhi_v: float
     itail_vgb_v: list
+    vgb_v_per_c: float
     vgb_low_v: float
     vgb_high_v: float
     vgb_settle_s: float
@@ -135,6 +136,14 @@ class Params:
             else:
                 high = middle
         return (low + high) / 2
+
+    def vgb(self, itail, temperature=None):
+        """Settled VGB at a tail code, moved along its measured slope away from the set's
+        temperature."""
+        vgb = self.itail_vgb_v[itail]
+        if temperature is not None:
+            vgb += self.vgb_v_per_c * (temperature - self.temperature_c)
+        return vgb
 
     def save(self, path, header):
         """Write a TOML file headed by comment lines."""
@@ -292,6 +301,15 @@ def filter_from_impedance(frequency, impedance):
     return tuple(float(v) for v in np.exp(fitted.x))
 
 
+def temperature_slope(value, temperature, other_value, other_temperature):
+    """Change of a settled value per degree, from runs at two temperatures."""
+    if not all(_is_number(v) for v in (value, temperature, other_value, other_temperature)):
+        raise ParamsError("a temperature slope needs two finite values at two temperatures")
+    if abs(other_temperature - temperature) < 1.0:
+        raise ParamsError("a temperature slope needs runs at two different temperatures")
+    return (other_value - value) / (other_temperature - temperature)
+
+
 def pump_from_pulses(widths, charges):
     """Up and down current and the charge injected each cycle, from runs at three skews.
 
@@ -400,7 +418,7 @@ class Plant:
         edge at time 0 (negative when FB leads)."""
         self.controls = controls or Controls(band=self.params.band, itail=0, hold_vctrl=False,
                                              hold_vgb=False, en=True)
-        self.vgb = self.params.itail_vgb_v[self.controls.itail]
+        self.vgb = self.params.vgb(self.controls.itail, self.temperature)
         self.vctrl = self.zero = vctrl
         self.up = self.down = False
         self.reset_at = math.inf
@@ -445,7 +463,7 @@ class Plant:
             self.lock_win = True
 
         # VGB's first-order settling towards its hold or trimmed value
-        target = params.vdd if controls.hold_vgb else params.itail_vgb_v[controls.itail]
+        target = params.vdd if controls.hold_vgb else params.vgb(controls.itail, self.temperature)
         self.vgb = target + (self.vgb - target) * math.exp(-period / params.vgb_settle_s)
 
         # FB's rise nearest this period's REF edge
@@ -900,7 +918,7 @@ def main(arguments):
         params = load_params(source)
         params.save(target, f"Parameters of the antclk model at {params.corner}, measured by the "
                             f"model bench\n(benches/model.py) in `{run}`\n"
-                            f"and copied here by `python3 -m antclk.model copy` (make params).")
+                            f"and copied here by `python3 -m antclk.model copy`.")
         return 0
     if command == "figures" and len(arguments) == 2:
         params = load_params(arguments[1])
