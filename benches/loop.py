@@ -65,8 +65,13 @@ def report_cost(name, times, elapsed):
 # Oscillator in its place: bias, divider, buffer and the detector's FB input on the tank
 
 def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
-                     vectors=("v(xclock.tp)", "v(xclock.tn)"), warmup=PRESET_WARMUP):
-    """VCTRL forced; each band or VCTRL value holds for dwell after the warm-up."""
+                     vectors=("v(xclock.tp)", "v(xclock.tn)"), warmup=PRESET_WARMUP,
+                     temperature=None):
+    """VCTRL forced; each band or VCTRL value holds for dwell after the warm-up.
+
+    A temperature other than the corner's is set after the corner's header,
+    since ngspice keeps the last .temp line.
+    """
     points = max(len(band_values), len(vctrl_values))
     stop = stop or warmup + dwell * points
     codes = [bits(band, 4) for band in band_values]
@@ -89,6 +94,8 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
         *clock_path(vctrl="vctrl_osc"),
         transient(stop, TRANSISTOR_STEP),
     ]
+    if temperature is not None:
+        lines.insert(0, f".temp {temperature:g}")
     return launch(name, deck(name, "\n".join(lines)), list(vectors))
 
 
@@ -453,8 +460,8 @@ DRIFT_HZ_PER_C = -0.229e6
 # LOCK_WIN's delay is the bias current into a MIM, about 0.5 ns at every corner; the pump
 # bench, not built yet, is to measure it.
 LOCK_WIN_DELAY = 0.5e-9
-# The duty bench is not built yet, so the duty corrector's figures are nominal: mid-scale
-# code at 50 %, 0.05 % of duty a code, 0.3 % of comparator offset.
+# The model's duty corrector is nominal (mid-scale code at 50 %, 0.05 % of duty a code, 0.3 % of
+# comparator offset); the duty bench measures the circuit itself.
 DUTY = {"duty_mid_pct": 50.0, "duty_pct_per_code": -0.05, "comparator_offset_pct": 0.3}
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # key of VGB's slope with temperature among the trim's codes
@@ -463,24 +470,13 @@ VGB_SLOPE = "vgb_v_per_c"
 
 def second_trim(itail, trims):
     """The trimmed code again at the end of the temperature range farther from the corner's own,
-    for VGB's slope with temperature.
-
-    oscillator_bench includes the corner's header when it writes the deck, so
-    for this run the header's name points at a file that includes it and then
-    sets the other temperature. ngspice keeps the last .temp line.
-    """
+    for VGB's slope with temperature."""
     own = float(env["SIGNOFF_TEMP"])
     other = max(TEMPERATURE_ENDS, key=lambda end: abs(end - own))
     name = f"trim{itail}_{'hot' if other > own else 'cold'}"
-    header = run_dir / f"{name}_header.spice"
-    header.write_text(f".include {env['SIGNOFF_HEADER']}\n.temp {other:g}\n")
-    corner_header = env["SIGNOFF_HEADER"]
-    env["SIGNOFF_HEADER"] = str(header)
-    try:
-        job = oscillator_bench(name, [TRIM_BAND], [0.9], 0, itail, stop=TRIM_RUN,
-                               vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"))
-    finally:
-        env["SIGNOFF_HEADER"] = corner_header
+    job = oscillator_bench(name, [TRIM_BAND], [0.9], 0, itail, stop=TRIM_RUN,
+                           vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"),
+                           temperature=other)
     return itail, other, job
 
 

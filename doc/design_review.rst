@@ -148,9 +148,11 @@ the part exists.
        (47.6 MHz of drift), Kvco is 133 and 123 MHz/V and the step 45.5 and 44.5 MHz, so the budget
        needs 93.1 MHz against 85.9 MHz and does not close (schematic). The logic bench's
        ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` cases choose the band at one
-       temperature end at the high-capacitance, low-Kvco parameters and run to the other. Lock
-       holds and VCTRL stays within 0.717 to 1.133 V (model, logic bench at tt), but the model's
-       monitor taps are 0.3 V either side of VMID and VMID is not aimed with temperature.
+       temperature end at the high-capacitance, low-Kvco parameters and run to the other. On the
+       parameter sets of the present design (monitor taps 0.2 V either side of VMID, VMID not
+       aimed with temperature) the cold start locks on band 2 and holds over the ramp, but
+       started at 125 C no band settles inside the window and the search raises CAL_FAIL, a
+       listed miss (model, logic bench).
    * - S2
      - LOCK_WIN flagged a long UP XOR DN pulse only around the pulse, and the logic samples it
        on CLK62, every second reference cycle, after REF. With the oscillator 10 MHz fast and
