@@ -110,23 +110,22 @@ in transient.
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
-- The model's rows at ff. The `model` bench stops there because its DC sweep of ref_buf's first
-  inverter, with the detector as its load, crosses the trip point 22 times (runs of af36cab).
-- The closed-loop rows at tt and ss. The Class-C oscillator's transistor run starts short of the
-  open-loop run's swing, and the `loop` bench stops at that check (see the failure notes).
-- `logic_bench` misses 2 of its 17 cases. At the high-capacitance, low-Kvco parameters bands 3
-  and 4 leave a 0.77 MHz gap between their VCTRL windows, and the model's VGB does not move with
-  temperature, so the tail tracker's temperature case never asks for a new code. The logic's
-  planted fault therefore cannot show a passing row turned failing.
+- `logic_bench` misses 2 of its 17 cases, both on the high-capacitance, low-Kvco parameter set
+  (the ss set with its curves turned to 88 MHz/V). The monitor's window is 0.4 V wide, which at
+  88 MHz/V spans about 35 MHz against band steps of 40 to 51 MHz, so bands 7 and 8 leave a
+  16 MHz gap (`band_gap`, the first review's R1 case), and started at 125 C no band settles
+  inside the window (`temperature_hot_to_cold`). Both need more window or more gain at that
+  corner, which ties in with the temperature budget below. The logic's planted fault therefore
+  cannot show a passing row turned failing, and the model's own lock test on that set is a
+  listed miss too.
 - The flow rows: the logic has not been through the OpenROAD flow yet.
 - The temperature budget of one band does not close at tt (the `osc_temp` bench, outside CI: 47.6
   MHz of drift at VCTRL 0.9 V, 93.1 MHz needed against 85.9 MHz), and the slew of the tail's
   reference after lock is not in the design yet.
-- `make lock-full` is built but has not been run at any corner with this design.
 
-The parameter sets in `tests/cases/` that the logic bench uses were written by `make params`
-from `model` bench runs made before the Class-C oscillator and the present monitor taps were
-merged.
+The parameter sets in `tests/cases/` that the logic bench and the model's tests use were written
+from `signoff sim signoff/antclk.toml model` runs at tt, ss and ff of this design (each file
+names its run), with the Makefile's `low-gain` step for the high-capacitance, low-Kvco set.
 
 ![Settling run, the first ten cycles of the transistor run and the model at tt](doc/lock.png)
 
@@ -213,6 +212,9 @@ sampling delay and the divider delay. Jitter integrates each source's density, s
 transfer to the output, from 10 kHz to 100 MHz: the oscillator's phase noise from the `osc_noise`
 estimate, and the pump (while it conducts), the filter's resistor and the reference path from
 `.noise`.
+
+VGB follows a table over the tail codes plus a slope with temperature, which the model bench
+measures by running the trimmed code again at the far end of the temperature range.
 
 The `model` bench measures every parameter at its corner from the schematics and prints
 `bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. The logic bench
