@@ -194,6 +194,26 @@ The bench then runs the model on the same 0.6 ns step from its own block runs at
 difference of the model's phase-error trajectory from the transistor run's ten cycles and from
 the settling run, as a share of the step.
 
+### Whole transistor loop
+
+`make lock-full CORNER=...` runs the whole PLL on transistors in one process: the preset and fit
+as above, then the transistor run's start and 101 reference cycles (0.8 us) after the same 0.6 ns
+step. These runs were made on 2026-12-21 from commit 0a564d5, with three corners side by side
+and other work on the machine (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Phase error over the last 16 cycles | 12.22 ps | 5.97 ps | 18.10 ps |
+| Offset at the first reference edge | 599.85 ps | 600.05 ps | 600.42 ps |
+| Count error | 0 | 0 | 0 |
+| Correction over the first ten cycles | 57.97 % | 57.56 % | 56.60 % |
+| Power | 22.18 mW | 20.06 mW | 25.48 mW |
+| Model's largest departure, share of the step | 3.81 % | 5.81 % | 3.07 % |
+| Steps, ms a step | 163,242, 8.9 | 163,380, 10.7 | 163,217, 12.5 |
+| Wall time of `make lock-full` | 43 min | 50 min | 68 min |
+
+The loop locks at every corner, and the figures agree with the two-run `loop` bench's.
+
 Read as a netlist, the transistor run's deck holds only the kit's devices and the estimated wire
 loads between REF_IN and the outputs. Its sources are the supply, the logic's outputs, the
 reference through 50 ohm with 100 ps edges, and the kick, which is zero after its first 20 ps.
