@@ -194,6 +194,12 @@ The bench then runs the model on the same 0.6 ns step from its own block runs at
 difference of the model's phase-error trajectory from the transistor run's ten cycles and from
 the settling run, as a share of the step.
 
+Read as a netlist, the transistor run's deck holds only the kit's devices and the estimated wire
+loads between REF_IN and the outputs. Its sources are the supply, the logic's outputs, the
+reference through 50 ohm with 100 ps edges, and the kick, which is zero after its first 20 ps.
+The settling run's only behavioural element is the phase model that stands for the oscillator
+and the dividers.
+
 ### Whole transistor loop
 
 `make lock-full CORNER=...` runs the whole PLL on transistors in one process: the preset and fit
@@ -213,12 +219,6 @@ and other work on the machine (schematic):
 | Wall time of `make lock-full` | 43 min | 50 min | 68 min |
 
 The loop locks at every corner, and the figures agree with the two-run `loop` bench's.
-
-Read as a netlist, the transistor run's deck holds only the kit's devices and the estimated wire
-loads between REF_IN and the outputs. Its sources are the supply, the logic's outputs, the
-reference through 50 ohm with 100 ps edges, and the kick, which is zero after its first 20 ps.
-The settling run's only behavioural element is the phase model that stands for the oscillator
-and the dividers.
 
 ## Model
 
