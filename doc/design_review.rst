@@ -253,8 +253,9 @@ short single-block runs at one corner to confirm each case.
        transistor run lasts ten reference cycles.
      - ``lock_typical``, ``lock_corners``, ``lock_start``, ``lock_count``, ``lock_correction``
        and ``power``. ``make lock-full CORNER=...`` runs the whole transistor loop from the
-       preset with a clean 0.6 ns step in one ngspice process; it has not been run at any
-       corner yet.
+       preset with a clean 0.6 ns step in one ngspice process; run on commit 0a564d5 for 0.8 us
+       it locked at tt, ss and ff with 12.22, 5.97 and 18.10 ps over the last 16 cycles, count
+       error 0, in 43 to 68 minutes a corner (schematic, figures in the README).
    * - L6
      - The kit's standard-cell netlists carry no junction areas, so the detector's timing is
        optimistic.
