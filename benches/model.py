@@ -87,7 +87,7 @@ def reference_noise():
     inverter's output crossed half the supply 22 times.
     """
     # The detector loads REF. Its lock-window ramp is left unbiased (a diode on its input),
-    # because the bias block's start-up slows the DC sweep several times over.
+    # because the bias block's start-up slowed the trip-point search several times over.
     load = [*loop.bias_loads(["ib_cp"]),
             "xpfd vdd vss ref fb clk62 up upb dn dnb lock_win ib_cp pfd", "vfb fb 0 0",
             "cw_ref ref 0 10f", "cw_clk62 clk62 0 40f",

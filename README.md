@@ -44,14 +44,13 @@ the chopper in each state, and averages the two codes, which cancels the compara
 ## Results
 
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads),
-none from extracted layout yet. Rows marked CI come from `.ci/run` on a clean clone of commit
-7da9b95 with an empty HOME. In that run the `model` and `loop` benches stopped on decks that
-still lacked the detector's new bias port and the monitor's renamed taps, so it ended SIGNOFF
-FAIL. It was stopped during its fault runs. Every other row with a bench was met there, except
-`logic_bench`. Rows marked sim come from `signoff sim signoff/antclk.toml BENCH --corner
-tt,ss,ff` runs of commit 441067c, which mends both decks, and the model's tt figures were
-repeated on af36cab. The whole of `.ci/run` has not been run
-on that version.
+none from extracted layout yet. They come from `.ci/run` on a clean clone of commit 0a25e82
+with an empty HOME, which ended SIGNOFF OPEN: every row with a bench is met at every corner
+except `logic_bench`, and the flow rows have no bench yet. Two of the three planted faults were
+caught (the pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped
+decimal fails `phase_margin`); the logic's cannot show while `logic_bench` already fails. The
+later commits change only the README, the review table, the pending list's whole-loop part, the
+plots and one comment in `benches/model.py`.
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
@@ -65,12 +64,12 @@ on that version.
 | bridge_distortion (stretch) | at least 0 dB | 0.042 | 0.094 | 0.034 | 0.034 (ff) | schematic | `bridge`, CI |
 | oscillator_fom (stretch) | at most -172 dB | -179.8 | -174.6 | -183.8 | -174.6 (ss) | schematic, estimate | `osc_noise`, CI |
 | divider_range | at most 0 cycles | 0 | 0 | 0 | 0 (tt at 4.6 GHz) | schematic | `div`, CI |
-| loop_bandwidth_low | at least 1.5 MHz | 2.978 | 3.222 | - | 2.978 (tt) | model | `model`, sim |
-| loop_bandwidth_high | at most 4.5 MHz | 2.978 | 3.222 | - | 3.222 (ss) | model | `model`, sim |
-| phase_margin | at least 55 deg | 61.75 | 60.81 | - | 60.81 (ss) | model | `model`, sim |
-| jitter | at most 1.5 ps | - | 0.617 | - | 0.617 (ss) | model, estimate | `model`, sim |
-| jitter_stretch (stretch) | at most 1.2 ps | - | 0.617 | - | 0.617 (ss) | model, estimate | `model`, sim |
-| lock_time | at most 20 us | 5.912 | 8.144 | - | 8.144 (ss) | model | `model`, sim |
+| loop_bandwidth_low | at least 1.5 MHz | 2.964 | 3.212 | 2.635, 2.852 | 2.635 (ff) | model | `model`, CI |
+| loop_bandwidth_high | at most 4.5 MHz | 2.964 | 3.212 | 2.635, 2.852 | 3.212 (ss) | model | `model`, CI |
+| phase_margin | at least 55 deg | 62.87 | 60.91 | 62.49, 62.53 | 60.91 (ss) | model | `model`, CI |
+| jitter | at most 1.5 ps | - | 0.59 | - | 0.59 (ss) | model, estimate | `model`, CI |
+| jitter_stretch (stretch) | at most 1.2 ps | - | 0.59 | - | 0.59 (ss) | model, estimate | `model`, CI |
+| lock_time | at most 20 us | 6.424 | 8.144 | 5.912 | 8.144 (ss) | model | `model`, CI |
 | ref_spur | at most -40 dBc | -96.5 | -90 | -80.5 | -80.5 (ff) | schematic | `pump`, CI |
 | static_phase | at most 30 ps | 5.03 | 1.44 | 11.97 | 11.97 (ff) | schematic | `pump`, CI |
 | static_phase_mismatch | at most 30 ps | 0.4 to 22.54 (20 samples) | - | - | 22.54 (tt sample 17) | schematic | `pump`, CI |
@@ -79,13 +78,13 @@ on that version.
 | no_glitch | at least 40 % | 45.28 | 44.16 | 46.1 | 44.16 (ss) | schematic | `duty`, CI |
 | quiet_until_lock | at most 10 mV | 3.937 | 3.647 | 2.796 | 3.937 (tt) | schematic | `duty`, CI |
 | output_swing | at least 300 mV | 425.5 | 372.5 | 440.7 | 372.5 (ss) | schematic | `duty`, CI |
-| lock_typical | at most 50 ps | stopped (15.36) | - | - | stopped at tt | schematic, settling run | `loop`, sim |
-| lock_corners | at most 50 ps | stopped (15.36) | stopped (11.94) | 11.32 | stopped at tt and ss | schematic, settling run | `loop`, sim |
-| lock_start | at least 500 ps | stopped (600.1) | stopped (600.1) | 600.2 | stopped at tt and ss | schematic, settling run | `loop`, sim |
-| lock_count | at most 0 cycles | stopped (0) | stopped (0) | 0 | stopped at tt and ss | schematic, transistor run | `loop`, sim |
-| lock_correction | at least 10 % | stopped (57.71) | stopped (57.52) | 66.43 | stopped at tt and ss | schematic, transistor run | `loop`, sim |
-| model_agreement | at most 20 % | stopped | stopped | 3.3 | stopped at tt and ss | model against schematic | `loop`, sim |
-| power | at most 40 mW | stopped (22.26) | - | - | stopped at tt | schematic, transistor run | `loop`, sim |
+| lock_typical | at most 50 ps | 15.46 | - | - | 15.46 (tt) | schematic | `loop`, CI |
+| lock_corners | at most 50 ps | 15.46 | 12.06 | 17.33 | 17.33 (ff) | schematic | `loop`, CI |
+| lock_start | at least 500 ps | 600.1 | 600.1 | 600.2 | 600.1 (ss) | schematic | `loop`, CI |
+| lock_count | at most 0 cycles | 0 | 0 | 0 | 0 (tt) | schematic | `loop`, CI |
+| lock_correction | at least 10 % | 57.97 | 57.56 | 56.6 | 56.6 (ff) | schematic | `loop`, CI |
+| model_agreement | at most 20 % | 2.28 | 3.95 | 2.15 | 3.95 (ss) | model against schematic | `loop`, CI |
+| power | at most 40 mW | 22.19 | - | - | 22.19 (tt) | schematic | `loop`, CI |
 | logic_bench | at most 0 checks | 2 | - | - | 2 (tt) | RTL | `logic`, CI |
 | logic_cases | at least 6 cases | 17 | - | - | 17 (tt) | RTL | `logic`, CI |
 | logic_reset | at most 0 outputs | 0 | - | - | 0 (tt) | RTL | `logic`, CI |
@@ -99,14 +98,14 @@ on that version.
 | pair_drain_source | at most 1.95 V | 1.57 | 1.565 | 1.621 | 1.621 (ff) | schematic | `osc_start`, CI |
 | varactor_oxide | at most 1.95 V | 1.462 | 1.312 | 1.505 | 1.505 (ff) | schematic | `osc_start`, CI |
 
-"Stopped" marks a corner where the `loop` bench stopped at its check of the transistor run's
-start: the tank's swing before the step was 1.03 % (tt) and 2.98 % (ss) below the open-loop
-run's, against the bench's 1 % bound, so the bench printed no row figures there. The figure in
-brackets is what the bench printed before that check, and it is not a result. The power row binds at tt and the jitter rows at ss alone, as the specification states them. The
-mismatch rows hold 20 fixed-seed samples at tt. `lock_win_fb_*`, `pair_*` and `varactor_oxide`
-are the project's own rows. The figures of merit and jitter are estimates from the impulse
-sensitivity and `.noise`, since ngspice has no periodic noise analysis and its devices are silent
-in transient.
+The power row binds at tt and the jitter rows at ss alone, as the specification states them. At
+ff the model bench prints the loop figures twice: for band 13, which the bench's preset keeps
+(lock VCTRL nearest 0.9 V), and for band 12, which the model's own search keeps. The mismatch
+rows hold 20 fixed-seed samples at tt. `lock_win_fb_*`, `pair_*` and `varactor_oxide` are the
+project's own rows. The figures of merit and jitter are estimates from the impulse sensitivity
+and `.noise`, since ngspice has no periodic noise analysis and its devices are silent in
+transient. The closed loop's transistor run started within 1.42 MHz and 0.47 % of the open-loop
+run's frequency and swing at every corner (bounds 2 MHz and 1 %).
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
@@ -285,24 +284,26 @@ the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of 7da9b95 spent 47 minutes on its benches, with every bench's
-corners side by side on eight cores and the `loop` bench last, because the rows' order sets the
-order of the runs. Its fault runs were stopped. Minutes a corner, tt, ss and ff, in that run
-and in the `signoff sim` runs of 441067c:
+`.ci/run` on the clean clone of 0a25e82 took 7,211 s (120 minutes) in all. Its benches took 75 minutes,
+with every bench's corners side by side on eight cores and the `loop` bench last, because the
+rows' order sets the order of the runs. For its first 25 minutes three whole-loop runs shared the
+machine. The fault runs took 45 minutes, most of it the `model` bench again for the
+filter's planted fault. Minutes a corner in that run, from the run folders' file times:
 
-| Bench | tt | ss | ff | Run |
-|---|---|---|---|---|
-| osc | 4.2 | 5.7 | 8.8 | CI |
-| osc_start | 9.5 | 18.5 | 5.3 | CI |
-| bridge | 2.0 | 1.9 | 1.8 | CI |
-| osc_noise | 9.1 | 12.0 | 12.2 | CI |
-| pump, and 20 samples of about 0.4 each | 6.2 | 5.8 | 7.0 | CI |
-| duty, and 20 samples of 2 to 3.5 each | 3.7 | 4.2 | 3.6 | CI |
-| logic (no corners) | 2.7 | | | CI |
-| model (ff stopped, see above) | 13 | 22 | 25 | sim, beside the loop runs |
-| loop (tt and ss stopped at the transistor run's check) | 16 | 19 | 21 | sim, beside the model runs |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 7.0 | 8.5 | 13.4 |
+| osc_start | 14.4 | 25.3 | 8.6 |
+| bridge | 3.0 | 3.0 | 3.1 |
+| osc_noise | 13.5 | 16.1 | 16.8 |
+| pump, besides 20 samples at tt | 6.7 | 7.4 | 8.4 |
+| duty, besides 20 samples at tt | 5.0 | 6.0 | 4.9 |
+| model | 30.1 | 37.5 | 33.2 |
+| loop | 27.1 | 26.5 | 31.9 |
+| div (all corners), logic (no corners) | 0.7, 2.9 | | |
 
-The whole PLL on transistors costs about 12 ms a 5 ps step, so a settling run on it would take
-about an hour a corner, which is why the `loop` bench splits it. The model's planted fault reruns
-the `model` bench at every corner, so the whole of CI is expected to take about 80 minutes, past
-the 30 minutes that it aims at.
+CI takes longer than the 30 minutes it aims at. The oscillator's benches need a few hundred
+nanoseconds of 4 GHz transient for each tail code and band, because the envelope loop settles
+over 300 ns, and the `model` and `loop` benches each make their own preset, fit and block runs
+before their figures. The whole PLL on transistors costs 9 to 13 ms a 5 ps step, so a settling
+run on it would take about 40 to 70 minutes a corner, which is why the `loop` bench splits it.
