@@ -284,11 +284,12 @@ the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of 0a25e82 took 7,211 s (120 minutes) in all. Its benches took 75 minutes,
-with every bench's corners side by side on eight cores and the `loop` bench last, because the
-rows' order sets the order of the runs. For its first 25 minutes three whole-loop runs shared the
-machine. The fault runs took 45 minutes, most of it the `model` bench again for the
-filter's planted fault. Minutes a corner in that run, from the run folders' file times:
+`.ci/run` on the clean clone of 0a25e82 took 7,211 s (120 minutes) in all. Its benches took
+75 minutes, with every bench's corners side by side on eight cores and the `loop` bench last,
+because the rows' order sets the order of the runs. The whole-loop runs of `make lock-full`
+shared the machine for its first 27 minutes. The fault runs took 45 minutes, most of it the
+`model` bench again for the filter's planted fault, which signoff ran two corners at a time.
+Minutes a corner in that run, from the run folders' file times:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
