@@ -753,6 +753,15 @@ def lock_time_us(params, temperature=None):
     return Sequencer(plant).sequence()
 
 
+def band_across_temperature(params, start, end):
+    """Band that the sequence keeps at one temperature and its lock VCTRL at another; NaN where
+    the search fails at the first."""
+    result = lock_time_us(params, start)
+    if result.cal_fail or not math.isfinite(result.lock_us):
+        return result.band, math.nan
+    return result.band, params.lock_vctrl(result.band, end)
+
+
 # Loop in the frequency domain
 
 def loop_figures(params, band=None, temperature=None):

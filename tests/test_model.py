@@ -169,6 +169,29 @@ def test_vgb_follows_its_slope_from_the_sets_temperature():
     assert cold_seen.vgb_hi
 
 
+def banded_loop(**changes):
+    """The known loop at 125 MHz with bands 40 MHz apart, band 7 on 4 GHz at 0.9 V."""
+    grid = known_loop().tuning_vctrl_v
+    values = dict(f_ref=125e6, tuning_f_hz=[[4e9 + KVCO * (v - 0.9) for v in grid]],
+                  band_f_hz=[4e9 + 40e6 * (7 - b) for b in range(16)])
+    values.update(changes)
+    return known_loop(**values)
+
+
+@pytest.mark.parametrize("start, end, shift", [(-40.0, 125.0, 0.33), (125.0, -40.0, -0.33)])
+def test_band_kept_at_one_end_moves_by_the_drift_at_the_other(start, end, shift):
+    # -0.2 MHz/C over 165 C at 100 MHz/V is 0.33 V, upwards when the part warms
+    params = banded_loop()
+    band, vctrl = model.band_across_temperature(params, start, end)
+    assert vctrl - params.lock_vctrl(band, start) == pytest.approx(shift, abs=1e-3)
+    assert 0.6 <= params.lock_vctrl(band, start) <= 1.2
+
+
+def test_band_across_temperature_is_nan_where_the_search_fails():
+    band, vctrl = model.band_across_temperature(banded_loop(f_ref=140e6), 27.0, 125.0)
+    assert math.isnan(vctrl)
+
+
 # A listed miss (signoff/pending): on the high-capacitance, low-Kvco set at 125 C only band 1
 # holds 4 GHz inside the monitor's window, 5 mV above VLO, and its trial ends below VLO.
 HOT_LOW_GAIN_MISS = pytest.mark.xfail(strict=True, reason="no band settles inside the window on "
