@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from decks import (EDGE, F_REF, REF_PERIOD, bias, bias_loads, bias_loads_except, bits,
+from decks import (EDGE, F_REF, REF_PERIOD, bias, bias_loads, bias_loads_except, bits, clock,
                    clock_at, clock_path, clock_source, code_sources, deck, env, forced_vctrl,
                    gate_bias_hold, half, launch, print_cost, pwl, run, run_bench, run_dir, steps,
                    supplies, transient, vdd, wait)
@@ -268,16 +268,15 @@ def tuning_run():
     bands = [band for band in range(16) for _ in levels]
     vctrl = levels * 16
     stop = WARMUP + BAND_DWELL * len(bands)
-    clk62 = FIRST_EDGE + 2 * REF_PERIOD * np.arange(int(stop / (2 * REF_PERIOD)) + 1)
     lines = [
         *supplies("en"),
         gate_bias_hold(HOLD_VGB_RELEASE),
-        *clock_source("clk", "clk", clock_at(clk62, REF_PERIOD, vdd)),
+        *clock_source("clk", "clk", clock(FIRST_EDGE, stop, 2 * REF_PERIOD, vdd)),
         # VCTRL is forced through 200 ohm onto the loop filter, as the pump's output
         # impedance sets what the varactors' tank current does to it
         *forced_vctrl(pwl([(0, VMID)] + steps(WARMUP, BAND_DWELL, vctrl)[1:])),
         "vchop chop 0 0",
-        *clock_path(fb_input="hd_inv_1", resistors=False),
+        *clock_path(resistors=False),
         *bias_loads(("ib_cp", "ib_mon")),
     ]
     codes = [bits(WARMUP_BAND, 4)] + [bits(band, 4) for band in bands]
