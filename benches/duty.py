@@ -177,7 +177,7 @@ def oscillator_run():
     for bit in range(3):
         lines += logic_output(f"itail{bit}", 0)
     lines += logic_output("en", 0)
-    lines += clock_path(enable="en_bias", fb_input="hd_inv_1")
+    lines += clock_path(enable="en_bias")
     vectors = ["v(xclock.tp)", "v(xclock.tn)", "v(outp)", "v(outn)"]
     session = Session("oscillator", deck("oscillator", "\n".join(lines)), stop, vectors)
 
