@@ -118,10 +118,6 @@ What is not met, with its reason, is listed in `signoff/pending`:
   cannot show a passing row turned failing, and the model's own lock test on that set is a
   listed miss too.
 - The flow rows: the logic has not been through the OpenROAD flow yet.
-- Two bench loads read wrong on a last reading and are not mended yet: the `duty` bench's
-  oscillator run and the `pump` bench's tuning run load FB with a smaller inverter than the
-  detector's FB input, and the `pump` bench's tuning run clocks the envelope comparators at a
-  quarter duty. The figures above come from the benches as they stand.
 - The temperature budget of one band does not close at tt (the `osc_temp` bench, outside CI: 47.6
   MHz of drift at VCTRL 0.9 V, 93.1 MHz needed against 85.9 MHz), and the slew of the tail's
   reference after lock is not in the design yet.
