@@ -146,8 +146,10 @@ the part exists.
        from 0.9 to 1.0 V and the step to band 8 at both ends, and the budget (step plus drift
        against 0.7 V of the smaller Kvco). At tt band 7 runs at 4.0005 GHz cold and 3.9530 GHz hot
        (47.6 MHz of drift), Kvco is 133 and 123 MHz/V and the step 45.5 and 44.5 MHz, so the budget
-       needs 93.1 MHz against 85.9 MHz and does not close (schematic). The logic bench's
-       ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` cases choose the band at one
+       needs 93.1 MHz against 85.9 MHz and does not close (schematic). A first attempt at
+       taps that fall with temperature, left out of the design, closed the budget at tt and ff
+       but missed at ss by 9.7 MHz and halved the hot Kvco (Design failures, Oscillator). The
+       logic bench's ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` cases choose the band at one
        temperature end at the high-capacitance, low-Kvco parameters and run to the other. On the
        parameter sets of the present design (monitor taps 0.2 V either side of VMID, VMID not
        aimed with temperature) the cold start locks on band 2 and holds over the ramp, but

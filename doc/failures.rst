@@ -150,12 +150,48 @@ Envelope loop pulling the wrong way at -40 C
    mirror is now on pfet_01v8_lvt, and the same case holds 0.53 V a side with VGB at 1.59 V,
    asking for the next tail code.
 
-Temperature budget of one band still open
-   The ``osc_temp`` bench at the tt process puts band 7 at 4.0005 GHz at -40 C and 3.9530 GHz
-   at 125 C with VCTRL at 0.9 V, 47.6 MHz of drift. With a 45.5 MHz band step and a local Kvco
-   of 123 MHz/V the budget needs 93.1 MHz against 85.9 MHz in the controlled 0.7 V, so a band
-   kept at one end can still run out at the other. No PTAT shift of the varactor biases has
-   been tried yet.
+Temperature budget of one band, attempt 1 (not kept)
+   The varactor taps VB0 and VB1 come from a resistor ladder on VDD and do not move with
+   temperature, while band 7 at VCTRL 0.9 V falls by 47.6 MHz from -40 to 125 C (``osc_temp``,
+   tt, schematic). With a 45.5 MHz band step and a local Kvco of 123 MHz/V the budget needs
+   93.1 MHz against 85.9 MHz in the controlled 0.7 V.
+
+   A scratch deck of the oscillator with its bias (band 7, fixed tail code, VCTRL 0.9 V through
+   200 ohm, 300 ns, schematic) put the frequency's sensitivity at -29 MHz/V to VB0 and
+   -55 MHz/V to VB1 at tt and 27 C, so the taps had to fall by about 4 mV/C, twice the slope of
+   one VEB. A PNP diode under a mirrored IB with a resistor string above it gave only
+   -1.5 mV/C, because IB times a high_po resistor rises with temperature. Attempt 1 took the
+   taps from a VEB multiplier: a pnp_05v5 shunt regulator holding VB1 at about 2.3 VEB, fed
+   30 uA from a pfet mirror of IB, with VB0 tapped off its divider, an nfet mirror drawing 6 uA
+   from the base node so that VB1 sat at 1.39 V at 27 C, and a 30 um MIM on each tap. At tt the
+   taps ran from 1.63 and 1.18 V at -40 C to 0.98 and 0.67 V at 125 C. The top group stayed on
+   VDD.
+
+   In the scratch deck the drift of band 7 at 0.9 V fell from 47.7 to 5.0 MHz at tt and from
+   56.2 to 22.0 MHz at ss. At ff, with tail codes 0 cold and 2 hot, it went from 38.2 MHz
+   slower to 10.8 MHz faster hot. The ``osc_temp`` runs at the three processes (schematic) gave
+   these figures.
+
+   ========  =========  ==========  ===============  ==============  ==========  ==========
+   Process   Drift      Band step   Kvco cold, hot   Budget needed   Range       Margin
+   ========  =========  ==========  ===============  ==============  ==========  ==========
+   tt        3.5 MHz    45.3 MHz    159.9, 81.3      48.8 MHz        56.9 MHz    +8.1 MHz
+   ss        20.4 MHz   46.5 MHz    153.7, 81.6      66.9 MHz        57.1 MHz    -9.7 MHz
+   ff        -11.6 MHz  43.8 MHz    160.0, 81.6      55.5 MHz        57.1 MHz    +1.7 MHz
+   ========  =========  ==========  ===============  ==============  ==========  ==========
+
+   Kvco is in MHz/V, and a negative drift means that the part runs faster hot. The budget
+   closed at tt and narrowly at ff, but missed at ss. Shifting the two lower taps while the top
+   group stays on VDD acts like raising VCTRL against those groups alone, so hot the 0.9 V
+   point sits where only the VB1 group still tunes, and Kvco fell from about 155 MHz/V cold to
+   82 MHz/V hot, below the 123 MHz/V of the fixed ladder. A larger slope would cancel more of
+   the ss drift and lower the hot Kvco further. The ``osc`` rows and the overstress rows of
+   ``osc_start`` were still met at every corner, but the phase-noise bench's source list did not
+   yet know the new tap circuit.
+
+   The circuit was not kept, since it trades the smallest Kvco for drift and still misses at
+   ss. The next attempt moves the top group with the other two, so that the stagger keeps its
+   shape and only slides along VCTRL, and re-centres the bank for the lower taps at 27 C.
 
 Divider
 -------
