@@ -148,8 +148,10 @@ the part exists.
        (47.6 MHz of drift), Kvco is 133 and 123 MHz/V and the step 45.5 and 44.5 MHz, so the budget
        needs 93.1 MHz against 85.9 MHz and does not close (schematic). A first attempt at
        taps that fall with temperature, left out of the design, closed the budget at tt and ff
-       but missed at ss by 9.7 MHz and halved the hot Kvco (Design failures, Oscillator). The
-       logic bench's ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` cases choose the band at one
+       but missed at ss by 9.7 MHz and halved the hot Kvco. A second, with all three taps falling
+       together, closes it at every process in ``osc_temp`` but raises Kvco cold to 155 to
+       195 MHz/V and has not been through the model, loop and phase-noise benches, so it is not in
+       the design yet (Design failures, Oscillator). The logic bench's ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` cases choose the band at one
        temperature end at the high-capacitance, low-Kvco parameters and run to the other. On the
        parameter sets of the present design (monitor taps 0.2 V either side of VMID, VMID not
        aimed with temperature) the cold start locks on band 2 and holds over the ramp, but
@@ -306,7 +308,11 @@ Review of the revised plan
      - Not in the design yet: no PTAT shift of the varactor biases, so the drift budget of one
        band does not close at tt (see S1).
      - Partly, by the ``osc_temp`` figures of S1 at tt and the logic bench's two temperature cases
-       (see S1). The model's lock at both temperature ends is not covered yet.
+       (see S1). The ``model`` bench runs its search at -40 C and at 125 C and prints the lock
+       VCTRL of the kept band at the other end. In CI's run it kept bands 7, 2 and 12 cold, which
+       need 1.215, 1.120 and 1.020 V hot at tt, ss and ff, and bands 6, 1 and 11 hot, which need
+       0.599, 0.402 and 0.296 V cold (model, with the drift of 0.229 MHz/C measured at tt), so a
+       part that starts hot at ss or ff leaves the controlled range when it cools.
    * - P2
      - A settling run that keeps everything but the oscillator and dividers on transistors still
        switches at 4 GHz and takes about 43 minutes a corner.
@@ -338,7 +344,12 @@ Review of the revised plan
        holds lock while the tracker steps ITAIL from 0 to 3 over the ramp on the ff set, but a
        tail code does not move the model's frequency, so the case does not test the step itself.
        ``tail_tracker_steps`` (see S3) checks the tracker's pace and its stop in the window. The ``en_step`` case (see R7) shows a -15 MHz step held in
-       lock. The model's own case is not covered yet.
+       lock. The model's own case is not covered yet. A scratch run of ``make lock-full``'s deck
+       at tt (schematic, 151 cycles) stepped ITAIL from 2 to 3 with 100 ps edges 0.5 us after the
+       phase step: FB moved about 17 ps early against the model's trajectory within 40 ns, and the
+       loop took it back over about 0.3 us, with no count error. The step's transient is thus far
+       larger than the 0.03 MHz that the ``osc`` bench prints for one code at tt, since the swing
+       and VGB move before the envelope loop settles, but it stays inside 50 ps.
    * - P5
      - A count error taken as the largest signed value passes a short count.
      - medium

@@ -193,6 +193,36 @@ Temperature budget of one band, attempt 1 (not kept)
    ss. The next attempt moves the top group with the other two, so that the stagger keeps its
    shape and only slides along VCTRL, and re-centres the bank for the lower taps at 27 C.
 
+Temperature budget of one band, attempt 2 (not in the design yet)
+   The second attempt moves all three groups together, so that the stagger slides along VCTRL
+   and keeps its shape. A pnp_05v5 shunt regulator holds the top tap VB2 at about VEB plus the
+   VGS of a threshold replica (an nfet_01v8_lvt diode under its base divider), VB1 and VB0 hang
+   0.21 V apart below it on high_po steps carrying 10 uA from an IB mirror, the top group's bias
+   resistors move from VDD to VB2, and the bank's fixed capacitor goes from 14.75 to 14.72 um to
+   keep band 7 at tt on 4.0 GHz at 0.9 V. The taps fall 2.2 to 2.5 mV/C. With the 0.4 V steps of
+   the old ladder the top tap could not sit high enough below the 1.71 V supply cold, the 0.9 V
+   point moved to the top of the stagger, and band 7 at tt drifted 16.3 MHz with Kvco falling
+   from 124 to 88 MHz/V hot (scratch deck of attempt 1), which is why the steps are smaller.
+
+   The ``osc_temp`` bench (schematic) now closes the budget at every process: tt needs 46.4 MHz
+   against 81.1 MHz with 0.3 MHz of drift, ss 62.9 against 74.9 MHz with 15.5 MHz of drift and
+   ff 57.5 against 87.7 MHz with band 7 12.7 MHz faster hot. Kvco at 0.9 V is 176 / 116, 163 /
+   107 and 190 / 125 MHz/V cold / hot. The ``osc`` bench at ff and ``osc_start`` at ss and ff met
+   their rows. The drift is still outside the +/-10 MHz aimed for at ss and ff, and Kvco cold and
+   at 27 C is now 155 to 195 MHz/V, above the 110 MHz/V that the pump current was sized for, so
+   the loop's bandwidth would rise unless Icp falls with it. The ``model``, ``loop`` and phase-noise
+   benches have not been run on it, and the phase-noise bench's source list still names the old
+   ladder's resistors, so the circuit is not in the design yet.
+
+   Its hot ``osc_temp`` run at the ff process and supply put the pair's drain-gate voltage at
+   1.973 V at tail code 2, above 1.95 V, and attempt 1's at 1.964 V at the same code. The present
+   design does the same: ``osc_temp`` at ff (``signoff sim signoff/antclk.toml osc_temp --corner
+   ff``, schematic) trims code 0 at -40 C, and hot the tracker's two codes up leave the pair's
+   drain-gate voltage at 1.954 V. The ``osc_start`` rows cover only each corner's own temperature,
+   so fast and hot is in no row yet, and the finding is listed until the crossings runs cover it.
+   The same run closes the band budget at the ff process, 82.1 MHz needed against 91.2 MHz,
+   with 38.2 MHz of drift and Kvco at 145.8 and 130.2 MHz/V cold and hot.
+
 Divider
 -------
 
@@ -545,6 +575,17 @@ No band inside the window at high capacitance and low gain
    search raises CAL_FAIL and the case fails. This is the first review's R1 case at that corner,
    and it needs more window or more gain there, not a change in the logic. The case stays in as
    a listed miss.
+
+   The half-window that makes every pair of neighbouring windows overlap, found by bisection on
+   the committed parameter sets (model), is 0.294 V on the high-capacitance, low-Kvco set, and
+   0.204, 0.203 and 0.198 V at tt, ss and ff against the 0.201, 0.200 and 0.200 V of the taps.
+   Bands 7 and 8 set it on every set: their step (52.7 MHz at tt, against 39.6 and 33.6 MHz for
+   the steps on either side) is the carry of all four bank bits. Each bit has the same
+   pull-downs and bias resistors whatever its size, and a fixed part of each bit's step would
+   make bit 3 add one unit and some more than bits 0 to 2 give up; no run has checked that cause
+   yet. The design's own corners thus sit within a few millivolts of a gap at bands 7 and 8 too. A fix wants the bank's carry steps evened out and
+   the window widened together with the temperature budget, since a wider window leaves less
+   of the controlled range for drift.
 
 Tail tracking over a temperature ramp
    The ``tail_tracking_ff`` case trims the tail at -40 C with the ff parameters, ramps to 125 C

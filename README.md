@@ -44,13 +44,13 @@ the chopper in each state, and averages the two codes, which cancels the compara
 ## Results
 
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads),
-none from extracted layout yet. They come from `.ci/run` on a clean clone of commit 0a25e82
+none from extracted layout yet. They come from `.ci/run` on a clean clone of commit 4c6bbdd
 with an empty HOME, which ended SIGNOFF OPEN: every row with a bench is met at every corner
 except `logic_bench`, and the flow rows have no bench yet. Two of the three planted faults were
 caught (the pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped
 decimal fails `phase_margin`); the logic's cannot show while `logic_bench` already fails. The
-later commits change only the README, the review table, the pending list's whole-loop part, the
-plots and one comment in `benches/model.py`.
+later commits change the README, the review table, the failure notes, the pending list and the
+time limits of the `osc_start` bench and the `model` bench's comment, no circuit, bench or model.
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
@@ -70,13 +70,13 @@ plots and one comment in `benches/model.py`.
 | jitter | at most 1.5 ps | - | 0.59 | - | 0.59 (ss) | model, estimate | `model`, CI |
 | jitter_stretch (stretch) | at most 1.2 ps | - | 0.59 | - | 0.59 (ss) | model, estimate | `model`, CI |
 | lock_time | at most 20 us | 6.424 | 8.144 | 5.912 | 8.144 (ss) | model | `model`, CI |
-| ref_spur | at most -40 dBc | -96.5 | -90 | -80.5 | -80.5 (ff) | schematic | `pump`, CI |
+| ref_spur | at most -40 dBc | -96.4 | -90 | -80.6 | -80.6 (ff) | schematic | `pump`, CI |
 | static_phase | at most 30 ps | 5.03 | 1.44 | 11.97 | 11.97 (ff) | schematic | `pump`, CI |
 | static_phase_mismatch | at most 30 ps | 0.4 to 22.54 (20 samples) | - | - | 22.54 (tt sample 17) | schematic | `pump`, CI |
 | duty | at least 48.5, at most 51.5 % | 49.99 | 50.16 | 49.99 | 50.16 (ss) | schematic | `duty`, CI |
 | duty_mismatch | at least 48.5, at most 51.5 % | 49.59 to 50.56 (20 samples) | - | - | 50.56 (tt sample 17) | schematic | `duty`, CI |
 | no_glitch | at least 40 % | 45.28 | 44.16 | 46.1 | 44.16 (ss) | schematic | `duty`, CI |
-| quiet_until_lock | at most 10 mV | 3.937 | 3.647 | 2.796 | 3.937 (tt) | schematic | `duty`, CI |
+| quiet_until_lock | at most 10 mV | 3.937 | 3.647 | 2.795 | 3.937 (tt) | schematic | `duty`, CI |
 | output_swing | at least 300 mV | 425.5 | 372.5 | 440.7 | 372.5 (ss) | schematic | `duty`, CI |
 | lock_typical | at most 50 ps | 15.46 | - | - | 15.46 (tt) | schematic | `loop`, CI |
 | lock_corners | at most 50 ps | 15.46 | 12.06 | 17.33 | 17.33 (ff) | schematic | `loop`, CI |
@@ -119,8 +119,17 @@ What is not met, with its reason, is listed in `signoff/pending`:
   listed miss too.
 - The flow rows: the logic has not been through the OpenROAD flow yet.
 - The temperature budget of one band does not close at tt (the `osc_temp` bench, outside CI: 47.6
-  MHz of drift at VCTRL 0.9 V, 93.1 MHz needed against 85.9 MHz), and the slew of the tail's
-  reference after lock is not in the design yet.
+  MHz of drift at VCTRL 0.9 V, 93.1 MHz needed against 85.9 MHz). A first attempt at varactor
+  taps that fall with temperature closed it at tt and ff but missed at ss and halved the hot
+  Kvco, and was not kept. A second, with all three varactor taps falling together, closes it at
+  every process in `osc_temp` but raises Kvco cold to 155 to 195 MHz/V and has not yet been
+  through the model, loop and phase-noise benches (Design failures, Oscillator). The slew of the
+  tail's reference after lock is not in the design yet. A scratch whole-loop run at tt stepped
+  ITAIL by one code in lock, and FB moved about 17 ps within 40 ns before the loop took it back
+  (schematic), inside 50 ps.
+- `osc_temp` at the ff process and 125 C leaves the pair's drain-gate voltage at 1.954 V once the
+  tail tracker has stepped up from the cold code, 4 mV above 1.95 V (schematic). The
+  `osc_start` rows run each corner at its own temperature, so no row covers fast and hot yet.
 
 The parameter sets in `tests/cases/` that the logic bench and the model's tests use were written
 from `signoff sim signoff/antclk.toml model` runs at tt, ss and ff of this design (each file
@@ -236,9 +245,13 @@ VGB follows a table over the tail codes plus a slope with temperature, which the
 measures by running the trimmed code again at the far end of the temperature range.
 
 The `model` bench measures every parameter at its corner from the schematics and prints
-`bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. The logic bench
-runs on the parameter sets in `tests/cases/params_*.toml`, which `make params` writes from the
-model bench.
+`bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. It also runs the
+search at -40 C and at 125 C and prints the lock VCTRL that the band kept at one end needs at the
+other (`cold_to_hot_vctrl_v`, `hot_to_cold_vctrl_v`), with the frequency drift that `osc_temp`
+measured at tt. In the CI run above the bands kept hot need 0.599, 0.402 and 0.296 V cold at tt,
+ss and ff, below the controlled range at ss and ff, and the bands kept cold need 1.215, 1.120 and
+1.020 V hot (model). The logic bench runs on the parameter sets in `tests/cases/params_*.toml`,
+which `make params` writes from the model bench.
 
 ## Logic
 
@@ -284,24 +297,24 @@ the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of 0a25e82 took 7,211 s (120 minutes) in all. Its benches took
-75 minutes, with every bench's corners side by side on eight cores and the `loop` bench last,
-because the rows' order sets the order of the runs. The whole-loop runs of `make lock-full`
-shared the machine for its first 27 minutes. The fault runs took 45 minutes, most of it the
-`model` bench again for the filter's planted fault, which signoff ran two corners at a time.
-Minutes a corner in that run, from the run folders' file times:
+`.ci/run` on the clean clone of 4c6bbdd took 7,311 s (122 minutes) in all. Its benches took
+81 minutes, with every bench's corners side by side on eight cores and the `loop` bench last,
+because the rows' order sets the order of the runs. Two to four other ngspice runs (design
+runs of the oscillator's varactor bias and a whole-loop run) shared the machine for the
+benches' first 60 minutes. The fault runs took 40 minutes, most of it the `model` bench again
+for the filter's planted fault. Minutes a corner in that run, from the run folders' file times:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 7.0 | 8.5 | 13.4 |
-| osc_start | 14.4 | 25.3 | 8.6 |
-| bridge | 3.0 | 3.0 | 3.1 |
-| osc_noise | 13.5 | 16.1 | 16.8 |
-| pump, besides 20 samples at tt | 6.7 | 7.4 | 8.4 |
-| duty, besides 20 samples at tt | 5.0 | 6.0 | 4.9 |
-| model | 30.1 | 37.5 | 33.2 |
-| loop | 27.1 | 26.5 | 31.9 |
-| div (all corners), logic (no corners) | 0.7, 2.9 | | |
+| osc | 7.1 | 8.4 | 13.3 |
+| osc_start | 14.4 | 28.2 | 8.6 |
+| bridge | 2.9 | 3.0 | 3.2 |
+| osc_noise | 13.8 | 16.7 | 16.8 |
+| pump, besides 20 samples at tt | 8.2 | 8.3 | 10.0 |
+| duty, besides 20 samples at tt | 5.4 | 6.4 | 5.2 |
+| model | 37.4 | 47.6 | 43.8 |
+| loop | 27.3 | 27.1 | 30.3 |
+| div (all corners), logic (no corners) | 0.9, 2.8 | | |
 
 CI takes longer than the 30 minutes it aims at. The oscillator's benches need a few hundred
 nanoseconds of 4 GHz transient for each tail code and band, because the envelope loop settles
