@@ -151,7 +151,8 @@ the part exists.
        but missed at ss by 9.7 MHz and halved the hot Kvco. A second, with all three taps falling
        together, closes it at every process in ``osc_temp`` but raises Kvco cold to 155 to
        195 MHz/V and has not been through the model, loop and phase-noise benches, so it is not in
-       the design yet (Design failures, Oscillator). The logic bench's ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` cases choose the band at one
+       the design yet (Design failures, Oscillator). The logic bench's
+       ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` cases choose the band at one
        temperature end at the high-capacitance, low-Kvco parameters and run to the other. On the
        parameter sets of the present design (monitor taps 0.2 V either side of VMID, VMID not
        aimed with temperature) the cold start locks on band 2 and holds over the ramp, but
@@ -347,9 +348,10 @@ Review of the revised plan
        lock. The model's own case is not covered yet. A scratch run of ``make lock-full``'s deck
        at tt (schematic, 151 cycles) stepped ITAIL from 2 to 3 with 100 ps edges 0.5 us after the
        phase step: FB moved about 17 ps early against the model's trajectory within 40 ns, and the
-       loop took it back over about 0.3 us, with no count error. The step's transient is thus far
-       larger than the 0.03 MHz that the ``osc`` bench prints for one code at tt, since the swing
-       and VGB move before the envelope loop settles, but it stays inside 50 ps.
+       loop took it back over about 0.3 us, with no count error. The steady step of one code at
+       tt, 0.03 MHz in the ``osc`` bench, would move FB by well under 1 ps, so the figure comes
+       from the transient that follows the change (the run did not record the swing). It stays
+       inside 50 ps.
    * - P5
      - A count error taken as the largest signed value passes a short count.
      - medium
