@@ -150,8 +150,8 @@ the part exists.
        taps that fall with temperature, left out of the design, closed the budget at tt and ff
        but missed at ss by 9.7 MHz and halved the hot Kvco. A second, with all three taps falling
        together, closes it at every process in ``osc_temp`` but raises Kvco cold to 155 to
-       195 MHz/V and has not been through the model, loop and phase-noise benches, so it is not in
-       the design yet (Design failures, Oscillator). The logic bench's
+       195 MHz/V, and its tap regulator's noise takes the oscillator's figure of merit to -167 to
+       -169 dB against -172 dB, so it is not in the design yet (Design failures, Oscillator). The logic bench's
        ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` cases choose the band at one
        temperature end at the high-capacitance, low-Kvco parameters and run to the other. On the
        parameter sets of the present design (monitor taps 0.2 V either side of VMID, VMID not

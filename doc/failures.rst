@@ -210,9 +210,20 @@ Temperature budget of one band, attempt 2 (not in the design yet)
    107 and 190 / 125 MHz/V cold / hot. The ``osc`` bench at ff and ``osc_start`` at ss and ff met
    their rows. The drift is still outside the +/-10 MHz aimed for at ss and ff, and Kvco cold and
    at 27 C is now 155 to 195 MHz/V, above the 110 MHz/V that the pump current was sized for, so
-   the loop's bandwidth would rise unless Icp falls with it. The ``model``, ``loop`` and phase-noise
-   benches have not been run on it, and the phase-noise bench's source list still names the old
-   ladder's resistors, so the circuit is not in the design yet.
+   the loop's bandwidth would rise unless Icp falls with it.
+
+   With the phase-noise bench's sources rewritten for the tap circuit (the regulator, the two
+   tap resistors and the sink, each read as current into its held tap), ``osc_noise`` puts the
+   figure of merit at -168.3, -169.3 and -167.0 dB at tt, ss and ff (schematic, estimate),
+   against -172 dB and the present design's -179.8, -174.6 and -183.8 dB. The varactor bias
+   alone gives -103.9, -106.8 and -101.4 dBc/Hz at 1 MHz, mostly the regulator's flicker noise.
+   The ``model`` bench gives bw 3.94, 3.67 and 3.85 MHz, margin 59.9, 58.1 and 62.1 deg, lock
+   6.7, 7.7 and 6.0 us and jitter 0.653 ps at ss (model), all within their rows, with Kvco at the
+   lock point near 155 to 165 MHz/V and the pump unchanged. The ``loop`` bench at tt stopped at
+   its start check, 2.31 MHz off the open-loop run against the 2 MHz it accepts. The circuit is
+   not in the design: its tap noise has to come down first (more filtering between the taps and
+   the varactor gates, or a quieter reference), and the pump current has to follow the higher
+   Kvco.
 
    Its hot ``osc_temp`` run at the ff process and supply put the pair's drain-gate voltage at
    1.973 V at tail code 2, above 1.95 V, and attempt 1's at 1.964 V at the same code. The present

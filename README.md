@@ -122,8 +122,9 @@ What is not met, with its reason, is listed in `signoff/pending`:
   MHz of drift at VCTRL 0.9 V, 93.1 MHz needed against 85.9 MHz). A first attempt at varactor
   taps that fall with temperature closed it at tt and ff but missed at ss and halved the hot
   Kvco, and was not kept. A second, with all three varactor taps falling together, closes it at
-  every process in `osc_temp` but raises Kvco cold to 155 to 195 MHz/V and has not yet been
-  through the model, loop and phase-noise benches (Design failures, Oscillator). The slew of the
+  every process in `osc_temp` but raises Kvco cold to 155 to 195 MHz/V, and its tap regulator's
+  noise takes the oscillator's figure of merit past its row (an estimate of -167 to -169 dB
+  against -172 dB), so it is not in the design either (Design failures, Oscillator). The slew of the
   tail's reference after lock is not in the design yet. A scratch whole-loop run at tt stepped
   ITAIL by one code in lock, and FB moved about 17 ps within 40 ns before the loop took it back
   (schematic), inside 50 ps.
