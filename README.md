@@ -49,8 +49,8 @@ with an empty HOME, which ended SIGNOFF OPEN: every row with a bench is met at e
 except `logic_bench`, and the flow rows have no bench yet. Two of the three planted faults were
 caught (the pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped
 decimal fails `phase_margin`); the logic's cannot show while `logic_bench` already fails. The
-later commits change the README, the review table, the failure notes, the pending list and the
-time limits of the `osc_start` bench and the `model` bench's comment, no circuit, bench or model.
+later commits change the README, the review table, the failure notes, the pending list, the
+`osc_start` bench's time limit and a comment on the `model` bench, no circuit, bench or model.
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
@@ -124,10 +124,10 @@ What is not met, with its reason, is listed in `signoff/pending`:
   Kvco, and was not kept. A second, with all three varactor taps falling together, closes it at
   every process in `osc_temp` but raises Kvco cold to 155 to 195 MHz/V, and its tap regulator's
   noise takes the oscillator's figure of merit past its row (an estimate of -167 to -169 dB
-  against -172 dB), so it is not in the design either (Design failures, Oscillator). The slew of the
-  tail's reference after lock is not in the design yet. A scratch whole-loop run at tt stepped
-  ITAIL by one code in lock, and FB moved about 17 ps within 40 ns before the loop took it back
-  (schematic), inside 50 ps.
+  against -172 dB), so it is not in the design either (Design failures, Oscillator). The slew
+  of the tail's reference after lock is not in the design yet. A scratch whole-loop run at tt
+  stepped ITAIL by one code in lock, and FB moved about 17 ps within 40 ns before the loop took
+  it back (schematic), inside 50 ps.
 - `osc_temp` at the ff process and 125 C leaves the pair's drain-gate voltage at 1.954 V once the
   tail tracker has stepped up from the cold code, 4 mV above 1.95 V (schematic). The
   `osc_start` rows run each corner at its own temperature, so no row covers fast and hot yet.
