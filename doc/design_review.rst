@@ -28,8 +28,8 @@ First review
        model. ``band_0000``, ``band_1111`` and ``outside_bank`` (CAL_FAIL, never lock) pass at
        tt. ``band_gap`` puts the target halfway between the windows of the two neighbouring bands
        that overlap least at the high-capacitance, low-Kvco parameters, and is a listed miss:
-       bands 3 and 4 leave a 0.77 MHz gap there (monitor taps at 0.591 and 1.182 V, 88 MHz/V),
-       so the case holds at that corner. ``lock_time`` comes from the ``model`` bench's
+       bands 7 and 8 leave a 16.05 MHz gap there (monitor taps at 0.69 and 1.10 V, 88 MHz/V,
+       across the bank's carry step of 52.7 MHz). ``lock_time`` comes from the ``model`` bench's
        sequencer, band search included, at every corner.
    * - R2
      - No fixed tail current keeps the pair in Class-C from ss (Q about 7) to ff (Q about 18).
