@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from antclk import measure  # noqa: E402
 
-LEVELS = ("spice/vco.spice", "spice/divider.spice", "spice/output.spice", "spice/pll.spice")
+LEVELS = ("spice/vco.spice", "spice/divider.spice", "spice/output.spice", "spice/pll.spice",
+          "spice/loads.spice")
 F_REF = 125e6
 REF_PERIOD = 1 / F_REF
 EDGE = 100e-12
@@ -150,6 +151,23 @@ def clock_path(vctrl="vctrl", enable="en", fb_input="hd_inv_2", resistors=True):
     if resistors:
         lines += ["rcp ib_cp vss 30k", "rmon ib_mon vss 30k"]
     return lines
+
+
+def oscillator_loads(vctrl="vctrl", enable="en"):
+    """Bias and the oscillator with its next stages, for decks that need no FB.
+
+    Instance and node names follow clock_path, so probes such as xclock.tp and
+    xclock.xvco.vgb read the same nodes in both.
+    """
+    return [
+        bias(enable),
+        f"xclock vdd vss {vctrl} band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
+        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac "
+        "loaded_vco",
+        *bias_loads(["ib_det"]),
+        "rcp ib_cp vss 30k",
+        "rmon ib_mon vss 30k",
+    ]
 
 
 def transient(stop, step):

@@ -9,8 +9,8 @@ import numpy as np
 from decks import (BENCH_ERRORS, BIAS_OUTPUTS, EDGE, F_REF, REF_PERIOD, band_sources, bias,
                    bias_loads, bias_loads_except, bits, clock, clock_path, clock_source,
                    code_sources, deck, env, finish, finish_levels, forced_vctrl, gate_bias_hold,
-                   half, launch, print_cost, pwl, run_bench, run_dir, steps, supplies, transient,
-                   vdd)
+                   half, launch, oscillator_loads, print_cost, pwl, run_bench, run_dir, steps,
+                   supplies, transient, vdd)
 from antclk import measure
 from antclk.model import (Params, ParamsError, departure_pct,
                           filter_from_impedance, pump_from_pulses, step_response)
@@ -62,15 +62,16 @@ def report_cost(name, times, elapsed):
     print_cost(name, times.size, elapsed)
 
 
-# Oscillator in its place: bias, divider, buffer and the detector's FB input on the tank
+# Oscillator in its place: bias and the tank's next stages, or the whole clock path
 
 def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
                      vectors=("v(xclock.tp)", "v(xclock.tn)"), warmup=PRESET_WARMUP,
-                     temperature=None):
+                     temperature=None, whole_path=False):
     """VCTRL forced; each band or VCTRL value holds for dwell after the warm-up.
 
-    A temperature other than the corner's is set after the corner's header,
-    since ngspice keeps the last .temp line.
+    Only a run that reads the divider or FB needs whole_path. A temperature
+    other than the corner's is set after the corner's header, since ngspice
+    keeps the last .temp line.
     """
     points = max(len(band_values), len(vctrl_values))
     stop = stop or warmup + dwell * points
@@ -89,11 +90,11 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
         values = [vdd * code[3 - bit] for code in codes]
         lines.append(f"vband{bit} band{bit} 0 {pwl(steps(warmup, dwell, values))}")
     lines += code_sources(itail)
-    lines += [
-        "vchop chop 0 0",
-        *clock_path(vctrl="vctrl_osc"),
-        transient(stop, TRANSISTOR_STEP),
-    ]
+    if whole_path:
+        lines += ["vchop chop 0 0", *clock_path(vctrl="vctrl_osc")]
+    else:
+        lines += oscillator_loads(vctrl="vctrl_osc")
+    lines.append(transient(stop, TRANSISTOR_STEP))
     if temperature is not None:
         lines.insert(0, f".temp {temperature:g}")
     return launch(name, deck(name, "\n".join(lines)), list(vectors))
@@ -249,7 +250,7 @@ def fit(band, itail, warmup_vctrl):
                "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)",
                *[f"v({gate})" for gate in COUPLED_GATES])
     job = oscillator_bench("fit", [band], vctrl, FIT_DWELL, itail, vectors=vectors,
-                           warmup=FIT_WARMUP)
+                           warmup=FIT_WARMUP, whole_path=True)
     curve, times, values, elapsed = frequencies(job, len(vctrl), FIT_DWELL, read=FIT_READ,
                                                 warmup=FIT_WARMUP)
     report_cost("fit", times, elapsed)

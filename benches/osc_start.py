@@ -3,8 +3,8 @@
 
 import numpy as np
 
-from decks import (REF_PERIOD, band_sources, bits, clock, clock_path, clock_source, deck,
-                   duty_sources, forced_vctrl, half, launch, print_cost, run_bench, run_dir,
+from decks import (REF_PERIOD, band_sources, bits, clock, clock_source, deck, duty_sources,
+                   forced_vctrl, half, launch, oscillator_loads, print_cost, run_bench, run_dir,
                    supplies, vdd, wait)
 from antclk import measure, oscillator
 
@@ -58,9 +58,8 @@ def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST
         *supplies("en"),
         *clock_source("clk", "clk", clock(5e-9, stop, 2 * REF_PERIOD, vdd)),
         *forced_vctrl(f"{VCTRL:g}", probe=True),
-        "vchop chop 0 0",
         f"ikick xclock.tn xclock.tp pulse(0 {kick:.4e} 1n 1p 1p {KICK_WIDTH:g} 1)",
-        *clock_path(vctrl="vctrl_osc"),
+        *oscillator_loads(vctrl="vctrl_osc"),
     ]
     for name, value in [("hold_vgb", 1), *[(f"itail{b}", v) for b, v in
                                             zip((2, 1, 0), bits(first_code, 3))]]:
