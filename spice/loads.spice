@@ -1,7 +1,6 @@
 * oscillator with its next stages, for the benches that need no FB
-* The tank sees the same inputs as in clock_path. Each next stage ends in its own next
-* stage's input, so the divider stops after cml2cmos and the buffer drives 200 fF a side
-* without the detector. This costs about half as much a 5 ps step as clock_path.
+* The tank sees the same inputs as in clock_path, but the divider stops after cml2cmos and the
+* buffer drives 200 fF a side without the detector, which saves about a third of each 5 ps step.
 
 .subckt tank_loads VDD VSS TP TN EN D5 D4 D3 D2 D1 D0 IB_DIV4 IB_DIV2 IB_C2C IB_BUF IB_DAC
 
@@ -18,7 +17,7 @@ Xdac VDD VSS D5 D4 D3 D2 D1 D0 OFSP OFSN EN IB_DAC dcc_dac
 * div8_tspc's input inverter, gates only
 Cl_ck CK VSS 2f
 
-* output pads and the detector's taps
+* output load
 Cl_outp OUTP VSS 200f
 Cl_outn OUTN VSS 200f
 

@@ -288,7 +288,7 @@ the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf schematics, one block each, and the detector's flip-flop |
-| `spice/` | hand-written levels: `vco`, `divider`, `output`, and `pll` with its loop path and clock path |
+| `spice/` | hand-written levels: `vco`, `divider`, `output`, `pll` with its loop path and clock path, and `loads`, the oscillator with its next stages alone |
 | `benches/` | ngspice decks and the command benches |
 | `antclk/` | the loop model and the measurement code used by the benches |
 | `rtl/` | the logic in SystemVerilog |
