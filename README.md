@@ -50,7 +50,8 @@ except `logic_bench`, and the flow rows have no bench yet. Two of the three plan
 caught (the pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped
 decimal fails `phase_margin`); the logic's cannot show while `logic_bench` already fails. The
 later commits change the README, the review table, the failure notes, the pending list, the
-`osc_start` bench's time limit and a comment on the `model` bench, no circuit, bench or model.
+`osc_start` bench's time limit, a comment on the `model` bench and the loads in the oscillator's
+decks (Simulation cost), no circuit or model.
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
@@ -316,6 +317,44 @@ for the filter's planted fault. Minutes a corner in that run, from the run folde
 | model | 37.4 | 47.6 | 43.8 |
 | loop | 27.3 | 27.1 | 30.3 |
 | div (all corners), logic (no corners) | 0.9, 2.8 | | |
+
+Since that run, every oscillator deck that reads no FB loads the tank with its next stages alone
+(`loaded_vco` in `spice/loads.spice`). The divider's first two stages run into cml2cmos, whose
+output ends in 5 fF in place of div8_tspc, and cml_buf, with the duty DAC on its offset nodes,
+drives 200 fF a side without the detector. The `osc_start`, `osc_temp` and `osc` benches use it,
+and so do the tail search, band run and sweeps of the `model` and `loop` benches. Their fit run
+keeps the whole clock path, because the divider's latency and FB's rise time are read from it,
+and so do the `loop` bench's transistor runs, the `duty` bench and the `pump` bench's tuning run.
+The `osc_noise` and `bridge` benches never carried the clock path, and their tank still ends in
+25 fF a side.
+
+Two 40 ns starts at tt cut from the `osc_start` deck of commit 3e59755, run one after the other,
+took 35.2 s of CPU for the lean deck and 52.7 s for the whole clock path (8,056 steps each),
+which is 33 % less, and the peak of their differential swing over 35 to 40 ns agreed within 2 uV.
+The bench runs below were made on the design machine while other work kept 10 to 20 processes
+runnable on its eight cores, so their minutes and wall-clock ms a step are well above CI's and
+follow that load. The `osc_start` run after the change had the heavier share of it.
+
+| Bench, corner | Commit | Oscillator's loads | Steps | ms a step | Minutes |
+|---|---|---|---|---|---|
+| osc_start, tt | f970b44 | whole clock path | 152,610 | 9.49 | 24.4 |
+| osc_start, tt | 3e59755 | next stages alone | 152,610 | 8.74 | 22.4 |
+| model, tt | 3e59755 | next stages alone, fit on the whole clock path | 491,642 | 5.1 to 21.9 | 50.4 |
+| osc, tt | f6952f2 | next stages alone, 25 fF a side before | 103,550 and two 200 ns runs | 4.7 | 13.3 |
+
+Both `osc_start` runs printed the same schematic figures at tt except conduction (35.71 % against
+35.7 %) and the envelope's ripple (0.828 % against 0.84 %). The `osc` bench at tt, whose tank now
+drives real stages, gave from the schematic 3.641 GHz at the bottom of its range (3.642 in CI),
+4.376 GHz at the top (4.376) and a band overlap of 171.9 % (171.5). Its ms a step counts the tail
+trials and band points, and CI took 7.1 minutes for it with 25 fF a side. The `model` run at tt
+gave from the model a bandwidth of 2.962 MHz (2.964 in CI), a phase margin of 62.95 degrees
+(62.87) and a lock time of 6.424 us (6.424). Its tail search took 5.1 to 10.4 ms a step, the band
+run 6.9, the sweeps 8.8 to 21.9 and the fit on the whole path 11.2, several runs overlapping. Of
+its 4 GHz steps, 383,000 are on the lean deck and 108,000 (the fit) on the whole path, and
+340,000 lie in series (tail search, band run, one sweep, fit). Scaling CI's 37.4 minutes at tt by
+the CPU ratio above, we expect the `model` bench at about 29 minutes a corner in CI, short of its
+20-minute aim. The fit and the three 200 ns runs of the tail search, each warmed from rest, are
+now most of it.
 
 CI takes longer than the 30 minutes it aims at. The oscillator's benches need a few hundred
 nanoseconds of 4 GHz transient for each tail code and band, because the envelope loop settles
