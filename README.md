@@ -333,19 +333,23 @@ took 35.2 s of CPU for the lean deck and 52.7 s for the whole clock path (8,056 
 which is 33 % less, and the peak of their differential swing over 35 to 40 ns agreed within 2 uV.
 The bench runs below were made on the design machine while other work kept 10 to 20 processes
 runnable on its eight cores, so their minutes and wall-clock ms a step are well above CI's and
-follow that load. The `osc_start` run after the change had the heavier share of it.
+follow that load. The `osc_start` run at tt after the change had the heavier share of it.
 
 | Bench, corner | Commit | Oscillator's loads | Steps | ms a step | Minutes |
 |---|---|---|---|---|---|
 | osc_start, tt | f970b44 | whole clock path | 152,610 | 9.49 | 24.4 |
 | osc_start, tt | 3e59755 | next stages alone | 152,610 | 8.74 | 22.4 |
+| osc_start, ss | 3e59755 | next stages alone | 303,190 | 4.29 | 21.9 |
 | model, tt | 3e59755 | next stages alone, fit on the whole clock path | 491,642 | 5.1 to 21.9 | 50.4 |
 | osc, tt | f6952f2 | next stages alone, 25 fF a side before | 103,550 and two 200 ns runs | 4.7 | 13.3 |
 
-Both `osc_start` runs printed the same schematic figures at tt except conduction (35.71 % against
-35.7 %) and the envelope's ripple (0.828 % against 0.84 %). The `osc` bench at tt, whose tank now
-drives real stages, gave from the schematic 3.641 GHz at the bottom of its range (3.642 in CI),
-4.376 GHz at the top (4.376) and a band overlap of 171.9 % (171.5). Its ms a step counts the tail
+The two `osc_start` runs at tt printed the same schematic figures except conduction (35.71 %
+against 35.7 %) and the envelope's ripple (0.828 % against 0.84 %). At ss the start again chose
+code 7 with 44.15 % conduction, and every `osc_start` figure matched CI's but the ripple (0.774 %
+against 0.766 %). That run had 7 to 10 processes runnable beside it, and its 21.9 minutes (28.2
+in CI before) miss the 15 that we aim at for ss. The `osc` bench at tt, whose tank now drives
+real stages, gave from the schematic 3.641 GHz at the bottom of its range (3.642 in CI), 4.376
+GHz at the top (4.376) and a band overlap of 171.9 % (171.5). Its ms a step counts the tail
 trials and band points, and CI took 7.1 minutes for it with 25 fF a side. The `model` run at tt
 gave from the model a bandwidth of 2.962 MHz (2.964 in CI), a phase margin of 62.95 degrees
 (62.87) and a lock time of 6.424 us (6.424). Its tail search took 5.1 to 10.4 ms a step, the band
