@@ -105,6 +105,31 @@ def largest_difference(time, first, second, start, stop):
     return float(np.abs(difference).max())
 
 
+def bank_stress(time, cells, ground, start, stop):
+    """Largest drain-gate and drain-source voltage of the bank's switches and pull-downs.
+
+    cells maps a cell's name to its waveforms (node A, node B, gate). The series
+    switch may take either node as its drain, and each pull-down runs from its
+    node to ground. Returns ((volts, cell), (volts, cell)) for drain-gate and
+    drain-source.
+    """
+    if not cells:
+        raise MeasureError("no bank cells")
+    drain_gate = (-1.0, None)
+    drain_source = (-1.0, None)
+    for name, (node_a, node_b, gate) in cells.items():
+        gate_value = max(largest_difference(time, node, gate, start, stop)
+                         for node in (node_a, node_b))
+        source_value = max(largest_difference(time, node_a, node_b, start, stop),
+                           *(largest_difference(time, node, ground, start, stop)
+                             for node in (node_a, node_b)))
+        if gate_value > drain_gate[0]:
+            drain_gate = (gate_value, name)
+        if source_value > drain_source[0]:
+            drain_source = (source_value, name)
+    return drain_gate, drain_source
+
+
 def harmonic_ratio_db(time, wave, edges, harmonic=2):
     """A harmonic's amplitude over the fundamental's, in dB, over whole cycles between edges.
 

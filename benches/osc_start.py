@@ -31,12 +31,15 @@ TAIL = "xclock.xvco.xcore.tail"
 VGB = "xclock.xvco.vgb"
 VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp0", "vn0", "vp1", "vn1", "vp2", "vn2")]
 DRAIN_CURRENT = "@m.xclock.xvco.xcore.x{device}.msky130_fd_pr__nfet_01v8_lvt[id]"
+BANK = {f"bit{bit}": (f"xclock.xvco.xbank.a{bit}", f"xclock.xvco.xbank.b{bit}", f"band{bit}")
+        for bit in range(4)}
 STRESS_LIMIT = 1.95
 
 def vectors():
     names = [f"v({node})" for node in (*TANK, VGB, TAIL, "vctrl_osc", "vgb_lo", "vgb_hi",
                                        "xclock.xvco.xcore.gp", "xclock.xvco.xcore.gn",
-                                       *VARACTOR_GATES)]
+                                       *VARACTOR_GATES, "vss",
+                                       *(node for cell in BANK.values() for node in cell))]
     names += [DRAIN_CURRENT.format(device=device) for device in PAIR]
     return names
 
@@ -183,6 +186,12 @@ def figures(prefix, times, values, decisions, chosen, hold, end=None):
     for gate in VARACTOR_GATES:
         stress["varactor_oxide_v"] = max(stress["varactor_oxide_v"], oscillator.largest_difference(
             times, values[f"v({gate})"], values["v(vctrl_osc)"], 0.0, end))
+
+    # band 7 leaves bit 3 off, so the bank's worst covers both states
+    cells = {name: tuple(values[f"v({node})"] for node in nodes) for name, nodes in BANK.items()}
+    (stress["bank_vdg_v"], gate_cell), (stress["bank_vds_v"], source_cell) = (
+        oscillator.bank_stress(times, cells, values["v(vss)"], 0.0, end))
+    print(f"# {prefix}bank: drain-gate worst in {gate_cell}, drain-source worst in {source_cell}")
     for name, value in stress.items():
         print(f"{prefix}{name} = {value:.3f}")
 

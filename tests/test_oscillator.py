@@ -82,6 +82,48 @@ def test_largest_drop_and_difference_in_both_orders():
     assert oscillator.largest_difference(time, gate, drain, 0.0, 10e-9) == pytest.approx(1.7, rel=1e-3)
 
 
+def test_bank_stress_of_an_off_and_an_on_cell():
+    time = np.linspace(0, 10 * PERIOD, 20001)
+    swing = np.sin(2 * np.pi * F0 * time)
+    ground = np.zeros_like(time)
+    off = (1.0 + 0.7 * swing, 1.0 - 0.7 * swing, ground)
+    on = (0.02 * swing, -0.02 * swing, np.full_like(time, 1.8))
+    for cells in ({"off": off, "on": on}, {"on": on, "off": off}):
+        (gate, gate_cell), (source, source_cell) = oscillator.bank_stress(
+            time, cells, ground, 0.0, time[-1])
+        assert gate == pytest.approx(1.82, rel=1e-3)
+        assert gate_cell == "on"
+        assert source == pytest.approx(1.7, rel=1e-3)
+        assert source_cell == "off"
+
+
+def test_bank_stress_across_the_switch_and_from_node_b():
+    time = np.linspace(0, 10 * PERIOD, 20001)
+    swing = np.sin(2 * np.pi * F0 * time)
+    ground = np.zeros_like(time)
+    wide = {"wide": (0.5 + 0.9 * swing, 0.5 - 0.9 * swing, ground)}
+    (gate, _), (source, _) = oscillator.bank_stress(time, wide, ground, 0.0, time[-1])
+    assert gate == pytest.approx(1.4, rel=1e-3)
+    assert source == pytest.approx(1.8, rel=1e-3)
+    high_b = {"high_b": (np.full_like(time, 0.3), 1.2 + 0.4 * swing, ground)}
+    (gate, _), (source, _) = oscillator.bank_stress(time, high_b, ground, 0.0, time[-1])
+    assert gate == pytest.approx(1.6, rel=1e-3)
+    assert source == pytest.approx(1.6, rel=1e-3)
+
+
+def test_bank_stress_needs_whole_cells():
+    time = np.linspace(0, 10e-9, 101)
+    ground = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        oscillator.bank_stress(time, {}, ground, 0.0, 10e-9)
+    with pytest.raises(MeasureError):
+        oscillator.bank_stress(time, {"a": (np.ones(101), np.ones(100), ground)}, ground, 0.0, 10e-9)
+    garbled = np.ones_like(time)
+    garbled[40] = np.nan
+    with pytest.raises(MeasureError):
+        oscillator.bank_stress(time, {"a": (np.ones(101), garbled, ground)}, ground, 0.0, 10e-9)
+
+
 def test_windows_outside_the_run_fail():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasureError):
