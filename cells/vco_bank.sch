@@ -37,13 +37,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 180 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad=
 N 120 120 120 150 {}
 C {devices/lab_pin.sym} 80 180 0 0 {name=l4 lab=BAND0}
 C {devices/lab_pin.sym} 120 180 0 1 {name=l5 lab=VSS}
-C {devices/lab_pin.sym} 120 210 0 1 {name=l6 lab=VSS}
-T {on-state bias} 130 215 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 210 0 1 {name=l6 lab=ON_BIAS}
+T {on-state bias} 130 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 300 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 240 240 240 270 {}
 C {devices/lab_pin.sym} 200 300 0 0 {name=l7 lab=BAND0}
 C {devices/lab_pin.sym} 240 300 0 1 {name=l8 lab=VSS}
-C {devices/lab_pin.sym} 240 330 0 1 {name=l9 lab=VSS}
+C {devices/lab_pin.sym} 240 330 0 1 {name=l9 lab=ON_BIAS}
 T {as M2} 250 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 360 60 0 0 {name=R1 W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l10 lab=OFF_BIAS}
@@ -92,13 +92,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 940 180 0 0 {name=M6 L=0.15 W=0.5 nf=1 mult=1 ad=
 N 960 120 960 150 {}
 C {devices/lab_pin.sym} 920 180 0 0 {name=l20 lab=BAND1}
 C {devices/lab_pin.sym} 960 180 0 1 {name=l21 lab=VSS}
-C {devices/lab_pin.sym} 960 210 0 1 {name=l22 lab=VSS}
-T {on-state bias} 970 215 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 210 0 1 {name=l22 lab=ON_BIAS}
+T {on-state bias} 970 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 300 0 0 {name=M7 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1080 240 1080 270 {}
 C {devices/lab_pin.sym} 1040 300 0 0 {name=l23 lab=BAND1}
 C {devices/lab_pin.sym} 1080 300 0 1 {name=l24 lab=VSS}
-C {devices/lab_pin.sym} 1080 330 0 1 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 1080 330 0 1 {name=l25 lab=ON_BIAS}
 T {as M6} 1090 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1200 60 0 0 {name=R3 W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l26 lab=OFF_BIAS}
@@ -174,13 +174,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 2020 180 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 a
 N 2040 120 2040 150 {}
 C {devices/lab_pin.sym} 2000 180 0 0 {name=l40 lab=BAND2}
 C {devices/lab_pin.sym} 2040 180 0 1 {name=l41 lab=VSS}
-C {devices/lab_pin.sym} 2040 210 0 1 {name=l42 lab=VSS}
-T {on-state bias} 2050 215 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2040 210 0 1 {name=l42 lab=ON_BIAS}
+T {on-state bias} 2050 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 300 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2160 240 2160 270 {}
 C {devices/lab_pin.sym} 2120 300 0 0 {name=l43 lab=BAND2}
 C {devices/lab_pin.sym} 2160 300 0 1 {name=l44 lab=VSS}
-C {devices/lab_pin.sym} 2160 330 0 1 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 2160 330 0 1 {name=l45 lab=ON_BIAS}
 T {as M12} 2170 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 2280 60 0 0 {name=R5 W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2280 30 0 1 {name=l46 lab=OFF_BIAS}
@@ -312,13 +312,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 3580 180 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 a
 N 3600 120 3600 150 {}
 C {devices/lab_pin.sym} 3560 180 0 0 {name=l68 lab=BAND3}
 C {devices/lab_pin.sym} 3600 180 0 1 {name=l69 lab=VSS}
-C {devices/lab_pin.sym} 3600 210 0 1 {name=l70 lab=VSS}
-T {on-state bias} 3610 215 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3600 210 0 1 {name=l70 lab=ON_BIAS}
+T {on-state bias} 3610 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 300 0 0 {name=M23 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3720 240 3720 270 {}
 C {devices/lab_pin.sym} 3680 300 0 0 {name=l71 lab=BAND3}
 C {devices/lab_pin.sym} 3720 300 0 1 {name=l72 lab=VSS}
-C {devices/lab_pin.sym} 3720 330 0 1 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} 3720 330 0 1 {name=l73 lab=ON_BIAS}
 T {as M22} 3730 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 3840 60 0 0 {name=R7 W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3840 30 0 1 {name=l74 lab=OFF_BIAS}
@@ -353,16 +353,29 @@ C {sky130_fd_pr/res_xhigh_po.sym} 4560 330 0 0 {name=R12 W=0.69 L=10 model=res_x
 N 4560 180 4560 300 {}
 N 4560 360 4560 480 {}
 C {devices/lab_pin.sym} 4540 330 0 0 {name=l83 lab=VSS}
-T {two in parallel, half} 4450 345 0 0 0.2 0.2 {}
+T {two in parallel, about half} 4450 345 0 0 0.2 0.2 {}
 T {the tank's DC, 7.8 kohm out} 4450 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4680 330 0 0 {name=C32 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 4680 180 4680 300 {}
-N 4680 360 4680 480 {}
+N 4680 360 4680 720 {}
 T {200 fF, filters the tank's} 4690 345 0 0 0.2 0.2 {}
 T {common mode at 8 GHz} 4690 365 0 0 0.2 0.2 {}
 N 4200 180 4800 180 {}
 C {devices/lab_pin.sym} 4800 180 0 1 {name=l84 lab=OFF_BIAS}
-N 4440 480 4800 480 {}
-C {devices/lab_pin.sym} 4800 480 0 1 {name=l85 lab=VSS}
+N 4440 480 4620 480 {}
+C {devices/lab_pin.sym} 4620 480 0 1 {name=l85 lab=ON_BIAS}
+C {sky130_fd_pr/res_high_po.sym} 4440 570 0 0 {name=R13 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+N 4440 480 4440 540 {}
+N 4440 600 4440 720 {}
+C {devices/lab_pin.sym} 4420 570 0 0 {name=l86 lab=VSS}
+T {1.4 kohm, ON_BIAS near 90 mV} 4450 585 0 0 0.2 0.2 {}
+T {so an on node stays above ground} 4450 605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 570 0 0 {name=C33 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 4560 480 4560 540 {}
+N 4560 600 4560 720 {}
+T {390 fF, sinks the on cells'} 4570 625 0 0 0.2 0.2 {}
+T {common-mode current} 4570 645 0 0 0.2 0.2 {}
+N 4440 720 4800 720 {}
+C {devices/lab_pin.sym} 4800 720 0 1 {name=l87 lab=VSS}
 N -400 0 4200 0 {}
 N -400 360 4320 360 {}
