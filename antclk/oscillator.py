@@ -109,9 +109,10 @@ def bank_stress(time, cells, ground, start, stop):
     """Largest drain-gate and drain-source voltage of the bank's switches and pull-downs.
 
     cells maps a cell's name to its waveforms (node A, node B, gate). The series
-    switch may take either node as its drain, and each pull-down runs from its
-    node to ground. Returns ((volts, cell), (volts, cell)) for drain-gate and
-    drain-source.
+    switch may take either node as its drain. Each node is also read against
+    ground, its body, which bounds a pull-down's drain-source voltage wherever
+    the node is above the pull-down's source, as in an off cell. Returns
+    ((volts, cell), (volts, cell)) for drain-gate and drain-source.
     """
     if not cells:
         raise MeasureError("no bank cells")

@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 360 30 0 1 {name=l10 lab=OFF_BIAS}
 C {devices/lab_pin.sym} 340 60 0 0 {name=l11 lab=VSS}
 N 360 90 360 120 {}
 T {off-state bias, 258 kohm,} 370 75 0 0 0.2 0.2 {}
-T {slow enough to keep Q} 370 95 0 0 0.2 0.2 {}
+T {0.1 % of Rp a bit} 370 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 480 300 2 0 {name=R2 W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 330 0 1 {name=l12 lab=OFF_BIAS}
 C {devices/lab_pin.sym} 500 300 0 1 {name=l13 lab=VSS}
@@ -344,6 +344,8 @@ N 4320 270 4320 180 {}
 C {devices/lab_pin.sym} 4340 300 0 1 {name=l81 lab=VSS}
 T {tap from the tank's centre,} 4210 100 0 0 0.2 0.2 {}
 T {62 kohm across the tank} 4210 120 0 0 0.2 0.2 {}
+T {The bank has no supply pin, so both taps hang from the tank's centre,} 4140 -120 0 0 0.2 0.2 {}
+T {which sits at VDD through the coil.} 4140 -100 0 0 0.2 0.2 {}
 T {as R9} 4350 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 4440 330 0 0 {name=R11 W=0.69 L=10 model=res_xhigh_po spiceprefix=X mult=1}
 N 4440 180 4440 300 {}
