@@ -358,3 +358,31 @@ Review of the revised plan
      - ``count_error`` is the count minus 32 that is largest in magnitude, with its sign.
      - ``lock_count``, and unit tests that give short and long counts in both orders. The
        whole-loop run of ``make lock-full`` prints the same figure over all its cycles.
+
+Review of the model and corners
+-------------------------------
+
+The benches, the model, the logic and the three corners were read from their netlists, benches,
+model and RTL, with one clean-clone CI run and short runs at one corner to confirm each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The bank biased each cell's switch nodes from TP and TN, so an off cell's nodes followed
+       the tank about VDD. At tt in band 7 A3 swung from 1.24 to 2.33 V, and at ff in band 13 A1
+       peaked at 2.48 V settled and 2.53 V just after release, against the kit's 1.95 V across
+       the off switch and its pull-downs.
+     - high
+     - The off nodes hang from OFF_BIAS, a resistor tap near half the tank's DC taken from the
+       tank's centre and held by a MIM, so an off node swings about mid-supply. The pull-downs
+       return to ON_BIAS, about 90 mV, because an on cell's nodes follow the tank's common mode
+       and dipped to -0.063 V at ff under a 1.89 V gate.
+     - ``bank_drain_gate`` and ``bank_drain_source`` in the ``osc_start`` bench at every corner,
+       over all cells of band 7, on and off. @COVER@

@@ -234,6 +234,57 @@ Temperature budget of one band, attempt 2 (not in the design yet)
    The same run closes the band budget at the ff process, 82.1 MHz needed against 91.2 MHz,
    with 38.2 MHz of drift and Kvco at 145.8 and 130.2 MHz/V cold and hot.
 
+Bank switches above 1.95 V when off
+   Each cell's switch nodes A and B were biased from TP and TN through 258 kohm, so they sat at
+   VDD, and an off cell's nodes follow the tank through its MIMs. In band 7 at tt (bit 3 off,
+   tail code 2, VCTRL 0.9 V) A3 swung from 1.24 to 2.33 V, and at ff in band 13 A1 peaked at
+   2.48 V settled and 2.53 V just after release. The off switch and its 0.5 um pull-downs, with
+   their gates at 0 V, saw that as drain-gate and drain-source voltage above the kit's 1.95 V in
+   normal lock at every corner, and no row looked at the bank.
+
+   The off nodes now hang from OFF_BIAS, a tap near half the tank's DC. Two 31 kohm res_xhigh_po
+   run from TP and TN to the tap and two more in parallel run from the tap towards ground, and a
+   200 fF MIM holds it against the tank's common mode at 8 GHz. The bank has no supply pin, so
+   we take the tap from the tank's centre, which sits at VDD through the coil. The tank sees the
+   divider as 62 kohm differential, about 0.9 % of Rp. Each on cell's bias resistors draw about
+   3 uA from the tap, so it sits at 0.939 V with every cell off and 0.814 V in band 7
+   (operating point at tt, schematic).
+
+   The ``osc_start`` bench now saves every A, B and BAND node and prints the worst drain-gate and
+   drain-source voltage over the switches and pull-downs of all cells, on and off, as
+   ``bank_vdg_v`` and ``bank_vds_v``. Its band 7 has bits 0 to 2 on and bit 3 off. With OFF_BIAS
+   alone and the pull-downs on ground (commit 2e56dfb, schematic), the off node A3 stayed within
+   0.18 to 1.41 V at tt and ff, but the drain-gate figure moved to the on cells: 1.866 V at tt
+   and 1.953 V at ff. An on cell's nodes follow the tank's common mode at twice the frequency
+   (1.83 to 1.95 V at ff during the hold) through the MIMs, because the 0.5 um pull-downs cannot
+   hold them against it, so they dipped to about -0.065 V at every corner while the gate sat at
+   VDD, 1.89 V at ff. The original bank did the same in its on cells.
+
+   The pull-downs therefore return to ON_BIAS, a second tap at about 90 mV on the same divider,
+   made by a 1.4 kohm res_high_po to ground and held by a 390 fF MIM. A scratch run of the ff start
+   deck over its first 40 ns with this tap kept the on nodes within 0.03 to 0.17 V, for
+   1.860 V of drain-gate voltage, and moved the off node A3 to 0.37 to 1.43 V. The on switches
+   lose about 90 mV of gate drive, which we estimate raises their resistance by about 7 %. The
+   runs of ``signoff sim signoff/antclk.toml osc_start`` on this bank (commits eeb483f and
+   62daa94, which differ only in the schematic's labels, schematic) give these figures.
+
+   ======  ==============  ==============  ==========  ==========  =========
+   Corner  Off node A3     On nodes        bank_vdg_v  bank_vds_v  class_c
+   ======  ==============  ==============  ==========  ==========  =========
+   ff      0.256..1.453 V  0.030..0.166 V  1.860 V     1.453 V     31.73 %
+   ======  ==============  ==============  ==========  ==========  =========
+
+   The drain-source figure reads each node against ground, which is also the pull-downs' body,
+   so it bounds their drain-source voltage from above. At ff the pair's figures, the conduction
+   share and the frequency barely moved (31.72 to 31.73 %, 4.2089 to 4.2093 GHz, tail code 0 in
+   both). @RUNS@
+
+   The ``osc`` bench at tt with OFF_BIAS alone (commit 06a545e, schematic) gave 3.644 GHz at the
+   bottom, 4.367 GHz at the top and 175.2 % overlap, against 3.642, 4.376 and 171.5 % from the
+   last CI run. The lower bias raises the off switches' junction capacitance, so band 0 lost
+   9 MHz. With ON_BIAS as well (commit 62daa94) the same bench gives 3.643 GHz, 4.368 GHz and
+   173.8 %, and band 7 still reaches 4.000 GHz at 1.044 V, as before.
+
 Divider
 -------
 

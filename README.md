@@ -25,7 +25,12 @@ detector meets its reference, and the pair settles into Class-C, conducting for 
 of each period. The logic steps ITAIL up from its lowest code until VGB sits inside the window
 that VGB_LO and VGB_HI report. The coil is a pi model whose halves are coupled (k = 0.65), 2 nH
 and Q 11 at 4 GHz and 27 C, with its series resistance on the kit's top metal. Tuning is a 4-bit
-bank of unit MIM cells and three groups of AC-coupled MOS varactors at staggered bias.
+bank of unit MIM cells and three groups of AC-coupled MOS varactors at staggered bias. An off
+cell's switch nodes follow the tank through their MIMs, so they are biased near mid-supply from
+a resistor tap on the tank's centre rather than from the tank, which keeps the off switch and
+its pull-downs inside the kit's 1.95 V over the whole swing. The pull-downs return to a second
+tap about 90 mV above ground, because an on cell's nodes follow the tank's common mode and
+would otherwise dip below ground while the switch's gate sits at VDD.
 
 The detector is a tri-state PFD of the project's own flip-flops (one 3 um NMOS stack from clock
 to output), because the kit's flip-flops differed by up to 38 ps between UP and DN over the
