@@ -269,15 +269,18 @@ Bank switches above 1.95 V when off
    62daa94, which differ only in the schematic's labels, schematic) give these figures.
 
    ======  ==============  ==============  ==========  ==========  =========
-   Corner  Off node A3     On nodes        bank_vdg_v  bank_vds_v  class_c
+   Corner  Off node A3     On node A2      bank_vdg_v  bank_vds_v  class_c
    ======  ==============  ==============  ==========  ==========  =========
+   tt      0.230..1.454 V  0.022..0.176 V  1.778 V     1.454 V     35.79 %
+   ss      0.221..1.327 V  0.023..0.178 V  1.687 V     1.327 V     44.32 %
    ff      0.256..1.453 V  0.030..0.166 V  1.860 V     1.453 V     31.73 %
    ======  ==============  ==============  ==========  ==========  =========
 
    The drain-source figure reads each node against ground, which is also the pull-downs' body,
    so it bounds their drain-source voltage from above. At ff the pair's figures, the conduction
    share and the frequency barely moved (31.72 to 31.73 %, 4.2089 to 4.2093 GHz, tail code 0 in
-   both). @RUNS@
+   both). At ss the conduction share rose from the last CI run's 44.15 to
+   44.32 %, still at tail code 7, which leaves 0.68 points to the row.
 
    The ``osc`` bench at tt with OFF_BIAS alone (commit 06a545e, schematic) gave 3.644 GHz at the
    bottom, 4.367 GHz at the top and 175.2 % overlap, against 3.642, 4.376 and 171.5 % from the
