@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from antclk.measure import MeasureError, charge
+from antclk.measure import MeasureError, average, charge
 
 
 def cycle_charges(time, current, ref_edges, before, after):
@@ -90,3 +90,26 @@ def mismatch_pct(up, down):
         raise MeasureError("a pump current is zero")
     ratio = 100 * (up - down) / mean
     return float(ratio[np.argmax(np.abs(ratio))])
+
+
+def held_move(time, value, reference, held):
+    """Farthest excursion over the held window from the average over the reference window.
+
+    Both windows are (start, stop) pairs. The result is signed, so a value
+    that fell gives a negative move.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("need a waveform of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform must be numbers")
+    for start, stop in (reference, held):
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {start}..{stop} lies outside the run")
+    level = average(time, value, *reference)
+    inside = (time >= held[0]) & (time <= held[1])
+    if not inside.any():
+        raise MeasureError("no point in the held window")
+    excursion = value[inside] - level
+    return float(excursion[np.argmax(np.abs(excursion))])

@@ -591,13 +591,15 @@ def phase_model(model, first_fb):
 
 
 def detector_reset(pfd):
-    """Both detector flip-flops reset and disarmed until their clock next falls.
+    """Both detector flip-flops and the reference watch reset and disarmed.
 
     An armed flop whose clock input starts high (FB does, after the divider's
-    preset) fires at once, so the arming node starts low.
+    preset) fires at once, so the arming node starts low. A watch stage left
+    set would hold the detector in reset until REF's first edge.
     """
     return [f"v({pfd}.{flop}.{node})={value:g}"
-            for flop in ("xup", "xdn") for node, value in (("y", vdd), ("x", 0))]
+            for flop in ("xup", "xdn", "xlow1", "xlow2", "xhigh1", "xhigh2")
+            for node, value in (("y", vdd), ("x", 0))]
 
 
 def settling_bench(name, model, lock, ref_first_edge, stop):

@@ -26,6 +26,17 @@ LOCK_CYCLES = 8
 LOCK_READ = 3
 RIPPLE_CYCLES = 2
 
+# reference-loss run: REF stops low for the outage while FB runs on, then comes back ahead of FB
+LOST_CYCLES_BEFORE = 6
+OUTAGE = 1e-6
+# FB's edges set the step at each edge; between them a 20 ps limit would cost about 400 steps a
+# cycle for nothing that the hold's figures read
+LOST_STEP = 100e-12
+HOLD_SETTLE = 100e-9
+RETURN_LEAD = 1e-9
+RETURN_CYCLES = 6
+RETURN_READ = 3
+
 # pump current against VCTRL, and the window where the pump must match
 CURRENT_POINTS = np.round(np.arange(0.3, 1.501, 0.05), 2)
 MATCH_WINDOW = (0.7, 1.1)
@@ -49,9 +60,18 @@ mismatch_sample = ".param MC_MM_SWITCH=1" in header.read_text()
 # Detector, pump, filter and the oscillator's VCTRL port
 
 def detector_reset(path="xpfd"):
-    """Both detector flip-flops reset: the operating point alone leaves them in any state."""
-    return [f"v({path}.{flop}.{node})={value:g}"
-            for flop in ("xup", "xdn") for node, value in (("y", vdd), ("x", vdd))]
+    """Both detector flip-flops reset: the operating point alone leaves them in any state.
+
+    The reference watch starts cleared and disarmed as well, since a watch
+    stage left set by the operating point would hold the detector in reset
+    until REF's first edge and swallow that edge.
+    """
+    detector = [f"v({path}.{flop}.{node})={value:g}"
+                for flop in ("xup", "xdn") for node, value in (("y", vdd), ("x", vdd))]
+    watch = [f"v({path}.{flop}.{node})={value:g}"
+             for flop in ("xlow1", "xlow2", "xhigh1", "xhigh2")
+             for node, value in (("y", vdd), ("x", 0))]
+    return detector + watch
 
 
 def divider_start():
@@ -192,6 +212,40 @@ def lock_run(source_offset):
     return offsets, charges, ripple
 
 
+def ref_lost_run():
+    """REF stops low for the outage and FB runs on from its source, then REF returns ahead of FB.
+
+    The detector's reference watch must hold both flip-flops in reset from
+    the second FB edge without REF, so the filter keeps VCTRL, and let the
+    pump act again once REF is back.
+    """
+    missing = round(OUTAGE / REF_PERIOD)
+    fb_source = FIRST_EDGE + REF_PERIOD * np.arange(LOST_CYCLES_BEFORE + missing + RETURN_CYCLES)
+    ref_source = np.r_[fb_source[:LOST_CYCLES_BEFORE], fb_source[-RETURN_CYCLES:] - RETURN_LEAD]
+    stop = ref_source[-1] + REF_PERIOD - CHARGE_BEFORE + 1e-9
+    lines = pump_path(ref_source, fb_source, VMID)
+    lines.append(transient(stop, LOST_STEP))
+    vectors = ["v(ref)", "v(fb)", "i(vpump)", "v(vctrl)"]
+    times, values, elapsed = run("ref_lost", deck("ref_lost", "\n".join(lines), levels=()),
+                                 vectors)
+    print_cost("ref_lost", times.size, elapsed)
+
+    ref = measure.crossings(times, values["v(ref)"], half)
+    if ref.size != ref_source.size:
+        raise measure.MeasureError(f"REF made {ref.size} edges of {ref_source.size}")
+    last, back = ref[LOST_CYCLES_BEFORE - 1], ref[LOST_CYCLES_BEFORE:]
+    if back[0] - last < OUTAGE:
+        raise measure.MeasureError("REF came back before the outage ended")
+    vctrl = values["v(vctrl)"]
+    move = pump.held_move(times, vctrl, (last - REF_PERIOD, last),
+                          (last + HOLD_SETTLE, back[0]))
+    outage = (times >= last) & (times <= back[0])
+    lowest = float(np.min(vctrl[outage]))
+    charges = pump.cycle_charges(times, values["i(vpump)"], back, CHARGE_BEFORE,
+                                 REF_PERIOD - CHARGE_BEFORE)
+    return move, lowest, float(np.mean(charges[-RETURN_READ:]))
+
+
 # Pump current against VCTRL
 
 def current_run():
@@ -325,6 +379,13 @@ def main():
     print(f"lock_win_fb_behind = {min(reads[1e-9])}")
     print(f"lock_win_fb_near = {max(reads[0.2e-9] + reads[-0.2e-9])}")
     print(f"lock_win_reads = {sum(len(r) for r in reads.values())}")
+
+    move, lowest, back_charge = ref_lost_run()
+    measure.require_finite(ref_lost_move=move, ref_lost_lowest=lowest, ref_return=back_charge)
+    print(f"ref_lost_vctrl_move_mv = {abs(move) * 1e3:.2f}")
+    print(f"ref_lost_vctrl_move_signed_mv = {move * 1e3:.2f}")
+    print(f"ref_lost_vctrl_lowest_v = {lowest:.4f}")
+    print(f"ref_return_charge_fc = {back_charge * 1e15:.1f}")
 
     # FB held at the estimate; what charge is left moves it by one more step
     lock_offsets, lock_charges, ripple = lock_run(zero - path_skew)

@@ -263,8 +263,9 @@ N 1320 650 1340 650 {lab=UP}
 N 1300 700 1320 700 {lab=DN}
 N 1320 690 1320 700 {lab=DN}
 N 1320 690 1340 690 {lab=DN}
-N 1460 670 1500 670 {lab=both_n}
-N 1580 670 1600 670 {lab=both}
+N 1460 670 1480 670 {lab=both_n}
+N 1480 650 1480 670 {lab=both_n}
+N 1480 650 1500 650 {lab=both_n}
 N 1600 670 1620 670 {lab=both}
 N 1600 620 1600 670 {lab=both}
 N 1700 670 1760 670 {lab=reset_b}
@@ -463,7 +464,8 @@ C {devices/lab_pin.sym} 1040 860 0 0 {name=l8 lab=DN}
 C {devices/lab_pin.sym} 1300 620 0 0 {name=l9 lab=UP}
 C {devices/lab_pin.sym} 1300 700 0 0 {name=l10 lab=DN}
 C {sky130_stdcells/nand2_1.sym} 1400 670 0 0 {name=xrn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
-C {sky130_stdcells/inv_1.sym} 1540 670 0 0 {name=xrd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {sky130_stdcells/nand2_1.sym} 1560 670 0 0 {name=xrd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 1500 690 0 0 {name=l41 lab=ref_seen}
 C {sky130_stdcells/inv_1.sym} 1660 670 0 0 {name=xrd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 1600 620 0 0 {name=l11 lab=both}
 C {devices/lab_pin.sym} 1760 670 0 1 {name=l12 lab=reset_b}
@@ -524,3 +526,67 @@ T {twice the pump's IB diode, 40 uA} 600 1760 0 0 0.2 0.2 {}
 T {with the node's own 8 fF, about 0.5 ns to the trip point} 820 1740 0 0 0.2 0.2 {}
 T {small first stage barely loads the ramp, trips near mid-rail} 940 1420 0 0 0.2 0.2 {}
 T {asynchronous set holds over the clearing edge} 1320 1460 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2200 120 0 0 {name=xwr1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 2160 120 0 0 {name=l42 lab=REF}
+C {devices/lab_pin.sym} 2240 120 0 1 {name=l43 lab=ref_inv1}
+C {sky130_stdcells/inv_1.sym} 2360 120 0 0 {name=xwr2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 2320 120 0 0 {name=l44 lab=ref_inv1}
+C {devices/lab_pin.sym} 2400 120 0 1 {name=l45 lab=ref_buf2}
+C {sky130_stdcells/inv_1.sym} 2520 120 0 0 {name=xwr3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 2480 120 0 0 {name=l46 lab=ref_buf2}
+C {devices/lab_pin.sym} 2560 120 0 1 {name=l47 lab=ref_inv3}
+C {sky130_stdcells/inv_1.sym} 2680 120 0 0 {name=xwr4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 2640 120 0 0 {name=l48 lab=ref_inv3}
+C {devices/lab_pin.sym} 2720 120 0 1 {name=l49 lab=ref_buf4}
+C {sky130_stdcells/inv_1.sym} 2200 260 0 0 {name=xwf1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 2160 260 0 0 {name=l50 lab=FB}
+C {devices/lab_pin.sym} 2240 260 0 1 {name=l51 lab=fb_inv1}
+C {sky130_stdcells/inv_2.sym} 2360 260 0 0 {name=xwf2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 2320 260 0 0 {name=l52 lab=fb_inv1}
+C {devices/lab_pin.sym} 2400 260 0 1 {name=l53 lab=fb_watch}
+T {inv_1 on REF and on FB alike, so the matched pins see equal loads} 2140 30 0 0 0.2 0.2 {}
+T {inv_2: the four watch flops' clocks, about 30 fF} 2140 300 0 0 0.2 0.2 {}
+C {pfd_flop.sym} 2240 420 0 0 {name=xlow1}
+C {devices/lab_pin.sym} 2180 390 0 0 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 2180 410 0 0 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 2180 430 0 0 {name=l56 lab=fb_watch}
+C {devices/lab_pin.sym} 2180 450 0 0 {name=l57 lab=ref_buf2}
+C {devices/lab_pin.sym} 2300 450 0 1 {name=l58 lab=ref_inv3}
+C {devices/lab_pin.sym} 2300 420 0 1 {name=l59 lab=low_q1}
+C {sky130_stdcells/nand2_1.sym} 2440 520 0 0 {name=xlowr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 2380 500 0 0 {name=l60 lab=low_q1}
+C {devices/lab_pin.sym} 2380 540 0 0 {name=l61 lab=ref_inv1}
+C {devices/lab_pin.sym} 2500 520 0 1 {name=l62 lab=low_r2}
+C {pfd_flop.sym} 2640 420 0 0 {name=xlow2}
+C {devices/lab_pin.sym} 2580 390 0 0 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 2580 410 0 0 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 2580 430 0 0 {name=l65 lab=fb_watch}
+C {devices/lab_pin.sym} 2580 450 0 0 {name=l66 lab=low_r2}
+C {devices/lab_pin.sym} 2700 450 0 1 {name=l67 lab=ref_inv3}
+C {devices/lab_pin.sym} 2700 420 0 1 {name=l68 lab=low_q2}
+C {pfd_flop.sym} 2240 640 0 0 {name=xhigh1}
+C {devices/lab_pin.sym} 2180 610 0 0 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 2180 630 0 0 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 2180 650 0 0 {name=l71 lab=fb_watch}
+C {devices/lab_pin.sym} 2180 670 0 0 {name=l72 lab=ref_inv3}
+C {devices/lab_pin.sym} 2300 670 0 1 {name=l73 lab=ref_buf4}
+C {devices/lab_pin.sym} 2300 640 0 1 {name=l74 lab=high_q1}
+C {sky130_stdcells/nand2_1.sym} 2440 740 0 0 {name=xhighr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 2380 720 0 0 {name=l75 lab=high_q1}
+C {devices/lab_pin.sym} 2380 760 0 0 {name=l76 lab=ref_buf2}
+C {devices/lab_pin.sym} 2500 740 0 1 {name=l77 lab=high_r2}
+C {pfd_flop.sym} 2640 640 0 0 {name=xhigh2}
+C {devices/lab_pin.sym} 2580 610 0 0 {name=l78 lab=VDD}
+C {devices/lab_pin.sym} 2580 630 0 0 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 2580 650 0 0 {name=l80 lab=fb_watch}
+C {devices/lab_pin.sym} 2580 670 0 0 {name=l81 lab=high_r2}
+C {devices/lab_pin.sym} 2700 670 0 1 {name=l82 lab=ref_buf4}
+C {devices/lab_pin.sym} 2700 640 0 1 {name=l83 lab=high_q2}
+C {sky130_stdcells/nor2_1.sym} 2880 540 0 0 {name=xseen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 2820 520 0 0 {name=l84 lab=low_q2}
+C {devices/lab_pin.sym} 2820 560 0 0 {name=l85 lab=high_q2}
+C {devices/lab_pin.sym} 2940 540 0 1 {name=l86 lab=ref_seen}
+T {Each REF level clears one chain, with R a gate ahead of RB as in the detector.} 2140 800 0 0 0.2 0.2 {}
+T {A second stage arms only after its first has fired, so it fires on a second FB edge} 2140 830 0 0 0.2 0.2 {}
+T {within one REF level. That takes an FB period under 4 ns, so only a stopped REF does it.} 2140 860 0 0 0.2 0.2 {}
+T {ref_seen low holds both flops in reset, so the pump idles and the filter holds VCTRL} 1340 780 0 0 0.2 0.2 {}

@@ -110,3 +110,39 @@ def test_mismatch_needs_currents():
         pump.mismatch_pct([1e-6], [1e-6, 2e-6])
     with pytest.raises(MeasureError):
         pump.mismatch_pct([0.0], [0.0])
+
+
+def held_wave(level, steps):
+    """A level, then each (time, value) step held to 1 us."""
+    time = np.linspace(0, 1e-6, 100001)
+    value = np.full_like(time, level)
+    for start, step_value in steps:
+        value[time >= start] = step_value
+    return time, value
+
+
+def test_held_move_reads_a_drop_and_a_rise_with_their_signs():
+    time, value = held_wave(0.9, [(10e-9, 0.5), (100e-9, 0.85)])
+    assert pump.held_move(time, value, (0, 9e-9), (200e-9, 1e-6)) == pytest.approx(-0.05)
+    time, value = held_wave(0.9, [(10e-9, 1.2), (100e-9, 0.93)])
+    assert pump.held_move(time, value, (0, 9e-9), (200e-9, 1e-6)) == pytest.approx(0.03)
+
+
+def test_held_move_takes_the_farthest_point_in_either_order():
+    time, value = held_wave(0.9, [(300e-9, 0.84), (600e-9, 0.88)])
+    assert pump.held_move(time, value, (0, 9e-9), (200e-9, 1e-6)) == pytest.approx(-0.06)
+    time, value = held_wave(0.9, [(300e-9, 0.88), (600e-9, 0.84)])
+    assert pump.held_move(time, value, (0, 9e-9), (200e-9, 1e-6)) == pytest.approx(-0.06)
+
+
+def test_held_move_refuses_bad_windows_and_waveforms():
+    time, value = held_wave(0.9, [])
+    with pytest.raises(MeasureError):
+        pump.held_move(time, value, (0, 9e-9), (200e-9, 2e-6))
+    with pytest.raises(MeasureError):
+        pump.held_move(time, value, (9e-9, 0), (200e-9, 1e-6))
+    with pytest.raises(MeasureError):
+        pump.held_move(time, value[:-1], (0, 9e-9), (200e-9, 1e-6))
+    value[500] = math.nan
+    with pytest.raises(MeasureError):
+        pump.held_move(time, value, (0, 9e-9), (200e-9, 1e-6))

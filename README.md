@@ -30,11 +30,13 @@ bank of unit MIM cells and three groups of AC-coupled MOS varactors at staggered
 The detector is a tri-state PFD of the project's own flip-flops (one 3 um NMOS stack from clock
 to output), because the kit's flip-flops differed by up to 38 ps between UP and DN over the
 mismatch samples. LOCK_WIN is set by an UP XOR DN pulse longer than a ramp of 40 uA into a MIM
-(about 0.5 ns), captured and cleared by CLK62. The pump's replica amplifier holds the sink
-current to the source current within 0.5 % from 0.7 to 1.1 V. The kit's standard cells that the
-leaves use are simulated as Magic extracts them from the kit's layout (`make netlist` runs
-`signoff extract` and writes `build/spice/hd_CELL.spice`), so they carry junction areas and
-wiring.
+(about 0.5 ns), captured and cleared by CLK62. CLK62 stops with the reference, so the detector
+watches REF from the FB domain itself: two FB edges within one REF level hold both flip-flops in
+reset, the pump idles and the filter keeps VCTRL until REF's first edge back. The pump's replica
+amplifier holds the sink current to the source current within 0.5 % from 0.7 to 1.1 V. The kit's
+standard cells that the leaves use are simulated as Magic extracts them from the kit's layout
+(`make netlist` runs `signoff extract` and writes `build/spice/hd_CELL.spice`), so they carry
+junction areas and wiring.
 
 The output buffer's input stage stays biased from reset, so the tank sees the same load when EN
 rises. The duty corrector's 6-bit DAC steers an offset current into the predriver's loads. The
