@@ -595,7 +595,7 @@ def detector_reset(pfd):
 
     An armed flop whose clock input starts high (FB does, after the divider's
     preset) fires at once, so the arming node starts low. A watch stage left
-    set would hold the detector in reset until REF's first edge.
+    set would hold the detector in reset until REF first falls.
     """
     return [f"v({pfd}.{flop}.{node})={value:g}"
             for flop in ("xup", "xdn", "xlow1", "xlow2", "xhigh1", "xhigh2")

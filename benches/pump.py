@@ -32,7 +32,7 @@ OUTAGE = 1e-6
 # FB's edges set the step at each edge; between them a 20 ps limit would cost about 400 steps a
 # cycle for nothing that the hold's figures read
 LOST_STEP = 100e-12
-HOLD_SETTLE = 100e-9
+HOLD_SETTLE = 200e-9
 RETURN_LEAD = 1e-9
 RETURN_CYCLES = 6
 RETURN_READ = 3
@@ -64,7 +64,7 @@ def detector_reset(path="xpfd"):
 
     The reference watch starts cleared and disarmed as well, since a watch
     stage left set by the operating point would hold the detector in reset
-    until REF's first edge and swallow that edge.
+    until REF first falls.
     """
     detector = [f"v({path}.{flop}.{node})={value:g}"
                 for flop in ("xup", "xdn") for node, value in (("y", vdd), ("x", vdd))]
@@ -216,8 +216,9 @@ def ref_lost_run():
     """REF stops low for the outage and FB runs on from its source, then REF returns ahead of FB.
 
     The detector's reference watch must hold both flip-flops in reset from
-    the second FB edge without REF, so the filter keeps VCTRL, and let the
-    pump act again once REF is back.
+    the second FB edge without REF, so the filter keeps VCTRL. It lets go
+    when REF first falls after its return, and from the next REF edge the
+    pump must answer the 1 ns lead with UP.
     """
     missing = round(OUTAGE / REF_PERIOD)
     fb_source = FIRST_EDGE + REF_PERIOD * np.arange(LOST_CYCLES_BEFORE + missing + RETURN_CYCLES)

@@ -582,11 +582,26 @@ C {devices/lab_pin.sym} 2580 650 0 0 {name=l80 lab=fb_watch}
 C {devices/lab_pin.sym} 2580 670 0 0 {name=l81 lab=high_r2}
 C {devices/lab_pin.sym} 2700 670 0 1 {name=l82 lab=ref_buf4}
 C {devices/lab_pin.sym} 2700 640 0 1 {name=l83 lab=high_q2}
-C {sky130_stdcells/nor2_1.sym} 2880 540 0 0 {name=xseen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {sky130_stdcells/nor2_1.sym} 2880 540 0 0 {name=xclear VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
 C {devices/lab_pin.sym} 2820 520 0 0 {name=l84 lab=low_q2}
 C {devices/lab_pin.sym} 2820 560 0 0 {name=l85 lab=high_q2}
-C {devices/lab_pin.sym} 2940 540 0 1 {name=l86 lab=ref_seen}
+C {devices/lab_pin.sym} 2940 540 0 1 {name=l86 lab=chains_clear}
 T {Each REF level clears one chain, with R a gate ahead of RB as in the detector.} 2140 800 0 0 0.2 0.2 {}
 T {A second stage arms only after its first has fired, so it fires on a second FB edge} 2140 830 0 0 0.2 0.2 {}
 T {within one REF level. That takes an FB period under 4 ns, so only a stopped REF does it.} 2140 860 0 0 0.2 0.2 {}
 T {ref_seen low holds both flops in reset, so the pump idles and the filter holds VCTRL} 1340 780 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 3100 640 0 0 {name=xrelease VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 3040 620 0 0 {name=l87 lab=chains_clear}
+C {devices/lab_pin.sym} 3040 660 0 0 {name=l88 lab=ref_inv3}
+C {devices/lab_pin.sym} 3160 640 0 1 {name=l89 lab=release_b}
+C {sky130_stdcells/nand2_1.sym} 3300 480 0 0 {name=xlatch1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 3240 460 0 0 {name=l90 lab=chains_clear}
+C {devices/lab_pin.sym} 3240 500 0 0 {name=l91 lab=ref_seen}
+C {devices/lab_pin.sym} 3360 480 0 1 {name=l92 lab=watch_hold}
+C {sky130_stdcells/nand2_1.sym} 3300 620 0 0 {name=xlatch2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=hd_}
+C {devices/lab_pin.sym} 3240 600 0 0 {name=l93 lab=watch_hold}
+C {devices/lab_pin.sym} 3240 640 0 0 {name=l94 lab=release_b}
+C {devices/lab_pin.sym} 3360 620 0 1 {name=l95 lab=ref_seen}
+T {hold latch} 3040 400 0 0 0.2 0.2 {}
+T {The latch lets go only while REF is low, half a period from its next rising edge, so the} 2800 900 0 0 0.2 0.2 {}
+T {detector restarts idle and reads the phase the short way. REF low at power-up clears it.} 2800 930 0 0 0.2 0.2 {}
