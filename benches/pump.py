@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Detector and pump of antclk at one corner: static phase, pump current, spur and LOCK_WIN."""
+"""Detector and pump of antclk at one corner: static phase, pump current, spur, LOCK_WIN and a lost
+reference."""
 
 from pathlib import Path
 

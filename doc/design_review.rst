@@ -358,3 +358,32 @@ Review of the revised plan
      - ``count_error`` is the count minus 32 that is largest in magnitude, with its sign.
      - ``lock_count``, and unit tests that give short and long counts in both orders. The
        whole-loop run of ``make lock-full`` prints the same figure over all its cycles.
+
+Review of the revised plan after the model and corners
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N2
+     - CLK62 comes from REF, so when REF stops the sequencer freezes with HOLD_VCTRL low, and the
+       DN flip-flop, set by FB, is never reset. The pump sinks its full current and VCTRL sits
+       near 0 V for the whole outage, 2.36 to 2.46 V across the top varactor group's oxide at ff.
+     - high
+     - The detector watches REF in the FB domain. Two FB edges within one REF level set a latch
+       that holds both flip-flops in reset, so the pump idles and the filter keeps VCTRL. The
+       latch lets go while REF is low after its return, so the detector restarts idle. There is
+       no clamp on VCTRL (see N3). The logic is unchanged, since the hold does not need CLK62.
+     - ``ref_lost_vctrl_move`` and ``ref_return_charge`` in the ``pump`` bench at every corner:
+       a 1 us outage with FB running on from its source, then REF back 1 ns ahead of FB.
+       A run of that case at tt outside signoff, on the corner's header (schematic, commit
+       0ce7250), gave a move of 51.7 mV and 186 fC a cycle. The short dip while the one DN pulse before the watch acts (to 0.127 V at
+       tt) is acquisition-like, so the upper varactor groups must still survive VCTRL near 0 V,
+       and the edge model's pump still sinks through an outage.
+

@@ -369,6 +369,30 @@ FB's edge in the static phase
    static phase by that much. The pump bench now gives FB the same buffer and wire as REF. In the
    PLL the FB driver must give the detector an edge like REF's for the same reason.
 
+Pump sinking through a lost reference
+   CLK62 comes from REF, so when REF stopped, the sequencer froze with HOLD_VCTRL low and the DN
+   flip-flop, set by the next FB edge, was never reset. The pump sank its full current and VCTRL
+   sat near 0 V for the whole outage (design review, Review of the revised plan after the model
+   and corners, N2). The detector now watches REF in the FB domain. Two chains of ``pfd_flop``
+   stages are clocked by FB, and each REF level clears one of them, so a chain fires only on a
+   second FB edge within one REF level. No FB period above 4 ns does that, so only a stopped REF
+   sets it off, and FB keeps running from the oscillator. A fired chain sets a latch that holds
+   both detector flip-flops in reset through the reset gate (now a NAND2 with the latch's output),
+   so UP and DN stay low and the filter keeps VCTRL. There is no clamp on VCTRL. The one DN pulse
+   before the watch acts, an FB period long, takes VCTRL down for a few tens of nanoseconds and
+   leaves it about 52 mV low. In a run of the pump bench's reference-loss case at tt outside
+   signoff (schematic, commit 0ce7250) the dip reached 0.127 V, and over the last 0.8 us of the
+   1 us outage VCTRL moved by less than 0.05 mV.
+
+Watch released by REF's rising edge
+   The first watch let go as soon as REF's first edge back cleared its chain, about 0.4 ns after
+   that edge, so the UP flip-flop missed the edge. With REF back 1 ns ahead of FB, the detector
+   then read FB as 7 ns ahead, the pump sank 0.37 to 0.83 pC a cycle and VCTRL fell to 0.04 V
+   within five cycles (a scratch run of the same case at tt on the first watch, commit 0f08eca,
+   schematic). The latch now lets go only while REF is low, half a period
+   before REF's next rising edge, so the detector restarts idle and reads the phase the short
+   way. The same case now gives 176 to 188 fC of UP a cycle from the second cycle back.
+
 Benches
 -------
 
