@@ -605,3 +605,5 @@ C {devices/lab_pin.sym} 3360 620 0 1 {name=l95 lab=ref_seen}
 T {hold latch} 3040 400 0 0 0.2 0.2 {}
 T {The latch lets go only while REF is low, half a period from its next rising edge, so the} 2800 900 0 0 0.2 0.2 {}
 T {detector restarts idle and reads the phase the short way. REF low at power-up clears it.} 2800 930 0 0 0.2 0.2 {}
+T {FB edges while REF is low} 2180 350 0 0 0.2 0.2 {}
+T {FB edges while REF is high} 2180 570 0 0 0.2 0.2 {}
