@@ -382,8 +382,11 @@ Review of the revised plan after the model and corners
        no clamp on VCTRL (see N3). The logic is unchanged, since the hold does not need CLK62.
      - ``ref_lost_vctrl_move`` and ``ref_return_charge`` in the ``pump`` bench at every corner:
        a 1 us outage with FB running on from its source, then REF back 1 ns ahead of FB.
-       A run of that case at tt outside signoff, on the corner's header (schematic, commit
-       0ce7250), gave a move of 51.7 mV and 186 fC a cycle. The short dip while the one DN pulse before the watch acts (to 0.127 V at
-       tt) is acquisition-like, so the upper varactor groups must still survive VCTRL near 0 V,
-       and the edge model's pump still sinks through an outage.
+       ``signoff sim`` runs of the bench on schematics gave a move of 51.67 mV and 186.2 fC
+       at tt (commit d01bee0) and 58.95 mV and 213.5 fC at ff (commit 0ce7250), against
+       100 mV and 100 fC. The ff run was stopped by signoff's 30 minute time-out in its tuning
+       run on a loaded machine, after these figures. The one DN pulse before the watch acts
+       takes VCTRL to 0.127 V at tt and 0.068 V at ff for a few tens of nanoseconds, as in
+       acquisition, so the upper varactor groups must still survive VCTRL near 0 V. The edge
+       model's pump still sinks through an outage, and ss is not run yet.
 

@@ -380,9 +380,10 @@ Pump sinking through a lost reference
    both detector flip-flops in reset through the reset gate (now a NAND2 with the latch's output),
    so UP and DN stay low and the filter keeps VCTRL. There is no clamp on VCTRL. The one DN pulse
    before the watch acts, an FB period long, takes VCTRL down for a few tens of nanoseconds and
-   leaves it about 52 mV low. In a run of the pump bench's reference-loss case at tt outside
-   signoff (schematic, commit 0ce7250) the dip reached 0.127 V, and over the last 0.8 us of the
-   1 us outage VCTRL moved by less than 0.05 mV.
+   leaves it 52 to 59 mV low. In the pump bench's reference-loss case (``signoff sim``,
+   schematic) the dip reached 0.127 V at tt (commit d01bee0) and 0.068 V at ff (commit 0ce7250).
+   In a run of the same case at tt outside signoff on the corner's header (commit 0ce7250), VCTRL
+   moved by less than 0.05 mV over the last 0.8 us of the 1 us outage.
 
 Watch released by REF's rising edge
    The first watch let go as soon as REF's first edge back cleared its chain, about 0.4 ns after
@@ -391,7 +392,8 @@ Watch released by REF's rising edge
    within five cycles (a scratch run of the same case at tt on the first watch, commit 0f08eca,
    schematic). The latch now lets go only while REF is low, half a period
    before REF's next rising edge, so the detector restarts idle and reads the phase the short
-   way. The same case now gives 176 to 188 fC of UP a cycle from the second cycle back.
+   way. The same case now gives 176 to 188 fC of UP a cycle from the second cycle back (the run
+   outside signoff at tt, commit 0ce7250).
 
 Benches
 -------
