@@ -383,10 +383,10 @@ Review of the revised plan after the model and corners
      - ``ref_lost_vctrl_move`` and ``ref_return_charge`` in the ``pump`` bench at every corner:
        a 1 us outage with FB running on from its source, then REF back 1 ns ahead of FB.
        ``signoff sim`` runs of the bench on schematics gave a move of 51.67 mV and 186.2 fC
-       at tt (commit d01bee0) and 58.95 mV and 213.5 fC at ff (commit 0ce7250), against
-       100 mV and 100 fC. The ff run was stopped by signoff's 30 minute time-out in its tuning
+       at tt (commit d01bee0), 41.68 mV and 158.7 fC at ss (commit 5d4ec0c) and 58.95 mV and
+       213.5 fC at ff (commit 0ce7250), against 100 mV and 100 fC. The ff run was stopped by signoff's 30 minute time-out in its tuning
        run on a loaded machine, after these figures. The one DN pulse before the watch acts
-       takes VCTRL to 0.127 V at tt and 0.068 V at ff for a few tens of nanoseconds, as in
-       acquisition, so the upper varactor groups must still survive VCTRL near 0 V. The edge
-       model's pump still sinks through an outage, and ss is not run yet.
+       takes VCTRL to 0.127 V at tt, 0.213 V at ss and 0.068 V at ff for a few tens of
+       nanoseconds, as in acquisition, so the upper varactor groups must still survive VCTRL
+       near 0 V. The edge model's pump still sinks through an outage.
 

@@ -380,8 +380,9 @@ Pump sinking through a lost reference
    both detector flip-flops in reset through the reset gate (now a NAND2 with the latch's output),
    so UP and DN stay low and the filter keeps VCTRL. There is no clamp on VCTRL. The one DN pulse
    before the watch acts, an FB period long, takes VCTRL down for a few tens of nanoseconds and
-   leaves it 52 to 59 mV low. In the pump bench's reference-loss case (``signoff sim``,
-   schematic) the dip reached 0.127 V at tt (commit d01bee0) and 0.068 V at ff (commit 0ce7250).
+   leaves it 42 to 59 mV low. In the pump bench's reference-loss case (``signoff sim``,
+   schematic) the dip reached 0.127 V at tt (commit d01bee0), 0.213 V at ss (commit 5d4ec0c) and
+   0.068 V at ff (commit 0ce7250).
    In a run of the same case at tt outside signoff on the corner's header (commit 0ce7250), VCTRL
    moved by less than 0.05 mV over the last 0.8 us of the 1 us outage.
 
