@@ -382,18 +382,17 @@ Pump sinking through a lost reference
    before the watch acts, an FB period long, takes VCTRL down for a few tens of nanoseconds and
    leaves it 42 to 59 mV low. In the pump bench's reference-loss case (``signoff sim``,
    schematic) the dip reached 0.127 V at tt (commit d01bee0), 0.213 V at ss (commit 5d4ec0c) and
-   0.068 V at ff (commit 0ce7250).
-   In a run of the same case at tt outside signoff on the corner's header (commit 0ce7250), VCTRL
-   moved by less than 0.05 mV over the last 0.8 us of the 1 us outage.
+   0.068 V at ff (commit 0ce7250). In a run of the same case at tt outside signoff on the
+   corner's header (commit 0ce7250), VCTRL moved by less than 0.05 mV over the last 0.8 us of the
+   1 us outage.
 
 Watch released by REF's rising edge
    The first watch let go as soon as REF's first edge back cleared its chain, about 0.4 ns after
    that edge, so the UP flip-flop missed the edge. With REF back 1 ns ahead of FB, the detector
    then read FB as 7 ns ahead, the pump sank 0.37 to 0.83 pC a cycle and VCTRL fell to 0.04 V
    within five cycles (a scratch run of the same case at tt on the first watch, commit 0f08eca,
-   schematic). The latch now lets go only while REF is low, half a period
-   before REF's next rising edge, so the detector restarts idle and reads the phase the short
-   way. The same case now gives 176 to 188 fC of UP a cycle from the second cycle back (the run
+   schematic). The latch now lets go only while REF is low, half a period before REF's next
+   rising edge, so the detector restarts idle and reads the phase the short way. The same case now gives 176 to 188 fC of UP a cycle from the second cycle back (the run
    outside signoff at tt, commit 0ce7250).
 
 Benches
