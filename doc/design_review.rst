@@ -364,6 +364,8 @@ Review of the model and corners
 
 The benches, the model, the logic and the three corners were read from their netlists, benches,
 model and RTL, with one clean-clone CI run and short runs at one corner to confirm each case.
+Review of the revised plan after the model and corners
+------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -388,3 +390,22 @@ model and RTL, with one clean-clone CI run and short runs at one corner to confi
        over all cells of band 7, on and off. The runs of this bank (schematic) give 1.778, 1.687 and 1.860 V of
        drain-gate and 1.454, 1.327 and 1.453 V of drain-source voltage at tt, ss and ff, with the
        off node A3 inside 0.22 to 1.46 V.
+   * - N2
+     - CLK62 comes from REF, so when REF stops the sequencer freezes with HOLD_VCTRL low, and the
+       DN flip-flop, set by FB, is never reset. The pump sinks its full current and VCTRL sits
+       near 0 V for the whole outage, 2.36 to 2.46 V across the top varactor group's oxide at ff.
+     - high
+     - The detector watches REF in the FB domain. Two FB edges within one REF level set a latch
+       that holds both flip-flops in reset, so the pump idles and the filter keeps VCTRL. The
+       latch lets go while REF is low after its return, so the detector restarts idle. There is
+       no clamp on VCTRL (see N3). The logic is unchanged, since the hold does not need CLK62.
+     - ``ref_lost_vctrl_move`` and ``ref_return_charge`` in the ``pump`` bench at every corner:
+       a 1 us outage with FB running on from its source, then REF back 1 ns ahead of FB.
+       ``signoff sim`` runs of the bench on schematics gave a move of 51.67 mV and 186.2 fC
+       at tt (commit d01bee0), 41.68 mV and 158.7 fC at ss (commit 5d4ec0c) and 58.95 mV and
+       213.5 fC at ff (commit 0ce7250), against 100 mV and 100 fC. The ff run was stopped by signoff's 30 minute time-out in its tuning
+       run on a loaded machine, after these figures. The one DN pulse before the watch acts
+       takes VCTRL to 0.127 V at tt, 0.213 V at ss and 0.068 V at ff for a few tens of
+       nanoseconds, as in acquisition, so the upper varactor groups must still survive VCTRL
+       near 0 V. The edge model's pump still sinks through an outage.
+
