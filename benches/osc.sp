@@ -1,6 +1,5 @@
 oscillator bands and tail trim
 .include spice/vco.spice
-.include spice/loads.spice
 
 .param code = 4 band = 7 vc = 0.9
 .param vgb0 = 1.2 tail0 = 0.45 env0 = 1.1 amp0 = 0.55
@@ -8,21 +7,21 @@ oscillator bands and tail trim
 Vdd VDD 0 {vdd}
 Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE vco
 
-* divider and output buffer, with the duty code at reset
-Xloads VDD 0 TP TN EN D5 D4 D3 D2 D1 D0 IBD4 IBD2 IBC2C IBBUF IBDAC tank_loads
-Cw_tp TP 0 5f
-Cw_tn TN 0 5f
-Vd5 D5 0 {vdd}
-Vd4 D4 0 0
-Vd3 D3 0 0
-Vd2 D2 0 0
-Vd1 D1 0 0
-Vd0 D0 0 0
+* divider and buffer inputs
+* The tank's real next stages double this bench's minutes, which CI cannot carry, so their
+* inputs stand here as 25 fF a side.
+Cl1 TP 0 25f
+Cl2 TN 0 25f
 
 * bias block, with the outputs that other blocks would take loaded
 Ven EN 0 {vdd}
 Xbias VDD 0 EN IBCP IBV IBE IBD4 IBD2 IBC2C IBBUF IBDAC IBDET IBMON bias
 Rcp IBCP 0 30k
+Rd4 IBD4 0 30k
+Rd2 IBD2 0 30k
+Rc2c IBC2C 0 30k
+Rbuf IBBUF 0 30k
+Rdac IBDAC 0 30k
 Rdet IBDET 0 30k
 Rmon IBMON 0 30k
 Cbv IBV 0 20f

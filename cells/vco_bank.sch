@@ -334,11 +334,11 @@ N 2640 120 3840 120 {}
 N 2640 240 3960 240 {}
 C {devices/lab_pin.sym} 2680 120 0 1 {name=l78 lab=A3}
 C {devices/lab_pin.sym} 2680 240 0 1 {name=l79 lab=B3}
-C {sky130_fd_pr/res_xhigh_po.sym} 4200 60 0 0 {name=R9 W=0.69 L=10 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4200 60 0 0 {name=R9 W=0.69 L=61.5 model=res_high_po spiceprefix=X mult=1}
 N 4200 0 4200 30 {}
 N 4200 90 4200 180 {}
 C {devices/lab_pin.sym} 4180 60 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 4320 300 2 0 {name=R10 W=0.69 L=10 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4320 300 2 0 {name=R10 W=0.69 L=61.5 model=res_high_po spiceprefix=X mult=1}
 N 4320 330 4320 360 {}
 N 4320 270 4320 180 {}
 C {devices/lab_pin.sym} 4340 300 0 1 {name=l81 lab=VSS}
@@ -347,11 +347,11 @@ T {62 kohm across the tank} 4210 120 0 0 0.2 0.2 {}
 T {The bank has no supply pin, so both taps hang from the tank's centre,} 4140 -120 0 0 0.2 0.2 {}
 T {which sits at VDD through the coil.} 4140 -100 0 0 0.2 0.2 {}
 T {as R9} 4350 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 4440 330 0 0 {name=R11 W=0.69 L=10 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4440 330 0 0 {name=R11 W=0.69 L=61.5 model=res_high_po spiceprefix=X mult=1}
 N 4440 180 4440 300 {}
 N 4440 360 4440 480 {}
 C {devices/lab_pin.sym} 4420 330 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 4560 330 0 0 {name=R12 W=0.69 L=10 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4560 330 0 0 {name=R12 W=0.69 L=61.5 model=res_high_po spiceprefix=X mult=1}
 N 4560 180 4560 300 {}
 N 4560 360 4560 480 {}
 C {devices/lab_pin.sym} 4540 330 0 0 {name=l83 lab=VSS}

@@ -275,7 +275,7 @@ T {pair, 4 um fingers, conduction under 45 % at ss} -160 240 0 0 0.2 0.2 {}
 T {pair, matched to M1} 560 240 0 0 0.2 0.2 {}
 T {coupling, gate swing 0.92 of the tank} 150 -110 0 0 0.2 0.2 {}
 T {as C1} 400 -40 0 0 0.2 0.2 {}
-T {bridge, lifts Q} 240 190 0 0 0.2 0.2 {}
+T {bridge, shunts R1 and R2 at 4 GHz} 240 190 0 0 0.2 0.2 {}
 T {gate bias, 10 ns to VGB} -180 300 0 0 0.2 0.2 {}
 T {as R1} 565 330 0 0 0.2 0.2 {}
 T {VGB to tail current, wide for a low drop} 640 290 0 0 0.2 0.2 {}
