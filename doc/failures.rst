@@ -288,6 +288,53 @@ Bank switches above 1.95 V when off
    9 MHz. With ON_BIAS as well (commit 62daa94) the same bench gives 3.643 GHz, 4.368 GHz and
    173.8 %, and band 7 still reaches 4.000 GHz at 1.044 V, as before.
 
+Upper varactor oxides at low VCTRL, attempt 1 (not kept)
+   The top varactor group sits on VDD, so at ff in band 13 its oxide passes 1.95 V once VCTRL
+   falls below about 0.41 V, and a band trial that runs too fast or the one pump pulse before a
+   lost reference is caught takes VCTRL that low. Both upper groups were moved to the kit's
+   thick-oxide devices (g5v0d10v5 on a 1.3 V tap, the native nfet_03v3_nvt on a new 1.45 V tap),
+   with the stagger fitted again, and ``osc_start`` held VCTRL at 0 V and at VDD after its steady
+   state to read the oxides there. ``signoff sim`` runs on that schematic kept the local Kvco
+   within 91.8 to 126.1 MHz/V from 0.55 to 1.25 V at every corner and met the tuning rows, with
+   the top of the bank at ss only 16 MHz inside ``tuning_high``. ``osc_start`` read 1.471 V on
+   the thin group and 1.956 V on the thick ones at ff, and the figure of merit at tt was
+   -180.63 dB (estimate). Put together with the TRACK leaf and the tail trim below, the design
+   was too slow for CI, and the loop, model, pump and duty benches were never run on these
+   varactors, so they were taken out with the rest.
+
+Temperature budget of one band, attempt 3: TRACK (not kept)
+   The plan's slow tracking path was built: a ``vco_track`` leaf with three staggered varactor
+   groups a side on a node fed by a 4-bit R-2R ladder through 2.5 Mohm and 2 pF (about 5 us),
+   bypassed on HOLD_VCTRL, ``rtl/track_control.sv`` (centre code from reset and through every
+   search, one step toward VMID after a 64-cycle window outside VLO to VHI, then 32 windows'
+   wait, DRIFT only at the end codes), TRACK in the model, and six logic bench cases. In the
+   logic bench (model, the plan's 8 MHz a code) lock held from -40 to 125 C and back on every
+   parameter set, and TRACK took exactly the two expected steps with the lock 10 MHz past VHI or
+   VLO. The ``osc`` bench at tt gave 61.3 MHz below the centre code and 50.1 MHz above it
+   (schematic), short of the 56 MHz that ss needs above it. The leaf and its bench runs added
+   about a fifth to every oscillator deck's step, three 200 ns runs to each ``osc`` corner and
+   14 minutes to the logic bench, and with the other repairs CI was on course for more than its
+   120 minutes, so it was taken out. The next attempt needs the CI time back first.
+
+Tail trim, attempt 1: 4 bits of about 13 % (not kept)
+   A geometric 4-bit DAC for ITAIL (79 to 500 x IB, 11.7 to 14.2 % a code over the corners in a
+   scratch deck) with a 1.04 us RC on the tail's reference after lock was built, with the logic
+   and the model at 16 codes. The ``osc`` bench at tt kept code 6 and moved 0.75 MHz for one
+   code, the model bench's tail search kept codes 7, 13 and 3 at tt, ss and ff, and the start
+   bench at ff ended at code 2 with 32.1 % conduction and every stress row met (schematic). The
+   fourth 200 ns run in the tail bisection of the loop and model benches and the longer start
+   walk put CI past its limit with the other repairs, so it was taken out. The tail search in
+   those benches needs to be cut to the codes near the window before the trim goes back in.
+
+Oscillator decks a third slower from res_xhigh_po
+   Drawn on res_xhigh_po, the TRACK ladder and the bank's two new taps made every oscillator deck
+   about 40 to 75 % slower a step. The kit's xhigh_po body is a resistor whose value is an
+   expression of its own voltage and the substrate's, evaluated at every iteration, while
+   res_high_po's is a plain model resistor. Over 20 ns of the ff start deck, three runs side by
+   side, the deck took 28.5 s as first drawn and 20.1 s with those resistors on res_high_po at
+   2000/325 of their length (scratch runs outside signoff). The bank's taps are on res_high_po
+   for that reason.
+
 Divider
 -------
 
