@@ -359,13 +359,15 @@ Review of the revised plan
      - ``lock_count``, and unit tests that give short and long counts in both orders. The
        whole-loop run of ``make lock-full`` prints the same figure over all its cycles.
 
-Review of the model and corners
--------------------------------
+Reviews of the model, the corners and the tracking path
+-------------------------------------------------------
 
-The benches, the model, the logic and the three corners were read from their netlists, benches,
-model and RTL, with one clean-clone CI run and short runs at one corner to confirm each case.
-Review of the revised plan after the model and corners
-------------------------------------------------------
+Three more reviews followed the work that gave every block a bench at the three corners. The
+first read the netlists, benches, model and RTL, made one clean-clone CI run and confirmed each
+suspicion with a short run at one corner (M1 to M6). The second read the revised plan against the
+measured parameter sets, with the band rule applied to the committed tuning curves and a list
+schedule of CI (N1 to N5). The third added the TRACK rule to the edge model and swept the kit's
+thick-oxide device (T1 to T5).
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +392,59 @@ Review of the revised plan after the model and corners
        over all cells of band 7, on and off. The runs of this bank (schematic) give 1.778, 1.687 and 1.860 V of
        drain-gate and 1.454, 1.327 and 1.453 V of drain-source voltage at tt, ss and ff, with the
        off node A3 inside 0.22 to 1.46 V.
+   * - M2
+     - The top varactor group sat on VDD, so at ff in band 13 its oxide passed 1.95 V once VCTRL
+       fell below about 0.41 V, while the stress row read only at VCTRL 0.9 V.
+     - high
+     - Not in the design yet. Thick-oxide upper groups (g5v0d10v5 and the native nfet_03v3_nvt on
+       their own taps) met every oscillator row they were run on, but were taken out with TRACK and
+       the tail trim for CI's time (Design failures, Oscillator).
+     - Not covered yet (``signoff/pending``, review-M2).
+   * - M3
+     - The clean-clone run took 96 minutes, with every oscillator deck carrying the whole clock path
+       at 4 GHz and the model bench counted twice (rows, then its fault), which leaves no room under
+       CI's 120 minutes for the layout and the flow.
+     - high
+     - The locked rows stand longest bench first. The start bench and the oscillator runs of the
+       loop and model benches load the tank with its next stages alone (``loaded_vco``), 31 to 33 %
+       less a step at tt. The bank's new taps use res_high_po, because the kit's xhigh_po model
+       costs a third of every oscillator deck's step.
+     - Partly. CI's wall time, printed by ``.ci/run``, and the README's table of minutes a corner. A
+       run of the design with TRACK, the 4-bit trim and the thick varactors was on course for more
+       than 120 minutes, so those were taken out (``signoff/pending``, ci-time).
+   * - M4
+     - One band spans 81 to 95 MHz over 0.55 to 1.25 V, while the step near 4 GHz reaches 52.7 MHz
+       at tt and 51.4 MHz at ss and the drift over -40 to 125 C is 47.6, 56.2 and 38.2 MHz at tt, ss
+       and ff.
+     - high
+     - Not in the design yet. The TRACK path (attempt 3) was built and held lock over the logic
+       bench's drift ramps, but was taken out for CI's time (Design failures, Oscillator).
+     - Not covered yet (``signoff/pending``, review-S1 and review-M4-track).
+   * - M5
+     - The start bench ended at code 7, the top, at ss and at code 0, the bottom, at ff, and each
+       ITAIL change after lock was a step (17 ps of FB for one code at tt).
+     - medium
+     - Not in the design yet. A geometric 4-bit trim of about 13 % a code with a 1.04 us RC on the
+       tail's reference worked at tt and ff, but was taken out for CI's time (Design failures,
+       Oscillator, tail trim attempt 1).
+     - Not covered yet (``signoff/pending``, tail-trim and tail-slew).
+   * - M6
+     - Smaller findings: the duty bench calibrates at a swing from a short tail walk, the jitter
+       estimate leaves out the dividers and the detector's flip-flops, the loop bench types
+       LOCK_WIN's delay and the duty figures into the model, the bridge's label claimed more than
+       its bench shows, the osc bench loaded the tank with 25 fF, the start bench never stepped back
+       as the logic does, and the R1 row named old monitor taps.
+     - low
+     - The bridge's label says that it shunts R1 and R2, and the README says what it buys here. The
+       R1 row names the monitor's present taps.
+     - Partly. The rest is listed in ``signoff/pending`` (duty-drive, jitter-sources, typed-model-
+       figures, osc-loads, start-logic-pace).
+   * - N1
+     - At ss 4 GHz sits where every step is about 51 MHz, and with 56.2 MHz of drift a band needs
+       107.6 MHz against 91.8 MHz over the controlled range.
+     - high
+     - Not in the design yet, as M4.
+     - Not covered yet, as M4.
    * - N2
      - CLK62 comes from REF, so when REF stops the sequencer freezes with HOLD_VCTRL low, and the
        DN flip-flop, set by FB, is never reset. The pump sinks its full current and VCTRL sits
@@ -408,4 +463,50 @@ Review of the revised plan after the model and corners
        takes VCTRL to 0.127 V at tt, 0.213 V at ss and 0.068 V at ff for a few tens of
        nanoseconds, as in acquisition, so the upper varactor groups must still survive VCTRL
        near 0 V. The edge model's pump still sinks through an outage.
-
+   * - N3
+     - No floor on VCTRL near 0.45 V stops 231 to 243 uA of DN at ff and still passes under 1 uA at
+       the lowest lock point, and lowering only the taps collapses the stagger.
+     - high
+     - No clamp. The thick-oxide groups of M2 are the fix, not in the design yet.
+     - Not covered yet, as M2.
+   * - N4
+     - At ff and -40 C the Class-C window spans about 84 to 96 x IB, and one 48 x IB code is +55 %
+       at code 0, so after the tracker's step at 125 C the pair's drain-gate voltage is 1.954 V.
+     - high
+     - Not in the design yet, as M5.
+     - Not covered yet (``signoff/pending``, osc-ff-hot-drain-gate and tail-trim).
+   * - N5
+     - With every bench at 15 minutes CI still takes about 59 minutes before the layout, because the
+       loop bench starts late and the model bench's fault follows it.
+     - high
+     - The locked rows reordered longest bench first, and the lean decks of M3.
+     - As M3.
+   * - T1
+     - A 5 us slew delivers a tenth of a step in one 0.512 us window, so without a wait TRACK winds
+       up.
+     - high
+     - A 32-window wait after each step and TRACK at its centre, RC precharged, from reset and
+       through every search, in the TRACK attempt of M4.
+     - Not covered yet, as M4.
+   * - T2
+     - An aimed VMID moves the TRACK window with VCTRL, so TRACK never steps.
+     - high
+     - VMID, VLO and VHI stay fixed over temperature.
+     - The monitor's taps are fixed. TRACK itself is not in the design yet, as M4.
+   * - T3
+     - With 48 x IB codes the start search at ff either leaves Class-C at code 0 or lands at 1.36 to
+       1.55 times the need at code 1.
+     - high
+     - Not in the design yet, as M5.
+     - Not covered yet, as M5.
+   * - T4
+     - TRACK on an existing group's bias collapses Kvco, so the ss search raises CAL_FAIL.
+     - medium
+     - TRACK on a varactor of its own, in the TRACK attempt of M4.
+     - Not covered yet, as M4.
+   * - T5
+     - A walk of 16 codes at the logic's pace would make the start bench the longest, and one TRACK
+       step on the whole transistor loop is a million steps.
+     - high
+     - The start bench keeps its 150 ns walk on the 3-bit trim.
+     - Not covered yet (``signoff/pending``, start-logic-pace).
