@@ -389,9 +389,9 @@ thick-oxide device (T1 to T5).
        return to ON_BIAS, about 90 mV, because an on cell's nodes follow the tank's common mode
        and dipped to -0.063 V at ff under a 1.89 V gate.
      - ``bank_drain_gate`` and ``bank_drain_source`` in the ``osc_start`` bench at every corner,
-       over all cells of band 7, on and off. The runs of this bank (schematic) give 1.778, 1.687 and 1.860 V of
-       drain-gate and 1.454, 1.327 and 1.453 V of drain-source voltage at tt, ss and ff, with the
-       off node A3 inside 0.22 to 1.46 V.
+       over all cells of band 7, on and off. The runs of this bank (schematic) give 1.778, 1.687 and
+       1.860 V of drain-gate and 1.454, 1.327 and 1.453 V of drain-source voltage at tt, ss and ff,
+       with the off node A3 inside 0.22 to 1.46 V.
    * - M2
      - The top varactor group sat on VDD, so at ff in band 13 its oxide passed 1.95 V once VCTRL
        fell below about 0.41 V, while the stress row read only at VCTRL 0.9 V.
@@ -454,15 +454,15 @@ thick-oxide device (T1 to T5).
        that holds both flip-flops in reset, so the pump idles and the filter keeps VCTRL. The
        latch lets go while REF is low after its return, so the detector restarts idle. There is
        no clamp on VCTRL (see N3). The logic is unchanged, since the hold does not need CLK62.
-     - ``ref_lost_vctrl_move`` and ``ref_return_charge`` in the ``pump`` bench at every corner:
-       a 1 us outage with FB running on from its source, then REF back 1 ns ahead of FB.
-       ``signoff sim`` runs of the bench on schematics gave a move of 51.67 mV and 186.2 fC
-       at tt (commit d01bee0), 41.68 mV and 158.7 fC at ss (commit 5d4ec0c) and 58.95 mV and
-       213.5 fC at ff (commit 0ce7250), against 100 mV and 100 fC. The ff run was stopped by signoff's 30 minute time-out in its tuning
-       run on a loaded machine, after these figures. The one DN pulse before the watch acts
-       takes VCTRL to 0.127 V at tt, 0.213 V at ss and 0.068 V at ff for a few tens of
-       nanoseconds, as in acquisition, so the upper varactor groups must still survive VCTRL
-       near 0 V. The edge model's pump still sinks through an outage.
+     - ``ref_lost_vctrl_move`` and ``ref_return_charge`` in the ``pump`` bench at every corner: a 1
+       us outage with FB running on from its source, then REF back 1 ns ahead of FB. ``signoff sim``
+       runs of the bench on schematics gave a move of 51.67 mV and 186.2 fC at tt (commit d01bee0),
+       41.68 mV and 158.7 fC at ss (commit 5d4ec0c) and 58.95 mV and 213.5 fC at ff (commit
+       0ce7250), against 100 mV and 100 fC. The ff run was stopped by signoff's 30 minute time-out
+       in its tuning run on a loaded machine, after these figures. The one DN pulse before the watch
+       acts takes VCTRL to 0.127 V at tt, 0.213 V at ss and 0.068 V at ff for a few tens of
+       nanoseconds, as in acquisition, so the upper varactor groups must still survive VCTRL near 0
+       V. The edge model's pump still sinks through an outage.
    * - N3
      - No floor on VCTRL near 0.45 V stops 231 to 243 uA of DN at ff and still passes under 1 uA at
        the lowest lock point, and lowering only the taps collapses the stagger.
