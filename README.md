@@ -32,6 +32,15 @@ its pull-downs inside the kit's 1.95 V over the whole swing. The pull-downs retu
 tap about 90 mV above ground, because an on cell's nodes follow the tank's common mode and
 would otherwise dip below ground while the switch's gate sits at VDD.
 
+The bridge is the technique of the reference paper (Design of Q-enhanced Class-C VCO with robust
+start-up and high oscillation stability, section 3). It shunts the signal current that would
+flow through the gate bias resistors, which lifts the tank's Q, and it makes a virtual ground
+that filters VGB's ripple. The paper reports 2 dB of phase noise at 1 MHz from it. In our tank
+the bias resistors draw little signal current to begin with, so the `bridge` bench finds only
+0.005 to 0.023 dB more peak impedance and 0.03 to 0.09 dB less second harmonic (Results). What
+the bridge buys here is mostly the gate swing's division and a quiet VGB, and we keep it small
+for that reason.
+
 The detector is a tri-state PFD of the project's own flip-flops (one 3 um NMOS stack from clock
 to output), because the kit's flip-flops differed by up to 38 ps between UP and DN over the
 mismatch samples. LOCK_WIN is set by an UP XOR DN pulse longer than a ramp of 40 uA into a MIM
@@ -51,14 +60,18 @@ the chopper in each state, and averages the two codes, which cancels the compara
 ## Results
 
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads),
-none from extracted layout yet. They come from `.ci/run` on a clean clone of commit 4c6bbdd
-with an empty HOME, which ended SIGNOFF OPEN: every row with a bench is met at every corner
-except `logic_bench`, and the flow rows have no bench yet. Two of the three planted faults were
-caught (the pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped
-decimal fails `phase_margin`); the logic's cannot show while `logic_bench` already fails. The
-later commits change the README, the review table, the failure notes, the pending list, the
-`osc_start` bench's time limit, a comment on the `model` bench and the loads in the oscillator's
-decks (Simulation cost), no circuit or model.
+none from extracted layout yet. Most come from `.ci/run` on a clean clone of commit 4c6bbdd with
+an empty HOME, which ended SIGNOFF OPEN: every row with a bench was met at every corner except
+`logic_bench`, and the flow rows have no bench yet. Two of the three planted faults were caught
+(the pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped decimal
+fails `phase_margin`); the logic's cannot show while `logic_bench` already fails.
+
+The design has changed since that run: the bank's off nodes hang from a mid-supply tap, the
+detector watches the reference from the FB domain, and the start, loop and model benches load
+the tank with its next stages alone. The rows that these changes add (`bank_*`, `ref_lost_*`,
+`ref_return_charge`) come from `signoff sim` runs of those branches at every corner, named in
+the table. No clean-clone CI run has finished on this commit yet, so the other figures are those
+of 4c6bbdd and may move a little with the bank's taps.
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
@@ -105,40 +118,51 @@ decks (Simulation cost), no circuit or model.
 | pair_drain_gate | at most 1.95 V | 1.685 | 1.553 | 1.878 | 1.878 (ff) | schematic | `osc_start`, CI |
 | pair_drain_source | at most 1.95 V | 1.57 | 1.565 | 1.621 | 1.621 (ff) | schematic | `osc_start`, CI |
 | varactor_oxide | at most 1.95 V | 1.462 | 1.312 | 1.505 | 1.505 (ff) | schematic | `osc_start`, CI |
+| bank_drain_gate | at most 1.95 V | 1.778 | 1.687 | 1.860 | 1.860 (ff) | schematic | `osc_start`, `signoff sim` at 62daa94 (tt) and eeb483f (ss, ff) |
+| bank_drain_source | at most 1.95 V | 1.454 | 1.327 | 1.453 | 1.454 (tt) | schematic | `osc_start`, as above |
+| ref_lost_vctrl_move | at most 100 mV | 51.67 | 41.68 | 58.95 | 58.95 (ff) | schematic | `pump`, `signoff sim` at d01bee0 (tt), 5d4ec0c (ss), 0ce7250 (ff) |
+| ref_return_charge | at least 100 fC | 186.2 | 158.7 | 213.5 | 158.7 (ss) | schematic | `pump`, as above |
 
 The power row binds at tt and the jitter rows at ss alone, as the specification states them. At
 ff the model bench prints the loop figures twice: for band 13, which the bench's preset keeps
 (lock VCTRL nearest 0.9 V), and for band 12, which the model's own search keeps. The mismatch
-rows hold 20 fixed-seed samples at tt. `lock_win_fb_*`, `pair_*` and `varactor_oxide` are the
-project's own rows. The figures of merit and jitter are estimates from the impulse sensitivity
-and `.noise`, since ngspice has no periodic noise analysis and its devices are silent in
-transient. The closed loop's transistor run started within 1.42 MHz and 0.47 % of the open-loop
+rows hold 20 fixed-seed samples at tt. `lock_win_fb_*`, `pair_*`, `varactor_oxide`, `bank_*`,
+`ref_lost_vctrl_move` and `ref_return_charge` are the project's own rows. The figures of merit
+and jitter are estimates from the impulse sensitivity and `.noise`, since ngspice has no
+periodic noise analysis and its devices are silent in transient. The closed loop's transistor run started within 1.42 MHz and 0.47 % of the open-loop
 run's frequency and swing at every corner (bounds 2 MHz and 1 %).
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
 - `logic_bench` misses 2 of its 17 cases, both on the high-capacitance, low-Kvco parameter set
   (the ss set with its curves turned to 88 MHz/V). The monitor's window is 0.4 V wide, which at
-  88 MHz/V spans about 35 MHz against band steps of 40 to 51 MHz, so bands 7 and 8 leave a
+  88 MHz/V spans about 35 MHz against band steps of 40 to 52 MHz, so bands 7 and 8 leave a
   16 MHz gap (`band_gap`, the first review's R1 case), and started at 125 C no band settles
   inside the window (`temperature_hot_to_cold`). Both need more window or more gain at that
-  corner, which ties in with the temperature budget below. The logic's planted fault therefore
-  cannot show a passing row turned failing, and the model's own lock test on that set is a
-  listed miss too.
+  corner. The logic's planted fault therefore cannot show a passing row turned failing, and the
+  model's own lock test on that set is a listed miss too.
 - The flow rows: the logic has not been through the OpenROAD flow yet.
-- The temperature budget of one band does not close at tt (the `osc_temp` bench, outside CI: 47.6
-  MHz of drift at VCTRL 0.9 V, 93.1 MHz needed against 85.9 MHz). A first attempt at varactor
-  taps that fall with temperature closed it at tt and ff but missed at ss and halved the hot
-  Kvco, and was not kept. A second, with all three varactor taps falling together, closes it at
-  every process in `osc_temp` but raises Kvco cold to 155 to 195 MHz/V, and its tap regulator's
-  noise takes the oscillator's figure of merit past its row (an estimate of -167 to -169 dB
-  against -172 dB), so it is not in the design either (Design failures, Oscillator). The slew
-  of the tail's reference after lock is not in the design yet. A scratch whole-loop run at tt
-  stepped ITAIL by one code in lock, and FB moved about 17 ps within 40 ns before the loop took
-  it back (schematic), inside 50 ps.
-- `osc_temp` at the ff process and 125 C leaves the pair's drain-gate voltage at 1.954 V once the
-  tail tracker has stepped up from the cold code, 4 mV above 1.95 V (schematic). The
-  `osc_start` rows run each corner at its own temperature, so no row covers fast and hot yet.
+- The temperature budget of one band does not close at tt or ss (the `osc_temp` bench, outside
+  CI: 47.6 MHz of drift at VCTRL 0.9 V at tt, 93.1 MHz needed against 85.9 MHz). Two attempts at
+  varactor taps that fall with temperature were not kept (Design failures, Oscillator). The
+  third, the plan's TRACK path after lock, was built with its logic, model and bench cases and
+  held lock over the logic bench's drift ramps, but was taken out with the two repairs below
+  because the design with all three was on course for more than CI's 120 minutes.
+- The top varactor group still sits on VDD, so its oxide passes 1.95 V once VCTRL falls below
+  about 0.41 V at ff, and `varactor_oxide` reads it at 0.9 V only. Thick-oxide upper groups met
+  every oscillator row they were run on and were taken out for CI's time.
+- The tail trim is still 3 bits of about 48 x IB, with no spare code at ss or ff, and each code
+  change after lock is a step (17 ps of FB for one code at tt in a scratch whole-loop run).
+  `osc_temp` at ff and 125 C leaves the pair's drain-gate voltage at 1.954 V once the tracker
+  has stepped up from the cold code. A geometric 4-bit trim with a slewed reference worked at tt
+  and ff and was taken out for CI's time.
+- CI takes longer than the 75 minutes it is budgeted once the layout and the flow are in (see
+  Simulation cost).
+- Smaller findings of the last review: the duty bench still calibrates at the swing of a short
+  tail walk, the jitter estimate leaves out the dividers and the detector's flip-flops, the model
+  takes LOCK_WIN's delay and the duty figures as typed values and lets the pump sink through a
+  lost reference, the `osc` bench loads the tank with 25 fF a side, and the start bench does not
+  follow the logic's pace.
 
 The parameter sets in `tests/cases/` that the logic bench and the model's tests use were written
 from `signoff sim signoff/antclk.toml model` runs at tt, ss and ff of this design (each file
@@ -325,47 +349,27 @@ for the filter's planted fault. Minutes a corner in that run, from the run folde
 | loop | 27.3 | 27.1 | 30.3 |
 | div (all corners), logic (no corners) | 0.9, 2.8 | | |
 
-Since that run, every oscillator deck that reads no FB loads the tank with its next stages alone
-(`loaded_vco` in `spice/loads.spice`). The divider's first two stages run into cml2cmos, whose
-output ends in 5 fF in place of div8_tspc, and cml_buf, with the duty DAC on its offset nodes,
-drives 200 fF a side without the detector. The `osc_start`, `osc_temp` and `osc` benches use it,
-and so do the tail search, band run and sweeps of the `model` and `loop` benches. Their fit run
-keeps the whole clock path, because the divider's latency and FB's rise time are read from it,
-and so do the `loop` bench's transistor runs, the `duty` bench and the `pump` bench's tuning run.
-The `osc_noise` and `bridge` benches never carried the clock path, and their tank still ends in
-25 fF a side.
+Since that run the start bench and the tail search, band run and sweeps of the `model` and
+`loop` benches load the tank with its next stages alone (`loaded_vco` in `spice/loads.spice`):
+the divider's first two stages into cml2cmos, and cml_buf with the duty DAC on its offset nodes
+into 200 fF a side. Their fit run keeps the whole clock path, because the divider's latency and
+FB's rise time are read from it, and so do the `loop` bench's transistor runs, the `duty` bench
+and the `pump` bench's tuning run. Two 40 ns starts at tt cut from the `osc_start` deck, run one
+after the other, took 35.2 s of CPU on the lean deck and 52.7 s on the whole clock path (8,056
+steps each, 33 % less), and the peak of their swing agreed within 2 uV. `osc_start` at tt then
+printed the same figures as CI's but conduction (35.71 % against 35.7 %) and the envelope
+(0.828 % against 0.84 %), and the `model` bench at tt the same bandwidth, margin and lock time
+within 0.1 % (`signoff sim` at 3e59755, on a loaded machine). The `osc` bench keeps 25 fF a side,
+because on the real next stages it took about twice its minutes.
 
-Two 40 ns starts at tt cut from the `osc_start` deck of commit 3e59755, run one after the other,
-took 35.2 s of CPU for the lean deck and 52.7 s for the whole clock path (8,056 steps each),
-which is 33 % less, and the peak of their differential swing over 35 to 40 ns agreed within 2 uV.
-The bench runs below were made on the design machine while other work kept 10 to 20 processes
-runnable on its eight cores, so their minutes and wall-clock ms a step are well above CI's and
-follow that load. The `osc_start` run at tt after the change had the heavier share of it.
-
-| Bench, corner | Commit | Oscillator's loads | Steps | ms a step | Minutes |
-|---|---|---|---|---|---|
-| osc_start, tt | f970b44 | whole clock path | 152,610 | 9.49 | 24.4 |
-| osc_start, tt | 3e59755 | next stages alone | 152,610 | 8.74 | 22.4 |
-| osc_start, ss | 3e59755 | next stages alone | 303,190 | 4.29 | 21.9 |
-| model, tt | 3e59755 | next stages alone, fit on the whole clock path | 491,642 | 5.1 to 21.9 | 50.4 |
-| osc, tt | f6952f2 | next stages alone, 25 fF a side before | 103,550 and two 200 ns runs | 4.7 | 13.3 |
-
-The two `osc_start` runs at tt printed the same schematic figures except conduction (35.71 %
-against 35.7 %) and the envelope's ripple (0.828 % against 0.84 %). At ss the start again chose
-code 7 with 44.15 % conduction, and every `osc_start` figure matched CI's but the ripple (0.774 %
-against 0.766 %). That run had 7 to 10 processes runnable beside it, and its 21.9 minutes (28.2
-in CI before) miss the 15 that we aim at for ss. The `osc` bench at tt, whose tank now drives
-real stages, gave from the schematic 3.641 GHz at the bottom of its range (3.642 in CI), 4.376
-GHz at the top (4.376) and a band overlap of 171.9 % (171.5). Its ms a step counts the tail
-trials and band points, and CI took 7.1 minutes for it with 25 fF a side. The `model` run at tt
-gave from the model a bandwidth of 2.962 MHz (2.964 in CI), a phase margin of 62.95 degrees
-(62.87) and a lock time of 6.424 us (6.424). Its tail search took 5.1 to 10.4 ms a step, the band
-run 6.9, the sweeps 8.8 to 21.9 and the fit on the whole path 11.2, several runs overlapping. Of
-its 4 GHz steps, 383,000 are on the lean deck and 108,000 (the fit) on the whole path, and
-340,000 lie in series (tail search, band run, one sweep, fit). Scaling CI's 37.4 minutes at tt by
-the CPU ratio above, we expect the `model` bench at about 29 minutes a corner in CI, short of its
-20-minute aim. The fit and the three 200 ns runs of the tail search, each warmed from rest, are
-now most of it.
+A clean-clone CI run of the design with TRACK, the 4-bit tail trim and the thick-oxide varactors
+as well was stopped after 41 minutes of benches: the `loop` and `model` benches were still in
+their fit runs, the `osc` bench had taken 33 minutes at tt against 7.1 in the run above, and the
+start, noise, pump and duty benches had not begun, which put CI at about 120 to 130 minutes with
+the model bench's fault. Those three repairs were taken out for that reason (Design failures,
+Oscillator). Twenty nanoseconds of the start deck timed side by side showed where part of it came
+from: the kit's res_xhigh_po model, whose body resistance is an expression of its own voltage,
+made every oscillator deck about a third slower until the new resistors moved to res_high_po.
 
 CI takes longer than the 30 minutes it aims at. The oscillator's benches need a few hundred
 nanoseconds of 4 GHz transient for each tail code and band, because the envelope loop settles
