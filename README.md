@@ -359,15 +359,16 @@ after the other, took 35.2 s of CPU on the lean deck and 52.7 s on the whole clo
 steps each, 33 % less), and the peak of their swing agreed within 2 uV. `osc_start` at tt then
 printed the same figures as CI's but conduction (35.71 % against 35.7 %) and the envelope
 (0.828 % against 0.84 %), and the `model` bench at tt the same bandwidth, margin and lock time
-within 0.1 % (`signoff sim` at 3e59755, on a loaded machine). The `osc` bench keeps 25 fF a side,
+within 0.2 % (`signoff sim` at 3e59755, on a loaded machine). The `osc` bench keeps 25 fF a side,
 because on the real next stages it took about twice its minutes.
 
-A clean-clone CI run of the design with TRACK, the 4-bit tail trim and the thick-oxide varactors
-as well was stopped after 41 minutes of benches: the `loop` and `model` benches were still in
-their fit runs, the `osc` bench had taken 33 minutes at tt against 7.1 in the run above, and the
-start, noise, pump and duty benches had not begun, which put CI at about 120 to 130 minutes with
-the model bench's fault. Those three repairs were taken out for that reason (Design failures,
-Oscillator). Twenty nanoseconds of the start deck timed side by side showed where part of it came
+Two clean-clone CI runs of the design with TRACK and the thick-oxide varactors as well, one
+with the 4-bit tail trim and one without it, were stopped after 30 and 40 minutes of benches.
+In the second the `loop` and `model` benches were still in their fit runs at 40 minutes, the
+`osc` bench had taken 33 minutes at tt (on the real next stages, against 7.1 in the run above),
+and the start, noise, pump and duty benches had not begun, so we estimated CI at 120 to 130
+minutes with the model bench's fault. Those three repairs were taken out for that reason (Design
+failures, Oscillator). Twenty nanoseconds of the start deck timed side by side showed where part of it came
 from: the kit's res_xhigh_po model, whose body resistance is an expression of its own voltage,
 made every oscillator deck about a third slower until the new resistors moved to res_high_po.
 
