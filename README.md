@@ -201,13 +201,13 @@ The whole PLL on transistors costs about 12 ms a 5 ps step, so a run that settle
 step takes about an hour a corner. The `loop` bench (`benches/loop.py`) therefore makes two runs
 at each corner, as the specification allows, and each figure names its run.
 
-First the bench finds the preset that the logic would leave. With the oscillator in its place
-(bias, divider, output buffer and the detector's FB input on the tank, VCTRL forced through 200
-ohm onto the loop filter) it finds the tail code that the logic's start keeps, the lowest whose
+First the bench finds the preset that the logic would leave. With the oscillator and its next
+stages in place (`loaded_vco`: div2_4g into div2_2g and cml2cmos, cml_buf and the duty DAC into
+200 fF a side, VCTRL forced through 200 ohm onto the loop filter) it finds the tail code that the logic's start keeps, the lowest whose
 VGB_HI reads low (by bisection, since VGB falls as the code rises), reads all 16 bands at 0.9 V, and reads the two bands that bracket 4 GHz every 0.1 V. The
 band whose lock VCTRL is nearest 0.9 V is kept. A fit run then settles that band near its lock
-VCTRL for 300 ns, long enough for the envelope loop, and reads seven points 0.05 V apart around
-it. From this run come f(VCTRL), the
+VCTRL for 300 ns on the whole clock path (the detector's FB input included), long enough for the
+envelope loop, and reads seven points 0.05 V apart around it. From this run come f(VCTRL), the
 oscillator's VCTRL input capacitance, the divider's latency, FB's rise time, and the
 oscillator's settled VGB, tail node, envelope node and swing.
 
