@@ -7,6 +7,17 @@ import numpy as np
 from antclk.measure import MeasureError, average, charge
 
 
+def paired(first, second, what):
+    """Two arrays of equal length, two or more points, all of them numbers."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 1 or first.size < 2:
+        raise MeasureError(f"{what} need two or more points each, as many of one as of the other")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError(f"{what} must be numbers")
+    return first, second
+
+
 def cycle_charges(time, current, ref_edges, before, after):
     """Charge of each reference cycle, from before ahead of its edge to after past it."""
     return np.array([charge(time, current, edge - before, edge + after) for edge in ref_edges])
@@ -18,12 +29,7 @@ def zero_charge_offset(offsets, charges):
     The charge must rise with the offset (FB late means UP is longer), so a
     flat or falling fit means the pump or the detector is broken.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.shape != charges.shape or offsets.size < 2:
-        raise MeasureError("need two or more offsets, each with its charge")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise MeasureError("offsets and charges must be numbers")
+    offsets, charges = paired(offsets, charges, "offsets and charges")
     if np.ptp(offsets) <= 0:
         raise MeasureError("the offsets must differ")
     slope, intercept = np.polyfit(offsets, charges, 1)
@@ -98,12 +104,7 @@ def held_move(time, value, reference, held):
     Both windows are (start, stop) pairs. The result is signed, so a value
     that fell gives a negative move.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise MeasureError("need a waveform of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("the waveform must be numbers")
+    time, value = paired(time, value, "the waveform's times and values")
     for start, stop in (reference, held):
         if not time[0] <= start < stop <= time[-1]:
             raise MeasureError(f"window {start}..{stop} lies outside the run")
