@@ -70,8 +70,11 @@ The design has changed since that run: the bank's off nodes hang from a mid-supp
 detector watches the reference from the FB domain, and the start, loop and model benches load
 the tank with its next stages alone. The rows that these changes add (`bank_*`, `ref_lost_*`,
 `ref_return_charge`) come from `signoff sim` runs of those branches at every corner, named in
-the table. No clean-clone CI run has finished on this commit yet, so the other figures are those
-of 4c6bbdd and may move a little with the bank's taps.
+the table. No clean-clone CI run has finished on this design yet, so the other figures are those
+of 4c6bbdd. A clean-clone run of f6e2d29 (this design) was still in its benches when this README
+was written. By then its `logic` bench had missed the same 2 of 17 cases with no unknown output,
+and its `osc` bench had given tuning_low 3.642, 3.417 and 3.868 GHz, tuning_high 4.365, 4.117 and
+4.599 GHz and band_overlap 174.6, 148.8 and 208.2 % at tt, ss and ff (schematic), each met.
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
