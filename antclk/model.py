@@ -406,6 +406,10 @@ class Plant:
         self.fb_rises, self.fb_falls, self.lock_win = [], [], False
         self.controls = Controls()
 
+        # reference watch: FB rises since REF's last level change, and the hold it sets
+        self.fb_since_ref = 0
+        self.watch = False
+
     # oscillator
 
     def frequency(self, vctrl=None):
@@ -424,6 +428,8 @@ class Plant:
         self.reset_at = math.inf
         self.xor_since = None
         self.fb_pending = []
+        self.fb_since_ref = 0
+        self.watch = False
         delay = self.params.divider_delay_s
         per_second = self.frequency() / self.params.ratio
         if fb_offset_s >= 0:
@@ -458,6 +464,8 @@ class Plant:
         last_before = self.last_fb_rise
         if self.ref_present:
             self._ref_edge()
+            self._run_until(start + period / 2)
+            self._ref_falls()
         self._run_until(start + period)
         if self.xor_since is not None and self.time - self.xor_since > params.lock_win_delay_s:
             self.lock_win = True
@@ -494,10 +502,16 @@ class Plant:
     # detector
 
     def _ref_edge(self):
-        if self.reset_at < math.inf:
+        self.fb_since_ref = 0
+        if self.watch or self.reset_at < math.inf:
             return
         self.up = True
         self._detector_changed()
+
+    def _ref_falls(self):
+        # the watch lets go only while REF is low, so the detector restarts idle
+        self.fb_since_ref = 0
+        self.watch = False
 
     def _fb_edge(self, rising):
         if not rising:
@@ -505,7 +519,15 @@ class Plant:
             return
         self.fb_rises.append(self.time)
         self.last_fb_rise = self.time
-        if self.reset_at < math.inf:
+        self.fb_since_ref += 1
+        if self.fb_since_ref > 1:
+            # a second FB rise within one REF level: the reference is lost, and the watch
+            # holds both detector flip-flops in reset
+            self.watch = True
+            self.up = self.down = False
+            self.reset_at = math.inf
+            self.xor_since = None
+        if self.watch or self.reset_at < math.inf:
             return
         self.down = True
         self._detector_changed()

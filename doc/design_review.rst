@@ -462,7 +462,9 @@ thick-oxide device (T1 to T5).
        in its tuning run on a loaded machine, after these figures. The one DN pulse before the watch
        acts takes VCTRL to 0.127 V at tt, 0.213 V at ss and 0.068 V at ff for a few tens of
        nanoseconds, as in acquisition, so the upper varactor groups must still survive VCTRL near 0
-       V. The edge model's pump still sinks through an outage.
+       V. The edge model holds its detector in reset on the same rule, released while REF is low,
+       and ``test_lost_reference_costs_one_feedback_period_of_down_current`` checks that an outage
+       costs it one FB period of DN current and that UP charges again once REF is back.
    * - N3
      - No floor on VCTRL near 0.45 V stops 231 to 243 uA of DN at ff and still passes under 1 uA at
        the lowest lock point, and lowering only the taps collapses the stagger.

@@ -133,6 +133,34 @@ def test_feedback_edges_follow_the_oscillator_period():
     assert falls[0] - rises[0] == pytest.approx(4e-9, rel=1e-6)
 
 
+def test_lost_reference_costs_one_feedback_period_of_down_current():
+    # held at 0.9 V the tank runs at 4 GHz, so FB's period is 8 ns
+    params = known_loop(f_ref=125e6, tuning_f_hz=[[4e9 + KVCO * (v - 0.9)
+                                                   for v in known_loop().tuning_vctrl_v]])
+    plant = Plant(params)
+    plant.start_in_lock(0.9, 1e-9)
+    controls = Controls(band=7, hold_vctrl=False, hold_vgb=False)
+    plant.ref_present = False
+    for _ in range(12):
+        plant.cycle(controls)
+    # the first FB rise sets DN, the second one fires the watch
+    assert plant.watch and not plant.down
+    assert (0.9 - plant.vctrl) * C1 == pytest.approx(ICP * 8e-9, rel=0.02)
+    held = plant.vctrl
+    for _ in range(4):
+        plant.cycle(controls)
+    assert plant.vctrl == pytest.approx(held, abs=1e-9)
+
+    # REF back: the watch lets go on REF's first low level, and UP charges again
+    plant.ref_present = True
+    plant.cycle(controls)
+    assert not plant.watch
+    before = plant.vctrl
+    for _ in range(3):
+        plant.cycle(controls)
+    assert plant.vctrl > before
+
+
 def test_monitor_and_window_flags():
     params = load_params(CASES / "params_tt.toml")
     plant = Plant(params)

@@ -46,7 +46,8 @@ to output), because the kit's flip-flops differed by up to 38 ps between UP and 
 mismatch samples. LOCK_WIN is set by an UP XOR DN pulse longer than a ramp of 40 uA into a MIM
 (about 0.5 ns), captured and cleared by CLK62. CLK62 stops with the reference, so the detector
 watches REF from the FB domain itself: two FB edges within one REF level hold both flip-flops in
-reset, the pump idles and the filter keeps VCTRL until REF's first edge back. The pump's replica
+reset, the pump idles and the filter keeps VCTRL until REF is back and low again. The edge
+model holds its detector on the same rule. The pump's replica
 amplifier holds the sink current to the source current within 0.5 % from 0.7 to 1.1 V. The kit's
 standard cells that the leaves use are simulated as Magic extracts them from the kit's layout
 (`make netlist` runs `signoff extract` and writes `build/spice/hd_CELL.spice`), so they carry
@@ -163,8 +164,7 @@ What is not met, with its reason, is listed in `signoff/pending`:
   Simulation cost).
 - Smaller findings of the last review: the duty bench still calibrates at the swing of a short
   tail walk, the jitter estimate leaves out the dividers and the detector's flip-flops, the model
-  takes LOCK_WIN's delay and the duty figures as typed values and lets the pump sink through a
-  lost reference, the `osc` bench loads the tank with 25 fF a side, and the start bench does not
+  takes LOCK_WIN's delay and the duty figures as typed values, the `osc` bench loads the tank with 25 fF a side, and the start bench does not
   follow the logic's pace.
 
 The parameter sets in `tests/cases/` that the logic bench and the model's tests use were written
