@@ -28,6 +28,13 @@ VCTRL_DWELL = 8e-9
 VCTRL_POINTS = np.round(np.arange(0.4, 1.401, 0.1), 2)
 TRIM_BAND = 7
 TRIM_RUN = 200e-9
+TRIM_VECTORS = ("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)",
+                "v(xclock.xvco.xenv.env)", "v(xclock.tp)", "v(xclock.tn)")
+# The band run and the sweeps start from the trimmed code's settled state, which the envelope
+# loop holds within 50 ns, where a start from rest takes 150 ns.
+WARM_NODES = ("xclock.xvco.vgb", "xclock.xvco.xcore.tail", "xclock.xvco.xenv.env")
+WARM_START = 50e-9
+WARM_READ = 10e-9
 
 # fit of the phase model: f(VCTRL) every 0.05 V around the lock point
 FIT_OFFSETS = 0.05 * np.arange(-3, 4)
@@ -66,19 +73,20 @@ def report_cost(name, times, elapsed):
 
 def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
                      vectors=("v(xclock.tp)", "v(xclock.tn)"), warmup=PRESET_WARMUP,
-                     temperature=None, whole_path=False):
+                     temperature=None, whole_path=False, warm=None):
     """VCTRL forced; each band or VCTRL value holds for dwell after the warm-up.
 
     Only a run that reads the divider or FB needs whole_path. A temperature
     other than the corner's is set after the corner's header, since ngspice
-    keeps the last .temp line.
+    keeps the last .temp line. A warm run starts from a settled state (see
+    settled_state) with no hold on VGB.
     """
     points = max(len(band_values), len(vctrl_values))
     stop = stop or warmup + dwell * points
     codes = [bits(band, 4) for band in band_values]
     lines = [
         *supplies("en"),
-        gate_bias_hold(HOLD_VGB_RELEASE),
+        *(warm_start(warm) if warm else [gate_bias_hold(HOLD_VGB_RELEASE)]),
         *clock_source("clk", "clk", clock(5e-9, stop, 2 * REF_PERIOD, vdd)),
         # The varactors carry tank current into VCTRL, so the frequency depends on
         # VCTRL's impedance near 2 f0 (5.7 MHz at ff between an ideal source and the
@@ -107,23 +115,42 @@ def tail_trim():
     until the swing no longer asks for more current. VGB falls as the code
     rises, so the lowest code with VGB_HI low is found by bisection, with at
     most four runs instead of eight. Also returns each visited code's settled
-    VGB and the time VGB took from the hold's release to come within 1/e of it.
+    VGB and the time VGB took from the hold's release to come within 1/e of it,
+    and the chosen code's settled state for the warm runs.
     """
-    lowest, highest, visited, flags = 0, 8, {}, {}
+    lowest, highest, visited, flags, states = 0, 8, {}, {}, {}
     while lowest < highest:
         code = (lowest + highest) // 2
         job = oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
-                               vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"))
+                               vectors=TRIM_VECTORS)
         times, values, elapsed = finish(job)
         report_cost(f"trim{code}", times, elapsed)
         visited[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
+        states[code] = settled_state(times, values, TRIM_RUN)
         flags[code] = (values["v(vgb_lo)"][-1] > half, values["v(vgb_hi)"][-1] > half)
         if flags[code][1]:
             lowest = code + 1
         else:
             highest = code
     code = min(lowest, 7)
-    return code, int(not any(flags[code])), visited[code][0], visited
+    return code, int(not any(flags[code])), visited[code][0], visited, states[code]
+
+
+def settled_state(times, values, stop):
+    """The envelope loop's nodes, averaged over the run's last 10 ns, and the tank's swing."""
+    state = {node: measure.average(times, values[f"v({node})"], stop - WARM_READ, stop)
+             for node in WARM_NODES}
+    tank = values["v(xclock.tp)"] - values["v(xclock.tn)"]
+    return {"state": state, "swing": measure.peak_amplitude(times, tank, stop - WARM_READ, stop)}
+
+
+def warm_start(warm):
+    """No hold on VGB, the envelope loop's nodes at their settled values, and a kick that puts
+    a tank near 4 GHz at the settled swing."""
+    kick = warm["swing"] * tank_capacitance(F_TARGET)
+    return ["vhold hold_vgb 0 0",
+            ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in warm["state"].items()),
+            f"ikick xclock.tn xclock.tp pulse(0 {kick / KICK_WIDTH:.5e} 0 1p 1p {KICK_WIDTH:g} 1)"]
 
 
 def vgb_settling(times, vgb):
@@ -151,6 +178,10 @@ def frequencies(job, points, dwell, read=None, warmup=PRESET_WARMUP):
 
 def lock_point(vctrl, curve):
     """VCTRL where the curve meets the target and the local gain there."""
+    if not np.min(curve) <= F_TARGET <= np.max(curve):
+        raise measure.MeasureError(f"4 GHz is outside the curve's {np.min(curve) / 1e9:.4f} to "
+                                   f"{np.max(curve) / 1e9:.4f} GHz over {vctrl[0]:g} to "
+                                   f"{vctrl[-1]:g} V")
     slope = np.sign(curve[-1] - curve[0])
     order = np.argsort(slope * curve)
     lock = float(np.interp(slope * F_TARGET, slope * curve[order], vctrl[order]))
@@ -158,11 +189,12 @@ def lock_point(vctrl, curve):
     return lock, gain
 
 
-def band_frequencies(itail):
+def band_frequencies(itail, warm):
     """Every band's frequency at VCTRL 0.9 V."""
     bands = list(range(16))
-    at_middle, times, _, elapsed = frequencies(
-        oscillator_bench("preset_bands", bands, [0.9], BAND_DWELL, itail), len(bands), BAND_DWELL)
+    job = oscillator_bench("preset_bands", bands, [0.9], BAND_DWELL, itail, warmup=WARM_START,
+                           warm=warm)
+    at_middle, times, _, elapsed = frequencies(job, len(bands), BAND_DWELL, warmup=WARM_START)
     report_cost("bands", times, elapsed)
     np.savetxt(run_dir / "bands.csv", np.column_stack([bands, at_middle]),
                header="band,f_hz", delimiter=",", comments="")
@@ -193,15 +225,16 @@ def nearest_middle(vctrl, curves):
     return best
 
 
-def preset(itail):
+def preset(itail, warm):
     """Band whose lock VCTRL is nearest 0.9 V, that VCTRL, and every band at 0.9 V."""
-    at_middle = band_frequencies(itail)
+    at_middle = band_frequencies(itail, warm)
     candidates = bracketing_bands(at_middle)
-    jobs = [oscillator_bench(f"preset_band{band}", [band], VCTRL_POINTS, VCTRL_DWELL, itail)
+    jobs = [oscillator_bench(f"preset_band{band}", [band], VCTRL_POINTS, VCTRL_DWELL, itail,
+                             warmup=WARM_START, warm=warm)
             for band in candidates]
     curves = {}
     for band, job in zip(candidates, jobs):
-        curves[band], *_ = frequencies(job, len(VCTRL_POINTS), VCTRL_DWELL)
+        curves[band], *_ = frequencies(job, len(VCTRL_POINTS), VCTRL_DWELL, warmup=WARM_START)
         np.savetxt(run_dir / f"tuning_band{band}.csv",
                    np.column_stack([VCTRL_POINTS, curves[band]]),
                    header="vctrl_v,f_hz", delimiter=",", comments="")
@@ -235,7 +268,7 @@ def divider_delay(times, values, start):
             + measure.stage_delay(clock_falls, fb_rises))
 
 
-def fit(band, itail, warmup_vctrl):
+def launch_fit(band, itail, warmup_vctrl):
     """The phase model's parameters at this corner, and the oscillator's settled state at lock.
 
     One run settles at the preset's lock VCTRL, read from the coarse curve, then
@@ -251,6 +284,14 @@ def fit(band, itail, warmup_vctrl):
                *[f"v({gate})" for gate in COUPLED_GATES])
     job = oscillator_bench("fit", [band], vctrl, FIT_DWELL, itail, vectors=vectors,
                            warmup=FIT_WARMUP, whole_path=True)
+    return job, points, vctrl
+
+
+def fit(band, itail, warmup_vctrl):
+    return finish_fit(*launch_fit(band, itail, warmup_vctrl))
+
+
+def finish_fit(job, points, vctrl):
     curve, times, values, elapsed = frequencies(job, len(vctrl), FIT_DWELL, read=FIT_READ,
                                                 warmup=FIT_WARMUP)
     report_cost("fit", times, elapsed)
@@ -805,12 +846,12 @@ def measured_model(trims, at_middle, band, model, pump_pending):
 def preset_and_fit():
     # the pump's runs share the tail trim's time
     pump_pending = pump_bench()
-    itail, in_window, vgb, trims = tail_trim()
+    itail, in_window, vgb, trims, warm = tail_trim()
     print(f"preset_itail = {itail}")
     print(f"preset_itail_in_window = {in_window}")
     print(f"preset_vgb_v = {vgb:.3f}")
     other_trim = second_trim(itail, trims)
-    band, warmup_vctrl, at_middle = preset(itail)
+    band, warmup_vctrl, at_middle = preset(itail, warm)
     finish_second_trim(other_trim, trims)
 
     model = fit(band, itail, warmup_vctrl)

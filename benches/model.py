@@ -17,6 +17,9 @@ from antclk.model import ParamsError  # noqa: E402
 
 TUNING_GRID = np.round(np.arange(0.4, 1.401, 0.05), 2)
 SWEEP_DWELL = 6e-9
+# gain for the fit's first VCTRL, guessed from the band run; the fit's points reach 0.15 V either
+# side, and the band nearest 4 GHz is at most about 26 MHz off at 0.9 V
+KVCO_GUESS = 110e6
 NOISE_SWEEP = "dec 10 1k 10g"
 PUMP_SENSE = 1e3
 # The jitter rows are stated at the slow corner alone, and the oscillator's estimate costs about
@@ -32,14 +35,31 @@ vdd, half = loop.vdd, loop.half
 
 # Oscillator
 
-def sweep(band, itail):
-    """f(VCTRL) of one band on the 0.05 V grid, from one warm-up."""
-    return loop.oscillator_bench(f"sweep_band{band}", [band], TUNING_GRID, SWEEP_DWELL, itail)
+def sweep(band, itail, warm):
+    """f(VCTRL) of one band on the 0.05 V grid, from the trimmed code's settled state."""
+    return loop.oscillator_bench(f"sweep_band{band}", [band], TUNING_GRID, SWEEP_DWELL, itail,
+                                 warmup=loop.WARM_START, warm=warm)
 
 
 def finish_sweep(job):
-    curve, times, _, elapsed = loop.frequencies(job, TUNING_GRID.size, SWEEP_DWELL)
+    curve, times, _, elapsed = loop.frequencies(job, TUNING_GRID.size, SWEEP_DWELL,
+                                                warmup=loop.WARM_START)
     return curve, times.size, elapsed
+
+
+def guessed_preset(at_middle):
+    """The band nearest 4 GHz at VCTRL 0.9 V, and its lock VCTRL at the guessed gain."""
+    band = int(np.argmin(np.abs(at_middle - loop.F_TARGET)))
+    vctrl = 0.9 + (loop.F_TARGET - at_middle[band]) / KVCO_GUESS
+    return band, float(np.clip(vctrl, TUNING_GRID[0] + 0.15, TUNING_GRID[-1] - 0.15))
+
+
+def neighbours(band):
+    return [b for b in (band - 1, band, band + 1) if 0 <= b < 16]
+
+
+def reaches_target(fit):
+    return fit["f"].min() <= loop.F_TARGET <= fit["f"].max()
 
 
 def moved_onto(fit_vctrl, fit_f, curve):
@@ -188,27 +208,35 @@ def report_sweep_cost(name, steps, elapsed):
 def main():
     # the pump's runs share the tail trim's time
     pump_pending = loop.pump_bench()
-    itail, in_window, vgb, trims = loop.tail_trim()
+    itail, in_window, vgb, trims, warm = loop.tail_trim()
     print(f"itail = {itail}")
     print(f"itail_in_window = {in_window}")
     other_trim = loop.second_trim(itail, trims)
-    at_middle = loop.band_frequencies(itail)
+    at_middle = loop.band_frequencies(itail, warm)
     loop.finish_second_trim(other_trim, trims)
 
-    # f(VCTRL) of the two bands around 4 GHz, then the preset and its outer neighbour
-    candidates = sorted(loop.bracketing_bands(at_middle))
-    jobs = {band: sweep(band, itail) for band in candidates}
+    # The fit runs beside the sweeps of the band nearest 4 GHz and its neighbours, from a
+    # guessed lock VCTRL. Where the sweeps put the preset in the other band, or 4 GHz falls
+    # outside the fit's points, the fit runs again from the sweep's lock.
+    guess_band, guess_vctrl = guessed_preset(at_middle)
+    fit_job = loop.launch_fit(guess_band, itail, guess_vctrl)
+    jobs = {band: sweep(band, itail, warm) for band in neighbours(guess_band)}
     curves = {}
     for band, job in jobs.items():
         curves[band], steps, elapsed = finish_sweep(job)
         report_sweep_cost(f"sweep_band{band}", steps, elapsed)
     band, coarse_lock = loop.nearest_middle(TUNING_GRID, curves)
-    outer = candidates[0] - 1 if band == candidates[0] else candidates[1] + 1
-    outer_job = sweep(outer, itail) if 0 <= outer < 16 else None
-    fit = loop.fit(band, itail, coarse_lock)
-    if outer_job is not None:
-        curves[outer], steps, elapsed = finish_sweep(outer_job)
-        report_sweep_cost(f"sweep_band{outer}", steps, elapsed)
+    fit = loop.finish_fit(*fit_job)
+    print(f"fit_guess_band = {guess_band}")
+    print(f"fit_guess_vctrl_v = {guess_vctrl:.4f}")
+    if band != guess_band or not reaches_target(fit):
+        print(f"the fit runs again in band {band} from {coarse_lock:.4f} V", file=sys.stderr)
+        fit_job = loop.launch_fit(band, itail, coarse_lock)
+        jobs = {b: sweep(b, itail, warm) for b in neighbours(band) if b not in curves}
+        for b, job in jobs.items():
+            curves[b], steps, elapsed = finish_sweep(job)
+            report_sweep_cost(f"sweep_band{b}", steps, elapsed)
+        fit = loop.finish_fit(*fit_job)
 
     # every curve moved onto the fit run's points around the lock
     moved, offset = moved_onto(fit["vctrl"], fit["f"], curves[band])
