@@ -86,9 +86,12 @@ class Params:
         return self.ratio * self.f_ref
 
     def pump_currents(self, vctrl):
-        up = float(np.interp(vctrl, self.pump_vctrl_v, self.pump_up_a))
-        down = float(np.interp(vctrl, self.pump_vctrl_v, self.pump_down_a))
-        return up, down
+        # Past the measured levels each current falls linearly to zero at the rail that its
+        # switch pulls to, so the pump cannot drive VCTRL beyond the supply.
+        levels = [0.0, *self.pump_vctrl_v, self.vdd]
+        up = [self.pump_up_a[0], *self.pump_up_a, 0.0]
+        down = [0.0, *self.pump_down_a, self.pump_down_a[-1]]
+        return float(np.interp(vctrl, levels, up)), float(np.interp(vctrl, levels, down))
 
     def pump_charge(self, vctrl):
         if not self.pump_charge_c:

@@ -161,6 +161,23 @@ def test_lost_reference_costs_one_feedback_period_of_down_current():
     assert plant.vctrl > before
 
 
+def test_pump_stops_at_the_rails():
+    params = known_loop(pump_vctrl_v=[0.4, 1.4])
+    assert params.pump_currents(0.9) == (ICP, ICP)
+    assert params.pump_currents(0.2) == pytest.approx((ICP, ICP / 2))
+    assert params.pump_currents(0.0) == (ICP, 0.0)
+    assert params.pump_currents(1.8) == (0.0, ICP)
+
+    # DN left on with no FB edges to stop it: VCTRL settles towards ground, never below it
+    plant = Plant(params)
+    plant.controls = Controls(band=7, hold_vctrl=False, hold_vgb=False)
+    plant.vctrl = plant.zero = 0.5
+    plant.down = True
+    for _ in range(40000):
+        plant._advance(Plant.PUMP_SEGMENT)
+    assert 0.0 <= plant.vctrl < 0.05
+
+
 def test_monitor_and_window_flags():
     params = load_params(CASES / "params_tt.toml")
     plant = Plant(params)
