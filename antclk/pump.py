@@ -114,3 +114,30 @@ def held_move(time, value, reference, held):
         raise MeasureError("no point in the held window")
     excursion = value[inside] - level
     return float(excursion[np.argmax(np.abs(excursion))])
+
+
+def window_delay(time, difference, late, threshold):
+    """Median time from each rise of UP XOR DN to the lock window's trip, within that pulse.
+
+    Only pulses long enough to trip the window count. A trip with no rise
+    of the difference before it, or after the difference has fallen again,
+    is not the window's own, and none at all means no pulse was long enough.
+    """
+    from antclk.measure import crossings
+
+    time, difference = paired(time, difference, "times and UP XOR DN")
+    late = paired(time, late, "times and the window's trip")[1]
+    starts = crossings(time, difference, threshold, "rise")
+    ends = crossings(time, difference, threshold, "fall")
+    delays = []
+    for trip in crossings(time, late, threshold, "rise"):
+        before = starts[starts < trip]
+        if before.size == 0:
+            raise MeasureError(f"the window trips at {trip:.3e} s with no pulse before it")
+        start = before[-1]
+        if np.any((ends > start) & (ends < trip)):
+            raise MeasureError(f"the window trips at {trip:.3e} s after its pulse has ended")
+        delays.append(trip - start)
+    if not delays:
+        raise MeasureError("no pulse trips the lock window")
+    return float(np.median(delays))

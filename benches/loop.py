@@ -12,6 +12,7 @@ from decks import (BENCH_ERRORS, BIAS_OUTPUTS, EDGE, F_REF, REF_PERIOD, band_sou
                    half, launch, oscillator_loads, print_cost, pwl, run_bench, run_dir, steps,
                    supplies, transient, vdd)
 from antclk import measure
+from antclk.pump import window_delay
 from antclk.model import (Params, ParamsError, departure_pct,
                           filter_from_impedance, pump_from_pulses, step_response)
 
@@ -378,7 +379,8 @@ def pump_bench():
                 for k in skews for level in PUMP_LEVELS]
     analysis = f"tran {PUMP_STEP:g} {stop:.6e} 0 {PUMP_STEP:g}"
     return run_levels("pump", "\n".join(lines), settings,
-                      ["i(vvctrl)", "v(up)", "v(dn)", "v(ref)"], analysis)
+                      ["i(vvctrl)", "v(up)", "v(dn)", "v(ref)", "v(xpfd.diff)", "v(xpfd.late)"],
+                      analysis)
 
 
 def pulse_widths(times, wave, start, stop):
@@ -395,7 +397,8 @@ def pulse_widths(times, wave, start, stop):
 
 
 def pump_currents(pending):
-    """Up and down current against VCTRL, the switching charge, and the detector's overlap.
+    """Up and down current against VCTRL, the switching charge, the detector's overlap and
+    LOCK_WIN's delay.
 
     With FB late the UP pulse is long and DN lasts only the overlap, with FB
     early the other way round, and with FB on time both last the overlap.
@@ -406,6 +409,10 @@ def pump_currents(pending):
     runs, elapsed = finish_levels(*pending)
     levels = len(PUMP_LEVELS)
     up, down, injected, overlaps, steps = [], [], [], [], 0
+    # LOCK_WIN's delay, from the runs with FB a whole nanosecond off
+    window = [window_delay(times, values["v(xpfd.diff)"], values["v(xpfd.late)"], half)
+              for k, skew in enumerate(PUMP_SKEWS) if abs(skew) >= 1e-9
+              for times, values in runs[k * levels:(k + 1) * levels]]
     for k in range(levels):
         rows, charges = [], []
         for times, values in runs[k::levels]:
@@ -430,7 +437,8 @@ def pump_currents(pending):
                header="vctrl_v,up_a,down_a,charge_c", delimiter=",", comments="")
     print(f"pump_steps = {steps}")
     print(f"pump_ms_per_step = {elapsed * 1e3 / steps:.3f}")
-    return up, down, np.array(injected), float(np.median(overlaps))
+    print(f"lock_win_delay_ps = {np.median(window) * 1e12:.1f}")
+    return up, down, np.array(injected), float(np.median(overlaps)), float(np.median(window))
 
 
 def filter_values():
@@ -499,9 +507,6 @@ def monitor_thresholds():
 # over -40 to 125 C in the oscillator deck run at both ends, at 110 MHz/V. A bench of one
 # corner cannot measure it, and the figures printed at the corner's own temperature do not use it.
 DRIFT_HZ_PER_C = -0.229e6
-# LOCK_WIN's delay is the bias current into a MIM, about 0.5 ns at every corner; the pump
-# bench, not built yet, is to measure it.
-LOCK_WIN_DELAY = 0.5e-9
 # The model's duty corrector is nominal (mid-scale code at 50 %, 0.05 % of duty a code, 0.3 % of
 # comparator offset); the duty bench measures the circuit itself.
 DUTY = {"duty_mid_pct": 50.0, "duty_pct_per_code": -0.05, "comparator_offset_pct": 0.3}
@@ -563,7 +568,7 @@ def model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, threshol
     """
     grid = next(iter(tuning.values()))[0]
     bands = sorted(tuning)
-    up, down, injected, overlap = pump
+    up, down, injected, overlap, window = pump
     r, c1, c2 = filter_fit[:3]
     vlo, vmid, vhi, vgb_low, vgb_high, hold = thresholds
     return Params(
@@ -577,7 +582,7 @@ def model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, threshol
         tuning_f_hz=[[float(f) for f in tuning[b][1]] for b in bands],
         band_vctrl_v=0.9, band_f_hz=[float(f) for f in at_middle],
         drift_hz_per_c=DRIFT_HZ_PER_C, divider_delay_s=fit["delay"], reset_overlap_s=overlap,
-        lock_win_delay_s=LOCK_WIN_DELAY, vlo_v=vlo, vmid_v=vmid, vhi_v=vhi,
+        lock_win_delay_s=window, vlo_v=vlo, vmid_v=vmid, vhi_v=vhi,
         itail_vgb_v=vgb_table(trims), vgb_v_per_c=trims[VGB_SLOPE],
         vgb_low_v=vgb_low, vgb_high_v=vgb_high,
         vgb_settle_s=float(np.median([settle for _, settle in tail_codes(trims).values()])),

@@ -436,7 +436,9 @@ thick-oxide device (T1 to T5).
        as the logic does, and the R1 row named old monitor taps.
      - low
      - The bridge's label says that it shunts R1 and R2, and the README says what it buys here. The
-       R1 row names the monitor's present taps.
+       R1 row names the monitor's present taps. The loop and model benches read LOCK_WIN's delay
+       from their own pump runs (the time from UP XOR DN rising to the window's trip, with FB 1 ns
+       off), and the model takes it from there.
      - Partly. The rest is listed in ``signoff/pending`` (duty-drive, jitter-sources, typed-model-
        figures, osc-loads, start-logic-pace).
    * - N1

@@ -146,3 +146,30 @@ def test_held_move_refuses_bad_windows_and_waveforms():
     value[500] = math.nan
     with pytest.raises(MeasureError):
         pump.held_move(time, value, (0, 9e-9), (200e-9, 1e-6))
+
+
+def window_waves(pulses, delay, step=1e-12, stop=40e-9):
+    """UP XOR DN high over each (start, width), and a trip delay after each start that lasts."""
+    time = np.arange(0, stop, step)
+    difference, late = np.zeros_like(time), np.zeros_like(time)
+    for start, width in pulses:
+        difference[(time >= start) & (time < start + width)] = 1.8
+        if width > delay:
+            late[(time >= start + delay) & (time < start + width)] = 1.8
+    return time, difference, late
+
+
+def test_window_delay_reads_the_trip_after_each_long_pulse():
+    time, difference, late = window_waves([(2e-9, 1e-9), (10e-9, 0.2e-9), (18e-9, 1e-9)],
+                                          0.45e-9)
+    assert pump.window_delay(time, difference, late, 0.9) == pytest.approx(0.45e-9, abs=2e-12)
+
+
+def test_window_delay_refuses_a_trip_outside_its_pulse_and_no_trip():
+    time, difference, late = window_waves([(2e-9, 1e-9)], 0.45e-9)
+    with pytest.raises(MeasureError):
+        pump.window_delay(time, difference, np.roll(late, 1000), 0.9)
+    with pytest.raises(MeasureError):
+        pump.window_delay(time, difference, np.zeros_like(time), 0.9)
+    with pytest.raises(MeasureError):
+        pump.window_delay(time, difference, late[:-1], 0.9)

@@ -164,8 +164,8 @@ What is not met, with its reason, is listed in `signoff/pending`:
   Simulation cost).
 - Smaller findings of the last review: the duty bench still calibrates at the swing of a short
   tail walk, the jitter estimate leaves out the dividers and the detector's flip-flops, the model
-  takes LOCK_WIN's delay and the duty figures as typed values, the `osc` bench loads the tank with 25 fF a side, and the start bench does not
-  follow the logic's pace.
+  takes the duty corrector's figures as typed values, the `osc` bench loads the tank with 25 fF a
+  side, and the start bench does not follow the logic's pace.
 
 The parameter sets in `tests/cases/` that the logic bench and the model's tests use were written
 from `signoff sim signoff/antclk.toml model` runs at tt, ss and ff of this design (each file
