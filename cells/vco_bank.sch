@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 760 0 0 {name=p6 lab=BAND1}
 C {devices/ipin.sym} -400 800 0 0 {name=p7 lab=BAND0}
 N -400 600 -320 600 {}
 C {devices/lab_pin.sym} -320 600 0 1 {name=l1 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 180 0 0 {name=C1 W=14.75 L=14.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 180 0 0 {name=C1 W=14.52 L=14.52 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -200 0 -200 150 {}
 N -200 210 -200 360 {}
 T {fixed part, sets band 7} -380 420 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-N -300 -500 2900 -500 {lab=VDD}
+N -300 -500 2850 -500 {lab=VDD}
 N -300 -300 120 -300 {lab=TP}
 N 120 -300 120 -60 {lab=TP}
 N 120 -60 120 170 {lab=TP}
@@ -142,7 +142,7 @@ N 2410 -10 2560 -10 {lab=VCTRL}
 N 2500 -200 2500 -170 {lab=VP2}
 N 2500 -170 2460 -170 {lab=VP2}
 N 2460 -170 2460 -130 {lab=VP2}
-N 2460 -70 2460 200 {lab=VDD}
+N 2460 -70 2460 20 {lab=VB2}
 N 2650 -260 2650 -280 {lab=TN}
 N 2650 -280 2690 -280 {lab=TN}
 N 2690 -280 2690 -360 {lab=TN}
@@ -155,20 +155,19 @@ N 2560 -10 2710 -10 {lab=VCTRL}
 N 2650 -200 2650 -170 {lab=VN2}
 N 2650 -170 2610 -170 {lab=VN2}
 N 2610 -170 2610 -130 {lab=VN2}
-N 2610 -70 2610 200 {lab=VDD}
+N 2610 -70 2610 20 {lab=VB2}
 N 2160 80 2310 80 {lab=VB1}
 N 2310 80 2850 80 {lab=VB1}
 N 1860 140 2010 140 {lab=VB0}
 N 2010 140 2850 140 {lab=VB0}
-N 2460 200 2610 200 {lab=VDD}
-N 2610 200 2890 200 {lab=VDD}
+N 2460 20 2610 20 {lab=VB2}
+N 2610 20 2850 20 {lab=VB2}
 N 2850 -500 2850 -130 {lab=VDD}
-N 2850 -70 2850 80 {lab=VB1}
+N 2850 -70 2850 20 {lab=VB2}
 N 2850 80 2850 80 {lab=VB1}
 N 2850 140 2850 140 {lab=VB0}
 N 2850 140 2850 290 {lab=VB0}
 N 2850 350 2850 780 {lab=VSS}
-N 2890 -500 2890 200 {lab=VDD}
 C {devices/iopin.sym} -300 -500 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 780 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -300 0 1 {name=p3 lab=TP}
@@ -240,34 +239,37 @@ C {sky130_fd_pr/res_high_po.sym} 2010 -100 0 0 {name=R7 W=0.35 L=50 model=res_hi
 C {devices/lab_pin.sym} 1990 -100 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 2010 -170 0 1 {name=l60 lab=VN0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -230 0 0 {name=C7 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2220 -120 0 0 {name=M13 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2220 -120 0 0 {name=M13 L=1 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -120 0 0 {name=l63 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2160 -100 0 0 {name=R8 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2140 -100 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 2160 -170 0 1 {name=l66 lab=VP1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 -230 0 0 {name=C8 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2370 -120 0 0 {name=M14 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2370 -120 0 0 {name=M14 L=1 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2390 -120 0 0 {name=l69 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2310 -100 0 0 {name=R9 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2290 -100 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 2310 -170 0 1 {name=l72 lab=VN1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -230 0 0 {name=C9 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 -120 0 0 {name=M15 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2520 -120 0 0 {name=M15 L=0.9 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2540 -120 0 0 {name=l75 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2460 -100 0 0 {name=R10 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2440 -100 0 0 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 2460 -170 0 1 {name=l78 lab=VP2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -230 0 0 {name=C10 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2670 -120 0 0 {name=M16 L=0.35 W=27 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2670 -120 0 0 {name=M16 L=0.9 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2690 -120 0 0 {name=l81 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2610 -100 0 0 {name=R11 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2590 -100 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 2610 -170 0 1 {name=l84 lab=VN2}
-C {sky130_fd_pr/res_high_po.sym} 2850 -100 0 0 {name=R3 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2850 110 0 0 {name=R4 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2850 -100 0 0 {name=R3 W=1 L=35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2850 110 0 0 {name=R4 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2850 320 0 0 {name=R5 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2830 -100 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 2830 110 0 0 {name=l89 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2850 50 0 0 {name=R12 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2830 50 0 0 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 2850 20 0 0 {name=l94 lab=VB2}
 C {devices/lab_pin.sym} 2830 320 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 2850 80 0 0 {name=l91 lab=VB1}
 C {devices/lab_pin.sym} 2850 140 0 0 {name=l92 lab=VB0}
@@ -299,17 +301,18 @@ T {coupling, 0.9 of the swing} 2070 -250 0 0 0.2 0.2 {}
 T {varactor, Q 250} 2120 -130 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 1910 -10 0 0 0.2 0.2 {}
 T {coupling, 0.9 of the swing} 2220 -250 0 0 0.2 0.2 {}
-T {varactor, Q 250} 2270 -130 0 0 0.2 0.2 {}
+T {thick oxide, survives VCTRL at 0 V} 2270 -130 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 2060 -10 0 0 0.2 0.2 {}
 T {coupling, 0.9 of the swing} 2370 -250 0 0 0.2 0.2 {}
-T {varactor, Q 250} 2420 -130 0 0 0.2 0.2 {}
+T {as M13} 2420 -130 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 2210 -10 0 0 0.2 0.2 {}
 T {coupling, 0.9 of the swing} 2520 -250 0 0 0.2 0.2 {}
-T {varactor, Q 250} 2570 -130 0 0 0.2 0.2 {}
+T {native, 0.9 um puts its step near 1.3 V} 2570 -130 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 2360 -10 0 0 0.2 0.2 {}
 T {coupling, 0.9 of the swing} 2670 -250 0 0 0.2 0.2 {}
-T {varactor, Q 250} 2720 -130 0 0 0.2 0.2 {}
+T {as M15} 2720 -130 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 2510 -10 0 0 0.2 0.2 {}
-T {staggered varactor biases} 2875 -110 0 0 0.2 0.2 {}
-T {stagger step} 2875 100 0 0 0.2 0.2 {}
-T {lowest group} 2875 310 0 0 0.2 0.2 {}
+T {VB2 tap, 1.45 V} 2875 -110 0 0 0.2 0.2 {}
+T {stagger step} 2875 40 0 0 0.2 0.2 {}
+T {VB1 tap, 1.3 V} 2875 100 0 0 0.2 0.2 {}
+T {lowest group, 1.0 V} 2875 310 0 0 0.2 0.2 {}
