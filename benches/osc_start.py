@@ -19,6 +19,9 @@ HOLD = 60e-9
 DWELL = 150e-9
 STEADY = 250e-9
 SETTLED_READ = 150e-9
+# VCTRL held at each end of the pump's range after the steady state, five of the
+# varactor gates' bias time constants (50 kohm on about 0.4 pF)
+EXTREME_HOLD = 100e-9
 
 # a 1 mV differential kick stands in for the noise that the transient lacks
 KICK_VOLTS = 1e-3
@@ -29,7 +32,9 @@ TANK = ("xclock.tp", "xclock.tn")
 PAIR = {"m1": ("xclock.tp", "xclock.xvco.xcore.gp"), "m2": ("xclock.tn", "xclock.xvco.xcore.gn")}
 TAIL = "xclock.xvco.xcore.tail"
 VGB = "xclock.xvco.vgb"
-VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp0", "vn0", "vp1", "vn1", "vp2", "vn2")]
+THIN_VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp0", "vn0")]
+THICK_VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp1", "vn1", "vp2", "vn2")]
+VARACTOR_GATES = THIN_VARACTOR_GATES + THICK_VARACTOR_GATES
 DRAIN_CURRENT = "@m.xclock.xvco.xcore.x{device}.msky130_fd_pr__nfet_01v8_lvt[id]"
 BANK = {f"bit{bit}": (f"xclock.xvco.xbank.a{bit}", f"xclock.xvco.xbank.b{bit}", f"band{bit}")
         for bit in range(4)}
@@ -145,8 +150,18 @@ def run_sequence(name, text):
     return times, values, decisions, int(float(chosen[-1])), elapsed
 
 
+def extremes():
+    """VCTRL at 0 V, then at VDD, each through the bench's own source and filter."""
+    return [([("vctrl", 0.0)], EXTREME_HOLD), ([("vctrl", vdd)], EXTREME_HOLD)]
+
+
 def figures(prefix, times, values, decisions, chosen, hold, end=None):
-    """Every figure of one start run up to end (the run's end by default), printed under prefix."""
+    """Every figure of one start run, printed under prefix.
+
+    The oscillator's figures and the pair's and bank's stress are read up to end,
+    the steady state's end (the run's end by default). The varactors' oxides are
+    read over the whole run, so any VCTRL probe after the steady state counts.
+    """
     end = times[-1] if end is None else end
     tank = values[f"v({TANK[0]})"] - values[f"v({TANK[1]})"]
     for decided, code, low, high, vgb in decisions:
@@ -176,15 +191,16 @@ def figures(prefix, times, values, decisions, chosen, hold, end=None):
     print(f"{prefix}tail_v = {measure.average(times, values[f'v({TAIL})'], end - 50e-9, end):.4f}")
 
     # largest device voltages over hold, search and steady state
-    stress = {"pair_vdg_v": 0.0, "pair_vds_v": 0.0, "varactor_oxide_v": 0.0}
+    stress = {"pair_vdg_v": 0.0, "pair_vds_v": 0.0}
     for drain, gate in PAIR.values():
         stress["pair_vdg_v"] = max(stress["pair_vdg_v"], oscillator.largest_difference(
             times, values[f"v({drain})"], values[f"v({gate})"], 0.0, end))
         stress["pair_vds_v"] = max(stress["pair_vds_v"], oscillator.largest_difference(
             times, values[f"v({drain})"], values[f"v({TAIL})"], 0.0, end))
-    for gate in VARACTOR_GATES:
-        stress["varactor_oxide_v"] = max(stress["varactor_oxide_v"], oscillator.largest_difference(
-            times, values[f"v({gate})"], values["v(vctrl_osc)"], 0.0, end))
+    for name, gates in (("varactor_oxide_v", THIN_VARACTOR_GATES),
+                        ("thick_varactor_oxide_v", THICK_VARACTOR_GATES)):
+        stress[name] = max(oscillator.largest_difference(
+            times, values[f"v({gate})"], values["v(vctrl_osc)"], 0.0, times[-1]) for gate in gates)
 
     # band 7 leaves bit 3 off, so the bank's worst covers both states
     cells = {name: tuple(values[f"v({node})"] for node in nodes) for name, nodes in BANK.items()}
@@ -196,10 +212,17 @@ def figures(prefix, times, values, decisions, chosen, hold, end=None):
 
 
 def main():
-    stop = HOLD + (HIGHEST_CODE - LOWEST_CODE + 1) * DWELL + STEADY + 10e-9
+    stop = HOLD + (HIGHEST_CODE - LOWEST_CODE + 1) * DWELL + STEADY + 2 * EXTREME_HOLD + 10e-9
     times, values, decisions, chosen, elapsed = run_sequence(
-        "start", sequence_deck(stop, HOLD, DWELL, STEADY))
-    figures("", times, values, decisions, chosen, HOLD)
+        "start", sequence_deck(stop, HOLD, DWELL, STEADY, probes=extremes()))
+    steady_end = decisions[-1][0] + STEADY
+    figures("", times, values, decisions, chosen, HOLD, steady_end)
+
+    # VCTRL reached at the end of each hold
+    vctrl = values["v(vctrl_osc)"]
+    for name, hold_end in (("vctrl_low_v", steady_end + EXTREME_HOLD),
+                           ("vctrl_high_v", steady_end + 2 * EXTREME_HOLD)):
+        print(f"{name} = {measure.average(times, vctrl, hold_end - 5e-9, hold_end):.4f}")
     print_cost("start", times.size, elapsed)
 
 
