@@ -274,10 +274,12 @@ def sources(vdd, netlist_text):
                {"VB1": f"{core}.vb1", "VP1": f"{core}.vp1", "VSS": 0.0},
                "VP1", "vb1", "vp1", copies=2),
         Source("varactor gate resistor 2", "varactor bias", {"vco_core": ["XR10"]},
-               {"VDD": vdd, "VP2": f"{core}.vp2", "VSS": 0.0},
-               "VP2", "vdd", "vp2", copies=2),
+               {"VB2": f"{core}.vb2", "VP2": f"{core}.vp2", "VSS": 0.0},
+               "VP2", "vb2", "vp2", copies=2),
         Source("varactor divider top", "varactor bias", {"vco_core": ["XR3"]},
-               {"VDD": vdd, "VB1": f"{core}.vb1", "VSS": 0.0}, "VB1", "vdd", "vb1"),
+               {"VDD": vdd, "VB2": f"{core}.vb2", "VSS": 0.0}, "VB2", "vdd", "vb2"),
+        Source("varactor divider upper", "varactor bias", {"vco_core": ["XR12"]},
+               {"VB2": f"{core}.vb2", "VB1": f"{core}.vb1", "VSS": 0.0}, "VB1", "vb2", "vb1"),
         Source("varactor divider middle", "varactor bias", {"vco_core": ["XR4"]},
                {"VB1": f"{core}.vb1", "VB0": f"{core}.vb0", "VSS": 0.0}, "VB0", "vb1", "vb0"),
         Source("varactor divider bottom", "varactor bias", {"vco_core": ["XR5"]},
@@ -295,11 +297,11 @@ FAST_NODES = {"tp": (12, 0.02), "tail": (8, 0.02), "gp": (6, 0.02), "coil": (6, 
 # The tail's slow kick gives the frequency pushing that follows a lasting change
 # of the tail current, which the fast kicks' short windows miss.
 SLOW_NODES = {"vgb": 0.01, "vp0": 0.01, "vp1": 0.01, "vp2": 0.01, "vb0": 0.01, "vb1": 0.01,
-              "tail": 0.05}
+              "vb2": 0.01, "tail": 0.05}
 NODE_PATHS = {"tp": "tp", "tail": "xvco.xcore.tail", "gp": "xvco.xcore.gp",
               "vgb": "xvco.vgb", "vp0": "xvco.xcore.vp0",
               "vp1": "xvco.xcore.vp1", "vp2": "xvco.xcore.vp2", "vb0": "xvco.xcore.vb0",
-              "vb1": "xvco.xcore.vb1"}
+              "vb1": "xvco.xcore.vb1", "vb2": "xvco.xcore.vb2"}
 AC_GROUND = ("vdd", "vss")
 
 
@@ -708,7 +710,8 @@ def densities(runner, source_list, bias):
     for index, source in enumerate(source_list):
         lines += fixture(source, index, runner.netlist_text,
                          {(index, node): bias[(index, node)][0] for node in source.hold})
-    control = [".control"]
+    # squared densities keep each device's sign, and the header names the devices
+    control = [".control", "set sqrnoise", "set wr_vecnames"]
     for j in range(PHASES):
         for index, source in enumerate(source_list):
             for node in source.hold:
@@ -716,8 +719,8 @@ def densities(runner, source_list, bias):
                 control.append(f"alter {name} dc = {bias[(index, node)][j]:.6f}")
         for index, source in enumerate(source_list):
             # noise leaves its integrated plot current, so step back to the spectrum
-            control += [f"noise v(out{index}) vsense{index} {NOISE_SWEEP}", "setplot previous",
-                        f"wrdata {runner.run_dir / f'noise_{index}_{j}.dat'} onoise_spectrum",
+            control += [f"noise v(out{index}) vsense{index} {NOISE_SWEEP} 1", "setplot previous",
+                        f"wrdata {runner.run_dir / f'noise_{index}_{j}.dat'} all",
                         "destroy all"]
     control.append(".endc")
     text = runner.deck("noise", "\n".join(lines + control), klu=False)
@@ -728,16 +731,35 @@ def densities(runner, source_list, bias):
     for index, source in enumerate(source_list):
         rows = []
         for j in range(PHASES):
-            path = runner.run_dir / f"noise_{index}_{j}.dat"
-            try:
-                data = np.loadtxt(path, ndmin=2)
-            except (OSError, ValueError) as error:
-                raise NoiseError(f"cannot read {path}: {error}") from error
-            if data.shape[1] != 2 or not np.all(np.isfinite(data)):
-                raise NoiseError(f"{path}: not a noise spectrum")
-            rows.append(data[:, 1] ** 2)
-        result[source.name] = (data[:, 0], np.array(rows))
+            frequency, density = device_sum(runner.run_dir / f"noise_{index}_{j}.dat")
+            rows.append(density)
+        result[source.name] = (frequency, np.array(rows))
     return result
+
+
+def device_sum(path):
+    """Frequency and the sum of every device's noise contributions in one .noise output.
+
+    A negative contribution is clipped to zero before the sum. The kit's
+    g5v0d10v5 reads negative thermal noise when fully on, and summed as it is
+    it would cancel other devices' noise.
+    """
+    try:
+        names = path.read_text().splitlines()[0].split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, IndexError, ValueError) as error:
+        raise NoiseError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != len(names) or data.shape[1] % 2 or not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: not a noise spectrum")
+    columns = {name: data[:, k] for k, name in enumerate(names) if k % 2}
+    devices = [name for name in columns
+               if name.startswith("onoise") and name != "onoise_spectrum"]
+    # a device's total is left out where its parts are listed
+    parts = [name for name in devices
+             if not any(other.startswith((name + ".", name + "_")) for other in devices)]
+    if not parts:
+        raise NoiseError(f"{path}: no device contributions")
+    return data[:, 0], sum(np.clip(columns[name], 0.0, None) for name in parts)
 
 
 def split_density(frequency, spectra, f0, offsets):

@@ -169,6 +169,23 @@ def test_coil_inductance_counts_the_coupling():
     assert capacitance == pytest.approx(1 / (3.3e-9 * (2 * np.pi * 4e9) ** 2))
 
 
+def test_device_sum_clips_a_negative_part(tmp_path):
+    parts = {"inoise_spectrum": 9.0, "onoise.m.xm13.mdev": 1.0, "onoise.m.xm13.mdev.id": -1.0,
+             "onoise.m.xm13.mdev.1overf": 2.0, "onoise_r.xr12.rbody": 3.0,
+             "onoise_r.xr12.rbody_thermal": 3.0, "onoise_spectrum": 4.0}
+    frequency = np.array([1e3, 1e6, 4e9])
+    names, columns = ["frequency", "frequency"], [frequency, frequency]
+    for name, value in parts.items():
+        names += ["frequency", name]
+        columns += [frequency, np.full(3, value * 1e-24)]
+    path = tmp_path / "noise.dat"
+    path.write_text(" ".join(names) + "\n" + "\n".join(
+        " ".join(f"{value:.6e}" for value in row) for row in np.column_stack(columns)) + "\n")
+    read_frequency, density = noise.device_sum(path)
+    assert np.allclose(read_frequency, frequency)
+    assert np.allclose(density, 5e-24)
+
+
 def test_missing_or_garbled_input_fails():
     with pytest.raises(noise.NoiseError):
         noise.subcircuit_lines(NETLIST, "nokit_cell")
