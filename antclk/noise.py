@@ -648,7 +648,10 @@ def slow_isf(runner, point, period, charge_unit, vectors):
     times, reference, edges_reference = run("isf_slow_reference", [], vectors)
     result, reached = {}, {}
     for k, (node, share) in enumerate(SLOW_NODES.items()):
-        kick = SETTLE + period * k / len(SLOW_NODES)
+        # Each kick sits half a slot into its share of the cycle. On whole slots, ngspice
+        # stopped with "timestep too small" at the clock edge 7 ns after the vp1 and vb2 kicks,
+        # at tt and ss, even with no charge in the kick.
+        kick = SETTLE + period * (k + 0.5) / len(SLOW_NODES)
         charge = share * charge_unit
         path = node_paths(runner.netlist_text)[node]
         _, _, edges = run(f"isf_slow_{node}", [(path, kick, charge)], ["v(tp)", "v(tn)"])
