@@ -288,19 +288,47 @@ Bank switches above 1.95 V when off
    9 MHz. With ON_BIAS as well (commit 62daa94) the same bench gives 3.643 GHz, 4.368 GHz and
    173.8 %, and band 7 still reaches 4.000 GHz at 1.044 V, as before.
 
-Upper varactor oxides at low VCTRL, attempt 1 (not kept)
-   The top varactor group sits on VDD, so at ff in band 13 its oxide passes 1.95 V once VCTRL
-   falls below about 0.41 V, and a band trial that runs too fast or the one pump pulse before a
-   lost reference is caught takes VCTRL that low. Both upper groups were moved to the kit's
-   thick-oxide devices (g5v0d10v5 on a 1.3 V tap, the native nfet_03v3_nvt on a new 1.45 V tap),
-   with the stagger fitted again, and ``osc_start`` held VCTRL at 0 V and at VDD after its steady
-   state to read the oxides there. ``signoff sim`` runs on that schematic kept the local Kvco
-   within 91.8 to 126.1 MHz/V from 0.55 to 1.25 V at every corner and met the tuning rows, with
-   the top of the bank at ss only 16 MHz inside ``tuning_high``. ``osc_start`` read 1.471 V on
-   the thin group and 1.956 V on the thick ones at ff, and the figure of merit at tt was
-   -180.63 dB (estimate). Put together with the TRACK leaf and the tail trim below, the design
-   was too slow for CI, and the loop, model, pump and duty benches were never run on these
-   varactors, so they were taken out with the rest.
+Upper varactor oxides at low VCTRL
+   The top varactor group sat on VDD, so at ff in band 13 its oxide passed 1.95 V once VCTRL fell
+   below about 0.41 V, and a band trial that runs too fast or the one pump pulse before a lost
+   reference is caught takes VCTRL that low. The middle group is now nfet_g5v0d10v5 (W 36, L 1)
+   on VB1 (1.29 V) and the top group the native nfet_03v3_nvt (W 40, L 0.9) on a new VB2 tap
+   (1.45 V), both thick oxide. The native device's threshold sits near zero at its shortest
+   length, which would put its step above the tuning range, so it is drawn at 0.9 um, the
+   longest length of its model bins, where its step falls near 1.3 V. In a scratch sweep of the
+   branch's capacitance at 4 GHz the three groups then step near 0.5, 0.65 and 1.3 V, against
+   0.5, 0.85 and 1.3 V before, and span 95 fF a side from 0.4 to 1.4 V against 94 fF. The thick devices add
+   about 29 fF a side of fixed capacitance, so the bank's fixed MIM went from 14.75 to 14.52 um.
+   The tap chain stays on res_high_po (see the note on res_xhigh_po below). ``osc_start`` now
+   holds VCTRL at 0 V and then at VDD for 100 ns each after its steady state, through the
+   bench's own 200 ohm and filter, and reads the thin and thick groups apart.
+
+   ``signoff sim signoff/antclk.toml osc --corner X`` on the schematic of commit 09cbdcd gave these
+   tuning figures. Band 7 spans 3.911 to 4.029 GHz over 0.4 to 1.4 V at tt, and 4.000 GHz is
+   held in band 6 at 0.77 V at tt, band 1 at 0.86 V at ss and band 12 at 0.73 V at ff.
+
+   ======  ==========  ===========  ===========
+   Corner  tuning_low  tuning_high  overlap
+   ======  ==========  ===========  ===========
+   tt      3.634 GHz   4.360 GHz    184.1 %
+   ss      3.411 GHz   4.114 GHz    157.4 %
+   ff      3.858 GHz   4.591 GHz    213.8 %
+   ======  ==========  ===========  ===========
+
+   ``signoff sim signoff/antclk.toml osc_start --corner X`` (bench of commit 95e17f1, schematic) gave the
+   oxides below, with VCTRL at 8 to 10 mV and within 14 mV of VDD at the ends of the holds. The
+   thick groups' row takes 3.3 V, the native device's rating in the kit's device list. The other
+   stress rows, conduction and envelope held as well (ss: code 7, 44.55 % conduction).
+
+   ======  ===============  ================  ==========  ==========
+   Corner  varactor_oxide   thick oxide       class_c     tail code
+   ======  ===============  ================  ==========  ==========
+   tt      1.409 V          1.831 V           36.00 %     2
+   ss      1.346 V          1.746 V           44.55 %     7
+   ff      1.470 V          1.913 V           32.12 %     0
+   ======  ===============  ================  ==========  ==========
+
+   @NOISE@
 
 Temperature budget of one band, attempt 3: TRACK (not kept)
    The plan's slow tracking path was built: a ``vco_track`` leaf with three staggered varactor
@@ -647,6 +675,14 @@ Slow kicks landing on earlier kicks
    kick. A 20 uA step into the tail node showed about 30 times less frequency pushing. Each slow
    node now gets its own run against one run without kicks, and the step still to come at the
    end of its 50 ns window is extrapolated from the decay of the lag's slope.
+
+Slow kick runs stopped at a clock edge
+   With the VB2 tap the bench kicks eight slow nodes, and the kicks fell on eighths of the cycle.
+   The runs kicked on vp1 and vb2 then stopped with "timestep too small" at 37 ns, the envelope
+   comparators' clock edge 7 ns after the kick, at tt and at ss. They stopped the same way with
+   no charge in the kick, with gear integration and with a sparse solver, so the kick's time
+   point alone set it off. Each kick now sits half a slot into its share of the cycle, and all
+   eight runs pass at both corners in scratch runs of the bench's decks.
 
 Model
 -----
