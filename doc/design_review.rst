@@ -396,10 +396,15 @@ thick-oxide device (T1 to T5).
      - The top varactor group sat on VDD, so at ff in band 13 its oxide passed 1.95 V once VCTRL
        fell below about 0.41 V, while the stress row read only at VCTRL 0.9 V.
      - high
-     - Not in the design yet. Thick-oxide upper groups (g5v0d10v5 and the native nfet_03v3_nvt on
-       their own taps) met every oscillator row they were run on, but were taken out with TRACK and
-       the tail trim for CI's time (Design failures, Oscillator).
-     - Not covered yet (``signoff/pending``, review-M2).
+     - The middle group is nfet_g5v0d10v5 on VB1 (1.29 V) and the top group the native
+       nfet_03v3_nvt on a new VB2 tap (1.45 V), both thick oxide, with the stagger and the bank's
+       fixed MIM refitted. The lowest group keeps the thin lvt device on VB0 (0.99 V), which sees
+       at most VB0 plus its swing with VCTRL at 0 V.
+     - ``varactor_oxide`` (thin group, 1.95 V) and ``thick_varactor_oxide`` (thick groups, 3.3 V)
+       in the ``osc_start`` bench at every corner, read over hold, tail search, steady state and
+       VCTRL held at 0 V and at VDD through the bench's source. ``signoff sim`` runs on the
+       schematic gave 1.409, 1.346 and 1.470 V on the thin group and 1.831, 1.746 and 1.913 V on
+       the thick ones at tt, ss and ff, with the tuning rows met (Design failures, Oscillator).
    * - M3
      - The clean-clone run took 96 minutes, with every oscillator deck carrying the whole clock path
        at 4 GHz and the model bench counted twice (rows, then its fault), which leaves no room under
@@ -467,8 +472,11 @@ thick-oxide device (T1 to T5).
      - No floor on VCTRL near 0.45 V stops 231 to 243 uA of DN at ff and still passes under 1 uA at
        the lowest lock point, and lowering only the taps collapses the stagger.
      - high
-     - No clamp. The thick-oxide groups of M2 are the fix, not in the design yet.
-     - Not covered yet, as M2.
+     - No clamp. The upper groups are thick oxide (M2), so VCTRL may reach either rail. The
+       phase-noise estimate sums each device's noise parts with a negative part clipped to zero,
+       since the kit reads negative thermal noise for a fully-on g5v0d10v5 device.
+     - As M2 for the oxides. ``antclk/noise.py`` (``device_sum``) and its test in
+       ``tests/test_noise.py`` for the noise sum.
    * - N4
      - At ff and -40 C the Class-C window spans about 84 to 96 x IB, and one 48 x IB code is +55 %
        at code 0, so after the tracker's step at 125 C the pair's drain-gate voltage is 1.954 V.

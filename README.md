@@ -25,7 +25,9 @@ detector meets its reference, and the pair settles into Class-C, conducting for 
 of each period. The logic steps ITAIL up from its lowest code until VGB sits inside the window
 that VGB_LO and VGB_HI report. The coil is a pi model whose halves are coupled (k = 0.65), 2 nH
 and Q 11 at 4 GHz and 27 C, with its series resistance on the kit's top metal. Tuning is a 4-bit
-bank of unit MIM cells and three groups of AC-coupled MOS varactors at staggered bias. An off
+bank of unit MIM cells and three groups of AC-coupled MOS varactors at staggered bias. The
+upper two groups are thick-oxide devices (nfet_g5v0d10v5 and the native nfet_03v3_nvt on taps
+of 1.29 and 1.45 V), so their oxides stay inside the kit's limits with VCTRL at either rail. An off
 cell's switch nodes follow the tank through their MIMs, so they are biased near mid-supply from
 a resistor tap on the tank's centre rather than from the tank, which keeps the off switch and
 its pull-downs inside the kit's 1.95 V over the whole swing. The pull-downs return to a second
@@ -120,7 +122,8 @@ and its `osc` bench had given tuning_low 3.642, 3.417 and 3.868 GHz, tuning_high
 | lock_win_fb_near | at most 0  | 0 | 0 | 0 | 0 (tt) | schematic | `pump`, CI |
 | pair_drain_gate | at most 1.95 V | 1.685 | 1.553 | 1.878 | 1.878 (ff) | schematic | `osc_start`, CI |
 | pair_drain_source | at most 1.95 V | 1.57 | 1.565 | 1.621 | 1.621 (ff) | schematic | `osc_start`, CI |
-| varactor_oxide | at most 1.95 V | 1.462 | 1.312 | 1.505 | 1.505 (ff) | schematic | `osc_start`, CI |
+| varactor_oxide | at most 1.95 V | 1.409 | 1.346 | 1.470 | 1.470 (ff) | schematic | `osc_start`, `signoff sim` at 95e17f1, VCTRL held at 0 V and VDD |
+| thick_varactor_oxide | at most 3.3 V | 1.831 | 1.746 | 1.913 | 1.913 (ff) | schematic | `osc_start`, as above |
 | bank_drain_gate | at most 1.95 V | 1.778 | 1.687 | 1.860 | 1.860 (ff) | schematic | `osc_start`, `signoff sim` at 62daa94 (tt) and eeb483f (ss, ff) |
 | bank_drain_source | at most 1.95 V | 1.454 | 1.327 | 1.453 | 1.454 (tt) | schematic | `osc_start`, as above |
 | ref_lost_vctrl_move | at most 100 mV | 51.67 | 41.68 | 58.95 | 58.95 (ff) | schematic | `pump`, `signoff sim` at d01bee0 (tt), 5d4ec0c (ss), 0ce7250 (ff) |
@@ -129,8 +132,9 @@ and its `osc` bench had given tuning_low 3.642, 3.417 and 3.868 GHz, tuning_high
 The power row binds at tt and the jitter rows at ss alone, as the specification states them. At
 ff the model bench prints the loop figures twice: for band 13, which the bench's preset keeps
 (lock VCTRL nearest 0.9 V), and for band 12, which the model's own search keeps. The mismatch
-rows hold 20 fixed-seed samples at tt. `lock_win_fb_*`, `pair_*`, `varactor_oxide`, `bank_*`,
-`ref_lost_vctrl_move` and `ref_return_charge` are the project's own rows. The figures of merit
+rows hold 20 fixed-seed samples at tt. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
+`thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move` and `ref_return_charge` are the
+project's own rows. The figures of merit
 and jitter are estimates from the impulse sensitivity and `.noise`, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The closed loop's transistor run started within 1.42 MHz and 0.47 % of the open-loop
 run's frequency and swing at every corner (bounds 2 MHz and 1 %).
@@ -149,11 +153,9 @@ What is not met, with its reason, is listed in `signoff/pending`:
   CI: 47.6 MHz of drift at VCTRL 0.9 V at tt, 93.1 MHz needed against 85.9 MHz). Two attempts at
   varactor taps that fall with temperature were not kept (Design failures, Oscillator). The
   third, the plan's TRACK path after lock, was built with its logic, model and bench cases and
-  held lock over the logic bench's drift ramps, but was taken out with the two repairs below
-  because the design with all three was on course for more than CI's 120 minutes.
-- The top varactor group still sits on VDD, so its oxide passes 1.95 V once VCTRL falls below
-  about 0.41 V at ff, and `varactor_oxide` reads it at 0.9 V only. Thick-oxide upper groups met
-  every oscillator row they were run on and were taken out for CI's time.
+  held lock over the logic bench's drift ramps, but was taken out with the tail trim below and
+  the first thick-oxide varactors, because the design with all three was on course for more
+  than CI's 120 minutes.
 - The tail trim is still 3 bits of about 48 x IB, with no spare code at ss or ff, and each code
   change after lock is a step (17 ps of FB for one code at tt in a scratch whole-loop run).
   `osc_temp` at ff and 125 C leaves the pair's drain-gate voltage at 1.954 V once the tracker
