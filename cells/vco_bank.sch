@@ -16,8 +16,8 @@ C {devices/lab_pin.sym} -320 600 0 1 {name=l1 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 180 0 0 {name=C1 W=14.52 L=14.52 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -200 0 -200 150 {}
 N -200 210 -200 360 {}
-T {fixed part, sets band 7} -380 420 0 0 0.2 0.2 {}
-T {to 4.0 GHz at 0.9 V} -380 445 0 0 0.2 0.2 {}
+T {fixed part, less the thick} -380 420 0 0 0.2 0.2 {}
+T {varactors' 29 fF a side} -380 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=C2 W=4.1 L=4.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 0 0 0 30 {}
 N 0 90 0 120 {}

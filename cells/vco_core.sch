@@ -301,7 +301,7 @@ T {coupling, 0.9 of the swing} 2070 -250 0 0 0.2 0.2 {}
 T {varactor, Q 250} 2120 -130 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 1910 -10 0 0 0.2 0.2 {}
 T {coupling, 0.9 of the swing} 2220 -250 0 0 0.2 0.2 {}
-T {thick oxide, survives VCTRL at 0 V} 2270 -130 0 0 0.2 0.2 {}
+T {thick oxide for VCTRL at 0 V, L 1 for less overlap} 2270 -130 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 2060 -10 0 0 0.2 0.2 {}
 T {coupling, 0.9 of the swing} 2370 -250 0 0 0.2 0.2 {}
 T {as M13} 2420 -130 0 0 0.2 0.2 {}
@@ -312,7 +312,7 @@ T {bias, 50 kohm} 2360 -10 0 0 0.2 0.2 {}
 T {coupling, 0.9 of the swing} 2670 -250 0 0 0.2 0.2 {}
 T {as M15} 2720 -130 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 2510 -10 0 0 0.2 0.2 {}
-T {VB2 tap, 1.45 V} 2875 -110 0 0 0.2 0.2 {}
-T {stagger step} 2875 40 0 0 0.2 0.2 {}
-T {VB1 tap, 1.3 V} 2875 100 0 0 0.2 0.2 {}
+T {sets VB2 at 1.45 V} 2875 -110 0 0 0.2 0.2 {}
+T {sets VB1 at 1.3 V} 2875 40 0 0 0.2 0.2 {}
+T {stagger step} 2875 100 0 0 0.2 0.2 {}
 T {lowest group, 1.0 V} 2875 310 0 0 0.2 0.2 {}
