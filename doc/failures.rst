@@ -291,21 +291,21 @@ Bank switches above 1.95 V when off
 Upper varactor oxides at low VCTRL
    The top varactor group sat on VDD, so at ff in band 13 its oxide passed 1.95 V once VCTRL fell
    below about 0.41 V, and a band trial that runs too fast or the one pump pulse before a lost
-   reference is caught takes VCTRL that low. The middle group is now nfet_g5v0d10v5 (W 36, L 1)
-   on VB1 (1.29 V) and the top group the native nfet_03v3_nvt (W 40, L 0.9) on a new VB2 tap
-   (1.45 V), both thick oxide. The native device's threshold sits near zero at its shortest
-   length, which would put its step above the tuning range, so it is drawn at 0.9 um, the
-   longest length of its model bins, where its step falls near 1.3 V. In a scratch sweep of the
-   branch's capacitance at 4 GHz the three groups then step near 0.5, 0.65 and 1.3 V, against
-   0.5, 0.85 and 1.3 V before, and span 95 fF a side from 0.4 to 1.4 V against 94 fF. The thick devices add
-   about 29 fF a side of fixed capacitance, so the bank's fixed MIM went from 14.75 to 14.52 um.
-   The tap chain stays on res_high_po (see the note on res_xhigh_po below). ``osc_start`` now
-   holds VCTRL at 0 V and then at VDD for 100 ns each after its steady state, through the
-   bench's own 200 ohm and filter, and reads the thin and thick groups apart.
+   reference is caught takes VCTRL that low. The middle group is now nfet_g5v0d10v5 (W 36, L 1) on
+   VB1 (1.29 V) and the top group the native nfet_03v3_nvt (W 40, L 0.9) on a new VB2 tap (1.45 V),
+   both thick oxide. The native device's threshold sits near zero at its shortest length, which
+   would put its step above the tuning range, so it is drawn at 0.9 um, the longest length of its
+   model bins, where its step falls near 1.3 V. In a scratch sweep of the branch's capacitance
+   at 4 GHz the three groups then step near 0.5, 0.65 and 1.3 V, against 0.5, 0.85 and 1.3 V before,
+   and span 95 fF a side from 0.4 to 1.4 V against 94 fF. The thick devices add about 29 fF a side of
+   fixed capacitance, so the bank's fixed MIM went from 14.75 to 14.52 um. The tap chain stays on
+   res_high_po (see the note on res_xhigh_po below). ``osc_start`` now holds VCTRL at 0 V and then
+   at VDD for 100 ns each after its steady state, through the bench's own 200 ohm and filter, and
+   reads the thin and thick groups apart.
 
    ``signoff sim signoff/antclk.toml osc --corner X`` on the schematic of commit 09cbdcd gave these
-   tuning figures. Band 7 spans 3.911 to 4.029 GHz over 0.4 to 1.4 V at tt, and 4.000 GHz is
-   held in band 6 at 0.77 V at tt, band 1 at 0.86 V at ss and band 12 at 0.73 V at ff.
+   tuning figures. Band 7 spans 3.911 to 4.029 GHz over 0.4 to 1.4 V at tt, and 4.000 GHz is held
+   in band 6 at 0.77 V at tt, band 1 at 0.86 V at ss and band 12 at 0.73 V at ff.
 
    ======  ==========  ===========  ===========
    Corner  tuning_low  tuning_high  overlap
@@ -315,10 +315,10 @@ Upper varactor oxides at low VCTRL
    ff      3.858 GHz   4.591 GHz    213.8 %
    ======  ==========  ===========  ===========
 
-   ``signoff sim signoff/antclk.toml osc_start --corner X`` (bench of commit 95e17f1, schematic) gave the
-   oxides below, with VCTRL at 8 to 10 mV and within 14 mV of VDD at the ends of the holds. The
-   thick groups' row takes 3.3 V, the native device's rating in the kit's device list. The other
-   stress rows, conduction and envelope held as well (ss: code 7, 44.55 % conduction).
+   ``signoff sim signoff/antclk.toml osc_start --corner X`` (bench of commit 95e17f1, schematic)
+   gave the oxides below, with VCTRL at 8 to 10 mV and within 14 mV of VDD at the ends of the
+   holds. The thick groups' row takes 3.3 V, the native device's rating in the kit's device list.
+   The other stress rows, conduction and envelope held as well (ss: code 7, 44.55 % conduction).
 
    ======  ===============  ================  ==========  ==========
    Corner  varactor_oxide   thick oxide       class_c     tail code
@@ -328,7 +328,12 @@ Upper varactor oxides at low VCTRL
    ff      1.470 V          1.913 V           32.12 %     0
    ======  ===============  ================  ==========  ==========
 
-   @NOISE@
+   ``signoff sim signoff/antclk.toml osc_noise --corner X`` (commit 1cba5e6, schematic) gave a
+   figure of merit of -179.66 dB at tt and -176.10 dB at ss (estimate, against -172 dB), with
+   -115.0 and -112.9 dBc/Hz at 1 MHz. The varactor bias group is still the largest at -117.0 and
+   -115.3 dBc/Hz, and the new tap's step resistor adds -130.2 and -127.8 dBc/Hz. The thick devices'
+   channels are not among the bench's sources, and no device part read negative in these runs, but
+   the sum now clips a negative part to zero in case one does.
 
 Temperature budget of one band, attempt 3: TRACK (not kept)
    The plan's slow tracking path was built: a ``vco_track`` leaf with three staggered varactor
