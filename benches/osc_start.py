@@ -33,7 +33,8 @@ PAIR = {"m1": ("xclock.tp", "xclock.xvco.xcore.gp"), "m2": ("xclock.tn", "xclock
 TAIL = "xclock.xvco.xcore.tail"
 VGB = "xclock.xvco.vgb"
 THIN_VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp0", "vn0")]
-THICK_VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp1", "vn1", "vp2", "vn2")]
+THICK_VARACTOR_GATES = [f"xclock.xvco.xcore.{node}"
+                        for node in ("vp1", "vn1", "vp2", "vn2")]
 VARACTOR_GATES = THIN_VARACTOR_GATES + THICK_VARACTOR_GATES
 DRAIN_CURRENT = "@m.xclock.xvco.xcore.x{device}.msky130_fd_pr__nfet_01v8_lvt[id]"
 BANK = {f"bit{bit}": (f"xclock.xvco.xbank.a{bit}", f"xclock.xvco.xbank.b{bit}", f"band{bit}")
