@@ -191,7 +191,7 @@ def figures(prefix, times, values, decisions, chosen, hold, end=None):
     print(f"{prefix}vgb_v = {measure.average(times, values[f'v({VGB})'], end - 50e-9, end):.4f}")
     print(f"{prefix}tail_v = {measure.average(times, values[f'v({TAIL})'], end - 50e-9, end):.4f}")
 
-    # largest device voltages over hold, search and steady state
+    # largest device voltages to the steady state, the varactors' over the whole run
     stress = {"pair_vdg_v": 0.0, "pair_vds_v": 0.0}
     for drain, gate in PAIR.values():
         stress["pair_vdg_v"] = max(stress["pair_vdg_v"], oscillator.largest_difference(
