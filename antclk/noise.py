@@ -744,8 +744,8 @@ def device_sum(path):
     """Frequency and the sum of every device's noise contributions in one .noise output.
 
     A negative contribution is clipped to zero before the sum. The kit's
-    g5v0d10v5 reads negative thermal noise when fully on, and summed as it is
-    it would cancel other devices' noise.
+    g5v0d10v5 was seen to read negative thermal noise when fully on (design
+    review, N3), and summed as it is it would cancel other devices' noise.
     """
     try:
         names = path.read_text().splitlines()[0].split()
