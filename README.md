@@ -282,11 +282,22 @@ transfer to the output, from 10 kHz to 100 MHz: the oscillator's phase noise fro
 estimate, and the pump (while it conducts), the filter's resistor and the reference path from
 `.noise`.
 
+The model's detector holds both flip-flops in reset once two FB rises fall within one REF level,
+as the circuit's reference watch does, and lets go while REF is low again. The pump's currents
+fall linearly to zero at the rail that each switch pulls to, beyond the levels that the pump runs
+measure, so VCTRL stays between ground and the supply in a band trial that runs away. LOCK_WIN's
+delay is read from the same pump runs, from UP XOR DN rising to the window's trip with FB 1 ns
+off (442 ps at tt, `signoff sim` at 88b599c, schematic).
+
 VGB follows a table over the tail codes plus a slope with temperature, which the model bench
 measures by running the trimmed code again at the far end of the temperature range.
 
 The `model` bench measures every parameter at its corner from the schematics and prints
-`bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. It also runs the
+`bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. Its fit run
+starts beside the sweeps of the band nearest 4 GHz at 0.9 V and both neighbours, from a lock VCTRL
+guessed at 110 MHz/V, and runs again from the sweep's lock where the sweeps keep the other
+neighbour as the preset or 4 GHz falls outside the fit's points (at ff, where bands 12 and 13 lock
+about equally far from 0.9 V, it did so in a `signoff sim` run at acb74d5). It also runs the
 search at -40 C and at 125 C and prints the lock VCTRL that the band kept at one end needs at the
 other (`cold_to_hot_vctrl_v`, `hot_to_cold_vctrl_v`), with the frequency drift that `osc_temp`
 measured at tt. In the CI run above the bands kept hot need 0.599, 0.402 and 0.296 V cold at tt,
