@@ -297,7 +297,7 @@ The `model` bench measures every parameter at its corner from the schematics and
 starts beside the sweeps of the band nearest 4 GHz at 0.9 V and both neighbours, from a lock VCTRL
 guessed at 110 MHz/V, and runs again from the sweep's lock where the sweeps keep the other
 neighbour as the preset or 4 GHz falls outside the fit's points (at ff, where bands 12 and 13 lock
-about equally far from 0.9 V, it did so in a `signoff sim` run at acb74d5). It also runs the
+about equally far from 0.9 V, it did so in a `signoff sim` run at 85226e8). It also runs the
 search at -40 C and at 125 C and prints the lock VCTRL that the band kept at one end needs at the
 other (`cold_to_hot_vctrl_v`, `hot_to_cold_vctrl_v`), with the frequency drift that `osc_temp`
 measured at tt. In the CI run above the bands kept hot need 0.599, 0.402 and 0.296 V cold at tt,
