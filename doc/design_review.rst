@@ -415,10 +415,10 @@ thick-oxide device (T1 to T5).
        less a step at tt. The bank's new taps use res_high_po, because the kit's xhigh_po model
        costs a third of every oscillator deck's step. The band run and the sweeps of the loop and
        model benches start from the trimmed code's settled state and read after 50 ns instead of
-       150 ns, and the model bench's fit runs beside its sweeps from a guessed lock VCTRL. At tt
-       on an idle machine the model bench took 8.2 minutes against 9.6 and the loop bench 12.6
-       against 13.0, with the same rows within 1 % (``signoff sim`` at acb74d5 against d91965f,
-       schematic).
+       150 ns, and the model bench's fit runs beside its sweeps from a guessed lock VCTRL. At tt,
+       with two or three other runs on the machine, the model bench took 8.2 minutes against 9.6
+       and the loop bench 12.6 against 12.8, with the same rows within 1 % (``signoff sim`` at
+       acb74d5 against d91965f, schematic).
      - Partly. CI's wall time, printed by ``.ci/run``, and the README's table of minutes a corner. A
        run of the design with TRACK, the 4-bit trim and the thick varactors was on course for more
        than 120 minutes, so those were taken out (``signoff/pending``, ci-time).
