@@ -170,8 +170,12 @@ What is not met, with its reason, is listed in `signoff/pending`:
   side, and the start bench does not follow the logic's pace.
 
 The parameter sets in `tests/cases/` that the logic bench and the model's tests use were written
-from `signoff sim signoff/antclk.toml model` runs at tt, ss and ff of this design (each file
-names its run), with the Makefile's `low-gain` step for the high-capacitance, low-Kvco set.
+from `signoff sim signoff/antclk.toml model` runs at tt, ss and ff of the design before the
+thick-oxide varactors (each file names its run), with the Makefile's `low-gain` step for the
+high-capacitance, low-Kvco set. `make params` has not been run on this design yet. Its model
+bench (`signoff sim` at 360316a, schematic) keeps band 6 at 0.787 V and 126.5 MHz/V at tt, band
+1 at 0.855 V at ss and band 12 at 0.748 V at ff, where the sets hold band 6 at 0.734 V and
+127.4 MHz/V, band 1 at 0.758 V and band 13 at 0.997 V.
 
 ![Settling run, the first ten cycles of the transistor run and the model at tt](doc/lock.png)
 
