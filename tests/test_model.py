@@ -116,9 +116,14 @@ def test_early_feedback_discharges_and_the_step_decays():
     assert abs(errors[-1]) < 0.1e-9
 
 
+def four_ghz_loop():
+    # held at 0.9 V the tank runs at 4 GHz, so FB's period is 8 ns
+    return known_loop(f_ref=125e6, tuning_f_hz=[[4e9 + KVCO * (v - 0.9)
+                                                 for v in known_loop().tuning_vctrl_v]])
+
+
 def test_feedback_edges_follow_the_oscillator_period():
-    params = known_loop(f_ref=125e6, tuning_f_hz=[[4e9 + KVCO * (v - 0.9)
-                                                   for v in known_loop().tuning_vctrl_v]])
+    params = four_ghz_loop()
     plant = Plant(params)
     plant.start_in_lock(0.95, 1e-9)
     controls = Controls(band=7, hold_vctrl=True, hold_vgb=False)
@@ -128,15 +133,12 @@ def test_feedback_edges_follow_the_oscillator_period():
         seen = plant.cycle(controls)
         rises += [k * 8e-9 + t for t in seen.fb_edges]
         falls += [k * 8e-9 + t for t in seen.fb_falls]
-    # held at 0.9 V the tank runs at exactly 4 GHz, so FB's period is 8 ns
     assert np.diff(rises) == pytest.approx([8e-9] * (len(rises) - 1), rel=1e-9)
     assert falls[0] - rises[0] == pytest.approx(4e-9, rel=1e-6)
 
 
 def test_lost_reference_costs_one_feedback_period_of_down_current():
-    # held at 0.9 V the tank runs at 4 GHz, so FB's period is 8 ns
-    params = known_loop(f_ref=125e6, tuning_f_hz=[[4e9 + KVCO * (v - 0.9)
-                                                   for v in known_loop().tuning_vctrl_v]])
+    params = four_ghz_loop()
     plant = Plant(params)
     plant.start_in_lock(0.9, 1e-9)
     controls = Controls(band=7, hold_vctrl=False, hold_vgb=False)
