@@ -239,14 +239,7 @@ def test_band_across_temperature_is_nan_where_the_search_fails():
     assert math.isnan(vctrl)
 
 
-# A listed miss (signoff/pending): on the high-capacitance, low-Kvco set at 125 C only band 1
-# holds 4 GHz inside the monitor's window, 5 mV above VLO, and its trial ends below VLO.
-HOT_LOW_GAIN_MISS = pytest.mark.xfail(strict=True, reason="no band settles inside the window on "
-                                      "the high-capacitance, low-Kvco set at 125 C")
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff",
-                                    pytest.param("high_cap_low_kvco", marks=HOT_LOW_GAIN_MISS)])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "high_cap_low_kvco"])
 def test_committed_sets_lock(corner):
     params = load_params(CASES / f"params_{corner}.toml")
     result = model.lock_time_us(params)
