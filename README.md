@@ -142,13 +142,16 @@ run's frequency and swing at every corner (bounds 2 MHz and 1 %).
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
-- `logic_bench` misses 2 of its 17 cases, both on the high-capacitance, low-Kvco parameter set
-  (the ss set with its curves turned to 88 MHz/V). The monitor's window is 0.4 V wide, which at
-  88 MHz/V spans about 35 MHz against band steps of 40 to 52 MHz, so bands 7 and 8 leave a
-  16 MHz gap (`band_gap`, the first review's R1 case), and started at 125 C no band settles
-  inside the window (`temperature_hot_to_cold`). Both need more window or more gain at that
-  corner. The logic's planted fault therefore cannot show a passing row turned failing, and the
-  model's own lock test on that set is a listed miss too.
+- `logic_bench` misses 3 of its 17 cases on the parameter sets of this design, all on the
+  high-capacitance, low-Kvco set (the ss set with its curves turned to 88 MHz/V). The monitor's
+  window is 0.4 V wide, which at 88 MHz/V spans about 35 MHz against band steps of 40 to 52 MHz,
+  so bands 7 and 8 leave a 17 MHz gap (`band_gap`, the first review's R1 case). Started at 125 C
+  no band locks within 40 us (`temperature_hot_to_cold`), and the band kept at -40 C needs
+  1.487 V by 125 C (`temperature_cold_to_hot`). The CI run above, on the sets of the design
+  before the thick-oxide varactors, missed the first two only. All three need more window or
+  more gain at that corner, or the tracking path of the temperature budget. The logic's planted
+  fault therefore cannot show a passing row turned failing. The model's own lock from reset on
+  that set now passes.
 - The flow rows: the logic has not been through the OpenROAD flow yet.
 - The temperature budget of one band does not close at tt or ss (the `osc_temp` bench, outside
   CI: 47.6 MHz of drift at VCTRL 0.9 V at tt, 93.1 MHz needed against 85.9 MHz). Two attempts at
