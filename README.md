@@ -63,82 +63,79 @@ the chopper in each state, and averages the two codes, which cancels the compara
 ## Results
 
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads),
-none from extracted layout yet. Most come from `.ci/run` on a clean clone of commit 4c6bbdd with
-an empty HOME, which ended SIGNOFF OPEN: every row with a bench was met at every corner except
-`logic_bench`, and the flow rows have no bench yet. Two of the three planted faults were caught
-(the pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped decimal
-fails `phase_margin`); the logic's cannot show while `logic_bench` already fails.
+none from extracted layout yet. They come from `.ci/run` on a clean clone of commit 500a91f with
+an empty HOME, which took 3,471 s and ended SIGNOFF OPEN: every row with a bench was met at every
+corner except `logic_bench`, and the flow rows have no bench yet. Two of the three planted faults
+were caught (the pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped
+decimal fails `phase_margin`); the logic's cannot show while `logic_bench` already fails.
 
-The design has changed since that run: the bank's off nodes hang from a mid-supply tap, the
-detector watches the reference from the FB domain, and the start, loop and model benches load
-the tank with its next stages alone. The rows that these changes add (`bank_*`, `ref_lost_*`,
-`ref_return_charge`) come from `signoff sim` runs of those branches at every corner, named in
-the table. No clean-clone CI run has finished on this design yet, so the other figures are those
-of 4c6bbdd. A clean-clone run of f6e2d29 (this design) was still in its benches when this README
-was written. By then its `logic` bench had missed the same 2 of 17 cases with no unknown output,
-and its `osc` bench had given tuning_low 3.642, 3.417 and 3.868 GHz, tuning_high 4.365, 4.117 and
-4.599 GHz and band_overlap 174.6, 148.8 and 208.2 % at tt, ss and ff (schematic), each met.
+The commits after 500a91f change no circuit or bench. They replace the model's parameter sets in
+`tests/cases/` with those of this design, taken from that run's model bench, on which the logic
+bench misses 3 cases instead of 2 (see below), and they change the README, the pending list, the
+plots and one model test's helper.
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
-| tuning_low | at most 3.92 GHz | 3.642 | 3.417 | 3.868 | 3.868 (ff) | schematic | `osc`, CI |
-| tuning_high | at least 4.08 GHz | 4.376 | 4.13 | 4.609 | 4.13 (ss) | schematic | `osc`, CI |
-| band_overlap | at least 30 % | 171.5 | 141.3 | 201.8 | 141.3 (ss) | schematic | `osc`, CI |
-| start_held | at most 50 mV | 9.05 | 5.14 | 14.4 | 14.4 (ff) | schematic | `osc_start`, CI |
-| class_c | at most 45 % | 35.7 | 44.15 | 31.64 | 44.15 (ss) | schematic | `osc_start`, CI |
-| no_squegging | at most 2 % | 0.84 | 0.766 | 0.941 | 0.941 (ff) | schematic | `osc_start`, CI |
-| bridge_impedance (stretch) | at least 0 dB | 0.011 | 0.005 | 0.023 | 0.005 (ss) | schematic | `bridge`, CI |
-| bridge_distortion (stretch) | at least 0 dB | 0.042 | 0.094 | 0.034 | 0.034 (ff) | schematic | `bridge`, CI |
-| oscillator_fom (stretch) | at most -172 dB | -179.8 | -174.6 | -183.8 | -174.6 (ss) | schematic, estimate | `osc_noise`, CI |
-| divider_range | at most 0 cycles | 0 | 0 | 0 | 0 (tt at 4.6 GHz) | schematic | `div`, CI |
-| loop_bandwidth_low | at least 1.5 MHz | 2.964 | 3.212 | 2.635, 2.852 | 2.635 (ff) | model | `model`, CI |
-| loop_bandwidth_high | at most 4.5 MHz | 2.964 | 3.212 | 2.635, 2.852 | 3.212 (ss) | model | `model`, CI |
-| phase_margin | at least 55 deg | 62.87 | 60.91 | 62.49, 62.53 | 60.91 (ss) | model | `model`, CI |
-| jitter | at most 1.5 ps | - | 0.59 | - | 0.59 (ss) | model, estimate | `model`, CI |
-| jitter_stretch (stretch) | at most 1.2 ps | - | 0.59 | - | 0.59 (ss) | model, estimate | `model`, CI |
-| lock_time | at most 20 us | 6.424 | 8.144 | 5.912 | 8.144 (ss) | model | `model`, CI |
-| ref_spur | at most -40 dBc | -96.4 | -90 | -80.6 | -80.6 (ff) | schematic | `pump`, CI |
-| static_phase | at most 30 ps | 5.03 | 1.44 | 11.97 | 11.97 (ff) | schematic | `pump`, CI |
-| static_phase_mismatch | at most 30 ps | 0.4 to 22.54 (20 samples) | - | - | 22.54 (tt sample 17) | schematic | `pump`, CI |
-| duty | at least 48.5, at most 51.5 % | 49.99 | 50.16 | 49.99 | 50.16 (ss) | schematic | `duty`, CI |
-| duty_mismatch | at least 48.5, at most 51.5 % | 49.59 to 50.56 (20 samples) | - | - | 50.56 (tt sample 17) | schematic | `duty`, CI |
-| no_glitch | at least 40 % | 45.28 | 44.16 | 46.1 | 44.16 (ss) | schematic | `duty`, CI |
-| quiet_until_lock | at most 10 mV | 3.937 | 3.647 | 2.795 | 3.937 (tt) | schematic | `duty`, CI |
-| output_swing | at least 300 mV | 425.5 | 372.5 | 440.7 | 372.5 (ss) | schematic | `duty`, CI |
-| lock_typical | at most 50 ps | 15.46 | - | - | 15.46 (tt) | schematic | `loop`, CI |
-| lock_corners | at most 50 ps | 15.46 | 12.06 | 17.33 | 17.33 (ff) | schematic | `loop`, CI |
+| lock_typical | at most 50 ps | 13.94 | - | - | 13.94 (tt) | schematic | `loop`, CI |
+| lock_corners | at most 50 ps | 13.94 | 2.5 | 18.85 | 18.85 (ff) | schematic | `loop`, CI |
 | lock_start | at least 500 ps | 600.1 | 600.1 | 600.2 | 600.1 (ss) | schematic | `loop`, CI |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 (tt) | schematic | `loop`, CI |
-| lock_correction | at least 10 % | 57.97 | 57.56 | 56.6 | 56.6 (ff) | schematic | `loop`, CI |
-| model_agreement | at most 20 % | 2.28 | 3.95 | 2.15 | 3.95 (ss) | model against schematic | `loop`, CI |
-| power | at most 40 mW | 22.19 | - | - | 22.19 (tt) | schematic | `loop`, CI |
+| lock_correction | at least 10 % | 63.66 | 62.4 | 65.39 | 62.4 (ss) | schematic | `loop`, CI |
+| model_agreement | at most 20 % | 4.02 | 6.22 | 3.37 | 6.22 (ss) | model against schematic | `loop`, CI |
+| power | at most 40 mW | 22.37 | - | - | 22.37 (tt) | schematic | `loop`, CI |
+| loop_bandwidth_low | at least 1.5 MHz | 2.95 | 3.189 | 2.804 | 2.804 (ff) | model | `model`, CI |
+| loop_bandwidth_high | at most 4.5 MHz | 2.95 | 3.189 | 2.804 | 3.189 (ss) | model | `model`, CI |
+| phase_margin | at least 55 deg | 62.37 | 60.49 | 62.22 | 60.49 (ss) | model | `model`, CI |
+| jitter | at most 1.5 ps | - | 0.597 | - | 0.597 (ss) | model, estimate | `model`, CI |
+| jitter_stretch (stretch) | at most 1.2 ps | - | 0.597 | - | 0.597 (ss) | model, estimate | `model`, CI |
+| lock_time | at most 20 us | 6.424 | 8.2 | 5.912 | 8.2 (ss) | model | `model`, CI |
 | logic_bench | at most 0 checks | 2 | - | - | 2 (tt) | RTL | `logic`, CI |
 | logic_cases | at least 6 cases | 17 | - | - | 17 (tt) | RTL | `logic`, CI |
 | logic_reset | at most 0 outputs | 0 | - | - | 0 (tt) | RTL | `logic`, CI |
 | flow_routed | at most 0 violations | - | - | - | - | RTL through the flow | `flow`, not built |
 | flow_setup | at least 0 ns | - | - | - | - | RTL through the flow | `flow`, not built |
 | flow_hold | at least 0 ns | - | - | - | - | RTL through the flow | `flow`, not built |
-| lock_win_fb_ahead | at least 1  | 1 | 1 | 1 | 1 (ff) | schematic | `pump`, CI |
-| lock_win_fb_behind | at least 1  | 1 | 1 | 1 | 1 (ff) | schematic | `pump`, CI |
-| lock_win_fb_near | at most 0  | 0 | 0 | 0 | 0 (tt) | schematic | `pump`, CI |
-| pair_drain_gate | at most 1.95 V | 1.685 | 1.553 | 1.878 | 1.878 (ff) | schematic | `osc_start`, CI |
-| pair_drain_source | at most 1.95 V | 1.57 | 1.565 | 1.621 | 1.621 (ff) | schematic | `osc_start`, CI |
-| varactor_oxide | at most 1.95 V | 1.409 | 1.346 | 1.470 | 1.470 (ff) | schematic | `osc_start`, `signoff sim` at 95e17f1, VCTRL held at 0 V and VDD |
-| thick_varactor_oxide | at most 3.3 V | 1.831 | 1.746 | 1.913 | 1.913 (ff) | schematic | `osc_start`, as above |
-| bank_drain_gate | at most 1.95 V | 1.778 | 1.687 | 1.860 | 1.860 (ff) | schematic | `osc_start`, `signoff sim` at 62daa94 (tt) and eeb483f (ss, ff) |
-| bank_drain_source | at most 1.95 V | 1.454 | 1.327 | 1.453 | 1.454 (tt) | schematic | `osc_start`, as above |
-| ref_lost_vctrl_move | at most 100 mV | 51.67 | 41.68 | 58.95 | 58.95 (ff) | schematic | `pump`, `signoff sim` at d01bee0 (tt), 5d4ec0c (ss), 0ce7250 (ff) |
-| ref_return_charge | at least 100 fC | 186.2 | 158.7 | 213.5 | 158.7 (ss) | schematic | `pump`, as above |
+| tuning_low | at most 3.92 GHz | 3.634 | 3.411 | 3.858 | 3.858 (ff) | schematic | `osc`, CI |
+| tuning_high | at least 4.08 GHz | 4.36 | 4.114 | 4.591 | 4.114 (ss) | schematic | `osc`, CI |
+| band_overlap | at least 30 % | 184.1 | 157.4 | 213.8 | 157.4 (ss) | schematic | `osc`, CI |
+| start_held | at most 50 mV | 9.19 | 5.09 | 14.51 | 14.51 (ff) | schematic | `osc_start`, CI |
+| class_c | at most 45 % | 36 | 44.55 | 32.12 | 44.55 (ss) | schematic | `osc_start`, CI |
+| no_squegging | at most 2 % | 0.797 | 0.751 | 1.108 | 1.108 (ff) | schematic | `osc_start`, CI |
+| bridge_impedance (stretch) | at least 0 dB | 0.01 | 0.005 | 0.022 | 0.005 (ss) | schematic | `bridge`, CI |
+| bridge_distortion (stretch) | at least 0 dB | 0.042 | 0.099 | 0.038 | 0.038 (ff) | schematic | `bridge`, CI |
+| oscillator_fom (stretch) | at most -172 dB | -179.7 | -176.1 | -183.9 | -176.1 (ss) | schematic, estimate | `osc_noise`, CI |
+| ref_spur | at most -40 dBc | -80.3 | -91.1 | -85.3 | -80.3 (tt) | schematic | `pump`, CI |
+| static_phase | at most 30 ps | 2.61 | 1.68 | 7.69 | 7.69 (ff) | schematic | `pump`, CI |
+| static_phase_mismatch | at most 30 ps | 0.82 to 20.44 (20 samples) | - | - | 20.44 (tt sample 9) | schematic | `pump`, CI |
+| duty | at least 48.5 and at most 51.5 % | 49.99 | 50.16 | 49.99 | 50.16 (ss) | schematic | `duty`, CI |
+| duty_mismatch | at least 48.5 and at most 51.5 % | 49.58 to 50.57 (20 samples) | - | - | 50.57 (tt sample 17) | schematic | `duty`, CI |
+| no_glitch | at least 40 % | 45.26 | 44.14 | 46.07 | 44.14 (ss) | schematic | `duty`, CI |
+| quiet_until_lock | at most 10 mV | 3.804 | 3.524 | 2.686 | 3.804 (tt) | schematic | `duty`, CI |
+| output_swing | at least 300 mV | 425.2 | 371.7 | 440.2 | 371.7 (ss) | schematic | `duty`, CI |
+| divider_range | at most 0 cycles | 0, 0 | 0, 0 | 0, 0 | 0 (tt) | schematic | `div`, CI |
+| lock_win_fb_ahead | at least 1 | 1 | 1 | 1 | 1 (tt) | schematic | `pump`, CI |
+| lock_win_fb_behind | at least 1 | 1 | 1 | 1 | 1 (tt) | schematic | `pump`, CI |
+| lock_win_fb_near | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic | `pump`, CI |
+| ref_lost_vctrl_move | at most 100 mV | 52.63 | 42.49 | 60.42 | 60.42 (ff) | schematic | `pump`, CI |
+| ref_return_charge | at least 100 fC | 186.9 | 159.2 | 215.1 | 159.2 (ss) | schematic | `pump`, CI |
+| pair_drain_gate | at most 1.95 V | 1.672 | 1.539 | 1.853 | 1.853 (ff) | schematic | `osc_start`, CI |
+| pair_drain_source | at most 1.95 V | 1.56 | 1.56 | 1.6 | 1.6 (ff) | schematic | `osc_start`, CI |
+| bank_drain_gate | at most 1.95 V | 1.772 | 1.685 | 1.854 | 1.854 (ff) | schematic | `osc_start`, CI |
+| bank_drain_source | at most 1.95 V | 1.464 | 1.33 | 1.465 | 1.465 (ff) | schematic | `osc_start`, CI |
+| varactor_oxide | at most 1.95 V | 1.409 | 1.346 | 1.47 | 1.47 (ff) | schematic | `osc_start`, CI |
+| thick_varactor_oxide | at most 3.3 V | 1.831 | 1.746 | 1.913 | 1.913 (ff) | schematic | `osc_start`, CI |
 
-The power row binds at tt and the jitter rows at ss alone, as the specification states them. At
-ff the model bench prints the loop figures twice: for band 13, which the bench's preset keeps
-(lock VCTRL nearest 0.9 V), and for band 12, which the model's own search keeps. The mismatch
-rows hold 20 fixed-seed samples at tt. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
-`thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move` and `ref_return_charge` are the
-project's own rows. The figures of merit
-and jitter are estimates from the impulse sensitivity and `.noise`, since ngspice has no
-periodic noise analysis and its devices are silent in transient. The closed loop's transistor run started within 1.42 MHz and 0.47 % of the open-loop
-run's frequency and swing at every corner (bounds 2 MHz and 1 %).
+The power row binds at tt and the jitter rows at ss alone, as the specification states them. The
+model bench's preset and its own search keep the same band at every corner (6, 1 and 12 at tt,
+ss and ff). The mismatch rows hold 20 fixed-seed samples at tt, and `divider_range` holds two runs
+a corner, at 3.4 and 4.6 GHz. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
+`thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move` and `ref_return_charge` are the project's
+own rows. The figures of merit and jitter are estimates from the impulse sensitivity and
+`.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The closed loop's transistor run started within 1.59, 1.19 and 1.91 MHz and -0.19, -0.58 and
+-0.09 % of the open-loop run's frequency and swing at tt, ss and ff (the bench fails past 2 MHz or
+1 %). At ff that leaves 0.09 MHz. The same run of the design before the thick-oxide varactors
+started 1.30 MHz off at ff (`signoff sim` at 88b599c).
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
@@ -356,50 +353,43 @@ the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of 4c6bbdd took 7,311 s (122 minutes) in all. Its benches took
-81 minutes, with every bench's corners side by side on eight cores and the `loop` bench last,
-because the rows' order sets the order of the runs. Two to four other ngspice runs (design
-runs of the oscillator's varactor bias and a whole-loop run) shared the machine for the
-benches' first 60 minutes. The fault runs took 40 minutes, most of it the `model` bench again
-for the filter's planted fault. Minutes a corner in that run, from the run folders' file times:
+`.ci/run` on the clean clone of 500a91f took 3,471 s (58 minutes) in all, on an eight-core
+machine with no other simulation running but two runs of the `logic` bench (one process each)
+during the fault runs. `signoff run` starts the benches in the order of the locked rows, so `loop`,
+`model` and `logic` begin at once and the oscillator's benches follow as cores free up. The rows
+took 33 minutes and the fault runs 24 more, most of them the `model` bench again at every corner
+for the filter's planted fault, two corners at a time (tt and ss together, then ff). Minutes a
+corner in that run, from the run folders' file times:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 7.1 | 8.4 | 13.3 |
-| osc_start | 14.4 | 28.2 | 8.6 |
-| bridge | 2.9 | 3.0 | 3.2 |
-| osc_noise | 13.8 | 16.7 | 16.8 |
-| pump, besides 20 samples at tt | 8.2 | 8.3 | 10.0 |
-| duty, besides 20 samples at tt | 5.4 | 6.4 | 5.2 |
-| model | 37.4 | 47.6 | 43.8 |
-| loop | 27.3 | 27.1 | 30.3 |
-| div (all corners), logic (no corners) | 0.9, 2.8 | | |
+| loop | 19.8 | 19.9 | 22.0 |
+| model | 14.5 | 21.0 | 21.2 |
+| osc | 4.8 | 7.2 | 9.3 |
+| osc_start | 6.7 | 10.5 | 4.9 |
+| osc_noise | 7.2 | 8.7 | 8.5 |
+| pump, besides 20 samples at tt | 4.8 | 4.4 | 5.1 |
+| duty, besides 20 samples at tt | 2.0 | 2.1 | 1.9 |
+| bridge | 1.6 | 1.5 | 1.5 |
+| div (all corners), logic (no corners) | 0.6, 3.4 | | |
+| model again, filter fault | 9.5 | 15.0 | 11.0 |
 
-Since that run the start bench and the tail search, band run and sweeps of the `model` and
-`loop` benches load the tank with its next stages alone (`loaded_vco` in `spice/loads.spice`):
-the divider's first two stages into cml2cmos, and cml_buf with the duty DAC on its offset nodes
-into 200 fF a side. Their fit run keeps the whole clock path, because the divider's latency and
-FB's rise time are read from it, and so do the `loop` bench's transistor runs, the `duty` bench
-and the `pump` bench's tuning run. Two 40 ns starts at tt cut from the `osc_start` deck, run one
-after the other, took 35.2 s of CPU on the lean deck and 52.7 s on the whole clock path (8,056
-steps each, 33 % less), and the peak of their swing agreed within 2 uV. `osc_start` at tt then
-printed the same figures as CI's but conduction (35.71 % against 35.7 %) and the envelope
-(0.828 % against 0.84 %), and the `model` bench at tt the same bandwidth, margin and lock time
-within 0.2 % (`signoff sim` at 3e59755, on a loaded machine). The `osc` bench keeps 25 fF a side,
-because on the real next stages it took about twice its minutes.
+The earlier clean-clone runs took 99 to 122 minutes for similar benches, with two to four design
+runs sharing the machine, each of them several ngspice processes.
 
-Two clean-clone CI runs of the design with TRACK and the thick-oxide varactors as well, one
-with the 4-bit tail trim and one without it, were stopped after 30 and 40 minutes of benches.
-In the second the `loop` and `model` benches were still in their fit runs at 40 minutes, the
-`osc` bench had taken 33 minutes at tt (on the real next stages, against 7.1 in the run above),
-and the start, noise, pump and duty benches had not begun, so we estimated CI at 120 to 130
-minutes with the model bench's fault. Those three repairs were taken out for that reason (Design
-failures, Oscillator). Twenty nanoseconds of the start deck timed side by side showed where part of it came
-from: the kit's res_xhigh_po model, whose body resistance is an expression of its own voltage,
-made every oscillator deck about a third slower until the new resistors moved to res_high_po.
+The start bench and the oscillator runs of the `model` and `loop` benches load the tank with its
+next stages alone (`loaded_vco` in `spice/loads.spice`): the divider's first two stages into
+cml2cmos, and cml_buf with the duty DAC on its offset nodes into 200 fF a side. Their fit run
+keeps the whole clock path, because the divider's latency and FB's rise time are read from it,
+and so do the `loop` bench's transistor runs, the `duty` bench and the `pump` bench's tuning run.
+The band run and the sweeps of both benches start from the trimmed code's settled state and read
+after 50 ns instead of 150 ns, and the `model` bench's fit runs beside its sweeps. The `osc` bench
+keeps 25 fF a side, because on the real next stages it took about twice its minutes.
 
 CI takes longer than the 30 minutes it aims at. The oscillator's benches need a few hundred
 nanoseconds of 4 GHz transient for each tail code and band, because the envelope loop settles
-over 300 ns, and the `model` and `loop` benches each make their own preset, fit and block runs
-before their figures. The whole PLL on transistors costs 9 to 13 ms a 5 ps step, so a settling
-run on it would take about 40 to 70 minutes a corner, which is why the `loop` bench splits it.
+over 300 ns, and the `model` and `loop` benches each make their own tail search, band run and
+fit before their figures, about 2 us of the oscillator at 1.5 to 2 ms a 5 ps step. The whole PLL
+on transistors costs 9 to 13 ms a step, so a settling run on it would take about 40 to 70 minutes
+a corner, which is why the `loop` bench splits it. The budget with the layout and the flow in is
+75 minutes, which leaves about 17 minutes for them on this schedule.
