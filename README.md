@@ -304,9 +304,10 @@ neighbour as the preset or 4 GHz falls outside the fit's points (at ff, where ba
 about equally far from 0.9 V, it did so in a `signoff sim` run at 85226e8). It also runs the
 search at -40 C and at 125 C and prints the lock VCTRL that the band kept at one end needs at the
 other (`cold_to_hot_vctrl_v`, `hot_to_cold_vctrl_v`), with the frequency drift that `osc_temp`
-measured at tt. In the CI run above the bands kept hot need 0.599, 0.402 and 0.296 V cold at tt,
-ss and ff, below the controlled range at ss and ff, and the bands kept cold need 1.215, 1.120 and
-1.020 V hot (model). The logic bench runs on the parameter sets in `tests/cases/params_*.toml`,
+measured at tt. In the CI run above the bands kept hot need 0.665, 0.569 and 0.474 V cold at tt,
+ss and ff, below the controlled range at ff, and the bands kept cold need 1.373, 1.269 and
+1.105 V hot, above it at tt and ss (model). Before the thick-oxide varactors the same figures were
+0.599, 0.402 and 0.296 V and 1.215, 1.120 and 1.020 V (clean-clone CI of 4c6bbdd). The logic bench runs on the parameter sets in `tests/cases/params_*.toml`,
 which `make params` writes from the model bench.
 
 ## Logic
