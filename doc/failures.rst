@@ -335,6 +335,14 @@ Upper varactor oxides at low VCTRL
    channels are not among the bench's sources, and no device part read negative in these runs, but
    the sum now clips a negative part to zero in case one does.
 
+   The new curve costs the temperature round trip a band kept cold. In the model bench of the
+   clean-clone CI of 500a91f (model, fed by that run's block runs) a band kept at -40 C needs
+   1.373, 1.269 and 1.105 V at 125 C at tt, ss and ff, against 1.215, 1.120 and 1.020 V before,
+   while a band kept hot needs 0.665, 0.569 and 0.474 V cold against 0.599, 0.402 and 0.296 V. On
+   the parameter sets of this design the logic bench's ``temperature_cold_to_hot`` case now misses
+   as well (band 2 of the low-gain set runs from 0.955 to 1.487 V), so ``logic_bench`` misses 3
+   cases against 2. The fix is the temperature budget's, still open (TRACK, attempt 3 below).
+
 Temperature budget of one band, attempt 3: TRACK (not kept)
    The plan's slow tracking path was built: a ``vco_track`` leaf with three staggered varactor
    groups a side on a node fed by a 4-bit R-2R ladder through 2.5 Mohm and 2 pF (about 5 us),
