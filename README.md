@@ -72,7 +72,9 @@ decimal fails `phase_margin`); the logic's cannot show while `logic_bench` alrea
 The commits after 500a91f change no circuit or bench. They replace the model's parameter sets in
 `tests/cases/` with those of this design, taken from that run's model bench, on which the logic
 bench misses 3 cases instead of 2 (see below), and they change the README, the pending list, the
-plots and one model test's helper.
+plots and one model test's helper. A second clean-clone run, of a512b0c (the commits after it
+change only this README), took 3,599 s and ended SIGNOFF OPEN with every figure equal to the
+table's but `logic_bench`, which is 3 there.
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
