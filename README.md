@@ -91,7 +91,7 @@ table's but `logic_bench`, which is 3 there.
 | jitter | at most 1.5 ps | - | 0.597 | - | 0.597 (ss) | model, estimate | `model`, CI |
 | jitter_stretch (stretch) | at most 1.2 ps | - | 0.597 | - | 0.597 (ss) | model, estimate | `model`, CI |
 | lock_time | at most 20 us | 6.424 | 8.2 | 5.912 | 8.2 (ss) | model | `model`, CI |
-| logic_bench | at most 0 checks | 2 | - | - | 2 (tt) | RTL | `logic`, CI |
+| logic_bench | at most 0 checks | 3 | - | - | 3 (tt) | RTL | `logic`, CI of a512b0c (2 in the CI of 500a91f) |
 | logic_cases | at least 6 cases | 17 | - | - | 17 (tt) | RTL | `logic`, CI |
 | logic_reset | at most 0 outputs | 0 | - | - | 0 (tt) | RTL | `logic`, CI |
 | flow_routed | at most 0 violations | - | - | - | - | RTL through the flow | `flow`, not built |
