@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from antclk.measure import MeasureError, average, charge
+from antclk.measure import MeasureError, average, charge, crossings
 
 
 def paired(first, second, what):
@@ -123,7 +123,6 @@ def window_delay(time, difference, late, threshold):
     of the difference before it, or after the difference has fallen again,
     is not the window's own, and none at all means no pulse was long enough.
     """
-    from antclk.measure import crossings
 
     time, difference = paired(time, difference, "times and UP XOR DN")
     late = paired(time, late, "times and the window's trip")[1]
