@@ -29,6 +29,9 @@ VCTRL_DWELL = 8e-9
 VCTRL_POINTS = np.round(np.arange(0.4, 1.401, 0.1), 2)
 TRIM_BAND = 7
 TRIM_RUN = 200e-9
+# codes that the trim kept in the clean-clone CI run of 500a91f; a wrong guess costs one more
+# round of the bisection
+TRIM_GUESS = {"tt": 2, "ss": 7, "ff": 0}
 TRIM_VECTORS = ("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)",
                 "v(xclock.xvco.xenv.env)", "v(xclock.tp)", "v(xclock.tn)")
 # The band run and the sweeps start from the trimmed code's settled state, which the envelope
@@ -114,26 +117,39 @@ def tail_trim():
 
     The logic steps the tail up from its lowest code until VGB_HI falls, that is
     until the swing no longer asks for more current. VGB falls as the code
-    rises, so the lowest code with VGB_HI low is found by bisection, with at
-    most four runs instead of eight. Also returns each visited code's settled
-    VGB and the time VGB took from the hold's release to come within 1/e of it,
-    and the chosen code's settled state for the warm runs.
+    rises, so the lowest code with VGB_HI low is found from the corner's guess,
+    the code below it and one code four away, run side by side, and then by
+    bisection of what is left. Also returns each visited code's settled VGB and
+    the time VGB took from the hold's release to come within 1/e of it, and the
+    chosen code's settled state for the warm runs.
     """
-    lowest, highest, visited, flags, states = 0, 8, {}, {}, {}
-    while lowest < highest:
+    guess = TRIM_GUESS.get(env.get("SIGNOFF_PROCESS", ""), 4)
+    first = sorted({guess, max(guess - 1, 0), guess - 4 if guess >= 4 else guess + 4})
+    visited, flags, states = {}, {}, {}
+
+    def collect(jobs):
+        for code, job in jobs.items():
+            times, values, elapsed = finish(job)
+            report_cost(f"trim{code}", times, elapsed)
+            visited[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
+            states[code] = settled_state(times, values, TRIM_RUN)
+            flags[code] = (values["v(vgb_lo)"][-1] > half, values["v(vgb_hi)"][-1] > half)
+
+    def launch_trim(code):
+        return oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
+                                vectors=TRIM_VECTORS)
+
+    collect({code: launch_trim(code) for code in first})
+    while True:
+        lowest = max((code + 1 for code, flag in flags.items() if flag[1]), default=0)
+        highest = min((code for code, flag in flags.items() if not flag[1]), default=8)
+        if lowest >= highest:
+            break
         code = (lowest + highest) // 2
-        job = oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
-                               vectors=TRIM_VECTORS)
-        times, values, elapsed = finish(job)
-        report_cost(f"trim{code}", times, elapsed)
-        visited[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
-        states[code] = settled_state(times, values, TRIM_RUN)
-        flags[code] = (values["v(vgb_lo)"][-1] > half, values["v(vgb_hi)"][-1] > half)
-        if flags[code][1]:
-            lowest = code + 1
-        else:
-            highest = code
+        collect({code: launch_trim(code)})
     code = min(lowest, 7)
+    if code not in flags:
+        collect({code: launch_trim(code)})
     return code, int(not any(flags[code])), visited[code][0], visited, states[code]
 
 
