@@ -1,5 +1,6 @@
 """Edge-by-edge model of the antclk loop: the analog plant as the logic sees it, and a sequencer."""
 
+import bisect
 import math
 import sys
 import tomllib
@@ -85,13 +86,29 @@ class Params:
     def f_target(self):
         return self.ratio * self.f_ref
 
-    def pump_currents(self, vctrl):
+    def __setattr__(self, name, value):
+        # The lookup tables are built from the fields, so any assignment drops them. A list
+        # changed in place is not seen, so a table's source is changed by assigning it whole.
+        object.__setattr__(self, name, value)
+        object.__setattr__(self, "_tables", {})
+
+    def _table(self, key, build):
+        tables = self._tables
+        if key not in tables:
+            tables[key] = build()
+        return tables[key]
+
+    def _pump_table(self):
         # Past the measured levels each current falls linearly to zero at the rail that its
         # switch pulls to, so the pump cannot drive VCTRL beyond the supply.
         levels = [0.0, *self.pump_vctrl_v, self.vdd]
         up = [self.pump_up_a[0], *self.pump_up_a, 0.0]
         down = [0.0, *self.pump_down_a, self.pump_down_a[-1]]
-        return float(np.interp(vctrl, levels, up)), float(np.interp(vctrl, levels, down))
+        return levels, up, down
+
+    def pump_currents(self, vctrl):
+        levels, up, down = self._table("pump", self._pump_table)
+        return interpolate(vctrl, levels, up), interpolate(vctrl, levels, down)
 
     def pump_charge(self, vctrl):
         if not self.pump_charge_c:
@@ -105,25 +122,30 @@ class Params:
         curve = np.asarray(self.tuning_f_hz[self.tuning_bands.index(nearest)])
         return curve + (self.band_f_hz[band] - self.band_f_hz[nearest])
 
-    def frequency(self, band, vctrl, temperature=None):
-        """Oscillator frequency, with straight ends beyond the table."""
+    def _band_table(self, band):
         grid = np.asarray(self.tuning_vctrl_v)
         curve = self.band_curve(band)
+        slopes = np.diff(curve) / np.diff(grid)
+        middles = (grid[1:] + grid[:-1]) / 2
+        return grid.tolist(), curve.tolist(), middles.tolist(), slopes.tolist()
+
+    def frequency(self, band, vctrl, temperature=None):
+        """Oscillator frequency, with straight ends beyond the table."""
+        grid, curve, _, _ = self._table(band, lambda: self._band_table(band))
         if vctrl < grid[0]:
             f = curve[0] + (vctrl - grid[0]) * (curve[1] - curve[0]) / (grid[1] - grid[0])
         elif vctrl > grid[-1]:
             f = curve[-1] + (vctrl - grid[-1]) * (curve[-1] - curve[-2]) / (grid[-1] - grid[-2])
         else:
-            f = np.interp(vctrl, grid, curve)
+            f = interpolate(vctrl, grid, curve)
         if temperature is not None:
             f += self.drift_hz_per_c * (temperature - self.temperature_c)
         return float(f)
 
     def gain(self, band, vctrl):
         """Local slope of f(VCTRL), from the table's neighbouring points."""
-        grid = np.asarray(self.tuning_vctrl_v)
-        slopes = np.diff(self.band_curve(band)) / np.diff(grid)
-        return float(np.interp(vctrl, (grid[1:] + grid[:-1]) / 2, slopes))
+        _, _, middles, slopes = self._table(band, lambda: self._band_table(band))
+        return interpolate(vctrl, middles, slopes)
 
     def lock_vctrl(self, band=None, temperature=None):
         """VCTRL at which the band runs at 32 f_ref."""
@@ -171,6 +193,17 @@ def toml_value(value):
             return "[\n  " + ",\n  ".join(items) + ",\n]"
         return "[" + ", ".join(items) + "]"
     raise ParamsError(f"cannot write {value!r} to TOML")
+
+
+def interpolate(x, points, values):
+    """np.interp for one number on plain lists, which is several times faster per call."""
+    if x <= points[0]:
+        return float(values[0])
+    if x >= points[-1]:
+        return float(values[-1])
+    j = bisect.bisect_right(points, x) - 1
+    slope = (values[j + 1] - values[j]) / (points[j + 1] - points[j])
+    return float(slope * (x - points[j]) + values[j])
 
 
 def _is_number(value):
