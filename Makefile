@@ -46,14 +46,17 @@ lock-full: netlist build/.python-packages
 	-signoff sim -D model_run=setup $(CONFIG) model --corner $(CORNER) --out $(LOCK_FULL)
 	env $$(cat $(LOCK_FULL)/spec/model/$(CORNER)/environment) $(PYTHON) benches/loop.py full
 
-# Parameter sets of the model from the model bench at each corner, and the low-gain set
+# Parameter sets of the model from the model bench at each corner, with the TRACK table from
+# the osc bench at the same corner, and the low-gain set, which keeps the ss set's TRACK table
 PARAM_RUN = build/signoff/antclk.sim.model/spec/model
+OSC_RUN = build/signoff/antclk.sim.osc/spec/osc
 params: netlist build/.python-packages
 	signoff sim $(CONFIG) model --corner tt,ss,ff
+	signoff sim $(CONFIG) osc --corner tt,ss,ff
 	for corner in tt ss ff; do \
-		$(PYTHON) -m antclk.model copy $(PARAM_RUN)/$$corner/params.toml \
-			"signoff sim $(CONFIG) model --corner tt,ss,ff" tests/cases/params_$$corner.toml \
-			|| exit 1; \
+		$(PYTHON) -m antclk.model copy $(PARAM_RUN)/$$corner/params.toml $(OSC_RUN)/$$corner/run.log \
+			"signoff sim $(CONFIG) model --corner tt,ss,ff; signoff sim $(CONFIG) osc --corner tt,ss,ff" \
+			tests/cases/params_$$corner.toml || exit 1; \
 	done
 	$(PYTHON) -m antclk.model low-gain tests/cases/params_ss.toml 88 \
 		tests/cases/params_high_cap_low_kvco.toml

@@ -2,6 +2,7 @@
 
 import bisect
 import math
+import re
 import sys
 import tomllib
 from dataclasses import MISSING, dataclass, field, fields
@@ -14,6 +15,40 @@ TWO_PI = 2 * math.pi
 
 class ParamsError(ValueError):
     pass
+
+
+TRACK_CENTRE = 8
+TRACK_CODES = [0, 4, 8, 12, 15]
+
+
+@dataclass
+class Track:
+    """The TRACK varactor at the lock band: offset from the centre code at measured codes, and
+    the RC that slews its DAC."""
+
+    codes: list
+    offset_hz: list
+    tau_s: float
+
+    def __post_init__(self):
+        codes, offsets = self.codes, self.offset_hz
+        if not isinstance(codes, list) or not all(
+                isinstance(c, int) and not isinstance(c, bool) for c in codes):
+            raise ParamsError("track.codes must be a list of integer codes")
+        if len(codes) < 2 or codes[0] != 0 or codes[-1] != 15 or TRACK_CENTRE not in codes:
+            raise ParamsError("track.codes must run from 0 to 15 through the centre code 8")
+        _require_list("track.codes", codes, increasing=True)
+        _require_list("track.offset_hz", offsets, len(codes), increasing=True)
+        if offsets[codes.index(TRACK_CENTRE)] != 0:
+            raise ParamsError("track.offset_hz must be 0 at the centre code 8")
+        if not _is_number(self.tau_s) or self.tau_s <= 0:
+            raise ParamsError(f"track.tau_s must be a positive number, not {self.tau_s!r}")
+        self.offset_hz = [float(f) for f in offsets]
+        self.tau_s = float(self.tau_s)
+
+    def offset(self, level):
+        """Frequency offset at a DAC level in codes, which the RC leaves between codes."""
+        return interpolate(level, self.codes, self.offset_hz)
 
 
 @dataclass
@@ -74,6 +109,9 @@ class Params:
     pump_noise_a2_hz: list = field(default_factory=list)
     filter_noise_v2_hz: list = field(default_factory=list)
     reference_noise_s2_hz: list = field(default_factory=list)
+
+    # TRACK, from the oscillator bench; None until it is measured
+    track: Track = None
 
     def __post_init__(self):
         check(self)
@@ -147,6 +185,15 @@ class Params:
         _, _, middles, slopes = self._table(band, lambda: self._band_table(band))
         return interpolate(vctrl, middles, slopes)
 
+    def track_offset(self, level):
+        """TRACK's frequency offset at a DAC level; a set without a TRACK table has only the
+        centre code."""
+        if self.track is None:
+            if level != TRACK_CENTRE:
+                raise ParamsError("this parameter set has no [track] table")
+            return 0.0
+        return self.track.offset(level)
+
     def lock_vctrl(self, band=None, temperature=None):
         """VCTRL at which the band runs at 32 f_ref."""
         band = self.band if band is None else band
@@ -174,7 +221,12 @@ class Params:
         """Write a TOML file headed by comment lines."""
         lines = [f"# {line}".rstrip() for line in header.strip().splitlines()] + [""]
         for item in fields(self):
-            lines.append(f"{item.name} = {toml_value(getattr(self, item.name))}")
+            if item.name != "track":
+                lines.append(f"{item.name} = {toml_value(getattr(self, item.name))}")
+        if self.track is not None:
+            lines += ["", "[track]"]
+            lines += [f"{item.name} = {toml_value(getattr(self.track, item.name))}"
+                      for item in fields(Track)]
         Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -225,7 +277,10 @@ def check(params):
     """Reject a parameter set that the model cannot run on."""
     for item in fields(Params):
         value = getattr(params, item.name)
-        if item.type is float:
+        if item.name == "track":
+            if value is not None and not isinstance(value, Track):
+                raise ParamsError(f"track must be a TRACK table, not {value!r}")
+        elif item.type is float:
             if not _is_number(value):
                 raise ParamsError(f"{item.name} must be a number, not {value!r}")
             setattr(params, item.name, float(value))
@@ -284,8 +339,9 @@ def check(params):
             raise ParamsError(f"{name} must hold one value for each of noise_frequency_hz")
 
 
-def load_params(path):
-    """Read a parameter set from a TOML file written by Params.save."""
+def load_params(path, track=True):
+    """Read a parameter set from a TOML file written by Params.save. Its [track] table is
+    required unless track is False, as for the model bench's own set before TRACK is copied in."""
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
@@ -296,10 +352,43 @@ def load_params(path):
     if unknown:
         raise ParamsError(f"{path}: unknown keys {unknown}")
     missing = [item.name for item in fields(Params)
-               if item.name not in data and item.default_factory is MISSING]
+               if item.name not in data and item.default_factory is MISSING
+               and item.default is MISSING]
     if missing:
         raise ParamsError(f"{path}: missing keys {missing}")
+    if "track" in data:
+        data["track"] = track_table(data["track"], path)
+    elif track:
+        raise ParamsError(f"{path}: no [track] table")
     return Params(**data)
+
+
+def track_table(table, where):
+    if not isinstance(table, dict):
+        raise ParamsError(f"{where}: track must be a table")
+    names = [item.name for item in fields(Track)]
+    if sorted(table) != sorted(names):
+        raise ParamsError(f"{where}: the [track] table must hold exactly {', '.join(names)}")
+    return Track(**table)
+
+
+TRACK_FIGURES = [f"track_offset_c{code}_mhz" for code in TRACK_CODES if code != TRACK_CENTRE]
+
+
+def track_from_osc(log):
+    """The TRACK table from the figures that the oscillator bench printed in its run log."""
+    found = {}
+    for name in TRACK_FIGURES + ["track_tau_us"]:
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if not values:
+            raise ParamsError(f"the oscillator run printed no {name}")
+        try:
+            found[name] = float(values[-1])
+        except ValueError:
+            raise ParamsError(f"the oscillator run printed {name} = {values[-1]}") from None
+    offsets = [0.0 if code == TRACK_CENTRE else found[f"track_offset_c{code}_mhz"] * 1e6
+               for code in TRACK_CODES]
+    return Track(codes=list(TRACK_CODES), offset_hz=offsets, tau_s=found["track_tau_us"] * 1e-6)
 
 
 # Parameters from block runs
@@ -389,6 +478,8 @@ class Controls:
     en: bool = False
     duty_code: int = 32
     chop: bool = False
+    track: int = TRACK_CENTRE
+    track_set: bool = True
 
 
 @dataclass
@@ -406,6 +497,7 @@ class Observations:
     vctrl: float
     frequency_hz: float
     vgb: float
+    track_offset_hz: float = 0.0
 
 
 class Plant:
@@ -433,6 +525,8 @@ class Plant:
         self.zero = params.hold_vctrl_v
         self.phase = 0.25
         self.vgb = params.vdd
+        self.track_level = float(TRACK_CENTRE)
+        self.track_offset_hz = 0.0
         self.up = False
         self.down = False
         self.reset_at = math.inf
@@ -451,7 +545,7 @@ class Plant:
     def frequency(self, vctrl=None):
         vctrl = self.vctrl if vctrl is None else vctrl
         return (self.params.frequency(self.controls.band, vctrl, self.temperature)
-                + self.frequency_offset_hz)
+                + self.frequency_offset_hz + self.track_offset_hz)
 
     def start_in_lock(self, vctrl, fb_offset_s, controls=None):
         """Settled at vctrl with the pump idle; the first FB rise is fb_offset_s from the REF
@@ -459,6 +553,8 @@ class Plant:
         self.controls = controls or Controls(band=self.params.band, itail=0, hold_vctrl=False,
                                              hold_vgb=False, en=True)
         self.vgb = self.params.vgb(self.controls.itail, self.temperature)
+        self.track_level = float(self.controls.track)
+        self.track_offset_hz = self.params.track_offset(self.track_level)
         self.vctrl = self.zero = vctrl
         self.up = self.down = False
         self.reset_at = math.inf
@@ -497,6 +593,9 @@ class Plant:
 
         if controls.hold_vctrl:
             self.vctrl = params.hold_vctrl_v
+        if controls.track_set:
+            self.track_level = float(controls.track)
+        self.track_offset_hz = params.track_offset(self.track_level)
         last_before = self.last_fb_rise
         if self.ref_present:
             self._ref_edge()
@@ -509,6 +608,14 @@ class Plant:
         # VGB's first-order settling towards its hold or trimmed value
         target = params.vdd if controls.hold_vgb else params.vgb(controls.itail, self.temperature)
         self.vgb = target + (self.vgb - target) * math.exp(-period / params.vgb_settle_s)
+
+        # TRACK's DAC node through its RC, or straight from the DAC while bypassed
+        offset = self.track_offset_hz
+        if not controls.track_set and self.track_level != controls.track:
+            if params.track is None:
+                raise ParamsError("this parameter set has no [track] table")
+            decay = math.exp(-period / params.track.tau_s)
+            self.track_level = controls.track + (self.track_level - controls.track) * decay
 
         # FB's rise nearest this period's REF edge
         rises = [last_before] + [t for t in self.fb_rises if t - start <= period / 2]
@@ -533,6 +640,7 @@ class Plant:
             vctrl=self.vctrl,
             frequency_hz=self.frequency(),
             vgb=self.vgb,
+            track_offset_hz=offset,
         )
 
     # detector
@@ -708,24 +816,66 @@ class Sequencer:
     TRIAL_CYCLES = 100
     LOCK_WINDOW = 64
     DUTY_DWELL = 8
+    TRACK_WINDOW = 128
+    TRACK_WAIT_WINDOWS = 32
 
     def __init__(self, plant):
         self.plant = plant
         self.controls = Controls()
         self.cycles = 0
         self.observations = None
+        self.drift = False
+        self.track_steps = []
+        self._untrack()
+
+    def _untrack(self):
+        """TRACK back to its centre with the RC bypassed, as in reset and every search."""
+        self.tracking = False
+        self.controls.track = TRACK_CENTRE
+        self.controls.track_set = True
+        self.track_cycle = 0
+        self.track_wait = 0
+        self.above_all = self.below_all = True
 
     def run(self, cycles):
         for _ in range(cycles):
             self.observations = self.plant.cycle(self.controls)
             self.cycles += 1
+            if self.tracking:
+                self._track(self.observations)
         return self.observations
+
+    def _track(self, seen):
+        """One step toward VMID after a window with VCTRL outside VLO to VHI throughout, then
+        no decision while the RC slews the step in."""
+        controls = self.controls
+        # the logic samples the monitors on CLK62, every second reference cycle
+        if self.track_cycle % 2 == 1:
+            self.above_all = self.above_all and seen.vhi
+            self.below_all = self.below_all and not seen.vlo
+        self.track_cycle += 1
+        if self.track_cycle < self.TRACK_WINDOW:
+            return
+        above, below = self.above_all, self.below_all
+        self.track_cycle = 0
+        self.above_all = self.below_all = True
+        if self.track_wait > 0:
+            self.track_wait -= 1
+        elif above or below:
+            code = controls.track + (1 if above else -1)
+            if 0 <= code <= 15:
+                controls.track = code
+                self.track_wait = self.TRACK_WAIT_WINDOWS
+                self.track_steps.append((self.cycles, code))
+            else:
+                self.drift = True
 
     def microseconds(self):
         return self.cycles / self.plant.ref_frequency_hz * 1e6
 
     def sequence(self, max_cycles=5000):
         controls = self.controls
+        self._untrack()
 
         # reset: bias on, both holds, output off, lowest tail code
         self.run(self.RESET_CYCLES)
@@ -775,6 +925,8 @@ class Sequencer:
             seen = self.run(1)
             clean = 0 if seen.lock_win or abs(len(seen.fb_edges) - 1) > 1 else clean + 1
         lock_us = self.microseconds()
+        self.tracking = True
+        controls.track_set = False
 
         # output on, duty calibrated with the chopper in each state and the codes averaged
         controls.en = True
@@ -980,11 +1132,17 @@ def main(arguments):
                             f"turned about VMID to {kvco / 1e6:g} MHz/V at the preset band's "
                             f"lock point.")
         return 0
-    if command == "copy" and len(arguments) == 4:
-        source, run, target = arguments[1:]
-        params = load_params(source)
+    if command == "copy" and len(arguments) == 5:
+        source, osc_log, run, target = arguments[1:]
+        params = load_params(source, track=False)
+        try:
+            log = Path(osc_log).read_text()
+        except OSError as error:
+            raise ParamsError(f"cannot read {osc_log}: {error}") from error
+        params.track = track_from_osc(log)
         params.save(target, f"Parameters of the antclk model at {params.corner}, measured by the "
-                            f"model bench\n(benches/model.py) in `{run}`\n"
+                            f"model bench\n(benches/model.py) and, for the [track] table, the "
+                            f"oscillator bench (benches/osc.sp)\nin `{run}`,\n"
                             f"and copied here by `python3 -m antclk.model copy`.")
         return 0
     if command == "figures" and len(arguments) == 2:
@@ -1001,7 +1159,8 @@ def main(arguments):
         return 0
     print("usage: python3 -m antclk.model figures PARAMS.toml\n"
           "       python3 -m antclk.model low-gain SOURCE.toml KVCO_MHZ_PER_V TARGET.toml\n"
-          "       python3 -m antclk.model copy SOURCE.toml RUN TARGET.toml", file=sys.stderr)
+          "       python3 -m antclk.model copy SOURCE.toml OSC_RUN.log RUN TARGET.toml",
+          file=sys.stderr)
     return 2
 
 

@@ -1,6 +1,8 @@
 # Parameters of the antclk model at ss, measured by the model bench
 # (benches/model.py) in `signoff run signoff/antclk.toml (clean-clone .ci/run of 500a91f)`
 # and copied here by `python3 -m antclk.model copy`.
+# The [track] table is the plan's (-72, -36, 0, +32 and +60 MHz at codes 0, 4, 8, 12
+# and 15, tau 5 us) until `make params` is run with the TRACK leaf in the oscillator.
 
 corner = "ss"
 temperature_c = 125.0
@@ -46,3 +48,8 @@ oscillator_noise_dbc_hz = [-59.437709689222956, -59.437709689222956, -59.4377096
 pump_noise_a2_hz = [3.6360843395205904e-19, 2.973583437962309e-19, 2.432913658536487e-19, 1.9915536945411933e-19, 1.6311685581339215e-19, 1.3368268804876888e-19, 1.0963654366181912e-19, 8.998730308026239e-20, 7.392711822605501e-20, 6.079733446789469e-20, 5.0060785900438715e-20, 4.127926466620178e-20, 3.409519210506074e-20, 2.821670365405764e-20, 2.3405508547725693e-20, 1.9467006010634636e-20, 1.6242236061572666e-20, 1.360132060582964e-20, 1.1438114788544515e-20, 9.665843496750322e-21, 8.21354155757857e-21, 7.023148962898109e-21, 6.047138499738134e-21, 5.24657638822396e-21, 4.589537638265969e-21, 4.049817550650196e-21, 3.605900108616455e-21, 3.240159970588668e-21, 2.938274044344933e-21, 2.6887817084677155e-21, 2.482672875419706e-21, 2.3128887882515237e-21, 2.173761639704472e-21, 2.0605637179525675e-21, 1.9692880696424924e-21, 1.896614124386907e-21, 1.8399346212225647e-21, 1.7973562759624778e-21, 1.7676240794220568e-21, 1.749891204453738e-21, 1.743160731451933e-21, 1.7451065498125577e-21, 1.7500092365958046e-21, 1.746132392574281e-21, 1.7144202879453057e-21, 1.6320546373727379e-21, 1.4829211229326534e-21, 1.2702537538577097e-21, 1.020581110198283e-21, 7.728617038845625e-22, 5.603293616280582e-22, 3.9884828742454165e-22, 2.8735242708181673e-22, 2.1533908424883046e-22, 1.7031790527255333e-22, 1.4195951693480254e-22, 1.231629763178053e-22, 1.0947036202186178e-22, 9.812008388554651e-23, 8.740196894936849e-23, 7.639633651256211e-23]
 filter_noise_v2_hz = [3.950228290445963e-16, 3.9502282514906113e-16, 3.9502281902750435e-16, 3.950228092886653e-16, 3.9502279390527553e-16, 3.950227694588036e-16, 3.950227307817065e-16, 3.9502266944690745e-16, 3.950225722175451e-16, 3.9502241814520516e-16, 3.95022173919143e-16, 3.950217869100302e-16, 3.9502117352323527e-16, 3.9502020135125357e-16, 3.95018660554331e-16, 3.9501621862672234e-16, 3.950123484540432e-16, 3.9500621480004375e-16, 3.9499649403363947e-16, 3.9498108864941527e-16, 3.949566752067431e-16, 3.949179886967059e-16, 3.9485669020060415e-16, 3.9475957764739334e-16, 3.9460576239334545e-16, 3.943622270231976e-16, 3.939768646628147e-16, 3.933676467637175e-16, 3.924059514230943e-16, 3.90891361939052e-16, 3.885147032553373e-16, 3.8480658784037505e-16, 3.7907245158633786e-16, 3.703264364351146e-16, 3.5726246004741395e-16, 3.3834551125335886e-16, 3.121499908002477e-16, 2.780335430368409e-16, 2.3698309941272943e-16, 1.92044248310899e-16, 1.4766482573593197e-16, 1.08080204062839e-16, 7.58530221739717e-17, 5.1510257710771783e-17, 3.414386311454495e-17, 2.2253158274190757e-17, 1.433889343260079e-17, 9.170070940407976e-18, 5.835919737052731e-18, 3.702402281136116e-18, 2.344166146852893e-18, 1.4823151070958896e-18, 9.365745955906283e-19, 5.914561303589555e-19, 3.733899084939438e-19, 2.3567531634071977e-19, 1.4873381925644845e-19, 9.385773733455388e-20, 5.922542187690862e-20, 3.737078264606254e-20, 2.3580193033357297e-20]
 reference_noise_s2_hz = [8.415497950947703e-33, 6.942275803621199e-33, 5.7290472328469226e-33, 4.729922376839598e-33, 3.907112264994532e-33, 3.2294985619416905e-33, 2.6714558754911938e-33, 2.2118820119640976e-33, 1.8333994599849663e-33, 1.5216978654175702e-33, 1.2649925957862271e-33, 1.0535788978003306e-33, 8.794647664199255e-34, 7.360686276159011e-34, 6.179703909684335e-34, 5.20706448682447e-34, 4.406008623584889e-34, 3.746263484260037e-34, 3.2028980141382133e-34, 2.755380232765648e-34, 2.386800917070687e-34, 2.0832343017932956e-34, 1.8332116107814482e-34, 1.6272875029133474e-34, 1.4576830319908763e-34, 1.3179916153686997e-34, 1.2029368905176216e-34, 1.1081733013189644e-34, 1.0301218730640122e-34, 9.658349652471433e-35, 9.128848887912485e-35, 8.692721757298585e-35, 8.333500328884616e-35, 8.037621237419293e-35, 7.793913261510094e-35, 7.593175277100355e-35, 7.427828635339181e-35, 7.291630809472818e-35, 7.179439470178078e-35, 7.08701804451517e-35, 7.01087536299111e-35, 6.948133263147342e-35, 6.89641703151062e-35, 6.853764365222531e-35, 6.818549134191002e-35, 6.789416632495484e-35, 6.765227219128606e-35, 6.745005250922378e-35, 4.171283382417822e-36, 4.023233391301154e-36, 3.890402224272792e-36, 3.76434350335463e-36, 3.635331010613135e-36, 3.49168934796591e-36, 3.319534713222747e-36, 3.103684830782071e-36, 2.8308377778152486e-36, 2.495636757891648e-36, 2.107830503186603e-36, 1.6950957424712865e-36, 1.2960888406812947e-36]
+
+[track]
+codes = [0, 4, 8, 12, 15]
+offset_hz = [-72000000.0, -36000000.0, 0.0, 32000000.0, 60000000.0]
+tau_s = 5e-06
