@@ -1,5 +1,6 @@
 // PLL control logic on CLK62. The sequencer trims the tail, searches the band and waits for lock,
-// then the duty calibration runs with the output on and the tail tracker follows VGB. Loss of lock
+// then the duty calibration runs with the output on, the tail tracker follows VGB and TRACK
+// follows VCTRL. Loss of lock
 // comes from the FB count and LOCK_WIN in the lock detector, and a stopped reference gates EN
 // from the FB domain directly, because CLK62 stops with it.
 module antclk_logic (
@@ -19,6 +20,8 @@ module antclk_logic (
   // analog controls
   output logic [3:0] band,
   output logic [2:0] itail,
+  output logic [3:0] track,
+  output logic       track_set,
   output logic       hold_vctrl,
   output logic       hold_vgb,
   output logic       en,
@@ -59,7 +62,7 @@ module antclk_logic (
 
   logic       enable;
   logic       relock;
-  logic       track;
+  logic       tracking;
   logic       restart;
   logic       tail_hold;
   logic       tail_trim;
@@ -146,7 +149,6 @@ module antclk_logic (
     .running          (running),
     .locked           (locked_q),
     .cal_fail         (cal_fail),
-    .drift_event      (drift_event),
     .loss_event       (loss_event),
     .state_code       (state_code)
   );
@@ -156,12 +158,24 @@ module antclk_logic (
     .rst_n   (reset_n),
     .hold    (tail_hold),
     .trim    (tail_trim),
-    .track   (running && track),
+    .track   (running && tracking),
     .vgb_lo  (vgb_lo_q),
     .vgb_hi  (vgb_hi_q),
     .itail   (itail),
     .trimmed (trimmed),
     .limit   (tail_limit)
+  );
+
+  track_control track_control (
+    .clk62       (clk62),
+    .rst_n       (reset_n),
+    .run         (running),
+    .enable      (tracking),
+    .vlo         (vlo_q),
+    .vhi         (vhi_q),
+    .code        (track),
+    .track_set   (track_set),
+    .drift_event (drift_event)
   );
 
   duty_calibration duty_calibration (
@@ -187,7 +201,7 @@ module antclk_logic (
     .pslverr     (pslverr),
     .enable      (enable),
     .relock      (relock),
-    .track       (track),
+    .track       (tracking),
     .restart     (restart),
     .band        (band),
     .itail       (itail),

@@ -42,7 +42,6 @@ module sequencer #(
   output logic       running,
   output logic       locked,
   output logic       cal_fail,
-  output logic       drift_event,
   output logic       loss_event,
   output logic [3:0] state_code
 );
@@ -69,7 +68,6 @@ module sequencer #(
   logic       last_slow;
   logic       keep_last;
   logic [5:0] lock_windows;
-  logic       out_of_window_all;
   logic       in_window;
   logic [3:0] trial_bit;
   logic [3:0] kept_band;
@@ -115,13 +113,10 @@ module sequencer #(
       last_in_window    <= 1'b0;
       last_slow         <= 1'b0;
       lock_windows      <= '0;
-      out_of_window_all <= 1'b1;
       detector_restart  <= 1'b0;
-      drift_event       <= 1'b0;
       loss_event        <= 1'b0;
     end else begin
       detector_restart <= 1'b0;
-      drift_event      <= 1'b0;
       loss_event       <= 1'b0;
 
       if (!enable) begin
@@ -212,8 +207,7 @@ module sequencer #(
 
           LOCK_WAIT:
             if (window_end && window_clean) begin
-              state             <= OUTPUT;
-              out_of_window_all <= 1'b1;
+              state <= OUTPUT;
             end else if (window_end) begin
               if (lock_windows == 6'(LOCK_WINDOWS - 1)) begin
                 loss_event  <= 1'b1;
@@ -238,13 +232,6 @@ module sequencer #(
               band        <= 4'b1000;
             end else if (state == OUTPUT && duty_done) begin
               state <= RUN;
-            end
-
-            if (window_end) begin
-              drift_event       <= out_of_window_all && !in_window;
-              out_of_window_all <= 1'b1;
-            end else begin
-              out_of_window_all <= out_of_window_all && !in_window;
             end
           end
 

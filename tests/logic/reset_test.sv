@@ -21,6 +21,8 @@ module reset_test;
 
   logic [3:0] band;
   logic [2:0] itail;
+  logic [3:0] track;
+  logic       track_set;
   logic       hold_vctrl;
   logic       hold_vgb;
   logic       en;
@@ -34,17 +36,17 @@ module reset_test;
 
   antclk_logic dut (.*);
 
-  logic [27:0] outputs;
-  logic [27:0] unknown;
+  logic [32:0] outputs;
+  logic [32:0] unknown;
   int          checks = 0;
   int          seed = 7;
   bit          clocks_on = 1'b0;
 
-  assign outputs = {band, itail, hold_vctrl, hold_vgb, en, duty_code, chop, locked, cal_fail,
+  assign outputs = {band, itail, track, track_set, hold_vctrl, hold_vgb, en, duty_code, chop, locked, cal_fail,
                     prdata, pready, pslverr};
 
   task automatic check_outputs();
-    for (int i = 0; i < 28; i++)
+    for (int i = 0; i < 33; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
     checks++;
   endtask
@@ -87,7 +89,7 @@ module reset_test;
     rst_n = 1'b1;
     repeat (100) @(negedge clk62) check_outputs();
 
-    for (int i = 0; i < 28; i++)
+    for (int i = 0; i < 33; i++)
       if (unknown[i]) $display("unknown output bit %0d", i);
     $display("reset_checks = %0d", checks);
     $display("unknown_outputs = %0d", $countones(unknown));
