@@ -8,7 +8,13 @@ LOCK_LIMIT_S = 20e-6
 CONTROLLED_RANGE_V = (0.55, 1.25)
 STATUS_LOCKED = 0x01
 STATUS_CAL_FAIL = 0x02
+STATUS_DRIFT = 0x04
 STATUS_DUTY_DONE = 0x20
+
+# A leg of 150 us moves a band by 34 to 56 MHz, a little faster than TRACK's 8 MHz every 33
+# windows at ss, and the hold lets the last step and its RC settle.
+RAMP_PERIODS = 9375
+HOLD_PERIODS = 3750
 
 
 # plant views
@@ -269,25 +275,55 @@ async def reset_during_lock(dut):
     loop.conclude()
 
 
-async def temperature_case(dut, start, end):
-    """Band chosen at one end of the temperature range, then run to the other; lock must hold."""
-    loop, _ = await lock_from_reset(dut, "high_cap_low_kvco", start)
-    await settle_locked(loop, 2e-6)
-    periods = 4000
+def track_steps(samples):
+    """(time, code) of each TRACK step while locked."""
+    return [(b.time, b.track) for a, b in zip(samples, samples[1:])
+            if a.locked and b.locked and a.track != b.track]
+
+
+async def temperature_round_trip(loop, start, end):
+    """From one end of the temperature range to the other and back, with a hold at each end.
+    TRACK must keep VCTRL inside the controlled range throughout and inside VLO to VHI after each
+    hold, stepping only with the drift."""
     begin = loop.time
-    for k in range(periods):
-        loop.plant.temperature = start + (end - start) * (k + 1) / periods
-        await loop.period()
-    await loop.run(5e-6)
+    for first, last in ((start, end), (end, start)):
+        leg = loop.time
+        for k in range(RAMP_PERIODS):
+            loop.plant.temperature = first + (last - first) * (k + 1) / RAMP_PERIODS
+            await loop.period()
+        for _ in range(HOLD_PERIODS):
+            await loop.period()
+        samples = loop.since(leg)
+        codes = [samples[0].track] + [code for _, code in track_steps(samples)]
+        steps = [b - a for a, b in zip(codes, codes[1:])]
+        # the part runs slower hot, so warming can only call for higher codes
+        warming = last > first
+        loop.expect(all(step == (1 if warming else -1) for step in steps),
+                    f"TRACK stepped against the drift from {first:.0f} to {last:.0f} C: {steps}")
+        final = samples[-1]
+        loop.expect(final.vlo and not final.vhi,
+                    f"VCTRL {final.vctrl:.3f} V outside VLO to VHI at {last:.0f} C, TRACK {final.track}")
+        loop.dut._log.info("%.0f to %.0f C: TRACK %d to %d, VCTRL %.3f V at the end",
+                           first, last, samples[0].track, final.track, final.vctrl)
+
     held = loop.since(begin)
     lost = [s for s in held if not s.locked]
-    loop.expect(not lost, f"lock lost at {lost[0].time * 1e6:.2f} us, {loop.plant.temperature:.0f} C" if lost else "")
+    loop.expect(not lost, f"lock lost at {lost[0].time * 1e6:.2f} us" if lost else "")
     lowest = min(s.vctrl for s in held)
     highest = max(s.vctrl for s in held)
-    dut._log.info("band %d, VCTRL from %.3f V to %.3f V, lowest %.3f V, highest %.3f V",
-                  held[-1].band, held[0].vctrl, held[-1].vctrl, lowest, highest)
+    loop.dut._log.info("band %d, VCTRL from %.3f to %.3f V, TRACK steps %s", held[-1].band,
+                       lowest, highest, [(round(t * 1e6), c) for t, c in track_steps(held)])
     loop.expect(CONTROLLED_RANGE_V[0] <= lowest and highest <= CONTROLLED_RANGE_V[1],
                 f"VCTRL ran over {lowest:.3f} to {highest:.3f} V, past the controlled range")
+    status, _ = await loop.apb_read(4)
+    loop.expect(not status & STATUS_DRIFT, f"DRIFT raised, status {status:#04x}")
+
+
+async def temperature_case(dut, start, end, corner="high_cap_low_kvco"):
+    """Band chosen at one end of the temperature range, then run to the other and back."""
+    loop, _ = await lock_from_reset(dut, corner, start)
+    await settle_locked(loop, 2e-6)
+    await temperature_round_trip(loop, start, end)
     loop.conclude()
 
 
@@ -299,6 +335,135 @@ async def temperature_cold_to_hot(dut):
 @cocotb.test()
 async def temperature_hot_to_cold(dut):
     await temperature_case(dut, 125.0, -40.0)
+
+
+@cocotb.test()
+async def track_round_trip_tt(dut):
+    await temperature_case(dut, -40.0, 125.0, "tt")
+
+
+@cocotb.test()
+async def track_round_trip_ss(dut):
+    await temperature_case(dut, -40.0, 125.0, "ss")
+
+
+@cocotb.test()
+async def track_round_trip_ff(dut):
+    await temperature_case(dut, -40.0, 125.0, "ff")
+
+
+def expected_track_steps(loop, band, offset, edge, direction):
+    """Codes that TRACK must step, one at a time from 8, until the band at the window's edge
+    (VHI going up, VLO going down) runs no longer short of (or past) the target."""
+    params = loop.params
+    target = params.ratio * loop.plant.ref_frequency_hz
+    code = 8
+    while 0 <= code + direction <= 15:
+        at_edge = band_frequency(loop, band, edge) + offset + params.track_offset(code)
+        if (at_edge - target) * direction >= 0:
+            break
+        code += direction
+    return code - 8
+
+
+async def track_past_edge(dut, high):
+    """The oscillator moved while locked so that the lock sits about 10 MHz past VHI (or VLO):
+    TRACK must take exactly the steps that bring VCTRL back inside, then stay."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    low, middle, vhigh = thresholds(loop)
+    band = loop.samples[-1].band
+    target = loop.params.ratio * loop.plant.ref_frequency_hz
+    edge = vhigh if high else low
+    direction = 1 if high else -1
+    offset = target - band_frequency(loop, band, edge) - direction * 10e6
+    expected = expected_track_steps(loop, band, offset, edge, direction)
+    begin = loop.time
+    periods = 625
+    for k in range(periods):
+        loop.plant.frequency_offset_hz = offset * (k + 1) / periods
+        await loop.period()
+
+    # each step takes a window and the wait of 32 windows, and one more round shows it stays
+    await loop.run(((abs(expected) + 1) * 33 + 2) * 64 * 16e-9)
+    held = loop.since(begin)
+    steps = track_steps(held)
+    moved = held[-1].track - held[0].track
+    dut._log.info("lock %.1f MHz past the edge, TRACK steps %s, %d expected", 10.0,
+                  [(round(t * 1e6), c) for t, c in steps], expected)
+    loop.expect(expected != 0 and moved == expected and len(steps) == abs(expected),
+                f"TRACK moved {moved} in {len(steps)} steps, {expected} expected")
+    last = held[-1]
+    loop.expect(last.vlo and not last.vhi, f"VCTRL {last.vctrl:.3f} V outside VLO to VHI")
+    loop.expect(all(s.locked for s in held), "lock lost while TRACK moved")
+    loop.conclude()
+
+
+@cocotb.test()
+async def track_past_vhi(dut):
+    await track_past_edge(dut, True)
+
+
+@cocotb.test()
+async def track_past_vlo(dut):
+    await track_past_edge(dut, False)
+
+
+@cocotb.test()
+async def track_relock(dut):
+    """TRACK off centre when the reference steps 5 % up: it must be back at 8 with its RC bypassed
+    through the search and relock, and leave the bypass once locked again."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    low, middle, high = thresholds(loop)
+    band = loop.samples[-1].band
+    target = loop.params.ratio * loop.plant.ref_frequency_hz
+    loop.plant.frequency_offset_hz = target - band_frequency(loop, band, high) - 5e6
+    sample = await loop.run(10e-6, until=lambda s: s.track != 8)
+    if not loop.expect(sample is not None, "TRACK did not leave 8 with the lock past VHI"):
+        loop.conclude()
+    loop.plant.frequency_offset_hz = 0.0
+    target_reference(loop, 1.05 * target)
+    stepped = loop.time
+    sample = await loop.run(5e-6, until=lambda s: not s.locked)
+    loop.expect(sample is not None, "lock held 5 us after the reference step")
+    sample = await loop.run(40e-6, until=lambda s: s.locked)
+    if loop.expect(sample is not None, "no relock"):
+        await settle_locked(loop, 3e-6)
+    search = [s for s in loop.since(stepped) if not s.locked]
+    off = [s for s in search[1:] if s.track != 8 or not s.track_set]
+    loop.expect(bool(search) and not off, f"TRACK {off[0].track} or its bypass off in the search" if off else "")
+    last = loop.samples[-1]
+    loop.expect(last.locked and not last.track_set, "TRACK_SET still high after the relock")
+    loop.conclude()
+
+
+@cocotb.test()
+async def track_drift_at_end_code(dut):
+    """TRACK's range cut to about 1 MHz and the lock put 10 MHz past VHI: TRACK walks to 15, and
+    DRIFT is raised only once it is there."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    track = loop.params.track
+    track.offset_hz = [f / 120.0 for f in track.offset_hz]
+    low, middle, high = thresholds(loop)
+    band = loop.samples[-1].band
+    target = loop.params.ratio * loop.plant.ref_frequency_hz
+    offset = target - band_frequency(loop, band, high) - 10e6
+    for k in range(625):
+        loop.plant.frequency_offset_hz = offset * (k + 1) / 625
+        await loop.period()
+    sample = await loop.run(8 * 33 * 64 * 16e-9, until=lambda s: s.track == 15)
+    if not loop.expect(sample is not None, f"TRACK at {loop.samples[-1].track}, not 15"):
+        loop.conclude()
+    status, _ = await loop.apb_read(4)
+    loop.expect(not status & STATUS_DRIFT, f"DRIFT raised before the end code, status {status:#04x}")
+    await loop.run(35 * 64 * 16e-9)
+    status, _ = await loop.apb_read(4)
+    loop.expect(status & STATUS_DRIFT, f"no DRIFT at code 15, status {status:#04x}")
+    loop.expect(loop.samples[-1].track == 15 and all(s.locked for s in loop.samples[-100:]),
+                "TRACK left 15 or lock dropped")
+    loop.conclude()
 
 
 @cocotb.test()

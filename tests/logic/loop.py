@@ -14,7 +14,14 @@ CASES = ROOT / "tests" / "cases"
 CLOCK_DELAY_S = 0.3e-9
 MONITOR_DELAY_S = 1.0e-9
 
-OUTPUTS = ("band", "itail", "hold_vctrl", "hold_vgb", "en", "duty_code", "chop", "locked", "cal_fail")
+OUTPUTS = ("band", "itail", "track", "track_set", "hold_vctrl", "hold_vgb", "en", "duty_code", "chop",
+           "locked", "cal_fail")
+
+# sequencer states with the loop locked
+LOCKED_STATES = (6, 7)
+
+# TRACK steps at most once in a window and the 32 windows of its wait, in CLK62 periods
+TRACK_STEP_PERIODS = 33 * 64
 
 
 @dataclass
@@ -34,6 +41,8 @@ class Sample:
     locked: bool
     cal_fail: bool
     state: int
+    track: int = 8
+    track_set: bool = True
     vctrl: float = 0.0
     frequency_hz: float = 0.0
     phase_error_s: float = 0.0
@@ -43,6 +52,7 @@ class Sample:
     vhi: bool = False
     vgb_lo: bool = False
     vgb_hi: bool = False
+    track_offset_hz: float = 0.0
 
 
 class Loop:
@@ -66,6 +76,7 @@ class Loop:
         self.pending = None
         self.reset_periods = 0
         self.on_period = None
+        self.last_track_step = None
 
     # checks
     def expect(self, condition, message):
@@ -102,6 +113,8 @@ class Loop:
             locked=bool(values["locked"]),
             cal_fail=bool(values["cal_fail"]),
             state=int(state) if state.is_resolvable else -1,
+            track=values["track"],
+            track_set=bool(values["track_set"]),
         )
         control = Controls(
             band=sample.band,
@@ -111,6 +124,8 @@ class Loop:
             en=sample.en,
             duty_code=sample.duty_code,
             chop=sample.chop,
+            track=sample.track,
+            track_set=sample.track_set,
         )
         return sample, control
 
@@ -137,10 +152,31 @@ class Loop:
         if sample.hold_vgb and not previous.hold_vgb:
             recent_reset = any(s.reset for s in self.samples[-8:]) or sample.reset
             self.expect(recent_reset or self.allow_cold_start, "HOLD_VGB set again without a reset")
+        self.check_track(sample, previous)
         if sample.locked and previous.locked and sample.itail != previous.itail:
             changes = [s for s in self.samples[-33:] if s.locked]
             steps = sum(1 for a, b in zip(changes, changes[1:]) if a.itail != b.itail)
             self.expect(steps == 0, "ITAIL stepped twice within 64 reference cycles")
+
+    def check_track(self, sample, previous):
+        if sample.track_set:
+            self.last_track_step = None
+        if previous.state not in LOCKED_STATES:
+            self.expect(sample.track == 8 and sample.track_set,
+                        f"TRACK {sample.track}, TRACK_SET {int(sample.track_set)} outside lock")
+        if sample.track == previous.track:
+            return
+        if sample.track_set:
+            self.expect(sample.track == 8, f"TRACK_SET with TRACK at {sample.track}")
+            return
+        self.expect(abs(sample.track - previous.track) == 1,
+                    f"TRACK jumped {previous.track} to {sample.track}")
+        index = len(self.samples)
+        if self.last_track_step is not None:
+            gap = index - self.last_track_step
+            self.expect(gap >= TRACK_STEP_PERIODS,
+                        f"TRACK stepped again after {gap} periods, within its wait")
+        self.last_track_step = index
 
     allow_cold_start = False
 
@@ -190,6 +226,7 @@ class Loop:
         sample.vhi = second.vhi
         sample.vgb_lo = second.vgb_lo
         sample.vgb_hi = second.vgb_hi
+        sample.track_offset_hz = second.track_offset_hz
         self.check_invariants(sample)
         self.samples.append(sample)
         self.time += 2 * period
