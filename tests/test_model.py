@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from antclk import model
-from antclk.model import Controls, Params, ParamsError, Plant, load_params
+from antclk.model import Controls, Params, ParamsError, Plant, Track, load_params
 
 CASES = Path(__file__).parent / "cases"
 
@@ -397,3 +397,191 @@ def test_gated_white_pump_noise_keeps_its_share_of_the_period():
     jitter, shares = model.jitter_s(params)
     assert jitter == pytest.approx(expected, rel=0.02)
     assert shares["pump"] == pytest.approx(1.0)
+
+
+# TRACK
+
+def tracked_loop(tau_s=1e-6):
+    # 10 MHz a code about the centre, straight through the measured codes
+    track = Track(codes=[0, 4, 8, 12, 15], offset_hz=[-80e6, -40e6, 0.0, 40e6, 70e6],
+                  tau_s=tau_s)
+    return known_loop(f_ref=125e6, track=track,
+                      tuning_f_hz=[[4e9 + KVCO * (v - 0.9) for v in known_loop().tuning_vctrl_v]])
+
+
+def held_frequency(plant, controls, cycles):
+    for _ in range(cycles):
+        seen = plant.cycle(controls)
+    return seen.frequency_hz
+
+
+def test_track_step_slews_through_its_rc():
+    # one code up through 1 us: 10 MHz (1 - 1/e) after a tau and 10 MHz (1 - e^-3) after three
+    params = tracked_loop()
+    plant = Plant(params)
+    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False, track=8, track_set=False)
+    base = held_frequency(plant, controls, 2)
+    controls.track = 9
+    # the offset read in a cycle is the one from its start, 125 cycles a tau
+    assert held_frequency(plant, controls, 126) - base == pytest.approx(6.3212e6, rel=1e-3)
+    assert held_frequency(plant, controls, 250) - base == pytest.approx(9.5021e6, rel=1e-3)
+
+
+def test_track_set_bypasses_the_rc_and_code_up_is_frequency_up():
+    params = tracked_loop()
+    plant = Plant(params)
+    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False, track=8)
+    base = held_frequency(plant, controls, 2)
+    controls.track = 14
+    assert held_frequency(plant, controls, 1) - base == pytest.approx(60e6, rel=1e-9)
+    controls.track = 2
+    assert held_frequency(plant, controls, 1) - base == pytest.approx(-60e6, rel=1e-9)
+
+
+class MonitorPlant:
+    """Monitors held by the test, for the sequencer's TRACK rule alone."""
+
+    ref_frequency_hz = 125e6
+
+    def __init__(self, vlo, vhi):
+        self.vlo, self.vhi = vlo, vhi
+        self.seen = []
+
+    def cycle(self, controls):
+        self.seen.append((controls.track, controls.track_set))
+        return model.Observations([], [], False, self.vlo, True, self.vhi, False, False, False,
+                                  0.0, 0.9, 4e9, 1.2)
+
+
+@pytest.mark.parametrize("vlo, vhi, step", [(True, True, 1), (False, False, -1),
+                                            (True, False, 0)])
+def test_track_steps_toward_vmid_after_a_window_then_waits_32_windows(vlo, vhi, step):
+    window = model.Sequencer.TRACK_WINDOW
+    sequencer = model.Sequencer(MonitorPlant(vlo, vhi))
+    sequencer.tracking = True
+    sequencer.run(window - 1)
+    assert sequencer.controls.track == 8
+    sequencer.run(1)
+    assert sequencer.controls.track == 8 + step
+    sequencer.run(32 * window)
+    assert sequencer.controls.track == 8 + step
+    sequencer.run(window)
+    assert sequencer.controls.track == 8 + 2 * step
+    assert not sequencer.drift
+
+
+def test_track_raises_drift_only_past_an_end_code():
+    window = model.Sequencer.TRACK_WINDOW
+    sequencer = model.Sequencer(MonitorPlant(True, True))
+    sequencer.tracking = True
+    sequencer.run(7 * 33 * window)
+    assert sequencer.controls.track == 15 and not sequencer.drift
+    sequencer.run(33 * window)
+    assert sequencer.controls.track == 15 and sequencer.drift
+
+
+def test_track_does_not_step_before_lock():
+    sequencer = model.Sequencer(MonitorPlant(True, True))
+    sequencer.run(40 * model.Sequencer.TRACK_WINDOW)
+    assert sequencer.controls.track == 8 and sequencer.controls.track_set
+
+
+def test_track_held_at_the_centre_through_the_search():
+    params = load_params(CASES / "params_tt.toml")
+    plant = Plant(params, temperature=-40.0)
+    seen = []
+    cycle = plant.cycle
+
+    def record(controls):
+        observed = cycle(controls)
+        seen.append((controls.track, controls.track_set, observed.vlo and not observed.vhi))
+        return observed
+
+    plant.cycle = record
+    sequencer = model.Sequencer(plant)
+    result = sequencer.sequence()
+    assert not result.cal_fail
+    search = seen[:round(result.lock_us * 1e-6 * params.f_ref)]
+    assert any(not inside for _, _, inside in search)
+    assert all(track == 8 and track_set for track, track_set, _ in search)
+    assert not sequencer.controls.track_set
+
+
+def test_set_without_track_runs_at_the_centre_code_only():
+    params = four_ghz_loop()
+    plant = Plant(params)
+    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False, track=8, track_set=False)
+    plant.cycle(controls)
+    controls.track = 9
+    with pytest.raises(ParamsError, match="no \\[track\\] table"):
+        plant.cycle(controls)
+
+
+def set_track(line):
+    """Replace one line of the [track] table, or drop the table when line is None."""
+    def change(text):
+        head, table = text.split("[track]\n")
+        if line is None:
+            return head
+        key = line.split(" = ")[0]
+        changed, count = re.subn(rf"^{key} = .*\n", line + "\n", table, flags=re.MULTILINE)
+        return head + "[track]\n" + (changed if count else table + line + "\n")
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (set_track(None), "no \\[track\\] table"),
+    (set_track("codes = [0, 4, 12, 15, 8]"), "track.codes"),
+    (set_track("codes = [0, 4, 8, 12]"), "0 to 15"),
+    (set_track("offset_hz = [72e6, 36e6, 0.0, -32e6, -60e6]"), "track.offset_hz"),
+    (set_track("offset_hz = [-72e6, -36e6, 1e6, 32e6, 60e6]"), "0 at the centre"),
+    (set_track("offset_hz = [-72e6, -36e6, 0.0, 32e6]"), "track.offset_hz"),
+    (set_track("tau_s = -5e-6"), "tau_s"),
+    (set_track('tau_s = "5u"'), "tau_s"),
+    (set_track("step_hz = 9e6"), "exactly"),
+])
+def test_garbled_track_table_fails(tmp_path, change, message):
+    with pytest.raises(ParamsError, match=message):
+        load_params(write_changed(tmp_path, change))
+
+
+OSC_LOG = """trial code 3: vgb 1.2
+track_offset_c0_mhz = -70.1
+track_offset_c4_mhz = -35.5
+track_offset_c12_mhz = 31.25
+track_offset_c15_mhz = 58
+track_tau_us = 5.5
+"""
+
+
+def test_track_table_from_the_oscillator_run():
+    track = model.track_from_osc(OSC_LOG)
+    assert track.codes == [0, 4, 8, 12, 15]
+    assert track.offset_hz == pytest.approx([-70.1e6, -35.5e6, 0.0, 31.25e6, 58e6])
+    assert track.tau_s == pytest.approx(5.5e-6)
+
+
+@pytest.mark.parametrize("log, message", [
+    (OSC_LOG.replace("track_tau_us = 5.5\n", ""), "no track_tau_us"),
+    (OSC_LOG.replace("= 31.25", "= nan31"), "track_offset_c12_mhz"),
+    (OSC_LOG.replace("-70.1", "70.1").replace("-35.5", "35.5"), "track.offset_hz"),
+])
+def test_track_table_from_a_broken_oscillator_run_fails(log, message):
+    with pytest.raises(ParamsError, match=message):
+        model.track_from_osc(log)
+
+
+def test_copy_adds_the_track_table(tmp_path):
+    params = load_params(CASES / "params_tt.toml")
+    params.track = None
+    source = tmp_path / "model.toml"
+    params.save(source, "model bench")
+    with pytest.raises(ParamsError, match="no \\[track\\] table"):
+        load_params(source)
+    log = tmp_path / "run.log"
+    log.write_text(OSC_LOG)
+    target = tmp_path / "params.toml"
+    assert model.main(["copy", str(source), str(log), "a run", str(target)]) == 0
+    copied = load_params(target)
+    assert copied.track.offset_hz[-1] == pytest.approx(58e6)
+    assert "oscillator bench" in target.read_text()
