@@ -796,6 +796,37 @@ High-capacitance, low-Kvco set started hot
    Like ``band_gap`` this needs more window or more gain at that corner, and both stay in as
    listed misses.
 
+   TRACK does not change this, because it sits at code 8 with its RC bypassed through every
+   search, so the case still misses with TRACK in (logic bench run ``signoff sim
+   signoff/antclk.toml logic --out build/logic-after``, model, the plan's TRACK table).
+
+DRIFT raised on every excursion
+   The sequencer raised DRIFT whenever VCTRL stayed outside VLO to VHI for a whole lock window.
+   With TRACK taking the temperature drift after lock, every excursion that TRACK corrects
+   would have set the sticky bit, so the bit no longer told anyone that the loop was running
+   out of range. DRIFT now comes from ``track_control`` alone, when a window asks for a step
+   past code 0 or 15 (case ``track_drift_at_end_code``).
+
+Temperature ramps faster than TRACK can follow
+   The temperature cases ran 165 C in 64 us (4000 CLK62 periods). TRACK steps at most once in
+   33 windows (about 34 us), so a ramp that fast outruns it. In the model's own sequencer with
+   the plan's TRACK table (a scratch run outside signoff), the high-capacitance, low-Kvco set
+   warmed over 64 us took three steps and still reached 1.276 V, past the controlled range. A
+   real part drifts over seconds, so we slowed the ramp rather than the wait, since a shorter
+   wait lets the tracker wind up before a step has slewed in. Each leg now lasts 150 us with a
+   60 us hold at each end, and the cases go from one end to the other and back. The highest
+   VCTRL on that set is then 1.121 V, and at ss the tracker keeps pace one step every 33
+   windows (logic bench run ``build/logic-after``, model).
+
+Logic bench time spent in the model's table look-ups
+   The plant spent about 1.2 ms a reference period, most of it in numpy's interp and diff on
+   the 21-point tuning tables, called at each of the 64 FB half-cycles of a period. Each band's
+   curve and slopes and the pump's table are now built once and read with a scalar
+   interpolation, which gives 0.17 ms a period and the same VCTRL to the last digit after 4000
+   periods at tt (model). With seven more cases and 2.1 ms of simulated lock for the TRACK
+   cases, the logic bench took 123 s against 120 s before (``signoff sim signoff/antclk.toml
+   logic``, one core, with other simulations running on the machine).
+
 Class-C core short of the target at ss
    With the Class-C core the phase noise at 1 MHz is -113.2 dBc/Hz at tt, -110.4 dBc/Hz at ss
    and -115.1 dBc/Hz at ff, and the figure of merit is -178.1, -173.7 and -181.2 dB. The stretch
