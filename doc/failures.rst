@@ -823,9 +823,9 @@ Logic bench time spent in the model's table look-ups
    the 21-point tuning tables, called at each of the 64 FB half-cycles of a period. Each band's
    curve and slopes and the pump's table are now built once and read with a scalar
    interpolation, which gives 0.17 ms a period and the same VCTRL to the last digit after 4000
-   periods at tt (model). With seven more cases and 2.1 ms of simulated lock for the TRACK
-   cases, the logic bench took 123 s against 120 s before (``signoff sim signoff/antclk.toml
-   logic``, one core, with other simulations running on the machine).
+   periods at tt (model). With seven more cases the logic bench simulates 2.82 ms against
+   0.65 ms and took 123 s against 120 s before (``signoff sim signoff/antclk.toml logic``, one
+   core, with other simulations running on the machine).
 
 Class-C core short of the target at ss
    With the Class-C core the phase noise at 1 MHz is -113.2 dBc/Hz at tt, -110.4 dBc/Hz at ss
