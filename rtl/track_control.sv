@@ -1,8 +1,7 @@
-// TRACK code of the tank's tracking varactor. Until the loop is locked, and again on every
-// search, the code sits at 8 with TRACK_SET high so that the RC follows the DAC at once. Once
-// locked, a 64-cycle window in which VCTRL stayed above VHI (or below VLO) at every edge moves
-// the code one step up (or down), and the next 32 windows are not judged while the RC slews the
-// step in. A window that asks for a step past code 0 or 15 raises DRIFT instead.
+// The tank's TRACK code sits at 8 with TRACK_SET high until lock and through every search, so
+// the RC follows the DAC at once. Once locked, a 64-cycle window with VCTRL above VHI (or below
+// VLO) at every edge moves the code one step up (or down), and the next 32 windows go unjudged
+// while the RC slews the step in. A window that asks for a step past code 0 or 15 raises DRIFT.
 module track_control #(
   parameter int WINDOW_CYCLES = 64,
   parameter int WAIT_WINDOWS = 32
