@@ -585,3 +585,9 @@ def test_copy_adds_the_track_table(tmp_path):
     copied = load_params(target)
     assert copied.track.offset_hz[-1] == pytest.approx(58e6)
     assert "oscillator bench" in target.read_text()
+
+
+def test_low_gain_set_keeps_the_track_table(tmp_path):
+    target = tmp_path / "low.toml"
+    assert model.main(["low-gain", str(CASES / "params_ss.toml"), "88", str(target)]) == 0
+    assert asdict(load_params(target).track) == asdict(load_params(CASES / "params_ss.toml").track)
