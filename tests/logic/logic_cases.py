@@ -11,8 +11,8 @@ STATUS_CAL_FAIL = 0x02
 STATUS_DRIFT = 0x04
 STATUS_DUTY_DONE = 0x20
 
-# A leg of 150 us moves a band by 34 to 56 MHz, a little faster than TRACK's 8 MHz every 33
-# windows at ss, and the hold lets the last step and its RC settle.
+# A leg of 150 us moves a band by 34 to 56 MHz. At ss that outruns TRACK's 8 MHz in 33 windows
+# (34 us), which lets VCTRL past VHI by some 30 mV, and the hold lets the last step settle.
 RAMP_PERIODS = 9375
 HOLD_PERIODS = 3750
 
@@ -389,7 +389,7 @@ async def track_past_edge(dut, high):
     held = loop.since(begin)
     steps = track_steps(held)
     moved = held[-1].track - held[0].track
-    dut._log.info("lock %.1f MHz past the edge, TRACK steps %s, %d expected", 10.0,
+    dut._log.info("lock 10 MHz past the edge, TRACK steps %s, %d expected",
                   [(round(t * 1e6), c) for t, c in steps], expected)
     loop.expect(expected != 0 and moved == expected and len(steps) == abs(expected),
                 f"TRACK moved {moved} in {len(steps)} steps, {expected} expected")
