@@ -315,9 +315,9 @@ which `make params` writes from the model bench.
 ## Logic
 
 The logic (`rtl/`) runs on CLK62 and holds the sequencer, the lock and loss detector, the duty
-calibration, the tail tracker and an 8-bit APB register block. The FB counter is a Gray counter on
-FB's falling edge, read through a synchroniser, and lock needs 64 reference cycles with LOCK_WIN
-clear and the FB count within 1 of the reference count.
+calibration, the tail tracker, the TRACK controller and an 8-bit APB register block. The FB counter
+is a Gray counter on FB's falling edge, read through a synchroniser, and lock needs 64 reference
+cycles with LOCK_WIN clear and the FB count within 1 of the reference count.
 
 | Step | Action |
 |---|---|
@@ -327,19 +327,20 @@ clear and the FB count within 1 of the reference count.
 | Lock | 64 reference cycles with LOCK_WIN clear and the count within 1 |
 | Output | EN on, then the duty calibration |
 | Tracking | ITAIL moves one code at a time while VGB stays outside its window |
+| TRACK | one TRACK code toward VMID when VCTRL stays outside VLO to VHI for a whole 64-cycle window, then 32 windows with no decision |
 
 | Address | Register | Bits | Access | Reset |
 |---|---|---|---|---|
-| 0 | CONTROL | 0 ENABLE, 1 RELOCK, 2 TRACK, 3 RESTART (write 1, reads 0) | RW | 0x07 |
+| 0 | CONTROL | 0 ENABLE, 1 RELOCK, 2 TRACK (tail tracker and TRACK; cleared, both hold their codes), 3 RESTART (write 1, reads 0) | RW | 0x07 |
 | 1 | BAND | 3:0 band in use | RO | 0x08 |
 | 2 | TAIL | 2:0 ITAIL | RO | 0x00 |
 | 3 | DUTY | 5:0 duty code | RO | 0x20 |
-| 4 | STATUS | 0 LOCKED, 1 CAL_FAIL, 2 DRIFT, 3 LOSS, 4 REF_LOST (2 to 4 sticky, write 1 to clear), 5 DUTY_DONE, 6 TAIL_LIMIT | mixed | 0x00 |
+| 4 | STATUS | 0 LOCKED, 1 CAL_FAIL, 2 DRIFT (TRACK at code 0 or 15 and a window asked for more), 3 LOSS, 4 REF_LOST (2 to 4 sticky, write 1 to clear), 5 DUTY_DONE, 6 TAIL_LIMIT | mixed | 0x00 |
 | 5 | STATE | 3:0 sequencer state | RO | 0x00 |
 
 The `logic` bench builds the RTL in Icarus, runs the cocotb cases against the model's plant and
 the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps the logic to
-823 sky130hd cells (7,989 um2), 172 of them flip-flops.
+889 sky130hd cells (8,710 um2), 189 of them flip-flops (`yosys -c tests/logic/synth.tcl`).
 
 ## Layout of the project
 
