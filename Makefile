@@ -8,7 +8,7 @@ STDCELL_NETLISTS := $(STDCELLS:%=build/spice/hd_%.spice)
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist lock lock-full params sim test pytest plots clean
+.PHONY: all netlist layout lock lock-full params sim test pytest plots clean
 
 all: netlist
 
@@ -28,6 +28,13 @@ build/spice/hd_%.spice:
 	@mkdir -p build/spice
 	signoff extract $(CONFIG) sky130_fd_sc_hd__$*
 	sed 's/sky130_fd_sc_hd__/hd_/g' build/extracted/sky130_fd_sc_hd__$*.spice > $@
+
+# div2_4g drawn in Magic from the kit's device generators
+layout: build/layout/div2_4g.gds
+
+build/layout/div2_4g.gds: layout/div2_4g.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+	@test -s $@
 
 # Python packages for the benches, the tests and the plots
 build/.python-packages: requirements.txt
