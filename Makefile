@@ -33,7 +33,8 @@ build/spice/hd_%.spice:
 layout: build/layout/div2_4g.gds
 
 build/layout/div2_4g.gds: layout/div2_4g.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 	@test -s $@
 
 # Python packages for the benches, the tests and the plots
