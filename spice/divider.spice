@@ -7,8 +7,7 @@ XC2C VDD VSS D2P D2N CK IB_C2C cml2cmos
 XTSPC VDD VSS CK FB div8_tspc
 
 * wire loads, 25 um of M2 at 0.2 fF/um
-Cw_d4p D4P VSS 5f
-Cw_d4n D4N VSS 5f
+* div2_4g's output wires are in its extraction, so D4P and D4N carry no estimate here
 Cw_d2p D2P VSS 5f
 Cw_d2n D2N VSS 5f
 

@@ -21,9 +21,7 @@ Cl_ck CK VSS 2f
 Cl_outp OUTP VSS 200f
 Cl_outn OUTN VSS 200f
 
-* wire loads, as in the divider and output levels
-Cw_d4p D4P VSS 5f
-Cw_d4n D4N VSS 5f
+* wire loads, as in the divider and output levels (div2_4g's own are in its extraction)
 Cw_d2p D2P VSS 5f
 Cw_d2n D2N VSS 5f
 Cw_ck CK VSS 3f
