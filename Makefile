@@ -8,7 +8,7 @@ STDCELL_NETLISTS := $(STDCELLS:%=build/spice/hd_%.spice)
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist layout lock lock-full params sim test pytest plots clean
+.PHONY: all netlist layout layout-plot lock lock-full params sim test pytest plots clean
 
 all: netlist
 
@@ -36,6 +36,11 @@ build/layout/div2_4g.gds: layout/div2_4g.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 	@test -s $@
+
+# KLayout's Python module, which the project's own Python may lack
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/layout_plot.py
 
 # Python packages for the benches, the tests and the plots
 build/.python-packages: requirements.txt
@@ -72,8 +77,16 @@ sim: netlist build/.python-packages
 pytest: build/.python-packages
 	$(PYTHON) -m pytest -q tests
 
-test: netlist pytest
-	signoff run $(CONFIG)
+# The whole design and the drawn div2_4g are judged side by side; either failing fails the test
+test: netlist layout pytest
+	@mkdir -p build
+	signoff run $(CONFIG) > build/test-antclk.log 2>&1 & whole=$$!; \
+	signoff run signoff/div2_4g.toml > build/test-div2_4g.log 2>&1; block=$$?; \
+	wait $$whole; whole=$$?; \
+	cat build/test-antclk.log build/test-div2_4g.log; \
+	echo "antclk: $$(tail -n 1 build/test-antclk.log)"; \
+	echo "div2_4g: $$(tail -n 1 build/test-div2_4g.log)"; \
+	test $$whole -eq 0 && test $$block -eq 0
 
 plots: build/.python-packages
 	$(PYTHON) doc/plots.py tuning phase_noise
