@@ -805,3 +805,34 @@ Class-C core short of the target at ss
    current) lead, ahead of the pair (-119.9 dBc/Hz) and the coil (-122.6 dBc/Hz). At tt and ff
    the envelope amplifier and the varactor bias lead. This is open, and the varactor bias note
    above gives the largest single step.
+
+Layout
+------
+
+The notes below come from Magic's own DRC run inside ``layout/div2_4g.tcl`` while div2_4g was
+drawn. No figure here is from a simulation.
+
+Contacts without their one-direction enclosure
+   The first build had 1047 DRC errors, most of them via1 and via2 enclosures. Each contact
+   had been painted as one box, with the metal the same size, but Magic's sky130 rules want the
+   metal 0.03 um (via1) or 0.045 um (via2) past the contact on two opposite sides. The via
+   procedures now paint the contact at Magic's smallest size (0.26, 0.28 and 0.32 um) and the
+   metal pads longer in y.
+
+Overlapping ring contacts
+   Devices at a 2.1 um pitch share the sides of their guard rings, and with the generator's
+   ring contacts turned on the two cells' mcon rows sat too close on every shared side
+   (mcon.2). The generator now draws the rings in li alone, and the top cell paints one mcon
+   strip and one m1 rail over each run of shared ring sides.
+
+MIM cap too close to the other clock line
+   The coupling caps sat 1.1 um below the clock lines, and the MIM of CCP was within 1.34 um of
+   CKN, which passes over it (capm.11). Both caps moved down to 1.6 um below the lines.
+
+Notches between via2 pads
+   On 0.3 um m3 lines, two via2 pads (0.37 um) of the same line 0.24 um apart left notches that
+   broke the 0.3 um m3 spacing. The lines are now as wide as the pads.
+
+Replica contact beside the other strip
+   The replica's IB via1 first sat on its gate contact, 0.115 um from the grounded strip
+   (met1.2). It now sits on the diode-connected strip itself.
