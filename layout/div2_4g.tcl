@@ -188,10 +188,11 @@ load div2_4g -silent
 box values 0 0 0 0
 
 # Output lines
-# Four m3 lines over the latch row at a 0.7 um pitch, all 16 um long. They are as wide as a
-# via2 pad (0.37 um), since their load is capacitance and the current is under 0.3 mA, and
-# pads on a wider line leave no notches. The outer pair is the outputs, the inner pair the
-# first latch's nodes, so each pair has the same neighbours.
+# Four m3 lines over the latch row at a 0.7 um pitch, all 16 um long. They are as narrow as
+# a via2 pad (0.37 um) allows without notches, to keep their capacitance low; a load's
+# current (0.5 mA on average at tt in the count bench) runs only from its stub to the drains.
+# The outer pair is the outputs, the inner pair the first latch's nodes, so each pair has
+# the same neighbours.
 set line_width 0.37
 set line_x 8.0
 set lines [dict create OUTN 3.2 MN 3.9 MP 4.6 OUTP 5.3]
@@ -200,6 +201,7 @@ dict for {net y} $lines {
 }
 
 # taps: x of each m2 stub and its line
+# Stubs are 0.26 um, a via1 pad's width, so none needs a jog.
 set taps {
     -7.8 MN  -6.91 MP  -5.7 MN  -4.81 OUTN  -3.6 MP  -2.71 OUTP  -1.5 MP  -0.61 MN
     1.5 OUTP  0.61 OUTN  3.6 OUTP  2.71 MN  5.7 OUTN  4.81 MP  7.8 OUTN  6.91 OUTP
@@ -220,7 +222,7 @@ foreach {x net} {-6.305 MN -2.105 MP 2.105 OUTP 6.305 OUTN} {
 }
 
 # VDD
-# 1 um of m1 over the load tops, for 1.2 mA in all
+# 1 um of m1 over the load tops, for the loads' 2 mA on average
 set vdd_y 12.1
 hwire metal1 $vdd_y -8.0 8.0 1.0
 foreach {x length} {-6.305 2.6 -2.105 2.7 2.105 2.6 6.305 2.6} {
@@ -229,8 +231,8 @@ foreach {x length} {-6.305 2.6 -2.105 2.7 2.105 2.6 6.305 2.6} {
 }
 
 # Tails
-# S1B and S2B at -3.2 um, S1A and S2A at -3.9 um; each half mirrors the other, so both latches
-# see the same tail wiring
+# S1B and S2B at -3.2 um, S1A and S2A at -3.9 um, as wide as the output lines. Each half
+# mirrors the other, so both latches see the same tail wiring.
 set tail_b -3.2
 set tail_a -3.9
 foreach side {-1 1} {
@@ -254,8 +256,8 @@ foreach side {-1 1} {
 }
 
 # Clock lines
-# CKP and CKN each run 9.44 um on m3 from a coupling cap to the far clock gate; each is the
-# other's mirror image. MC1A and MC2B take CKP, MC1B and MC2A take CKN.
+# CKP and CKN each run 9.6 um on m3, as wide as the output lines, from a coupling cap to the
+# far clock gate; each is the other's mirror image. MC1A and MC2B take CKP, MC1B and MC2A take CKN.
 set ckp_y -10.2
 set ckn_y -10.9
 hwire metal3 $ckp_y -5.55 4.04 $line_width
@@ -283,6 +285,7 @@ set bias_bottom [expr {$bias_top - 18}]
 set ib_y [expr {$bias_bottom - 1.0}]
 via1 -1.3 $ib_y
 via1 1.3 $ib_y
+# bar as tall as a via1 pad, m4 down to CCM wide enough to cover the via3 pad
 hwire metal2 $ib_y -1.43 1.43 0.32
 set ib_x -0.22
 vwire metal2 $ib_x [expr {$replica_y + 1.4}] $ib_y 0.26
@@ -293,7 +296,8 @@ via3 $ib_x [expr {$stack_y - 0.6}]
 vwire metal4 $ib_x [expr {$stack_y - 0.6}] [expr {$ccm_y + 4.7}] 0.4
 
 # VSS
-# m1 rails over every ring's top and bottom, joined by two 0.6 um straps at the sides
+# m1 rails as wide as the rings' sides over every ring's top and bottom, joined by two 0.6 um
+# straps at the sides that carry the tails' current
 set rail_x 9.9
 foreach y [list [expr {$row_y + 2.285}] [expr {$row_y - 2.285}] [expr {$clock_y + 2.285}] \
                [expr {$clock_y - 2.285}] [expr {$replica_y - 1.13}]] {
