@@ -836,3 +836,10 @@ Notches between via2 pads
 Replica contact beside the other strip
    The replica's IB via1 first sat on its gate contact, 0.115 um from the grounded strip
    (met1.2). It now sits on the diode-connected strip itself.
+
+Layout fault passed on a stale build
+   The planted fault (``tests/faults/div2_4g_tail_via_missing.patch``, a via2 left out between
+   the clock devices' drains and the data-pair tails) first passed LVS. The layout script ran
+   in ``build/layout``, where Magic loaded the top cell left from the last build, with the via
+   already painted, and drew over it. The script now deletes the folder's cells before it
+   draws, and the fault fails LVS.

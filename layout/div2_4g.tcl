@@ -1,8 +1,11 @@
 # div2_4g: first CML divide-by-two and its bias, drawn with the kit's device generators
 # Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/div2_4g.tcl
 
+# Magic would load a cell left from an earlier build and paint over it, so every build starts
+# from an empty folder of cells
 file mkdir build/layout
 cd build/layout
+file delete {*}[glob -nocomplain *.mag]
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
