@@ -80,13 +80,15 @@ sim: netlist build/.python-packages
 pytest: build/.python-packages
 	$(PYTHON) -m pytest -q tests
 
-# The whole design and the drawn div2_4g are judged side by side; either failing fails the test
+# The drawn div2_4g is judged beside the whole design, whose report streams; either failing fails
+# the test
 test: netlist layout pytest
 	@mkdir -p build
-	signoff run $(CONFIG) > build/test-antclk.log 2>&1 & whole=$$!; \
-	signoff run signoff/div2_4g.toml > build/test-div2_4g.log 2>&1; block=$$?; \
-	wait $$whole; whole=$$?; \
-	cat build/test-antclk.log build/test-div2_4g.log; \
+	signoff run signoff/div2_4g.toml > build/test-div2_4g.log 2>&1 & block=$$!; \
+	{ signoff run $(CONFIG); echo $$? > build/test-antclk.status; } | tee build/test-antclk.log; \
+	whole=$$(cat build/test-antclk.status); \
+	wait $$block; block=$$?; \
+	cat build/test-div2_4g.log; \
 	echo "antclk: $$(tail -n 1 build/test-antclk.log)"; \
 	echo "div2_4g: $$(tail -n 1 build/test-div2_4g.log)"; \
 	test $$whole -eq 0 && test $$block -eq 0
