@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from decks import (BENCH_ERRORS, ROOT, bits, deck, env, launch, run, run_bench, run_dir, vdd,
-                   wait)
+from decks import (BENCH_ERRORS, ROOT, bits, deck, env, launch, run, run_bench, run_dir,
+                   track_sources, vdd, wait)
 from antclk import measure, oscillator
 
 BAND = 7
@@ -65,6 +65,7 @@ def sources():
     lines = [f"vdd vdd 0 {vdd:g}", f"vctrl vctrl 0 {VCTRL:g}"]
     lines += [f"vb{b} b{b} 0 {vdd * v:g}" for b, v in zip((3, 2, 1, 0), bits(BAND, 4))]
     lines += [f"vt{b} t{b} 0 {vdd * v:g}" for b, v in zip((2, 1, 0), bits(CODE, 3))]
+    lines += track_sources()
     # divider and buffer inputs
     lines += ["cl1 tp 0 25f", "cl2 tn 0 25f"]
     return lines
@@ -104,7 +105,8 @@ def waveform(level, extra):
         *[f"r{name} {name} 0 30k" for name in ("ibcp", "ibd4", "ibd2", "ibc2c", "ibbuf", "ibdac",
                                                "ibdet", "ibmon")],
         f"vclk clk 0 pulse(0 {vdd:g} 1n 100p 100p 7.9n 16n)",
-        f"xvco vdd 0 tp tn vctrl b3 b2 b1 b0 t2 t1 t0 0 clk lo hi ibv ibe {level}",
+        f"xvco vdd 0 tp tn vctrl b3 b2 b1 b0 t2 t1 t0 0 clk lo hi ibv ibe track3 track2 track1 track0 "
+        f"track_set {level}",
         f"ikick tn tp pulse(0 {kick:.4e} 0.2n 1p 1p {KICK_WIDTH:g} 1)",
         f".ic v(xvco.vgb)={VGB_AC:g} v(xvco.xcore.tail)={VGB_AC - 0.4:g}",
         ".control", "set num_threads=1", "save @VECTORS@",

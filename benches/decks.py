@@ -18,6 +18,7 @@ REF_PERIOD = 1 / F_REF
 EDGE = 100e-12
 # the duty corrector's code at reset
 DUTY_CODE = 32
+TRACK_CENTRE = 8
 BIAS_OUTPUTS = ("ib_cp", "ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
                 "ib_det", "ib_mon")
 BENCH_ERRORS = (measure.MeasureError, KeyError, IndexError, ValueError)
@@ -112,6 +113,12 @@ def duty_sources(code=DUTY_CODE):
             for bit, value in zip(range(5, -1, -1), bits(code, 6))]
 
 
+def track_sources(code=TRACK_CENTRE):
+    """TRACK at its centre code with the filter bypassed, as the logic holds it until lock."""
+    return [f"vtrack{bit} track{bit} 0 {level(value)}"
+            for bit, value in zip((3, 2, 1, 0), bits(code, 4))] + [f"vtrack_set track_set 0 {level(1)}"]
+
+
 def code_sources(itail):
     """The logic's outputs held at the tail code and the duty code at reset."""
     tail = zip((2, 1, 0), bits(itail, 3))
@@ -142,7 +149,9 @@ def clock_path(vctrl="vctrl", enable="en", fb_input="hd_inv_2", resistors=True):
         bias(enable),
         f"xclock vdd vss {vctrl} band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
         "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
-        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det clock_path",
+        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det track3 track2 track1 track0 "
+        "track_set clock_path",
+        *track_sources(),
         f"xfbin fb vss vss vdd vdd fb_n {fb_input}",
         "cfb fb 0 25f",
         "coutp outp 0 200f",
@@ -163,7 +172,8 @@ def oscillator_loads(vctrl="vctrl", enable="en"):
         bias(enable),
         f"xclock vdd vss {vctrl} band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
         "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac "
-        "loaded_vco",
+        "track3 track2 track1 track0 track_set loaded_vco",
+        *track_sources(),
         *bias_loads(["ib_det"]),
         "rcp ib_cp vss 30k",
         "rmon ib_mon vss 30k",

@@ -10,7 +10,7 @@ from decks import (BENCH_ERRORS, BIAS_OUTPUTS, EDGE, F_REF, REF_PERIOD, band_sou
                    bias_loads, bias_loads_except, bits, clock, clock_path, clock_source,
                    code_sources, deck, env, finish, finish_levels, forced_vctrl, gate_bias_hold,
                    half, launch, oscillator_loads, print_cost, pwl, run_bench, run_dir, steps,
-                   supplies, transient, vdd)
+                   supplies, track_sources, transient, vdd)
 from antclk import measure
 from antclk.pump import window_delay
 from antclk.model import (Params, ParamsError, departure_pct,
@@ -729,7 +729,8 @@ def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop,
         *code_sources(itail),
         "xpll vdd vss ref_in outp outn en_bias band3 band2 band1 band0 itail2 itail1 itail0 "
         "hold_vctrl hold_vgb en d5 d4 d3 d2 d1 d0 chop clk62 fb lock_win vlo vmid vhi "
-        "vgb_lo vgb_hi cmp pll",
+        "vgb_lo vgb_hi cmp track3 track2 track1 track0 track_set pll",
+        *track_sources(),
         "coutp outp 0 200f",
         "coutn outn 0 200f",
         "cclk62 clk62 0 20f",

@@ -1,11 +1,11 @@
 oscillator bands and tail trim
 .include spice/vco.spice
 
-.param code = 4 band = 7 vc = 0.9
+.param code = 4 band = 7 vc = 0.9 track = 8
 .param vgb0 = 1.2 tail0 = 0.45 env0 = 1.1 amp0 = 0.55
 
 Vdd VDD 0 {vdd}
-Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE vco
+Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE K3 K2 K1 K0 KS vco
 
 * divider and buffer inputs
 * The tank's real next stages double this bench's minutes, which CI cannot carry, so their
@@ -37,12 +37,17 @@ Vb0 B0 0 {vdd * (band - 2 * floor(band / 2))}
 Vt2 T2 0 {vdd * floor(code / 4)}
 Vt1 T1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vt0 T0 0 {vdd * (code - 2 * floor(code / 2))}
+Vk3 K3 0 dc {vdd * floor(track / 8)} ac 0
+Vk2 K2 0 {vdd * (floor(track / 4) - 2 * floor(track / 8))}
+Vk1 K1 0 {vdd * (floor(track / 2) - 2 * floor(track / 4))}
+Vk0 K0 0 {vdd * (track - 2 * floor(track / 2))}
+Vks KS 0 {vdd}
 
 * one tank-sized charge sets the swing near its settled value
 Ikick TN TP pulse(0 {amp0 * 13m} 0 10p 10p 100p 1)
 
 .ic v(Xvco.VGB)={vgb0} v(Xvco.Xcore.TAIL)={tail0} v(Xvco.Xenv.ENV)={env0}
-.save v(TP) v(TN) v(LO) v(HI) v(Xvco.Xenv.VLO) v(Xvco.Xenv.VHI) v(Xvco.Xenv.REFS) v(Xvco.VGB) v(Xvco.Xcore.TAIL) v(Xvco.Xenv.ENV) i(Vdd)
+.save v(TP) v(TN) v(LO) v(HI) v(Xvco.Xenv.VLO) v(Xvco.Xenv.VHI) v(Xvco.Xenv.REFS) v(Xvco.VGB) v(Xvco.Xcore.TAIL) v(Xvco.Xenv.ENV) i(Vdd) v(Xvco.Xtrack.VT)
 
 .control
 set num_threads=1
@@ -288,6 +293,98 @@ if lockband >= 0
     let tailstep = abs((fstep - fchosen) / (stepcode - chosen))
     echo "tail step: code $&chosen at $&fchosen MHz, code $&stepcode at $&fstep MHz"
     echo "tail_step_mhz = $&tailstep"
+  end
+end
+
+* TRACK offsets from code 8 at the lock band and 0.9 V, 16 cycles each
+* Only the code's sources are altered between runs, so each starts from its own
+* operating point with the filter bypassed and no circuit is parsed again.
+let trackcode = vector(5)
+let trackcode[1] = 0
+let trackcode[2] = 4
+let trackcode[3] = 12
+let trackcode[4] = 15
+let trackcode[0] = 8
+let ftrack = vector(5)
+if lockband >= 0
+  alterparam band = $&lockband
+  alterparam vc = 0.9
+  alterparam code = $&chosen
+  alterparam track = 8
+  reset
+  let k = 0
+  while k < 5
+    let c = trackcode[k]
+    let b3 = supply * floor(c / 8)
+    let b2 = supply * (floor(c / 4) - 2 * floor(c / 8))
+    let b1 = supply * (floor(c / 2) - 2 * floor(c / 4))
+    let b0 = supply * (c - 2 * floor(c / 2))
+    alter @vk3[dc] = $&b3
+    alter @vk2[dc] = $&b2
+    alter @vk1[dc] = $&b1
+    alter @vk0[dc] = $&b0
+    tran 5p 7.5n 0 5p
+    let vd = v(TP) - v(TN)
+    let ta = -1
+    let tb = -1
+    meas tran ta when vd=0 rise=6
+    meas tran tb when vd=0 rise=22
+    if ta > 0 and tb > ta
+      let fr = 16 / (tb - ta) / 1e6
+      set freq = "$&fr"
+    else
+      set freq = 0
+    end
+    rusage tranpoints trantime
+    setplot const
+    destroy all
+    let ftrack[k] = $freq
+    if ftrack[k] = 0
+      echo "no oscillation at TRACK code $&c"
+      let failed = failed + 1
+    end
+    echo "track code $&c: $freq MHz"
+    let k = k + 1
+  end
+  if vecmin(ftrack) > 0
+    let offsets = ftrack - ftrack[0]
+    echo "track_offset_c0_mhz = $&offsets[1]"
+    echo "track_offset_c4_mhz = $&offsets[2]"
+    echo "track_offset_c12_mhz = $&offsets[3]"
+    echo "track_offset_c15_mhz = $&offsets[4]"
+    let stepa = (offsets[2] - offsets[1]) / 4
+    let stepb = (0 - offsets[2]) / 4
+    let stepc = offsets[3] / 4
+    let stepd = (offsets[4] - offsets[3]) / 3
+    let trackstep = max(max(abs(stepa), abs(stepb)), max(abs(stepc), abs(stepd)))
+    echo "track_step_mhz = $&trackstep"
+  end
+
+  * filter time constant from the phase at 20 kHz, MSB driven, filter switched in
+  * The magnitude gives a second reading; a second pole would part the two.
+  alter @vk3[dc] = $&supply
+  alter @vk2[dc] = 0
+  alter @vk1[dc] = 0
+  alter @vk0[dc] = 0
+  alter @vks[dc] = 0
+  alter @vk3[acmag] = 1
+  ac lin 2 1 20k
+  let h = v(Xvco.Xtrack.VT)
+  let w = 2 * pi * 20e3
+  let phase = ph(h[1])
+  let taup = -tan(phase[0]) / w
+  let ratio = mag(h[0]) / mag(h[1])
+  let taum = sqrt(ratio[0] * ratio[0] - 1) / w
+  let taupus = 1e6 * taup[0]
+  let taumus = 1e6 * taum[0]
+  let dcgain = mag(h[0])
+  echo "track filter: dc gain $&dcgain, tau $&taupus us from phase, $&taumus us from magnitude"
+  setplot const
+  if taupus > 0 and abs(taumus - taupus) < 0.1 * taupus
+    echo "track_tau_us = $&taupus"
+  else
+    echo "track filter is not first order"
+    let failed = failed + 1
   end
 end
 
