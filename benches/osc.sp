@@ -1,7 +1,7 @@
 oscillator bands and tail trim
 .include spice/vco.spice
 
-.param code = 4 band = 7 vc = 0.9 track = 8
+.param code = 4 band = 7 vc = 0.9 track = 8 tset = 1
 .param vgb0 = 1.2 tail0 = 0.45 env0 = 1.1 amp0 = 0.55
 
 Vdd VDD 0 {vdd}
@@ -41,7 +41,7 @@ Vk3 K3 0 dc {vdd * floor(track / 8)} ac 0
 Vk2 K2 0 {vdd * (floor(track / 4) - 2 * floor(track / 8))}
 Vk1 K1 0 {vdd * (floor(track / 2) - 2 * floor(track / 4))}
 Vk0 K0 0 {vdd * (track - 2 * floor(track / 2))}
-Vks KS 0 {vdd}
+Vks KS 0 {vdd * tset}
 
 * one tank-sized charge sets the swing near its settled value
 Ikick TN TP pulse(0 {amp0 * 13m} 0 10p 10p 100p 1)
@@ -297,8 +297,8 @@ if lockband >= 0
 end
 
 * TRACK offsets from code 8 at the lock band and 0.9 V, 16 cycles each
-* Only the code's sources are altered between runs, so each starts from its own
-* operating point with the filter bypassed and no circuit is parsed again.
+* Each code is parsed again, because a source altered in place gave runs at ss that
+* started from another state and read about 6 MHz apart from the parsed ones.
 let trackcode = vector(5)
 let trackcode[1] = 0
 let trackcode[2] = 4
@@ -310,19 +310,11 @@ if lockband >= 0
   alterparam band = $&lockband
   alterparam vc = 0.9
   alterparam code = $&chosen
-  alterparam track = 8
-  reset
   let k = 0
   while k < 5
     let c = trackcode[k]
-    let b3 = supply * floor(c / 8)
-    let b2 = supply * (floor(c / 4) - 2 * floor(c / 8))
-    let b1 = supply * (floor(c / 2) - 2 * floor(c / 4))
-    let b0 = supply * (c - 2 * floor(c / 2))
-    alter @vk3[dc] = $&b3
-    alter @vk2[dc] = $&b2
-    alter @vk1[dc] = $&b1
-    alter @vk0[dc] = $&b0
+    alterparam track = $&c
+    reset
     tran 5p 7.5n 0 5p
     let vd = v(TP) - v(TN)
     let ta = -1
@@ -348,38 +340,43 @@ if lockband >= 0
   end
   if vecmin(ftrack) > 0
     let offsets = ftrack - ftrack[0]
-    echo "track_offset_c0_mhz = $&offsets[1]"
-    echo "track_offset_c4_mhz = $&offsets[2]"
-    echo "track_offset_c12_mhz = $&offsets[3]"
-    echo "track_offset_c15_mhz = $&offsets[4]"
-    let stepa = (offsets[2] - offsets[1]) / 4
-    let stepb = (0 - offsets[2]) / 4
-    let stepc = offsets[3] / 4
-    let stepd = (offsets[4] - offsets[3]) / 3
-    let trackstep = max(max(abs(stepa), abs(stepb)), max(abs(stepc), abs(stepd)))
+    let c0 = offsets[1]
+    let c4 = offsets[2]
+    let c12 = offsets[3]
+    let c15 = offsets[4]
+    echo "track_offset_c0_mhz = $&c0"
+    echo "track_offset_c4_mhz = $&c4"
+    echo "track_offset_c12_mhz = $&c12"
+    echo "track_offset_c15_mhz = $&c15"
+    let trackstep = max(max(abs(c4 - c0) / 4, abs(c4) / 4), max(abs(c12) / 4, abs(c15 - c12) / 3))
     echo "track_step_mhz = $&trackstep"
   end
 
   * filter time constant from the phase at 20 kHz, MSB driven, filter switched in
   * The magnitude gives a second reading; a second pole would part the two.
-  alter @vk3[dc] = $&supply
-  alter @vk2[dc] = 0
-  alter @vk1[dc] = 0
-  alter @vk0[dc] = 0
-  alter @vks[dc] = 0
+  alterparam track = 8
+  alterparam tset = 0
+  reset
   alter @vk3[acmag] = 1
-  ac lin 2 1 20k
+  ac lin 1 10 10
   let h = v(Xvco.Xtrack.VT)
-  let w = 2 * pi * 20e3
-  let phase = ph(h[1])
-  let taup = -tan(phase[0]) / w
-  let ratio = mag(h[0]) / mag(h[1])
-  let taum = sqrt(ratio[0] * ratio[0] - 1) / w
-  let taupus = 1e6 * taup[0]
-  let taumus = 1e6 * taum[0]
-  let dcgain = mag(h[0])
-  echo "track filter: dc gain $&dcgain, tau $&taupus us from phase, $&taumus us from magnitude"
+  let low = mag(h)
+  set lowset = "$&low"
   setplot const
+  destroy all
+  ac lin 1 20k 20k
+  let h = v(Xvco.Xtrack.VT)
+  let high = mag(h)
+  let phase = ph(h)
+  set highset = "$&high"
+  set phaseset = "$&phase"
+  setplot const
+  destroy all
+  let w = 2 * pi * 20e3
+  let ratio = $lowset / $highset
+  let taupus = -1e6 * tan($phaseset) / w
+  let taumus = 1e6 * sqrt(ratio * ratio - 1) / w
+  echo "track filter: gain $lowset at 10 Hz, tau $&taupus us from phase, $&taumus us from magnitude"
   if taupus > 0 and abs(taumus - taupus) < 0.1 * taupus
     echo "track_tau_us = $&taupus"
   else

@@ -36,6 +36,9 @@ THIN_VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp0", "vn0")]
 THICK_VARACTOR_GATES = [f"xclock.xvco.xcore.{node}"
                         for node in ("vp1", "vn1", "vp2", "vn2")]
 VARACTOR_GATES = THIN_VARACTOR_GATES + THICK_VARACTOR_GATES
+# the TRACK varactors are thick too, with their channels on the TRACK filter's node
+TRACK_GATES = [f"xclock.xvco.xtrack.{side}{group}" for group in range(4) for side in ("gp", "gn")]
+TRACK_CHANNEL = "xclock.xvco.xtrack.vt"
 DRAIN_CURRENT = "@m.xclock.xvco.xcore.x{device}.msky130_fd_pr__nfet_01v8_lvt[id]"
 BANK = {f"bit{bit}": (f"xclock.xvco.xbank.a{bit}", f"xclock.xvco.xbank.b{bit}", f"band{bit}")
         for bit in range(4)}
@@ -44,7 +47,7 @@ STRESS_LIMIT = 1.95
 def vectors():
     names = [f"v({node})" for node in (*TANK, VGB, TAIL, "vctrl_osc", "vgb_lo", "vgb_hi",
                                        "xclock.xvco.xcore.gp", "xclock.xvco.xcore.gn",
-                                       *VARACTOR_GATES, "vss",
+                                       *VARACTOR_GATES, *TRACK_GATES, TRACK_CHANNEL, "vss",
                                        *(node for cell in BANK.values() for node in cell))]
     names += [DRAIN_CURRENT.format(device=device) for device in PAIR]
     return names
@@ -202,6 +205,9 @@ def figures(prefix, times, values, decisions, chosen, hold, end=None):
                         ("thick_varactor_oxide_v", THICK_VARACTOR_GATES)):
         stress[name] = max(oscillator.largest_difference(
             times, values[f"v({gate})"], values["v(vctrl_osc)"], 0.0, times[-1]) for gate in gates)
+    stress["thick_varactor_oxide_v"] = max(stress["thick_varactor_oxide_v"], *(
+        oscillator.largest_difference(times, values[f"v({gate})"], values[f"v({TRACK_CHANNEL})"],
+                                      0.0, times[-1]) for gate in TRACK_GATES))
 
     # band 7 leaves bit 3 off, so the bank's worst covers both states
     cells = {name: tuple(values[f"v({node})"] for node in nodes) for name, nodes in BANK.items()}

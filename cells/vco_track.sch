@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {2R, 100 kohm, far above a logic output's few kohm} -60 90 0 0 0.2 0.2 {}
-T {R, 50 kohm} 160 100 0 0 0.2 0.2 {}
+T {2R, 76 kohm, far above a logic output's few kohm} -60 90 0 0 0.2 0.2 {}
+T {R, 38 kohm} 160 100 0 0 0.2 0.2 {}
 T {termination 2R, VDD x code / 16 out} 120 170 0 0 0.2 0.2 {}
-T {filter R, 1.18 Mohm, 7.5 us with CF and the ladder's R} 820 110 0 0 0.2 0.2 {}
+T {filter R, 1.1 Mohm, 7.4 us with CF, the ladder and the varactors} 820 110 0 0 0.2 0.2 {}
 T {bypass, both types for the ladder's whole range} 700 -190 0 0 0.2 0.2 {}
 T {6 pF} 1170 240 0 0 0.2 0.2 {}
-T {taps at 0.2, 0.73 and 1.26 V at 1.8 V, 7 uA} 1320 330 0 0 0.2 0.2 {}
+T {taps at 0.2, 0.73 and 1.26 V at 1.8 V, 9 uA} 1320 330 0 0 0.2 0.2 {}
 T {coupling, 0.17 pF} 1480 -260 0 0 0.2 0.2 {}
 T {thick native, 3.3 V oxide for VDD plus the swing} 1560 -140 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 1420 60 0 0 0.2 0.2 {}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 600 40 0 0 {name=l7 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 100 130 0 0 {name=RT W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 130 0 0 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 750 60 0 0 {name=l9 lab=DAC}
-C {sky130_fd_pr/res_high_po.sym} 900 60 1 0 {name=RF W=0.35 L=890 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 60 1 0 {name=RF W=0.35 L=1110 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 40 0 0 {name=l10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -100 0 0 {name=MN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -100 0 0 {name=l11 lab=VSS}
