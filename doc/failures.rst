@@ -376,6 +376,42 @@ Oscillator decks a third slower from res_xhigh_po
    2000/325 of their length (scratch runs outside signoff). The bank's taps are on res_high_po
    for that reason.
 
+TRACK varactor as one group
+   One varactor pair on the TRACK node puts its whole step into about 0.8 V of the ladder's 0 to
+   1.69 V. In a scratch sweep at tt (band 7, VCTRL 0.9 V) one nfet_01v8_lvt pair of W 27 behind
+   12.3 um MIMs moved the tank 49 MHz, 6 MHz of it in the steepest 0.1 V, so a pair large enough for
+   56 MHz either side steps far more than 10 MHz a code in the middle and almost nothing at the
+   ends. Three groups 0.6 to 0.77 V apart still rippled from 6.4 to 10 MHz a code. The varactor is
+   now four groups of native thick-oxide pairs (nfet_03v3_nvt, W 21, L 0.9, behind 9.3 um MIMs)
+   whose gates sit at 0.2, 0.73 and 1.26 V and VDD, so each group's step overlaps the next.
+
+TRACK sized away from the lock band
+   The first sizing sweeps ran in band 7, near 3.8 GHz once TRACK's own capacitance is added. A
+   capacitance step moves the frequency by about the cube of the frequency, so the same varactor
+   gives about 17 % more at 4 GHz, and a design that stepped at most 10.0 MHz in band 7 would step
+   over 11 MHz at the lock band. The sweeps were redone at each corner's lock band (6 at tt, 1 at
+   ss, 12 at ff) with the bank's fixed MIM trimmed first.
+
+Bank's fixed MIM with TRACK at code 8
+   TRACK at code 8 pulled band 7 at 0.9 V down by about 150 MHz in the scratch sweeps at tt. The
+   bank's C1 went from 14.52 to 13.4 um. Over 20 ns at tt in band 6 at 0.9 V (scratch decks) the
+   tank then ran at 4.0171 GHz, against 4.0159 GHz for the oscillator without TRACK and with the old
+   C1.
+
+TRACK offsets read from altered sources
+   The ``osc`` bench first stepped TRACK by altering its sources in place, with no new parse. At ss
+   those runs started from another state than a parsed run and read about 6 MHz higher, so code 0
+   read -56.6 MHz and the step from code 8 to 12 read 11.2 MHz a code. Each code is now parsed
+   again with ``alterparam`` and ``reset``, like the band points, and the same bench at ss then
+   read -61.5 MHz and 9.4 MHz a code (``signoff sim signoff/antclk.toml osc --corner ss`` on the
+   schematic of commit 8408d2e).
+
+TRACK filter resistor drawn short
+   The filter resistor was first sized from a check that printed the sum of two resistors as the
+   value of one (133 kohm for 100 um), so it came out at 890 um and the filter's time constant at
+   5.97 us at tt, which falls under 5 us at ff. res_high_po 0.35 um wide is about 1 kohm/um at tt,
+   and the resistor is now 1110 um.
+
 Divider
 -------
 
