@@ -1,11 +1,11 @@
 oscillator bands and tail trim
 .include spice/vco.spice
 
-.param code = 4 band = 7 vc = 0.9
+.param code = 4 band = 7 vc = 0.9 track = 8 tset = 1
 .param vgb0 = 1.2 tail0 = 0.45 env0 = 1.1 amp0 = 0.55
 
 Vdd VDD 0 {vdd}
-Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE vco
+Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE K3 K2 K1 K0 KS vco
 
 * divider and buffer inputs
 * The tank's real next stages double this bench's minutes, which CI cannot carry, so their
@@ -37,12 +37,17 @@ Vb0 B0 0 {vdd * (band - 2 * floor(band / 2))}
 Vt2 T2 0 {vdd * floor(code / 4)}
 Vt1 T1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vt0 T0 0 {vdd * (code - 2 * floor(code / 2))}
+Vk3 K3 0 dc {vdd * floor(track / 8)} ac 0
+Vk2 K2 0 {vdd * (floor(track / 4) - 2 * floor(track / 8))}
+Vk1 K1 0 {vdd * (floor(track / 2) - 2 * floor(track / 4))}
+Vk0 K0 0 {vdd * (track - 2 * floor(track / 2))}
+Vks KS 0 {vdd * tset}
 
 * one tank-sized charge sets the swing near its settled value
 Ikick TN TP pulse(0 {amp0 * 13m} 0 10p 10p 100p 1)
 
 .ic v(Xvco.VGB)={vgb0} v(Xvco.Xcore.TAIL)={tail0} v(Xvco.Xenv.ENV)={env0}
-.save v(TP) v(TN) v(LO) v(HI) v(Xvco.Xenv.VLO) v(Xvco.Xenv.VHI) v(Xvco.Xenv.REFS) v(Xvco.VGB) v(Xvco.Xcore.TAIL) v(Xvco.Xenv.ENV) i(Vdd)
+.save v(TP) v(TN) v(LO) v(HI) v(Xvco.Xenv.VLO) v(Xvco.Xenv.VHI) v(Xvco.Xenv.REFS) v(Xvco.VGB) v(Xvco.Xcore.TAIL) v(Xvco.Xenv.ENV) i(Vdd) v(Xvco.Xtrack.VT)
 
 .control
 set num_threads=1
@@ -288,6 +293,95 @@ if lockband >= 0
     let tailstep = abs((fstep - fchosen) / (stepcode - chosen))
     echo "tail step: code $&chosen at $&fchosen MHz, code $&stepcode at $&fstep MHz"
     echo "tail_step_mhz = $&tailstep"
+  end
+end
+
+* TRACK offsets from code 8 at the lock band and 0.9 V, 16 cycles each
+* Each code is parsed again, because a source altered in place gave runs at ss that
+* started from another state and read about 6 MHz apart from the parsed ones.
+let trackcode = vector(5)
+let trackcode[1] = 0
+let trackcode[2] = 4
+let trackcode[3] = 12
+let trackcode[4] = 15
+let trackcode[0] = 8
+let ftrack = vector(5)
+if lockband >= 0
+  alterparam band = $&lockband
+  alterparam vc = 0.9
+  alterparam code = $&chosen
+  let k = 0
+  while k < 5
+    let c = trackcode[k]
+    alterparam track = $&c
+    reset
+    tran 5p 7.5n 0 5p
+    let vd = v(TP) - v(TN)
+    let ta = -1
+    let tb = -1
+    meas tran ta when vd=0 rise=6
+    meas tran tb when vd=0 rise=22
+    if ta > 0 and tb > ta
+      let fr = 16 / (tb - ta) / 1e6
+      set freq = "$&fr"
+    else
+      set freq = 0
+    end
+    rusage tranpoints trantime
+    setplot const
+    destroy all
+    let ftrack[k] = $freq
+    if ftrack[k] = 0
+      echo "no oscillation at TRACK code $&c"
+      let failed = failed + 1
+    end
+    echo "track code $&c: $freq MHz"
+    let k = k + 1
+  end
+  if vecmin(ftrack) > 0
+    let offsets = ftrack - ftrack[0]
+    let c0 = offsets[1]
+    let c4 = offsets[2]
+    let c12 = offsets[3]
+    let c15 = offsets[4]
+    echo "track_offset_c0_mhz = $&c0"
+    echo "track_offset_c4_mhz = $&c4"
+    echo "track_offset_c12_mhz = $&c12"
+    echo "track_offset_c15_mhz = $&c15"
+    let trackstep = max(max(abs(c4 - c0) / 4, abs(c4) / 4), max(abs(c12) / 4, abs(c15 - c12) / 3))
+    echo "track_step_mhz = $&trackstep"
+  end
+
+  * filter time constant from the phase at 20 kHz, MSB driven, filter switched in
+  * The magnitude gives a second reading; a second pole would part the two.
+  alterparam track = 8
+  alterparam tset = 0
+  reset
+  alter @vk3[acmag] = 1
+  ac lin 1 10 10
+  let h = v(Xvco.Xtrack.VT)
+  let low = mag(h)
+  set lowset = "$&low"
+  setplot const
+  destroy all
+  ac lin 1 20k 20k
+  let h = v(Xvco.Xtrack.VT)
+  let high = mag(h)
+  let phase = ph(h)
+  set highset = "$&high"
+  set phaseset = "$&phase"
+  setplot const
+  destroy all
+  let w = 2 * pi * 20e3
+  let ratio = $lowset / $highset
+  let taupus = -1e6 * tan($phaseset) / w
+  let taumus = 1e6 * sqrt(ratio * ratio - 1) / w
+  echo "track filter: gain $lowset at 10 Hz, tau $&taupus us from phase, $&taumus us from magnitude"
+  if taupus > 0 and abs(taumus - taupus) < 0.1 * taupus
+    echo "track_tau_us = $&taupus"
+  else
+    echo "track filter is not first order"
+    let failed = failed + 1
   end
 end
 
