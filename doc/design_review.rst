@@ -427,9 +427,16 @@ thick-oxide device (T1 to T5).
        at tt and 51.4 MHz at ss and the drift over -40 to 125 C is 47.6, 56.2 and 38.2 MHz at tt, ss
        and ff.
      - high
-     - Not in the design yet. The TRACK path (attempt 3) was built and held lock over the logic
-       bench's drift ramps, but was taken out for CI's time (Design failures, Oscillator).
-     - Not covered yet (``signoff/pending``, review-S1 and review-M4-track).
+     - TRACK after lock: the ``vco_track`` leaf (four staggered thick-oxide varactor pairs on a node
+       fed by a 4-bit R-2R ladder through 1.1 Mohm and 6 pF, bypassed on TRACK_SET before lock),
+       ``rtl/track_control.sv`` and TRACK in the model's plant and sequencer, with fixed VLO, VMID
+       and VHI. The bank's fixed MIM was trimmed again with TRACK at code 8.
+     - ``track_range_below``, ``track_range_above``, ``track_step`` and ``track_tau`` in the ``osc``
+       bench at every corner (-63.2 / -61.5 / -61.1 MHz, +62.1 / +63.3 / +59.1 MHz, 9.10 / 9.43 /
+       8.47 MHz a code and 7.39 / 9.64 / 5.65 us at tt / ss / ff, ``signoff sim`` of 1311be5,
+       schematic), and the logic bench's round trips from -40 to 125 C and back on every
+       parameter set (model). The hot start on the low-gain set still misses (``signoff/pending``,
+       logic_bench and review-S1).
    * - M5
      - The start bench ended at code 7, the top, at ss and at code 0, the bottom, at ff, and each
        ITAIL change after lock was a step (17 ps of FB for one code at tt).
@@ -455,8 +462,9 @@ thick-oxide device (T1 to T5).
      - At ss 4 GHz sits where every step is about 51 MHz, and with 56.2 MHz of drift a band needs
        107.6 MHz against 91.8 MHz over the controlled range.
      - high
-     - Not in the design yet, as M4.
-     - Not covered yet, as M4.
+     - TRACK, as M4.
+     - As M4. The round trip on the ss set holds lock with VCTRL inside VLO to VHI (logic bench,
+       model).
    * - N2
      - CLK62 comes from REF, so when REF stops the sequencer freezes with HOLD_VCTRL low, and the
        DN flip-flop, set by FB, is never reset. The pump sinks its full current and VCTRL sits
@@ -503,13 +511,16 @@ thick-oxide device (T1 to T5).
        up.
      - high
      - A 32-window wait after each step and TRACK at its centre, RC precharged, from reset and
-       through every search, in the TRACK attempt of M4.
-     - Not covered yet, as M4.
+       through every search and relock. The slowest RC, 9.64 us at ss, gives 29 us for three time
+       constants against the 32.8 us wait.
+     - The logic bench's ``track_past_vhi`` and ``track_past_vlo`` (exactly the steps needed, no
+       more) and ``track_relock``, and the logic bench's own check on every period that TRACK
+       never steps twice within 33 windows (model).
    * - T2
      - An aimed VMID moves the TRACK window with VCTRL, so TRACK never steps.
      - high
      - VMID, VLO and VHI stay fixed over temperature.
-     - The monitor's taps are fixed. TRACK itself is not in the design yet, as M4.
+     - The monitor's taps are fixed, and TRACK's window is VLO to VHI (logic bench, model).
    * - T3
      - With 48 x IB codes the start search at ff either leaves Class-C at code 0 or lands at 1.36 to
        1.55 times the need at code 1.
@@ -519,8 +530,8 @@ thick-oxide device (T1 to T5).
    * - T4
      - TRACK on an existing group's bias collapses Kvco, so the ss search raises CAL_FAIL.
      - medium
-     - TRACK on a varactor of its own, in the TRACK attempt of M4.
-     - Not covered yet, as M4.
+     - TRACK on varactors of its own in ``vco_track``, which moves no bias of the VCTRL groups.
+     - As M4.
    * - T5
      - A walk of 16 codes at the logic's pace would make the start bench the longest, and one TRACK
        step on the whole transistor loop is a million steps.
