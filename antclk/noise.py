@@ -20,6 +20,7 @@ VCTRL_RANGE = (0.55, 1.25)
 EDGE = 100e-12
 CLOCK_PERIOD = 16e-9
 TANK_LOAD = 25e-15
+TRACK_CODE = 8
 
 # offsets that the loop integrates, 10 kHz to 100 MHz
 OFFSETS = np.logspace(4, 8, 41)
@@ -493,7 +494,7 @@ class Runner:
             "vprobe_vco ib_vco ib_vco_osc 0",
             "vprobe_env ib_env ib_env_osc 0",
             "xvco vdd_osc vss tp tn vctrl band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb "
-            "clk vgb_lo vgb_hi ib_vco_osc ib_env_osc vco",
+            "clk vgb_lo vgb_hi ib_vco_osc ib_env_osc track3 track2 track1 track0 track_set vco",
             # divider and output buffer inputs on the tank
             f"ctp tp 0 {TANK_LOAD:g}",
             f"ctn tn 0 {TANK_LOAD:g}",
@@ -513,6 +514,14 @@ class Runner:
                 lines.append(f"vband{bit} band{bit} 0 pwl(" + " ".join(
                     f"{t:.6e} {self.level(v)}" for t, v in points) + ")")
         lines += [f"vitail{bit} itail{bit} 0 {self.level((itail >> bit) & 1)}" for bit in range(3)]
+
+        # TRACK as it runs in lock
+        # The filter is switched in (TRACK_SET low), because that is how the oscillator runs
+        # once locked and its noise is what the loop sees. The operating point before the
+        # transient charges CF to the ladder's output, which its 8 us would not do in the run.
+        lines += [f"vtrack{bit} track{bit} 0 {self.level((TRACK_CODE >> bit) & 1)}"
+                  for bit in range(4)]
+        lines.append("vtrack_set track_set 0 0")
         if hold_release is None:
             lines.append("vhold hold_vgb 0 0")
         else:
