@@ -204,6 +204,7 @@ class Source:
     copies: int = 1
     rename: dict = field(default_factory=dict)
     instances: list = field(default_factory=list)
+    admittance: bool = False
 
 
 # the core's nodes that the tail fixture holds, and where the deck finds them
@@ -252,6 +253,44 @@ def node_paths(netlist_text):
 # Left out: the bank's switches and bias resistors, the varactors' channels, the
 # bias core behind PG, the peak detector behind ENV, and the loads on the tank.
 def sources(vdd, netlist_text):
+    return core_sources(vdd, netlist_text) + track_sources(vdd)
+
+
+TRACK_LADDER = ["XR23", "XR22", "XR21", "XR20", "XR12", "XR11", "XR10", "XRT", "XRF", "XMN", "XMP"]
+
+
+def track_sources(vdd):
+    track = "xvco.xtrack"
+    bits = {f"TRACK{bit}": vdd * ((TRACK_CODE >> bit) & 1) for bit in range(4)}
+    ladder = Source("track ladder and filter", "track", {"vco_track": TRACK_LADDER},
+                    {"VT": f"{track}.vt", **bits, "TRACK_SET": 0.0, "TRACK_SET_B": vdd,
+                     "VDD": vdd, "VSS": 0.0},
+                    "VT", "vss", "track_vt", admittance=True)
+    gates = []
+    for group in range(4):
+        bias = f"VB{group}" if group < 3 else "VDD"
+        gates.append(Source(
+            f"track varactor gate resistor {group}", "track", {"vco_track": [f"XRP{group}"]},
+            {bias: f"{track}.vb{group}" if group < 3 else vdd,
+             f"GP{group}": f"{track}.gp{group}", "VSS": 0.0},
+            f"GP{group}", f"track_vb{group}" if group < 3 else "vdd", f"track_gp{group}",
+            copies=2))
+    divider = [
+        Source("track divider top", "track", {"vco_track": ["XRD3"]},
+               {"VDD": vdd, "VB2": f"{track}.vb2", "VSS": 0.0}, "VB2", "vdd", "track_vb2"),
+        Source("track divider upper", "track", {"vco_track": ["XRD2"]},
+               {"VB2": f"{track}.vb2", "VB1": f"{track}.vb1", "VSS": 0.0},
+               "VB1", "track_vb2", "track_vb1"),
+        Source("track divider middle", "track", {"vco_track": ["XRD1"]},
+               {"VB1": f"{track}.vb1", "VB0": f"{track}.vb0", "VSS": 0.0},
+               "VB0", "track_vb1", "track_vb0"),
+        Source("track divider bottom", "track", {"vco_track": ["XRD0"]},
+               {"VB0": f"{track}.vb0", "VSS": 0.0}, "VB0", "vss", "track_vb0"),
+    ]
+    return [ladder, *gates, *divider]
+
+
+def core_sources(vdd, netlist_text):
     core = "xvco.xcore"
     tail, held = tail_devices(netlist_text)
     tail_hold = {node: vdd if node == "VDD" else TAIL_BOUNDARY[node] for node in held}
@@ -298,11 +337,20 @@ FAST_NODES = {"tp": (12, 0.02), "tail": (8, 0.02), "gp": (6, 0.02), "coil": (6, 
 # The tail's slow kick gives the frequency pushing that follows a lasting change
 # of the tail current, which the fast kicks' short windows miss.
 SLOW_NODES = {"vgb": 0.01, "vp0": 0.01, "vp1": 0.01, "vp2": 0.01, "vb0": 0.01, "vb1": 0.01,
-              "vb2": 0.01, "tail": 0.05}
+              "vb2": 0.01, "tail": 0.05, "track_gp0": 0.01, "track_gp1": 0.01,
+              "track_gp2": 0.01, "track_gp3": 0.01, "track_vb0": 0.01, "track_vb1": 0.01,
+              "track_vb2": 0.01}
+# Slow kicks sit half a slot into one of eight slots of the cycle, repeating for later nodes.
+SLOW_SLOTS = 8
+# TRACK's node relaxes through RF and CF over microseconds, so a kick on it holds for the
+# whole window and reads as a steady frequency shift (about 20 mV for this charge).
+HOLDING_NODES = {"track_vt": 0.15}
 NODE_PATHS = {"tp": "tp", "tail": "xvco.xcore.tail", "gp": "xvco.xcore.gp",
               "vgb": "xvco.vgb", "vp0": "xvco.xcore.vp0",
               "vp1": "xvco.xcore.vp1", "vp2": "xvco.xcore.vp2", "vb0": "xvco.xcore.vb0",
-              "vb1": "xvco.xcore.vb1", "vb2": "xvco.xcore.vb2"}
+              "vb1": "xvco.xcore.vb1", "vb2": "xvco.xcore.vb2", "track_vt": "xvco.xtrack.vt",
+              **{f"track_gp{group}": f"xvco.xtrack.gp{group}" for group in range(4)},
+              **{f"track_vb{group}": f"xvco.xtrack.vb{group}" for group in range(3)}}
 AC_GROUND = ("vdd", "vss")
 
 
@@ -393,7 +441,8 @@ class PhaseNoise:
     white_by_group leaves out the low-frequency excess of each source's
     density. gamma holds each kicked node's Gamma_rms and Gamma_dc against
     q_max, reached the share of each slow node's final step that its window
-    saw, and time_constants their relaxation times (s).
+    saw, time_constants their relaxation times (s), and holding the gain,
+    capacitance, resistance and time constant of each node that holds a kick.
     """
     offsets: np.ndarray
     total: np.ndarray
@@ -408,6 +457,7 @@ class PhaseNoise:
     reached: dict
     time_constants: dict
     cost: dict
+    holding: dict = field(default_factory=dict)
 
     def phase_psd(self):
         """One-sided phase spectrum S_phi(f) = 2 L(f), rad^2/Hz."""
@@ -655,26 +705,78 @@ def slow_isf(runner, point, period, charge_unit, vectors):
         return times, values, edges
 
     times, reference, edges_reference = run("isf_slow_reference", [], vectors)
-    result, reached = {}, {}
-    for k, (node, share) in enumerate(SLOW_NODES.items()):
+    paths = node_paths(runner.netlist_text)
+
+    def lag_after(node, k, charge, saved):
         # Each kick sits half a slot into its share of the cycle. On whole slots, ngspice
         # stopped with "timestep too small" at the clock edge 7 ns after the vp1 and vb2 kicks,
         # at tt and ss, even with no charge in the kick.
-        kick = SETTLE + period * (k + 0.5) / len(SLOW_NODES)
-        charge = share * charge_unit
-        path = node_paths(runner.netlist_text)[node]
-        _, _, edges = run(f"isf_slow_{node}", [(path, kick, charge)], ["v(tp)", "v(tn)"])
+        kick = SETTLE + period * (k % SLOW_SLOTS + 0.5) / SLOW_SLOTS
+        kicked_times, kicked, edges = run(f"isf_slow_{node}", [(paths[node], kick, charge)],
+                                          ["v(tp)", "v(tn)", *saved])
         count = min(edges_reference.size, edges.size)
         if count < 10 or abs(edges[0] - edges_reference[0]) > period / 4:
             raise NoiseError(f"the kick run on {node} and its reference do not share their edges")
         centre = edges_reference[:count] - kick - KICK_WIDTH / 2
-        final, tau = relaxed_shift(centre, edges[:count] - edges_reference[:count], SLOW_BEFORE,
-                                   SLOW_EARLY, SLOW_LATE, SLOW_END)
         last = edges_reference[edges_reference < kick][-1]
         phase = 2 * np.pi * ((kick + KICK_WIDTH / 2 - last) / period % 1.0)
+        return centre, edges[:count] - edges_reference[:count], phase, kick, kicked_times, kicked
+
+    result, reached = {}, {}
+    for k, (node, share) in enumerate(SLOW_NODES.items()):
+        charge = share * charge_unit
+        centre, lag, phase, _, _, _ = lag_after(node, k, charge, [])
+        final, tau = relaxed_shift(centre, lag, SLOW_BEFORE, SLOW_EARLY, SLOW_LATE, SLOW_END)
         result[node] = (phase, -2 * np.pi * final[1] / period / charge, tau)
         reached[node] = final[0] / final[1] if final[1] != 0 else float("nan")
-    return result, reached, (times, reference, edges_reference)
+
+    holding = {}
+    for k, (node, share) in enumerate(HOLDING_NODES.items()):
+        charge = share * charge_unit
+        key = f"v({paths[node]})"
+        if key not in reference:
+            raise NoiseError(f"the reference run did not save {key}")
+        centre, lag, phase, kick, kicked_times, kicked = lag_after(node, k, charge, [key])
+        rate = 2 * np.pi * frequency_shift(centre, lag, SLOW_BEFORE, SLOW_LATE) / period / charge
+        end = (kick + SLOW_END[0], kick + SLOW_END[1])
+        step = (measure.average(kicked_times, kicked[key], *end)
+                - measure.average(times, reference[key], *end))
+        if step * charge <= 0:
+            raise NoiseError(f"the kick on {node} did not move it the kick's way")
+        holding[node] = (phase, rate, charge / step)
+    return result, reached, holding, (times, reference, edges_reference)
+
+
+def frequency_shift(time, lag, before, window):
+    """Relative frequency shift after a kick that holds, from the slope of the edge lag.
+
+    The lag of a node whose kick does not decay within the run grows as a line,
+    and its slope (s/s) is the shift over the carrier with the sign flipped, a
+    later edge being a lower frequency. Returns the shift as a share of f0.
+    """
+    def window_of(span):
+        inside = (time > span[0]) & (time < span[1])
+        if inside.sum() < 4:
+            raise NoiseError(f"too few edges in {span[0] * 1e9:g} to {span[1] * 1e9:g} ns")
+        return time[inside], lag[inside]
+
+    start = window_of(before)[1]
+    if np.ptp(start) > 0.05 * np.ptp(lag):
+        raise NoiseError("the edges move before the kick")
+    return -np.polyfit(*window_of(window), 1)[0]
+
+
+def holding_sensitivity(phase, rate, capacitance, conductance):
+    """Sensitivity of a node that holds a kick, from its shift rate and its R and C.
+
+    rate is the phase slope per injected charge (rad/s/C) while the charge
+    holds. The node lets it go through its own resistance over tau = R C, so
+    the whole phase step is rate * tau, rolling off above 1 / (2 pi tau).
+    """
+    if capacitance <= 0 or conductance <= 0:
+        raise NoiseError("a holding node needs a positive capacitance and conductance")
+    tau = capacitance / conductance
+    return Sensitivity(np.array([phase]), np.array([0.0]), rate * tau, tau)
 
 
 def relaxed_shift(time, lag, before, early, late, end):
@@ -734,6 +836,13 @@ def densities(runner, source_list, bias):
             control += [f"noise v(out{index}) vsense{index} {NOISE_SWEEP} 1", "setplot previous",
                         f"wrdata {runner.run_dir / f'noise_{index}_{j}.dat'} all",
                         "destroy all"]
+    # the sense source's ac 1 gives the admittance at a holding node, for its time constant
+    holding = [index for index, source in enumerate(source_list) if source.admittance]
+    if holding:
+        control.append("ac lin 2 1 2")
+        for index in holding:
+            control += [f"let conductance{index} = abs(real(vsense{index}#branch))",
+                        f"wrdata {runner.run_dir / f'conductance_{index}.dat'} conductance{index}"]
     control.append(".endc")
     text = runner.deck("noise", "\n".join(lines + control), klu=False)
     started = time.monotonic()
@@ -746,7 +855,12 @@ def densities(runner, source_list, bias):
             frequency, density = device_sum(runner.run_dir / f"noise_{index}_{j}.dat")
             rows.append(density)
         result[source.name] = (frequency, np.array(rows))
-    return result
+    conductance = {}
+    for index in holding:
+        path = runner.run_dir / f"conductance_{index}.dat"
+        _, values = measure.read_wrdata(path, [f"conductance{index}"])
+        conductance[source_list[index].node_into] = float(values[f"conductance{index}"][0])
+    return result, conductance
 
 
 def device_sum(path):
@@ -874,7 +988,8 @@ def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OF
     # period and swing from the reference run come first, so the kicks scale with the tank
     period = 1 / F_TARGET
     charge_guess = runner.tank_charge(point.swing)
-    slow, reached, (times, values, edges) = slow_isf(runner, point, period, charge_guess, vectors)
+    slow, reached, holding, (times, values, edges) = slow_isf(runner, point, period,
+                                                              charge_guess, vectors)
     pre = edges[edges < SETTLE]
     f0 = measure.frequency(pre, BIAS_CYCLES)
     tank = values["v(tp)"] - values["v(tn)"]
@@ -892,7 +1007,18 @@ def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OF
     for index, source in enumerate(source_list):
         for node, spec in source.hold.items():
             bias[(index, node)] = node_value(spec, values, pre, times, grid)
-    spectra = densities(runner, source_list, bias)
+    spectra, conductance = densities(runner, source_list, bias)
+
+    # the holding node's time constant needs its resistance, which .noise's fixture gives
+    track = {}
+    for node, (phase, rate, capacitance) in holding.items():
+        if node not in conductance:
+            raise NoiseError(f"no source reads the conductance at {node}")
+        isf[node] = holding_sensitivity(phase, rate, capacitance, conductance[node])
+        track[node] = {"mhz_per_v": rate * capacitance / (2 * np.pi) / 1e6,
+                       "capacitance_pf": capacitance * 1e12,
+                       "resistance_mohm": 1e-6 / conductance[node],
+                       "time_constant_us": isf[node].tau * 1e6}
 
     by_source, by_group, white_by_group = {}, {}, {}
     for source in source_list:
@@ -914,4 +1040,5 @@ def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OF
         white_by_group={group: to_dbc(ratio) for group, ratio in white_by_group.items()},
         by_source={name: to_dbc(ratio) for name, ratio in by_source.items()},
         f0=f0, swing=swing, q_max=q_max, power=power, gamma=gamma, reached=reached,
-        time_constants={node: isf[node].tau for node in SLOW_NODES}, cost=dict(runner.cost))
+        time_constants={node: isf[node].tau for node in SLOW_NODES}, cost=dict(runner.cost),
+        holding=track)

@@ -48,6 +48,9 @@ def main():
     for node, ratio in result.reached.items():
         print(f"isf_{node}_reached_share = {ratio:.3f}")
         print(f"isf_{node}_time_constant_ns = {result.time_constants[node] * 1e9:.1f}")
+    for node, values in result.holding.items():
+        for name, value in values.items():
+            print(f"isf_{node}_{name} = {value:.4g}")
 
     columns = [result.offsets, result.total, *result.by_group.values()]
     header = "offset_hz,total_dbc_hz," + ",".join(f"{slug(g)}_dbc_hz" for g in result.by_group)
