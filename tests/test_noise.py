@@ -274,3 +274,56 @@ def test_coil_node_is_found_by_its_resistor():
     assert noise.node_paths(NETLIST)["coil"] == "xvco.xcoil.hp"
     renamed = NETLIST.replace("HP", "net1")
     assert noise.node_paths(renamed)["coil"] == "xvco.xcoil.net1"
+
+
+def test_holding_kick_reads_as_a_frequency_shift():
+    time = np.arange(-5e-9, 50e-9, 0.25e-9)
+    shift = 2.5e-4
+    lag = np.where(time > 0, -shift * time, 0.0)
+    assert noise.frequency_shift(time, lag, (-2e-9, -0.05e-9), (30e-9, 49e-9)) == pytest.approx(
+        shift)
+    assert noise.frequency_shift(time, -lag, (-2e-9, -0.05e-9), (30e-9, 49e-9)) == pytest.approx(
+        -shift)
+    with pytest.raises(noise.NoiseError):
+        noise.frequency_shift(time[:100], lag[:100], (-2e-9, -0.05e-9), (30e-9, 49e-9))
+    with pytest.raises(noise.NoiseError):
+        noise.frequency_shift(time, lag - 1e-9 * (time < 0) * np.sin(time * 1e10),
+                              (-2e-9, -0.05e-9), (30e-9, 49e-9))
+
+
+def test_holding_node_gives_the_filtered_resistor_noise():
+    # K^2 4kTR / (1 + (w R C)^2) / (2 f^2) for 50 MHz/V, 1.14 Mohm and 7 pF at 1 MHz
+    gain, resistance, capacitance = 50e6, 1.14e6, 7e-12
+    rate = 2 * np.pi * gain / capacitance
+    node = noise.holding_sensitivity(0.3, rate, capacitance, 1 / resistance)
+    assert node.tau == pytest.approx(resistance * capacitance)
+    grid = 2 * np.pi * np.arange(8) / 8
+    offsets = np.array([1e4, 1e6])
+    kt = 1.380649e-23 * 300.15
+    weight = noise.sensitivity({"track_vt": node}, "track_vt", "vss", grid, offsets)
+    ratio = noise.cyclostationary_ratio(weight, np.full(8, 4 * kt / resistance),
+                                        np.zeros((8, 2)), offsets)
+    assert noise.to_dbc(ratio)[1] == pytest.approx(-140.27, abs=0.01)
+    corner = 1 + (2 * np.pi * offsets[0] * resistance * capacitance) ** 2
+    assert ratio[0] == pytest.approx(gain ** 2 * 4 * kt * resistance / corner
+                                     / (2 * offsets[0] ** 2), rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.holding_sensitivity(0.3, rate, capacitance, 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.holding_sensitivity(0.3, rate, -capacitance, 1 / resistance)
+
+
+def test_track_sources_land_on_kicked_nodes():
+    kicked = {*noise.FAST_NODES, *noise.SLOW_NODES, *noise.HOLDING_NODES, *noise.AC_GROUND}
+    track = noise.track_sources(1.8)
+    assert {source.group for source in track} == {"track"}
+    for source in track:
+        assert source.node_into in kicked and source.node_from in kicked
+        assert source.sense in source.hold
+    ladder = track[0]
+    assert ladder.admittance and ladder.node_into == "track_vt"
+    assert ladder.hold["TRACK3"] == pytest.approx(1.8) and ladder.hold["TRACK0"] == 0.0
+    assert ladder.hold["TRACK_SET"] == 0.0
+    assert [s.copies for s in track[1:5]] == [2, 2, 2, 2]
+    with pytest.raises(noise.NoiseError):
+        noise.fixture(ladder, 0, NETLIST, {})
