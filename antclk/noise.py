@@ -839,7 +839,7 @@ def densities(runner, source_list, bias):
     # the sense source's ac 1 gives the admittance at a holding node, for its time constant
     holding = [index for index, source in enumerate(source_list) if source.admittance]
     if holding:
-        control.append("ac lin 2 1 2")
+        control += ["unset wr_vecnames", "ac lin 2 1 2"]
         for index in holding:
             control += [f"let conductance{index} = abs(real(vsense{index}#branch))",
                         f"wrdata {runner.run_dir / f'conductance_{index}.dat'} conductance{index}"]
@@ -857,10 +857,20 @@ def densities(runner, source_list, bias):
         result[source.name] = (frequency, np.array(rows))
     conductance = {}
     for index in holding:
-        path = runner.run_dir / f"conductance_{index}.dat"
-        _, values = measure.read_wrdata(path, [f"conductance{index}"])
-        conductance[source_list[index].node_into] = float(values[f"conductance{index}"][0])
+        conductance[source_list[index].node_into] = read_conductance(
+            runner.run_dir / f"conductance_{index}.dat")
     return result, conductance
+
+
+def read_conductance(path):
+    """The conductance (S) in the first row of an ac wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)) or data[0, 1] <= 0:
+        raise NoiseError(f"{path}: not a positive conductance")
+    return float(data[0, 1])
 
 
 def device_sum(path):
