@@ -207,6 +207,18 @@ def test_missing_or_garbled_input_fails():
         noise.split_density(np.array([1e3, 1e6]), np.ones((2, 2)), 4e9, np.array([1e4]))
 
 
+def test_conductance_file_is_read_and_checked(tmp_path):
+    path = tmp_path / "conductance.dat"
+    path.write_text(" 1.00000000e+00  8.74664245e-07 \n")
+    assert noise.read_conductance(path) == pytest.approx(8.74664245e-07)
+    for garbled in ("frequency conductance0\n1 2e-7\n", " 1.0 -8.7e-07\n", " 1.0\n"):
+        path.write_text(garbled)
+        with pytest.raises(noise.NoiseError):
+            noise.read_conductance(path)
+    with pytest.raises(noise.NoiseError):
+        noise.read_conductance(tmp_path / "missing.dat")
+
+
 def test_slow_node_lag_is_extrapolated_to_its_relaxation():
     time = np.arange(-5e-9, 45e-9, 0.25e-9)
     final, tau = 3e-12, 30e-9
