@@ -340,7 +340,6 @@ SLOW_NODES = {"vgb": 0.01, "vp0": 0.01, "vp1": 0.01, "vp2": 0.01, "vb0": 0.01, "
               "vb2": 0.01, "tail": 0.05, "track_gp0": 0.01, "track_gp1": 0.01,
               "track_gp2": 0.01, "track_gp3": 0.01, "track_vb0": 0.01, "track_vb1": 0.01,
               "track_vb2": 0.01}
-# Slow kicks sit half a slot into one of eight slots of the cycle, repeating for later nodes.
 SLOW_SLOTS = 8
 # TRACK's node relaxes through RF and CF over microseconds, so a kick on it holds for the
 # whole window and reads as a steady frequency shift (about 20 mV for this charge).
@@ -568,7 +567,8 @@ class Runner:
         # TRACK as it runs in lock
         # The filter is switched in (TRACK_SET low), because that is how the oscillator runs
         # once locked and its noise is what the loop sees. The operating point before the
-        # transient charges CF to the ladder's output, which its 8 us would not do in the run.
+        # transient charges CF to the ladder's output, which the filter would take microseconds
+        # to do in the run.
         lines += [f"vtrack{bit} track{bit} 0 {self.level((TRACK_CODE >> bit) & 1)}"
                   for bit in range(4)]
         lines.append("vtrack_set track_set 0 0")
