@@ -873,6 +873,25 @@ Class-C core short of the target at ss
    the envelope amplifier and the varactor bias lead. This is open, and the varactor bias note
    above gives the largest single step.
 
+TRACK path noise and the ss figure of merit
+   The bench now counts the TRACK path's noise with the filter switched in (TRACK_SET low, code
+   8), as the oscillator runs once locked. A kick on the TRACK node holds for microseconds, so its
+   sensitivity is read as a steady frequency shift, and the node's resistance comes from the
+   fixture's admittance in the ``.noise`` deck. The ladder, the filter resistor and the pass gate
+   give -135.4 dBc/Hz at 1 MHz at tt and -134.8 dBc/Hz at ss (76 and 84 MHz/V, 6.5 and 7.2 pF,
+   1.14 and 1.34 Mohm, 7.4 and 9.7 us), but the whole TRACK group gives -118.2 and -116.4 dBc/Hz.
+   Most of it is the thermal noise of the TRACK varactors' gate resistors and their divider (the
+   divider's top resistor alone gives -122.9 and -121.0 dBc/Hz), the same mechanism as the
+   varactor bias note above. With the group in, the phase noise at 1 MHz is -112.84 dBc/Hz at tt
+   and -107.52 dBc/Hz at ss, and the figure of merit is -177.41 and -170.66 dB, so ss misses the
+   -172 dB row (``signoff sim signoff/antclk.toml osc_noise --corner X``, schematic, estimate).
+   The other groups are unchanged by the new sources, and without the TRACK group ss would give
+   -108.1 dBc/Hz and -171.3 dB, so the tail source (-109.8 dBc/Hz at code 7) leads the miss and
+   TRACK adds 0.6 dB to it. This is open. A smaller gate divider and gate resistors on the TRACK
+   varactors, or a gate corner well below 1 MHz, would take most of the TRACK group out. The seven
+   extra slow kick runs (TRACK gates and divider taps) and the one on the TRACK node add about
+   2.7 minutes a corner to the bench and to the model bench's oscillator estimate at ss.
+
 Layout
 ------
 
