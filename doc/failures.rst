@@ -887,7 +887,8 @@ TRACK path noise and the ss figure of merit
    -172 dB row (``signoff sim signoff/antclk.toml osc_noise --corner X``, schematic, estimate).
    The other groups are unchanged by the new sources, and without the TRACK group ss would give
    -108.1 dBc/Hz and -171.3 dB, so the tail source (-109.8 dBc/Hz at code 7) leads the miss and
-   TRACK adds 0.6 dB to it. This is open. A smaller gate divider and gate resistors on the TRACK
+   TRACK adds 0.6 dB to it. At ff the row holds at -182.38 dB (-116.73 dBc/Hz, TRACK group
+   -120.4 dBc/Hz). This is open. A smaller gate divider and gate resistors on the TRACK
    varactors, or a gate corner well below 1 MHz, would take most of the TRACK group out. The seven
    extra slow kick runs (TRACK gates and divider taps) and the one on the TRACK node add about
    2.7 minutes a corner to the bench and to the model bench's oscillator estimate at ss.
