@@ -34,6 +34,16 @@ its pull-downs inside the kit's 1.95 V over the whole swing. The pull-downs retu
 tap about 90 mV above ground, because an on cell's nodes follow the tank's common mode and
 would otherwise dip below ground while the switch's gate sits at VDD.
 
+After lock a slow tracking path takes the temperature drift that one band cannot hold in the
+controlled range. TRACK is a 4-bit code on four staggered pairs of thick-oxide varactors of its
+own (`vco_track`), whose channels sit on a node fed by an R-2R ladder through 1.1 Mohm into 6 pF.
+The RC, 5.6 to 9.6 us over the corners, filters the ladder's noise and slews each step. Before
+lock a pass gate on TRACK_SET shorts the filter resistor, so the node sits at the centre code 8
+through every search and relock. Once locked the logic moves TRACK one code toward VMID when
+VCTRL stays outside VLO to VHI for a whole 64-cycle window, and then judges no window for 32
+windows, which is more than three time constants, so the tracker never winds up. A code moves
+the oscillator by about 9 MHz and the range is about +/-60 MHz about code 8 (Results).
+
 The bridge is the technique of the reference paper (Design of Q-enhanced Class-C VCO with robust
 start-up and high oscillation stability, section 3). It shunts the signal current that would
 flow through the gate bias resistors, which lifts the tank's Q, and it makes a virtual ground
@@ -190,7 +200,9 @@ bench (`signoff sim` at 360316a, schematic) keeps band 6 at 0.787 V and 126.5 MH
 On a fresh machine with the tools below:
 
 ```
-make test                   # unit tests, then signoff run on signoff/antclk.toml
+make test                   # unit tests, then signoff run on both configurations side by side
+make layout                 # div2_4g drawn by Magic into build/layout/
+make layout-plot            # doc/layout.png from that GDS, through KLayout's Python module
 make lock                   # loop bench at tt, about 20 minutes: lock figures and doc/lock.png
 make lock-full CORNER=ss    # the whole transistor loop at one corner, about an hour
 make params                 # model bench at every corner, rewrites tests/cases/params_*.toml
@@ -200,8 +212,8 @@ make params                 # model bench at every corner, rewrites tests/cases/
 redraws doc/tuning.png and doc/phase_noise.png from the last tt runs of the `osc`, `loop` and
 `osc_noise` benches (ss too for the phase noise).
 
-Tools: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Magic (through
-`signoff extract`), Icarus Verilog 13 with cocotb, the sky130A PDK under `$PDK_ROOT`, GNU make and
+Tools: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Magic (the layout
+script, and `signoff extract`), KLayout's Python module for the layout plot, Icarus Verilog 13 with cocotb, the sky130A PDK under `$PDK_ROOT`, GNU make and
 Python 3 with the packages in `requirements.txt` (`.ci/run` installs them). Only SIGNOFF PASS,
 the last line of `signoff run`, is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
@@ -342,6 +354,35 @@ The `logic` bench builds the RTL in Icarus, runs the cocotb cases against the mo
 the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps the logic to
 889 sky130hd cells (8,710 um2), 189 of them flip-flops (`yosys -c tests/logic/synth.tcl`).
 
+## Drawn divider
+
+The first divide-by-two, `div2_4g`, and its bias are drawn by a short Magic script
+(`layout/div2_4g.tcl`) from the kit's device generators, with the wires drawn by hand. The two
+latches mirror each other about the clock pair, whose drains reach both latches over equal
+lengths, the outputs run on the same metal with equal length, and the replica, its MIM and the
+clock bias resistors sit below the clock pair that they bias. `signoff/div2_4g.toml` judges the
+block alone at tt, ss and ff: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic
+and netgen, a capacitance-only extraction, and one row, the count error at 3.4, 4.0 and 4.6 GHz
+driven at the tank's swing through 300 ohm into `div2_2g` and `cml2cmos` (bench
+`benches/div2_4g.sp`, which includes those two and the bias block as schematics). Its planted
+fault drops the via that joins the clock devices' drains to the latches' tail lines, and LVS
+fails on it.
+
+| Figure | Value | Source |
+|---|---|---|
+| Area | 1,209.8 um2 | sign-off report |
+| Wiring capacitance | 88.3 fF | sign-off report, extraction |
+| Count error, 3.4 to 4.6 GHz, every corner | 0 | extracted layout |
+| Highest input that divides at tt | 22 GHz on the schematic, 15 GHz on the extraction | scratch sweeps of the count bench |
+
+The sweep ran the count bench at tt one input frequency at a time, upward until the output
+stopped, on the extraction and with `--schematic`. The schematic there carries no wire load, so
+the extraction's 88 fF is most of the difference. Every bench of `signoff/antclk.toml` that holds
+`div2_4g` simulates its extraction, and `spice/divider.spice` and `spice/loads.spice` no longer
+add an estimated wire load on its outputs.
+
+![div2_4g as drawn (generated by doc/layout_plot.py from the built GDS)](doc/layout.png)
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -351,8 +392,9 @@ the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps
 | `benches/` | ngspice decks and the command benches |
 | `antclk/` | the loop model and the measurement code used by the benches |
 | `rtl/` | the logic in SystemVerilog |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review, failure notes, plots and the script that draws them |
+| `layout/` | the Magic script that draws `div2_4g` |
+| `signoff/` | the two configurations (`antclk.toml`, `div2_4g.toml`), locked limits and the pending list |
+| `doc/` | design review, failure notes, plots and the scripts that draw them |
 | `tests/` | unit tests, the logic's cocotb bench, parameter sets and the planted faults |
 
 ## Simulation cost
