@@ -151,43 +151,35 @@ started 1.30 MHz off at ff (`signoff sim` at 88b599c).
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
-- `logic_bench` misses 3 of its 17 cases on the parameter sets of this design, all on the
-  high-capacitance, low-Kvco set (the ss set with its curves turned to 88 MHz/V). The monitor's
-  window is 0.4 V wide, which at 88 MHz/V spans about 35 MHz against band steps of 40 to 52 MHz,
-  so bands 7 and 8 leave a 17 MHz gap (`band_gap`, the first review's R1 case). Started at 125 C
-  no band locks within 40 us (`temperature_hot_to_cold`), and the band kept at -40 C needs
-  1.487 V by 125 C (`temperature_cold_to_hot`). The CI run above, on the sets of the design
-  before the thick-oxide varactors, missed the first two only. All three need more window or
-  more gain at that corner, or the tracking path of the temperature budget. The logic's planted
-  fault therefore cannot show a passing row turned failing. The model's own lock from reset on
-  that set now passes.
+- `logic_bench` misses 2 of its 24 cases, both on the high-capacitance, low-Kvco set (the ss set
+  with its curves turned to 88 MHz/V). The monitor's window is 0.4 V wide, which at 88 MHz/V
+  spans about 35 MHz against band steps of 40 to 52 MHz, so bands 7 and 8 leave a gap
+  (`band_gap`, the first review's R1 case), and started at 125 C no band locks within 40 us
+  (`temperature_hot_to_cold`). TRACK sits at code 8 through a search, so it cannot help there.
+  The model's own search on that set raises CAL_FAIL at 125 C too (a listed xfail in pytest).
+  Both need more window or more gain at that corner. The logic's planted fault therefore cannot
+  show a passing row turned failing.
 - The flow rows: the logic has not been through the OpenROAD flow yet.
-- The temperature budget of one band does not close at tt or ss (the `osc_temp` bench, outside
-  CI: 47.6 MHz of drift at VCTRL 0.9 V at tt, 93.1 MHz needed against 85.9 MHz). Two attempts at
-  varactor taps that fall with temperature were not kept (Design failures, Oscillator). The
-  third, the plan's TRACK path after lock, was built with its logic, model and bench cases and
-  held lock over the logic bench's drift ramps, but was taken out with the tail trim below and
-  the first thick-oxide varactors, because the design with all three was on course for more
-  than CI's 120 minutes.
 - The tail trim is still 3 bits of about 48 x IB, with no spare code at ss or ff, and each code
   change after lock is a step (17 ps of FB for one code at tt in a scratch whole-loop run).
-  `osc_temp` at ff and 125 C leaves the pair's drain-gate voltage at 1.954 V once the tracker
-  has stepped up from the cold code. A geometric 4-bit trim with a slewed reference worked at tt
-  and ff and was taken out for CI's time.
-- CI takes longer than the 75 minutes it is budgeted once the layout and the flow are in (see
-  Simulation cost).
+  `osc_temp` at ff and 125 C left the pair's drain-gate voltage at 1.954 V once the tracker had
+  stepped up from the cold code (a run of an earlier design). A geometric 4-bit trim with a slewed
+  reference worked at tt and ff in an earlier attempt and was taken out for CI's time.
+- The TRACK varactors' oxides are read at code 8 alone, and a TRACK step on the whole transistor
+  loop (a make target of the plan) is not built.
+- The oscillator's figure of merit, a stretch row, misses at ss once the TRACK path's sources
+  are counted (see Design failures, Oscillator).
 - Smaller findings of the last review: the duty bench still calibrates at the swing of a short
   tail walk, the jitter estimate leaves out the dividers and the detector's flip-flops, the model
   takes the duty corrector's figures as typed values, the `osc` bench loads the tank with 25 fF a
   side, and the start bench does not follow the logic's pace.
 
-The parameter sets in `tests/cases/` that the logic bench and the model's tests use were written
-from `signoff sim signoff/antclk.toml model` runs at tt, ss and ff of the design before the
-thick-oxide varactors (each file names its run), with the Makefile's `low-gain` step for the
-high-capacitance, low-Kvco set. `make params` has not been run on this design yet. Its model
-bench (`signoff sim` at 360316a, schematic) keeps band 6 at 0.787 V and 126.5 MHz/V at tt, band
-1 at 0.855 V at ss and band 12 at 0.748 V at ff, where the sets hold band 6 at 0.734 V and
-127.4 MHz/V, band 1 at 0.758 V and band 13 at 0.997 V.
+The parameter sets in `tests/cases/` that the logic bench and the model's tests use come from
+`make params` on this design (each file names its runs): the model bench at tt and ff and the
+osc bench at every corner at 1311be5, the model bench at ss at 1fc6c46 (after the noise
+estimate's TRACK ports were mended, which only the ss run reads), and the Makefile's `low-gain`
+step for the high-capacitance, low-Kvco set. The sets keep band 6 at 0.824 V and 122.7 MHz/V at
+tt, band 1 at 0.813 V and 138.6 MHz/V at ss and band 12 at 0.898 V and 104.6 MHz/V at ff.
 
 ![Settling run, the first ten cycles of the transistor run and the model at tt](doc/lock.png)
 
