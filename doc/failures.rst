@@ -832,14 +832,13 @@ High-capacitance, low-Kvco set started hot
    Like ``band_gap`` this needs more window or more gain at that corner, and both stay in as
    listed misses.
 
-   On the sets that ``make params`` wrote with the TRACK leaf in (the bank's fixed MIM trimmed
-   again, the ss set kept on band 1 at 0.813 V), the model's own sequencer on the low-gain set
-   raises CAL_FAIL at 125 C again, so ``test_committed_sets_lock[high_cap_low_kvco]`` is a listed
-   xfail once more. TRACK does not help, because it sits at code 8 through every search.
-
    TRACK does not change this, because it sits at code 8 with its RC bypassed through every
-   search, so the case still misses with TRACK in (logic bench run ``signoff sim
-   signoff/antclk.toml logic --out build/logic-after``, model, the plan's TRACK table).
+   search. The case still misses with TRACK in, both on the plan's TRACK table and on the sets
+   that ``make params`` wrote with the TRACK leaf in (``signoff sim signoff/antclk.toml logic`` at
+   1fc6c46 with those sets, model). On those sets, with the bank's fixed MIM trimmed again and
+   the ss set kept on band 1 at 0.813 V, the model's own sequencer on the low-gain set raises
+   CAL_FAIL at 125 C again, so ``test_committed_sets_lock[high_cap_low_kvco]`` is a listed xfail
+   once more.
 
 DRIFT raised on every excursion
    The sequencer raised DRIFT whenever VCTRL stayed outside VLO to VHI for a whole lock window.
