@@ -217,17 +217,20 @@ step takes about an hour a corner. The `loop` bench (`benches/loop.py`) therefor
 at each corner, as the specification allows, and each figure names its run.
 
 First the bench finds the preset that the logic would leave. With the oscillator and its next
-stages in place (`loaded_vco`: div2_4g into div2_2g and cml2cmos, cml_buf and the duty DAC into
-200 fF a side, VCTRL forced through 200 ohm onto the loop filter) it finds the tail code that the logic's start keeps, the lowest whose
-VGB_HI reads low (by bisection, since VGB falls as the code rises), reads all 16 bands at 0.9 V, and reads the two bands that bracket 4 GHz every 0.1 V. Each tail
-code's run starts from rest and lasts 200 ns. The band run and the two sweeps start from the kept
-code's settled state instead (VGB, the tail node and the envelope node by `.ic`, no hold on VGB,
-and a 20 ps kick to its swing) and read after 50 ns, where a start from rest needs 150 ns. The
-band whose lock VCTRL is nearest 0.9 V is kept. A fit run then settles that band near its lock
-VCTRL for 300 ns on the whole clock path (the detector's FB input included), long enough for the
-envelope loop, and reads seven points 0.05 V apart around it. From this run come f(VCTRL), the
-oscillator's VCTRL input capacitance, the divider's latency, FB's rise time, and the
-oscillator's settled VGB, tail node, envelope node and swing.
+stages in place (`loaded_vco`: div2_4g into div2_2g and cml2cmos, cml_buf and the duty DAC into 200
+fF a side, VCTRL forced through 200 ohm onto the loop filter) it finds the tail code that the
+logic's start keeps, the lowest whose VGB_HI reads low. VGB falls as the code rises, so the code
+that the CI run of 500a91f kept at the corner, the code below it and one four away run side by side
+first (two codes at ff, where the kept code was the lowest), and a bisection of what is left
+follows where they do not settle it. The bench then reads all 16 bands at 0.9 V, and reads the two
+bands that bracket 4 GHz every 0.1 V. Each tail code's run starts from rest and lasts 200 ns. The
+band run and the two sweeps start from the kept code's settled state instead (VGB, the tail node
+and the envelope node by `.ic`, no hold on VGB, and a 20 ps kick to its swing) and read after 50
+ns, where a start from rest needs 150 ns. The band whose lock VCTRL is nearest 0.9 V is kept. A fit
+run then settles that band near its lock VCTRL for 300 ns on the whole clock path (the detector's
+FB input included), long enough for the envelope loop, and reads seven points 0.05 V apart around
+it. From this run come f(VCTRL), the oscillator's VCTRL input capacitance, the divider's latency,
+FB's rise time, and the oscillator's settled VGB, tail node, envelope node and swing.
 
 The settling run holds bias, ref_buf, pfd, cp, loop_filter and vctrl_mon as transistors. The
 oscillator and dividers are one behavioural phase model built from the fit: a table of f(VCTRL)
