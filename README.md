@@ -9,7 +9,7 @@ cycle for double-data-rate use.
 REF_IN -> ref_buf --REF--> pfd --UP/DN--> cp --> loop_filter --VCTRL--> vco --TP/TN--+--> cml_buf --> OUTP/OUTN
              |               ^                        |                              |       ^ OFS
              |               +--FB-- div8_tspc <- cml2cmos <- div2_2g <- div2_4g <---+   dcc_dac   duty_det
-             +--CLK62--> logic: BAND, ITAIL, HOLD_VCTRL, HOLD_VGB, EN, duty code, CHOP
+             +--CLK62--> logic: BAND, ITAIL, TRACK, HOLD_VCTRL, HOLD_VGB, EN, duty code, CHOP
 bias: bandgap current over a res_high_po resistor, 20 uA into every block
 ```
 
@@ -205,10 +205,10 @@ redraws doc/tuning.png and doc/phase_noise.png from the last tt runs of the `osc
 `osc_noise` benches (ss too for the phase noise).
 
 Tools: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Magic (the layout
-script, and `signoff extract`), KLayout's Python module for the layout plot, Icarus Verilog 13 with cocotb, the sky130A PDK under `$PDK_ROOT`, GNU make and
-Python 3 with the packages in `requirements.txt` (`.ci/run` installs them). Only SIGNOFF PASS,
-the last line of `signoff run`, is signed off; SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
+script, and `signoff extract`), KLayout's Python module for the layout plot, Icarus Verilog 13 with
+cocotb, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with the packages in
+`requirements.txt` (`.ci/run` installs them). Only SIGNOFF PASS, the last line of `signoff run`, is
+signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Closed-loop bench
 
