@@ -62,9 +62,11 @@ FIRST_FB_EARLIEST = 5e-9
 KICK_WIDTH = 20e-12
 KICK_READ = (0.1e-9, 1.1e-9)
 GATE_READ = (2e-9, 4e-9)
-# AC-coupled gates of the varactors and the pair: the kick moves their averages
+# AC-coupled gates of the varactors, the pair and the TRACK varactors: the kick moves their
+# averages
 COUPLED_GATES = [f"xclock.xvco.xcore.{node}"
                  for node in ("vp0", "vn0", "vp1", "vn1", "vp2", "vn2", "gp", "gn")]
+COUPLED_GATES += [f"xclock.xvco.xtrack.{side}{group}" for group in range(4) for side in ("gp", "gn")]
 MAX_STEP_FREQUENCY_ERROR = 2e6
 MAX_STEP_SWING_ERROR = 0.01
 
