@@ -419,9 +419,12 @@ thick-oxide device (T1 to T5).
        with two or three other runs on the machine, the model bench took 8.2 minutes against 9.6
        and the loop bench 12.6 against 12.8, with the same rows within 1 % (``signoff sim`` at
        acb74d5 against d91965f, schematic).
-     - Partly. CI's wall time, printed by ``.ci/run``, and the README's table of minutes a corner. A
-       run of the design with TRACK, the 4-bit trim and the thick varactors was on course for more
-       than 120 minutes, so those were taken out (``signoff/pending``, ci-time).
+       The tail search of both benches runs the corner's guessed code, the code below it and one
+       four away side by side before any bisection.
+     - Partly. CI's wall time, printed by ``.ci/run``, and the README's table of minutes a corner.
+       The clean-clone run of 22b079d, with the thick varactors, TRACK and the drawn ``div2_4g``
+       in, took 55 minutes against the 75 minute budget, which leaves 20 minutes for the
+       flow (``signoff/pending``, ci-time). The 4-bit tail trim is still out (M5).
    * - M4
      - One band spans 81 to 95 MHz over 0.55 to 1.25 V, while the step near 4 GHz reaches 52.7 MHz
        at tt and 51.4 MHz at ss and the drift over -40 to 125 C is 47.6, 56.2 and 38.2 MHz at tt, ss

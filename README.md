@@ -72,82 +72,83 @@ the chopper in each state, and averages the two codes, which cancels the compara
 
 ## Results
 
-Every figure below comes from schematics (kit devices, junction areas, estimated wire loads),
-none from extracted layout yet. They come from `.ci/run` on a clean clone of commit 500a91f with
-an empty HOME, which took 3,471 s and ended SIGNOFF OPEN: every row with a bench was met at every
-corner except `logic_bench`, and the flow rows have no bench yet. Two of the three planted faults
-were caught (the pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped
-decimal fails `phase_margin`); the logic's cannot show while `logic_bench` already fails.
-
-The commits after 500a91f change no circuit or bench. They replace the model's parameter sets in
-`tests/cases/` with those of this design, taken from that run's model bench, on which the logic
-bench misses 3 cases instead of 2 (see below), and they change the README, the pending list, the
-plots and one model test's helper. A second clean-clone run, of a512b0c (the commits after it
-change only this README), took 3,599 s and ended SIGNOFF OPEN with every figure equal to the
-table's but `logic_bench`, which is 3 there.
+Every figure below comes from schematics (kit devices, junction areas, estimated wire loads), with
+the drawn `div2_4g` extracted in every bench that holds it (Source says which), or from the model,
+whose parameters those benches measure. They come from `.ci/run` on a clean clone of commit
+22b079d with an empty HOME, which took 3,289 s and ended SIGNOFF OPEN. Every row with a bench was
+met at every corner except `logic_bench`, and the flow rows have no bench yet. Two of the three
+planted faults of the whole design were caught (the pump's replica inputs swapped fail
+`static_phase`, the filter resistor's slipped decimal fails `phase_margin`); the logic's cannot
+show while `logic_bench` already fails. In the same run `signoff/div2_4g.toml` ended SIGNOFF PASS,
+its layout fault caught by LVS (Drawn divider).
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
-| lock_typical | at most 50 ps | 13.94 | - | - | 13.94 (tt) | schematic | `loop`, CI |
-| lock_corners | at most 50 ps | 13.94 | 2.5 | 18.85 | 18.85 (ff) | schematic | `loop`, CI |
-| lock_start | at least 500 ps | 600.1 | 600.1 | 600.2 | 600.1 (ss) | schematic | `loop`, CI |
-| lock_count | at most 0 cycles | 0 | 0 | 0 | 0 (tt) | schematic | `loop`, CI |
-| lock_correction | at least 10 % | 63.66 | 62.4 | 65.39 | 62.4 (ss) | schematic | `loop`, CI |
-| model_agreement | at most 20 % | 4.02 | 6.22 | 3.37 | 6.22 (ss) | model against schematic | `loop`, CI |
-| power | at most 40 mW | 22.37 | - | - | 22.37 (tt) | schematic | `loop`, CI |
-| loop_bandwidth_low | at least 1.5 MHz | 2.95 | 3.189 | 2.804 | 2.804 (ff) | model | `model`, CI |
-| loop_bandwidth_high | at most 4.5 MHz | 2.95 | 3.189 | 2.804 | 3.189 (ss) | model | `model`, CI |
-| phase_margin | at least 55 deg | 62.37 | 60.49 | 62.22 | 60.49 (ss) | model | `model`, CI |
-| jitter | at most 1.5 ps | - | 0.597 | - | 0.597 (ss) | model, estimate | `model`, CI |
-| jitter_stretch (stretch) | at most 1.2 ps | - | 0.597 | - | 0.597 (ss) | model, estimate | `model`, CI |
-| lock_time | at most 20 us | 6.424 | 8.2 | 5.912 | 8.2 (ss) | model | `model`, CI |
-| logic_bench | at most 0 checks | 3 | - | - | 3 (tt) | RTL | `logic`, CI of a512b0c (2 in the CI of 500a91f) |
-| logic_cases | at least 6 cases | 17 | - | - | 17 (tt) | RTL | `logic`, CI |
+| lock_typical | at most 50 ps | 12.49 | - | - | 12.49 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| lock_corners | at most 50 ps | 12.49 | 4.71 | 19.45 | 19.45 (ff) | schematic, div2_4g extracted | `loop`, CI |
+| lock_start | at least 500 ps | 600.1 | 600.1 | 600.1 | 600.1 (ss) | schematic, div2_4g extracted | `loop`, CI |
+| lock_count | at most 0 cycles | 0 | 0 | 0 | 0 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| lock_correction | at least 10 % | 63.1 | 61.82 | 59.96 | 59.96 (ff) | schematic, div2_4g extracted | `loop`, CI |
+| model_agreement | at most 20 % | 5.13 | 5.89 | 4.14 | 5.89 (ss) | model against schematic, div2_4g extracted | `loop`, CI |
+| power | at most 40 mW | 22.13 | - | - | 22.13 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| loop_bandwidth_low | at least 1.5 MHz | 2.84 | 3.308 | 2.385 | 2.385 (ff) | model | `model`, CI |
+| loop_bandwidth_high | at most 4.5 MHz | 2.84 | 3.308 | 2.385 | 3.308 (ss) | model | `model`, CI |
+| phase_margin | at least 55 deg | 63.36 | 58.93 | 61.5 | 58.93 (ss) | model | `model`, CI |
+| jitter | at most 1.5 ps | - | 0.604 | - | 0.604 (ss) | model, estimate | `model`, CI |
+| jitter_stretch (stretch) | at most 1.2 ps | - | 0.604 | - | 0.604 (ss) | model, estimate | `model`, CI |
+| lock_time | at most 20 us | 6.424 | 8.168 | 5.912 | 8.168 (ss) | model | `model`, CI |
+| logic_bench | at most 0 checks | 2 | - | - | 2 (tt) | RTL | `logic`, CI |
+| logic_cases | at least 6 cases | 24 | - | - | 24 (tt) | RTL | `logic`, CI |
 | logic_reset | at most 0 outputs | 0 | - | - | 0 (tt) | RTL | `logic`, CI |
 | flow_routed | at most 0 violations | - | - | - | - | RTL through the flow | `flow`, not built |
 | flow_setup | at least 0 ns | - | - | - | - | RTL through the flow | `flow`, not built |
 | flow_hold | at least 0 ns | - | - | - | - | RTL through the flow | `flow`, not built |
-| tuning_low | at most 3.92 GHz | 3.634 | 3.411 | 3.858 | 3.858 (ff) | schematic | `osc`, CI |
-| tuning_high | at least 4.08 GHz | 4.36 | 4.114 | 4.591 | 4.114 (ss) | schematic | `osc`, CI |
-| band_overlap | at least 30 % | 184.1 | 157.4 | 213.8 | 157.4 (ss) | schematic | `osc`, CI |
-| start_held | at most 50 mV | 9.19 | 5.09 | 14.51 | 14.51 (ff) | schematic | `osc_start`, CI |
-| class_c | at most 45 % | 36 | 44.55 | 32.12 | 44.55 (ss) | schematic | `osc_start`, CI |
-| no_squegging | at most 2 % | 0.797 | 0.751 | 1.108 | 1.108 (ff) | schematic | `osc_start`, CI |
-| bridge_impedance (stretch) | at least 0 dB | 0.01 | 0.005 | 0.022 | 0.005 (ss) | schematic | `bridge`, CI |
-| bridge_distortion (stretch) | at least 0 dB | 0.042 | 0.099 | 0.038 | 0.038 (ff) | schematic | `bridge`, CI |
-| oscillator_fom (stretch) | at most -172 dB | -179.7 | -176.1 | -183.9 | -176.1 (ss) | schematic, estimate | `osc_noise`, CI |
-| ref_spur | at most -40 dBc | -80.3 | -91.1 | -85.3 | -80.3 (tt) | schematic | `pump`, CI |
-| static_phase | at most 30 ps | 2.61 | 1.68 | 7.69 | 7.69 (ff) | schematic | `pump`, CI |
-| static_phase_mismatch | at most 30 ps | 0.82 to 20.44 (20 samples) | - | - | 20.44 (tt sample 9) | schematic | `pump`, CI |
-| duty | at least 48.5 and at most 51.5 % | 49.99 | 50.16 | 49.99 | 50.16 (ss) | schematic | `duty`, CI |
-| duty_mismatch | at least 48.5 and at most 51.5 % | 49.58 to 50.57 (20 samples) | - | - | 50.57 (tt sample 17) | schematic | `duty`, CI |
-| no_glitch | at least 40 % | 45.26 | 44.14 | 46.07 | 44.14 (ss) | schematic | `duty`, CI |
-| quiet_until_lock | at most 10 mV | 3.804 | 3.524 | 2.686 | 3.804 (tt) | schematic | `duty`, CI |
-| output_swing | at least 300 mV | 425.2 | 371.7 | 440.2 | 371.7 (ss) | schematic | `duty`, CI |
-| divider_range | at most 0 cycles | 0, 0 | 0, 0 | 0, 0 | 0 (tt) | schematic | `div`, CI |
-| lock_win_fb_ahead | at least 1 | 1 | 1 | 1 | 1 (tt) | schematic | `pump`, CI |
-| lock_win_fb_behind | at least 1 | 1 | 1 | 1 | 1 (tt) | schematic | `pump`, CI |
-| lock_win_fb_near | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic | `pump`, CI |
-| ref_lost_vctrl_move | at most 100 mV | 52.63 | 42.49 | 60.42 | 60.42 (ff) | schematic | `pump`, CI |
-| ref_return_charge | at least 100 fC | 186.9 | 159.2 | 215.1 | 159.2 (ss) | schematic | `pump`, CI |
-| pair_drain_gate | at most 1.95 V | 1.672 | 1.539 | 1.853 | 1.853 (ff) | schematic | `osc_start`, CI |
-| pair_drain_source | at most 1.95 V | 1.56 | 1.56 | 1.6 | 1.6 (ff) | schematic | `osc_start`, CI |
-| bank_drain_gate | at most 1.95 V | 1.772 | 1.685 | 1.854 | 1.854 (ff) | schematic | `osc_start`, CI |
-| bank_drain_source | at most 1.95 V | 1.464 | 1.33 | 1.465 | 1.465 (ff) | schematic | `osc_start`, CI |
-| varactor_oxide | at most 1.95 V | 1.409 | 1.346 | 1.47 | 1.47 (ff) | schematic | `osc_start`, CI |
-| thick_varactor_oxide | at most 3.3 V | 1.831 | 1.746 | 1.913 | 1.913 (ff) | schematic | `osc_start`, CI |
+| tuning_low | at most 3.92 GHz | 3.634 | 3.42 | 3.849 | 3.849 (ff) | schematic | `osc`, CI |
+| tuning_high | at least 4.08 GHz | 4.362 | 4.127 | 4.574 | 4.127 (ss) | schematic | `osc`, CI |
+| band_overlap | at least 30 % | 186.7 | 157.1 | 225.1 | 157.1 (ss) | schematic | `osc`, CI |
+| start_held | at most 50 mV | 9.16 | 5.04 | 13.55 | 13.55 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| class_c | at most 45 % | 35.9 | 44.8 | 31.63 | 44.8 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
+| no_squegging | at most 2 % | 0.831 | 0.742 | 1.615 | 1.615 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| bridge_impedance (stretch) | at least 0 dB | 0.011 | 0.005 | 0.024 | 0.005 (ss) | schematic | `bridge`, CI |
+| bridge_distortion (stretch) | at least 0 dB | 0.048 | 0.101 | 0.045 | 0.045 (ff) | schematic | `bridge`, CI |
+| oscillator_fom (stretch) | at most -172 dB | -177.4 | -170.7 | -182.4 | -170.7 (ss) | schematic, estimate | `osc_noise`, CI |
+| ref_spur | at most -40 dBc | -80.2 | -91 | -85.1 | -80.2 (tt) | schematic, div2_4g extracted | `pump`, CI |
+| static_phase | at most 30 ps | 2.61 | 1.68 | 7.69 | 7.69 (ff) | schematic, div2_4g extracted | `pump`, CI |
+| static_phase_mismatch | at most 30 ps | 0.82 to 20.44 (20 samples) | - | - | 20.44 (tt sample 9) | schematic, div2_4g extracted | `pump`, CI |
+| duty | at least 48.5 and at most 51.5 % | 49.99 | 50.16 | 49.99 | 50.16 (ss) | schematic, div2_4g extracted | `duty`, CI |
+| duty_mismatch | at least 48.5 and at most 51.5 % | 49.58 to 50.58 (20 samples) | - | - | 50.58 (tt sample 17) | schematic, div2_4g extracted | `duty`, CI |
+| no_glitch | at least 40 % | 45.24 | 44.11 | 46.06 | 44.11 (ss) | schematic, div2_4g extracted | `duty`, CI |
+| quiet_until_lock | at most 10 mV | 3.588 | 3.337 | 2.581 | 3.588 (tt) | schematic, div2_4g extracted | `duty`, CI |
+| output_swing | at least 300 mV | 424.6 | 370.9 | 440.1 | 370.9 (ss) | schematic, div2_4g extracted | `duty`, CI |
+| divider_range | at most 0 cycles | 0, 0 | 0, 0 | 0, 0 | 0 (tt) | schematic, div2_4g extracted | `div`, CI |
+| lock_win_fb_ahead | at least 1 | 1 | 1 | 1 | 1 (tt) | schematic, div2_4g extracted | `pump`, CI |
+| lock_win_fb_behind | at least 1 | 1 | 1 | 1 | 1 (tt) | schematic, div2_4g extracted | `pump`, CI |
+| lock_win_fb_near | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic, div2_4g extracted | `pump`, CI |
+| ref_lost_vctrl_move | at most 100 mV | 52.63 | 42.49 | 60.42 | 60.42 (ff) | schematic, div2_4g extracted | `pump`, CI |
+| ref_return_charge | at least 100 fC | 186.9 | 159.2 | 215.1 | 159.2 (ss) | schematic, div2_4g extracted | `pump`, CI |
+| pair_drain_gate | at most 1.95 V | 1.661 | 1.529 | 1.815 | 1.815 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| pair_drain_source | at most 1.95 V | 1.546 | 1.558 | 1.558 | 1.558 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
+| bank_drain_gate | at most 1.95 V | 1.773 | 1.688 | 1.845 | 1.845 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| bank_drain_source | at most 1.95 V | 1.457 | 1.332 | 1.446 | 1.457 (tt) | schematic, div2_4g extracted | `osc_start`, CI |
+| varactor_oxide | at most 1.95 V | 1.409 | 1.346 | 1.474 | 1.474 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| thick_varactor_oxide | at most 3.3 V | 1.831 | 1.746 | 1.916 | 1.916 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| track_range_below | at most -56 MHz | -63.24 | -61.49 | -61.07 | -61.07 (ff) | schematic | `osc`, CI |
+| track_range_above | at least 56 MHz | 62.09 | 63.31 | 59.12 | 59.12 (ff) | schematic | `osc`, CI |
+| track_step | at most 10 MHz | 9.095 | 9.428 | 8.47 | 9.428 (ss) | schematic | `osc`, CI |
+| track_tau | at least 5 us | 7.394 | 9.64 | 5.649 | 5.649 (ff) | schematic | `osc`, CI |
 
 The power row binds at tt and the jitter rows at ss alone, as the specification states them. The
 model bench's preset and its own search keep the same band at every corner (6, 1 and 12 at tt,
 ss and ff). The mismatch rows hold 20 fixed-seed samples at tt, and `divider_range` holds two runs
 a corner, at 3.4 and 4.6 GHz. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
-`thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move` and `ref_return_charge` are the project's
-own rows. The figures of merit and jitter are estimates from the impulse sensitivity and
+`thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move`, `ref_return_charge` and `track_*` are the
+project's own rows. The figures of merit and jitter are estimates from the impulse sensitivity and
 `.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient.
-The closed loop's transistor run started within 1.59, 1.19 and 1.91 MHz and -0.19, -0.58 and
--0.09 % of the open-loop run's frequency and swing at tt, ss and ff (the bench fails past 2 MHz or
-1 %). At ff that leaves 0.09 MHz. The same run of the design before the thick-oxide varactors
-started 1.30 MHz off at ff (`signoff sim` at 88b599c).
+The closed loop's transistor run started within 1.600, 1.547, 1.256 MHz and -0.161, -0.548, 0.038 % of the open-loop run's
+frequency and swing at tt, ss and ff (the bench fails past 2 MHz or 1 %). Before the TRACK
+varactors' coupled gates were started from the fit run's averages, the same runs started 2.22,
+2.40 and 1.75 MHz off and failed that check at tt and ss (clean-clone CI of 92f1004, stopped in
+its fault stage).
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
@@ -365,9 +366,9 @@ fails on it.
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 1,209.8 um2 | sign-off report |
-| Wiring capacitance | 88.3 fF | sign-off report, extraction |
-| Count error, 3.4 to 4.6 GHz, every corner | 0 | extracted layout |
+| Area | 1,209.8 um2 | sign-off report of the CI run (Results) |
+| Wiring capacitance | 88.3 fF | the same report, extraction |
+| Count error at 3.4, 4.0 and 4.6 GHz, every corner | 0 | the same run, extracted layout |
 | Highest input that divides at tt | 22 GHz on the schematic, 15 GHz on the extraction | scratch sweeps of the count bench |
 
 The sweep ran the count bench at tt one input frequency at a time, upward until the output
@@ -394,29 +395,37 @@ add an estimated wire load on its outputs.
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of 500a91f took 3,471 s (58 minutes) in all, on an eight-core
-machine with no other simulation running but two runs of the `logic` bench (one process each)
-during the fault runs. `signoff run` starts the benches in the order of the locked rows, so `loop`,
-`model` and `logic` begin at once and the oscillator's benches follow as cores free up. The rows
-took 33 minutes and the fault runs 24 more, most of them the `model` bench again at every corner
-for the filter's planted fault, two corners at a time (tt and ss together, then ff). Minutes a
-corner in that run, from the run folders' file times:
+`.ci/run` on the clean clone of 22b079d took 3,289 s (55 minutes) in all, on an
+eight-core machine with no other simulation running. `make test` runs `signoff run` on
+`signoff/div2_4g.toml` (DRC, LVS, extraction, its row at three corners and its fault, under a
+minute) beside the whole design's. `signoff run` starts the benches in the order of the locked
+rows, so `loop`, `model` and `logic` begin at once and the oscillator's benches follow as cores
+free up. The rows took 36 minutes and the fault runs 18 more, most of them the `model`
+bench again at every corner for the filter's planted fault. Minutes a corner in that run, from
+the run folders' file times:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 19.8 | 19.9 | 22.0 |
-| model | 14.5 | 21.0 | 21.2 |
-| osc | 4.8 | 7.2 | 9.3 |
-| osc_start | 6.7 | 10.5 | 4.9 |
-| osc_noise | 7.2 | 8.7 | 8.5 |
-| pump, besides 20 samples at tt | 4.8 | 4.4 | 5.1 |
-| duty, besides 20 samples at tt | 2.0 | 2.1 | 1.9 |
-| bridge | 1.6 | 1.5 | 1.5 |
-| div (all corners), logic (no corners) | 0.6, 3.4 | | |
-| model again, filter fault | 9.5 | 15.0 | 11.0 |
+| loop | 20.9 | 20.8 | 21.0 |
+| model | 14.9 | 25.4 | 15.2 |
+| osc | 10.0 | 7.2 | 7.8 |
+| osc_start | 7.5 | 11.5 | 5.4 |
+| osc_noise | 11.6 | 13.0 | 13.3 |
+| pump, besides 20 samples at tt | 4.7 | 4.6 | 5.0 |
+| duty, besides 20 samples at tt | 2.2 | 2.4 | 2.1 |
+| bridge | 2.0 | 1.6 | 1.6 |
+| logic (no corners) | 6.5 | | |
+| faults, each on a copy of the project: filter_resistor_decimal, logic_no_fifth_trial, replica_inputs_swapped | 18.1, 1.1, 10.8 | | |
 
-The earlier clean-clone runs took 99 to 122 minutes for similar benches, with two to four design
-runs sharing the machine, each of them several ngspice processes.
+The rows took 33 minutes in the run of 500a91f, before TRACK and the drawn divider. The `model`
+bench at ss now adds the TRACK path's noise runs (about 2.7 minutes) to its oscillator estimate,
+and so does `osc_noise` at every corner, while the `osc` bench reads TRACK at five codes. The
+tail search of the `loop` and `model` benches runs its first codes side by side, which took the
+search at ss from three runs in series (5.6 minutes in CI) to one round and about 2 minutes (a
+`signoff sim` run at ss at ffc3b1e, on a lightly loaded machine).
+
+Earlier clean-clone runs took 99 to 122 minutes for similar benches, with two to four design runs
+sharing the machine, each of them several ngspice processes.
 
 The start bench and the oscillator runs of the `model` and `loop` benches load the tank with its
 next stages alone (`loaded_vco` in `spice/loads.spice`): the divider's first two stages into
@@ -433,4 +442,4 @@ over 300 ns, and the `model` and `loop` benches each make their own tail search,
 fit before their figures, about 2 us of the oscillator at 1.5 to 2 ms a 5 ps step. The whole PLL
 on transistors costs 9 to 13 ms a step, so a settling run on it would take about 40 to 70 minutes
 a corner, which is why the `loop` bench splits it. The budget with the layout and the flow in is
-75 minutes, which leaves about 17 minutes for them on this schedule.
+75 minutes. The drawn divider is in, and 20 minutes are left for the flow.
