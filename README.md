@@ -182,6 +182,8 @@ estimate's TRACK ports were mended, which only the ss run reads), and the Makefi
 step for the high-capacitance, low-Kvco set. The sets keep band 6 at 0.824 V and 122.7 MHz/V at
 tt, band 1 at 0.813 V and 138.6 MHz/V at ss and band 12 at 0.898 V and 104.6 MHz/V at ff.
 
+The three plots below were drawn by `doc/plots.py` from the run folders of that CI run.
+
 ![Settling run, the first ten cycles of the transistor run and the model at tt](doc/lock.png)
 
 ![Phase noise by source at tt and ss, an estimate from the impulse sensitivity and .noise](doc/phase_noise.png)
