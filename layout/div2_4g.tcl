@@ -194,34 +194,39 @@ box values 0 0 0 0
 # Four m3 lines over the latch row at a 0.7 um pitch, all 16 um long. They are as narrow as
 # a via2 pad (0.37 um) allows without notches, to keep their capacitance low; a load's
 # current (0.5 mA on average at tt in the count bench) runs only from its stub to the drains.
-# The outer pair is the outputs, the inner pair the first latch's nodes, so each pair has
-# the same neighbours.
+# The outer pair is the outputs, the inner pair the first latch's nodes.
 set line_width 0.37
 set line_x 8.0
 set lines [dict create OUTN 3.2 MN 3.9 MP 4.6 OUTP 5.3]
 dict for {net y} $lines {
     hwire metal3 $y -$line_x $line_x $line_width
 }
+set lines_bottom [expr {[dict get $lines OUTN] - $line_width / 2.0}]
+set lines_top [expr {[dict get $lines OUTP] + $line_width / 2.0}]
 
 # taps: x of each m2 stub and its line
+# Every stub runs across all four lines, on past its own via2 where that is not the far line,
+# so each output crosses the same lines for the same length. Stubs that stopped at their own
+# line left OUTP 0.8 fF above OUTN in the extraction.
 # Stubs are 0.26 um, a via1 pad's width, so none needs a jog.
 set taps {
     -7.8 MN  -6.91 MP  -5.7 MN  -4.81 OUTN  -3.6 MP  -2.71 OUTP  -1.5 MP  -0.61 MN
     1.5 OUTP  0.61 OUTN  3.6 OUTP  2.71 MN  5.7 OUTN  4.81 MP  7.8 OUTN  6.91 OUTP
 }
 foreach {x net} $taps {
-    set y [dict get $lines $net]
-    vwire metal2 $x 2.6 [expr {$y + 0.185}] 0.26
-    via2 $x $y
+    vwire metal2 $x 2.6 $lines_top 0.26
+    via2 $x [dict get $lines $net]
 }
 
-# load stubs down to their lines
+# load stubs down across all four lines, for the same reason
+# OUTN's load takes x = 2.105 and OUTP's 6.305, against the mirror of the left half. Each
+# output's load stub then has one stub of the first latch beside it, where the mirror put both
+# beside OUTP's.
 set load_via [expr {$load_bottom - 0.25}]
-foreach {x net} {-6.305 MN -2.105 MP 2.105 OUTP 6.305 OUTN} {
-    set y [dict get $lines $net]
+foreach {x net} {-6.305 MN -2.105 MP 2.105 OUTN 6.305 OUTP} {
     via1 $x $load_via
-    vwire metal2 $x [expr {$load_via + 0.16}] [expr {$y - 0.185}] 0.26
-    via2 $x $y
+    vwire metal2 $x [expr {$load_via + 0.16}] $lines_bottom 0.26
+    via2 $x [dict get $lines $net]
 }
 
 # VDD
