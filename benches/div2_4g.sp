@@ -35,6 +35,9 @@ RMON ibmon 0 30k
 * the block and its real next stages; div8_tspc's input inverter is its gates alone
 X4G vdd 0 inp inn d4p d4n ib4 div2_4g
 X2G vdd 0 d4p d4n d2p d2n ib2 div2_2g
+* route to div2_2g, 25 um of m2 as in the divider level
+CW4P d4p 0 5f
+CW4N d4n 0 5f
 XC2C vdd 0 d2p d2n ck ibc cml2cmos
 CCK ck 0 2f
 BOUT out 0 v=v(d4p)-v(d4n)

@@ -7,9 +7,11 @@ XC2C VDD VSS D2P D2N CK IB_C2C cml2cmos
 XTSPC VDD VSS CK FB div8_tspc
 
 * wire loads, 25 um of M2 at 0.2 fF/um
-* div2_4g's output wires are in its extraction, so D4P and D4N carry no estimate here
 Cw_d2p D2P VSS 5f
 Cw_d2n D2N VSS 5f
+* route from div2_4g to div2_2g, which div2_4g's extraction leaves out
+Cw_d4p D4P VSS 5f
+Cw_d4n D4N VSS 5f
 
 * wire load, 15 um
 Cw_ck CK VSS 3f

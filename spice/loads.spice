@@ -31,6 +31,9 @@ Cw_ofsp OFSP VSS 5f
 Cw_ofsn OFSN VSS 5f
 Cw_outp OUTP VSS 10f
 Cw_outn OUTN VSS 10f
+* route from div2_4g to div2_2g, which div2_4g's extraction leaves out
+Cw_d4p D4P VSS 5f
+Cw_d4n D4N VSS 5f
 .ends tank_loads
 
 .subckt loaded_vco VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
