@@ -19,8 +19,8 @@ module antclk_logic (
 
   // analog controls
   output logic [3:0] band,
-  output logic [2:0] itail,
-  output logic [3:0] track,
+  output logic [3:0] itail,
+  output logic [4:0] track,
   output logic       track_set,
   output logic       hold_vctrl,
   output logic       hold_vgb,
@@ -205,6 +205,7 @@ module antclk_logic (
     .restart     (restart),
     .band        (band),
     .itail       (itail),
+    .track_code  (track),
     .duty_code   (duty_code),
     .locked      (locked),
     .cal_fail    (cal_fail),

@@ -23,7 +23,8 @@ module apb_registers (
 
   // status
   input  logic [3:0] band,
-  input  logic [2:0] itail,
+  input  logic [3:0] itail,
+  input  logic [4:0] track_code,
   input  logic [5:0] duty_code,
   input  logic       locked,
   input  logic       cal_fail,
@@ -41,6 +42,7 @@ module apb_registers (
   localparam logic [2:0] DUTY    = 3'd3;
   localparam logic [2:0] STATUS  = 3'd4;
   localparam logic [2:0] STATE   = 3'd5;
+  localparam logic [2:0] TRACK   = 3'd6;
 
   logic write;
   logic drift;
@@ -50,7 +52,7 @@ module apb_registers (
 
   assign write   = psel && penable && pwrite;
   assign pready  = 1'b1;
-  assign pslverr = psel && penable && (paddr > STATE);
+  assign pslverr = psel && penable && (paddr > TRACK);
   assign status  = {1'b0, tail_limit, duty_done, ref_lost_seen, loss, drift, cal_fail, locked};
 
   // control
@@ -89,10 +91,11 @@ module apb_registers (
     case (paddr)
       CONTROL: prdata = {5'b0, track, relock, enable};
       BAND:    prdata = {4'b0, band};
-      TAIL:    prdata = {5'b0, itail};
+      TAIL:    prdata = {4'b0, itail};
       DUTY:    prdata = {2'b0, duty_code};
       STATUS:  prdata = status;
       STATE:   prdata = {4'b0, state_code};
+      TRACK:   prdata = {3'b0, track_code};
       default: prdata = 8'b0;
     endcase
 

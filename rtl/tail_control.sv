@@ -16,10 +16,12 @@ module tail_control #(
   input  logic       track,
   input  logic       vgb_lo,
   input  logic       vgb_hi,
-  output logic [2:0] itail,
+  output logic [3:0] itail,
   output logic       trimmed,
   output logic       limit
 );
+
+  localparam logic [3:0] TOP = 4'd15;
 
   logic [7:0] timer;
   logic       settled;
@@ -34,8 +36,8 @@ module tail_control #(
   logic       reversal;
 
   assign window_done = (timer == 8'(TRACK_CYCLES - 1));
-  assign want_up   = high_all && vgb_hi && (itail != 3'd7);
-  assign want_down = low_all && vgb_lo && (itail != 3'd0);
+  assign want_up   = high_all && vgb_hi && (itail != TOP);
+  assign want_down = low_all && vgb_lo && (itail != 4'd0);
   assign reversal  = (want_up && last_down) || (want_down && last_up);
 
   always_ff @(posedge clk62 or negedge rst_n)
@@ -73,13 +75,13 @@ module tail_control #(
         end
       end else if (timer == 8'(DWELL_CYCLES - 1)) begin
         timer <= '0;
-        if (vgb_hi && itail != 3'd7) begin
-          itail <= itail + 3'd1;
+        if (vgb_hi && itail != TOP) begin
+          itail <= itail + 4'd1;
         end else begin
           // A code that overshoots below the window is taken back one step.
-          if (vgb_lo && itail != 3'd0) itail <= itail - 3'd1;
+          if (vgb_lo && itail != 4'd0) itail <= itail - 4'd1;
           trimmed <= 1'b1;
-          limit   <= vgb_hi || (vgb_lo && itail == 3'd0);
+          limit   <= vgb_hi || (vgb_lo && itail == 4'd0);
         end
       end else begin
         timer <= timer + 8'd1;
@@ -94,14 +96,14 @@ module tail_control #(
         if (reversal && reverse_count != 4'(REVERSE_WINDOWS - 1)) begin
           reverse_count <= reverse_count + 4'd1;
         end else if (want_up || want_down) begin
-          itail         <= want_up ? itail + 3'd1 : itail - 3'd1;
+          itail         <= want_up ? itail + 4'd1 : itail - 4'd1;
           last_up       <= want_up;
           last_down     <= want_down;
           reverse_count <= '0;
         end else begin
           reverse_count <= '0;
         end
-        limit <= (high_all && vgb_hi && itail == 3'd7) || (low_all && vgb_lo && itail == 3'd0);
+        limit <= (high_all && vgb_hi && itail == TOP) || (low_all && vgb_lo && itail == 4'd0);
       end else begin
         timer    <= timer + 8'd1;
         high_all <= high_all && vgb_hi;

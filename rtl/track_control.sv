@@ -1,7 +1,7 @@
-// The tank's TRACK code sits at 8 with TRACK_SET high until lock and through every search, so
+// The tank's TRACK code sits at 16 with TRACK_SET high until lock and through every search, so
 // the RC follows the DAC at once. Once locked, a 64-cycle window with VCTRL above VHI (or below
 // VLO) at every edge moves the code one step up (or down), and the next 32 windows go unjudged
-// while the RC slews the step in. A window that asks for a step past code 0 or 15 raises DRIFT.
+// while the RC slews the step in. A window that asks for a step past code 0 or 31 raises DRIFT.
 module track_control #(
   parameter int WINDOW_CYCLES = 64,
   parameter int WAIT_WINDOWS = 32
@@ -12,12 +12,13 @@ module track_control #(
   input  logic       enable,
   input  logic       vlo,
   input  logic       vhi,
-  output logic [3:0] code,
+  output logic [4:0] code,
   output logic       track_set,
   output logic       drift_event
 );
 
-  localparam logic [3:0] CENTRE = 4'd8;
+  localparam logic [4:0] CENTRE = 5'd16;
+  localparam logic [4:0] TOP    = 5'd31;
 
   logic [5:0] cycle;
   logic [4:0] wait_count;
@@ -69,10 +70,10 @@ module track_control #(
         if (waiting) begin
           if (wait_count == 5'(WAIT_WINDOWS - 1)) waiting <= 1'b0;
           wait_count <= wait_count + 5'd1;
-        end else if ((want_up && code == 4'd15) || (want_down && code == 4'd0)) begin
+        end else if ((want_up && code == TOP) || (want_down && code == 5'd0)) begin
           drift_event <= 1'b1;
         end else if (want_up || want_down) begin
-          code       <= want_up ? code + 4'd1 : code - 4'd1;
+          code       <= want_up ? code + 5'd1 : code - 5'd1;
           waiting    <= 1'b1;
           wait_count <= '0;
         end

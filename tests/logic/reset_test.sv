@@ -20,8 +20,8 @@ module reset_test;
   logic [7:0] pwdata = 8'd0;
 
   logic [3:0] band;
-  logic [2:0] itail;
-  logic [3:0] track;
+  logic [3:0] itail;
+  logic [4:0] track;
   logic       track_set;
   logic       hold_vctrl;
   logic       hold_vgb;
@@ -36,8 +36,8 @@ module reset_test;
 
   antclk_logic dut (.*);
 
-  logic [32:0] outputs;
-  logic [32:0] unknown;
+  logic [34:0] outputs;
+  logic [34:0] unknown;
   int          checks = 0;
   int          seed = 7;
   bit          clocks_on = 1'b0;
@@ -46,7 +46,7 @@ module reset_test;
                     prdata, pready, pslverr};
 
   task automatic check_outputs();
-    for (int i = 0; i < 33; i++)
+    for (int i = 0; i < 35; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
     checks++;
   endtask
@@ -89,7 +89,7 @@ module reset_test;
     rst_n = 1'b1;
     repeat (100) @(negedge clk62) check_outputs();
 
-    for (int i = 0; i < 33; i++)
+    for (int i = 0; i < 35; i++)
       if (unknown[i]) $display("unknown output bit %0d", i);
     $display("reset_checks = %0d", checks);
     $display("unknown_outputs = %0d", $countones(unknown));
