@@ -60,15 +60,20 @@ lock-full: netlist build/.python-packages
 	env $$(cat $(LOCK_FULL)/spec/model/$(CORNER)/environment) $(PYTHON) benches/loop.py full
 
 # Parameter sets of the model from the model bench at each corner, with the TRACK table from
-# the osc bench at the same corner, and the low-gain set, which keeps the ss set's TRACK table
+# the osc bench and the drift from the osc_temp bench at the same corner, and the low-gain set,
+# which keeps the ss set's TRACK table and drift
 PARAM_RUN = build/signoff/antclk.sim.model/spec/model
 OSC_RUN = build/signoff/antclk.sim.osc/spec/osc
+OSC_TEMP_RUN = build/signoff/antclk.sim.osc_temp/spec/osc_temp
+PARAMS_RUNS = signoff sim $(CONFIG) model --corner tt,ss,ff; signoff sim $(CONFIG) osc --corner tt,ss,ff; \
+	signoff sim $(CONFIG) osc_temp --corner tt,ss,ff
 params: netlist build/.python-packages
 	signoff sim $(CONFIG) model --corner tt,ss,ff
 	signoff sim $(CONFIG) osc --corner tt,ss,ff
+	signoff sim $(CONFIG) osc_temp --corner tt,ss,ff
 	for corner in tt ss ff; do \
 		$(PYTHON) -m antclk.model copy $(PARAM_RUN)/$$corner/params.toml $(OSC_RUN)/$$corner/run.log \
-			"signoff sim $(CONFIG) model --corner tt,ss,ff; signoff sim $(CONFIG) osc --corner tt,ss,ff" \
+			$(OSC_TEMP_RUN)/$$corner/run.log "$(PARAMS_RUNS)" \
 			tests/cases/params_$$corner.toml || exit 1; \
 	done
 	$(PYTHON) -m antclk.model low-gain tests/cases/params_ss.toml 88 \

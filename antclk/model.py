@@ -17,8 +17,13 @@ class ParamsError(ValueError):
     pass
 
 
-TRACK_CENTRE = 8
-TRACK_CODES = [0, 4, 8, 12, 15]
+TRACK_CENTRE = 16
+TRACK_TOP = 31
+TRACK_CODES = [0, 1, 8, 16, 24, 30, 31]
+ITAIL_CODES = 16
+
+# osc_temp's cold and hot runs, whose difference in frequency is the set's drift
+TEMPERATURE_ENDS_C = (-40.0, 125.0)
 
 
 @dataclass
@@ -35,12 +40,13 @@ class Track:
         if not isinstance(codes, list) or not all(
                 isinstance(c, int) and not isinstance(c, bool) for c in codes):
             raise ParamsError("track.codes must be a list of integer codes")
-        if len(codes) < 2 or codes[0] != 0 or codes[-1] != 15 or TRACK_CENTRE not in codes:
-            raise ParamsError("track.codes must run from 0 to 15 through the centre code 8")
+        if len(codes) < 2 or codes[0] != 0 or codes[-1] != TRACK_TOP or TRACK_CENTRE not in codes:
+            raise ParamsError(f"track.codes must run from 0 to {TRACK_TOP} through the centre "
+                              f"code {TRACK_CENTRE}")
         _require_list("track.codes", codes, increasing=True)
         _require_list("track.offset_hz", offsets, len(codes), increasing=True)
         if offsets[codes.index(TRACK_CENTRE)] != 0:
-            raise ParamsError("track.offset_hz must be 0 at the centre code 8")
+            raise ParamsError(f"track.offset_hz must be 0 at the centre code {TRACK_CENTRE}")
         if not _is_number(self.tau_s) or self.tau_s <= 0:
             raise ParamsError(f"track.tau_s must be a positive number, not {self.tau_s!r}")
         self.offset_hz = [float(f) for f in offsets]
@@ -78,7 +84,6 @@ class Params:
     tuning_f_hz: list
     band_vctrl_v: float
     band_f_hz: list
-    drift_hz_per_c: float
 
     # divider and detector
     divider_delay_s: float
@@ -109,6 +114,9 @@ class Params:
     pump_noise_a2_hz: list = field(default_factory=list)
     filter_noise_v2_hz: list = field(default_factory=list)
     reference_noise_s2_hz: list = field(default_factory=list)
+
+    # the lock band's drift from the osc_temp bench; None until it is measured
+    drift_hz_per_c: float = None
 
     # TRACK, from the oscillator bench; None until it is measured
     track: Track = None
@@ -176,9 +184,17 @@ class Params:
             f = curve[-1] + (vctrl - grid[-1]) * (curve[-1] - curve[-2]) / (grid[-1] - grid[-2])
         else:
             f = interpolate(vctrl, grid, curve)
-        if temperature is not None:
-            f += self.drift_hz_per_c * (temperature - self.temperature_c)
-        return float(f)
+        return float(f + self.drift(temperature))
+
+    def drift(self, temperature):
+        """Frequency offset at a temperature from the set's own, along the measured drift."""
+        if temperature is None or temperature == self.temperature_c:
+            return 0.0
+        if self.drift_hz_per_c is None:
+            raise ParamsError(f"the {self.corner} set has no measured drift (drift_hz_per_c), so "
+                              f"it cannot run at {temperature:g} C, away from its own "
+                              f"{self.temperature_c:g} C")
+        return self.drift_hz_per_c * (temperature - self.temperature_c)
 
     def gain(self, band, vctrl):
         """Local slope of f(VCTRL), from the table's neighbouring points."""
@@ -198,9 +214,7 @@ class Params:
         """VCTRL at which the band runs at 32 f_ref."""
         band = self.band if band is None else band
         low, high = -1.0, self.vdd + 1.0
-        offset = 0.0
-        if temperature is not None:
-            offset = self.drift_hz_per_c * (temperature - self.temperature_c)
+        offset = self.drift(temperature)
         for _ in range(60):
             middle = (low + high) / 2
             if self.frequency(band, middle) + offset < self.f_target:
@@ -221,7 +235,7 @@ class Params:
         """Write a TOML file headed by comment lines."""
         lines = [f"# {line}".rstrip() for line in header.strip().splitlines()] + [""]
         for item in fields(self):
-            if item.name != "track":
+            if item.name != "track" and getattr(self, item.name) is not None:
                 lines.append(f"{item.name} = {toml_value(getattr(self, item.name))}")
         if self.track is not None:
             lines += ["", "[track]"]
@@ -280,6 +294,8 @@ def check(params):
         if item.name == "track":
             if value is not None and not isinstance(value, Track):
                 raise ParamsError(f"track must be a TRACK table, not {value!r}")
+        elif item.name == "drift_hz_per_c" and value is None:
+            pass
         elif item.type is float:
             if not _is_number(value):
                 raise ParamsError(f"{item.name} must be a number, not {value!r}")
@@ -323,7 +339,7 @@ def check(params):
         name = f"the tuning curve of band {band}"
         _require_list(name, curve, len(params.tuning_vctrl_v), positive=True, increasing=True)
     _require_list("band_f_hz", params.band_f_hz, 16, positive=True)
-    _require_list("itail_vgb_v", params.itail_vgb_v, 8, positive=True)
+    _require_list("itail_vgb_v", params.itail_vgb_v, ITAIL_CODES, positive=True)
     if not params.vlo_v < params.vmid_v < params.vhi_v:
         raise ParamsError("the monitor thresholds must be in the order VLO, VMID, VHI")
     if not params.vgb_low_v < params.vgb_high_v:
@@ -389,6 +405,22 @@ def track_from_osc(log):
     offsets = [0.0 if code == TRACK_CENTRE else found[f"track_offset_c{code}_mhz"] * 1e6
                for code in TRACK_CODES]
     return Track(codes=list(TRACK_CODES), offset_hz=offsets, tau_s=found["track_tau_us"] * 1e-6)
+
+
+def drift_from_osc_temp(log):
+    """The lock band's slope with temperature from the drift that the osc_temp bench printed in
+    its run log, the frequency at -40 C less that at 125 C."""
+    values = re.findall(r"^\s*drift_mhz\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if not values:
+        raise ParamsError("the osc_temp run printed no drift_mhz")
+    try:
+        drift = float(values[-1])
+    except ValueError:
+        raise ParamsError(f"the osc_temp run printed drift_mhz = {values[-1]}") from None
+    if not math.isfinite(drift):
+        raise ParamsError(f"the osc_temp run printed drift_mhz = {values[-1]}")
+    cold, hot = TEMPERATURE_ENDS_C
+    return -drift * 1e6 / (hot - cold)
 
 
 # Parameters from block runs
@@ -863,7 +895,7 @@ class Sequencer:
             self.track_wait -= 1
         elif above or below:
             code = controls.track + (1 if above else -1)
-            if 0 <= code <= 15:
+            if 0 <= code <= TRACK_TOP:
                 controls.track = code
                 self.track_wait = self.TRACK_WAIT_WINDOWS
                 self.track_steps.append((self.cycles, code))
@@ -883,7 +915,7 @@ class Sequencer:
         # start: VGB released, tail stepped up until VGB sits in its window
         controls.hold_vgb = False
         in_window = False
-        for code in range(8):
+        for code in range(ITAIL_CODES):
             controls.itail = code
             seen = self.run(self.TAIL_DWELL)
             if not seen.vgb_lo and not seen.vgb_hi:
@@ -1128,21 +1160,25 @@ def main(arguments):
         source, kvco, target = arguments[1], float(arguments[2]) * 1e6, arguments[3]
         params = high_capacitance_low_gain(load_params(source), kvco, "high_cap_low_kvco")
         params.save(target, f"Generated by `python3 -m antclk.model {' '.join(arguments)}`\n"
-                            f"from {source}: the same bank, blocks and TRACK table, with every\n"
-                            f"tuning curve turned about VMID to {kvco / 1e6:g} MHz/V at the preset "
-                            f"band's lock point.")
+                            f"from {source}: the same bank, blocks, drift and TRACK table, with\n"
+                            f"every tuning curve turned about VMID to {kvco / 1e6:g} MHz/V at the "
+                            f"preset band's lock point.")
         return 0
-    if command == "copy" and len(arguments) == 5:
-        source, osc_log, run, target = arguments[1:]
+    if command == "copy" and len(arguments) == 6:
+        source, osc_log, osc_temp_log, run, target = arguments[1:]
         params = load_params(source, track=False)
-        try:
-            log = Path(osc_log).read_text()
-        except OSError as error:
-            raise ParamsError(f"cannot read {osc_log}: {error}") from error
-        params.track = track_from_osc(log)
+        logs = []
+        for path in (osc_log, osc_temp_log):
+            try:
+                logs.append(Path(path).read_text())
+            except OSError as error:
+                raise ParamsError(f"cannot read {path}: {error}") from error
+        params.track = track_from_osc(logs[0])
+        params.drift_hz_per_c = drift_from_osc_temp(logs[1])
         params.save(target, f"Parameters of the antclk model at {params.corner}, measured by the "
-                            f"model bench\n(benches/model.py) and, for the [track] table, the "
-                            f"oscillator bench (benches/osc.sp)\nin `{run}`,\n"
+                            f"model bench\n(benches/model.py), with the [track] table from the "
+                            f"oscillator bench (benches/osc.sp)\nand the drift from the osc_temp "
+                            f"bench (benches/osc_temp.py), in\n`{run}`,\n"
                             f"and copied here by `python3 -m antclk.model copy`.")
         return 0
     if command == "figures" and len(arguments) == 2:
@@ -1159,7 +1195,8 @@ def main(arguments):
         return 0
     print("usage: python3 -m antclk.model figures PARAMS.toml\n"
           "       python3 -m antclk.model low-gain SOURCE.toml KVCO_MHZ_PER_V TARGET.toml\n"
-          "       python3 -m antclk.model copy SOURCE.toml OSC_RUN.log RUN TARGET.toml",
+          "       python3 -m antclk.model copy SOURCE.toml OSC_RUN.log OSC_TEMP_RUN.log RUN "
+          "TARGET.toml",
           file=sys.stderr)
     return 2
 

@@ -521,10 +521,6 @@ def monitor_thresholds():
 
 # The model at this corner
 
-# Frequency at fixed VCTRL against temperature: the lock VCTRL of band 7 at tt moved 0.34 V
-# over -40 to 125 C in the oscillator deck run at both ends, at 110 MHz/V. A bench of one
-# corner cannot measure it, and the figures printed at the corner's own temperature do not use it.
-DRIFT_HZ_PER_C = -0.229e6
 # The model's duty corrector is nominal (mid-scale code at 50 %, 0.05 % of duty a code, 0.3 % of
 # comparator offset); the duty bench measures the circuit itself.
 DUTY = {"duty_mid_pct": 50.0, "duty_pct_per_code": -0.05, "comparator_offset_pct": 0.3}
@@ -599,7 +595,7 @@ def model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, threshol
         band=band, tuning_vctrl_v=[float(v) for v in grid], tuning_bands=bands,
         tuning_f_hz=[[float(f) for f in tuning[b][1]] for b in bands],
         band_vctrl_v=0.9, band_f_hz=[float(f) for f in at_middle],
-        drift_hz_per_c=DRIFT_HZ_PER_C, divider_delay_s=fit["delay"], reset_overlap_s=overlap,
+        divider_delay_s=fit["delay"], reset_overlap_s=overlap,
         lock_win_delay_s=window, vlo_v=vlo, vmid_v=vmid, vhi_v=vhi,
         itail_vgb_v=vgb_table(trims), vgb_v_per_c=trims[VGB_SLOPE],
         vgb_low_v=vgb_low, vgb_high_v=vgb_high,

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from antclk import model
-from antclk.model import Controls, Params, ParamsError, Plant, Track, load_params
+from antclk.model import TRACK_CENTRE, Controls, Params, ParamsError, Plant, Track, load_params
 
 CASES = Path(__file__).parent / "cases"
 
@@ -29,7 +29,7 @@ def known_loop(**changes):
         band=7, tuning_vctrl_v=grid, tuning_bands=[7], tuning_f_hz=[line],
         band_vctrl_v=0.9, band_f_hz=[RATIO * f_ref + 40e6 * (7 - b) for b in range(16)],
         drift_hz_per_c=-0.2e6, divider_delay_s=1e-12, reset_overlap_s=10e-12,
-        lock_win_delay_s=0.5e-9, vlo_v=0.6, vmid_v=0.9, vhi_v=1.2, itail_vgb_v=[1.2] * 8,
+        lock_win_delay_s=0.5e-9, vlo_v=0.6, vmid_v=0.9, vhi_v=1.2, itail_vgb_v=[1.2] * 16,
         vgb_v_per_c=-2e-3, vgb_low_v=1.0, vgb_high_v=1.3, vgb_settle_s=50e-9, duty_mid_pct=50.0,
         duty_pct_per_code=-0.05, comparator_offset_pct=0.3,
     )
@@ -202,7 +202,7 @@ def test_comparator_follows_chop_and_code():
 
 def test_vgb_follows_its_slope_from_the_sets_temperature():
     # 1.2 V at 27 C and -2 mV/C: 1.004 V at 125 C and 1.334 V at -40 C
-    params = known_loop(itail_vgb_v=[1.2 - 0.05 * code for code in range(8)], vgb_settle_s=1e-11)
+    params = known_loop(itail_vgb_v=[1.2 - 0.05 * code for code in range(16)], vgb_settle_s=1e-11)
     assert params.vgb(2) == pytest.approx(1.1)
     assert params.vgb(0, 125.0) == pytest.approx(1.004)
     assert params.vgb(0, -40.0) == pytest.approx(1.334)
@@ -290,6 +290,9 @@ def set_key(key, value):
     (set_key("vgb_v_per_c", None), "missing keys"),
     (set_key("vgb_v_per_c", '"-1.5m"'), "vgb_v_per_c"),
     (set_key("vgb_v_per_c", "nan"), "vgb_v_per_c"),
+    (set_key("drift_hz_per_c", '"-0.4M"'), "drift_hz_per_c"),
+    (set_key("drift_hz_per_c", "nan"), "drift_hz_per_c"),
+    (set_key("itail_vgb_v", "[1.2, 1.1, 1.0, 0.9, 0.8, 0.7, 0.6, 0.5]"), "16 values"),
 ])
 def test_garbled_params_fail(tmp_path, change, message):
     with pytest.raises(ParamsError, match=message):
@@ -409,8 +412,8 @@ def test_gated_white_pump_noise_keeps_its_share_of_the_period():
 
 def tracked_loop(tau_s=1e-6):
     # 10 MHz a code about the centre, straight through the measured codes
-    track = Track(codes=[0, 4, 8, 12, 15], offset_hz=[-80e6, -40e6, 0.0, 40e6, 70e6],
-                  tau_s=tau_s)
+    track = Track(codes=[0, 1, 8, 16, 24, 30, 31],
+                  offset_hz=[-160e6, -150e6, -80e6, 0.0, 80e6, 140e6, 150e6], tau_s=tau_s)
     return known_loop(f_ref=125e6, track=track,
                       tuning_f_hz=[[4e9 + KVCO * (v - 0.9) for v in known_loop().tuning_vctrl_v]])
 
@@ -425,9 +428,9 @@ def test_track_step_slews_through_its_rc():
     # one code up through 1 us: 10 MHz (1 - 1/e) after a tau and 10 MHz (1 - e^-3) after three
     params = tracked_loop()
     plant = Plant(params)
-    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False, track=8, track_set=False)
+    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False, track=16, track_set=False)
     base = held_frequency(plant, controls, 2)
-    controls.track = 9
+    controls.track = 17
     # the offset read in a cycle is the one from its start, 125 cycles a tau
     assert held_frequency(plant, controls, 126) - base == pytest.approx(6.3212e6, rel=1e-3)
     assert held_frequency(plant, controls, 250) - base == pytest.approx(9.5021e6, rel=1e-3)
@@ -436,12 +439,14 @@ def test_track_step_slews_through_its_rc():
 def test_track_set_bypasses_the_rc_and_code_up_is_frequency_up():
     params = tracked_loop()
     plant = Plant(params)
-    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False, track=8)
+    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False, track=16)
     base = held_frequency(plant, controls, 2)
-    controls.track = 14
+    controls.track = 22
     assert held_frequency(plant, controls, 1) - base == pytest.approx(60e6, rel=1e-9)
-    controls.track = 2
+    controls.track = 10
     assert held_frequency(plant, controls, 1) - base == pytest.approx(-60e6, rel=1e-9)
+    controls.track = 31
+    assert held_frequency(plant, controls, 1) - base == pytest.approx(150e6, rel=1e-9)
 
 
 class MonitorPlant:
@@ -466,30 +471,34 @@ def test_track_steps_toward_vmid_after_a_window_then_waits_32_windows(vlo, vhi, 
     sequencer = model.Sequencer(MonitorPlant(vlo, vhi))
     sequencer.tracking = True
     sequencer.run(window - 1)
-    assert sequencer.controls.track == 8
+    assert sequencer.controls.track == 16
     sequencer.run(1)
-    assert sequencer.controls.track == 8 + step
+    assert sequencer.controls.track == 16 + step
     sequencer.run(32 * window)
-    assert sequencer.controls.track == 8 + step
+    assert sequencer.controls.track == 16 + step
     sequencer.run(window)
-    assert sequencer.controls.track == 8 + 2 * step
+    assert sequencer.controls.track == 16 + 2 * step
     assert not sequencer.drift
 
 
-def test_track_raises_drift_only_past_an_end_code():
+@pytest.mark.parametrize("vlo, vhi, end", [(True, True, 31), (False, False, 0)])
+def test_track_raises_drift_only_past_an_end_code(vlo, vhi, end):
+    # 15 steps up or 16 down, the first after one window and each next 33 windows later
     window = model.Sequencer.TRACK_WINDOW
-    sequencer = model.Sequencer(MonitorPlant(True, True))
+    sequencer = model.Sequencer(MonitorPlant(vlo, vhi))
     sequencer.tracking = True
-    sequencer.run(7 * 33 * window)
-    assert sequencer.controls.track == 15 and not sequencer.drift
-    sequencer.run(33 * window)
-    assert sequencer.controls.track == 15 and sequencer.drift
+    sequencer.run((1 + 33 * (abs(end - 16) - 1)) * window)
+    assert sequencer.controls.track == end and not sequencer.drift
+    sequencer.run(32 * window)
+    assert not sequencer.drift
+    sequencer.run(window)
+    assert sequencer.controls.track == end and sequencer.drift
 
 
 def test_track_does_not_step_before_lock():
     sequencer = model.Sequencer(MonitorPlant(True, True))
     sequencer.run(40 * model.Sequencer.TRACK_WINDOW)
-    assert sequencer.controls.track == 8 and sequencer.controls.track_set
+    assert sequencer.controls.track == 16 and sequencer.controls.track_set
 
 
 def test_track_held_at_the_centre_through_the_search():
@@ -509,16 +518,24 @@ def test_track_held_at_the_centre_through_the_search():
     assert not result.cal_fail
     search = seen[:round(result.lock_us * 1e-6 * params.f_ref)]
     assert any(not inside for _, _, inside in search)
-    assert all(track == 8 and track_set for track, track_set, _ in search)
+    assert all(track == 16 and track_set for track, track_set, _ in search)
     assert not sequencer.controls.track_set
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "high_cap_low_kvco"])
+def test_track_wait_covers_three_time_constants(corner):
+    # a step arrives only after about three time constants; deciding again sooner winds up
+    track = load_params(CASES / f"params_{corner}.toml").track
+    wait = model.Sequencer.TRACK_WAIT_WINDOWS * model.Sequencer.TRACK_WINDOW / 125e6
+    assert wait >= 3 * track.tau_s
 
 
 def test_set_without_track_runs_at_the_centre_code_only():
     params = four_ghz_loop()
     plant = Plant(params)
-    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False, track=8, track_set=False)
+    controls = Controls(band=7, hold_vctrl=True, hold_vgb=False, track=16, track_set=False)
     plant.cycle(controls)
-    controls.track = 9
+    controls.track = 17
     with pytest.raises(ParamsError, match="no \\[track\\] table"):
         plant.cycle(controls)
 
@@ -537,11 +554,13 @@ def set_track(line):
 
 @pytest.mark.parametrize("change, message", [
     (set_track(None), "no \\[track\\] table"),
-    (set_track("codes = [0, 4, 12, 15, 8]"), "track.codes"),
-    (set_track("codes = [0, 4, 8, 12]"), "0 to 15"),
-    (set_track("offset_hz = [72e6, 36e6, 0.0, -32e6, -60e6]"), "track.offset_hz"),
-    (set_track("offset_hz = [-72e6, -36e6, 1e6, 32e6, 60e6]"), "0 at the centre"),
-    (set_track("offset_hz = [-72e6, -36e6, 0.0, 32e6]"), "track.offset_hz"),
+    (set_track("codes = [0, 1, 8, 24, 16, 30, 31]"), "track.codes"),
+    (set_track("codes = [0, 1, 8, 16, 24, 30]"), "0 to 31"),
+    (set_track("codes = [0, 4, 8, 12, 15]"), "0 to 31"),
+    (set_track("codes = [0, 1, 8, 12, 24, 30, 31]"), "centre code 16"),
+    (set_track("offset_hz = [110e6, 103e6, 57e6, 0.0, -57e6, -97e6, -103e6]"), "track.offset_hz"),
+    (set_track("offset_hz = [-110e6, -103e6, -57e6, 1e6, 57e6, 97e6, 103e6]"), "0 at the centre"),
+    (set_track("offset_hz = [-110e6, -103e6, -57e6, 0.0, 57e6, 97e6]"), "track.offset_hz"),
     (set_track("tau_s = -5e-6"), "tau_s"),
     (set_track('tau_s = "5u"'), "tau_s"),
     (set_track("step_hz = 9e6"), "exactly"),
@@ -552,48 +571,133 @@ def test_garbled_track_table_fails(tmp_path, change, message):
 
 
 OSC_LOG = """trial code 3: vgb 1.2
-track_offset_c0_mhz = -70.1
-track_offset_c4_mhz = -35.5
-track_offset_c12_mhz = 31.25
-track_offset_c15_mhz = 58
+track_offset_c0_mhz = -112.4
+track_offset_c1_mhz = -105.5
+track_offset_c8_mhz = -58.25
+track_offset_c24_mhz = 57.5
+track_offset_c30_mhz = 99
+track_offset_c31_mhz = 105.75
+track_step_mhz = 7.2
 track_tau_us = 5.5
 """
 
 
 def test_track_table_from_the_oscillator_run():
     track = model.track_from_osc(OSC_LOG)
-    assert track.codes == [0, 4, 8, 12, 15]
-    assert track.offset_hz == pytest.approx([-70.1e6, -35.5e6, 0.0, 31.25e6, 58e6])
+    assert track.codes == [0, 1, 8, 16, 24, 30, 31]
+    assert track.offset_hz == pytest.approx([-112.4e6, -105.5e6, -58.25e6, 0.0, 57.5e6, 99e6,
+                                             105.75e6])
     assert track.tau_s == pytest.approx(5.5e-6)
+    assert track.offset(TRACK_CENTRE + 4) == pytest.approx(28.75e6)
 
 
 @pytest.mark.parametrize("log, message", [
     (OSC_LOG.replace("track_tau_us = 5.5\n", ""), "no track_tau_us"),
-    (OSC_LOG.replace("= 31.25", "= nan31"), "track_offset_c12_mhz"),
-    (OSC_LOG.replace("-70.1", "70.1").replace("-35.5", "35.5"), "track.offset_hz"),
+    (OSC_LOG.replace("track_offset_c30_mhz = 99\n", ""), "no track_offset_c30_mhz"),
+    (OSC_LOG.replace("= 57.5", "= nan57"), "track_offset_c24_mhz"),
+    (OSC_LOG.replace("-112.4", "112.4").replace("-105.5", "105.5"), "track.offset_hz"),
 ])
 def test_track_table_from_a_broken_oscillator_run_fails(log, message):
     with pytest.raises(ParamsError, match=message):
         model.track_from_osc(log)
 
 
-def test_copy_adds_the_track_table(tmp_path):
+OSC_TEMP_LOG = """cold_f_vctrl09_ghz = 4.0815
+drift_mhz = 82.5
+budget_need_mhz = 130.1
+"""
+
+
+def test_drift_from_the_osc_temp_run():
+    # 82.5 MHz slower at 125 C than at -40 C is -0.5 MHz/C
+    assert model.drift_from_osc_temp(OSC_TEMP_LOG) == pytest.approx(-0.5e6)
+    faster = OSC_TEMP_LOG.replace("= 82.5", "= -16.5")
+    assert model.drift_from_osc_temp(faster) == pytest.approx(0.1e6)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "no drift_mhz"),
+    (OSC_TEMP_LOG.replace("drift_mhz = 82.5\n", ""), "no drift_mhz"),
+    (OSC_TEMP_LOG.replace("= 82.5", "= 82.5MHz"), "drift_mhz = 82.5MHz"),
+    (OSC_TEMP_LOG.replace("= 82.5", "= nan"), "drift_mhz = nan"),
+])
+def test_drift_from_a_broken_osc_temp_run_fails(log, message):
+    with pytest.raises(ParamsError, match=message):
+        model.drift_from_osc_temp(log)
+
+
+def model_bench_set(tmp_path):
+    """The tt set as the model bench writes it, before TRACK and the drift are copied in."""
     params = load_params(CASES / "params_tt.toml")
     params.track = None
+    params.drift_hz_per_c = None
     source = tmp_path / "model.toml"
     params.save(source, "model bench")
+    return source
+
+
+def test_copy_adds_the_track_table_and_the_drift(tmp_path):
+    source = model_bench_set(tmp_path)
+    assert "drift_hz_per_c" not in source.read_text()
     with pytest.raises(ParamsError, match="no \\[track\\] table"):
         load_params(source)
-    log = tmp_path / "run.log"
-    log.write_text(OSC_LOG)
+    assert load_params(source, track=False).drift_hz_per_c is None
+    osc, osc_temp = tmp_path / "osc.log", tmp_path / "osc_temp.log"
+    osc.write_text(OSC_LOG)
+    osc_temp.write_text(OSC_TEMP_LOG)
     target = tmp_path / "params.toml"
-    assert model.main(["copy", str(source), str(log), "a run", str(target)]) == 0
+    assert model.main(["copy", str(source), str(osc), str(osc_temp), "a run", str(target)]) == 0
     copied = load_params(target)
-    assert copied.track.offset_hz[-1] == pytest.approx(58e6)
-    assert "oscillator bench" in target.read_text()
+    assert copied.track.offset_hz[-1] == pytest.approx(105.75e6)
+    assert copied.drift_hz_per_c == pytest.approx(-0.5e6)
+    assert "oscillator bench" in target.read_text() and "osc_temp" in target.read_text()
 
 
-def test_low_gain_set_keeps_the_track_table(tmp_path):
+@pytest.mark.parametrize("broken", ["osc", "osc_temp"])
+def test_copy_fails_without_either_run(tmp_path, broken):
+    source = model_bench_set(tmp_path)
+    logs = {"osc": tmp_path / "osc.log", "osc_temp": tmp_path / "osc_temp.log"}
+    logs["osc"].write_text(OSC_LOG)
+    logs["osc_temp"].write_text(OSC_TEMP_LOG)
+    logs[broken].unlink()
+    target = tmp_path / "params.toml"
+    with pytest.raises(ParamsError, match="cannot read"):
+        model.main(["copy", str(source), str(logs["osc"]), str(logs["osc_temp"]), "a run",
+                    str(target)])
+    assert not target.exists()
+
+
+def test_low_gain_set_keeps_the_track_table_and_the_drift(tmp_path):
     target = tmp_path / "low.toml"
     assert model.main(["low-gain", str(CASES / "params_ss.toml"), "88", str(target)]) == 0
-    assert asdict(load_params(target).track) == asdict(load_params(CASES / "params_ss.toml").track)
+    low, ss = load_params(target), load_params(CASES / "params_ss.toml")
+    assert asdict(low.track) == asdict(ss.track)
+    assert low.drift_hz_per_c == ss.drift_hz_per_c
+
+
+# Drift
+
+def test_a_set_without_drift_runs_at_its_own_temperature_only():
+    params = banded_loop(drift_hz_per_c=None)
+    assert params.frequency(7, 0.9, 27.0) == pytest.approx(4e9)
+    assert params.lock_vctrl(7, 27.0) == pytest.approx(0.9)
+    plant = Plant(params)
+    plant.cycle(Controls(band=7, hold_vctrl=True, hold_vgb=False))
+    plant.temperature = 60.0
+    with pytest.raises(ParamsError, match="no measured drift"):
+        plant.cycle(Controls(band=7, hold_vctrl=True, hold_vgb=False))
+    with pytest.raises(ParamsError, match="no measured drift"):
+        model.band_across_temperature(params, -40.0, 125.0)
+
+
+def test_a_set_without_drift_saves_without_it(tmp_path):
+    params = banded_loop(drift_hz_per_c=None)
+    path = tmp_path / "params.toml"
+    params.save(path, "no drift")
+    assert "drift_hz_per_c" not in path.read_text()
+    assert load_params(path, track=False).drift_hz_per_c is None
+
+
+def test_drift_moves_the_frequency_down_when_hot():
+    params = banded_loop()
+    assert params.frequency(7, 0.9, 127.0) - params.frequency(7, 0.9) == pytest.approx(-20e6)
