@@ -1,5 +1,6 @@
 """Result readers of the logic bench."""
 
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -49,3 +50,12 @@ def test_case_outcomes_refuses_a_missing_or_garbled_file(tmp_path):
     garbled.write_text(RESULTS[:120])
     with pytest.raises(ElementTree.ParseError):
         runner.case_outcomes(garbled)
+
+
+def test_case_filter_takes_exactly_the_named_cases():
+    pattern = re.compile(runner.case_filter(["lock_tt", "band_0000"]))
+    assert pattern.search("logic_cases.lock_tt")
+    assert pattern.search("logic_cases.band_0000")
+    assert not pattern.search("logic_cases.block_tt")
+    assert not pattern.search("logic_cases.lock_tt_again")
+    assert not pattern.search("logic_cases.lock_ss")

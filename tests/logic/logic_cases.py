@@ -2,6 +2,7 @@
 
 import cocotb
 
+from antclk.model import TRACK_CENTRE, TRACK_TOP
 from loop import Loop
 
 LOCK_LIMIT_S = 20e-6
@@ -11,9 +12,10 @@ STATUS_CAL_FAIL = 0x02
 STATUS_DRIFT = 0x04
 STATUS_DUTY_DONE = 0x20
 
-# A leg of 150 us moves a band by 34 to 56 MHz. At ss that outruns TRACK's 8 MHz in 33 windows
-# (34 us), which lets VCTRL past VHI by some 30 mV, and the hold lets the last step settle.
-RAMP_PERIODS = 9375
+# The plan's temperature slew, 165 C in 500 us each way: at ss 78 MHz of drift, 0.16 MHz/us,
+# against TRACK's step of about 7 MHz in 33 windows (34 us), 0.21 MHz/us. The hold lets the last
+# step settle.
+RAMP_PERIODS = 31250
 HOLD_PERIODS = 3750
 
 
@@ -352,18 +354,33 @@ async def track_round_trip_ff(dut):
     await temperature_case(dut, -40.0, 125.0, "ff")
 
 
+@cocotb.test()
+async def track_round_trip_hot_tt(dut):
+    await temperature_case(dut, 125.0, -40.0, "tt")
+
+
+@cocotb.test()
+async def track_round_trip_hot_ss(dut):
+    await temperature_case(dut, 125.0, -40.0, "ss")
+
+
+@cocotb.test()
+async def track_round_trip_hot_ff(dut):
+    await temperature_case(dut, 125.0, -40.0, "ff")
+
+
 def expected_track_steps(loop, band, offset, edge, direction):
-    """Codes that TRACK must step, one at a time from 8, until the band at the window's edge
-    (VHI going up, VLO going down) runs no longer short of (or past) the target."""
+    """Codes that TRACK must step, one at a time from the centre, until the band at the window's
+    edge (VHI going up, VLO going down) runs no longer short of (or past) the target."""
     params = loop.params
     target = params.ratio * loop.plant.ref_frequency_hz
-    code = 8
-    while 0 <= code + direction <= 15:
+    code = TRACK_CENTRE
+    while 0 <= code + direction <= TRACK_TOP:
         at_edge = band_frequency(loop, band, edge) + offset + params.track_offset(code)
         if (at_edge - target) * direction >= 0:
             break
         code += direction
-    return code - 8
+    return code - TRACK_CENTRE
 
 
 async def track_past_edge(dut, high):
@@ -384,8 +401,9 @@ async def track_past_edge(dut, high):
         loop.plant.frequency_offset_hz = offset * (k + 1) / periods
         await loop.period()
 
-    # each step takes a window and the wait of 32 windows, and one more round shows it stays
-    await loop.run(((abs(expected) + 1) * 33 + 2) * 64 * 16e-9)
+    # each step takes a window and the wait, and one more round shows it stays
+    clk62_period = 2 / loop.plant.ref_frequency_hz
+    await loop.run(((abs(expected) + 1) * loop.track_step_periods + 128) * clk62_period)
     held = loop.since(begin)
     steps = track_steps(held)
     moved = held[-1].track - held[0].track
@@ -411,16 +429,16 @@ async def track_past_vlo(dut):
 
 @cocotb.test()
 async def track_relock(dut):
-    """TRACK off centre when the reference steps 5 % up: it must be back at 8 with its RC bypassed
-    through the search and relock, and leave the bypass once locked again."""
+    """TRACK off centre when the reference steps 5 % up: it must be back at the centre with its RC
+    bypassed through the search and relock, and leave the bypass once locked again."""
     loop, _ = await lock_from_reset(dut, "tt")
     await settle_locked(loop, 2e-6)
     low, middle, high = thresholds(loop)
     band = loop.samples[-1].band
     target = loop.params.ratio * loop.plant.ref_frequency_hz
     loop.plant.frequency_offset_hz = target - band_frequency(loop, band, high) - 5e6
-    sample = await loop.run(10e-6, until=lambda s: s.track != 8)
-    if not loop.expect(sample is not None, "TRACK did not leave 8 with the lock past VHI"):
+    sample = await loop.run(10e-6, until=lambda s: s.track != TRACK_CENTRE)
+    if not loop.expect(sample is not None, "TRACK did not leave the centre with the lock past VHI"):
         loop.conclude()
     loop.plant.frequency_offset_hz = 0.0
     target_reference(loop, 1.05 * target)
@@ -431,7 +449,7 @@ async def track_relock(dut):
     if loop.expect(sample is not None, "no relock"):
         await settle_locked(loop, 3e-6)
     search = [s for s in loop.since(stepped) if not s.locked]
-    off = [s for s in search[1:] if s.track != 8 or not s.track_set]
+    off = [s for s in search[1:] if s.track != TRACK_CENTRE or not s.track_set]
     loop.expect(bool(search) and not off, f"TRACK {off[0].track} or its bypass off in the search" if off else "")
     last = loop.samples[-1]
     loop.expect(last.locked and not last.track_set, "TRACK_SET still high after the relock")
@@ -440,8 +458,8 @@ async def track_relock(dut):
 
 @cocotb.test()
 async def track_drift_at_end_code(dut):
-    """TRACK's range cut to about 1 MHz and the lock put 10 MHz past VHI: TRACK walks to 15, and
-    DRIFT is raised only once it is there."""
+    """TRACK's range cut to about 1 MHz and the lock put 10 MHz past VHI: TRACK walks to its top
+    code, and DRIFT is raised only once it is there."""
     loop, _ = await lock_from_reset(dut, "tt")
     await settle_locked(loop, 2e-6)
     track = loop.params.track
@@ -453,16 +471,20 @@ async def track_drift_at_end_code(dut):
     for k in range(625):
         loop.plant.frequency_offset_hz = offset * (k + 1) / 625
         await loop.period()
-    sample = await loop.run(8 * 33 * 64 * 16e-9, until=lambda s: s.track == 15)
-    if not loop.expect(sample is not None, f"TRACK at {loop.samples[-1].track}, not 15"):
+    step_s = loop.track_step_periods * 2 / loop.plant.ref_frequency_hz
+    walk = TRACK_TOP - TRACK_CENTRE
+    sample = await loop.run((walk + 1) * step_s, until=lambda s: s.track == TRACK_TOP)
+    if not loop.expect(sample is not None, f"TRACK at {loop.samples[-1].track}, not {TRACK_TOP}"):
         loop.conclude()
     status, _ = await loop.apb_read(4)
     loop.expect(not status & STATUS_DRIFT, f"DRIFT raised before the end code, status {status:#04x}")
-    await loop.run(35 * 64 * 16e-9)
+    track, _ = await loop.apb_read(6)
+    loop.expect(track == TRACK_TOP, f"the TRACK register reads {track}")
+    await loop.run(step_s + 2e-6)
     status, _ = await loop.apb_read(4)
-    loop.expect(status & STATUS_DRIFT, f"no DRIFT at code 15, status {status:#04x}")
-    loop.expect(loop.samples[-1].track == 15 and all(s.locked for s in loop.samples[-100:]),
-                "TRACK left 15 or lock dropped")
+    loop.expect(status & STATUS_DRIFT, f"no DRIFT at code {TRACK_TOP}, status {status:#04x}")
+    loop.expect(loop.samples[-1].track == TRACK_TOP and all(s.locked for s in loop.samples[-100:]),
+                f"TRACK left {TRACK_TOP} or lock dropped")
     loop.conclude()
 
 
@@ -502,7 +524,7 @@ async def tail_tracker_steps(dut):
 
     def settled_code(code, shift):
         """Where the tracker stops: one code at a time while VGB is outside its window."""
-        while code < 7 and table[code] + shift > params.vgb_high_v:
+        while code < len(table) - 1 and table[code] + shift > params.vgb_high_v:
             code += 1
         while code > 0 and table[code] + shift < params.vgb_low_v:
             code -= 1
@@ -548,12 +570,12 @@ async def registers(dut):
     control, _ = await loop.apb_read(0)
     loop.expect(control == 0x07, f"CONTROL {control:#04x}")
     last = loop.samples[-1]
-    for address, name in ((1, "band"), (2, "itail"), (3, "duty_code")):
+    for address, name in ((1, "band"), (2, "itail"), (3, "duty_code"), (6, "track")):
         value, error = await loop.apb_read(address)
         loop.expect(value == getattr(last, name) and not error, f"register {address} reads {value}")
     status, _ = await loop.apb_read(4)
     loop.expect(status & STATUS_LOCKED and status & STATUS_DUTY_DONE, f"status {status:#04x}")
-    _, error = await loop.apb_read(6)
+    _, error = await loop.apb_read(7)
     loop.expect(error, "no PSLVERR at an unused address")
 
     # restart keeps VGB running

@@ -1,14 +1,17 @@
 """Closed loop of the RTL and the plant model, one CLK62 period at a time."""
 
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
 from cocotb.triggers import Timer
 
-from antclk.model import Controls, Plant, load_params
+from antclk.model import TRACK_CENTRE, Controls, Plant, load_params
 
 ROOT = Path(__file__).resolve().parents[2]
-CASES = ROOT / "tests" / "cases"
+
+# The committed parameter sets, unless a folder of other sets is named for a trial run.
+PARAMS_VARIABLE = "ANTCLK_PARAMS_DIR"
 
 # CLK62 leaves ref_buf this long after REF, and the clocked comparators change this long after CLK62.
 CLOCK_DELAY_S = 0.3e-9
@@ -20,8 +23,16 @@ OUTPUTS = ("band", "itail", "track", "track_set", "hold_vctrl", "hold_vgb", "en"
 # sequencer states with the loop locked
 LOCKED_STATES = (6, 7)
 
-# TRACK steps at most once in a window and the 32 windows of its wait, in CLK62 periods
-TRACK_STEP_PERIODS = 33 * 64
+
+def params_folder():
+    return Path(os.environ.get(PARAMS_VARIABLE) or ROOT / "tests" / "cases")
+
+
+def track_timing(dut):
+    """TRACK's wait after a step and its window, in CLK62 periods, from the RTL's own parameters."""
+    control = dut.track_control
+    window = int(control.WINDOW_CYCLES.value)
+    return int(control.WAIT_WINDOWS.value) * window, window
 
 
 @dataclass
@@ -41,7 +52,7 @@ class Sample:
     locked: bool
     cal_fail: bool
     state: int
-    track: int = 8
+    track: int = TRACK_CENTRE
     track_set: bool = True
     vctrl: float = 0.0
     frequency_hz: float = 0.0
@@ -66,7 +77,7 @@ class Loop:
 
     def __init__(self, dut, corner="tt", temperature=None):
         self.dut = dut
-        self.params = load_params(CASES / f"params_{corner}.toml")
+        self.params = load_params(params_folder() / f"params_{corner}.toml")
         self.plant = Plant(self.params, temperature=temperature)
         self.clock_delay_s = CLOCK_DELAY_S
         self.time = 0.0
@@ -77,6 +88,16 @@ class Loop:
         self.reset_periods = 0
         self.on_period = None
         self.last_track_step = None
+
+        # From one TRACK step to the earliest next: the wait and the window that decides it. The
+        # wait must cover three of the set's time constants, or the tracker winds up.
+        wait, window = track_timing(dut)
+        self.track_step_periods = wait + window
+        if self.params.track is not None:
+            wait_s = wait * 2 / self.params.f_ref
+            self.expect(wait_s >= 3 * self.params.track.tau_s,
+                        f"TRACK's wait of {wait_s * 1e6:.1f} us is short of three time constants "
+                        f"of {self.params.track.tau_s * 1e6:.2f} us")
 
     # checks
     def expect(self, condition, message):
@@ -162,19 +183,19 @@ class Loop:
         if sample.track_set:
             self.last_track_step = None
         if previous.state not in LOCKED_STATES:
-            self.expect(sample.track == 8 and sample.track_set,
+            self.expect(sample.track == TRACK_CENTRE and sample.track_set,
                         f"TRACK {sample.track}, TRACK_SET {int(sample.track_set)} outside lock")
         if sample.track == previous.track:
             return
         if sample.track_set:
-            self.expect(sample.track == 8, f"TRACK_SET with TRACK at {sample.track}")
+            self.expect(sample.track == TRACK_CENTRE, f"TRACK_SET with TRACK at {sample.track}")
             return
         self.expect(abs(sample.track - previous.track) == 1,
                     f"TRACK jumped {previous.track} to {sample.track}")
         index = len(self.samples)
         if self.last_track_step is not None:
             gap = index - self.last_track_step
-            self.expect(gap >= TRACK_STEP_PERIODS,
+            self.expect(gap >= self.track_step_periods,
                         f"TRACK stepped again after {gap} periods, within its wait")
         self.last_track_step = index
 
