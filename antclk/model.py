@@ -1192,6 +1192,17 @@ def main(arguments):
         result = lock_time_us(params)
         print(f"lock_us = {result.lock_us:.3f}")
         print(f"band = {result.band}")
+
+        # one band across the junction range, where the set carries osc_temp's drift
+        if params.drift_hz_per_c is not None:
+            cold, hot = TEMPERATURE_ENDS_C
+            for name, start, end in (("cold_to_hot", cold, hot), ("hot_to_cold", hot, cold)):
+                kept, vctrl = band_across_temperature(params, start, end)
+                if math.isfinite(vctrl):
+                    print(f"{name}_band = {kept}")
+                    print(f"{name}_vctrl_v = {vctrl:.4f}")
+                else:
+                    print(f"{name}: the search fails at {start:g} C", file=sys.stderr)
         return 0
     print("usage: python3 -m antclk.model figures PARAMS.toml\n"
           "       python3 -m antclk.model low-gain SOURCE.toml KVCO_MHZ_PER_V TARGET.toml\n"

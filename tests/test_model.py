@@ -701,3 +701,20 @@ def test_a_set_without_drift_saves_without_it(tmp_path):
 def test_drift_moves_the_frequency_down_when_hot():
     params = banded_loop()
     assert params.frequency(7, 0.9, 127.0) - params.frequency(7, 0.9) == pytest.approx(-20e6)
+
+
+@pytest.mark.parametrize("drift, printed", [(-0.2e6, True), (None, False)])
+def test_figures_print_the_band_across_temperature_only_with_a_drift(tmp_path, capsys, drift,
+                                                                     printed):
+    track = tracked_loop().track
+    path = tmp_path / "params.toml"
+    banded_loop(track=track, drift_hz_per_c=drift).save(path, "banded")
+    assert model.main(["figures", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "band = 7" in out
+    assert ("cold_to_hot_vctrl_v" in out) == printed
+    if printed:
+        # 33 MHz of drift at 100 MHz/V moves the kept band's lock by 0.33 V
+        cold = float(re.search(r"^cold_to_hot_vctrl_v = (\S+)$", out, re.MULTILINE)[1])
+        band = int(re.search(r"^cold_to_hot_band = (\d+)$", out, re.MULTILINE)[1])
+        assert cold - load_params(path).lock_vctrl(band, -40.0) == pytest.approx(0.33, abs=1e-3)
