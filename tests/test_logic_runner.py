@@ -59,3 +59,29 @@ def test_case_filter_takes_exactly_the_named_cases():
     assert not pattern.search("logic_cases.block_tt")
     assert not pattern.search("logic_cases.lock_tt_again")
     assert not pattern.search("logic_cases.lock_ss")
+
+
+def bench():
+    import importlib.util
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "logic.py"
+    spec = importlib.util.spec_from_file_location("logic_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_runs_the_long_cases_first_and_keeps_every_case():
+    logic = bench()
+    names = logic.case_names()
+    assert {"registers", "track_round_trip_ss", "track_round_trip_hot_ss",
+            "temperature_hot_to_cold"} <= set(names)
+    ordered = logic.run_order(names)
+    assert sorted(ordered) == sorted(names)
+    long = [name.startswith(logic.LONG_CASES) for name in ordered]
+    assert long == sorted(long, reverse=True) and long[0] and not long[-1]
+
+
+def test_bench_refuses_a_missing_folder_of_sets(tmp_path, capsys):
+    assert bench().main(["--params", str(tmp_path / "absent")]) == 1
+    assert "no folder" in capsys.readouterr().err
