@@ -293,15 +293,8 @@ def main():
     else:
         print(f"lock_us = {result.lock_us:.3f}")
 
-    # one band across the junction range: kept at one end, its lock VCTRL at the other
-    cold, hot = loop.TEMPERATURE_ENDS
-    for name, start, end in (("cold_to_hot", cold, hot), ("hot_to_cold", hot, cold)):
-        kept, vctrl = model.band_across_temperature(params, start, end)
-        if math.isfinite(vctrl):
-            print(f"{name}_band = {kept}")
-            print(f"{name}_vctrl_v = {vctrl:.4f}")
-        else:
-            print(f"{name}: the model's search fails at {start:g} C", file=sys.stderr)
+    # The band kept at one temperature end and run at the other needs the drift, which only
+    # osc_temp measures, so `python3 -m antclk.model figures` prints it from a committed set.
 
     # the rows judge every value printed, so the band that the search keeps is judged too
     for loop_band in sorted({band, result.band}):
