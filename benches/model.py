@@ -293,9 +293,6 @@ def main():
     else:
         print(f"lock_us = {result.lock_us:.3f}")
 
-    # The band kept at one temperature end and run at the other needs the drift, which only
-    # osc_temp measures, so `python3 -m antclk.model figures` prints it from a committed set.
-
     # the rows judge every value printed, so the band that the search keeps is judged too
     for loop_band in sorted({band, result.band}):
         icp, kvco, vctrl = model.loop_figures(params, band=loop_band)
