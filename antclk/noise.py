@@ -20,7 +20,7 @@ VCTRL_RANGE = (0.55, 1.25)
 EDGE = 100e-12
 CLOCK_PERIOD = 16e-9
 TANK_LOAD = 25e-15
-TRACK_CODE = 8
+TRACK_CODE = 16
 
 # offsets that the loop integrates, 10 kHz to 100 MHz
 OFFSETS = np.logspace(4, 8, 41)
@@ -256,12 +256,13 @@ def sources(vdd, netlist_text):
     return core_sources(vdd, netlist_text) + track_sources(vdd)
 
 
-TRACK_LADDER = ["XR23", "XR22", "XR21", "XR20", "XR12", "XR11", "XR10", "XRT", "XRF", "XMN", "XMP"]
+TRACK_LADDER = ["XR24", "XR23", "XR22", "XR21", "XR20", "XR13", "XR12", "XR11", "XR10", "XRT",
+                "XRF", "XMN", "XMP"]
 
 
 def track_sources(vdd):
     track = "xvco.xtrack"
-    bits = {f"TRACK{bit}": vdd * ((TRACK_CODE >> bit) & 1) for bit in range(4)}
+    bits = {f"TRACK{bit}": vdd * ((TRACK_CODE >> bit) & 1) for bit in range(5)}
     ladder = Source("track ladder and filter", "track", {"vco_track": TRACK_LADDER},
                     {"VT": f"{track}.vt", **bits, "TRACK_SET": 0.0, "TRACK_SET_B": vdd,
                      "VDD": vdd, "VSS": 0.0},
@@ -543,7 +544,7 @@ class Runner:
             "vprobe_vco ib_vco ib_vco_osc 0",
             "vprobe_env ib_env ib_env_osc 0",
             "xvco vdd_osc vss tp tn vctrl band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb "
-            "clk vgb_lo vgb_hi ib_vco_osc ib_env_osc track3 track2 track1 track0 track_set vco",
+            "clk vgb_lo vgb_hi ib_vco_osc ib_env_osc track4 track3 track2 track1 track0 track_set vco",
             # divider and output buffer inputs on the tank
             f"ctp tp 0 {TANK_LOAD:g}",
             f"ctn tn 0 {TANK_LOAD:g}",
@@ -570,7 +571,7 @@ class Runner:
         # transient charges CF to the ladder's output, which the filter would take microseconds
         # to do in the run.
         lines += [f"vtrack{bit} track{bit} 0 {self.level((TRACK_CODE >> bit) & 1)}"
-                  for bit in range(4)]
+                  for bit in range(5)]
         lines.append("vtrack_set track_set 0 0")
         if hold_release is None:
             lines.append("vhold hold_vgb 0 0")

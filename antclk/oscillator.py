@@ -151,3 +151,57 @@ def harmonic_ratio_db(time, wave, edges, harmonic=2):
     if fundamental <= 0:
         raise MeasureError("no fundamental")
     return float(20 * np.log10(max(component, 1e-30) / fundamental))
+
+
+def nearest_band(frequencies, target):
+    """The band whose frequency is nearest the target, from {band: hertz}."""
+    if not frequencies:
+        raise MeasureError("no band frequencies")
+    values = {int(band): float(value) for band, value in frequencies.items()}
+    if not all(np.isfinite(value) and value > 0 for value in values.values()):
+        raise MeasureError("a band frequency that is not a positive number")
+    return min(values, key=lambda band: (abs(values[band] - target), band))
+
+
+def bands_between(frequencies, target, lowest=0, highest=15):
+    """Bands still to measure once the measured ones bracket the target.
+
+    The frequency falls as the band code rises. Returns the unmeasured bands
+    between the last measured band above the target and the first below it.
+    """
+    if not frequencies:
+        raise MeasureError("no band frequencies")
+    measured = sorted((int(band), float(value)) for band, value in frequencies.items())
+    if not all(np.isfinite(value) and value > 0 for _, value in measured):
+        raise MeasureError("a band frequency that is not a positive number")
+    above = [band for band, value in measured if value >= target]
+    below = [band for band, value in measured if value < target]
+    first = max(above) if above else lowest
+    last = min(below) if below else highest
+    return [band for band in range(first, last + 1) if band not in dict(measured)]
+
+
+def track_margins(cold_hz, hot_hz, track_spans, search_offsets):
+    """Drift and TRACK's margin on each side, in hertz.
+
+    track_spans holds (below, above) for each temperature end: how far TRACK's
+    usable end codes move the band from its centre code, both positive.
+    search_offsets holds (below, above) for each end: f(VLO) - f(VMIN) and
+    f(VMAX) - f(VHI), taken by size. The worse end counts on each side. Returns
+    (drift, margin below, margin above), drift being cold minus hot.
+    """
+    spans = np.asarray(track_spans, dtype=float)
+    offsets = np.asarray(search_offsets, dtype=float)
+    if spans.ndim != 2 or spans.shape[1:] != (2,) or offsets.ndim != 2 or offsets.shape[1:] != (2,):
+        raise MeasureError("spans and offsets must be (below, above) pairs")
+    if spans.size == 0 or offsets.size == 0:
+        raise MeasureError("no TRACK spans or search offsets")
+    if not (np.all(np.isfinite(spans)) and np.all(np.isfinite(offsets))
+            and np.isfinite(cold_hz) and np.isfinite(hot_hz)):
+        raise MeasureError("a figure that is not a number")
+    if np.any(spans <= 0):
+        raise MeasureError("TRACK does not move the band away from its centre on each side")
+    drift = float(cold_hz - hot_hz)
+    need = abs(drift) + np.abs(offsets).max(axis=0)
+    below, above = spans.min(axis=0) - need
+    return drift, float(below), float(above)

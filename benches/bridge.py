@@ -105,7 +105,7 @@ def waveform(level, extra):
         *[f"r{name} {name} 0 30k" for name in ("ibcp", "ibd4", "ibd2", "ibc2c", "ibbuf", "ibdac",
                                                "ibdet", "ibmon")],
         f"vclk clk 0 pulse(0 {vdd:g} 1n 100p 100p 7.9n 16n)",
-        f"xvco vdd 0 tp tn vctrl b3 b2 b1 b0 t2 t1 t0 0 clk lo hi ibv ibe track3 track2 track1 track0 "
+        f"xvco vdd 0 tp tn vctrl b3 b2 b1 b0 t2 t1 t0 0 clk lo hi ibv ibe track4 track3 track2 track1 track0 "
         f"track_set {level}",
         f"ikick tn tp pulse(0 {kick:.4e} 0.2n 1p 1p {KICK_WIDTH:g} 1)",
         f".ic v(xvco.vgb)={VGB_AC:g} v(xvco.xcore.tail)={VGB_AC - 0.4:g}",

@@ -18,7 +18,8 @@ REF_PERIOD = 1 / F_REF
 EDGE = 100e-12
 # the duty corrector's code at reset
 DUTY_CODE = 32
-TRACK_CENTRE = 8
+TRACK_BITS = 5
+TRACK_CENTRE = 16
 BIAS_OUTPUTS = ("ib_cp", "ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
                 "ib_det", "ib_mon")
 BENCH_ERRORS = (measure.MeasureError, KeyError, IndexError, ValueError)
@@ -116,7 +117,8 @@ def duty_sources(code=DUTY_CODE):
 def track_sources(code=TRACK_CENTRE):
     """TRACK at its centre code with the filter bypassed, as the logic holds it until lock."""
     return [f"vtrack{bit} track{bit} 0 {level(value)}"
-            for bit, value in zip((3, 2, 1, 0), bits(code, 4))] + [f"vtrack_set track_set 0 {level(1)}"]
+            for bit, value in zip(reversed(range(TRACK_BITS)), bits(code, TRACK_BITS))] + [
+        f"vtrack_set track_set 0 {level(1)}"]
 
 
 def code_sources(itail):
@@ -149,7 +151,7 @@ def clock_path(vctrl="vctrl", enable="en", fb_input="hd_inv_2", resistors=True):
         bias(enable),
         f"xclock vdd vss {vctrl} band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
         "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
-        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det track3 track2 track1 track0 "
+        "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det track4 track3 track2 track1 track0 "
         "track_set clock_path",
         *track_sources(),
         f"xfbin fb vss vss vdd vdd fb_n {fb_input}",
@@ -172,7 +174,7 @@ def oscillator_loads(vctrl="vctrl", enable="en"):
         bias(enable),
         f"xclock vdd vss {vctrl} band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
         "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac "
-        "track3 track2 track1 track0 track_set loaded_vco",
+        "track4 track3 track2 track1 track0 track_set loaded_vco",
         *track_sources(),
         *bias_loads(["ib_det"]),
         "rcp ib_cp vss 30k",

@@ -747,7 +747,7 @@ def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop,
         *code_sources(itail),
         "xpll vdd vss ref_in outp outn en_bias band3 band2 band1 band0 itail2 itail1 itail0 "
         "hold_vctrl hold_vgb en d5 d4 d3 d2 d1 d0 chop clk62 fb lock_win vlo vmid vhi "
-        "vgb_lo vgb_hi cmp track3 track2 track1 track0 track_set pll",
+        "vgb_lo vgb_hi cmp track4 track3 track2 track1 track0 track_set pll",
         *track_sources(),
         "coutp outp 0 200f",
         "coutn outn 0 200f",

@@ -1,11 +1,11 @@
 oscillator bands and tail trim
 .include spice/vco.spice
 
-.param code = 4 band = 7 vc = 0.9 track = 8 tset = 1
+.param code = 4 band = 7 vc = 0.9 track = 16 tset = 1
 .param vgb0 = 1.2 tail0 = 0.45 env0 = 1.1 amp0 = 0.55
 
 Vdd VDD 0 {vdd}
-Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE K3 K2 K1 K0 KS vco
+Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE K4 K3 K2 K1 K0 KS vco
 
 * divider and buffer inputs
 * The tank's real next stages double this bench's minutes, which CI cannot carry, so their
@@ -37,7 +37,8 @@ Vb0 B0 0 {vdd * (band - 2 * floor(band / 2))}
 Vt2 T2 0 {vdd * floor(code / 4)}
 Vt1 T1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vt0 T0 0 {vdd * (code - 2 * floor(code / 2))}
-Vk3 K3 0 dc {vdd * floor(track / 8)} ac 0
+Vk4 K4 0 dc {vdd * floor(track / 16)} ac 0
+Vk3 K3 0 {vdd * (floor(track / 8) - 2 * floor(track / 16))}
 Vk2 K2 0 {vdd * (floor(track / 4) - 2 * floor(track / 8))}
 Vk1 K1 0 {vdd * (floor(track / 2) - 2 * floor(track / 4))}
 Vk0 K0 0 {vdd * (track - 2 * floor(track / 2))}
@@ -296,22 +297,24 @@ if lockband >= 0
   end
 end
 
-* TRACK offsets from code 8 at the lock band and 0.9 V, 16 cycles each
+* TRACK offsets from code 16 at the lock band and 0.9 V, 16 cycles each
 * Each code is parsed again, because a source altered in place gave runs at ss that
 * started from another state and read about 6 MHz apart from the parsed ones.
-let trackcode = vector(5)
+let trackcode = vector(7)
+let trackcode[0] = 16
 let trackcode[1] = 0
-let trackcode[2] = 4
-let trackcode[3] = 12
-let trackcode[4] = 15
-let trackcode[0] = 8
-let ftrack = vector(5)
+let trackcode[2] = 1
+let trackcode[3] = 8
+let trackcode[4] = 24
+let trackcode[5] = 30
+let trackcode[6] = 31
+let ftrack = vector(7)
 if lockband >= 0
   alterparam band = $&lockband
   alterparam vc = 0.9
   alterparam code = $&chosen
   let k = 0
-  while k < 5
+  while k < 7
     let c = trackcode[k]
     alterparam track = $&c
     reset
@@ -340,24 +343,43 @@ if lockband >= 0
   end
   if vecmin(ftrack) > 0
     let offsets = ftrack - ftrack[0]
-    let c0 = offsets[1]
-    let c4 = offsets[2]
-    let c12 = offsets[3]
-    let c15 = offsets[4]
-    echo "track_offset_c0_mhz = $&c0"
-    echo "track_offset_c4_mhz = $&c4"
-    echo "track_offset_c12_mhz = $&c12"
-    echo "track_offset_c15_mhz = $&c15"
-    let trackstep = max(max(abs(c4 - c0) / 4, abs(c4) / 4), max(abs(c12) / 4, abs(c15 - c12) / 3))
+    let k = 1
+    while k < 7
+      let c = trackcode[k]
+      let o = offsets[k]
+      set cn = "$&c"
+      echo "track_offset_c{$cn}_mhz = $&o"
+      let k = k + 1
+    end
+    * largest average step a code between neighbouring measured codes, in code order
+    let order = vector(7)
+    let order[0] = 1
+    let order[1] = 2
+    let order[2] = 3
+    let order[3] = 0
+    let order[4] = 4
+    let order[5] = 5
+    let order[6] = 6
+    let trackstep = 0
+    let k = 0
+    while k < 6
+      let a = order[k]
+      let b = order[k + 1]
+      let s = abs(ftrack[b] - ftrack[a]) / (trackcode[b] - trackcode[a])
+      if s > trackstep
+        let trackstep = s
+      end
+      let k = k + 1
+    end
     echo "track_step_mhz = $&trackstep"
   end
 
   * filter time constant from the phase at 20 kHz, MSB driven, filter switched in
   * The magnitude gives a second reading; a second pole would part the two.
-  alterparam track = 8
+  alterparam track = 16
   alterparam tset = 0
   reset
-  alter @vk3[acmag] = 1
+  alter @vk4[acmag] = 1
   ac lin 1 10 10
   let h = v(Xvco.Xtrack.VT)
   let low = mag(h)

@@ -1,69 +1,181 @@
 #!/usr/bin/env python3
-"""Oscillator across the junction range: tail trimmed cold and run hot, drift of one band."""
+"""Drift of the lock band over the junction range, and TRACK's margin over it."""
+
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 import osc_start as start
-from decks import bits, half, print_cost, run_bench, vdd
+from decks import (TRACK_CENTRE, band_sources, finish, launch, print_cost, run_bench,
+                   track_sources)
 from antclk import measure, oscillator
 
 COLD, HOT = -40, 125
-RELEASE = 20e-9
-VCTRL_STEP = 0.1
-PROBE = 40e-9
+TARGET = 4e9
 READ = 10e-9
-CONTROLLED_RANGE = 0.7
+
+# VCTRL after the steady state at 0.9 V: VMIN, VLO, VHI and VMAX, each held for PROBE
+VMIN, VLO, VHI, VMAX = 0.55, 0.7, 1.1, 1.25
+PROBE = 30e-9
+
+# TRACK's usable end codes; 0 and 31 are spare
+TRACK_LOW, TRACK_HIGH = 1, 30
+
+# Short runs start from the op with the settled bias written in and one tank-sized charge,
+# as the osc bench does, and read the last 16 or so cycles.
+SHORT_STOP = 8e-9
+SHORT_READ = (3.5e-9, 8e-9)
+KICK_WIDTH = 100e-12
+KICK_PER_VOLT = 13e-3
+SHORT_VECTORS = [f"v({node})" for node in start.TANK]
+
+# two ngspice runs at once, as the two temperature ends run
+WORKERS = 2
+
+# the lock band search's first round: a band in each quarter of the bank
+FIRST_BANDS = (3, 7, 11)
 
 
-def probes():
-    """VCTRL up by one step, then the next band up at that VCTRL."""
-    upper = bits(start.BAND + 1, 4)
-    band = [(f"vband{bit}", vdd * value) for bit, value in zip((3, 2, 1, 0), upper)]
-    return [([("vctrl", start.VCTRL + VCTRL_STEP)], PROBE), (band, PROBE)]
-
-
-def tank_frequency(times, values, stop):
+def tank_frequency(times, values, stop, read=READ):
     tank = values[f"v({start.TANK[0]})"] - values[f"v({start.TANK[1]})"]
-    return measure.frequency(oscillator.cycle_edges(times, tank, stop - READ, stop))
+    return measure.frequency(oscillator.cycle_edges(times, tank, stop - read, stop))
 
 
-def run(name, temperature, first_code, hold, both_ways):
-    stop = hold + (start.HIGHEST_CODE - start.LOWEST_CODE + 1) * start.DWELL + start.STEADY
-    stop += 2 * PROBE + 10e-9
-    text = start.sequence_deck(stop, hold, start.DWELL, start.STEADY, temperature, first_code,
-                               both_ways, probes())
-    times, values, decisions, chosen, elapsed = start.run_sequence(name, text)
+def with_band(text, band):
+    """The deck with its band sources set to band."""
+    for old, new in zip(band_sources(start.BAND), band_sources(band)):
+        if old not in text:
+            raise measure.MeasureError(f"band source line '{old}' not in the start deck")
+        text = text.replace(old, new)
+    return text
+
+
+def with_track(text, code):
+    for old, new in zip(track_sources(), track_sources(code)):
+        if old not in text:
+            raise measure.MeasureError(f"TRACK source line '{old}' not in the start deck")
+        text = text.replace(old, new)
+    return text
+
+
+def short_deck(temperature, band, code, vctrl, track, bias):
+    """The start deck's circuit at a fixed tail code and band, HOLD_VGB released, run for
+    SHORT_STOP from the operating point with the settled VGB, tail and swing written in."""
+    text = start.sequence_deck(SHORT_STOP, 1e-9, 1e-9, 1e-9, temperature, code)
+    circuit = text[:text.index("\n.control\n")]
+    circuit = re.sub(r"^vhold_vgb (\S+) 0 \S+$", r"vhold_vgb \1 0 0", circuit, flags=re.M)
+    circuit = re.sub(r"^vctrl vctrl_source 0 \S+$", f"vctrl vctrl_source 0 {vctrl:g}", circuit,
+                     flags=re.M)
+    circuit = with_track(with_band(circuit, band), track)
+    vgb, tail, amplitude = bias
+    circuit += (f"\n.ic v({start.VGB})={vgb:.4f} v({start.TAIL})={tail:.4f}"
+                f"\nikick_swing {start.TANK[1]} {start.TANK[0]} "
+                f"pulse(0 {amplitude * KICK_PER_VOLT:.4e} 0 10p 10p {KICK_WIDTH:g} 1)")
+    control = (f"\n.control\nset num_threads=1\nsave {' '.join(SHORT_VECTORS)}\n"
+               f"tran {start.STEP:g} {SHORT_STOP:.6e} 0 {start.STEP:g}\n"
+               f"wrdata @DATA@ {' '.join(SHORT_VECTORS)}\n.endc\n.end\n")
+    return circuit + control
+
+
+def short_runs(jobs):
+    """Frequency of each (name, deck), WORKERS at a time, and the summed wall seconds."""
+    def one(job):
+        name, text = job
+        times, values, elapsed = finish(launch(name, text, SHORT_VECTORS))
+        return tank_frequency(times, values, SHORT_READ[1], SHORT_READ[1] - SHORT_READ[0]), elapsed
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(one, jobs))
+    return [frequency for frequency, _ in results], sum(elapsed for _, elapsed in results)
+
+
+def lock_band(temperature):
+    """The band nearest TARGET at VCTRL 0.9 V and the corner's temperature, measured in
+    rounds of short runs: a band in each quarter, then the bands between the two that
+    bracket the target."""
+    middle = (start.LOWEST_CODE + start.HIGHEST_CODE) // 2
+    # VGB at the middle of its window, the tail a gate drop below
+    bias = (1.2, 0.8, 0.55)
+    measured = {}
+    bands = list(FIRST_BANDS)
+    while bands:
+        jobs = [(f"band{band}", short_deck(temperature, band, middle, start.VCTRL, TRACK_CENTRE,
+                                           bias)) for band in bands[:WORKERS]]
+        frequencies, _ = short_runs(jobs)
+        measured.update(zip(bands[:WORKERS], frequencies))
+        bands = oscillator.bands_between(measured, TARGET)
+    for band, frequency in sorted(measured.items()):
+        print(f"# band {band} at {temperature:g} C: {frequency / 1e9:.4f} GHz")
+    return oscillator.nearest_band(measured, TARGET)
+
+
+def end_run(name, temperature, band):
+    """Tail walked from the lowest code at the band, the steady state at 0.9 V, then VCTRL
+    at each of VMIN, VLO, VHI and VMAX."""
+    levels = (VMIN, VLO, VHI, VMAX)
+    stop = (start.HOLD + (start.HIGHEST_CODE - start.LOWEST_CODE + 1) * start.DWELL
+            + start.STEADY + len(levels) * PROBE + 10e-9)
+    probes = [([("vctrl", level)], PROBE) for level in levels]
+    text = start.sequence_deck(stop, start.HOLD, start.DWELL, start.STEADY, temperature,
+                               start.LOWEST_CODE, False, probes)
+    times, values, decisions, chosen, elapsed = start.run_sequence(name, with_band(text, band))
     steady_end = decisions[-1][0] + start.STEADY
-    start.figures(f"{name}_", times, values, decisions, chosen, hold, steady_end)
-    at_middle = tank_frequency(times, values, steady_end)
-    at_step = tank_frequency(times, values, steady_end + PROBE)
-    next_band = tank_frequency(times, values, steady_end + 2 * PROBE)
-    kvco = (at_step - at_middle) / VCTRL_STEP
-    band_step = next_band - at_step
-    print(f"{name}_f_vctrl09_ghz = {at_middle / 1e9:.5f}")
-    print(f"{name}_kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"{name}_band_step_mhz = {band_step / 1e6:.1f}")
+    start.figures(f"{name}_", times, values, decisions, chosen, start.HOLD, steady_end)
+
+    tank = values[f"v({start.TANK[0]})"] - values[f"v({start.TANK[1]})"]
+    edges = oscillator.cycle_edges(times, tank, steady_end - READ, steady_end)
+    bias = (measure.average(times, values[f"v({start.VGB})"], steady_end - READ, steady_end),
+            measure.average(times, values[f"v({start.TAIL})"], steady_end - READ, steady_end),
+            float(np.mean(oscillator.cycle_amplitudes(times, tank, edges))) / 2)
+    at = {start.VCTRL: tank_frequency(times, values, steady_end)}
+    for k, level in enumerate(levels, start=1):
+        at[level] = tank_frequency(times, values, steady_end + k * PROBE)
+    pair_vdg = max(oscillator.largest_difference(times, values[f"v({drain})"],
+                                                 values[f"v({gate})"], 0.0, steady_end)
+                   for drain, gate in start.PAIR.values())
+    for level in (VMIN, VLO, start.VCTRL, VHI, VMAX):
+        print(f"{name}_f_v{level * 100:03.0f}_ghz = {at[level] / 1e9:.5f}")
     print_cost(name, times.size, elapsed)
-    return chosen, decisions, at_middle, kvco, band_step
+    return {"code": chosen, "bias": bias, "at": at, "pair_vdg": pair_vdg, "steps": times.size}
 
 
 def main():
-    cold_code, _, cold_f, cold_kvco, cold_step = run("cold", COLD, start.LOWEST_CODE, start.HOLD,
-                                                     False)
-    # The part warms up with the cold code; the tracker then moves one code at a time.
-    _, decisions, hot_f, hot_kvco, hot_step = run("hot", HOT, cold_code, RELEASE, True)
-    codes = [int(code) for _, code, *_ in decisions]
-    print(f"hot_start_in_window = {int(decisions[0][2] < half and decisions[0][3] < half)}")
-    print(f"hot_restore_codes = {len(set(codes)) - 1}")
-    print("# hot codes visited: " + " ".join(str(code) for code in codes))
+    corner_temperature = float(os.environ["SIGNOFF_TEMP"])
+    band = lock_band(corner_temperature)
+    print(f"lock_band = {band}")
 
-    # one band's drift and the largest step against the controlled range at the smaller Kvco
-    drift = cold_f - hot_f
-    kvco = min(abs(cold_kvco), abs(hot_kvco))
-    step = max(abs(cold_step), abs(hot_step))
-    print(f"drift_mhz = {drift / 1e6:.1f}")
-    print(f"budget_need_mhz = {(step + abs(drift)) / 1e6:.1f}")
-    print(f"budget_range_mhz = {CONTROLLED_RANGE * kvco / 1e6:.1f}")
-    print(f"budget_margin_mhz = {(CONTROLLED_RANGE * kvco - step - abs(drift)) / 1e6:.1f}")
-    measure.require_finite(drift=drift, kvco=kvco, step=step)
+    # both ends side by side
+    with ThreadPoolExecutor(2) as pool:
+        cold, hot = pool.map(lambda end: end_run(*end, band),
+                             [("cold", COLD), ("hot", HOT)])
+
+    # TRACK's usable end codes and its centre at each end, from that end's settled bias
+    jobs, keys = [], []
+    for name, temperature, end in (("cold", COLD, cold), ("hot", HOT, hot)):
+        for code in (TRACK_LOW, TRACK_CENTRE, TRACK_HIGH):
+            jobs.append((f"{name}_track{code}",
+                         short_deck(temperature, band, end["code"], start.VCTRL, code, end["bias"])))
+            keys.append((name, code))
+    frequencies, _ = short_runs(jobs)
+    track = dict(zip(keys, frequencies))
+    spans, offsets = [], []
+    for name, end in (("cold", cold), ("hot", hot)):
+        below = track[(name, TRACK_CENTRE)] - track[(name, TRACK_LOW)]
+        above = track[(name, TRACK_HIGH)] - track[(name, TRACK_CENTRE)]
+        spans.append((below, above))
+        offsets.append((end["at"][VLO] - end["at"][VMIN], end["at"][VMAX] - end["at"][VHI]))
+        print(f"{name}_track_below_mhz = {below / 1e6:.2f}")
+        print(f"{name}_track_above_mhz = {above / 1e6:.2f}")
+        print(f"{name}_search_below_mhz = {offsets[-1][0] / 1e6:.2f}")
+        print(f"{name}_search_above_mhz = {offsets[-1][1] / 1e6:.2f}")
+
+    drift, margin_below, margin_above = oscillator.track_margins(
+        cold["at"][start.VCTRL], hot["at"][start.VCTRL], spans, offsets)
+    print(f"drift_mhz = {drift / 1e6:.2f}")
+    print(f"track_margin_below_mhz = {margin_below / 1e6:.2f}")
+    print(f"track_margin_above_mhz = {margin_above / 1e6:.2f}")
+    print(f"pair_vdg_v = {max(cold['pair_vdg'], hot['pair_vdg']):.3f}")
 
 
 if __name__ == "__main__":

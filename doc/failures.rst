@@ -412,6 +412,23 @@ TRACK filter resistor drawn short
    5.97 us at tt, which falls under 5 us at ff. res_high_po 0.35 um wide is about 1 kohm/um at tt,
    and the resistor is now 1110 um.
 
+Drift of the lock band by group
+   The lock band drifted 67.1, 78.0 and 55.0 MHz over -40 to 125 C at tt, ss and ff, more than
+   the 4-bit TRACK's +/-61 MHz. We split the drift at tt with scratch decks of the ``osc``
+   bench's fixture (band 6, VCTRL 0.9 V, TRACK at its centre, the tail searched at each end,
+   codes 2 cold and 4 hot), which put a zero-volt source in each group's tank connection. A
+   group's capacitance is the fundamental of its current over the tank's voltage in the last
+   8 ns of a 300 ns run, and its share is half its change over the whole tank times the
+   frequency. The coil's share comes from its own admittance. On the schematic of commit
+   2b67cb7 the band drifted 65.4 MHz. The pair with its coupling and bridge took 23.1 MHz, the
+   coil 19.3 MHz (its top-metal resistance), the thick g5v0d10v5 group 10.0 MHz, TRACK 7.0 MHz,
+   the thin group 6.2 MHz, the native core group -0.9 MHz, the bank 0.5 MHz and the detector
+   nothing, 65.3 MHz in all. The pair and the coil carry two thirds of it, and we see no way to
+   trim them without the Class-C margin or the coil's Q. The core's thin and g5v0d10v5 groups
+   (16 MHz) might move to native devices, which hardly drift at their bias, but that needs the
+   stagger refitted, so we kept the design and gave TRACK a fifth bit instead. With the 5-bit
+   TRACK below, the same decks give 68.2 MHz, TRACK's share 11.1 MHz.
+
 Divider
 -------
 

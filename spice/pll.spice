@@ -46,11 +46,11 @@ Cw_ib_mon ib_mon VSS 20f
 * wire loads and every load of the tank.
 .subckt clock_path VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
 + VGB_LO VGB_HI EN D5 D4 D3 D2 D1 D0 CHOP CMP OUTP OUTN FB
-+ ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
++ ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det TRACK4 TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
 
 * oscillator
 xvco VDD VSS TP TN VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
-+ VGB_LO VGB_HI ib_vco ib_env TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET vco
++ VGB_LO VGB_HI ib_vco ib_env TRACK4 TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET vco
 
 * feedback divider
 xdiv VDD VSS TP TN FB ib_div4 ib_div2 ib_c2c divider
@@ -65,13 +65,13 @@ Cw_tn TN VSS 5f
 
 .subckt pll VDD VSS REF_IN OUTP OUTN EN_BIAS BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0
 + HOLD_VCTRL HOLD_VGB EN D5 D4 D3 D2 D1 D0 CHOP
-+ CLK62 FB LOCK_WIN VLO VMID VHI VGB_LO VGB_HI CMP TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
++ CLK62 FB LOCK_WIN VLO VMID VHI VGB_LO VGB_HI CMP TRACK4 TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
 
 xloop VDD VSS REF_IN FB VCTRL EN_BIAS HOLD_VCTRL CLK62 LOCK_WIN VLO VMID VHI
 + ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det loop_path
 
 xclock VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
 + VGB_LO VGB_HI EN D5 D4 D3 D2 D1 D0 CHOP CMP OUTP OUTN FB
-+ ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
++ ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det TRACK4 TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
 + clock_path
 .ends pll

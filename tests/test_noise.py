@@ -334,7 +334,7 @@ def test_track_sources_land_on_kicked_nodes():
         assert source.sense in source.hold
     ladder = track[0]
     assert ladder.admittance and ladder.node_into == "track_vt"
-    assert ladder.hold["TRACK3"] == pytest.approx(1.8) and ladder.hold["TRACK0"] == 0.0
+    assert ladder.hold["TRACK4"] == pytest.approx(1.8) and ladder.hold["TRACK3"] == 0.0
     assert ladder.hold["TRACK_SET"] == 0.0
     assert [s.copies for s in track[1:5]] == [2, 2, 2, 2]
     with pytest.raises(noise.NoiseError):

@@ -155,3 +155,66 @@ def test_second_harmonic_needs_cycles():
     time = np.linspace(0, 2 * PERIOD, 1001)
     with pytest.raises(MeasureError):
         oscillator.harmonic_ratio_db(time, np.sin(2 * np.pi * F0 * time), [0.0, PERIOD])
+
+
+# lock band and TRACK margins
+
+def test_nearest_band_takes_the_closest_frequency_either_side():
+    assert oscillator.nearest_band({5: 4.03e9, 6: 3.99e9}, 4e9) == 6
+    assert oscillator.nearest_band({6: 3.97e9, 5: 4.01e9}, 4e9) == 5
+
+
+def test_nearest_band_refuses_missing_or_garbled_frequencies():
+    with pytest.raises(MeasureError):
+        oscillator.nearest_band({}, 4e9)
+    with pytest.raises(MeasureError):
+        oscillator.nearest_band({3: float("nan"), 4: 4e9}, 4e9)
+
+
+def test_bands_between_the_bracketing_bands():
+    # the frequency falls as the band code rises
+    first = {3: 4.2e9, 7: 4.05e9, 11: 3.9e9}
+    assert oscillator.bands_between(first, 4e9) == [8, 9, 10]
+    assert oscillator.bands_between({3: 3.9e9, 7: 3.7e9, 11: 3.5e9}, 4e9) == [0, 1, 2]
+    assert oscillator.bands_between({3: 4.5e9, 7: 4.3e9, 11: 4.1e9}, 4e9) == [12, 13, 14, 15]
+    assert oscillator.bands_between({**first, 8: 4.02e9, 9: 3.98e9, 10: 3.94e9}, 4e9) == []
+
+
+def test_bands_between_refuses_no_bands():
+    with pytest.raises(MeasureError):
+        oscillator.bands_between({}, 4e9)
+
+
+def test_track_margins_known_answer():
+    drift, below, above = oscillator.track_margins(
+        4.04e9, 3.97e9, [(105e6, 100e6)], [(20e6, 15e6)])
+    assert drift == pytest.approx(70e6)
+    assert below == pytest.approx(105e6 - 70e6 - 20e6)
+    assert above == pytest.approx(100e6 - 70e6 - 15e6)
+
+
+def test_track_margins_a_warmer_cold_end_still_counts_the_drift():
+    drift, below, _ = oscillator.track_margins(3.97e9, 4.04e9, [(105e6, 100e6)], [(20e6, 15e6)])
+    assert drift == pytest.approx(-70e6)
+    assert below == pytest.approx(15e6)
+
+
+def test_track_margins_take_the_worse_end_in_either_order():
+    spans = [(105e6, 90e6), (95e6, 100e6)]
+    offsets = [(20e6, 25e6), (22e6, 15e6)]
+    forward = oscillator.track_margins(4.04e9, 3.97e9, spans, offsets)
+    backward = oscillator.track_margins(4.04e9, 3.97e9, spans[::-1], offsets[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward[1] == pytest.approx(95e6 - 70e6 - 22e6)
+    assert forward[2] == pytest.approx(90e6 - 70e6 - 25e6)
+
+
+@pytest.mark.parametrize("spans, offsets", [
+    ([], [(20e6, 15e6)]),
+    ([(105e6, float("nan"))], [(20e6, 15e6)]),
+    ([(105e6, 100e6)], [(20e6,)]),
+    ([(-105e6, 100e6)], [(20e6, 15e6)]),
+])
+def test_track_margins_refuse_missing_or_garbled_figures(spans, offsets):
+    with pytest.raises(MeasureError):
+        oscillator.track_margins(4.04e9, 3.97e9, spans, offsets)
