@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 760 0 0 {name=p6 lab=BAND1}
 C {devices/ipin.sym} -400 800 0 0 {name=p7 lab=BAND0}
 N -400 600 -320 600 {}
 C {devices/lab_pin.sym} -320 600 0 1 {name=l1 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 180 0 0 {name=C1 W=12.2 L=12.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 180 0 0 {name=C1 W=12.4 L=12.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -200 0 -200 150 {}
 N -200 210 -200 360 {}
 T {fixed part, less the thick and the} -380 420 0 0 0.2 0.2 {}

@@ -11,10 +11,10 @@ T {filter R, 1.1 Mohm, 7.7 us with CF, the ladder and the varactors} 1020 110 0 
 T {bypass, both types for the ladder's whole range} 1000 -190 0 0 0.2 0.2 {}
 T {6 pF} 1370 240 0 0 0.2 0.2 {}
 T {taps at 0.2, 0.73 and 1.26 V at 1.8 V, 9 uA} 1520 330 0 0 0.2 0.2 {}
-T {coupling, 0.35 pF, scaled with the varactor} 1680 -260 0 0 0.2 0.2 {}
+T {coupling, 0.3 to 0.38 pF, scaled with each group's varactor} 1680 -260 0 0 0.2 0.2 {}
 T {thick native, 3.3 V oxide for VDD plus the swing} 1760 -140 0 0 0.2 0.2 {}
 T {bias, 50 kohm} 1620 60 0 0 0.2 0.2 {}
-T {four groups 0.53 V apart, W 42 for 105 MHz either side of code 16 at the hot end} 1680 200 0 0 0.2 0.2 {}
+T {four groups 0.53 V apart, the end groups wider (W 45 and 40 against 36) to even the steps at the range's ends} 1680 200 0 0 0.2 0.2 {}
 N -260 -420 3200 -420 {}
 N -260 700 3200 700 {}
 N -200 -300 700 -300 {}
@@ -222,61 +222,61 @@ C {devices/lab_pin.sym} 1480 440 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1500 480 0 1 {name=l26 lab=VB0}
 C {sky130_fd_pr/res_high_po.sym} 1500 520 0 0 {name=RD0 W=0.35 L=22.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 520 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -200 0 0 {name=CP0 W=13.2 L=13.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -200 0 0 {name=CP0 W=13.7 L=13.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -100 0 1 {name=l28 lab=GP0}
 C {sky130_fd_pr/res_high_po.sym} 1700 -10 0 0 {name=RP0 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 -10 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 1700 40 0 0 {name=l30 lab=VB0}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1740 -100 0 0 {name=MP0 L=0.9 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1740 -100 0 0 {name=MP0 L=0.9 W=45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1760 -100 0 1 {name=l31 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1870 -200 0 0 {name=CN0 W=13.2 L=13.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1870 -200 0 0 {name=CN0 W=13.7 L=13.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1870 -100 0 1 {name=l32 lab=GN0}
 C {sky130_fd_pr/res_high_po.sym} 1870 -10 0 0 {name=RN0 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1850 -10 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1870 40 0 0 {name=l34 lab=VB0}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1910 -100 0 0 {name=MN0 L=0.9 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1910 -100 0 0 {name=MN0 L=0.9 W=45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1930 -100 0 1 {name=l35 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 -200 0 0 {name=CP1 W=13.2 L=13.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 -200 0 0 {name=CP1 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2050 -100 0 1 {name=l36 lab=GP1}
 C {sky130_fd_pr/res_high_po.sym} 2050 -10 0 0 {name=RP1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2030 -10 0 0 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 2050 40 0 0 {name=l38 lab=VB1}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2090 -100 0 0 {name=MP1 L=0.9 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2090 -100 0 0 {name=MP1 L=0.9 W=36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2110 -100 0 1 {name=l39 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -200 0 0 {name=CN1 W=13.2 L=13.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -200 0 0 {name=CN1 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -100 0 1 {name=l40 lab=GN1}
 C {sky130_fd_pr/res_high_po.sym} 2220 -10 0 0 {name=RN1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 -10 0 0 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 2220 40 0 0 {name=l42 lab=VB1}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2260 -100 0 0 {name=MN1 L=0.9 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2260 -100 0 0 {name=MN1 L=0.9 W=36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2280 -100 0 1 {name=l43 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=CP2 W=13.2 L=13.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=CP2 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -100 0 1 {name=l44 lab=GP2}
 C {sky130_fd_pr/res_high_po.sym} 2400 -10 0 0 {name=RP2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2380 -10 0 0 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 2400 40 0 0 {name=l46 lab=VB2}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2440 -100 0 0 {name=MP2 L=0.9 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2440 -100 0 0 {name=MP2 L=0.9 W=36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2460 -100 0 1 {name=l47 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2570 -200 0 0 {name=CN2 W=13.2 L=13.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2570 -200 0 0 {name=CN2 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2570 -100 0 1 {name=l48 lab=GN2}
 C {sky130_fd_pr/res_high_po.sym} 2570 -10 0 0 {name=RN2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2550 -10 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 2570 40 0 0 {name=l50 lab=VB2}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2610 -100 0 0 {name=MN2 L=0.9 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2610 -100 0 0 {name=MN2 L=0.9 W=36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2630 -100 0 1 {name=l51 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 -200 0 0 {name=CP3 W=13.2 L=13.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 -200 0 0 {name=CP3 W=12.9 L=12.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2750 -100 0 1 {name=l52 lab=GP3}
 C {sky130_fd_pr/res_high_po.sym} 2750 -10 0 0 {name=RP3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2730 -10 0 0 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 2750 40 0 0 {name=l54 lab=VDD}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2790 -100 0 0 {name=MP3 L=0.9 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2790 -100 0 0 {name=MP3 L=0.9 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2810 -100 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -200 0 0 {name=CN3 W=13.2 L=13.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -200 0 0 {name=CN3 W=12.9 L=12.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -100 0 1 {name=l56 lab=GN3}
 C {sky130_fd_pr/res_high_po.sym} 2920 -10 0 0 {name=RN3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2900 -10 0 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 2920 40 0 0 {name=l58 lab=VDD}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2960 -100 0 0 {name=MN3 L=0.9 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2960 -100 0 0 {name=MN3 L=0.9 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2980 -100 0 1 {name=l59 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R24 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l60 lab=VSS}

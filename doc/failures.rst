@@ -429,6 +429,26 @@ Drift of the lock band by group
    stagger refitted, so we kept the design and gave TRACK a fifth bit instead. With the 5-bit
    TRACK below, the same decks give 68.2 MHz, TRACK's share 11.1 MHz.
 
+TRACK of 4 bits short of the drift
+   TRACK now has 5 bits, centre code 16, with codes 0 and 31 spare. Its varactors were first
+   scaled as one, W 37 behind 12.3 um MIMs. The new ``osc_temp`` bench at tt then gave 71.1 MHz
+   of drift and only 95.8 MHz of TRACK from code 16 down to code 1 at 125 C against 109.3 MHz at
+   -40 C, because the lowest group's curve moves out of the ladder's range when hot, which left
+   5.8 MHz of margin below. At W 42 the margins at ss were 12.6 and 27.0 MHz, but the middle
+   codes stepped 9.3 MHz at tt, since the middle groups' curves overlap. The end groups are now
+   wider than the middle ones (W 45 and 40 against 36, MIMs scaled with them). The ``osc``
+   bench at tt gives 8.21 MHz a code at most, -114.5 and +114.0 MHz at codes 1 and 30 and
+   7.72 us, and ``osc_temp`` at ss gives 81.7 MHz of drift and margins of 10.1 MHz below and
+   14.7 MHz above (``signoff sim signoff/antclk.toml BENCH --corner X``, schematic). The steps
+   are larger than the 7 to 7.5 MHz the plan asked for, because the span at the hot end sets the
+   size.
+
+Bank's fixed MIM with TRACK at code 16
+   The larger TRACK varactor at code 16 added about 47 fF across the tank in the drift decks
+   above, which moved band 6 at 0.9 V down by about 115 MHz at tt. The bank's C1 went from 13.4
+   to 12.4 um, and the ``osc`` bench at tt then gave 3.634 to 4.358 GHz, against 3.634 to 4.362
+   GHz before TRACK grew.
+
 Divider
 -------
 
