@@ -436,18 +436,40 @@ TRACK of 4 bits short of the drift
    -40 C, because the lowest group's curve moves out of the ladder's range when hot, which left
    5.8 MHz of margin below. At W 42 the margins at ss were 12.6 and 27.0 MHz, but the middle
    codes stepped 9.3 MHz at tt, since the middle groups' curves overlap. The end groups are now
-   wider than the middle ones (W 45 and 40 against 36, MIMs scaled with them). The ``osc``
-   bench at tt gives 8.21 MHz a code at most, -114.5 and +114.0 MHz at codes 1 and 30 and
-   7.72 us, and ``osc_temp`` at ss gives 81.7 MHz of drift and margins of 10.1 MHz below and
-   14.7 MHz above (``signoff sim signoff/antclk.toml BENCH --corner X``, schematic). The steps
-   are larger than the 7 to 7.5 MHz the plan asked for, because the span at the hot end sets the
-   size.
+   wider than the middle ones (W 45 and 40 against 36, MIMs scaled with them). On the schematic
+   of commit d54d092 (``signoff sim signoff/antclk.toml BENCH --corner X``) the figures are:
+
+   ======  ==========  ==================  =======  ========  ============  ============
+   Corner  Step, most  Codes 1 and 30      Tau      Drift     Margin below  Margin above
+   ======  ==========  ==================  =======  ========  ============  ============
+   tt      8.21 MHz    -114.5, +114.0 MHz  7.72 us  71.0 MHz  14.7 MHz      21.1 MHz
+   ss      8.26 MHz    -109.9, +113.0 MHz  10.0 us  81.7 MHz  10.1 MHz      14.7 MHz
+   ff      8.06 MHz    -109.8, +108.5 MHz  5.93 us  57.8 MHz  23.5 MHz      29.3 MHz
+   ======  ==========  ==================  =======  ========  ============  ============
+
+   The step, the codes and tau come from ``osc``, the rest from ``osc_temp``. The steps are
+   larger than the 7 to 7.5 MHz the plan asked for, because TRACK's span at the hot end, where
+   it is shortest, sets the size.
 
 Bank's fixed MIM with TRACK at code 16
    The larger TRACK varactor at code 16 added about 47 fF across the tank in the drift decks
    above, which moved band 6 at 0.9 V down by about 115 MHz at tt. The bank's C1 went from 13.4
-   to 12.4 um, and the ``osc`` bench at tt then gave 3.634 to 4.358 GHz, against 3.634 to 4.362
-   GHz before TRACK grew.
+   to 12.4 um. The ``osc`` bench on commit d54d092 then gave 3.634 to 4.358, 3.429 to 4.140 and
+   3.838 to 4.552 GHz at tt, ss and ff, against 3.634 to 4.362, 3.420 to 4.127 and 3.849 to
+   4.574 GHz before TRACK grew, and band overlaps of 189.3, 157.5 and 231.7 %.
+
+Pair stress at the temperature ends at ff
+   ``osc_temp`` at ff reads the pair's drain-gate voltage over the tail walk and the steady
+   state at each end, on the lock band (11 at -40 C). At -40 C code 0 left VGB at 1.58 V, above
+   its window, and code 1 took it to 1.03 V, below the window, where the walk stops, and the pair
+   reached 2.148 V. At 125 C the walk ended at code 3 inside the window and the pair reached
+   2.023 V (``signoff sim signoff/antclk.toml osc_temp --corner ff``, schematic). The scratch
+   run behind the drift figures, on the 4-bit TRACK and the ``osc`` fixture's 25 fF a side, kept
+   code 0 cold and code 2 hot at ff. We have not split the code's rise between the real next
+   stages and the larger TRACK varactors' loss. The 3-bit tail trim's steps are too coarse for
+   the Class-C window at ff, and the fix is the finer tail trim (the open tail trim note above).
+   Shorter native TRACK varactors (L 0.5 against 0.9 um) would also cut their loss, at the cost
+   of wider devices.
 
 Divider
 -------
