@@ -427,7 +427,10 @@ Drift of the lock band by group
    trim them without the Class-C margin or the coil's Q. The core's thin and g5v0d10v5 groups
    (16 MHz) might move to native devices, which hardly drift at their bias, but that needs the
    stagger refitted, so we kept the design and gave TRACK a fifth bit instead. With the 5-bit
-   TRACK below, the same decks give 68.2 MHz, TRACK's share 11.1 MHz.
+   TRACK below, the same decks give 68.2 MHz, TRACK's share 11.1 MHz. At ss on the final TRACK
+   (commit d54d092, band 2, codes 3 cold and 5 hot) they give 83.0 MHz: the pair 26.6 MHz, the
+   coil 26.5 MHz, TRACK 13.9 MHz, the g5v0d10v5 group 8.4 MHz, the thin group 5.2 MHz, the bank
+   1.9 MHz and the native core group 0.5 MHz.
 
 TRACK of 4 bits short of the drift
    TRACK now has 5 bits, centre code 16, with codes 0 and 31 spare. Its varactors were first
