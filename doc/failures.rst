@@ -959,6 +959,17 @@ TRACK path noise and the ss figure of merit
    extra slow kick runs (TRACK gates and divider taps) and the one on the TRACK node add about
    2.7 minutes a corner to the bench and to the model bench's oscillator estimate at ss.
 
+TRACK path noise with 5 bits
+   With the 5-bit TRACK (commit d54d092) ``signoff sim signoff/antclk.toml osc_noise --corner ss``
+   gives -107.92 dBc/Hz at 1 MHz and -171.04 dB, still short of the -172 dB row. The TRACK group
+   gives -112.31 dBc/Hz, led by the tap divider's top and middle resistors (-117.4 and
+   -118.9 dBc/Hz) and the second group's gate resistors (-120.0 dBc/Hz). A trial with 11 pF MIMs
+   on the three taps read -174.09 dB, but the divider's share fell by about 30 dB where the taps'
+   RC (about 48 kohm and 11 pF) gives about 11 dB at 1 MHz, and the tail source moved by 4.6 dB
+   with nothing changed near it. The estimate's slow kicks do not hold on a node that slow, so the
+   trial was not kept. The taps need the holding treatment that the TRACK node has before such a
+   filter can be judged.
+
 Layout
 ------
 
