@@ -412,6 +412,68 @@ TRACK filter resistor drawn short
    5.97 us at tt, which falls under 5 us at ff. res_high_po 0.35 um wide is about 1 kohm/um at tt,
    and the resistor is now 1110 um.
 
+Drift of the lock band by group
+   The lock band drifted 67.1, 78.0 and 55.0 MHz over -40 to 125 C at tt, ss and ff, more than
+   the 4-bit TRACK's +/-61 MHz. We split the drift at tt with scratch decks of the ``osc``
+   bench's fixture (band 6, VCTRL 0.9 V, TRACK at its centre, the tail searched at each end,
+   codes 2 cold and 4 hot), which put a zero-volt source in each group's tank connection. A
+   group's capacitance is the fundamental of its current over the tank's voltage in the last
+   8 ns of a 300 ns run, and its share is half its change over the whole tank times the
+   frequency. The coil's share comes from its own admittance. On the schematic of commit
+   2b67cb7 the band drifted 65.4 MHz. The pair with its coupling and bridge took 23.1 MHz, the
+   coil 19.3 MHz (its top-metal resistance), the thick g5v0d10v5 group 10.0 MHz, TRACK 7.0 MHz,
+   the thin group 6.2 MHz, the native core group -0.9 MHz, the bank 0.5 MHz and the detector
+   nothing, 65.3 MHz in all. The pair and the coil carry two thirds of it, and we see no way to
+   trim them without the Class-C margin or the coil's Q. The core's thin and g5v0d10v5 groups
+   (16 MHz) might move to native devices, which hardly drift at their bias, but that needs the
+   stagger refitted, so we kept the design and gave TRACK a fifth bit instead. With the 5-bit
+   TRACK below, the same decks give 68.2 MHz, TRACK's share 11.1 MHz. At ss on the final TRACK
+   (commit d54d092, band 2, codes 3 cold and 5 hot) they give 83.0 MHz: the pair 26.6 MHz, the
+   coil 26.5 MHz, TRACK 13.9 MHz, the g5v0d10v5 group 8.4 MHz, the thin group 5.2 MHz, the bank
+   1.9 MHz and the native core group 0.5 MHz.
+
+TRACK of 4 bits short of the drift
+   TRACK now has 5 bits, centre code 16, with codes 0 and 31 spare. Its varactors were first
+   scaled as one, W 37 behind 12.3 um MIMs. The new ``osc_temp`` bench at tt then gave 71.1 MHz
+   of drift and only 95.8 MHz of TRACK from code 16 down to code 1 at 125 C against 109.3 MHz at
+   -40 C, because the lowest group's curve moves out of the ladder's range when hot, which left
+   5.8 MHz of margin below. At W 42 the margins at ss were 12.6 and 27.0 MHz, but the middle
+   codes stepped 9.3 MHz at tt, since the middle groups' curves overlap. The end groups are now
+   wider than the middle ones (W 45 and 40 against 36, MIMs scaled with them). On the schematic
+   of commit d54d092 (``signoff sim signoff/antclk.toml BENCH --corner X``) the figures are:
+
+   ======  ==========  ==================  =======  ========  ============  ============
+   Corner  Step, most  Codes 1 and 30      Tau      Drift     Margin below  Margin above
+   ======  ==========  ==================  =======  ========  ============  ============
+   tt      8.21 MHz    -114.5, +114.0 MHz  7.72 us  71.0 MHz  14.7 MHz      21.1 MHz
+   ss      8.26 MHz    -109.9, +113.0 MHz  10.0 us  81.7 MHz  10.1 MHz      14.7 MHz
+   ff      8.06 MHz    -109.8, +108.5 MHz  5.93 us  57.8 MHz  23.5 MHz      29.3 MHz
+   ======  ==========  ==================  =======  ========  ============  ============
+
+   The step, the codes and tau come from ``osc``, the rest from ``osc_temp``. The steps are
+   larger than the 7 to 7.5 MHz the plan asked for, because TRACK's span at the hot end, where
+   it is shortest, sets the size.
+
+Bank's fixed MIM with TRACK at code 16
+   The larger TRACK varactor at code 16 added about 47 fF across the tank in the drift decks
+   above, which moved band 6 at 0.9 V down by about 115 MHz at tt. The bank's C1 went from 13.4
+   to 12.4 um. The ``osc`` bench on commit d54d092 then gave 3.634 to 4.358, 3.429 to 4.140 and
+   3.838 to 4.552 GHz at tt, ss and ff, against 3.634 to 4.362, 3.420 to 4.127 and 3.849 to
+   4.574 GHz before TRACK grew, and band overlaps of 189.3, 157.5 and 231.7 %.
+
+Pair stress at the temperature ends at ff
+   ``osc_temp`` at ff reads the pair's drain-gate voltage over the tail walk and the steady
+   state at each end, on the lock band (11 at -40 C). At -40 C code 0 left VGB at 1.58 V, above
+   its window, and code 1 took it to 1.03 V, below the window, where the walk stops, and the pair
+   reached 2.148 V. At 125 C the walk ended at code 3 inside the window and the pair reached
+   2.023 V (``signoff sim signoff/antclk.toml osc_temp --corner ff``, schematic). The scratch
+   run behind the drift figures, on the 4-bit TRACK and the ``osc`` fixture's 25 fF a side, kept
+   code 0 cold and code 2 hot at ff. We have not split the code's rise between the real next
+   stages and the larger TRACK varactors' loss. The 3-bit tail trim's steps are too coarse for
+   the Class-C window at ff, and the fix is the finer tail trim (the open tail trim note above).
+   Shorter native TRACK varactors (L 0.5 against 0.9 um) would also cut their loss, at the cost
+   of wider devices.
+
 Divider
 -------
 
@@ -896,6 +958,17 @@ TRACK path noise and the ss figure of merit
    varactors, or a gate corner well below 1 MHz, would take most of the TRACK group out. The seven
    extra slow kick runs (TRACK gates and divider taps) and the one on the TRACK node add about
    2.7 minutes a corner to the bench and to the model bench's oscillator estimate at ss.
+
+TRACK path noise with 5 bits
+   With the 5-bit TRACK (commit d54d092) ``signoff sim signoff/antclk.toml osc_noise --corner ss``
+   gives -107.92 dBc/Hz at 1 MHz and -171.04 dB, still short of the -172 dB row. The TRACK group
+   gives -112.31 dBc/Hz, led by the tap divider's top and middle resistors (-117.4 and
+   -118.9 dBc/Hz) and the second group's gate resistors (-120.0 dBc/Hz). A trial with 11 pF MIMs
+   on the three taps read -174.09 dB, but the divider's share fell by about 30 dB where the taps'
+   RC (about 48 kohm and 11 pF) gives about 11 dB at 1 MHz, and the tail source moved by 4.6 dB
+   with nothing changed near it. The estimate's slow kicks do not hold on a node that slow, so the
+   trial was not kept. The taps need the holding treatment that the TRACK node has before such a
+   filter can be judged.
 
 Layout
 ------
