@@ -8,7 +8,7 @@ STDCELL_NETLISTS := $(STDCELLS:%=build/spice/hd_%.spice)
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-plot lock lock-full params sim test pytest plots clean
+.PHONY: all netlist layout layout-plot lock lock-full start-walk params sim test pytest plots clean
 
 all: netlist
 
@@ -58,6 +58,14 @@ LOCK_FULL = build/lock-full/$(CORNER)
 lock-full: netlist build/.python-packages
 	-signoff sim -D model_run=setup $(CONFIG) model --corner $(CORNER) --out $(LOCK_FULL)
 	env $$(cat $(LOCK_FULL)/spec/model/$(CORNER)/environment) $(PYTHON) benches/loop.py full
+
+# The oscillator's whole start walk from the lowest tail code at the logic's pace at one corner,
+# 1 to 2 hours. A setup run of the start bench leaves the corner's header and cells; the walk
+# then runs outside signoff, so no bench time-out applies.
+START_WALK = build/start-walk/$(CORNER)
+start-walk: netlist build/.python-packages
+	-signoff sim -D start_run=setup $(CONFIG) osc_start --corner $(CORNER) --out $(START_WALK)
+	env $$(cat $(START_WALK)/spec/osc_start/$(CORNER)/environment) $(PYTHON) benches/osc_start.py walk
 
 # Parameter sets of the model from the model bench at each corner, with the TRACK table from
 # the osc bench at the same corner, and the low-gain set, which keeps the ss set's TRACK table

@@ -209,7 +209,8 @@ class Source:
 
 # the core's nodes that the tail fixture holds, and where the deck finds them
 TAIL_BOUNDARY = {"TAIL": "xvco.xcore.tail", "VGB": "xvco.vgb", "VSS": 0.0, "VDD": None,
-                 "ITAIL2": "itail2", "ITAIL1": "itail1", "ITAIL0": "itail0", "VCTRL": "vctrl"}
+                 "ITAIL3": "itail3", "ITAIL2": "itail2", "ITAIL1": "itail1", "ITAIL0": "itail0",
+                 "VCTRL": "vctrl", "TRACK_SET": 0.0}
 
 
 def tail_devices(netlist_text):
@@ -542,8 +543,9 @@ class Runner:
             "vsupply vdd vdd_osc 0",
             "vprobe_vco ib_vco ib_vco_osc 0",
             "vprobe_env ib_env ib_env_osc 0",
-            "xvco vdd_osc vss tp tn vctrl band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb "
-            "clk vgb_lo vgb_hi ib_vco_osc ib_env_osc track3 track2 track1 track0 track_set vco",
+            "xvco vdd_osc vss tp tn vctrl band3 band2 band1 band0 itail3 itail2 itail1 itail0 "
+            "hold_vgb clk vgb_lo vgb_hi ib_vco_osc ib_env_osc track3 track2 track1 track0 "
+            "track_set vco",
             # divider and output buffer inputs on the tank
             f"ctp tp 0 {TANK_LOAD:g}",
             f"ctn tn 0 {TANK_LOAD:g}",
@@ -562,7 +564,7 @@ class Runner:
                     points += [(t, (previous >> bit) & 1), (t + EDGE, (value >> bit) & 1)]
                 lines.append(f"vband{bit} band{bit} 0 pwl(" + " ".join(
                     f"{t:.6e} {self.level(v)}" for t, v in points) + ")")
-        lines += [f"vitail{bit} itail{bit} 0 {self.level((itail >> bit) & 1)}" for bit in range(3)]
+        lines += [f"vitail{bit} itail{bit} 0 {self.level((itail >> bit) & 1)}" for bit in range(4)]
 
         # TRACK as it runs in lock
         # The filter is switched in (TRACK_SET low), because that is how the oscillator runs
@@ -604,7 +606,7 @@ def trim_tail(runner, vctrl=VCTRL_MIDDLE):
     VGB_HI says the swing is short with VGB near the supply, so the tail
     needs more current; VGB_LO says the tail is squeezed, so it needs less.
     """
-    code, step = 4, 2
+    code, step = 8, 4
     vectors = ["v(vgb_lo)", "v(vgb_hi)", "v(xvco.vgb)", "v(xvco.xcore.tail)", "v(xvco.xenv.env)"]
     half = runner.vdd / 2
     while True:
@@ -617,7 +619,7 @@ def trim_tail(runner, vctrl=VCTRL_MIDDLE):
                  "xenv.env": values["v(xvco.xenv.env)"][-1]}
         if low == high or step == 0:
             return code, not (low or high), state
-        code = min(7, code + step) if high else max(0, code - step)
+        code = min(15, code + step) if high else max(0, code - step)
         step //= 2
 
 

@@ -11,7 +11,7 @@ from decks import (BENCH_ERRORS, ROOT, bits, deck, env, launch, run, run_bench, 
 from antclk import measure, oscillator
 
 BAND = 7
-CODE = 4
+CODE = 10
 VCTRL = 0.9
 VGB_AC = 1.2
 RUN = 200e-9
@@ -64,7 +64,7 @@ def bridge_deck(lines, extra):
 def sources():
     lines = [f"vdd vdd 0 {vdd:g}", f"vctrl vctrl 0 {VCTRL:g}"]
     lines += [f"vb{b} b{b} 0 {vdd * v:g}" for b, v in zip((3, 2, 1, 0), bits(BAND, 4))]
-    lines += [f"vt{b} t{b} 0 {vdd * v:g}" for b, v in zip((2, 1, 0), bits(CODE, 3))]
+    lines += [f"vt{b} t{b} 0 {vdd * v:g}" for b, v in zip((3, 2, 1, 0), bits(CODE, 4))]
     lines += track_sources()
     # divider and buffer inputs
     lines += ["cl1 tp 0 25f", "cl2 tn 0 25f"]
@@ -75,7 +75,7 @@ def impedance(core, extra):
     """Peak differential impedance of the passive tank, pair unbiased (IB open)."""
     lines = sources() + [
         "xcoil tp tn vdd 0 coil",
-        f"xcore vdd 0 tp tn vctrl vgb t2 t1 t0 ib {core}",
+        f"xcore vdd 0 tp tn vctrl vgb t3 t2 t1 t0 ib track_set {core}",
         "xbank 0 tp tn b3 b2 b1 b0 vco_bank",
         f"vgb vgb 0 {VGB_AC:g}",
         "iib vdd ib 0",
@@ -105,8 +105,8 @@ def waveform(level, extra):
         *[f"r{name} {name} 0 30k" for name in ("ibcp", "ibd4", "ibd2", "ibc2c", "ibbuf", "ibdac",
                                                "ibdet", "ibmon")],
         f"vclk clk 0 pulse(0 {vdd:g} 1n 100p 100p 7.9n 16n)",
-        f"xvco vdd 0 tp tn vctrl b3 b2 b1 b0 t2 t1 t0 0 clk lo hi ibv ibe track3 track2 track1 track0 "
-        f"track_set {level}",
+        f"xvco vdd 0 tp tn vctrl b3 b2 b1 b0 t3 t2 t1 t0 0 clk lo hi ibv ibe track3 track2 track1 "
+        f"track0 track_set {level}",
         f"ikick tn tp pulse(0 {kick:.4e} 0.2n 1p 1p {KICK_WIDTH:g} 1)",
         f".ic v(xvco.vgb)={VGB_AC:g} v(xvco.xcore.tail)={VGB_AC - 0.4:g}",
         ".control", "set num_threads=1", "save @VECTORS@",

@@ -19,6 +19,8 @@ EDGE = 100e-12
 # the duty corrector's code at reset
 DUTY_CODE = 32
 TRACK_CENTRE = 8
+TRACK_BITS = 4
+TAIL_BITS = 4
 BIAS_OUTPUTS = ("ib_cp", "ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
                 "ib_det", "ib_mon")
 BENCH_ERRORS = (measure.MeasureError, KeyError, IndexError, ValueError)
@@ -121,7 +123,7 @@ def track_sources(code=TRACK_CENTRE):
 
 def code_sources(itail):
     """The logic's outputs held at the tail code and the duty code at reset."""
-    tail = zip((2, 1, 0), bits(itail, 3))
+    tail = zip(reversed(range(TAIL_BITS)), bits(itail, TAIL_BITS))
     return [f"vitail{bit} itail{bit} 0 {level(value)}" for bit, value in tail] + duty_sources()
 
 
@@ -147,8 +149,8 @@ def clock_path(vctrl="vctrl", enable="en", fb_input="hd_inv_2", resistors=True):
     """
     lines = [
         bias(enable),
-        f"xclock vdd vss {vctrl} band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
-        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
+        f"xclock vdd vss {vctrl} band3 band2 band1 band0 itail3 itail2 itail1 itail0 hold_vgb "
+        "clk vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 chop cmp outp outn fb "
         "ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det track3 track2 track1 track0 "
         "track_set clock_path",
         *track_sources(),
@@ -170,8 +172,8 @@ def oscillator_loads(vctrl="vctrl", enable="en"):
     """
     return [
         bias(enable),
-        f"xclock vdd vss {vctrl} band3 band2 band1 band0 itail2 itail1 itail0 hold_vgb clk "
-        "vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac "
+        f"xclock vdd vss {vctrl} band3 band2 band1 band0 itail3 itail2 itail1 itail0 hold_vgb "
+        "clk vgb_lo vgb_hi en d5 d4 d3 d2 d1 d0 ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac "
         "track3 track2 track1 track0 track_set loaded_vco",
         *track_sources(),
         *bias_loads(["ib_det"]),

@@ -9,7 +9,7 @@ import numpy as np
 
 from decks import (bias, bias_loads_except, bits, clock, clock_path, clock_source, deck,
                    duty_sources, forced_vctrl, gate_bias_hold, half, print_cost, run_bench,
-                   run_dir, supplies, vdd)
+                   run_dir, supplies, TAIL_BITS, vdd)
 from antclk import duty, measure
 
 F_OUT = 4.0e9
@@ -159,11 +159,11 @@ def oscillator_run():
 
     The logic steps ITAIL up from its lowest code with the gate bias released;
     the bench keeps the first code whose swing reaches the envelope loop's aim
-    (code 7 when none does), then searches the band nearest 4 GHz at VCTRL
+    (code 15 when none does), then searches the band nearest 4 GHz at VCTRL
     0.9 V. The output stays disabled while the swing settles, then EN rises and
     the frequency step that it causes is read.
     """
-    stop = (HOLD_RELEASE + 8 * TAIL_DWELL + 4 * BAND_DWELL + SETTLE_RUN + ENABLE_RUN)
+    stop = (HOLD_RELEASE + 2 ** TAIL_BITS * TAIL_DWELL + 4 * BAND_DWELL + SETTLE_RUN + ENABLE_RUN)
     lines = [
         *supplies("en_bias"),
         gate_bias_hold(HOLD_RELEASE),
@@ -174,7 +174,7 @@ def oscillator_run():
     ]
     for bit, level in zip((3, 2, 1, 0), bits(START_BAND, 4)):
         lines += logic_output(f"band{bit}", level)
-    for bit in range(3):
+    for bit in range(TAIL_BITS):
         lines += logic_output(f"itail{bit}", 0)
     lines += logic_output("en", 0)
     lines += clock_path(enable="en_bias")
@@ -190,8 +190,8 @@ def oscillator_run():
 
     # tail codes from the lowest up
     moment = HOLD_RELEASE
-    for tail in range(8):
-        for bit, level in zip((2, 1, 0), bits(tail, 3)):
+    for tail in range(2 ** TAIL_BITS):
+        for bit, level in zip(reversed(range(TAIL_BITS)), bits(tail, TAIL_BITS)):
             session.set_logic(f"itail{bit}", level)
         moment += TAIL_DWELL
         session.run_to(moment)

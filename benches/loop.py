@@ -10,7 +10,7 @@ from decks import (BENCH_ERRORS, BIAS_OUTPUTS, EDGE, F_REF, REF_PERIOD, band_sou
                    bias_loads, bias_loads_except, bits, clock, clock_path, clock_source,
                    code_sources, deck, env, finish, finish_levels, forced_vctrl, gate_bias_hold,
                    half, launch, oscillator_loads, print_cost, pwl, run_bench, run_dir, steps,
-                   supplies, track_sources, transient, vdd)
+                   supplies, TAIL_BITS, track_sources, transient, vdd)
 from antclk import measure
 from antclk.pump import window_delay
 from antclk.model import (Params, ParamsError, departure_pct,
@@ -29,9 +29,10 @@ VCTRL_DWELL = 8e-9
 VCTRL_POINTS = np.round(np.arange(0.4, 1.401, 0.1), 2)
 TRIM_BAND = 7
 TRIM_RUN = 200e-9
-# codes that the trim kept in the clean-clone CI run of 500a91f; a wrong guess costs one more
-# round of the bisection
-TRIM_GUESS = {"tt": 2, "ss": 7, "ff": 0}
+# codes that the 3-bit trim kept in the clean-clone CI run of 500a91f, moved onto the 4-bit
+# trim's current; a wrong guess costs one more round of the bisection
+TRIM_GUESS = {"tt": 7, "ss": 14, "ff": 1}
+TAIL_CODES = 2 ** TAIL_BITS
 TRIM_VECTORS = ("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)",
                 "v(xclock.xvco.xenv.env)", "v(xclock.tp)", "v(xclock.tn)")
 # The band run and the sweeps start from the trimmed code's settled state, which the envelope
@@ -120,13 +121,14 @@ def tail_trim():
     The logic steps the tail up from its lowest code until VGB_HI falls, that is
     until the swing no longer asks for more current. VGB falls as the code
     rises, so the lowest code with VGB_HI low is found from the corner's guess,
-    the code below it and one code four away, run side by side, and then by
-    bisection of what is left. Also returns each visited code's settled VGB and
+    the codes either side of it and one code four away, run side by side, and
+    then by bisection of what is left. Also returns each visited code's settled VGB and
     the time VGB took from the hold's release to come within 1/e of it, and the
     chosen code's settled state for the warm runs.
     """
-    guess = TRIM_GUESS.get(env.get("SIGNOFF_PROCESS", ""), 4)
-    first = sorted({guess, max(guess - 1, 0), guess - 4 if guess >= 4 else guess + 4})
+    guess = TRIM_GUESS.get(env.get("SIGNOFF_PROCESS", ""), TAIL_CODES // 2)
+    far = guess - 4 if guess >= TAIL_CODES // 2 else guess + 4
+    first = sorted({max(guess - 1, 0), guess, min(guess + 1, TAIL_CODES - 1), far})
     visited, flags, states = {}, {}, {}
 
     def collect(jobs):
@@ -144,12 +146,12 @@ def tail_trim():
     collect({code: launch_trim(code) for code in first})
     while True:
         lowest = max((code + 1 for code, flag in flags.items() if flag[1]), default=0)
-        highest = min((code for code, flag in flags.items() if not flag[1]), default=8)
+        highest = min((code for code, flag in flags.items() if not flag[1]), default=TAIL_CODES)
         if lowest >= highest:
             break
         code = (lowest + highest) // 2
         collect({code: launch_trim(code)})
-    code = min(lowest, 7)
+    code = min(lowest, TAIL_CODES - 1)
     if code not in flags:
         collect({code: launch_trim(code)})
     return code, int(not any(flags[code])), visited[code][0], visited, states[code]
@@ -575,7 +577,7 @@ def vgb_table(trims):
     visited = tail_codes(trims)
     codes = sorted(visited)
     slope, intercept = np.polyfit(codes, [visited[code][0] for code in codes], 1)
-    return [float(np.clip(intercept + slope * code, 0.05, vdd)) for code in range(8)]
+    return [float(np.clip(intercept + slope * code, 0.05, vdd)) for code in range(TAIL_CODES)]
 
 
 def model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, thresholds, **noise):
@@ -745,7 +747,7 @@ def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop,
         "vchop chop 0 0",
         *band_sources(band),
         *code_sources(itail),
-        "xpll vdd vss ref_in outp outn en_bias band3 band2 band1 band0 itail2 itail1 itail0 "
+        "xpll vdd vss ref_in outp outn en_bias band3 band2 band1 band0 itail3 itail2 itail1 itail0 "
         "hold_vctrl hold_vgb en d5 d4 d3 d2 d1 d0 chop clk62 fb lock_win vlo vmid vhi "
         "vgb_lo vgb_hi cmp track3 track2 track1 track0 track_set pll",
         *track_sources(),

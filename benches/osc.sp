@@ -1,11 +1,11 @@
 oscillator bands and tail trim
 .include spice/vco.spice
 
-.param code = 4 band = 7 vc = 0.9 track = 8 tset = 1
+.param code = 8 band = 7 vc = 0.9 track = 8 tset = 1
 .param vgb0 = 1.2 tail0 = 0.45 env0 = 1.1 amp0 = 0.55
 
 Vdd VDD 0 {vdd}
-Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T2 T1 T0 0 CLK LO HI IBV IBE K3 K2 K1 K0 KS vco
+Xvco VDD 0 TP TN VCTRL B3 B2 B1 B0 T3 T2 T1 T0 0 CLK LO HI IBV IBE K3 K2 K1 K0 KS vco
 
 * divider and buffer inputs
 * The tank's real next stages double this bench's minutes, which CI cannot carry, so their
@@ -34,7 +34,8 @@ Vb3 B3 0 {vdd * floor(band / 8)}
 Vb2 B2 0 {vdd * (floor(band / 4) - 2 * floor(band / 8))}
 Vb1 B1 0 {vdd * (floor(band / 2) - 2 * floor(band / 4))}
 Vb0 B0 0 {vdd * (band - 2 * floor(band / 2))}
-Vt2 T2 0 {vdd * floor(code / 4)}
+Vt3 T3 0 {vdd * floor(code / 8)}
+Vt2 T2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vt1 T1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vt0 T0 0 {vdd * (code - 2 * floor(code / 2))}
 Vk3 K3 0 dc {vdd * floor(track / 8)} ac 0
@@ -81,8 +82,8 @@ alterparam tail0 = $&tguess
 alterparam env0 = $refset
 alterparam amp0 = 0.55
 let low = 0
-let high = 7
-let code = 4
+let high = 15
+let code = 8
 let chosen = -1
 let trials = 0
 while chosen < 0 and low <= high
@@ -252,7 +253,7 @@ end
 
 * frequency step of one tail code at the lock point, each code settled from the trimmed state
 let stepcode = chosen + 1
-if stepcode > 7
+if stepcode > 15
   let stepcode = chosen - 1
 end
 let fcode = vector(2)

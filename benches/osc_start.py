@@ -1,27 +1,37 @@
 #!/usr/bin/env python3
 """Oscillator start from rest: hold, tail search, Class-C conduction, envelope and stress."""
 
+import sys
+
 import numpy as np
 
-from decks import (REF_PERIOD, band_sources, bits, clock, clock_source, deck, duty_sources,
-                   forced_vctrl, half, launch, oscillator_loads, print_cost, run_bench, run_dir,
-                   supplies, vdd, wait)
+from decks import (REF_PERIOD, TAIL_BITS, TRACK_BITS, band_sources, bits, clock, clock_source,
+                   deck, duty_sources, env, forced_vctrl, half, launch, oscillator_loads,
+                   print_cost, run_bench, run_dir, supplies, track_sources, vdd, wait)
 from antclk import measure, oscillator
 
 STEP = 5e-12
 BAND = 7
 VCTRL = 0.9
 LOWEST_CODE = 0
-HIGHEST_CODE = 7
+HIGHEST_CODE = 2 ** TAIL_BITS - 1
 
-# sequence
+# sequence at the logic's pace (rtl/tail_control.sv): after the release the logic settles
+# for one dwell of 16 CLK62 cycles, then decides at the end of each dwell
 HOLD = 60e-9
-DWELL = 150e-9
+DWELL = 256e-9
 STEADY = 250e-9
 SETTLED_READ = 150e-9
 # VCTRL held at each end of the pump's range after the steady state, five of the
 # varactor gates' bias time constants (50 kohm on about 0.4 pF)
 EXTREME_HOLD = 100e-9
+# TRACK at each end code with TRACK_SET high, whose bypass moves the TRACK node in a few ns
+TRACK_HOLD = 60e-9
+TRACK_ENDS = (0, 2 ** TRACK_BITS - 1)
+# The CI run walks from two codes below the code that the whole walk kept at the corner
+# (make start-walk); a guess too low costs a longer walk, one too high a second run.
+CHOSEN_GUESS = {"tt": 7, "ss": 14, "ff": 1}
+WALK_FROM_BELOW = 2
 
 # a 1 mV differential kick stands in for the noise that the transient lacks
 KICK_VOLTS = 1e-3
@@ -54,15 +64,18 @@ def vectors():
 
 
 def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST_CODE,
-                  both_ways=False, probes=()):
+                  both_ways=False, probes=(), first_wait=None, most_decisions=None):
     """The oscillator in its place, with the start sequence run by the control block.
 
     The logic's outputs are sources behind 1 kohm and a wire's 20 fF, so they
     switch in about 20 ps; the control block alters them at each decision.
-    The start-up search only steps up; the tracker after lock (both_ways) also
-    steps down when VGB_LO is set. Each probe (source, value, time) then alters
-    probe ((source, value), ...), time) then alters sources after the steady
-    state and runs on for its time.
+    The first decision comes first_wait after the release (two dwells by
+    default, as the logic settles for one). The start-up search steps up while
+    VGB_HI is set and then steps back once if VGB_LO is set; the tracker after
+    lock (both_ways) steps either way until neither is set. The sequence stops
+    after most_decisions decisions where given. Each probe
+    (((source, value), ...), time) then alters sources after the steady state
+    and runs on for its time.
     """
     names = vectors()
     kick = KICK_VOLTS * TANK_CAPACITANCE / KICK_WIDTH
@@ -73,8 +86,8 @@ def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST
         f"ikick xclock.tn xclock.tp pulse(0 {kick:.4e} 1n 1p 1p {KICK_WIDTH:g} 1)",
         *oscillator_loads(vctrl="vctrl_osc"),
     ]
-    for name, value in [("hold_vgb", 1), *[(f"itail{b}", v) for b, v in
-                                            zip((2, 1, 0), bits(first_code, 3))]]:
+    tail = zip(reversed(range(TAIL_BITS)), bits(first_code, TAIL_BITS))
+    for name, value in [("hold_vgb", 1), *[(f"itail{bit}", v) for bit, v in tail]]:
         lines += [f"v{name} {name}_source 0 {vdd * value:g}", f"r{name} {name}_source {name} 1k",
                   f"c{name} {name} 0 20f"]
     lines += band_sources(BAND)
@@ -82,6 +95,11 @@ def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
 
+    first_wait = 2 * dwell if first_wait is None else first_wait
+    most_decisions = most_decisions or HIGHEST_CODE - LOWEST_CODE + 1
+    set_code = "".join(
+        f"    let b{bit} = {vdd:g} * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))\n"
+        f"    alter vitail{bit} dc = $&b{bit}\n" for bit in reversed(range(TAIL_BITS)))
     control = f"""
 .control
 set num_threads=1
@@ -95,7 +113,7 @@ stop when time = {hold:.6e}
 tran {STEP:g} {stop:.6e} 0 {STEP:g}
 echo "decision time code lo hi vgb"
 alter vhold_vgb dc = 0
-let next = next + {dwell:.6e}
+let next = next + {first_wait:.6e}
 delete all
 stop when time = $&next
 resume
@@ -106,23 +124,24 @@ while chosen < 0
   let vgbnow = v({VGB})[n]
   echo "decision $&next $&code $&lo $&hi $&vgbnow"
   let move = 0
-  if hi > {half:g} and lo < {half:g} and code < {HIGHEST_CODE}
+  let back = 0
+  if hi > {half:g} and code < {HIGHEST_CODE}
     let move = 1
   end
   if down > 0 and lo > {half:g} and hi < {half:g} and code > {LOWEST_CODE}
     let move = -1
   end
+  if down = 0 and move = 0 and lo > {half:g} and code > {LOWEST_CODE}
+    let back = 1
+  end
   let decisions = decisions + 1
-  if move <> 0 and decisions <= {HIGHEST_CODE - LOWEST_CODE + 1}
+  if move <> 0 and decisions < {most_decisions}
     let code = code + move
-    let b2 = {vdd:g} * floor(code / 4)
-    let b1 = {vdd:g} * (floor(code / 2) - 2 * floor(code / 4))
-    let b0 = {vdd:g} * (code - 2 * floor(code / 2))
-    alter vitail2 dc = $&b2
-    alter vitail1 dc = $&b1
-    alter vitail0 dc = $&b0
-    let next = next + {dwell:.6e}
+{set_code}    let next = next + {dwell:.6e}
   else
+    if back > 0
+      let code = code - 1
+{set_code}    end
     let chosen = code
     let next = next + {steady:.6e}
   end
@@ -143,8 +162,13 @@ echo "chosen_code $&chosen"
     return deck("oscillator start from rest", "\n".join(lines) + control.rstrip("\n"))
 
 
-def run_sequence(name, text):
-    log, elapsed = wait(launch(name, text, vectors()))
+def start_sequence(name, text):
+    return launch(name, text, vectors())
+
+
+def finish_sequence(job):
+    name = job[0]
+    log, elapsed = wait(job)
     decisions = [line.split()[1:] for line in log.splitlines() if line.startswith("decision ")]
     decisions = [[float(field) for field in fields] for fields in decisions if fields[0] != "time"]
     chosen = [line.split()[1] for line in log.splitlines() if line.startswith("chosen_code")]
@@ -154,33 +178,98 @@ def run_sequence(name, text):
     return times, values, decisions, int(float(chosen[-1])), elapsed
 
 
+def run_sequence(name, text):
+    return finish_sequence(start_sequence(name, text))
+
+
 def extremes():
     """VCTRL at 0 V, then at VDD, each through the bench's own source and filter."""
     return [([("vctrl", 0.0)], EXTREME_HOLD), ([("vctrl", vdd)], EXTREME_HOLD)]
 
 
-def figures(prefix, times, values, decisions, chosen, hold, end=None):
-    """Every figure of one start run, printed under prefix.
+def track_changes(code):
+    """Alterations of the TRACK sources that decks.track_sources writes for code."""
+    changes = []
+    for line in track_sources(code):
+        fields = line.split()
+        if len(fields) != 4 or not fields[0].startswith("vtrack"):
+            raise measure.MeasureError(f"cannot read the TRACK source {line!r}")
+        if fields[0] != "vtrack_set":
+            changes.append((fields[0], float(fields[3])))
+    if not changes:
+        raise measure.MeasureError("decks.track_sources wrote no TRACK code sources")
+    return changes
 
-    The oscillator's figures and the pair's and bank's stress are read up to end,
-    the steady state's end (the run's end by default). The varactors' oxides are
-    read over the whole run, so any VCTRL probe after the steady state counts.
+
+def track_ends():
+    """VCTRL back at its lock value, then TRACK at its lowest and its highest code."""
+    first, last = (track_changes(code) for code in TRACK_ENDS)
+    return [([("vctrl", VCTRL), *first], TRACK_HOLD), (last, TRACK_HOLD)]
+
+
+def decision_state(low, high):
+    return "in window" if low < half and high < half else ("low" if low > half else "high")
+
+
+def flags_at(times, values, moment):
+    """VGB_LO and VGB_HI at the first sample at or after moment, as the logic would read them."""
+    if times.size == 0 or not times[0] <= moment <= times[-1]:
+        raise measure.MeasureError(f"{moment * 1e9:.1f} ns lies outside the run")
+    index = int(np.searchsorted(times, moment))
+    return float(values["v(vgb_lo)"][index]), float(values["v(vgb_hi)"][index])
+
+
+def device_stress(times, values, start, end):
+    """Largest device voltages over [start, end] for the pair and the bank, and over [start, the
+    run's end] for the varactors."""
+    stress = {"pair_vdg_v": 0.0, "pair_vds_v": 0.0}
+    for drain, gate in PAIR.values():
+        stress["pair_vdg_v"] = max(stress["pair_vdg_v"], oscillator.largest_difference(
+            times, values[f"v({drain})"], values[f"v({gate})"], start, end))
+        stress["pair_vds_v"] = max(stress["pair_vds_v"], oscillator.largest_difference(
+            times, values[f"v({drain})"], values[f"v({TAIL})"], start, end))
+    for name, gates in (("varactor_oxide_v", THIN_VARACTOR_GATES),
+                        ("thick_varactor_oxide_v", THICK_VARACTOR_GATES)):
+        stress[name] = max(oscillator.largest_difference(
+            times, values[f"v({gate})"], values["v(vctrl_osc)"], start, times[-1])
+            for gate in gates)
+    stress["thick_varactor_oxide_v"] = max(stress["thick_varactor_oxide_v"], *(
+        oscillator.largest_difference(times, values[f"v({gate})"], values[f"v({TRACK_CHANNEL})"],
+                                      start, times[-1]) for gate in TRACK_GATES))
+
+    # band 7 leaves bit 3 off, so the bank's worst covers both states
+    cells = {name: tuple(values[f"v({node})"] for node in nodes) for name, nodes in BANK.items()}
+    (stress["bank_vdg_v"], gate_cell), (stress["bank_vds_v"], source_cell) = (
+        oscillator.bank_stress(times, cells, values["v(vss)"], start, end))
+    return stress, (gate_cell, source_cell)
+
+
+def figures(prefix, times, values, decisions, chosen, hold, end=None, stress_from=0.0,
+            stress_end=None, hold_figures=True, print_stress=True):
+    """Every figure of one start run, printed under prefix; returns the device voltages.
+
+    The oscillator's figures are read at end, the steady state's end (the run's
+    end by default). The device voltages are read from stress_from to
+    stress_end (the run's end by default), so the VCTRL and TRACK holds after
+    the steady state count, and the varactors' oxides always to the run's end.
     """
     end = times[-1] if end is None else end
+    stress_end = times[-1] if stress_end is None else stress_end
     tank = values[f"v({TANK[0]})"] - values[f"v({TANK[1]})"]
     for decided, code, low, high, vgb in decisions:
-        state = "in window" if low < half and high < half else ("low" if low > half else "high")
-        print(f"# {prefix}: {decided * 1e9:.0f} ns, code {code:.0f}, VGB {vgb:.3f} V, {state}")
+        print(f"# {prefix}: {decided * 1e9:.0f} ns, code {code:.0f}, VGB {vgb:.3f} V, "
+              f"{decision_state(low, high)}")
     print(f"{prefix}itail_code = {chosen}")
-    last_low, last_high = decisions[-1][2], decisions[-1][3]
-    print(f"{prefix}itail_in_window = {int(last_low < half and last_high < half)}")
+    low, high = flags_at(times, values, end)
+    print(f"{prefix}itail_in_window = {int(low < half and high < half)}")
 
     # hold, then steady state at the chosen code
-    print(f"{prefix}hold_drop_mv = "
-          f"{1e3 * oscillator.largest_drop(times, values[f'v({VGB})'], vdd, 0.0, hold):.2f}")
-    held = oscillator.cycle_edges(times, tank, hold - 20e-9, hold)
-    print(f"{prefix}held_amplitude_v = "
-          f"{np.mean(oscillator.cycle_amplitudes(times, tank, held)) / 2:.4f}")
+    if hold_figures:
+        print(f"{prefix}hold_drop_mv = "
+              f"{1e3 * oscillator.largest_drop(times, values[f'v({VGB})'], vdd, 0.0, hold):.2f}")
+        held = oscillator.cycle_edges(times, tank, hold - 20e-9, hold)
+        print(f"{prefix}held_amplitude_v = "
+              f"{np.mean(oscillator.cycle_amplitudes(times, tank, held)) / 2:.4f}")
     edges = oscillator.cycle_edges(times, tank, end - SETTLED_READ, end)
     amplitudes = oscillator.cycle_amplitudes(times, tank, edges)
     shares = [oscillator.conduction_share(times, values[DRAIN_CURRENT.format(device=device)],
@@ -194,43 +283,126 @@ def figures(prefix, times, values, decisions, chosen, hold, end=None):
     print(f"{prefix}vgb_v = {measure.average(times, values[f'v({VGB})'], end - 50e-9, end):.4f}")
     print(f"{prefix}tail_v = {measure.average(times, values[f'v({TAIL})'], end - 50e-9, end):.4f}")
 
-    # largest device voltages to the steady state, the varactors' over the whole run
-    stress = {"pair_vdg_v": 0.0, "pair_vds_v": 0.0}
-    for drain, gate in PAIR.values():
-        stress["pair_vdg_v"] = max(stress["pair_vdg_v"], oscillator.largest_difference(
-            times, values[f"v({drain})"], values[f"v({gate})"], 0.0, end))
-        stress["pair_vds_v"] = max(stress["pair_vds_v"], oscillator.largest_difference(
-            times, values[f"v({drain})"], values[f"v({TAIL})"], 0.0, end))
-    for name, gates in (("varactor_oxide_v", THIN_VARACTOR_GATES),
-                        ("thick_varactor_oxide_v", THICK_VARACTOR_GATES)):
-        stress[name] = max(oscillator.largest_difference(
-            times, values[f"v({gate})"], values["v(vctrl_osc)"], 0.0, times[-1]) for gate in gates)
-    stress["thick_varactor_oxide_v"] = max(stress["thick_varactor_oxide_v"], *(
-        oscillator.largest_difference(times, values[f"v({gate})"], values[f"v({TRACK_CHANNEL})"],
-                                      0.0, times[-1]) for gate in TRACK_GATES))
-
-    # band 7 leaves bit 3 off, so the bank's worst covers both states
-    cells = {name: tuple(values[f"v({node})"] for node in nodes) for name, nodes in BANK.items()}
-    (stress["bank_vdg_v"], gate_cell), (stress["bank_vds_v"], source_cell) = (
-        oscillator.bank_stress(times, cells, values["v(vss)"], 0.0, end))
+    stress, (gate_cell, source_cell) = device_stress(times, values, stress_from, stress_end)
     print(f"# {prefix}bank: drain-gate worst in {gate_cell}, drain-source worst in {source_cell}")
     for name, value in stress.items():
-        print(f"{prefix}{name} = {value:.3f}")
+        print(f"{prefix if print_stress else '# walk '}{name} = {value:.3f}")
+    return stress
 
 
-def main():
-    stop = HOLD + (HIGHEST_CODE - LOWEST_CODE + 1) * DWELL + STEADY + 2 * EXTREME_HOLD + 10e-9
-    times, values, decisions, chosen, elapsed = run_sequence(
-        "start", sequence_deck(stop, HOLD, DWELL, STEADY, probes=extremes()))
-    steady_end = decisions[-1][0] + STEADY
-    figures("", times, values, decisions, chosen, HOLD, steady_end)
+def rest_figures(times, values, hold, end):
+    """The hold and the first dwell at the lowest code: VGB's drop, the held swing, and the
+    device voltages over the whole run."""
+    prefix = ""
+    tank = values[f"v({TANK[0]})"] - values[f"v({TANK[1]})"]
+    print(f"{prefix}hold_drop_mv = "
+          f"{1e3 * oscillator.largest_drop(times, values[f'v({VGB})'], vdd, 0.0, hold):.2f}")
+    held = oscillator.cycle_edges(times, tank, hold - 20e-9, hold)
+    print(f"{prefix}held_amplitude_v = "
+          f"{np.mean(oscillator.cycle_amplitudes(times, tank, held)) / 2:.4f}")
+    stress, cells = device_stress(times, values, 0.0, end)
+    print(f"# rest bank: drain-gate worst in {cells[0]}, drain-source worst in {cells[1]}")
+    for name, value in stress.items():
+        print(f"# rest {name} = {value:.3f}")
+    return stress
 
-    # VCTRL reached at the end of each hold
+
+def walk_stop(first_code, hold, probes):
+    return (hold + (HIGHEST_CODE - first_code + 2) * DWELL + STEADY
+            + sum(duration for _, duration in probes) + 10e-9)
+
+
+def walk_deck(first_code, probes):
+    return sequence_deck(walk_stop(first_code, HOLD, probes), HOLD, DWELL, STEADY,
+                         first_code=first_code, probes=probes)
+
+
+def end_holds(prefix, times, values, steady_end):
+    """VCTRL reached at the end of each hold."""
     vctrl = values["v(vctrl_osc)"]
     for name, hold_end in (("vctrl_low_v", steady_end + EXTREME_HOLD),
                            ("vctrl_high_v", steady_end + 2 * EXTREME_HOLD)):
-        print(f"{name} = {measure.average(times, vctrl, hold_end - 5e-9, hold_end):.4f}")
-    print_cost("start", times.size, elapsed)
+        print(f"{prefix}{name} = {measure.average(times, vctrl, hold_end - 5e-9, hold_end):.4f}")
+    track = values[f"v({TRACK_CHANNEL})"]
+    for code, hold_end in zip(TRACK_ENDS, (steady_end + 2 * EXTREME_HOLD + TRACK_HOLD,
+                                           steady_end + 2 * EXTREME_HOLD + 2 * TRACK_HOLD)):
+        print(f"# {prefix}TRACK code {code}: node at "
+              f"{measure.average(times, track, hold_end - 5e-9, hold_end):.3f} V")
+
+
+def ci_run():
+    """From rest at the lowest code to the first decision, and beside it the walk from two codes
+    below the corner's chosen code, at the logic's pace."""
+    probes = extremes() + track_ends()
+    rest_stop = HOLD + 2 * DWELL + 10e-9
+    rest = start_sequence("rest", sequence_deck(rest_stop, HOLD, DWELL, 1e-9, most_decisions=1))
+    guess = CHOSEN_GUESS.get(env.get("SIGNOFF_PROCESS", ""), HIGHEST_CODE // 2)
+    first = max(guess - WALK_FROM_BELOW, LOWEST_CODE)
+    walk = start_sequence(f"walk{first}", walk_deck(first, probes))
+
+    times, values, decisions, _, elapsed = finish_sequence(rest)
+    _, code, low, high, vgb = decisions[0]
+    print(f"# rest: {decisions[0][0] * 1e9:.0f} ns, code {code:.0f}, VGB {vgb:.3f} V, "
+          f"{decision_state(low, high)}")
+    print(f"rest_lowest_code_high = {int(high > half)}")
+    rest_stress = rest_figures(times, values, HOLD, times[-1])
+    print_cost("rest", times.size, elapsed)
+
+    # A walk that stops at its first code did not come from below, so it runs again from two
+    # codes below that one.
+    while True:
+        times, values, decisions, chosen, elapsed = finish_sequence(walk)
+        print_cost(f"walk{first}", times.size, elapsed)
+        climbed = decisions[0][3] > half
+        if climbed or first == LOWEST_CODE:
+            break
+        first = max(chosen - WALK_FROM_BELOW, LOWEST_CODE)
+        print(f"# the walk stopped at its first code; again from code {first}")
+        walk = start_sequence(f"walk{first}", walk_deck(first, probes))
+    print(f"walk_first_code = {first}")
+    steady_end = decisions[-1][0] + STEADY
+    # The walk's own hold and release at its first code are no state of the logic's, so its
+    # device voltages count from its first decision.
+    walk_stress = figures("", times, values, decisions, chosen, HOLD, steady_end,
+                          stress_from=decisions[0][0], hold_figures=False, print_stress=False)
+    end_holds("", times, values, steady_end)
+
+    # the rows take the worse of the two runs
+    for name in walk_stress:
+        print(f"{name} = {max(rest_stress[name], walk_stress[name]):.3f}")
+
+
+def whole_walk():
+    """The whole walk from rest at the lowest code at the logic's pace (make start-walk)."""
+    probes = extremes() + track_ends()
+    times, values, decisions, chosen, elapsed = run_sequence(
+        "whole_walk", walk_deck(LOWEST_CODE, probes))
+    steady_end = decisions[-1][0] + STEADY
+    print(f"walk_minutes = {elapsed / 60:.1f}")
+    figures("", times, values, decisions, chosen, HOLD, steady_end)
+    end_holds("", times, values, steady_end)
+    print_cost("whole_walk", times.size, elapsed)
+
+
+def corner_environment():
+    """The corner's files and settings, for the whole walk outside signoff."""
+    names = [name for name in env if name.startswith("SIGNOFF_")] + ["SPICE_USERINIT_DIR"]
+    (run_dir / "environment").write_text("".join(f"{name}={env[name]}\n" for name in names
+                                                 if name in env))
+    print("environment_written = 1")
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "figures"
+    if mode == "setup":
+        corner_environment()
+        return
+    if mode == "walk":
+        whole_walk()
+    elif mode == "figures":
+        ci_run()
+    else:
+        raise measure.MeasureError(f"unknown mode {mode}")
 
 
 if __name__ == "__main__":

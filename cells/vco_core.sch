@@ -43,40 +43,6 @@ N 620 280 620 260 {lab=TAIL}
 N 540 380 560 380 {lab=VGB}
 N 560 380 560 310 {lab=VGB}
 N 560 310 580 310 {lab=VGB}
-N 620 340 620 400 {lab=X}
-N 620 400 1420 400 {lab=X}
-N -300 590 630 590 {lab=IB}
-N 630 590 670 590 {lab=IB}
-N 670 590 670 610 {lab=IB}
-N 630 590 630 640 {lab=IB}
-N 670 670 670 780 {lab=VSS}
-N 630 640 630 700 {lab=IB}
-N 820 430 820 400 {lab=X}
-N 820 490 820 610 {lab=}
-N 780 640 780 700 {lab=IB}
-N 820 670 820 780 {lab=VSS}
-N 1020 430 1020 400 {lab=X}
-N 1020 490 1020 520 {lab=}
-N 1020 580 1020 610 {lab=}
-N 980 550 960 550 {lab=ITAIL0}
-N 980 640 980 700 {lab=IB}
-N 1020 670 1020 780 {lab=VSS}
-N 1220 430 1220 400 {lab=X}
-N 1220 490 1220 520 {lab=}
-N 1220 580 1220 610 {lab=}
-N 1180 550 1160 550 {lab=ITAIL1}
-N 1180 640 1180 700 {lab=IB}
-N 1220 670 1220 780 {lab=VSS}
-N 1420 430 1420 400 {lab=X}
-N 1420 490 1420 520 {lab=}
-N 1420 580 1420 610 {lab=}
-N 1380 550 1360 550 {lab=ITAIL2}
-N 1380 640 1380 700 {lab=IB}
-N 1420 670 1420 780 {lab=VSS}
-N 630 700 780 700 {lab=IB}
-N 780 700 980 700 {lab=IB}
-N 980 700 1180 700 {lab=IB}
-N 1180 700 1380 700 {lab=IB}
 N 1700 260 1700 300 {lab=TAIL}
 N 1700 360 1700 780 {lab=VSS}
 N -300 780 2900 780 {lab=VSS}
@@ -168,16 +134,113 @@ N 2850 80 2850 80 {lab=VB1}
 N 2850 140 2850 140 {lab=VB0}
 N 2850 140 2850 290 {lab=VB0}
 N 2850 350 2850 780 {lab=VSS}
+N 300 440 1220 440 {lab=VDD}
+N -300 590 20 590 {lab=IB}
+N 20 590 20 710 {lab=IB}
+N -20 740 -20 650 {lab=IB}
+N -20 650 20 650 {lab=IB}
+N 20 650 100 650 {lab=IB}
+N 100 650 100 740 {lab=IB}
+N 100 650 200 650 {lab=IB}
+N 200 650 200 660 {lab=IB}
+N 20 770 20 780 {lab=VSS}
+N 140 770 140 780 {lab=VSS}
+N 240 770 240 780 {lab=VSS}
+N 240 690 240 710 {lab=A0}
+N 360 450 360 440 {lab=VDD}
+N 140 710 140 540 {lab=RA}
+N 140 540 240 540 {lab=RA}
+N 240 540 360 540 {lab=RA}
+N 360 540 360 520 {lab=RA}
+N 360 520 360 510 {lab=RA}
+N 240 630 240 540 {lab=RA}
+N 320 480 320 520 {lab=RA}
+N 320 520 360 520 {lab=RA}
+N 320 480 320 470 {lab=RA}
+N 320 470 420 470 {lab=RA}
+N 420 470 420 480 {lab=RA}
+N 420 470 520 470 {lab=RA}
+N 520 470 520 480 {lab=RA}
+N 460 450 460 440 {lab=VDD}
+N 560 450 560 440 {lab=VDD}
+N 560 510 560 550 {lab=B1}
+N 460 510 460 660 {lab=RB}
+N 460 660 560 660 {lab=RB}
+N 560 660 660 660 {lab=RB}
+N 660 660 660 690 {lab=RB}
+N 660 690 660 710 {lab=RB}
+N 560 610 560 660 {lab=RB}
+N 620 740 620 690 {lab=RB}
+N 620 690 660 690 {lab=RB}
+N 660 690 740 690 {lab=RB}
+N 740 690 740 740 {lab=RB}
+N 740 690 840 690 {lab=RB}
+N 840 690 840 660 {lab=RB}
+N 660 770 660 780 {lab=VSS}
+N 780 770 780 780 {lab=VSS}
+N 880 770 880 780 {lab=VSS}
+N 880 690 880 710 {lab=C2}
+N 1000 450 1000 440 {lab=VDD}
+N 780 710 780 540 {lab=RC}
+N 780 540 880 540 {lab=RC}
+N 880 540 1000 540 {lab=RC}
+N 1000 540 1000 520 {lab=RC}
+N 1000 520 1000 510 {lab=RC}
+N 880 630 880 540 {lab=RC}
+N 960 480 960 520 {lab=RC}
+N 960 520 1000 520 {lab=RC}
+N 960 480 960 470 {lab=RC}
+N 960 470 1060 470 {lab=RC}
+N 1060 470 1060 480 {lab=RC}
+N 1060 470 1160 470 {lab=RC}
+N 1160 470 1160 480 {lab=RC}
+N 1100 450 1100 440 {lab=VDD}
+N 1200 450 1200 440 {lab=VDD}
+N 1200 510 1200 550 {lab=D3}
+N 1100 510 1100 660 {lab=REF}
+N 1100 660 1200 660 {lab=REF}
+N 1200 660 1300 660 {lab=REF}
+N 1300 660 1300 690 {lab=REF}
+N 1300 690 1300 710 {lab=REF}
+N 1200 610 1200 660 {lab=REF}
+N 1260 740 1260 690 {lab=REF}
+N 1260 690 1300 690 {lab=REF}
+N 1300 660 1300 560 {lab=REF}
+N 1300 560 1380 560 {lab=REF}
+N 1380 560 1380 570 {lab=REF}
+N 1380 560 1480 560 {lab=REF}
+N 1480 560 1480 570 {lab=REF}
+N 1300 770 1300 780 {lab=VSS}
+N 1380 630 1380 680 {lab=TG}
+N 1380 680 1480 680 {lab=TG}
+N 1480 680 1580 680 {lab=TG}
+N 1580 680 1760 680 {lab=TG}
+N 1760 680 1760 740 {lab=TG}
+N 1480 630 1480 680 {lab=TG}
+N 1580 680 1580 690 {lab=TG}
+N 1580 750 1580 780 {lab=VSS}
+N 1800 770 1800 780 {lab=VSS}
+N 1900 770 1900 780 {lab=VSS}
+N 1760 680 1860 680 {lab=TG}
+N 1860 680 1860 740 {lab=TG}
+N 1800 690 1900 690 {lab=MTD}
+N 1900 690 1900 710 {lab=MTD}
+N 1800 650 1800 710 {lab=MTD}
+N 620 340 620 400 {lab=X}
+N 620 400 1800 400 {lab=X}
+N 1800 400 1800 590 {lab=X}
 C {devices/iopin.sym} -300 -500 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 780 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -300 0 1 {name=p3 lab=TP}
 C {devices/iopin.sym} -300 -360 0 1 {name=p4 lab=TN}
 C {devices/ipin.sym} -300 -420 0 0 {name=p5 lab=VCTRL}
 C {devices/ipin.sym} -300 380 0 0 {name=p6 lab=VGB}
-C {devices/ipin.sym} -300 640 0 0 {name=p7 lab=ITAIL2}
-C {devices/ipin.sym} -300 680 0 0 {name=p8 lab=ITAIL1}
-C {devices/ipin.sym} -300 720 0 0 {name=p9 lab=ITAIL0}
-C {devices/ipin.sym} -300 590 0 0 {name=p10 lab=IB}
+C {devices/ipin.sym} -300 620 0 0 {name=p7 lab=ITAIL3}
+C {devices/ipin.sym} -300 660 0 0 {name=p8 lab=ITAIL2}
+C {devices/ipin.sym} -300 700 0 0 {name=p9 lab=ITAIL1}
+C {devices/ipin.sym} -300 740 0 0 {name=p10 lab=ITAIL0}
+C {devices/ipin.sym} -300 590 0 0 {name=p11 lab=IB}
+C {devices/ipin.sym} -300 540 0 0 {name=p12 lab=TRACK_SET}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=M1 L=0.15 W=104 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 1 {name=M2 L=0.15 W=104 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l3 lab=VSS}
@@ -193,37 +256,6 @@ C {devices/lab_pin.sym} 60 110 0 1 {name=l12 lab=GP}
 C {devices/lab_pin.sym} 540 110 0 0 {name=l13 lab=GN}
 C {sky130_fd_pr/nfet_01v8.sym} 600 310 0 0 {name=MC L=0.15 W=1000 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 310 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l16 lab=X}
-C {sky130_fd_pr/nfet_01v8.sym} 650 640 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 670 640 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 820 460 0 0 {name=RF W=5.73 L=2.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 460 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=M4 L=0.5 W=176 nf=88 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 640 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1020 460 0 0 {name=RT0 W=5.73 L=4.41 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 460 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 640 0 0 {name=MM0 L=0.5 W=96 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 640 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MS0 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 550 0 0 {name=l28 lab=VSS}
-C {devices/lab_pin.sym} 960 550 0 0 {name=l29 lab=ITAIL0}
-C {sky130_fd_pr/res_high_po.sym} 1220 460 0 0 {name=RT1 W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 460 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MM1 L=0.5 W=192 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 640 0 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 550 0 0 {name=MS1 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 550 0 0 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 1160 550 0 0 {name=l36 lab=ITAIL1}
-C {sky130_fd_pr/res_high_po.sym} 1420 460 0 0 {name=RT2 W=5.73 L=1.1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 460 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=MM2 L=0.5 W=384 nf=192 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 640 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 550 0 0 {name=MS2 L=0.15 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 550 0 0 {name=l42 lab=VSS}
-C {devices/lab_pin.sym} 1360 550 0 0 {name=l43 lab=ITAIL2}
-C {devices/lab_pin.sym} -300 720 0 1 {name=l44 lab=ITAIL0}
-C {devices/lab_pin.sym} -300 680 0 1 {name=l45 lab=ITAIL1}
-C {devices/lab_pin.sym} -300 640 0 1 {name=l46 lab=ITAIL2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 330 0 0 {name=C4 W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 260 0 0 {name=l48 lab=TAIL}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -230 0 0 {name=C5 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -281,18 +313,6 @@ T {bridge, shunts R1 and R2 at 4 GHz} 240 190 0 0 0.2 0.2 {}
 T {gate bias, 10 ns to VGB} -180 300 0 0 0.2 0.2 {}
 T {as R1} 565 330 0 0 0.2 0.2 {}
 T {VGB to tail current, wide for a low drop} 640 290 0 0 0.2 0.2 {}
-T {IB diode, 20 uA} 520 680 0 0 0.2 0.2 {}
-T {drain R, 0.25 V at the cap} 845 440 0 0 0.2 0.2 {}
-T {88 x IB floor, held swing} 760 675 0 0 0.2 0.2 {}
-T {as RF, scaled} 1045 440 0 0 0.2 0.2 {}
-T {48 x IB} 960 675 0 0 0.2 0.2 {}
-T {switch, 30 mV at its share} 1030 560 0 0 0.2 0.2 {}
-T {as RF, scaled} 1245 440 0 0 0.2 0.2 {}
-T {96 x IB} 1160 675 0 0 0.2 0.2 {}
-T {switch, 30 mV at its share} 1230 560 0 0 0.2 0.2 {}
-T {as RF, scaled} 1445 440 0 0 0.2 0.2 {}
-T {192 x IB} 1360 675 0 0 0.2 0.2 {}
-T {switch, 30 mV at its share} 1430 560 0 0 0.2 0.2 {}
 T {tail, a few ohms at 8 GHz} 1725 310 0 0 0.2 0.2 {}
 T {coupling, 0.9 of the swing} 1920 -250 0 0 0.2 0.2 {}
 T {varactor, Q 250} 1970 -130 0 0 0.2 0.2 {}
@@ -316,3 +336,85 @@ T {sets VB2 at 1.45 V} 2875 -110 0 0 0.2 0.2 {}
 T {sets VB1 at 1.3 V} 2875 40 0 0 0.2 0.2 {}
 T {stagger step} 2875 100 0 0 0.2 0.2 {}
 T {lowest group, 1.0 V} 2875 310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -300 620 0 1 {name=l201 lab=ITAIL3}
+C {devices/lab_pin.sym} -300 660 0 1 {name=l202 lab=ITAIL2}
+C {devices/lab_pin.sym} -300 700 0 1 {name=l203 lab=ITAIL1}
+C {devices/lab_pin.sym} -300 740 0 1 {name=l204 lab=ITAIL0}
+C {devices/lab_pin.sym} -300 540 0 1 {name=l205 lab=TRACK_SET}
+C {devices/lab_pin.sym} 300 440 0 0 {name=l206 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 740 0 0 {name=M3 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 740 0 0 {name=l207 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 120 740 0 0 {name=MA L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 740 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 220 660 0 0 {name=MAX L=1 W=2.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 660 0 0 {name=l209 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 220 740 0 0 {name=MSA L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 740 0 0 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 200 740 0 0 {name=l211 lab=ITAIL0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 480 0 0 {name=PA L=1 W=11 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 360 480 0 0 {name=l212 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 480 0 0 {name=MB L=1 W=11 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 480 0 0 {name=l213 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 480 0 0 {name=MBX L=1 W=2.6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 560 480 0 0 {name=l214 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 540 580 0 0 {name=MSB L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 580 0 0 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 520 580 0 0 {name=l216 lab=ITAIL1}
+C {sky130_fd_pr/nfet_01v8.sym} 640 740 0 0 {name=NB L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 740 0 0 {name=l217 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 760 740 0 0 {name=MNC L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 740 0 0 {name=l218 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 860 660 0 0 {name=MNCX L=1 W=12.4 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 660 0 0 {name=l219 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 860 740 0 0 {name=MSC L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 740 0 0 {name=l220 lab=VSS}
+C {devices/lab_pin.sym} 840 740 0 0 {name=l221 lab=ITAIL2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 480 0 0 {name=PC L=1 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1000 480 0 0 {name=l222 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 480 0 0 {name=MPD L=1 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1100 480 0 0 {name=l223 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 480 0 0 {name=MPDX L=1 W=14.4 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1200 480 0 0 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 580 0 0 {name=MSD L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 580 0 0 {name=l225 lab=VSS}
+C {devices/lab_pin.sym} 1160 580 0 0 {name=l226 lab=ITAIL3}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 740 0 0 {name=N4 L=0.5 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 740 0 0 {name=l227 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1380 600 0 0 {name=RS W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1360 600 0 0 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 600 0 0 {name=MSS L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l229 lab=VSS}
+C {devices/lab_pin.sym} 1440 600 0 0 {name=l230 lab=TRACK_SET}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 720 0 0 {name=CS W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 740 0 0 {name=MT L=0.5 W=730 nf=365 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 740 0 0 {name=l231 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 740 0 0 {name=MTB L=0.5 W=730 nf=365 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 740 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 620 0 0 {name=RF W=11.5 L=1.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1780 620 0 0 {name=l233 lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l234 lab=X}
+C {devices/lab_pin.sym} 1300 560 0 0 {name=l235 lab=REF}
+C {devices/lab_pin.sym} 1760 680 0 1 {name=l236 lab=TG}
+T {IB diode, as MA so the ratio holds at every corner} 30 750 0 0 0.2 0.2 {}
+T {1 x IB, L 1 keeps each ratio over corners} 150 750 0 0 0.2 0.2 {}
+T {13 % of MA, bit 0} 250 670 0 0 0.2 0.2 {}
+T {switch at the source, full gate drive} 250 750 0 0 0.2 0.2 {}
+T {diode, 1 um fingers as MB} 370 455 0 0 0.2 0.2 {}
+T {as PA} 470 455 0 0 0.2 0.2 {}
+T {28 % of MB, bit 1} 570 455 0 0 0.2 0.2 {}
+T {switch, its source near 0.75 V} 570 590 0 0 0.2 0.2 {}
+T {diode, 2 um fingers} 670 750 0 0 0.2 0.2 {}
+T {as NB} 790 750 0 0 0.2 0.2 {}
+T {63 % of MNC, bit 2} 890 670 0 0 0.2 0.2 {}
+T {switch at the source} 890 750 0 0 0.2 0.2 {}
+T {diode, 1 um fingers} 1010 455 0 0 0.2 0.2 {}
+T {as PC} 1110 455 0 0 0.2 0.2 {}
+T {166 % of MPD, bit 3} 1210 455 0 0 0.2 0.2 {}
+T {switch, 100 uA at code 15} 1210 590 0 0 0.2 0.2 {}
+T {reference, 2 um fingers as MT} 1310 750 0 0 0.2 0.2 {}
+T {slew R, 100 kohm, about 1 us after lock} 1405 580 0 0 0.2 0.2 {}
+T {bypass until lock, a few ns} 1490 610 0 0 0.2 0.2 {}
+T {slew C, 3.2 pF beside 7 pF of MT and MTB gates} 1605 710 0 0 0.2 0.2 {}
+T {tail cap, with MTB 66 x N4, 79 to 465 x IB} 1810 750 0 0 0.2 0.2 {}
+T {as MT, two for the model bins, wide for headroom} 1910 750 0 0 0.2 0.2 {}
+T {drain R, 0.25 V at 8.5 mA} 1825 600 0 0 0.2 0.2 {}

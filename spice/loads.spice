@@ -33,11 +33,11 @@ Cw_outp OUTP VSS 10f
 Cw_outn OUTN VSS 10f
 .ends tank_loads
 
-.subckt loaded_vco VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
+.subckt loaded_vco VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL3 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
 + VGB_LO VGB_HI EN D5 D4 D3 D2 D1 D0 ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac
 + TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
 
-xvco VDD VSS TP TN VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
+xvco VDD VSS TP TN VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL3 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
 + VGB_LO VGB_HI ib_vco ib_env TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET vco
 xloads VDD VSS TP TN EN D5 D4 D3 D2 D1 D0 ib_div4 ib_div2 ib_c2c ib_buf ib_dac tank_loads
 

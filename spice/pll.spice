@@ -44,12 +44,12 @@ Cw_ib_mon ib_mon VSS 20f
 * clock path: oscillator, feedback divider, output and duty corrector
 * The loop bench runs it open-loop with VCTRL forced, so it holds the tank's
 * wire loads and every load of the tank.
-.subckt clock_path VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
+.subckt clock_path VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL3 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
 + VGB_LO VGB_HI EN D5 D4 D3 D2 D1 D0 CHOP CMP OUTP OUTN FB
 + ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
 
 * oscillator
-xvco VDD VSS TP TN VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
+xvco VDD VSS TP TN VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL3 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
 + VGB_LO VGB_HI ib_vco ib_env TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET vco
 
 * feedback divider
@@ -63,14 +63,14 @@ Cw_tp TP VSS 5f
 Cw_tn TN VSS 5f
 .ends clock_path
 
-.subckt pll VDD VSS REF_IN OUTP OUTN EN_BIAS BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0
+.subckt pll VDD VSS REF_IN OUTP OUTN EN_BIAS BAND3 BAND2 BAND1 BAND0 ITAIL3 ITAIL2 ITAIL1 ITAIL0
 + HOLD_VCTRL HOLD_VGB EN D5 D4 D3 D2 D1 D0 CHOP
 + CLK62 FB LOCK_WIN VLO VMID VHI VGB_LO VGB_HI CMP TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
 
 xloop VDD VSS REF_IN FB VCTRL EN_BIAS HOLD_VCTRL CLK62 LOCK_WIN VLO VMID VHI
 + ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det loop_path
 
-xclock VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
+xclock VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 ITAIL3 ITAIL2 ITAIL1 ITAIL0 HOLD_VGB CLK62
 + VGB_LO VGB_HI EN D5 D4 D3 D2 D1 D0 CHOP CMP OUTP OUTN FB
 + ib_vco ib_env ib_div4 ib_div2 ib_c2c ib_buf ib_dac ib_det TRACK3 TRACK2 TRACK1 TRACK0 TRACK_SET
 + clock_path
