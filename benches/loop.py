@@ -29,9 +29,9 @@ VCTRL_DWELL = 8e-9
 VCTRL_POINTS = np.round(np.arange(0.4, 1.401, 0.1), 2)
 TRIM_BAND = 7
 TRIM_RUN = 200e-9
-# codes that the 3-bit trim kept in the clean-clone CI run of 500a91f, moved onto the 4-bit
-# trim's current; a wrong guess costs one more round of the bisection
-TRIM_GUESS = {"tt": 7, "ss": 14, "ff": 1}
+# codes that the start bench kept at each corner (signoff sim of osc_start on the schematic of
+# 7032ddc); a wrong guess costs one more round of the bisection
+TRIM_GUESS = {"tt": 7, "ss": 13, "ff": 1}
 TAIL_CODES = 2 ** TAIL_BITS
 TRIM_VECTORS = ("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)",
                 "v(xclock.xvco.xenv.env)", "v(xclock.tp)", "v(xclock.tn)")
@@ -121,14 +121,14 @@ def tail_trim():
     The logic steps the tail up from its lowest code until VGB_HI falls, that is
     until the swing no longer asks for more current. VGB falls as the code
     rises, so the lowest code with VGB_HI low is found from the corner's guess,
-    the codes either side of it and one code four away, run side by side, and
-    then by bisection of what is left. Also returns each visited code's settled VGB and
+    the code below it and one code four away, run side by side, and then by
+    bisection of what is left. Also returns each visited code's settled VGB and
     the time VGB took from the hold's release to come within 1/e of it, and the
     chosen code's settled state for the warm runs.
     """
     guess = TRIM_GUESS.get(env.get("SIGNOFF_PROCESS", ""), TAIL_CODES // 2)
     far = guess - 4 if guess >= TAIL_CODES // 2 else guess + 4
-    first = sorted({max(guess - 1, 0), guess, min(guess + 1, TAIL_CODES - 1), far})
+    first = sorted({max(guess - 1, 0), guess, far})
     visited, flags, states = {}, {}, {}
 
     def collect(jobs):

@@ -25,12 +25,17 @@ SETTLED_READ = 150e-9
 # VCTRL held at each end of the pump's range after the steady state, five of the
 # varactor gates' bias time constants (50 kohm on about 0.4 pF)
 EXTREME_HOLD = 100e-9
-# TRACK at each end code with TRACK_SET high, whose bypass moves the TRACK node in a few ns
-TRACK_HOLD = 60e-9
+# TRACK at each end code. Even bypassed, TRACK's node follows the ladder with about 0.4 us (60
+# ns moved it 14 % of the way at ss), so the CI run starts a run at each end code from its
+# operating point, and only the whole walk holds each end for four time constants.
+TRACK_HOLD = 1.5e-6
 TRACK_ENDS = (0, 2 ** TRACK_BITS - 1)
-# The CI run walks from two codes below the code that the whole walk kept at the corner
-# (make start-walk); a guess too low costs a longer walk, one too high a second run.
-CHOSEN_GUESS = {"tt": 7, "ss": 14, "ff": 1}
+# the end-code runs read the devices once VGB has settled, one dwell after the release
+TRACK_SETTLED = DWELL
+# The CI run walks from two codes below the code that the start bench kept at the corner
+# (signoff sim on the schematic of 7032ddc); a guess too low costs a longer walk, one too high
+# a second run.
+CHOSEN_GUESS = {"tt": 7, "ss": 13, "ff": 1}
 WALK_FROM_BELOW = 2
 
 # a 1 mV differential kick stands in for the noise that the transient lacks
@@ -64,7 +69,8 @@ def vectors():
 
 
 def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST_CODE,
-                  both_ways=False, probes=(), first_wait=None, most_decisions=None):
+                  both_ways=False, probes=(), first_wait=None, most_decisions=None,
+                  track_code=None):
     """The oscillator in its place, with the start sequence run by the control block.
 
     The logic's outputs are sources behind 1 kohm and a wire's 20 fF, so they
@@ -73,7 +79,8 @@ def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST
     default, as the logic settles for one). The start-up search steps up while
     VGB_HI is set and then steps back once if VGB_LO is set; the tracker after
     lock (both_ways) steps either way until neither is set. The sequence stops
-    after most_decisions decisions where given. Each probe
+    after most_decisions decisions where given. TRACK sits at track_code (its
+    centre by default) from the operating point on. Each probe
     (((source, value), ...), time) then alters sources after the steady state
     and runs on for its time.
     """
@@ -86,6 +93,9 @@ def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST
         f"ikick xclock.tn xclock.tp pulse(0 {kick:.4e} 1n 1p 1p {KICK_WIDTH:g} 1)",
         *oscillator_loads(vctrl="vctrl_osc"),
     ]
+    if track_code is not None:
+        lines = [line for line in lines if not line.startswith("vtrack")]
+        lines += track_sources(track_code)
     tail = zip(reversed(range(TAIL_BITS)), bits(first_code, TAIL_BITS))
     for name, value in [("hold_vgb", 1), *[(f"itail{bit}", v) for bit, v in tail]]:
         lines += [f"v{name} {name}_source 0 {vdd * value:g}", f"r{name} {name}_source {name} 1k",
@@ -317,36 +327,55 @@ def walk_deck(first_code, probes):
                          first_code=first_code, probes=probes)
 
 
-def end_holds(prefix, times, values, steady_end):
-    """VCTRL reached at the end of each hold."""
+def end_holds(prefix, times, values, steady_end, track=False):
+    """VCTRL reached at the end of each hold, and TRACK's node at the end of its holds."""
     vctrl = values["v(vctrl_osc)"]
     for name, hold_end in (("vctrl_low_v", steady_end + EXTREME_HOLD),
                            ("vctrl_high_v", steady_end + 2 * EXTREME_HOLD)):
         print(f"{prefix}{name} = {measure.average(times, vctrl, hold_end - 5e-9, hold_end):.4f}")
-    track = values[f"v({TRACK_CHANNEL})"]
+    if not track:
+        return
+    node = values[f"v({TRACK_CHANNEL})"]
     for code, hold_end in zip(TRACK_ENDS, (steady_end + 2 * EXTREME_HOLD + TRACK_HOLD,
                                            steady_end + 2 * EXTREME_HOLD + 2 * TRACK_HOLD)):
         print(f"# {prefix}TRACK code {code}: node at "
-              f"{measure.average(times, track, hold_end - 5e-9, hold_end):.3f} V")
+              f"{measure.average(times, node, hold_end - 5e-9, hold_end):.3f} V")
 
 
 def ci_run():
-    """From rest at the lowest code to the first decision, and beside it the walk from two codes
-    below the corner's chosen code, at the logic's pace."""
-    probes = extremes() + track_ends()
-    rest_stop = HOLD + 2 * DWELL + 10e-9
-    rest = start_sequence("rest", sequence_deck(rest_stop, HOLD, DWELL, 1e-9, most_decisions=1))
+    """From rest at the lowest code to the first decision, the walk from two codes below the
+    corner's chosen code at the logic's pace, and a run at that code with TRACK at each end
+    code, at most three runs at once."""
     guess = CHOSEN_GUESS.get(env.get("SIGNOFF_PROCESS", ""), HIGHEST_CODE // 2)
     first = max(guess - WALK_FROM_BELOW, LOWEST_CODE)
-    walk = start_sequence(f"walk{first}", walk_deck(first, probes))
+    walk = start_sequence(f"walk{first}", walk_deck(first, extremes()))
+    rest_stop = HOLD + 2 * DWELL + 10e-9
+    rest = start_sequence("rest", sequence_deck(rest_stop, HOLD, DWELL, 1e-9, most_decisions=1))
+
+    def track_run(code):
+        return start_sequence(f"track{code}", sequence_deck(
+            rest_stop, HOLD, DWELL, 1e-9, first_code=guess, most_decisions=1, track_code=code))
+
+    ends = [track_run(TRACK_ENDS[0])]
 
     times, values, decisions, _, elapsed = finish_sequence(rest)
     _, code, low, high, vgb = decisions[0]
     print(f"# rest: {decisions[0][0] * 1e9:.0f} ns, code {code:.0f}, VGB {vgb:.3f} V, "
           f"{decision_state(low, high)}")
     print(f"rest_lowest_code_high = {int(high > half)}")
-    rest_stress = rest_figures(times, values, HOLD, times[-1])
+    stresses = {"rest": rest_figures(times, values, HOLD, times[-1])}
     print_cost("rest", times.size, elapsed)
+    ends.append(track_run(TRACK_ENDS[1]))
+
+    for code, job in zip(TRACK_ENDS, ends):
+        times, values, _, _, elapsed = finish_sequence(job)
+        stress, cells = device_stress(times, values, HOLD + TRACK_SETTLED, times[-1])
+        for name, value in stress.items():
+            print(f"# track {code} {name} = {value:.3f}")
+        track = values[f"v({TRACK_CHANNEL})"]
+        print(f"# track {code}: TRACK node at {track[-1]:.3f} V, tail code {guess}")
+        stresses[f"track{code}"] = stress
+        print_cost(f"track{code}", times.size, elapsed)
 
     # A walk that stops at its first code did not come from below, so it runs again from two
     # codes below that one.
@@ -358,18 +387,19 @@ def ci_run():
             break
         first = max(chosen - WALK_FROM_BELOW, LOWEST_CODE)
         print(f"# the walk stopped at its first code; again from code {first}")
-        walk = start_sequence(f"walk{first}", walk_deck(first, probes))
+        walk = start_sequence(f"walk{first}", walk_deck(first, extremes()))
     print(f"walk_first_code = {first}")
     steady_end = decisions[-1][0] + STEADY
     # The walk's own hold and release at its first code are no state of the logic's, so its
     # device voltages count from its first decision.
-    walk_stress = figures("", times, values, decisions, chosen, HOLD, steady_end,
-                          stress_from=decisions[0][0], hold_figures=False, print_stress=False)
+    stresses["walk"] = figures("", times, values, decisions, chosen, HOLD, steady_end,
+                               stress_from=decisions[0][0], hold_figures=False,
+                               print_stress=False)
     end_holds("", times, values, steady_end)
 
-    # the rows take the worse of the two runs
-    for name in walk_stress:
-        print(f"{name} = {max(rest_stress[name], walk_stress[name]):.3f}")
+    # the rows take the worst of the runs
+    for name in stresses["walk"]:
+        print(f"{name} = {max(stress[name] for stress in stresses.values()):.3f}")
 
 
 def whole_walk():
@@ -380,7 +410,7 @@ def whole_walk():
     steady_end = decisions[-1][0] + STEADY
     print(f"walk_minutes = {elapsed / 60:.1f}")
     figures("", times, values, decisions, chosen, HOLD, steady_end)
-    end_holds("", times, values, steady_end)
+    end_holds("", times, values, steady_end, track=True)
     print_cost("whole_walk", times.size, elapsed)
 
 

@@ -412,6 +412,55 @@ TRACK filter resistor drawn short
    5.97 us at tt, which falls under 5 us at ff. res_high_po 0.35 um wide is about 1 kohm/um at tt,
    and the resistor is now 1110 um.
 
+Tail DAC ratios from the model's width bins
+   The geometric trim multiplies a reference through four mirror stages, one a bit, each with a
+   switched extra device beside its base device. Drawn first with 0.5 and 1 um fingers, the
+   bit-2 stage gave 1.35 instead of 13/8 in a scratch DC sweep of the core, and a 5-finger nfet
+   carried 0.7 times the current a finger of an 8-finger one at the same bias, since the kit bins
+   its nfet on total width. The 0.5 um fingers at L 0.5 also stopped ngspice with a fatal BSIM
+   parameter error at tt, and one 1392 um tail device found no model bin. The nfet stages now use
+   2 um fingers, each extra device is sized from the sweep rather than counted in fingers, and
+   the tail device is two of 730 um.
+
+Tail DAC switches starved at their source
+   With the switch of an nfet stage in the drain, its source sat near 0.9 V below the pfet
+   diode, and with the body effect the switch passed only part of the extra device's current.
+   Those switches are now at the extra devices' sources, with the full gate drive.
+
+Tail DAC spread over corners
+   At L 0.5 each mirror stage's output ran about 10 % above its diode's current through the
+   higher drain voltage, so code 0 came out at 79, 71 and 87 x IB at tt, ss and ff: low at ss,
+   where the top code is needed, and high at ff, where code 0 must stay below the Class-C
+   window. The chain's mirrors are now at L 1 and the IB diode matches the first stage, which
+   gives 79, 76 and 82 x IB, and 465, 447 and 485 x IB at code 15 (scratch DC sweep with 20 uA
+   of IB, X held at 0.9 V).
+
+No spare code at ff on the first 4-bit scale
+   With code 0 at 82 x IB at ff (scratch sweep with 20 uA of IB), the start bench at ff found VGB
+   at 1.281 V, inside the window, at the first decision at code 0, so the trim kept code 0 with no
+   code spare below it. A run held at code 1 (92 x IB) put VGB at 0.928 V, under the window, and
+   the pair's drain-gate voltage at 2.19 V (``signoff sim signoff/antclk.toml osc_start --corner
+   ff`` on the schematic of commit 7032ddc), the overstress of one step too many. The reference
+   diode went from 22 to 24 um, which puts code 0 at 72, 69 and 75 x IB and code 15 at 435, 418
+   and 452 x IB at tt, ss and ff in the same sweep.
+
+Class-C at ss on the 4-bit trim
+   With the geometric trim the start bench at ss climbed from code 10 (VGB 1.492 V) through 11
+   (1.405 V) to 12 (1.301 V, inside the window) and read 45.06 % conduction against the row's 45 %
+   (``signoff sim signoff/antclk.toml osc_start --corner ss`` on the schematic of commit
+   7032ddc), where the 3-bit trim's top code had left VGB at 1.243 V and 44.8 %. The logic keeps
+   the first code whose VGB is below VGB_HI, and one 13 % code moves VGB by about 0.1 V at ss,
+   so the kept VGB lies anywhere in the top 0.1 V of the window and conduction between about
+   44.8 and 45.1 % whatever the trim's scale. The margin has to come from the window's upper
+   threshold at ss or from the pair's conduction at a given VGB, not from the trim. Open.
+
+TRACK's end codes in the start walk
+   The start bench first held TRACK at code 0 and then 15 for 60 ns each after the VCTRL holds,
+   with TRACK_SET high. Bypassed, TRACK's node still follows the ladder's 75 kohm segments on
+   its 6 pF filter capacitor, about 0.4 us, and at ss it only moved from 0.85 to 0.73 V and back
+   to 0.85 V. The CI run now starts one short run at each end code from its operating point, at
+   the corner's chosen tail code, and the whole walk holds each end for 1.5 us.
+
 Divider
 -------
 
