@@ -444,6 +444,15 @@ No spare code at ff on the first 4-bit scale
    diode went from 22 to 24 um, which puts code 0 at 72, 69 and 75 x IB and code 15 at 435, 418
    and 452 x IB at tt, ss and ff in the same sweep.
 
+Pair's drain-gate voltage at ff in the new states
+   Once the start bench read the pair over the VCTRL holds and with TRACK at its end codes, ff
+   missed ``pair_drain_gate``: 2.066 V over the walk with its VCTRL holds, 2.033 V with TRACK at
+   code 15 and 1.921 V at code 0, all at tail code 1 (85 x IB, VGB settling at 1.094 V), where
+   the steady state alone had stayed under 1.95 V in earlier designs (``signoff sim
+   signoff/antclk.toml osc_start --corner ff`` on the schematic of commit 3d6b13e). The trim's
+   code 0 (75 x IB) asks for more current, so a finer step cannot lower the current that the
+   start keeps; the pair's drain-gate voltage at ff with VGB near the window's floor is open.
+
 Class-C at ss on the 4-bit trim
    With the geometric trim the start bench at ss climbed from code 10 (VGB 1.492 V) through 11
    (1.405 V) to 12 (1.301 V, inside the window) and read 45.06 % conduction against the row's 45 %
