@@ -460,8 +460,10 @@ Class-C at ss on the 4-bit trim
    7032ddc), where the 3-bit trim's top code had left VGB at 1.243 V and 44.8 %. The logic keeps
    the first code whose VGB is below VGB_HI, and one 13 % code moves VGB by about 0.1 V at ss,
    so the kept VGB lies anywhere in the top 0.1 V of the window and conduction between about
-   44.8 and 45.1 % whatever the trim's scale. The margin has to come from the window's upper
-   threshold at ss or from the pair's conduction at a given VGB, not from the trim. Open.
+   44.8 and 45.1 % whatever the trim's scale. With the trim 8 % lower (commit 3d6b13e) the walk
+   went from code 11 (1.467 V) through 12 (1.325 V) to 13 (1.296 V) and read 45.02 %. The margin
+   has to come from the window's upper threshold at ss or from the pair's conduction at a given
+   VGB, not from the trim. Open.
 
 TRACK's end codes in the start walk
    The start bench first held TRACK at code 0 and then 15 for 60 ns each after the VCTRL holds,
