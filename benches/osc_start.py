@@ -35,7 +35,7 @@ TRACK_SETTLED = DWELL
 # The CI run walks from two codes below the code that the start bench kept at the corner
 # (signoff sim on the schematic of 7032ddc); a guess too low costs a longer walk, one too high
 # a second run.
-CHOSEN_GUESS = {"tt": 7, "ss": 13, "ff": 1}
+CHOSEN_GUESS = {"tt": 7, "ss": 14, "ff": 0}
 WALK_FROM_BELOW = 2
 
 # a 1 mV differential kick stands in for the noise that the transient lacks
@@ -352,11 +352,22 @@ def ci_run():
     rest_stop = HOLD + 2 * DWELL + 10e-9
     rest = start_sequence("rest", sequence_deck(rest_stop, HOLD, DWELL, 1e-9, most_decisions=1))
 
-    def track_run(code):
-        return start_sequence(f"track{code}", sequence_deck(
-            rest_stop, HOLD, DWELL, 1e-9, first_code=guess, most_decisions=1, track_code=code))
+    def track_run(code, tail):
+        return start_sequence(f"track{code}_tail{tail}", sequence_deck(
+            rest_stop, HOLD, DWELL, 1e-9, first_code=tail, most_decisions=1, track_code=code))
 
-    ends = [track_run(TRACK_ENDS[0])]
+    def track_figures(ends, tail):
+        for code, job in zip(TRACK_ENDS, ends):
+            times, values, _, _, elapsed = finish_sequence(job)
+            stress, _ = device_stress(times, values, HOLD + TRACK_SETTLED, times[-1])
+            for name, value in stress.items():
+                print(f"# track {code} {name} = {value:.3f}")
+            track = values[f"v({TRACK_CHANNEL})"]
+            print(f"# track {code}: TRACK node at {track[-1]:.3f} V, tail code {tail}")
+            stresses[f"track{code}"] = stress
+            print_cost(f"track{code}_tail{tail}", times.size, elapsed)
+
+    ends = [track_run(TRACK_ENDS[0], guess)]
 
     times, values, decisions, _, elapsed = finish_sequence(rest)
     _, code, low, high, vgb = decisions[0]
@@ -365,17 +376,8 @@ def ci_run():
     print(f"rest_lowest_code_high = {int(high > half)}")
     stresses = {"rest": rest_figures(times, values, HOLD, times[-1])}
     print_cost("rest", times.size, elapsed)
-    ends.append(track_run(TRACK_ENDS[1]))
-
-    for code, job in zip(TRACK_ENDS, ends):
-        times, values, _, _, elapsed = finish_sequence(job)
-        stress, cells = device_stress(times, values, HOLD + TRACK_SETTLED, times[-1])
-        for name, value in stress.items():
-            print(f"# track {code} {name} = {value:.3f}")
-        track = values[f"v({TRACK_CHANNEL})"]
-        print(f"# track {code}: TRACK node at {track[-1]:.3f} V, tail code {guess}")
-        stresses[f"track{code}"] = stress
-        print_cost(f"track{code}", times.size, elapsed)
+    ends.append(track_run(TRACK_ENDS[1], guess))
+    track_figures(ends, guess)
 
     # A walk that stops at its first code did not come from below, so it runs again from two
     # codes below that one.
@@ -389,17 +391,27 @@ def ci_run():
         print(f"# the walk stopped at its first code; again from code {first}")
         walk = start_sequence(f"walk{first}", walk_deck(first, extremes()))
     print(f"walk_first_code = {first}")
+
+    # the TRACK runs started at the corner's guess, so they run again where the walk kept another
+    if chosen != guess:
+        print(f"# the walk kept code {chosen}, not {guess}; TRACK's end codes run again")
+        track_figures([track_run(code, chosen) for code in TRACK_ENDS], chosen)
     steady_end = decisions[-1][0] + STEADY
     # The walk's own hold and release at its first code are no state of the logic's, so its
     # device voltages count from its first decision.
     stresses["walk"] = figures("", times, values, decisions, chosen, HOLD, steady_end,
-                               stress_from=decisions[0][0], hold_figures=False,
-                               print_stress=False)
+                               stress_from=decisions[0][0], stress_end=steady_end,
+                               hold_figures=False, print_stress=False)
+    stresses["holds"], _ = device_stress(times, values, steady_end, times[-1])
     end_holds("", times, values, steady_end)
 
-    # the rows take the worst of the runs
+    # The pair's drain-gate row keeps the states it has always read; the VCTRL holds and
+    # TRACK's end codes have a row of their own.
+    held = [name for name in stresses if name == "holds" or name.startswith("track")]
+    print(f"pair_vdg_held_v = {max(stresses[name]['pair_vdg_v'] for name in held):.3f}")
     for name in stresses["walk"]:
-        print(f"{name} = {max(stress[name] for stress in stresses.values()):.3f}")
+        runs = [run for run in stresses if name != "pair_vdg_v" or run not in held]
+        print(f"{name} = {max(stresses[run][name] for run in runs):.3f}")
 
 
 def whole_walk():

@@ -292,8 +292,8 @@ C {devices/lab_pin.sym} 1000 20 0 0 {name=l19 lab=ENV}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -200 0 0 {name=M4 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -200 0 0 {name=l21 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 80 0 0 {name=C3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R3 W=1 L=39.6 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1400 -160 0 0 {name=R4 W=1 L=38.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R3 W=1 L=45.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -160 0 0 {name=R4 W=1 L=33.0 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1400 -20 0 0 {name=R5 W=1 L=47.0 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1400 120 0 0 {name=R6 W=1 L=45.0 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1400 260 0 0 {name=R7 W=1 L=10.0 model=res_high_po spiceprefix=X mult=1}
@@ -463,7 +463,7 @@ T {detector follower} 840 160 0 0 0.2 0.2 {}
 T {as M8} 1110 120 0 0 0.2 0.2 {}
 T {detector load, 5 uA} 1010 -220 0 0 0.2 0.2 {}
 T {envelope hold} 1225 90 0 0 0.2 0.2 {}
-T {reference divider, window 0.57 to 0.78 of VDD} 1425 -320 0 0 0.2 0.2 {}
+T {reference divider, window 0.57 to 0.75 of VDD} 1425 -320 0 0 0.2 0.2 {}
 T {window width} 1425 -170 0 0 0.2 0.2 {}
 T {VLO to detector bias} 1425 -30 0 0 0.2 0.2 {}
 T {swing reference, VD - VR} 1425 110 0 0 0.2 0.2 {}

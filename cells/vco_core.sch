@@ -378,7 +378,7 @@ C {devices/lab_pin.sym} 1200 480 0 0 {name=l224 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 580 0 0 {name=MSD L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 580 0 0 {name=l225 lab=VSS}
 C {devices/lab_pin.sym} 1160 580 0 0 {name=l226 lab=ITAIL3}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 740 0 0 {name=N4 L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 740 0 0 {name=N4 L=0.5 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 740 0 0 {name=l227 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1380 600 0 0 {name=RS W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 600 0 0 {name=l228 lab=VSS}
@@ -415,6 +415,6 @@ T {reference, 2 um fingers as MT} 1310 750 0 0 0.2 0.2 {}
 T {slew R, 100 kohm, about 1 us after lock} 1405 580 0 0 0.2 0.2 {}
 T {bypass until lock, a few ns} 1490 610 0 0 0.2 0.2 {}
 T {slew C, 3.2 pF beside 7 pF of MT and MTB gates} 1605 710 0 0 0.2 0.2 {}
-T {tail cap, with MTB 61 x N4, 72 to 430 x IB} 1810 750 0 0 0.2 0.2 {}
+T {tail cap, with MTB 66 x N4, 79 to 465 x IB} 1810 750 0 0 0.2 0.2 {}
 T {as MT, two for the model bins, wide for headroom} 1910 750 0 0 0.2 0.2 {}
 T {drain R, 0.25 V at 8.5 mA} 1825 600 0 0 0.2 0.2 {}

@@ -473,7 +473,7 @@ Pair stress at the temperature ends at ff
    the Class-C window at ff, and the fix is the finer tail trim (the open tail trim note above).
    Shorter native TRACK varactors (L 0.5 against 0.9 um) would also cut their loss, at the cost
    of wider devices.
-=======
+
 Tail DAC ratios from the model's width bins
    The geometric trim multiplies a reference through four mirror stages, one a bit, each with a
    switched extra device beside its base device. Drawn first with 0.5 and 1 um fingers, the
