@@ -99,7 +99,7 @@ def pump_path(ref_edges, fb_edges, vctrl):
         "vpump vctrl_pump vctrl 0",
         "xfilter vctrl vss loop_filter",
         "xmon vdd vss vctrl clk62 vlo vmid vhi ib_mon vctrl_mon",
-        "xvaractor vdd vss vdd vdd vctrl vss vss vss vss ib_vco vco_core",
+        "xvaractor vdd vss vdd vdd vctrl vss vss vss vss vss ib_vco vdd vco_core",
         # wire loads of the loop's path and the logic's inputs; FB gets REF's wire, so
         # the two paths from the sources match and the figure is the detector's and pump's
         "cw_ref ref vss 10f",

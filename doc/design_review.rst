@@ -444,10 +444,14 @@ thick-oxide device (T1 to T5).
      - The start bench ended at code 7, the top, at ss and at code 0, the bottom, at ff, and each
        ITAIL change after lock was a step (17 ps of FB for one code at tt).
      - medium
-     - Not in the design yet. A geometric 4-bit trim of about 13 % a code with a 1.04 us RC on the
-       tail's reference worked at tt and ff, but was taken out for CI's time (Design failures,
-       Oscillator, tail trim attempt 1).
-     - Not covered yet (``signoff/pending``, tail-trim and tail-slew).
+     - A geometric 4-bit trim of about 13 % a code (about 79 to 465 x IB), walked one code at a
+       time, and an RC of 1.03 us on the tail's reference after lock, bypassed by TRACK_SET before
+       lock. The start bench keeps codes 7, 14 and 0 at tt, ss and ff, so ff has no spare code
+       below (Design failures, Oscillator).
+     - ``class_c`` and the stress rows of the ``osc_start`` bench at every corner. FB's move for
+       one slewed code is an estimate, 10 ps against 32 ps unslewed, from the lean deck's
+       frequency step fed to the model (README). The spare code at ff is open
+       (``signoff/pending``, tail-trim).
    * - M6
      - Smaller findings: the duty bench calibrates at a swing from a short tail walk, the jitter
        estimate leaves out the dividers and the detector's flip-flops, the loop bench types
@@ -501,8 +505,9 @@ thick-oxide device (T1 to T5).
      - At ff and -40 C the Class-C window spans about 84 to 96 x IB, and one 48 x IB code is +55 %
        at code 0, so after the tracker's step at 125 C the pair's drain-gate voltage is 1.954 V.
      - high
-     - Not in the design yet, as M5.
-     - Not covered yet (``signoff/pending``, osc-ff-hot-drain-gate and tail-trim).
+     - The 4-bit trim of M5.
+     - ``pair_drain_gate_temperature`` from the ``osc_temp`` bench, which walks the tail at each
+       temperature end at every corner.
    * - N5
      - With every bench at 15 minutes CI still takes about 59 minutes before the layout, because the
        loop bench starts late and the model bench's fault follows it.
@@ -528,8 +533,8 @@ thick-oxide device (T1 to T5).
      - With 48 x IB codes the start search at ff either leaves Class-C at code 0 or lands at 1.36 to
        1.55 times the need at code 1.
      - high
-     - Not in the design yet, as M5.
-     - Not covered yet, as M5.
+     - The 4-bit trim of M5, walked one code at a time from code 0.
+     - The ``osc_start`` bench at ff, which reads the pair over the walk (``pair_drain_gate``).
    * - T4
      - TRACK on an existing group's bias collapses Kvco, so the ss search raises CAL_FAIL.
      - medium
@@ -539,5 +544,79 @@ thick-oxide device (T1 to T5).
      - A walk of 16 codes at the logic's pace would make the start bench the longest, and one TRACK
        step on the whole transistor loop is a million steps.
      - high
-     - The start bench keeps its 150 ns walk on the 3-bit trim.
-     - Not covered yet (``signoff/pending``, start-logic-pace).
+     - The start bench walks at the logic's pace (first decision 512 ns after release, then 256
+       ns a code) from two codes below the corner's kept code, after a run from rest at code 0
+       to its first decision. The whole walk is ``make start-walk CORNER=...``.
+     - The ``osc_start`` rows at every corner, and the whole walk at ff (README).
+
+Review of the TRACK path and the drawn divider as built
+-------------------------------------------------------
+
+The design as built after TRACK and the drawn divider was read against the specification, the
+plan and the earlier findings, with short scratch decks run one at a time (V1 to V4). The fixes
+for V1 and V2 were then read again with the edge model (V5 to V8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The lock band drifted 67.1, 78.0 and 55.0 MHz over -40 to 125 C at tt, ss and ff, while
+       TRACK spanned about +/-61 MHz and the model took a typed 37.8 MHz.
+     - high
+     - TRACK has 5 bits about code 16 on wider native varactors, codes 0 and 31 spare. The drift
+       is measured at every corner and ``make params`` copies it into the parameter sets, so no
+       drift is typed.
+     - ``drift``, ``track_margin_below`` and ``track_margin_above`` from the ``osc_temp`` bench
+       at every corner, and the logic bench's round trips on each set's measured drift.
+   * - V2
+     - The band search keeps only a band inside VLO to VHI, narrower than a band step on the
+       low-gain set.
+     - high
+     - Not in the design yet (VMIN and VMAX in the search).
+     - Not covered yet (``signoff/pending``, logic_bench).
+   * - V3
+     - The pair's and the bank's rows were not read with VCTRL at the rails, nor TRACK's
+       varactors at their end codes.
+     - medium
+     - The start bench holds VCTRL at 0 V and at VDD after the steady state and runs TRACK at
+       codes 0 and 31 at the kept tail code.
+     - ``pair_drain_gate_held`` for the pair and the worst of every state for the bank, varactor
+       and pair drain-source rows, at every corner.
+   * - V4
+     - The drawn divider's outputs extracted at 12.47 and 11.67 fF, and the route to div2_2g had
+       lost its estimate.
+     - low
+     - Every output stub crosses all four lines and the right half's loads swap, so the outputs
+       extract at 13.27 and 13.47 fF. The route keeps 5 fF a side in the divider level, the
+       tank's loads and the count bench.
+     - ``signoff/div2_4g.toml`` and the benches that hold the divider.
+   * - V5
+     - A 0.8 us band trial reads VCTRL up to 0.47 V off at the controlled range's ends.
+     - high
+     - Not in the design yet (1.6 us trials).
+     - Not covered yet (``signoff/pending``, logic_bench).
+   * - V6
+     - The logic bench's 150 us ramps outran a 5-bit TRACK.
+     - medium
+     - The benches ramp 165 C in 500 us each way, and the bench's check of TRACK's spacing reads
+       the RTL's own wait.
+     - The logic bench's round trips on every set, with VCTRL checked inside 0.55 to 1.25 V
+       throughout (model).
+   * - V7
+     - 6.5 MHz TRACK codes left no spare code above the centre at ss.
+     - medium
+     - Codes of about 8 MHz (the hot end's span sets the size), range rows on the usable codes 1
+       and 30, and the margin rows over the drift measured on the resized varactor.
+     - ``track_range_below``, ``track_range_above``, ``track_step`` and the margin rows.
+   * - V8
+     - Static phase was judged at 0.9 V alone, while the wider search lets the lock rest near
+       0.55 or 1.25 V.
+     - medium
+     - Not in the design yet.
+     - Not covered yet (``signoff/pending``).

@@ -527,6 +527,22 @@ Class-C at ss on the 4-bit trim
    has to come from the window's upper threshold at ss or from the pair's conduction at a given
    VGB, not from the trim. Open.
 
+Class-C window and the trim's scale at ss and ff
+   On the 8 % lower scale of commit 3d6b13e the start bench at ff kept code 1 (code 0 left VGB at
+   1.592 V, above the window) and the pair's drain-gate voltage over the walk and the steady
+   state alone reached 1.96 V, a row the 3-bit trim had met at 1.815 V, while ss kept code 13 at
+   45.02 %. Lowering the window's top from 0.78 to 0.75 of VDD (R3 and R4 of ``env_amp`` at 45.0
+   and 33.0 um, VGB_LO unchanged) took ss to code 15, the top, at 44.89 %, since the top codes
+   move VGB by only 12 to 15 mV at ss. With the trim back on its first scale as well (reference
+   diode 22 um, code 0 at about 79 x IB), ss keeps code 14 at VGB 1.271 V and 44.90 %, ff keeps
+   code 0 at VGB 1.313 V with the pair at 1.782 V, and tt keeps code 7 (``signoff sim
+   signoff/antclk.toml osc_start`` at each corner, schematic of commit 9be6d2b less its TRACK
+   rerun). Code 0 at ff leaves no spare code below, and class_c at ss has 0.1 points of margin,
+   0.1 less than on the 3-bit trim. The pair's drain-gate voltage with TRACK at code 31 at ff
+   was 2.210 V in that run, read at tail code 1, the bench's guess, where the walk had kept code
+   0. The TRACK runs now follow the kept code, and at code 0 the same reading is 1.907 V
+   (``osc_start`` at ff on the same schematic).
+
 TRACK's end codes in the start walk
    The start bench first held TRACK at code 0 and then 15 for 60 ns each after the VCTRL holds,
    with TRACK_SET high. Bypassed, TRACK's node still follows the ladder's 75 kohm segments on

@@ -19,11 +19,14 @@ The oscillator is an NMOS cross pair on nfet_01v8_lvt (104 um) whose gates are A
 the opposite drains through 28 um MIM capacitors and biased from VGB through two resistors, with
 a 2.5 um bridging capacitor across the gates. The gate swing is 0.92 of the tank's. The tail
 current flows through a wide nfet whose gate is VGB, under a mirror that caps it at the ITAIL
-code's current (88 to 424 times the bias current). At start-up HOLD_VGB holds VGB at the supply,
-so the pair has its full gain. After release the envelope amplifier lowers VGB until the peak
-detector meets its reference, and the pair settles into Class-C, conducting for about a third
-of each period. The logic steps ITAIL up from its lowest code until VGB sits inside the window
-that VGB_LO and VGB_HI report. The coil is a pi model whose halves are coupled (k = 0.65), 2 nH
+code's current. ITAIL is a geometric 4-bit trim of about 13 % a code, from about 79 to 465 times
+the bias current: four mirror stages, one a bit, each multiplying the reference. After lock each
+code change reaches the tail through a 1 us RC on the reference, which TRACK_SET bypasses
+through every start and search. At start-up HOLD_VGB holds VGB at the supply, so the pair has its
+full gain. After release the envelope amplifier lowers VGB until the peak detector meets its
+reference, and the pair settles into Class-C, conducting for about a third of each period. The
+logic steps ITAIL up one code at a time from code 0 until VGB sits inside the window that VGB_LO
+and VGB_HI report, 0.57 to 0.75 of VDD. The coil is a pi model whose halves are coupled (k = 0.65), 2 nH
 and Q 11 at 4 GHz and 27 C, with its series resistance on the kit's top metal. Tuning is a 4-bit
 bank of unit MIM cells and three groups of AC-coupled MOS varactors at staggered bias. The
 upper two groups are thick-oxide devices (nfet_g5v0d10v5 and the native nfet_03v3_nvt on taps
@@ -35,14 +38,19 @@ tap about 90 mV above ground, because an on cell's nodes follow the tank's commo
 would otherwise dip below ground while the switch's gate sits at VDD.
 
 After lock a slow tracking path takes the temperature drift that one band cannot hold in the
-controlled range. TRACK is a 4-bit code on four staggered pairs of thick-oxide varactors of its
-own (`vco_track`), whose channels sit on a node fed by an R-2R ladder through 1.1 Mohm into 6 pF.
-The RC, 5.6 to 9.6 us over the corners, filters the ladder's noise and slews each step. Before
-lock a pass gate on TRACK_SET shorts the filter resistor, so the node sits at the centre code 8
-through every search and relock. Once locked the logic moves TRACK one code toward VMID when
-VCTRL stays outside VLO to VHI for a whole 64-cycle window, and then judges no window for 32
-windows, which is more than three time constants, so the tracker never winds up. A code moves
-the oscillator by about 9 MHz and the range is about +/-60 MHz about code 8 (Results).
+controlled range. TRACK is a 5-bit code on four staggered pairs of native thick-oxide varactors
+of its own (`vco_track`), whose channels sit on a node fed by an R-2R ladder through 1.1 Mohm
+into 6 pF. The end pairs are wider than the middle ones, which evens out the steps. The RC, 5.9
+to 10 us over the corners, filters the ladder's noise and slews each step. Before lock a pass
+gate on TRACK_SET shorts the filter resistor, so the node sits at the centre code 16 through
+every search and relock. Once locked the logic moves TRACK one code toward VMID when VCTRL stays
+outside VLO to VHI for a whole 64-cycle window, and then judges no window for 32 windows, which
+is more than three time constants, so the tracker never winds up. A code moves the oscillator by
+about 8 MHz. Codes 0 and 31 are spare, and the usable codes 1 to 30 reach about 110 MHz either
+side of code 16, which covers the corner's measured drift (55 to 82 MHz over -40 to 125 C) and
+the offset that the band search may leave (Results, `drift` and the TRACK margin rows). The
+drift comes mostly from the pair (with its coupling and bridge) and the coil's top-metal
+resistance, about a third each (Design failures, Oscillator).
 
 The bridge is the technique of the reference paper (Design of Q-enhanced Class-C VCO with robust
 start-up and high oscillation stability, section 3). It shunts the signal current that would
@@ -161,19 +169,17 @@ What is not met, with its reason, is listed in `signoff/pending`:
   Both need more window or more gain at that corner. The logic's planted fault therefore cannot
   show a passing row turned failing.
 - The flow rows: the logic has not been through the OpenROAD flow yet.
-- The tail trim is still 3 bits of about 48 x IB, with no spare code at ss or ff, and each code
-  change after lock is a step (17 ps of FB for one code at tt in a scratch whole-loop run).
-  `osc_temp` at ff and 125 C left the pair's drain-gate voltage at 1.954 V once the tracker had
-  stepped up from the cold code (a run of an earlier design). A geometric 4-bit trim with a slewed
-  reference worked at tt and ff in an earlier attempt and was taken out for CI's time.
-- The TRACK varactors' oxides are read at code 8 alone, and a TRACK step on the whole transistor
-  loop (a make target of the plan) is not built.
+- The tail trim keeps code 0 at ff, so it has no spare code below there, and class_c at ss has
+  0.1 points of margin.
+- The band search still keeps only a band between VLO and VHI, its trials still last 0.8 us, and
+  static phase is judged at 0.9 V alone (the last review's V2, V5 and V8).
+- A TRACK step on the whole transistor loop (a make target of the plan) is not built.
 - The oscillator's figure of merit, a stretch row, misses at ss once the TRACK path's sources
   are counted (see Design failures, Oscillator).
 - Smaller findings of the last review: the duty bench still calibrates at the swing of a short
   tail walk, the jitter estimate leaves out the dividers and the detector's flip-flops, the model
-  takes the duty corrector's figures as typed values, the `osc` bench loads the tank with 25 fF a
-  side, and the start bench does not follow the logic's pace.
+  takes the duty corrector's figures as typed values, and the `osc` bench loads the tank with
+  25 fF a side.
 
 The parameter sets in `tests/cases/` that the logic bench and the model's tests use come from
 `make params` on this design (each file names its runs): the model bench at tt and ff and the
@@ -343,14 +349,19 @@ cycles with LOCK_WIN clear and the FB count within 1 of the reference count.
 |---|---|---|---|---|
 | 0 | CONTROL | 0 ENABLE, 1 RELOCK, 2 TRACK (tail tracker and TRACK; cleared, both hold their codes), 3 RESTART (write 1, reads 0) | RW | 0x07 |
 | 1 | BAND | 3:0 band in use | RO | 0x08 |
-| 2 | TAIL | 2:0 ITAIL | RO | 0x00 |
+| 2 | TAIL | 3:0 ITAIL | RO | 0x00 |
 | 3 | DUTY | 5:0 duty code | RO | 0x20 |
-| 4 | STATUS | 0 LOCKED, 1 CAL_FAIL, 2 DRIFT (TRACK at code 0 or 15 and a window asked for more), 3 LOSS, 4 REF_LOST (2 to 4 sticky, write 1 to clear), 5 DUTY_DONE, 6 TAIL_LIMIT | mixed | 0x00 |
+| 4 | STATUS | 0 LOCKED, 1 CAL_FAIL, 2 DRIFT (TRACK at code 0 or 31 and a window asked for more), 3 LOSS, 4 REF_LOST (2 to 4 sticky, write 1 to clear), 5 DUTY_DONE, 6 TAIL_LIMIT | mixed | 0x00 |
 | 5 | STATE | 3:0 sequencer state | RO | 0x00 |
+| 6 | TRACK | 4:0 TRACK code | RO | 0x10 |
 
 The `logic` bench builds the RTL in Icarus, runs the cocotb cases against the model's plant and
-the reset test, and prints `failures`, `cases` and `unknown_outputs`. Yosys maps the logic to
-889 sky130hd cells (8,710 um2), 189 of them flip-flops (`yosys -c tests/logic/synth.tcl`).
+the reset test, and prints `failures`, `cases` and `unknown_outputs`. The cases run on two
+simulators at once, longest first. The round trips from -40 to 125 C and back ramp 165 C in
+500 us each way on each set's measured drift and check that VCTRL stays inside 0.55 to 1.25 V
+and lock holds throughout, and the bench's own check of TRACK's spacing reads the RTL's wait.
+Yosys maps the logic to 909 sky130hd cells (8,890 um2), 191 of them flip-flops (`yosys -c
+tests/logic/synth.tcl` at 0520283).
 
 ## Drawn divider
 
