@@ -206,7 +206,8 @@ make layout                 # div2_4g drawn by Magic into build/layout/
 make layout-plot            # doc/layout.png from that GDS, through KLayout's Python module
 make lock                   # loop bench at tt, about 20 minutes: lock figures and doc/lock.png
 make lock-full CORNER=ss    # the whole transistor loop at one corner, about an hour
-make params                 # model bench at every corner, rewrites tests/cases/params_*.toml
+make params                 # model, osc and osc_temp benches at every corner, rewrite tests/cases/params_*.toml
+make start-walk CORNER=ff   # the start bench's whole tail walk from code 0 at the logic's pace
 ```
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner while designing, and `make plots`
@@ -218,6 +219,26 @@ script, and `signoff extract`), KLayout's Python module for the layout plot, Ica
 cocotb, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with the packages in
 `requirements.txt` (`.ci/run` installs them). Only SIGNOFF PASS, the last line of `signoff run`, is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Start and temperature benches
+
+The `osc_start` bench walks the tail as the logic does: the first decision 512 ns after VGB is
+released, then one code each 256 ns, one step back on VGB_LO. One run goes from rest at code 0 to
+its first decision (the hold and the release), and one walks from two codes below the code that
+the corner kept in earlier runs, again from lower where it does not climb. After the steady state
+it holds VCTRL at 0 V and then at VDD, and two more runs hold TRACK at codes 0 and 31 at the kept
+tail code, because TRACK's node takes about 0.4 us to follow the ladder even with TRACK_SET
+high. The stress rows take the worst of every run, except `pair_drain_gate`, which keeps the
+hold, the walk and the steady state, while `pair_drain_gate_held` reads the VCTRL and TRACK
+holds. `make start-walk CORNER=...` runs the whole walk from code 0 instead, about 30 minutes.
+
+The `osc_temp` bench first finds the lock band, the band whose frequency at VCTRL 0.9 V is
+nearest 4 GHz at the corner's own temperature. It then runs that band at -40 C and at 125 C side
+by side, each with the tail walked from code 0, reads the frequency at VCTRL 0.55, 0.7, 0.9, 1.1
+and 1.25 V, and runs TRACK at codes 1, 16 and 30 at both ends. It prints the drift (cold minus
+hot at 0.9 V) and TRACK's margin on each side: its range over the usable codes less the drift
+less the offset that a band kept at VMIN or VMAX leaves (f(0.7) - f(0.55), f(1.25) - f(1.1)),
+the worse of the two ends.
 
 ## Closed-loop bench
 
@@ -319,14 +340,16 @@ The `model` bench measures every parameter at its corner from the schematics and
 starts beside the sweeps of the band nearest 4 GHz at 0.9 V and both neighbours, from a lock VCTRL
 guessed at 110 MHz/V, and runs again from the sweep's lock where the sweeps keep the other
 neighbour as the preset or 4 GHz falls outside the fit's points (at ff, where bands 12 and 13 lock
-about equally far from 0.9 V, it did so in a `signoff sim` run at 85226e8). It also runs the
-search at -40 C and at 125 C and prints the lock VCTRL that the band kept at one end needs at the
-other (`cold_to_hot_vctrl_v`, `hot_to_cold_vctrl_v`), with the frequency drift that `osc_temp`
-measured at tt. In the CI run above the bands kept hot need 0.665, 0.569 and 0.474 V cold at tt,
-ss and ff, below the controlled range at ff, and the bands kept cold need 1.373, 1.269 and
-1.105 V hot, above it at tt and ss (model). Before the thick-oxide varactors the same figures were
-0.599, 0.402 and 0.296 V and 1.215, 1.120 and 1.020 V (clean-clone CI of 4c6bbdd). The logic bench runs on the parameter sets in `tests/cases/params_*.toml`,
-which `make params` writes from the model bench.
+about equally far from 0.9 V, it did so in a `signoff sim` run at 85226e8).
+
+The frequency's drift with temperature comes from the `osc_temp` bench, which runs the lock band
+at -40 C and at 125 C on the oscillator with its real next stages, each end with its own tail
+walk, and prints `drift_mhz` with TRACK's margins over it. `make params` writes the model bench's
+parameters, the `osc` bench's TRACK table and the `osc_temp` bench's drift of each corner into
+`tests/cases/params_*.toml`, and the logic bench runs on those sets. No drift is typed, so the
+model refuses to move the temperature on a set without one, and the model bench, which measures
+none, no longer runs its search across the junction range. `python3 -m antclk.model figures
+SET` prints that search from a committed set.
 
 ## Logic
 
