@@ -28,10 +28,15 @@ BAND_DWELL = 8e-9
 VCTRL_DWELL = 8e-9
 VCTRL_POINTS = np.round(np.arange(0.4, 1.401, 0.1), 2)
 TRIM_BAND = 7
-TRIM_RUN = 200e-9
+# Each trial code runs from rest and is judged where the logic makes its first decision
+# (rtl/tail_control.sv): one dwell of 16 CLK62 cycles to settle and one to decide, 512 ns after
+# the release. At ss the top codes move VGB by only 12 to 15 mV, so a read at 180 ns kept a code
+# whose VGB was still falling.
+LOGIC_DWELL = 16 * 2 * REF_PERIOD
+TRIM_RUN = HOLD_VGB_RELEASE + 2 * LOGIC_DWELL
 # codes that the start bench kept at each corner (signoff sim of osc_start on the schematic of
-# 7032ddc); a wrong guess costs one more round of the bisection
-TRIM_GUESS = {"tt": 7, "ss": 13, "ff": 1}
+# 9be6d2b); a wrong guess costs one more round of the bisection
+TRIM_GUESS = {"tt": 7, "ss": 14, "ff": 0}
 TAIL_CODES = 2 ** TAIL_BITS
 TRIM_VECTORS = ("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)",
                 "v(xclock.xvco.xenv.env)", "v(xclock.tp)", "v(xclock.tn)")
