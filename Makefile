@@ -75,13 +75,15 @@ OSC_RUN = build/signoff/antclk.sim.osc/spec/osc
 OSC_TEMP_RUN = build/signoff/antclk.sim.osc_temp/spec/osc_temp
 PARAMS_RUNS = signoff sim $(CONFIG) model --corner tt,ss,ff; signoff sim $(CONFIG) osc --corner tt,ss,ff; \
 	signoff sim $(CONFIG) osc_temp --corner tt,ss,ff
+# signoff sim exits 1 where a row has no figure at a corner (jitter is read at ss alone), so its
+# status is not taken; the copy fails on a missing run or figure
 params: netlist build/.python-packages
-	signoff sim $(CONFIG) model --corner tt,ss,ff
-	signoff sim $(CONFIG) osc --corner tt,ss,ff
-	signoff sim $(CONFIG) osc_temp --corner tt,ss,ff
+	-signoff sim $(CONFIG) model --corner tt,ss,ff
+	-signoff sim $(CONFIG) osc --corner tt,ss,ff
+	-signoff sim $(CONFIG) osc_temp --corner tt,ss,ff
 	for corner in tt ss ff; do \
 		$(PYTHON) -m antclk.model copy $(PARAM_RUN)/$$corner/params.toml $(OSC_RUN)/$$corner/run.log \
-			$(OSC_TEMP_RUN)/$$corner/run.log "$(PARAMS_RUNS)" \
+			$(OSC_TEMP_RUN)/$$corner/command.log "$(PARAMS_RUNS)" \
 			tests/cases/params_$$corner.toml || exit 1; \
 	done
 	$(PYTHON) -m antclk.model low-gain tests/cases/params_ss.toml 88 \

@@ -734,7 +734,7 @@ TSPC_STATE = {"q1b": 0, "x1": 0, "y1": 1, "q2b": 0, "x2": 0, "y2": 1, "q3b": 1, 
 
 
 def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop, gates=None,
-                     vectors=()):
+                     vectors=(), vctrl_start=None):
     """Every block on transistors, from the oscillator's settled state at the lock VCTRL.
 
     The filter is charged to the lock VCTRL, the envelope loop's nodes start at
@@ -763,7 +763,8 @@ def transistor_bench(name, band, itail, lock, model, kick, ref_first_edge, stop,
     else:
         lines += clock_source("ref", "ref_in", clock(ref_first_edge, stop, REF_PERIOD, vdd))
     state = model["state"]
-    initial = [f"v(xpll.vctrl)={lock:.5f}", f"v(xpll.xloop.xfilter.zero)={lock:.5f}"]
+    vctrl_start = lock if vctrl_start is None else vctrl_start
+    initial = [f"v(xpll.vctrl)={vctrl_start:.5f}", f"v(xpll.xloop.xfilter.zero)={lock:.5f}"]
     initial += [f"v(xpll.{node})={value:.5f}" for node, value in state.items()]
     initial += [f"v(xpll.{node})={value:.5f}" for node, value in (gates or {}).items()]
     initial += detector_reset("xpll.xloop.xpfd")
@@ -792,7 +793,9 @@ def start(band, itail, lock, model):
     gates start 8 mV low at ss, the tail node follows them, and its step
     through the tail device's overlap pulls VGB 4 mV down, which leaves the
     swing 1.5 % short at the step. A second run, where the reference stays
-    low, gives FB's first edge.
+    low, gives FB's first edge and the jump that the swing's onset puts on
+    VCTRL through the varactors (9 mV at ss, about 1.1 MHz). VCTRL starts that
+    much below the lock point, where the filter's zero node stays.
     """
     kick = model["swing"] * tank_capacitance(model["f_warmup"])
     gate_vectors = [f"v(xpll.{gate})" for gate in COUPLED_GATES]
@@ -812,7 +815,12 @@ def start(band, itail, lock, model):
     if fb.size == 0 or fb[0] < FIRST_FB_EARLIEST:
         raise measure.MeasureError(f"the divider's first FB edge is not after "
                                    f"{FIRST_FB_EARLIEST * 1e9:g} ns: {fb}")
-    return kick, gates, float(fb[0])
+
+    # VCTRL's jump before the first FB edge, taken off its start
+    vctrl = values["v(xpll.vctrl)"]
+    jump = measure.average(times, vctrl, *GATE_READ) - vctrl[0]
+    print(f"start_vctrl_jump_mv = {jump * 1e3:.2f}")
+    return kick, gates, float(fb[0]), lock - jump
 
 
 def transistor_figures(job, model, lock, first_fb):
@@ -905,11 +913,11 @@ def split_runs():
     print(f"ref_buffer_delay_ps = {ref_delay * 1e12:.1f}")
     settling = settling_run(model, lock, ref_delay)
 
-    kick, gates, first_fb = start(band, itail, lock, model)
+    kick, gates, first_fb, vctrl_start = start(band, itail, lock, model)
     ref_edge = first_fb + PHASE_STEP
     stop = ref_edge + TRANSISTOR_CYCLES * REF_PERIOD + 1e-9
     transistor = transistor_bench("transistor", band, itail, lock, model, kick,
-                                  ref_edge - ref_delay, stop, gates)
+                                  ref_edge - ref_delay, stop, gates, vctrl_start=vctrl_start)
 
     settling_offsets = settling_figures(settling)
     transistor_offsets = transistor_figures(transistor, model, lock, first_fb)
@@ -927,11 +935,12 @@ def full_run():
     params = measured_model(trims, at_middle, band, model, pump_pending)
     ref_delay = reference_delay(model, lock)
     cycles = int(np.ceil(FULL_CYCLES * max(1.0, NOMINAL_KVCO / kvco)))
-    kick, gates, first_fb = start(band, itail, lock, model)
+    kick, gates, first_fb, vctrl_start = start(band, itail, lock, model)
     ref_edge = first_fb + PHASE_STEP
     stop = ref_edge + cycles * REF_PERIOD + 1e-9
     times, values, elapsed = finish(transistor_bench("full", band, itail, lock, model, kick,
-                                                     ref_edge - ref_delay, stop, gates))
+                                                     ref_edge - ref_delay, stop, gates,
+                                                     vctrl_start=vctrl_start))
     tank = values["v(xpll.xclock.tp)"] - values["v(xpll.xclock.tn)"]
     ref = measure.crossings(times, values["v(xpll.xloop.ref)"], half)
     fb = measure.crossings(times, values["v(fb)"], half)

@@ -20,6 +20,10 @@ READ = 10e-9
 VMIN, VLO, VHI, VMAX = 0.55, 0.7, 1.1, 1.25
 PROBE = 30e-9
 
+# The run goes on past the last probe, so that probe's window ends inside the data and not on
+# a decision time rebuilt from the log's printed figures.
+RUN_ON = 1e-9
+
 # TRACK's usable end codes; 0 and 31 are spare
 TRACK_LOW, TRACK_HIGH = 1, 30
 
@@ -116,7 +120,7 @@ def end_run(name, temperature, band):
     levels = (VMIN, VLO, VHI, VMAX)
     stop = (start.HOLD + (start.HIGHEST_CODE - start.LOWEST_CODE + 1) * start.DWELL
             + start.STEADY + len(levels) * PROBE + 10e-9)
-    probes = [([("vctrl", level)], PROBE) for level in levels]
+    probes = [([("vctrl", level)], PROBE) for level in levels] + [([], RUN_ON)]
     text = start.sequence_deck(stop, start.HOLD, start.DWELL, start.STEADY, temperature,
                                start.LOWEST_CODE, False, probes)
     times, values, decisions, chosen, elapsed = start.run_sequence(name, with_band(text, band))

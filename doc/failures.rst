@@ -753,6 +753,24 @@ Transistor run short of swing with the Class-C oscillator
    shift, as the varactor gates already did, and the scratch run held VGB within 0.3 mV and the
    swing 0.2 % low.
 
+Transistor run off in frequency by VCTRL's jump
+   On the 5-bit TRACK and the 4-bit trim the transistor run at ss started 2.015 MHz above the
+   fit run's frequency at the lock VCTRL, past the bench's 2 MHz check, and the bench stopped
+   (``signoff sim signoff/antclk.toml loop --corner ss`` at 6f4f4da, schematic). Read from its
+   data, VCTRL rose from 0.735 to 0.747 V within 0.5 ns of the start, before any pump pulse,
+   because the swing's onset pushes charge into VCTRL through the varactors, while the fit run
+   holds VCTRL with a source. At the VCTRL it actually had, the run was 0.94 MHz off. The
+   prestep run now reads that jump before FB's first edge (8.97 mV at ss) and VCTRL starts that
+   much below the lock point, with the filter's zero node at it. The same run then started
+   0.939 MHz off and met every loop row at ss.
+
+Temperature bench's last window on the run's end
+   The ``osc_temp`` deck stopped at the end of its last VCTRL probe, and the bench read that
+   probe's frequency over the 10 ns ending there, with the end rebuilt from the decision time
+   that the log prints. At ss and ff that end fell a rounding error past the run's last point and
+   the bench stopped (``signoff sim signoff/antclk.toml osc_temp`` at 6f4f4da), while tt passed.
+   The deck now runs 1 ns past the last probe.
+
 Reference buffer's DC sweep crossing many times at ff
    The model bench found the trip point of ref_buf's first inverter with a DC sweep, with the
    detector on REF as its load. The buffer's divide-by-two flip-flop toggles and has no steady
