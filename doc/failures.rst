@@ -474,6 +474,21 @@ Pair stress at the temperature ends at ff
    Shorter native TRACK varactors (L 0.5 against 0.9 um) would also cut their loss, at the cost
    of wider devices.
 
+Pair stress at the temperature ends at ff, on the 4-bit trim
+   The 4-bit trim with the window's top at 0.75 of VDD did not bring the pair under 1.95 V at
+   the ff ends (``signoff sim signoff/antclk.toml osc_temp --corner ff`` at b7ce31a, schematic,
+   band 11). At -40 C code 0 left VGB at 1.591 V, above the window, and code 1 at 1.231 V, inside
+   it, with the pair at 1.980 V. At 125 C the walk climbed from code 0 to 6, with VGB at 1.804,
+   1.787, 1.771, 1.737, 1.645, 1.458 and 1.114 V, and settled at 1.065 V with 0.648 V of swing a
+   side, 37.7 % conduction and the pair at 2.056 V over the walk and the steady state (2.071 V
+   with the VCTRL holds after it). Below the code that meets the swing VGB sits near the supply,
+   and one code later it falls by 0.3 to 0.4 V, so the kept VGB lands low in the window. The
+   peak drain-gate voltage is about VDD plus twice the swing less VGB, so at 0.648 V of swing VGB
+   would have to stay above about 1.24 V, while ``class_c`` at ss wants VGB low. The swing at ff
+   and 125 C is 19 % above ss's 0.546 V, about half of it because the detector's reference is a
+   fixed fraction of VDD (1.89 against 1.71 V).
+   tt and ss meet the row (1.890 and 1.524 V, same runs at their corners).
+
 Tail DAC ratios from the model's width bins
    The geometric trim multiplies a reference through four mirror stages, one a bit, each with a
    switched extra device beside its base device. Drawn first with 0.5 and 1 um fingers, the
