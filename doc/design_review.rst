@@ -446,8 +446,8 @@ thick-oxide device (T1 to T5).
      - medium
      - A geometric 4-bit trim of about 13 % a code (about 79 to 465 x IB), walked one code at a
        time, and an RC of 1.03 us on the tail's reference after lock, bypassed by TRACK_SET before
-       lock. The start bench keeps codes 7, 14 and 0 at tt, ss and ff, so ff has no spare code
-       below (Design failures, Oscillator).
+       lock. The start bench keeps codes 6, 14 and 0 at tt, ss and ff in the clean-clone CI of
+       6336e60, so ff has no spare code below (Design failures, Oscillator).
      - ``class_c`` and the stress rows of the ``osc_start`` bench at every corner. FB's move for
        one slewed code is an estimate, 10 ps against 32 ps unslewed, from the lean deck's
        frequency step fed to the model (README). The spare code at ff is open
@@ -595,7 +595,9 @@ for V1 and V2 were then read again with the edge model (V5 to V8).
      - Every output stub crosses all four lines and the right half's loads swap, so the outputs
        extract at 13.27 and 13.47 fF. The route keeps 5 fF a side in the divider level, the
        tank's loads and the count bench.
-     - ``signoff/div2_4g.toml`` and the benches that hold the divider.
+     - ``signoff/div2_4g.toml`` and the benches that hold the divider. The figure of merit at ss
+       with the 5-bit TRACK group counted is -173.13 dB against the stretch row's -172 dB
+       (``oscillator_fom``, clean-clone CI of 6336e60, schematic, an estimate).
    * - V5
      - A 0.8 us band trial reads VCTRL up to 0.47 V off at the controlled range's ends.
      - high

@@ -489,6 +489,22 @@ Pair stress at the temperature ends at ff, on the 4-bit trim
    fixed fraction of VDD (1.89 against 1.71 V).
    tt and ss meet the row (1.890 and 1.524 V, same runs at their corners).
 
+Pair stress at ff with the swing reference on the bias current (not kept)
+   In a trial on this design the swing reference VD - VR came from a 10 uA copy of IB into its
+   own string on the bias cell's res_high_po instead of the VDD divider, so ff no longer
+   regulated 10 % more swing than ss, and ss kept its swing (0.545 V at code 14 and 125 C). The
+   ``osc_temp`` bench at ff (``signoff sim signoff/antclk.toml osc_temp --corner ff``,
+   schematic) then put the pair at 1.806 V at -40 C and 1.964 V at 125 C, where the walk climbed
+   to code 5 and settled at VGB 1.099 V with 0.618 V of swing, so the row still missed. The start
+   bench at ff kept code 0 with VGB at 0.928 V, under the window, and missed ``pair_drain_gate``
+   (2.037 V). With the tail reference diode at 24 um as well, the start bench met every row at
+   tt, ss and ff, but ss walked to code 15 with VGB still above the window, and ``osc_temp`` at ff
+   kept code 1 cold at VGB 1.019 V with the pair at 1.955 V before the bench stopped on its last
+   probe (the fault fixed in Benches). At ff one 13 % code moves VGB by 0.35 to 0.4 V, about the
+   window's width, so a lower swing at ff moves the kept VGB rather than lifting it. A finer step
+   near the window, or a gentler slope of VGB against the tail current at ff, is what is left to
+   try. The trial is not in the design.
+
 Tail DAC ratios from the model's width bins
    The geometric trim multiplies a reference through four mirror stages, one a bit, each with a
    switched extra device beside its base device. Drawn first with 0.5 and 1 um fingers, the
@@ -1077,7 +1093,9 @@ TRACK path noise with 5 bits
    RC (about 48 kohm and 11 pF) gives about 11 dB at 1 MHz, and the tail source moved by 4.6 dB
    with nothing changed near it. The estimate's slow kicks do not hold on a node that slow, so the
    trial was not kept. The taps need the holding treatment that the TRACK node has before such a
-   filter can be judged.
+   filter can be judged. On the 4-bit tail trim, where ss keeps code 14, the clean-clone CI of
+   6336e60 read -173.13 dB at ss with the same TRACK group, inside the row. We have not split
+   that gain by source.
 
 Layout
 ------

@@ -47,7 +47,7 @@ every search and relock. Once locked the logic moves TRACK one code toward VMID 
 outside VLO to VHI for a whole 64-cycle window, and then judges no window for 32 windows, which
 is more than three time constants, so the tracker never winds up. A code moves the oscillator by
 about 8 MHz. Codes 0 and 31 are spare, and the usable codes 1 to 30 reach about 110 MHz either
-side of code 16, which covers the corner's measured drift (55 to 82 MHz over -40 to 125 C) and
+side of code 16, which covers the corner's measured drift (58 to 81 MHz over -40 to 125 C) and
 the offset that the band search may leave (Results, `drift` and the TRACK margin rows). The
 drift comes mostly from the pair (with its coupling and bridge) and the coil's top-metal
 resistance, about a third each (Design failures, Oscillator).
@@ -83,110 +83,119 @@ the chopper in each state, and averages the two codes, which cancels the compara
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads), with
 the drawn `div2_4g` extracted in every bench that holds it (Source says which), or from the model,
 whose parameters those benches measure. They come from `.ci/run` on a clean clone of commit
-22b079d with an empty HOME, which took 3,289 s and ended SIGNOFF OPEN. Every row with a bench was
-met at every corner except `logic_bench`, and the flow rows have no bench yet. Two of the three
-planted faults of the whole design were caught (the pump's replica inputs swapped fail
-`static_phase`, the filter resistor's slipped decimal fails `phase_margin`); the logic's cannot
-show while `logic_bench` already fails. In the same run `signoff/div2_4g.toml` ended SIGNOFF PASS,
-its layout fault caught by LVS (Drawn divider).
+6336e60 with an empty HOME, which took 6,870 s and ended SIGNOFF OPEN. Every row with a bench was
+met at every corner except `logic_bench` and, at ff, `pair_drain_gate_temperature`, and the flow
+rows have no bench yet. Two of the three planted faults of the whole design were caught (the
+pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped decimal fails
+`phase_margin`). The logic's took the logic bench from 2 to 25 failed cases of 27, but cannot
+show as a passing row turned failing while `logic_bench` already fails. In the same run
+`signoff/div2_4g.toml` ended SIGNOFF PASS, its layout fault caught by LVS (Drawn divider).
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
-| lock_typical | at most 50 ps | 12.49 | - | - | 12.49 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| lock_corners | at most 50 ps | 12.49 | 4.71 | 19.45 | 19.45 (ff) | schematic, div2_4g extracted | `loop`, CI |
-| lock_start | at least 500 ps | 600.1 | 600.1 | 600.1 | 600.1 (ss) | schematic, div2_4g extracted | `loop`, CI |
+| lock_typical | at most 50 ps | 11.96 | - | - | 11.96 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| lock_corners | at most 50 ps | 11.96 | 8.24 | 10.6 | 11.96 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| lock_start | at least 500 ps | 600.14 | 600.09 | 600.15 | 600.09 (ss) | schematic, div2_4g extracted | `loop`, CI |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| lock_correction | at least 10 % | 63.1 | 61.82 | 59.96 | 59.96 (ff) | schematic, div2_4g extracted | `loop`, CI |
-| model_agreement | at most 20 % | 5.13 | 5.89 | 4.14 | 5.89 (ss) | model against schematic, div2_4g extracted | `loop`, CI |
-| power | at most 40 mW | 22.13 | - | - | 22.13 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| loop_bandwidth_low | at least 1.5 MHz | 2.84 | 3.308 | 2.385 | 2.385 (ff) | model | `model`, CI |
-| loop_bandwidth_high | at most 4.5 MHz | 2.84 | 3.308 | 2.385 | 3.308 (ss) | model | `model`, CI |
-| phase_margin | at least 55 deg | 63.36 | 58.93 | 61.5 | 58.93 (ss) | model | `model`, CI |
-| jitter | at most 1.5 ps | - | 0.604 | - | 0.604 (ss) | model, estimate | `model`, CI |
-| jitter_stretch (stretch) | at most 1.2 ps | - | 0.604 | - | 0.604 (ss) | model, estimate | `model`, CI |
-| lock_time | at most 20 us | 6.424 | 8.168 | 5.912 | 8.168 (ss) | model | `model`, CI |
+| lock_correction | at least 10 % | 62.91 | 60.01 | 51.96 | 51.96 (ff) | schematic, div2_4g extracted | `loop`, CI |
+| model_agreement | at most 20 % | 5.69 | 4.99 | 3.69 | 5.69 (tt) | model against schematic, div2_4g extracted | `loop`, CI |
+| power | at most 40 mW | 22.534 | - | - | 22.534 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| loop_bandwidth_low | at least 1.5 MHz | 2.884 | 3.321 | 2.982, 1.982 | 1.982 (ff) | model | `model`, CI |
+| loop_bandwidth_high | at most 4.5 MHz | 2.884 | 3.321 | 2.982, 1.982 | 3.321 (ss) | model | `model`, CI |
+| phase_margin | at least 55 deg | 61.69 | 59.89 | 62.3, 61.15 | 59.89 (ss) | model | `model`, CI |
+| jitter | at most 1.5 ps | - | 0.608 | - | 0.608 (ss) | model, estimate | `model`, CI |
+| jitter_stretch (stretch) | at most 1.2 ps | - | 0.608 | - | 0.608 (ss) | model, estimate | `model`, CI |
+| lock_time | at most 20 us | 7.448 | 9.928 | 6.36 | 9.928 (ss) | model | `model`, CI |
 | logic_bench | at most 0 checks | 2 | - | - | 2 (tt) | RTL | `logic`, CI |
-| logic_cases | at least 6 cases | 24 | - | - | 24 (tt) | RTL | `logic`, CI |
+| logic_cases | at least 6 cases | 27 | - | - | 27 (tt) | RTL | `logic`, CI |
 | logic_reset | at most 0 outputs | 0 | - | - | 0 (tt) | RTL | `logic`, CI |
 | flow_routed | at most 0 violations | - | - | - | - | RTL through the flow | `flow`, not built |
 | flow_setup | at least 0 ns | - | - | - | - | RTL through the flow | `flow`, not built |
 | flow_hold | at least 0 ns | - | - | - | - | RTL through the flow | `flow`, not built |
-| tuning_low | at most 3.92 GHz | 3.634 | 3.42 | 3.849 | 3.849 (ff) | schematic | `osc`, CI |
-| tuning_high | at least 4.08 GHz | 4.362 | 4.127 | 4.574 | 4.127 (ss) | schematic | `osc`, CI |
-| band_overlap | at least 30 % | 186.7 | 157.1 | 225.1 | 157.1 (ss) | schematic | `osc`, CI |
-| start_held | at most 50 mV | 9.16 | 5.04 | 13.55 | 13.55 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| class_c | at most 45 % | 35.9 | 44.8 | 31.63 | 44.8 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
-| no_squegging | at most 2 % | 0.831 | 0.742 | 1.615 | 1.615 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| bridge_impedance (stretch) | at least 0 dB | 0.011 | 0.005 | 0.024 | 0.005 (ss) | schematic | `bridge`, CI |
-| bridge_distortion (stretch) | at least 0 dB | 0.048 | 0.101 | 0.045 | 0.045 (ff) | schematic | `bridge`, CI |
-| oscillator_fom (stretch) | at most -172 dB | -177.4 | -170.7 | -182.4 | -170.7 (ss) | schematic, estimate | `osc_noise`, CI |
-| ref_spur | at most -40 dBc | -80.2 | -91 | -85.1 | -80.2 (tt) | schematic, div2_4g extracted | `pump`, CI |
+| tuning_low | at most 3.92 GHz | 3.63401 | 3.42891 | 3.83844 | 3.83844 (ff) | schematic | `osc`, CI |
+| tuning_high | at least 4.08 GHz | 4.35722 | 4.14182 | 4.55269 | 4.14182 (ss) | schematic | `osc`, CI |
+| band_overlap | at least 30 % | 190.577 | 156.925 | 229.346 | 156.925 (ss) | schematic | `osc`, CI |
+| start_held | at most 50 mV | 8.45 | 4.67 | 12.97 | 12.97 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| class_c | at most 45 % | 35.46 | 44.9 | 30.67 | 44.9 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
+| no_squegging | at most 2 % | 0.776 | 0.699 | 0.762 | 0.776 (tt) | schematic, div2_4g extracted | `osc_start`, CI |
+| bridge_impedance (stretch) | at least 0 dB | 0.013 | 0.006 | 0.026 | 0.006 (ss) | schematic | `bridge`, CI |
+| bridge_distortion (stretch) | at least 0 dB | 0.053 | 0.101 | 0.044 | 0.044 (ff) | schematic | `bridge`, CI |
+| oscillator_fom (stretch) | at most -172 dB | -175.66 | -173.13 | -178.52 | -173.13 (ss) | schematic, estimate | `osc_noise`, CI |
+| ref_spur | at most -40 dBc | -80 | -90.9 | -84.6 | -80 (tt) | schematic, div2_4g extracted | `pump`, CI |
 | static_phase | at most 30 ps | 2.61 | 1.68 | 7.69 | 7.69 (ff) | schematic, div2_4g extracted | `pump`, CI |
 | static_phase_mismatch | at most 30 ps | 0.82 to 20.44 (20 samples) | - | - | 20.44 (tt sample 9) | schematic, div2_4g extracted | `pump`, CI |
-| duty | at least 48.5 and at most 51.5 % | 49.99 | 50.16 | 49.99 | 50.16 (ss) | schematic, div2_4g extracted | `duty`, CI |
-| duty_mismatch | at least 48.5 and at most 51.5 % | 49.58 to 50.58 (20 samples) | - | - | 50.58 (tt sample 17) | schematic, div2_4g extracted | `duty`, CI |
-| no_glitch | at least 40 % | 45.24 | 44.11 | 46.06 | 44.11 (ss) | schematic, div2_4g extracted | `duty`, CI |
-| quiet_until_lock | at most 10 mV | 3.588 | 3.337 | 2.581 | 3.588 (tt) | schematic, div2_4g extracted | `duty`, CI |
-| output_swing | at least 300 mV | 424.6 | 370.9 | 440.1 | 370.9 (ss) | schematic, div2_4g extracted | `duty`, CI |
-| divider_range | at most 0 cycles | 0, 0 | 0, 0 | 0, 0 | 0 (tt) | schematic, div2_4g extracted | `div`, CI |
+| duty | at least 48.5 and at most 51.5 % | 49.986 | 50.167 | 49.984 | 50.167 (ss) | schematic, div2_4g extracted | `duty`, CI |
+| duty_mismatch | at least 48.5 and at most 51.5 % | 49.569 to 50.566 (20 samples) | - | - | 50.566 (tt sample 17) | schematic, div2_4g extracted | `duty`, CI |
+| no_glitch | at least 40 % | 45.24 | 44.4 | 45.9 | 44.4 (ss) | schematic, div2_4g extracted | `duty`, CI |
+| quiet_until_lock | at most 10 mV | 3.537 | 3.816 | 2.399 | 3.816 (ss) | schematic, div2_4g extracted | `duty`, CI |
+| output_swing | at least 300 mV | 424.8 | 379 | 437.8 | 379 (ss) | schematic, div2_4g extracted | `duty`, CI |
+| divider_range | at most 0 cycles | 0, 0 | 0, 0 | 0, 0 | 0 (tt, 3.4 GHz) | schematic, div2_4g extracted | `div`, CI |
 | lock_win_fb_ahead | at least 1 | 1 | 1 | 1 | 1 (tt) | schematic, div2_4g extracted | `pump`, CI |
 | lock_win_fb_behind | at least 1 | 1 | 1 | 1 | 1 (tt) | schematic, div2_4g extracted | `pump`, CI |
 | lock_win_fb_near | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic, div2_4g extracted | `pump`, CI |
 | ref_lost_vctrl_move | at most 100 mV | 52.63 | 42.49 | 60.42 | 60.42 (ff) | schematic, div2_4g extracted | `pump`, CI |
 | ref_return_charge | at least 100 fC | 186.9 | 159.2 | 215.1 | 159.2 (ss) | schematic, div2_4g extracted | `pump`, CI |
-| pair_drain_gate | at most 1.95 V | 1.661 | 1.529 | 1.815 | 1.815 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| pair_drain_source | at most 1.95 V | 1.546 | 1.558 | 1.558 | 1.558 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
-| bank_drain_gate | at most 1.95 V | 1.773 | 1.688 | 1.845 | 1.845 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| bank_drain_source | at most 1.95 V | 1.457 | 1.332 | 1.446 | 1.457 (tt) | schematic, div2_4g extracted | `osc_start`, CI |
-| varactor_oxide | at most 1.95 V | 1.409 | 1.346 | 1.474 | 1.474 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| thick_varactor_oxide | at most 3.3 V | 1.831 | 1.746 | 1.916 | 1.916 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| track_range_below | at most -56 MHz | -63.24 | -61.49 | -61.07 | -61.07 (ff) | schematic | `osc`, CI |
-| track_range_above | at least 56 MHz | 62.09 | 63.31 | 59.12 | 59.12 (ff) | schematic | `osc`, CI |
-| track_step | at most 10 MHz | 9.095 | 9.428 | 8.47 | 9.428 (ss) | schematic | `osc`, CI |
-| track_tau | at least 5 us | 7.394 | 9.64 | 5.649 | 5.649 (ff) | schematic | `osc`, CI |
+| pair_drain_gate | at most 1.95 V | 1.737 | 1.477 | 1.782 | 1.782 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| pair_drain_gate_held | at most 1.95 V | 1.825 | 1.517 | 1.907 | 1.907 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| pair_drain_source | at most 1.95 V | 1.676 | 1.561 | 1.634 | 1.676 (tt) | schematic, div2_4g extracted | `osc_start`, CI |
+| bank_drain_gate | at most 1.95 V | 1.761 | 1.681 | 1.841 | 1.841 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| bank_drain_source | at most 1.95 V | 1.371 | 1.294 | 1.451 | 1.451 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| varactor_oxide | at most 1.95 V | 1.411 | 1.344 | 1.478 | 1.478 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| thick_varactor_oxide | at most 3.3 V | 2.228 | 2.125 | 2.322 | 2.322 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| track_range_below | at most -100 MHz | -114.36 | -110.02 | -109.73 | -109.73 (ff) | schematic | `osc`, CI |
+| track_range_above | at least 100 MHz | 113.93 | 113.28 | 108.46 | 108.46 (ff) | schematic | `osc`, CI |
+| track_step | at most 10 MHz | 8.2075 | 8.29875 | 8.05667 | 8.29875 (ss) | schematic | `osc`, CI |
+| track_tau | at least 5 us | 7.72251 | 10.038 | 5.92505 | 5.92505 (ff) | schematic | `osc`, CI |
+| drift | at most 90 MHz | 70.46 | 81.23 | 57.61 | 81.23 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| track_margin_below | at least 0 MHz | 15.9 | 10.45 | 24.08 | 10.45 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| track_margin_above | at least 0 MHz | 22.21 | 15.31 | 29.88 | 15.31 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| pair_drain_gate_temperature | at most 1.95 V | 1.89 | 1.524 | 2.056 | 2.056 (ff), missed | schematic, div2_4g extracted | `osc_temp`, CI |
 
 The power row binds at tt and the jitter rows at ss alone, as the specification states them. The
-model bench's preset and its own search keep the same band at every corner (6, 1 and 12 at tt,
-ss and ff). The mismatch rows hold 20 fixed-seed samples at tt, and `divider_range` holds two runs
+model bench's preset keeps bands 6, 1 and 12 at tt, ss and ff. Its own search keeps the same
+band at tt and ss, and band 11 at ff (VCTRL 0.728 V, where the preset's band 12 locks at 1.064 V),
+so the ff cells of the bandwidth and phase margin rows give both bands. The mismatch rows hold 20 fixed-seed samples at tt, and `divider_range` holds two runs
 a corner, at 3.4 and 4.6 GHz. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
-`thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move`, `ref_return_charge` and `track_*` are the
-project's own rows. The figures of merit and jitter are estimates from the impulse sensitivity and
+`thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move`, `ref_return_charge`, `drift` and
+`track_*` are the project's own rows. The figures of merit and jitter are estimates from the impulse sensitivity and
 `.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient.
-The closed loop's transistor run started within 1.600, 1.547, 1.256 MHz and -0.161, -0.548, 0.038 % of the open-loop run's
-frequency and swing at tt, ss and ff (the bench fails past 2 MHz or 1 %). Before the TRACK
-varactors' coupled gates were started from the fit run's averages, the same runs started 2.22,
-2.40 and 1.75 MHz off and failed that check at tt and ss (clean-clone CI of 92f1004, stopped in
-its fault stage).
+The closed loop's transistor run started within 0.947, 0.939 and 0.792 MHz and 0.178, -0.412 and
+0.167 % of the open-loop run's frequency and swing at tt, ss and ff (the bench fails past 2 MHz or
+1 %). It starts VCTRL below the lock point by the jump that the swing's onset gives it through the
+varactors (9.65, 8.97 and 3.63 mV in the same runs). Before that, ss started 2.015 MHz off and
+failed the check (Design failures, Benches).
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
-- `logic_bench` misses 2 of its 24 cases, both on the high-capacitance, low-Kvco set (the ss set
+- `logic_bench` misses 2 of its 27 cases, both on the high-capacitance, low-Kvco set (the ss set
   with its curves turned to 88 MHz/V). The monitor's window is 0.4 V wide, which at 88 MHz/V
   spans about 35 MHz against band steps of 40 to 52 MHz, so bands 7 and 8 leave a gap
   (`band_gap`, the first review's R1 case), and started at 125 C no band locks within 40 us
-  (`temperature_hot_to_cold`). TRACK sits at code 8 through a search, so it cannot help there.
+  (`temperature_hot_to_cold`). TRACK sits at code 16 through a search, so it cannot help there.
   The model's own search on that set raises CAL_FAIL at 125 C too (a listed xfail in pytest).
   Both need more window or more gain at that corner. The logic's planted fault therefore cannot
   show a passing row turned failing.
 - The flow rows: the logic has not been through the OpenROAD flow yet.
 - The tail trim keeps code 0 at ff, so it has no spare code below there, and class_c at ss has
   0.1 points of margin.
+- `pair_drain_gate_temperature` misses at ff. At 125 C the walk climbs to code 6, where VGB
+  settles at 1.065 V with 0.648 V of swing a side, and the pair reaches 2.056 V against 1.95 V.
+  The swing's reference is a fixed fraction of VDD, so ff's 1.89 V gives the largest swing
+  (Design failures, Oscillator).
 - The band search still keeps only a band between VLO and VHI, its trials still last 0.8 us, and
   static phase is judged at 0.9 V alone (the last review's V2, V5 and V8).
 - A TRACK step on the whole transistor loop (a make target of the plan) is not built.
-- The oscillator's figure of merit, a stretch row, misses at ss once the TRACK path's sources
-  are counted (see Design failures, Oscillator).
 - Smaller findings of the last review: the duty bench still calibrates at the swing of a short
   tail walk, the jitter estimate leaves out the dividers and the detector's flip-flops, the model
   takes the duty corrector's figures as typed values, and the `osc` bench loads the tank with
   25 fF a side.
 
 The parameter sets in `tests/cases/` that the logic bench and the model's tests use come from
-`make params` on this design (each file names its runs): the model bench at tt and ff and the
-osc bench at every corner at 1311be5, the model bench at ss at 1fc6c46 (after the noise
-estimate's TRACK ports were mended, which only the ss run reads), and the Makefile's `low-gain`
-step for the high-capacitance, low-Kvco set. The sets keep band 6 at 0.824 V and 122.7 MHz/V at
-tt, band 1 at 0.813 V and 138.6 MHz/V at ss and band 12 at 0.898 V and 104.6 MHz/V at ff.
+`make params` on this design (each file names its runs): the model, osc and osc_temp benches at
+each corner at b7ce31a, one `signoff sim` run a corner, and the Makefile's `low-gain` step for
+the high-capacitance, low-Kvco set. The sets keep band 6 at 0.835 V and 123.4 MHz/V at tt, band 1
+at 0.735 V and 138.7 MHz/V at ss and band 12 at 1.064 V and 87.0 MHz/V at ff, and carry a drift
+of 70.5, 81.2 and 57.6 MHz over -40 to 125 C.
 
 The three plots below were drawn by `doc/plots.py` from the run folders of that CI run.
 
@@ -404,7 +413,7 @@ fails on it.
 |---|---|---|
 | Area | 1,209.8 um2 | sign-off report of the CI run (Results) |
 | Wiring capacitance | 88.3 fF | the same report, extraction |
-| Count error at 3.4, 4.0 and 4.6 GHz, every corner | 0 | the same run, extracted layout |
+| Count error at 3.4, 4 and 4.6 GHz, every corner | 0 | the same run, extracted layout |
 | Highest input that divides at tt | 22 GHz on the schematic, 15 GHz on the extraction | scratch sweeps of the count bench |
 
 The sweep ran the count bench at tt one input frequency at a time, upward until the output
@@ -431,34 +440,37 @@ add an estimated wire load on its outputs.
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of 22b079d took 3,289 s (55 minutes) in all, on an
-eight-core machine with no other simulation running. `make test` runs `signoff run` on
+`.ci/run` on the clean clone of 6336e60 took 6,870 s (115 minutes) in all, on an eight-core
+machine where, for its first hour, a trial of the oscillator also ran up to three ngspice
+processes. That is over the 75-minute budget. `make test` runs `signoff run` on
 `signoff/div2_4g.toml` (DRC, LVS, extraction, its row at three corners and its fault, under a
 minute) beside the whole design's. `signoff run` starts the benches in the order of the locked
 rows, so `loop`, `model` and `logic` begin at once and the oscillator's benches follow as cores
-free up. The rows took 36 minutes and the fault runs 18 more, most of them the `model`
-bench again at every corner for the filter's planted fault. Minutes a corner in that run, from
-the run folders' file times:
+free up, `osc_temp` last. The rows took 78 minutes and the fault runs 36 more, most of them the
+`model` bench again at every corner for the filter's planted fault. Minutes a corner in that
+run, from the run folders' file times:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 20.9 | 20.8 | 21.0 |
-| model | 14.9 | 25.4 | 15.2 |
-| osc | 10.0 | 7.2 | 7.8 |
-| osc_start | 7.5 | 11.5 | 5.4 |
-| osc_noise | 11.6 | 13.0 | 13.3 |
-| pump, besides 20 samples at tt | 4.7 | 4.6 | 5.0 |
-| duty, besides 20 samples at tt | 2.2 | 2.4 | 2.1 |
-| bridge | 2.0 | 1.6 | 1.6 |
-| logic (no corners) | 6.5 | | |
-| faults, each on a copy of the project: filter_resistor_decimal, logic_no_fifth_trial, replica_inputs_swapped | 18.1, 1.1, 10.8 | | |
+| loop | 44.5 | 36.7 | 37.2 |
+| model | 40.2 | 48.6 | 29.0 |
+| osc | 18.6 | 10.1 | 12.1 |
+| osc_start | 20.1 | 15.2 | 12.0 |
+| osc_noise | 12.0 | 13.9 | 12.2 |
+| osc_temp | 11.3 | 11.2 | 9.9 |
+| pump, besides 20 samples at tt | 4.4 | 4.3 | 4.6 |
+| duty, besides 20 samples at tt | 2.3 | 2.7 | 1.7 |
+| bridge | 2.0 | 2.0 | 2.3 |
+| logic (no corners) | 13.4 | | |
+| faults, each on a copy of the project: filter_resistor_decimal, logic_no_fifth_trial, replica_inputs_swapped | 35.7, 3.8, 10.3 | | |
 
-The rows took 33 minutes in the run of 500a91f, before TRACK and the drawn divider. The `model`
-bench at ss now adds the TRACK path's noise runs (about 2.7 minutes) to its oscillator estimate,
-and so does `osc_noise` at every corner, while the `osc` bench reads TRACK at five codes. The
-tail search of the `loop` and `model` benches runs its first codes side by side, which took the
-search at ss from three runs in series (5.6 minutes in CI) to one round and about 2 minutes (a
-`signoff sim` run at ss at ffc3b1e, on a lightly loaded machine).
+The same benches took 20.9 (`loop`) and 25.4 (`model` at ss) minutes in the clean-clone run of
+22b079d, which took 55 minutes in all on an idle machine. Since then `osc_temp` has come in (six
+long runs and their band searches), the start bench walks at the logic's pace, and TRACK's wider
+varactors and the 4-bit trim add runs, so the whole set of benches now oversubscribes the eight
+cores for most of the run and every bench runs about twice as long. The `model` bench at ss
+carries the TRACK path's noise runs. The tail search of the `loop` and `model` benches runs its
+first codes side by side.
 
 Earlier clean-clone runs took 99 to 122 minutes for similar benches, with two to four design runs
 sharing the machine, each of them several ngspice processes.
@@ -478,4 +490,4 @@ over 300 ns, and the `model` and `loop` benches each make their own tail search,
 fit before their figures, about 2 us of the oscillator at 1.5 to 2 ms a 5 ps step. The whole PLL
 on transistors costs 9 to 13 ms a step, so a settling run on it would take about 40 to 70 minutes
 a corner, which is why the `loop` bench splits it. The budget with the layout and the flow in is
-75 minutes. The drawn divider is in, and 20 minutes are left for the flow.
+75 minutes, which the run of 6336e60 passed by 40 minutes before the flow is in.
