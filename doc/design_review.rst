@@ -541,3 +541,69 @@ thick-oxide device (T1 to T5).
      - high
      - The start bench keeps its 150 ns walk on the 3-bit trim.
      - Not covered yet (``signoff/pending``, start-logic-pace).
+
+Review of the TRACK path and the drawn divider as built
+-------------------------------------------------------
+
+The design as built after TRACK and the drawn divider was read against the specification, the
+plan and the earlier findings, with short scratch decks run one at a time (V1 to V4). The fixes
+for V1 and V2 were then read again with the edge model (V5 to V8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The lock band drifted 67.1, 78.0 and 55.0 MHz over -40 to 125 C at tt, ss and ff, while
+       TRACK spanned about +/-61 MHz and the model took a typed 37.8 MHz.
+     - high
+     - A 5-bit TRACK and a drift row. Attempt 1 met its margins at every corner but waits for a
+       finer tail trim (Design failures, Oscillator).
+     - Not covered yet (``signoff/pending``, review-V1).
+   * - V2
+     - The band search keeps only a band inside VLO to VHI, narrower than a band step on the
+       low-gain set.
+     - high
+     - Not in the design yet (VMIN and VMAX in the search).
+     - Not covered yet (``signoff/pending``, review-V2 and logic_bench).
+   * - V3
+     - The pair's and the bank's rows were not read with VCTRL at the rails, nor TRACK's
+       varactors at their end codes.
+     - medium
+     - Not in the design yet. Attempt 2 of the tail trim read them and met every row.
+     - Not covered yet (``signoff/pending``, review-V3).
+   * - V4
+     - The drawn divider's outputs extracted at 12.47 and 11.67 fF, and the route to div2_2g had
+       lost its estimate.
+     - low
+     - Every output stub crosses all four lines and the right half's loads swap, so the outputs
+       extract at 13.27 and 13.47 fF. The route keeps 5 fF a side in the divider level, the
+       tank's loads and the count bench.
+     - ``signoff/div2_4g.toml`` and the benches that hold the divider (README, Drawn divider).
+   * - V5
+     - A 0.8 us band trial reads VCTRL up to 0.47 V off at the controlled range's ends.
+     - high
+     - Not in the design yet (1.6 us trials).
+     - Not covered yet (``signoff/pending``, review-V5).
+   * - V6
+     - The logic bench's 150 us ramps outrun a 5-bit TRACK.
+     - medium
+     - Not in the design yet (500 us a leg).
+     - Not covered yet (``signoff/pending``, review-V6).
+   * - V7
+     - 6.5 MHz TRACK codes leave no spare code above the centre at ss.
+     - medium
+     - Not in the design yet. Attempt 1 of the 5-bit TRACK gave codes of at most 8.3 MHz, since
+       the hot end's span sets the size.
+     - Not covered yet (``signoff/pending``, review-V7).
+   * - V8
+     - Static phase is judged at 0.9 V alone, while the wider search lets the lock rest near
+       0.55 or 1.25 V.
+     - medium
+     - Not in the design yet.
+     - Not covered yet (``signoff/pending``, review-V8).

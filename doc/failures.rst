@@ -367,6 +367,51 @@ Tail trim, attempt 1: 4 bits of about 13 % (not kept)
    walk put CI past its limit with the other repairs, so it was taken out. The tail search in
    those benches needs to be cut to the codes near the window before the trim goes back in.
 
+Drift of the lock band by group
+   The lock band drifted 67.1, 78.0 and 55.0 MHz over -40 to 125 C at tt, ss and ff, more than
+   TRACK's +/-61 MHz. We split the drift at tt with scratch decks of the ``osc`` bench's fixture
+   (band 6, VCTRL 0.9 V, TRACK at code 8, the tail searched at each end, codes 2 cold and 4 hot)
+   that put a zero-volt source in each group's tank connection. A group's capacitance is the
+   fundamental of its current over the tank's voltage in the last 8 ns of a 300 ns run, and its
+   share is half its change over the whole tank times the frequency; the coil's share comes from
+   its own admittance. On the schematic of commit 2b67cb7 the band drifted 65.4 MHz: the pair
+   with its coupling and bridge 23.1 MHz, the coil 19.3 MHz (its top-metal resistance), the
+   g5v0d10v5 group 10.0 MHz, TRACK 7.0 MHz, the thin group 6.2 MHz, the native core group
+   -0.9 MHz and the bank 0.5 MHz. The pair and the coil carry two thirds of it, and neither can
+   be trimmed without the Class-C margin or the coil's Q. Per-instance ``dtemp`` is refused by
+   the kit's devices, so no group could be held at the other temperature instead.
+
+TRACK of 5 bits, attempt 1 (not landed yet)
+   A 5-bit TRACK (centre 16, codes 0 and 31 spare) on native varactors of W 45, 36, 36 and 40
+   behind 13.7, 12.3, 12.3 and 12.9 um MIMs, with the bank's fixed MIM cut from 13.4 to 12.4 um,
+   gave steps of at most 8.3 MHz, codes 1 and 30 at -114.4 / +113.9, -110.6 / +113.1 and
+   -109.7 / +108.5 MHz from code 16 and tau of 7.7, 10.0 and 5.9 us at tt, ss and ff, with the
+   tuning rows held (``signoff sim signoff/antclk.toml osc``, schematic). A new ``osc_temp``
+   found the lock band at each corner, walked the tail at both temperature ends and gave 71.0
+   MHz of drift at tt and TRACK margins of 14.7 and 21.1 MHz, 10.1 and 14.7 at ss and 23.5 and
+   29.3 at ff over the drift and the search's offset. The steps exceed the 7 to 7.5 MHz of the
+   plan because TRACK's span is shortest at the hot end. The wider varactors add loss: at ff
+   code 0 of the 3-bit trim no longer reaches the Class-C window, code 1 overshoots it and the
+   pair's drain-gate voltage reached 2.148 V, so the TRACK waits for a finer tail trim. The same
+   TRACK took ``oscillator_fom`` at ss to -171.04 dB, led by its tap divider.
+
+Tail trim, attempt 2: a multiplying mirror chain (not landed yet)
+   A 4-bit trim as four mirror stages, one a bit, each multiplying the reference by about 1.13,
+   1.28, 1.63 and 2.66, with a 1.03 us RC on the tail's reference after lock (bypassed by
+   TRACK_SET), gave about 79 to 465 x IB. Built with the 5-bit TRACK above and walked at the
+   logic's pace, it kept codes 7, 13 and 1 at tt, ss and ff on an 8 % lower scale, with class_c
+   at 45.02 % at ss (the first code under VGB_HI lands in the top 0.1 V of the window, whatever
+   the scale) and the pair at 1.96 V at ff. Lowering the window's top from 0.78 to 0.75 of VDD
+   and going back to the first scale kept codes 7, 14 and 0, class_c at 44.90 % and every stress
+   row met in every state, VCTRL at the rails and TRACK at its end codes included (``osc_start``
+   at each corner, schematic). Three things stopped it from landing. At ss the top codes move VGB
+   by only 12 to 15 mV, so the 200 ns tail search of the ``loop`` and ``model`` benches no
+   longer settles and keeps code 15, outside the window, and the ``loop`` bench's transistor run
+   at ss then started 2.030 MHz from its fit run, past its 2 MHz check. The ``osc_temp`` walk on
+   band 11 at ff kept code 1 and the pair reached 1.980 V. ff keeps code 0, with no spare code
+   below. FB's move for one slewed code, estimated by the model from the lean deck's frequency
+   step of 1.77 MHz, was 10 ps against 32 ps unslewed.
+
 Oscillator decks a third slower from res_xhigh_po
    Drawn on res_xhigh_po, the TRACK ladder and the bank's two new taps made every oscillator deck
    about 40 to 75 % slower a step. The kit's xhigh_po body is a resistor whose value is an
