@@ -75,7 +75,7 @@ the chopper in each state, and averages the two codes, which cancels the compara
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads), with
 the drawn `div2_4g` extracted in every bench that holds it (Source says which), or from the model,
 whose parameters those benches measure. They come from `.ci/run` on a clean clone of commit
-22b079d with an empty HOME, which took 3,289 s and ended SIGNOFF OPEN. Every row with a bench was
+73f8e1b with an empty HOME, which took 2,863 s and ended SIGNOFF OPEN. Every row with a bench was
 met at every corner except `logic_bench`, and the flow rows have no bench yet. Two of the three
 planted faults of the whole design were caught (the pump's replica inputs swapped fail
 `static_phase`, the filter resistor's slipped decimal fails `phase_margin`); the logic's cannot
@@ -85,15 +85,15 @@ its layout fault caught by LVS (Drawn divider).
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
 | lock_typical | at most 50 ps | 12.49 | - | - | 12.49 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| lock_corners | at most 50 ps | 12.49 | 4.71 | 19.45 | 19.45 (ff) | schematic, div2_4g extracted | `loop`, CI |
+| lock_corners | at most 50 ps | 12.49 | 4.71 | 19.46 | 19.46 (ff) | schematic, div2_4g extracted | `loop`, CI |
 | lock_start | at least 500 ps | 600.1 | 600.1 | 600.1 | 600.1 (ss) | schematic, div2_4g extracted | `loop`, CI |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| lock_correction | at least 10 % | 63.1 | 61.82 | 59.96 | 59.96 (ff) | schematic, div2_4g extracted | `loop`, CI |
-| model_agreement | at most 20 % | 5.13 | 5.89 | 4.14 | 5.89 (ss) | model against schematic, div2_4g extracted | `loop`, CI |
-| power | at most 40 mW | 22.13 | - | - | 22.13 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| loop_bandwidth_low | at least 1.5 MHz | 2.84 | 3.308 | 2.385 | 2.385 (ff) | model | `model`, CI |
-| loop_bandwidth_high | at most 4.5 MHz | 2.84 | 3.308 | 2.385 | 3.308 (ss) | model | `model`, CI |
-| phase_margin | at least 55 deg | 63.36 | 58.93 | 61.5 | 58.93 (ss) | model | `model`, CI |
+| lock_correction | at least 10 % | 63.11 | 61.81 | 59.94 | 59.94 (ff) | schematic, div2_4g extracted | `loop`, CI |
+| model_agreement | at most 20 % | 5.15 | 5.88 | 4.04 | 5.88 (ss) | model against schematic, div2_4g extracted | `loop`, CI |
+| power | at most 40 mW | 22.09 | - | - | 22.09 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| loop_bandwidth_low | at least 1.5 MHz | 2.842 | 3.308 | 2.371 | 2.371 (ff) | model | `model`, CI |
+| loop_bandwidth_high | at most 4.5 MHz | 2.842 | 3.308 | 2.371 | 3.308 (ss) | model | `model`, CI |
+| phase_margin | at least 55 deg | 63.31 | 59.02 | 62.19 | 59.02 (ss) | model | `model`, CI |
 | jitter | at most 1.5 ps | - | 0.604 | - | 0.604 (ss) | model, estimate | `model`, CI |
 | jitter_stretch (stretch) | at most 1.2 ps | - | 0.604 | - | 0.604 (ss) | model, estimate | `model`, CI |
 | lock_time | at most 20 us | 6.424 | 8.168 | 5.912 | 8.168 (ss) | model | `model`, CI |
@@ -107,18 +107,18 @@ its layout fault caught by LVS (Drawn divider).
 | tuning_high | at least 4.08 GHz | 4.362 | 4.127 | 4.574 | 4.127 (ss) | schematic | `osc`, CI |
 | band_overlap | at least 30 % | 186.7 | 157.1 | 225.1 | 157.1 (ss) | schematic | `osc`, CI |
 | start_held | at most 50 mV | 9.16 | 5.04 | 13.55 | 13.55 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| class_c | at most 45 % | 35.9 | 44.8 | 31.63 | 44.8 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
-| no_squegging | at most 2 % | 0.831 | 0.742 | 1.615 | 1.615 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| class_c | at most 45 % | 35.9 | 44.8 | 31.64 | 44.8 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
+| no_squegging | at most 2 % | 0.798 | 0.73 | 1.638 | 1.638 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | bridge_impedance (stretch) | at least 0 dB | 0.011 | 0.005 | 0.024 | 0.005 (ss) | schematic | `bridge`, CI |
 | bridge_distortion (stretch) | at least 0 dB | 0.048 | 0.101 | 0.045 | 0.045 (ff) | schematic | `bridge`, CI |
 | oscillator_fom (stretch) | at most -172 dB | -177.4 | -170.7 | -182.4 | -170.7 (ss) | schematic, estimate | `osc_noise`, CI |
-| ref_spur | at most -40 dBc | -80.2 | -91 | -85.1 | -80.2 (tt) | schematic, div2_4g extracted | `pump`, CI |
+| ref_spur | at most -40 dBc | -80.3 | -91 | -85.1 | -80.3 (tt) | schematic, div2_4g extracted | `pump`, CI |
 | static_phase | at most 30 ps | 2.61 | 1.68 | 7.69 | 7.69 (ff) | schematic, div2_4g extracted | `pump`, CI |
 | static_phase_mismatch | at most 30 ps | 0.82 to 20.44 (20 samples) | - | - | 20.44 (tt sample 9) | schematic, div2_4g extracted | `pump`, CI |
 | duty | at least 48.5 and at most 51.5 % | 49.99 | 50.16 | 49.99 | 50.16 (ss) | schematic, div2_4g extracted | `duty`, CI |
 | duty_mismatch | at least 48.5 and at most 51.5 % | 49.58 to 50.58 (20 samples) | - | - | 50.58 (tt sample 17) | schematic, div2_4g extracted | `duty`, CI |
 | no_glitch | at least 40 % | 45.24 | 44.11 | 46.06 | 44.11 (ss) | schematic, div2_4g extracted | `duty`, CI |
-| quiet_until_lock | at most 10 mV | 3.588 | 3.337 | 2.581 | 3.588 (tt) | schematic, div2_4g extracted | `duty`, CI |
+| quiet_until_lock | at most 10 mV | 3.586 | 3.337 | 2.585 | 3.586 (tt) | schematic, div2_4g extracted | `duty`, CI |
 | output_swing | at least 300 mV | 424.6 | 370.9 | 440.1 | 370.9 (ss) | schematic, div2_4g extracted | `duty`, CI |
 | divider_range | at most 0 cycles | 0, 0 | 0, 0 | 0, 0 | 0 (tt) | schematic, div2_4g extracted | `div`, CI |
 | lock_win_fb_ahead | at least 1 | 1 | 1 | 1 | 1 (tt) | schematic, div2_4g extracted | `pump`, CI |
@@ -126,10 +126,10 @@ its layout fault caught by LVS (Drawn divider).
 | lock_win_fb_near | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic, div2_4g extracted | `pump`, CI |
 | ref_lost_vctrl_move | at most 100 mV | 52.63 | 42.49 | 60.42 | 60.42 (ff) | schematic, div2_4g extracted | `pump`, CI |
 | ref_return_charge | at least 100 fC | 186.9 | 159.2 | 215.1 | 159.2 (ss) | schematic, div2_4g extracted | `pump`, CI |
-| pair_drain_gate | at most 1.95 V | 1.661 | 1.529 | 1.815 | 1.815 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| pair_drain_gate | at most 1.95 V | 1.661 | 1.529 | 1.816 | 1.816 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | pair_drain_source | at most 1.95 V | 1.546 | 1.558 | 1.558 | 1.558 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
 | bank_drain_gate | at most 1.95 V | 1.773 | 1.688 | 1.845 | 1.845 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| bank_drain_source | at most 1.95 V | 1.457 | 1.332 | 1.446 | 1.457 (tt) | schematic, div2_4g extracted | `osc_start`, CI |
+| bank_drain_source | at most 1.95 V | 1.458 | 1.332 | 1.446 | 1.458 (tt) | schematic, div2_4g extracted | `osc_start`, CI |
 | varactor_oxide | at most 1.95 V | 1.409 | 1.346 | 1.474 | 1.474 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | thick_varactor_oxide | at most 3.3 V | 1.831 | 1.746 | 1.916 | 1.916 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | track_range_below | at most -56 MHz | -63.24 | -61.49 | -61.07 | -61.07 (ff) | schematic | `osc`, CI |
@@ -144,8 +144,9 @@ a corner, at 3.4 and 4.6 GHz. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
 `thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move`, `ref_return_charge` and `track_*` are the
 project's own rows. The figures of merit and jitter are estimates from the impulse sensitivity and
 `.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient.
-The closed loop's transistor run started within 1.600, 1.547, 1.256 MHz and -0.161, -0.548, 0.038 % of the open-loop run's
-frequency and swing at tt, ss and ff (the bench fails past 2 MHz or 1 %). Before the TRACK
+The closed loop's transistor run started within 1.602, 1.549 and 1.268 MHz and -0.156, -0.547 and
+0.071 % of the open-loop run's frequency and swing at tt, ss and ff (the bench fails past 2 MHz
+or 1 %). Before the TRACK
 varactors' coupled gates were started from the fit run's averages, the same runs started 2.22,
 2.40 and 1.75 MHz off and failed that check at tt and ss (clean-clone CI of 92f1004, stopped in
 its fault stage).
@@ -189,7 +190,9 @@ estimate's TRACK ports were mended, which only the ss run reads), and the Makefi
 step for the high-capacitance, low-Kvco set. The sets keep band 6 at 0.824 V and 122.7 MHz/V at
 tt, band 1 at 0.813 V and 138.6 MHz/V at ss and band 12 at 0.898 V and 104.6 MHz/V at ff.
 
-The three plots below were drawn by `doc/plots.py` from the run folders of that CI run.
+The three plots below were drawn by `doc/plots.py` from the run folders of the clean-clone CI run
+of 22b079d, before the divider's outputs crossed every line; they were not redrawn from the run
+above.
 
 ![Settling run, the first ten cycles of the transistor run and the model at tt](doc/lock.png)
 
@@ -409,27 +412,27 @@ simulates its extraction. The route from div2_4g to div2_2g is not drawn, so `sp
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of 22b079d took 3,289 s (55 minutes) in all, on an
+`.ci/run` on the clean clone of 73f8e1b took 2,863 s (48 minutes) in all, on an
 eight-core machine with no other simulation running. `make test` runs `signoff run` on
 `signoff/div2_4g.toml` (DRC, LVS, extraction, its row at three corners and its fault, under a
 minute) beside the whole design's. `signoff run` starts the benches in the order of the locked
 rows, so `loop`, `model` and `logic` begin at once and the oscillator's benches follow as cores
-free up. The rows took 36 minutes and the fault runs 18 more, most of them the `model`
+free up. The rows took 31 minutes and the fault runs 16 more, most of them the `model`
 bench again at every corner for the filter's planted fault. Minutes a corner in that run, from
 the run folders' file times:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 20.9 | 20.8 | 21.0 |
-| model | 14.9 | 25.4 | 15.2 |
-| osc | 10.0 | 7.2 | 7.8 |
-| osc_start | 7.5 | 11.5 | 5.4 |
-| osc_noise | 11.6 | 13.0 | 13.3 |
-| pump, besides 20 samples at tt | 4.7 | 4.6 | 5.0 |
-| duty, besides 20 samples at tt | 2.2 | 2.4 | 2.1 |
-| bridge | 2.0 | 1.6 | 1.6 |
-| logic (no corners) | 6.5 | | |
-| faults, each on a copy of the project: filter_resistor_decimal, logic_no_fifth_trial, replica_inputs_swapped | 18.1, 1.1, 10.8 | | |
+| loop | 17.6 | 17.4 | 17.8 |
+| model | 12.4 | 22.1 | 12.7 |
+| osc | 8.4 | 6.1 | 6.8 |
+| osc_start | 6.6 | 10.3 | 5.0 |
+| osc_noise | 10.0 | 11.4 | 11.6 |
+| pump, besides 20 samples at tt | 4.2 | 4.1 | 4.5 |
+| duty, besides 20 samples at tt | 1.8 | 2.0 | 1.7 |
+| bridge | 1.6 | 1.4 | 1.4 |
+| logic (no corners) | 5.5 | | |
+| faults, each on a copy of the project: filter_resistor_decimal, logic_no_fifth_trial, replica_inputs_swapped | 16.0, 1.0, 9.2 | | |
 
 The rows took 33 minutes in the run of 500a91f, before TRACK and the drawn divider. The `model`
 bench at ss now adds the TRACK path's noise runs (about 2.7 minutes) to its oscillator estimate,
@@ -456,4 +459,4 @@ over 300 ns, and the `model` and `loop` benches each make their own tail search,
 fit before their figures, about 2 us of the oscillator at 1.5 to 2 ms a 5 ps step. The whole PLL
 on transistors costs 9 to 13 ms a step, so a settling run on it would take about 40 to 70 minutes
 a corner, which is why the `loop` bench splits it. The budget with the layout and the flow in is
-75 minutes. The drawn divider is in, and 20 minutes are left for the flow.
+75 minutes. The drawn divider is in, and 27 minutes are left for the flow.
