@@ -384,12 +384,13 @@ Drift of the lock band by group
 TRACK of 5 bits, attempt 1 (not landed yet)
    A 5-bit TRACK (centre 16, codes 0 and 31 spare) on native varactors of W 45, 36, 36 and 40
    behind 13.7, 12.3, 12.3 and 12.9 um MIMs, with the bank's fixed MIM cut from 13.4 to 12.4 um,
-   gave steps of at most 8.3 MHz, codes 1 and 30 at -114.4 / +113.9, -110.6 / +113.1 and
+   gave steps of at most 8.3 MHz, codes 1 and 30 at -114.4 / +113.9, -110.0 / +113.3 and
    -109.7 / +108.5 MHz from code 16 and tau of 7.7, 10.0 and 5.9 us at tt, ss and ff, with the
-   tuning rows held (``signoff sim signoff/antclk.toml osc``, schematic). A new ``osc_temp``
-   found the lock band at each corner, walked the tail at both temperature ends and gave 71.0
-   MHz of drift at tt and TRACK margins of 14.7 and 21.1 MHz, 10.1 and 14.7 at ss and 23.5 and
-   29.3 at ff over the drift and the search's offset. The steps exceed the 7 to 7.5 MHz of the
+   tuning rows held (``signoff sim signoff/antclk.toml osc`` at each corner, schematic, with the
+   second tail trim below). A new ``osc_temp`` found the lock band at each corner, walked the
+   tail at both temperature ends and, on the 3-bit trim, gave 71.0 MHz of drift at tt and TRACK
+   margins of 14.7 and 21.1 MHz, 10.1 and 14.7 at ss and 23.5 and 29.3 at ff over the drift and
+   the search's offset. The steps exceed the 7 to 7.5 MHz of the
    plan because TRACK's span is shortest at the hot end. The wider varactors add loss: at ff
    code 0 of the 3-bit trim no longer reaches the Class-C window, code 1 overshoots it and the
    pair's drain-gate voltage reached 2.148 V, so the TRACK waits for a finer tail trim. The same
