@@ -8,7 +8,7 @@ STDCELL_NETLISTS := $(STDCELLS:%=build/spice/hd_%.spice)
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-plot lock lock-full start-walk params sim test pytest plots clean
+.PHONY: all netlist layout layout-plot lock lock-full start-walk temp-walk params sim test pytest plots clean
 
 all: netlist
 
@@ -66,6 +66,12 @@ START_WALK = build/start-walk/$(CORNER)
 start-walk: netlist build/.python-packages
 	-signoff sim -D start_run=setup $(CONFIG) osc_start --corner $(CORNER) --out $(START_WALK)
 	env $$(cat $(START_WALK)/spec/osc_start/$(CORNER)/environment) $(PYTHON) benches/osc_start.py walk
+
+# The temperature bench with each end walked from the lowest tail code in one run, at one corner;
+# 20 to 40 minutes. Its figures go to build/temp-walk/CORNER.
+TEMP_WALK = build/temp-walk/$(CORNER)
+temp-walk: netlist build/.python-packages
+	signoff sim -D temp_run=whole $(CONFIG) osc_temp --corner $(CORNER) --out $(TEMP_WALK)
 
 # Parameter sets of the model from the model bench at each corner, with the TRACK table from
 # the osc bench and the drift from the osc_temp bench at the same corner, and the low-gain set,

@@ -34,9 +34,10 @@ TRIM_BAND = 7
 # whose VGB was still falling.
 LOGIC_DWELL = 16 * 2 * REF_PERIOD
 TRIM_RUN = HOLD_VGB_RELEASE + 2 * LOGIC_DWELL
-# codes that the start bench kept at each corner (signoff sim of osc_start on the schematic of
-# 9be6d2b); a wrong guess costs one more round of the bisection
-TRIM_GUESS = {"tt": 7, "ss": 14, "ff": 0}
+# codes that the trim of the loop and model benches kept at each corner (signoff sim on the
+# schematic of 446bca6); a wrong guess costs more rounds of the bisection, each a trim run after
+# the last
+TRIM_GUESS = {"tt": 6, "ss": 14, "ff": 0}
 TAIL_CODES = 2 ** TAIL_BITS
 TRIM_VECTORS = ("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)",
                 "v(xclock.xvco.xenv.env)", "v(xclock.tp)", "v(xclock.tn)")
@@ -120,20 +121,31 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
     return launch(name, deck(name, "\n".join(lines)), list(vectors))
 
 
-def tail_trim():
+def trim_guess():
+    return TRIM_GUESS.get(env.get("SIGNOFF_PROCESS", ""), TAIL_CODES // 2)
+
+
+def tail_trim(far=True):
     """ITAIL code where the logic's start leaves it, and whether its settled VGB is in the window.
 
     The logic steps the tail up from its lowest code until VGB_HI falls, that is
     until the swing no longer asks for more current. VGB falls as the code
-    rises, so the lowest code with VGB_HI low is found from the corner's guess,
-    the code below it and one code four away, run side by side, and then by
-    bisection of what is left. Also returns each visited code's settled VGB and
-    the time VGB took from the hold's release to come within 1/e of it, and the
-    chosen code's settled state for the warm runs.
+    rises, so the lowest code with VGB_HI low is found from the corner's guess
+    and the code below it, with one code four away where far is set (for the
+    model's VGB table over the codes), run side by side, and then by bisection
+    of what is left. Also returns each visited code's settled VGB and the time
+    VGB took from the hold's release to come within 1/e of it, and the chosen
+    code's settled state for the warm runs.
     """
-    guess = TRIM_GUESS.get(env.get("SIGNOFF_PROCESS", ""), TAIL_CODES // 2)
-    far = guess - 4 if guess >= TAIL_CODES // 2 else guess + 4
-    first = sorted({max(guess - 1, 0), guess, far})
+    guess = trim_guess()
+    away = guess - 4 if guess >= TAIL_CODES // 2 else guess + 4
+    first = {max(guess - 1, 0), guess}
+    if far:
+        first.add(away)
+    elif len(first) < 2:
+        # the VGB table is a line through the visited codes, which needs two
+        first.add(guess + 1)
+    first = sorted(first)
     visited, flags, states = {}, {}, {}
 
     def collect(jobs):
@@ -879,13 +891,21 @@ def measured_model(trims, at_middle, band, model, pump_pending):
 
 
 def preset_and_fit():
-    # the pump's runs share the tail trim's time
+    # The pump's runs share the tail trim's time, and so does the run at the far temperature end,
+    # at the corner's guessed code; where the trim keeps another code, it runs again there. The
+    # step response reads no VGB table, so the trim runs no code four away.
     pump_pending = pump_bench()
-    itail, in_window, vgb, trims, warm = tail_trim()
+    guess = trim_guess()
+    other_trim = second_trim(guess, None)
+    itail, in_window, vgb, trims, warm = tail_trim(far=False)
     print(f"preset_itail = {itail}")
     print(f"preset_itail_in_window = {in_window}")
     print(f"preset_vgb_v = {vgb:.3f}")
-    other_trim = second_trim(itail, trims)
+    if itail != guess:
+        finish(other_trim[2])
+        print(f"the trim kept code {itail}, not {guess}; the far end's run again there",
+              file=sys.stderr)
+        other_trim = second_trim(itail, trims)
     band, warmup_vctrl, at_middle = preset(itail, warm)
     finish_second_trim(other_trim, trims)
 

@@ -17,9 +17,6 @@ from antclk.model import ParamsError  # noqa: E402
 
 TUNING_GRID = np.round(np.arange(0.4, 1.401, 0.05), 2)
 SWEEP_DWELL = 6e-9
-# gain for the fit's first VCTRL, guessed from the band run; the fit's points reach 0.15 V either
-# side, and the band nearest 4 GHz is at most about 26 MHz off at 0.9 V
-KVCO_GUESS = 110e6
 NOISE_SWEEP = "dec 10 1k 10g"
 PUMP_SENSE = 1e3
 # The jitter rows are stated at the slow corner alone, and the oscillator's estimate costs about
@@ -47,19 +44,13 @@ def finish_sweep(job):
     return curve, times.size, elapsed
 
 
-def guessed_preset(at_middle):
-    """The band nearest 4 GHz at VCTRL 0.9 V, and its lock VCTRL at the guessed gain."""
-    band = int(np.argmin(np.abs(at_middle - loop.F_TARGET)))
-    vctrl = 0.9 + (loop.F_TARGET - at_middle[band]) / KVCO_GUESS
-    return band, float(np.clip(vctrl, TUNING_GRID[0] + 0.15, TUNING_GRID[-1] - 0.15))
+def nearest_band(at_middle):
+    """The band nearest 4 GHz at VCTRL 0.9 V."""
+    return int(np.argmin(np.abs(at_middle - loop.F_TARGET)))
 
 
 def neighbours(band):
     return [b for b in (band - 1, band, band + 1) if 0 <= b < 16]
-
-
-def reaches_target(fit):
-    return fit["f"].min() <= loop.F_TARGET <= fit["f"].max()
 
 
 def moved_onto(fit_vctrl, fit_f, curve):
@@ -206,37 +197,40 @@ def report_sweep_cost(name, steps, elapsed):
 
 
 def main():
-    # the pump's runs share the tail trim's time
+    # The pump's runs share the tail trim's time, and so does the run at the far temperature end,
+    # at the corner's guessed code; where the trim keeps another code, it runs again there.
     pump_pending = loop.pump_bench()
+    guess = loop.trim_guess()
+    other_trim = loop.second_trim(guess, None)
     itail, in_window, vgb, trims, warm = loop.tail_trim()
     print(f"itail = {itail}")
     print(f"itail_in_window = {in_window}")
-    other_trim = loop.second_trim(itail, trims)
+    if itail != guess:
+        loop.finish(other_trim[2])
+        print(f"the trim kept code {itail}, not {guess}; the far end's run again there",
+              file=sys.stderr)
+        other_trim = loop.second_trim(itail, trims)
     at_middle = loop.band_frequencies(itail, warm)
     loop.finish_second_trim(other_trim, trims)
 
-    # The fit runs beside the sweeps of the band nearest 4 GHz and its neighbours, from a
-    # guessed lock VCTRL. Where the sweeps put the preset in the other band, or 4 GHz falls
-    # outside the fit's points, the fit runs again from the sweep's lock.
-    guess_band, guess_vctrl = guessed_preset(at_middle)
-    fit_job = loop.launch_fit(guess_band, itail, guess_vctrl)
-    jobs = {band: sweep(band, itail, warm) for band in neighbours(guess_band)}
+    # The sweeps of the band nearest 4 GHz at 0.9 V and its neighbours pick the band whose lock
+    # VCTRL lies nearest 0.9 V; the fit then runs in that band from the sweep's lock, beside the
+    # sweeps of its neighbours not yet swept.
+    guess_band = nearest_band(at_middle)
     curves = {}
-    for band, job in jobs.items():
-        curves[band], steps, elapsed = finish_sweep(job)
-        report_sweep_cost(f"sweep_band{band}", steps, elapsed)
-    band, coarse_lock = loop.nearest_middle(TUNING_GRID, curves)
-    fit = loop.finish_fit(*fit_job)
-    print(f"fit_guess_band = {guess_band}")
-    print(f"fit_guess_vctrl_v = {guess_vctrl:.4f}")
-    if band != guess_band or not reaches_target(fit):
-        print(f"the fit runs again in band {band} from {coarse_lock:.4f} V", file=sys.stderr)
-        fit_job = loop.launch_fit(band, itail, coarse_lock)
-        jobs = {b: sweep(b, itail, warm) for b in neighbours(band) if b not in curves}
+
+    def swept(bands):
+        jobs = {b: sweep(b, itail, warm) for b in bands if b not in curves}
         for b, job in jobs.items():
             curves[b], steps, elapsed = finish_sweep(job)
             report_sweep_cost(f"sweep_band{b}", steps, elapsed)
-        fit = loop.finish_fit(*fit_job)
+
+    swept(neighbours(guess_band))
+    band, coarse_lock = loop.nearest_middle(TUNING_GRID, curves)
+    print(f"sweep_guess_band = {guess_band}")
+    fit_job = loop.launch_fit(band, itail, coarse_lock)
+    swept(neighbours(band))
+    fit = loop.finish_fit(*fit_job)
 
     # every curve moved onto the fit run's points around the lock
     moved, offset = moved_onto(fit["vctrl"], fit["f"], curves[band])

@@ -38,6 +38,8 @@ TRACK_SETTLED = DWELL
 CHOSEN_GUESS = {"tt": 7, "ss": 14, "ff": 0}
 WALK_FROM_BELOW = 2
 
+RUN_ON = 1e-9
+
 # a 1 mV differential kick stands in for the noise that the transient lacks
 KICK_VOLTS = 1e-3
 KICK_WIDTH = 10e-12
@@ -164,7 +166,9 @@ echo "chosen_code $&chosen"
 .endc
 """
     steps = []
-    for changes, duration in probes:
+    # the run goes on past the last probe, so that the probe's window ends inside the data and
+    # not on a decision time rebuilt from the log's printed figures
+    for changes, duration in [*probes, ([], RUN_ON)] if probes else []:
         steps += [f"alter {source} dc = {value:g}" for source, value in changes]
         steps += [f"let next = next + {duration:.6e}", "delete all", "stop when time = $&next",
                   "resume"]

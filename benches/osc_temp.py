@@ -3,6 +3,7 @@
 
 import os
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -20,10 +21,6 @@ READ = 10e-9
 VMIN, VLO, VHI, VMAX = 0.55, 0.7, 1.1, 1.25
 PROBE = 30e-9
 
-# The run goes on past the last probe, so that probe's window ends inside the data and not on
-# a decision time rebuilt from the log's printed figures.
-RUN_ON = 1e-9
-
 # TRACK's usable end codes; 0 and 31 are spare
 TRACK_LOW, TRACK_HIGH = 1, 30
 
@@ -34,6 +31,16 @@ SHORT_READ = (3.5e-9, 8e-9)
 KICK_WIDTH = 100e-12
 KICK_PER_VOLT = 13e-3
 SHORT_VECTORS = [f"v({node})" for node in start.TANK]
+
+# The code that the logic keeps at each end on the lock band (osc_temp by signoff sim on the
+# schematic of 446bca6). Where it is above WHOLE_UP_TO, the walk starts two codes below it, and
+# a guess too low costs a longer walk, one too high a second run. Up to that code, a walk from
+# the lowest code costs no more than a walk from two codes below and a run from rest, and keeps
+# the logic's own path: at ss and -40 C a walk from code 3 kept code 6 where the walk from the
+# lowest code kept 5, since VGB falls more slowly after a later release.
+CHOSEN_GUESS = {("tt", COLD): 4, ("tt", HOT): 8, ("ss", COLD): 5, ("ss", HOT): 11,
+                ("ff", COLD): 1, ("ff", HOT): 6}
+WHOLE_UP_TO = 6
 
 # two ngspice runs at once, as the two temperature ends run
 WORKERS = 2
@@ -114,18 +121,80 @@ def lock_band(temperature):
     return oscillator.nearest_band(measured, TARGET)
 
 
-def end_run(name, temperature, band):
-    """Tail walked from the lowest code at the band, the steady state at 0.9 V, then VCTRL
-    at each of VMIN, VLO, VHI and VMAX."""
+def walk_stop(first_code, probes):
+    return (start.HOLD + (start.HIGHEST_CODE - first_code + 2) * start.DWELL + start.STEADY
+            + sum(duration for _, duration in probes) + 10e-9)
+
+
+def end_run(name, temperature, band, whole=False):
+    """Tail walked at the band, the steady state at 0.9 V, then VCTRL at each of VMIN, VLO, VHI
+    and VMAX.
+
+    The walk starts from the lowest code where the code that the logic kept at this end
+    (CHOSEN_GUESS) is WHOLE_UP_TO or lower. Above it, as in the start bench, the walk starts two
+    codes below that code, and a run from rest at the lowest code to the logic's first decision
+    gives the hold beside it; a walk that stops at its first code runs again from two codes
+    below that one. whole walks from the lowest code at every end (make temp-walk).
+    """
     levels = (VMIN, VLO, VHI, VMAX)
-    stop = (start.HOLD + (start.HIGHEST_CODE - start.LOWEST_CODE + 1) * start.DWELL
-            + start.STEADY + len(levels) * PROBE + 10e-9)
-    probes = [([("vctrl", level)], PROBE) for level in levels] + [([], RUN_ON)]
-    text = start.sequence_deck(stop, start.HOLD, start.DWELL, start.STEADY, temperature,
-                               start.LOWEST_CODE, False, probes)
-    times, values, decisions, chosen, elapsed = start.run_sequence(name, with_band(text, band))
+    probes = [([("vctrl", level)], PROBE) for level in levels]
+    guess = CHOSEN_GUESS.get((os.environ.get("SIGNOFF_PROCESS", ""), temperature),
+                             start.HIGHEST_CODE // 2)
+    first = (start.LOWEST_CODE if whole or guess <= WHOLE_UP_TO
+             else max(guess - start.WALK_FROM_BELOW, start.LOWEST_CODE))
+
+    def launch_walk(code):
+        text = start.sequence_deck(walk_stop(code, probes), start.HOLD, start.DWELL,
+                                   start.STEADY, temperature, code, False, probes)
+        return start.start_sequence(f"{name}_walk{code}", with_band(text, band))
+
+    walk = launch_walk(first)
+    rest = None
+    if first > start.LOWEST_CODE:
+        rest_stop = start.HOLD + 2 * start.DWELL + 10e-9
+        rest = start.start_sequence(f"{name}_rest", with_band(start.sequence_deck(
+            rest_stop, start.HOLD, start.DWELL, 1e-9, temperature, start.LOWEST_CODE,
+            most_decisions=1), band))
+    while True:
+        times, values, decisions, chosen, elapsed = start.finish_sequence(walk)
+        print_cost(f"{name}_walk{first}", times.size, elapsed)
+        if decisions[0][3] > start.half or first == start.LOWEST_CODE:
+            break
+        first = max(chosen - start.WALK_FROM_BELOW, start.LOWEST_CODE)
+        print(f"# {name}: the walk stopped at its first code; again from code {first}")
+        walk = launch_walk(first)
+    print(f"{name}_walk_first_code = {first}")
     steady_end = decisions[-1][0] + start.STEADY
-    start.figures(f"{name}_", times, values, decisions, chosen, start.HOLD, steady_end)
+
+    # The walk's own hold and release at its first code are no state of the logic's, so where
+    # it starts above the lowest code its device voltages count from its first decision, and
+    # the hold is the rest run's.
+    from_lowest = first == start.LOWEST_CODE
+    stress_from = 0.0 if from_lowest else decisions[0][0]
+    start.figures(f"{name}_", times, values, decisions, chosen, start.HOLD, steady_end,
+                  stress_from=stress_from, hold_figures=from_lowest)
+    pair_vdg = max(oscillator.largest_difference(times, values[f"v({drain})"],
+                                                 values[f"v({gate})"], stress_from, steady_end)
+                   for drain, gate in start.PAIR.values())
+    if rest is not None:
+        rest_times, rest_values, rest_decisions, _, rest_elapsed = start.finish_sequence(rest)
+        print_cost(f"{name}_rest", rest_times.size, rest_elapsed)
+        decided, code, low, high, vgb = rest_decisions[0]
+        print(f"# {name}_rest: {decided * 1e9:.0f} ns, code {code:.0f}, VGB {vgb:.3f} V, "
+              f"{start.decision_state(low, high)}")
+        rest_tank = rest_values[f"v({start.TANK[0]})"] - rest_values[f"v({start.TANK[1]})"]
+        drop = oscillator.largest_drop(rest_times, rest_values[f"v({start.VGB})"], start.vdd,
+                                       0.0, start.HOLD)
+        print(f"{name}_hold_drop_mv = {1e3 * drop:.2f}")
+        held = oscillator.cycle_edges(rest_times, rest_tank, start.HOLD - 20e-9, start.HOLD)
+        print(f"{name}_held_amplitude_v = "
+              f"{np.mean(oscillator.cycle_amplitudes(rest_times, rest_tank, held)) / 2:.4f}")
+        rest_vdg = max(oscillator.largest_difference(rest_times, rest_values[f"v({drain})"],
+                                                     rest_values[f"v({gate})"], 0.0,
+                                                     rest_times[-1])
+                       for drain, gate in start.PAIR.values())
+        print(f"{name}_rest_pair_vdg_v = {rest_vdg:.3f}")
+        pair_vdg = max(pair_vdg, rest_vdg)
 
     tank = values[f"v({start.TANK[0]})"] - values[f"v({start.TANK[1]})"]
     edges = oscillator.cycle_edges(times, tank, steady_end - READ, steady_end)
@@ -135,23 +204,19 @@ def end_run(name, temperature, band):
     at = {start.VCTRL: tank_frequency(times, values, steady_end)}
     for k, level in enumerate(levels, start=1):
         at[level] = tank_frequency(times, values, steady_end + k * PROBE)
-    pair_vdg = max(oscillator.largest_difference(times, values[f"v({drain})"],
-                                                 values[f"v({gate})"], 0.0, steady_end)
-                   for drain, gate in start.PAIR.values())
     for level in (VMIN, VLO, start.VCTRL, VHI, VMAX):
         print(f"{name}_f_v{level * 100:03.0f}_ghz = {at[level] / 1e9:.5f}")
-    print_cost(name, times.size, elapsed)
     return {"code": chosen, "bias": bias, "at": at, "pair_vdg": pair_vdg, "steps": times.size}
 
 
-def main():
+def main(whole=False):
     corner_temperature = float(os.environ["SIGNOFF_TEMP"])
     band = lock_band(corner_temperature)
     print(f"lock_band = {band}")
 
     # both ends side by side
     with ThreadPoolExecutor(2) as pool:
-        cold, hot = pool.map(lambda end: end_run(*end, band),
+        cold, hot = pool.map(lambda end: end_run(*end, band, whole),
                              [("cold", COLD), ("hot", HOT)])
 
     # TRACK's usable end codes and its centre at each end, from that end's settled bias
@@ -182,5 +247,12 @@ def main():
     print(f"pair_vdg_v = {max(cold['pair_vdg'], hot['pair_vdg']):.3f}")
 
 
+MODES = {"figures": False, "whole": True}
+
+
 if __name__ == "__main__":
-    run_bench("osc_temp", main)
+    mode = sys.argv[1] if len(sys.argv) > 1 else "figures"
+    if mode not in MODES:
+        print(f"osc_temp: unknown mode {mode}", file=sys.stderr)
+        sys.exit(2)
+    run_bench("osc_temp", lambda: main(MODES[mode]))

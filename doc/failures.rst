@@ -800,7 +800,30 @@ Temperature bench's last window on the run's end
    probe's frequency over the 10 ns ending there, with the end rebuilt from the decision time
    that the log prints. At ss and ff that end fell a rounding error past the run's last point and
    the bench stopped (``signoff sim signoff/antclk.toml osc_temp`` at 6f4f4da), while tt passed.
-   The deck now runs 1 ns past the last probe.
+   Every start deck with probes, the start bench's VCTRL holds among them, now runs 1 ns past
+   its last probe (``sequence_deck`` in the start bench), so no probe's window ends on the run's
+   end.
+
+CI past its 120-minute stop
+   CI's run of 446bca6, whose code had passed a clean-clone run in 115 minutes, did not finish
+   within its 120 minutes. Single benches at one corner, each timed by
+   ``/usr/bin/time`` around ``signoff sim`` at 446bca6 (schematic), showed where the processor
+   time went at ss: ``model`` 31 minutes of ngspice in its printed runs, ``loop`` 34, ``osc_start``
+   24, ``osc_noise`` 16, ``osc`` 7, ``pump`` 11 and ``duty`` with its 20 samples 55; the
+   oscillator deck costs about 2 ms a 5 ps step, most of it in the devices' evaluation. Three
+   runs were waste. The tail trim of the ``loop`` and ``model`` benches guessed code 7 at tt where
+   both keep 6, so two more trim runs of 532 ns followed one after the other. The ``model`` bench
+   started its fit in the band nearest 4 GHz at 0.9 V beside the sweeps, and at ss the sweeps
+   chose the next band, so a second fit ran after the first. ``osc_temp`` walked each end from
+   the lowest code, and at ss and 125 C that walk reached code 11 after 755 thousand steps, about
+   half an hour on one core, and started last. The guesses are now the codes kept, the ``model``
+   bench fits in the band that its sweeps choose, the run at the far temperature end starts
+   beside the first trim runs at the guessed code, the ``loop`` bench's trim runs no code four
+   away (its step response reads no VGB table), and ``osc_temp`` walks an end whose kept code is
+   above 6 from two codes below it, with a run from rest at the lowest code beside it, as the
+   start bench does. At ss and -40 C such a walk from code 3 kept code 6 where the walk from the
+   lowest code kept 5, because VGB falls more slowly after a later release, so ends with a kept
+   code of 6 or less still walk from the lowest code, which costs no more.
 
 Reference buffer's DC sweep crossing many times at ff
    The model bench found the trip point of ref_buf's first inverter with a DC sweep, with the

@@ -52,3 +52,20 @@ def test_decision_states():
     assert osc_start.decision_state(0.0, 1.8) == "high"
     assert osc_start.decision_state(1.8, 0.0) == "low"
     assert osc_start.decision_state(0.0, 0.0) == "in window"
+
+
+def probe_steps(monkeypatch, probes):
+    monkeypatch.setattr(osc_start, "deck", lambda title, body: body)
+    text = osc_start.sequence_deck(1e-6, 60e-9, 256e-9, 250e-9, probes=probes)
+    control = text[text.index('echo "chosen_code'):]
+    return [line for line in control.splitlines() if line.startswith(("alter", "let next"))]
+
+
+def test_probes_run_on_past_the_last(monkeypatch):
+    steps = probe_steps(monkeypatch, [([("vctrl", 0.5)], 30e-9)])
+    assert steps == ["alter vctrl dc = 0.5", "let next = next + 3.000000e-08",
+                     "let next = next + 1.000000e-09"]
+
+
+def test_no_probes_no_run_on(monkeypatch):
+    assert probe_steps(monkeypatch, ()) == []
