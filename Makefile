@@ -67,26 +67,26 @@ start-walk: netlist build/.python-packages
 	-signoff sim -D start_run=setup $(CONFIG) osc_start --corner $(CORNER) --out $(START_WALK)
 	env $$(cat $(START_WALK)/spec/osc_start/$(CORNER)/environment) $(PYTHON) benches/osc_start.py walk
 
-# The start bench with each temperature end walked from the lowest tail code in one run, at one
-# corner; 20 to 40 minutes. Its figures go to build/temp-walk/CORNER.
+# The temperature bench with each end walked from the lowest tail code in one run, at one corner;
+# 20 to 40 minutes. Its figures go to build/temp-walk/CORNER.
 TEMP_WALK = build/temp-walk/$(CORNER)
 temp-walk: netlist build/.python-packages
-	signoff sim -D temp_run=whole $(CONFIG) osc_start --corner $(CORNER) --out $(TEMP_WALK)
+	signoff sim -D temp_run=whole $(CONFIG) osc_temp --corner $(CORNER) --out $(TEMP_WALK)
 
 # Parameter sets of the model from the model bench at each corner, with the TRACK table from
-# the osc bench and the drift from the start bench's temperature ends (benches/osc_temp.py) at
-# the same corner, and the low-gain set, which keeps the ss set's TRACK table and drift
+# the osc bench and the drift from the osc_temp bench at the same corner, and the low-gain set,
+# which keeps the ss set's TRACK table and drift
 PARAM_RUN = build/signoff/antclk.sim.model/spec/model
 OSC_RUN = build/signoff/antclk.sim.osc/spec/osc
-OSC_TEMP_RUN = build/signoff/antclk.sim.osc_start/spec/osc_start
+OSC_TEMP_RUN = build/signoff/antclk.sim.osc_temp/spec/osc_temp
 PARAMS_RUNS = signoff sim $(CONFIG) model --corner tt,ss,ff; signoff sim $(CONFIG) osc --corner tt,ss,ff; \
-	signoff sim $(CONFIG) osc_start --corner tt,ss,ff
+	signoff sim $(CONFIG) osc_temp --corner tt,ss,ff
 # signoff sim exits 1 where a row has no figure at a corner (jitter is read at ss alone), so its
 # status is not taken; the copy fails on a missing run or figure
 params: netlist build/.python-packages
 	-signoff sim $(CONFIG) model --corner tt,ss,ff
 	-signoff sim $(CONFIG) osc --corner tt,ss,ff
-	-signoff sim $(CONFIG) osc_start --corner tt,ss,ff
+	-signoff sim $(CONFIG) osc_temp --corner tt,ss,ff
 	for corner in tt ss ff; do \
 		$(PYTHON) -m antclk.model copy $(PARAM_RUN)/$$corner/params.toml $(OSC_RUN)/$$corner/run.log \
 			$(OSC_TEMP_RUN)/$$corner/command.log "$(PARAMS_RUNS)" \

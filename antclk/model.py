@@ -115,7 +115,7 @@ class Params:
     filter_noise_v2_hz: list = field(default_factory=list)
     reference_noise_s2_hz: list = field(default_factory=list)
 
-    # the lock band's drift from the temperature ends (osc_temp.py); None until it is measured
+    # the lock band's drift from the osc_temp bench; None until it is measured
     drift_hz_per_c: float = None
 
     # TRACK, from the oscillator bench; None until it is measured
@@ -408,8 +408,8 @@ def track_from_osc(log):
 
 
 def drift_from_osc_temp(log):
-    """The lock band's slope with temperature from the drift that benches/osc_temp.py printed in
-    the start bench's run log, the frequency at -40 C less that at 125 C."""
+    """The lock band's slope with temperature from the drift that the osc_temp bench printed in
+    its run log, the frequency at -40 C less that at 125 C."""
     values = re.findall(r"^\s*drift_mhz\s*=\s*(\S+)\s*$", log, re.MULTILINE)
     if not values:
         raise ParamsError("the osc_temp run printed no drift_mhz")
@@ -1177,9 +1177,8 @@ def main(arguments):
         params.drift_hz_per_c = drift_from_osc_temp(logs[1])
         params.save(target, f"Parameters of the antclk model at {params.corner}, measured by the "
                             f"model bench\n(benches/model.py), with the [track] table from the "
-                            f"oscillator bench (benches/osc.sp)\nand the drift from the temperature "
-                            f"ends (benches/osc_temp.py, which the start bench\nruns), in "
-                            f"`{run}`,\n"
+                            f"oscillator bench (benches/osc.sp)\nand the drift from the osc_temp "
+                            f"bench (benches/osc_temp.py), in\n`{run}`,\n"
                             f"and copied here by `python3 -m antclk.model copy`.")
         return 0
     if command == "figures" and len(arguments) == 2:

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Oscillator start from rest: hold, tail search, Class-C conduction, envelope and stress."""
 
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -440,40 +438,15 @@ def corner_environment():
     print("environment_written = 1")
 
 
-def temperature_ends(mode):
-    """benches/osc_temp.py in a process of its own, which runs beside the start runs and prints
-    the lock band's drift, TRACK's margins and the pair's stress at the temperature ends."""
-    script = Path(__file__).resolve().with_name("osc_temp.py")
-    return subprocess.Popen([sys.executable, str(script), mode], stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True)
-
-
-def finish_temperature_ends(process):
-    out, err = process.communicate()
-    sys.stdout.write(out)
-    sys.stderr.write(err)
-    if process.returncode != 0:
-        raise measure.MeasureError(f"the temperature ends failed (exit {process.returncode})")
-
-
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "figures"
-    # osc_temp.py's mode: "figures" walks a high kept code from below, "whole" from the lowest
-    temperature = sys.argv[2] if len(sys.argv) > 2 else "figures"
     if mode == "setup":
         corner_environment()
         return
     if mode == "walk":
         whole_walk()
     elif mode == "figures":
-        ends = temperature_ends(temperature)
-        try:
-            ci_run()
-        except BaseException:
-            ends.kill()
-            ends.wait()
-            raise
-        finish_temperature_ends(ends)
+        ci_run()
     else:
         raise measure.MeasureError(f"unknown mode {mode}")
 

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Drift of the lock band over the junction range, and TRACK's margin over it.
-
-The start bench (osc_start.py) runs this script beside its own runs and prints its figures, so
-that the temperature ends start with the start bench and not after every other bench.
-"""
+"""Drift of the lock band over the junction range, and TRACK's margin over it."""
 
 import os
 import re
@@ -248,7 +244,7 @@ def main(whole=False):
     print(f"drift_mhz = {drift / 1e6:.2f}")
     print(f"track_margin_below_mhz = {margin_below / 1e6:.2f}")
     print(f"track_margin_above_mhz = {margin_above / 1e6:.2f}")
-    print(f"temperature_pair_vdg_v = {max(cold['pair_vdg'], hot['pair_vdg']):.3f}")
+    print(f"pair_vdg_v = {max(cold['pair_vdg'], hot['pair_vdg']):.3f}")
 
 
 MODES = {"figures": False, "whole": True}
@@ -259,4 +255,4 @@ if __name__ == "__main__":
     if mode not in MODES:
         print(f"osc_temp: unknown mode {mode}", file=sys.stderr)
         sys.exit(2)
-    run_bench("osc_start (temperature ends)", lambda: main(MODES[mode]))
+    run_bench("osc_temp", lambda: main(MODES[mode]))

@@ -420,11 +420,7 @@ thick-oxide device (T1 to T5).
        and the loop bench 12.6 against 12.8, with the same rows within 1 % (``signoff sim`` at
        acb74d5 against d91965f, schematic).
        The tail search of both benches runs the corner's guessed code, the code below it and one
-       four away side by side before any bisection. CI's run of 446bca6 ran past its 120 minutes,
-       so the fit beside the sweeps, which ran twice at ss, gave way to a fit in the band that
-       the sweeps choose; the loop bench's trim runs no code four away, the guesses are the
-       codes kept, and ``osc_temp`` walks a kept code above 6 from two codes below it (Design
-       failures, Benches, CI past its 120-minute stop).
+       four away side by side before any bisection.
      - Partly. CI's wall time, printed by ``.ci/run``, and the README's table of minutes a corner.
        The clean-clone run of 22b079d, with the thick varactors, TRACK and the drawn ``div2_4g``
        in, took 55 minutes against the 75 minute budget, which leaves 20 minutes for the
@@ -510,8 +506,8 @@ thick-oxide device (T1 to T5).
        at code 0, so after the tracker's step at 125 C the pair's drain-gate voltage is 1.954 V.
      - high
      - The 4-bit trim of M5.
-     - ``pair_drain_gate_temperature`` from the start bench's temperature ends
-       (``benches/osc_temp.py``), which walk the tail at each temperature end at every corner.
+     - ``pair_drain_gate_temperature`` from the ``osc_temp`` bench, which walks the tail at each
+       temperature end at every corner.
    * - N5
      - With every bench at 15 minutes CI still takes about 59 minutes before the layout, because the
        loop bench starts late and the model bench's fault follows it.
@@ -576,8 +572,8 @@ for V1 and V2 were then read again with the edge model (V5 to V8).
      - TRACK has 5 bits about code 16 on wider native varactors, codes 0 and 31 spare. The drift
        is measured at every corner and ``make params`` copies it into the parameter sets, so no
        drift is typed.
-     - ``drift``, ``track_margin_below`` and ``track_margin_above`` from the start bench's
-       temperature ends (``benches/osc_temp.py``) at every corner, and the logic bench's round trips on each set's measured drift.
+     - ``drift``, ``track_margin_below`` and ``track_margin_above`` from the ``osc_temp`` bench
+       at every corner, and the logic bench's round trips on each set's measured drift.
    * - V2
      - The band search keeps only a band inside VLO to VHI, narrower than a band step on the
        low-gain set.

@@ -823,13 +823,7 @@ CI past its 120-minute stop
    above 6 from two codes below it, with a run from rest at the lowest code beside it, as the
    start bench does. At ss and -40 C such a walk from code 3 kept code 6 where the walk from the
    lowest code kept 5, because VGB falls more slowly after a later release, so ends with a kept
-   code of 6 or less still walk from the lowest code, which costs no more. The clean-clone CI of
-   3dace23 with these changes then showed the schedule's tail: signoff starts the benches in the
-   order of their rows, eight at a time, and ``osc_temp``, whose rows are all the project's own,
-   started 53 minutes in, after the 40 mismatch samples of ``pump`` and ``duty``, and ran 11 to 12
-   minutes a corner on a machine otherwise near idle. The start bench now runs the temperature
-   ends (``benches/osc_temp.py``) in a process of its own beside its own runs, so that they start
-   with it, and the rows read ``osc_start.drift_mhz`` and the like.
+   code of 6 or less still walk from the lowest code, which costs no more.
 
 Reference buffer's DC sweep crossing many times at ff
    The model bench found the trip point of ref_buf's first inverter with a DC sweep, with the

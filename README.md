@@ -146,10 +146,10 @@ show as a passing row turned failing while `logic_bench` already fails. In the s
 | track_range_above | at least 100 MHz | 113.93 | 113.28 | 108.46 | 108.46 (ff) | schematic | `osc`, CI |
 | track_step | at most 10 MHz | 8.2075 | 8.29875 | 8.05667 | 8.29875 (ss) | schematic | `osc`, CI |
 | track_tau | at least 5 us | 7.72251 | 10.038 | 5.92505 | 5.92505 (ff) | schematic | `osc`, CI |
-| drift | at most 90 MHz | 70.46 | 81.23 | 57.61 | 81.23 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
-| track_margin_below | at least 0 MHz | 15.9 | 10.45 | 24.08 | 10.45 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
-| track_margin_above | at least 0 MHz | 22.21 | 15.31 | 29.88 | 15.31 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
-| pair_drain_gate_temperature | at most 1.95 V | 1.89 | 1.524 | 2.056 | 2.056 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
+| drift | at most 90 MHz | 70.46 | 81.23 | 57.61 | 81.23 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| track_margin_below | at least 0 MHz | 15.9 | 10.45 | 24.08 | 10.45 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| track_margin_above | at least 0 MHz | 22.21 | 15.31 | 29.88 | 15.31 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| pair_drain_gate_temperature | at most 1.95 V | 1.89 | 1.524 | 2.056 | 2.056 (ff), missed | schematic, div2_4g extracted | `osc_temp`, CI |
 
 The power row binds at tt and the jitter rows at ss alone, as the specification states them. The
 model bench's preset keeps bands 6, 1 and 12 at tt, ss and ff. Its own search keeps the same
@@ -215,9 +215,8 @@ make layout                 # div2_4g drawn by Magic into build/layout/
 make layout-plot            # doc/layout.png from that GDS, through KLayout's Python module
 make lock                   # loop bench at tt, about 20 minutes: lock figures and doc/lock.png
 make lock-full CORNER=ss    # the whole transistor loop at one corner, about an hour
-make params                 # model, osc and osc_start benches at every corner, rewrite tests/cases/params_*.toml
+make params                 # model, osc and osc_temp benches at every corner, rewrite tests/cases/params_*.toml
 make start-walk CORNER=ff   # the start bench's whole tail walk from code 0 at the logic's pace
-make temp-walk CORNER=ss    # the start bench with each temperature end walked from code 0
 ```
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner while designing, and `make plots`
@@ -242,14 +241,9 @@ high. The stress rows take the worst of every run, except `pair_drain_gate`, whi
 hold, the walk and the steady state, while `pair_drain_gate_held` reads the VCTRL and TRACK
 holds. `make start-walk CORNER=...` runs the whole walk from code 0 instead, about 30 minutes.
 
-Beside its own runs, the start bench runs the temperature ends (`benches/osc_temp.py`, in a
-process of its own, so that they start with the start bench and not after every other bench). They
-first find the lock band, the band whose frequency at VCTRL 0.9 V is nearest 4 GHz at the
-corner's own temperature. They then run that band at -40 C and at 125 C side by side, each with
-the tail walked as the logic does: from code 0 where the end's kept code is 6 or less, and
-otherwise from two codes below it with a run from rest at code 0 beside it, as the start bench's
-own walk (at ss and -40 C a walk from code 3 kept code 6 where the walk from code 0 kept 5).
-`make temp-walk CORNER=...` walks every end from code 0. They read the frequency at VCTRL 0.55, 0.7, 0.9, 1.1
+The `osc_temp` bench first finds the lock band, the band whose frequency at VCTRL 0.9 V is
+nearest 4 GHz at the corner's own temperature. It then runs that band at -40 C and at 125 C side
+by side, each with the tail walked from code 0, reads the frequency at VCTRL 0.55, 0.7, 0.9, 1.1
 and 1.25 V, and runs TRACK at codes 1, 16 and 30 at both ends. It prints the drift (cold minus
 hot at 0.9 V) and TRACK's margin on each side: its range over the usable codes less the drift
 less the offset that a band kept at VMIN or VMAX leaves (f(0.7) - f(0.55), f(1.25) - f(1.1)),
@@ -265,12 +259,10 @@ First the bench finds the preset that the logic would leave. With the oscillator
 stages in place (`loaded_vco`: div2_4g into div2_2g and cml2cmos, cml_buf and the duty DAC into 200
 fF a side, VCTRL forced through 200 ohm onto the loop filter) it finds the tail code that the
 logic's start keeps, the lowest whose VGB_HI reads low. VGB falls as the code rises, so the code
-that the bench kept at the corner (`signoff sim` at 446bca6) and the code below it run side by
-side first (codes 0 and 1 at ff, where the kept code is the lowest), and a bisection of what is
-left follows where they do not settle it. Each tail code's run starts from rest and is read 512 ns
-after VGB's release, where the logic makes its first decision. The same code runs at the far end
-of the temperature range beside them. The bench then reads all 16 bands at 0.9 V, and reads the two
-bands that bracket 4 GHz every 0.1 V. The
+that the CI run of 500a91f kept at the corner, the code below it and one four away run side by side
+first (two codes at ff, where the kept code was the lowest), and a bisection of what is left
+follows where they do not settle it. The bench then reads all 16 bands at 0.9 V, and reads the two
+bands that bracket 4 GHz every 0.1 V. Each tail code's run starts from rest and lasts 200 ns. The
 band run and the two sweeps start from the kept code's settled state instead (VGB, the tail node
 and the envelope node by `.ic`, no hold on VGB, and a 20 ps kick to its swing) and read after 50
 ns, where a start from rest needs 150 ns. The band whose lock VCTRL is nearest 0.9 V is kept. A fit
@@ -353,20 +345,16 @@ VGB follows a table over the tail codes plus a slope with temperature, which the
 measures by running the trimmed code again at the far end of the temperature range.
 
 The `model` bench measures every parameter at its corner from the schematics and prints
-`bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. Its tail trim
-also runs a code four away from the guess, for the model's VGB table over the codes. It sweeps the
-band nearest 4 GHz at 0.9 V and both neighbours, and its fit run then starts from the sweep's lock
-in the band whose lock VCTRL lies nearest 0.9 V, beside the sweeps of that band's neighbours not
-yet swept. Until 446bca6 the fit started beside the sweeps from a lock VCTRL guessed at 110 MHz/V,
-and ran again from the sweep's lock where the sweeps kept the other
+`bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. Its fit run
+starts beside the sweeps of the band nearest 4 GHz at 0.9 V and both neighbours, from a lock VCTRL
+guessed at 110 MHz/V, and runs again from the sweep's lock where the sweeps keep the other
 neighbour as the preset or 4 GHz falls outside the fit's points (at ff, where bands 12 and 13 lock
 about equally far from 0.9 V, it did so in a `signoff sim` run at 85226e8).
 
-The frequency's drift with temperature comes from the start bench's temperature ends
-(`benches/osc_temp.py`), which run the lock band at -40 C and at 125 C on the oscillator with its
-real next stages, each end with its own tail walk, and print `drift_mhz` with TRACK's margins over
-it. `make params` writes the model bench's parameters, the `osc` bench's TRACK table and the
-start bench's drift of each corner into
+The frequency's drift with temperature comes from the `osc_temp` bench, which runs the lock band
+at -40 C and at 125 C on the oscillator with its real next stages, each end with its own tail
+walk, and prints `drift_mhz` with TRACK's margins over it. `make params` writes the model bench's
+parameters, the `osc` bench's TRACK table and the `osc_temp` bench's drift of each corner into
 `tests/cases/params_*.toml`, and the logic bench runs on those sets. No drift is typed, so the
 model refuses to move the temperature on a set without one, and the model bench, which measures
 none, no longer runs its search across the junction range. `python3 -m antclk.model figures
