@@ -823,7 +823,15 @@ CI past its 120-minute stop
    above 6 from two codes below it, with a run from rest at the lowest code beside it, as the
    start bench does. At ss and -40 C such a walk from code 3 kept code 6 where the walk from the
    lowest code kept 5, because VGB falls more slowly after a later release, so ends with a kept
-   code of 6 or less still walk from the lowest code, which costs no more.
+   code of 6 or less still walk from the lowest code, which costs no more. The clean-clone CI of
+   3dace23 with these changes took 99 minutes: rows 73, faults 26. There ``osc_temp``, whose rows
+   are all the project's own, started 53 minutes in, after the 40 mismatch samples of ``pump``
+   and ``duty``, since signoff starts the benches eight at a time in the order of their rows, and
+   ran 16 to 20 minutes a corner. A trial ran the temperature ends inside the start bench, in a
+   process of their own beside its runs, so that they started 25 to 32 minutes in (1fbbcfd, not
+   kept). In its clean-clone CI the benches that followed started later instead, ``pump`` at tt
+   49 minutes in against 37, and 61 minutes in the rows had not ended: the run is bound by the
+   processor time of all its oscillator runs, not by their order, so the trial was reverted.
 
 Reference buffer's DC sweep crossing many times at ff
    The model bench found the trip point of ref_buf's first inverter with a DC sweep, with the

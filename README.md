@@ -83,7 +83,7 @@ the chopper in each state, and averages the two codes, which cancels the compara
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads), with
 the drawn `div2_4g` extracted in every bench that holds it (Source says which), or from the model,
 whose parameters those benches measure. They come from `.ci/run` on a clean clone of commit
-6336e60 with an empty HOME, which took 6,870 s and ended SIGNOFF OPEN. Every row with a bench was
+3dace23 with an empty HOME, which took 5,960 s and ended SIGNOFF OPEN. Every row with a bench was
 met at every corner except `logic_bench` and, at ff, `pair_drain_gate_temperature`, and the flow
 rows have no bench yet. Two of the three planted faults of the whole design were caught (the
 pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped decimal fails
@@ -100,12 +100,12 @@ show as a passing row turned failing while `logic_bench` already fails. In the s
 | lock_correction | at least 10 % | 62.91 | 60.01 | 51.96 | 51.96 (ff) | schematic, div2_4g extracted | `loop`, CI |
 | model_agreement | at most 20 % | 5.69 | 4.99 | 3.69 | 5.69 (tt) | model against schematic, div2_4g extracted | `loop`, CI |
 | power | at most 40 mW | 22.534 | - | - | 22.534 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| loop_bandwidth_low | at least 1.5 MHz | 2.884 | 3.321 | 2.982, 1.982 | 1.982 (ff) | model | `model`, CI |
-| loop_bandwidth_high | at most 4.5 MHz | 2.884 | 3.321 | 2.982, 1.982 | 3.321 (ss) | model | `model`, CI |
-| phase_margin | at least 55 deg | 61.69 | 59.89 | 62.3, 61.15 | 59.89 (ss) | model | `model`, CI |
+| loop_bandwidth_low | at least 1.5 MHz | 2.817 | 3.321 | 2.98, 1.948 | 1.948 (ff) | model | `model`, CI |
+| loop_bandwidth_high | at most 4.5 MHz | 2.817 | 3.321 | 2.98, 1.948 | 3.321 (ss) | model | `model`, CI |
+| phase_margin | at least 55 deg | 62.15 | 59.89 | 62.61, 61.27 | 59.89 (ss) | model | `model`, CI |
 | jitter | at most 1.5 ps | - | 0.608 | - | 0.608 (ss) | model, estimate | `model`, CI |
 | jitter_stretch (stretch) | at most 1.2 ps | - | 0.608 | - | 0.608 (ss) | model, estimate | `model`, CI |
-| lock_time | at most 20 us | 7.448 | 9.928 | 6.36 | 9.928 (ss) | model | `model`, CI |
+| lock_time | at most 20 us | 7.192 | 9.928 | 6.36 | 9.928 (ss) | model | `model`, CI |
 | logic_bench | at most 0 checks | 2 | - | - | 2 (tt) | RTL | `logic`, CI |
 | logic_cases | at least 6 cases | 27 | - | - | 27 (tt) | RTL | `logic`, CI |
 | logic_reset | at most 0 outputs | 0 | - | - | 0 (tt) | RTL | `logic`, CI |
@@ -146,14 +146,14 @@ show as a passing row turned failing while `logic_bench` already fails. In the s
 | track_range_above | at least 100 MHz | 113.93 | 113.28 | 108.46 | 108.46 (ff) | schematic | `osc`, CI |
 | track_step | at most 10 MHz | 8.2075 | 8.29875 | 8.05667 | 8.29875 (ss) | schematic | `osc`, CI |
 | track_tau | at least 5 us | 7.72251 | 10.038 | 5.92505 | 5.92505 (ff) | schematic | `osc`, CI |
-| drift | at most 90 MHz | 70.46 | 81.23 | 57.61 | 81.23 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
-| track_margin_below | at least 0 MHz | 15.9 | 10.45 | 24.08 | 10.45 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| drift | at most 90 MHz | 70.46 | 81.22 | 57.61 | 81.22 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| track_margin_below | at least 0 MHz | 15.91 | 10.45 | 24.08 | 10.45 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
 | track_margin_above | at least 0 MHz | 22.21 | 15.31 | 29.88 | 15.31 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
 | pair_drain_gate_temperature | at most 1.95 V | 1.89 | 1.524 | 2.056 | 2.056 (ff), missed | schematic, div2_4g extracted | `osc_temp`, CI |
 
 The power row binds at tt and the jitter rows at ss alone, as the specification states them. The
 model bench's preset keeps bands 6, 1 and 12 at tt, ss and ff. Its own search keeps the same
-band at tt and ss, and band 11 at ff (VCTRL 0.728 V, where the preset's band 12 locks at 1.064 V),
+band at tt and ss, and band 11 at ff (VCTRL 0.726 V, where the preset's band 12 locks at 1.062 V),
 so the ff cells of the bandwidth and phase margin rows give both bands. The mismatch rows hold 20 fixed-seed samples at tt, and `divider_range` holds two runs
 a corner, at 3.4 and 4.6 GHz. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
 `thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move`, `ref_return_charge`, `drift` and
@@ -162,7 +162,9 @@ a corner, at 3.4 and 4.6 GHz. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
 The closed loop's transistor run started within 0.947, 0.939 and 0.792 MHz and 0.178, -0.412 and
 0.167 % of the open-loop run's frequency and swing at tt, ss and ff (the bench fails past 2 MHz or
 1 %). It starts VCTRL below the lock point by the jump that the swing's onset gives it through the
-varactors (9.65, 8.97 and 3.63 mV in the same runs). Before that, ss started 2.015 MHz off and
+varactors (9.65, 8.97 and 3.63 mV; the loop bench is the same code in the clean-clone runs of
+6336e60, 3dace23 and 1fbbcfd, its rows gave the same figures in all three, and these come from the
+last one's logs). Before that, ss started 2.015 MHz off and
 failed the check (Design failures, Benches).
 
 What is not met, with its reason, is listed in `signoff/pending`:
@@ -197,7 +199,9 @@ the high-capacitance, low-Kvco set. The sets keep band 6 at 0.835 V and 123.4 MH
 at 0.735 V and 138.7 MHz/V at ss and band 12 at 1.064 V and 87.0 MHz/V at ff, and carry a drift
 of 70.5, 81.2 and 57.6 MHz over -40 to 125 C.
 
-The three plots below were drawn by `doc/plots.py` from the run folders of that CI run.
+The three plots below were drawn by `doc/plots.py` from the run folders of the CI run of 6336e60,
+whose `osc`, `osc_noise` and `loop` benches are the same code as this run's; their rows gave the
+same figures in both runs.
 
 ![Settling run, the first ten cycles of the transistor run and the model at tt](doc/lock.png)
 
@@ -217,6 +221,7 @@ make lock                   # loop bench at tt, about 20 minutes: lock figures a
 make lock-full CORNER=ss    # the whole transistor loop at one corner, about an hour
 make params                 # model, osc and osc_temp benches at every corner, rewrite tests/cases/params_*.toml
 make start-walk CORNER=ff   # the start bench's whole tail walk from code 0 at the logic's pace
+make temp-walk CORNER=ss    # osc_temp with each temperature end walked from code 0
 ```
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner while designing, and `make plots`
@@ -243,7 +248,11 @@ holds. `make start-walk CORNER=...` runs the whole walk from code 0 instead, abo
 
 The `osc_temp` bench first finds the lock band, the band whose frequency at VCTRL 0.9 V is
 nearest 4 GHz at the corner's own temperature. It then runs that band at -40 C and at 125 C side
-by side, each with the tail walked from code 0, reads the frequency at VCTRL 0.55, 0.7, 0.9, 1.1
+by side, each with the tail walked as the logic does: from code 0 where the end's kept code is 6
+or less, and otherwise from two codes below it with a run from rest at code 0 beside it, as the
+start bench's own walk (at ss and -40 C a walk from code 3 kept code 6 where the walk from code 0
+kept 5). `make temp-walk CORNER=...` walks every end from code 0. It reads the frequency at VCTRL
+0.55, 0.7, 0.9, 1.1
 and 1.25 V, and runs TRACK at codes 1, 16 and 30 at both ends. It prints the drift (cold minus
 hot at 0.9 V) and TRACK's margin on each side: its range over the usable codes less the drift
 less the offset that a band kept at VMIN or VMAX leaves (f(0.7) - f(0.55), f(1.25) - f(1.1)),
@@ -445,37 +454,41 @@ simulates its extraction. The route from div2_4g to div2_2g is not drawn, so `sp
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of 6336e60 took 6,870 s (115 minutes) in all, on an eight-core
-machine where, for its first hour, a trial of the oscillator also ran up to three ngspice
-processes. That is over the 75-minute budget. `make test` runs `signoff run` on
-`signoff/div2_4g.toml` (DRC, LVS, extraction, its row at three corners and its fault, under a
-minute) beside the whole design's. `signoff run` starts the benches in the order of the locked
-rows, so `loop`, `model` and `logic` begin at once and the oscillator's benches follow as cores
-free up, `osc_temp` last. The rows took 78 minutes and the fault runs 36 more, most of them the
-`model` bench again at every corner for the filter's planted fault. Minutes a corner in that
-run, from the run folders' file times:
+`.ci/run` on the clean clone of 3dace23 took 5,960 s (99 minutes) in all, on an eight-core
+machine with nothing else running, against the 75-minute budget; the rows took 73 minutes and
+the fault runs 26 more. The run before it, of 446bca6, did not finish within CI's 120 minutes.
+`make test` runs `signoff run` on `signoff/div2_4g.toml` (DRC, LVS, extraction, its row at three
+corners and its fault, under a minute) beside the whole design's. `signoff run` starts the benches
+eight at a time in the order of the rows, so `loop`, `model` and `logic` begin at once and the
+oscillator's benches follow as slots free up; the rows of `osc_temp` were all the project's own,
+so it started last, 53 minutes in. Minutes a corner in that run, from the run folders' file
+times:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 44.5 | 36.7 | 37.2 |
-| model | 40.2 | 48.6 | 29.0 |
-| osc | 18.6 | 10.1 | 12.1 |
-| osc_start | 20.1 | 15.2 | 12.0 |
-| osc_noise | 12.0 | 13.9 | 12.2 |
-| osc_temp | 11.3 | 11.2 | 9.9 |
-| pump, besides 20 samples at tt | 4.4 | 4.3 | 4.6 |
-| duty, besides 20 samples at tt | 2.3 | 2.7 | 1.7 |
-| bridge | 2.0 | 2.0 | 2.3 |
-| logic (no corners) | 13.4 | | |
-| faults, each on a copy of the project: filter_resistor_decimal, logic_no_fifth_trial, replica_inputs_swapped | 35.7, 3.8, 10.3 | | |
+| loop | 34.5 | 33.9 | 34.7 |
+| model | 26.6 | 42.4 | 28.1 |
+| osc | 19.1 | 9.6 | 12.3 |
+| osc_start | 19.1 | 15.5 | 12.6 |
+| osc_noise | 13.5 | 16.1 | 14.1 |
+| osc_temp | 15.9 | 17.3 | 19.5 |
+| pump, besides 20 samples at tt | 6.1 | 4.8 | 5.0 |
+| duty, besides 20 samples at tt | 2.3 | 2.7 | 1.9 |
+| bridge | 2.7 | 2.3 | 2.5 |
+| logic (no corners) | 13.7 | | |
+| faults, each on a copy of the project: filter_resistor_decimal, logic_no_fifth_trial, replica_inputs_swapped | 26.3, 5.4, 12.9 | | |
 
-The same benches took 17.6 (`loop` at tt) and 22.1 (`model` at ss) minutes in the clean-clone
-run of 73f8e1b, which took 48 minutes in all on an idle machine. Since then `osc_temp` has come in (six
-long runs and their band searches), the start bench walks at the logic's pace, and TRACK's wider
-varactors and the 4-bit trim add runs, so the whole set of benches now oversubscribes the eight
-cores for most of the run and every bench runs about twice as long. The `model` bench at ss
-carries the TRACK path's noise runs. The tail search of the `loop` and `model` benches runs its
-first codes side by side.
+Each bench starts several ngspice processes of one thread, so the machine is oversubscribed for
+most of the run and the wall time follows the processor time. Single benches at ss, each timed by
+`/usr/bin/time` around `signoff sim` at 446bca6 with other runs beside them, took 7 (`osc`), 24
+(`osc_start`), 16 (`osc_noise`), 11 (`pump`), 2 (`bridge`) and 55 (`duty` with its 20 samples)
+processor minutes, and the printed runs of `model` and `loop` 31 and 34 minutes of ngspice; the
+oscillator deck costs about 2 ms a 5 ps step, most of it in the devices' evaluation (Design
+failures, Benches, CI past its 120-minute stop). Since 3dace23 the trim's guesses are the codes
+kept, the `model` bench fits once in the band its sweeps choose, the `loop` bench runs no trim
+code four away, and `osc_temp` walks a high kept code from two codes below. A trial that ran
+`osc_temp` inside the start bench, so that it started earlier, only made the benches after it
+start later, and was not kept (same note).
 
 Earlier clean-clone runs took 99 to 122 minutes for similar benches, with two to four design runs
 sharing the machine, each of them several ngspice processes.
@@ -486,7 +499,8 @@ cml2cmos, and cml_buf with the duty DAC on its offset nodes into 200 fF a side. 
 keeps the whole clock path, because the divider's latency and FB's rise time are read from it,
 and so do the `loop` bench's transistor runs, the `duty` bench and the `pump` bench's tuning run.
 The band run and the sweeps of both benches start from the trimmed code's settled state and read
-after 50 ns instead of 150 ns, and the `model` bench's fit runs beside its sweeps. The `osc` bench
+after 50 ns instead of 150 ns, and the `model` bench's fit runs beside the sweeps of its band's
+neighbours. The `osc` bench
 keeps 25 fF a side, because on the real next stages it took about twice its minutes.
 
 CI takes longer than the 30 minutes it aims at. The oscillator's benches need a few hundred
@@ -495,4 +509,5 @@ over 300 ns, and the `model` and `loop` benches each make their own tail search,
 fit before their figures, about 2 us of the oscillator at 1.5 to 2 ms a 5 ps step. The whole PLL
 on transistors costs 9 to 13 ms a step, so a settling run on it would take about 40 to 70 minutes
 a corner, which is why the `loop` bench splits it. The budget with the layout and the flow in is
-75 minutes, which the run of 6336e60 passed by 40 minutes before the flow is in.
+75 minutes, which the run of 3dace23 passed by 24 minutes before the flow is in; what is left to
+cut is listed under ci-time in `signoff/pending`.
