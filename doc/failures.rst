@@ -830,8 +830,10 @@ CI past its 120-minute stop
    ran 16 to 20 minutes a corner. A trial ran the temperature ends inside the start bench, in a
    process of their own beside its runs, so that they started 25 to 32 minutes in (1fbbcfd, not
    kept). In its clean-clone CI the benches that followed started later instead, ``pump`` at tt
-   49 minutes in against 37, and 61 minutes in the rows had not ended: the run is bound by the
-   processor time of all its oscillator runs, not by their order, so the trial was reverted.
+   49 minutes in against 37, and 65 minutes in the start bench and ``osc_noise`` still ran and
+   ``duty`` had not started, where the run of 3dace23 had ``duty`` done by 48 minutes: the run is
+   bound by the processor time of all its oscillator runs, not by their order, so the trial was
+   reverted and its CI run stopped there.
 
 Reference buffer's DC sweep crossing many times at ff
    The model bench found the trip point of ref_buf's first inverter with a DC sweep, with the
