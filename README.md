@@ -162,9 +162,9 @@ a corner, at 3.4 and 4.6 GHz. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
 The closed loop's transistor run started within 0.947, 0.939 and 0.792 MHz and 0.178, -0.412 and
 0.167 % of the open-loop run's frequency and swing at tt, ss and ff (the bench fails past 2 MHz or
 1 %). It starts VCTRL below the lock point by the jump that the swing's onset gives it through the
-varactors (9.65, 8.97 and 3.63 mV; the loop bench is the same code in the clean-clone runs of
-6336e60, 3dace23 and 1fbbcfd, its rows gave the same figures in all three, and these come from the
-last one's logs). Before that, ss started 2.015 MHz off and
+varactors (9.65, 8.97 and 3.63 mV). These come from the loop bench's logs in the clean-clone
+run of 1fbbcfd, which was stopped after that bench had ended; the loop bench is the same code in
+the runs of 6336e60, 3dace23 and 1fbbcfd, and its rows gave the same figures in the first two. Before that, ss started 2.015 MHz off and
 failed the check (Design failures, Benches).
 
 What is not met, with its reason, is listed in `signoff/pending`:
