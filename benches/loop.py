@@ -890,22 +890,32 @@ def measured_model(trims, at_middle, band, model, pump_pending):
                         pump, filter_fit, thresholds)
 
 
-def preset_and_fit():
-    # The pump's runs share the tail trim's time, and so does the run at the far temperature end,
-    # at the corner's guessed code; where the trim keeps another code, it runs again there. The
-    # step response reads no VGB table, so the trim runs no code four away.
-    pump_pending = pump_bench()
+def trim_beside_far_end(far=True):
+    """The tail trim with the run at the far temperature end beside it, at the corner's guessed
+    code; where the trim keeps another code, the far end's run starts again there.
+
+    Returns the trim's code, window flag, VGB, visited codes and settled state, and the far
+    end's run, still to be finished by finish_second_trim.
+    """
     guess = trim_guess()
     other_trim = second_trim(guess, None)
-    itail, in_window, vgb, trims, warm = tail_trim(far=False)
-    print(f"preset_itail = {itail}")
-    print(f"preset_itail_in_window = {in_window}")
-    print(f"preset_vgb_v = {vgb:.3f}")
+    itail, in_window, vgb, trims, warm = tail_trim(far=far)
     if itail != guess:
         finish(other_trim[2])
         print(f"the trim kept code {itail}, not {guess}; the far end's run again there",
               file=sys.stderr)
         other_trim = second_trim(itail, trims)
+    return itail, in_window, vgb, trims, warm, other_trim
+
+
+def preset_and_fit():
+    # The pump's runs share the tail trim's time, and so does the run at the far temperature
+    # end. The step response reads no VGB table, so the trim runs no code four away.
+    pump_pending = pump_bench()
+    itail, in_window, vgb, trims, warm, other_trim = trim_beside_far_end(far=False)
+    print(f"preset_itail = {itail}")
+    print(f"preset_itail_in_window = {in_window}")
+    print(f"preset_vgb_v = {vgb:.3f}")
     band, warmup_vctrl, at_middle = preset(itail, warm)
     finish_second_trim(other_trim, trims)
 

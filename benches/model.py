@@ -197,19 +197,11 @@ def report_sweep_cost(name, steps, elapsed):
 
 
 def main():
-    # The pump's runs share the tail trim's time, and so does the run at the far temperature end,
-    # at the corner's guessed code; where the trim keeps another code, it runs again there.
+    # The pump's runs share the tail trim's time, and so does the run at the far temperature end.
     pump_pending = loop.pump_bench()
-    guess = loop.trim_guess()
-    other_trim = loop.second_trim(guess, None)
-    itail, in_window, vgb, trims, warm = loop.tail_trim()
+    itail, in_window, vgb, trims, warm, other_trim = loop.trim_beside_far_end()
     print(f"itail = {itail}")
     print(f"itail_in_window = {in_window}")
-    if itail != guess:
-        loop.finish(other_trim[2])
-        print(f"the trim kept code {itail}, not {guess}; the far end's run again there",
-              file=sys.stderr)
-        other_trim = loop.second_trim(itail, trims)
     at_middle = loop.band_frequencies(itail, warm)
     loop.finish_second_trim(other_trim, trims)
 

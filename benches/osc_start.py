@@ -304,10 +304,9 @@ def figures(prefix, times, values, decisions, chosen, hold, end=None, stress_fro
     return stress
 
 
-def rest_figures(times, values, hold, end):
+def rest_figures(times, values, hold, end, prefix=""):
     """The hold and the first dwell at the lowest code: VGB's drop, the held swing, and the
-    device voltages over the whole run."""
-    prefix = ""
+    device voltages over the whole run, printed under prefix."""
     tank = values[f"v({TANK[0]})"] - values[f"v({TANK[1]})"]
     print(f"{prefix}hold_drop_mv = "
           f"{1e3 * oscillator.largest_drop(times, values[f'v({VGB})'], vdd, 0.0, hold):.2f}")
@@ -315,9 +314,9 @@ def rest_figures(times, values, hold, end):
     print(f"{prefix}held_amplitude_v = "
           f"{np.mean(oscillator.cycle_amplitudes(times, tank, held)) / 2:.4f}")
     stress, cells = device_stress(times, values, 0.0, end)
-    print(f"# rest bank: drain-gate worst in {cells[0]}, drain-source worst in {cells[1]}")
+    print(f"# {prefix}rest bank: drain-gate worst in {cells[0]}, drain-source worst in {cells[1]}")
     for name, value in stress.items():
-        print(f"# rest {name} = {value:.3f}")
+        print(f"# {prefix}rest {name} = {value:.3f}")
     return stress
 
 

@@ -121,11 +121,6 @@ def lock_band(temperature):
     return oscillator.nearest_band(measured, TARGET)
 
 
-def walk_stop(first_code, probes):
-    return (start.HOLD + (start.HIGHEST_CODE - first_code + 2) * start.DWELL + start.STEADY
-            + sum(duration for _, duration in probes) + 10e-9)
-
-
 def end_run(name, temperature, band, whole=False):
     """Tail walked at the band, the steady state at 0.9 V, then VCTRL at each of VMIN, VLO, VHI
     and VMAX.
@@ -144,8 +139,8 @@ def end_run(name, temperature, band, whole=False):
              else max(guess - start.WALK_FROM_BELOW, start.LOWEST_CODE))
 
     def launch_walk(code):
-        text = start.sequence_deck(walk_stop(code, probes), start.HOLD, start.DWELL,
-                                   start.STEADY, temperature, code, False, probes)
+        text = start.sequence_deck(start.walk_stop(code, start.HOLD, probes), start.HOLD,
+                                   start.DWELL, start.STEADY, temperature, code, False, probes)
         return start.start_sequence(f"{name}_walk{code}", with_band(text, band))
 
     walk = launch_walk(first)
@@ -182,17 +177,9 @@ def end_run(name, temperature, band, whole=False):
         decided, code, low, high, vgb = rest_decisions[0]
         print(f"# {name}_rest: {decided * 1e9:.0f} ns, code {code:.0f}, VGB {vgb:.3f} V, "
               f"{start.decision_state(low, high)}")
-        rest_tank = rest_values[f"v({start.TANK[0]})"] - rest_values[f"v({start.TANK[1]})"]
-        drop = oscillator.largest_drop(rest_times, rest_values[f"v({start.VGB})"], start.vdd,
-                                       0.0, start.HOLD)
-        print(f"{name}_hold_drop_mv = {1e3 * drop:.2f}")
-        held = oscillator.cycle_edges(rest_times, rest_tank, start.HOLD - 20e-9, start.HOLD)
-        print(f"{name}_held_amplitude_v = "
-              f"{np.mean(oscillator.cycle_amplitudes(rest_times, rest_tank, held)) / 2:.4f}")
-        rest_vdg = max(oscillator.largest_difference(rest_times, rest_values[f"v({drain})"],
-                                                     rest_values[f"v({gate})"], 0.0,
-                                                     rest_times[-1])
-                       for drain, gate in start.PAIR.values())
+        rest_stress = start.rest_figures(rest_times, rest_values, start.HOLD, rest_times[-1],
+                                         prefix=f"{name}_")
+        rest_vdg = rest_stress["pair_vdg_v"]
         print(f"{name}_rest_pair_vdg_v = {rest_vdg:.3f}")
         pair_vdg = max(pair_vdg, rest_vdg)
 
