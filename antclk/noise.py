@@ -3,13 +3,15 @@
 import math
 import re
 import subprocess
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from antclk import measure
+from antclk import measure, slots
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -49,6 +51,8 @@ SLOW_LATE = (30e-9, 49e-9)
 SLOW_END = (45e-9, 49e-9)
 BIAS_CYCLES = 8
 PHASES = 16
+# ngspice processes side by side for the kick runs and .noise, each of one thread
+WORKERS = 6
 
 NOISE_SWEEP = "dec 5 1e3 1e10"
 
@@ -472,7 +476,7 @@ class PhaseNoise:
 # Decks
 
 class Runner:
-    """Writes and runs decks in one folder, one ngspice process at a time."""
+    """Writes and runs decks in one folder; runs of different names may run side by side."""
 
     def __init__(self, run_dir, header, netlist, vdd=None):
         self.run_dir = Path(run_dir)
@@ -482,6 +486,7 @@ class Runner:
         self.netlist_text = self.netlist.read_text()
         self.vdd = supply(self.header) if vdd is None else vdd
         self.cost = {}
+        self.cost_lock = threading.Lock()
 
     def deck(self, title, body, klu=True):
         # KLU is left out of the .noise decks, where it gives wrong densities.
@@ -492,11 +497,12 @@ class Runner:
     def run(self, name, text):
         path = self.run_dir / f"{name}.sp"
         path.write_text(text)
-        started = time.monotonic()
         with open(self.run_dir / f"{name}.out", "w") as console:
-            returncode = subprocess.call(["ngspice", "-b", "-o", f"{name}.log", path.name],
-                                         cwd=self.run_dir, stdout=console,
-                                         stderr=subprocess.STDOUT)
+            process = slots.start(subprocess.Popen, ["ngspice", "-b", "-o", f"{name}.log",
+                                                     path.name],
+                                  cwd=self.run_dir, stdout=console, stderr=subprocess.STDOUT)
+        started = time.monotonic()
+        returncode = process.wait()
         elapsed = time.monotonic() - started
         log = (self.run_dir / f"{name}.log").read_text(errors="replace")
         log += (self.run_dir / f"{name}.out").read_text(errors="replace")
@@ -512,8 +518,9 @@ class Runner:
                    f"wrdata {data} {' '.join(vectors)}\n.endc")
         elapsed = self.run(name, self.deck(name, body + "\n" + control))
         times, values = measure.read_wrdata(data, vectors)
-        steps, seconds = self.cost.get(group or name, (0, 0.0))
-        self.cost[group or name] = (steps + times.size, seconds + elapsed)
+        with self.cost_lock:
+            steps, seconds = self.cost.get(group or name, (0, 0.0))
+            self.cost[group or name] = (steps + times.size, seconds + elapsed)
         return times, values
 
     def tank_charge(self, swing):
@@ -689,34 +696,47 @@ def fast_isf(runner, point, period, charge_unit):
     return result
 
 
-def slow_isf(runner, point, period, charge_unit, vectors):
-    """Slow nodes: one run with one kick for each, against a run without kicks.
+def slow_run(runner, point, name, kicks, saved):
+    """One run of the slow nodes' window from the settled state, with the tank's start kick."""
+    start_kick = [("tp:tn", 0.0, runner.tank_charge(point.swing))]
+    body = runner.oscillator(point.band, point.itail, point.vctrl, ic=point.state,
+                             kicks=start_kick + kicks)
+    times, values = runner.transient(name, body, saved, SETTLE + SLOW_WINDOW, SLOW_STEP,
+                                     group="isf_slow")
+    edges = measure.crossings(times, values["v(tp)"] - values["v(tn)"], 0.0)
+    return times, values, edges
+
+
+def slow_reference(runner, point, vectors):
+    """The slow nodes' run without kicks, which also gives the bias points and the period."""
+    return slow_run(runner, point, "isf_slow_reference", [], vectors)
+
+
+def slow_isf(runner, point, period, charge_unit, reference_run, pool):
+    """Slow nodes: one run with one kick for each, against the run without kicks.
 
     These nodes relax over tens of nanoseconds, so the phase moves long after
     the kick, and a second kick in the same run would land on the first one's
     tail. The run without kicks takes the settling oscillator's own drift out
-    edge by edge.
+    edge by edge. The kick runs are independent of each other, so they go to
+    pool side by side.
     """
-    stop = SETTLE + SLOW_WINDOW
-    start_kick = [("tp:tn", 0.0, runner.tank_charge(point.swing))]
-
-    def run(name, kicks, saved):
-        body = runner.oscillator(point.band, point.itail, point.vctrl, ic=point.state,
-                                 kicks=start_kick + kicks)
-        times, values = runner.transient(name, body, saved, stop, SLOW_STEP, group="isf_slow")
-        edges = measure.crossings(times, values["v(tp)"] - values["v(tn)"], 0.0)
-        return times, values, edges
-
-    times, reference, edges_reference = run("isf_slow_reference", [], vectors)
+    times, reference, edges_reference = reference_run
     paths = node_paths(runner.netlist_text)
 
-    def lag_after(node, k, charge, saved):
+    def kick_at(k):
         # Each kick sits half a slot into its share of the cycle. On whole slots, ngspice
         # stopped with "timestep too small" at the clock edge 7 ns after the vp1 and vb2 kicks,
         # at tt and ss, even with no charge in the kick.
-        kick = SETTLE + period * (k % SLOW_SLOTS + 0.5) / SLOW_SLOTS
-        kicked_times, kicked, edges = run(f"isf_slow_{node}", [(paths[node], kick, charge)],
-                                          ["v(tp)", "v(tn)", *saved])
+        return SETTLE + period * (k % SLOW_SLOTS + 0.5) / SLOW_SLOTS
+
+    def launch(node, k, charge, saved):
+        return pool.submit(slow_run, runner, point, f"isf_slow_{node}",
+                           [(paths[node], kick_at(k), charge)], ["v(tp)", "v(tn)", *saved])
+
+    def lag_after(node, k, charge, job):
+        kick = kick_at(k)
+        kicked_times, kicked, edges = job.result()
         count = min(edges_reference.size, edges.size)
         if count < 10 or abs(edges[0] - edges_reference[0]) > period / 4:
             raise NoiseError(f"the kick run on {node} and its reference do not share their edges")
@@ -725,10 +745,18 @@ def slow_isf(runner, point, period, charge_unit, vectors):
         phase = 2 * np.pi * ((kick + KICK_WIDTH / 2 - last) / period % 1.0)
         return centre, edges[:count] - edges_reference[:count], phase, kick, kicked_times, kicked
 
+    for node in HOLDING_NODES:
+        if f"v({paths[node]})" not in reference:
+            raise NoiseError(f"the reference run did not save v({paths[node]})")
+    slow_jobs = {node: launch(node, k, share * charge_unit, [])
+                 for k, (node, share) in enumerate(SLOW_NODES.items())}
+    holding_jobs = {node: launch(node, k, share * charge_unit, [f"v({paths[node]})"])
+                    for k, (node, share) in enumerate(HOLDING_NODES.items())}
+
     result, reached = {}, {}
     for k, (node, share) in enumerate(SLOW_NODES.items()):
         charge = share * charge_unit
-        centre, lag, phase, _, _, _ = lag_after(node, k, charge, [])
+        centre, lag, phase, _, _, _ = lag_after(node, k, charge, slow_jobs[node])
         final, tau = relaxed_shift(centre, lag, SLOW_BEFORE, SLOW_EARLY, SLOW_LATE, SLOW_END)
         result[node] = (phase, -2 * np.pi * final[1] / period / charge, tau)
         reached[node] = final[0] / final[1] if final[1] != 0 else float("nan")
@@ -737,9 +765,8 @@ def slow_isf(runner, point, period, charge_unit, vectors):
     for k, (node, share) in enumerate(HOLDING_NODES.items()):
         charge = share * charge_unit
         key = f"v({paths[node]})"
-        if key not in reference:
-            raise NoiseError(f"the reference run did not save {key}")
-        centre, lag, phase, kick, kicked_times, kicked = lag_after(node, k, charge, [key])
+        centre, lag, phase, kick, kicked_times, kicked = lag_after(node, k, charge,
+                                                                   holding_jobs[node])
         rate = 2 * np.pi * frequency_shift(centre, lag, SLOW_BEFORE, SLOW_LATE) / period / charge
         end = (kick + SLOW_END[0], kick + SLOW_END[1])
         step = (measure.average(kicked_times, kicked[key], *end)
@@ -747,7 +774,7 @@ def slow_isf(runner, point, period, charge_unit, vectors):
         if step * charge <= 0:
             raise NoiseError(f"the kick on {node} did not move it the kick's way")
         holding[node] = (phase, rate, charge / step)
-    return result, reached, holding, (times, reference, edges_reference)
+    return result, reached, holding
 
 
 def frequency_shift(time, lag, before, window):
@@ -850,7 +877,8 @@ def densities(runner, source_list, bias):
     text = runner.deck("noise", "\n".join(lines + control), klu=False)
     started = time.monotonic()
     runner.run("noise", text)
-    runner.cost["noise"] = (PHASES * len(source_list), time.monotonic() - started)
+    with runner.cost_lock:
+        runner.cost["noise"] = (PHASES * len(source_list), time.monotonic() - started)
     result = {}
     for index, source in enumerate(source_list):
         rows = []
@@ -998,18 +1026,17 @@ def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OF
     vectors = ["v(tp)", "v(tn)", *sorted(saved - {"v(tp)", "v(tn)"}),
                "i(vsupply)", "i(vprobe_vco)", "i(vprobe_env)"]
 
-    # period and swing from the reference run come first, so the kicks scale with the tank
+    # period, swing and bias points from the run without kicks come first, so the kicks scale
+    # with the tank; then the kick runs and .noise, none of which reads another, run side by side
     period = 1 / F_TARGET
     charge_guess = runner.tank_charge(point.swing)
-    slow, reached, holding, (times, values, edges) = slow_isf(runner, point, period,
-                                                              charge_guess, vectors)
+    reference = slow_reference(runner, point, vectors)
+    times, values, edges = reference
     pre = edges[edges < SETTLE]
     f0 = measure.frequency(pre, BIAS_CYCLES)
     tank = values["v(tp)"] - values["v(tn)"]
     swing = measure.peak_amplitude(times, tank, pre[-BIAS_CYCLES - 1], pre[-1])
     q_max = differential_capacitance(runner.netlist_text, f0) * swing
-    fast = fast_isf(runner, point, 1 / f0, q_max)
-    isf = combine(fast, slow)
 
     grid = 2 * np.pi * np.arange(PHASES) / PHASES
     start, stop = pre[-BIAS_CYCLES - 1], pre[-1]
@@ -1020,7 +1047,15 @@ def oscillator_phase_noise(run_dir, header, netlist, point, vdd=None, offsets=OF
     for index, source in enumerate(source_list):
         for node, spec in source.hold.items():
             bias[(index, node)] = node_value(spec, values, pre, times, grid)
-    spectra, conductance = densities(runner, source_list, bias)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # the two longest runs go first
+        fast_job = pool.submit(fast_isf, runner, point, 1 / f0, q_max)
+        noise_job = pool.submit(densities, runner, source_list, bias)
+        slow, reached, holding = slow_isf(runner, point, period, charge_guess, reference, pool)
+        fast = fast_job.result()
+        spectra, conductance = noise_job.result()
+    isf = combine(fast, slow)
 
     # the holding node's time constant needs its resistance, which .noise's fixture gives
     track = {}

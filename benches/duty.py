@@ -10,7 +10,7 @@ import numpy as np
 from decks import (bias, bias_loads_except, bits, clock, clock_path, clock_source, deck,
                    duty_sources, forced_vctrl, gate_bias_hold, half, print_cost, run_bench,
                    run_dir, supplies, TAIL_BITS, vdd)
-from antclk import duty, measure
+from antclk import duty, measure, slots
 
 F_OUT = 4.0e9
 PERIOD = 1 / F_OUT
@@ -68,9 +68,9 @@ class Session:
         path = run_dir / f"{name}.sp"
         path.write_text(text)
         self.log = open(run_dir / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=run_dir,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.process = slots.start(subprocess.Popen, ["ngspice", "-p", path.name], cwd=run_dir,
+                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.started = time.monotonic()
         self.running = False
         self.command("set num_threads=1", f"save {' '.join(vectors)}")

@@ -25,8 +25,9 @@ SETTLED_CYCLES = 16
 HOLD_VGB_RELEASE = 20e-9
 PRESET_WARMUP = 150e-9
 BAND_DWELL = 8e-9
-VCTRL_DWELL = 8e-9
-VCTRL_POINTS = np.round(np.arange(0.4, 1.401, 0.1), 2)
+# the tuning sweeps: every 0.05 V, each point read over the last half of its dwell
+TUNING_GRID = np.round(np.arange(0.4, 1.401, 0.05), 2)
+SWEEP_DWELL = 6e-9
 TRIM_BAND = 7
 # Each trial code runs from rest and is judged where the logic makes its first decision
 # (rtl/tail_control.sv): one dwell of 16 CLK62 cycles to settle and one to decide, 512 ns after
@@ -86,7 +87,7 @@ def report_cost(name, times, elapsed):
 
 def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
                      vectors=("v(xclock.tp)", "v(xclock.tn)"), warmup=PRESET_WARMUP,
-                     temperature=None, whole_path=False, warm=None):
+                     temperature=None, whole_path=False, warm=None, shared=False):
     """VCTRL forced; each band or VCTRL value holds for dwell after the warm-up.
 
     Only a run that reads the divider or FB needs whole_path. A temperature
@@ -118,7 +119,7 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
     lines.append(transient(stop, TRANSISTOR_STEP))
     if temperature is not None:
         lines.insert(0, f".temp {temperature:g}")
-    return launch(name, deck(name, "\n".join(lines)), list(vectors))
+    return launch(name, deck(name, "\n".join(lines)), list(vectors), shared=shared)
 
 
 def trim_guess():
@@ -158,7 +159,7 @@ def tail_trim(far=True):
 
     def launch_trim(code):
         return oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
-                                vectors=TRIM_VECTORS)
+                                vectors=TRIM_VECTORS, shared=True)
 
     collect({code: launch_trim(code) for code in first})
     while True:
@@ -231,21 +232,12 @@ def band_frequencies(itail, warm):
     """Every band's frequency at VCTRL 0.9 V."""
     bands = list(range(16))
     job = oscillator_bench("preset_bands", bands, [0.9], BAND_DWELL, itail, warmup=WARM_START,
-                           warm=warm)
+                           warm=warm, shared=True)
     at_middle, times, _, elapsed = frequencies(job, len(bands), BAND_DWELL, warmup=WARM_START)
     report_cost("bands", times, elapsed)
     np.savetxt(run_dir / "bands.csv", np.column_stack([bands, at_middle]),
                header="band,f_hz", delimiter=",", comments="")
     return at_middle
-
-
-def bracketing_bands(at_middle):
-    """The bands just above and just below 4 GHz at VCTRL 0.9 V."""
-    above = [band for band in range(16) if at_middle[band] >= F_TARGET]
-    below = [band for band in range(16) if at_middle[band] < F_TARGET]
-    if not above or not below:
-        raise measure.MeasureError("no band brackets 4 GHz at VCTRL 0.9 V")
-    return [min(above, key=lambda b: at_middle[b]), max(below, key=lambda b: at_middle[b])]
 
 
 def nearest_middle(vctrl, curves):
@@ -263,20 +255,43 @@ def nearest_middle(vctrl, curves):
     return best
 
 
-def preset(itail, warm):
-    """Band whose lock VCTRL is nearest 0.9 V, that VCTRL, and every band at 0.9 V."""
-    at_middle = band_frequencies(itail, warm)
-    candidates = bracketing_bands(at_middle)
-    jobs = [oscillator_bench(f"preset_band{band}", [band], VCTRL_POINTS, VCTRL_DWELL, itail,
-                             warmup=WARM_START, warm=warm)
-            for band in candidates]
-    curves = {}
-    for band, job in zip(candidates, jobs):
-        curves[band], *_ = frequencies(job, len(VCTRL_POINTS), VCTRL_DWELL, warmup=WARM_START)
-        np.savetxt(run_dir / f"tuning_band{band}.csv",
-                   np.column_stack([VCTRL_POINTS, curves[band]]),
+def nearest_band(at_middle):
+    """The band nearest 4 GHz at VCTRL 0.9 V."""
+    return int(np.argmin(np.abs(at_middle - F_TARGET)))
+
+
+def neighbours(band):
+    return [b for b in (band - 1, band, band + 1) if 0 <= b < 16]
+
+
+def sweep(band, itail, warm):
+    """f(VCTRL) of one band on the 0.05 V grid, from the trimmed code's settled state."""
+    return oscillator_bench(f"sweep_band{band}", [band], TUNING_GRID, SWEEP_DWELL, itail,
+                            warmup=WARM_START, warm=warm, shared=True)
+
+
+def swept(bands, itail, warm, curves):
+    """The sweeps of bands not yet in curves, side by side; each curve goes into curves."""
+    jobs = {b: sweep(b, itail, warm) for b in bands if b not in curves}
+    for b, job in jobs.items():
+        curves[b], times, _, elapsed = frequencies(job, TUNING_GRID.size, SWEEP_DWELL,
+                                                   warmup=WARM_START)
+        report_cost(f"sweep_band{b}", times, elapsed)
+        np.savetxt(run_dir / f"tuning_band{b}.csv", np.column_stack([TUNING_GRID, curves[b]]),
                    header="vctrl_v,f_hz", delimiter=",", comments="")
-    return (*nearest_middle(VCTRL_POINTS, curves), at_middle)
+    return curves
+
+
+def preset(itail, warm):
+    """Band whose lock VCTRL is nearest 0.9 V, that VCTRL, and every band at 0.9 V.
+
+    The sweeps of the band nearest 4 GHz at 0.9 V and of its neighbours pick
+    the band; they are the model bench's first sweeps, so at one corner the two
+    benches share them and the fit that follows (decks.launch, shared).
+    """
+    at_middle = band_frequencies(itail, warm)
+    curves = swept(neighbours(nearest_band(at_middle)), itail, warm, {})
+    return (*nearest_middle(TUNING_GRID, curves), at_middle)
 
 
 def divider_delay(times, values, start):
@@ -321,7 +336,7 @@ def launch_fit(band, itail, warmup_vctrl):
                "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)",
                *[f"v({gate})" for gate in COUPLED_GATES])
     job = oscillator_bench("fit", [band], vctrl, FIT_DWELL, itail, vectors=vectors,
-                           warmup=FIT_WARMUP, whole_path=True)
+                           warmup=FIT_WARMUP, whole_path=True, shared=True)
     return job, points, vctrl
 
 
@@ -556,7 +571,7 @@ def second_trim(itail, trims):
     name = f"trim{itail}_{'hot' if other > own else 'cold'}"
     job = oscillator_bench(name, [TRIM_BAND], [0.9], 0, itail, stop=TRIM_RUN,
                            vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"),
-                           temperature=other)
+                           temperature=other, shared=True)
     return itail, other, job
 
 

@@ -15,8 +15,6 @@ import loop  # noqa: E402
 from antclk import measure, model  # noqa: E402
 from antclk.model import ParamsError  # noqa: E402
 
-TUNING_GRID = np.round(np.arange(0.4, 1.401, 0.05), 2)
-SWEEP_DWELL = 6e-9
 NOISE_SWEEP = "dec 10 1k 10g"
 PUMP_SENSE = 1e3
 # The jitter rows are stated at the slow corner alone, and the oscillator's estimate costs about
@@ -32,33 +30,12 @@ vdd, half = loop.vdd, loop.half
 
 # Oscillator
 
-def sweep(band, itail, warm):
-    """f(VCTRL) of one band on the 0.05 V grid, from the trimmed code's settled state."""
-    return loop.oscillator_bench(f"sweep_band{band}", [band], TUNING_GRID, SWEEP_DWELL, itail,
-                                 warmup=loop.WARM_START, warm=warm)
-
-
-def finish_sweep(job):
-    curve, times, _, elapsed = loop.frequencies(job, TUNING_GRID.size, SWEEP_DWELL,
-                                                warmup=loop.WARM_START)
-    return curve, times.size, elapsed
-
-
-def nearest_band(at_middle):
-    """The band nearest 4 GHz at VCTRL 0.9 V."""
-    return int(np.argmin(np.abs(at_middle - loop.F_TARGET)))
-
-
-def neighbours(band):
-    return [b for b in (band - 1, band, band + 1) if 0 <= b < 16]
-
-
 def moved_onto(fit_vctrl, fit_f, curve):
     """The short-dwell curve moved onto the fit run's points, which replace it where they reach."""
-    offset = float(np.mean(fit_f - np.interp(fit_vctrl, TUNING_GRID, curve)))
+    offset = float(np.mean(fit_f - np.interp(fit_vctrl, loop.TUNING_GRID, curve)))
     moved = curve + offset
-    inside = (TUNING_GRID >= fit_vctrl[0]) & (TUNING_GRID <= fit_vctrl[-1])
-    moved[inside] = np.interp(TUNING_GRID[inside], fit_vctrl, fit_f)
+    inside = (loop.TUNING_GRID >= fit_vctrl[0]) & (loop.TUNING_GRID <= fit_vctrl[-1])
+    moved[inside] = np.interp(loop.TUNING_GRID[inside], fit_vctrl, fit_f)
     return moved, offset
 
 
@@ -208,25 +185,17 @@ def main():
     # The sweeps of the band nearest 4 GHz at 0.9 V and its neighbours pick the band whose lock
     # VCTRL lies nearest 0.9 V; the fit then runs in that band from the sweep's lock, beside the
     # sweeps of its neighbours not yet swept.
-    guess_band = nearest_band(at_middle)
-    curves = {}
-
-    def swept(bands):
-        jobs = {b: sweep(b, itail, warm) for b in bands if b not in curves}
-        for b, job in jobs.items():
-            curves[b], steps, elapsed = finish_sweep(job)
-            report_sweep_cost(f"sweep_band{b}", steps, elapsed)
-
-    swept(neighbours(guess_band))
-    band, coarse_lock = loop.nearest_middle(TUNING_GRID, curves)
+    guess_band = loop.nearest_band(at_middle)
+    curves = loop.swept(loop.neighbours(guess_band), itail, warm, {})
+    band, coarse_lock = loop.nearest_middle(loop.TUNING_GRID, curves)
     print(f"sweep_guess_band = {guess_band}")
     fit_job = loop.launch_fit(band, itail, coarse_lock)
-    swept(neighbours(band))
+    loop.swept(loop.neighbours(band), itail, warm, curves)
     fit = loop.finish_fit(*fit_job)
 
     # every curve moved onto the fit run's points around the lock
     moved, offset = moved_onto(fit["vctrl"], fit["f"], curves[band])
-    tuning = {b: (TUNING_GRID, moved if b == band else curve + offset)
+    tuning = {b: (loop.TUNING_GRID, moved if b == band else curve + offset)
               for b, curve in curves.items()}
     lock, _ = loop.lock_point(fit["vctrl"], fit["f"])
 

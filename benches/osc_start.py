@@ -33,9 +33,10 @@ TRACK_ENDS = (0, 2 ** TRACK_BITS - 1)
 # the end-code runs read the devices once VGB has settled, one dwell after the release
 TRACK_SETTLED = DWELL
 # The CI run walks from two codes below the code that the start bench kept at the corner
-# (signoff sim on the schematic of 7032ddc); a guess too low costs a longer walk, one too high
-# a second run.
-CHOSEN_GUESS = {"tt": 7, "ss": 14, "ff": 0}
+# (signoff sim on the schematic of 7032ddc for ss and ff; at tt the walk from code 5 kept 6, not
+# 7, in signoff sim of b729bb3, so the TRACK end runs ran twice); a guess too low costs a longer
+# walk, one too high a second run.
+CHOSEN_GUESS = {"tt": 6, "ss": 14, "ff": 0}
 WALK_FROM_BELOW = 2
 
 RUN_ON = 1e-9
