@@ -102,11 +102,16 @@ pytest: build/.python-packages
 	$(PYTHON) -m pytest -q tests
 
 # The drawn div2_4g is judged beside the whole design, whose report streams; either failing fails
-# the test
+# the test. signoff's -j counts the benches at a corner that run at once, and the planted faults
+# share it out, two each of eight, so the filter fault's model bench ran its third corner after
+# the first two. Nine gives each fault three. In the rows the benches' own ngspice processes
+# still wait for one of eight slots (antclk/slots.py); each fault's copy has slots of its own.
+SIGNOFF_JOBS = 9
 test: netlist layout pytest
 	@mkdir -p build
 	signoff run signoff/div2_4g.toml > build/test-div2_4g.log 2>&1 & block=$$!; \
-	{ signoff run $(CONFIG); echo $$? > build/test-antclk.status; } | tee build/test-antclk.log; \
+	{ signoff run -j $(SIGNOFF_JOBS) $(CONFIG); echo $$? > build/test-antclk.status; } \
+		| tee build/test-antclk.log; \
 	whole=$$(cat build/test-antclk.status); \
 	wait $$block; block=$$?; \
 	cat build/test-div2_4g.log; \

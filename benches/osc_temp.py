@@ -35,12 +35,14 @@ SHORT_VECTORS = [f"v({node})" for node in start.TANK]
 # The code that the logic keeps at each end on the lock band (osc_temp by signoff sim on the
 # schematic of 446bca6). Where it is above WHOLE_UP_TO, the walk starts two codes below it, and
 # a guess too low costs a longer walk, one too high a second run. Up to that code, a walk from
-# the lowest code costs no more than a walk from two codes below and a run from rest, and keeps
-# the logic's own path: at ss and -40 C a walk from code 3 kept code 6 where the walk from the
-# lowest code kept 5, since VGB falls more slowly after a later release.
+# the lowest code costs about as much processor time as a walk from two codes below and a run
+# from rest, and keeps the logic's own path: at ss and -40 C a walk from code 3 kept code 6
+# where the walk from the lowest code kept 5, since VGB falls more slowly after a later release.
+# Code 6 at ff and 125 C walks from code 4: its walk from the lowest code, seven dwells in one
+# run, was the last run of CI's bench rows (clean-clone run of 8c17e7c).
 CHOSEN_GUESS = {("tt", COLD): 4, ("tt", HOT): 8, ("ss", COLD): 5, ("ss", HOT): 11,
                 ("ff", COLD): 1, ("ff", HOT): 6}
-WHOLE_UP_TO = 6
+WHOLE_UP_TO = 5
 
 # two ngspice runs at once, as the two temperature ends run
 WORKERS = 2

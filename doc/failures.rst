@@ -835,6 +835,29 @@ CI past its 120-minute stop
    bound by the processor time of all its oscillator runs, not by their order, so the trial was
    reverted and its CI run stopped there.
 
+   A second round looked for runs made twice and for time lost between the processes. Timed by
+   ``/usr/bin/time`` around ``signoff sim`` at tt on this machine, ``duty`` with its 20 samples took
+   52 processor minutes, ``osc_start`` 26, ``osc_temp`` 26, ``loop`` 25, ``osc_noise`` 12, ``pump``
+   with its samples 11 and ``osc`` 6, and ``model`` at ss 36. Four wastes showed. The ``loop`` and
+   ``model`` benches ran the same tail trim, far-end trim and band run at each corner, deck for
+   deck. The start bench guessed code 7 at tt where its walk keeps 6, so its two TRACK end runs
+   ran twice. The oscillator's phase-noise estimate ran its sixteen kick runs one after another,
+   on the model bench's path at ss. And CI kept two to three ngspice processes a core: sixteen
+   copies of one oscillator deck on the eight cores took 91 s where two rounds of eight took
+   82 s, so the crowding cost about a tenth of the machine. Now the two benches share those runs (the first
+   to claim a deck runs it, by a hash of its text and the files it includes, and the other reads
+   its data), the loop bench's preset takes the model bench's sweeps and fit, so those are shared
+   too, the start bench guesses 6 at tt, the kick runs and ``.noise`` run side by side, and every
+   ngspice process of a sign-off run waits for one of eight slots. The clean-clone CI of 8c17e7c
+   took 4,999 s (83 minutes): rows 57 minutes, faults 26. The model bench's figures and every
+   other bench's came out as before; the loop bench's moved by its new preset (model agreement
+   4.85 % at tt against 5.69) and the start bench's at tt by its walk from code 4 (class_c
+   35.45 % against 35.46). Two causes remained. The filter fault's model bench ran its third
+   corner after the first two, because signoff shares its ``-j`` of eight out to the three faults,
+   two each. And the rows ended with one run alone on the machine, ``osc_temp``'s walk at ff and
+   125 C from the lowest code to code 6, 498 thousand steps, 16.5 minutes from the bench's start
+   40 minutes in.
+
 Reference buffer's DC sweep crossing many times at ff
    The model bench found the trip point of ref_buf's first inverter with a DC sweep, with the
    detector on REF as its load. The buffer's divide-by-two flip-flop toggles and has no steady

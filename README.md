@@ -93,13 +93,13 @@ show as a passing row turned failing while `logic_bench` already fails. In the s
 
 | Row | Limit | tt | ss | ff | Worst (corner) | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
-| lock_typical | at most 50 ps | 11.96 | - | - | 11.96 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| lock_corners | at most 50 ps | 11.96 | 8.24 | 10.6 | 11.96 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| lock_start | at least 500 ps | 600.14 | 600.09 | 600.15 | 600.09 (ss) | schematic, div2_4g extracted | `loop`, CI |
+| lock_typical | at most 50 ps | 11.97 | - | - | 11.97 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| lock_corners | at most 50 ps | 11.97 | 8.19 | 10.58 | 11.97 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| lock_start | at least 500 ps | 600.14 | 600.1 | 600.15 | 600.1 (ss) | schematic, div2_4g extracted | `loop`, CI |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | 0 (tt) | schematic, div2_4g extracted | `loop`, CI |
-| lock_correction | at least 10 % | 62.91 | 60.01 | 51.96 | 51.96 (ff) | schematic, div2_4g extracted | `loop`, CI |
-| model_agreement | at most 20 % | 5.69 | 4.99 | 3.69 | 5.69 (tt) | model against schematic, div2_4g extracted | `loop`, CI |
-| power | at most 40 mW | 22.534 | - | - | 22.534 (tt) | schematic, div2_4g extracted | `loop`, CI |
+| lock_correction | at least 10 % | 62.82 | 59.95 | 51.92 | 51.92 (ff) | schematic, div2_4g extracted | `loop`, CI |
+| model_agreement | at most 20 % | 4.85 | 4.74 | 3.7 | 4.85 (tt) | model against schematic, div2_4g extracted | `loop`, CI |
+| power | at most 40 mW | 22.536 | - | - | 22.536 (tt) | schematic, div2_4g extracted | `loop`, CI |
 | loop_bandwidth_low | at least 1.5 MHz | 2.817 | 3.321 | 2.98, 1.948 | 1.948 (ff) | model | `model`, CI |
 | loop_bandwidth_high | at most 4.5 MHz | 2.817 | 3.321 | 2.98, 1.948 | 3.321 (ss) | model | `model`, CI |
 | phase_margin | at least 55 deg | 62.15 | 59.89 | 62.61, 61.27 | 59.89 (ss) | model | `model`, CI |
@@ -116,8 +116,8 @@ show as a passing row turned failing while `logic_bench` already fails. In the s
 | tuning_high | at least 4.08 GHz | 4.35722 | 4.14182 | 4.55269 | 4.14182 (ss) | schematic | `osc`, CI |
 | band_overlap | at least 30 % | 190.577 | 156.925 | 229.346 | 156.925 (ss) | schematic | `osc`, CI |
 | start_held | at most 50 mV | 8.45 | 4.67 | 12.97 | 12.97 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| class_c | at most 45 % | 35.46 | 44.9 | 30.67 | 44.9 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
-| no_squegging | at most 2 % | 0.776 | 0.699 | 0.762 | 0.776 (tt) | schematic, div2_4g extracted | `osc_start`, CI |
+| class_c | at most 45 % | 35.45 | 44.9 | 30.67 | 44.9 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
+| no_squegging | at most 2 % | 0.855 | 0.699 | 0.762 | 0.855 (tt) | schematic, div2_4g extracted | `osc_start`, CI |
 | bridge_impedance (stretch) | at least 0 dB | 0.013 | 0.006 | 0.026 | 0.006 (ss) | schematic | `bridge`, CI |
 | bridge_distortion (stretch) | at least 0 dB | 0.053 | 0.101 | 0.044 | 0.044 (ff) | schematic | `bridge`, CI |
 | oscillator_fom (stretch) | at most -172 dB | -175.66 | -173.13 | -178.52 | -173.13 (ss) | schematic, estimate | `osc_noise`, CI |
@@ -135,11 +135,11 @@ show as a passing row turned failing while `logic_bench` already fails. In the s
 | lock_win_fb_near | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic, div2_4g extracted | `pump`, CI |
 | ref_lost_vctrl_move | at most 100 mV | 52.63 | 42.49 | 60.42 | 60.42 (ff) | schematic, div2_4g extracted | `pump`, CI |
 | ref_return_charge | at least 100 fC | 186.9 | 159.2 | 215.1 | 159.2 (ss) | schematic, div2_4g extracted | `pump`, CI |
-| pair_drain_gate | at most 1.95 V | 1.737 | 1.477 | 1.782 | 1.782 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| pair_drain_gate | at most 1.95 V | 1.736 | 1.477 | 1.782 | 1.782 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | pair_drain_gate_held | at most 1.95 V | 1.825 | 1.517 | 1.907 | 1.907 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | pair_drain_source | at most 1.95 V | 1.676 | 1.561 | 1.634 | 1.676 (tt) | schematic, div2_4g extracted | `osc_start`, CI |
 | bank_drain_gate | at most 1.95 V | 1.761 | 1.681 | 1.841 | 1.841 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| bank_drain_source | at most 1.95 V | 1.371 | 1.294 | 1.451 | 1.451 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| bank_drain_source | at most 1.95 V | 1.37 | 1.294 | 1.451 | 1.451 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | varactor_oxide | at most 1.95 V | 1.411 | 1.344 | 1.478 | 1.478 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | thick_varactor_oxide | at most 3.3 V | 2.228 | 2.125 | 2.322 | 2.322 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | track_range_below | at most -100 MHz | -114.36 | -110.02 | -109.73 | -109.73 (ff) | schematic | `osc`, CI |
