@@ -199,10 +199,11 @@ def deck(title, body, solver="klu", levels=LEVELS):
 
 # ngspice runs
 
-# Runs that two benches make alike at one corner (the loop and model benches' tail trim and band
-# run) are made once in a sign-off run: the first bench to claim a deck runs it and leaves its
-# data in shared_dir, and the other waits for it and reads it. The folder lies in the run's own
-# tree, which the sign-off tool empties before each run.
+# Runs that two benches make alike at one corner (the loop and model benches' tail trim, band run,
+# first sweeps and fit) are made once in a sign-off run: the first bench to claim a deck runs it
+# and leaves its data in shared_dir, and the other waits for it and reads it, so the reader's
+# printed cost of such a run is its wait. The folder lies in the run's own tree, which the
+# sign-off tool empties before each run.
 SHARED_POLL = 2.0
 
 
@@ -215,7 +216,8 @@ def shared_key(text):
     """SHA-256 of a deck as it runs: its text with the bench's folder taken out, and the
     contents of the corner's header, the cells and the levels it includes, comments aside."""
     digest = hashlib.sha256(text.replace(str(run_dir), "@RUN@").encode())
-    for path in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], *(ROOT / level for level in LEVELS)):
+    included = (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], *(ROOT / level for level in LEVELS))
+    for path in included:
         lines = Path(path).read_text(errors="replace").splitlines()
         digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
     return digest.hexdigest()[:32]
