@@ -856,7 +856,14 @@ CI past its 120-minute stop
    corner after the first two, because signoff shares its ``-j`` of eight out to the three faults,
    two each. And the rows ended with one run alone on the machine, ``osc_temp``'s walk at ff and
    125 C from the lowest code to code 6, 498 thousand steps, 16.5 minutes from the bench's start
-   40 minutes in.
+   40 minutes in. In 308def7 ``make test`` runs signoff with ``-j 9``, three benches a fault,
+   and that end walks from code 4 beside a run from rest (it kept code 6 with the same rows in
+   ``signoff sim`` at ff). Its clean-clone CI took 4,879 s (81 minutes): faults 22 minutes, with
+   the filter fault's three model benches at once, but rows 59, since nine benches share the
+   slots more thinly and the rows now end with the walks from the lowest code at -40 C at tt and
+   ss, 395 and 446 thousand steps from 41 minutes in. Every row's figure was the same in both
+   runs. The budget is still missed by 6 minutes; what is left is in the pending list under
+   ci-time.
 
 Reference buffer's DC sweep crossing many times at ff
    The model bench found the trip point of ref_buf's first inverter with a DC sweep, with the

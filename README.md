@@ -83,11 +83,12 @@ the chopper in each state, and averages the two codes, which cancels the compara
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads), with
 the drawn `div2_4g` extracted in every bench that holds it (Source says which), or from the model,
 whose parameters those benches measure. They come from `.ci/run` on a clean clone of commit
-3dace23 with an empty HOME, which took 5,960 s and ended SIGNOFF OPEN. Every row with a bench was
+308def7 with an empty HOME, which took 4,879 s and ended SIGNOFF OPEN; the clean-clone run of
+8c17e7c gave every figure of the table the same. Every row with a bench was
 met at every corner except `logic_bench` and, at ff, `pair_drain_gate_temperature`, and the flow
 rows have no bench yet. Two of the three planted faults of the whole design were caught (the
 pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped decimal fails
-`phase_margin`). The logic's took the logic bench from 2 to 25 failed cases of 27, but cannot
+`phase_margin`). The logic's took the logic bench from 2 to 25 failed cases of 27 (same run), but cannot
 show as a passing row turned failing while `logic_bench` already fails. In the same run
 `signoff/div2_4g.toml` ended SIGNOFF PASS, its layout fault caught by LVS (Drawn divider).
 
@@ -159,13 +160,12 @@ a corner, at 3.4 and 4.6 GHz. `lock_win_fb_*`, `pair_*`, `varactor_oxide`,
 `thick_varactor_oxide`, `bank_*`, `ref_lost_vctrl_move`, `ref_return_charge`, `drift` and
 `track_*` are the project's own rows. The figures of merit and jitter are estimates from the impulse sensitivity and
 `.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient.
-The closed loop's transistor run started within 0.947, 0.939 and 0.792 MHz and 0.178, -0.412 and
-0.167 % of the open-loop run's frequency and swing at tt, ss and ff (the bench fails past 2 MHz or
+The closed loop's transistor run started within 0.968, 0.968 and 0.803 MHz and 0.152, -0.437 and
+0.115 % of the open-loop run's frequency and swing at tt, ss and ff (the bench fails past 2 MHz or
 1 %). It starts VCTRL below the lock point by the jump that the swing's onset gives it through the
-varactors (9.65, 8.97 and 3.63 mV). These come from the loop bench's logs in the clean-clone
-run of 1fbbcfd, which was stopped after that bench had ended; the loop bench is the same code in
-the runs of 6336e60, 3dace23 and 1fbbcfd, and its rows gave the same figures in the first two. Before that, ss started 2.015 MHz off and
-failed the check (Design failures, Benches).
+varactors (9.61, 8.95 and 3.63 mV). These come from the loop bench's logs in the clean-clone CI
+run of 308def7, the run of the table. An earlier version of the bench started ss 2.015 MHz off
+and failed the check (Design failures, Benches).
 
 What is not met, with its reason, is listed in `signoff/pending`:
 
@@ -268,17 +268,18 @@ First the bench finds the preset that the logic would leave. With the oscillator
 stages in place (`loaded_vco`: div2_4g into div2_2g and cml2cmos, cml_buf and the duty DAC into 200
 fF a side, VCTRL forced through 200 ohm onto the loop filter) it finds the tail code that the
 logic's start keeps, the lowest whose VGB_HI reads low. VGB falls as the code rises, so the code
-that the CI run of 500a91f kept at the corner, the code below it and one four away run side by side
-first (two codes at ff, where the kept code was the lowest), and a bisection of what is left
-follows where they do not settle it. The bench then reads all 16 bands at 0.9 V, and reads the two
-bands that bracket 4 GHz every 0.1 V. Each tail code's run starts from rest and lasts 200 ns. The
-band run and the two sweeps start from the kept code's settled state instead (VGB, the tail node
-and the envelope node by `.ic`, no hold on VGB, and a 20 ps kick to its swing) and read after 50
-ns, where a start from rest needs 150 ns. The band whose lock VCTRL is nearest 0.9 V is kept. A fit
-run then settles that band near its lock VCTRL for 300 ns on the whole clock path (the detector's
-FB input included), long enough for the envelope loop, and reads seven points 0.05 V apart around
-it. From this run come f(VCTRL), the oscillator's VCTRL input capacitance, the divider's latency,
-FB's rise time, and the oscillator's settled VGB, tail node, envelope node and swing.
+that CI runs kept at the corner and the code below it run side by side first (the code above as
+well where the kept code was the lowest), and a bisection of what is left follows where they do
+not settle it. Each tail code's run starts from rest and lasts 532 ns, to the logic's first
+decision 512 ns after VGB's release. The bench then reads all 16 bands at 0.9 V, and sweeps the band nearest 4 GHz there and
+both its neighbours every 0.05 V. The band run and the sweeps start from the kept code's settled
+state instead (VGB, the tail node and the envelope node by `.ic`, no hold on VGB, and a 20 ps kick
+to its swing) and read after 50 ns, where a start from rest needs 150 ns. The band whose lock
+VCTRL is nearest 0.9 V is kept. A fit run then settles that band near its lock VCTRL for 300 ns
+on the whole clock path (the detector's FB input included), long enough for the envelope loop,
+and reads seven points 0.05 V apart around it. From this run come f(VCTRL), the oscillator's
+VCTRL input capacitance, the divider's latency, FB's rise time, and the oscillator's settled VGB,
+tail node, envelope node and swing.
 
 The settling run holds bias, ref_buf, pfd, cp, loop_filter and vctrl_mon as transistors. The
 oscillator and dividers are one behavioural phase model built from the fit: a table of f(VCTRL)
@@ -354,11 +355,13 @@ VGB follows a table over the tail codes plus a slope with temperature, which the
 measures by running the trimmed code again at the far end of the temperature range.
 
 The `model` bench measures every parameter at its corner from the schematics and prints
-`bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. Its fit run
-starts beside the sweeps of the band nearest 4 GHz at 0.9 V and both neighbours, from a lock VCTRL
-guessed at 110 MHz/V, and runs again from the sweep's lock where the sweeps keep the other
-neighbour as the preset or 4 GHz falls outside the fit's points (at ff, where bands 12 and 13 lock
-about equally far from 0.9 V, it did so in a `signoff sim` run at 85226e8).
+`bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. Its tail trim
+adds a code four away from the kept one, for the model's table of VGB over the codes. Its band
+run, its first sweeps and its fit are the `loop` bench's, and it sweeps the kept band's
+neighbours as well beside the fit. The two benches make each of these runs once at a corner: the
+first to claim a deck runs it and the other reads its data (`launch` in `benches/decks.py`, by a
+SHA-256 of the deck and the files it includes), and so are the tail trim's runs and the run at
+the far temperature end.
 
 The frequency's drift with temperature comes from the `osc_temp` bench, which runs the lock band
 at -40 C and at 125 C on the oscillator with its real next stages, each end with its own tail
@@ -454,60 +457,68 @@ simulates its extraction. The route from div2_4g to div2_2g is not drawn, so `sp
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of 3dace23 took 5,960 s (99 minutes) in all, on an eight-core
-machine with nothing else running, against the 75-minute budget; the rows took 73 minutes and
-the fault runs 26 more. The run before it, of 446bca6, did not finish within CI's 120 minutes.
+`.ci/run` on the clean clone of 308def7 took 4,879 s (81 minutes) in all, on an eight-core
+machine with nothing else running, against the 75-minute budget; the rows took 59 minutes and
+the fault runs 22 more. The run of 8c17e7c before it, the same benches but for the two
+changes below, took 4,999 s: rows 57 minutes, faults 26; the run of 3dace23 took 99 minutes.
 `make test` runs `signoff run` on `signoff/div2_4g.toml` (DRC, LVS, extraction, its row at three
-corners and its fault, under a minute) beside the whole design's. `signoff run` starts the benches
-eight at a time in the order of the rows, so `loop`, `model` and `logic` begin at once and the
-oscillator's benches follow as slots free up; the rows of `osc_temp` were all the project's own,
-so it started last, 53 minutes in. Minutes a corner in that run, from the run folders' file
-times:
+corners and its fault, under a minute) beside the whole design's, which it runs with `-j 9`.
+`signoff run` starts the benches at a corner nine at a time in the order of the rows, so `loop`,
+`model`, `logic` and `osc` begin at once and the others follow as they end; the rows of
+`osc_temp` are all the project's own, so it starts last, 41 minutes in. Minutes a corner in the
+run of 308def7, from the run folders' file times:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 34.5 | 33.9 | 34.7 |
-| model | 26.6 | 42.4 | 28.1 |
-| osc | 19.1 | 9.6 | 12.3 |
-| osc_start | 19.1 | 15.5 | 12.6 |
-| osc_noise | 13.5 | 16.1 | 14.1 |
-| osc_temp | 15.9 | 17.3 | 19.5 |
-| pump, besides 20 samples at tt | 6.1 | 4.8 | 5.0 |
-| duty, besides 20 samples at tt | 2.3 | 2.7 | 1.9 |
-| bridge | 2.7 | 2.3 | 2.5 |
-| logic (no corners) | 13.7 | | |
-| faults, each on a copy of the project: filter_resistor_decimal, logic_no_fifth_trial, replica_inputs_swapped | 26.3, 5.4, 12.9 | | |
+| loop | 24.7 | 34.2 | 28.4 |
+| model | 21.1 | 33.3 | 24.3 |
+| osc | 9.5 | 8.5 | 9.9 |
+| osc_start | 11.6 | 13.0 | 9.7 |
+| osc_noise | 8.5 | 13.1 | 11.1 |
+| osc_temp | 14.3 | 17.8 | 10.8 |
+| pump, besides 20 samples at tt (28 to 35 minutes in) | 7.4 | 9.4 | 8.4 |
+| duty, besides 20 samples at tt (35 to 44 minutes in) | 3.0 | 3.3 | 2.3 |
+| bridge | 2.3 | 3.0 | 1.7 |
+| logic (no corners) | 5.7 | | |
+| faults, each on a copy of the project: filter_resistor_decimal, logic_no_fifth_trial, replica_inputs_swapped | 21.7, 5.9, 9.9 | | |
 
-Each bench starts several ngspice processes of one thread, so the machine is oversubscribed for
-most of the run and the wall time follows the processor time. Single benches at ss, each timed by
-`/usr/bin/time` around `signoff sim` at 446bca6 with other runs beside them, took 7 (`osc`), 24
-(`osc_start`), 16 (`osc_noise`), 11 (`pump`), 2 (`bridge`) and 55 (`duty` with its 20 samples)
-processor minutes, and the printed runs of `model` and `loop` 31 and 34 minutes of ngspice; the
-oscillator deck costs about 2 ms a 5 ps step, most of it in the devices' evaluation (Design
-failures, Benches, CI past its 120-minute stop). Since 3dace23 the trim's guesses are the codes
-kept, the `model` bench fits once in the band its sweeps choose, the `loop` bench runs no trim
-code four away, and `osc_temp` walks a high kept code from two codes below. A trial that ran
-`osc_temp` inside the start bench, so that it started earlier, only made the benches after it
-start later, and was not kept (same note).
+Four things cut the run from 99 minutes (Design failures, Benches, CI past its 120-minute
+stop). The `loop` and `model` benches make their tail trim, far-end trim, band run, first sweeps
+and fit once at a corner between them: the first to claim a deck runs it and the other reads its
+data (`launch` in `benches/decks.py`; a bench that reads a shared run prints its wait as that
+run's cost). Every ngspice process of a sign-off run waits for one of eight slots
+(`antclk/slots.py`), because sixteen copies of one oscillator deck on the eight cores took 91 s
+where two rounds of eight took 82 s. The phase-noise estimate runs its kick runs and `.noise`
+side by side. The start bench guesses code 6 at tt, which its walk keeps, so its TRACK end runs
+no longer run twice. The run of 308def7 added two: `-j 9`, so that each planted fault runs its
+three corners at once (with eight, signoff gave each fault two, and the filter fault's model
+bench ran its third corner after the first two), and a walk from code 4 for `osc_temp`'s end at
+ff and 125 C, whose walk from the lowest code had been the last run of the rows. Together they
+took two minutes off: the faults took 22 minutes against 26, with the filter fault's three model
+benches at once, but the rows 59 against 57, since nine benches at a time share the slots more
+thinly and the rows now end with `osc_temp`'s walks from the lowest code at -40 C at tt and ss
+(395 and 446 thousand steps), which start 41 minutes in.
 
-Earlier clean-clone runs took 99 to 122 minutes for similar benches, with two to four design runs
-sharing the machine, each of them several ngspice processes.
+Single benches at tt, each timed by `/usr/bin/time` around `signoff sim` at b729bb3 with other
+runs beside them, took 52 (`duty` with its 20 samples), 26 (`osc_start`), 26 (`osc_temp`), 25
+(`loop`), 12 (`osc_noise`), 11 (`pump` with its 20 samples) and 6 (`osc`) processor minutes, and
+`model` at ss 36; the oscillator deck costs about 2 ms a 5 ps step, most of it in the devices'
+evaluation.
 
 The start bench and the oscillator runs of the `model` and `loop` benches load the tank with its
 next stages alone (`loaded_vco` in `spice/loads.spice`): the divider's first two stages into
 cml2cmos, and cml_buf with the duty DAC on its offset nodes into 200 fF a side. Their fit run
 keeps the whole clock path, because the divider's latency and FB's rise time are read from it,
 and so do the `loop` bench's transistor runs, the `duty` bench and the `pump` bench's tuning run.
-The band run and the sweeps of both benches start from the trimmed code's settled state and read
-after 50 ns instead of 150 ns, and the `model` bench's fit runs beside the sweeps of its band's
-neighbours. The `osc` bench
-keeps 25 fF a side, because on the real next stages it took about twice its minutes.
+The band run and the sweeps start from the trimmed code's settled state and read after 50 ns
+instead of 150 ns, and the `model` bench's sweeps of its band's other neighbours run beside the
+fit. The `osc` bench keeps 25 fF a side, because on the real next stages it took about twice its
+minutes.
 
 CI takes longer than the 30 minutes it aims at. The oscillator's benches need a few hundred
 nanoseconds of 4 GHz transient for each tail code and band, because the envelope loop settles
-over 300 ns, and the `model` and `loop` benches each make their own tail search, band run and
-fit before their figures, about 2 us of the oscillator at 1.5 to 2 ms a 5 ps step. The whole PLL
-on transistors costs 9 to 13 ms a step, so a settling run on it would take about 40 to 70 minutes
-a corner, which is why the `loop` bench splits it. The budget with the layout and the flow in is
-75 minutes, which the run of 3dace23 passed by 24 minutes before the flow is in; what is left to
-cut is listed under ci-time in `signoff/pending`.
+over 300 ns, and the start and temperature benches walk the tail at the logic's pace, 256 ns a
+code. The whole PLL on transistors costs 9 to 13 ms a step, so a settling run on it would take
+about 40 to 70 minutes a corner, which is why the `loop` bench splits it. The budget with the
+layout and the flow in is 75 minutes, which the run of 308def7 missed by 6 minutes before the
+flow is in; what is left to cut is listed under ci-time in `signoff/pending`.
