@@ -8,7 +8,7 @@ STDCELL_NETLISTS := $(STDCELLS:%=build/spice/hd_%.spice)
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-plot lock lock-full start-walk temp-walk params sim test pytest plots clean
+.PHONY: all netlist layout layout-plot flow lock lock-full start-walk temp-walk params sim test pytest plots clean
 
 all: netlist
 
@@ -42,6 +42,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/layout_plot.py
 
+# The logic through the stock OpenROAD flow at FLOW_HOME, in build/flow, and the flow bench's
+# figures from its reports; about 4 minutes
+flow:
+	$(PYTHON) benches/flow.py
+
 # Python packages for the benches, the tests and the plots
 build/.python-packages: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -59,16 +64,17 @@ lock-full: netlist build/.python-packages
 	-signoff sim -D model_run=setup $(CONFIG) model --corner $(CORNER) --out $(LOCK_FULL)
 	env $$(cat $(LOCK_FULL)/spec/model/$(CORNER)/environment) $(PYTHON) benches/loop.py full
 
-# The oscillator's whole start walk from the lowest tail code at the logic's pace at one corner,
-# 1 to 2 hours. A setup run of the start bench leaves the corner's header and cells; the walk
+# The oscillator's whole start walk from the lowest tail code at the logic's pace on the lock
+# band at one corner, 1 to 2 hours. A setup run of the start bench leaves the corner's header and cells; the walk
 # then runs outside signoff, so no bench time-out applies.
 START_WALK = build/start-walk/$(CORNER)
 start-walk: netlist build/.python-packages
 	-signoff sim -D start_run=setup $(CONFIG) osc_start --corner $(CORNER) --out $(START_WALK)
 	env $$(cat $(START_WALK)/spec/osc_start/$(CORNER)/environment) $(PYTHON) benches/osc_start.py walk
 
-# The temperature bench with each end walked from the lowest tail code in one run, at one corner;
-# 20 to 40 minutes. Its figures go to build/temp-walk/CORNER.
+# The temperature bench with each end walked from the lowest tail code at the logic's pace in one
+# run on the lock band, in place of the settled codes, at one corner; 20 to 40 minutes. Its
+# figures go to build/temp-walk/CORNER.
 TEMP_WALK = build/temp-walk/$(CORNER)
 temp-walk: netlist build/.python-packages
 	signoff sim -D temp_run=whole $(CONFIG) osc_temp --corner $(CORNER) --out $(TEMP_WALK)
@@ -79,12 +85,12 @@ temp-walk: netlist build/.python-packages
 PARAM_RUN = build/signoff/antclk.sim.model/spec/model
 OSC_RUN = build/signoff/antclk.sim.osc/spec/osc
 OSC_TEMP_RUN = build/signoff/antclk.sim.osc_temp/spec/osc_temp
-PARAMS_RUNS = signoff sim $(CONFIG) model --corner tt,ss,ff; signoff sim $(CONFIG) osc --corner tt,ss,ff; \
+PARAMS_RUNS = signoff sim -D model_run=params $(CONFIG) model --corner tt,ss,ff; signoff sim $(CONFIG) osc --corner tt,ss,ff; \
 	signoff sim $(CONFIG) osc_temp --corner tt,ss,ff
 # signoff sim exits 1 where a row has no figure at a corner (jitter is read at ss alone), so its
 # status is not taken; the copy fails on a missing run or figure
 params: netlist build/.python-packages
-	-signoff sim $(CONFIG) model --corner tt,ss,ff
+	-signoff sim -D model_run=params $(CONFIG) model --corner tt,ss,ff
 	-signoff sim $(CONFIG) osc --corner tt,ss,ff
 	-signoff sim $(CONFIG) osc_temp --corner tt,ss,ff
 	for corner in tt ss ff; do \

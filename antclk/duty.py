@@ -1,5 +1,10 @@
 """Duty, half periods, swing and the chopped duty calibration of the CML output."""
 
+import json
+import math
+import os
+from pathlib import Path
+
 import numpy as np
 
 from antclk.measure import MeasureError, crossings
@@ -129,3 +134,47 @@ def chopped_code(code_chop_low, code_chop_high, bits=6):
         if not 0 <= code < 1 << bits or int(code) != code:
             raise MeasureError(f"duty code {code} is not a {bits}-bit code")
     return (int(code_chop_low) + int(code_chop_high) + 1) // 2
+
+
+def settled(swings, move, holds=2):
+    """True once each of the last holds changes from one chunk's swing to the next is under
+    move, a share of the later swing.
+
+    One small change can be the turn of a ringing envelope, so more than one must hold.
+    """
+    swings = np.asarray(swings, dtype=float)
+    if swings.ndim != 1 or np.any(~np.isfinite(swings)) or np.any(swings <= 0):
+        raise MeasureError(f"swings must be positive numbers, not {swings!r}")
+    if move <= 0 or holds < 1:
+        raise MeasureError("the move must be positive and holds one or more")
+    if swings.size < holds + 1:
+        return False
+    last = swings[-holds - 1:]
+    return bool(np.all(np.abs(np.diff(last)) < move * last[1:]))
+
+
+STATE_KEYS = ("swing_v", "tail_code", "band")
+
+
+def publish_state(path, state):
+    """Write the settled state whole, so that a reader never sees half of it."""
+    missing = [key for key in STATE_KEYS if key not in state]
+    if missing:
+        raise MeasureError(f"the settled state lacks {', '.join(missing)}")
+    part = Path(f"{path}.part")
+    part.write_text(json.dumps(state))
+    os.replace(part, path)
+
+
+def read_state(path):
+    """The settled state that publish_state wrote."""
+    try:
+        state = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read the settled state {path}: {error}") from error
+    if not isinstance(state, dict) or any(key not in state for key in STATE_KEYS):
+        raise MeasureError(f"the settled state {path} lacks one of {', '.join(STATE_KEYS)}")
+    swing = state["swing_v"]
+    if not isinstance(swing, (int, float)) or not math.isfinite(swing) or swing <= 0:
+        raise MeasureError(f"the settled state {path} holds no swing")
+    return state

@@ -95,7 +95,6 @@ class Params:
     vmid_v: float
     vhi_v: float
     itail_vgb_v: list
-    vgb_v_per_c: float
     vgb_low_v: float
     vgb_high_v: float
     vgb_settle_s: float
@@ -117,6 +116,9 @@ class Params:
 
     # the lock band's drift from the osc_temp bench; None until it is measured
     drift_hz_per_c: float = None
+
+    # VGB's slope with temperature at the kept tail code; None where the bench did not measure it
+    vgb_v_per_c: float = None
 
     # TRACK, from the oscillator bench; None until it is measured
     track: Track = None
@@ -227,9 +229,13 @@ class Params:
         """Settled VGB at a tail code, moved along its measured slope away from the set's
         temperature."""
         vgb = self.itail_vgb_v[itail]
-        if temperature is not None:
-            vgb += self.vgb_v_per_c * (temperature - self.temperature_c)
-        return vgb
+        if temperature is None or temperature == self.temperature_c:
+            return vgb
+        if self.vgb_v_per_c is None:
+            raise ParamsError(f"the {self.corner} set has no measured VGB slope (vgb_v_per_c), "
+                              f"so it cannot run at {temperature:g} C, away from its own "
+                              f"{self.temperature_c:g} C")
+        return vgb + self.vgb_v_per_c * (temperature - self.temperature_c)
 
     def save(self, path, header):
         """Write a TOML file headed by comment lines."""
@@ -294,7 +300,7 @@ def check(params):
         if item.name == "track":
             if value is not None and not isinstance(value, Track):
                 raise ParamsError(f"track must be a TRACK table, not {value!r}")
-        elif item.name == "drift_hz_per_c" and value is None:
+        elif item.name in ("drift_hz_per_c", "vgb_v_per_c") and value is None:
             pass
         elif item.type is float:
             if not _is_number(value):
@@ -843,9 +849,11 @@ class Sequencer:
     """What the logic does from reset, counted in reference cycles (CLK62 is every second one)."""
 
     RESET_CYCLES = 63
+    TAIL_SETTLE = 32
     TAIL_DWELL = 32
+    TAIL_WAIT = 208
     HOLD_CYCLES = 16
-    TRIAL_CYCLES = 100
+    TRIAL_CYCLES = 200
     LOCK_WINDOW = 64
     DUTY_DWELL = 8
     TRACK_WINDOW = 128
@@ -912,18 +920,9 @@ class Sequencer:
         # reset: bias on, both holds, output off, lowest tail code
         self.run(self.RESET_CYCLES)
 
-        # start: VGB released, tail stepped up until VGB sits in its window
+        # start: VGB released, tail walked from its lowest code
         controls.hold_vgb = False
-        in_window = False
-        for code in range(ITAIL_CODES):
-            controls.itail = code
-            seen = self.run(self.TAIL_DWELL)
-            if not seen.vgb_lo and not seen.vgb_hi:
-                in_window = True
-                break
-            if seen.vgb_lo:
-                controls.itail = max(code - 1, 0)
-                break
+        in_window = self.walk()
 
         # band search: successive approximation on VMID, then the neighbour
         code = 0
@@ -978,8 +977,71 @@ class Sequencer:
         return SequenceResult(lock_us, self.microseconds(), controls.band, controls.itail,
                               controls.duty_code, False, in_window)
 
+    def walk(self):
+        """The tail from its lowest code, as the logic walks it: up one code a short dwell while VGB
+        reads above its window; from the first read below VGB_HI, down one code a settling wait
+        until VGB reads above VGB_HI, then the code above, given back where it settles below
+        VGB_LO. Returns whether VGB ended inside the window."""
+        controls = self.controls
+        top = ITAIL_CODES - 1
+        controls.itail = 0
+        self.run(self.TAIL_SETTLE)
+        while True:
+            seen = self.run(self.TAIL_DWELL)
+            if not (seen.vgb_hi and controls.itail < top):
+                break
+            controls.itail += 1
+
+        # VGB starts each wait down below VGB_HI, so a read above it ends that wait
+        armed = not seen.vgb_hi
+        if armed and controls.itail > 0:
+            controls.itail -= 1
+        upper_low = None
+        while True:
+            code = controls.itail
+            seen = self._tail_wait(lambda seen: armed and seen.vgb_hi)
+            if seen.vgb_hi:
+                if code == top:
+                    return False
+                if upper_low is None:
+                    controls.itail = code + 1
+                    return self._tail_check()
+                if not upper_low:
+                    controls.itail = code + 1
+                return not upper_low
+            if code == 0:
+                return not seen.vgb_lo
+            upper_low = seen.vgb_lo
+            controls.itail = code - 1
+            armed = True
+
+    def _tail_check(self):
+        """The code above a settled read over VGB_HI: kept where it settles no lower than VGB_LO,
+        with the codes above it while it settles over VGB_HI."""
+        controls = self.controls
+        while True:
+            code = controls.itail
+            seen = self._tail_wait(lambda seen: seen.vgb_lo)
+            if seen.vgb_lo:
+                controls.itail = code - 1
+                return False
+            if not seen.vgb_hi:
+                return True
+            if code == ITAIL_CODES - 1:
+                return False
+            controls.itail = code + 1
+
+    def _tail_wait(self, early):
+        """The settling wait, read on CLK62, every second reference cycle; it ends at the first
+        read that decides."""
+        for _ in range(self.TAIL_WAIT // 2):
+            seen = self.run(2)
+            if early(seen):
+                break
+        return seen
+
     def _trial(self, band):
-        """VCTRL re-held at the hold tap, then the loop closed for 0.8 us on the band."""
+        """VCTRL re-held at the hold tap, then the loop closed for 1.6 us on the band."""
         controls = self.controls
         controls.band = band
         controls.hold_vctrl = True

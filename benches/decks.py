@@ -1,8 +1,6 @@
 """The corner's settings, deck text and ngspice runs that the command benches share."""
 
-import hashlib
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -199,109 +197,22 @@ def deck(title, body, solver="klu", levels=LEVELS):
 
 # ngspice runs
 
-# Runs that two benches make alike at one corner (the loop and model benches' tail trim, band run,
-# first sweeps and fit) are made once in a sign-off run: the first bench to claim a deck runs it
-# and leaves its data in shared_dir, and the other waits for it and reads it, so the reader's
-# printed cost of such a run is its wait. The folder lies in the run's own tree, which the
-# sign-off tool empties before each run.
-SHARED_POLL = 2.0
-
-
-def shared_dir():
-    """The sign-off run's folder of shared runs, beside its benches' folders."""
-    return run_dir.parents[2] / "shared_runs"
-
-
-def shared_key(text):
-    """SHA-256 of a deck as it runs: its text with the bench's folder taken out, and the
-    contents of the corner's header, the cells and the levels it includes, comments aside."""
-    digest = hashlib.sha256(text.replace(str(run_dir), "@RUN@").encode())
-    included = (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], *(ROOT / level for level in LEVELS))
-    for path in included:
-        lines = Path(path).read_text(errors="replace").splitlines()
-        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
-    return digest.hexdigest()[:32]
-
-
-def alive(pid):
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
-
-
-class SharedRun:
-    """Stands for the process of a deck that another bench claimed: wait() returns its exit
-    status once its data, log and console output are copied into this bench's folder. Where the
-    claiming bench ends before leaving them, this bench runs the deck itself."""
-
-    def __init__(self, name, prefix, owner):
-        self.name, self.prefix, self.owner = name, prefix, owner
-        self.returncode = None
-
-    def wait(self):
-        status = Path(f"{self.prefix}.rc")
-        while not status.exists():
-            if not alive(self.owner):
-                print(f"# {self.name}: the bench that claimed it ended first; run here",
-                      file=sys.stderr)
-                self.returncode = start_ngspice(self.name).wait()
-                return self.returncode
-            time.sleep(SHARED_POLL)
-        for suffix in ("dat", "log", "out"):
-            source = Path(f"{self.prefix}.{suffix}")
-            if source.exists():
-                shutil.copy2(source, run_dir / f"{self.name}.{suffix}")
-        with open(run_dir / f"{self.name}.out", "a") as console:
-            console.write(f"\n# read from the run of another bench's identical deck, "
-                          f"{self.prefix}\n")
-        self.returncode = int(status.read_text())
-        return self.returncode
-
-
-def start_ngspice(name, publish=None):
-    """ngspice on the deck name.sp in the bench's folder; publish is the shared prefix that its
-    data, log and exit status are copied to when it ends."""
+def start_ngspice(name):
+    """ngspice on the deck name.sp in the bench's folder."""
     command = ["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"]
-    if publish:
-        command = ["sh", "-c",
-                   'ngspice -b -o "$1.log" "$1.sp"; rc=$?; '
-                   'cp -p "$1.dat" "$2.dat" 2>/dev/null; cp -p "$1.log" "$2.log"; '
-                   'cp -p "$1.out" "$2.out"; echo $rc > "$2.rc.part" && mv "$2.rc.part" "$2.rc"; '
-                   'exit $rc', "sh", name, str(publish)]
     # ngspice's banner goes to stdout, where the sign-off tool reads figures
     with open(run_dir / f"{name}.out", "w") as console:
         return slots.start(subprocess.Popen, command, cwd=run_dir, stdout=console,
                            stderr=subprocess.STDOUT)
 
 
-def launch(name, text, vectors, shared=False):
-    """Start one deck in the bench's folder; finish() waits for it. A shared deck is run by
-    the first bench to claim it at this corner and read by the others (shared_dir)."""
+def launch(name, text, vectors):
+    """Start one deck in the bench's folder; finish() waits for it."""
     path = run_dir / f"{name}.sp"
     data = run_dir / f"{name}.dat"
     path.write_text(text.replace("@DATA@", str(data)).replace("@VECTORS@", " ".join(vectors)))
     data.unlink(missing_ok=True)
-    if not shared:
-        process = start_ngspice(name)
-        return name, vectors, process, time.monotonic()
-    started = time.monotonic()
-    shared_dir().mkdir(parents=True, exist_ok=True)
-    prefix = shared_dir() / shared_key(path.read_text())
-    claim = Path(f"{prefix}.claim")
-    part = Path(f"{prefix}.claim.{os.getpid()}")
-    part.write_text(f"{os.getpid()} {run_dir / name}\n")
-    try:
-        os.link(part, claim)
-    except FileExistsError:
-        owner = int(claim.read_text().split()[0])
-        return name, vectors, SharedRun(name, prefix, owner), started
-    finally:
-        part.unlink()
-    process = start_ngspice(name, publish=prefix)
+    process = start_ngspice(name)
     return name, vectors, process, time.monotonic()
 
 

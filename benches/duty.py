@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 """Output buffer and duty corrector of antclk at one corner or mismatch sample."""
 
+import os
 import re
 import subprocess
+import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
 from decks import (bias, bias_loads_except, bits, clock, clock_path, clock_source, deck,
-                   duty_sources, forced_vctrl, gate_bias_hold, half, print_cost, run_bench,
+                   duty_sources, env, forced_vctrl, gate_bias_hold, half, print_cost, run_bench,
                    run_dir, supplies, TAIL_BITS, vdd)
 from antclk import duty, measure, slots
 
@@ -20,6 +23,7 @@ BITS = 6
 RESET_CODE = 32
 
 # oscillator run: the real clock path, VCTRL held, output disabled
+VGB = "xclock.xvco.vgb"
 START_BAND = 7
 TEST_VCTRL = 0.9
 HOLD_RELEASE = 10e-9
@@ -29,10 +33,23 @@ TAIL_READ = 3e-9
 ENVELOPE_AIM = 1.1
 BAND_DWELL = 5e-9
 BAND_READ = 3e-9
-SETTLE_RUN = 30e-9
+# The envelope loop takes a few hundred ns to settle after the walk, so the kept band runs in
+# chunks until the swing holds, and the calibration takes the settled swing.
+SETTLE_CHUNK = 50e-9
+SETTLE_CHUNKS = 16
+SETTLED_MOVE = 0.002
+TRACKER_MOVES = 2
 QUIET_READ = 20e-9
 DRIFT_READ = 10e-9
 ENABLE_RUN = 10e-9
+
+# The nominal run hands its settled state to its mismatch samples, which start beside it: a
+# sample waits for the claim that the nominal run makes as it starts, then for the state, and
+# settles an oscillator of its own where the nominal run ends without one.
+STATE_FILE = "settled_state.json"
+CLAIM_FILE = "settled_state.claim"
+STATE_POLL = 2.0
+CLAIM_POLLS = 60
 
 # calibration run: the output block driven through an equivalent tank
 TANK_MIM_UM = 27.9
@@ -96,14 +113,24 @@ class Session:
         return answer
 
     def run_to(self, moment):
-        """Start or resume the transient and pause at moment."""
-        self.command(f"stop when time = {moment:.6e}", self.go())
+        """Start or resume the transient and pause at moment.
+
+        ngspice once stepped past a 'time =' stop (a mismatch sample at tt, 445 ns into the
+        calibration run), so once the run is under way a 'time >' stop backs it up. That stop
+        would hold at every later point, so the stops already passed are deleted first. The
+        commands before the transient stay as they were, since a deleting command there moved
+        the mismatch that a sample draws.
+        """
+        stops = [f"stop when time = {moment:.6e}"]
+        if self.running:
+            stops = ["delete all", *stops, f"stop when time > {moment:.6e}"]
+        self.command(*stops, self.go())
         now = self.value("time")
         if abs(now - moment) > STEP:
             raise measure.MeasureError(f"{self.name}: paused at {now:.4e} s, not {moment:.4e} s")
 
     def finish(self):
-        self.command(self.go())
+        self.command("delete all", self.go())
         end = self.value("time")
         if abs(end - self.stop) > STEP:
             raise measure.MeasureError(f"{self.name}: the run ended at {end:.4e} s")
@@ -154,16 +181,19 @@ class Session:
 
 # Oscillator run
 
-def oscillator_run():
+def oscillator_run(publish=False):
     """The tank's swing at the tail code and band the logic would keep, with the output quiet.
 
     The logic steps ITAIL up from its lowest code with the gate bias released;
     the bench keeps the first code whose swing reaches the envelope loop's aim
     (code 15 when none does), then searches the band nearest 4 GHz at VCTRL
     0.9 V. The output stays disabled while the swing settles, then EN rises and
-    the frequency step that it causes is read.
+    the frequency step that it causes is read. Where VGB settles outside its
+    window the bench moves the code as the tracker after lock would. The
+    nominal run publishes the settled swing for its mismatch samples (publish).
     """
-    stop = (HOLD_RELEASE + 2 ** TAIL_BITS * TAIL_DWELL + 4 * BAND_DWELL + SETTLE_RUN + ENABLE_RUN)
+    stop = (HOLD_RELEASE + 2 ** TAIL_BITS * TAIL_DWELL + 4 * BAND_DWELL
+            + (TRACKER_MOVES + 1) * SETTLE_CHUNKS * SETTLE_CHUNK + ENABLE_RUN)
     lines = [
         *supplies("en_bias"),
         gate_bias_hold(HOLD_RELEASE),
@@ -178,7 +208,8 @@ def oscillator_run():
         lines += logic_output(f"itail{bit}", 0)
     lines += logic_output("en", 0)
     lines += clock_path(enable="en_bias")
-    vectors = ["v(xclock.tp)", "v(xclock.tn)", "v(outp)", "v(outn)"]
+    vectors = ["v(xclock.tp)", "v(xclock.tn)", "v(outp)", "v(outn)", f"v({VGB})", "v(vgb_lo)",
+               "v(vgb_hi)"]
     session = Session("oscillator", deck("oscillator", "\n".join(lines)), stop, vectors)
 
     def tank(start, stop):
@@ -213,10 +244,40 @@ def oscillator_run():
     for position, level in zip((3, 2, 1, 0), bits(band, 4)):
         session.set_logic(f"band{position}", level)
 
-    # quiet output while the swing settles, then enable
-    enable = moment + SETTLE_RUN
-    session.run_to(enable)
-    swing, _ = tank(enable - TAIL_READ, enable)
+    def settle(moment):
+        swings = []
+        while not duty.settled(swings, SETTLED_MOVE):
+            if len(swings) == SETTLE_CHUNKS:
+                raise measure.MeasureError(f"the swing still moved after {len(swings)} chunks: "
+                                           + ", ".join(f"{value:.4f}" for value in swings))
+            moment += SETTLE_CHUNK
+            session.run_to(moment)
+            swings.append(tank(moment - SETTLE_CHUNK, moment)[0])
+            print(f"# settling at code {tail}: {moment * 1e9:.0f} ns, swing {swings[-1]:.4f} V, "
+                  f"VGB {session.value(f'v({VGB})'):.4f} V")
+        return moment, swings[-1], session.high("vgb_lo"), session.high("vgb_hi")
+
+    # quiet output while the swing settles, then the tracker's code: one code at a time while
+    # VGB sits outside its window, never back to a code already left
+    moment, swing, low, high = settle(moment)
+    visited = [tail]
+    while (low or high) and len(visited) <= TRACKER_MOVES:
+        code = tail - 1 if low else tail + 1
+        if not 0 <= code < 2 ** TAIL_BITS or code in visited:
+            break
+        print(f"# tracker: VGB {'below' if low else 'above'} its window at code {tail}, "
+              f"to code {code}")
+        tail = code
+        visited.append(tail)
+        for bit, level in zip(reversed(range(TAIL_BITS)), bits(tail, TAIL_BITS)):
+            session.set_logic(f"itail{bit}", level)
+        moment, swing, low, high = settle(moment)
+    enable = moment
+    if publish:
+        duty.publish_state(run_dir / STATE_FILE, {"swing_v": swing, "tail_code": tail,
+                                                  "band": band, "settled_ns": enable * 1e9})
+
+    # then enable
     session.set_logic("en", 1)
     end = enable + ENABLE_RUN
     session.run_to(end)
@@ -237,10 +298,15 @@ def oscillator_run():
     later = frequency(enable - window, enable)
     after = frequency(end - window, end)
     expected = later + (later - before) * (end - enable) / window
+    print(f"oscillator_walk_code = {visited[0]}")
     print(f"oscillator_tail_code = {tail}")
     print(f"oscillator_band = {band}")
     print(f"oscillator_frequency_ghz = {later / 1e9:.5f}")
     print(f"oscillator_swing_v = {swing:.4f}")
+    print(f"oscillator_settled_ns = {enable * 1e9:.0f}")
+    vgb = measure.average(times, values[f"v({VGB})"], enable - SETTLE_CHUNK, enable)
+    print(f"oscillator_vgb_v = {vgb:.4f}")
+    print(f"oscillator_vgb_in_window = {int(not low and not high)}")
     print(f"quiet_mv = {quiet * 1e3:.3f}")
     print(f"enable_step_mhz = {(after - expected) / 1e6:.2f}")
     return swing
@@ -257,8 +323,10 @@ def calibration_run(swing):
     the comparator decides on the second rising edge after it; the bench reads
     it just before the next falling edge.
 
-    In a mismatch sample each run draws its own mismatch, so the drive level
-    comes from an oscillator with another draw; the duty comes from this run alone.
+    Each ngspice run of a mismatch sample draws its own mismatch, so an
+    oscillator run of the sample's would be another draw, not this one's; the
+    sample calibrates at the nominal run's settled swing, and its mismatch
+    acts in this run alone.
     """
     trials_end = CALIBRATION_START + 2 * BITS * TRIAL
     sweep_start = trials_end + FINAL_SETTLE + FINAL_READ
@@ -349,9 +417,64 @@ def calibration_run(swing):
                header="code,duty_pct", delimiter=",", comments="", fmt=["%d", "%.3f"])
 
 
+# Settled state of the nominal run
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def claim_state():
+    part = run_dir / f"{CLAIM_FILE}.part"
+    part.write_text(f"{os.getpid()}\n")
+    os.replace(part, run_dir / CLAIM_FILE)
+
+
+def nominal_state(folder, polls=CLAIM_POLLS, poll=STATE_POLL):
+    """The settled state that the nominal run in folder publishes, or None where it makes no
+    claim within polls or ends without a state."""
+    claim, state = folder / CLAIM_FILE, folder / STATE_FILE
+    for _ in range(polls):
+        if claim.exists():
+            break
+        time.sleep(poll)
+    else:
+        return None
+    try:
+        owner = int(claim.read_text())
+    except ValueError as error:
+        raise measure.MeasureError(f"cannot read the claim {claim}") from error
+    while not state.exists():
+        if not alive(owner):
+            return duty.read_state(state) if state.exists() else None
+        time.sleep(poll)
+    return duty.read_state(state)
+
+
 def main():
-    swing = oscillator_run()
-    calibration_run(swing)
+    """The nominal run settles its oscillator and publishes the state; a mismatch sample
+    calibrates at the nominal run's settled swing (own: at its own oscillator's)."""
+    mode = sys.argv[1] if len(sys.argv) > 1 else "figures"
+    if mode not in ("figures", "own"):
+        raise measure.MeasureError(f"unknown mode {mode}")
+    if ".param MC_MM_SWITCH=1" not in Path(env["SIGNOFF_HEADER"]).read_text():
+        claim_state()
+        calibration_run(oscillator_run(publish=True))
+        return
+    nominal = run_dir.parent / env["SIGNOFF_CORNER"]
+    state = nominal_state(nominal) if mode == "figures" else None
+    if state is None:
+        print("# this sample settles its own oscillator")
+        calibration_run(oscillator_run())
+        return
+    print(f"# drive: the nominal run's settled swing, {state['swing_v']:.4f} V at tail code "
+          f"{state['tail_code']} on band {state['band']}")
+    calibration_run(state["swing_v"])
 
 
 if __name__ == "__main__":

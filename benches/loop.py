@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+import osc_start
 from decks import (BENCH_ERRORS, BIAS_OUTPUTS, EDGE, F_REF, REF_PERIOD, band_sources, bias,
                    bias_loads, bias_loads_except, bits, clock, clock_path, clock_source,
                    code_sources, deck, env, finish, finish_levels, forced_vctrl, gate_bias_hold,
@@ -28,32 +29,32 @@ BAND_DWELL = 8e-9
 # the tuning sweeps: every 0.05 V, each point read over the last half of its dwell
 TUNING_GRID = np.round(np.arange(0.4, 1.401, 0.05), 2)
 SWEEP_DWELL = 6e-9
-TRIM_BAND = 7
-# Each trial code runs from rest and is judged where the logic makes its first decision
-# (rtl/tail_control.sv): one dwell of 16 CLK62 cycles to settle and one to decide, 512 ns after
-# the release. At ss the top codes move VGB by only 12 to 15 mV, so a read at 180 ns kept a code
-# whose VGB was still falling.
-LOGIC_DWELL = 16 * 2 * REF_PERIOD
-TRIM_RUN = HOLD_VGB_RELEASE + 2 * LOGIC_DWELL
-# codes that the trim of the loop and model benches kept at each corner (signoff sim on the
-# schematic of 446bca6); a wrong guess costs more rounds of the bisection, each a trim run after
-# the last
-TRIM_GUESS = {"tt": 6, "ss": 14, "ff": 0}
+# Start codes of the band run, near the codes that the tracker held on each corner's lock band;
+# a wrong one costs more tail runs, one code after another
+START_CODE = {"tt": 5, "ss": 10, "ff": 1}
 TAIL_CODES = 2 ** TAIL_BITS
-TRIM_VECTORS = ("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)",
-                "v(xclock.xvco.xenv.env)", "v(xclock.tp)", "v(xclock.tn)")
-# The band run and the sweeps start from the trimmed code's settled state, which the envelope
-# loop holds within 50 ns, where a start from rest takes 150 ns.
+# Each tail code is held on the lock band from a settled state (.ic). VGB settles with a time
+# constant of up to about 0.5 us, so the run does not wait for it: the settled VGB and the time
+# constant come through one exponential from three averages 100 ns apart at the run's end.
+TAIL_RUN = 400e-9
+TAIL_READS = (200e-9, 300e-9, 400e-9)
+# a VGB that moves by less than this between the last two reads has settled
+SETTLED_MOVE = 1e-3
+TAIL_VECTORS = ("v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)",
+                "v(xclock.tp)", "v(xclock.tn)")
+# The sweeps start from the held code's settled state, which the envelope loop holds within
+# 50 ns, where a start from rest takes 150 ns.
 WARM_NODES = ("xclock.xvco.vgb", "xclock.xvco.xcore.tail", "xclock.xvco.xenv.env")
 WARM_START = 50e-9
 WARM_READ = 10e-9
 
 # fit of the phase model: f(VCTRL) every 0.05 V around the lock point
 FIT_OFFSETS = 0.05 * np.arange(-3, 4)
-# The envelope loop still moves the swing by 3 % at ss between 180 and 300 ns from the start
-# (the hold is released at 20 ns) and by 0.3 % after that, so the fit warms up for 300 ns
-# before the transistor run's state and swing are read.
-FIT_WARMUP = 300e-9
+# The fit starts from the held code's settled state. From rest the envelope loop still moved the
+# swing by 3 % at ss between 180 and 300 ns, and VGB had not settled at 330 ns (1.372 V at tt
+# against 1.300 V settled, above the window), so the transistor run started in a state that the
+# tracker leaves.
+FIT_WARMUP = 120e-9
 FIT_DWELL = 30e-9
 FIT_READ = 10e-9
 
@@ -87,7 +88,7 @@ def report_cost(name, times, elapsed):
 
 def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
                      vectors=("v(xclock.tp)", "v(xclock.tn)"), warmup=PRESET_WARMUP,
-                     temperature=None, whole_path=False, warm=None, shared=False):
+                     temperature=None, whole_path=False, warm=None):
     """VCTRL forced; each band or VCTRL value holds for dwell after the warm-up.
 
     Only a run that reads the divider or FB needs whole_path. A temperature
@@ -119,62 +120,105 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
     lines.append(transient(stop, TRANSISTOR_STEP))
     if temperature is not None:
         lines.insert(0, f".temp {temperature:g}")
-    return launch(name, deck(name, "\n".join(lines)), list(vectors), shared=shared)
+    return launch(name, deck(name, "\n".join(lines)), list(vectors))
 
 
-def trim_guess():
-    return TRIM_GUESS.get(env.get("SIGNOFF_PROCESS", ""), TAIL_CODES // 2)
+def start_code():
+    return START_CODE.get(env.get("SIGNOFF_PROCESS", ""), TAIL_CODES // 2)
 
 
-def tail_trim(far=True):
-    """ITAIL code where the logic's start leaves it, and whether its settled VGB is in the window.
+def settled_value(times, wave, reads=TAIL_READS, width=WARM_READ):
+    """The value that a wave settles to and its time constant, through one exponential from its
+    averages over width before three equally spaced reads. A wave that has settled, or that does
+    not decay toward one value, gives its last average and no time constant."""
+    if not np.isclose(reads[2] - reads[1], reads[1] - reads[0]) or reads[1] <= reads[0]:
+        raise ValueError(f"the reads {reads} are not equally spaced")
+    first, middle, last = (measure.average(times, wave, read - width, read) for read in reads)
+    early, late = first - middle, middle - last
+    if abs(late) < SETTLED_MOVE or early * late <= 0 or abs(late) >= abs(early):
+        return float(last), None
+    ratio = late / early
+    return float(last - late * ratio / (1 - ratio)), float((reads[1] - reads[0]) / -np.log(ratio))
 
-    The logic steps the tail up from its lowest code until VGB_HI falls, that is
-    until the swing no longer asks for more current. VGB falls as the code
-    rises, so the lowest code with VGB_HI low is found from the corner's guess
-    and the code below it, with one code four away where far is set (for the
-    model's VGB table over the codes), run side by side, and then by bisection
-    of what is left. Also returns each visited code's settled VGB and the time
-    VGB took from the hold's release to come within 1/e of it, and the chosen
-    code's settled state for the warm runs.
+
+def settling_time(times, wave, final):
+    """Time from the run's start until the wave is within 1/e of its start's distance from
+    final; None where it starts within SETTLED_MOVE of it."""
+    distance = np.abs(np.asarray(wave) - final)
+    if distance[0] < 20 * SETTLED_MOVE:
+        return None
+    inside = np.nonzero(distance <= distance[0] / np.e)[0]
+    if inside.size == 0:
+        raise measure.MeasureError("VGB does not come within 1/e of its settled value")
+    return float(times[inside[0]] - times[0])
+
+
+def tail_run(band, code, warm, temperature=None, name=None):
+    """One tail code held on one band from a settled state."""
+    return oscillator_bench(name or f"tail_band{band}_code{code}", [band], [0.9], 0, code,
+                            stop=TAIL_RUN, vectors=TAIL_VECTORS, temperature=temperature,
+                            warm=warm)
+
+
+def tail_state(job):
+    """Settled VGB, its time constant, and the run's settled state for the next runs."""
+    times, values, elapsed = finish(job)
+    report_cost(job[0], times, elapsed)
+    wave = values["v(xclock.xvco.vgb)"]
+    vgb, constant = settled_value(times, wave)
+    state = settled_state(times, values, TAIL_RUN)
+    state["state"]["xclock.xvco.vgb"] = vgb
+    return {"vgb": vgb, "constant": constant, "from_start": settling_time(times, wave, vgb),
+            **state}
+
+
+def held_code(band, start, guess, window):
+    """The tail code that the tracker holds on the band, each code run from a settled state.
+
+    The start keeps the lowest code whose VGB is not above VGB_HI and the tracker steps one
+    code while VGB stays out of its window, so the held code is the lowest whose settled VGB is
+    not above the window; it is inside it unless that VGB is below VGB_LO too, where no code
+    holds: the start then gives it back (the tracker moves between it and the code below), the
+    rule of osc_start.tracker_code, which both benches take. The guess and the code below
+    it run first, side by side, from start, then one code at a time further on, each from its
+    neighbour's settled state. Returns the band, the code, whether VGB is inside the
+    window there, each run code's settled VGB, VGB's time constant and the held state.
     """
-    guess = trim_guess()
-    away = guess - 4 if guess >= TAIL_CODES // 2 else guess + 4
-    first = {max(guess - 1, 0), guess}
-    if far:
-        first.add(away)
-    elif len(first) < 2:
-        # the VGB table is a line through the visited codes, which needs two
-        first.add(guess + 1)
-    first = sorted(first)
-    visited, flags, states = {}, {}, {}
+    low, high = window
+    runs = {}
 
     def collect(jobs):
         for code, job in jobs.items():
-            times, values, elapsed = finish(job)
-            report_cost(f"trim{code}", times, elapsed)
-            visited[code] = vgb_settling(times, values["v(xclock.xvco.vgb)"])
-            states[code] = settled_state(times, values, TRIM_RUN)
-            flags[code] = (values["v(vgb_lo)"][-1] > half, values["v(vgb_hi)"][-1] > half)
+            runs[code] = tail_state(job)
+            print(f"tail{code}_vgb_v = {runs[code]['vgb']:.4f}")
 
-    def launch_trim(code):
-        return oscillator_bench(f"trim{code}", [TRIM_BAND], [0.9], 0, code, stop=TRIM_RUN,
-                                vectors=TRIM_VECTORS, shared=True)
-
-    collect({code: launch_trim(code) for code in first})
+    first = (guess - 1, guess) if guess > 0 else (0, 1)
+    collect({code: tail_run(band, code, start) for code in first})
     while True:
-        lowest = max((code + 1 for code, flag in flags.items() if flag[1]), default=0)
-        highest = min((code for code, flag in flags.items() if not flag[1]), default=TAIL_CODES)
+        lowest = max((code + 1 for code, run in runs.items() if run["vgb"] > high), default=0)
+        highest = min((code for code, run in runs.items() if run["vgb"] <= high),
+                      default=TAIL_CODES)
         if lowest >= highest:
             break
-        code = (lowest + highest) // 2
-        collect({code: launch_trim(code)})
-    code = min(lowest, TAIL_CODES - 1)
-    if code not in flags:
-        collect({code: launch_trim(code)})
-    return code, int(not any(flags[code])), visited[code][0], visited, states[code]
+        code = lowest if lowest - 1 in runs else highest - 1
+        collect({code: tail_run(band, code, runs[code - 1 if code - 1 in runs else code + 1])})
+    code, missing = osc_start.tracker_code({c: run["vgb"] for c, run in runs.items()}, low, high)
+    if code is None:
+        raise measure.MeasureError(f"the held code needs codes {missing} run as well")
+    return {"band": band, "code": code, "in_window": bool(low <= runs[code]["vgb"] <= high),
+            "vgb": {c: run["vgb"] for c, run in runs.items()},
+            "settle": vgb_time_constant(runs.values()),
+            "state": runs[code]["state"], "swing": runs[code]["swing"]}
 
 
+def vgb_time_constant(runs):
+    """VGB's settling time: the median of the time constants fitted where VGB still moved at the
+    end of its run, else of the times to 1/e from each run's start."""
+    for key in ("constant", "from_start"):
+        found = [run[key] for run in runs if run[key] is not None]
+        if found:
+            return float(np.median(found))
+    raise measure.MeasureError("no tail run moved VGB, so its settling time is not measured")
 def settled_state(times, values, stop):
     """The envelope loop's nodes, averaged over the run's last 10 ns, and the tank's swing."""
     state = {node: measure.average(times, values[f"v({node})"], stop - WARM_READ, stop)
@@ -190,17 +234,6 @@ def warm_start(warm):
     return ["vhold hold_vgb 0 0",
             ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in warm["state"].items()),
             f"ikick xclock.tn xclock.tp pulse(0 {kick / KICK_WIDTH:.5e} 0 1p 1p {KICK_WIDTH:g} 1)"]
-
-
-def vgb_settling(times, vgb):
-    released = HOLD_VGB_RELEASE + EDGE
-    final = float(vgb[-1])
-    after = times >= released
-    distance = np.abs(vgb[after] - final)
-    inside = np.nonzero(distance <= distance[0] / np.e)[0]
-    if distance[0] < 0.05 or inside.size == 0:
-        raise measure.MeasureError("VGB does not settle after the hold's release")
-    return final, float(times[after][inside[0]] - released)
 
 
 def frequencies(job, points, dwell, read=None, warmup=PRESET_WARMUP):
@@ -228,18 +261,20 @@ def lock_point(vctrl, curve):
     return lock, gain
 
 
-def band_frequencies(itail, warm):
-    """Every band's frequency at VCTRL 0.9 V."""
-    bands = list(range(16))
-    job = oscillator_bench("preset_bands", bands, [0.9], BAND_DWELL, itail, warmup=WARM_START,
-                           warm=warm, shared=True)
-    at_middle, times, _, elapsed = frequencies(job, len(bands), BAND_DWELL, warmup=WARM_START)
+def launch_band_run():
+    """Every band at VCTRL 0.9 V, from rest at the corner's start code."""
+    vectors = ("v(xclock.tp)", "v(xclock.tn)", *(f"v({node})" for node in WARM_NODES))
+    return oscillator_bench("preset_bands", list(range(16)), [0.9], BAND_DWELL, start_code(),
+                            vectors=vectors)
+
+
+def band_frequencies(job):
+    """Each band's frequency at VCTRL 0.9 V, and the state that the band run ends in."""
+    at_middle, times, values, elapsed = frequencies(job, 16, BAND_DWELL)
     report_cost("bands", times, elapsed)
-    np.savetxt(run_dir / "bands.csv", np.column_stack([bands, at_middle]),
+    np.savetxt(run_dir / "bands.csv", np.column_stack([range(16), at_middle]),
                header="band,f_hz", delimiter=",", comments="")
-    return at_middle
-
-
+    return at_middle, settled_state(times, values, times[-1])
 def nearest_middle(vctrl, curves):
     """Band whose lock VCTRL is nearest 0.9 V, and that VCTRL, from each band's curve."""
     best = None
@@ -265,9 +300,9 @@ def neighbours(band):
 
 
 def sweep(band, itail, warm):
-    """f(VCTRL) of one band on the 0.05 V grid, from the trimmed code's settled state."""
+    """f(VCTRL) of one band on the 0.05 V grid, from the held code's settled state."""
     return oscillator_bench(f"sweep_band{band}", [band], TUNING_GRID, SWEEP_DWELL, itail,
-                            warmup=WARM_START, warm=warm, shared=True)
+                            warmup=WARM_START, warm=warm)
 
 
 def swept(bands, itail, warm, curves):
@@ -282,18 +317,44 @@ def swept(bands, itail, warm, curves):
     return curves
 
 
-def preset(itail, warm):
-    """Band whose lock VCTRL is nearest 0.9 V, that VCTRL, and every band at 0.9 V.
+def lock_band_and_code(band_job, thresholds):
+    """The band whose lock VCTRL lies nearest 0.9 V and the tail code that the tracker holds on
+    it, the logic's rule, which the model follows too.
 
-    The sweeps of the band nearest 4 GHz at 0.9 V and of its neighbours pick
-    the band; they are the model bench's first sweeps, so at one corner the two
-    benches share them and the fit that follows (decks.launch, shared).
+    The band run at the start code gives the band nearest 4 GHz at 0.9 V. The tail runs on that
+    band find the held code, and the sweeps of the band and its neighbours at that code pick the
+    band. Where they pick another one, the tail runs again on that band, once; the band is not
+    searched again after that, as the logic does not search again when the tracker moves.
+    Returns the band, the tail (held_code), every band at 0.9 V, the curves swept at the held
+    code and the band's coarse lock VCTRL.
     """
-    at_middle = band_frequencies(itail, warm)
-    curves = swept(neighbours(nearest_band(at_middle)), itail, warm, {})
-    return (*nearest_middle(TUNING_GRID, curves), at_middle)
-
-
+    window = thresholds[3:5]
+    at_middle, start = band_frequencies(band_job)
+    band, code = nearest_band(at_middle), start_code()
+    print(f"band_run_itail = {code}")
+    print(f"band_run_band = {band}")
+    swept_code, curves = None, {}
+    for attempt in (1, 2):
+        tail = held_code(band, start, code, window)
+        if tail["code"] != swept_code:
+            swept_code, curves = tail["code"], {}
+        swept(neighbours(band), tail["code"], tail, curves)
+        found, coarse = nearest_middle(TUNING_GRID, {b: curves[b] for b in neighbours(band)})
+        if found == band or attempt == 2:
+            break
+        print(f"the sweeps at code {tail['code']} keep band {found}, not {band}; the tail runs "
+              "again there", file=sys.stderr)
+        band, code, start = found, tail["code"], tail
+    if found != band:
+        print(f"the sweeps at code {tail['code']} keep band {found}; band {band} stays, where "
+              "the tail was run", file=sys.stderr)
+        coarse, _ = lock_point(TUNING_GRID, curves[band])
+    print(f"kept_band = {band}")
+    print(f"kept_itail = {tail['code']}")
+    print(f"kept_itail_in_window = {int(tail['in_window'])}")
+    print(f"kept_vgb_v = {tail['vgb'][tail['code']]:.4f}")
+    print(f"vgb_settle_ns = {tail['settle'] * 1e9:.1f}")
+    return band, tail, at_middle, curves, coarse
 def divider_delay(times, values, start):
     """Tank to FB latency, summed stage by stage.
 
@@ -321,11 +382,11 @@ def divider_delay(times, values, start):
             + measure.stage_delay(clock_falls, fb_rises))
 
 
-def launch_fit(band, itail, warmup_vctrl):
+def launch_fit(band, itail, warmup_vctrl, held):
     """The phase model's parameters at this corner, and the oscillator's settled state at lock.
 
-    One run settles at the preset's lock VCTRL, read from the coarse curve, then
-    steps through the fit points in 0.05 V steps. The closed-loop runs take
+    One run starts from the held code's settled state at the preset's lock VCTRL,
+    read from the coarse curve, then steps through the fit points in 0.05 V steps. The closed-loop runs take
     their lock VCTRL from those points. The charge into the oscillator's VCTRL
     pin at each step gives its VCTRL input capacitance.
     """
@@ -336,12 +397,12 @@ def launch_fit(band, itail, warmup_vctrl):
                "v(xclock.xvco.vgb)", "v(xclock.xvco.xcore.tail)", "v(xclock.xvco.xenv.env)",
                *[f"v({gate})" for gate in COUPLED_GATES])
     job = oscillator_bench("fit", [band], vctrl, FIT_DWELL, itail, vectors=vectors,
-                           warmup=FIT_WARMUP, whole_path=True, shared=True)
+                           warmup=FIT_WARMUP, whole_path=True, warm=held)
     return job, points, vctrl
 
 
-def fit(band, itail, warmup_vctrl):
-    return finish_fit(*launch_fit(band, itail, warmup_vctrl))
+def fit(band, itail, warmup_vctrl, held):
+    return finish_fit(*launch_fit(band, itail, warmup_vctrl, held))
 
 
 def finish_fit(job, points, vctrl):
@@ -559,56 +620,40 @@ def monitor_thresholds():
 # comparator offset); the duty bench measures the circuit itself.
 DUTY = {"duty_mid_pct": 50.0, "duty_pct_per_code": -0.05, "comparator_offset_pct": 0.3}
 TEMPERATURE_ENDS = (-40.0, 125.0)
-# key of VGB's slope with temperature among the trim's codes
-VGB_SLOPE = "vgb_v_per_c"
 
 
-def second_trim(itail, trims):
-    """The trimmed code again at the end of the temperature range farther from the corner's own,
-    for VGB's slope with temperature."""
+def launch_far_end(tail):
+    """The held code on the lock band again at the end of the temperature range farther from the
+    corner's own, from the held state, for VGB's slope with temperature."""
     own = float(env["SIGNOFF_TEMP"])
     other = max(TEMPERATURE_ENDS, key=lambda end: abs(end - own))
-    name = f"trim{itail}_{'hot' if other > own else 'cold'}"
-    job = oscillator_bench(name, [TRIM_BAND], [0.9], 0, itail, stop=TRIM_RUN,
-                           vectors=("v(vgb_lo)", "v(vgb_hi)", "v(xclock.xvco.vgb)"),
-                           temperature=other, shared=True)
-    return itail, other, job
+    name = f"tail{tail['code']}_{'hot' if other > own else 'cold'}"
+    return other, tail_run(tail["band"], tail["code"], tail, temperature=other, name=name)
 
 
-def finish_second_trim(pending, trims):
+def vgb_slope(pending, tail):
     from antclk.model import temperature_slope
-    code, other, job = pending
+    other, job = pending
     name = job[0]
-    times, values, _ = finish(job)
+    far = tail_state(job)
     log = (run_dir / f"{name}.log").read_text(errors="replace")
     log += (run_dir / f"{name}.out").read_text(errors="replace")
     if f"analysis at TEMP = {other:f}" not in log:
         raise measure.MeasureError(f"{name} did not run at {other:g} C")
-    # The run ends before the bench collects it, so its cost is read from its deck's and its
-    # data's file times.
-    ran = (run_dir / f"{name}.dat").stat().st_mtime - (run_dir / f"{name}.sp").stat().st_mtime
-    report_cost(name, times, ran)
-    vgb, _ = vgb_settling(times, values["v(xclock.xvco.vgb)"])
-    slope = temperature_slope(trims[code][0], float(env["SIGNOFF_TEMP"]), vgb, other)
-    print(f"{name}_vgb_v = {vgb:.4f}")
+    slope = temperature_slope(tail["vgb"][tail["code"]], float(env["SIGNOFF_TEMP"]), far["vgb"],
+                              other)
+    print(f"{name}_vgb_v = {far['vgb']:.4f}")
     print(f"vgb_mv_per_c = {slope * 1e3:.3f}")
-    trims[VGB_SLOPE] = slope
+    return slope
 
 
-def tail_codes(trims):
-    """The settled VGB and settling time of each code that the trim visited."""
-    return {code: value for code, value in trims.items() if code != VGB_SLOPE}
-
-
-def vgb_table(trims):
-    """VGB at each tail code, a straight line through the codes that the trim visited."""
-    visited = tail_codes(trims)
-    codes = sorted(visited)
-    slope, intercept = np.polyfit(codes, [visited[code][0] for code in codes], 1)
+def vgb_table(tail):
+    """VGB at each tail code, a straight line through the codes run on the lock band."""
+    codes = sorted(tail["vgb"])
+    slope, intercept = np.polyfit(codes, [tail["vgb"][code] for code in codes], 1)
     return [float(np.clip(intercept + slope * code, 0.05, vdd)) for code in range(TAIL_CODES)]
-
-
-def model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, thresholds, **noise):
+def model_params(tail, at_middle, band, tuning, fit, pump, filter_fit, thresholds, slope=None,
+                 **noise):
     """Params of the model from this corner's measurements.
 
     tuning maps each measured band to its f(VCTRL) on one grid, already moved
@@ -631,9 +676,8 @@ def model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, threshol
         band_vctrl_v=0.9, band_f_hz=[float(f) for f in at_middle],
         divider_delay_s=fit["delay"], reset_overlap_s=overlap,
         lock_win_delay_s=window, vlo_v=vlo, vmid_v=vmid, vhi_v=vhi,
-        itail_vgb_v=vgb_table(trims), vgb_v_per_c=trims[VGB_SLOPE],
-        vgb_low_v=vgb_low, vgb_high_v=vgb_high,
-        vgb_settle_s=float(np.median([settle for _, settle in tail_codes(trims).values()])),
+        itail_vgb_v=vgb_table(tail), vgb_v_per_c=slope,
+        vgb_low_v=vgb_low, vgb_high_v=vgb_high, vgb_settle_s=tail["settle"],
         **DUTY, **noise)
 
 
@@ -896,45 +940,26 @@ def corner_environment():
     print("environment_written = 1")
 
 
-def measured_model(trims, at_middle, band, model, pump_pending):
+def measured_model(tail, at_middle, band, model, pump_pending, thresholds):
     pump = pump_currents(pump_pending)
     filter_fit = filter_values()
-    thresholds = monitor_thresholds()
     print(f"model_reset_overlap_ps = {pump[3] * 1e12:.1f}")
-    return model_params(trims, at_middle, band, {band: (model["vctrl"], model["f"])}, model,
+    return model_params(tail, at_middle, band, {band: (model["vctrl"], model["f"])}, model,
                         pump, filter_fit, thresholds)
 
 
-def trim_beside_far_end(far=True):
-    """The tail trim with the run at the far temperature end beside it, at the corner's guessed
-    code; where the trim keeps another code, the far end's run starts again there.
-
-    Returns the trim's code, window flag, VGB, visited codes and settled state, and the far
-    end's run, still to be finished by finish_second_trim.
-    """
-    guess = trim_guess()
-    other_trim = second_trim(guess, None)
-    itail, in_window, vgb, trims, warm = tail_trim(far=far)
-    if itail != guess:
-        finish(other_trim[2])
-        print(f"the trim kept code {itail}, not {guess}; the far end's run again there",
-              file=sys.stderr)
-        other_trim = second_trim(itail, trims)
-    return itail, in_window, vgb, trims, warm, other_trim
-
-
 def preset_and_fit():
-    # The pump's runs share the tail trim's time, and so does the run at the far temperature
-    # end. The step response reads no VGB table, so the trim runs no code four away.
+    # the pump's runs and the monitors' operating point beside the band run and the tail runs
     pump_pending = pump_bench()
-    itail, in_window, vgb, trims, warm, other_trim = trim_beside_far_end(far=False)
+    band_job = launch_band_run()
+    thresholds = monitor_thresholds()
+    band, tail, at_middle, curves, warmup_vctrl = lock_band_and_code(band_job, thresholds)
+    itail = tail["code"]
     print(f"preset_itail = {itail}")
-    print(f"preset_itail_in_window = {in_window}")
-    print(f"preset_vgb_v = {vgb:.3f}")
-    band, warmup_vctrl, at_middle = preset(itail, warm)
-    finish_second_trim(other_trim, trims)
+    print(f"preset_itail_in_window = {int(tail['in_window'])}")
+    print(f"preset_vgb_v = {tail['vgb'][itail]:.3f}")
 
-    model = fit(band, itail, warmup_vctrl)
+    model = fit(band, itail, warmup_vctrl, tail)
     lock, kvco = lock_point(model["vctrl"], model["f"])
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {lock:.4f}")
@@ -947,13 +972,11 @@ def preset_and_fit():
     print(f"fit_warmup_frequency_ghz = {model['f_warmup'] / 1e9:.5f}")
     for node, value in model["state"].items():
         print(f"open_loop_{node.split('.')[-1]}_v = {value:.4f}")
-    return itail, trims, band, at_middle, model, lock, kvco, pump_pending
-
-
+    return itail, tail, band, at_middle, model, lock, kvco, pump_pending, thresholds
 def split_runs():
     """The settling run and ten cycles on transistors, and the model on the same step."""
-    itail, trims, band, at_middle, model, lock, _, pump_pending = preset_and_fit()
-    params = measured_model(trims, at_middle, band, model, pump_pending)
+    itail, tail, band, at_middle, model, lock, _, pump_pending, thresholds = preset_and_fit()
+    params = measured_model(tail, at_middle, band, model, pump_pending, thresholds)
     ref_delay = reference_delay(model, lock)
     print(f"ref_buffer_delay_ps = {ref_delay * 1e12:.1f}")
     settling = settling_run(model, lock, ref_delay)
@@ -976,8 +999,8 @@ NOMINAL_KVCO = 110e6
 
 
 def full_run():
-    itail, trims, band, at_middle, model, lock, kvco, pump_pending = preset_and_fit()
-    params = measured_model(trims, at_middle, band, model, pump_pending)
+    itail, tail, band, at_middle, model, lock, kvco, pump_pending, thresholds = preset_and_fit()
+    params = measured_model(tail, at_middle, band, model, pump_pending, thresholds)
     ref_delay = reference_delay(model, lock)
     cycles = int(np.ceil(FULL_CYCLES * max(1.0, NOMINAL_KVCO / kvco)))
     kick, gates, first_fb, vctrl_start = start(band, itail, lock, model)

@@ -141,18 +141,18 @@ def noise_run(name, body, scale):
     return frequency, scale(values["onoise_spectrum"] ** 2)
 
 
-def oscillator_noise(fit, band, itail, lock):
-    """The oscillator's phase noise at the lock point, from the impulse sensitivity and .noise.
+def oscillator_noise(held, band, itail, vctrl):
+    """The oscillator's phase noise near the lock point, from the impulse sensitivity and .noise.
 
-    The estimate starts from the fit run's settled state and writes its decks
-    into a folder of its own.
+    The estimate starts from the held tail code's settled state at the sweep's lock VCTRL, so
+    that it runs beside the fit, and writes its decks into a folder of its own.
     """
     if loop.env["SIGNOFF_CORNER"] not in JITTER_CORNERS:
         return None
     from antclk import noise
     prefix = "xclock.xvco."
-    state = {node[len(prefix):]: value for node, value in fit["state"].items()}
-    point = noise.OperatingPoint(band, itail, lock, state, fit["swing"])
+    state = {node[len(prefix):]: value for node, value in held["state"].items()}
+    point = noise.OperatingPoint(band, itail, vctrl, state, held["swing"])
     result = noise.oscillator_phase_noise(run_dir / "oscillator_noise", loop.env["SIGNOFF_HEADER"],
                                           loop.env["SIGNOFF_NETLIST"], point, vdd)
     for name, (steps, seconds) in result.cost.items():
@@ -173,25 +173,21 @@ def report_sweep_cost(name, steps, elapsed):
     print(f"{name}_ms_per_step = {elapsed * 1e3 / steps:.3f}")
 
 
-def main():
-    # The pump's runs share the tail trim's time, and so does the run at the far temperature end.
+def main(for_params=False):
+    """The model's figures; for_params adds what only `make params` reads: VGB's slope with
+    temperature and the noise of the pump and the reference path at every corner."""
     pump_pending = loop.pump_bench()
-    itail, in_window, vgb, trims, warm, other_trim = loop.trim_beside_far_end()
+    band_job = loop.launch_band_run()
+    thresholds = loop.monitor_thresholds()
+    band, tail, at_middle, curves, coarse_lock = loop.lock_band_and_code(band_job, thresholds)
+    itail = tail["code"]
     print(f"itail = {itail}")
-    print(f"itail_in_window = {in_window}")
-    at_middle = loop.band_frequencies(itail, warm)
-    loop.finish_second_trim(other_trim, trims)
-
-    # The sweeps of the band nearest 4 GHz at 0.9 V and its neighbours pick the band whose lock
-    # VCTRL lies nearest 0.9 V; the fit then runs in that band from the sweep's lock, beside the
-    # sweeps of its neighbours not yet swept.
-    guess_band = loop.nearest_band(at_middle)
-    curves = loop.swept(loop.neighbours(guess_band), itail, warm, {})
-    band, coarse_lock = loop.nearest_middle(loop.TUNING_GRID, curves)
-    print(f"sweep_guess_band = {guess_band}")
-    fit_job = loop.launch_fit(band, itail, coarse_lock)
-    loop.swept(loop.neighbours(band), itail, warm, curves)
+    print(f"itail_in_window = {int(tail['in_window'])}")
+    fit_job = loop.launch_fit(band, itail, coarse_lock, tail)
+    far_end = loop.launch_far_end(tail) if for_params else None
+    oscillator = oscillator_noise(tail, band, itail, coarse_lock)
     fit = loop.finish_fit(*fit_job)
+    slope = loop.vgb_slope(far_end, tail) if for_params else None
 
     # every curve moved onto the fit run's points around the lock
     moved, offset = moved_onto(fit["vctrl"], fit["f"], curves[band])
@@ -201,24 +197,25 @@ def main():
 
     pump = loop.pump_currents(pump_pending)
     filter_fit = loop.filter_values()
-    thresholds = loop.monitor_thresholds()
 
-    grid = np.logspace(3, 9, 61)
-    noise = {"noise_frequency_hz": [float(f) for f in grid]}
-    for name, (frequency, density) in {
-            "pump_noise_a2_hz": pump_noise(lock),
-            "filter_noise_v2_hz": filter_fit[3:],
-            "reference_noise_s2_hz": reference_noise()}.items():
-        noise[name] = [float(d) for d in on_grid(grid, frequency, density)]
-    oscillator = oscillator_noise(fit, band, itail, lock)
+    # The jitter rows read the noise at the slow corner alone.
+    noise = {}
+    if for_params or loop.env["SIGNOFF_CORNER"] in JITTER_CORNERS:
+        grid = np.logspace(3, 9, 61)
+        noise["noise_frequency_hz"] = [float(f) for f in grid]
+        for name, (frequency, density) in {
+                "pump_noise_a2_hz": pump_noise(lock),
+                "filter_noise_v2_hz": filter_fit[3:],
+                "reference_noise_s2_hz": reference_noise()}.items():
+            noise[name] = [float(d) for d in on_grid(grid, frequency, density)]
     if oscillator is not None:
         # dBc/Hz is interpolated on a logarithmic frequency scale as it stands
         offsets, dbc = oscillator
         noise["oscillator_noise_dbc_hz"] = [
             float(d) for d in np.interp(np.log(grid), np.log(offsets), dbc)]
 
-    params = loop.model_params(trims, at_middle, band, tuning, fit, pump, filter_fit, thresholds,
-                               **noise)
+    params = loop.model_params(tail, at_middle, band, tuning, fit, pump, filter_fit, thresholds,
+                               slope, **noise)
     params.save(run_dir / "params.toml",
                 f"Parameters of the antclk model at {params.corner}, written by benches/model.py\n"
                 f"(bench model) from its own block runs at that corner; `make params` copies\n"
@@ -265,7 +262,7 @@ def main():
             print(f"band{loop_band}_jitter_{name}_pct = {share * 100:.1f}")
 
 
-RUNS = {"figures": main, "setup": loop.corner_environment}
+RUNS = {"figures": main, "params": lambda: main(for_params=True), "setup": loop.corner_environment}
 
 
 if __name__ == "__main__":

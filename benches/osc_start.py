@@ -1,18 +1,23 @@
 #!/usr/bin/env python3
-"""Oscillator start from rest: hold, tail search, Class-C conduction, envelope and stress."""
+"""Oscillator start on the lock band: hold, the tail codes' settled states, Class-C conduction,
+envelope and stress."""
 
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from decks import (REF_PERIOD, TAIL_BITS, TRACK_BITS, band_sources, bits, clock, clock_source,
-                   deck, duty_sources, env, forced_vctrl, half, launch, oscillator_loads,
-                   print_cost, run_bench, run_dir, supplies, track_sources, vdd, wait)
+from decks import (REF_PERIOD, TAIL_BITS, TRACK_BITS, TRACK_CENTRE, band_sources, bias,
+                   bias_loads_except, bits, clock, clock_source, deck, duty_sources, env, finish,
+                   forced_vctrl, half, launch, oscillator_loads, print_cost, run_bench, run_dir,
+                   supplies, track_sources, vdd, wait)
 from antclk import measure, oscillator
 
 STEP = 5e-12
-BAND = 7
 VCTRL = 0.9
+TARGET = 4e9
+READ = 10e-9
 LOWEST_CODE = 0
 HIGHEST_CODE = 2 ** TAIL_BITS - 1
 
@@ -32,14 +37,51 @@ TRACK_HOLD = 1.5e-6
 TRACK_ENDS = (0, 2 ** TRACK_BITS - 1)
 # the end-code runs read the devices once VGB has settled, one dwell after the release
 TRACK_SETTLED = DWELL
-# The CI run walks from two codes below the code that the start bench kept at the corner
-# (signoff sim on the schematic of 7032ddc for ss and ff; at tt the walk from code 5 kept 6, not
-# 7, in signoff sim of b729bb3, so the TRACK end runs ran twice); a guess too low costs a longer
-# walk, one too high a second run.
-CHOSEN_GUESS = {"tt": 6, "ss": 14, "ff": 0}
-WALK_FROM_BELOW = 2
-
+# the code that the tracker held on the lock band at each corner (osc_temp's ends by signoff sim
+# on the schematic); a wrong guess costs one more round of settled runs
+CODE_GUESS = {"tt": 5, "ss": 11, "ff": 1}
 RUN_ON = 1e-9
+
+# Settled states. Each run goes in chunks of four CLK62 periods, so that VGB is read at one
+# phase of the comparators' kickback, and stops once VGB's remaining move, estimated from its
+# last two changes, is within SETTLED_TOLERANCE (about 1.5 % of the smallest window), or it
+# moved less than STILL in a chunk. The settled figures are read over the last STATE_READ.
+CHUNK = 8 * REF_PERIOD
+LEAST_CHUNKS = 3
+MOST_CHUNKS = 64
+SETTLED_TOLERANCE = 5e-3
+STILL = 0.5e-3
+STATE_READ = 2 * CHUNK
+# The kick that puts a tank started from a settled state at its swing overshoots it by up to
+# 0.24 V on the pair for a few nanoseconds (tt, code 7), a start that no state of the loop's
+# has, so such a run's stress counts from KICK_SETTLED.
+KICK_SETTLED = 2 * REF_PERIOD
+# a step smaller than this has no settling time
+STEP_LEAST = 10e-3
+# VGB this close to the supply sits at the top of its range, where the swing is short of its
+# reference and the envelope loop no longer holds it
+TOP_MARGIN = 50e-3
+# a relock's first trial band (rtl/sequencer.sv sets band to 4'b1000 on a loss of lock)
+TRIAL_BAND = 8
+
+# VGB window: the comparators alone with VGB swept up and back through their trips, about
+# 4 mV a CLK62 period
+WINDOW_RAMP = (0.45, 0.9)
+WINDOW_WAIT = 100e-9
+WINDOW_FIRST_EDGE = 5e-9
+WINDOW_SWEEP = 3e-6
+WINDOW_STEP = 10e-12
+WINDOW_MAX_STEP = 50e-12
+WINDOW_VECTORS = ["v(vgb)", "v(vgb_lo)", "v(vgb_hi)"]
+
+# Short runs for the lock band start from the op with the settled bias written in and one
+# tank-sized charge, and read the last 16 or so cycles.
+SHORT_STOP = 8e-9
+SHORT_READ = (3.5e-9, 8e-9)
+SHORT_KICK_WIDTH = 100e-12
+KICK_PER_VOLT = 13e-3
+# the lock band search's first round: a band in each quarter of the bank
+FIRST_BANDS = (3, 7, 11)
 
 # a 1 mV differential kick stands in for the noise that the transient lacks
 KICK_VOLTS = 1e-3
@@ -47,9 +89,11 @@ KICK_WIDTH = 10e-12
 TANK_CAPACITANCE = 0.79e-12
 
 TANK = ("xclock.tp", "xclock.tn")
+SHORT_VECTORS = [f"v({node})" for node in TANK]
 PAIR = {"m1": ("xclock.tp", "xclock.xvco.xcore.gp"), "m2": ("xclock.tn", "xclock.xvco.xcore.gn")}
 TAIL = "xclock.xvco.xcore.tail"
 VGB = "xclock.xvco.vgb"
+ENVELOPE = "xclock.xvco.xenv.env"
 THIN_VARACTOR_GATES = [f"xclock.xvco.xcore.{node}" for node in ("vp0", "vn0")]
 THICK_VARACTOR_GATES = [f"xclock.xvco.xcore.{node}"
                         for node in ("vp1", "vn1", "vp2", "vn2")]
@@ -63,15 +107,15 @@ BANK = {f"bit{bit}": (f"xclock.xvco.xbank.a{bit}", f"xclock.xvco.xbank.b{bit}", 
 STRESS_LIMIT = 1.95
 
 def vectors():
-    names = [f"v({node})" for node in (*TANK, VGB, TAIL, "vctrl_osc", "vgb_lo", "vgb_hi",
-                                       "xclock.xvco.xcore.gp", "xclock.xvco.xcore.gn",
+    names = [f"v({node})" for node in (*TANK, VGB, TAIL, ENVELOPE, "vctrl_osc", "vgb_lo",
+                                       "vgb_hi", "xclock.xvco.xcore.gp", "xclock.xvco.xcore.gn",
                                        *VARACTOR_GATES, *TRACK_GATES, TRACK_CHANNEL, "vss",
                                        *(node for cell in BANK.values() for node in cell))]
     names += [DRAIN_CURRENT.format(device=device) for device in PAIR]
     return names
 
 
-def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST_CODE,
+def sequence_deck(stop, hold, dwell, steady, band, temperature=None, first_code=LOWEST_CODE,
                   both_ways=False, probes=(), first_wait=None, most_decisions=None,
                   track_code=None):
     """The oscillator in its place, with the start sequence run by the control block.
@@ -88,25 +132,7 @@ def sequence_deck(stop, hold, dwell, steady, temperature=None, first_code=LOWEST
     and runs on for its time.
     """
     names = vectors()
-    kick = KICK_VOLTS * TANK_CAPACITANCE / KICK_WIDTH
-    lines = [
-        *supplies("en"),
-        *clock_source("clk", "clk", clock(5e-9, stop, 2 * REF_PERIOD, vdd)),
-        *forced_vctrl(f"{VCTRL:g}", probe=True),
-        f"ikick xclock.tn xclock.tp pulse(0 {kick:.4e} 1n 1p 1p {KICK_WIDTH:g} 1)",
-        *oscillator_loads(vctrl="vctrl_osc"),
-    ]
-    if track_code is not None:
-        lines = [line for line in lines if not line.startswith("vtrack")]
-        lines += track_sources(track_code)
-    tail = zip(reversed(range(TAIL_BITS)), bits(first_code, TAIL_BITS))
-    for name, value in [("hold_vgb", 1), *[(f"itail{bit}", v) for bit, v in tail]]:
-        lines += [f"v{name} {name}_source 0 {vdd * value:g}", f"r{name} {name}_source {name} 1k",
-                  f"c{name} {name} 0 20f"]
-    lines += band_sources(BAND)
-    lines += duty_sources()
-    if temperature is not None:
-        lines.append(f".temp {temperature:g}")
+    lines = circuit(stop, band, first_code, temperature, track_code)
 
     first_wait = 2 * dwell if first_wait is None else first_wait
     most_decisions = most_decisions or HIGHEST_CODE - LOWEST_CODE + 1
@@ -175,6 +201,30 @@ echo "chosen_code $&chosen"
                   "resume"]
     control = control.replace("@PROBES@", "".join(line + "\n" for line in steps))
     return deck("oscillator start from rest", "\n".join(lines) + control.rstrip("\n"))
+
+
+def circuit(stop, band, code, temperature=None, track_code=None, hold=1, vctrl=VCTRL,
+            kick_amps=KICK_VOLTS * TANK_CAPACITANCE / KICK_WIDTH, kick_width=KICK_WIDTH):
+    """The oscillator with its loads at a tail code and band, HOLD_VGB at hold, and a kick."""
+    lines = [
+        *supplies("en"),
+        *clock_source("clk", "clk", clock(5e-9, stop, 2 * REF_PERIOD, vdd)),
+        *forced_vctrl(f"{vctrl:g}", probe=True),
+        f"ikick xclock.tn xclock.tp pulse(0 {kick_amps:.4e} 1n 1p 1p {kick_width:g} 1)",
+        *oscillator_loads(vctrl="vctrl_osc"),
+    ]
+    if track_code is not None:
+        lines = [line for line in lines if not line.startswith("vtrack")]
+        lines += track_sources(track_code)
+    tail = zip(reversed(range(TAIL_BITS)), bits(code, TAIL_BITS))
+    for name, value in [("hold_vgb", hold), *[(f"itail{bit}", v) for bit, v in tail]]:
+        lines += [f"v{name} {name}_source 0 {vdd * value:g}", f"r{name} {name}_source {name} 1k",
+                  f"c{name} {name} 0 20f"]
+    lines += band_sources(band)
+    lines += duty_sources()
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    return lines
 
 
 def start_sequence(name, text):
@@ -326,9 +376,9 @@ def walk_stop(first_code, hold, probes):
             + sum(duration for _, duration in probes) + 10e-9)
 
 
-def walk_deck(first_code, probes):
-    return sequence_deck(walk_stop(first_code, HOLD, probes), HOLD, DWELL, STEADY,
-                         first_code=first_code, probes=probes)
+def walk_deck(band, first_code, probes, temperature=None):
+    return sequence_deck(walk_stop(first_code, HOLD, probes), HOLD, DWELL, STEADY, band,
+                         temperature, first_code, probes=probes)
 
 
 def end_holds(prefix, times, values, steady_end, track=False):
@@ -346,83 +396,588 @@ def end_holds(prefix, times, values, steady_end, track=False):
               f"{measure.average(times, node, hold_end - 5e-9, hold_end):.3f} V")
 
 
+# Lock band
+
+def tank_frequency(times, values, stop, read=READ):
+    tank = values[f"v({TANK[0]})"] - values[f"v({TANK[1]})"]
+    return measure.frequency(oscillator.cycle_edges(times, tank, stop - read, stop))
+
+
+def short_deck(temperature, band, code, vctrl, track, bias_state):
+    """The circuit at a fixed tail code and band, HOLD_VGB released, run for SHORT_STOP from the
+    operating point with the settled VGB, tail and swing written in."""
+    vgb, tail, amplitude = bias_state
+    lines = circuit(SHORT_STOP, band, code, temperature, track, hold=0, vctrl=vctrl,
+                    kick_amps=amplitude * KICK_PER_VOLT, kick_width=SHORT_KICK_WIDTH)
+    lines.append(f".ic v({VGB})={vgb:.4f} v({TAIL})={tail:.4f}")
+    control = (f".control\nset num_threads=1\nsave {' '.join(SHORT_VECTORS)}\n"
+               f"tran {STEP:g} {SHORT_STOP:.6e} 0 {STEP:g}\n"
+               f"wrdata @DATA@ {' '.join(SHORT_VECTORS)}\n.endc")
+    return deck("oscillator at a fixed code", "\n".join(lines) + "\n" + control)
+
+
+def short_runs(jobs, workers=2):
+    """Frequency of each (name, deck), workers at a time."""
+    def one(job):
+        name, text = job
+        times, values, elapsed = finish(launch(name, text, SHORT_VECTORS))
+        print_cost(name, times.size, elapsed)
+        return tank_frequency(times, values, SHORT_READ[1], SHORT_READ[1] - SHORT_READ[0])
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(one, jobs))
+
+
+def lock_band(temperature):
+    """The band nearest TARGET at VCTRL 0.9 V and the given temperature, measured in rounds of
+    short runs: a band in each quarter, then the bands between the two that bracket the
+    target."""
+    middle = (LOWEST_CODE + HIGHEST_CODE) // 2
+    # VGB at the middle of its window, the tail a gate drop below
+    bias_state = (1.2, 0.8, 0.55)
+    measured = {}
+    bands = list(FIRST_BANDS)
+    while bands:
+        jobs = [(f"band{band}_{temperature:g}c", short_deck(temperature, band, middle, VCTRL,
+                                                            TRACK_CENTRE, bias_state))
+                for band in bands[:2]]
+        measured.update(zip(bands[:2], short_runs(jobs)))
+        bands = oscillator.bands_between(measured, TARGET)
+    for band, frequency in sorted(measured.items()):
+        print(f"# band {band} at {temperature:g} C: {frequency / 1e9:.4f} GHz")
+    return oscillator.nearest_band(measured, TARGET)
+
+
+# VGB window
+
+def window_deck(temperature):
+    """The envelope amplifier and its comparators alone, VGB ramped through 1 kohm from the
+    bottom of its range to the top and back, the tank's nodes at the supply."""
+    low, high = WINDOW_RAMP
+    ramp = [(0.0, low * vdd), (WINDOW_WAIT, low * vdd), (WINDOW_WAIT + WINDOW_SWEEP, high * vdd),
+            (WINDOW_WAIT + 2 * WINDOW_SWEEP, low * vdd)]
+    stop = WINDOW_WAIT + 2 * WINDOW_SWEEP
+    lines = [
+        *supplies("en"),
+        bias("en"),
+        *bias_loads_except(["ib_env"]),
+        *clock_source("clk", "clk", clock(WINDOW_FIRST_EDGE, stop, 2 * REF_PERIOD, vdd)),
+        "vhold hold_vgb 0 0",
+        "vramp vgb_source 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in ramp) + ")",
+        "rramp vgb_source vgb 1k",
+        "cw_vgb vgb 0 6f",
+        "xenv vdd vss vdd vdd vgb hold_vgb clk vgb_lo vgb_hi ib_env env_amp",
+        # the logic's input register
+        "xlo vgb_lo vss vss vdd vdd vgb_lo_n hd_inv_1",
+        "xhi vgb_hi vss vss vdd vdd vgb_hi_n hd_inv_1",
+    ]
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    control = (f".control\nset num_threads=1\nsave {' '.join(WINDOW_VECTORS)}\n"
+               f"tran {WINDOW_STEP:g} {stop:.6e} 0 {WINDOW_MAX_STEP:g}\n"
+               f"wrdata @DATA@ {' '.join(WINDOW_VECTORS)}\n.endc")
+    return deck("VGB window", "\n".join(lines) + "\n" + control)
+
+
+def flag_trips(times, vgb, flag, turn, after, edges):
+    """VGB where a flag changes on the way up (before turn) and on the way down, each once.
+
+    The comparator decides at a clock edge, and the flag follows a little later, so the trip
+    lies between VGB at the deciding edge, the last before the change, and at the edge before.
+    """
+    trips = []
+    edges = np.asarray(edges, dtype=float)
+    for start, stop in ((after, turn), (turn, times[-1])):
+        inside = (times >= start) & (times <= stop)
+        t, level = times[inside], np.asarray(flag)[inside]
+        changes = np.concatenate((measure.crossings(t, level, half, "rise"),
+                                  measure.crossings(t, level, half, "fall")))
+        if changes.size != 1:
+            raise measure.MeasureError(f"a VGB flag changes {changes.size} times on one sweep")
+        deciding = edges[edges <= changes[0]]
+        if deciding.size < 2:
+            raise measure.MeasureError("no clock edge before a VGB flag's change")
+        trips.append(float(np.mean(np.interp(deciding[-2:], times, vgb))))
+    return tuple(trips)
+
+
+def window_figures(times, values, turn, after, edges):
+    """The comparators' trips, (low rising, low falling, high rising, high falling), with VGB_LO
+    set below its trip and VGB_HI above its own, from the clock's rising edges."""
+    vgb = values["v(vgb)"]
+    start = times >= after
+    low_flag, high_flag = values["v(vgb_lo)"], values["v(vgb_hi)"]
+    if not (low_flag[start][0] > half and high_flag[start][0] < half):
+        raise measure.MeasureError("VGB_LO and VGB_HI do not read VGB low at the sweep's bottom")
+    low = flag_trips(times, vgb, low_flag, turn, after, edges)
+    high = flag_trips(times, vgb, high_flag, turn, after, edges)
+    if not min(high) > max(low):
+        raise measure.MeasureError("VGB_HI trips below VGB_LO")
+    return (*low, *high)
+
+
+def window_summary(trips):
+    """Floor, top, window, hysteresis and window less hysteresis from the four trips."""
+    low_up, low_down, high_up, high_down = trips
+    hysteresis = abs(low_up - low_down) + abs(high_up - high_down)
+    window = (high_up + high_down) / 2 - (low_up + low_down) / 2
+    return {"floor": min(low_up, low_down), "low": (low_up + low_down) / 2,
+            "high": (high_up + high_down) / 2, "window": window, "hysteresis": hysteresis,
+            "usable": window - hysteresis}
+
+
+def launch_window(name, temperature):
+    return launch(name, window_deck(temperature), WINDOW_VECTORS)
+
+
+def finish_window(job, prefix=""):
+    times, values, elapsed = finish(job)
+    print_cost(job[0], times.size, elapsed)
+    edges = np.arange(WINDOW_FIRST_EDGE, times[-1], 2 * REF_PERIOD)
+    trips = window_figures(times, values, WINDOW_WAIT + WINDOW_SWEEP, WINDOW_WAIT, edges)
+    window = window_summary(trips)
+    names = ("lo_rising", "lo_falling", "hi_rising", "hi_falling")
+    print("# vgb_window " + " ".join(f"{name}={value:.4f}" for name, value in zip(names, trips)))
+    print(f"{prefix}vgb_floor_v = {window['floor']:.4f}")
+    print(f"{prefix}vgb_window_v = {window['window']:.4f}")
+    print(f"{prefix}vgb_hysteresis_v = {window['hysteresis']:.4f}")
+    return window
+
+
+# Settled states
+
+def state_deck(band, code, state, temperature=None, track_code=None, probes=(),
+               least=LEAST_CHUNKS, most=MOST_CHUNKS):
+    """The oscillator at a tail code, run in chunks until VGB has settled, then the probes.
+
+    A state of None starts from the hold's release, VGB at the supply; otherwise
+    VGB, the tail and the envelope node start at the state's settled values and
+    a kick puts the tank at its swing. After each chunk the run estimates how
+    far VGB has still to go from its last two changes (an exponential's
+    remainder) and stops once that is within SETTLED_TOLERANCE, or once VGB
+    moved less than STILL in a chunk. It stops unsettled after most chunks.
+    """
+    names = vectors()
+    stop = most * CHUNK + sum(duration for _, duration in probes) + 10e-9
+    if state is None:
+        lines = circuit(stop, band, code, temperature, track_code, hold=0)
+        lines.append(f".ic v({VGB})={vdd:g}")
+    else:
+        lines = circuit(stop, band, code, temperature, track_code, hold=0,
+                        kick_amps=state["amplitude"] * KICK_PER_VOLT, kick_width=SHORT_KICK_WIDTH)
+        lines.append(f".ic v({VGB})={state['vgb']:.5f} v({TAIL})={state['tail']:.5f} "
+                     f"v({ENVELOPE})={state['envelope']:.5f}")
+    steps = []
+    for changes, duration in [*probes, ([], RUN_ON)] if probes else []:
+        steps += [f"alter {source} dc = {value:g}" for source, value in changes]
+        steps += [f"let next = next + {duration:.6e}", "delete all", "stop when time = $&next",
+                  "resume"]
+    control = f"""
+.control
+set num_threads=1
+save {" ".join(names)}
+let chunks = 0
+let settled = 0
+let last = 0
+let change = 0
+let next = {CHUNK:.6e}
+stop when time = {CHUNK:.6e}
+tran {STEP:g} {stop:.6e} 0 {STEP:g}
+while settled = 0
+  let n = length(time) - 1
+  let now = v({VGB})[n]
+  let before = change
+  let change = now - last
+  let last = now
+  let chunks = chunks + 1
+  if chunks > {least}
+    if abs(change) < {STILL:g}
+      let settled = 1
+    end
+    if settled = 0 and change * before > 0 and abs(change) < abs(before)
+      let ratio = change / before
+      if abs(change) * ratio / (1 - ratio) < {SETTLED_TOLERANCE:g}
+        let settled = 1
+      end
+    end
+  end
+  if settled = 0 and chunks >= {most}
+    let settled = -1
+  end
+  if settled = 0
+    let next = next + {CHUNK:.6e}
+    delete all
+    stop when time = $&next
+    resume
+  end
+end
+echo "settled $&settled $&next"
+{"".join(line + chr(10) for line in steps)}wrdata @DATA@ {" ".join(names)}
+.endc"""
+    return deck("oscillator settling at a tail code", "\n".join(lines) + control)
+
+
+def settled_end(name, log):
+    """The time at which the run's VGB settled, from its log; an unsettled run fails."""
+    found = re.findall(r"^settled\s+(\S+)\s+(\S+)", log, flags=re.M)
+    if not found:
+        raise measure.MeasureError(f"{name}: the settling loop did not finish")
+    flag, moment = (float(field) for field in found[-1])
+    if flag < 1:
+        raise measure.MeasureError(f"{name}: VGB did not settle within {moment * 1e9:.0f} ns")
+    return moment
+
+
+def settling_time(times, vgb, start, settled, final):
+    """Time from start until VGB comes within 1/e of its step toward final and stays there up
+    to settled; None where the step is under STEP_LEAST."""
+    times = np.asarray(times, dtype=float)
+    vgb = np.asarray(vgb, dtype=float)
+    inside = (times >= start) & (times <= settled)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("no samples between the start and the settled time")
+    t, distance = times[inside], np.abs(vgb[inside] - final)
+    if distance[0] < STEP_LEAST:
+        return None
+    outside = np.nonzero(distance > distance[0] / np.e)[0]
+    return float(t[outside[-1] + 1] - start) if outside[-1] + 1 < t.size else None
+
+
+def stress_start(came_from):
+    return 0.0 if came_from == "top" else KICK_SETTLED
+
+
+def settled_read_start(settled, came_from):
+    """Start of a state run's settled read: STATE_READ before it settled, and never inside the
+    kick of a run that started from another state (a TRACK end code can settle in two chunks)."""
+    return max(settled - STATE_READ, stress_start(came_from))
+
+
+def read_state(name, job, code, came_from):
+    """Settled figures of one state run, its stress over the whole run and over the settled
+    read, and the state for runs that start from it."""
+    log, elapsed = wait(job)
+    times, values = measure.read_wrdata(run_dir / f"{name}.dat", vectors())
+    print_cost(name, times.size, elapsed)
+    settled = settled_end(name, log)
+    vgb = values[f"v({VGB})"]
+    final = measure.average(times, vgb, settled - CHUNK, settled)
+    tank = values[f"v({TANK[0]})"] - values[f"v({TANK[1]})"]
+    read_from = settled_read_start(settled, came_from)
+    edges = oscillator.cycle_edges(times, tank, read_from, settled)
+    amplitudes = oscillator.cycle_amplitudes(times, tank, edges)
+    conduction = max(oscillator.conduction_share(
+        times, values[DRAIN_CURRENT.format(device=device)], edges) for device in PAIR)
+    settle = settling_time(times, vgb, 0.0, settled, final)
+    at_rest, _ = device_stress(times, values, read_from, settled)
+    whole, _ = device_stress(times, values, stress_start(came_from), settled)
+    return {
+        "code": code, "from": came_from, "vgb": final, "settle": settle,
+        "tail": measure.average(times, values[f"v({TAIL})"], settled - CHUNK, settled),
+        "envelope": measure.average(times, values[f"v({ENVELOPE})"], settled - CHUNK, settled),
+        "amplitude": float(np.mean(amplitudes)) / 2,
+        "envelope_pct": oscillator.envelope_pct(amplitudes),
+        "conduction": 100 * conduction,
+        "frequency": measure.frequency(edges),
+        "settled_at": settled, "stress": at_rest, "whole": whole,
+    }
+
+
+def tracker_code(vgbs, low, high):
+    """The code that the tail search keeps and the tracker holds, from each measured code's
+    settled VGB, and the codes still to measure before it is known.
+
+    The search keeps the lowest code whose VGB is not above high and steps back once where
+    that code's VGB is below low. Returns (code, []) once the measured codes decide it, or
+    (None, codes to measure).
+    """
+    if not vgbs:
+        raise measure.MeasureError("no settled code")
+    not_high = [code for code, vgb in vgbs.items() if vgb <= high]
+    if not not_high:
+        top = max(vgbs)
+        return (HIGHEST_CODE, []) if top == HIGHEST_CODE else (None, [top + 1])
+    code = min(not_high)
+    if code > LOWEST_CODE and code - 1 not in vgbs:
+        return None, [code - 1]
+    if vgbs[code] < low and code > LOWEST_CODE:
+        return code - 1, []
+    return code, []
+
+
+def window_state(vgb, window):
+    if vgb > window["high"]:
+        return "above"
+    return "below" if vgb < window["low"] else "in"
+
+
+STATE_FIELDS = ("band", "temp", "code", "from", "vgb_v", "settle_ns", "amplitude_v",
+                "frequency_ghz", "conduction_pct", "envelope_pct", "pair_vdg_v", "pair_vds_v",
+                "bank_vdg_v", "bank_vds_v", "varactor_oxide_v", "thick_varactor_oxide_v",
+                "window")
+
+
+def state_line(band, temperature, state, window):
+    """One line of the VGB table: '# vgb_state name=value ...', the settled read's figures."""
+    settle = "nan" if state["settle"] is None else f"{state['settle'] * 1e9:.1f}"
+    fields = {"band": band, "temp": f"{temperature:g}", "code": state["code"],
+              "from": state["from"], "vgb_v": f"{state['vgb']:.4f}", "settle_ns": settle,
+              "amplitude_v": f"{state['amplitude']:.4f}",
+              "frequency_ghz": f"{state['frequency'] / 1e9:.4f}",
+              "conduction_pct": f"{state['conduction']:.2f}",
+              "envelope_pct": f"{state['envelope_pct']:.3f}",
+              **{name: f"{value:.3f}" for name, value in state["stress"].items()},
+              "window": window_state(state["vgb"], window)}
+    return "# vgb_state " + " ".join(f"{name}={fields[name]}" for name in STATE_FIELDS)
+
+
+def parse_state_table(text):
+    """Rows of the VGB table from a bench's log, each a dict of STATE_FIELDS; a garbled row
+    fails."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("# vgb_state "):
+            continue
+        fields = dict(token.split("=", 1) for token in line.split()[2:] if "=" in token)
+        if set(fields) != set(STATE_FIELDS) or len(line.split()) != len(STATE_FIELDS) + 2:
+            raise measure.MeasureError(f"garbled VGB table line: {line!r}")
+        row = {}
+        for name, value in fields.items():
+            if name in ("band", "code"):
+                row[name] = int(value)
+            elif name in ("from", "window"):
+                row[name] = value
+            else:
+                try:
+                    row[name] = float(value)
+                except ValueError:
+                    raise measure.MeasureError(f"garbled VGB table value {name}={value}") from None
+        rows.append(row)
+    if not rows:
+        raise measure.MeasureError("no VGB table in the log")
+    return rows
+
+
+def largest_step(vgbs, top=None):
+    """Largest VGB difference between neighbouring measured codes, leaving out pairs where a
+    code sits at the top of VGB's range (above top), where the envelope loop no longer holds
+    the swing. None where no pair counts."""
+    top = vdd - TOP_MARGIN if top is None else top
+    steps = [abs(vgbs[code] - vgbs[code + 1]) for code in vgbs
+             if code + 1 in vgbs and max(vgbs[code], vgbs[code + 1]) < top]
+    return max(steps) if steps else None
+
+
+def floor_drain_gate(states, floor, top=None):
+    """The pair's drain-gate peak with VGB at the window's floor: each settled state's peak
+    raised by its VGB's height above the floor, the worst state, over the states below the
+    top of VGB's range."""
+    top = vdd - TOP_MARGIN if top is None else top
+    figures = [state["stress"]["pair_vdg_v"] + max(state["vgb"] - floor, 0.0)
+               for state in states if state["vgb"] < top]
+    if not figures:
+        raise measure.MeasureError("no settled state below the top of VGB's range")
+    return max(figures)
+
+
+def floor_drain_gate_wave(times, values, floor, start, end, top=None):
+    """The pair's drain-gate voltage raised at each instant by VGB's height above the floor,
+    its peak over [start, end] where VGB is below the top of its range; None where it never
+    is."""
+    top = vdd - TOP_MARGIN if top is None else top
+    vgb = np.asarray(values[f"v({VGB})"], dtype=float)
+    times = np.asarray(times, dtype=float)
+    inside = (times >= start) & (times <= end) & (vgb < top)
+    if not np.any(inside):
+        return None
+    height = np.maximum(vgb - floor, 0.0)
+    return float(max(np.max((np.asarray(values[f"v({drain})"]) - np.asarray(values[f"v({gate})"])
+                             + height)[inside]) for drain, gate in PAIR.values()))
+
+
+def floor_with_holds(states, held_states, held_peak, floor):
+    """The floor figure over the settled codes and the held states, and the held states' rise
+    at equal VGB above the codes' own."""
+    codes = floor_drain_gate(states, floor)
+    held = max([floor_drain_gate(held_states, floor)]
+               + ([held_peak] if held_peak is not None else []))
+    return max(codes, held), max(held - codes, 0.0)
+
+
+def cancel(jobs):
+    """Stop runs whose results are no longer wanted."""
+    for job in (jobs or {}).values():
+        job[2].kill()
+        job[2].wait()
+
+
+def settle_codes(name, band, temperature, guess, window, extras=None):
+    """Each code around the one the tracker holds, read from its settled state, side by side.
+
+    The first run starts at the guess from the hold's release. Each later code starts from
+    the settled state of its measured neighbour, one code step as the tracker takes it, so
+    the codes either side of the kept one are reached one each way. extras(code, state)
+    launches the kept code's other runs; they start as soon as a measured code sits inside the
+    window, and again if the kept code turns out another. window may be a function that gives
+    the window once the first run is under way. Returns the kept code, the states and the
+    extras' jobs.
+    """
+    states = {}
+    run = f"{name}_code{guess}"
+    pending = {guess: (run, launch(run, state_deck(band, guess, None, temperature), vectors()),
+                       "top")}
+    extra_jobs, extra_code = None, None
+    if callable(window):
+        window = window()
+    while pending:
+        for code, (run, job, came_from) in pending.items():
+            states[code] = read_state(run, job, code, came_from)
+        pending = {}
+        vgbs = {code: state["vgb"] for code, state in states.items()}
+        kept, needed = tracker_code(vgbs, window["low"], window["high"])
+        inside = [code for code, vgb in vgbs.items() if window["low"] <= vgb <= window["high"]]
+        sight = kept if kept is not None else min(inside, default=None)
+        wanted = set(needed) | ({sight - 1, sight + 1} if sight is not None else set())
+        for code in sorted(wanted):
+            if LOWEST_CODE <= code <= HIGHEST_CODE and code not in states:
+                source = min(states, key=lambda measured: abs(measured - code))
+                run = f"{name}_code{code}"
+                pending[code] = (run, launch(run, state_deck(
+                    band, code, states[source], temperature), vectors()), str(source))
+        if extras is not None and sight is not None and sight != extra_code:
+            cancel(extra_jobs)
+            extra_jobs, extra_code = extras(sight, states[sight]), sight
+    if kept is None:
+        raise measure.MeasureError(f"{name}: the kept code is not decided")
+    if extras is not None and extra_code != kept:
+        cancel(extra_jobs)
+        extra_jobs = extras(kept, states[kept])
+    return kept, states, extra_jobs
+
+
+def print_table(band, temperature, states, window):
+    for code in sorted(states):
+        print(state_line(band, temperature, states[code], window))
+
+
+def step_figures(prefix, states, window):
+    vgbs = {code: state["vgb"] for code, state in states.items()}
+    step = largest_step(vgbs)
+    if step is None:
+        raise measure.MeasureError("no two neighbouring codes below the top of VGB's range")
+    print(f"{prefix}vgb_step_v = {step:.4f}")
+    print(f"{prefix}vgb_step_margin_v = {window['usable'] - step:.4f}")
+    return window["usable"] - step
+
+
+def worst(stresses, name):
+    return max(stress[name] for stress in stresses)
+
+
 def ci_run():
-    """From rest at the lowest code to the first decision, the walk from two codes below the
-    corner's chosen code at the logic's pace, and a run at that code with TRACK at each end
-    code, at most three runs at once."""
-    guess = CHOSEN_GUESS.get(env.get("SIGNOFF_PROCESS", ""), HIGHEST_CODE // 2)
-    first = max(guess - WALK_FROM_BELOW, LOWEST_CODE)
-    walk = start_sequence(f"walk{first}", walk_deck(first, extremes()))
+    """The lock band at the corner, the hold and release there at the lowest code, and the
+    settled state of each code around the one that the tracker holds, with its held states
+    and a relock's first trial band."""
+    temperature = float(env["SIGNOFF_TEMP"])
+    window_job = launch_window("window", temperature)
+    band = lock_band(temperature)
+    print(f"lock_band = {band}")
     rest_stop = HOLD + 2 * DWELL + 10e-9
-    rest = start_sequence("rest", sequence_deck(rest_stop, HOLD, DWELL, 1e-9, most_decisions=1))
+    rest = start_sequence("rest", sequence_deck(rest_stop, HOLD, DWELL, 1e-9, band, temperature,
+                                                most_decisions=1))
+    found = {}
 
-    def track_run(code, tail):
-        return start_sequence(f"track{code}_tail{tail}", sequence_deck(
-            rest_stop, HOLD, DWELL, 1e-9, first_code=tail, most_decisions=1, track_code=code))
+    def window_when_wanted():
+        found.update(finish_window(window_job))
+        return found
 
-    def track_figures(ends, tail):
-        for code, job in zip(TRACK_ENDS, ends):
-            times, values, _, _, elapsed = finish_sequence(job)
-            stress, _ = device_stress(times, values, HOLD + TRACK_SETTLED, times[-1])
-            for name, value in stress.items():
-                print(f"# track {code} {name} = {value:.3f}")
-            track = values[f"v({TRACK_CHANNEL})"]
-            print(f"# track {code}: TRACK node at {track[-1]:.3f} V, tail code {tail}")
-            stresses[f"track{code}"] = stress
-            print_cost(f"track{code}_tail{tail}", times.size, elapsed)
+    def extras(code, state):
+        """VCTRL at each rail, TRACK at each end code, and the first trial band."""
+        jobs = {"held": launch(f"held{code}", state_deck(
+            band, code, state, temperature, probes=extremes(), least=0, most=1), vectors())}
+        for track in TRACK_ENDS:
+            jobs[f"track{track}"] = launch(f"track{track}_code{code}", state_deck(
+                band, code, state, temperature, track_code=track, least=1), vectors())
+        jobs["trial"] = launch(f"trial{TRIAL_BAND}_code{code}", state_deck(
+            TRIAL_BAND, code, state, temperature), vectors())
+        return jobs
 
-    ends = [track_run(TRACK_ENDS[0], guess)]
+    guess = CODE_GUESS.get(env.get("SIGNOFF_PROCESS", ""), HIGHEST_CODE // 2)
+    kept, states, jobs = settle_codes("state", band, temperature, guess, window_when_wanted,
+                                      extras)
+    window = found
+    print(f"# lock band {band}, tail code {kept} kept at {temperature:g} C")
+    print(f"itail_code = {kept}")
+    print_table(band, temperature, states, window)
 
+    # hold and release at the lowest code
     times, values, decisions, _, elapsed = finish_sequence(rest)
+    print_cost("rest", times.size, elapsed)
     _, code, low, high, vgb = decisions[0]
     print(f"# rest: {decisions[0][0] * 1e9:.0f} ns, code {code:.0f}, VGB {vgb:.3f} V, "
           f"{decision_state(low, high)}")
     print(f"rest_lowest_code_high = {int(high > half)}")
-    stresses = {"rest": rest_figures(times, values, HOLD, times[-1])}
-    print_cost("rest", times.size, elapsed)
-    ends.append(track_run(TRACK_ENDS[1], guess))
-    track_figures(ends, guess)
+    rest_stress = rest_figures(times, values, HOLD, times[-1])
 
-    # A walk that stops at its first code did not come from below, so it runs again from two
-    # codes below that one.
-    while True:
-        times, values, decisions, chosen, elapsed = finish_sequence(walk)
-        print_cost(f"walk{first}", times.size, elapsed)
-        climbed = decisions[0][3] > half
-        if climbed or first == LOWEST_CODE:
-            break
-        first = max(chosen - WALK_FROM_BELOW, LOWEST_CODE)
-        print(f"# the walk stopped at its first code; again from code {first}")
-        walk = start_sequence(f"walk{first}", walk_deck(first, extremes()))
-    print(f"walk_first_code = {first}")
+    # the kept code's settled state, and the codes that the tracker can rest at
+    kept_state = states[kept]
+    resting = [state for state in states.values() if window_state(state["vgb"], window) == "in"]
+    print(f"itail_in_window = {int(window_state(kept_state['vgb'], window) == 'in')}")
+    print(f"conduction_pct = {max(state['conduction'] for state in resting or [kept_state]):.2f}")
+    print(f"envelope_pct = {max(state['envelope_pct'] for state in resting or [kept_state]):.3f}")
+    print(f"amplitude_v = {kept_state['amplitude']:.4f}")
+    print(f"frequency_ghz = {kept_state['frequency'] / 1e9:.4f}")
+    print(f"vgb_v = {kept_state['vgb']:.4f}")
+    print(f"tail_v = {kept_state['tail']:.4f}")
 
-    # the TRACK runs started at the corner's guess, so they run again where the walk kept another
-    if chosen != guess:
-        print(f"# the walk kept code {chosen}, not {guess}; TRACK's end codes run again")
-        track_figures([track_run(code, chosen) for code in TRACK_ENDS], chosen)
-    steady_end = decisions[-1][0] + STEADY
-    # The walk's own hold and release at its first code are no state of the logic's, so its
-    # device voltages count from its first decision.
-    stresses["walk"] = figures("", times, values, decisions, chosen, HOLD, steady_end,
-                               stress_from=decisions[0][0], stress_end=steady_end,
-                               hold_figures=False, print_stress=False)
-    stresses["holds"], _ = device_stress(times, values, steady_end, times[-1])
-    end_holds("", times, values, steady_end)
+    # held states and the trial band
+    times, values, elapsed = finish(jobs["held"])
+    print_cost(jobs["held"][0], times.size, elapsed)
+    held = {"held": device_stress(times, values, KICK_SETTLED, times[-1])[0]}
+    held_peak = floor_drain_gate_wave(times, values, window["floor"], CHUNK, times[-1])
+    end_holds("", times, values, CHUNK)
+    track_states = []
+    for track in TRACK_ENDS:
+        job = jobs[f"track{track}"]
+        state = read_state(job[0], job, kept, str(kept))
+        held[f"track{track}"] = state["whole"]
+        track_states.append(state)
+        print(f"# TRACK at code {track}: VGB {state['vgb']:.4f} V, "
+              f"swing {state['amplitude']:.4f} V")
+    for run, stress in held.items():
+        for name, value in stress.items():
+            print(f"# {run} {name} = {value:.3f}")
+    trial = read_state(jobs["trial"][0], jobs["trial"], kept, "lockband")
+    print(f"# trial band {TRIAL_BAND} at code {kept}: VGB {trial['vgb']:.3f} V, "
+          f"swing {trial['amplitude']:.3f} V")
+    print(state_line(TRIAL_BAND, temperature, trial, window))
+    print(f"trial_band = {TRIAL_BAND}")
+    print(f"pair_vdg_trial_v = {trial['whole']['pair_vdg_v']:.3f}")
 
-    # The pair's drain-gate row keeps the states it has always read; the VCTRL holds and
-    # TRACK's end codes have a row of their own.
-    held = [name for name in stresses if name == "holds" or name.startswith("track")]
-    print(f"pair_vdg_held_v = {max(stresses[name]['pair_vdg_v'] for name in held):.3f}")
-    for name in stresses["walk"]:
-        runs = [run for run in stresses if name != "pair_vdg_v" or run not in held]
-        print(f"{name} = {max(stresses[run][name] for run in runs):.3f}")
+    # rows
+    walked = [rest_stress] + [state["whole"] for state in states.values()]
+    every = walked + list(held.values()) + [trial["whole"]]
+    print(f"pair_vdg_v = {worst(walked, 'pair_vdg_v'):.3f}")
+    print(f"pair_vdg_held_v = {worst(held.values(), 'pair_vdg_v'):.3f}")
+    for name in rest_stress:
+        if name != "pair_vdg_v":
+            print(f"{name} = {worst(every, name):.3f}")
+    floor, rise = floor_with_holds(states.values(), track_states, held_peak, window["floor"])
+    print(f"# pair at the floor {window['floor']:.3f} V over the codes: "
+          f"{floor_drain_gate(states.values(), window['floor']):.3f} V")
+    print(f"pair_vdg_held_rise_v = {rise:.3f}")
+    print(f"pair_vdg_floor_v = {floor:.3f}")
+    step_figures("", states, window)
 
 
 def whole_walk():
-    """The whole walk from rest at the lowest code at the logic's pace (make start-walk)."""
+    """The whole walk from rest at the lowest code on the lock band at the logic's pace (make
+    start-walk)."""
+    temperature = float(env["SIGNOFF_TEMP"])
+    band = lock_band(temperature)
+    print(f"lock_band = {band}")
     probes = extremes() + track_ends()
     times, values, decisions, chosen, elapsed = run_sequence(
-        "whole_walk", walk_deck(LOWEST_CODE, probes))
+        "whole_walk", walk_deck(band, LOWEST_CODE, probes, temperature))
     steady_end = decisions[-1][0] + STEADY
     print(f"walk_minutes = {elapsed / 60:.1f}")
     figures("", times, values, decisions, chosen, HOLD, steady_end)

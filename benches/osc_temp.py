@@ -1,228 +1,156 @@
 #!/usr/bin/env python3
-"""Drift of the lock band over the junction range, and TRACK's margin over it."""
+"""Drift of the lock band over the junction range, TRACK's margin over it, and the tail codes'
+settled states at each end."""
 
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import osc_start as start
-from decks import (TRACK_CENTRE, band_sources, finish, launch, print_cost, run_bench,
-                   track_sources)
+from decks import TRACK_CENTRE, finish, launch, print_cost, run_bench
 from antclk import measure, oscillator
 
 COLD, HOT = -40, 125
-TARGET = 4e9
-READ = 10e-9
 
-# VCTRL after the steady state at 0.9 V: VMIN, VLO, VHI and VMAX, each held for PROBE
+# VCTRL after the settled state at 0.9 V: VMIN, VLO, VHI and VMAX, each held for PROBE, three
+# of the varactor gates' bias time constants (about 20 ns each)
 VMIN, VLO, VHI, VMAX = 0.55, 0.7, 1.1, 1.25
-PROBE = 30e-9
+PROBE = 64e-9
 
 # TRACK's usable end codes; 0 and 31 are spare
 TRACK_LOW, TRACK_HIGH = 1, 30
 
-# Short runs start from the op with the settled bias written in and one tank-sized charge,
-# as the osc bench does, and read the last 16 or so cycles.
-SHORT_STOP = 8e-9
-SHORT_READ = (3.5e-9, 8e-9)
-KICK_WIDTH = 100e-12
-KICK_PER_VOLT = 13e-3
-SHORT_VECTORS = [f"v({node})" for node in start.TANK]
-
-# The code that the logic keeps at each end on the lock band (osc_temp by signoff sim on the
-# schematic of 446bca6). Where it is above WHOLE_UP_TO, the walk starts two codes below it, and
-# a guess too low costs a longer walk, one too high a second run. Up to that code, a walk from
-# the lowest code costs about as much processor time as a walk from two codes below and a run
-# from rest, and keeps the logic's own path: at ss and -40 C a walk from code 3 kept code 6
-# where the walk from the lowest code kept 5, since VGB falls more slowly after a later release.
-# Code 6 at ff and 125 C walks from code 4: its walk from the lowest code, seven dwells in one
-# run, was the last run of CI's bench rows (clean-clone run of 8c17e7c).
-CHOSEN_GUESS = {("tt", COLD): 4, ("tt", HOT): 8, ("ss", COLD): 5, ("ss", HOT): 11,
-                ("ff", COLD): 1, ("ff", HOT): 6}
-WHOLE_UP_TO = 5
-
-# two ngspice runs at once, as the two temperature ends run
-WORKERS = 2
-
-# the lock band search's first round: a band in each quarter of the bank
-FIRST_BANDS = (3, 7, 11)
+# the code that the tracker held at each end on the lock band (osc_temp by signoff sim on the
+# schematic; at ff and 125 C the walk kept 6, one code past the one that settles in the window);
+# a wrong guess costs one more round of settled runs
+CODE_GUESS = {("tt", COLD): 4, ("tt", HOT): 8, ("ss", COLD): 5, ("ss", HOT): 11,
+              ("ff", COLD): 1, ("ff", HOT): 5}
 
 
-def tank_frequency(times, values, stop, read=READ):
-    tank = values[f"v({start.TANK[0]})"] - values[f"v({start.TANK[1]})"]
-    return measure.frequency(oscillator.cycle_edges(times, tank, stop - read, stop))
+def guess(temperature):
+    return CODE_GUESS.get((os.environ.get("SIGNOFF_PROCESS", ""), temperature),
+                          start.HIGHEST_CODE // 2)
 
 
-def with_band(text, band):
-    """The deck with its band sources set to band."""
-    for old, new in zip(band_sources(start.BAND), band_sources(band)):
-        if old not in text:
-            raise measure.MeasureError(f"band source line '{old}' not in the start deck")
-        text = text.replace(old, new)
-    return text
+def end_states(name, temperature, band):
+    """The settled state of each code around the one the tracker holds at one end, VCTRL at
+    VMIN, VLO, VHI and VMAX and then at each rail from the kept code's state, and TRACK at its
+    end codes there."""
+    window_job = start.launch_window(f"{name}_window", temperature)
+    window = {}
 
-
-def with_track(text, code):
-    for old, new in zip(track_sources(), track_sources(code)):
-        if old not in text:
-            raise measure.MeasureError(f"TRACK source line '{old}' not in the start deck")
-        text = text.replace(old, new)
-    return text
-
-
-def short_deck(temperature, band, code, vctrl, track, bias):
-    """The start deck's circuit at a fixed tail code and band, HOLD_VGB released, run for
-    SHORT_STOP from the operating point with the settled VGB, tail and swing written in."""
-    text = start.sequence_deck(SHORT_STOP, 1e-9, 1e-9, 1e-9, temperature, code)
-    circuit = text[:text.index("\n.control\n")]
-    circuit = re.sub(r"^vhold_vgb (\S+) 0 \S+$", r"vhold_vgb \1 0 0", circuit, flags=re.M)
-    circuit = re.sub(r"^vctrl vctrl_source 0 \S+$", f"vctrl vctrl_source 0 {vctrl:g}", circuit,
-                     flags=re.M)
-    circuit = with_track(with_band(circuit, band), track)
-    vgb, tail, amplitude = bias
-    circuit += (f"\n.ic v({start.VGB})={vgb:.4f} v({start.TAIL})={tail:.4f}"
-                f"\nikick_swing {start.TANK[1]} {start.TANK[0]} "
-                f"pulse(0 {amplitude * KICK_PER_VOLT:.4e} 0 10p 10p {KICK_WIDTH:g} 1)")
-    control = (f"\n.control\nset num_threads=1\nsave {' '.join(SHORT_VECTORS)}\n"
-               f"tran {start.STEP:g} {SHORT_STOP:.6e} 0 {start.STEP:g}\n"
-               f"wrdata @DATA@ {' '.join(SHORT_VECTORS)}\n.endc\n.end\n")
-    return circuit + control
-
-
-def short_runs(jobs):
-    """Frequency of each (name, deck), WORKERS at a time, and the summed wall seconds."""
-    def one(job):
-        name, text = job
-        times, values, elapsed = finish(launch(name, text, SHORT_VECTORS))
-        return tank_frequency(times, values, SHORT_READ[1], SHORT_READ[1] - SHORT_READ[0]), elapsed
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(one, jobs))
-    return [frequency for frequency, _ in results], sum(elapsed for _, elapsed in results)
-
-
-def lock_band(temperature):
-    """The band nearest TARGET at VCTRL 0.9 V and the corner's temperature, measured in
-    rounds of short runs: a band in each quarter, then the bands between the two that
-    bracket the target."""
-    middle = (start.LOWEST_CODE + start.HIGHEST_CODE) // 2
-    # VGB at the middle of its window, the tail a gate drop below
-    bias = (1.2, 0.8, 0.55)
-    measured = {}
-    bands = list(FIRST_BANDS)
-    while bands:
-        jobs = [(f"band{band}", short_deck(temperature, band, middle, start.VCTRL, TRACK_CENTRE,
-                                           bias)) for band in bands[:WORKERS]]
-        frequencies, _ = short_runs(jobs)
-        measured.update(zip(bands[:WORKERS], frequencies))
-        bands = oscillator.bands_between(measured, TARGET)
-    for band, frequency in sorted(measured.items()):
-        print(f"# band {band} at {temperature:g} C: {frequency / 1e9:.4f} GHz")
-    return oscillator.nearest_band(measured, TARGET)
-
-
-def end_run(name, temperature, band, whole=False):
-    """Tail walked at the band, the steady state at 0.9 V, then VCTRL at each of VMIN, VLO, VHI
-    and VMAX.
-
-    The walk starts from the lowest code where the code that the logic kept at this end
-    (CHOSEN_GUESS) is WHOLE_UP_TO or lower. Above it, as in the start bench, the walk starts two
-    codes below that code, and a run from rest at the lowest code to the logic's first decision
-    gives the hold beside it; a walk that stops at its first code runs again from two codes
-    below that one. whole walks from the lowest code at every end (make temp-walk).
-    """
+    def window_when_wanted():
+        window.update(start.finish_window(window_job, prefix=f"{name}_"))
+        return window
     levels = (VMIN, VLO, VHI, VMAX)
-    probes = [([("vctrl", level)], PROBE) for level in levels]
-    guess = CHOSEN_GUESS.get((os.environ.get("SIGNOFF_PROCESS", ""), temperature),
-                             start.HIGHEST_CODE // 2)
-    first = (start.LOWEST_CODE if whole or guess <= WHOLE_UP_TO
-             else max(guess - start.WALK_FROM_BELOW, start.LOWEST_CODE))
+    probes = [([("vctrl", level)], PROBE) for level in levels] + start.extremes()
 
-    def launch_walk(code):
-        text = start.sequence_deck(start.walk_stop(code, start.HOLD, probes), start.HOLD,
-                                   start.DWELL, start.STEADY, temperature, code, False, probes)
-        return start.start_sequence(f"{name}_walk{code}", with_band(text, band))
+    def extras(code, state):
+        jobs = {"probes": launch(f"{name}_probes{code}", start.state_deck(
+            band, code, state, temperature, probes=probes, least=0, most=1), start.vectors())}
+        for track in start.TRACK_ENDS:
+            jobs[f"track{track}"] = launch(f"{name}_track{track}_code{code}", start.state_deck(
+                band, code, state, temperature, track_code=track, least=1), start.vectors())
+        return jobs
 
-    walk = launch_walk(first)
-    rest = None
-    if first > start.LOWEST_CODE:
-        rest_stop = start.HOLD + 2 * start.DWELL + 10e-9
-        rest = start.start_sequence(f"{name}_rest", with_band(start.sequence_deck(
-            rest_stop, start.HOLD, start.DWELL, 1e-9, temperature, start.LOWEST_CODE,
-            most_decisions=1), band))
-    while True:
-        times, values, decisions, chosen, elapsed = start.finish_sequence(walk)
-        print_cost(f"{name}_walk{first}", times.size, elapsed)
-        if decisions[0][3] > start.half or first == start.LOWEST_CODE:
-            break
-        first = max(chosen - start.WALK_FROM_BELOW, start.LOWEST_CODE)
-        print(f"# {name}: the walk stopped at its first code; again from code {first}")
-        walk = launch_walk(first)
-    print(f"{name}_walk_first_code = {first}")
-    steady_end = decisions[-1][0] + start.STEADY
+    kept, states, jobs = start.settle_codes(name, band, temperature, guess(temperature),
+                                            window_when_wanted, extras)
+    kept_state = states[kept]
+    print(f"# {name}: lock band {band}, tail code {kept} kept at {temperature:g} C")
+    print(f"{name}_itail_code = {kept}")
+    start.print_table(band, temperature, states, window)
+    in_window = start.window_state(kept_state["vgb"], window) == "in"
+    print(f"{name}_vgb_v = {kept_state['vgb']:.4f}")
+    print(f"{name}_vgb_in_window = {int(in_window)}")
 
-    # The walk's own hold and release at its first code are no state of the logic's, so where
-    # it starts above the lowest code its device voltages count from its first decision, and
-    # the hold is the rest run's.
-    from_lowest = first == start.LOWEST_CODE
-    stress_from = 0.0 if from_lowest else decisions[0][0]
-    start.figures(f"{name}_", times, values, decisions, chosen, start.HOLD, steady_end,
-                  stress_from=stress_from, hold_figures=from_lowest)
-    pair_vdg = max(oscillator.largest_difference(times, values[f"v({drain})"],
-                                                 values[f"v({gate})"], stress_from, steady_end)
-                   for drain, gate in start.PAIR.values())
-    if rest is not None:
-        rest_times, rest_values, rest_decisions, _, rest_elapsed = start.finish_sequence(rest)
-        print_cost(f"{name}_rest", rest_times.size, rest_elapsed)
-        decided, code, low, high, vgb = rest_decisions[0]
-        print(f"# {name}_rest: {decided * 1e9:.0f} ns, code {code:.0f}, VGB {vgb:.3f} V, "
-              f"{start.decision_state(low, high)}")
-        rest_stress = start.rest_figures(rest_times, rest_values, start.HOLD, rest_times[-1],
-                                         prefix=f"{name}_")
-        rest_vdg = rest_stress["pair_vdg_v"]
-        print(f"{name}_rest_pair_vdg_v = {rest_vdg:.3f}")
-        pair_vdg = max(pair_vdg, rest_vdg)
-
-    tank = values[f"v({start.TANK[0]})"] - values[f"v({start.TANK[1]})"]
-    edges = oscillator.cycle_edges(times, tank, steady_end - READ, steady_end)
-    bias = (measure.average(times, values[f"v({start.VGB})"], steady_end - READ, steady_end),
-            measure.average(times, values[f"v({start.TAIL})"], steady_end - READ, steady_end),
-            float(np.mean(oscillator.cycle_amplitudes(times, tank, edges))) / 2)
-    at = {start.VCTRL: tank_frequency(times, values, steady_end)}
+    # VCTRL probes and holds
+    times, values, elapsed = finish(jobs["probes"])
+    print_cost(jobs["probes"][0], times.size, elapsed)
+    at = {start.VCTRL: kept_state["frequency"]}
     for k, level in enumerate(levels, start=1):
-        at[level] = tank_frequency(times, values, steady_end + k * PROBE)
+        at[level] = start.tank_frequency(times, values, start.CHUNK + k * PROBE)
     for level in (VMIN, VLO, start.VCTRL, VHI, VMAX):
         print(f"{name}_f_v{level * 100:03.0f}_ghz = {at[level] / 1e9:.5f}")
-    return {"code": chosen, "bias": bias, "at": at, "pair_vdg": pair_vdg, "steps": times.size}
+    rails = start.CHUNK + len(levels) * PROBE
+    held = {"vctrl": start.device_stress(times, values, rails, times[-1])[0]}
+    held_peak = start.floor_drain_gate_wave(times, values, window["floor"], rails, times[-1])
+    track_states = []
+    for track in start.TRACK_ENDS:
+        job = jobs[f"track{track}"]
+        track_states.append(start.read_state(job[0], job, kept, str(kept)))
+        held[f"track{track}"] = track_states[-1]["whole"]
+    for run, stress in held.items():
+        print(f"# {name} {run} pair_vdg_v = {stress['pair_vdg_v']:.3f}")
+
+    pair_vdg = max(state["whole"]["pair_vdg_v"] for state in states.values())
+    held_vdg = start.worst(held.values(), "pair_vdg_v")
+    floor, rise = start.floor_with_holds(states.values(), track_states, held_peak,
+                                         window["floor"])
+    print(f"{name}_pair_vdg_v = {pair_vdg:.3f}")
+    print(f"{name}_pair_vdg_held_v = {held_vdg:.3f}")
+    print(f"{name}_pair_vdg_held_rise_v = {rise:.3f}")
+    print(f"{name}_pair_vdg_floor_v = {floor:.3f}")
+    margin = start.step_figures(f"{name}_", states, window)
+    bias = (kept_state["vgb"], kept_state["tail"], kept_state["amplitude"])
+    return {"code": kept, "bias": bias, "at": at, "pair_vdg": pair_vdg, "held": held_vdg,
+            "floor": floor, "margin": margin}
+
+
+def walk_end(name, temperature, band):
+    """The tail walked from the lowest code at the logic's pace, the steady state at 0.9 V,
+    then VCTRL at each of VMIN, VLO, VHI and VMAX (make temp-walk)."""
+    levels = (VMIN, VLO, VHI, VMAX)
+    probes = [([("vctrl", level)], PROBE) for level in levels]
+    times, values, decisions, chosen, elapsed = start.run_sequence(
+        f"{name}_walk", start.walk_deck(band, start.LOWEST_CODE, probes, temperature))
+    print_cost(f"{name}_walk", times.size, elapsed)
+    steady_end = decisions[-1][0] + start.STEADY
+    start.figures(f"{name}_", times, values, decisions, chosen, start.HOLD, steady_end)
+    tank = values[f"v({start.TANK[0]})"] - values[f"v({start.TANK[1]})"]
+    edges = oscillator.cycle_edges(times, tank, steady_end - start.READ, steady_end)
+    bias = (measure.average(times, values[f"v({start.VGB})"], steady_end - start.READ, steady_end),
+            measure.average(times, values[f"v({start.TAIL})"], steady_end - start.READ,
+                            steady_end),
+            float(np.mean(oscillator.cycle_amplitudes(times, tank, edges))) / 2)
+    at = {start.VCTRL: start.tank_frequency(times, values, steady_end)}
+    for k, level in enumerate(levels, start=1):
+        at[level] = start.tank_frequency(times, values, steady_end + k * PROBE)
+    for level in (VMIN, VLO, start.VCTRL, VHI, VMAX):
+        print(f"{name}_f_v{level * 100:03.0f}_ghz = {at[level] / 1e9:.5f}")
+    pair_vdg = max(oscillator.largest_difference(times, values[f"v({drain})"],
+                                                 values[f"v({gate})"], 0.0, steady_end)
+                   for drain, gate in start.PAIR.values())
+    return {"code": chosen, "bias": bias, "at": at, "pair_vdg": pair_vdg}
 
 
 def main(whole=False):
     corner_temperature = float(os.environ["SIGNOFF_TEMP"])
-    band = lock_band(corner_temperature)
+    band = start.lock_band(corner_temperature)
     print(f"lock_band = {band}")
 
     # both ends side by side
+    end = walk_end if whole else end_states
     with ThreadPoolExecutor(2) as pool:
-        cold, hot = pool.map(lambda end: end_run(*end, band, whole),
+        cold, hot = pool.map(lambda arguments: end(*arguments, band),
                              [("cold", COLD), ("hot", HOT)])
 
     # TRACK's usable end codes and its centre at each end, from that end's settled bias
     jobs, keys = [], []
-    for name, temperature, end in (("cold", COLD, cold), ("hot", HOT, hot)):
+    for name, temperature, state in (("cold", COLD, cold), ("hot", HOT, hot)):
         for code in (TRACK_LOW, TRACK_CENTRE, TRACK_HIGH):
-            jobs.append((f"{name}_track{code}",
-                         short_deck(temperature, band, end["code"], start.VCTRL, code, end["bias"])))
+            jobs.append((f"{name}_track{code}", start.short_deck(
+                temperature, band, state["code"], start.VCTRL, code, state["bias"])))
             keys.append((name, code))
-    frequencies, _ = short_runs(jobs)
-    track = dict(zip(keys, frequencies))
+    track = dict(zip(keys, start.short_runs(jobs)))
     spans, offsets = [], []
-    for name, end in (("cold", cold), ("hot", hot)):
+    for name, state in (("cold", cold), ("hot", hot)):
         below = track[(name, TRACK_CENTRE)] - track[(name, TRACK_LOW)]
         above = track[(name, TRACK_HIGH)] - track[(name, TRACK_CENTRE)]
         spans.append((below, above))
-        offsets.append((end["at"][VLO] - end["at"][VMIN], end["at"][VMAX] - end["at"][VHI]))
+        offsets.append((state["at"][VLO] - state["at"][VMIN],
+                        state["at"][VMAX] - state["at"][VHI]))
         print(f"{name}_track_below_mhz = {below / 1e6:.2f}")
         print(f"{name}_track_above_mhz = {above / 1e6:.2f}")
         print(f"{name}_search_below_mhz = {offsets[-1][0] / 1e6:.2f}")
@@ -234,6 +162,10 @@ def main(whole=False):
     print(f"track_margin_below_mhz = {margin_below / 1e6:.2f}")
     print(f"track_margin_above_mhz = {margin_above / 1e6:.2f}")
     print(f"pair_vdg_v = {max(cold['pair_vdg'], hot['pair_vdg']):.3f}")
+    if not whole:
+        print(f"pair_vdg_held_v = {max(cold['held'], hot['held']):.3f}")
+        print(f"pair_vdg_floor_v = {max(cold['floor'], hot['floor']):.3f}")
+        print(f"vgb_step_margin_v = {min(cold['margin'], hot['margin']):.4f}")
 
 
 MODES = {"figures": False, "whole": True}

@@ -622,3 +622,90 @@ for V1 and V2 were then read again with the edge model (V5 to V8).
      - medium
      - Not in the design yet.
      - Not covered yet (``signoff/pending``).
+
+Review of the oscillator's repairs as built
+-------------------------------------------
+
+The design after the 5-bit TRACK, the geometric tail trim and the temperature bench was read
+against the specification, the plan and the earlier findings, with scratch transients of the start
+bench's deck that held one tail code on a chosen band (W1 to W5). The plan's fixes were then read
+again with the edge model and one more scratch transient (W6 to W10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The start and stress rows were judged on band 7, while ff locks on band 11, where code 1
+       put the pair at 1.972 V. The loop and model presets ran the lock band at band 7's code.
+     - high
+     - Every bench that needs the oscillator's state finds its lock band at its corner and the
+       tail code that the tracker holds there, each code from its settled state.
+     - The start and temperature benches print ``lock_band`` and the kept code, and the loop and
+       model benches ``preset_band`` and ``preset_itail``, at every corner. ``pair_drain_gate``
+       and ``pair_drain_gate_held`` now miss at ff (``signoff/pending``). The ``osc_noise``
+       bench still trims on band 7 (``signoff/pending``).
+   * - W2
+     - The loop and model benches shared runs through a folder keyed by the deck's hash.
+     - high
+     - The shared folder is gone. Each bench runs its own band run, tail runs, sweeps and fit.
+     - The sign-off run's folders, and the cost table of the README.
+   * - W3
+     - The tracker can rest anywhere in VGB's window, and the pair's stress at the window's floor
+       was read nowhere.
+     - high
+     - No design change yet (W6). The start bench measures the window's trips at its corner and
+       adds the held states' rise to the pair's stress at the floor.
+     - ``pair_drain_gate_floor`` at every corner and the temperature bench's row at both ends,
+       both missed and listed in ``signoff/pending``.
+   * - W4
+     - At ff and 125 C the walk decided before VGB settled and stepped one code too far.
+     - medium
+     - Once VGB reads below VGB_HI the walk steps back down with a wait of three settling times
+       (1.66 us) on each code, then takes the code above.
+     - The logic bench's ``tail_walk_ff_hot`` case. The parameter sets' settling times are still
+       fitted on the old runs (``signoff/pending``).
+   * - W5
+     - The model's tail plant was one straight line fitted on band 7.
+     - medium
+     - The start and temperature benches print settled VGB, its settling time, the swing and the
+       stress at each code around the kept one on the lock band. The loop and model benches fit
+       their line through codes run on the lock band.
+     - The benches' logs. The model and the logic bench do not read the per-code tables yet
+       (``signoff/pending``).
+   * - W6
+     - No single lever keeps the pair within 1.95 V at the window's floor with the held states.
+     - high
+     - A finer tail step with the swing referenced to the bias, planned once the whole
+       specification stands.
+     - The pair's rows on the lock band, listed in ``signoff/pending`` where they miss.
+   * - W7
+     - One 13 % code moves VGB by more than the window less its hysteresis, so the tracker
+       limit-cycles.
+     - high
+     - The tracker skips three windows (6.1 us) after each step. The finer step of W6 is what
+       meets the row.
+     - ``vgb_code_step_margin`` at every corner, and the logic bench's ``tail_tracker_wide_step``
+       case, a listed miss.
+   * - W8
+     - The settling wait sat on the code that overshot.
+     - medium
+     - The walk waits on codes at or above the window, never on the overshooting one.
+     - The logic bench's ``tail_walk_ff_hot`` case.
+   * - W9
+     - A relock ran the band trials at the tail code kept for the lock band, 2.137 V on the pair
+       at ff on band 8.
+     - medium
+     - A loss of lock walks the tail again from code 0 before the band trials.
+     - The logic bench's ``relock_walk`` case, and ``pair_drain_gate_trial_band`` at every corner.
+   * - W10
+     - The repairs as long transients would not fit CI.
+     - high
+     - CI reads each state from its settled state, one short run a state side by side. The walks
+       at the logic's pace stay make targets.
+     - CI's wall time in the README.

@@ -581,6 +581,26 @@ TRACK's end codes in the start walk
    to 0.85 V. The CI run now starts one short run at each end code from its operating point, at
    the corner's chosen tail code, and the whole walk holds each end for 1.5 us.
 
+
+Stress counted in a state run's kick
+   The start bench's first reading of each tail code from its neighbour's settled state counted
+   the pair's stress from the run's start, where the kick that sets the swing overshoots the
+   pair by up to 0.24 V for a few nanoseconds. At tt that gave 2.127 V on code 7, which settles at
+   1.893 V. TRACK's end-code runs settle within two 64 ns chunks, so their settled read began in
+   the kick as well, and turned 1.927 V into 2.154 V at ff. Stress now counts from 16 ns after a
+   start from another state, and a settled read never starts earlier (``osc_start`` at tt and
+   ff, schematic, branch commits d6c6d2d to cf203f1).
+
+The pair on the lock band at ff
+   Read on the lock band that the bench finds (band 11 at ff) instead of band 7, the pair misses
+   1.95 V at ff in states the loop holds: 2.139 V at tail code 2, one above the kept code, where
+   VGB settles at 0.951 V below its window, 2.067 V at code 1 with TRACK at code 31, and 2.134 V
+   on the relock's first trial band at code 1 (``osc_start`` at ff, schematic, cbc7c73). These
+   are the review's W1 and W3 cases. One 13 % code moves VGB by 0.461 V there against a window of
+   0.347 V less 0.053 V of hysteresis, so no code of the present trim rests inside the window in
+   every state. No fix went in; the finer tail step with the swing referenced to the bias is
+   planned once the whole specification stands, and the rows are listed as pending.
+
 Divider
 -------
 
@@ -633,6 +653,23 @@ Drive level read during an overshoot
    was still falling from an overshoot (1.24 V against 1.14 V settled at tt), and at band 7,
    3.76 GHz at ss. The run now searches the band nearest 4 GHz and lets the swing settle for
    30 ns before it reads it.
+
+
+Duty drive read before the swing settled
+   The duty bench took its drive level 30 ns after its band search, 1.346 V at tt while the swing
+   was still falling to 1.176 V, and its mismatch samples, each walking an oscillator of its own,
+   spread it over 1.281 to 1.479 V on codes 6 to 8. The kept band now runs in 50 ns chunks until
+   the swing moves less than 0.2 % twice in a row (510 ns at tt), the tail follows the tracker
+   where VGB settles outside its window, and the calibration runs at the settled swing, which the
+   samples take from the nominal run (``duty`` at tt, schematic, 7e25690).
+
+Pause stepped past in a mismatch sample
+   In the calibration run of duty sample 20 at tt, ngspice's time points from 445 ns on fell a
+   few femtoseconds off the 5 ps grid, so ``stop when time = 445 ns`` never held and the run went
+   on to its end. Every pause after the transient has started now deletes the stops already
+   passed and adds a ``stop when time >`` backup, which pauses at most one step late. A
+   ``delete all`` sent before the transient started changed that sample's mismatch draw, so the
+   commands before the start stay as they were.
 
 Detector and pump
 -----------------
@@ -937,6 +974,17 @@ Bridge comparison at two frequencies
    scaled by the gate swing ratio of 0.92), both tanks peak at 4.0625 GHz, and the bridge gains
    0.011 dB at tt.
 
+
+Preset trimmed on band 7 and read before VGB settled
+   The loop and model benches trimmed the tail on band 7 and read VGB 512 ns after its release,
+   before it settled. They kept code 6 at tt and 14 at ss, where the tracker holds code 5 on
+   band 6 and code 10 on band 1 (settled VGB 1.298 and 1.254 V), and the fit, started from rest,
+   read VGB at 1.372 V at tt, above the window, so the transistor run started in a state that
+   the tracker leaves. Each bench now finds its lock band, holds the tail there from settled
+   states by ``.ic`` with VGB's settled value fitted, and starts the fit from the held state.
+   The two benches also stopped sharing runs, so each makes its own (``loop`` at tt and ff and
+   ``model`` at tt and ss, schematic, 9c05117 to dfeb8c4).
+
 Phase noise
 -----------
 
@@ -1159,6 +1207,27 @@ TRACK path noise with 5 bits
    filter can be judged. On the 4-bit tail trim, where ss keeps code 14, the clean-clone CI of
    6336e60 read -173.13 dB at ss with the same TRACK group, inside the row. We have not split
    that gain by source.
+
+
+Band trials cut short by the longer walk
+   With the settling waits of the tail walk, the model's ss set reached its band trials at
+   another phase of the reference, and band 1's 0.8 us trial read VCTRL at 0.691 to 0.704 V
+   against VLO at 0.694 V, depending on that phase, so a quarter of the start phases raised
+   CAL_FAIL and ``lock_ss`` failed. The trials now last 1.6 us and read 0.727 V at every phase
+   (logic bench at a4582a2, model).
+
+Setup missed on the status read
+   The flow's first run ended at -1.35 ns of setup slack, on the path from the FB-domain
+   reference-lost flag through STATUS's LOCKED bit to PRDATA. The FB-to-CLK62 bound of 8 ns less
+   the bus's 6.4 ns output budget left 1.6 ns for about 3 ns of logic. FB paths to the APB
+   outputs now get one CLK62 period, and pass with 5.9 ns to spare. The flag still reaches the
+   bus without a synchroniser, which is listed as pending.
+
+Per-corner slack report rejected
+   The flow's OpenROAD rejects ``report_worst_slack -corner`` (STA-0562, corners are now
+   scenes), and the stock make still left its final log behind, so a second make of the same
+   folder skipped that step. The hook uses ``sta::worst_slack -scene`` instead, and the flow
+   script clears its run folder every time.
 
 Layout
 ------

@@ -1,8 +1,9 @@
-// PLL control logic on CLK62. The sequencer trims the tail, searches the band and waits for lock,
+// PLL control logic on CLK62. The sequencer walks the tail, searches the band and waits for lock,
 // then the duty calibration runs with the output on, the tail tracker follows VGB and TRACK
-// follows VCTRL. Loss of lock
-// comes from the FB count and LOCK_WIN in the lock detector, and a stopped reference gates EN
-// from the FB domain directly, because CLK62 stops with it.
+// follows VCTRL. CONTROL.TRACK stops TRACK alone, because the tail tracker keeps the pair inside
+// its window as the temperature moves. Loss of lock comes from the FB count and LOCK_WIN in the
+// lock detector, and a stopped reference gates EN from the FB domain directly, because CLK62
+// stops with it.
 module antclk_logic (
   input  logic       clk62,
   input  logic       rst_n,
@@ -158,7 +159,7 @@ module antclk_logic (
     .rst_n   (reset_n),
     .hold    (tail_hold),
     .trim    (tail_trim),
-    .track   (running && tracking),
+    .track   (running),
     .vgb_lo  (vgb_lo_q),
     .vgb_hi  (vgb_hi_q),
     .itail   (itail),

@@ -1,14 +1,13 @@
-// Start-up and calibration sequencer. After reset it releases VGB, waits for the tail trim and
+// Start-up and calibration sequencer. After reset it releases VGB, waits for the tail walk and
 // searches BAND by successive approximation on VMID, with VCTRL re-held at 0.9 V before each
 // trial, then tries the neighbour across VMID. It keeps the search's result when its VCTRL sits
 // between VLO and VHI, else the neighbour, else stops with CAL_FAIL. Once a lock window is clean
 // it enables the output for duty calibration, and loss of lock turns the output off and, when
-// allowed, starts a new search with VGB left running.
+// allowed, walks the tail again from its lowest code and searches anew, with VGB left running.
 module sequencer #(
   parameter int RESET_CYCLES = 32,
   parameter int HOLD_CYCLES = 8,
-  parameter int LONG_HOLD_CYCLES = 64,
-  parameter int TRIAL_CYCLES = 52,
+  parameter int TRIAL_CYCLES = 102,
   parameter int LOCK_WINDOWS = 32
 ) (
   input  logic       clk62,
@@ -56,13 +55,13 @@ module sequencer #(
     OUTPUT     = 4'd6,
     RUN        = 4'd7,
     FAIL       = 4'd8,
-    STOPPED    = 4'd9
+    STOPPED    = 4'd9,
+    REWALK     = 4'd10
   } state_t;
 
   state_t     state;
   logic [7:0] timer;
   logic [2:0] trial_index;
-  logic       long_hold;
   logic [3:0] last_band;
   logic       last_in_window;
   logic       last_slow;
@@ -83,7 +82,7 @@ module sequencer #(
   // first, so when the fourth trial read VCTRL below VMID its band wins over the fifth.
   assign keep_last = (trial_index == 3'd4) && last_in_window && !last_slow;
 
-  assign tail_hold  = (state == RESET);
+  assign tail_hold  = (state == RESET) || (state == REWALK);
   assign tail_trim  = (state == START);
   assign running    = (state == OUTPUT) || (state == RUN);
 
@@ -95,8 +94,8 @@ module sequencer #(
       locked     <= 1'b0;
       cal_fail   <= 1'b0;
     end else begin
-      hold_vctrl <= (state == RESET) || (state == START) || (state == TRIAL_HOLD) ||
-                    (state == LOCK_HOLD) || (state == FAIL);
+      hold_vctrl <= (state == RESET) || (state == REWALK) || (state == START) ||
+                    (state == TRIAL_HOLD) || (state == LOCK_HOLD) || (state == FAIL);
       hold_vgb   <= (state == RESET);
       locked     <= running;
       cal_fail   <= (state == FAIL);
@@ -107,7 +106,6 @@ module sequencer #(
       state             <= RESET;
       timer             <= '0;
       trial_index       <= '0;
-      long_hold         <= 1'b0;
       band              <= 4'b1000;
       last_band         <= '0;
       last_in_window    <= 1'b0;
@@ -124,13 +122,11 @@ module sequencer #(
         timer <= '0;
         band  <= 4'b1000;
 
-      // new search with VGB left running
+      // new walk and search with VGB left running
       end else if (restart && state != RESET && state != START) begin
-        state       <= TRIAL_HOLD;
-        timer       <= '0;
-        trial_index <= '0;
-        long_hold   <= 1'b1;
-        band        <= 4'b1000;
+        state <= REWALK;
+        timer <= '0;
+        band  <= 4'b1000;
 
       end else begin
         case (state)
@@ -142,6 +138,12 @@ module sequencer #(
               timer <= timer + 8'd1;
             end
 
+          // one cycle to take the tail back to its lowest code
+          REWALK:
+            state <= START;
+
+          // VCTRL is held through the walk, at least 2.2 us, so C1 has followed the hold through
+          // R (R C1 about 0.5 us) when the first trial starts, even after a loss at a rail.
           START:
             if (trimmed) begin
               state       <= TRIAL_HOLD;
@@ -150,19 +152,15 @@ module sequencer #(
               band        <= 4'b1000;
             end
 
-          // After a loss VCTRL may have run to a rail, and C1 follows the hold only through R
-          // (R C1 about 0.5 us), so the first hold of that search lasts about two R C1.
           TRIAL_HOLD:
-            if ((timer == 8'(HOLD_CYCLES - 1) && !long_hold) ||
-                timer == 8'(LONG_HOLD_CYCLES - 1)) begin
-              state     <= TRIAL;
-              timer     <= '0;
-              long_hold <= 1'b0;
+            if (timer == 8'(HOLD_CYCLES - 1)) begin
+              state <= TRIAL;
+              timer <= '0;
             end else begin
               timer <= timer + 8'd1;
             end
 
-          // Each trial lasts 0.8 us of closed loop plus two cycles, because the monitors reach
+          // Each trial lasts 1.6 us of closed loop plus two cycles, because the monitors reach
           // the decision two CLK62 cycles late (the clocked comparator and the input register).
           TRIAL:
             if (timer == 8'(TRIAL_CYCLES - 1)) begin
@@ -210,12 +208,10 @@ module sequencer #(
               state <= OUTPUT;
             end else if (window_end) begin
               if (lock_windows == 6'(LOCK_WINDOWS - 1)) begin
-                loss_event  <= 1'b1;
-                state       <= STOPPED;
-                if (relock) state <= TRIAL_HOLD;
-                trial_index <= '0;
-                long_hold   <= 1'b1;
-                band        <= 4'b1000;
+                loss_event <= 1'b1;
+                state      <= STOPPED;
+                if (relock) state <= REWALK;
+                band       <= 4'b1000;
               end
               lock_windows <= lock_windows + 6'd1;
             end
@@ -223,13 +219,11 @@ module sequencer #(
           // output on, loss of lock watched
           OUTPUT, RUN: begin
             if (lost) begin
-              loss_event  <= 1'b1;
-              state       <= STOPPED;
-              if (relock) state <= TRIAL_HOLD;
-              timer       <= '0;
-              trial_index <= '0;
-              long_hold   <= 1'b1;
-              band        <= 4'b1000;
+              loss_event <= 1'b1;
+              state      <= STOPPED;
+              if (relock) state <= REWALK;
+              timer      <= '0;
+              band       <= 4'b1000;
             end else if (state == OUTPUT && duty_done) begin
               state <= RUN;
             end

@@ -1,9 +1,17 @@
+import importlib.util
+import os
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from antclk import duty
 from antclk.measure import MeasureError
 
+ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 250e-12
 
 
@@ -149,3 +157,112 @@ def test_chopped_code_rounds_a_half_up_and_rejects_codes_out_of_range():
     for bad in ((64, 10), (10, -1), (2.5, 10)):
         with pytest.raises(MeasureError):
             duty.chopped_code(*bad)
+
+
+def settling(count, start=1.1, share=0.2, rate=0.5):
+    return [start * (1 + share * np.exp(-rate * k)) for k in range(count)]
+
+
+def first_settled(swings, move):
+    return next(n for n in range(1, len(swings) + 1) if duty.settled(swings[:n], move))
+
+
+def test_swing_settles_on_the_first_two_small_moves():
+    # the move from chunk k to k + 1 is about 0.0787 exp(-k / 2) of the swing
+    assert first_settled(settling(30), 0.002) == 11
+    assert first_settled(settling(30), 0.004) == 9
+
+
+def test_swing_settles_alike_from_above_and_below():
+    assert first_settled(settling(30, share=-0.2), 0.002) == first_settled(settling(30), 0.002)
+
+
+def test_one_small_move_at_the_turn_of_a_ringing_envelope_is_not_settled():
+    assert not duty.settled([1.0, 1.05, 1.0501], 0.002)
+    assert duty.settled([1.0, 1.05, 1.0501, 1.0502], 0.002)
+    assert not duty.settled([1.0501, 1.0502, 1.05, 1.0], 0.002)
+    assert not duty.settled([], 0.002)
+
+
+def test_settling_fails_on_garbled_swings_or_move():
+    for swings in ([1.0, float("nan"), 1.0], [1.0, -1.0, 1.0], [1.0, 0.0, 1.0], [[1.0, 1.0]]):
+        with pytest.raises(MeasureError):
+            duty.settled(swings, 0.002)
+    with pytest.raises(MeasureError):
+        duty.settled([1.0, 1.0, 1.0], 0.0)
+
+
+def test_settled_state_reads_back_whole(tmp_path):
+    path = tmp_path / "state.json"
+    duty.publish_state(path, {"swing_v": 1.153, "tail_code": 6, "band": 5, "settled_ns": 400})
+    assert duty.read_state(path) == {"swing_v": 1.153, "tail_code": 6, "band": 5,
+                                     "settled_ns": 400}
+    assert [p.name for p in tmp_path.iterdir()] == ["state.json"]
+    with pytest.raises(MeasureError):
+        duty.publish_state(tmp_path / "other.json", {"swing_v": 1.153, "band": 5})
+
+
+def test_settled_state_fails_when_missing_or_garbled(tmp_path):
+    path = tmp_path / "state.json"
+    with pytest.raises(MeasureError):
+        duty.read_state(path)
+    for text in ('{"swing_v": 1.1, "tail_code": 6', '{"swing_v": 1.1, "band": 5}',
+                 '{"swing_v": -1.1, "tail_code": 6, "band": 5}',
+                 '{"swing_v": NaN, "tail_code": 6, "band": 5}',
+                 '{"swing_v": "1.1", "tail_code": 6, "band": 5}', '[1.1, 6, 5]'):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            duty.read_state(path)
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    """benches/duty.py as a module, outside a sign-off run. The shared deck module reads its
+    folder as it loads, so a copy loaded here leaves with the test."""
+    if "decks" not in sys.modules:
+        monkeypatch.setitem(sys.modules, "decks", None)
+        monkeypatch.delitem(sys.modules, "decks")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.syspath_prepend(str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("duty_bench", ROOT / "benches" / "duty.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def claim(bench, folder, pid):
+    (folder / bench.CLAIM_FILE).write_text(f"{pid}\n")
+
+
+def ended_process():
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    process.wait()
+    return process.pid
+
+
+def test_sample_waits_for_the_state_of_the_running_nominal_run(bench, tmp_path):
+    claim(bench, tmp_path, os.getpid())
+    state = {"swing_v": 1.153, "tail_code": 6, "band": 5}
+    later = threading.Timer(0.3, duty.publish_state, (tmp_path / bench.STATE_FILE, state))
+    later.start()
+    assert bench.nominal_state(tmp_path, polls=3, poll=0.05) == state
+    later.join()
+
+
+def test_sample_gets_no_state_where_the_nominal_run_leaves_none(bench, tmp_path):
+    assert bench.nominal_state(tmp_path, polls=3, poll=0.01) is None
+    claim(bench, tmp_path, ended_process())
+    assert bench.nominal_state(tmp_path, polls=3, poll=0.01) is None
+    duty.publish_state(tmp_path / bench.STATE_FILE, {"swing_v": 1.2, "tail_code": 7, "band": 5})
+    assert bench.nominal_state(tmp_path, polls=3, poll=0.01)["swing_v"] == 1.2
+
+
+def test_sample_fails_on_a_garbled_claim_or_state(bench, tmp_path):
+    (tmp_path / bench.CLAIM_FILE).write_text("someone\n")
+    with pytest.raises(MeasureError):
+        bench.nominal_state(tmp_path, polls=3, poll=0.01)
+    claim(bench, tmp_path, ended_process())
+    (tmp_path / bench.STATE_FILE).write_text('{"swing_v": 1.2')
+    with pytest.raises(MeasureError):
+        bench.nominal_state(tmp_path, polls=3, poll=0.01)

@@ -287,7 +287,6 @@ def set_key(key, value):
     (set_key("tuning_vctrl_v", "[0.45, 0.4, 0.5]"), "tuning_vctrl_v"),
     (set_key("band_f_hz", "[4e9, 4e9]"), "band_f_hz"),
     (set_key("corner", "= tt"), "cannot read"),
-    (set_key("vgb_v_per_c", None), "missing keys"),
     (set_key("vgb_v_per_c", '"-1.5m"'), "vgb_v_per_c"),
     (set_key("vgb_v_per_c", "nan"), "vgb_v_per_c"),
     (set_key("drift_hz_per_c", '"-0.4M"'), "drift_hz_per_c"),
@@ -522,6 +521,69 @@ def test_track_held_at_the_centre_through_the_search():
     assert not sequencer.controls.track_set
 
 
+class TailPlant:
+    """VGB settling first-order toward a table of settled values, for the sequencer's walk alone;
+    the window is 1.0 to 1.3 V."""
+
+    ref_frequency_hz = 125e6
+
+    def __init__(self, table, settle_s, vgb=1.8):
+        self.table, self.settle_s, self.vgb = table, settle_s, vgb
+        self.codes, self.lowest = [], vgb
+
+    def cycle(self, controls):
+        target = self.table[controls.itail]
+        self.vgb = target + (self.vgb - target) * math.exp(-1 / (self.ref_frequency_hz * self.settle_s))
+        self.codes.append(controls.itail)
+        self.lowest = min(self.lowest, self.vgb)
+        return model.Observations([], [], False, True, True, False, self.vgb < 1.0, self.vgb > 1.3,
+                                  False, 0.0, 0.9, 4e9, self.vgb)
+
+
+def walked(table, settle_s):
+    plant = TailPlant(table, settle_s)
+    sequencer = model.Sequencer(plant)
+    sequencer.controls.hold_vgb = False
+    inside = sequencer.walk()
+    return inside, sequencer.controls.itail, plant
+
+
+@pytest.mark.parametrize("settle_s", [50e-9, 0.55e-6])
+def test_walk_keeps_the_lowest_code_not_above_the_window(settle_s):
+    # 1.75 V less 0.1 V a code: code 5 is the first at or under 1.3 V, at 1.25 V
+    inside, code, plant = walked([1.75 - 0.1 * c for c in range(16)], settle_s)
+    assert inside and code == 5
+    assert plant.lowest >= 1.0
+    if settle_s > 0.5e-6:
+        # at one short dwell a code VGB lags, and the walk passes code 5 before it reads below
+        assert max(plant.codes) > 5
+
+
+def test_walk_ends_a_long_settling_time_after_its_last_code():
+    # the last code kept must be held for the whole wait before the walk ends
+    _, code, plant = walked([1.75 - 0.1 * c for c in range(16)], 50e-9)
+    held = next(k for k, c in enumerate(reversed(plant.codes)) if c != code)
+    assert held >= model.Sequencer.TAIL_WAIT
+
+
+def test_walk_gives_back_a_code_that_settles_below_the_window():
+    # code 1 at 1.35 V is above the window and code 2 at 0.95 V below it
+    inside, code, plant = walked([1.75 - 0.4 * c for c in range(16)], 50e-9)
+    assert not inside and code == 1
+
+
+@pytest.mark.parametrize("table, end", [([1.5] * 16, 15), ([0.9] * 16, 0)])
+def test_walk_stops_at_an_end_code_outside_the_window(table, end):
+    inside, code, _ = walked(table, 50e-9)
+    assert not inside and code == end
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "high_cap_low_kvco"])
+def test_walk_wait_covers_three_settling_times(corner):
+    settle_s = load_params(CASES / f"params_{corner}.toml").vgb_settle_s
+    assert model.Sequencer.TAIL_WAIT / 125e6 >= 3 * settle_s
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff", "high_cap_low_kvco"])
 def test_track_wait_covers_three_time_constants(corner):
     # a step arrives only after about three time constants; deciding again sooner winds up
@@ -696,6 +758,24 @@ def test_a_set_without_drift_saves_without_it(tmp_path):
     params.save(path, "no drift")
     assert "drift_hz_per_c" not in path.read_text()
     assert load_params(path, track=False).drift_hz_per_c is None
+
+
+def test_a_set_without_a_vgb_slope_holds_vgb_at_its_own_temperature_only(tmp_path):
+    params = known_loop(vgb_v_per_c=None, itail_vgb_v=[1.5 - 0.05 * code for code in range(16)])
+    assert params.vgb(3) == pytest.approx(1.35)
+    assert params.vgb(3, 27.0) == pytest.approx(1.35)
+    with pytest.raises(ParamsError, match="no measured VGB slope"):
+        params.vgb(3, 125.0)
+    path = tmp_path / "params.toml"
+    params.save(path, "no VGB slope")
+    assert "vgb_v_per_c" not in path.read_text()
+    assert load_params(path, track=False).vgb_v_per_c is None
+
+
+def test_vgb_slope_moves_vgb_with_temperature():
+    params = known_loop(itail_vgb_v=[1.5 - 0.05 * code for code in range(16)])
+    assert params.vgb(3, 127.0) - params.vgb(3) == pytest.approx(-0.2)
+    assert params.vgb(3, -73.0) - params.vgb(3) == pytest.approx(0.2)
 
 
 def test_drift_moves_the_frequency_down_when_hot():

@@ -2,8 +2,8 @@
 
 import cocotb
 
-from antclk.model import TRACK_CENTRE, TRACK_TOP
-from loop import Loop
+from antclk.model import ITAIL_CODES, TRACK_CENTRE, TRACK_TOP
+from loop import LOCKED_STATES, REWALK_STATE, WALK_STATE, Loop
 
 LOCK_LIMIT_S = 20e-6
 CONTROLLED_RANGE_V = (0.55, 1.25)
@@ -33,7 +33,57 @@ def target_reference(loop, frequency):
     loop.plant.ref_frequency_hz = frequency / loop.params.ratio
 
 
+def settled_vgb(loop, code):
+    return loop.params.vgb(code, loop.plant.temperature)
+
+
+def walk_code(loop):
+    """The code that the walk must keep on the plant's settled table: the lowest whose VGB is not
+    above VGB_HI, or the code below it where that one settles under VGB_LO."""
+    params = loop.params
+    code = next((c for c in range(ITAIL_CODES) if settled_vgb(loop, c) <= params.vgb_high_v),
+                ITAIL_CODES - 1)
+    if code > 0 and settled_vgb(loop, code) < params.vgb_low_v:
+        code -= 1
+    return code
+
+
+def walks(samples):
+    """Each walk in a record, as the samples of its START state and the first sample after."""
+    found, current = [], None
+    for sample in samples:
+        if sample.state == WALK_STATE:
+            current = (current or []) + [sample]
+        elif current is not None:
+            found.append(current + [sample])
+            current = None
+    return found
+
+
+def log_sequence(loop):
+    """The sequencer's states since the last reset, for a case that found no lock."""
+    changes = [(round(b.time * 1e6, 2), b.state, b.band, b.itail, round(b.vgb, 3), round(b.vctrl, 3))
+               for a, b in zip(loop.samples, loop.samples[1:])
+               if b.time >= loop.release_time and (a.state, a.band, a.itail) != (b.state, b.band, b.itail)]
+    loop.dut._log.info("us, state, band, ITAIL, VGB, VCTRL: %s", changes)
+
+
 # shared checks
+def check_walk(loop, walk):
+    """The walk keeps the code that the settled table calls for, and VGB stays at or above
+    VGB_LO while it walks."""
+    kept = walk[-1].itail
+    expected = walk_code(loop)
+    codes = [walk[0].itail] + [b.itail for a, b in zip(walk, walk[1:]) if a.itail != b.itail]
+    loop.dut._log.info("walk over %.2f us: codes %s, VGB %.3f V at the end",
+                       (walk[-1].time - walk[0].time) * 1e6, codes, walk[-1].vgb)
+    loop.expect(kept == expected, f"the walk kept code {kept}, {expected} expected "
+                f"(settled VGB {settled_vgb(loop, kept):.3f} V)")
+    low = [s for s in walk if s.vgb < loop.params.vgb_low_v]
+    loop.expect(not low, f"VGB under VGB_LO for {len(low) * 2 / loop.params.f_ref * 1e6:.2f} us "
+                f"of the walk, down to {min((s.vgb for s in low), default=0):.3f} V")
+
+
 def check_cold_sequence(loop, lock_time):
     """VGB is released once, before the first trial opens the loop, and five trials come before lock."""
     samples = loop.since(loop.release_time)
@@ -63,15 +113,21 @@ async def settle_locked(loop, seconds, name="lock"):
     return held
 
 
-async def lock_from_reset(dut, corner, temperature=None):
+async def lock_from_reset(dut, corner, temperature=None, prepare=None):
     loop = Loop(dut, corner, temperature)
+    if prepare is not None:
+        prepare(loop)
     await loop.start()
     lock_time = await loop.lock()
     if not loop.expect(lock_time is not None, "no lock within 40 us"):
+        log_sequence(loop)
         loop.conclude()
     dut._log.info("lock %.2f us, band %d, tail %d", lock_time * 1e6, loop.samples[-1].band, loop.samples[-1].itail)
     loop.expect(lock_time <= LOCK_LIMIT_S, f"lock took {lock_time * 1e6:.2f} us")
     check_cold_sequence(loop, lock_time)
+    found = walks(loop.since(loop.release_time))
+    if loop.expect(len(found) == 1, f"{len(found)} walks before lock"):
+        check_walk(loop, found[0])
     return loop, lock_time
 
 
@@ -559,6 +615,132 @@ async def tail_tracker_steps(dut):
 
     loop.expect(all(s.locked for s in loop.since(begin)), "lock lost while the tail moved")
     dut._log.info("ITAIL %d at lock, %d raised, %d lowered", first_code, raised.itail, lowered.itail)
+    loop.conclude()
+
+
+@cocotb.test()
+async def tail_tracker_without_track(dut):
+    """CONTROL.TRACK cleared while locked at tt, then VGB's table raised by 2.5 codes: TRACK keeps
+    its code, and the tail tracker still steps up to the code where VGB is back in its window."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    await loop.apb_write(0, 0x03)
+    control, _ = await loop.apb_read(0)
+    loop.expect(control == 0x03, f"CONTROL {control:#04x}")
+    params = loop.params
+    table = list(params.itail_vgb_v)
+    shift = 2.5 * abs(table[1] - table[0])
+    params.itail_vgb_v[:] = [v + shift for v in table]
+    first = loop.samples[-1]
+    expected = walk_code(loop)
+    begin = loop.time
+    clk62_s = 2 / loop.plant.ref_frequency_hz
+    await loop.run((abs(expected - first.itail) + 1) * loop.tail_step_periods * clk62_s)
+    held = loop.since(begin)
+    last = held[-1]
+    dut._log.info("ITAIL %d to %d, %d expected; TRACK %d to %d", first.itail, last.itail, expected,
+                  first.track, last.track)
+    loop.expect(last.itail == expected and expected > first.itail,
+                f"ITAIL {first.itail} to {last.itail}, {expected} expected")
+    loop.expect(not last.vgb_lo and not last.vgb_hi, f"VGB {last.vgb:.3f} V outside its window")
+    loop.expect(all(s.track == first.track and not s.track_set for s in held),
+                "TRACK moved with CONTROL.TRACK cleared")
+    loop.expect(all(s.locked for s in held), "lock lost while the tail moved")
+    loop.conclude()
+
+
+@cocotb.test()
+async def tail_walk_ff_hot(dut):
+    """The walk at ff and 125 C with VGB settling as slowly as the walk's wait allows for (a third of
+    it): the walk must keep the code that the settled table calls for, without VGB under VGB_LO,
+    and lock within the limit with VGB inside its window."""
+    def slow(loop):
+        loop.params.vgb_settle_s = loop.walk_wait_periods * 2 / loop.params.f_ref / 3
+        dut._log.info("VGB settling in %.3f us", loop.params.vgb_settle_s * 1e6)
+
+    loop, _ = await lock_from_reset(dut, "ff", 125.0, slow)
+    held = await settle_locked(loop, 2e-6)
+    last = held[-1]
+    loop.expect(not last.vgb_lo and not last.vgb_hi, f"VGB {last.vgb:.3f} V outside its window")
+    loop.conclude()
+
+
+@cocotb.test()
+async def tail_tracker_wide_step(dut):
+    """Locked at tt, the set's VGB table stretched about the window's middle so that one code moves
+    VGB by 1.3 windows, the kept code above VGB_HI and the next below VGB_LO. The tracker must come
+    to rest, not below the window. No code settles inside, so the tracker limit-cycles until a finer
+    tail step makes one code smaller than the window."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    params = loop.params
+    code = loop.samples[-1].itail
+    middle = 0.5 * (params.vgb_low_v + params.vgb_high_v)
+    table = list(params.itail_vgb_v)
+    step = abs(table[1] - table[0])
+    stretch = 1.3 * (params.vgb_high_v - params.vgb_low_v) / step
+    centre = table[code] - 0.5 * step
+    params.itail_vgb_v[:] = [min(max(middle + stretch * (v - centre), 0.0), params.vdd) for v in table]
+    dut._log.info("VGB %.3f V at code %d and %.3f V at code %d, window %.3f to %.3f V",
+                  settled_vgb(loop, code), code, settled_vgb(loop, code + 1), code + 1,
+                  params.vgb_low_v, params.vgb_high_v)
+
+    begin = loop.time
+    await loop.run(120e-6)
+    held = loop.since(begin)
+    changes = [(round((b.time - begin) * 1e6, 1), b.itail) for a, b in zip(held, held[1:])
+               if a.itail != b.itail]
+    low = [s for s in held if s.vgb < params.vgb_low_v]
+    dut._log.info("ITAIL steps %s; VGB under VGB_LO for %.1f of 120 us", changes,
+                  len(low) * 2 / params.f_ref * 1e6)
+    late = [t for t, _ in changes if t > 60]
+    loop.expect(not late, f"ITAIL still moving after 60 us: {len(changes)} steps, the last at "
+                f"{changes[-1][0] if changes else 0:.1f} us")
+    loop.expect(not held[-1].vgb_lo, f"VGB {held[-1].vgb:.3f} V under VGB_LO at the end")
+    loop.expect(all(s.locked for s in held), "lock lost while the tail moved")
+    loop.conclude()
+
+
+@cocotb.test()
+async def relock_walk(dut):
+    """Locked at tt, the oscillator pushed 200 MHz down until the output turns off: HOLD_VCTRL rises
+    and stays up from the loss to the first trial, HOLD_VGB stays down, the tail walks again from
+    its lowest code to the code of the settled table, and five trials come before the relock."""
+    loop, _ = await lock_from_reset(dut, "tt")
+    await settle_locked(loop, 2e-6)
+    kept = loop.samples[-1].itail
+    begin = loop.time
+    loop.plant.frequency_offset_hz = -200e6
+    sample = await loop.run(10e-6, until=lambda s: not s.en)
+    loop.plant.frequency_offset_hz = 0.0
+    if not loop.expect(sample is not None, "EN still on 10 us after the push"):
+        loop.conclude()
+    lost = sample.time
+    sample = await loop.run(40e-6, until=lambda s: s.locked)
+    if not loop.expect(sample is not None, "no relock within 40 us"):
+        loop.conclude()
+    relocked = sample.time
+    dut._log.info("loss at %.2f us, relock %.2f us later", (lost - begin) * 1e6, (relocked - lost) * 1e6)
+    await settle_locked(loop, 3e-6, "relock")
+    check_lock_point(loop, loop.samples[-1])
+
+    search = [s for s in loop.since(lost) if s.time <= relocked]
+    loop.expect(not any(s.hold_vgb for s in loop.since(begin)), "HOLD_VGB set by the relock")
+    loop.expect(any(s.state == REWALK_STATE for s in loop.since(begin) if s.time <= relocked),
+                "no clear of the tail before the walk")
+    found = walks(search)
+    if not loop.expect(len(found) == 1, f"{len(found)} walks in the relock"):
+        loop.conclude()
+    walk = found[0]
+    loop.expect(walk[0].itail == 0, f"the walk started at code {walk[0].itail}, from code {kept}")
+    check_walk(loop, walk)
+
+    # VCTRL held from the loss through the walk, then released once a trial
+    releases = loop.edges("hold_vctrl", False, search)
+    loop.expect(bool(releases) and releases[0] >= walk[-1].time, "VCTRL released before the walk ended")
+    held = [s for s in search if s.state not in LOCKED_STATES and s.time < (releases or [relocked])[0]]
+    loop.expect(all(s.hold_vctrl for s in held[2:]), "HOLD_VCTRL dropped between the loss and the first trial")
+    loop.expect(len(releases) >= 5, f"{len(releases)} trials before the relock, five expected")
     loop.conclude()
 
 

@@ -20,8 +20,10 @@ MONITOR_DELAY_S = 1.0e-9
 OUTPUTS = ("band", "itail", "track", "track_set", "hold_vctrl", "hold_vgb", "en", "duty_code", "chop",
            "locked", "cal_fail")
 
-# sequencer states with the loop locked
+# sequencer states: the walk, with the loop locked, and the tail's clear before a walk after lock
+WALK_STATE = 1
 LOCKED_STATES = (6, 7)
+REWALK_STATE = 10
 
 
 def params_folder():
@@ -33,6 +35,14 @@ def track_timing(dut):
     control = dut.track_control
     window = int(control.WINDOW_CYCLES.value)
     return int(control.WAIT_WINDOWS.value) * window, window
+
+
+def tail_timing(dut):
+    """The walk's settling wait, and the tracker's wait after a step and its window, in CLK62
+    periods, from the RTL's own parameters."""
+    control = dut.tail_control
+    window = int(control.TRACK_CYCLES.value)
+    return (int(control.WAIT_CYCLES.value), int(control.STEP_WAIT_WINDOWS.value) * window, window)
 
 
 @dataclass
@@ -88,6 +98,7 @@ class Loop:
         self.reset_periods = 0
         self.on_period = None
         self.last_track_step = None
+        self.last_tail_step = None
 
         # From one TRACK step to the earliest next: the wait and the window that decides it. The
         # wait must cover three of the set's time constants, or the tracker winds up.
@@ -98,6 +109,15 @@ class Loop:
             self.expect(wait_s >= 3 * self.params.track.tau_s,
                         f"TRACK's wait of {wait_s * 1e6:.1f} us is short of three time constants "
                         f"of {self.params.track.tau_s * 1e6:.2f} us")
+
+        # The walk's wait and the tail tracker's must cover three of the set's settling times.
+        self.walk_wait_periods, wait, window = tail_timing(dut)
+        self.tail_step_periods = wait + window
+        clk62_s = 2 / self.params.f_ref
+        for name, periods in (("walk", self.walk_wait_periods), ("tail tracker", wait)):
+            self.expect(periods * clk62_s >= 3 * self.params.vgb_settle_s,
+                        f"the {name}'s wait of {periods * clk62_s * 1e6:.2f} us is short of three "
+                        f"settling times of {self.params.vgb_settle_s * 1e6:.2f} us")
 
     # checks
     def expect(self, condition, message):
@@ -167,17 +187,31 @@ class Loop:
         self.expect(not (sample.locked and sample.cal_fail), "lock and CAL_FAIL together")
         if previous is None:
             return
-        cleared = sample.itail == 0 and sample.hold_vgb
+        cleared = sample.itail == 0 and (sample.hold_vgb or previous.state == REWALK_STATE)
         self.expect(abs(sample.itail - previous.itail) <= 1 or cleared,
                     f"ITAIL jumped {previous.itail} to {sample.itail}")
         if sample.hold_vgb and not previous.hold_vgb:
             recent_reset = any(s.reset for s in self.samples[-8:]) or sample.reset
             self.expect(recent_reset or self.allow_cold_start, "HOLD_VGB set again without a reset")
         self.check_track(sample, previous)
-        if sample.locked and previous.locked and sample.itail != previous.itail:
-            changes = [s for s in self.samples[-33:] if s.locked]
-            steps = sum(1 for a, b in zip(changes, changes[1:]) if a.itail != b.itail)
-            self.expect(steps == 0, "ITAIL stepped twice within 64 reference cycles")
+        self.check_tail(sample, previous)
+
+    def check_tail(self, sample, previous):
+        if not (sample.locked and previous.locked):
+            self.last_tail_step = None
+            return
+        if sample.itail == previous.itail:
+            return
+        self.last_tail_step = self.spaced(self.last_tail_step, self.tail_step_periods,
+                                          "ITAIL stepped again after {} periods, within the tracker's wait")
+
+    def spaced(self, last, periods, message):
+        """Checks a step's distance from the last one; returns this step's index."""
+        index = len(self.samples)
+        if last is not None:
+            gap = index - last
+            self.expect(gap >= periods, message.format(gap))
+        return index
 
     def check_track(self, sample, previous):
         if sample.track_set:
@@ -192,12 +226,8 @@ class Loop:
             return
         self.expect(abs(sample.track - previous.track) == 1,
                     f"TRACK jumped {previous.track} to {sample.track}")
-        index = len(self.samples)
-        if self.last_track_step is not None:
-            gap = index - self.last_track_step
-            self.expect(gap >= self.track_step_periods,
-                        f"TRACK stepped again after {gap} periods, within its wait")
-        self.last_track_step = index
+        self.last_track_step = self.spaced(self.last_track_step, self.track_step_periods,
+                                           "TRACK stepped again after {} periods, within its wait")
 
     allow_cold_start = False
 

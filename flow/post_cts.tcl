@@ -1,0 +1,9 @@
+# timing repair with the tree built
+set ::clock_tree_built 1
+source $::env(LOGIC_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+
+source $::env(LOGIC_PADDING)
+detailed_placement
+check_placement -verbose
