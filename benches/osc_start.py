@@ -52,6 +52,12 @@ MOST_CHUNKS = 64
 SETTLED_TOLERANCE = 5e-3
 STILL = 0.5e-3
 STATE_READ = 2 * CHUNK
+# The swing keeps falling after VGB has settled where a run starts at the top of VGB's range
+# (0.8 % over the read at ss, code 11), which the envelope figure would take for squegging. A
+# state is settled only once the tank's peak over the last half chunk has also moved less than
+# SWING_STILL in each of the last two chunks, so the read holds no settling. Its steady scatter
+# is about 0.2 mV.
+SWING_STILL = 1e-3
 # The kick that puts a tank started from a settled state at its swing overshoots it by up to
 # 0.24 V on the pair for a few nanoseconds (tt, code 7), a start that no state of the loop's
 # has, so such a run's stress counts from KICK_SETTLED.
@@ -545,6 +551,63 @@ def finish_window(job, prefix=""):
 
 # Settled states
 
+def settling_loop(vgb, tank, least, most, stop, chunk=CHUNK, step=STEP):
+    """ngspice control lines that resume a stopped transient chunk by chunk until VGB and the
+    swing have settled (state_deck), ending with the variables settled and next."""
+    recent = int(chunk / 2 / step)
+    return f"""let chunks = 0
+let settled = 0
+let last = 0
+let change = 0
+let swing_last = 0
+let swing_change = 1
+let swing_before = 1
+let next = {chunk:.6e}
+stop when time = {chunk:.6e}
+tran {step:g} {stop:.6e} 0 {step:g}
+while settled = 0
+  let n = length(time) - 1
+  let now = {vgb}[n]
+  let before = change
+  let change = now - last
+  let last = now
+  let first = n - {recent}
+  if first < 0
+    let first = 0
+  end
+  let swing = vecmax({tank[0]}[first,n] - {tank[1]}[first,n])
+  let swing_before = swing_change
+  let swing_change = swing - swing_last
+  let swing_last = swing
+  let chunks = chunks + 1
+  let vgb_settled = 0
+  if chunks > {least}
+    if abs(change) < {STILL:g}
+      let vgb_settled = 1
+    end
+    if vgb_settled = 0 and change * before > 0 and abs(change) < abs(before)
+      let ratio = change / before
+      if abs(change) * ratio / (1 - ratio) < {SETTLED_TOLERANCE:g}
+        let vgb_settled = 1
+      end
+    end
+    if vgb_settled = 1 and abs(swing_change) < {SWING_STILL:g} and abs(swing_before) < {SWING_STILL:g}
+      let settled = 1
+    end
+  end
+  if settled = 0 and chunks >= {most}
+    let settled = -1
+  end
+  if settled = 0
+    let next = next + {chunk:.6e}
+    delete all
+    stop when time = $&next
+    resume
+  end
+end
+"""
+
+
 def state_deck(band, code, state, temperature=None, track_code=None, probes=(),
                least=LEAST_CHUNKS, most=MOST_CHUNKS):
     """The oscillator at a tail code, run in chunks until VGB has settled, then the probes.
@@ -553,8 +616,10 @@ def state_deck(band, code, state, temperature=None, track_code=None, probes=(),
     VGB, the tail and the envelope node start at the state's settled values and
     a kick puts the tank at its swing. After each chunk the run estimates how
     far VGB has still to go from its last two changes (an exponential's
-    remainder) and stops once that is within SETTLED_TOLERANCE, or once VGB
-    moved less than STILL in a chunk. It stops unsettled after most chunks.
+    remainder) and takes VGB as settled once that is within SETTLED_TOLERANCE, or
+    once VGB moved less than STILL in a chunk. The run stops once VGB has settled
+    and the swing moved less than SWING_STILL in each of the last two chunks, or
+    unsettled after most chunks.
     """
     names = vectors()
     stop = most * CHUNK + sum(duration for _, duration in probes) + 10e-9
@@ -575,42 +640,7 @@ def state_deck(band, code, state, temperature=None, track_code=None, probes=(),
 .control
 set num_threads=1
 save {" ".join(names)}
-let chunks = 0
-let settled = 0
-let last = 0
-let change = 0
-let next = {CHUNK:.6e}
-stop when time = {CHUNK:.6e}
-tran {STEP:g} {stop:.6e} 0 {STEP:g}
-while settled = 0
-  let n = length(time) - 1
-  let now = v({VGB})[n]
-  let before = change
-  let change = now - last
-  let last = now
-  let chunks = chunks + 1
-  if chunks > {least}
-    if abs(change) < {STILL:g}
-      let settled = 1
-    end
-    if settled = 0 and change * before > 0 and abs(change) < abs(before)
-      let ratio = change / before
-      if abs(change) * ratio / (1 - ratio) < {SETTLED_TOLERANCE:g}
-        let settled = 1
-      end
-    end
-  end
-  if settled = 0 and chunks >= {most}
-    let settled = -1
-  end
-  if settled = 0
-    let next = next + {CHUNK:.6e}
-    delete all
-    stop when time = $&next
-    resume
-  end
-end
-echo "settled $&settled $&next"
+{settling_loop(f'v({VGB})', [f'v({node})' for node in TANK], least, most, stop)}echo "settled $&settled $&next"
 {"".join(line + chr(10) for line in steps)}wrdata @DATA@ {" ".join(names)}
 .endc"""
     return deck("oscillator settling at a tail code", "\n".join(lines) + control)

@@ -45,13 +45,8 @@ set_false_path -hold -from $monitors
 # The RTL treats FB and CLK62 as unrelated, so no edge of one is timed against the other. The
 # Gray count and the lost flag go from FB to CLK62's synchronisers, and the heartbeat back: one
 # FB period bounds each, so that the Gray bits arrive within one count of each other. The same
-# bound holds the lost flag's gate on EN and LOCKED.
+# bound holds the lost flag's gate on the EN and LOCKED pins.
 set_max_delay $fb_period -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk62]
 set_max_delay $fb_period -ignore_clock_latency -from [get_clocks clk62] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks clk62]
 set_false_path -hold -from [get_clocks clk62] -to [get_clocks fb]
-
-# LOCKED in the status register carries FB's lost flag without a synchroniser, so the bus master
-# samples that bit asynchronously whatever its delay. It is held to one CLK62 period less the
-# master's budget, for which the FB bound above leaves no room.
-set_max_delay $period -ignore_clock_latency -from [get_clocks fb] -to $apb_outputs

@@ -71,6 +71,7 @@ module antclk_logic (
   logic       tail_limit;
   logic       running;
   logic       locked_q;
+  logic       status_locked;
   logic       duty_done;
   logic       drift_event;
   logic       loss_event;
@@ -208,7 +209,7 @@ module antclk_logic (
     .itail       (itail),
     .track_code  (track),
     .duty_code   (duty_code),
-    .locked      (locked),
+    .locked      (status_locked),
     .cal_fail    (cal_fail),
     .duty_done   (duty_done),
     .tail_limit  (tail_limit),
@@ -221,5 +222,8 @@ module antclk_logic (
   // Gate the output from the FB domain as well, since a lost reference stops the sequencer.
   assign en     = locked_q && !ref_lost_fb;
   assign locked = locked_q && !ref_lost_fb;
+
+  // STATUS reads the lost flag after its synchroniser, since the bus samples it on CLK62.
+  assign status_locked = locked_q && !ref_lost;
 
 endmodule

@@ -1,4 +1,6 @@
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -363,3 +365,77 @@ def test_settled_read_leaves_out_the_kick():
     start = osc_start.settled_read_start(times[-1], "5")
     at_rest, _ = osc_start.device_stress(times, values, start, times[-1])
     assert at_rest["pair_vdg_v"] == pytest.approx(1.8, abs=5e-3)
+
+
+# The settling loop run in ngspice on sources with a known settling
+
+TOY_CHUNK = 64e-9
+TOY_STEP = 50e-12
+
+
+def toy_settling(tmp_path, vgb_tau, swing_tau, swing_ripple=0.0, most=12):
+    """Chunk at which the loop stops on VGB = 1.2 + 0.3 exp(-t / vgb_tau) and a 1 GHz tank of
+    amplitude 1 + 0.1 exp(-t / swing_tau), with an optional 300 ns ripple on the amplitude. A
+    missing ngspice fails the test."""
+    amplitude = f"(1 + 0.1 * exp(-time / {swing_tau:g}) + {swing_ripple:g} * sin(2 * pi * time / 300n))"
+    stop = most * TOY_CHUNK + 1e-9
+    loop = osc_start.settling_loop("v(vgb)", ["v(tp)", "v(tn)"], 1, most, stop,
+                                   chunk=TOY_CHUNK, step=TOY_STEP)
+    deck = tmp_path / "toy.sp"
+    deck.write_text(f"""settling loop on known waves
+bvgb vgb 0 v = 1.2 + 0.3 * exp(-time / {vgb_tau:g})
+btp tp 0 v = 0.9 + 0.5 * {amplitude} * sin(2 * pi * 1e9 * time)
+btn tn 0 v = 0.9 - 0.5 * {amplitude} * sin(2 * pi * 1e9 * time)
+rvgb vgb 0 1k
+rtp tp 0 1k
+rtn tn 0 1k
+.control
+set num_threads=1
+{loop}echo "settled $&settled $&next"
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=120)
+    flag, moment = re.findall(r"^settled\s+(\S+)\s+(\S+)", result.stdout, flags=re.M)[-1]
+    return float(flag), round(float(moment) / TOY_CHUNK)
+
+
+def expected_chunk(vgb_tau, swing_tau):
+    """The same rule worked by hand: VGB's exponential remainder or stillness, and the peak
+    differential (the amplitude) still to within SWING_STILL over two chunks."""
+    def vgb(k):
+        return 1.2 + 0.3 * np.exp(-k * TOY_CHUNK / vgb_tau) if k > 0 else 0.0
+
+    def swing(k):
+        # the peak of a decaying swing over the last half chunk comes at the half's start
+        return 1 + 0.1 * np.exp(-(k - 0.5) * TOY_CHUNK / swing_tau) if k > 0 else 0.0
+
+    for k in range(2, 40):
+        change, before = vgb(k) - vgb(k - 1), vgb(k - 1) - vgb(k - 2)
+        ratio = change / before if before else 0.0
+        vgb_done = abs(change) < osc_start.STILL or (
+            0 < ratio < 1 and abs(change) * ratio / (1 - ratio) < osc_start.SETTLED_TOLERANCE)
+        swing_done = all(abs(swing(j) - swing(j - 1)) < osc_start.SWING_STILL
+                         for j in (k, k - 1))
+        if vgb_done and swing_done:
+            return k
+    raise AssertionError("the toy never settles")
+
+
+@pytest.mark.parametrize("vgb_tau, swing_tau", [(40e-9, 40e-9), (40e-9, 150e-9)])
+def test_settling_loop_waits_for_vgb_and_swing(tmp_path, vgb_tau, swing_tau):
+    flag, chunk = toy_settling(tmp_path, vgb_tau, swing_tau)
+    assert flag == 1
+    assert chunk == expected_chunk(vgb_tau, swing_tau)
+
+
+def test_slow_swing_holds_the_run_after_vgb(tmp_path):
+    _, fast = toy_settling(tmp_path, 40e-9, 40e-9)
+    _, slow = toy_settling(tmp_path, 40e-9, 150e-9)
+    assert slow > fast + 1
+
+
+def test_rippling_swing_never_settles(tmp_path):
+    flag, chunk = toy_settling(tmp_path, 40e-9, 40e-9, swing_ripple=0.02, most=10)
+    assert flag == -1 and chunk == 10
