@@ -106,6 +106,21 @@ def average(time, value, start, stop):
     return charge(time, value, start, stop) / (stop - start)
 
 
+def settled_value(time, wave, reads, width, still):
+    """The value that a wave settles to and its time constant, through one exponential from its
+    averages over width before three equally spaced reads. A wave that moves by less than still
+    between the last two reads, or that does not decay toward one value, gives its last average
+    and no time constant."""
+    if not np.isclose(reads[2] - reads[1], reads[1] - reads[0]) or reads[1] <= reads[0]:
+        raise ValueError(f"the reads {reads} are not equally spaced")
+    first, middle, last = (average(time, wave, read - width, read) for read in reads)
+    early, late = first - middle, middle - last
+    if abs(late) < still or early * late <= 0 or abs(late) >= abs(early):
+        return float(last), None
+    ratio = late / early
+    return float(last - late * ratio / (1 - ratio)), float((reads[1] - reads[0]) / -np.log(ratio))
+
+
 def mean_power(time, current, vdd, start, stop):
     """Supply power averaged over [start, stop].
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from antclk import measure, slots
+from antclk import measure, oscillator, slots
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -28,12 +28,21 @@ TRACK_CODE = 16
 OFFSETS = np.logspace(4, 8, 41)
 REPORT_OFFSET = 1e6
 
-# tail trim and band choice
+# provisional tail trim and band choice
 TRIM_BAND = 7
 TRIM_RUN = 200e-9
 TRIM_STEP = 5e-12
 BAND_WARMUP = 30e-9
 BAND_DWELL = 8e-9
+# Each tail code on the lock band is held from a settled state. VGB settles with a time
+# constant of up to about 0.5 us, so the settled VGB comes through one exponential from three
+# averages 100 ns apart at the run's end.
+TAIL_RUN = 400e-9
+TAIL_READS = (200e-9, 300e-9, 400e-9)
+TAIL_READ = 10e-9
+TAIL_STILL = 1e-3
+TAIL_VECTORS = ["v(tp)", "v(tn)", "v(xvco.vgb)", "v(xvco.xcore.tail)", "v(xvco.xenv.env)",
+                "v(xvco.xenv.vlo)", "v(xvco.xenv.vhi)"]
 
 # kicks
 SETTLE = 30e-9
@@ -609,7 +618,8 @@ def supply(header):
 
 
 def trim_tail(runner, vctrl=VCTRL_MIDDLE):
-    """ITAIL code whose settled VGB sits inside the window of VGB_LO and VGB_HI.
+    """A provisional ITAIL code on TRIM_BAND, for the band choice: a binary search on the flags
+    at the end of a short run from the hold's release.
 
     VGB_HI says the swing is short with VGB near the supply, so the tail
     needs more current; VGB_LO says the tail is squeezed, so it needs less.
@@ -631,36 +641,127 @@ def trim_tail(runner, vctrl=VCTRL_MIDDLE):
         step //= 2
 
 
-def choose_band(runner, itail, state, swing=1.2):
-    """Band nearest 4.000 GHz at VCTRL 0.9 V, and the VCTRL that should put it there."""
-    steps = [(0.0, 0)] + [(BAND_WARMUP + (k - 1) * BAND_DWELL, k) for k in range(1, 16)]
+def band_run(runner, name, bands, vctrl, itail, state, swing):
+    """Each band's frequency at one VCTRL, the bands in turn in one run from a settled state."""
+    steps = [(0.0, bands[0])] + [(BAND_WARMUP + (k - 1) * BAND_DWELL, band)
+                                 for k, band in enumerate(bands) if k > 0]
     kick = [("tp:tn", 0.0, runner.tank_charge(swing))]
-    body = runner.oscillator(steps, itail, VCTRL_MIDDLE, ic=state, kicks=kick)
-    stop = BAND_WARMUP + 15 * BAND_DWELL
-    times, values = runner.transient("bands", body, ["v(tp)", "v(tn)"], stop, TRIM_STEP)
+    body = runner.oscillator(steps, itail, vctrl, ic=state, kicks=kick)
+    stop = BAND_WARMUP + (len(bands) - 1) * BAND_DWELL
+    times, values = runner.transient(name, body, ["v(tp)", "v(tn)"], stop, TRIM_STEP,
+                                     group="bands")
     edges = measure.crossings(times, values["v(tp)"] - values["v(tn)"], 0.0)
-    frequencies = []
-    for band in range(16):
-        end = BAND_WARMUP + band * BAND_DWELL
-        frequencies.append(measure.frequency(edges[(edges > end - BAND_DWELL / 2) & (edges < end)]))
-    frequencies = np.array(frequencies)
-    band = int(np.argmin(np.abs(frequencies - F_TARGET)))
-    vctrl = float(np.clip(VCTRL_MIDDLE + (F_TARGET - frequencies[band]) / KVCO_GUESS,
-                          *VCTRL_RANGE))
-    return band, vctrl, frequencies
+    frequencies = {}
+    for k, band in enumerate(bands):
+        end = BAND_WARMUP + k * BAND_DWELL
+        frequencies[band] = measure.frequency(edges[(edges > end - BAND_DWELL / 2) & (edges < end)])
+    return frequencies
+
+
+@dataclass
+class BandChoice:
+    """The lock band, its lock VCTRL, every band at 0.9 V and the candidates' lock VCTRLs."""
+    band: int
+    vctrl: float
+    at_middle: dict
+    locks: dict
+    at_second: dict
+
+
+def choose_band(runner, itail, state, swing=1.2):
+    """The band whose lock VCTRL lies nearest 0.9 V (oscillator.lock_band), and that VCTRL:
+    every band at 0.9 V in one run, then the band nearest 4.000 GHz there and its neighbours at
+    oscillator.SECOND_VCTRL in another."""
+    at_middle = band_run(runner, "bands", list(range(16)), VCTRL_MIDDLE, itail, state, swing)
+    candidates = oscillator.lock_candidates(at_middle, F_TARGET)
+    second = oscillator.SECOND_VCTRL
+    at_second = band_run(runner, "bands_second", candidates, second, itail, state, swing)
+    band, locks = oscillator.lock_band(
+        {b: {VCTRL_MIDDLE: at_middle[b], second: at_second[b]} for b in candidates}, F_TARGET)
+    vctrl = float(np.clip(locks[band], *VCTRL_RANGE))
+    return BandChoice(band, vctrl, at_middle, locks, at_second)
+
+
+@dataclass
+class TailRun:
+    """One tail code held on a band: settled VGB, the window's references, the state for runs
+    that start from it, and the swing."""
+    code: int
+    vgb: float
+    low: float
+    high: float
+    state: dict
+    swing: float
+
+
+def tail_run(runner, band, code, vctrl, start):
+    """One tail code held on the band at vctrl from a settled state (a TailRun or an
+    OperatingPoint)."""
+    kick = [("tp:tn", 0.0, runner.tank_charge(start.swing))]
+    body = runner.oscillator(band, code, vctrl, ic=start.state, kicks=kick)
+    times, values = runner.transient(f"tail_band{band}_code{code}", body, TAIL_VECTORS, TAIL_RUN,
+                                     TRIM_STEP, group="tail")
+
+    def last(node):
+        return measure.average(times, values[f"v({node})"], TAIL_RUN - TAIL_READ, TAIL_RUN)
+    vgb, _ = measure.settled_value(times, values["v(xvco.vgb)"], TAIL_READS, TAIL_READ,
+                                   TAIL_STILL)
+    state = {"vgb": vgb, "xcore.tail": last("xvco.xcore.tail"), "xenv.env": last("xvco.xenv.env")}
+    swing = measure.peak_amplitude(times, values["v(tp)"] - values["v(tn)"],
+                                   TAIL_RUN - TAIL_READ, TAIL_RUN)
+    return TailRun(code, vgb, last("xvco.xenv.vlo"), last("xvco.xenv.vhi"), state, swing)
+
+
+def held_tail(runner, band, vctrl, guess, start):
+    """The tail code that the tracker holds on the band (oscillator.tracker_code), and every
+    code run there.
+
+    The guess and the code below it run first, side by side, from start; each code that the
+    rule still needs then runs from its nearest measured neighbour's settled state.
+    """
+    runs = {}
+    wanted = [guess - 1, guess] if guess > 0 else [0, 1]
+    while True:
+        sources = {code: runs[min(runs, key=lambda measured: abs(measured - code))] if runs
+                   else start for code in wanted}
+        with ThreadPoolExecutor(max_workers=len(wanted)) as pool:
+            found = pool.map(lambda code: tail_run(runner, band, code, vctrl, sources[code]),
+                             wanted)
+            runs.update({run.code: run for run in found})
+        low = float(np.mean([run.low for run in runs.values()]))
+        high = float(np.mean([run.high for run in runs.values()]))
+        code, wanted = oscillator.tracker_code({c: run.vgb for c, run in runs.items()}, low, high)
+        if code is not None:
+            return code, runs, (low, high)
+
+
+@dataclass
+class Settled:
+    """The operating point and how the bench found it."""
+    point: OperatingPoint
+    in_window: bool
+    window: tuple
+    provisional: int
+    choice: BandChoice
+    tails: dict
 
 
 def settle(runner):
-    """Tail trim and band choice, as the logic would leave them."""
-    itail, in_window, state = trim_tail(runner)
-    band, vctrl, frequencies = choose_band(runner, itail, state)
-    return OperatingPoint(band, itail, vctrl, state), in_window, frequencies
+    """The lock band, found at a provisional tail trimmed on TRIM_BAND, then the tail code that
+    the tracker holds on it at the band's lock VCTRL, as the logic would leave them."""
+    provisional, _, state = trim_tail(runner)
+    choice = choose_band(runner, provisional, state)
+    start = OperatingPoint(choice.band, provisional, choice.vctrl, state)
+    code, tails, window = held_tail(runner, choice.band, choice.vctrl, provisional, start)
+    held = tails[code]
+    point = OperatingPoint(choice.band, code, choice.vctrl, held.state, held.swing)
+    in_window = bool(window[0] <= held.vgb <= window[1])
+    return Settled(point, in_window, window, provisional, choice, tails)
 
 
 def operating_point(run_dir, header, netlist, vdd=None):
-    """The oscillator's settled state at this corner, from its own tail trim and band choice."""
-    point, _, _ = settle(Runner(run_dir, header, netlist, vdd))
-    return point
+    """The oscillator's settled state at this corner, from its own band choice and tail."""
+    return settle(Runner(run_dir, header, netlist, vdd)).point
 
 
 # ISF runs

@@ -181,6 +181,84 @@ def bands_between(frequencies, target, lowest=0, highest=15):
     return [band for band in range(first, last + 1) if band not in dict(measured)]
 
 
+# Lock band: the logic keeps the band whose VCTRL at 4 GHz lies nearest the middle of the
+# monitor's window
+LOCK_MIDDLE = 0.9
+# the candidate bands' second VCTRL level, for each one's lock VCTRL
+SECOND_VCTRL = 1.0
+
+
+def lock_vctrl(points, target):
+    """VCTRL at which a band's f(VCTRL) meets the target, from {vctrl: hertz} at two or more
+    levels: straight between the two levels either side of it, or through the two end levels
+    nearest it where it lies beyond them."""
+    if len(points) < 2:
+        raise MeasureError("a band's lock VCTRL needs its frequency at two or more VCTRL levels")
+    pairs = sorted((float(level), float(value)) for level, value in points.items())
+    vctrl = np.array([level for level, _ in pairs])
+    frequency = np.array([value for _, value in pairs])
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))
+            and np.all(frequency > 0)):
+        raise MeasureError("a VCTRL level or band frequency that is not a positive number")
+    moves = np.diff(frequency)
+    if not (np.all(moves > 0) or np.all(moves < 0)) or not np.all(np.diff(vctrl) > 0):
+        raise MeasureError("the band's frequency is not monotonic in VCTRL")
+    sign = np.sign(moves[0])
+    index = int(np.clip(np.searchsorted(sign * frequency, sign * target), 1, vctrl.size - 1))
+    low, high = index - 1, index
+    return float(vctrl[low] + (target - frequency[low]) * (vctrl[high] - vctrl[low])
+                 / (frequency[high] - frequency[low]))
+
+
+def lock_band(curves, target, middle=LOCK_MIDDLE, span=None):
+    """The band whose lock VCTRL lies nearest middle, and each band's lock VCTRL, from
+    {band: {vctrl: hertz}}.
+
+    A band whose lock VCTRL lies outside span (low, high), where given, does not reach the
+    target there and is not kept. Of two bands equally near, the lower code is kept.
+    """
+    if not curves:
+        raise MeasureError("no band curves")
+    locks = {int(band): lock_vctrl(points, target) for band, points in curves.items()}
+    reached = {band: lock for band, lock in locks.items()
+               if span is None or span[0] <= lock <= span[1]}
+    if not reached:
+        raise MeasureError(f"no band reaches {target / 1e9:.4f} GHz"
+                           + (f" over {span[0]:g} to {span[1]:g} V" if span else ""))
+    return min(reached, key=lambda band: (abs(reached[band] - middle), band)), locks
+
+
+def lock_candidates(frequencies, target, lowest=0, highest=15):
+    """The band nearest the target at LOCK_MIDDLE and its neighbours, from {band: hertz}: the
+    bands whose lock VCTRL the rule compares, as the loop bench sweeps them."""
+    nearest = nearest_band(frequencies, target)
+    return [band for band in (nearest - 1, nearest, nearest + 1) if lowest <= band <= highest]
+
+
+def tracker_code(vgbs, low, high, lowest=0, highest=15):
+    """The tail code that the start's search keeps and the tracker holds, from each measured
+    code's settled VGB, and the codes still to measure before it is known.
+
+    The search keeps the lowest code whose VGB is not above high and steps back once where
+    that code's VGB is below low. Returns (code, []) once the measured codes decide it, or
+    (None, codes to measure).
+    """
+    if not vgbs:
+        raise MeasureError("no settled code")
+    if not all(np.isfinite(vgb) for vgb in vgbs.values()):
+        raise MeasureError("a settled VGB that is not a number")
+    not_high = [code for code, vgb in vgbs.items() if vgb <= high]
+    if not not_high:
+        top = max(vgbs)
+        return (highest, []) if top == highest else (None, [top + 1])
+    code = min(not_high)
+    if code > lowest and code - 1 not in vgbs:
+        return None, [code - 1]
+    if vgbs[code] < low and code > lowest:
+        return code - 1, []
+    return code, []
+
+
 def track_margins(cold_hz, hot_hz, track_spans, search_offsets):
     """Drift and TRACK's margin on each side, in hertz.
 

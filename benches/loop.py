@@ -12,7 +12,7 @@ from decks import (BENCH_ERRORS, BIAS_OUTPUTS, EDGE, F_REF, REF_PERIOD, band_sou
                    code_sources, deck, env, finish, finish_levels, forced_vctrl, gate_bias_hold,
                    half, launch, oscillator_loads, print_cost, pwl, run_bench, run_dir, steps,
                    supplies, TAIL_BITS, track_sources, transient, vdd)
-from antclk import measure
+from antclk import measure, oscillator
 from antclk.pump import window_delay
 from antclk.model import (Params, ParamsError, departure_pct,
                           filter_from_impedance, pump_from_pulses, step_response)
@@ -128,17 +128,8 @@ def start_code():
 
 
 def settled_value(times, wave, reads=TAIL_READS, width=WARM_READ):
-    """The value that a wave settles to and its time constant, through one exponential from its
-    averages over width before three equally spaced reads. A wave that has settled, or that does
-    not decay toward one value, gives its last average and no time constant."""
-    if not np.isclose(reads[2] - reads[1], reads[1] - reads[0]) or reads[1] <= reads[0]:
-        raise ValueError(f"the reads {reads} are not equally spaced")
-    first, middle, last = (measure.average(times, wave, read - width, read) for read in reads)
-    early, late = first - middle, middle - last
-    if abs(late) < SETTLED_MOVE or early * late <= 0 or abs(late) >= abs(early):
-        return float(last), None
-    ratio = late / early
-    return float(last - late * ratio / (1 - ratio)), float((reads[1] - reads[0]) / -np.log(ratio))
+    """VGB's settled value and time constant from a tail run (measure.settled_value)."""
+    return measure.settled_value(times, wave, reads, width, SETTLED_MOVE)
 
 
 def settling_time(times, wave, final):
@@ -276,18 +267,13 @@ def band_frequencies(job):
                header="band,f_hz", delimiter=",", comments="")
     return at_middle, settled_state(times, values, times[-1])
 def nearest_middle(vctrl, curves):
-    """Band whose lock VCTRL is nearest 0.9 V, and that VCTRL, from each band's curve."""
-    best = None
-    for band, curve in curves.items():
-        if not curve.min() <= F_TARGET <= curve.max():
-            continue
-        lock, _ = lock_point(vctrl, curve)
-        if best is None or abs(lock - 0.9) < abs(best[1] - 0.9):
-            best = (band, lock)
-    if best is None:
-        raise measure.MeasureError("neither neighbouring band reaches 4 GHz over "
-                                   f"{vctrl[0]:g} to {vctrl[-1]:g} V")
-    return best
+    """Band whose lock VCTRL is nearest 0.9 V, and that VCTRL, from each band's curve
+    (oscillator.lock_band); a band that does not reach 4 GHz over the curve is not kept."""
+    band, locks = oscillator.lock_band({b: dict(zip(vctrl, curve)) for b, curve in curves.items()},
+                                       F_TARGET, span=(vctrl[0], vctrl[-1]))
+    for candidate in sorted(locks):
+        print(f"# band {candidate}: lock VCTRL {locks[candidate]:.3f} V")
+    return band, locks[band]
 
 
 def nearest_band(at_middle):

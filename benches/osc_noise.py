@@ -4,7 +4,7 @@
 import numpy as np
 
 from decks import env, print_cost, run_bench, run_dir, vdd
-from antclk import measure, noise
+from antclk import measure, noise, oscillator
 
 
 def slug(name):
@@ -14,11 +14,23 @@ def slug(name):
 def main():
     runner = noise.Runner(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
 
-    point, in_window, bands = noise.settle(runner)
+    settled = noise.settle(runner)
+    point, choice = settled.point, settled.choice
+    print(f"osc_provisional_itail = {settled.provisional}")
+    for band, frequency in sorted(choice.at_middle.items()):
+        print(f"# band {band}: {frequency / 1e9:.4f} GHz at {noise.VCTRL_MIDDLE:g} V")
+    for band, lock in sorted(choice.locks.items()):
+        print(f"# band {band}: {choice.at_second[band] / 1e9:.4f} GHz at "
+              f"{oscillator.SECOND_VCTRL:g} V, lock VCTRL {lock:.3f} V")
+    low, high = settled.window
+    print(f"# VGB window {low:.4f} to {high:.4f} V")
+    for code, tail in sorted(settled.tails.items()):
+        print(f"# band {point.band}, tail code {code}: VGB {tail.vgb:.4f} V, "
+              f"swing {tail.swing:.4f} V")
     print(f"osc_itail = {point.itail}")
-    print(f"osc_itail_in_window = {int(in_window)}")
+    print(f"osc_itail_in_window = {int(settled.in_window)}")
     print(f"osc_band = {point.band}")
-    print(f"osc_band_ghz_at_0v9 = {bands[point.band] / 1e9:.4f}")
+    print(f"osc_band_ghz_at_0v9 = {choice.at_middle[point.band] / 1e9:.4f}")
     print(f"osc_vctrl_v = {point.vctrl:.3f}")
     for node, value in point.state.items():
         print(f"osc_{node.split('.')[-1]}_v = {value:.4f}")

@@ -82,6 +82,7 @@ SHORT_KICK_WIDTH = 100e-12
 KICK_PER_VOLT = 13e-3
 # the lock band search's first round: a band in each quarter of the bank
 FIRST_BANDS = (3, 7, 11)
+SECOND_VCTRL = oscillator.SECOND_VCTRL
 
 # a 1 mV differential kick stands in for the noise that the transient lacks
 KICK_VOLTS = 1e-3
@@ -428,23 +429,53 @@ def short_runs(jobs, workers=2):
 
 
 def lock_band(temperature):
-    """The band nearest TARGET at VCTRL 0.9 V and the given temperature, measured in rounds of
-    short runs: a band in each quarter, then the bands between the two that bracket the
-    target."""
+    """The band whose lock VCTRL lies nearest 0.9 V at the given temperature, the loop's rule
+    (oscillator.lock_band), from short runs.
+
+    Each band's frequency at 0.9 V comes in rounds: a band in each quarter, then the bands
+    between the two that bracket the target. The band nearest the target there and its
+    neighbours, the bands that the loop sweeps, then run at SECOND_VCTRL too, and each one's
+    lock VCTRL is taken through its two levels.
+    """
     middle = (LOWEST_CODE + HIGHEST_CODE) // 2
     # VGB at the middle of its window, the tail a gate drop below
     bias_state = (1.2, 0.8, 0.55)
-    measured = {}
+
+    def run(pairs):
+        jobs = [(f"band{band}_{temperature:g}c" if vctrl == VCTRL
+                 else f"band{band}_v{vctrl * 100:03.0f}_{temperature:g}c",
+                 short_deck(temperature, band, middle, vctrl, TRACK_CENTRE, bias_state))
+                for band, vctrl in pairs]
+        return dict(zip(pairs, short_runs(jobs)))
+
+    # every band needed at 0.9 V
+    at_middle = {}
     bands = list(FIRST_BANDS)
     while bands:
-        jobs = [(f"band{band}_{temperature:g}c", short_deck(temperature, band, middle, VCTRL,
-                                                            TRACK_CENTRE, bias_state))
-                for band in bands[:2]]
-        measured.update(zip(bands[:2], short_runs(jobs)))
-        bands = oscillator.bands_between(measured, TARGET)
-    for band, frequency in sorted(measured.items()):
-        print(f"# band {band} at {temperature:g} C: {frequency / 1e9:.4f} GHz")
-    return oscillator.nearest_band(measured, TARGET)
+        found = run([(band, VCTRL) for band in bands[:2]])
+        at_middle.update({band: value for (band, _), value in found.items()})
+        bands = oscillator.bands_between(at_middle, TARGET)
+    nearest = oscillator.nearest_band(at_middle, TARGET)
+    candidates = oscillator.lock_candidates(at_middle, TARGET)
+
+    # the candidates at the second level
+    found = run([(band, VCTRL) for band in candidates if band not in at_middle]
+                + [(band, SECOND_VCTRL) for band in candidates])
+    at_middle.update({band: value for (band, vctrl), value in found.items() if vctrl == VCTRL})
+    curves = {band: {VCTRL: at_middle[band], SECOND_VCTRL: found[(band, SECOND_VCTRL)]}
+              for band in candidates}
+    band, locks = oscillator.lock_band(curves, TARGET)
+    for measured, frequency in sorted(at_middle.items()):
+        print(f"# band {measured} at {temperature:g} C: {frequency / 1e9:.4f} GHz at "
+              f"{VCTRL:g} V")
+    for candidate in candidates:
+        print(f"# band {candidate} at {temperature:g} C: "
+              f"{curves[candidate][SECOND_VCTRL] / 1e9:.4f} GHz at {SECOND_VCTRL:g} V, "
+              f"lock VCTRL {locks[candidate]:.3f} V")
+    print(f"# lock band {band} at {temperature:g} C; band {nearest} is nearest "
+          f"{TARGET / 1e9:g} GHz at {VCTRL:g} V")
+    print(f"lock_band_vctrl_v = {locks[band]:.4f}")
+    return band
 
 
 # VGB window
@@ -683,25 +714,8 @@ def read_state(name, job, code, came_from):
 
 
 def tracker_code(vgbs, low, high):
-    """The code that the tail search keeps and the tracker holds, from each measured code's
-    settled VGB, and the codes still to measure before it is known.
-
-    The search keeps the lowest code whose VGB is not above high and steps back once where
-    that code's VGB is below low. Returns (code, []) once the measured codes decide it, or
-    (None, codes to measure).
-    """
-    if not vgbs:
-        raise measure.MeasureError("no settled code")
-    not_high = [code for code, vgb in vgbs.items() if vgb <= high]
-    if not not_high:
-        top = max(vgbs)
-        return (HIGHEST_CODE, []) if top == HIGHEST_CODE else (None, [top + 1])
-    code = min(not_high)
-    if code > LOWEST_CODE and code - 1 not in vgbs:
-        return None, [code - 1]
-    if vgbs[code] < low and code > LOWEST_CODE:
-        return code - 1, []
-    return code, []
+    """The code that the tracker holds (oscillator.tracker_code) over this bench's codes."""
+    return oscillator.tracker_code(vgbs, low, high, LOWEST_CODE, HIGHEST_CODE)
 
 
 def window_state(vgb, window):

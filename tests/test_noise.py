@@ -339,3 +339,51 @@ def test_track_sources_land_on_kicked_nodes():
     assert [s.copies for s in track[1:5]] == [2, 2, 2, 2]
     with pytest.raises(noise.NoiseError):
         noise.fixture(ladder, 0, NETLIST, {})
+
+
+# Lock band and held tail
+
+def fake_tail(table, ran, window=(1.02, 1.35)):
+    def run(runner, band, code, vctrl, start):
+        ran.append((band, code, start.state["from"]))
+        return noise.TailRun(code, table[code], *window, {"from": code}, 0.6)
+    return run
+
+
+def test_held_tail_walks_to_the_code_the_tracker_holds(monkeypatch):
+    # code 9 above the window, 10 inside: 10 is held, whichever side the guess is on
+    table = {code: 1.80 - 0.04 * code if code < 10 else 1.20 - 0.3 * (code - 10)
+             for code in range(16)}
+    for guess in (7, 12):
+        ran = []
+        monkeypatch.setattr(noise, "tail_run", fake_tail(table, ran))
+        start = noise.OperatingPoint(2, guess, 0.8, {"from": "provisional"})
+        code, runs, window = noise.held_tail(None, 2, 0.8, guess, start)
+        assert code == 10
+        assert window == (1.02, 1.35)
+        assert {9, 10} <= set(runs)
+        assert all(band == 2 for band, _, _ in ran)
+        assert ran[0][2] == "provisional"
+
+
+def test_held_tail_steps_back_below_the_window(monkeypatch):
+    table = {code: 1.50 if code <= 5 else 0.95 for code in range(16)}
+    monkeypatch.setattr(noise, "tail_run", fake_tail(table, []))
+    start = noise.OperatingPoint(2, 6, 0.8, {"from": "provisional"})
+    code, _, _ = noise.held_tail(None, 2, 0.8, 6, start)
+    assert code == 5
+
+
+def test_choose_band_keeps_the_band_whose_lock_vctrl_is_nearest_the_middle(monkeypatch):
+    # band 6 is nearer 4 GHz at 0.9 V but gentler: band 5 locks nearer 0.9 V
+    middle = {band: 4.6e9 - 0.1e9 * band for band in range(16)}
+    middle[5], middle[6] = 4.012e9, 3.995e9
+    second = {5: 4.032e9, 6: 3.997e9, 7: 3.92e9}
+
+    def fake_run(runner, name, bands, vctrl, itail, state, swing):
+        return {band: (middle if vctrl == noise.VCTRL_MIDDLE else second)[band] for band in bands}
+    monkeypatch.setattr(noise, "band_run", fake_run)
+    choice = noise.choose_band(None, 8, {})
+    assert sorted(choice.locks) == [5, 6, 7]
+    assert choice.band == 5
+    assert choice.vctrl == pytest.approx(0.84, abs=1e-9)

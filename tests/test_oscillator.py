@@ -218,3 +218,84 @@ def test_track_margins_take_the_worse_end_in_either_order():
 def test_track_margins_refuse_missing_or_garbled_figures(spans, offsets):
     with pytest.raises(MeasureError):
         oscillator.track_margins(4.04e9, 3.97e9, spans, offsets)
+
+
+# The lock band's rule
+
+def test_lock_vctrl_between_and_beyond_two_levels():
+    # 100 MHz/V rising, 4 GHz at 0.95 V
+    points = {0.9: 3.995e9, 1.0: 4.005e9}
+    assert oscillator.lock_vctrl(points, 4e9) == pytest.approx(0.95, abs=1e-9)
+    # falling, 4 GHz beyond the levels at 0.7 V
+    assert oscillator.lock_vctrl({0.9: 3.98e9, 1.0: 3.97e9}, 4e9) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_lock_vctrl_of_a_curve_takes_the_segment_around_the_target():
+    vctrl = np.round(np.arange(0.4, 1.401, 0.05), 2)
+    curve = 3.9e9 + 2e8 * (vctrl - 0.4) ** 2
+    expected = 0.4 + np.sqrt(0.5)
+    points = dict(zip(vctrl, curve))
+    assert oscillator.lock_vctrl(points, 4e9) == pytest.approx(expected, abs=2e-3)
+
+
+def test_steeper_band_wins_over_the_band_nearer_at_the_middle_in_both_orders():
+    # band 4 is 5 MHz from 4 GHz at 0.9 V but gains 20 MHz/V: it locks at 1.15 V; band 5 is
+    # 10 MHz away at 200 MHz/V and locks at 0.85 V
+    gentle = {0.9: 3.995e9, 1.0: 3.997e9}
+    steep = {0.9: 4.010e9, 1.0: 4.030e9}
+    for curves in ({4: gentle, 5: steep}, {5: steep, 4: gentle}):
+        band, locks = oscillator.lock_band(curves, 4e9)
+        assert band == 5
+        assert locks[4] == pytest.approx(1.15, abs=1e-9)
+        assert locks[5] == pytest.approx(0.85, abs=1e-9)
+    assert oscillator.nearest_band({4: 3.995e9, 5: 4.010e9}, 4e9) == 4
+
+
+def test_lock_band_leaves_out_a_band_that_does_not_reach_the_target_over_its_span():
+    curves = {1: {0.4: 4.05e9, 1.4: 4.15e9}, 2: {0.4: 3.92e9, 1.4: 4.02e9}}
+    band, locks = oscillator.lock_band(curves, 4e9, span=(0.4, 1.4))
+    assert band == 2
+    assert locks[2] == pytest.approx(1.2, abs=1e-9)
+    assert locks[1] == pytest.approx(-0.1, abs=1e-9)
+    with pytest.raises(MeasureError):
+        oscillator.lock_band({1: curves[1]}, 4e9, span=(0.4, 1.4))
+
+
+@pytest.mark.parametrize("curves", [
+    {},
+    {3: {}},
+    {3: {0.9: 4.01e9}},
+    {3: {0.9: 4.01e9, 1.0: 4.01e9}},
+    {3: {0.8: 3.99e9, 0.9: 4.01e9, 1.0: 4.00e9}},
+    {3: {0.9: float("nan"), 1.0: 4.02e9}},
+    {3: {0.9: -4.0e9, 1.0: 4.02e9}},
+])
+def test_lock_band_refuses_missing_flat_non_monotonic_or_garbled_curves(curves):
+    with pytest.raises(MeasureError):
+        oscillator.lock_band(curves, 4e9)
+
+
+def test_lock_candidates_are_the_nearest_band_and_its_neighbours():
+    frequencies = {0: 4.2e9, 1: 4.03e9, 2: 3.96e9, 3: 3.9e9}
+    assert oscillator.lock_candidates(frequencies, 4e9) == [0, 1, 2]
+    assert oscillator.lock_candidates({0: 4.01e9, 1: 3.9e9}, 4e9) == [0, 1]
+    with pytest.raises(MeasureError):
+        oscillator.lock_candidates({}, 4e9)
+
+
+@pytest.mark.parametrize("vgbs, result", [
+    ({9: 1.50, 10: 1.20}, (10, [])),
+    ({10: 1.20, 9: 1.50}, (10, [])),
+    ({9: 1.50, 10: 0.98}, (9, [])),
+    ({10: 1.20}, (None, [9])),
+    ({14: 1.60, 15: 1.45}, (15, [])),
+])
+def test_tracker_code_known_answers(vgbs, result):
+    assert oscillator.tracker_code(vgbs, 1.02, 1.35) == result
+
+
+def test_tracker_code_refuses_no_or_garbled_vgb():
+    with pytest.raises(MeasureError):
+        oscillator.tracker_code({}, 1.02, 1.35)
+    with pytest.raises(MeasureError):
+        oscillator.tracker_code({5: float("nan"), 6: 1.2}, 1.02, 1.35)
