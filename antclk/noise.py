@@ -660,26 +660,32 @@ def band_run(runner, name, bands, vctrl, itail, state, swing):
 
 @dataclass
 class BandChoice:
-    """The lock band, its lock VCTRL, every band at 0.9 V and the candidates' lock VCTRLs."""
+    """The lock band, its lock VCTRL, every band at 0.9 V and the candidates' curves and lock
+    VCTRLs."""
     band: int
     vctrl: float
     at_middle: dict
+    curves: dict
     locks: dict
-    at_second: dict
 
 
 def choose_band(runner, itail, state, swing=1.2):
     """The band whose lock VCTRL lies nearest 0.9 V (oscillator.lock_band), and that VCTRL:
     every band at 0.9 V in one run, then the band nearest 4.000 GHz there and its neighbours at
-    oscillator.SECOND_VCTRL in another."""
+    each of oscillator.LOCK_LEVELS in one run a level."""
     at_middle = band_run(runner, "bands", list(range(16)), VCTRL_MIDDLE, itail, state, swing)
     candidates = oscillator.lock_candidates(at_middle, F_TARGET)
-    second = oscillator.SECOND_VCTRL
-    at_second = band_run(runner, "bands_second", candidates, second, itail, state, swing)
-    band, locks = oscillator.lock_band(
-        {b: {VCTRL_MIDDLE: at_middle[b], second: at_second[b]} for b in candidates}, F_TARGET)
+    curves = {band: {VCTRL_MIDDLE: at_middle[band]} for band in candidates}
+    levels = oscillator.LOCK_LEVELS
+    with ThreadPoolExecutor(max_workers=len(levels)) as pool:
+        runs = pool.map(lambda level: band_run(runner, f"bands_v{level * 100:03.0f}", candidates,
+                                               level, itail, state, swing), levels)
+        for level, found in zip(levels, runs):
+            for band in candidates:
+                curves[band][level] = found[band]
+    band, locks = oscillator.lock_band(curves, F_TARGET)
     vctrl = float(np.clip(locks[band], *VCTRL_RANGE))
-    return BandChoice(band, vctrl, at_middle, locks, at_second)
+    return BandChoice(band, vctrl, at_middle, curves, locks)
 
 
 @dataclass

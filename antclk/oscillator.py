@@ -184,8 +184,9 @@ def bands_between(frequencies, target, lowest=0, highest=15):
 # Lock band: the logic keeps the band whose VCTRL at 4 GHz lies nearest the middle of the
 # monitor's window
 LOCK_MIDDLE = 0.9
-# the candidate bands' second VCTRL level, for each one's lock VCTRL
-SECOND_VCTRL = 1.0
+# The candidate bands run at VLO and VHI besides the middle, so that a lock VCTRL inside the
+# monitor's window is read between two levels rather than through a slope from one side of it.
+LOCK_LEVELS = (0.7, 1.1)
 
 
 def lock_vctrl(points, target):

@@ -4,7 +4,7 @@
 import numpy as np
 
 from decks import env, print_cost, run_bench, run_dir, vdd
-from antclk import measure, noise, oscillator
+from antclk import measure, noise
 
 
 def slug(name):
@@ -20,8 +20,9 @@ def main():
     for band, frequency in sorted(choice.at_middle.items()):
         print(f"# band {band}: {frequency / 1e9:.4f} GHz at {noise.VCTRL_MIDDLE:g} V")
     for band, lock in sorted(choice.locks.items()):
-        print(f"# band {band}: {choice.at_second[band] / 1e9:.4f} GHz at "
-              f"{oscillator.SECOND_VCTRL:g} V, lock VCTRL {lock:.3f} V")
+        levels = ", ".join(f"{frequency / 1e9:.4f} GHz at {level:g} V"
+                           for level, frequency in sorted(choice.curves[band].items()))
+        print(f"# band {band}: {levels}; lock VCTRL {lock:.3f} V")
     low, high = settled.window
     print(f"# VGB window {low:.4f} to {high:.4f} V")
     for code, tail in sorted(settled.tails.items()):

@@ -82,7 +82,6 @@ SHORT_KICK_WIDTH = 100e-12
 KICK_PER_VOLT = 13e-3
 # the lock band search's first round: a band in each quarter of the bank
 FIRST_BANDS = (3, 7, 11)
-SECOND_VCTRL = oscillator.SECOND_VCTRL
 
 # a 1 mV differential kick stands in for the noise that the transient lacks
 KICK_VOLTS = 1e-3
@@ -434,8 +433,8 @@ def lock_band(temperature):
 
     Each band's frequency at 0.9 V comes in rounds: a band in each quarter, then the bands
     between the two that bracket the target. The band nearest the target there and its
-    neighbours, the bands that the loop sweeps, then run at SECOND_VCTRL too, and each one's
-    lock VCTRL is taken through its two levels.
+    neighbours, the bands that the loop sweeps, then run at oscillator.LOCK_LEVELS too, and each
+    one's lock VCTRL is read from its three levels.
     """
     middle = (LOWEST_CODE + HIGHEST_CODE) // 2
     # VGB at the middle of its window, the tail a gate drop below
@@ -458,20 +457,22 @@ def lock_band(temperature):
     nearest = oscillator.nearest_band(at_middle, TARGET)
     candidates = oscillator.lock_candidates(at_middle, TARGET)
 
-    # the candidates at the second level
+    # the candidates at the other levels
     found = run([(band, VCTRL) for band in candidates if band not in at_middle]
-                + [(band, SECOND_VCTRL) for band in candidates])
+                + [(band, level) for band in candidates for level in oscillator.LOCK_LEVELS])
     at_middle.update({band: value for (band, vctrl), value in found.items() if vctrl == VCTRL})
-    curves = {band: {VCTRL: at_middle[band], SECOND_VCTRL: found[(band, SECOND_VCTRL)]}
+    curves = {band: {VCTRL: at_middle[band],
+                     **{level: found[(band, level)] for level in oscillator.LOCK_LEVELS}}
               for band in candidates}
     band, locks = oscillator.lock_band(curves, TARGET)
     for measured, frequency in sorted(at_middle.items()):
         print(f"# band {measured} at {temperature:g} C: {frequency / 1e9:.4f} GHz at "
               f"{VCTRL:g} V")
     for candidate in candidates:
-        print(f"# band {candidate} at {temperature:g} C: "
-              f"{curves[candidate][SECOND_VCTRL] / 1e9:.4f} GHz at {SECOND_VCTRL:g} V, "
-              f"lock VCTRL {locks[candidate]:.3f} V")
+        levels = ", ".join(f"{curves[candidate][level] / 1e9:.4f} GHz at {level:g} V"
+                           for level in sorted(curves[candidate]))
+        print(f"# band {candidate} at {temperature:g} C: {levels}; lock VCTRL "
+              f"{locks[candidate]:.3f} V")
     print(f"# lock band {band} at {temperature:g} C; band {nearest} is nearest "
           f"{TARGET / 1e9:g} GHz at {VCTRL:g} V")
     print(f"lock_band_vctrl_v = {locks[band]:.4f}")

@@ -378,12 +378,15 @@ def test_choose_band_keeps_the_band_whose_lock_vctrl_is_nearest_the_middle(monke
     # band 6 is nearer 4 GHz at 0.9 V but gentler: band 5 locks nearer 0.9 V
     middle = {band: 4.6e9 - 0.1e9 * band for band in range(16)}
     middle[5], middle[6] = 4.012e9, 3.995e9
-    second = {5: 4.032e9, 6: 3.997e9, 7: 3.92e9}
+    levels = {0.7: {5: 3.972e9, 6: 3.991e9, 7: 3.88e9}, 1.1: {5: 4.052e9, 6: 3.999e9, 7: 3.96e9}}
 
     def fake_run(runner, name, bands, vctrl, itail, state, swing):
-        return {band: (middle if vctrl == noise.VCTRL_MIDDLE else second)[band] for band in bands}
+        return {band: (middle if vctrl == noise.VCTRL_MIDDLE else levels[vctrl])[band]
+                for band in bands}
     monkeypatch.setattr(noise, "band_run", fake_run)
     choice = noise.choose_band(None, 8, {})
     assert sorted(choice.locks) == [5, 6, 7]
     assert choice.band == 5
     assert choice.vctrl == pytest.approx(0.84, abs=1e-9)
+    assert choice.locks[6] == pytest.approx(1.15, abs=1e-9)
+    assert set(choice.curves[5]) == {0.7, 0.9, 1.1}
