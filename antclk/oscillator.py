@@ -186,6 +186,8 @@ def bands_between(frequencies, target, lowest=0, highest=15):
 LOCK_MIDDLE = 0.9
 # The candidate bands run at VLO and VHI besides the middle, so that a lock VCTRL inside the
 # monitor's window is read between two levels rather than through a slope from one side of it.
+# At ss and 125 C band 1 rose 147 MHz/V below 0.9 V and 115 MHz/V above it, so 0.9 and 1.0 V
+# alone kept band 2 (lock VCTRLs 0.676 and 1.099 V against 0.720 and 1.106 V from three levels).
 LOCK_LEVELS = (0.7, 1.1)
 
 

@@ -37,9 +37,9 @@ TRACK_HOLD = 1.5e-6
 TRACK_ENDS = (0, 2 ** TRACK_BITS - 1)
 # the end-code runs read the devices once VGB has settled, one dwell after the release
 TRACK_SETTLED = DWELL
-# the code that the tracker held on the lock band at each corner (osc_temp's ends by signoff sim
-# on the schematic); a wrong guess costs one more round of settled runs
-CODE_GUESS = {"tt": 5, "ss": 11, "ff": 1}
+# the code that the tracker held on the lock band at each corner (signoff sim on the schematic;
+# ss on band 1, kept by the loop's rule); a wrong guess costs one more round of settled runs
+CODE_GUESS = {"tt": 5, "ss": 10, "ff": 1}
 RUN_ON = 1e-9
 
 # Settled states. Each run goes in chunks of four CLK62 periods, so that VGB is read at one

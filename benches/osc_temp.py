@@ -23,9 +23,9 @@ PROBE = 64e-9
 TRACK_LOW, TRACK_HIGH = 1, 30
 
 # the code that the tracker held at each end on the lock band (osc_temp by signoff sim on the
-# schematic; at ff and 125 C the walk kept 6, one code past the one that settles in the window);
-# a wrong guess costs one more round of settled runs
-CODE_GUESS = {("tt", COLD): 4, ("tt", HOT): 8, ("ss", COLD): 5, ("ss", HOT): 11,
+# schematic; at ff and 125 C the walk kept 6, one code past the one that settles in the window;
+# ss at 125 C from the start bench on band 1); a wrong guess costs one more round of settled runs
+CODE_GUESS = {("tt", COLD): 4, ("tt", HOT): 8, ("ss", COLD): 5, ("ss", HOT): 10,
               ("ff", COLD): 1, ("ff", HOT): 5}
 
 
