@@ -752,13 +752,19 @@ class Settled:
     tails: dict
 
 
-def settle(runner):
+def settle(runner, guess=None):
     """The lock band, found at a provisional tail trimmed on TRIM_BAND, then the tail code that
-    the tracker holds on it at the band's lock VCTRL, as the logic would leave them."""
+    the tracker holds on it at the band's lock VCTRL, as the logic would leave them.
+
+    The walk on the lock band starts at guess, or at the provisional code where none is given;
+    band 7 can want a code far from the lock band's (15 against 10 at ss), which costs a round
+    of tail runs a code.
+    """
     provisional, _, state = trim_tail(runner)
     choice = choose_band(runner, provisional, state)
     start = OperatingPoint(choice.band, provisional, choice.vctrl, state)
-    code, tails, window = held_tail(runner, choice.band, choice.vctrl, provisional, start)
+    first = provisional if guess is None else guess
+    code, tails, window = held_tail(runner, choice.band, choice.vctrl, first, start)
     held = tails[code]
     point = OperatingPoint(choice.band, code, choice.vctrl, held.state, held.swing)
     in_window = bool(window[0] <= held.vgb <= window[1])
