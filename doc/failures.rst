@@ -126,6 +126,15 @@ Comparator kickback on VGB
    moved the tail current and left 2.3 % of amplitude ripple at ff with a 3 um capacitor on VGB.
    The capacitor is now 20 um, and the ripple is 1.1 to 1.3 %.
 
+Envelope settling read as squegging
+   On the lock band at ss the envelope figure read 4.632 % (band 2) and 4.884 % (band 1) against
+   2 %, both at code 11, whose state run starts with VGB at the top of its range. The run's
+   settled test looked at VGB alone and passed at 320 ns, while the swing was still falling by
+   about 1 % a chunk as the tail node settled. A 3 us run of that state (band 2, code 11) showed
+   no periodic envelope, with the swing flat from 512 ns and 0.76 % of cycle-to-cycle spread. A
+   state run now also waits until the tank's peak has moved less than 1 mV in each of its last
+   two chunks, and ``osc_start`` at ss reads 0.881 % on band 2 (schematic).
+
 Tail search out of the window at ss
    With the pair at 128 um and a 400 x IB top code the search at ss ended at code 7 with VGB at
    1.363 V, above VGB_HI (1.334 V). The codes now run from 88 to 424 x IB in steps of 48, with
