@@ -301,7 +301,8 @@ end
 * TRACK offsets from code 16 at the lock band and 0.9 V, 16 cycles each
 * Each code is parsed again, because a source altered in place gave runs at ss that
 * started from another state and read about 6 MHz apart from the parsed ones.
-let trackcode = vector(7)
+* The ladder's largest steps come at its carries, so codes 7, 15 and 23 run beside 8, 16 and 24.
+let trackcode = vector(10)
 let trackcode[0] = 16
 let trackcode[1] = 0
 let trackcode[2] = 1
@@ -309,13 +310,16 @@ let trackcode[3] = 8
 let trackcode[4] = 24
 let trackcode[5] = 30
 let trackcode[6] = 31
-let ftrack = vector(7)
+let trackcode[7] = 7
+let trackcode[8] = 15
+let trackcode[9] = 23
+let ftrack = vector(10)
 if lockband >= 0
   alterparam band = $&lockband
   alterparam vc = 0.9
   alterparam code = $&chosen
   let k = 0
-  while k < 7
+  while k < 10
     let c = trackcode[k]
     alterparam track = $&c
     reset
@@ -345,28 +349,35 @@ if lockband >= 0
   if vecmin(ftrack) > 0
     let offsets = ftrack - ftrack[0]
     let k = 1
-    while k < 7
+    while k < 10
       let c = trackcode[k]
       let o = offsets[k]
       set cn = "$&c"
       echo "track_offset_c{$cn}_mhz = $&o"
       let k = k + 1
     end
-    * largest average step a code between neighbouring measured codes, in code order
-    let order = vector(7)
-    let order[0] = 1
-    let order[1] = 2
-    let order[2] = 3
-    let order[3] = 0
-    let order[4] = 4
-    let order[5] = 5
-    let order[6] = 6
+    * largest step of one code: 0 to 1, the carries 7 to 8, 15 to 16 and 23 to 24, and 30 to 31
+    let lower = vector(5)
+    let upper = vector(5)
+    let lower[0] = 1
+    let upper[0] = 2
+    let lower[1] = 7
+    let upper[1] = 3
+    let lower[2] = 8
+    let upper[2] = 0
+    let lower[3] = 9
+    let upper[3] = 4
+    let lower[4] = 5
+    let upper[4] = 6
     let trackstep = 0
     let k = 0
-    while k < 6
-      let a = order[k]
-      let b = order[k + 1]
-      let s = abs(ftrack[b] - ftrack[a]) / (trackcode[b] - trackcode[a])
+    while k < 5
+      let a = lower[k]
+      let b = upper[k]
+      let ca = trackcode[a]
+      let cb = trackcode[b]
+      let s = abs(ftrack[b] - ftrack[a])
+      echo "track step $&ca to $&cb: $&s MHz"
       if s > trackstep
         let trackstep = s
       end
