@@ -14,10 +14,13 @@ from antclk import measure, oscillator
 
 COLD, HOT = -40, 125
 
-# VCTRL after the settled state at 0.9 V: VMIN, VLO, VHI and VMAX, each held for PROBE, three
-# of the varactor gates' bias time constants (about 20 ns each)
+# VCTRL after the settled state at 0.9 V: VMIN, VLO, VHI and VMAX, each held for PROBE and read
+# over its last READ. One varactor gate's RC is 27 ns at ss and 125 C (59 kohm on 0.35 pF of
+# coupling and up to 0.11 pF of varactor), but the six gates share one bias ladder, whose node
+# settled with about 65 ns there (44 ns at tt) after a VCTRL step, so the read waits three of that.
 VMIN, VLO, VHI, VMAX = 0.55, 0.7, 1.1, 1.25
-PROBE = 64e-9
+GATE_BIAS_TAU = 65e-9
+PROBE = 3 * GATE_BIAS_TAU + start.READ
 
 # TRACK's usable end codes; 0 and 31 are spare
 TRACK_LOW, TRACK_HIGH = 1, 30
@@ -32,6 +35,18 @@ CODE_GUESS = {("tt", COLD): 4, ("tt", HOT): 8, ("ss", COLD): 5, ("ss", HOT): 11,
 def guess(temperature):
     return CODE_GUESS.get((os.environ.get("SIGNOFF_PROCESS", ""), temperature),
                           start.HIGHEST_CODE // 2)
+
+
+def vgb_figures(name, vgb, window):
+    """The kept code's settled VGB at one end, the window's bounds there and whether VGB lies
+    inside them; the drift is read in this state."""
+    low, high = window["low"], window["high"]
+    if not np.isfinite([vgb, low, high]).all() or low >= high:
+        raise measure.MeasureError(f"{name}: VGB {vgb} against a window of {low} to {high}")
+    return [f"{name}_vgb_v = {vgb:.4f}",
+            f"{name}_vgb_lo_v = {low:.4f}",
+            f"{name}_vgb_hi_v = {high:.4f}",
+            f"{name}_vgb_in_window = {int(start.window_state(vgb, window) == 'in')}"]
 
 
 def end_states(name, temperature, band):
@@ -61,9 +76,8 @@ def end_states(name, temperature, band):
     print(f"# {name}: lock band {band}, tail code {kept} kept at {temperature:g} C")
     print(f"{name}_itail_code = {kept}")
     start.print_table(band, temperature, states, window)
-    in_window = start.window_state(kept_state["vgb"], window) == "in"
-    print(f"{name}_vgb_v = {kept_state['vgb']:.4f}")
-    print(f"{name}_vgb_in_window = {int(in_window)}")
+    for line in vgb_figures(name, kept_state["vgb"], window):
+        print(line)
 
     # VCTRL probes and holds
     times, values, elapsed = finish(jobs["probes"])
