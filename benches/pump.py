@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from decks import (EDGE, F_REF, REF_PERIOD, bias, bias_loads, bias_loads_except, bits, clock,
-                   clock_at, clock_path, clock_source, code_sources, deck, env, forced_vctrl,
-                   gate_bias_hold, half, launch, print_cost, pwl, run, run_bench, run_dir, steps,
-                   supplies, transient, vdd, wait)
+from decks import (EDGE, F_REF, REF_PERIOD, band_sources, bias, bias_loads, bias_loads_except, bits,
+                   clock, clock_at, clock_path, clock_source, code_sources, deck, env, finish,
+                   forced_vctrl, gate_bias_hold, half, launch, print_cost, pwl, run, run_bench,
+                   run_dir, steps, supplies, transient, vdd, wait)
 from antclk import measure, pump
 
 FIRST_EDGE = 3e-9
@@ -359,8 +359,46 @@ def tuning_run():
                delimiter=",", comments="", fmt="%.6g")
     centre = table.mean(axis=1)
     band = int(np.argmin(np.abs(centre - 32 * F_REF)))
-    kvco = pump.slope(levels, table[band])
-    return band, centre[band], kvco
+    return band, centre[band]
+
+
+def kvco_deck(band, level):
+    """The kept band with VCTRL held at one level from the operating point, so that the
+    varactor gates' bias ladder (about 65 ns at ss and 125 C) starts settled."""
+    stop = WARMUP + BAND_DWELL
+    lines = [
+        *supplies("en"),
+        gate_bias_hold(HOLD_VGB_RELEASE),
+        *clock_source("clk", "clk", clock(FIRST_EDGE, stop, 2 * REF_PERIOD, vdd)),
+        *forced_vctrl(f"{level:g}"),
+        "vchop chop 0 0",
+        *clock_path(resistors=False),
+        *bias_loads(("ib_cp", "ib_mon")),
+        *band_sources(band),
+        *code_sources(ITAIL_CODE),
+        transient(stop, TUNING_STEP),
+    ]
+    return deck(f"kvco at {level:g} V", "\n".join(lines))
+
+
+def kvco_run(band):
+    """Oscillator gain of the kept band from two runs at VMID -/+ 0.05 V, each read over the
+    last BAND_READ of its run.
+
+    The band sweep moves VCTRL every 5 ns, well inside three of the varactor
+    gates' bias time constant, so its steps read about 12 % short; here each
+    level starts from its own operating point."""
+    levels = [VMID - KVCO_OFFSET, VMID + KVCO_OFFSET]
+    vectors = ["v(xclock.tp)", "v(xclock.tn)"]
+    jobs = [launch(f"kvco{k}", kvco_deck(band, level), vectors) for k, level in enumerate(levels)]
+    frequencies = []
+    stop = WARMUP + BAND_DWELL
+    for job in jobs:
+        times, values, elapsed = finish(job)
+        print_cost(job[0], times.size, elapsed)
+        edges = measure.crossings(times, values["v(xclock.tp)"] - values["v(xclock.tn)"], 0.0)
+        frequencies.append(measure.frequency(edges[(edges > stop - BAND_READ) & (edges <= stop)]))
+    return pump.slope(levels, frequencies)
 
 
 def main():
@@ -408,7 +446,8 @@ def main():
     print(f"pump_down_ua = {down[mid] * 1e6:.2f}")
     print(f"pump_mismatch_pct = {pump.mismatch_pct(up[window], down[window]):.2f}")
 
-    band, frequency, kvco = tuning_run()
+    band, frequency = tuning_run()
+    kvco = kvco_run(band)
     print(f"kvco_band = {band}")
     print(f"kvco_band_frequency_ghz = {frequency / 1e9:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
