@@ -21,6 +21,8 @@ TRACK_CENTRE = 16
 TRACK_TOP = 31
 TRACK_CODES = [0, 1, 8, 16, 24, 30, 31]
 ITAIL_CODES = 16
+# lowest VGB that the model lets a table reach
+VGB_FLOOR = 0.05
 
 # osc_temp's cold and hot runs, whose difference in frequency is the set's drift
 TEMPERATURE_ENDS_C = (-40.0, 125.0)
@@ -55,6 +57,65 @@ class Track:
     def offset(self, level):
         """Frequency offset at a DAC level in codes, which the RC leaves between codes."""
         return interpolate(level, self.codes, self.offset_hz)
+
+
+@dataclass
+class VgbTable:
+    """Settled VGB and its settling time at the tail codes that one bench ran on its lock band at
+    one temperature, each code from a settled state."""
+
+    band: int
+    temperature_c: float
+    codes: list
+    vgb_v: list
+    settle_codes: list
+    settle_s: list
+
+    def __post_init__(self):
+        if isinstance(self.band, bool) or not isinstance(self.band, int) or not 0 <= self.band < 16:
+            raise ParamsError(f"a VGB table's band must be a band code 0 to 15, not {self.band!r}")
+        if not _is_number(self.temperature_c):
+            raise ParamsError(f"a VGB table's temperature_c must be a number, not "
+                              f"{self.temperature_c!r}")
+        where = f"the VGB table at {self.temperature_c:g} C"
+        for name in ("codes", "settle_codes"):
+            codes = getattr(self, name)
+            if not isinstance(codes, list) or not all(
+                    isinstance(c, int) and not isinstance(c, bool) and 0 <= c < ITAIL_CODES
+                    for c in codes):
+                raise ParamsError(f"{where}: {name} must list tail codes 0 to {ITAIL_CODES - 1}")
+            _require_list(f"{where}: {name}", codes, increasing=True)
+        # two codes at least, so that the table has a slope to extend beyond them
+        if len(self.codes) < 2:
+            raise ParamsError(f"{where}: codes needs two or more measured codes")
+        if not self.settle_codes:
+            raise ParamsError(f"{where}: settle_codes needs one or more measured codes")
+        _require_list(f"{where}: vgb_v", self.vgb_v, len(self.codes), positive=True)
+        _require_list(f"{where}: settle_s", self.settle_s, len(self.settle_codes), positive=True)
+        self.temperature_c = float(self.temperature_c)
+        self.vgb_v = [float(v) for v in self.vgb_v]
+        self.settle_s = [float(t) for t in self.settle_s]
+
+    def vgb_at(self, code, vdd):
+        """VGB at a code: between measured codes on the line through them, beyond them on the
+        line through the nearest two, held within VGB_FLOOR and the supply."""
+        codes, values = self.codes, self.vgb_v
+        j = min(max(bisect.bisect_right(codes, code) - 1, 0), len(codes) - 2)
+        slope = (values[j + 1] - values[j]) / (codes[j + 1] - codes[j])
+        return min(max(values[j] + slope * (code - codes[j]), VGB_FLOOR), vdd)
+
+    def settle_at(self, code):
+        """The settling time of the nearest code measured, the lower one where two are as near."""
+        nearest = min(range(len(self.settle_codes)),
+                      key=lambda k: (abs(self.settle_codes[k] - code), self.settle_codes[k]))
+        return self.settle_s[nearest]
+
+    def moved(self, vgb=None, settle_s=None):
+        """A copy with each measured VGB passed through vgb, and every settling time settle_s."""
+        return VgbTable(band=self.band, temperature_c=self.temperature_c, codes=list(self.codes),
+                        vgb_v=[vgb(v) if vgb else v for v in self.vgb_v],
+                        settle_codes=list(self.settle_codes),
+                        settle_s=[settle_s or t for t in self.settle_s])
 
 
 @dataclass
@@ -94,10 +155,8 @@ class Params:
     vlo_v: float
     vmid_v: float
     vhi_v: float
-    itail_vgb_v: list
     vgb_low_v: float
     vgb_high_v: float
-    vgb_settle_s: float
 
     # duty corrector
     duty_mid_pct: float
@@ -122,6 +181,10 @@ class Params:
 
     # TRACK, from the oscillator bench; None until it is measured
     track: Track = None
+
+    # settled VGB and its settling time against the tail code, one table for each temperature
+    # measured
+    vgb_tables: list = field(default_factory=list)
 
     def __post_init__(self):
         check(self)
@@ -225,28 +288,74 @@ class Params:
                 high = middle
         return (low + high) / 2
 
+    def _vgb_rows(self):
+        # each table's VGB and settling time at every code, by temperature
+        rows = []
+        for table in self.vgb_tables:
+            rows.append((table.temperature_c,
+                         [table.vgb_at(code, self.vdd) for code in range(ITAIL_CODES)],
+                         [table.settle_at(code) for code in range(ITAIL_CODES)]))
+        return rows
+
+    def _vgb_between(self, temperature):
+        """The two tables about a temperature and the weight of the second; the nearest two
+        where it lies beyond them."""
+        rows = self._table("vgb", self._vgb_rows)
+        temperatures = [row[0] for row in rows]
+        j = min(max(bisect.bisect_right(temperatures, temperature) - 1, 0), len(rows) - 2)
+        weight = (temperature - temperatures[j]) / (temperatures[j + 1] - temperatures[j])
+        return rows[j], rows[j + 1], weight
+
     def vgb(self, itail, temperature=None):
-        """Settled VGB at a tail code, moved along its measured slope away from the set's
-        temperature."""
-        vgb = self.itail_vgb_v[itail]
-        if temperature is None or temperature == self.temperature_c:
-            return vgb
-        if self.vgb_v_per_c is None:
-            raise ParamsError(f"the {self.corner} set has no measured VGB slope (vgb_v_per_c), "
-                              f"so it cannot run at {temperature:g} C, away from its own "
-                              f"{self.temperature_c:g} C")
-        return vgb + self.vgb_v_per_c * (temperature - self.temperature_c)
+        """Settled VGB at a tail code. Between the tables' temperatures it is interpolated, and
+        beyond them extended along the nearest two; a set with one table moves it along the
+        measured slope of the kept code instead."""
+        temperature = self.temperature_c if temperature is None else temperature
+        rows = self._table("vgb", self._vgb_rows)
+        if len(rows) == 1:
+            own, values, _ = rows[0]
+            if temperature == own:
+                return values[itail]
+            if self.vgb_v_per_c is None:
+                raise ParamsError(f"the {self.corner} set has one VGB table and no measured VGB "
+                                  f"slope (vgb_v_per_c), so it cannot run at {temperature:g} C, "
+                                  f"away from the table's {own:g} C")
+            return min(max(values[itail] + self.vgb_v_per_c * (temperature - own), VGB_FLOOR),
+                       self.vdd)
+        first, second, weight = self._vgb_between(temperature)
+        vgb = first[1][itail] + weight * (second[1][itail] - first[1][itail])
+        return min(max(vgb, VGB_FLOOR), self.vdd)
+
+    def vgb_settle(self, itail, temperature=None):
+        """VGB's settling time at a tail code, interpolated between the tables' temperatures and
+        held at the nearest beyond them."""
+        temperature = self.temperature_c if temperature is None else temperature
+        rows = self._table("vgb", self._vgb_rows)
+        if len(rows) == 1:
+            return rows[0][2][itail]
+        first, second, weight = self._vgb_between(temperature)
+        weight = min(max(weight, 0.0), 1.0)
+        return first[2][itail] + weight * (second[2][itail] - first[2][itail])
+
+    @property
+    def slowest_vgb_settle_s(self):
+        """The longest settling time measured in any table."""
+        return max(max(table.settle_s) for table in self.vgb_tables)
 
     def save(self, path, header):
         """Write a TOML file headed by comment lines."""
         lines = [f"# {line}".rstrip() for line in header.strip().splitlines()] + [""]
         for item in fields(self):
-            if item.name != "track" and getattr(self, item.name) is not None:
+            if item.name not in ("track", "vgb_tables") and getattr(self, item.name) is not None:
                 lines.append(f"{item.name} = {toml_value(getattr(self, item.name))}")
         if self.track is not None:
             lines += ["", "[track]"]
             lines += [f"{item.name} = {toml_value(getattr(self.track, item.name))}"
                       for item in fields(Track)]
+        for table in self.vgb_tables:
+            lines += ["", "[[vgb_tables]]"]
+            lines += [f"{item.name} = {toml_value(getattr(table, item.name))}"
+                      for item in fields(VgbTable)]
         Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -300,6 +409,10 @@ def check(params):
         if item.name == "track":
             if value is not None and not isinstance(value, Track):
                 raise ParamsError(f"track must be a TRACK table, not {value!r}")
+        elif item.name == "vgb_tables":
+            if not isinstance(value, list) or not value or not all(
+                    isinstance(table, VgbTable) for table in value):
+                raise ParamsError("vgb_tables must hold one or more VGB tables")
         elif item.name in ("drift_hz_per_c", "vgb_v_per_c") and value is None:
             pass
         elif item.type is float:
@@ -314,7 +427,7 @@ def check(params):
             raise ParamsError(f"{item.name} must be a list, not {value!r}")
 
     for name in ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "divider_delay_s", "reset_overlap_s",
-                 "lock_win_delay_s", "vgb_settle_s"):
+                 "lock_win_delay_s"):
         if getattr(params, name) <= 0:
             raise ParamsError(f"{name} must be positive")
     if params.oscillator_input_f < 0:
@@ -345,7 +458,10 @@ def check(params):
         name = f"the tuning curve of band {band}"
         _require_list(name, curve, len(params.tuning_vctrl_v), positive=True, increasing=True)
     _require_list("band_f_hz", params.band_f_hz, 16, positive=True)
-    _require_list("itail_vgb_v", params.itail_vgb_v, ITAIL_CODES, positive=True)
+    params.vgb_tables.sort(key=lambda table: table.temperature_c)
+    temperatures = [table.temperature_c for table in params.vgb_tables]
+    if len(set(temperatures)) != len(temperatures):
+        raise ParamsError(f"vgb_tables holds two tables at one temperature: {temperatures}")
     if not params.vlo_v < params.vmid_v < params.vhi_v:
         raise ParamsError("the monitor thresholds must be in the order VLO, VMID, VHI")
     if not params.vgb_low_v < params.vgb_high_v:
@@ -382,7 +498,20 @@ def load_params(path, track=True):
         data["track"] = track_table(data["track"], path)
     elif track:
         raise ParamsError(f"{path}: no [track] table")
+    if "vgb_tables" not in data:
+        raise ParamsError(f"{path}: no [[vgb_tables]] table")
+    data["vgb_tables"] = [vgb_table(table, path) for table in data["vgb_tables"]] \
+        if isinstance(data["vgb_tables"], list) else data["vgb_tables"]
     return Params(**data)
+
+
+def vgb_table(table, where):
+    if not isinstance(table, dict):
+        raise ParamsError(f"{where}: each of vgb_tables must be a table")
+    names = [item.name for item in fields(VgbTable)]
+    if sorted(table) != sorted(names):
+        raise ParamsError(f"{where}: a [[vgb_tables]] table must hold exactly {', '.join(names)}")
+    return VgbTable(**table)
 
 
 def track_table(table, where):
@@ -427,6 +556,77 @@ def drift_from_osc_temp(log):
         raise ParamsError(f"the osc_temp run printed drift_mhz = {values[-1]}")
     cold, hot = TEMPERATURE_ENDS_C
     return -drift * 1e6 / (hot - cold)
+
+
+VGB_STATE_FIELDS = {"band": int, "temp": float, "code": int, "vgb_v": float, "settle_ns": float}
+
+
+def vgb_tables_from_log(log):
+    """One VGB table for each temperature from the '# vgb_state' lines that a bench printed in
+    its run log: settled VGB at each code run, and the settling time where the run measured one
+    (a code whose step was too small to time prints nan)."""
+    rows = {}
+    for line in log.splitlines():
+        if not line.startswith("# vgb_state "):
+            continue
+        pairs = [token.split("=", 1) for token in line.split()[2:]]
+        fields_seen = dict(pair for pair in pairs if len(pair) == 2)
+        if len(fields_seen) != len(pairs) or not set(VGB_STATE_FIELDS) <= set(fields_seen):
+            raise ParamsError(f"garbled VGB state line: {line!r}")
+        try:
+            row = {name: kind(fields_seen[name]) for name, kind in VGB_STATE_FIELDS.items()}
+        except ValueError:
+            raise ParamsError(f"garbled VGB state line: {line!r}") from None
+        if not all(math.isfinite(row[name]) for name in ("temp", "vgb_v")):
+            raise ParamsError(f"garbled VGB state line: {line!r}")
+        rows.setdefault(row["temp"], []).append(row)
+    if not rows:
+        raise ParamsError("the run printed no VGB table ('# vgb_state' lines)")
+    tables = []
+    for temperature, found in sorted(rows.items()):
+        bands = {row["band"] for row in found}
+        if len(bands) != 1:
+            raise ParamsError(f"the VGB table at {temperature:g} C holds bands {sorted(bands)}")
+        by_code = {}
+        for row in found:
+            if row["code"] in by_code:
+                raise ParamsError(f"the VGB table at {temperature:g} C holds code {row['code']} "
+                                  "twice")
+            by_code[row["code"]] = row
+        codes = sorted(by_code)
+        timed = [code for code in codes if math.isfinite(by_code[code]["settle_ns"])]
+        tables.append(VgbTable(band=bands.pop(), temperature_c=temperature, codes=codes,
+                               vgb_v=[by_code[code]["vgb_v"] for code in codes],
+                               settle_codes=timed,
+                               settle_s=[by_code[code]["settle_ns"] * 1e-9 for code in timed]))
+    return tables
+
+
+def merge_vgb_tables(own, other):
+    """Tables of another bench added to a set's own. At a temperature that both measured on one
+    band the codes are joined, the other bench's taking the place of the set's own where both ran
+    a code, because its runs settle where the model bench's are read at 400 ns. A table on
+    another band at a temperature already measured is left out. Returns the tables and a note of
+    what was left out."""
+    merged = {table.temperature_c: table for table in own}
+    notes = []
+    for table in other:
+        mine = merged.get(table.temperature_c)
+        if mine is None:
+            merged[table.temperature_c] = table
+            continue
+        if mine.band != table.band:
+            notes.append(f"the table on band {table.band} at {table.temperature_c:g} C is left "
+                         f"out, as the set's own is on band {mine.band} there")
+            continue
+        vgb = dict(zip(mine.codes, mine.vgb_v)) | dict(zip(table.codes, table.vgb_v))
+        settle = (dict(zip(mine.settle_codes, mine.settle_s))
+                  | dict(zip(table.settle_codes, table.settle_s)))
+        merged[table.temperature_c] = VgbTable(
+            band=mine.band, temperature_c=mine.temperature_c, codes=sorted(vgb),
+            vgb_v=[vgb[code] for code in sorted(vgb)], settle_codes=sorted(settle),
+            settle_s=[settle[code] for code in sorted(settle)])
+    return [merged[temperature] for temperature in sorted(merged)], notes
 
 
 # Parameters from block runs
@@ -645,7 +845,8 @@ class Plant:
 
         # VGB's first-order settling towards its hold or trimmed value
         target = params.vdd if controls.hold_vgb else params.vgb(controls.itail, self.temperature)
-        self.vgb = target + (self.vgb - target) * math.exp(-period / params.vgb_settle_s)
+        settle = params.vgb_settle(controls.itail, self.temperature)
+        self.vgb = target + (self.vgb - target) * math.exp(-period / settle)
 
         # TRACK's DAC node through its RC, or straight from the DAC while bypassed
         offset = self.track_offset_hz
@@ -1237,11 +1438,14 @@ def main(arguments):
                 raise ParamsError(f"cannot read {path}: {error}") from error
         params.track = track_from_osc(logs[0])
         params.drift_hz_per_c = drift_from_osc_temp(logs[1])
+        params.vgb_tables, notes = merge_vgb_tables(params.vgb_tables,
+                                                    vgb_tables_from_log(logs[1]))
         params.save(target, f"Parameters of the antclk model at {params.corner}, measured by the "
                             f"model bench\n(benches/model.py), with the [track] table from the "
-                            f"oscillator bench (benches/osc.sp)\nand the drift from the osc_temp "
-                            f"bench (benches/osc_temp.py), in\n`{run}`,\n"
-                            f"and copied here by `python3 -m antclk.model copy`.")
+                            f"oscillator bench (benches/osc.sp)\nand the drift and the VGB tables "
+                            f"at -40 and 125 C from the osc_temp bench (benches/osc_temp.py), in\n"
+                            f"`{run}`,\nand copied here by `python3 -m antclk.model copy`."
+                            + "".join(f"\nNote: {note}." for note in notes))
         return 0
     if command == "figures" and len(arguments) == 2:
         params = load_params(arguments[1])

@@ -208,6 +208,7 @@ def held_code(band, start, guess, window):
     return {"band": band, "code": code, "in_window": bool(low <= runs[code]["vgb"] <= high),
             "vgb": {c: run["vgb"] for c, run in runs.items()},
             "settle": vgb_time_constant(runs.values()),
+            "settles": code_settling_times(runs),
             "state": runs[code]["state"], "swing": runs[code]["swing"]}
 
 
@@ -219,6 +220,18 @@ def vgb_time_constant(runs):
         if found:
             return float(np.median(found))
     raise measure.MeasureError("no tail run moved VGB, so its settling time is not measured")
+def code_settling_times(runs):
+    """Each code's settling time: the time constant fitted where VGB still moved at the end of
+    its run, else the time to 1/e from its start; a code whose VGB hardly moved has none."""
+    found = {}
+    for code, run in sorted(runs.items()):
+        time = run["constant"] if run["constant"] is not None else run["from_start"]
+        if time is not None:
+            found[code] = time
+            print(f"tail{code}_settle_ns = {time * 1e9:.1f}")
+    return found
+
+
 def settled_state(times, values, stop):
     """The envelope loop's nodes, averaged over the run's last 10 ns, and the tank's swing."""
     state = {node: measure.average(times, values[f"v({node})"], stop - WARM_READ, stop)
@@ -648,10 +661,18 @@ def vgb_slope(pending, tail):
 
 
 def vgb_table(tail):
-    """VGB at each tail code, a straight line through the codes run on the lock band."""
+    """The settled VGB and settling time of each code run on the lock band, as the model's table
+    at the corner's temperature."""
+    from antclk.model import VgbTable
     codes = sorted(tail["vgb"])
-    slope, intercept = np.polyfit(codes, [tail["vgb"][code] for code in codes], 1)
-    return [float(np.clip(intercept + slope * code, 0.05, vdd)) for code in range(TAIL_CODES)]
+    settles = sorted(tail["settles"])
+    if not settles:
+        raise measure.MeasureError("no tail run moved VGB, so its settling time is not measured")
+    return VgbTable(band=tail["band"], temperature_c=float(env["SIGNOFF_TEMP"]), codes=codes,
+                    vgb_v=[float(tail["vgb"][code]) for code in codes], settle_codes=settles,
+                    settle_s=[float(tail["settles"][code]) for code in settles])
+
+
 def model_params(tail, at_middle, band, tuning, fit, pump, filter_fit, thresholds, slope=None,
                  **noise):
     """Params of the model from this corner's measurements.
@@ -676,8 +697,8 @@ def model_params(tail, at_middle, band, tuning, fit, pump, filter_fit, threshold
         band_vctrl_v=0.9, band_f_hz=[float(f) for f in at_middle],
         divider_delay_s=fit["delay"], reset_overlap_s=overlap,
         lock_win_delay_s=window, vlo_v=vlo, vmid_v=vmid, vhi_v=vhi,
-        itail_vgb_v=vgb_table(tail), vgb_v_per_c=slope,
-        vgb_low_v=vgb_low, vgb_high_v=vgb_high, vgb_settle_s=tail["settle"],
+        vgb_tables=[vgb_table(tail)], vgb_v_per_c=slope,
+        vgb_low_v=vgb_low, vgb_high_v=vgb_high,
         **DUTY, **noise)
 
 

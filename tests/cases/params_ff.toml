@@ -33,11 +33,8 @@ lock_win_delay_s = 3.5022602080017967e-10
 vlo_v = 0.69011723124
 vmid_v = 0.88962043534
 vhi_v = 1.0891236394
-itail_vgb_v = [1.3141234061999996, 1.1951693682374995, 1.0762153302749995, 0.9572612923124996, 0.8383072543499996, 0.7193532163874996, 0.6003991784249996, 0.48144514046249964, 0.3624911024999996, 0.24353706453749968, 0.12458302657499964, 0.05, 0.05, 0.05, 0.05, 0.05]
-vgb_v_per_c = 0.0028737218672727277
 vgb_low_v = 1.0730647094
 vgb_high_v = 1.4205970641
-vgb_settle_s = 1.0684e-07
 duty_mid_pct = 50.0
 duty_pct_per_code = -0.05
 comparator_offset_pct = 0.3
@@ -48,8 +45,17 @@ pump_noise_a2_hz = [1.1315789607932895e-18, 9.278267890487733e-19, 7.60944105725
 filter_noise_v2_hz = [1.6138793668848937e-16, 1.6138793620574345e-16, 1.6138793546891995e-16, 1.613879342747575e-16, 1.6138793239458664e-16, 1.6138792942188462e-16, 1.6138792469605125e-16, 1.6138791720077646e-16, 1.6138790533537685e-16, 1.6138788650826557e-16, 1.613878566796195e-16, 1.6138780942129383e-16, 1.6138773449399445e-16, 1.6138761573845253e-16, 1.613874275691906e-16, 1.613871293086873e-16, 1.6138665657435634e-16, 1.6138590740644821e-16, 1.613847200375681e-16, 1.6138283821433098e-16, 1.6137985581654563e-16, 1.6137512927149754e-16, 1.6136763877663062e-16, 1.61355768547776e-16, 1.6133695910210287e-16, 1.6130715708944515e-16, 1.6125994664689682e-16, 1.611851797296711e-16, 1.6106682403145724e-16, 1.6087959854208726e-16, 1.6058375608034718e-16, 1.6011709967137727e-16, 1.5938302928457288e-16, 1.582332940001687e-16, 1.5644468017780048e-16, 1.5369128866376064e-16, 1.4952059603144767e-16, 1.433550447313703e-16, 1.3456097282414249e-16, 1.2263756116579968e-16, 1.0753558983745024e-16, 8.997524046209771e-17, 7.14764306502502e-17, 5.390979932893033e-17, 3.8797529435407866e-17, 2.686278693449482e-17, 1.805854813919039e-17, 1.1884952353556207e-17, 7.7083895669993e-18, 4.950933252241172e-18, 3.1595981488402452e-18, 2.0080800187117782e-18, 1.2728575913814342e-18, 8.054632421477511e-19, 5.091507210140518e-19, 3.216268457774405e-19, 2.0308217890193176e-19, 1.281957243658095e-19, 8.090975191858145e-20, 5.106004907568377e-20, 3.222047497133278e-20]
 reference_noise_s2_hz = [2.4474611772509224e-31, 2.01693556616085e-31, 1.6621765822613623e-31, 1.3698499358366938e-31, 1.1289681331002143e-31, 9.304774336112279e-32, 7.669175067101408e-32, 6.32140991212718e-32, 5.21082413831137e-32, 4.295677794654363e-32, 3.5415767412848134e-32, 2.920179820473161e-32, 2.408133567498483e-32, 1.9861944120888916e-32, 1.638505370877132e-32, 1.3520000396840484e-32, 1.1159114814375987e-32, 9.213675465756035e-33, 7.610574151350068e-33, 6.289568242267017e-33, 5.2010165367372376e-33, 4.30401357866651e-33, 3.564852318353022e-33, 2.95575732384687e-33, 2.453840931143938e-33, 2.0402430959221513e-33, 1.6994226181038934e-33, 1.4185730978205189e-33, 1.187141672632077e-33, 9.964324458627112e-34, 8.392797040927522e-34, 7.0977863770175625e-34, 6.030634478805096e-34, 5.1512449775603505e-34, 4.4265763662129945e-34, 3.8294003350786652e-34, 3.33727853177409e-34, 2.93171928010538e-34, 2.5974825475797747e-34, 2.322007024147963e-34, 2.094937743777144e-34, 1.9077364550829689e-34, 1.7533600322137722e-34, 1.625994757713991e-34, 1.5208363893644228e-34, 1.4339076423094295e-34, 1.3619061874107144e-34, 1.302077627897182e-34, 2.7088054624464255e-35, 2.2881500056026777e-35, 1.929825789223007e-35, 1.6196208441768903e-35, 1.3457946850586566e-35, 1.0995676975178566e-35, 8.760143740775288e-36, 6.74729065579981e-36, 4.9912415354099364e-36, 3.537471021598502e-36, 2.4085720339466758e-36, 1.586375290096265e-36, 1.0197428472395977e-36]
 drift_hz_per_c = -349151.51515151514
+vgb_v_per_c = 0.0028737218672727277
 
 [track]
 codes = [0, 1, 8, 16, 24, 30, 31]
 offset_hz = [-115130000.0, -109730000.0, -60380000.0, 0.0, 60120000.0, 108460000.0, 114220000.0]
 tau_s = 5.925049999999999e-06
+
+[[vgb_tables]]
+band = 12
+temperature_c = -40.0
+codes = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]
+vgb_v = [1.3141234061999996, 1.1951693682374995, 1.0762153302749995, 0.9572612923124996, 0.8383072543499996, 0.7193532163874996, 0.6003991784249996, 0.48144514046249964, 0.3624911024999996, 0.24353706453749968, 0.12458302657499964, 0.05, 0.05, 0.05, 0.05, 0.05]
+settle_codes = [0]
+settle_s = [1.0684e-07]

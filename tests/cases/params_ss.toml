@@ -34,11 +34,8 @@ lock_win_delay_s = 5.324191365820511e-10
 vlo_v = 0.69362792167
 vmid_v = 0.89391570183
 vhi_v = 1.094203482
-itail_vgb_v = [1.71, 1.71, 1.71, 1.71, 1.71, 1.71, 1.71, 1.6578126461307678, 1.5994269401999988, 1.5410412342692297, 1.4826555283384606, 1.4242698224076915, 1.3658841164769224, 1.3074984105461533, 1.249112704615384, 1.1907269986846152]
-vgb_v_per_c = 0.0013493817472727278
 vgb_low_v = 0.97069979208
 vgb_high_v = 1.2850496881
-vgb_settle_s = 6.19225e-08
 duty_mid_pct = 50.0
 duty_pct_per_code = -0.05
 comparator_offset_pct = 0.3
@@ -49,8 +46,17 @@ pump_noise_a2_hz = [3.6021888172417264e-19, 2.94575408113283e-19, 2.410053378049
 filter_noise_v2_hz = [3.950228290445963e-16, 3.9502282514906113e-16, 3.9502281902750435e-16, 3.950228092886653e-16, 3.9502279390527553e-16, 3.950227694588036e-16, 3.950227307817065e-16, 3.9502266944690745e-16, 3.950225722175451e-16, 3.9502241814520516e-16, 3.95022173919143e-16, 3.950217869100302e-16, 3.9502117352323527e-16, 3.9502020135125357e-16, 3.95018660554331e-16, 3.9501621862672234e-16, 3.950123484540432e-16, 3.9500621480004375e-16, 3.9499649403363947e-16, 3.9498108864941527e-16, 3.949566752067431e-16, 3.949179886967059e-16, 3.9485669020060415e-16, 3.9475957764739334e-16, 3.9460576239334545e-16, 3.943622270231976e-16, 3.939768646628147e-16, 3.933676467637175e-16, 3.924059514230943e-16, 3.90891361939052e-16, 3.885147032553373e-16, 3.8480658784037505e-16, 3.7907245158633786e-16, 3.703264364351146e-16, 3.5726246004741395e-16, 3.3834551125335886e-16, 3.121499908002477e-16, 2.780335430368409e-16, 2.3698309941272943e-16, 1.92044248310899e-16, 1.4766482573593197e-16, 1.08080204062839e-16, 7.58530221739717e-17, 5.1510257710771783e-17, 3.414386311454495e-17, 2.2253158274190757e-17, 1.433889343260079e-17, 9.170070940407976e-18, 5.835919737052731e-18, 3.702402281136116e-18, 2.344166146852893e-18, 1.4823151070958896e-18, 9.365745955906283e-19, 5.914561303589555e-19, 3.733899084939438e-19, 2.3567531634071977e-19, 1.4873381925644845e-19, 9.385773733455388e-20, 5.922542187690862e-20, 3.737078264606254e-20, 2.3580193033357297e-20]
 reference_noise_s2_hz = [8.415497950947703e-33, 6.942275803621199e-33, 5.7290472328469226e-33, 4.729922376839598e-33, 3.907112264994532e-33, 3.2294985619416905e-33, 2.6714558754911938e-33, 2.2118820119640976e-33, 1.8333994599849663e-33, 1.5216978654175702e-33, 1.2649925957862271e-33, 1.0535788978003306e-33, 8.794647664199255e-34, 7.360686276159011e-34, 6.179703909684335e-34, 5.20706448682447e-34, 4.406008623584889e-34, 3.746263484260037e-34, 3.2028980141382133e-34, 2.755380232765648e-34, 2.386800917070687e-34, 2.0832343017932956e-34, 1.8332116107814482e-34, 1.6272875029133474e-34, 1.4576830319908763e-34, 1.3179916153686997e-34, 1.2029368905176216e-34, 1.1081733013189644e-34, 1.0301218730640122e-34, 9.658349652471433e-35, 9.128848887912485e-35, 8.692721757298585e-35, 8.333500328884616e-35, 8.037621237419293e-35, 7.793913261510094e-35, 7.593175277100355e-35, 7.427828635339181e-35, 7.291630809472818e-35, 7.179439470178078e-35, 7.08701804451517e-35, 7.01087536299111e-35, 6.948133263147342e-35, 6.89641703151062e-35, 6.853764365222531e-35, 6.818549134191002e-35, 6.789416632495484e-35, 6.765227219128606e-35, 6.745005250922378e-35, 4.171283382417822e-36, 4.023233391301154e-36, 3.890402224272792e-36, 3.76434350335463e-36, 3.635331010613135e-36, 3.49168934796591e-36, 3.319534713222747e-36, 3.103684830782071e-36, 2.8308377778152486e-36, 2.495636757891648e-36, 2.107830503186603e-36, 1.6950957424712865e-36, 1.2960888406812947e-36]
 drift_hz_per_c = -492303.0303030303
+vgb_v_per_c = 0.0013493817472727278
 
 [track]
 codes = [0, 1, 8, 16, 24, 30, 31]
 offset_hz = [-114240000.0, -110020000.0, -66000000.0, 0.0, 66390000.0, 113280000.0, 119920000.0]
 tau_s = 1.0038e-05
+
+[[vgb_tables]]
+band = 1
+temperature_c = 125.0
+codes = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]
+vgb_v = [1.71, 1.71, 1.71, 1.71, 1.71, 1.71, 1.71, 1.6578126461307678, 1.5994269401999988, 1.5410412342692297, 1.4826555283384606, 1.4242698224076915, 1.3658841164769224, 1.3074984105461533, 1.249112704615384, 1.1907269986846152]
+settle_codes = [0]
+settle_s = [6.19225e-08]

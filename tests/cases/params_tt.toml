@@ -33,11 +33,8 @@ lock_win_delay_s = 4.4234034152035157e-10
 vlo_v = 0.69460965029
 vmid_v = 0.89530782424
 vhi_v = 1.0960059982
-itail_vgb_v = [1.789632036274546, 1.7066739413485232, 1.6237158464225003, 1.5407577514964776, 1.457799656570455, 1.3748415616444323, 1.2918834667184096, 1.2089253717923867, 1.125967276866364, 1.0430091819403413, 0.9600510870143185, 0.8770929920882957, 0.794134897162273, 0.7111768022362503, 0.6282187073102274, 0.5452606123842048]
-vgb_v_per_c = 0.004502991303061224
 vgb_low_v = 1.0218869702
 vgb_high_v = 1.3528304553
-vgb_settle_s = 9.39625e-08
 duty_mid_pct = 50.0
 duty_pct_per_code = -0.05
 comparator_offset_pct = 0.3
@@ -48,8 +45,17 @@ pump_noise_a2_hz = [8.563591398023733e-19, 7.006453975697774e-19, 5.734560638784
 filter_noise_v2_hz = [2.486783104723195e-16, 2.486783091476784e-16, 2.48678307003022e-16, 2.486783036283403e-16, 2.486782982982373e-16, 2.486782898142264e-16, 2.4867827641011997e-16, 2.4867825515278466e-16, 2.486782214375186e-16, 2.486781680103379e-16, 2.486780833279544e-16, 2.4867794912927037e-16, 2.4867773642994977e-16, 2.486773993408212e-16, 2.4867686507015883e-16, 2.486760183122584e-16, 2.486746763326189e-16, 2.4867254945211785e-16, 2.4866917866934647e-16, 2.4866383648685774e-16, 2.4865537020375585e-16, 2.486419532088848e-16, 2.486206916997662e-16, 2.485870018796959e-16, 2.485336258325006e-16, 2.484490774666241e-16, 2.483151950767769e-16, 2.481033010760981e-16, 2.4776821148647733e-16, 2.472389804402996e-16, 2.4640482126380466e-16, 2.4509423657335653e-16, 2.430454188394116e-16, 2.398675083846013e-16, 2.349976346084445e-16, 2.276718259602684e-16, 2.169527525669143e-16, 2.018881143524697e-16, 1.8187284653821506e-16, 1.571762269049569e-16, 1.2934041470699687e-16, 1.0099326223163606e-16, 7.495661066907607e-17, 5.3213753108340005e-17, 3.645441630268826e-17, 2.4316688946230326e-17, 1.5917186839302065e-17, 1.0286036141970773e-17, 6.590654041825046e-18, 4.1994953147066565e-18, 2.66631923140011e-18, 1.6890169070063113e-18, 1.0683755362295368e-18, 6.751698640156267e-19, 4.2643065221052638e-19, 2.692299287090881e-19, 1.6994049916535762e-19, 1.072522544990776e-19, 6.76823702902377e-20, 4.270897838825276e-20, 2.694925165654901e-20]
 reference_noise_s2_hz = [1.075521044478325e-31, 8.862431790297487e-32, 7.303089920239338e-32, 6.01844161818592e-32, 4.960093509036423e-32, 4.0881784035970594e-32, 3.3698529992997274e-32, 2.778060304710038e-32, 2.2905101357757904e-32, 1.8888392542712005e-32, 1.557919492557173e-32, 1.2852877868075752e-32, 1.0606766366769844e-32, 8.756272946998405e-33, 7.231711090125287e-33, 5.975670090373421e-33, 4.9408524284997346e-33, 4.088292158828164e-33, 3.385887183941494e-33, 2.8071901047825618e-33, 2.3304120943607505e-33, 1.9376022595836324e-33, 1.6139715728766225e-33, 1.3473359052291694e-33, 1.1276571749350035e-33, 9.466653291621265e-34, 7.975469135146096e-34, 6.746885040888906e-34, 5.734653319977572e-34, 4.900671415346301e-34, 4.213547214219696e-34, 3.647417054620741e-34, 3.1809719044221084e-34, 2.796655030441292e-34, 2.4800009339922017e-34, 2.219090643970145e-34, 2.0041028355001128e-34, 1.8269438434938755e-34, 1.6809425937553673e-34, 1.56059889913693e-34, 1.461375543278945e-34, 1.3795261751232077e-34, 1.3119523171291346e-34, 1.2560837991652155e-34, 1.2097777187990419e-34, 1.1712316826592796e-34, 1.1389077761755074e-34, 1.111464837313904e-34, 1.9999163020813175e-35, 1.7879000424250985e-35, 1.5911203581083106e-35, 1.4002489497208544e-35, 1.208243351859634e-35, 1.0123908915590712e-35, 8.161996421801876e-36, 6.291308762432837e-36, 4.6293022716610574e-36, 3.263644154969577e-36, 2.2206968453587498e-36, 1.4711647809310025e-36, 9.567150303944983e-37]
 drift_hz_per_c = -427030.30303030304
+vgb_v_per_c = 0.004502991303061224
 
 [track]
 codes = [0, 1, 8, 16, 24, 30, 31]
 offset_hz = [-119320000.0, -114360000.0, -65660000.0, 0.0, 65180000.00000001, 113930000.0, 120270000.0]
 tau_s = 7.72251e-06
+
+[[vgb_tables]]
+band = 6
+temperature_c = 27.0
+codes = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]
+vgb_v = [1.789632036274546, 1.7066739413485232, 1.6237158464225003, 1.5407577514964776, 1.457799656570455, 1.3748415616444323, 1.2918834667184096, 1.2089253717923867, 1.125967276866364, 1.0430091819403413, 0.9600510870143185, 0.8770929920882957, 0.794134897162273, 0.7111768022362503, 0.6282187073102274, 0.5452606123842048]
+settle_codes = [0]
+settle_s = [9.39625e-08]
