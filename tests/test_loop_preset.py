@@ -152,9 +152,26 @@ def test_time_constant_falls_back_to_the_time_from_the_start():
         loop.vgb_time_constant([{"constant": None, "from_start": None}])
 
 
-def test_vgb_table_is_a_line_through_the_run_codes():
-    table = loop.vgb_table({"vgb": {5: 1.4, 6: 1.2, 7: 1.0}})
-    assert table[6] == pytest.approx(1.2)
-    assert table[0] == pytest.approx(loop.vdd)
-    assert table[10] == pytest.approx(0.4)
-    assert table[15] == pytest.approx(0.05)
+def test_vgb_table_holds_the_codes_run_with_their_settling_times(monkeypatch):
+    monkeypatch.setitem(loop.env, "SIGNOFF_TEMP", "125")
+    runs = {5: {"constant": 250e-9, "from_start": 90e-9},
+            6: {"constant": None, "from_start": 120e-9},
+            7: {"constant": None, "from_start": None}}
+    tail = {"band": 11, "vgb": {7: 1.0, 5: 1.4, 6: 1.25},
+            "settles": loop.code_settling_times(runs)}
+    table = loop.vgb_table(tail)
+    assert (table.band, table.temperature_c) == (11, 125.0)
+    assert (table.codes, table.vgb_v) == ([5, 6, 7], [1.4, 1.25, 1.0])
+    # the fitted constant where VGB still moved at the run's end, else the time to 1/e
+    assert (table.settle_codes, table.settle_s) == ([5, 6], [250e-9, 120e-9])
+    assert table.vgb_at(8, loop.vdd) == pytest.approx(0.75)
+    assert table.vgb_at(3, loop.vdd) == pytest.approx(1.7)
+
+
+def test_vgb_table_without_a_settling_time_fails(monkeypatch):
+    monkeypatch.setitem(loop.env, "SIGNOFF_TEMP", "27")
+    tail = {"band": 6, "vgb": {5: 1.4, 6: 1.2}, "settles": {}}
+    with pytest.raises(MeasureError, match="settling time"):
+        loop.vgb_table(tail)
+
+

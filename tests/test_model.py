@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from antclk import model
-from antclk.model import TRACK_CENTRE, Controls, Params, ParamsError, Plant, Track, load_params
+from antclk.model import (TRACK_CENTRE, Controls, Params, ParamsError, Plant, Track, VgbTable,
+                          load_params)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -18,7 +19,13 @@ WN = math.sqrt(ICP * KVCO / (RATIO * C1))
 ZETA = R * C1 * WN / 2
 
 
-def known_loop(**changes):
+def vgb_line(values, settle_s=50e-9, temperature_c=27.0):
+    """One table with every code measured, as a straight line would give."""
+    return [VgbTable(band=7, temperature_c=temperature_c, codes=list(range(16)),
+                     vgb_v=list(values), settle_codes=[0], settle_s=[settle_s])]
+
+
+def known_loop(itail_vgb_v=None, vgb_settle_s=50e-9, **changes):
     f_ref = 10e9
     grid = [0.4 + 0.05 * k for k in range(21)]
     line = [RATIO * f_ref + KVCO * (v - 0.9) for v in grid]
@@ -29,8 +36,9 @@ def known_loop(**changes):
         band=7, tuning_vctrl_v=grid, tuning_bands=[7], tuning_f_hz=[line],
         band_vctrl_v=0.9, band_f_hz=[RATIO * f_ref + 40e6 * (7 - b) for b in range(16)],
         drift_hz_per_c=-0.2e6, divider_delay_s=1e-12, reset_overlap_s=10e-12,
-        lock_win_delay_s=0.5e-9, vlo_v=0.6, vmid_v=0.9, vhi_v=1.2, itail_vgb_v=[1.2] * 16,
-        vgb_v_per_c=-2e-3, vgb_low_v=1.0, vgb_high_v=1.3, vgb_settle_s=50e-9, duty_mid_pct=50.0,
+        lock_win_delay_s=0.5e-9, vlo_v=0.6, vmid_v=0.9, vhi_v=1.2,
+        vgb_tables=vgb_line(itail_vgb_v or [1.2] * 16, vgb_settle_s),
+        vgb_v_per_c=-2e-3, vgb_low_v=1.0, vgb_high_v=1.3, duty_mid_pct=50.0,
         duty_pct_per_code=-0.05, comparator_offset_pct=0.3,
     )
     values.update(changes)
@@ -268,13 +276,42 @@ def write_changed(tmp_path, change):
 
 
 def set_key(key, value):
-    """Replace one key's line, or drop it when value is None."""
+    """Replace one key's line ahead of the VGB tables, or drop it when value is None."""
     def change(text):
+        head, tables = (text, "") if "[[vgb_tables]]" not in text else \
+            text.split("[[vgb_tables]]", 1)
         line = f"{key} = {value}\n" if value is not None else ""
-        changed, count = re.subn(rf"^{key} = .*\n", line, text, flags=re.MULTILINE)
+        changed, count = re.subn(rf"^{key} = .*\n", line, head, flags=re.MULTILINE)
         assert count == 1
-        return changed
+        return changed + ("[[vgb_tables]]" + tables if tables else "")
     return change
+
+
+def vgb_sections(text):
+    """The text before the first [[vgb_tables]] and each table's text, in order."""
+    parts = re.split(r"^(?=\[\[vgb_tables\]\]\n)", text, flags=re.MULTILINE)
+    assert len(parts) >= 2
+    return parts[0], parts[1:]
+
+
+def set_table_key(key, value):
+    """Replace one key's line in the first VGB table, or drop it when value is None."""
+    def change(text):
+        head, tables = vgb_sections(text)
+        line = f"{key} = {value}\n" if value is not None else ""
+        tables[0], count = re.subn(rf"^{key} = .*\n", line, tables[0], flags=re.MULTILINE)
+        assert count == 1
+        return head + "".join(tables)
+    return change
+
+
+def drop_tables(text):
+    return vgb_sections(text)[0]
+
+
+def doubled_table(text):
+    head, tables = vgb_sections(text)
+    return head + "".join(tables) + "\n" + tables[0]
 
 
 @pytest.mark.parametrize("change, message", [
@@ -291,7 +328,19 @@ def set_key(key, value):
     (set_key("vgb_v_per_c", "nan"), "vgb_v_per_c"),
     (set_key("drift_hz_per_c", '"-0.4M"'), "drift_hz_per_c"),
     (set_key("drift_hz_per_c", "nan"), "drift_hz_per_c"),
-    (set_key("itail_vgb_v", "[1.2, 1.1, 1.0, 0.9, 0.8, 0.7, 0.6, 0.5]"), "16 values"),
+    (set_table_key("codes", "[5]"), "two or more measured codes"),
+    (set_table_key("codes", "[5, 4]"), "codes must increase"),
+    (set_table_key("codes", "[15, 16]"), "tail codes 0 to 15"),
+    (set_table_key("vgb_v", "[1.2]"), "vgb_v must hold"),
+    (set_table_key("vgb_v", '["1.2", "1.1"]'), "vgb_v must be a list of numbers"),
+    (set_table_key("vgb_v", "[1.2, nan]"), "vgb_v must be a list of numbers"),
+    (set_table_key("settle_codes", "[]"), "settle_codes needs"),
+    (set_table_key("settle_s", "[-1e-7]"), "settle_s must be positive"),
+    (set_table_key("settle_s", None), "must hold exactly"),
+    (set_table_key("band", "16"), "band code"),
+    (set_table_key("temperature_c", '"hot"'), "temperature_c must be a number"),
+    (drop_tables, "no \\[\\[vgb_tables\\]\\]"),
+    (doubled_table, "two tables at one temperature"),
 ])
 def test_garbled_params_fail(tmp_path, change, message):
     with pytest.raises(ParamsError, match=message):
@@ -580,7 +629,7 @@ def test_walk_stops_at_an_end_code_outside_the_window(table, end):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff", "high_cap_low_kvco"])
 def test_walk_wait_covers_three_settling_times(corner):
-    settle_s = load_params(CASES / f"params_{corner}.toml").vgb_settle_s
+    settle_s = load_params(CASES / f"params_{corner}.toml").slowest_vgb_settle_s
     assert model.Sequencer.TAIL_WAIT / 125e6 >= 3 * settle_s
 
 
@@ -664,10 +713,23 @@ def test_track_table_from_a_broken_oscillator_run_fails(log, message):
         model.track_from_osc(log)
 
 
-OSC_TEMP_LOG = """cold_f_vctrl09_ghz = 4.0815
-drift_mhz = 82.5
-budget_need_mhz = 130.1
-"""
+def state_line(temperature, code, vgb, settle_ns, band=11):
+    return (f"# vgb_state band={band} temp={temperature} code={code} from=top vgb_v={vgb} "
+            f"settle_ns={settle_ns} amplitude_v=0.6012 frequency_ghz=4.0123 conduction_pct=40.12 "
+            "envelope_pct=0.123 pair_vdg_v=1.901 pair_vds_v=1.502 bank_vdg_v=1.201 "
+            "bank_vds_v=1.101 varactor_oxide_v=1.301 thick_varactor_oxide_v=1.401 window=in")
+
+
+OSC_TEMP_LOG = "\n".join([
+    "cold_f_vctrl09_ghz = 4.0815",
+    state_line(-40, 1, 1.5123, 210.5),
+    state_line(-40, 2, 1.1123, "nan"),
+    state_line(125, 5, 1.4004, 303.0),
+    state_line(125, 6, 1.0652, 79.0),
+    state_line(125, 4, 1.6502, 150.0),
+    "drift_mhz = 82.5",
+    "budget_need_mhz = 130.1",
+    ""])
 
 
 def test_drift_from_the_osc_temp_run():
@@ -693,6 +755,8 @@ def model_bench_set(tmp_path):
     params = load_params(CASES / "params_tt.toml")
     params.track = None
     params.drift_hz_per_c = None
+    params.vgb_tables = [table for table in params.vgb_tables
+                         if table.temperature_c == params.temperature_c]
     source = tmp_path / "model.toml"
     params.save(source, "model bench")
     return source
@@ -713,6 +777,8 @@ def test_copy_adds_the_track_table_and_the_drift(tmp_path):
     assert copied.track.offset_hz[-1] == pytest.approx(105.75e6)
     assert copied.drift_hz_per_c == pytest.approx(-0.5e6)
     assert "oscillator bench" in target.read_text() and "osc_temp" in target.read_text()
+    assert [table.temperature_c for table in copied.vgb_tables] == [-40.0, 27.0, 125.0]
+    assert copied.vgb_tables[2].vgb_v == [1.6502, 1.4004, 1.0652]
 
 
 @pytest.mark.parametrize("broken", ["osc", "osc_temp"])
@@ -798,3 +864,188 @@ def test_figures_print_the_band_across_temperature_only_with_a_drift(tmp_path, c
         cold = float(re.search(r"^cold_to_hot_vctrl_v = (\S+)$", out, re.MULTILINE)[1])
         band = int(re.search(r"^cold_to_hot_band = (\d+)$", out, re.MULTILINE)[1])
         assert cold - load_params(path).lock_vctrl(band, -40.0) == pytest.approx(0.33, abs=1e-3)
+
+
+# VGB tables
+
+def table(codes, vgb, settle_codes=(0,), settle_s=(100e-9,), temperature_c=27.0, band=7):
+    return VgbTable(band=band, temperature_c=temperature_c, codes=list(codes), vgb_v=list(vgb),
+                    settle_codes=list(settle_codes), settle_s=list(settle_s))
+
+
+@pytest.mark.parametrize("code, expected", [
+    (4, 1.4), (5, 1.1), (7, 0.9),
+    # between codes 5 and 7 at 0.1 V a code
+    (6, 1.0),
+    # below code 4 along codes 4 and 5 (0.3 V a code), above 7 along 5 and 7 (0.1 V a code)
+    (3, 1.7), (9, 0.7), (12, 0.4),
+    # held at the supply and at the floor
+    (2, 1.8), (0, 1.8)])
+def test_vgb_table_interpolates_and_extends_along_the_nearest_two(code, expected):
+    assert table([4, 5, 7], [1.4, 1.1, 0.9]).vgb_at(code, 1.8) == pytest.approx(expected)
+
+
+def test_vgb_table_holds_vgb_at_the_floor():
+    steep = table([0, 1], [1.0, 0.6])
+    assert steep.vgb_at(2, 1.8) == pytest.approx(0.2)
+    assert steep.vgb_at(3, 1.8) == pytest.approx(model.VGB_FLOOR)
+
+
+@pytest.mark.parametrize("code, expected", [(0, 100e-9), (4, 100e-9), (5, 100e-9),
+                                            (6, 300e-9), (7, 300e-9), (15, 300e-9)])
+def test_settling_time_of_the_nearest_code_measured(code, expected):
+    timed = table([4, 7], [1.4, 0.9], settle_codes=[4, 7], settle_s=[100e-9, 300e-9])
+    assert timed.settle_at(code) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("settle_s, expected", [([100e-9, 300e-9], 100e-9),
+                                                ([300e-9, 100e-9], 300e-9)])
+def test_settling_time_between_two_codes_as_near_is_the_lower_codes(settle_s, expected):
+    timed = table([4, 6], [1.4, 0.9], settle_codes=[4, 6], settle_s=settle_s)
+    assert timed.settle_at(5) == pytest.approx(expected)
+
+
+def two_ends(order=1):
+    cold = table([0, 1], [1.6, 1.4], [0], [100e-9], temperature_c=-40.0)
+    hot = table([0, 1], [1.2, 1.0], [1], [400e-9], temperature_c=125.0)
+    return known_loop(vgb_tables=[cold, hot][::order])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("code, temperature, vgb, settle_s", [
+    (0, -40.0, 1.6, 100e-9), (1, 125.0, 1.0, 400e-9),
+    # half way: 42.5 C
+    (0, 42.5, 1.4, 250e-9), (1, 42.5, 1.2, 250e-9),
+    # a quarter of the way from the cold end
+    (0, 1.25, 1.5, 175e-9),
+    # beyond either end VGB goes on along the two ends, the settling time stays the end's
+    (0, 290.0, 0.8, 400e-9), (1, -122.5, 1.6, 100e-9), (0, -205.0, 1.8, 100e-9)])
+def test_vgb_between_two_temperatures(order, code, temperature, vgb, settle_s):
+    params = two_ends(order)
+    assert params.vgb(code, temperature) == pytest.approx(vgb)
+    assert params.vgb_settle(code, temperature) == pytest.approx(settle_s)
+
+
+def test_a_set_with_tables_at_the_ends_ignores_the_slope():
+    params = two_ends()
+    assert params.vgb_v_per_c == -2e-3
+    # 27 C is 67/165 of the way from the cold end
+    assert params.vgb(0) == pytest.approx(1.6 - 0.4 * 67 / 165)
+
+
+def test_one_table_moves_along_the_slope_and_keeps_its_settling_time():
+    # -2 mV/C from the table's 27 C: 0.196 V lower at 125 C
+    params = known_loop(vgb_tables=[table([3, 5], [1.3, 1.1], [3, 5], [80e-9, 160e-9])])
+    assert params.vgb(4) == pytest.approx(1.2)
+    assert params.vgb(4, 125.0) == pytest.approx(1.004)
+    assert params.vgb_settle(5, 125.0) == pytest.approx(160e-9)
+    assert params.slowest_vgb_settle_s == pytest.approx(160e-9)
+
+
+def test_slowest_settling_time_over_every_table():
+    assert two_ends().slowest_vgb_settle_s == pytest.approx(400e-9)
+    assert two_ends(-1).slowest_vgb_settle_s == pytest.approx(400e-9)
+
+
+def test_plant_settles_vgb_with_the_codes_own_time():
+    timed = table([0, 1], [1.2, 1.0], settle_codes=[0, 1], settle_s=[1e-9, 1e-6])
+    params = known_loop(f_ref=125e6, vgb_tables=[timed])
+    period = 1 / params.f_ref
+    for code, settle_s, target in ((0, 1e-9, 1.2), (1, 1e-6, 1.0)):
+        plant = Plant(params)
+        seen = plant.cycle(Controls(band=7, hold_vctrl=True, hold_vgb=False, itail=code))
+        expected = target + (1.8 - target) * math.exp(-period / settle_s)
+        assert seen.vgb == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_changed_table_reaches_the_model():
+    params = known_loop(vgb_tables=[table([0, 1], [1.2, 1.0])])
+    assert params.vgb(1) == pytest.approx(1.0)
+    params.vgb_tables = [item.moved(lambda v: v + 0.1, settle_s=1e-6) for item in params.vgb_tables]
+    assert params.vgb(1) == pytest.approx(1.1)
+    assert params.vgb_settle(1) == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("tables, message", [
+    ([], "one or more VGB tables"),
+    ([table([0, 1], [1.2, 1.0]), table([2, 3], [1.2, 1.0])], "two tables at one temperature"),
+    (["not a table"], "one or more VGB tables")])
+def test_a_set_without_a_usable_table_fails(tables, message):
+    with pytest.raises(ParamsError, match=message):
+        known_loop(vgb_tables=tables)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (dict(codes=[3]), "two or more"),
+    (dict(codes=[3, 3]), "must increase"),
+    (dict(codes=[3, 16]), "tail codes"),
+    (dict(codes=[3.0, 4.0]), "tail codes"),
+    (dict(vgb=[1.2, -1.0]), "positive"),
+    (dict(vgb=[1.2]), "hold 2"),
+    (dict(settle_codes=[]), "settle_codes needs"),
+    (dict(settle_s=[0.0]), "positive"),
+    (dict(band=-1), "band"),
+    (dict(temperature_c=float("nan")), "temperature_c")])
+def test_a_garbled_table_fails(arguments, message):
+    values = dict(codes=[3, 4], vgb=[1.2, 1.0], settle_codes=[3], settle_s=[100e-9])
+    values.update(arguments)
+    with pytest.raises(ParamsError, match=message):
+        table(**values)
+
+
+def test_tables_from_the_osc_temp_log():
+    cold, hot = model.vgb_tables_from_log(OSC_TEMP_LOG)
+    assert (cold.band, cold.temperature_c, cold.codes, cold.vgb_v) == (11, -40.0, [1, 2],
+                                                                       [1.5123, 1.1123])
+    # a code with no settling time measured is left out of the settling times
+    assert (cold.settle_codes, cold.settle_s) == ([1], [pytest.approx(210.5e-9)])
+    assert hot.codes == [4, 5, 6]
+    assert hot.vgb_v == [1.6502, 1.4004, 1.0652]
+    assert hot.settle_s == [pytest.approx(150e-9), pytest.approx(303e-9), pytest.approx(79e-9)]
+
+
+@pytest.mark.parametrize("log, message", [
+    ("drift_mhz = 82.5\n", "no VGB table"),
+    (OSC_TEMP_LOG.replace("vgb_v=1.4004", "vgb_v=1.4004V"), "garbled"),
+    (OSC_TEMP_LOG.replace("vgb_v=1.4004", "vgb_v=nan"), "garbled"),
+    (OSC_TEMP_LOG.replace("vgb_v=1.4004 ", ""), "garbled"),
+    (OSC_TEMP_LOG.replace("code=5 ", "code=5 code "), "garbled"),
+    (OSC_TEMP_LOG + state_line(125, 6, 1.0, 80.0) + "\n", "code 6 twice"),
+    (OSC_TEMP_LOG + state_line(125, 9, 1.0, 80.0, band=8) + "\n", "bands"),
+    (OSC_TEMP_LOG.replace("code=1 ", "code=one "), "garbled"),
+    (OSC_TEMP_LOG.replace("code=2 ", "code=22 "), "tail codes"),
+    (OSC_TEMP_LOG.replace("settle_ns=210.5", "settle_ns=nan"), "settle_codes needs")])
+def test_tables_from_a_broken_log_fail(log, message):
+    with pytest.raises(ParamsError, match=message):
+        model.vgb_tables_from_log(log)
+
+
+def test_merge_joins_codes_at_a_shared_temperature():
+    own = [table([4, 5], [1.5, 1.3], [4, 5], [100e-9, 120e-9], temperature_c=125.0, band=11)]
+    other = [table([5, 6], [1.2, 1.0], [6], [300e-9], temperature_c=125.0, band=11),
+             table([1, 2], [1.5, 1.1], [1], [200e-9], temperature_c=-40.0, band=11)]
+    merged, notes = model.merge_vgb_tables(own, other)
+    assert not notes
+    assert [item.temperature_c for item in merged] == [-40.0, 125.0]
+    hot = merged[1]
+    # the settled run's code 5 takes the model bench's place
+    assert (hot.codes, hot.vgb_v) == ([4, 5, 6], [1.5, 1.2, 1.0])
+    assert (hot.settle_codes, hot.settle_s) == ([4, 5, 6], [100e-9, 120e-9, 300e-9])
+
+
+def test_merge_leaves_out_another_band_at_a_shared_temperature():
+    own = [table([4, 5], [1.5, 1.3], temperature_c=125.0, band=11)]
+    other = [table([5, 6], [1.2, 1.0], temperature_c=125.0, band=10)]
+    merged, notes = model.merge_vgb_tables(own, other)
+    assert merged == own
+    assert notes and "band 10" in notes[0]
+
+
+def test_tables_survive_save_and_load(tmp_path):
+    params = two_ends(-1)
+    path = tmp_path / "params.toml"
+    params.save(path, "two ends")
+    loaded = load_params(path, track=False)
+    assert [asdict(item) for item in loaded.vgb_tables] == [asdict(item)
+                                                             for item in params.vgb_tables]
+    assert loaded.vgb(0, 42.5) == pytest.approx(1.4)

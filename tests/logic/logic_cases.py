@@ -2,7 +2,7 @@
 
 import cocotb
 
-from antclk.model import ITAIL_CODES, TRACK_CENTRE, TRACK_TOP
+from antclk.model import ITAIL_CODES, TRACK_CENTRE, TRACK_TOP, VGB_FLOOR
 from loop import LOCKED_STATES, REWALK_STATE, WALK_STATE, Loop
 
 LOCK_LIMIT_S = 20e-6
@@ -35,6 +35,16 @@ def target_reference(loop, frequency):
 
 def settled_vgb(loop, code):
     return loop.params.vgb(code, loop.plant.temperature)
+
+
+def vgb_codes(loop):
+    """Settled VGB at every tail code at the plant's temperature."""
+    return [settled_vgb(loop, code) for code in range(ITAIL_CODES)]
+
+
+def move_tables(params, tables, vgb=None, settle_s=None):
+    """The set's VGB tables replaced by the given ones, each VGB passed through vgb."""
+    params.vgb_tables = [table.moved(vgb, settle_s) for table in tables]
 
 
 def walk_code(loop):
@@ -573,10 +583,12 @@ async def tail_tracker_steps(dut):
     loop, _ = await lock_from_reset(dut, "tt")
     await settle_locked(loop, 2e-6)
     params = loop.params
-    table = list(params.itail_vgb_v)
-    step = abs(table[1] - table[0])
+    measured = list(params.vgb_tables)
+    table = vgb_codes(loop)
     first_code = loop.samples[-1].itail
+    step = abs(table[first_code] - table[min(first_code + 1, ITAIL_CODES - 1)])
     begin = loop.time
+    moved = [0.0]
 
     def settled_code(code, shift):
         """Where the tracker stops: one code at a time while VGB is outside its window."""
@@ -587,12 +599,13 @@ async def tail_tracker_steps(dut):
         return code
 
     async def move(shift, seconds):
-        start = params.itail_vgb_v[0] - table[0]
+        start = moved[0]
         periods = round(seconds * loop.plant.ref_frequency_hz / 2)
         for k in range(periods):
             offset = start + (shift - start) * (k + 1) / periods
-            params.itail_vgb_v[:] = [v + offset for v in table]
+            move_tables(params, measured, lambda v: v + offset)
             await loop.period()
+        moved[0] = shift
         # a reversal waits eight tracking windows, about 16 us
         await loop.run(30e-6)
         last = loop.samples[-1]
@@ -628,10 +641,10 @@ async def tail_tracker_without_track(dut):
     control, _ = await loop.apb_read(0)
     loop.expect(control == 0x03, f"CONTROL {control:#04x}")
     params = loop.params
-    table = list(params.itail_vgb_v)
-    shift = 2.5 * abs(table[1] - table[0])
-    params.itail_vgb_v[:] = [v + shift for v in table]
+    table = vgb_codes(loop)
     first = loop.samples[-1]
+    shift = 2.5 * abs(table[first.itail] - table[min(first.itail + 1, ITAIL_CODES - 1)])
+    move_tables(params, params.vgb_tables, lambda v: v + shift)
     expected = walk_code(loop)
     begin = loop.time
     clk62_s = 2 / loop.plant.ref_frequency_hz
@@ -655,8 +668,9 @@ async def tail_walk_ff_hot(dut):
     it): the walk must keep the code that the settled table calls for, without VGB under VGB_LO,
     and lock within the limit with VGB inside its window."""
     def slow(loop):
-        loop.params.vgb_settle_s = loop.walk_wait_periods * 2 / loop.params.f_ref / 3
-        dut._log.info("VGB settling in %.3f us", loop.params.vgb_settle_s * 1e6)
+        settle_s = loop.walk_wait_periods * 2 / loop.params.f_ref / 3
+        move_tables(loop.params, loop.params.vgb_tables, settle_s=settle_s)
+        dut._log.info("VGB settling in %.3f us", settle_s * 1e6)
 
     loop, _ = await lock_from_reset(dut, "ff", 125.0, slow)
     held = await settle_locked(loop, 2e-6)
@@ -676,11 +690,12 @@ async def tail_tracker_wide_step(dut):
     params = loop.params
     code = loop.samples[-1].itail
     middle = 0.5 * (params.vgb_low_v + params.vgb_high_v)
-    table = list(params.itail_vgb_v)
-    step = abs(table[1] - table[0])
+    table = vgb_codes(loop)
+    step = abs(table[code] - table[min(code + 1, ITAIL_CODES - 1)])
     stretch = 1.3 * (params.vgb_high_v - params.vgb_low_v) / step
     centre = table[code] - 0.5 * step
-    params.itail_vgb_v[:] = [min(max(middle + stretch * (v - centre), 0.0), params.vdd) for v in table]
+    move_tables(params, params.vgb_tables,
+                lambda v: min(max(middle + stretch * (v - centre), VGB_FLOOR), params.vdd))
     dut._log.info("VGB %.3f V at code %d and %.3f V at code %d, window %.3f to %.3f V",
                   settled_vgb(loop, code), code, settled_vgb(loop, code + 1), code + 1,
                   params.vgb_low_v, params.vgb_high_v)

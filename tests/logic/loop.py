@@ -114,10 +114,11 @@ class Loop:
         self.walk_wait_periods, wait, window = tail_timing(dut)
         self.tail_step_periods = wait + window
         clk62_s = 2 / self.params.f_ref
+        slowest = self.params.slowest_vgb_settle_s
         for name, periods in (("walk", self.walk_wait_periods), ("tail tracker", wait)):
-            self.expect(periods * clk62_s >= 3 * self.params.vgb_settle_s,
+            self.expect(periods * clk62_s >= 3 * slowest,
                         f"the {name}'s wait of {periods * clk62_s * 1e6:.2f} us is short of three "
-                        f"settling times of {self.params.vgb_settle_s * 1e6:.2f} us")
+                        f"of the slowest settling times, {slowest * 1e6:.2f} us")
 
     # checks
     def expect(self, condition, message):
