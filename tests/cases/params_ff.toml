@@ -3,6 +3,8 @@
 # and the drift from the osc_temp bench (benches/osc_temp.py), in
 # `signoff sim signoff/antclk.toml model, osc and osc_temp --corner tt, ss and ff, one run a corner, at commit b7ce31a`,
 # and copied here by `python3 -m antclk.model copy`.
+# Not remade with the VGB tables: its one table is the earlier straight line at every code
+# with its one settling time, because osc_temp at ff did not finish in make params.
 
 corner = "ff"
 temperature_c = -40.0
