@@ -80,8 +80,8 @@ temp-walk: netlist build/.python-packages
 	signoff sim -D temp_run=whole $(CONFIG) osc_temp --corner $(CORNER) --out $(TEMP_WALK)
 
 # Parameter sets of the model from the model bench at each corner, with the TRACK table from
-# the osc bench and the drift from the osc_temp bench at the same corner, and the low-gain set,
-# which keeps the ss set's TRACK table and drift
+# the osc bench and the drift and the VGB tables at -40 and 125 C from the osc_temp bench at the
+# same corner, and the low-gain set, which keeps the ss set's TRACK table, drift and VGB tables
 PARAM_RUN = build/signoff/antclk.sim.model/spec/model
 OSC_RUN = build/signoff/antclk.sim.osc/spec/osc
 OSC_TEMP_RUN = build/signoff/antclk.sim.osc_temp/spec/osc_temp
