@@ -42,10 +42,12 @@ TRACK_SETTLED = DWELL
 CODE_GUESS = {"tt": 5, "ss": 10, "ff": 1}
 RUN_ON = 1e-9
 
-# Settled states. Each run goes in chunks of four CLK62 periods, so that VGB is read at one
-# phase of the comparators' kickback, and stops once VGB's remaining move, estimated from its
-# last two changes, is within SETTLED_TOLERANCE (about 1.5 % of the smallest window), or it
-# moved less than STILL in a chunk. The settled figures are read over the last STATE_READ.
+# Settled states. Each run goes in chunks of four CLK62 periods and reads VGB's mean over each
+# chunk, since VGB carries about 8 mV of ripple near 55 MHz at ff and -40 C that an instant's
+# sample would read as a move. VGB counts as settled once its remaining move, estimated from its
+# last two changes, is within SETTLED_TOLERANCE (about 1.5 % of the smallest window), once it
+# moved less than STILL in a chunk, or once its last two changes swing back and forth inside
+# SETTLED_TOLERANCE. The settled figures are read over the last STATE_READ.
 CHUNK = 8 * REF_PERIOD
 LEAST_CHUNKS = 3
 MOST_CHUNKS = 64
@@ -587,6 +589,7 @@ def settling_loop(vgb, tank, least, most, stop, chunk=CHUNK, step=STEP):
     """ngspice control lines that resume a stopped transient chunk by chunk until VGB and the
     swing have settled (state_deck), ending with the variables settled and next."""
     recent = int(chunk / 2 / step)
+    whole = int(chunk / step)
     return f"""let chunks = 0
 let settled = 0
 let last = 0
@@ -599,7 +602,11 @@ stop when time = {chunk:.6e}
 tran {step:g} {stop:.6e} 0 {step:g}
 while settled = 0
   let n = length(time) - 1
-  let now = {vgb}[n]
+  let first = n - {whole}
+  if first < 0
+    let first = 0
+  end
+  let now = mean({vgb}[first,n])
   let before = change
   let change = now - last
   let last = now
@@ -622,6 +629,9 @@ while settled = 0
       if abs(change) * ratio / (1 - ratio) < {SETTLED_TOLERANCE:g}
         let vgb_settled = 1
       end
+    end
+    if vgb_settled = 0 and change * before < 0 and abs(change) < {SETTLED_TOLERANCE:g} and abs(before) < {SETTLED_TOLERANCE:g}
+      let vgb_settled = 1
     end
     if vgb_settled = 1 and abs(swing_change) < {SWING_STILL:g} and abs(swing_before) < {SWING_STILL:g}
       let settled = 1

@@ -373,7 +373,7 @@ TOY_CHUNK = 64e-9
 TOY_STEP = 50e-12
 
 
-def toy_settling(tmp_path, vgb_tau, swing_tau, swing_ripple=0.0, most=12):
+def toy_settling(tmp_path, vgb_tau, swing_tau, swing_ripple=0.0, most=12, vgb_ripple=0.0):
     """Chunk at which the loop stops on VGB = 1.2 + 0.3 exp(-t / vgb_tau) and a 1 GHz tank of
     amplitude 1 + 0.1 exp(-t / swing_tau), with an optional 300 ns ripple on the amplitude. A
     missing ngspice fails the test."""
@@ -383,7 +383,7 @@ def toy_settling(tmp_path, vgb_tau, swing_tau, swing_ripple=0.0, most=12):
                                    chunk=TOY_CHUNK, step=TOY_STEP)
     deck = tmp_path / "toy.sp"
     deck.write_text(f"""settling loop on known waves
-bvgb vgb 0 v = 1.2 + 0.3 * exp(-time / {vgb_tau:g})
+bvgb vgb 0 v = 1.2 + 0.3 * exp(-time / {vgb_tau:g}) + {vgb_ripple:g} * sin(2 * pi * 55e6 * time)
 btp tp 0 v = 0.9 + 0.5 * {amplitude} * sin(2 * pi * 1e9 * time)
 btn tn 0 v = 0.9 - 0.5 * {amplitude} * sin(2 * pi * 1e9 * time)
 rvgb vgb 0 1k
@@ -405,7 +405,12 @@ def expected_chunk(vgb_tau, swing_tau):
     """The same rule worked by hand: VGB's exponential remainder or stillness, and the peak
     differential (the amplitude) still to within SWING_STILL over two chunks."""
     def vgb(k):
-        return 1.2 + 0.3 * np.exp(-k * TOY_CHUNK / vgb_tau) if k > 0 else 0.0
+        # the loop reads VGB's mean over each chunk
+        if k == 0:
+            return 0.0
+        decay = vgb_tau / TOY_CHUNK * (np.exp(-(k - 1) * TOY_CHUNK / vgb_tau)
+                                       - np.exp(-k * TOY_CHUNK / vgb_tau))
+        return 1.2 + 0.3 * decay
 
     def swing(k):
         # the peak of a decaying swing over the last half chunk comes at the half's start
@@ -415,7 +420,8 @@ def expected_chunk(vgb_tau, swing_tau):
         change, before = vgb(k) - vgb(k - 1), vgb(k - 1) - vgb(k - 2)
         ratio = change / before if before else 0.0
         vgb_done = abs(change) < osc_start.STILL or (
-            0 < ratio < 1 and abs(change) * ratio / (1 - ratio) < osc_start.SETTLED_TOLERANCE)
+            0 < ratio < 1 and abs(change) * ratio / (1 - ratio) < osc_start.SETTLED_TOLERANCE) or (
+            ratio < 0 and max(abs(change), abs(before)) < osc_start.SETTLED_TOLERANCE)
         swing_done = all(abs(swing(j) - swing(j - 1)) < osc_start.SWING_STILL
                          for j in (k, k - 1))
         if vgb_done and swing_done:
@@ -439,3 +445,14 @@ def test_slow_swing_holds_the_run_after_vgb(tmp_path):
 def test_rippling_swing_never_settles(tmp_path):
     flag, chunk = toy_settling(tmp_path, 40e-9, 40e-9, swing_ripple=0.02, most=10)
     assert flag == -1 and chunk == 10
+
+
+def test_vgb_ripple_is_not_a_move(tmp_path):
+    """4 mV of VGB ripple near 55 MHz, as at ff and -40 C, lets a settled state stop."""
+    flag, chunk = toy_settling(tmp_path, 40e-9, 40e-9, vgb_ripple=4e-3)
+    assert flag == 1 and chunk < 8
+
+
+def test_vgb_swinging_past_the_tolerance_never_settles(tmp_path):
+    flag, _ = toy_settling(tmp_path, 40e-9, 40e-9, vgb_ripple=0.2, most=10)
+    assert flag == -1
