@@ -133,7 +133,14 @@ Envelope settling read as squegging
    about 1 % a chunk as the tail node settled. A 3 us run of that state (band 2, code 11) showed
    no periodic envelope, with the swing flat from 512 ns and 0.76 % of cycle-to-cycle spread. A
    state run now also waits until the tank's peak has moved less than 1 mV in each of its last
-   two chunks, and ``osc_start`` at ss reads 0.881 % on band 2 (schematic).
+   two chunks, and ``osc_start`` at ss reads 0.834 % on band 1 (schematic).
+
+VGB ripple read as a move
+   With the swing test in, ``osc_temp`` at ff failed: code 1 at -40 C never settled in 4.1 us.
+   Its swing had been flat for microseconds, but VGB carries about 8 mV of ripple near 55 MHz
+   there, and the sample at each chunk's end caught it 7 mV apart, alternately up and down, so
+   neither VGB test passed. Each chunk now reads VGB's mean over the chunk, and a VGB whose last
+   two changes swing back and forth inside the 5 mV tolerance counts as settled.
 
 Tail search out of the window at ss
    With the pair at 128 um and a 400 x IB top code the search at ss ended at code 7 with VGB at

@@ -206,11 +206,12 @@ What is not met, with its reason, is listed in `signoff/pending`:
   `osc` bench loads the tank with 25 fF a side, and the `osc_noise` bench still trims on band 7.
 
 The parameter sets in `tests/cases/` that the logic bench and the model's tests use come from
-`make params` on this design (each file names its runs): the model, osc and osc_temp benches at
-each corner at b7ce31a, one `signoff sim` run a corner, and the Makefile's `low-gain` step for
-the high-capacitance, low-Kvco set. The sets keep band 6 at 0.835 V and 123.4 MHz/V at tt, band 1
-at 0.735 V and 138.7 MHz/V at ss and band 12 at 1.064 V and 87.0 MHz/V at ff, and carry a drift
-of 70.5, 81.2 and 57.6 MHz over -40 to 125 C.
+`make params` (each file names its runs): the model (`-D model_run=params`), osc and osc_temp
+benches at each corner, one `signoff sim` run a corner, and the Makefile's `low-gain` step for the
+high-capacitance, low-Kvco set. The tt and ss sets and the low-gain set were remade at a217363
+with the per-code VGB tables, and keep band 6 at code 5 at tt and band 1 at code 10 at ss, with a
+drift of 70.7 and 81.4 MHz over -40 to 125 C. The ff set is still that of b7ce31a (band 12, a
+drift of 57.6 MHz), because its `osc_temp` run stopped at the bench's limit (Model).
 
 The three plots below were drawn by `doc/plots.py` from the run folders of the CI run of 6336e60,
 whose `osc`, `osc_noise` and `loop` benches are the same code as this run's; their rows gave the
@@ -251,14 +252,19 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 ## Start and temperature benches
 
 Every oscillator figure of these two benches is read on the lock band that the bench finds at its
-corner: the band whose frequency at VCTRL 0.9 V is nearest 4 GHz, from one short run a band. The
-tail code is the one the tracker holds on that band, and the log prints both (`lock_band`,
-`itail_code`).
+corner. The rule is the loop bench's, in `antclk/oscillator.py`: the band whose lock VCTRL (where
+its frequency crosses 4 GHz) lies nearest 0.9 V. Short runs at 0.9 V find the band nearest 4 GHz,
+and it and its two neighbours then run at 0.7 and 1.1 V too, because a band's slope differs on the
+two sides of 0.9 V (at ss band 1 rises 147 MHz/V below 0.9 V and 115 MHz/V above). The tail code
+is the one the tracker holds on that band, and the log prints both (`lock_band`, `itail_code`)
+with each candidate's lock VCTRL.
 
 The `osc_start` bench keeps one run from rest through the hold and the release at the lowest code,
 which the start rows need. Every other state is read from its settled state: each code around the
 kept one (one code below and above, both ways) starts by `.ic` from its neighbour's settled nodes
-with a small kick, and the runs go side by side. Each prints a `# vgb_state` line with its settled
+with a small kick, and the runs go side by side. A state counts as settled once VGB's remaining
+move is within 5 mV and the tank's peak has moved less than 1 mV in each of the last two 64 ns
+chunks, so that no read takes in the envelope still settling. Each prints a `# vgb_state` line with its settled
 VGB, VGB's settling time, the swing, the conduction share and every stress. The bench also sweeps
 VGB slowly through the comparators to read VGB_LO's and VGB_HI's trips at the corner (the window's
 floor, its width and its hysteresis), holds VCTRL at 0 V and at VDD, runs TRACK at codes 0 and 31
@@ -271,8 +277,11 @@ rows of its own: the pair at the window's floor with the held states' rise added
 
 The `osc_temp` bench runs the lock band at -40 C and at 125 C side by side, each end with the same
 settled-state runs of the codes around its kept code, the window's sweep and the held states. It
-reads the frequency at VCTRL 0.55, 0.7, 0.9, 1.1 and 1.25 V, each after three of the varactor
-gates' bias time constants, and runs TRACK at codes 1, 16 and 30 at both ends. It prints the drift
+reads the frequency at VCTRL 0.55, 0.7, 0.9, 1.1 and 1.25 V, each held 205 ns (three of the 65 ns
+in which the varactor gates' shared bias ladder settles at ss and 125 C) and read over its last
+10 ns, and runs TRACK at codes 1, 16 and 30 at both ends. It prints each end's settled VGB beside
+VGB_LO's and VGB_HI's trips there (`cold_vgb_lo_v`, `cold_vgb_hi_v` and the hot pair), so that the
+drift is seen to be read with VGB inside its window. It prints the drift
 (cold minus hot at 0.9 V) and TRACK's margin on each side: its range over the usable codes less
 the drift less the offset that a band kept at VMIN or VMAX leaves (f(0.7) - f(0.55),
 f(1.25) - f(1.1)), the worse of the two ends. The pair's rows at the temperature ends take the
@@ -373,10 +382,18 @@ measure, so VCTRL stays between ground and the supply in a band trial that runs 
 delay is read from the same pump runs, from UP XOR DN rising to the window's trip with FB 1 ns
 off (442 ps at tt, `signoff sim` at 88b599c, schematic).
 
-VGB follows a table over the tail codes plus a slope with temperature. The table is a line through
-the codes that the model bench holds on its lock band, and the slope comes from the kept code run
-again at the far end of the temperature range, which only `make params` runs
-(`-D model_run=params`).
+VGB and its settling time follow tables over the tail codes, one for each temperature measured,
+each with its band. The model bench writes its own tail runs on its lock band as the table at its
+corner, and `make params` adds the `osc_temp` bench's codes at -40 and 125 C where that bench keeps
+the same band. Between measured codes and temperatures the model interpolates, and beyond them it
+extends along the nearest two, clipped to the rails. A code without a settling time of its own
+takes the nearest measured one's. A set with one table keeps one slope with temperature, from the
+kept code run again at the far end of the range (`-D model_run=params`). In `make params` at
+a217363 (schematic) the slowest settling time was 303 ns to 1/e, at ff and 125 C on band 11 at
+code 5, so the logic's 1.66 us dwell covers three of it. That run remade the tt and ss sets and
+the low-gain set. The ff set is not remade, because `osc_temp` at ff stopped at its 45-minute limit
+on the 125 C end while three corners and two other benches shared the machine. It keeps the
+earlier straight line in the new format and says so.
 
 The `model` bench measures every parameter at its corner from the schematics and prints
 `bw_mhz`, `pm_deg`, `jitter_ps` (at ss, where the row is stated) and `lock_us`. It finds its lock
