@@ -648,8 +648,11 @@ again with the edge model and one more scratch transient (W6 to W10).
        tail code that the tracker holds there, each code from its settled state.
      - The start and temperature benches print ``lock_band`` and the kept code, and the loop and
        model benches ``preset_band`` and ``preset_itail``, at every corner. ``pair_drain_gate``
-       and ``pair_drain_gate_held`` now miss at ff (``signoff/pending``). The ``osc_noise``
-       bench still trims on band 7 (``signoff/pending``).
+       and ``pair_drain_gate_held`` now miss at ff (``signoff/pending``). One rule keeps the
+       lock band in the start, temperature, loop, model and noise benches (the band whose lock
+       VCTRL lies nearest 0.9 V), and the noise bench trims the tail on it. The ``osc`` deck keeps
+       its own line, and the noise bench's band run reads each band 6 to 8 MHz higher, so it keeps
+       band 2 at ss where the others keep band 1 (``signoff/pending``).
    * - W2
      - The loop and model benches shared runs through a folder keyed by the deck's hash.
      - high
@@ -668,16 +671,18 @@ again with the edge model and one more scratch transient (W6 to W10).
      - medium
      - Once VGB reads below VGB_HI the walk steps back down with a wait of three settling times
        (1.66 us) on each code, then takes the code above.
-     - The logic bench's ``tail_walk_ff_hot`` case. The parameter sets' settling times are still
-       fitted on the old runs (``signoff/pending``).
+     - The logic bench's ``tail_walk_ff_hot`` case. The slowest settling time that ``make
+       params`` measured, 303 ns to 1/e at ff and 125 C, is within a third of the 1.66 us wait.
+       The ff set is not yet remade (``signoff/pending``).
    * - W5
      - The model's tail plant was one straight line fitted on band 7.
      - medium
      - The start and temperature benches print settled VGB, its settling time, the swing and the
-       stress at each code around the kept one on the lock band. The loop and model benches fit
-       their line through codes run on the lock band.
-     - The benches' logs. The model and the logic bench do not read the per-code tables yet
-       (``signoff/pending``).
+       stress at each code around the kept one on the lock band. The model takes VGB and its
+       settling time from per-code tables, one a temperature, which the model bench writes at
+       its corner and ``make params`` joins with the temperature bench's ends.
+     - The benches' logs, the model's table tests and the logic bench on the remade tt and ss
+       sets. The ff set is not remade (``signoff/pending``).
    * - W6
      - No single lever keeps the pair within 1.95 V at the window's floor with the held states.
      - high
