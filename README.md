@@ -85,9 +85,13 @@ Every figure below comes from schematics (kit devices, junction areas, estimated
 the drawn `div2_4g` extracted in every bench that holds it (Source says which), from the model,
 whose parameters those benches measure, or from the RTL. They come from `.ci/run` on a clean clone
 of commit b92ceb5 with an empty HOME, which took 4,788 s and ended SIGNOFF OPEN, every miss on the
-pending list. The run of 1df7d7f before it gave every figure of the table the same, and ended
-SIGNOFF FAIL only because `no_squegging` at ss was not yet listed. The flow's three rows are met.
-The misses are `logic_bench`, `no_squegging` at ss and, read on the lock band at the code the
+pending list. That commit's code landed as 23916e7. Rows whose benches changed since were run
+again one bench at one corner, and the table gives those figures with their runs: `no_squegging`
+at ss 0.834 % (`osc_start` at ss, 31626a6, which now keeps band 1 at code 10 as the loop bench
+does), `track_step` 8.98, 9.24 and 8.39 MHz (`osc`, 44e9696, now the largest single-code step),
+`ref_spur` -79.6 dBc at tt (`pump`, d8db567, Kvco from two settled runs) and the flow's slack
+(`flow`, 4cacacd). The flow's three rows are met.
+The misses are `logic_bench` and, read on the lock band at the code the
 tracker holds, the pair's drain-gate rows at ff and the rows of the pair at the window's floor
 and of the tail's code step. Two of the three planted faults were caught (the pump's replica
 inputs swapped fail `static_phase`, the filter resistor's slipped decimal fails `phase_margin`).
@@ -114,18 +118,18 @@ cannot show as a passing row turned failing while `logic_bench` already fails. I
 | logic_cases | at least 6 cases | 31 | - | - | 31 (tt) | RTL | `logic`, CI |
 | logic_reset | at most 0 outputs | 0 | - | - | 0 (tt) | RTL | `logic`, CI |
 | flow_routed | at most 0 violations | 0 | - | - | 0 (tt) | RTL through the flow | `flow`, CI |
-| flow_setup | at least 0 ns | 0.3543 | - | - | 0.3543 (tt) | RTL through the flow | `flow`, CI |
-| flow_hold | at least 0 ns | 0.0994 | - | - | 0.0994 (tt) | RTL through the flow | `flow`, CI |
+| flow_setup | at least 0 ns | 0.2622 | - | - | 0.2622 (tt) | RTL through the flow | `flow`, 4cacacd |
+| flow_hold | at least 0 ns | 0.0826 | - | - | 0.0826 (tt) | RTL through the flow | `flow`, 4cacacd |
 | tuning_low | at most 3.92 GHz | - | - | - | 3.83844 (ff) | schematic | `osc`, CI |
 | tuning_high | at least 4.08 GHz | - | - | - | 4.14182 (ss) | schematic | `osc`, CI |
 | band_overlap | at least 30 % | - | - | - | 156.925 (ss) | schematic | `osc`, CI |
 | start_held | at most 50 mV | 8.62 | 5.33 | 12.84 | 12.84 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
 | class_c | at most 45 % | 35.54 | 42.71 | 31.03 | 42.71 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
-| no_squegging | at most 2 % | 0.653 | 4.632 | 0.771 | 4.632 (ss), missed | schematic, div2_4g extracted | `osc_start`, CI |
+| no_squegging | at most 2 % | 0.653 | 0.834 | 0.585 | 0.834 (ss) | schematic, div2_4g extracted | `osc_start`, CI; ss at 31626a6, ff at 2b108e1 |
 | bridge_impedance (stretch) | at least 0 dB | 0.013 | 0.006 | 0.026 | 0.006 (ss) | schematic | `bridge`, CI |
 | bridge_distortion (stretch) | at least 0 dB | 0.053 | 0.101 | 0.044 | 0.044 (ff) | schematic | `bridge`, CI |
 | oscillator_fom (stretch) | at most -172 dB | -175.66 | -173.13 | -178.52 | -173.13 (ss) | schematic, estimate | `osc_noise`, CI |
-| ref_spur | at most -40 dBc | -80.0 | -90.9 | -84.6 | -80 (tt) | schematic, div2_4g extracted | `pump`, CI |
+| ref_spur | at most -40 dBc | -79.6 | -90.9 | -84.6 | -79.6 (tt) | schematic, div2_4g extracted | `pump`, CI; tt at d8db567 |
 | static_phase | at most 30 ps | 2.61 | 1.68 | 7.69 | 7.69 (ff) | schematic, div2_4g extracted | `pump`, CI |
 | static_phase_mismatch | at most 30 ps | 0.82 to 20.44 (20 samples) | - | - | 20.44 (tt sample 9) | schematic, div2_4g extracted | `pump`, CI |
 | duty | at least 48.5 and at most 51.5 % | 49.975 | 50.166 | 49.996 | 50.166 (ss) | schematic, div2_4g extracted | `duty`, CI |
@@ -158,14 +162,16 @@ cannot show as a passing row turned failing while `logic_bench` already fails. I
 | vgb_code_step_margin | at least 0 V | 0.0163 | 0.2223 | -0.1672 | -0.1672 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
 | vgb_code_step_margin_temperature | at least 0 V | -0.1689 | 0.0217 | -0.1672 | -0.1689 (tt), missed | schematic, div2_4g extracted | `osc_temp`, CI |
 | pair_drain_gate_trial_band | at most 1.95 V | 1.546 | 1.350 | 2.134 | 2.134 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
-| track_step | at most 10 MHz | - | - | - | 8.29875 (ss) | schematic | `osc`, CI |
+| track_step | at most 10 MHz | 8.98 | 9.24 | 8.39 | 9.24 (ss) | schematic | `osc`, 44e9696 |
 | track_tau | at least 5 us | - | - | - | 5.92505 (ff) | schematic | `osc`, CI |
 
 The power row binds at tt and the jitter rows at ss alone, as the specification states them. The
 loop and model benches each find band 6 at tail code 5 (VGB 1.298 V), band 1 at code 10
 (1.252 V) and band 12 at code 1 (1.183 V) at tt, ss and ff, each inside VGB's window, with the
-lock VCTRL at 0.837, 0.735 and 0.972 V. The start and temperature benches find bands 6, 2 and 11,
-since they take the band nearest 4 GHz at 0.9 V (listed as pending). The mismatch rows hold 20
+lock VCTRL at 0.837, 0.735 and 0.972 V. In that run the start and temperature benches found
+bands 6, 2 and 11, since they then took the band nearest 4 GHz at 0.9 V. They now take the loop
+bench's rule, and `osc_start` at ss keeps band 1 at code 10 (31626a6). At ff the rule still keeps
+band 11 at -40 C for the start bench (lock VCTRL 0.986 V, 2b108e1), one band from the loop's 12. The mismatch rows hold 20
 fixed-seed samples at tt, and `divider_range` holds two runs a corner, at 3.4 and 4.6 GHz.
 `lock_win_fb_*`, `pair_*`, `varactor_oxide`, `thick_varactor_oxide`, `bank_*`,
 `ref_lost_vctrl_move`, `ref_return_charge`, `drift`, `track_*` and `vgb_code_step_margin*` are the
@@ -193,17 +199,17 @@ What is not met, with its reason, is listed in `signoff/pending`:
   at the window's floor misses at tt and ff. These are the review's W3, W6 and W7 cases. The
   change that meets them, a finer tail step with the swing referenced to the bias, is planned
   once the whole specification stands.
-- `no_squegging` at ss reads 4.632 %: the kept code's state run starts with VGB at the top of its
-  range, the swing is still falling as VGB settles when the run counts as settled, and the read
-  takes that in. A longer read has not been run.
 - The band search still keeps only a band between VLO and VHI, and static phase is judged at 0.9
   V alone (the last review's V2 and V8). The band trials last 1.6 us.
-- The model and the logic bench do not yet take the per-code VGB tables that the start and
-  temperature benches print, and the parameter sets are not yet remade from this design's benches.
+- The ff parameter set is not remade with the per-code VGB tables (Model), and the `osc` deck still
+  keeps its band on its own straight line.
+- The loop and model benches' tuning sweeps step VCTRL every 6 ns, inside three of the varactor
+  gates' 65 ns bias time constant, because three of it would cost about 28 processor minutes a
+  band. The pump bench reads Kvco from two runs that start settled.
 - A TRACK step on the whole transistor loop (a make target of the plan) is not built.
 - Smaller findings of the last review: the jitter estimate leaves out the dividers and the
-  detector's flip-flops, the model takes the duty corrector's figures as typed values, the
-  `osc` bench loads the tank with 25 fF a side, and the `osc_noise` bench still trims on band 7.
+  detector's flip-flops, the model takes the duty corrector's figures as typed values, and the
+  `osc` bench loads the tank with 25 fF a side.
 
 The parameter sets in `tests/cases/` that the logic bench and the model's tests use come from
 `make params` (each file names its runs): the model (`-D model_run=params`), osc and osc_temp
@@ -469,22 +475,23 @@ The `flow` bench runs the script and reads its figures from the flow's own repor
 violation count (the detailed route's metrics, checked against its DRC report), and the worst
 setup and hold slack of the two corners from a per-corner report that the final step writes,
 checked against the flow's final metrics. A missing, garbled or disagreeing report fails the
-bench. One `signoff sim` of the bench on the RTL of a7bcae0 took 5 minutes of wall time and 7.2
-processor minutes:
+bench. One `signoff sim` of the bench on the RTL of 4cacacd took 8 minutes of wall time and 6.7
+processor minutes with other runs beside it, and gave the figures below, the same as the
+clean-clone CI of bbf3d4c:
 
 | Figure | Value |
 |---|---|
 | Violations after routing | 0 |
-| Worst setup slack | 0.354 ns (slow; fast 2.142 ns) |
-| Worst hold slack | 0.099 ns (fast; slow 0.237 ns) |
-| Standard-cell area | 12,269 um2 (with tap cells, without fill) |
-| Standard cells | 1,462, with the tap cells |
-| Power at 62.5 MHz | 1.03 mW slow, 1.51 mW fast (OpenSTA's default activity, CLK62 and FB running) |
+| Worst setup slack | 0.262 ns (slow; fast 2.067 ns) |
+| Worst hold slack | 0.083 ns (fast; slow 0.205 ns) |
+| Standard-cell area | 12,152 um2 (with tap cells, without fill) |
+| Standard cells | 1,445, with the tap cells |
+| Power at 62.5 MHz | 1.01 mW slow, 1.48 mW fast (OpenSTA's default activity, CLK62 and FB running) |
 
 The tightest setup path runs from the APB address through the read multiplexer to PRDATA at the
-slow corner, within the 40 % of the period that the SDC gives each side of the bus. The LOCKED
-bit reads an FB-domain flag through no synchroniser, so a bus read of STATUS can catch it as it
-changes.
+slow corner, within the 40 % of the period that the SDC gives each side of the bus. STATUS's LOCKED bit
+reads the lost-reference flag after its CLK62 synchroniser, while the LOCKED and EN pins take the
+FB-domain flag directly, so the output stops within one FB period of a lost reference.
 
 ## Drawn divider
 
@@ -567,15 +574,22 @@ runs beside them on the same machine, took these processor minutes (user and sys
 | Bench, corner | Processor minutes | Commit |
 |---|---|---|
 | loop, tt | 24.3 | dc1148c |
+| loop, ss | 23.8 | 31626a6 |
 | loop, ff | 28.0 | dd38dab |
 | model, tt | 16.2 | dfeb8c4 |
 | model, ss | 43.7, with the start code then at 14 (10 now) | 9c05117 |
+| model, ff | 18.1 | 2296db7 |
 | osc_start, tt | 28.5 | cbc7c73 |
-| osc_start, ff | 29.1 | cbc7c73 |
-| osc_temp, ff | 59.6 | da2a365 |
+| osc_start, ss | 33.1 | 31626a6 |
+| osc_start, ff | 38.5 | 2b108e1 |
+| osc_temp, tt | 58.4 | 6311827 |
+| osc_temp, ff | 78.3 (24 minutes of wall time) | 2b108e1 |
+| osc_noise, ss | 22.0 | 0e7e1ed |
+| osc, tt / ss / ff | 6.9 / 7.2 / 8.8 | 44e9696 |
+| pump with its 20 samples, tt | 13.7 | d8db567 |
 | duty with its 20 samples, tt | 35.6 (30.3 in a run on a less loaded machine) | 7e25690 |
-| flow | 7.2 | a7bcae0 |
-| logic | 8.7 | a4582a2 |
+| flow | 6.7 | 4cacacd |
+| logic | 9.8 | 4cacacd |
 
 The oscillator deck costs about 2 ms a 5 ps step, most of it in the devices' evaluation. The
 benches that need the oscillator's state read each state from its settled nodes by `.ic`, one
