@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+from antclk.measure import MeasureError
+from antclk.oscillator import parse_state_table
+
 TWO_PI = 2 * math.pi
 
 
@@ -558,30 +561,17 @@ def drift_from_osc_temp(log):
     return -drift * 1e6 / (hot - cold)
 
 
-VGB_STATE_FIELDS = {"band": int, "temp": float, "code": int, "vgb_v": float, "settle_ns": float}
-
-
 def vgb_tables_from_log(log):
     """One VGB table for each temperature from the '# vgb_state' lines that a bench printed in
     its run log: settled VGB at each code run, and the settling time where the run measured one
     (a code whose step was too small to time prints nan)."""
+    try:
+        states = parse_state_table(log)
+    except MeasureError as error:
+        raise ParamsError(f"the run's VGB table: {error}") from None
     rows = {}
-    for line in log.splitlines():
-        if not line.startswith("# vgb_state "):
-            continue
-        pairs = [token.split("=", 1) for token in line.split()[2:]]
-        fields_seen = dict(pair for pair in pairs if len(pair) == 2)
-        if len(fields_seen) != len(pairs) or not set(VGB_STATE_FIELDS) <= set(fields_seen):
-            raise ParamsError(f"garbled VGB state line: {line!r}")
-        try:
-            row = {name: kind(fields_seen[name]) for name, kind in VGB_STATE_FIELDS.items()}
-        except ValueError:
-            raise ParamsError(f"garbled VGB state line: {line!r}") from None
-        if not all(math.isfinite(row[name]) for name in ("temp", "vgb_v")):
-            raise ParamsError(f"garbled VGB state line: {line!r}")
+    for row in states:
         rows.setdefault(row["temp"], []).append(row)
-    if not rows:
-        raise ParamsError("the run printed no VGB table ('# vgb_state' lines)")
     tables = []
     for temperature, found in sorted(rows.items()):
         bands = {row["band"] for row in found}

@@ -1,5 +1,7 @@
 """Oscillator measurements: conduction, envelope, hold and device stress."""
 
+import math
+
 import numpy as np
 
 from antclk.measure import MeasureError, crossings
@@ -286,3 +288,42 @@ def track_margins(cold_hz, hot_hz, track_spans, search_offsets):
     need = abs(drift) + np.abs(offsets).max(axis=0)
     below, above = spans.min(axis=0) - need
     return drift, float(below), float(above)
+
+
+# The VGB table that the start and temperature benches print, one '# vgb_state' line a settled
+# state
+
+STATE_FIELDS = ("band", "temp", "code", "from", "vgb_v", "settle_ns", "amplitude_v",
+                "frequency_ghz", "conduction_pct", "envelope_pct", "pair_vdg_v", "pair_vds_v",
+                "bank_vdg_v", "bank_vds_v", "varactor_oxide_v", "thick_varactor_oxide_v",
+                "window")
+
+
+def parse_state_table(text):
+    """Rows of the VGB table from a bench's log, each a dict of STATE_FIELDS; a garbled row
+    fails. A settling time may be nan (a step too small to time); VGB and the temperature may
+    not."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("# vgb_state "):
+            continue
+        fields = dict(token.split("=", 1) for token in line.split()[2:] if "=" in token)
+        if set(fields) != set(STATE_FIELDS) or len(line.split()) != len(STATE_FIELDS) + 2:
+            raise MeasureError(f"garbled VGB table line: {line!r}")
+        row = {}
+        for name, value in fields.items():
+            try:
+                if name in ("band", "code"):
+                    row[name] = int(value)
+                elif name in ("from", "window"):
+                    row[name] = value
+                else:
+                    row[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"garbled VGB table value {name}={value}") from None
+        if not (math.isfinite(row["temp"]) and math.isfinite(row["vgb_v"])):
+            raise MeasureError(f"garbled VGB table line: {line!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError("no VGB table in the log")
+    return rows

@@ -21,6 +21,9 @@ DUTY_CODE = 32
 TRACK_BITS = 5
 TRACK_CENTRE = 16
 TAIL_BITS = 4
+# the tail code that the tracker holds on each corner's lock band (the loop and start benches);
+# benches start their tail runs there, and a wrong guess costs more runs
+HELD_CODE = {"tt": 5, "ss": 10, "ff": 1}
 BIAS_OUTPUTS = ("ib_cp", "ib_vco", "ib_env", "ib_div4", "ib_div2", "ib_c2c", "ib_buf", "ib_dac",
                 "ib_det", "ib_mon")
 BENCH_ERRORS = (measure.MeasureError, KeyError, IndexError, ValueError)

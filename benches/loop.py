@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 
 import osc_start
-from decks import (BENCH_ERRORS, BIAS_OUTPUTS, EDGE, F_REF, REF_PERIOD, band_sources, bias,
-                   bias_loads, bias_loads_except, bits, clock, clock_path, clock_source,
-                   code_sources, deck, env, finish, finish_levels, forced_vctrl, gate_bias_hold,
-                   half, launch, oscillator_loads, print_cost, pwl, run_bench, run_dir, steps,
-                   supplies, TAIL_BITS, track_sources, transient, vdd)
+from decks import (BENCH_ERRORS, BIAS_OUTPUTS, EDGE, F_REF, HELD_CODE, REF_PERIOD, TAIL_BITS,
+                   band_sources, bias, bias_loads, bias_loads_except, bits, clock, clock_path,
+                   clock_source, code_sources, deck, env, finish, finish_levels, forced_vctrl,
+                   gate_bias_hold, half, launch, oscillator_loads, print_cost, pwl, run_bench,
+                   run_dir, steps, supplies, track_sources, transient, vdd)
 from antclk import measure, oscillator
 from antclk.pump import window_delay
 from antclk.model import (Params, ParamsError, departure_pct,
@@ -29,9 +29,6 @@ BAND_DWELL = 8e-9
 # the tuning sweeps: every 0.05 V, each point read over the last half of its dwell
 TUNING_GRID = np.round(np.arange(0.4, 1.401, 0.05), 2)
 SWEEP_DWELL = 6e-9
-# Start codes of the band run, near the codes that the tracker held on each corner's lock band;
-# a wrong one costs more tail runs, one code after another
-START_CODE = {"tt": 5, "ss": 10, "ff": 1}
 TAIL_CODES = 2 ** TAIL_BITS
 # Each tail code is held on the lock band from a settled state (.ic). VGB settles with a time
 # constant of up to about 0.5 us, so the run does not wait for it: the settled VGB and the time
@@ -124,7 +121,7 @@ def oscillator_bench(name, band_values, vctrl_values, dwell, itail, stop=None,
 
 
 def start_code():
-    return START_CODE.get(env.get("SIGNOFF_PROCESS", ""), TAIL_CODES // 2)
+    return HELD_CODE.get(env.get("SIGNOFF_PROCESS", ""), TAIL_CODES // 2)
 
 
 def settled_value(times, wave, reads=TAIL_READS, width=WARM_READ):
@@ -211,6 +208,8 @@ def vgb_time_constant(runs):
         if found:
             return float(np.median(found))
     raise measure.MeasureError("no tail run moved VGB, so its settling time is not measured")
+
+
 def code_settling_times(runs):
     """Each code's settling time: the time constant fitted where VGB still moved at the end of
     its run, else the time to 1/e from its start; a code whose VGB hardly moved has none."""

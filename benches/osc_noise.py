@@ -3,12 +3,8 @@
 
 import numpy as np
 
-from decks import env, print_cost, run_bench, run_dir, vdd
+from decks import HELD_CODE, env, print_cost, run_bench, run_dir, vdd
 from antclk import measure, noise
-
-
-# the code that the tracker held on the lock band at each corner (loop and start benches)
-TAIL_GUESS = {"tt": 5, "ss": 10, "ff": 1}
 
 
 def slug(name):
@@ -18,7 +14,7 @@ def slug(name):
 def main():
     runner = noise.Runner(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
 
-    settled = noise.settle(runner, TAIL_GUESS.get(env.get("SIGNOFF_PROCESS", "")))
+    settled = noise.settle(runner, HELD_CODE.get(env.get("SIGNOFF_PROCESS", "")))
     point, choice = settled.point, settled.choice
     print(f"osc_provisional_itail = {settled.provisional}")
     for band, frequency in sorted(choice.at_middle.items()):

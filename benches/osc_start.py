@@ -8,11 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from decks import (REF_PERIOD, TAIL_BITS, TRACK_BITS, TRACK_CENTRE, band_sources, bias,
-                   bias_loads_except, bits, clock, clock_source, deck, duty_sources, env, finish,
-                   forced_vctrl, half, launch, oscillator_loads, print_cost, run_bench, run_dir,
-                   supplies, track_sources, vdd, wait)
+from decks import (HELD_CODE, REF_PERIOD, TAIL_BITS, TRACK_BITS, TRACK_CENTRE, band_sources,
+                   bias, bias_loads_except, bits, clock, clock_source, deck, duty_sources, env,
+                   finish, forced_vctrl, half, launch, oscillator_loads, print_cost, run_bench,
+                   run_dir, supplies, track_sources, vdd, wait)
 from antclk import measure, oscillator
+from antclk.oscillator import STATE_FIELDS
 
 STEP = 5e-12
 VCTRL = 0.9
@@ -37,9 +38,6 @@ TRACK_HOLD = 1.5e-6
 TRACK_ENDS = (0, 2 ** TRACK_BITS - 1)
 # the end-code runs read the devices once VGB has settled, one dwell after the release
 TRACK_SETTLED = DWELL
-# the code that the tracker held on the lock band at each corner (signoff sim on the schematic;
-# ss on band 1, kept by the loop's rule); a wrong guess costs one more round of settled runs
-CODE_GUESS = {"tt": 5, "ss": 10, "ff": 1}
 RUN_ON = 1e-9
 
 # Settled states. Each run goes in chunks of four CLK62 periods and reads VGB's mean over each
@@ -678,11 +676,12 @@ def state_deck(band, code, state, temperature=None, track_code=None, probes=(),
         steps += [f"alter {source} dc = {value:g}" for source, value in changes]
         steps += [f"let next = next + {duration:.6e}", "delete all", "stop when time = $&next",
                   "resume"]
+    loop = settling_loop(f"v({VGB})", [f"v({node})" for node in TANK], least, most, stop)
     control = f"""
 .control
 set num_threads=1
 save {" ".join(names)}
-{settling_loop(f'v({VGB})', [f'v({node})' for node in TANK], least, most, stop)}echo "settled $&settled $&next"
+{loop}echo "settled $&settled $&next"
 {"".join(line + chr(10) for line in steps)}wrdata @DATA@ {" ".join(names)}
 .endc"""
     return deck("oscillator settling at a tail code", "\n".join(lines) + control)
@@ -765,12 +764,6 @@ def window_state(vgb, window):
     return "below" if vgb < window["low"] else "in"
 
 
-STATE_FIELDS = ("band", "temp", "code", "from", "vgb_v", "settle_ns", "amplitude_v",
-                "frequency_ghz", "conduction_pct", "envelope_pct", "pair_vdg_v", "pair_vds_v",
-                "bank_vdg_v", "bank_vds_v", "varactor_oxide_v", "thick_varactor_oxide_v",
-                "window")
-
-
 def state_line(band, temperature, state, window):
     """One line of the VGB table: '# vgb_state name=value ...', the settled read's figures."""
     settle = "nan" if state["settle"] is None else f"{state['settle'] * 1e9:.1f}"
@@ -783,33 +776,6 @@ def state_line(band, temperature, state, window):
               **{name: f"{value:.3f}" for name, value in state["stress"].items()},
               "window": window_state(state["vgb"], window)}
     return "# vgb_state " + " ".join(f"{name}={fields[name]}" for name in STATE_FIELDS)
-
-
-def parse_state_table(text):
-    """Rows of the VGB table from a bench's log, each a dict of STATE_FIELDS; a garbled row
-    fails."""
-    rows = []
-    for line in text.splitlines():
-        if not line.startswith("# vgb_state "):
-            continue
-        fields = dict(token.split("=", 1) for token in line.split()[2:] if "=" in token)
-        if set(fields) != set(STATE_FIELDS) or len(line.split()) != len(STATE_FIELDS) + 2:
-            raise measure.MeasureError(f"garbled VGB table line: {line!r}")
-        row = {}
-        for name, value in fields.items():
-            if name in ("band", "code"):
-                row[name] = int(value)
-            elif name in ("from", "window"):
-                row[name] = value
-            else:
-                try:
-                    row[name] = float(value)
-                except ValueError:
-                    raise measure.MeasureError(f"garbled VGB table value {name}={value}") from None
-        rows.append(row)
-    if not rows:
-        raise measure.MeasureError("no VGB table in the log")
-    return rows
 
 
 def largest_step(vgbs, top=None):
@@ -956,7 +922,7 @@ def ci_run():
             TRIAL_BAND, code, state, temperature), vectors())
         return jobs
 
-    guess = CODE_GUESS.get(env.get("SIGNOFF_PROCESS", ""), HIGHEST_CODE // 2)
+    guess = HELD_CODE.get(env.get("SIGNOFF_PROCESS", ""), HIGHEST_CODE // 2)
     kept, states, jobs = settle_codes("state", band, temperature, guess, window_when_wanted,
                                       extras)
     window = found

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import decks  # noqa: E402
 import osc_start  # noqa: E402
 from antclk.measure import MeasureError  # noqa: E402
+from antclk.oscillator import parse_state_table  # noqa: E402
 
 
 def flags(times):
@@ -240,7 +241,7 @@ def test_state_table_round_trip():
     window = {"low": 1.02, "high": 1.35}
     lines = [osc_start.state_line(11, -40, table_state(code, vgb), window)
              for code, vgb in ((1, 1.4), (2, 1.1))]
-    rows = osc_start.parse_state_table("other line\n" + "\n".join(lines))
+    rows = parse_state_table("other line\n" + "\n".join(lines))
     assert [row["code"] for row in rows] == [1, 2]
     assert rows[0]["window"] == "above" and rows[1]["window"] == "in"
     assert rows[1]["vgb_v"] == pytest.approx(1.1)
@@ -252,7 +253,7 @@ def test_state_table_without_settling_time():
     state = table_state(3, 1.2)
     state["settle"] = None
     line = osc_start.state_line(6, 27, state, {"low": 1.0, "high": 1.3})
-    assert np.isnan(osc_start.parse_state_table(line)[0]["settle_ns"])
+    assert np.isnan(parse_state_table(line)[0]["settle_ns"])
 
 
 @pytest.mark.parametrize("text", [
@@ -263,7 +264,7 @@ def test_state_table_without_settling_time():
 ])
 def test_garbled_or_missing_state_table_fails(text):
     with pytest.raises(MeasureError):
-        osc_start.parse_state_table(text)
+        parse_state_table(text)
 
 
 def test_trial_band_is_the_sequencers_relock_band():
