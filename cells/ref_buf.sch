@@ -37,5 +37,5 @@ C {devices/lab_wire.sym} 440 280 0 0 {name=l4 lab=div_clk}
 C {devices/lab_wire.sym} 650 300 0 0 {name=l5 lab=half_n}
 C {devices/lab_wire.sym} 650 280 0 0 {name=l6 lab=half}
 T {light load on the 50 ohm line} 180 100 0 0 0.2 0.2 {}
-T {matches the TSPC drive into pfd} 360 100 0 0 0.2 0.2 {}
+T {drives REF's wire into pfd} 360 100 0 0 0.2 0.2 {}
 T {drives logic and comparators} 700 230 0 0 0.2 0.2 {}

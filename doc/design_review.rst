@@ -64,14 +64,16 @@ First review
      - The static phase budget assumed 0.2 ns of UP/DN overlap; kit flip-flops give 0.8 to 1.1 ns
        at ss.
      - high
-     - Replica amplifier matching sink to source at VCTRL, matched REF and FB buffers, LOCK_WIN
-       from UP XOR DN. The kit flip-flops were then replaced by the project's ``pfd_flop`` (one
-       3 um NMOS stack from CK to Q), because their own clock-to-Q and reset-to-Q differed by up
-       to 38 ps between UP and DN in the mismatch run. The overlap is now about 0.45 ns at tt.
+     - Replica amplifier matching sink to source at VCTRL, LOCK_WIN from UP XOR DN. The kit
+       flip-flops were then replaced by the project's ``pfd_flop`` (one 3 um NMOS stack from CK to
+       Q), because their own clock-to-Q and reset-to-Q differed by up to 38 ps between UP and DN in
+       the mismatch run. The overlap is now about 0.45 ns at tt.
      - ``static_phase`` at every corner and ``static_phase_mismatch``. Runs of the ``pump`` bench
        by ``signoff sim`` on the schematic, with extracted kit cells, gave 5.0, 1.4 and 12.0 ps
        at tt, ss and ff, and at most 22.5 ps over the 20 samples at tt. The pump's up and down
-       currents match within 0.44 % from 0.7 to 1.1 V at every corner.
+       currents match within 0.44 % from 0.7 to 1.1 V at every corner. The bench drives FB
+       through a copy of ``ref_buf``; in the PLL ``div8_tspc`` drives it with a slower edge, so
+       these figures understate the PLL's static phase, which no run of the project measures.
    * - R6
      - Icp R had no basis for holding within 10 %.
      - medium

@@ -767,7 +767,8 @@ FB's edge in the static phase
    With both detector inputs driven by the same buffer, FB's 25 fF wire against REF's 10 fF made
    FB's edge slower, and the detector's input inverter crossed 14 ps later on FB, which moved the
    static phase by that much. The pump bench now gives FB the same buffer and wire as REF. In the
-   PLL the FB driver must give the detector an edge like REF's for the same reason.
+   PLL, ``div8_tspc`` drives FB into its 25 fF wire and does not give the detector an edge like
+   REF's.
 
 Pump sinking through a lost reference
    CLK62 comes from REF, so when REF stopped, the sequencer froze with HOLD_VCTRL low and the DN

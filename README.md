@@ -173,6 +173,11 @@ bands 6, 2 and 11, since they then took the band nearest 4 GHz at 0.9 V. They no
 bench's rule, and `osc_start` at ss keeps band 1 at code 10 (31626a6). At ff the rule still keeps
 band 11 at -40 C for the start bench (lock VCTRL 0.986 V, 2b108e1), one band from the loop's 12. The mismatch rows hold 20
 fixed-seed samples at tt, and `divider_range` holds two runs a corner, at 3.4 and 4.6 GHz.
+The pump bench takes `static_phase` and `static_phase_mismatch` with FB driven like REF, through a
+copy of `ref_buf` into 10 fF, and not by `div8_tspc` into FB's 25 fF wire as in the PLL. The PLL's
+slower FB edge makes the offset larger (Design failures, FB's edge in the static phase), so these
+figures understate the PLL's static phase; no run of the project measures it with `div8_tspc`
+driving FB.
 `lock_win_fb_*`, `pair_*`, `varactor_oxide`, `thick_varactor_oxide`, `bank_*`,
 `ref_lost_vctrl_move`, `ref_return_charge`, `drift`, `track_*` and `vgb_code_step_margin*` are the
 project's own rows. The figures of merit and jitter are estimates from the impulse sensitivity
