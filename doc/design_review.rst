@@ -72,8 +72,8 @@ First review
        by ``signoff sim`` on the schematic, with extracted kit cells, gave 5.0, 1.4 and 12.0 ps
        at tt, ss and ff, and at most 22.5 ps over the 20 samples at tt. The pump's up and down
        currents match within 0.44 % from 0.7 to 1.1 V at every corner. The bench drives FB
-       through a copy of ``ref_buf``; in the PLL ``div8_tspc`` drives it with a slower edge, so
-       these figures understate the PLL's static phase, which no run of the project measures.
+       through a copy of ``ref_buf``, not through ``div8_tspc`` as the PLL does, so it does not
+       measure the PLL's static phase (README, Results).
    * - R6
      - Icp R had no basis for holding within 10 %.
      - medium
