@@ -84,17 +84,15 @@ the chopper in each state, and averages the two codes, which cancels the compara
 Every figure below comes from schematics (kit devices, junction areas, estimated wire loads), with
 the drawn `div2_4g` extracted in every bench that holds it (Source says which), from the model,
 whose parameters those benches measure, or from the RTL. They come from `.ci/run` on a clean clone
-of commit b92ceb5 with an empty HOME, which took 4,788 s and ended SIGNOFF OPEN, every miss on the
-pending list. That commit's code landed as 23916e7. Rows whose benches changed since were run
-again one bench at one corner, and the table gives those figures with their runs: `no_squegging`
-at ss 0.834 % (`osc_start` at ss, 31626a6, which now keeps band 1 at code 10 as the loop bench
-does), `track_step` 8.98, 9.24 and 8.39 MHz (`osc`, 44e9696, now the largest single-code step),
-`ref_spur` -79.6 dBc at tt (`pump`, d8db567, Kvco from two settled runs) and the flow's slack
-(`flow`, 4cacacd). The flow's three rows are met.
-The misses are `logic_bench` and, read on the lock band at the code the
-tracker holds, the pair's drain-gate rows at ff and the rows of the pair at the window's floor
-and of the tail's code step. Two of the three planted faults were caught (the pump's replica
-inputs swapped fail `static_phase`, the filter resistor's slipped decimal fails `phase_margin`).
+of commit 4ef46b8 with an empty HOME, which took 6,641 s (rows 5,532 s, faults 1,075 s) and ended
+SIGNOFF OPEN: 49 of the 59 rows met, the four stretch rows met beside them, and every miss on the
+pending list. A clean-clone run of 38712ae, whose code is the same, took 6,419 s and gave every
+figure of the table alike. The flow's three rows are met. The misses are `logic_bench` and, read
+on the lock band at the code the tracker holds, the pair's drain-gate rows at ff and the rows of
+the pair at the window's floor and of the tail's code step; the temperature bench's code-step row
+misses at all three corners (-0.0065 V at ss). Two of the three planted faults were caught (the
+pump's replica inputs swapped fail `static_phase`, the filter resistor's slipped decimal fails
+`phase_margin`).
 The logic's fault took the logic bench to 29 failed cases of 31 (signoff sim at a4582a2), but
 cannot show as a passing row turned failing while `logic_bench` already fails. In the same run
 `signoff/div2_4g.toml` ended SIGNOFF PASS, its layout fault caught by LVS (Drawn divider).
@@ -113,23 +111,23 @@ cannot show as a passing row turned failing while `logic_bench` already fails. I
 | phase_margin | at least 55 deg | 62.89 | 60.41 | 62.13 | 60.41 (ss) | model | `model`, CI |
 | jitter | at most 1.5 ps | - | 0.612 | - | 0.612 (ss) | model, estimate | `model`, CI |
 | jitter_stretch (stretch) | at most 1.2 ps | - | 0.612 | - | 0.612 (ss) | model, estimate | `model`, CI |
-| lock_time | at most 20 us | 13.128 | 14.928 | 12.184 | 14.928 (ss) | model | `model`, CI |
+| lock_time | at most 20 us | 13.128 | 14.944 | 12.152 | 14.944 (ss) | model | `model`, CI |
 | logic_bench | at most 0 checks | 3 | - | - | 3 (tt), missed | RTL | `logic`, CI |
 | logic_cases | at least 6 cases | 31 | - | - | 31 (tt) | RTL | `logic`, CI |
 | logic_reset | at most 0 outputs | 0 | - | - | 0 (tt) | RTL | `logic`, CI |
 | flow_routed | at most 0 violations | 0 | - | - | 0 (tt) | RTL through the flow | `flow`, CI |
-| flow_setup | at least 0 ns | 0.2622 | - | - | 0.2622 (tt) | RTL through the flow | `flow`, 4cacacd |
-| flow_hold | at least 0 ns | 0.0826 | - | - | 0.0826 (tt) | RTL through the flow | `flow`, 4cacacd |
-| tuning_low | at most 3.92 GHz | - | - | - | 3.83844 (ff) | schematic | `osc`, CI |
-| tuning_high | at least 4.08 GHz | - | - | - | 4.14182 (ss) | schematic | `osc`, CI |
-| band_overlap | at least 30 % | - | - | - | 156.925 (ss) | schematic | `osc`, CI |
-| start_held | at most 50 mV | 8.62 | 5.33 | 12.84 | 12.84 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| class_c | at most 45 % | 35.54 | 42.71 | 31.03 | 42.71 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
-| no_squegging | at most 2 % | 0.653 | 0.834 | 0.585 | 0.834 (ss) | schematic, div2_4g extracted | `osc_start`, CI; ss at 31626a6, ff at 2b108e1 |
+| flow_setup | at least 0 ns | 0.2622 | - | - | 0.2622 (tt) | RTL through the flow | `flow`, CI |
+| flow_hold | at least 0 ns | 0.0826 | - | - | 0.0826 (tt) | RTL through the flow | `flow`, CI |
+| tuning_low | at most 3.92 GHz | 3.63401 | 3.42891 | 3.83844 | 3.8384 (ff) | schematic | `osc`, CI |
+| tuning_high | at least 4.08 GHz | 4.35722 | 4.14182 | 4.55269 | 4.1418 (ss) | schematic | `osc`, CI |
+| band_overlap | at least 30 % | 190.577 | 156.925 | 229.346 | 156.93 (ss) | schematic | `osc`, CI |
+| start_held | at most 50 mV | 8.62 | 5.41 | 12.84 | 12.84 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| class_c | at most 45 % | 35.54 | 42.53 | 31.03 | 42.53 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
+| no_squegging | at most 2 % | 0.583 | 0.827 | 0.585 | 0.827 (ss) | schematic, div2_4g extracted | `osc_start`, CI |
 | bridge_impedance (stretch) | at least 0 dB | 0.013 | 0.006 | 0.026 | 0.006 (ss) | schematic | `bridge`, CI |
 | bridge_distortion (stretch) | at least 0 dB | 0.053 | 0.101 | 0.044 | 0.044 (ff) | schematic | `bridge`, CI |
-| oscillator_fom (stretch) | at most -172 dB | -175.66 | -173.13 | -178.52 | -173.13 (ss) | schematic, estimate | `osc_noise`, CI |
-| ref_spur | at most -40 dBc | -79.6 | -90.9 | -84.6 | -79.6 (tt) | schematic, div2_4g extracted | `pump`, CI; tt at d8db567 |
+| oscillator_fom (stretch) | at most -172 dB | -175.65 | -173.37 | -177.50 | -173.37 (ss) | schematic, estimate | `osc_noise`, CI |
+| ref_spur | at most -40 dBc | -79.6 | -90.2 | -85.3 | -79.6 (tt) | schematic, div2_4g extracted | `pump`, CI |
 | static_phase | at most 30 ps | 2.61 | 1.68 | 7.69 | 7.69 (ff) | schematic, div2_4g extracted | `pump`, CI |
 | static_phase_mismatch | at most 30 ps | 0.82 to 20.44 (20 samples) | - | - | 20.44 (tt sample 9) | schematic, div2_4g extracted | `pump`, CI |
 | duty | at least 48.5 and at most 51.5 % | 49.975 | 50.166 | 49.996 | 50.166 (ss) | schematic, div2_4g extracted | `duty`, CI |
@@ -143,36 +141,36 @@ cannot show as a passing row turned failing while `logic_bench` already fails. I
 | lock_win_fb_near | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic, div2_4g extracted | `pump`, CI |
 | ref_lost_vctrl_move | at most 100 mV | 52.63 | 42.49 | 60.42 | 60.42 (ff) | schematic, div2_4g extracted | `pump`, CI |
 | ref_return_charge | at least 100 fC | 186.9 | 159.2 | 215.1 | 159.2 (ss) | schematic, div2_4g extracted | `pump`, CI |
-| pair_drain_gate | at most 1.95 V | 1.802 | 1.575 | 2.139 | 2.139 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
-| pair_drain_gate_held | at most 1.95 V | 1.749 | 1.576 | 2.067 | 2.067 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
-| pair_drain_source | at most 1.95 V | 1.664 | 1.586 | 1.840 | 1.84 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| bank_drain_gate | at most 1.95 V | 1.762 | 1.699 | 1.845 | 1.845 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| bank_drain_source | at most 1.95 V | 1.399 | 1.399 | 1.507 | 1.507 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| varactor_oxide | at most 1.95 V | 1.404 | 1.344 | 1.482 | 1.482 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| thick_varactor_oxide | at most 3.3 V | 2.212 | 2.122 | 2.323 | 2.323 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
-| track_range_below | at most -100 MHz | - | - | - | -109.73 (ff) | schematic | `osc`, CI |
-| track_range_above | at least 100 MHz | - | - | - | 108.46 (ff) | schematic | `osc`, CI |
-| drift | at most 90 MHz | 70.69 | 81.35 | 58.76 | 81.35 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
-| track_margin_below | at least 0 MHz | 14.74 | 9.53 | 21.28 | 9.53 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
-| track_margin_above | at least 0 MHz | 21.78 | 15.06 | 28.03 | 15.06 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
-| pair_drain_gate_temperature | at most 1.95 V | 1.947 | 1.644 | 2.139 | 2.139 (ff), missed | schematic, div2_4g extracted | `osc_temp`, CI |
-| pair_drain_gate_held_temperature | at most 1.95 V | 1.975 | 1.637 | 2.067 | 2.067 (ff), missed | schematic, div2_4g extracted | `osc_temp`, CI |
-| pair_drain_gate_floor | at most 1.95 V | 1.964 | 1.871 | 2.139 | 2.139 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
-| pair_drain_gate_floor_temperature | at most 1.95 V | 2.018 | 1.877 | 2.139 | 2.139 (ff), missed | schematic, div2_4g extracted | `osc_temp`, CI |
-| vgb_code_step_margin | at least 0 V | 0.0163 | 0.2223 | -0.1672 | -0.1672 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
-| vgb_code_step_margin_temperature | at least 0 V | -0.1689 | 0.0217 | -0.1672 | -0.1689 (tt), missed | schematic, div2_4g extracted | `osc_temp`, CI |
-| pair_drain_gate_trial_band | at most 1.95 V | 1.546 | 1.350 | 2.134 | 2.134 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
-| track_step | at most 10 MHz | 8.98 | 9.24 | 8.39 | 9.24 (ss) | schematic | `osc`, 44e9696 |
-| track_tau | at least 5 us | - | - | - | 5.92505 (ff) | schematic | `osc`, CI |
+| pair_drain_gate | at most 1.95 V | 1.803 | 1.557 | 2.141 | 2.141 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
+| pair_drain_gate_held | at most 1.95 V | 1.755 | 1.565 | 2.068 | 2.068 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
+| pair_drain_source | at most 1.95 V | 1.664 | 1.571 | 1.841 | 1.841 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| bank_drain_gate | at most 1.95 V | 1.762 | 1.693 | 1.845 | 1.845 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| bank_drain_source | at most 1.95 V | 1.398 | 1.371 | 1.506 | 1.506 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| varactor_oxide | at most 1.95 V | 1.404 | 1.339 | 1.482 | 1.482 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| thick_varactor_oxide | at most 3.3 V | 2.215 | 2.118 | 2.326 | 2.326 (ff) | schematic, div2_4g extracted | `osc_start`, CI |
+| track_range_below | at most -100 MHz | -114.36 | -110.02 | -109.73 | -109.73 (ff) | schematic | `osc`, CI |
+| track_range_above | at least 100 MHz | 113.93 | 113.28 | 108.46 | 108.46 (ff) | schematic | `osc`, CI |
+| drift | at most 90 MHz | 70.53 | 83.76 | 58.80 | 83.76 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| track_margin_below | at least 0 MHz | 13.27 | 9.24 | 19.77 | 9.24 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| track_margin_above | at least 0 MHz | 22.68 | 17.57 | 28.35 | 17.57 (ss) | schematic, div2_4g extracted | `osc_temp`, CI |
+| pair_drain_gate_temperature | at most 1.95 V | 1.947 | 1.687 | 2.141 | 2.141 (ff), missed | schematic, div2_4g extracted | `osc_temp`, CI |
+| pair_drain_gate_held_temperature | at most 1.95 V | 1.974 | 1.706 | 2.068 | 2.068 (ff), missed | schematic, div2_4g extracted | `osc_temp`, CI |
+| pair_drain_gate_floor | at most 1.95 V | 1.964 | 1.863 | 2.141 | 2.141 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
+| pair_drain_gate_floor_temperature | at most 1.95 V | 2.016 | 1.900 | 2.141 | 2.141 (ff), missed | schematic, div2_4g extracted | `osc_temp`, CI |
+| vgb_code_step_margin | at least 0 V | 0.0092 | 0.2046 | -0.1868 | -0.1868 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
+| vgb_code_step_margin_temperature | at least 0 V | -0.1945 | -0.0065 | -0.1868 | -0.1945 (tt), missed | schematic, div2_4g extracted | `osc_temp`, CI |
+| pair_drain_gate_trial_band | at most 1.95 V | 1.545 | 1.283 | 2.136 | 2.136 (ff), missed | schematic, div2_4g extracted | `osc_start`, CI |
+| track_step | at most 10 MHz | 8.98 | 9.24 | 8.39 | 9.24 (ss) | schematic | `osc`, CI |
+| track_tau | at least 5 us | 7.72251 | 10.038 | 5.92505 | 5.925 (ff) | schematic | `osc`, CI |
 
 The power row binds at tt and the jitter rows at ss alone, as the specification states them. The
 loop and model benches each find band 6 at tail code 5 (VGB 1.298 V), band 1 at code 10
 (1.252 V) and band 12 at code 1 (1.183 V) at tt, ss and ff, each inside VGB's window, with the
-lock VCTRL at 0.837, 0.735 and 0.972 V. In that run the start and temperature benches found
-bands 6, 2 and 11, since they then took the band nearest 4 GHz at 0.9 V. They now take the loop
-bench's rule, and `osc_start` at ss keeps band 1 at code 10 (31626a6). At ff the rule still keeps
-band 11 at -40 C for the start bench (lock VCTRL 0.986 V, 2b108e1), one band from the loop's 12. The mismatch rows hold 20
-fixed-seed samples at tt, and `divider_range` holds two runs a corner, at 3.4 and 4.6 GHz.
+lock VCTRL at 0.837, 0.735 and 0.972 V. The start and temperature benches take the same rule and
+keep bands 6, 1 and 11, the start bench at codes 5, 10 and 1; at ff the rule keeps band 11 at
+-40 C (lock VCTRL 0.986 V), one band from the loop's 12 (listed in `signoff/pending`). The
+mismatch rows hold 20 fixed-seed samples at tt, and `divider_range` holds two runs a corner, at
+3.4 and 4.6 GHz.
 The pump bench takes `static_phase` and `static_phase_mismatch` with FB driven like REF, through a
 copy of `ref_buf` into 10 fF, and not by `div8_tspc` into FB's 25 fF wire as in the PLL. The PLL's
 slower FB edge makes the offset larger (Design failures, FB's edge in the static phase), so these
@@ -197,9 +195,9 @@ What is not met, with its reason, is listed in `signoff/pending`:
   (`temperature_hot_to_cold`). The third is `tail_tracker_wide_step`, where one tail code moves
   VGB by 1.3 windows and the tracker flips between two codes every 22.5 us. The logic's planted
   fault therefore cannot show a passing row turned failing.
-- Read on the lock band, the pair passes 1.95 V at ff in states the loop holds: 2.139 V at code
-  2, one above the kept code, where VGB settles below its window, 2.067 V with TRACK at code 31,
-  and 2.134 V on the relock's first trial band. One 13 % tail code moves VGB by 0.461 V there
+- Read on the lock band, the pair passes 1.95 V at ff in states the loop holds: 2.141 V at code
+  2, one above the kept code, where VGB settles below its window, 2.068 V with TRACK at code 31,
+  and 2.136 V on the relock's first trial band. One 13 % tail code moves VGB by 0.481 V there
   against 0.294 V of window less hysteresis, so `vgb_code_step_margin` misses too, and the pair
   at the window's floor misses at tt and ff. These are the review's W3, W6 and W7 cases. The
   change that meets them, a finer tail step with the swing referenced to the bias, is planned
@@ -224,9 +222,8 @@ with the per-code VGB tables, and keep band 6 at code 5 at tt and band 1 at code
 drift of 70.7 and 81.4 MHz over -40 to 125 C. The ff set is still that of b7ce31a (band 12, a
 drift of 57.6 MHz), because its `osc_temp` run stopped at the bench's limit (Model).
 
-The three plots below were drawn by `doc/plots.py` from the run folders of the CI run of 6336e60,
-whose `osc`, `osc_noise` and `loop` benches are the same code as this run's; their rows gave the
-same figures in both runs.
+The three plots below were drawn by `doc/plots.py` from the run folders of the clean-clone CI run
+of 4ef46b8, the run of the table.
 
 ![Settling run, the first ten cycles of the transistor run and the model at tt](doc/lock.png)
 
@@ -482,7 +479,7 @@ setup and hold slack of the two corners from a per-corner report that the final 
 checked against the flow's final metrics. A missing, garbled or disagreeing report fails the
 bench. One `signoff sim` of the bench on the RTL of 4cacacd took 8 minutes of wall time and 6.7
 processor minutes with other runs beside it, and gave the figures below, the same as the
-clean-clone CI of bbf3d4c:
+clean-clone CI of 4ef46b8:
 
 | Figure | Value |
 |---|---|
@@ -548,30 +545,34 @@ simulates its extraction. The route from div2_4g to div2_2g is not drawn, so `sp
 
 ## Simulation cost
 
-`.ci/run` on the clean clone of b92ceb5 took 4,788 s (80 minutes) in all, on an eight-core machine
-with nothing else running: the rows took 67 minutes and the fault runs 12 more. The run of 1df7d7f
-took 4,614 s (rows 66, faults 11). No bench reads another bench's runs. `make test` runs
+`.ci/run` on the clean clone of 4ef46b8 took 6,641 s (111 minutes) in all, on an eight-core
+machine with nothing else running: the rows took 92 minutes and the fault runs 18 more. The run of
+38712ae, the same code, took 6,419 s (rows 90, faults 16). CI stops a run at 120 minutes, so this
+leaves 9 minutes, and the run is longer than CI's budget of 75 minutes (listed in
+`signoff/pending`). No bench reads another bench's runs. `make test` runs
 `signoff run` on `signoff/div2_4g.toml` (DRC, LVS, extraction, its row at three corners and its
 fault, under a minute) beside the whole design's, which it runs with `-j 9`, and every ngspice
 process of a sign-off run waits for one of eight slots (`antclk/slots.py`). `signoff run` starts
 the benches at a corner nine at a time in the order of the rows, so `loop`, `model`, `logic` and
 `flow` begin at once and the others follow as they end; the rows of `osc_temp` are all the
-project's own, so it starts last, 44 minutes in. Minutes a corner in the run of b92ceb5, from the
-run folders' file times:
+project's own, so it starts last, 55 minutes in, and its tt and ff runs end the rows. Minutes a
+corner in the run of 4ef46b8, from the run folders' file times (first to last file written):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 24.4 | 23.5 | 31.3 |
-| model | 15.8 | 25.7 | 23.2 |
-| osc_start | 19.1 | 12.5 | 20.1 |
-| osc_noise | 12.7 | 12.5 | 9.7 |
-| osc_temp | 11.0 | 15.0 | 23.5 |
-| pump, with 20 samples at tt | 10.6 | 4.7 | 5.3 |
-| duty, with 20 samples at tt | 5.9 | 5.6 | 9.6 |
-| bridge | 2.2 | 7.8 | 3.4 |
-| flow (no corners) | 7.0 | | |
-| logic (no corners) | 5.8 | | |
-| faults, each on a copy of the project, all three | 12.2 | | |
+| loop | 31.3 | 26.6 | 32.1 |
+| model | 23.2 | 39.3 | 22.9 |
+| osc | 11.6 | 10.2 | 13.2 |
+| osc_start | 20.0 | 19.0 | 31.7 |
+| osc_noise | 26.3 | 18.2 | 15.5 |
+| osc_temp | 35.8 | 26.1 | 36.2 |
+| pump, with 20 samples at tt | 17.3 | 9.5 | 9.3 |
+| duty, with 20 samples at tt | 12.4 | 7.8 | 12.5 |
+| bridge | 4.3 | 3.4 | 3.1 |
+| div | 0.3 | 0.3 | 0.3 |
+| flow (no corners) | 6.9 | | |
+| logic (no corners) | 7.3 | | |
+| faults, each on a copy of the project, all three | 17.9 | | |
 
 Single benches, each timed by `/usr/bin/time` around one `signoff sim` at one corner with other
 runs beside them on the same machine, took these processor minutes (user and system):
@@ -617,5 +618,5 @@ CI takes longer than the 30 minutes it aims at. The oscillator's benches need a 
 nanoseconds of 4 GHz transient for each tail code and band, because the envelope loop settles
 over 300 ns. The whole PLL on transistors costs 9 to 13 ms a step, so a settling run on it would
 take about 40 to 70 minutes a corner, which is why the `loop` bench splits it. With the flow in
-and nothing shared, the run of b92ceb5 ended within the 95 minutes that a slower machine leaves
-room for.
+and nothing shared, the run of 4ef46b8 ended 9 minutes inside CI's 120-minute stop on an idle
+eight-core machine, so on a slower machine it could run past that stop and fail.
